@@ -1,0 +1,1 @@
+"""EMRIX cell characteriser for sky130"""

@@ -1,0 +1,103 @@
+"""Characterisation of a library at one corner"""
+
+import json
+import resource
+import time
+import tomllib
+from pathlib import Path
+
+from emrix import decks, liberty, model
+from emrix.cells import check_ports, load_cell
+from emrix.kit import Kit
+from emrix.runs import Runner
+
+CONFIG_KEYS = {"corner", "cells", "kit", "options", "grid"}
+GRID_KEYS = {"extra_slews", "extra_loads"}
+
+
+class ConfigError(Exception):
+    pass
+
+
+def load_config(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ConfigError(f"configuration {path} not found")
+    try:
+        config = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{path}: {error}") from error
+    unknown = set(config) - CONFIG_KEYS
+    if unknown:
+        raise ConfigError(f"{path}: unknown keys {sorted(unknown)}")
+    for key in ("corner", "cells"):
+        if key not in config:
+            raise ConfigError(f"{path}: missing {key}")
+    for cell, entry in config.get("grid", {}).items():
+        unknown = set(entry) - GRID_KEYS
+        if unknown:
+            raise ConfigError(f"{path}: grid.{cell}: unknown keys {sorted(unknown)}")
+    return config
+
+
+def cell_grid(kit, name, config):
+    """The kit's index points of a cell with the configuration's added points."""
+    slews, loads = kit.grid(name)
+    extra = config.get("grid", {}).get(name, {})
+    slews = sorted(set(slews) | set(extra.get("extra_slews", [])))
+    loads = sorted(set(loads) | set(extra.get("extra_loads", [])))
+    return decks.Grid(slews, loads)
+
+
+def characterize(config, build="build", jobs=None, cells_dir="cells", command="emrix characterize"):
+    """Run every deck of the configured cells and write one Liberty file."""
+    kit = Kit(config["corner"], name=config.get("kit", "sky130A"))
+    header = kit.header()
+    options = config.get("options", "")
+    print(f"emrix: {kit.name} corner {kit.corner}, {header.vdd} V, {header.temperature} C, "
+          f"header of {kit.shipped_liberty.name}", flush=True)
+
+    # derive arcs and render decks
+    plans = []
+    for name in config["cells"]:
+        cell = load_cell(Path(cells_dir) / f"{name}.toml")
+        check_ports(cell, kit.subckt_ports(name))
+        grid = cell_grid(kit, name, config)
+        arcs = cell.arcs()
+        print(f"  {name}: {len(arcs)} timing groups on a {len(grid.slews)} by {len(grid.loads)} grid", flush=True)
+        plans.append((cell, grid, arcs))
+    deck_texts = [(arc.label, decks.arc_deck(arc, cell, kit, header, grid, options))
+                  for cell, grid, arcs in plans for arc in arcs]
+
+    # simulate
+    runner = Runner(build=build, jobs=jobs)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = time.time()
+    results = runner.run(deck_texts, options)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    core_seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    # build models and write
+    models = [model.build_cell(cell, kit, header, grid, arcs, results) for cell, grid, arcs in plans]
+    out = Path(build) / "lib" / kit.corner
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / f"{liberty.library_name(header)}.lib"
+    path.write_text(liberty.library_text(header, models, command))
+
+    transients = sum(len(result["points"]) for result in results.values())
+    summary = {
+        "corner": kit.corner,
+        "library": str(path),
+        "cells": list(config["cells"]),
+        "decks": len(deck_texts),
+        "transients": transients,
+        "simulated_decks": runner.misses,
+        "cached_decks": runner.hits,
+        "core_seconds": round(core_seconds, 1),
+        "wall_seconds": round(time.time() - started, 1),
+        "jobs": runner.jobs,
+    }
+    (out / "run.json").write_text(json.dumps(summary, indent=2) + "\n")
+    print(f"emrix: wrote {path}: {len(deck_texts)} decks, {transients} points, "
+          f"{summary['core_seconds']} core-seconds of ngspice", flush=True)
+    return path, models, summary

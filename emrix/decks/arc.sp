@@ -1,0 +1,135 @@
+* EMRIX timing group ${label}
+.lib "${model_library}" ${section}
+.include "${netlist}"
+.temp ${temperature}
+.option seed=${seed} ${options}
+
+* supplies and wells
+vvpwr VPWR 0 ${vdd}
+vvgnd VGND 0 0
+vvpb VPB 0 ${vdd}
+vvnb VNB 0 0
+
+* related pin ramp, retimed for each point by alter
+vin ${related} 0 pulse(0 ${vdd} ${start} 1e-11 1e-11 1 2)
+
+* side inputs held by DC sources
+${side_sources}
+
+xcell ${ports} ${cell}
+
+* ideal load behind a zero-volt current probe
+vload ${output} load 0
+cload load 0 1e-15
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let point = 0
+
+* input rising
+let settle = ${settle_floor}
+let previous_load = ${first_load}
+foreach load ${loads}
+  let settle = settle * $load / previous_load
+  let previous_load = $load
+  foreach slew ${slews}
+    let ramp = $slew * ${rise_ramp_per_slew}
+    alter @vin[pulse] = [ 0 ${vdd} ${start} $&ramp $&ramp 1 2 ]
+    alter cload $load
+    let tmax = $slew / ${steps_per_slew}
+    if tmax < ${min_step}
+      let tmax = ${min_step}
+    end
+    if tmax > ${max_step}
+      let tmax = ${max_step}
+    end
+
+    * double the window until the output has settled
+    let tries = 0
+    let settled = 0
+    while settled < 1
+      let tstop = ${start} + ramp + settle
+      tran $&tmax $&tstop 0 $&tmax
+      let final = v(${output})[length(v(${output})) - 1]
+      if final ${rise_settled}
+        let settled = 1
+      else
+        let settle = settle * 2
+        let tries = tries + 1
+        if tries > ${max_tries}
+          echo EMRIX_UNSETTLED rise $slew $load
+          let settled = 1
+        end
+      end
+    end
+
+    unlet cell_delay transition pin_charge t_settled
+    meas tran cell_delay trig v(${related}) val=${rise_input_level} rise=1 targ v(${output}) val=${rise_output_level} ${rise_out}=1
+    meas tran transition trig v(${output}) val=${rise_slew_first} ${rise_out}=1 targ v(${output}) val=${rise_slew_second} ${rise_out}=1
+    meas tran pin_charge integ i(vin) from=${start} to=$&tstop
+    meas tran t_settled when v(${output})=${rise_settle_level} cross=last
+    echo EMRIX_POINT $&point rise $slew $load $&cell_delay $&transition $&pin_charge $&tstop
+    wrdata wave$&point v(${output}) i(vload)
+    let settle = (t_settled - ${start} - ramp) * 1.25
+    if settle < ${settle_floor}
+      let settle = ${settle_floor}
+    end
+    let point = point + 1
+  end
+end
+
+* input falling
+let settle = ${settle_floor}
+let previous_load = ${first_load}
+foreach load ${loads}
+  let settle = settle * $load / previous_load
+  let previous_load = $load
+  foreach slew ${slews}
+    let ramp = $slew * ${fall_ramp_per_slew}
+    alter @vin[pulse] = [ ${vdd} 0 ${start} $&ramp $&ramp 1 2 ]
+    alter cload $load
+    let tmax = $slew / ${steps_per_slew}
+    if tmax < ${min_step}
+      let tmax = ${min_step}
+    end
+    if tmax > ${max_step}
+      let tmax = ${max_step}
+    end
+
+    * double the window until the output has settled
+    let tries = 0
+    let settled = 0
+    while settled < 1
+      let tstop = ${start} + ramp + settle
+      tran $&tmax $&tstop 0 $&tmax
+      let final = v(${output})[length(v(${output})) - 1]
+      if final ${fall_settled}
+        let settled = 1
+      else
+        let settle = settle * 2
+        let tries = tries + 1
+        if tries > ${max_tries}
+          echo EMRIX_UNSETTLED fall $slew $load
+          let settled = 1
+        end
+      end
+    end
+
+    unlet cell_delay transition pin_charge t_settled
+    meas tran cell_delay trig v(${related}) val=${fall_input_level} fall=1 targ v(${output}) val=${fall_output_level} ${fall_out}=1
+    meas tran transition trig v(${output}) val=${fall_slew_first} ${fall_out}=1 targ v(${output}) val=${fall_slew_second} ${fall_out}=1
+    meas tran pin_charge integ i(vin) from=${start} to=$&tstop
+    meas tran t_settled when v(${output})=${fall_settle_level} cross=last
+    echo EMRIX_POINT $&point fall $slew $load $&cell_delay $&transition $&pin_charge $&tstop
+    wrdata wave$&point v(${output}) i(vload)
+    let settle = (t_settled - ${start} - ramp) * 1.25
+    if settle < ${settle_floor}
+      let settle = ${settle_floor}
+    end
+    let point = point + 1
+  end
+end
+.endc
+.end

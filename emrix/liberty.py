@@ -1,0 +1,162 @@
+"""Liberty writer"""
+
+from emrix.kit import HEADER_ATTRIBUTES
+
+INDENT = "    "
+
+# pg_pin groups of every sky130_fd_sc_hd cell
+PG_PINS = (
+    ("VGND", {"pg_type": "primary_ground", "related_bias_pin": "VNB", "voltage_name": "VGND"}),
+    ("VNB", {"pg_type": "pwell", "physical_connection": "device_layer", "voltage_name": "VNB"}),
+    ("VPB", {"pg_type": "nwell", "physical_connection": "device_layer", "voltage_name": "VPB"}),
+    ("VPWR", {"pg_type": "primary_power", "related_bias_pin": "VPB", "voltage_name": "VPWR"}),
+)
+
+UNIT_ATTRIBUTES = ("time_unit", "voltage_unit", "leakage_power_unit", "current_unit", "pulling_resistance_unit")
+
+
+def number(value):
+    """Seven significant digits."""
+    text = f"{float(value):.7g}"
+    return "0" if text == "-0" else text
+
+
+def quoted(values):
+    return '"' + ", ".join(number(value) for value in values) + '"'
+
+
+class Writer:
+    def __init__(self):
+        self.lines = []
+        self.depth = 0
+
+    def line(self, text):
+        self.lines.append(INDENT * self.depth + text)
+
+    def attribute(self, name, value):
+        if isinstance(value, str):
+            self.line(f'{name} : "{value}";')
+        else:
+            self.line(f"{name} : {number(value)};")
+
+    def open(self, text):
+        self.line(text + " {")
+        self.depth += 1
+
+    def close(self):
+        self.depth -= 1
+        self.line("}")
+
+    def text(self):
+        return "\n".join(self.lines) + "\n"
+
+
+def template_name(table):
+    return f"del_1_{len(table.index_1)}_{len(table.index_2)}"
+
+
+def library_name(header):
+    return f"emrix_{header.library}"
+
+
+def write_table(writer, table):
+    writer.open(f'{table.kind} ("{template_name(table)}")')
+    writer.line(f"index_1({quoted(table.index_1)});")
+    writer.line(f"index_2({quoted(table.index_2)});")
+    rows = [quoted(row) for row in table.values]
+    writer.line("values(" + (", \\\n" + INDENT * (writer.depth + 1)).join(rows) + ");")
+    writer.close()
+
+
+def write_timing(writer, group):
+    arc = group.arc
+    entries = [(kind, table) for kind, table in group.tables.items()]
+    entries += [("related_pin", arc.related_pin), ("timing_sense", arc.sense), ("timing_type", arc.timing_type)]
+    if arc.side:
+        entries += [("sdf_cond", arc.sdf_cond), ("when", arc.when)]
+    writer.open("timing ()")
+    for name, value in sorted(entries, key=lambda entry: entry[0]):
+        if isinstance(value, str):
+            writer.attribute(name, value)
+        else:
+            write_table(writer, value)
+    writer.close()
+
+
+def write_pin(writer, pin):
+    writer.open(f'pin ("{pin.name}")')
+    if pin.direction == "input":
+        writer.attribute("capacitance", pin.capacitance)
+        writer.attribute("direction", "input")
+        writer.attribute("fall_capacitance", pin.fall_capacitance)
+        writer.attribute("related_ground_pin", "VGND")
+        writer.attribute("related_power_pin", "VPWR")
+        writer.attribute("rise_capacitance", pin.rise_capacitance)
+    else:
+        writer.attribute("direction", "output")
+        writer.attribute("function", pin.function)
+        writer.attribute("power_down_function", "(!VPWR + VGND)")
+        writer.attribute("related_ground_pin", "VGND")
+        writer.attribute("related_power_pin", "VPWR")
+        if pin.three_state:
+            writer.attribute("three_state", pin.three_state)
+        for group in pin.timing:
+            write_timing(writer, group)
+    writer.close()
+
+
+def write_cell(writer, cell):
+    writer.open(f'cell ("{cell.full_name}")')
+    writer.attribute("area", cell.area)
+    for name, attributes in PG_PINS:
+        writer.open(f'pg_pin ("{name}")')
+        for key, value in attributes.items():
+            writer.attribute(key, value)
+        writer.close()
+    for name in sorted(cell.pins):
+        write_pin(writer, cell.pins[name])
+    writer.close()
+
+
+def write_header(writer, header, templates):
+    attributes = header.attributes
+    writer.line("technology(\"cmos\");")
+    writer.attribute("delay_model", "table_lookup")
+    for name in UNIT_ATTRIBUTES:
+        writer.attribute(name, attributes[name])
+    load_value, load_unit = attributes["capacitive_load_unit"]
+    writer.line(f'capacitive_load_unit({number(load_value)}, "{load_unit}");')
+    writer.attribute("default_operating_conditions", header.operating_name)
+    writer.open(f'operating_conditions ("{header.operating_name}")')
+    for name, value in header.operating.items():
+        writer.attribute(name, value)
+    writer.close()
+    for name, (rows, columns) in sorted(templates.items()):
+        writer.open(f'lu_table_template ("{name}")')
+        writer.attribute("variable_1", "input_net_transition")
+        writer.attribute("variable_2", "total_output_net_capacitance")
+        writer.close()
+    for name, volts in header.voltage_map.items():
+        writer.line(f'voltage_map("{name}", {number(volts)});')
+    for name in sorted(HEADER_ATTRIBUTES):
+        if name in UNIT_ATTRIBUTES or name == "capacitive_load_unit":
+            continue
+        writer.attribute(name, attributes[name])
+
+
+def library_text(header, cells, command):
+    """The whole library: header matched to the shipped one, then each cell."""
+    templates = {}
+    for cell in cells:
+        for pin in cell.pins.values():
+            for group in pin.timing:
+                for table in group.tables.values():
+                    templates[template_name(table)] = (len(table.index_1), len(table.index_2))
+    writer = Writer()
+    writer.line(f"/* Generated by EMRIX with '{command}'. Do not edit. */")
+    writer.open(f'library ("{library_name(header)}")')
+    write_header(writer, header, templates)
+    for cell in cells:
+        write_cell(writer, cell)
+    writer.close()
+    return writer.text()
