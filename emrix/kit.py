@@ -80,6 +80,13 @@ def _clean(value):
     return str(value).strip('"')
 
 
+def _number(path, name, value):
+    try:
+        return float(value)
+    except (TypeError, ValueError):
+        raise KitError(f"{path}: {name} is not a number: {value!r}") from None
+
+
 def _header_text(text, path):
     """Cut the library text at its first cell and close the group."""
     match = re.search(r"^\s*cell\s*\(", text, re.MULTILINE)
@@ -93,9 +100,9 @@ def read_header(path):
     path = Path(path)
     if not path.is_file():
         raise KitError(f"{path}: shipped Liberty not found")
-    text = path.read_text(errors="replace")
+    text = _header_text(path.read_text(errors="replace"), path)
     try:
-        library = parse_liberty(_header_text(text, path))
+        library = parse_liberty(text)
     except Exception as error:
         raise KitError(f"{path}: Liberty header does not parse: {error}") from error
     if library.group_name != "library":
@@ -107,6 +114,8 @@ def read_header(path):
         if value is None:
             raise KitError(f"{path}: header lacks {name}")
         attributes[name] = _clean(value)
+        if not name.endswith("_unit"):
+            attributes[name] = _number(path, name, attributes[name])
 
     groups = library.get_groups("operating_conditions")
     if len(groups) != 1:
@@ -117,12 +126,14 @@ def read_header(path):
         if value is None:
             raise KitError(f"{path}: operating_conditions lacks {name}")
         operating[name] = _clean(value)
+        if name != "tree_type":
+            operating[name] = _number(path, f"operating_conditions {name}", operating[name])
 
     voltage_map = {}
     for attribute in library.attributes:
         if attribute.name == "voltage_map":
             name, volts = _clean(attribute.value)
-            voltage_map[name] = float(volts)
+            voltage_map[name] = _number(path, f"voltage_map {name}", volts)
 
     return Header(
         library=_clean(library.args[0]),

@@ -20,9 +20,6 @@ LIBRARY = re.compile(r"^\s*\.lib\s+(\S+)\s+(\S+)", re.IGNORECASE)
 SECTION = re.compile(r"^\s*\.lib\s+(\S+)\s*$", re.IGNORECASE)
 SECTION_END = re.compile(r"^\s*\.endl\b", re.IGNORECASE)
 
-_file_digests = {}
-
-
 class RunError(Exception):
     pass
 
@@ -84,21 +81,20 @@ def included_files(lines, base, seen=None):
     return seen
 
 
-def file_digest(path):
-    status = path.stat()
-    key = (path, status.st_mtime_ns, status.st_size)
-    if key not in _file_digests:
-        _file_digests[key] = hashlib.sha256(path.read_bytes()).hexdigest()
-    return _file_digests[key]
+def deck_key(deck_text, options="", base=".", digests=None):
+    """SHA-256 of the deck text, the bytes of every file it includes and the options.
 
-
-def deck_key(deck_text, options="", base="."):
-    """SHA-256 of the deck text, the bytes of every file it includes and the options."""
+    Pass one digests dict to share file hashes between the decks of one run; a file
+    is read again in every run, since a time stamp can hide an edit.
+    """
+    digests = {} if digests is None else digests
     digest = hashlib.sha256()
     digest.update(deck_text.encode())
     for path, section in included_files(deck_text.splitlines(), base):
+        if path not in digests:
+            digests[path] = hashlib.sha256(path.read_bytes()).hexdigest()
         digest.update(f"\n{path.name}:{section}:".encode())
-        digest.update(file_digest(path).encode())
+        digest.update(digests[path].encode())
     digest.update(f"\noptions:{options}".encode())
     return digest.hexdigest()
 
@@ -151,7 +147,8 @@ def simulate(key, deck_text, folder_root):
     output = result.stdout + result.stderr
     (Path(folder) / "ngspice.log").write_text(output)
     if result.returncode != 0:
-        tail = " | ".join(output.strip().splitlines()[-5:])
+        lines = output.strip().splitlines()
+        tail = " | ".join(([line for line in lines if FAILURE.search(line)] + lines[-3:])[:6])
         raise RunError(f"ngspice exited with {result.returncode} in {folder}: {tail}")
     try:
         points = parse_output(output, folder)
@@ -183,7 +180,8 @@ class Runner:
 
     def run(self, decks, options=""):
         """Run (label, deck text) pairs; returns {label: result} in input order."""
-        keyed = [(label, deck_key(text, options), text) for label, text in decks]
+        digests = {}
+        keyed = [(label, deck_key(text, options, digests=digests), text) for label, text in decks]
         results = {}
         total = len(keyed)
         finished = 0

@@ -1,0 +1,2 @@
+* Read only by the ss section
+.param slow_only = 3

@@ -1,0 +1,3 @@
+* First level, read by the tt section
+.include "../../deeper/b.spice"
+.param first_level = 1
