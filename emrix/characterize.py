@@ -1,7 +1,9 @@
 """Characterisation of a library at one corner"""
 
 import json
+import re
 import resource
+import subprocess
 import time
 import tomllib
 from pathlib import Path
@@ -17,6 +19,15 @@ GRID_KEYS = {"extra_slews", "extra_loads"}
 
 class ConfigError(Exception):
     pass
+
+
+def tool_versions():
+    """The ngspice version and the source commit, for the run record."""
+    ngspice = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+    match = re.search(r"ngspice-\S+", ngspice)
+    version = match.group(0) if match else "unknown"
+    commit = subprocess.run(["git", "describe", "--always", "--dirty=+changes"], capture_output=True, text=True)
+    return version, commit.stdout.strip() if commit.returncode == 0 else "not a git checkout"
 
 
 def load_config(path):
@@ -85,7 +96,10 @@ def characterize(config, build="build", jobs=None, cells_dir="cells", command="e
     path.write_text(liberty.library_text(header, models, command))
 
     transients = sum(len(result["points"]) for result in results.values())
+    ngspice, commit = tool_versions()
     summary = {
+        "commit": commit,
+        "ngspice": ngspice,
         "corner": kit.corner,
         "library": str(path),
         "cells": list(config["cells"]),

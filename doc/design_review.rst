@@ -1,0 +1,60 @@
+Design review
+=============
+
+This table holds every finding of EMRIX design review, first round (sections Ordinary operation, Limits, errors and mode changes, and Budgets) and the three cases of the second review, R2-1 to R2-3. For each finding you find the test or run that covers it, or the row of ``signoff/pending`` that holds it while the part is not built yet. A test is named by its file and function, and a row by its key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Finding
+     - Case
+     - Covered by
+   * - O1
+     - A falling A1 input of a221oi_1 at a mid-grid point gives receiver_capacitance1 of 1.68 fF over the 20 to 50% voltage window against 1.93 fF over the first half of the edge in time, which swaps every fall table.
+     - Pending as for L1, in ``release1:ccs:receiver_capacitance`` and ``release1:proof:receiver``.
+   * - O2
+     - When TE_B of ebufn_2 rises into a bare load, Z starts from its floating level instead of a rail and misses its 50% crossing, so the enable group has no measure.
+     - Pending as for L2, in ``release1:cell:sky130_fd_sc_hd__ebufn_2/tt``.
+   * - O3
+     - The kit's load index for ebufn_2 Z begins 0.0027537 pF above the bare load, so a table written on the bare load reads 31% slow on a rise at 0.5 fF.
+     - Pending as for L3, in ``release1:cell:sky130_fd_sc_hd__ebufn_2/tt`` and ``release1:limits:derivation``.
+   * - O4
+     - A template patch that moved the receiver thresholds gave no drift, because the thresholds were not in the deck.
+     - Pending as for L4, in ``release1:ccs:receiver_capacitance``, ``release2:bench`` and ``release2:fault:template_thresholds``.
+   * - O5
+     - A clkinv_8 fall at the largest load, reduced to knots that hold only the charge and the 50% crossing, leaves the 20 to 80% slew 5% off, so playback fails on slew at unseen points.
+     - Pending in ``release1:ccs:output_current`` (the knot rule and its test on a hand-built waveform) and ``release1:proof:playback``.
+   * - L1
+     - For a falling A of clkinv_8 at 0.28 ns and 20 fF, windows picked by threshold name give receiver_capacitance1_fall the second half of the edge (13.9 fF against 21.7 fF measured), which plants a swap in every fall table.
+     - Pending in ``release1:ccs:receiver_capacitance``, ``release1:proof:receiver`` and ``release1:fault:receiver_swap``.
+   * - L2
+     - With its driver off, ebufn_2 Z floats to 1.35 V with A high or 0.45 V with A low, so enable edges never cross 50% and a disable into a bare capacitor never moves.
+     - Pending in ``release1:cell:sky130_fd_sc_hd__ebufn_2/tt``.
+   * - L3
+     - OpenSTA adds C_Z of 2.75 fF to the net of ebufn_2 Z, so tables indexed by the bare load read 3.25 fF at a 0.5 fF load and run 2.75 fF past their last index at max_capacitance.
+     - Pending in ``release1:cell:sky130_fd_sc_hd__ebufn_2/tt``, ``release1:limits:derivation`` and ``release1:lint``.
+   * - L4
+     - A planted receiver-threshold patch showed no drift, because the thresholds lived only in Python and the proof deck and both sides of the bench read one template folder.
+     - Pending in ``release1:ccs:receiver_capacitance``, ``release2:bench`` and ``release2:fault:template_thresholds``.
+   * - L5
+     - Copying the model tree for the cache proof changes the .lib path in every deck, so every deck misses with no byte changed and a key blind to file content still passes.
+     - The cache key is covered by ``tests/test_runs.py::test_included_files_follow_sections``, ``tests/test_runs.py::test_key_changes_two_levels_down`` and ``tests/test_runs.py::test_key_unchanged_for_other_section``. The proof on a copy of the kit tree is pending in ``release2:bench:cache_proof``.
+   * - B1
+     - One CI run would characterise the six tt cells seven times over, about 100 minutes on 2 cores.
+     - ``.ci/run`` fails when ``make test`` runs past 55 minutes, and ``reports/tt_first_cells.md`` gives the core-seconds of the tt characterisation. The release 2 runs on the fixed sample are pending in ``release2:bench``, ``release2:bench:cache_proof`` and ``release2:fault:template_thresholds``.
+   * - B2
+     - Full wrdata output of seven runs fills 2 to 4 GB, and past 3 GB signoff's fault copies leave out files over 1 MB, so every deck misses there.
+     - ``make test``, which ``.ci/run`` calls, fails when ``build/`` passes 1 GB. The release 2 runs are pending in ``release2:bench``, ``release2:bench:cache_proof`` and ``release2:fault:template_thresholds``.
+   * - B3
+     - In the last slew interval of a221oi_1, bilinear delay error reaches 4.6% at small loads and a plain 20-knot reduction adds more, so playback at unseen points there passes 5%.
+     - ``configs/tt.toml`` adds the slew points 0.45 and 1.0 ns to a221oi_1, and signoff's arcs check judges each table between grid points. The playback gate and the knot test are pending in ``release1:proof:playback`` and ``release1:ccs:output_current``.
+   * - R2-1
+     - The bench can't compare two versions of a model file, because both configurations load the single kit root.
+     - Pending in ``release2:bench``.
+   * - R2-2
+     - The CCS currents of a pin with its own capacitance, such as ebufn_2 Z, lack the charge of C_Z that their total_output_net_capacitance index includes, so each vector must be scaled by (deck load + C_Z) / deck load, and playback and the charge check must use the written index as their capacitor.
+     - Pending in ``release1:ccs:output_current`` and ``release1:proof:charge``.
+   * - R2-3
+     - The slew index of receiver_capacitance1 can end below those of the other tables, so max_transition must include it.
+     - Pending in ``release1:limits:derivation``.
