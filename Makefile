@@ -1,0 +1,27 @@
+# EMRIX install and test
+
+SHELL := /bin/bash
+.SHELLFLAGS := -euo pipefail -c
+PYTHON := python3
+BUILD_LIMIT_BYTES := 1000000000
+
+.PHONY: characterize test install library
+
+# Install, then characterise the tt library into build/lib/tt
+characterize: install library
+
+library:
+	$(PYTHON) -m emrix characterize --corner tt
+
+# Run the tests, then signoff, then list the open items
+test: library
+	$(PYTHON) -m pytest -q
+	signoff run signoff/emrix.toml | tee build/signoff.log
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "make: signoff ended without PASS or OPEN"; exit 1; }
+	@if [ -f signoff/pending ]; then echo "Open items in signoff/pending:"; cat signoff/pending; else echo "make: signoff/pending is missing"; exit 1; fi
+	@size=$$(du -sb build | cut -f1); echo "build/ holds $$size bytes"; \
+	if [ "$$size" -gt $(BUILD_LIMIT_BYTES) ]; then echo "make: build/ passes 1 GB"; exit 1; fi
+
+# Install EMRIX and its test tools into the python3 on PATH
+install:
+	$(PYTHON) -m pip install -e ".[test]"
