@@ -5,7 +5,7 @@ This report gives the typical-corner characterisation of the cells in configs/tt
 
 ## Run
 
-You can repeat the run with these commands from the repository root. The commit and the ngspice version are read when the report is generated, because run.json does not record them.
+You can repeat the run with these commands from the repository root. The commit and the ngspice version are those that run.json recorded for the characterisation.
 
 ```
 python3 -m emrix characterize --corner tt
@@ -15,14 +15,14 @@ python3 scripts/report_tt.py
 
 | Item | Value |
 |---|---|
-| Commit | `806d206+changes` |
+| Commit | `c5d1cde` |
 | ngspice | ngspice-45 |
 | Cells | clkinv_8, nor3b_4, a221oi_1 |
 | Library | `build/lib/tt/emrix_sky130_fd_sc_hd__tt_025C_1v80.lib` |
 
 | Decks | Simulated | From the cache | Points | Core-seconds | Wall seconds |
 |---|---|---|---|---|---|
-| 25 | 21 | 4 | 3038 | 339.2 | 52.1 on 8 jobs |
+| 25 | 25 | 0 | 3038 | 433.4 | 64.6 on 8 jobs |
 
 A point is one transient at one slew, load and input edge. Core-seconds are the processor time of the ngspice processes that ran, so decks taken from the cache add none.
 
