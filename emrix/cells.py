@@ -139,7 +139,11 @@ class Pin:
 
 @dataclass
 class Arc:
-    """One timing group: an input switching under one side state."""
+    """One timing group: an input switching under one side state.
+
+    A three-state group is measured on one input edge only, and its output
+    moves between the driven level and high impedance.
+    """
 
     cell: str
     related_pin: str
@@ -147,6 +151,8 @@ class Arc:
     side: dict
     sense: str
     timing_type: str = "combinational"
+    edges: tuple = ("rise", "fall")
+    level: int = None
 
     @property
     def when(self):
@@ -159,9 +165,17 @@ class Arc:
     @property
     def label(self):
         side = "".join(f"_{name}{int(level)}" for name, level in self.side.items())
-        return f"{self.cell}__{self.related_pin}_{self.output}{side}"
+        kind = {"combinational": ""}.get(self.timing_type, "_" + self.timing_type.removeprefix("three_state_"))
+        return f"{self.cell}__{self.related_pin}_{self.output}{kind}{side}"
 
     def output_edge(self, input_edge):
+        """Liberty edge of the output tables that an input edge fills."""
+        if input_edge not in self.edges:
+            raise CellError(f"{self.label}: no {input_edge} input edge")
+        if self.timing_type == "three_state_enable":
+            return "rise" if self.level else "fall"
+        if self.timing_type == "three_state_disable":
+            return "fall" if self.level else "rise"
         if self.sense == "positive_unate":
             return input_edge
         return "fall" if input_edge == "rise" else "rise"
@@ -205,6 +219,54 @@ class Cell:
                     sense = "positive_unate" if high else "negative_unate"
                     arcs.append(Arc(self.name, related, output, side, sense))
         return arcs
+
+    def three_state_arcs(self):
+        """Enable and disable groups of each three-state output.
+
+        An input of the three_state expression has a pair of groups under every
+        assignment of the other inputs for which it alone switches the output
+        between driven and high impedance. The enabling edge is the one that makes
+        the expression false; the output then drives its function's level.
+        """
+        arcs = []
+        for output in self.outputs:
+            pin = self.pins[output]
+            if not pin.three_state:
+                continue
+            for related in self.inputs:
+                others = [name for name in self.inputs if name != related]
+                for levels in itertools.product((0, 1), repeat=len(others)):
+                    side = dict(zip(others, levels))
+                    off_low = pin.three_state({**side, related: 0})
+                    off_high = pin.three_state({**side, related: 1})
+                    if off_low == off_high:
+                        continue
+                    enable = "fall" if off_high else "rise"
+                    disable = "rise" if enable == "fall" else "fall"
+                    level = int(pin.function({**side, related: 0 if off_high else 1}))
+                    arcs.append(Arc(self.name, related, output, side,
+                                    "positive_unate" if enable == "rise" else "negative_unate",
+                                    "three_state_enable", (enable,), level))
+                    arcs.append(Arc(self.name, related, output, side,
+                                    "positive_unate" if disable == "rise" else "negative_unate",
+                                    "three_state_disable", (disable,), level))
+        return arcs
+
+    def driver_off_states(self):
+        """Each three-state output with every input state that turns its driver off."""
+        states = []
+        for output in self.outputs:
+            three_state = self.pins[output].three_state
+            if not three_state:
+                continue
+            for levels in itertools.product((0, 1), repeat=len(self.inputs)):
+                state = dict(zip(self.inputs, levels))
+                if three_state(state):
+                    states.append((output, state))
+        return states
+
+    def timing_arcs(self):
+        return self.arcs() + self.three_state_arcs()
 
 
 def load_cell(path):

@@ -51,9 +51,9 @@ def load_config(path):
     return config
 
 
-def cell_grid(kit, name, config):
-    """The kit's index points of a cell with the configuration's added points."""
-    slews, loads = kit.grid(name)
+def cell_grid(kit, name, output, config):
+    """The kit's index points of a cell output with the configuration's added points."""
+    slews, loads = kit.grid(name, output)
     extra = config.get("grid", {}).get(name, {})
     slews = sorted(set(slews) | set(extra.get("extra_slews", [])))
     loads = sorted(set(loads) | set(extra.get("extra_loads", [])))
@@ -69,16 +69,23 @@ def characterize(config, build="build", jobs=None, cells_dir="cells", command="e
           f"header of {kit.shipped_liberty.name}", flush=True)
 
     # derive arcs and render decks
-    plans = []
+    plans, deck_texts = [], []
     for name in config["cells"]:
         cell = load_cell(Path(cells_dir) / f"{name}.toml")
         check_ports(cell, kit.subckt_ports(name))
-        grid = cell_grid(kit, name, config)
-        arcs = cell.arcs()
-        print(f"  {name}: {len(arcs)} timing groups on a {len(grid.slews)} by {len(grid.loads)} grid", flush=True)
-        plans.append((cell, grid, arcs))
-    deck_texts = [(arc.label, decks.arc_deck(arc, cell, kit, header, grid, options))
-                  for cell, grid, arcs in plans for arc in arcs]
+        grids = {output: cell_grid(kit, name, output, config) for output in cell.outputs}
+        arcs = cell.timing_arcs()
+        for arc in arcs:
+            deck_texts.append((arc.label, decks.arc_deck(arc, cell, kit, header, grids[arc.output], options)))
+        capacitance_labels = {}
+        for output, side in cell.driver_off_states():
+            label = f"{name}__{output}_capacitance" + "".join(f"_{pin}{level}" for pin, level in side.items())
+            slew = grids[output].slews[model.pin_charge_point(grids[output])[0]]
+            deck_texts.append((label, decks.tristate_cap_deck(cell, output, side, kit, header, slew, options)))
+            capacitance_labels.setdefault(output, []).append(label)
+        sizes = ", ".join(f"{output} {len(grid.slews)} by {len(grid.loads)}" for output, grid in grids.items())
+        print(f"  {name}: {len(arcs)} timing groups, grids {sizes}", flush=True)
+        plans.append((cell, grids, arcs, capacitance_labels))
 
     # simulate
     runner = Runner(build=build, jobs=jobs)
@@ -89,7 +96,8 @@ def characterize(config, build="build", jobs=None, cells_dir="cells", command="e
     core_seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
     # build models and write
-    models = [model.build_cell(cell, kit, header, grid, arcs, results) for cell, grid, arcs in plans]
+    models = [model.build_cell(cell, kit, header, grids, arcs, results, capacitance_labels)
+              for cell, grids, arcs, capacitance_labels in plans]
     out = Path(build) / "lib" / kit.corner
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"{liberty.library_name(header)}.lib"

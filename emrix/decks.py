@@ -16,6 +16,12 @@ SETTLE_FLOOR = 50e-12
 MAX_TRIES = 10
 SETTLED_FRACTION = 0.01
 
+# Three-state settings: the pull keeps a driven output within 5% of its rail at tt
+PULL_RESISTANCE = 100e3
+DISABLE_MOVE = 0.1
+CAPACITANCE_STEP = 1e-12
+CAPACITANCE_SETTLE = 1e-9
+
 
 @dataclass
 class Grid:
@@ -63,12 +69,13 @@ def edge_fields(prefix, input_edge, output_edge, header):
     }
 
 
-def arc_deck(arc, cell, kit, header, grid, options="", folder=None):
-    """Render arc.sp for one timing group over every slew and load point."""
-    side_sources = "\n".join(
-        f"vside_{name} {name} 0 {number(header.vdd if level else 0)}" for name, level in arc.side.items()
-    )
-    fields = {
+def side_sources(side, header):
+    lines = [f"vside_{name} {name} 0 {number(header.vdd if level else 0)}" for name, level in side.items()]
+    return "\n".join(lines) or "* none"
+
+
+def common_fields(arc, cell, kit, header, grid, options):
+    return {
         "label": arc.label,
         "model_library": kit.model_library,
         "section": kit.section,
@@ -79,7 +86,7 @@ def arc_deck(arc, cell, kit, header, grid, options="", folder=None):
         "vdd": number(header.vdd),
         "related": arc.related_pin,
         "output": arc.output,
-        "side_sources": side_sources or "* none",
+        "side_sources": side_sources(arc.side, header),
         "ports": " ".join(cell.ports),
         "cell": kit.full_name(cell.name),
         "start": number(START),
@@ -92,6 +99,74 @@ def arc_deck(arc, cell, kit, header, grid, options="", folder=None):
         "max_step": number(MAX_STEP),
         "max_tries": MAX_TRIES,
     }
+
+
+def arc_deck(arc, cell, kit, header, grid, options="", folder=None):
+    """Render the deck of one timing group over every slew and load point."""
+    if arc.timing_type == "three_state_enable":
+        return enable_deck(arc, cell, kit, header, grid, options, folder)
+    if arc.timing_type == "three_state_disable":
+        return disable_deck(arc, cell, kit, header, grid, options, folder)
+    fields = common_fields(arc, cell, kit, header, grid, options)
     for input_edge in ("rise", "fall"):
         fields.update(edge_fields(input_edge, input_edge, arc.output_edge(input_edge), header))
     return template("arc.sp", folder).substitute(fields)
+
+
+def single_edge_fields(arc, cell, kit, header, grid, options):
+    """Fields of a deck that times one input edge of a three-state group."""
+    (edge,) = arc.edges
+    fields = common_fields(arc, cell, kit, header, grid, options)
+    fields.update(edge_fields("edge", edge, arc.output_edge(edge), header))
+    rising = edge == "rise"
+    fields.update({
+        "edge": edge,
+        "from_level": number(0 if rising else header.vdd),
+        "to_level": number(header.vdd if rising else 0),
+    })
+    return fields
+
+
+def enable_deck(arc, cell, kit, header, grid, options="", folder=None):
+    """Render enable.sp: the output starts at the rail opposite its driven level."""
+    fields = single_edge_fields(arc, cell, kit, header, grid, options)
+    fields["output_start"] = number(0 if arc.level else header.vdd)
+    return template("enable.sp", folder).substitute(fields)
+
+
+def disable_deck(arc, cell, kit, header, grid, options="", folder=None):
+    """Render disable.sp: a pull resistor to the opposite rail moves the released output."""
+    fields = single_edge_fields(arc, cell, kit, header, grid, options)
+    move = DISABLE_MOVE * header.vdd
+    fields.update({
+        "pull_resistance": number(PULL_RESISTANCE),
+        "pull_level": number(0 if arc.level else header.vdd),
+        "move": f"- {number(move)}" if arc.level else f"+ {number(move)}",
+        "passed": "<" if arc.level else ">",
+    })
+    return template("disable.sp", folder).substitute(fields)
+
+
+def tristate_cap_deck(cell, output, side, kit, header, slew, options="", folder=None):
+    """Render tristate_cap.sp: charge into a three-state output with its driver off."""
+    ramp = slew * 1e-9 * header.slew_derate / (header.pct("slew_upper_threshold_pct", "rise")
+                                               - header.pct("slew_lower_threshold_pct", "rise"))
+    fields = {
+        "output": output,
+        "cell": kit.full_name(cell.name),
+        "model_library": kit.model_library,
+        "section": kit.section,
+        "netlist": kit.netlist,
+        "temperature": number(header.temperature),
+        "seed": SEED,
+        "options": options,
+        "vdd": number(header.vdd),
+        "side_sources": side_sources(side, header),
+        "ports": " ".join(cell.ports),
+        "start": number(START),
+        "slew": number(slew * 1e-9),
+        "ramp": number(ramp),
+        "step": number(MIN_STEP),
+        "stop": number(START + ramp + CAPACITANCE_SETTLE),
+    }
+    return template("tristate_cap.sp", folder).substitute(fields)

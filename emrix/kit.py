@@ -144,6 +144,17 @@ def read_header(path):
     )
 
 
+def _index(group, name, where):
+    """First index vector of the tables in a group."""
+    for table in group.groups:
+        value = table.get(name)
+        if value is not None:
+            value = _clean(value)
+            text = ",".join(value) if isinstance(value, list) else str(value)
+            return [float(point) for point in text.split(",")]
+    raise KitError(f"{where}: no {name}")
+
+
 def cell_group_text(text, cell):
     """Return the text of one cell group of a Liberty file."""
     match = re.search(r'^\s*cell\s*\(\s*"?%s"?\s*\)\s*\{' % re.escape(cell), text, re.MULTILINE)
@@ -211,17 +222,28 @@ class Kit:
             self._shipped_text = path.read_text(errors="replace")
         return self._shipped_text
 
-    def grid(self, cell):
-        """Slew and load index points of the shipped cell_rise tables of a cell.
+    def grid(self, cell, output):
+        """Slew and bare load index points of one output pin of a cell.
 
-        Only index vectors are read; they place the grid, they are no values.
+        The slews come from the pin's first timing table. The loads come from its
+        internal_power table, whose index is the load capacitor alone even where the
+        timing index adds the pin's own capacitance. Only index vectors are read;
+        they place the grid, they are no values.
         """
         text = cell_group_text(self.shipped_cell_text(), self.full_name(cell))
-        match = re.search(r'cell_rise\s*\([^)]*\)\s*\{\s*index_1\s*\(\s*"([^"]+)"\s*\)\s*;\s*index_2\s*\(\s*"([^"]+)"', text)
-        if not match:
-            raise KitError(f"{cell}: no cell_rise index in the shipped Liberty")
-        slews = [float(value) for value in match.group(1).split(",")]
-        loads = [float(value) for value in match.group(2).split(",")]
+        try:
+            group = parse_liberty("library (shipped) {\n" + text + "\n}\n").get_groups("cell")[0]
+        except Exception as error:
+            raise KitError(f"{cell}: shipped cell group does not parse: {error}") from error
+        pins = [pin for pin in group.get_groups("pin") if _clean(pin.args[0]) == output]
+        if len(pins) != 1:
+            raise KitError(f"{cell}: no pin {output} in the shipped Liberty")
+        timing = pins[0].get_groups("timing")
+        power = pins[0].get_groups("internal_power")
+        if not timing or not power:
+            raise KitError(f"{cell} {output}: the shipped pin lacks a timing or internal_power group")
+        slews = _index(timing[0], "index_1", f"{cell} {output} timing")
+        loads = _index(power[0], "index_2", f"{cell} {output} internal_power")
         return slews, loads
 
     def area(self, cell):

@@ -4,10 +4,6 @@ import math
 
 import numpy as np
 
-# EMRIX_POINT values after slew and load
-DELAY, TRANSITION, PIN_CHARGE, STOP = range(4)
-
-
 class MeasureError(Exception):
     pass
 
@@ -20,26 +16,26 @@ def _index(value, grid, scale, what):
     raise MeasureError(f"{what} {value:g} is not a grid point")
 
 
-def point_tables(points, grid, edge):
-    """Delay, slew and pin charge arrays (slew by load) of one input edge.
+def point_tables(points, grid, edge, names=("cell_delay", "transition", "pin_charge")):
+    """Arrays (slew by load) of the named measures of one input edge.
 
-    Every grid point must have exactly one measured point.
+    Every grid point must have exactly one measured point with every name.
     """
     shape = (len(grid.slews), len(grid.loads))
-    tables = {name: np.full(shape, np.nan) for name in ("delay", "transition", "pin_charge")}
+    tables = {name: np.full(shape, np.nan) for name in names}
     seen = np.zeros(shape, dtype=int)
     for point in points:
         if point["edge"] != edge:
             continue
         values = point["values"]
-        if len(values) != 4:
-            raise MeasureError(f"point {point['index']}: expected 4 measures, got {len(values)}")
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise MeasureError(f"point {point['index']}: no measure {', '.join(missing)}")
         row = _index(point["slew"], grid.slews, 1e-9, "slew")
         column = _index(point["load"], grid.loads, 1e-12, "load")
         seen[row, column] += 1
-        tables["delay"][row, column] = values[DELAY]
-        tables["transition"][row, column] = values[TRANSITION]
-        tables["pin_charge"][row, column] = values[PIN_CHARGE]
+        for name in names:
+            tables[name][row, column] = values[name]
     if (seen != 1).any():
         missing = int((seen == 0).sum())
         repeated = int((seen > 1).sum())

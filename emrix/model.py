@@ -9,18 +9,26 @@ from emrix import measure
 
 @dataclass
 class Table:
-    """One Liberty table: values indexed by input_net_transition (ns) and load (pF)."""
+    """One Liberty table: values indexed by input_net_transition (ns) and load (pF).
+
+    A table with no index is a scalar. load_offset is the pin's own capacitance
+    that index_2 carries on top of the deck's load capacitor.
+    """
 
     kind: str
     index_1: np.ndarray
     index_2: np.ndarray
     values: np.ndarray
+    load_offset: float = 0.0
 
     def __post_init__(self):
         self.index_1 = np.asarray(self.index_1, dtype=float)
         self.index_2 = np.asarray(self.index_2, dtype=float)
         self.values = np.asarray(self.values, dtype=float)
-        if self.values.shape != (len(self.index_1), len(self.index_2)):
+        if not len(self.index_1) and not len(self.index_2):
+            if self.values.shape != ():
+                raise ValueError(f"{self.kind}: a scalar table holds one value")
+        elif self.values.shape != (len(self.index_1), len(self.index_2)):
             raise ValueError(f"{self.kind}: values {self.values.shape} do not fit the index "
                              f"{len(self.index_1)} by {len(self.index_2)}")
 
@@ -39,6 +47,7 @@ class PinModel:
     three_state: str = None
     rise_capacitance: float = None
     fall_capacitance: float = None
+    own_capacitance: float = None
     timing: list = field(default_factory=list)
 
     @property
@@ -54,13 +63,74 @@ class CellModel:
     pins: dict
 
 
+def add_pin_capacitance(pin, capacitance):
+    """Give an output pin its own capacitance and write every load index as the total.
+
+    OpenSTA adds a driver pin's capacitance to its net, so a table must be read at
+    the deck's load capacitor plus that capacitance.
+    """
+    if capacitance <= 0:
+        raise measure.MeasureError(f"{pin.name}: own capacitance {capacitance} pF is not positive")
+    pin.own_capacitance = capacitance
+    for group in pin.timing:
+        for table in group.tables.values():
+            if len(table.index_2):
+                table.index_2 = table.index_2 + capacitance
+                table.load_offset += capacitance
+
+
 def pin_charge_point(grid):
     """Grid point whose input charge gives the pin capacitance: middle slew, least load."""
     return len(grid.slews) // 2, 0
 
 
-def build_cell(cell, kit, header, grid, arcs, results):
-    """Tables per timing group and capacitance per input pin from the arc runs."""
+def three_state_capacitance(results, labels, vdd):
+    """Own capacitance of a three-state output with its driver off, worst side state.
+
+    The mean of the largest rise and the largest fall charge over swing, in pF.
+    """
+    rise, fall = [], []
+    for label in labels:
+        points = {point["edge"]: point for point in results[label]["points"]}
+        if set(points) != {"rise", "fall"}:
+            raise measure.MeasureError(f"{label}: expected one rise and one fall charge")
+        rise.append(measure.pin_capacitance_pf(points["rise"]["values"]["pin_charge"], "rise", vdd).item())
+        fall.append(measure.pin_capacitance_pf(points["fall"]["values"]["pin_charge"], "fall", vdd).item())
+    if not rise:
+        raise measure.MeasureError("no capacitance run for a three-state output")
+    return (max(rise) + max(fall)) / 2
+
+
+def timing_group(arc, points, grid, header):
+    """Tables of one timing group, and the pin charge of each input edge."""
+    group = TimingGroup(arc)
+    charges = {}
+    charge_row, charge_column = pin_charge_point(grid)
+    for input_edge in arc.edges:
+        output_edge = arc.output_edge(input_edge)
+        if arc.timing_type == "three_state_disable":
+            tables = measure.point_tables(points, grid, input_edge, ("cell_delay", "pin_charge"))
+
+            # A released output drives no edge of its own, so its transition is zero
+            group.tables[f"{output_edge}_transition"] = Table(f"{output_edge}_transition", [], [], 0.0)
+        else:
+            tables = measure.point_tables(points, grid, input_edge)
+            group.tables[f"{output_edge}_transition"] = Table(
+                f"{output_edge}_transition", grid.slews, grid.loads,
+                measure.slew_ns(tables["transition"], header.slew_derate))
+        group.tables[f"cell_{output_edge}"] = Table(
+            f"cell_{output_edge}", grid.slews, grid.loads, measure.delay_ns(tables["cell_delay"]))
+        charges[input_edge] = measure.pin_capacitance_pf(
+            tables["pin_charge"][charge_row, charge_column], input_edge, header.vdd).item()
+    return group, charges
+
+
+def build_cell(cell, kit, header, grids, arcs, results, capacitance_labels=None):
+    """Tables per timing group and capacitance per pin from the runs of one cell.
+
+    grids maps each output to its grid; capacitance_labels maps each three-state
+    output to the labels of its driver-off capacitance runs.
+    """
     pins = {}
     for name, pin in cell.pins.items():
         pins[name] = PinModel(
@@ -70,27 +140,19 @@ def build_cell(cell, kit, header, grid, arcs, results):
             three_state=pin.three_state.text if pin.three_state else None,
         )
 
-    charge_row, charge_column = pin_charge_point(grid)
     for arc in arcs:
-        points = results[arc.label]["points"]
-        group = TimingGroup(arc)
-        for input_edge in ("rise", "fall"):
-            tables = measure.point_tables(points, grid, input_edge)
-            output_edge = arc.output_edge(input_edge)
-            group.tables[f"cell_{output_edge}"] = Table(
-                f"cell_{output_edge}", grid.slews, grid.loads, measure.delay_ns(tables["delay"]))
-            group.tables[f"{output_edge}_transition"] = Table(
-                f"{output_edge}_transition", grid.slews, grid.loads,
-                measure.slew_ns(tables["transition"], header.slew_derate))
+        group, charges = timing_group(arc, results[arc.label]["points"], grids[arc.output], header)
+        pins[arc.output].timing.append(group)
 
-            # take the worst side state for the pin
-            capacitance = measure.pin_capacitance_pf(
-                tables["pin_charge"][charge_row, charge_column], input_edge, header.vdd).item()
-            pin = pins[arc.related_pin]
+        # take the worst side state for the pin
+        pin = pins[arc.related_pin]
+        for input_edge, capacitance in charges.items():
             attribute = f"{input_edge}_capacitance"
             if getattr(pin, attribute) is None or capacitance > getattr(pin, attribute):
                 setattr(pin, attribute, capacitance)
-        pins[arc.output].timing.append(group)
+
+    for output, labels in (capacitance_labels or {}).items():
+        add_pin_capacitance(pins[output], three_state_capacitance(results, labels, header.vdd))
 
     for pin in pins.values():
         if pin.direction == "input" and (pin.rise_capacitance is None or pin.fall_capacitance is None):

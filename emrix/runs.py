@@ -110,25 +110,29 @@ def _read_wave(path):
     return data.astype(np.float32)
 
 
-def parse_output(text, folder):
-    """Measures of each point and its waveform; any failure raises."""
+def parse_output(text, folder, deck_text=""):
+    """Measures of each point, and its waveform where the deck writes one; any failure raises."""
     bad = [line for line in text.splitlines() if FAILURE.search(line)]
     if bad:
         raise RunError("ngspice reported: " + " | ".join(bad[:5]))
+    waves = "wrdata" in deck_text
     points = []
     for line in text.splitlines():
         match = POINT.match(line.strip())
         if not match:
             continue
         index, edge, slew, load, rest = match.groups()
-        values = rest.split()
-        try:
-            numbers = [float(value) for value in values]
-        except ValueError as error:
-            raise RunError(f"unparsed measure line: {line.strip()}") from error
+        values = {}
+        for pair in rest.split():
+            name, _, value = pair.partition("=")
+            try:
+                values[name] = float(value)
+            except ValueError as error:
+                raise RunError(f"unparsed measure line: {line.strip()}") from error
         point = {"index": int(float(index)), "edge": edge, "slew": float(slew), "load": float(load),
-                 "values": numbers}
-        point["wave"] = _read_wave(Path(folder) / f"wave{point['index']}")
+                 "values": values}
+        if waves:
+            point["wave"] = _read_wave(Path(folder) / f"wave{point['index']}")
         points.append(point)
     if not points:
         raise RunError("ngspice printed no measured point")
@@ -151,7 +155,7 @@ def simulate(key, deck_text, folder_root):
         tail = " | ".join(([line for line in lines if FAILURE.search(line)] + lines[-3:])[:6])
         raise RunError(f"ngspice exited with {result.returncode} in {folder}: {tail}")
     try:
-        points = parse_output(output, folder)
+        points = parse_output(output, folder, deck_text)
     except RunError as error:
         raise RunError(f"{error} (deck kept in {folder})") from error
     shutil.rmtree(folder)
@@ -166,6 +170,10 @@ class Runner:
         self.jobs = jobs or os.cpu_count() or 1
         self.memory = Memory(location=str(self.build / "cache"), verbose=0, compress=3)
         self.cached = self.memory.cache(simulate, ignore=["deck_text", "folder_root"])
+
+        # Record the function's code once before the pool starts. Workers that
+        # find a new cache empty would otherwise race to write it.
+        self.cached._check_previous_func_code()
         self.hits = 0
         self.misses = 0
 

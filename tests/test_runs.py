@@ -133,8 +133,8 @@ def test_good_run_is_cached(kit, tmp_path):
     result = runner.run([("inverter", text)])["inverter"]
     points = result["points"]
     assert len(points) == 1
-    assert len(points[0]["values"]) == 2
-    assert all(value > 0 for value in points[0]["values"])
+    assert sorted(points[0]["values"]) == ["cell_delay", "transition"]
+    assert all(value > 0 for value in points[0]["values"].values())
     assert points[0]["wave"].shape[1] == 3
     assert runner.is_cached(run_key)
 

@@ -70,7 +70,7 @@ foreach load ${loads}
     meas tran transition trig v(${output}) val=${rise_slew_first} ${rise_out}=1 targ v(${output}) val=${rise_slew_second} ${rise_out}=1
     meas tran pin_charge integ i(vin) from=${start} to=$&tstop
     meas tran t_settled when v(${output})=${rise_settle_level} cross=last
-    echo EMRIX_POINT $&point rise $slew $load $&cell_delay $&transition $&pin_charge $&tstop
+    echo EMRIX_POINT $&point rise $slew $load cell_delay=$&cell_delay transition=$&transition pin_charge=$&pin_charge tstop=$&tstop
     wrdata wave$&point v(${output}) i(vload)
     let settle = (t_settled - ${start} - ramp) * 1.25
     if settle < ${settle_floor}
@@ -122,7 +122,7 @@ foreach load ${loads}
     meas tran transition trig v(${output}) val=${fall_slew_first} ${fall_out}=1 targ v(${output}) val=${fall_slew_second} ${fall_out}=1
     meas tran pin_charge integ i(vin) from=${start} to=$&tstop
     meas tran t_settled when v(${output})=${fall_settle_level} cross=last
-    echo EMRIX_POINT $&point fall $slew $load $&cell_delay $&transition $&pin_charge $&tstop
+    echo EMRIX_POINT $&point fall $slew $load cell_delay=$&cell_delay transition=$&transition pin_charge=$&pin_charge tstop=$&tstop
     wrdata wave$&point v(${output}) i(vload)
     let settle = (t_settled - ${start} - ramp) * 1.25
     if settle < ${settle_floor}

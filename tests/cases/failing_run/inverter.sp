@@ -22,7 +22,7 @@ set wr_vecnames
 tran 1p 500p
 meas tran cell_delay trig v(a) val=0.9 rise=1 targ v(y) val=${target} fall=1
 meas tran transition trig v(y) val=1.44 fall=1 targ v(y) val=0.36 fall=1
-echo EMRIX_POINT 0 rise 5e-11 5e-15 $&cell_delay $&transition
+echo EMRIX_POINT 0 rise 5e-11 5e-15 cell_delay=$&cell_delay transition=$&transition
 wrdata wave0 v(y) i(vload)
 .endc
 .end
