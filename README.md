@@ -22,7 +22,7 @@ make characterize
 make test
 ```
 
-The first command installs EMRIX and its Python packages into the `python3` on your `PATH` with `python3 -m pip install -e ".[test]"`, since EMRIX is not on PyPI. It then characterises the tt library with `python3 -m emrix characterize --corner tt`. A full run of the three cells is 25 decks and about 3,000 transients, which take 6 to 9 core-minutes of ngspice, or one to two minutes on 8 cores. It writes these files.
+The first command installs EMRIX and its Python packages into the `python3` on your `PATH` with `python3 -m pip install -e ".[test]"`, since EMRIX is not on PyPI. It then characterises the tt library with `python3 -m emrix characterize --corner tt`. A full run of the six cells is 56 decks and about 5,700 transients. The run recorded in `reports/tt_first_cells.md` gives its core-seconds. It writes these files.
 
 | Path | Content |
 |---|---|
@@ -36,15 +36,30 @@ The second command characterises first, which reads every deck from the cache wh
 
 ## The tt library
 
-The tt library holds these cells now.
+The tt library holds six cells. Each is described in `cells/NAME.toml` and listed in `configs/tt.toml`.
 
-| Cell | Configured in |
+| Cell | Outputs | Timing groups |
+|---|---|---|
+| sky130_fd_sc_hd__clkinv_8 | Y | 1 |
+| sky130_fd_sc_hd__nor3b_4 | Y | 3 |
+| sky130_fd_sc_hd__a221oi_1 | Y | 21 |
+| sky130_fd_sc_hd__mux2i_1 | Y | 6 |
+| sky130_fd_sc_hd__fa_2 | COUT, SUM | 18 |
+| sky130_fd_sc_hd__ebufn_2 | Z | 1 combinational, 2 three_state_enable, 2 three_state_disable |
+
+EMRIX derives every timing group from the cell's Boolean functions. Each side state under which an input switches an output gives one group with a complete `when` and a matching `sdf_cond`. The full adder's SUM is non-unate, so each of its inputs has positive and negative groups.
+
+### Three-state output
+
+The three-state buffer needs three things that a plain output does not.
+
+| Measurement | How EMRIX takes it |
 |---|---|
-| sky130_fd_sc_hd__clkinv_8 | `configs/tt.toml`, `cells/clkinv_8.toml` |
-| sky130_fd_sc_hd__nor3b_4 | `configs/tt.toml`, `cells/nor3b_4.toml` |
-| sky130_fd_sc_hd__a221oi_1 | `configs/tt.toml`, `cells/a221oi_1.toml` |
+| three_state_enable | TE_B falls while Z starts at the rail opposite its driven level, set by `.ic`. With the driver off Z floats between the rails and would never cross its thresholds. |
+| three_state_disable | TE_B rises while a 100 kOhm resistor pulls Z toward the opposite rail. The delay runs to the point where Z has moved 10% of VDD from its driven level. The transition of a released output is a scalar zero. |
+| Z capacitance | Charge over swing into Z from a ramp source with TE_B high, in its own deck. |
 
-The library is planned to hold six cells. The other three, sky130_fd_sc_hd__mux2i_1, __fa_2 and __ebufn_2, are open items in `signoff/pending`.
+OpenSTA adds the capacitance of a driver pin to its net, so every load index of Z is written as total_output_net_capacitance, the deck's load capacitor plus the Z capacitance. signoff's arcs check simulates an index as the deck's capacitor and so cannot judge the Z tables. Those items stand in `signoff/pending` under a row whose reason starts with `tool:`, and `tests/test_three_state.py` compares the Z tables with ngspice at the index less the Z capacitance.
 
 ## Repository layout
 
