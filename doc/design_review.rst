@@ -15,10 +15,10 @@ This table holds every finding of EMRIX design review, first round (sections Ord
      - Pending as for L1, in ``release1:ccs:receiver_capacitance`` and ``release1:proof:receiver``.
    * - O2
      - When TE_B of ebufn_2 rises into a bare load, Z starts from its floating level instead of a rail and misses its 50% crossing, so the enable group has no measure.
-     - Pending as for L2, in ``release1:cell:sky130_fd_sc_hd__ebufn_2/tt``.
+     - As for L2.
    * - O3
      - The kit's load index for ebufn_2 Z begins 0.0027537 pF above the bare load, so a table written on the bare load reads 31% slow on a rise at 0.5 fF.
-     - Pending as for L3, in ``release1:cell:sky130_fd_sc_hd__ebufn_2/tt`` and ``release1:limits:derivation``.
+     - As for L3.
    * - O4
      - A template patch that moved the receiver thresholds gave no drift, because the thresholds were not in the deck.
      - Pending as for L4, in ``release1:ccs:receiver_capacitance``, ``release2:bench`` and ``release2:fault:template_thresholds``.
@@ -30,10 +30,10 @@ This table holds every finding of EMRIX design review, first round (sections Ord
      - Pending in ``release1:ccs:receiver_capacitance``, ``release1:proof:receiver`` and ``release1:fault:receiver_swap``.
    * - L2
      - With its driver off, ebufn_2 Z floats to 1.35 V with A high or 0.45 V with A low, so enable edges never cross 50% and a disable into a bare capacitor never moves.
-     - Pending in ``release1:cell:sky130_fd_sc_hd__ebufn_2/tt``.
+     - Enable decks start Z at the opposite rail by ``.ic`` and disable decks pull it with 100 kOhm, covered by ``tests/test_three_state.py::test_enable_deck_starts_at_opposite_rail`` and ``tests/test_three_state.py::test_enable_and_disable_points_against_hand_set_decks``.
    * - L3
      - OpenSTA adds C_Z of 2.75 fF to the net of ebufn_2 Z, so tables indexed by the bare load read 3.25 fF at a 0.5 fF load and run 2.75 fF past their last index at max_capacitance.
-     - Pending in ``release1:cell:sky130_fd_sc_hd__ebufn_2/tt``, ``release1:limits:derivation`` and ``release1:lint``.
+     - Every Z index is written as the deck load plus C_Z, covered by ``tests/test_three_state.py::test_add_pin_capacitance_offsets_every_table`` and ``tests/test_three_state.py::test_written_z_load_index_is_bare_grid_plus_capacitance``. The Z tables are compared with ngspice at the index less C_Z by ``tests/test_three_state.py::test_ebufn_2_arcs_against_separate_runs``, which stands in for signoff's arcs check under the ``tool:`` rows of ``signoff/pending``. The limit and lint parts are pending in ``release1:limits:derivation`` and ``release1:lint``.
    * - L4
      - A planted receiver-threshold patch showed no drift, because the thresholds lived only in Python and the proof deck and both sides of the bench read one template folder.
      - Pending in ``release1:ccs:receiver_capacitance``, ``release2:bench`` and ``release2:fault:template_thresholds``.

@@ -73,9 +73,27 @@ def write_table(writer, table):
     writer.close()
 
 
+CURRENT_TEMPLATE = "ccs_current"
+
+
+def write_vectors(writer, kind, vectors):
+    """One output_current group, a vector per grid point, in ns and mA."""
+    writer.open(f"{kind} ()")
+    for vector in vectors:
+        writer.open(f'vector ("{CURRENT_TEMPLATE}")')
+        writer.attribute("reference_time", vector.reference_time * 1e9)
+        writer.line(f"index_1({quoted([vector.slew * 1e9])});")
+        writer.line(f"index_2({quoted([vector.load * 1e12])});")
+        writer.line(f"index_3({quoted(vector.times * 1e9)});")
+        writer.line(f"values({quoted(vector.currents * 1e3)});")
+        writer.close()
+    writer.close()
+
+
 def write_timing(writer, group):
     arc = group.arc
     entries = [(kind, table) for kind, table in group.tables.items()]
+    entries += [(kind, vectors) for kind, vectors in group.vectors.items()]
     entries += [("related_pin", arc.related_pin), ("timing_sense", arc.sense), ("timing_type", arc.timing_type)]
     if arc.side:
         entries += [("sdf_cond", arc.sdf_cond), ("when", arc.when)]
@@ -83,6 +101,8 @@ def write_timing(writer, group):
     for name, value in sorted(entries, key=lambda entry: entry[0]):
         if isinstance(value, str):
             writer.attribute(name, value)
+        elif isinstance(value, list):
+            write_vectors(writer, name, value)
         else:
             write_table(writer, value)
     writer.close()
@@ -143,6 +163,11 @@ def write_header(writer, header, templates):
         writer.attribute("variable_1", "input_net_transition")
         writer.attribute("variable_2", "total_output_net_capacitance")
         writer.close()
+    writer.open(f'output_current_template ("{CURRENT_TEMPLATE}")')
+    writer.attribute("variable_1", "input_net_transition")
+    writer.attribute("variable_2", "total_output_net_capacitance")
+    writer.attribute("variable_3", "time")
+    writer.close()
     for name, volts in header.voltage_map.items():
         writer.line(f'voltage_map("{name}", {number(volts)});')
     for name in sorted(HEADER_ATTRIBUTES):

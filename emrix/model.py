@@ -1,10 +1,11 @@
 """Timing model of a cell"""
 
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
 
-from emrix import measure
+from emrix import ccs, decks, measure
 
 
 @dataclass
@@ -35,8 +36,11 @@ class Table:
 
 @dataclass
 class TimingGroup:
+    """Tables of one timing group; vectors maps output_current_rise or _fall to ccs.Vector lists."""
+
     arc: object
     tables: dict = field(default_factory=dict)
+    vectors: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -69,7 +73,7 @@ def add_pin_capacitance(pin, capacitance):
     OpenSTA adds a driver pin's capacitance to its net, so a table must be read at
     the deck's load capacitor plus that capacitance.
     """
-    if capacitance <= 0:
+    if not math.isfinite(capacitance) or capacitance <= 0:
         raise measure.MeasureError(f"{pin.name}: own capacitance {capacitance} pF is not positive")
     pin.own_capacitance = capacitance
     for group in pin.timing:
@@ -125,6 +129,42 @@ def timing_group(arc, points, grid, header):
     return group, charges
 
 
+def reference_time(slew, input_edge, header):
+    """Time in seconds at which a deck's input ramp crosses its delay threshold."""
+    lower = header.pct("slew_lower_threshold_pct", input_edge)
+    upper = header.pct("slew_upper_threshold_pct", input_edge)
+    ramp = slew * header.slew_derate / (upper - lower)
+    threshold = header.pct("input_threshold_pct", input_edge)
+    return decks.START + ramp * (threshold if input_edge == "rise" else 1 - threshold)
+
+
+def add_vectors(group, points, grid, header, own_capacitance=0.0):
+    """Reduce the load current of every point of a group to an output_current vector.
+
+    Where the index carries the pin's own capacitance, the deck's current is scaled
+    up so that the vector delivers the charge of the whole index.
+    """
+    arc = group.arc
+    for input_edge in arc.edges:
+        output_edge = arc.output_edge(input_edge)
+        vectors = []
+        for point in sorted((point for point in points if point["edge"] == input_edge),
+                            key=lambda point: (point["slew"], point["load"])):
+            total = point["load"] + own_capacitance * 1e-12
+            try:
+                vector = ccs.build_vector(point, point["slew"], total, total, header.vdd, output_edge == "rise",
+                                          reference_time(point["slew"], input_edge, header),
+                                          scale=total / point["load"])
+            except ccs.CcsError as error:
+                raise ccs.CcsError(f"{arc.label} {input_edge} at slew {point['slew']:g} s, "
+                                   f"load {point['load']:g} F: {error}") from error
+            vectors.append(vector)
+        if len(vectors) != len(grid.slews) * len(grid.loads):
+            raise measure.MeasureError(f"{arc.label}: {len(vectors)} vectors for a "
+                                       f"{len(grid.slews)} by {len(grid.loads)} grid")
+        group.vectors[f"output_current_{output_edge}"] = vectors
+
+
 def build_cell(cell, kit, header, grids, arcs, results, capacitance_labels=None):
     """Tables per timing group and capacitance per pin from the runs of one cell.
 
@@ -140,8 +180,13 @@ def build_cell(cell, kit, header, grids, arcs, results, capacitance_labels=None)
             three_state=pin.three_state.text if pin.three_state else None,
         )
 
+    own = {output: three_state_capacitance(results, labels, header.vdd)
+           for output, labels in (capacitance_labels or {}).items()}
     for arc in arcs:
-        group, charges = timing_group(arc, results[arc.label]["points"], grids[arc.output], header)
+        points = results[arc.label]["points"]
+        group, charges = timing_group(arc, points, grids[arc.output], header)
+        if arc.timing_type != "three_state_disable":
+            add_vectors(group, points, grids[arc.output], header, own.get(arc.output, 0.0))
         pins[arc.output].timing.append(group)
 
         # take the worst side state for the pin
@@ -151,8 +196,8 @@ def build_cell(cell, kit, header, grids, arcs, results, capacitance_labels=None)
             if getattr(pin, attribute) is None or capacitance > getattr(pin, attribute):
                 setattr(pin, attribute, capacitance)
 
-    for output, labels in (capacitance_labels or {}).items():
-        add_pin_capacitance(pins[output], three_state_capacitance(results, labels, header.vdd))
+    for output, capacitance in own.items():
+        add_pin_capacitance(pins[output], capacitance)
 
     for pin in pins.values():
         if pin.direction == "input" and (pin.rise_capacitance is None or pin.fall_capacitance is None):

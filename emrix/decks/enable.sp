@@ -70,7 +70,7 @@ foreach load ${loads}
     end
 
     unlet cell_delay transition pin_charge t_settled output_start
-    meas tran output_start find v(${output}) at=0
+    meas tran output_start find v(${output}) at=${start}
     meas tran cell_delay trig v(${related}) val=${edge_input_level} ${edge}=1 targ v(${output}) val=${edge_output_level} ${edge_out}=1
     meas tran transition trig v(${output}) val=${edge_slew_first} ${edge_out}=1 targ v(${output}) val=${edge_slew_second} ${edge_out}=1
     meas tran pin_charge integ i(vin) from=${start} to=$&tstop

@@ -1,0 +1,43 @@
+* ebufn_2 TE_B to Z disable with A low at one grid point: slew 0.122474 ns, load 0.01988875 pF
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+.temp 25
+.option seed=1
+
+* supplies and wells
+vvpwr vpwr 0 1.8
+vvgnd vgnd 0 0
+vvpb vpb 0 1.8
+vvnb vnb 0 0
+
+* A held low
+va a 0 0
+
+* disable ramp of 0.204123 ns from 0 to 100%, which is the 20% to 80% slew over 0.6
+vte te_b 0 pwl(0 0 100p 0 304.123p 1.8)
+
+xcell a te_b vgnd vnb vpb vpwr z sky130_fd_sc_hd__ebufn_2
+
+* load capacitor, the written index_2 less the written Z capacitance
+cload z 0 19.88875f
+
+* 100 kOhm pull to VDD, which moves Z once the driver lets go
+rpull z pull 100k
+vpull pull 0 1.8
+
+.tran 1p 2000p 0 1p
+
+* driven level of Z against the pull, 0.025192 V in a run of this deck
+.measure tran driven find v(z) at=0
+.measure tran driven_before_edge find v(z) at=100p
+
+* TE_B rising, Z 0.18 V (10% of VDD) above its driven level: 0.025192 + 0.18 = 0.205192 V
+.measure tran cell_rise trig v(te_b) val=0.9 rise=1 targ v(z) val=0.205192 rise=1
+
+* input slew, which must equal the grid slew
+.measure tran input_slew trig v(te_b) val=0.36 rise=1 targ v(te_b) val=1.44 rise=1
+
+.control
+set num_threads=1
+.endc
+.end
