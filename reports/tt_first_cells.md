@@ -15,14 +15,14 @@ python3 scripts/report_tt.py
 
 | Item | Value |
 |---|---|
-| Commit | `c5d1cde` |
+| Commit | `b032f08` |
 | ngspice | ngspice-45 |
-| Cells | clkinv_8, nor3b_4, a221oi_1 |
+| Cells | clkinv_8, nor3b_4, a221oi_1, mux2i_1, fa_2, ebufn_2 |
 | Library | `build/lib/tt/emrix_sky130_fd_sc_hd__tt_025C_1v80.lib` |
 
 | Decks | Simulated | From the cache | Points | Core-seconds | Wall seconds |
 |---|---|---|---|---|---|
-| 25 | 25 | 0 | 3038 | 433.4 | 64.6 on 8 jobs |
+| 56 | 56 | 0 | 5688 | 1231.4 | 191.9 on 8 jobs |
 
 A point is one transient at one slew, load and input edge. Core-seconds are the processor time of the ngspice processes that ran, so decks taken from the cache add none.
 
@@ -35,29 +35,32 @@ Each entry is |own - kit| / kit of one table entry, as signoff's reference check
 | sky130_fd_sc_hd__clkinv_8 | 98 | 17.5 % | 98 | 18.4 % |
 | sky130_fd_sc_hd__nor3b_4 | 294 | 19.3 % | 294 | 22.1 % |
 | sky130_fd_sc_hd__a221oi_1 | 2646 | 17.6 % | 2646 | 19.8 % |
-| All cells | 3038 | 18.1 % | 3038 | 20.2 % |
+| sky130_fd_sc_hd__mux2i_1 | 588 | 11.4 % | 588 | 7.8 % |
+| sky130_fd_sc_hd__fa_2 | 1764 | 22.0 % | 1764 | 16.6 % |
+| sky130_fd_sc_hd__ebufn_2 | 196 | 15.2 % | 196 | 16.8 % |
+| All cells | 5586 | 19.1 % | 5586 | 17.5 % |
 
 ## Signoff
 
 | Item | Value |
 |---|---|
-| Verdict | PASS |
-| Median error of all delay and slew entries (kit_median_error_tt_plain_pct) | 19.2 % |
+| Verdict | OPEN |
+| Median error of all delay and slew entries (kit_median_error_tt_plain_pct) | 18.3 % |
 
 | Reference item | What signoff says |
 |---|---|
-| tt/plain | 19.234 % (at most 25), the median of 6076 entries; sky130_fd_sc_hd__nor3b_4 is furthest, at 21.1% |
+| tt/plain | 18.325 % (at most 25), the median of 11172 entries; sky130_fd_sc_hd__nor3b_4 is furthest, at 21.1% |
 
 | Check | Status |
 |---|---|
 | lock | pass |
 | logic | pass |
 | liberty | pass |
-| arcs | pass |
+| arcs | open |
 | reference | pass |
 | spec | n/a |
 | rebuilt | n/a |
 | goals | n/a |
 | faults | n/a |
 
-The verdict covers the cells in the library. The 24 open items of the project stand in signoff/pending.
+The verdict covers the cells in the library. The 23 open items of the project stand in signoff/pending.
