@@ -13,9 +13,10 @@ characterize: install library
 library:
 	$(PYTHON) -m emrix characterize --corner tt
 
-# Run the tests, then signoff, then list the open items
+# Run the tests, the CCS proofs, then signoff, then list the open items
 test: library
 	$(PYTHON) -m pytest -q
+	$(PYTHON) -m emrix playback --corner tt
 	signoff run signoff/emrix.toml | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "make: signoff ended without PASS or OPEN"; exit 1; }
 	@if [ -f signoff/pending ]; then echo "Open items in signoff/pending:"; cat signoff/pending; else echo "make: signoff/pending is missing"; exit 1; fi

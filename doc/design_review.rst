@@ -24,7 +24,7 @@ This table holds every finding of EMRIX design review, first round (sections Ord
      - Pending as for L4, in ``release1:ccs:receiver_capacitance``, ``release2:bench`` and ``release2:fault:template_thresholds``.
    * - O5
      - A clkinv_8 fall at the largest load, reduced to knots that hold only the charge and the 50% crossing, leaves the 20 to 80% slew 5% off, so playback fails on slew at unseen points.
-     - Pending in ``release1:ccs:output_current`` (the knot rule and its test on a hand-built waveform) and ``release1:proof:playback``.
+     - The knot rule bounds the charge and the 20, 50 and 80% crossings, covered by ``tests/test_ccs.py::test_knots_of_two_exponentials``, ``tests/test_ccs.py::test_knots_one_past_the_default_limit`` and ``tests/test_ccs.py::test_bounds_of_a_reduced_vector``, and by the playback gate of ``python3 -m emrix playback --corner tt`` in ``make test``.
    * - L1
      - For a falling A of clkinv_8 at 0.28 ns and 20 fF, windows picked by threshold name give receiver_capacitance1_fall the second half of the edge (13.9 fF against 21.7 fF measured), which plants a swap in every fall table.
      - Pending in ``release1:ccs:receiver_capacitance``, ``release1:proof:receiver`` and ``release1:fault:receiver_swap``.
@@ -48,13 +48,13 @@ This table holds every finding of EMRIX design review, first round (sections Ord
      - ``make test``, which ``.ci/run`` calls, fails when ``build/`` passes 1 GB. The release 2 runs are pending in ``release2:bench``, ``release2:bench:cache_proof`` and ``release2:fault:template_thresholds``.
    * - B3
      - In the last slew interval of a221oi_1, bilinear delay error reaches 4.6% at small loads and a plain 20-knot reduction adds more, so playback at unseen points there passes 5%.
-     - ``configs/tt.toml`` adds the slew points 0.45 and 1.0 ns to a221oi_1, and signoff's arcs check judges each table between grid points. The playback gate and the knot test are pending in ``release1:proof:playback`` and ``release1:ccs:output_current``.
+     - ``configs/tt.toml`` adds the slew points 0.45 and 1.0 ns to every cell, and load points to clkinv_8. signoff's arcs check judges each NLDM table between grid points, and the playback gate of ``python3 -m emrix playback --corner tt`` judges the vectors at unseen points, one in each last interval. ``tests/test_ccs.py::test_knots_of_two_exponentials`` covers the knot rule. Groups whose vectors still miss are written without them and listed in ``signoff/pending``.
    * - R2-1
      - The bench can't compare two versions of a model file, because both configurations load the single kit root.
      - Pending in ``release2:bench``.
    * - R2-2
      - The CCS currents of a pin with its own capacitance, such as ebufn_2 Z, lack the charge of C_Z that their total_output_net_capacitance index includes, so each vector must be scaled by (deck load + C_Z) / deck load, and playback and the charge check must use the written index as their capacitor.
-     - Pending in ``release1:ccs:output_current`` and ``release1:proof:charge``.
+     - ``model.add_vectors`` scales the current of ebufn_2 Z by (deck load + C_Z) / deck load, and playback and the charge check take the written index as their capacitor. Covered by the charge check and the three_state_enable and ebufn_2 combinational points of the playback gate, and by ``tests/test_ccs.py::test_charge_against_a_hand_calculation``.
    * - R2-3
      - The slew index of receiver_capacitance1 can end below those of the other tables, so max_transition must include it.
      - Pending in ``release1:limits:derivation``.

@@ -82,6 +82,16 @@ def window(times, voltages, currents, vdd, rising):
     if peak <= 0:
         raise CcsError("the load current never flows in the edge's direction")
     first = int(np.argmax(signed > START_FRACTION * peak))
+
+    # Start no earlier than the output's return from beyond its starting rail. The
+    # input couples charge that lifts the output past the rail before it turns, and
+    # a vector integrated from the rail must not carry that charge.
+    beyond = voltages < 0 if rising else voltages > vdd
+    middle = voltages >= vdd / 2 if rising else voltages <= vdd / 2
+    if middle.any():
+        before = np.nonzero(beyond[: int(np.argmax(middle))])[0]
+        if len(before):
+            first = max(first, int(before[-1]))
     settled = voltages >= (1 - START_FRACTION) * vdd if rising else voltages <= START_FRACTION * vdd
     unsettled = np.nonzero(~settled)[0]
     if not len(unsettled) or unsettled[-1] + 1 >= len(times):
@@ -90,6 +100,19 @@ def window(times, voltages, currents, vdd, rising):
     if last <= first:
         raise CcsError("the window of the load current is empty")
     return slice(first, last + 1)
+
+
+def from_rail(times, voltages, currents, vdd, rising):
+    """Move a window's first sample, where it lies beyond the starting rail, to the rail crossing."""
+    rail = 0.0 if rising else vdd
+    beyond = voltages[0] < rail if rising else voltages[0] > rail
+    if not beyond or len(times) < 2:
+        return times, currents
+    share = (rail - voltages[0]) / (voltages[1] - voltages[0])
+    times, currents = times.copy(), currents.copy()
+    times[0] = times[0] + share * (times[1] - times[0])
+    currents[0] = currents[0] + share * (currents[1] - currents[0])
+    return times, currents
 
 
 def within(full, reduced, reference_time):
@@ -103,89 +126,6 @@ def within(full, reduced, reference_time):
         if abs(reduced_time - full_time) > bound:
             return False
     return True
-
-
-def rebuilt_voltage(times, currents, capacitance, start_level):
-    """Output voltage of a capacitor charged by the current, from its starting level."""
-    return start_level + cumulative(times, currents) / capacitance
-
-
-def crossing(times, voltage, level):
-    """First time the voltage passes a level, by linear interpolation."""
-    rising = voltage[-1] > voltage[0]
-    above = voltage >= level if rising else voltage <= level
-    if not above.any() or above[0]:
-        raise CcsError(f"the rebuilt voltage does not pass {level:.4g} V")
-    index = int(np.argmax(above))
-    t0, t1 = times[index - 1], times[index]
-    v0, v1 = voltage[index - 1], voltage[index]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
-def crossings(times, currents, capacitance, vdd, rising):
-    start = 0.0 if rising else vdd
-    voltage = rebuilt_voltage(times, currents, capacitance, start)
-    return [crossing(times, voltage, level * vdd if rising else (1 - level) * vdd) for level in LEVELS]
-
-
-def step_means(times, voltages, currents):
-    """Mean current of each time step, placed at the step's middle.
-
-    The trapezoidal rule makes a capacitor's current alternate about its mean from
-    step to step. The mean of two samples is the charge of the step over its length.
-    """
-    middle = (times[1:] + times[:-1]) / 2
-    return middle, (voltages[1:] + voltages[:-1]) / 2, (currents[1:] + currents[:-1]) / 2
-
-
-def window(times, voltages, currents, vdd, rising):
-    """Samples from the first above 1% of the peak current until the output has settled within 1%.
-
-    The current is taken in the edge's own direction, so the charge that the input
-    couples the other way at its start stays out.
-    """
-    signed = currents if rising else -currents
-    peak = np.max(signed)
-    if peak <= 0:
-        raise CcsError("the load current never flows in the edge's direction")
-    first = int(np.argmax(signed > START_FRACTION * peak))
-    settled = voltages >= (1 - START_FRACTION) * vdd if rising else voltages <= START_FRACTION * vdd
-    unsettled = np.nonzero(~settled)[0]
-    if not len(unsettled) or unsettled[-1] + 1 >= len(times):
-        raise CcsError("the output does not settle within 1% of its rail in the run")
-    last = int(unsettled[-1]) + 1
-    if last <= first:
-        raise CcsError("the window of the load current is empty")
-    return slice(first, last + 1)
-
-
-def within(full, reduced, reference_time):
-    """Charge and the 20, 50 and 80% crossings within their bounds."""
-    full_charge, full_times = full
-    reduced_charge, reduced_times = reduced
-    if abs(reduced_charge - full_charge) > CHARGE_BOUND * abs(full_charge):
-        return False
-    for full_time, reduced_time in zip(full_times, reduced_times):
-        bound = max(CROSSING_BOUND * abs(full_time - reference_time), CROSSING_FLOOR)
-        if abs(reduced_time - full_time) > bound:
-            return False
-    return True
-
-
-def _partial(times, currents, first, middle, last, until):
-    """Charge of the line through first, middle and last samples from first until a time.
-
-    Arrays of candidates: first, middle and last are sample indices, until is a time
-    between the first and last samples.
-    """
-    t_a, t_c, t_b = times[first], times[middle], times[last]
-    i_a, i_c, i_b = currents[first], currents[middle], currents[last]
-    early = until <= t_c
-    i_early = i_a + (i_c - i_a) * (until - t_a) / (t_c - t_a)
-    i_late = i_c + (i_b - i_c) * (until - t_c) / (t_b - t_c)
-    charge_early = (until - t_a) * (i_a + i_early) / 2
-    charge_late = (t_c - t_a) * (i_a + i_c) / 2 + (until - t_c) * (i_c + i_late) / 2
-    return np.where(early, charge_early, charge_late)
 
 
 def select_knots(times, currents, capacitance, vdd, rising, reference_time, max_knots=MAX_KNOTS):
@@ -240,6 +180,6 @@ def build_vector(point, grid_slew, grid_load, capacitance, vdd, rising, referenc
     wave = point["wave"].astype(float)
     times, voltages, currents = step_means(wave[:, 0], wave[:, 1], wave[:, 2] * scale)
     span = window(times, voltages, currents, vdd, rising)
-    times, currents = times[span], currents[span]
+    times, currents = from_rail(times[span], voltages[span], currents[span], vdd, rising)
     knots = select_knots(times, currents, capacitance, vdd, rising, reference_time)
     return Vector(grid_slew, grid_load, reference_time, times[knots], currents[knots])

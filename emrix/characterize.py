@@ -13,7 +13,7 @@ from emrix.cells import check_ports, load_cell
 from emrix.kit import Kit
 from emrix.runs import Runner
 
-CONFIG_KEYS = {"corner", "cells", "kit", "options", "grid"}
+CONFIG_KEYS = {"corner", "cells", "kit", "options", "grid", "ccs_left_out"}
 GRID_KEYS = {"extra_slews", "extra_loads"}
 
 
@@ -96,7 +96,11 @@ def characterize(config, build="build", jobs=None, cells_dir="cells", command="e
     core_seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
     # build models and write
-    models = [model.build_cell(cell, kit, header, grids, arcs, results, capacitance_labels)
+    left_out = set(config.get("ccs_left_out", []))
+    known = {arc.label for _, _, arcs, _ in plans for arc in arcs}
+    if left_out - known:
+        raise ConfigError(f"ccs_left_out names no timing group of the run: {sorted(left_out - known)}")
+    models = [model.build_cell(cell, kit, header, grids, arcs, results, capacitance_labels, left_out)
               for cell, grids, arcs, capacitance_labels in plans]
     out = Path(build) / "lib" / kit.corner
     out.mkdir(parents=True, exist_ok=True)
@@ -104,6 +108,8 @@ def characterize(config, build="build", jobs=None, cells_dir="cells", command="e
     path.write_text(liberty.library_text(header, models, command))
 
     transients = sum(len(result["points"]) for result in results.values())
+    knots = [len(vector.times) for cell in models for pin in cell.pins.values() for group in pin.timing
+             for vectors in group.vectors.values() for vector in vectors]
     ngspice, commit = tool_versions()
     summary = {
         "commit": commit,
@@ -116,10 +122,12 @@ def characterize(config, build="build", jobs=None, cells_dir="cells", command="e
         "simulated_decks": runner.misses,
         "cached_decks": runner.hits,
         "core_seconds": round(core_seconds, 1),
+        "vectors": len(knots),
+        "largest_knot_count": max(knots, default=0),
         "wall_seconds": round(time.time() - started, 1),
         "jobs": runner.jobs,
     }
     (out / "run.json").write_text(json.dumps(summary, indent=2) + "\n")
-    print(f"emrix: wrote {path}: {len(deck_texts)} decks, {transients} points, "
-          f"{summary['core_seconds']} core-seconds of ngspice", flush=True)
+    print(f"emrix: wrote {path}: {len(deck_texts)} decks, {transients} points, {len(knots)} vectors of at most "
+          f"{summary['largest_knot_count']} points, {summary['core_seconds']} core-seconds of ngspice", flush=True)
     return path, models, summary

@@ -7,7 +7,47 @@ from emrix.cells import CellError
 from emrix.characterize import ConfigError, characterize, load_config
 from emrix.kit import KitError
 from emrix.measure import MeasureError
+from emrix.playback import PlaybackError
 from emrix.runs import RunError
+
+
+def playback_command(arguments):
+    """Run the playback and charge proofs and report them; non-zero when a gate misses."""
+    import glob
+    import resource
+
+    from emrix import playback
+    config = load_config(arguments.config or f"configs/{arguments.corner}.toml")
+    if arguments.cells:
+        config["cells"] = arguments.cells
+    library = arguments.lib or next(iter(sorted(glob.glob(f"{arguments.build}/lib/{config['corner']}/*.lib"))), None)
+    if not library:
+        raise PlaybackError(f"no written library in {arguments.build}/lib/{config['corner']}")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    rows, charges, runner = playback.run(config, library, build=arguments.build, jobs=arguments.jobs)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    core_seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    path = f"{arguments.build}/playback/{config['corner']}/playback.json"
+    data = playback.write_summary(path, rows, charges, {
+        "library": library, "cells": config["cells"], "core_seconds": round(core_seconds, 1),
+        "simulated_decks": runner.misses, "cached_decks": runner.hits})
+    result = data["summary"]
+    for row in result["classes"]:
+        print(f"  {row['class']} {row['edge']}: {row['points']} points, delay worst {row['delay_worst_pct']:.2f}% "
+              f"median {row['delay_median_pct']:.2f}%, slew worst {row['slew_worst_pct']:.2f}% "
+              f"median {row['slew_median_pct']:.2f}%")
+    worst = result["worst_charge"]
+    print(f"  charge: {result['vectors']} vectors, worst {worst['error_pct']:+.2f}% ({worst['group']}, {worst['kind']})")
+    for row in result["failed"]:
+        print(f"  missed: {row['group']} {row['edge']} at slew {row['slew']:.4g} ns, load {row['load']:.4g} pF: "
+              f"delay {row['delay']:.5g} against {row['direct_delay']:.5g} ns, "
+              f"slew {row['transition']:.5g} against {row['direct_transition']:.5g} ns")
+    for charge in result["charge_failed"]:
+        print(f"  charge missed: {charge['group']} {charge['kind']} at slew {charge['slew']:.4g} ns, "
+              f"load {charge['load']:.4g} pF: {charge['error_pct']:+.2f}%")
+    print(f"playback: {result['points']} points, {len(result['failed'])} missed; "
+          f"{len(result['charge_failed'])} vectors off in charge; {round(core_seconds, 1)} core-seconds; wrote {path}")
+    return 1 if result["failed"] or result["charge_failed"] else 0
 
 
 def main(argv=None):
@@ -21,6 +61,14 @@ def main(argv=None):
     run.add_argument("--jobs", type=int, help="ngspice workers (default: the number of cores)")
     run.add_argument("--build", default="build", help="build folder")
 
+    proof = commands.add_parser("playback", help="play back the CCS vectors of a written library at unseen points")
+    proof.add_argument("--corner", default="tt", help="corner name (tt, ss, ff)")
+    proof.add_argument("--config", help="run configuration (default configs/CORNER.toml)")
+    proof.add_argument("--lib", help="Liberty file (default the library written for the corner)")
+    proof.add_argument("--cells", nargs="+", help="play back only these cells")
+    proof.add_argument("--jobs", type=int, help="ngspice workers (default: the number of cores)")
+    proof.add_argument("--build", default="build", help="build folder")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "characterize":
@@ -31,7 +79,9 @@ def main(argv=None):
                 config["cells"] = arguments.cells
             command = "emrix " + " ".join(argv if argv is not None else sys.argv[1:])
             characterize(config, build=arguments.build, jobs=arguments.jobs, command=command)
-    except (CellError, ConfigError, KitError, MeasureError, RunError, FileNotFoundError) as error:
+        elif arguments.command == "playback":
+            return playback_command(arguments)
+    except (CellError, ConfigError, KitError, MeasureError, RunError, PlaybackError, FileNotFoundError) as error:
         print(f"emrix: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -165,11 +165,12 @@ def add_vectors(group, points, grid, header, own_capacitance=0.0):
         group.vectors[f"output_current_{output_edge}"] = vectors
 
 
-def build_cell(cell, kit, header, grids, arcs, results, capacitance_labels=None):
+def build_cell(cell, kit, header, grids, arcs, results, capacitance_labels=None, ccs_left_out=()):
     """Tables per timing group and capacitance per pin from the runs of one cell.
 
     grids maps each output to its grid; capacitance_labels maps each three-state
-    output to the labels of its driver-off capacitance runs.
+    output to the labels of its driver-off capacitance runs. Groups named in
+    ccs_left_out get no output_current vectors.
     """
     pins = {}
     for name, pin in cell.pins.items():
@@ -185,7 +186,7 @@ def build_cell(cell, kit, header, grids, arcs, results, capacitance_labels=None)
     for arc in arcs:
         points = results[arc.label]["points"]
         group, charges = timing_group(arc, points, grids[arc.output], header)
-        if arc.timing_type != "three_state_disable":
+        if arc.timing_type != "three_state_disable" and arc.label not in ccs_left_out:
             add_vectors(group, points, grids[arc.output], header, own.get(arc.output, 0.0))
         pins[arc.output].timing.append(group)
 

@@ -21,8 +21,7 @@ TIMING_BOUND = 0.01
 CAPACITANCE_BOUND = 0.02
 
 # grid point written into the clkinv_8 deck
-SLEW_INDEX = 3
-LOAD_INDEX = 4
+POINT_SLEW_NS = 0.122474
 POINT_LOAD_LINE = "cload y 0 98.4538f"
 POINT_LOAD_PF = 0.0984538
 
@@ -137,6 +136,13 @@ def header(library):
     return values["nom_voltage"], values["nom_temperature"], values["slew_derate_from_library"], span_rise
 
 
+def grid_index(index, value, name):
+    """Position of the deck's point in a written index; the point must be a grid point."""
+    matches = [position for position, point in enumerate(index) if math.isclose(point, value, rel_tol=1e-6)]
+    assert len(matches) == 1, f"{name} {value:g} is not a grid point of {list(index)}"
+    return matches[0]
+
+
 def test_clkinv_8_point_against_hand_set_deck(tmp_path):
     library = read_library()
     vdd, _, derate, _ = header(library)
@@ -147,11 +153,12 @@ def test_clkinv_8_point_against_hand_set_deck(tmp_path):
     written = {}
     for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         slews, loads, values = table(timing, kind)
-        written[kind] = float(values[SLEW_INDEX, LOAD_INDEX])
-    slew = float(slews[SLEW_INDEX])
-    load = float(loads[LOAD_INDEX])
-    print(f"clkinv_8 A to Y at slew {slew:g} ns (index {SLEW_INDEX}), load {load:g} pF (index {LOAD_INDEX})",
-          flush=True)
+        row = grid_index(slews, POINT_SLEW_NS, "slew")
+        column = grid_index(loads, POINT_LOAD_PF, "load")
+        written[kind] = float(values[row, column])
+    slew = float(slews[row])
+    load = float(loads[column])
+    print(f"clkinv_8 A to Y at slew {slew:g} ns (index {row}), load {load:g} pF (index {column})", flush=True)
 
     # check the deck sits on that point
     deck = POINT_DECK.read_text()

@@ -32,7 +32,7 @@ The first command installs EMRIX and its Python packages into the `python3` on y
 
 When you run the command again and no deck, model file or option has changed, every deck is read from the cache.
 
-The second command characterises first, which reads every deck from the cache when nothing has changed. It then runs the unit tests and the second simulations in `tests/` with `python3 -m pytest -q`, and runs `signoff run signoff/emrix.toml` in full. It passes only when the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN. It prints the open items in `signoff/pending` and fails when that file is missing or when `build/` holds more than 1 GB. A library is signed off only when the last line of signoff is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The second command characterises first, which reads every deck from the cache when nothing has changed. It then runs the unit tests and the second simulations in `tests/` with `python3 -m pytest -q`, the CCS proofs with `python3 -m emrix playback --corner tt`, and `signoff run signoff/emrix.toml` in full. It passes only when the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN. It prints the open items in `signoff/pending` and fails when that file is missing or when `build/` holds more than 1 GB. A library is signed off only when the last line of signoff is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## The tt library
 
@@ -60,6 +60,19 @@ The three-state buffer needs three things that a plain output does not.
 | Z capacitance | Charge over swing into Z from a ramp source with TE_B high, in its own deck. |
 
 OpenSTA adds the capacitance of a driver pin to its net, so every load index of Z is written as total_output_net_capacitance, the deck's load capacitor plus the Z capacitance. signoff's arcs check simulates an index as the deck's capacitor and so cannot judge the Z tables. Those items stand in `signoff/pending` under a row whose reason starts with `tool:`, and `tests/test_three_state.py` compares the Z tables with ngspice at the index less the Z capacitance.
+
+## CCS driver tables
+
+Every timing group except three_state_disable carries output_current_rise and output_current_fall, one `vector` for each slew and load point of its grid. A vector is the current into the load, kept from the first sample above 1% of its peak (or from the output's return to its starting rail, if the input pushed it past the rail first) until the output has settled within 1% of the rail. EMRIX reduces it to the fewest time points, at most 40, for which the charge and the 20%, 50% and 80% crossings of the rebuilt output voltage each stay within 0.5% or 0.3 ps of the full waveform. The reference_time of a vector is the time at which the input crosses its delay threshold. For ebufn_2 Z the current is scaled by (deck load + C_Z) / deck load, so that the vector delivers the charge of its whole index.
+
+`python3 -m emrix playback --corner tt` proves the vectors of the written library in two ways.
+
+| Proof | What it does | Bound |
+|---|---|---|
+| Playback | At four unseen points of each group, strictly between grid points and drawn once with a fixed seed, it interpolates a vector from the four neighbours at equal fractions of delivered charge, drives it into the point's total_output_net_capacitance through a PWL source in `emrix/decks/playback.sp`, and compares delay and slew with a direct transistor-level run at that point. | 5% or 2 ps, whichever is larger |
+| Charge | The integral of each vector against its load index times VDD. | 5% |
+
+The command writes `build/playback/tt/playback.json` and exits non-zero when a point or a vector misses. `make test` runs it, so CI fails on a miss. `reports/ccs_tt.md` gives the figures of a full run.
 
 ## Repository layout
 
