@@ -17,6 +17,8 @@ library:
 test: library
 	$(PYTHON) -m pytest -q
 	$(PYTHON) -m emrix playback --corner tt
+	$(PYTHON) -m emrix receivers --corner tt
+	$(PYTHON) -m emrix lint --strict build/lib/tt/*.lib
 	signoff run signoff/emrix.toml | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "make: signoff ended without PASS or OPEN"; exit 1; }
 	@if [ -f signoff/pending ]; then echo "Open items in signoff/pending:"; cat signoff/pending; else echo "make: signoff/pending is missing"; exit 1; fi

@@ -12,7 +12,7 @@ This table holds every finding of EMRIX design review, first round (sections Ord
      - Covered by
    * - O1
      - A falling A1 input of a221oi_1 at a mid-grid point gives receiver_capacitance1 of 1.68 fF over the 20 to 50% voltage window against 1.93 fF over the first half of the edge in time, which swaps every fall table.
-     - Pending as for L1, in ``release1:ccs:receiver_capacitance`` and ``release1:proof:receiver``.
+     - As for L1.
    * - O2
      - When TE_B of ebufn_2 rises into a bare load, Z starts from its floating level instead of a rail and misses its 50% crossing, so the enable group has no measure.
      - As for L2.
@@ -21,22 +21,22 @@ This table holds every finding of EMRIX design review, first round (sections Ord
      - As for L3.
    * - O4
      - A template patch that moved the receiver thresholds gave no drift, because the thresholds were not in the deck.
-     - Pending as for L4, in ``release1:ccs:receiver_capacitance``, ``release2:bench`` and ``release2:fault:template_thresholds``.
+     - As for L4.
    * - O5
      - A clkinv_8 fall at the largest load, reduced to knots that hold only the charge and the 50% crossing, leaves the 20 to 80% slew 5% off, so playback fails on slew at unseen points.
      - The knot rule bounds the charge and the 20, 50 and 80% crossings, covered by ``tests/test_ccs.py::test_knots_of_two_exponentials``, ``tests/test_ccs.py::test_knots_one_past_the_default_limit`` and ``tests/test_ccs.py::test_bounds_of_a_reduced_vector``, and by the playback gate of ``python3 -m emrix playback --corner tt`` in ``make test``.
    * - L1
      - For a falling A of clkinv_8 at 0.28 ns and 20 fF, windows picked by threshold name give receiver_capacitance1_fall the second half of the edge (13.9 fF against 21.7 fF measured), which plants a swap in every fall table.
-     - Pending in ``release1:ccs:receiver_capacitance``, ``release1:proof:receiver`` and ``release1:fault:receiver_swap``.
+     - The windows run in time order on each edge, as ``.measure`` lines in ``arc.sp``. Covered by the hand-computed edges of ``tests/test_receiver.py``, by the receiver proof of ``python3 -m emrix receivers --corner tt`` against ``receiver_charge.sp``, and by the ``receiver_swap`` fault of ``signoff/emrix.toml``.
    * - L2
      - With its driver off, ebufn_2 Z floats to 1.35 V with A high or 0.45 V with A low, so enable edges never cross 50% and a disable into a bare capacitor never moves.
      - Enable decks start Z at the opposite rail by ``.ic`` and disable decks pull it with 100 kOhm, covered by ``tests/test_three_state.py::test_enable_deck_starts_at_opposite_rail`` and ``tests/test_three_state.py::test_enable_and_disable_points_against_hand_set_decks``.
    * - L3
      - OpenSTA adds C_Z of 2.75 fF to the net of ebufn_2 Z, so tables indexed by the bare load read 3.25 fF at a 0.5 fF load and run 2.75 fF past their last index at max_capacitance.
-     - Every Z index is written as the deck load plus C_Z, covered by ``tests/test_three_state.py::test_add_pin_capacitance_offsets_every_table`` and ``tests/test_three_state.py::test_written_z_load_index_is_bare_grid_plus_capacitance``. The Z tables are compared with ngspice at the index less C_Z by ``tests/test_three_state.py::test_ebufn_2_arcs_against_separate_runs``, which stands in for signoff's arcs check under the ``tool:`` rows of ``signoff/pending``. The limit and lint parts are pending in ``release1:limits:derivation`` and ``release1:lint``.
+     - Every Z index is written as the deck load plus C_Z, covered by ``tests/test_three_state.py::test_add_pin_capacitance_offsets_every_table`` and ``tests/test_three_state.py::test_written_z_load_index_is_bare_grid_plus_capacitance``. The Z tables are compared with ngspice at the index less C_Z by ``tests/test_three_state.py::test_ebufn_2_arcs_against_separate_runs``, which stands in for signoff's arcs check under the ``tool:`` rows of ``signoff/pending``. ``limits.derive`` subtracts C_Z from the index and lint adds the pin's capacitance to the limit, covered by ``tests/test_limits.py``, ``tests/test_lint.py`` and the OpenSTA check of ``sta/max_capacitance.tcl`` in ``tests/test_sta_limits.py``.
    * - L4
      - A planted receiver-threshold patch showed no drift, because the thresholds lived only in Python and the proof deck and both sides of the bench read one template folder.
-     - Pending in ``release1:ccs:receiver_capacitance``, ``release2:bench`` and ``release2:fault:template_thresholds``.
+     - The receiver windows are ``.measure`` lines of the ``arc.sp`` template, so a template change moves the tables. The bench side is pending in ``release2:bench`` and ``release2:fault:template_thresholds``.
    * - L5
      - Copying the model tree for the cache proof changes the .lib path in every deck, so every deck misses with no byte changed and a key blind to file content still passes.
      - The cache key is covered by ``tests/test_runs.py::test_included_files_follow_sections``, ``tests/test_runs.py::test_key_changes_two_levels_down`` and ``tests/test_runs.py::test_key_unchanged_for_other_section``. The proof on a copy of the kit tree is pending in ``release2:bench:cache_proof``.
@@ -57,4 +57,4 @@ This table holds every finding of EMRIX design review, first round (sections Ord
      - ``model.add_vectors`` scales the current of ebufn_2 Z by (deck load + C_Z) / deck load, and playback and the charge check take the written index as their capacitor. Covered by the charge check and the three_state_enable and ebufn_2 combinational points of the playback gate, and by ``tests/test_ccs.py::test_charge_against_a_hand_calculation``.
    * - R2-3
      - The slew index of receiver_capacitance1 can end below those of the other tables, so max_transition must include it.
-     - Pending in ``release1:limits:derivation``.
+     - ``limits.derive`` takes max_transition over receiver_capacitance1 as well as every other kind, covered by ``tests/test_limits.py``. The issue that filed the limit tests asked that receiver_capacitance1 not limit max_transition; the project follows the second review and the requirements, which take every table kind.

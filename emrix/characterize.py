@@ -8,7 +8,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from emrix import decks, liberty, model
+from emrix import decks, liberty, limits, model
 from emrix.cells import check_ports, load_cell
 from emrix.kit import Kit
 from emrix.runs import Runner
@@ -102,6 +102,7 @@ def characterize(config, build="build", jobs=None, cells_dir="cells", command="e
         raise ConfigError(f"ccs_left_out names no timing group of the run: {sorted(left_out - known)}")
     models = [model.build_cell(cell, kit, header, grids, arcs, results, capacitance_labels, left_out)
               for cell, grids, arcs, capacitance_labels in plans]
+    limits.derive(models)
     out = Path(build) / "lib" / kit.corner
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"{liberty.library_name(header)}.lib"

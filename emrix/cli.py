@@ -7,8 +7,23 @@ from emrix.cells import CellError
 from emrix.characterize import ConfigError, characterize, load_config
 from emrix.kit import KitError
 from emrix.measure import MeasureError
+from emrix.lint import LintError
 from emrix.playback import PlaybackError
+from emrix.receiver import ReceiverError, command as receivers_command
 from emrix.runs import RunError
+
+
+def lint_command(arguments):
+    """Lint each file; with --strict any finding exits 1."""
+    from emrix import lint
+    total = 0
+    for path in arguments.files:
+        findings = lint.lint(path)
+        total += len(findings)
+        print(f"lint: {path}: {len(findings)} findings", flush=True)
+        for finding in findings:
+            print(f"  {finding}")
+    return 1 if arguments.strict and total else 0
 
 
 def playback_command(arguments):
@@ -69,6 +84,19 @@ def main(argv=None):
     proof.add_argument("--jobs", type=int, help="ngspice workers (default: the number of cores)")
     proof.add_argument("--build", default="build", help="build folder")
 
+    receivers = commands.add_parser("receivers", help="compare the written receiver capacitances with an "
+                                                      "independent deck at unseen points")
+    receivers.add_argument("--corner", default="tt", help="corner name (tt, ss, ff)")
+    receivers.add_argument("--config", help="run configuration (default configs/CORNER.toml)")
+    receivers.add_argument("--lib", help="Liberty file (default the library written for the corner)")
+    receivers.add_argument("--cells", nargs="+", help="check only these cells")
+    receivers.add_argument("--jobs", type=int, help="ngspice workers (default: the number of cores)")
+    receivers.add_argument("--build", default="build", help="build folder")
+
+    check = commands.add_parser("lint", help="report limits that pass a table's range in any Liberty")
+    check.add_argument("files", nargs="+", help="Liberty files")
+    check.add_argument("--strict", action="store_true", help="exit non-zero on any finding")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "characterize":
@@ -77,13 +105,25 @@ def main(argv=None):
                 raise ConfigError(f"configuration is for corner {config['corner']}, not {arguments.corner}")
             if arguments.cells:
                 config["cells"] = arguments.cells
+
+                # keep only the groups left out of CCS that belong to the cells of the run
+                config["ccs_left_out"] = [label for label in config.get("ccs_left_out", [])
+                                          if label.split("__")[0] in arguments.cells]
             command = "emrix " + " ".join(argv if argv is not None else sys.argv[1:])
             characterize(config, build=arguments.build, jobs=arguments.jobs, command=command)
         elif arguments.command == "playback":
             return playback_command(arguments)
-    except (CellError, ConfigError, KitError, MeasureError, RunError, PlaybackError, FileNotFoundError) as error:
+        elif arguments.command == "receivers":
+            return receivers_command(arguments)
+        elif arguments.command == "lint":
+            return lint_command(arguments)
+    except (CellError, ConfigError, KitError, MeasureError, RunError, PlaybackError, ReceiverError,
+            FileNotFoundError) as error:
         print(f"emrix: error: {error}", file=sys.stderr)
         return 1
+    except LintError as error:
+        print(f"emrix lint: error: {error}", file=sys.stderr)
+        return 2
     return 0
 
 

@@ -66,6 +66,8 @@ def edge_fields(prefix, input_edge, output_edge, header):
         f"{prefix}_settle_level": number(settle_level),
         f"{prefix}_settled": ("> " if rising else "< ") + number(settle_level),
         f"{prefix}_ramp_per_slew": number(header.slew_derate / (upper - lower)),
+        f"{prefix}_receiver_first": number(in_levels["slew_first"] * vdd),
+        f"{prefix}_receiver_second": number(in_levels["slew_second"] * vdd),
     }
 
 

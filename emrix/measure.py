@@ -8,7 +8,7 @@ class MeasureError(Exception):
     pass
 
 
-def _index(value, grid, scale, what):
+def grid_position(value, grid, scale, what):
     """Position of a deck value in a grid given in library units."""
     for position, point in enumerate(grid):
         if math.isclose(value, point * scale, rel_tol=1e-5):
@@ -31,8 +31,8 @@ def point_tables(points, grid, edge, names=("cell_delay", "transition", "pin_cha
         missing = [name for name in names if name not in values]
         if missing:
             raise MeasureError(f"point {point['index']}: no measure {', '.join(missing)}")
-        row = _index(point["slew"], grid.slews, 1e-9, "slew")
-        column = _index(point["load"], grid.loads, 1e-12, "load")
+        row = grid_position(point["slew"], grid.slews, 1e-9, "slew")
+        column = grid_position(point["load"], grid.loads, 1e-12, "load")
         seen[row, column] += 1
         for name in names:
             tables[name][row, column] = values[name]
@@ -69,3 +69,14 @@ def pin_capacitance_pf(charge, edge, vdd):
     if (delivered <= 0).any():
         raise MeasureError(f"{edge} edge: the pin drew no charge from its source")
     return delivered / vdd * 1e12
+
+
+def receiver_capacitance_pf(charge, edge, step, vdd):
+    """Charge delivered into the pin over one half of its edge, over that half's voltage step.
+
+    step is the share of VDD that the half spans.
+    """
+    delivered = np.asarray(-charge if edge == "rise" else charge)
+    if not np.isfinite(delivered).all() or (delivered <= 0).any():
+        raise MeasureError(f"{edge} edge: a receiver window drew no charge from its source")
+    return delivered / (step * vdd) * 1e12

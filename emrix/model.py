@@ -29,6 +29,9 @@ class Table:
         if not len(self.index_1) and not len(self.index_2):
             if self.values.shape != ():
                 raise ValueError(f"{self.kind}: a scalar table holds one value")
+        elif not len(self.index_2):
+            if self.values.shape != (len(self.index_1),):
+                raise ValueError(f"{self.kind}: values {self.values.shape} do not fit the index {len(self.index_1)}")
         elif self.values.shape != (len(self.index_1), len(self.index_2)):
             raise ValueError(f"{self.kind}: values {self.values.shape} do not fit the index "
                              f"{len(self.index_1)} by {len(self.index_2)}")
@@ -53,6 +56,9 @@ class PinModel:
     fall_capacitance: float = None
     own_capacitance: float = None
     timing: list = field(default_factory=list)
+    receiver: dict = field(default_factory=dict)
+    max_capacitance: object = None
+    max_transition: object = None
 
     @property
     def capacitance(self):
@@ -118,12 +124,23 @@ def timing_group(arc, points, grid, header):
             # A released output drives no edge of its own, so its transition is zero
             group.tables[f"{output_edge}_transition"] = Table(f"{output_edge}_transition", [], [], 0.0)
         else:
-            tables = measure.point_tables(points, grid, input_edge)
+            tables = measure.point_tables(points, grid, input_edge, ("cell_delay", "transition", "pin_charge",
+                                                                      "receiver_charge1", "receiver_charge2"))
             group.tables[f"{output_edge}_transition"] = Table(
                 f"{output_edge}_transition", grid.slews, grid.loads,
                 measure.slew_ns(tables["transition"], header.slew_derate))
         group.tables[f"cell_{output_edge}"] = Table(
             f"cell_{output_edge}", grid.slews, grid.loads, measure.delay_ns(tables["cell_delay"]))
+        if arc.timing_type == "three_state_disable":
+            tables.update(measure.point_tables(points, grid, input_edge, ("receiver_charge1", "receiver_charge2")))
+
+        # receiver windows in time order, each over its own voltage step
+        levels = header.thresholds(input_edge)
+        steps = (abs(levels["input"] - levels["slew_first"]), abs(levels["slew_second"] - levels["input"]))
+        for number, step in zip((1, 2), steps):
+            kind = f"receiver_capacitance{number}_{input_edge}"
+            group.tables[kind] = Table(kind, grid.slews, grid.loads, measure.receiver_capacitance_pf(
+                tables[f"receiver_charge{number}"], input_edge, step, header.vdd))
         charges[input_edge] = measure.pin_capacitance_pf(
             tables["pin_charge"][charge_row, charge_column], input_edge, header.vdd).item()
     return group, charges
@@ -150,11 +167,13 @@ def add_vectors(group, points, grid, header, own_capacitance=0.0):
         vectors = []
         for point in sorted((point for point in points if point["edge"] == input_edge),
                             key=lambda point: (point["slew"], point["load"])):
-            total = point["load"] + own_capacitance * 1e-12
+            # write the grid's own index values, not the deck's rounded echo of them
+            slew = grid.slews[measure.grid_position(point["slew"], grid.slews, 1e-9, "slew")] * 1e-9
+            load = grid.loads[measure.grid_position(point["load"], grid.loads, 1e-12, "load")] * 1e-12
+            total = load + own_capacitance * 1e-12
             try:
-                vector = ccs.build_vector(point, point["slew"], total, total, header.vdd, output_edge == "rise",
-                                          reference_time(point["slew"], input_edge, header),
-                                          scale=total / point["load"])
+                vector = ccs.build_vector(point, slew, total, total, header.vdd, output_edge == "rise",
+                                          reference_time(slew, input_edge, header), scale=total / load)
             except ccs.CcsError as error:
                 raise ccs.CcsError(f"{arc.label} {input_edge} at slew {point['slew']:g} s, "
                                    f"load {point['load']:g} F: {error}") from error
@@ -163,6 +182,24 @@ def add_vectors(group, points, grid, header, own_capacitance=0.0):
             raise measure.MeasureError(f"{arc.label}: {len(vectors)} vectors for a "
                                        f"{len(grid.slews)} by {len(grid.loads)} grid")
         group.vectors[f"output_current_{output_edge}"] = vectors
+
+
+RECEIVER_KINDS = tuple(f"receiver_capacitance{number}_{edge}" for number in (1, 2) for edge in ("rise", "fall"))
+
+
+def pin_receiver(name, pins):
+    """1-D receiver tables of an input pin: at each slew, the largest over its groups and loads."""
+    receiver = {}
+    for kind in RECEIVER_KINDS:
+        tables = [group.tables[kind] for pin in pins.values() for group in pin.timing
+                  if group.arc.related_pin == name and kind in group.tables]
+        if not tables:
+            raise measure.MeasureError(f"{name}: no timing group measured {kind}")
+        slews = tables[0].index_1
+        if any(not np.array_equal(table.index_1, slews) for table in tables):
+            raise measure.MeasureError(f"{name}: the groups of {kind} differ in slew index")
+        receiver[kind] = Table(kind, slews, [], np.max([table.values.max(axis=1) for table in tables], axis=0))
+    return receiver
 
 
 def build_cell(cell, kit, header, grids, arcs, results, capacitance_labels=None, ccs_left_out=()):
@@ -199,6 +236,9 @@ def build_cell(cell, kit, header, grids, arcs, results, capacitance_labels=None,
 
     for output, capacitance in own.items():
         add_pin_capacitance(pins[output], capacitance)
+    for pin in pins.values():
+        if pin.direction == "input":
+            pin.receiver = pin_receiver(pin.name, pins)
 
     for pin in pins.values():
         if pin.direction == "input" and (pin.rise_capacitance is None or pin.fall_capacitance is None):

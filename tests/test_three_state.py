@@ -565,8 +565,9 @@ def test_written_z_load_index_is_bare_grid_plus_capacitance(kit):
             assert worst <= LOAD_TOLERANCE, f"index_2 {list(loads)} less {capacitance} is not the bare grid"
             checked += 1
 
-    # four combinational, four enable and two disable tables
-    assert checked == 10, f"{checked} Z tables carry a load index, expected 10"
+    # delay and slew tables: four combinational, four enable and two disable;
+    # receiver tables: four combinational and two in each of the four three-state groups
+    assert checked == 22, f"{checked} Z tables carry a load index, expected 22"
 
 
 # 5. ebufn_2 arcs against separate runs

@@ -71,11 +71,18 @@ foreach load ${loads}
       end
     end
 
-    unlet cell_delay pin_charge t_moved
+    unlet cell_delay pin_charge t_moved receiver_start receiver_middle receiver_end receiver_charge1 receiver_charge2
     meas tran cell_delay trig v(${related}) val=${edge_input_level} ${edge}=1 targ v(${output}) val=$&mark ${edge_out}=1
     meas tran pin_charge integ i(vin) from=${start} to=$&tstop
+
+    * charge into the pin over each half of its edge, in time order
+    meas tran receiver_start when v(${related})=${edge_receiver_first} ${edge}=1
+    meas tran receiver_middle when v(${related})=${edge_input_level} ${edge}=1
+    meas tran receiver_end when v(${related})=${edge_receiver_second} ${edge}=1
+    meas tran receiver_charge1 integ i(vin) from=$&receiver_start to=$&receiver_middle
+    meas tran receiver_charge2 integ i(vin) from=$&receiver_middle to=$&receiver_end
     meas tran t_moved when v(${output})=$&mark ${edge_out}=1
-    echo EMRIX_POINT $&point ${edge} $slew $load cell_delay=$&cell_delay pin_charge=$&pin_charge tstop=$&tstop output_start=$&driven
+    echo EMRIX_POINT $&point ${edge} $slew $load cell_delay=$&cell_delay pin_charge=$&pin_charge receiver_charge1=$&receiver_charge1 receiver_charge2=$&receiver_charge2 tstop=$&tstop output_start=$&driven
     let settle = (t_moved - ${start} - ramp) * 1.25
     if settle < ${settle_floor}
       let settle = ${settle_floor}

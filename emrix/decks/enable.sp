@@ -69,13 +69,20 @@ foreach load ${loads}
       end
     end
 
-    unlet cell_delay transition pin_charge t_settled output_start
+    unlet cell_delay transition pin_charge t_settled receiver_start receiver_middle receiver_end receiver_charge1 receiver_charge2 output_start
     meas tran output_start find v(${output}) at=${start}
     meas tran cell_delay trig v(${related}) val=${edge_input_level} ${edge}=1 targ v(${output}) val=${edge_output_level} ${edge_out}=1
     meas tran transition trig v(${output}) val=${edge_slew_first} ${edge_out}=1 targ v(${output}) val=${edge_slew_second} ${edge_out}=1
     meas tran pin_charge integ i(vin) from=${start} to=$&tstop
+
+    * charge into the pin over each half of its edge, in time order
+    meas tran receiver_start when v(${related})=${edge_receiver_first} ${edge}=1
+    meas tran receiver_middle when v(${related})=${edge_input_level} ${edge}=1
+    meas tran receiver_end when v(${related})=${edge_receiver_second} ${edge}=1
+    meas tran receiver_charge1 integ i(vin) from=$&receiver_start to=$&receiver_middle
+    meas tran receiver_charge2 integ i(vin) from=$&receiver_middle to=$&receiver_end
     meas tran t_settled when v(${output})=${edge_settle_level} cross=last
-    echo EMRIX_POINT $&point ${edge} $slew $load cell_delay=$&cell_delay transition=$&transition pin_charge=$&pin_charge tstop=$&tstop output_start=$&output_start
+    echo EMRIX_POINT $&point ${edge} $slew $load cell_delay=$&cell_delay transition=$&transition pin_charge=$&pin_charge receiver_charge1=$&receiver_charge1 receiver_charge2=$&receiver_charge2 tstop=$&tstop output_start=$&output_start
     wrdata wave$&point v(${output}) i(vload)
     let settle = (t_settled - ${start} - ramp) * 1.25
     if settle < ${settle_floor}

@@ -1,0 +1,456 @@
+"""Receiver capacitance proof"""
+
+import glob
+import json
+import resource
+import statistics
+import zlib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from emrix import decks
+from emrix.cells import load_cell
+from emrix.characterize import load_config
+from emrix.kit import Kit
+from emrix.playback import PlaybackError, unseen_points
+from emrix.runs import Runner
+
+SEED = 11
+ERROR_PCT = 5.0
+ERROR_FF = 0.1
+STEPS_PER_RAMP = 300
+STOP_PER_RAMP = 1.1
+KINDS = tuple(f"receiver_capacitance{window}_{edge}" for window in (1, 2) for edge in ("rise", "fall"))
+MISS = "receiver miss"
+
+# Pin class of every configured input, for the summary
+PIN_CLASSES = {
+    "clkinv_8": {"A": "clock inverter input"},
+    "nor3b_4": {"A": "data input", "B": "data input", "C_N": "data input"},
+    "a221oi_1": {"A1": "data input", "A2": "data input", "B1": "data input", "B2": "data input",
+                 "C1": "data input"},
+    "mux2i_1": {"A0": "data input", "A1": "data input", "S": "select input"},
+    "fa_2": {"A": "data input", "B": "data input", "CIN": "carry input"},
+    "ebufn_2": {"A": "data input", "TE_B": "enable input"},
+}
+
+
+class ReceiverError(Exception):
+    pass
+
+
+@dataclass
+class ReceiverTable:
+    """One written receiver table: index_1 in ns, index_2 in pF (none for a pin table), values in pF."""
+
+    kind: str
+    index_1: np.ndarray
+    index_2: np.ndarray
+    values: np.ndarray
+
+
+@dataclass
+class GroupTables:
+    cell: str
+    output: str
+    related_pin: str
+    timing_type: str
+    when: str
+    own_capacitance: float = 0.0
+    tables: dict = field(default_factory=dict)
+
+
+def _text(value):
+    return str(value).strip('"')
+
+
+def _numbers(value, where):
+    """Floats of a Liberty list, a row or several rows."""
+    if value is None:
+        raise ReceiverError(f"{where}: missing")
+    if hasattr(value, "tolist"):
+        value = value.tolist()
+    items = value if isinstance(value, list) else [value]
+    rows = []
+    for item in items:
+        text = ",".join(map(str, item)) if isinstance(item, list) else _text(item)
+        try:
+            rows.append([float(number) for number in text.split(",") if number.strip()])
+        except ValueError as error:
+            raise ReceiverError(f"{where}: not a list of numbers: {text[:80]!r}") from error
+    if not rows or not all(rows):
+        raise ReceiverError(f"{where}: empty")
+    return rows
+
+
+def _vector(value, where):
+    rows = _numbers(value, where)
+    numbers = np.array([number for row in rows for number in row])
+    if not np.isfinite(numbers).all():
+        raise ReceiverError(f"{where}: not finite")
+    if (np.diff(numbers) <= 0).any():
+        raise ReceiverError(f"{where}: index does not increase")
+    return numbers
+
+
+def read_table(group, kind, where, two_axes=True):
+    """A receiver table of a timing group (slew by load) or of a pin group (slew only)."""
+    found = group.get_groups(kind)
+    if len(found) != 1:
+        raise ReceiverError(f"{where}: {len(found)} {kind} tables, expected one")
+    table = found[0]
+    place = f"{where} {kind}"
+    index_1 = _vector(table.get("index_1"), f"{place} index_1")
+    index_2 = _vector(table.get("index_2"), f"{place} index_2") if two_axes else np.array([])
+    rows = _numbers(table.get("values"), f"{place} values")
+    if two_axes:
+        if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
+            raise ReceiverError(f"{place}: values do not fit the {len(index_1)} by {len(index_2)} index")
+        values = np.array(rows)
+    else:
+        values = np.array([number for row in rows for number in row])
+        if len(values) != len(index_1) or table.get("index_2") is not None:
+            raise ReceiverError(f"{place}: values do not fit the {len(index_1)} point index")
+    if not np.isfinite(values).all() or (values <= 0).any():
+        raise ReceiverError(f"{place}: a value is not a positive number")
+    return ReceiverTable(kind, index_1, index_2, values)
+
+
+def read_receivers(path):
+    """Receiver tables of a Liberty file: per timing group, and per input pin.
+
+    Returns ({(cell, output, related_pin, timing_type, when): GroupTables},
+    {(cell, pin): {kind: ReceiverTable}}).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ReceiverError(f"{path}: Liberty file not found")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise ReceiverError(f"{path}: does not parse: {error}") from error
+    groups, pins = {}, {}
+    for cell in library.get_groups("cell"):
+        cell_name = _text(cell.args[0])
+        for pin in cell.get_groups("pin"):
+            pin_name = _text(pin.args[0])
+            where = f"{cell_name} {pin_name}"
+            direction = _text(pin.get("direction"))
+            if direction == "input":
+                receiver = pin.get_groups("receiver_capacitance")
+                if len(receiver) != 1:
+                    raise ReceiverError(f"{where}: {len(receiver)} receiver_capacitance groups, expected one")
+                pins[(cell_name, pin_name)] = {kind: read_table(receiver[0], kind, where, two_axes=False)
+                                               for kind in KINDS}
+                continue
+            own = 0.0
+            if pin.get("capacitance") is not None:
+                own = float(_vector(pin.get("capacitance"), f"{where} capacitance")[0])
+            for timing in pin.get_groups("timing"):
+                group = GroupTables(cell_name, pin_name, _text(timing.get("related_pin")),
+                                    _text(timing.get("timing_type") or "combinational"),
+                                    _text(timing.get("when") or ""), own)
+                place = f"{where} from {group.related_pin} {group.timing_type} when {group.when or 'always'}"
+                for kind in KINDS:
+                    if timing.get_groups(kind):
+                        group.tables[kind] = read_table(timing, kind, place)
+                key = (cell_name, pin_name, group.related_pin, group.timing_type, group.when)
+                if key in groups:
+                    raise ReceiverError(f"{place}: two timing groups")
+                groups[key] = group
+    if not groups:
+        raise ReceiverError(f"{path}: no timing group")
+    return groups, pins
+
+
+def bilinear(table, slew, load):
+    """A table's value at a slew and load strictly inside its index."""
+    weights = []
+    for grid, value, name in ((table.index_1, slew, "slew"), (table.index_2, load, "load")):
+        position = int(np.searchsorted(grid, value))
+        if position == 0 or position == len(grid) or value in grid:
+            raise ReceiverError(f"{table.kind}: {name} {value:g} is not strictly inside the index")
+        share = (value - grid[position - 1]) / (grid[position] - grid[position - 1])
+        weights.append((position, share))
+    (row, row_share), (column, column_share) = weights
+    corners = table.values[row - 1:row + 1, column - 1:column + 1]
+    return float(np.array([1 - row_share, row_share]) @ corners @ np.array([1 - column_share, column_share]))
+
+
+def window_levels(header, edge):
+    """Pin voltages that open, split and close the two windows of an edge, in time order."""
+    lower = header.pct("slew_lower_threshold_pct", edge)
+    upper = header.pct("slew_upper_threshold_pct", edge)
+    middle = header.pct("input_threshold_pct", edge)
+    first, second = (lower, upper) if edge == "rise" else (upper, lower)
+    return tuple(level * header.vdd for level in (first, middle, second))
+
+
+def window_capacitance(charge, edge, volts):
+    """Charge the source delivered into the pin over a window, over the window's voltage step, in pF.
+
+    ngspice counts the source current positive into its + terminal, so the pin
+    takes minus the integral on a rising input and plus the integral on a falling one.
+    """
+    delivered = -charge if edge == "rise" else charge
+    if not np.isfinite(delivered) or delivered <= 0:
+        raise ReceiverError(f"{edge} edge: the pin took {delivered!r} C over a window, not a positive charge")
+    if volts <= 0:
+        raise ReceiverError(f"{edge} edge: a window spans {volts} V")
+    return delivered / volts * 1e12
+
+
+def three_state_setup(arc, header):
+    """Output start or pull of a three-state group, as in its characterisation deck."""
+    if arc.timing_type == "three_state_enable":
+        level = decks.number(0 if arc.level else header.vdd)
+        return f".ic v({arc.output})={level}"
+    if arc.timing_type == "three_state_disable":
+        level = decks.number(0 if arc.level else header.vdd)
+        return (f"rpull {arc.output} pull {decks.number(decks.PULL_RESISTANCE)}\n"
+                f"vpull pull 0 {level}")
+    return "* none"
+
+
+def receiver_deck(arc, cell, kit, header, points, own_capacitance=0.0, options="", folder=None):
+    """Render receiver_charge.sp for (edge, slew in ns, load index in pF) points."""
+    rising, slews, loads, ramps = [], [], [], []
+    for edge, slew, load in points:
+        deck_load = load - own_capacitance
+        if deck_load <= 0:
+            raise ReceiverError(f"{arc.label}: load {load:g} pF leaves no capacitor beside "
+                                f"the pin's own {own_capacitance:g} pF")
+        span = header.pct("slew_upper_threshold_pct", edge) - header.pct("slew_lower_threshold_pct", edge)
+        rising.append("1" if edge == "rise" else "0")
+        slews.append(decks.number(slew * 1e-9))
+        loads.append(decks.number(deck_load * 1e-12))
+        ramps.append(decks.number(slew * 1e-9 * header.slew_derate / span))
+    fields = {
+        "label": arc.label,
+        "model_library": kit.model_library,
+        "section": kit.section,
+        "netlist": kit.netlist,
+        "temperature": decks.number(header.temperature),
+        "seed": decks.SEED,
+        "options": options,
+        "vdd": decks.number(header.vdd),
+        "related": arc.related_pin,
+        "output": arc.output,
+        "side_sources": decks.side_sources(arc.side, header),
+        "ports": " ".join(cell.ports),
+        "cell": kit.full_name(cell.name),
+        "three_state": three_state_setup(arc, header),
+        "start": decks.number(decks.START),
+        "count": len(points),
+        "rising": " ".join(rising),
+        "slews": " ".join(slews),
+        "loads": " ".join(loads),
+        "ramps": " ".join(ramps),
+        "steps_per_ramp": STEPS_PER_RAMP,
+        "stop_per_ramp": decks.number(STOP_PER_RAMP),
+    }
+    for edge in ("rise", "fall"):
+        for name, level in zip(("first", "middle", "second"), window_levels(header, edge)):
+            fields[f"{edge}_{name}"] = decks.number(level)
+    return decks.template("receiver_charge.sp", folder).substitute(fields)
+
+
+def point_charges(result, points, label):
+    """receiver_charge1 and receiver_charge2 of each point of a deck's result, by point index."""
+    records = {}
+    for record in result["points"]:
+        index = record["index"]
+        if index in records:
+            raise ReceiverError(f"{label}: point {index} printed twice")
+        if not 0 <= index < len(points):
+            raise ReceiverError(f"{label}: point {index} was never asked for")
+        edge, slew, load = points[index]
+        if record["edge"] != edge:
+            raise ReceiverError(f"{label}: point {index} ran a {record['edge']} edge, expected {edge}")
+        values = record["values"]
+        missing = [name for name in ("receiver_charge1", "receiver_charge2") if name not in values]
+        if missing:
+            raise ReceiverError(f"{label}: point {index} has no {', '.join(missing)}")
+        charges = (values["receiver_charge1"], values["receiver_charge2"])
+        if not all(np.isfinite(charges)):
+            raise ReceiverError(f"{label}: point {index} has a charge that is not a number")
+        records[index] = charges
+    if len(records) != len(points):
+        raise ReceiverError(f"{label}: {len(points) - len(records)} of {len(points)} points printed no record")
+    return records
+
+
+def passes(written, independent):
+    """Within ERROR_PCT of the independent value or ERROR_FF, whichever is larger (values in pF)."""
+    return bool(abs(written - independent) <= max(ERROR_PCT / 100 * abs(independent), ERROR_FF * 1e-3))
+
+
+def pin_class(cell, pin):
+    try:
+        return PIN_CLASSES[cell][pin]
+    except KeyError:
+        raise ReceiverError(f"{cell} {pin}: no pin class in the receiver proof's table") from None
+
+
+def plan_group(arc, group, header):
+    """Four unseen points of a group's written index, and the deck's (edge, slew, load) list."""
+    missing = [f"receiver_capacitance{window}_{edge}" for edge in arc.edges for window in (1, 2)
+               if f"receiver_capacitance{window}_{edge}" not in group.tables]
+    if missing:
+        raise ReceiverError(f"{arc.label}: no {', '.join(missing)} in the written timing group")
+    first = group.tables[f"receiver_capacitance1_{arc.edges[0]}"]
+    for table in group.tables.values():
+        if not (np.array_equal(table.index_1, first.index_1) and np.array_equal(table.index_2, first.index_2)):
+            raise ReceiverError(f"{arc.label}: the receiver tables of the group differ in index")
+
+    # Draw each group's points from its own stream, so that no group moves another's
+    rng = np.random.default_rng([SEED, zlib.crc32(arc.label.encode())])
+    try:
+        grid = unseen_points(list(first.index_1), list(first.index_2), rng)
+    except PlaybackError as error:
+        raise ReceiverError(f"{arc.label}: {error}") from error
+    return [(edge, slew, load) for edge in arc.edges for slew, load in grid]
+
+
+def check_pin_tables(groups, pins):
+    """Each pin table against the largest of its groups' values at each slew, as the writer's rounding allows."""
+    misses = []
+    for (cell, pin), tables in sorted(pins.items()):
+        related = [group for group in groups.values() if group.cell == cell and group.related_pin == pin]
+        for kind, table in tables.items():
+            rows = [group.tables[kind].values for group in related if kind in group.tables]
+            if not rows:
+                raise ReceiverError(f"{cell} {pin}: a pin {kind} table but no timing group holds one")
+            if any(not np.array_equal(group.tables[kind].index_1, table.index_1)
+                   for group in related if kind in group.tables):
+                raise ReceiverError(f"{cell} {pin} {kind}: pin and timing group slew indexes differ")
+            largest = np.max([values.max(axis=1) for values in rows], axis=0)
+            if not np.allclose(table.values, largest, rtol=1e-6, atol=0):
+                misses.append({"cell": cell, "pin": pin, "kind": kind,
+                               "written": table.values.tolist(), "largest": largest.tolist()})
+    return misses
+
+
+def run(config, library, build="build", jobs=None, cells_dir="cells"):
+    """Compare every written receiver table at unseen points with an independent deck.
+
+    Returns the rows, the pin tables that are not the largest of their groups, and the runner.
+    """
+    kit = Kit(config["corner"], name=config.get("kit", "sky130A"))
+    header = kit.header()
+    options = config.get("options", "")
+    groups, pins = read_receivers(library)
+    print(f"receivers: {len(groups)} timing groups and {len(pins)} input pins in {library}", flush=True)
+
+    # unseen points and one deck per group
+    plans, deck_texts = [], []
+    for name in config["cells"]:
+        cell = load_cell(Path(cells_dir) / f"{name}.toml")
+        full_name = kit.full_name(name)
+        for pin in cell.inputs:
+            if (full_name, pin) not in pins:
+                raise ReceiverError(f"{full_name} {pin}: no receiver_capacitance group in {library}")
+        for arc in cell.timing_arcs():
+            key = (full_name, arc.output, arc.related_pin, arc.timing_type, arc.when)
+            if key not in groups:
+                raise ReceiverError(f"{arc.label}: no timing group in {library}")
+            group = groups[key]
+            points = plan_group(arc, group, header)
+            deck_texts.append((arc.label + "__receiver",
+                               receiver_deck(arc, cell, kit, header, points, group.own_capacitance, options)))
+            plans.append((arc, group, points, pin_class(name, arc.related_pin)))
+
+    # pin tables of the configured cells against their groups
+    names = {kit.full_name(name) for name in config["cells"]}
+    pin_misses = check_pin_tables({key: group for key, group in groups.items() if key[0] in names},
+                                  {key: tables for key, tables in pins.items() if key[0] in names})
+
+    runner = Runner(build=build, jobs=jobs)
+    results = runner.run(deck_texts, options)
+
+    # compare the written tables with the independent charges
+    rows = []
+    for arc, group, points, kind_of_pin in plans:
+        label = arc.label + "__receiver"
+        charges = point_charges(results[label], points, label)
+        for index, (edge, slew, load) in enumerate(points):
+            first, middle, second = window_levels(header, edge)
+            for window, (charge, volts) in enumerate(zip(charges[index], (abs(first - middle),
+                                                                          abs(middle - second))), start=1):
+                kind = f"receiver_capacitance{window}_{edge}"
+                written = bilinear(group.tables[kind], slew, load)
+                independent = window_capacitance(charge, edge, volts)
+                rows.append({
+                    "cell": arc.cell, "group": arc.label, "timing_type": arc.timing_type,
+                    "pin": arc.related_pin, "class": kind_of_pin, "edge": edge, "kind": kind,
+                    "slew": slew, "load": load, "written": written, "independent": independent,
+                    "error_pct": abs(written - independent) / independent * 100,
+                    "passed": passes(written, independent),
+                })
+    return rows, pin_misses, runner
+
+
+def summary(rows, pin_misses=()):
+    """Worst and median percent error per pin class and input edge, and the misses."""
+    if not rows:
+        raise ReceiverError("no receiver point was compared")
+    classes = {}
+    for row in rows:
+        classes.setdefault((row["class"], row["edge"]), []).append(row)
+    table = []
+    for (kind, edge), entries in sorted(classes.items()):
+        errors = [entry["error_pct"] for entry in entries]
+        worst = max(entries, key=lambda entry: entry["error_pct"])
+        table.append({"class": kind, "edge": edge, "points": len(entries),
+                      "worst_pct": max(errors), "median_pct": statistics.median(errors),
+                      "worst_group": worst["group"], "worst_kind": worst["kind"]})
+    return {"classes": table, "points": len(rows), "failed": [row for row in rows if not row["passed"]],
+            "pin_failed": list(pin_misses)}
+
+
+def write_summary(path, rows, pin_misses, extra):
+    data = {"summary": summary(rows, pin_misses), "rows": rows, **extra}
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(json.dumps(data, indent=1, default=float) + "\n")
+    return data
+
+
+def command(arguments):
+    """The receivers sub-command: run the proof, print and record it; 1 on any miss."""
+    config = load_config(arguments.config or f"configs/{arguments.corner}.toml")
+    if config["corner"] != arguments.corner:
+        raise ReceiverError(f"configuration is for corner {config['corner']}, not {arguments.corner}")
+    if arguments.cells:
+        config["cells"] = arguments.cells
+    library = arguments.lib or next(iter(sorted(glob.glob(f"{arguments.build}/lib/{config['corner']}/*.lib"))), None)
+    if not library:
+        raise ReceiverError(f"no written library in {arguments.build}/lib/{config['corner']}")
+
+    # count the processor time of the ngspice processes
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    rows, pin_misses, runner = run(config, library, build=arguments.build, jobs=arguments.jobs)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    core_seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+
+    path = f"{arguments.build}/receiver/{config['corner']}/receiver.json"
+    data = write_summary(path, rows, pin_misses, {
+        "library": library, "cells": config["cells"], "core_seconds": round(core_seconds, 1),
+        "simulated_decks": runner.misses, "cached_decks": runner.hits})
+    result = data["summary"]
+    for entry in result["classes"]:
+        print(f"  {entry['class']} {entry['edge']}: {entry['points']} values, worst {entry['worst_pct']:.2f}% "
+              f"({entry['worst_group']} {entry['worst_kind']}), median {entry['median_pct']:.2f}%")
+    for row in result["failed"]:
+        print(f"  {MISS}: {row['group']} {row['kind']} at slew {row['slew']:.4g} ns, load {row['load']:.4g} pF: "
+              f"written {row['written'] * 1e3:.4g} fF against {row['independent'] * 1e3:.4g} fF measured "
+              f"({row['error_pct']:.2f}%)")
+    for entry in result["pin_failed"]:
+        print(f"  {MISS}: {entry['cell']} {entry['pin']} pin {entry['kind']} is not the largest of its "
+              f"timing groups at each slew")
+    failed = len(result["failed"]) + len(result["pin_failed"])
+    print(f"receivers: {result['points']} values, {failed} missed; {round(core_seconds, 1)} core-seconds; "
+          f"wrote {path}")
+    return 1 if failed else 0

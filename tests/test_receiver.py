@@ -1,0 +1,515 @@
+"""Receiver capacitance windows, tables and proof"""
+
+import importlib.util
+import json
+import math
+import os
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from emrix import decks, measure, model, receiver, runs
+from emrix.cells import Cell, Function, Pin, load_cell
+from emrix.characterize import cell_grid, load_config
+from emrix.measure import MeasureError
+from emrix.receiver import GroupTables, ReceiverError, ReceiverTable
+from emrix.runs import RunError, Runner
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases" / "receiver"
+LIBRARY = ROOT / "build" / "lib" / "tt" / "emrix_sky130_fd_sc_hd__tt_025C_1v80.lib"
+RUN_RECORD = ROOT / "build" / "lib" / "tt" / "run.json"
+REPORT_SCRIPT = ROOT / "scripts" / "report_receiver.py"
+
+# Edge levels in crossing order, as fractions of VDD
+RISE_LEVELS = (0.2, 0.5, 0.8)
+FALL_LEVELS = (0.8, 0.5, 0.2)
+
+# A 0.36 ns slew over the 20 to 80% span is a 0.6 ns ramp
+SLEW_NS = 0.36
+LOAD_PF = 0.01
+RAMP = 0.6e-9
+
+# Take the deck's charge within 0.5% of the hand integral. The halves of each
+# test cell differ by far more, so an exchange of the windows cannot pass.
+WINDOW_BOUND = 0.005
+HALVES_APART = 0.3
+
+# point of the written library, clkinv_8 at 0.282311 ns and 0.02628251 pF
+CELL = "clkinv_8"
+SLEW_INDEX = 4
+LOAD_INDEX = 3
+
+# Written tables keep 7 significant digits and ngspice prints 6
+WRITTEN_BOUND = 1e-5
+
+SUFFIXES = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+PWL = re.compile(r"^\.subckt\s+(\S+).*?pwl\(time,([^)]*)\)", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+
+
+# Hand calculations
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+0-9.e]+?)([pnum]?)", text.strip())
+    if not match:
+        raise AssertionError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES[match.group(2)]
+
+
+def case_currents():
+    """Knot times and currents of each test cell's pin current, from its netlist."""
+    text = (CASES / "pin_current.spice").read_text()
+    currents = {}
+    for name, pairs in PWL.findall(text):
+        numbers = [spice_number(word) for word in pairs.split(",")]
+        currents[name] = (np.array(numbers[0::2]), np.array(numbers[1::2]))
+    if set(currents) != {"receiver_early", "receiver_late"}:
+        raise AssertionError(f"pin_current.spice holds {sorted(currents)}")
+    return currents
+
+
+def window_charge(times, currents, start, end):
+    """Charge of a piecewise-linear current between two times, a trapezoid for each piece."""
+    cuts = [start] + [time for time in times if start < time < end] + [end]
+    values = [float(np.interp(cut, times, currents)) for cut in cuts]
+    return sum((first + last) / 2 * (right - left)
+               for left, right, first, last in zip(cuts[:-1], cuts[1:], values[:-1], values[1:]))
+
+
+def crossing_time(level, edge):
+    """Time at which the test ramp passes a fraction of VDD."""
+    return decks.START + RAMP * (level if edge == "rise" else 1 - level)
+
+
+def hand_windows(name, edge):
+    """Charge into the pin over the two windows of an edge, in time order."""
+    times, currents = case_currents()[name]
+    levels = RISE_LEVELS if edge == "rise" else FALL_LEVELS
+    first, middle, second = (crossing_time(level, edge) for level in levels)
+    return window_charge(times, currents, first, middle), window_charge(times, currents, middle, second)
+
+
+def close(measured, expected, bound):
+    return abs(measured - expected) <= bound * abs(expected)
+
+
+# Test cells with a known pin current
+
+@pytest.fixture(scope="module")
+def header(kit):
+    header = kit.header()
+    assert header.thresholds("rise")["slew_first"] == RISE_LEVELS[0]
+    assert header.thresholds("fall")["slew_first"] == FALL_LEVELS[0]
+    assert header.pct("input_threshold_pct", "rise") == 0.5 == header.pct("input_threshold_pct", "fall")
+    assert math.isclose(SLEW_NS * 1e-9 * header.slew_derate / 0.6, RAMP)
+    return header
+
+
+def case_cell(name):
+    return Cell(name, ["A", "Y", "VGND", "VNB", "VPB", "VPWR"],
+                {"A": Pin("A", "input"), "Y": Pin("Y", "output", Function("!A"))})
+
+
+@pytest.fixture(scope="module")
+def case_runs(kit, header, tmp_path_factory):
+    """The product's arc deck and the proof's deck on both test cells."""
+    print("\ncase cells: running arc.sp and receiver_charge.sp on receiver_early and receiver_late", flush=True)
+    case_kit = SimpleNamespace(model_library=kit.model_library, section=kit.section,
+                               netlist=CASES / "pin_current.spice", full_name=lambda name: name)
+    texts = []
+    for name in ("receiver_early", "receiver_late"):
+        cell = case_cell(name)
+        (arc,) = cell.arcs()
+        grid = decks.Grid([SLEW_NS], [LOAD_PF])
+        texts.append((f"{name}__arc", decks.arc_deck(arc, cell, case_kit, header, grid)))
+        points = [("rise", SLEW_NS, LOAD_PF), ("fall", SLEW_NS, LOAD_PF)]
+        texts.append((f"{name}__receiver", receiver.receiver_deck(arc, cell, case_kit, header, points)))
+    results = Runner(tmp_path_factory.mktemp("receiver_build"), jobs=4).run(texts)
+    return results
+
+
+def test_hand_windows_are_unequal_in_both_orders():
+    print("\nhand windows: receiver_early holds more charge first, receiver_late second", flush=True)
+    for name, more_first in (("receiver_early", True), ("receiver_late", False)):
+        for edge in ("rise", "fall"):
+            first, second = hand_windows(name, edge)
+            print(f"  {name} {edge}: {first * 1e15:.4f} fC then {second * 1e15:.4f} fC", flush=True)
+            larger, smaller = (first, second) if more_first else (second, first)
+            assert larger > smaller * (1 + HALVES_APART), f"{name} {edge}: the halves are too close to catch a swap"
+
+
+@pytest.mark.parametrize("name", ["receiver_early", "receiver_late"])
+def test_arc_deck_windows_in_time_order(case_runs, header, name):
+    print(f"\narc.sp on {name}: receiver_charge1 is the first half of the edge in time", flush=True)
+    points = case_runs[f"{name}__arc"]["points"]
+    (arc,) = case_cell(name).arcs()
+    group, _ = model.timing_group(arc, points, decks.Grid([SLEW_NS], [LOAD_PF]), header)
+    for point in points:
+        edge = point["edge"]
+        expected = hand_windows(name, edge)
+
+        # A rising pin draws charge from its source and a falling one returns it
+        sign = -1.0 if edge == "rise" else 1.0
+        for window, charge in zip((1, 2), expected):
+            measured = point["values"][f"receiver_charge{window}"]
+            print(f"  {edge} window {window}: {measured:.6g} C against {sign * charge:.6g} C", flush=True)
+            assert close(measured, sign * charge, WINDOW_BOUND), f"{name} {edge}: window {window} out of order"
+
+            # charge over the 0.3 VDD step of the window, in pF
+            capacitance = charge / (0.3 * header.vdd) * 1e12
+            table = group.tables[f"receiver_capacitance{window}_{edge}"]
+            print(f"  {table.kind}: {table.values[0, 0] * 1e3:.5f} fF against {capacitance * 1e3:.5f} fF",
+                  flush=True)
+            assert close(table.values[0, 0], capacitance, WINDOW_BOUND)
+
+
+@pytest.mark.parametrize("name", ["receiver_early", "receiver_late"])
+def test_proof_deck_windows_in_time_order(case_runs, header, name):
+    print(f"\nreceiver_charge.sp on {name}: the windows in time order", flush=True)
+    points = [("rise", SLEW_NS, LOAD_PF), ("fall", SLEW_NS, LOAD_PF)]
+    charges = receiver.point_charges(case_runs[f"{name}__receiver"], points, name)
+    for index, (edge, _, _) in enumerate(points):
+        for window, (measured, charge) in enumerate(zip(charges[index], hand_windows(name, edge)), start=1):
+            capacitance = receiver.window_capacitance(measured, edge, 0.3 * header.vdd)
+            expected = charge / (0.3 * header.vdd) * 1e12
+            print(f"  {edge} window {window}: {capacitance * 1e3:.5f} fF against {expected * 1e3:.5f} fF", flush=True)
+            assert close(capacitance, expected, WINDOW_BOUND), f"{name} {edge}: window {window} out of order"
+
+
+# Written library against its own record
+
+def test_written_values_from_own_record(kit):
+    print(f"\nwritten library: {CELL} receiver values at one point against its deck's record", flush=True)
+    if not LIBRARY.is_file() or not RUN_RECORD.is_file():
+        raise AssertionError(f"{LIBRARY.relative_to(ROOT)} or its run.json is missing; run the tt characterisation")
+    assert CELL in json.loads(RUN_RECORD.read_text())["cells"], f"the written library has no {CELL}"
+
+    # rerun the product's deck of the group, from the cache where it is there
+    config = load_config(ROOT / "configs" / "tt.toml")
+    header = kit.header()
+    assert header.vdd == 1.8
+    cell = load_cell(ROOT / "cells" / f"{CELL}.toml")
+    (arc,) = cell.timing_arcs()
+    grid = cell_grid(kit, CELL, arc.output, config)
+    text = decks.arc_deck(arc, cell, kit, header, grid, config.get("options", ""))
+    points = Runner(ROOT / "build").run([(arc.label, text)], config.get("options", ""))[arc.label]["points"]
+    slew = grid.slews[SLEW_INDEX]
+
+    groups, pins = receiver.read_receivers(LIBRARY)
+    group = groups[(kit.full_name(CELL), arc.output, arc.related_pin, arc.timing_type, arc.when)]
+    pin = pins[(kit.full_name(CELL), arc.related_pin)]
+    for edge in ("rise", "fall"):
+        records = [point for point in points if point["edge"] == edge and math.isclose(point["slew"], slew * 1e-9,
+                                                                                        rel_tol=1e-5)]
+        assert len(records) == len(grid.loads), f"{edge}: {len(records)} records at slew {slew} ns"
+
+        # charge delivered into the pin over 0.3 VDD, in pF, at every load of the slew
+        sign = -1.0 if edge == "rise" else 1.0
+        by_hand = {window: {point["load"]: sign * point["values"][f"receiver_charge{window}"] / (0.3 * 1.8) * 1e12
+                            for point in records} for window in (1, 2)}
+        load = grid.loads[LOAD_INDEX] * 1e-12
+        point_values = {window: next(value for deck_load, value in by_hand[window].items()
+                                     if math.isclose(deck_load, load, rel_tol=1e-5)) for window in (1, 2)}
+        apart = abs(point_values[1] - point_values[2]) / min(point_values.values())
+        print(f"  {edge} at {slew} ns, {grid.loads[LOAD_INDEX]} pF: windows {point_values[1] * 1e3:.4f} and "
+              f"{point_values[2] * 1e3:.4f} fF, {apart * 100:.1f}% apart", flush=True)
+        assert apart > 10 * WRITTEN_BOUND, f"{edge}: the windows are too close to catch a swap"
+
+        # The planted swap needs the fall windows apart beyond the proof's rule
+        if edge == "fall":
+            assert not receiver.passes(point_values[1], point_values[2])
+            assert not receiver.passes(point_values[2], point_values[1])
+        for window in (1, 2):
+            kind = f"receiver_capacitance{window}_{edge}"
+            written = group.tables[kind].values[SLEW_INDEX, LOAD_INDEX]
+            print(f"  {kind}: written {written * 1e3:.6f} fF, hand calculation {point_values[window] * 1e3:.6f} fF",
+                  flush=True)
+            assert close(written, point_values[window], WRITTEN_BOUND), f"{kind}: written value differs"
+
+            # the pin table holds the largest over the loads of the only group
+            largest = max(by_hand[window].values())
+            print(f"  pin {kind}: written {pin[kind].values[SLEW_INDEX] * 1e3:.6f} fF, largest over loads "
+                  f"{largest * 1e3:.6f} fF", flush=True)
+            assert close(pin[kind].values[SLEW_INDEX], largest, WRITTEN_BOUND), f"pin {kind}: not the largest"
+
+
+# Missing and garbled records
+
+def record(values, index=0, edge="fall"):
+    return {"index": index, "edge": edge, "slew": SLEW_NS * 1e-9, "load": LOAD_PF * 1e-12, "values": values}
+
+
+NAMES = ("cell_delay", "transition", "pin_charge", "receiver_charge1", "receiver_charge2")
+GOOD = {"cell_delay": 1e-10, "transition": 2e-10, "pin_charge": 1e-14, "receiver_charge1": 5e-15,
+        "receiver_charge2": 6e-15}
+
+
+def test_point_tables_refuse_missing_and_garbled_charge():
+    print("\npoint records: a missing or non-finite receiver charge fails", flush=True)
+    grid = decks.Grid([SLEW_NS], [LOAD_PF])
+    tables = measure.point_tables([record(GOOD)], grid, "fall", NAMES)
+    assert tables["receiver_charge2"][0, 0] == GOOD["receiver_charge2"]
+
+    missing = {name: value for name, value in GOOD.items() if name != "receiver_charge2"}
+    with pytest.raises(MeasureError, match="no measure receiver_charge2"):
+        measure.point_tables([record(missing)], grid, "fall", NAMES)
+    print("  a record without receiver_charge2: refused", flush=True)
+    with pytest.raises(MeasureError, match="receiver_charge1 is not finite"):
+        measure.point_tables([record({**GOOD, "receiver_charge1": float("nan")})], grid, "fall", NAMES)
+    print("  a NaN receiver_charge1: refused", flush=True)
+
+
+def test_deck_output_refuses_a_non_numeric_charge(tmp_path):
+    print("\nngspice output: a non-numeric receiver charge fails", flush=True)
+    line = "EMRIX_POINT 0 fall 3.6e-10 1e-14 receiver_charge1=4.8e-15 receiver_charge2={}"
+    points = runs.parse_output(line.format("2.5e-15"), tmp_path)
+    assert points[0]["values"]["receiver_charge2"] == 2.5e-15
+    with pytest.raises(RunError, match="unparsed measure line"):
+        runs.parse_output(line.format("garbled"), tmp_path)
+    print("  receiver_charge2=garbled: refused", flush=True)
+
+
+@pytest.mark.parametrize("edge, charge", [("rise", 1e-15), ("rise", 0.0), ("fall", -1e-15), ("fall", 0.0),
+                                          ("fall", float("nan")), ("rise", float("nan"))])
+def test_receiver_capacitance_refuses_non_positive_charge(edge, charge):
+    print(f"\nmeasure: a {edge} window that delivers {-charge if edge == 'rise' else charge} C fails", flush=True)
+    with pytest.raises(MeasureError, match="drew no charge"):
+        measure.receiver_capacitance_pf(np.array([[charge]]), edge, 0.3, 1.8)
+    with pytest.raises(ReceiverError, match="not a positive charge"):
+        receiver.window_capacitance(charge, edge, 0.54)
+
+
+def test_receiver_capacitance_of_a_good_window():
+    print("\nmeasure: 5.4 fC over 0.3 of 1.8 V is 10 fF on either edge", flush=True)
+    assert math.isclose(measure.receiver_capacitance_pf(np.array(5.4e-15), "fall", 0.3, 1.8), 0.01)
+    assert math.isclose(measure.receiver_capacitance_pf(np.array(-5.4e-15), "rise", 0.3, 1.8), 0.01)
+    assert math.isclose(receiver.window_capacitance(-5.4e-15, "rise", 0.54), 0.01)
+
+
+def test_proof_records_refuse_missing_and_garbled_charge():
+    print("\nproof records: a missing, repeated, NaN or absent point fails", flush=True)
+    points = [("rise", SLEW_NS, LOAD_PF), ("fall", SLEW_NS, LOAD_PF)]
+    good = [record({"receiver_charge1": -1e-15, "receiver_charge2": -2e-15}, 0, "rise"),
+            record({"receiver_charge1": 1e-15, "receiver_charge2": 2e-15}, 1, "fall")]
+    assert receiver.point_charges({"points": good}, points, "case") == {0: (-1e-15, -2e-15), 1: (1e-15, 2e-15)}
+    cases = {
+        "no receiver_charge2": [good[0], record({"receiver_charge1": 1e-15}, 1, "fall")],
+        "not a number": [good[0], record({"receiver_charge1": 1e-15, "receiver_charge2": float("nan")}, 1, "fall")],
+        "printed no record": good[:1],
+        "printed twice": good + good[1:],
+        "expected fall": [good[0], {**good[1], "edge": "rise"}],
+    }
+    for message, records in cases.items():
+        with pytest.raises(ReceiverError, match=message):
+            receiver.point_charges({"points": records}, points, "case")
+        print(f"  {message}: refused", flush=True)
+
+
+# Written tables
+
+def test_reader_takes_a_good_library():
+    print("\nreader: the small case library gives its group and pin tables", flush=True)
+    groups, pins = receiver.read_receivers(CASES / "small.lib")
+    group = groups[("receiver_case__inv", "Y", "A", "combinational", "")]
+    assert sorted(group.tables) == sorted(receiver.KINDS)
+    assert group.tables["receiver_capacitance2_rise"].values[1, 2] == 0.005
+    assert pins[("receiver_case__inv", "A")]["receiver_capacitance1_fall"].values.tolist() == [0.0021, 0.0022, 0.0023]
+    assert receiver.check_pin_tables(groups, pins) == []
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('values("0.0041, 0.004, 0.0039"', 'values("0.0041, 0.00x4, 0.0039"', "not a list of numbers"),
+    ('values("0.0051, 0.0052, 0.0053")', 'values("0.0051, 0.0052")', "do not fit"),
+    ('index_2("0.001, 0.01, 0.1");\n                    values("0.0031',
+     'index_2("0.001, 0.1, 0.01");\n                    values("0.0031', "does not increase"),
+    ('receiver_capacitance2_fall ("receiver_1_3") {', 'receiver_capacitance3_fall ("receiver_1_3") {',
+     "0 receiver_capacitance2_fall tables"),
+    ('"0.0023, 0.0022, 0.0021"', '"0.0023, 0.0022, -0.0021"', "not a positive number"),
+])
+def test_reader_refuses_a_garbled_library(tmp_path, old, new, message):
+    print(f"\nreader: a library with {new.splitlines()[0]!r} fails with '{message}'", flush=True)
+    text = (CASES / "small.lib").read_text()
+    assert text.count(old) == 1, f"case text {old!r} not found once"
+    (tmp_path / "garbled.lib").write_text(text.replace(old, new))
+    with pytest.raises(ReceiverError, match=message):
+        receiver.read_receivers(tmp_path / "garbled.lib")
+
+
+def test_reader_refuses_a_missing_library(tmp_path):
+    print("\nreader: a missing library fails", flush=True)
+    with pytest.raises(ReceiverError, match="not found"):
+        receiver.read_receivers(tmp_path / "missing.lib")
+
+
+def test_bilinear_against_a_hand_calculation():
+    print("\nbilinear: a value between four grid points, and a point on the grid fails", flush=True)
+    table = ReceiverTable("receiver_capacitance1_rise", np.array([0.1, 0.3]), np.array([0.01, 0.05]),
+                          np.array([[1.0, 2.0], [3.0, 5.0]]))
+
+    # a quarter along the slew and three quarters along the load
+    low = 1.0 + 0.75 * (2.0 - 1.0)
+    high = 3.0 + 0.75 * (5.0 - 3.0)
+    expected = low + 0.25 * (high - low)
+    assert math.isclose(receiver.bilinear(table, 0.15, 0.04), expected)
+    print(f"  {receiver.bilinear(table, 0.15, 0.04)} against {expected}", flush=True)
+    for slew, load in ((0.1, 0.03), (0.2, 0.05), (0.35, 0.03)):
+        with pytest.raises(ReceiverError, match="not strictly inside"):
+            receiver.bilinear(table, slew, load)
+
+
+# Comparison rule
+
+@pytest.mark.parametrize("independent, written, expected", [
+    (0.01, 0.01 * 1.0499, True), (0.01, 0.01 * 1.0501, False),
+    (0.01, 0.01 * 0.9501, True), (0.01, 0.01 * 0.9499, False),
+    (0.001, 0.001 + 0.099e-3, True), (0.001, 0.001 + 0.101e-3, False),
+    (0.001, 0.001 - 0.099e-3, True), (0.001, 0.001 - 0.101e-3, False),
+])
+def test_comparison_rule(independent, written, expected):
+    print(f"\nrule: written {written * 1e3:.5f} fF against {independent * 1e3:.5f} fF "
+          f"{'passes' if expected else 'misses'}", flush=True)
+    assert receiver.passes(written, independent) is expected
+
+
+def row(group, edge, error, passed=True, kind_of_pin="data input"):
+    return {"group": group, "class": kind_of_pin, "edge": edge, "kind": f"receiver_capacitance1_{edge}",
+            "error_pct": error, "passed": passed}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_takes_the_worst_in_either_order(order):
+    print(f"\nsummary: worst and median of unequal errors, {'given' if order > 0 else 'reversed'} order", flush=True)
+    rows = [row("a", "rise", 1.0), row("b", "rise", 6.0, passed=False), row("c", "rise", 2.0),
+            row("d", "fall", 0.5, kind_of_pin="select input")][::order]
+    result = receiver.summary(rows)
+    data = {(entry["class"], entry["edge"]): entry for entry in result["classes"]}
+    assert data[("data input", "rise")]["worst_pct"] == 6.0
+    assert data[("data input", "rise")]["worst_group"] == "b"
+    assert data[("data input", "rise")]["median_pct"] == 2.0
+    assert data[("select input", "fall")]["points"] == 1
+    assert [entry["group"] for entry in result["failed"]] == ["b"]
+    with pytest.raises(ReceiverError, match="no receiver point"):
+        receiver.summary([])
+
+
+def pin_case(first, second, written):
+    """Two groups of one pin and a pin table, one slew row each over two loads."""
+    def group(values, when):
+        tables = {kind: ReceiverTable(kind, np.array([0.1, 0.2]), np.array([0.01, 0.02]), np.array(values))
+                  for kind in receiver.KINDS}
+        return GroupTables("cell", "Y", "A", "combinational", when, 0.0, tables)
+    groups = {("cell", "Y", "A", "combinational", "B"): group(first, "B"),
+              ("cell", "Y", "A", "combinational", "!B"): group(second, "!B")}
+    pins = {("cell", "A"): {kind: ReceiverTable(kind, np.array([0.1, 0.2]), np.array([]), np.array(written))
+                            for kind in receiver.KINDS}}
+    return groups, pins
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_pin_table_is_the_largest_of_its_groups(swap):
+    print(f"\npin tables: the largest of two unequal groups, groups {'swapped' if swap else 'in order'}", flush=True)
+    first, second = [[1.0, 4.0], [2.0, 1.0]], [[3.0, 2.0], [1.0, 5.0]]
+    if swap:
+        first, second = second, first
+    groups, pins = pin_case(first, second, [4.0, 5.0])
+    assert receiver.check_pin_tables(groups, pins) == []
+    groups, pins = pin_case(first, second, [3.0, 2.0])
+    assert len(receiver.check_pin_tables(groups, pins)) == len(receiver.KINDS)
+
+
+# Proof deck set-up
+
+def test_unseen_points_of_a_group(kit):
+    print("\npoints: four a group and edge, strictly inside, one in each last interval, reproducible", flush=True)
+    header = kit.header()
+    groups, _ = receiver.read_receivers(CASES / "small.lib")
+    group = groups[("receiver_case__inv", "Y", "A", "combinational", "")]
+    (arc,) = case_cell("receiver_case").arcs()
+    points = receiver.plan_group(arc, group, header)
+    assert points == receiver.plan_group(arc, group, header)
+    assert len(points) == 8 and [edge for edge, _, _ in points] == ["rise"] * 4 + ["fall"] * 4
+    slews = sorted({slew for _, slew, _ in points})
+    assert 0.01 < slews[0] < 0.1 < slews[1] < 1.0
+
+    # each slew has its own two loads, one in each interval
+    for slew in slews:
+        loads = sorted({load for _, point_slew, load in points if point_slew == slew})
+        assert len(loads) == 2 and 0.001 < loads[0] < 0.01 < loads[1] < 0.1
+
+    del group.tables["receiver_capacitance2_fall"]
+    with pytest.raises(ReceiverError, match="no receiver_capacitance2_fall"):
+        receiver.plan_group(arc, group, header)
+
+
+def test_three_state_decks(kit):
+    print("\ndecks: ebufn_2 enable starts Z at the opposite rail, disable pulls it, loads less C_Z", flush=True)
+    header = kit.header()
+    cell = load_cell(ROOT / "cells" / "ebufn_2.toml")
+    arcs = {arc.label: arc for arc in cell.timing_arcs()}
+    own = 0.002
+    points = [("fall", 0.2, 0.012)]
+    enable = receiver.receiver_deck(arcs["ebufn_2__TE_B_Z_enable_A1"], cell, kit, header, points, own)
+    assert ".ic v(Z)=0\n" in enable and "rpull" not in enable
+    assert "compose loads values 1e-14\n" in enable
+    rising = [("rise", 0.2, 0.012)]
+    disable = receiver.receiver_deck(arcs["ebufn_2__TE_B_Z_disable_A1"], cell, kit, header, rising, own)
+    assert "rpull Z pull 100000\nvpull pull 0 0\n" in disable and ".ic" not in disable
+    plain = receiver.receiver_deck(arcs["ebufn_2__A_Z_TE_B0"], cell, kit, header, points + rising, own)
+    assert "* none" in plain and "compose rising values 0 1\n" in plain
+    print("  enable, disable and A to Z decks rendered as expected", flush=True)
+    with pytest.raises(ReceiverError, match="leaves no capacitor"):
+        receiver.receiver_deck(arcs["ebufn_2__A_Z_TE_B0"], cell, kit, header, [("rise", 0.2, own)], own)
+
+
+def test_unknown_pin_class():
+    print("\nclasses: a pin outside the class table fails", flush=True)
+    assert receiver.pin_class("mux2i_1", "S") == "select input"
+    with pytest.raises(ReceiverError, match="no pin class"):
+        receiver.pin_class("nokit_cell", "A")
+
+
+# Report
+
+def load_report_script():
+    spec = importlib.util.spec_from_file_location("report_receiver", REPORT_SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def report_inputs(folder):
+    rows = [{**row("clkinv_8__A_Y", "fall", 1.2), "slew": 0.5, "load": 0.01, "written": 0.0140,
+             "independent": 0.01383},
+            {**row("mux2i_1__A0_Y_A10_S0", "rise", 6.8, passed=False), "slew": 0.17, "load": 0.00083,
+             "written": 0.002209, "independent": 0.002369}]
+    proof = {"summary": receiver.summary(rows), "rows": rows, "library": "build/lib/tt/case.lib",
+             "cells": ["clkinv_8", "mux2i_1"], "core_seconds": 12.5, "simulated_decks": 2, "cached_decks": 0}
+    run = {"commit": "abc1234", "ngspice": "ngspice-45", "library": "build/lib/tt/case.lib", "core_seconds": 99.0}
+    run_path, proof_path = folder / "run.json", folder / "receiver.json"
+    run_path.write_text(json.dumps(run))
+    proof_path.write_text(json.dumps(proof))
+    os.utime(run_path, ns=(1, 1))
+    return proof_path, run_path, proof
+
+
+def test_report_script(tmp_path):
+    print("\nreport: written from the two files, and a missing file or field fails", flush=True)
+    script = load_report_script()
+    proof_path, run_path, proof = report_inputs(tmp_path)
+    output = tmp_path / "receiver_tt.md"
+    arguments = ["--receiver", str(proof_path), "--run", str(run_path), "--output", str(output)]
+    assert script.main(arguments) == 0
+    text = output.read_text()
+    assert text.splitlines()[0].startswith("<!-- Generated by scripts/report_receiver.py")
+    assert "mux2i_1__A0_Y_A10_S0" in text and "1 of the 2 values missed" in text and "12.5" in text
+    print("  report written", flush=True)
+
+    assert script.main(["--receiver", str(tmp_path / "missing.json"), "--run", str(run_path),
+                        "--output", str(output)]) == 1
+    del proof["summary"]["classes"][0]["median_pct"]
+    proof_path.write_text(json.dumps(proof))
+    assert script.main(arguments) == 1
+    print("  missing file and missing median_pct: refused", flush=True)

@@ -1,6 +1,6 @@
 # EMRIX
 
-EMRIX characterises sky130 standard cells in ngspice. It simulates each cell from the kit's own transistor netlist and device models and writes Liberty with NLDM tables, and with CCS tables as the project grows. EMRIX is built to derive max_capacitance for every output pin and max_transition for every pin, each as the lowest largest index over every table kind that uses the pin, so that delay calculation within those limits never runs past the end of a table. It is also built to lint any Liberty for limits that exceed its table ranges. A later release adds a regression bench that shows which tables and limits moved after a change of device model, ngspice option or corner. Whatever of this is not built yet is listed in `signoff/pending`.
+EMRIX characterises sky130 standard cells in ngspice. It simulates each cell from the kit's own transistor netlist and device models and writes Liberty with NLDM tables and CCS driver and receiver tables. It derives max_capacitance for every output pin and max_transition for every pin, each as the lowest largest index over every table kind that uses the pin, so that delay calculation within those limits never runs past the end of a table. It also lints any Liberty for limits that exceed its table ranges. A later release adds a regression bench that shows which tables and limits moved after a change of device model, ngspice option or corner. Whatever of this is not built yet is listed in `signoff/pending`.
 
 You would use EMRIX as a PDK maintainer, or as a library or timing engineer who builds on the kit.
 
@@ -32,7 +32,7 @@ The first command installs EMRIX and its Python packages into the `python3` on y
 
 When you run the command again and no deck, model file or option has changed, every deck is read from the cache.
 
-The second command characterises first, which reads every deck from the cache when nothing has changed. It then runs the unit tests and the second simulations in `tests/` with `python3 -m pytest -q`, the CCS proofs with `python3 -m emrix playback --corner tt`, and `signoff run signoff/emrix.toml` in full. It passes only when the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN. It prints the open items in `signoff/pending` and fails when that file is missing or when `build/` holds more than 1 GB. A library is signed off only when the last line of signoff is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The second command characterises first, which reads every deck from the cache when nothing has changed. It then runs the unit tests and the second simulations in `tests/` with `python3 -m pytest -q`, the CCS proofs with `python3 -m emrix playback --corner tt`, the receiver proof with `python3 -m emrix receivers --corner tt`, the lint of the written library, and `signoff run signoff/emrix.toml` in full. It passes only when the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN. It prints the open items in `signoff/pending` and fails when that file is missing or when `build/` holds more than 1 GB. A library is signed off only when the last line of signoff is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## The tt library
 
@@ -73,6 +73,29 @@ Every timing group except three_state_disable carries output_current_rise and ou
 | Charge | The integral of each vector against its load index times VDD. | 5% |
 
 The command writes `build/playback/tt/playback.json` and exits non-zero when a point or a vector misses. `make test` runs it, so CI fails on a miss. `reports/ccs_tt.md` gives the figures of a full run.
+
+## Receiver capacitance
+
+Each input pin gets receiver_capacitance1 and receiver_capacitance2 for a rising and a falling edge. The arc deck integrates the current into the pin over the two halves of its edge in time order, with `.measure ... integ` lines between the pin's threshold crossings, and divides each charge by the voltage step of its half.
+
+| Edge | receiver_capacitance1 | receiver_capacitance2 |
+|---|---|---|
+| rise | 20% to 50% of VDD | 50% to 80% of VDD |
+| fall | 80% to 50% of VDD | 50% to 20% of VDD |
+
+The tables stand in every timing group of the related pin, indexed by input_net_transition and total_output_net_capacitance, and as 1-D tables in the pin's `receiver_capacitance` group, the largest over its groups and loads at each slew. `python3 -m emrix receivers --corner tt` compares every written value, interpolated at four unseen points of each group, with an independent run of `emrix/decks/receiver_charge.sp` that measures the same charges with ngspice's own `.measure` lines. A value passes within 5% or 0.1 fF, whichever is larger, and the command exits non-zero on a miss.
+
+## Limits and lint
+
+EMRIX derives the design-rule limits on the in-memory model before it writes anything, and records in a comment beside each limit the table kinds that set it.
+
+| Limit | Derived as |
+|---|---|
+| max_capacitance of an output | the least largest load index over its NLDM, output_current and both receiver_capacitance tables, less the pin's own capacitance where the index is total_output_net_capacitance |
+| max_transition of an input | the least largest slew index over every table that its transition indexes, both receiver tables and the pin's own receiver tables included |
+| max_transition of an output | the least max_transition of the library's inputs, since the output's transition indexes the tables of the cells it drives |
+
+`python3 -m emrix lint [--strict] FILE...` reads any Liberty file and reports each pin whose limit, or the library default where the pin has none, passes the least largest index of a table kind that uses it, with the kind and the amount. With `--strict` it exits 1 on any finding. `make test` lints the written library this way. `reports/lint_kit.md` gives its findings on the kit's shipped hd and hdll libraries.
 
 ## Repository layout
 
