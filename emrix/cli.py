@@ -18,7 +18,10 @@ def lint_command(arguments):
     from emrix import lint
     total = 0
     for path in arguments.files:
-        findings = lint.lint(path)
+        try:
+            findings = lint.lint(path)
+        except lint.LintError as error:
+            raise lint.LintError(f"{path}: {error}" if str(path) not in str(error) else str(error)) from error
         total += len(findings)
         print(f"lint: {path}: {len(findings)} findings", flush=True)
         for finding in findings:

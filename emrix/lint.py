@@ -1,5 +1,6 @@
 """Lint of design-rule limits against table ranges"""
 
+import gzip
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -85,8 +86,8 @@ def _axes(group, template_variables, where):
 def read_library(path):
     path = Path(path)
     try:
-        text = path.read_text()
-    except OSError as error:
+        text = gzip.open(path, "rt").read() if path.suffix == ".gz" else path.read_text()
+    except (OSError, EOFError) as error:
         raise LintError(f"{path}: cannot be read: {error}") from error
     try:
         return parse_liberty(text)

@@ -1,0 +1,27 @@
+/* A load index with a point that is not a number */
+library ("garbled_index") {
+    capacitive_load_unit(1, "pf");
+    lu_table_template ("delay_2_2") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+    }
+    cell ("garbled_index__buf_1") {
+        pin ("A") {
+            direction : "input";
+            max_transition : 1.5;
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "A";
+            max_capacitance : 0.1;
+            timing () {
+                related_pin : "A";
+                cell_rise ("delay_2_2") {
+                    index_1("0.01, 1.5");
+                    index_2("0.001, 0.1x");
+                    values("0.02, 0.2", "0.1, 0.3");
+                }
+            }
+        }
+    }
+}

@@ -95,6 +95,8 @@ EMRIX derives the design-rule limits on the in-memory model before it writes any
 | max_transition of an input | the least largest slew index over every table that its transition indexes, both receiver tables and the pin's own receiver tables included |
 | max_transition of an output | the least max_transition of the library's inputs, since the output's transition indexes the tables of the cells it drives |
 
+OpenSTA checks max_capacitance against the whole net, the pin's own capacitance included, so on ebufn_2 Z it flags a net C_Z before the net reaches the last index. That check errs on the safe side, and a net at the written limit stays within every table, as `sta/max_capacitance.tcl` shows.
+
 `python3 -m emrix lint [--strict] FILE...` reads any Liberty file and reports each pin whose limit, or the library default where the pin has none, passes the least largest index of a table kind that uses it, with the kind and the amount. With `--strict` it exits 1 on any finding. `make test` lints the written library this way. `reports/lint_kit.md` gives its findings on the kit's shipped hd and hdll libraries.
 
 ## Repository layout
