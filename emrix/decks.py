@@ -76,9 +76,9 @@ def side_sources(side, header):
     return "\n".join(lines) or "* none"
 
 
-def common_fields(arc, cell, kit, header, grid, options):
+def kit_fields(cell, kit, header, options):
+    """Fields that every deck of a cell shares: models, netlist, corner and ports."""
     return {
-        "label": arc.label,
         "model_library": kit.model_library,
         "section": kit.section,
         "netlist": kit.netlist,
@@ -86,11 +86,18 @@ def common_fields(arc, cell, kit, header, grid, options):
         "seed": SEED,
         "options": options,
         "vdd": number(header.vdd),
+        "ports": " ".join(cell.ports),
+        "cell": kit.full_name(cell.name),
+    }
+
+
+def common_fields(arc, cell, kit, header, grid, options):
+    return {
+        **kit_fields(cell, kit, header, options),
+        "label": arc.label,
         "related": arc.related_pin,
         "output": arc.output,
         "side_sources": side_sources(arc.side, header),
-        "ports": " ".join(cell.ports),
-        "cell": kit.full_name(cell.name),
         "start": number(START),
         "settle_floor": number(SETTLE_FLOOR),
         "first_load": number(grid.loads[0] * 1e-12),
@@ -154,17 +161,9 @@ def tristate_cap_deck(cell, output, side, kit, header, slew, options="", folder=
     ramp = slew * 1e-9 * header.slew_derate / (header.pct("slew_upper_threshold_pct", "rise")
                                                - header.pct("slew_lower_threshold_pct", "rise"))
     fields = {
+        **kit_fields(cell, kit, header, options),
         "output": output,
-        "cell": kit.full_name(cell.name),
-        "model_library": kit.model_library,
-        "section": kit.section,
-        "netlist": kit.netlist,
-        "temperature": number(header.temperature),
-        "seed": SEED,
-        "options": options,
-        "vdd": number(header.vdd),
         "side_sources": side_sources(side, header),
-        "ports": " ".join(cell.ports),
         "start": number(START),
         "slew": number(slew * 1e-9),
         "ramp": number(ramp),
