@@ -15,16 +15,16 @@ python3 scripts/report_ccs.py
 
 | Item | Value |
 |---|---|
-| Commit | `a3cc06f` |
+| Commit | `9c3e9bb` |
 | ngspice | ngspice-45 |
 | Cells | clkinv_8, nor3b_4, a221oi_1, mux2i_1, fa_2, ebufn_2 |
 | Library | `build/lib/tt/emrix_sky130_fd_sc_hd__tt_025C_1v80.lib` |
 | Points played back | 400 |
-| Vectors checked for charge | 6354 |
+| Vectors checked for charge | 6438 |
 | Largest knot count | 27 (from build/lib/tt/run.json) |
 | Playback decks simulated | 102 |
 | Playback decks from the cache | 0 |
-| Playback core-seconds | 680.9 |
+| Playback core-seconds | 600.9 |
 
 Core-seconds are the processor time of the ngspice processes that the playback ran, so decks taken from the cache add none.
 
@@ -34,16 +34,16 @@ A point is one input edge at a slew and a load strictly between grid points. The
 
 | Arc class | Output edge | Points | Delay worst | Delay median | Slew worst | Slew median |
 |---|---|---|---|---|---|---|
-| combinational | fall | 140 | 35.21 % | 1.45 % | 5.33 % | 0.68 % |
+| combinational | fall | 140 | 35.21 % | 1.45 % | 5.33 % | 0.69 % |
 | combinational | rise | 140 | 1.81 % | 0.25 % | 3.72 % | 0.48 % |
-| non-unate | fall | 56 | 2.96 % | 0.31 % | 2.59 % | 1.42 % |
+| non-unate | fall | 56 | 2.37 % | 0.31 % | 2.59 % | 1.42 % |
 | non-unate | rise | 56 | 1.22 % | 0.16 % | 5.38 % | 0.69 % |
 | three_state_enable | fall | 4 | 0.53 % | 0.20 % | 1.81 % | 1.58 % |
 | three_state_enable | rise | 4 | 0.84 % | 0.42 % | 2.39 % | 0.76 % |
 
 ## Charge
 
-The charge of each vector is compared with its load index times VDD. A vector misses when the two differ by more than 5 %. The worst of the 6354 vectors is sky130_fd_sc_hd__ebufn_2 Z TE_B three_state_enable !A output_current_fall at slew 1 ns and load 0.003581 pF, with an error of -2.93 %.
+The charge of each vector is compared with its load index times VDD. A vector misses when the two differ by more than 5 %. The worst of the 6438 vectors is sky130_fd_sc_hd__ebufn_2 Z TE_B three_state_enable !A output_current_fall at slew 1 ns and load 0.003581 pF, with an error of -2.93 %.
 
 ## Missed points
 
@@ -51,4 +51,4 @@ None of the 400 points missed.
 
 ## Missed vectors
 
-None of the 6354 vectors missed.
+None of the 6438 vectors missed.

@@ -15,15 +15,15 @@ python3 scripts/report_receiver.py
 
 | Item | Value |
 |---|---|
-| Commit | `f7b641a+changes` |
+| Commit | `9c3e9bb` |
 | ngspice | ngspice-45 |
 | Cells | clkinv_8, nor3b_4, a221oi_1, mux2i_1, fa_2, ebufn_2 |
 | Library | `build/lib/tt/emrix_sky130_fd_sc_hd__tt_025C_1v80.lib` |
 | Values compared | 832 |
-| Proof decks simulated | 4 |
-| Proof decks from the cache | 50 |
-| Proof core-seconds | 23.8 |
-| Characterisation core-seconds | 93.5 |
+| Proof decks simulated | 54 |
+| Proof decks from the cache | 0 |
+| Proof core-seconds | 467.9 |
+| Characterisation core-seconds | 1295.0 |
 
 Core-seconds are the processor time of the ngspice processes that each command ran, so decks taken from the cache add none.
 

@@ -15,14 +15,14 @@ python3 scripts/report_tt.py
 
 | Item | Value |
 |---|---|
-| Commit | `b032f08` |
+| Commit | `9c3e9bb` |
 | ngspice | ngspice-45 |
 | Cells | clkinv_8, nor3b_4, a221oi_1, mux2i_1, fa_2, ebufn_2 |
 | Library | `build/lib/tt/emrix_sky130_fd_sc_hd__tt_025C_1v80.lib` |
 
 | Decks | Simulated | From the cache | Points | Core-seconds | Wall seconds |
 |---|---|---|---|---|---|
-| 56 | 56 | 0 | 5688 | 1231.4 | 191.9 on 8 jobs |
+| 56 | 56 | 0 | 6694 | 1295.0 | 195.1 on 8 jobs |
 
 A point is one transient at one slew, load and input edge. Core-seconds are the processor time of the ngspice processes that ran, so decks taken from the cache add none.
 
@@ -32,24 +32,24 @@ Each entry is |own - kit| / kit of one table entry, as signoff's reference check
 
 | Cell | Delay entries | Delay median | Slew entries | Slew median |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__clkinv_8 | 98 | 17.5 % | 98 | 18.4 % |
-| sky130_fd_sc_hd__nor3b_4 | 294 | 19.3 % | 294 | 22.1 % |
+| sky130_fd_sc_hd__clkinv_8 | 180 | 15.0 % | 180 | 18.3 % |
+| sky130_fd_sc_hd__nor3b_4 | 378 | 18.6 % | 378 | 21.6 % |
 | sky130_fd_sc_hd__a221oi_1 | 2646 | 17.6 % | 2646 | 19.8 % |
-| sky130_fd_sc_hd__mux2i_1 | 588 | 11.4 % | 588 | 7.8 % |
-| sky130_fd_sc_hd__fa_2 | 1764 | 22.0 % | 1764 | 16.6 % |
-| sky130_fd_sc_hd__ebufn_2 | 196 | 15.2 % | 196 | 16.8 % |
-| All cells | 5586 | 19.1 % | 5586 | 17.5 % |
+| sky130_fd_sc_hd__mux2i_1 | 840 | 10.4 % | 840 | 7.7 % |
+| sky130_fd_sc_hd__fa_2 | 2268 | 20.9 % | 2268 | 16.4 % |
+| sky130_fd_sc_hd__ebufn_2 | 252 | 13.9 % | 252 | 14.8 % |
+| All cells | 6564 | 18.3 % | 6564 | 16.6 % |
 
 ## Signoff
 
 | Item | Value |
 |---|---|
 | Verdict | OPEN |
-| Median error of all delay and slew entries (kit_median_error_tt_plain_pct) | 18.3 % |
+| Median error of all delay and slew entries (kit_median_error_tt_plain_pct) | 17.5 % |
 
 | Reference item | What signoff says |
 |---|---|
-| tt/plain | 18.325 % (at most 25), the median of 11172 entries; sky130_fd_sc_hd__nor3b_4 is furthest, at 21.1% |
+| tt/plain | 17.515 % (at most 25), the median of 13128 entries; sky130_fd_sc_hd__nor3b_4 is furthest, at 19.7% |
 
 | Check | Status |
 |---|---|
@@ -61,6 +61,6 @@ Each entry is |own - kit| / kit of one table entry, as signoff's reference check
 | spec | n/a |
 | rebuilt | n/a |
 | goals | n/a |
-| faults | n/a |
+| faults | pass |
 
-The verdict covers the cells in the library. The 23 open items of the project stand in signoff/pending.
+The verdict covers the cells in the library. The 14 open items of the project stand in signoff/pending.
