@@ -2,7 +2,6 @@
 
 import json
 import re
-import resource
 import subprocess
 import time
 import tomllib
@@ -11,7 +10,7 @@ from pathlib import Path
 from emrix import decks, liberty, limits, model
 from emrix.cells import check_ports, load_cell
 from emrix.kit import Kit
-from emrix.runs import Runner
+from emrix.runs import Runner, child_seconds
 
 CONFIG_KEYS = {"corner", "cells", "kit", "options", "grid", "ccs_left_out"}
 GRID_KEYS = {"extra_slews", "extra_loads"}
@@ -49,6 +48,21 @@ def load_config(path):
         if unknown:
             raise ConfigError(f"{path}: grid.{cell}: unknown keys {sorted(unknown)}")
     return config
+
+
+def proof_setup(arguments):
+    """Configuration and written library of a proof sub-command."""
+    config = load_config(arguments.config or f"configs/{arguments.corner}.toml")
+    if config["corner"] != arguments.corner:
+        raise ConfigError(f"configuration is for corner {config['corner']}, not {arguments.corner}")
+    if arguments.cells:
+        config["cells"] = arguments.cells
+    if arguments.lib:
+        return config, arguments.lib
+    written = sorted(Path(arguments.build, "lib", config["corner"]).glob("*.lib"))
+    if not written:
+        raise ConfigError(f"no written library in {arguments.build}/lib/{config['corner']}")
+    return config, str(written[0])
 
 
 def cell_grid(kit, name, output, config):
@@ -89,11 +103,10 @@ def characterize(config, build="build", jobs=None, cells_dir="cells", command="e
 
     # simulate
     runner = Runner(build=build, jobs=jobs)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = child_seconds()
     started = time.time()
     results = runner.run(deck_texts, options)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    core_seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    core_seconds = child_seconds() - before
 
     # build models and write
     left_out = set(config.get("ccs_left_out", []))

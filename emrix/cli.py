@@ -4,13 +4,13 @@ import argparse
 import sys
 
 from emrix.cells import CellError
-from emrix.characterize import ConfigError, characterize, load_config
+from emrix.characterize import ConfigError, characterize, load_config, proof_setup
 from emrix.kit import KitError
 from emrix.measure import MeasureError
 from emrix.lint import LintError
 from emrix.playback import PlaybackError
 from emrix.receiver import ReceiverError, command as receivers_command
-from emrix.runs import RunError
+from emrix.runs import RunError, child_seconds
 
 
 def lint_command(arguments):
@@ -31,20 +31,11 @@ def lint_command(arguments):
 
 def playback_command(arguments):
     """Run the playback and charge proofs and report them; non-zero when a gate misses."""
-    import glob
-    import resource
-
     from emrix import playback
-    config = load_config(arguments.config or f"configs/{arguments.corner}.toml")
-    if arguments.cells:
-        config["cells"] = arguments.cells
-    library = arguments.lib or next(iter(sorted(glob.glob(f"{arguments.build}/lib/{config['corner']}/*.lib"))), None)
-    if not library:
-        raise PlaybackError(f"no written library in {arguments.build}/lib/{config['corner']}")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    config, library = proof_setup(arguments)
+    before = child_seconds()
     rows, charges, runner = playback.run(config, library, build=arguments.build, jobs=arguments.jobs)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    core_seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    core_seconds = child_seconds() - before
     path = f"{arguments.build}/playback/{config['corner']}/playback.json"
     data = playback.write_summary(path, rows, charges, {
         "library": library, "cells": config["cells"], "core_seconds": round(core_seconds, 1),
@@ -79,22 +70,17 @@ def main(argv=None):
     run.add_argument("--jobs", type=int, help="ngspice workers (default: the number of cores)")
     run.add_argument("--build", default="build", help="build folder")
 
-    proof = commands.add_parser("playback", help="play back the CCS vectors of a written library at unseen points")
-    proof.add_argument("--corner", default="tt", help="corner name (tt, ss, ff)")
-    proof.add_argument("--config", help="run configuration (default configs/CORNER.toml)")
-    proof.add_argument("--lib", help="Liberty file (default the library written for the corner)")
-    proof.add_argument("--cells", nargs="+", help="play back only these cells")
-    proof.add_argument("--jobs", type=int, help="ngspice workers (default: the number of cores)")
-    proof.add_argument("--build", default="build", help="build folder")
-
-    receivers = commands.add_parser("receivers", help="compare the written receiver capacitances with an "
-                                                      "independent deck at unseen points")
-    receivers.add_argument("--corner", default="tt", help="corner name (tt, ss, ff)")
-    receivers.add_argument("--config", help="run configuration (default configs/CORNER.toml)")
-    receivers.add_argument("--lib", help="Liberty file (default the library written for the corner)")
-    receivers.add_argument("--cells", nargs="+", help="check only these cells")
-    receivers.add_argument("--jobs", type=int, help="ngspice workers (default: the number of cores)")
-    receivers.add_argument("--build", default="build", help="build folder")
+    # proofs on a written library share their options
+    for name, summary in (("playback", "play back the CCS vectors of a written library at unseen points"),
+                          ("receivers", "compare the written receiver capacitances with an independent deck "
+                                        "at unseen points")):
+        proof = commands.add_parser(name, help=summary)
+        proof.add_argument("--corner", default="tt", help="corner name (tt, ss, ff)")
+        proof.add_argument("--config", help="run configuration (default configs/CORNER.toml)")
+        proof.add_argument("--lib", help="Liberty file (default the library written for the corner)")
+        proof.add_argument("--cells", nargs="+", help="check only these cells")
+        proof.add_argument("--jobs", type=int, help="ngspice workers (default: the number of cores)")
+        proof.add_argument("--build", default="build", help="build folder")
 
     check = commands.add_parser("lint", help="report limits that pass a table's range in any Liberty")
     check.add_argument("files", nargs="+", help="Liberty files")

@@ -1,8 +1,6 @@
 """Receiver capacitance proof"""
 
-import glob
 import json
-import resource
 import statistics
 import zlib
 from dataclasses import dataclass, field
@@ -13,10 +11,10 @@ from liberty.parser import parse_liberty
 
 from emrix import decks
 from emrix.cells import load_cell
-from emrix.characterize import load_config
+from emrix.characterize import proof_setup
 from emrix.kit import Kit
 from emrix.playback import PlaybackError, unseen_points
-from emrix.runs import Runner
+from emrix.runs import Runner, child_seconds
 
 SEED = 11
 ERROR_PCT = 5.0
@@ -420,20 +418,12 @@ def write_summary(path, rows, pin_misses, extra):
 
 def command(arguments):
     """The receivers sub-command: run the proof, print and record it; 1 on any miss."""
-    config = load_config(arguments.config or f"configs/{arguments.corner}.toml")
-    if config["corner"] != arguments.corner:
-        raise ReceiverError(f"configuration is for corner {config['corner']}, not {arguments.corner}")
-    if arguments.cells:
-        config["cells"] = arguments.cells
-    library = arguments.lib or next(iter(sorted(glob.glob(f"{arguments.build}/lib/{config['corner']}/*.lib"))), None)
-    if not library:
-        raise ReceiverError(f"no written library in {arguments.build}/lib/{config['corner']}")
+    config, library = proof_setup(arguments)
 
     # count the processor time of the ngspice processes
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = child_seconds()
     rows, pin_misses, runner = run(config, library, build=arguments.build, jobs=arguments.jobs)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    core_seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    core_seconds = child_seconds() - before
 
     path = f"{arguments.build}/receiver/{config['corner']}/receiver.json"
     data = write_summary(path, rows, pin_misses, {

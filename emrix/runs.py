@@ -3,6 +3,7 @@
 import hashlib
 import os
 import re
+import resource
 import shutil
 import subprocess
 import tempfile
@@ -22,6 +23,12 @@ SECTION_END = re.compile(r"^\s*\.endl\b", re.IGNORECASE)
 
 class RunError(Exception):
     pass
+
+
+def child_seconds():
+    """Processor seconds of every finished child process so far, the ngspice runs among them."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def _unquote(word):
