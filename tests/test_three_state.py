@@ -749,3 +749,41 @@ def test_observed_sense_limits():
                        (low, low), (high, high), (float("nan"), high), (low, None)):
         with pytest.raises(ValueError):
             observed_sense(start, end, vdd)
+
+
+# 7. disable delays do not depend on the load
+
+def disable_delays(arcs, kit, header_values, grid, folder):
+    """cell_delay of each disable arc at every load of a one-slew grid, in ns, from the product's deck."""
+    cell = load_cell(ROOT / "cells" / "ebufn_2.toml")
+    texts = [(arc.label, decks.disable_deck(arc, cell, kit, header_values, grid)) for arc in arcs]
+    results = Runner(build=folder, jobs=2).run(texts)
+    delays = {}
+    for arc in arcs:
+        (edge,) = arc.edges
+        tables = measure.point_tables(results[arc.label]["points"], grid, edge, ("cell_delay",))
+        delays[arc.label] = measure.delay_ns(tables["cell_delay"][0])
+    return delays
+
+
+def test_disable_delay_is_flat_in_load(tmp_path, kit):
+    header_values = kit.header()
+    percent, picoseconds = arc_limits()
+    cell = load_cell(ROOT / "cells" / "ebufn_2.toml")
+    arcs = [arc for arc in cell.three_state_arcs() if arc.timing_type == "three_state_disable"]
+    assert len(arcs) == 2, f"expected two disable groups, found {len(arcs)}"
+    slews, loads = kit.grid("ebufn_2", "Z")
+    grid = decks.Grid([slews[0]], [loads[0], loads[-1]])
+    print(f"disable decks at slew {grid.slews[0]:g} ns, smallest load {grid.loads[0]:g} pF and largest "
+          f"{grid.loads[-1]:g} pF; limits {percent:g}% or {picoseconds:g} ps", flush=True)
+
+    # The fixture holds Z by an ideal source and has no setting of its own to vary
+    misses = []
+    for label, (smallest, largest) in disable_delays(arcs, kit, header_values, grid, tmp_path).items():
+        difference, allowed, passed = arc_error(largest, smallest, percent, picoseconds)
+        print(f"  {label}: {smallest * 1e3:.2f} ps at the smallest load, {largest * 1e3:.2f} ps at the largest, "
+              f"difference {difference * 1e3:+.2f} ps, allowed {allowed * 1e3:.2f} ps"
+              f"{'' if passed else '  MISS'}", flush=True)
+        if not passed:
+            misses.append(f"{label}: {smallest:.6g} ns against {largest:.6g} ns")
+    assert not misses, "disable delays depend on the load: " + "; ".join(misses)
