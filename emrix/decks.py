@@ -16,9 +16,9 @@ SETTLE_FLOOR = 50e-12
 MAX_TRIES = 10
 SETTLED_FRACTION = 0.01
 
-# Three-state settings: the pull keeps a driven output within 5% of its rail at tt
-PULL_RESISTANCE = 100e3
-DISABLE_MOVE = 0.1
+# Three-state settings: a disable delay ends when the driver current falls to this fraction
+RELEASE_FRACTION = 0.1
+PROBE = "vprobe"
 CAPACITANCE_STEP = 1e-12
 CAPACITANCE_SETTLE = 1e-9
 
@@ -143,15 +143,19 @@ def enable_deck(arc, cell, kit, header, grid, options="", folder=None):
     return template("enable.sp", folder).substitute(fields)
 
 
+def hold_source(arc, header):
+    """Ideal source that holds a released output at the rail opposite its driven level, behind a probe."""
+    level = number(0 if arc.level else header.vdd)
+    return f"{PROBE} {arc.output} hold 0\nvhold hold 0 {level}"
+
+
 def disable_deck(arc, cell, kit, header, grid, options="", folder=None):
-    """Render disable.sp: a pull resistor to the opposite rail moves the released output."""
+    """Render disable.sp: the delay runs until the driver current into the held output has fallen."""
     fields = single_edge_fields(arc, cell, kit, header, grid, options)
-    move = DISABLE_MOVE * header.vdd
     fields.update({
-        "pull_resistance": number(PULL_RESISTANCE),
-        "pull_level": number(0 if arc.level else header.vdd),
-        "move": f"- {number(move)}" if arc.level else f"+ {number(move)}",
-        "passed": "<" if arc.level else ">",
+        "hold": hold_source(arc, header),
+        "probe": PROBE,
+        "release_fraction": number(RELEASE_FRACTION),
     })
     return template("disable.sp", folder).substitute(fields)
 

@@ -202,14 +202,12 @@ def window_capacitance(charge, edge, volts):
 
 
 def three_state_setup(arc, header):
-    """Output start or pull of a three-state group, as in its characterisation deck."""
+    """Output start or hold source of a three-state group, as in its characterisation deck."""
     if arc.timing_type == "three_state_enable":
         level = decks.number(0 if arc.level else header.vdd)
         return f".ic v({arc.output})={level}"
     if arc.timing_type == "three_state_disable":
-        level = decks.number(0 if arc.level else header.vdd)
-        return (f"rpull {arc.output} pull {decks.number(decks.PULL_RESISTANCE)}\n"
-                f"vpull pull 0 {level}")
+        return decks.hold_source(arc, header)
     return "* none"
 
 

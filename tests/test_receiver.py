@@ -445,18 +445,23 @@ def test_unseen_points_of_a_group(kit):
 
 
 def test_three_state_decks(kit):
-    print("\ndecks: ebufn_2 enable starts Z at the opposite rail, disable pulls it, loads less C_Z", flush=True)
+    print("\ndecks: ebufn_2 enable starts Z at the opposite rail, disable holds it there, loads less C_Z", flush=True)
     header = kit.header()
     cell = load_cell(ROOT / "cells" / "ebufn_2.toml")
     arcs = {arc.label: arc for arc in cell.timing_arcs()}
     own = 0.002
     points = [("fall", 0.2, 0.012)]
     enable = receiver.receiver_deck(arcs["ebufn_2__TE_B_Z_enable_A1"], cell, kit, header, points, own)
-    assert ".ic v(Z)=0\n" in enable and "rpull" not in enable
+    assert ".ic v(Z)=0\n" in enable and "vhold" not in enable
     assert "compose loads values 1e-14\n" in enable
     rising = [("rise", 0.2, 0.012)]
     disable = receiver.receiver_deck(arcs["ebufn_2__TE_B_Z_disable_A1"], cell, kit, header, rising, own)
-    assert "rpull Z pull 100000\nvpull pull 0 0\n" in disable and ".ic" not in disable
+    assert "vprobe Z hold 0\nvhold hold 0 0\n" in disable and ".ic" not in disable
+    characterisation = decks.disable_deck(arcs["ebufn_2__TE_B_Z_disable_A1"], cell, kit, header,
+                                          decks.Grid([0.2], [0.01]))
+    assert "vprobe Z hold 0\nvhold hold 0 0\n" in characterisation, "the two decks hold Z differently"
+    low = receiver.receiver_deck(arcs["ebufn_2__TE_B_Z_disable_A0"], cell, kit, header, rising, own)
+    assert "vprobe Z hold 0\nvhold hold 0 1.8\n" in low
     plain = receiver.receiver_deck(arcs["ebufn_2__A_Z_TE_B0"], cell, kit, header, points + rising, own)
     assert "* none" in plain and "compose rising values 0 1\n" in plain
     print("  enable, disable and A to Z decks rendered as expected", flush=True)

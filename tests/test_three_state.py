@@ -30,10 +30,6 @@ SLEW_INDEX = 3
 LOAD_INDEX = 4
 POINT_LOAD_PF = 0.01988875
 
-# driven level of Z against the pull, as written in the disable deck
-DRIVEN_LEVEL = 0.025192
-DRIVEN_TOLERANCE = 1e-5
-
 # a settled or started output lies within this fraction of VDD from its rail
 RAIL_FRACTION = 0.01
 
@@ -326,54 +322,107 @@ def point_deck(cell, ports, held, related, edge, output_edge, slew_ns, load_pf, 
 
 # 1. enable and disable points against hand-set decks
 
-def test_enable_and_disable_points_against_hand_set_decks(tmp_path):
+def test_enable_point_against_hand_set_deck(tmp_path):
     library = read_library()
     vdd, _, _, _ = header(library)
     pin = z_pin(library)
     capacitance = z_capacitance(pin)
     print(f"written Z capacitance {capacitance:.7g} pF", flush=True)
-    cases = [
-        ("enable_A1_point.sp", "three_state_enable", "A", "cell_rise"),
-        ("disable_A0_point.sp", "three_state_disable", "!A", "cell_rise"),
-    ]
-    for deck_name, timing_type, when, kind in cases:
-        timing = timing_group(pin, "TE_B", timing_type, when)
+    deck_name, timing_type, when, kind = "enable_A1_point.sp", "three_state_enable", "A", "cell_rise"
+    timing = timing_group(pin, "TE_B", timing_type, when)
+    slews, loads, values = table(timing, kind)
+    slew, load = float(slews[SLEW_INDEX]), float(loads[LOAD_INDEX])
+    written = float(values[SLEW_INDEX, LOAD_INDEX])
+    print(f"{timing_type} when {when}: {kind} at slew {slew:g} ns (index {SLEW_INDEX}), "
+          f"index_2 {load:.7g} pF (index {LOAD_INDEX})", flush=True)
+
+    # check the deck sits on that point
+    deck = (CASES / deck_name).read_text()
+    assert math.isclose(deck_load(deck), POINT_LOAD_PF, rel_tol=1e-9), f"{deck_name}: load line changed"
+    print(f"  deck load {POINT_LOAD_PF:.7g} pF against index_2 less Z capacitance {load - capacitance:.7g} pF",
+          flush=True)
+    assert abs(load - capacitance - POINT_LOAD_PF) <= LOAD_TOLERANCE, (
+        f"{deck_name}: load {POINT_LOAD_PF:.7g} pF is not index_2 less the Z capacitance, "
+        f"{load - capacitance:.7g} pF")
+
+    # run the hand-set deck
+    print(f"  running {deck_name}", flush=True)
+    names = ["cell_rise", "input_slew", "output_start", "output_end", "rise_transition"]
+    result = run(with_kit_root(deck), tmp_path / deck_name.removesuffix(".sp"), names)
+    assert math.isclose(result["input_slew"] * 1e9, slew, rel_tol=1e-4), (
+        f"input slew {result['input_slew'] * 1e9:g} ns is not the grid slew {slew:g} ns")
+
+    # check the levels the delay starts from
+    check_start_at_rail(result["output_start"], 0.0, vdd)
+    assert result["output_end"] > (1 - RAIL_FRACTION) * vdd, f"Z ends at {result['output_end']:g} V"
+    check_within(f"{timing_type} {when} {kind}", written, result["cell_rise"] * 1e9, TIMING_BOUND)
+
+
+# The disable decks pull Z to the opposite rail through 100 Ohm and time Z back
+# to 10% of its driven drop, which is the driver current at 10% of its driven
+# value. Each names the driven level of Z that a run of it gave.
+DISABLE_DECKS = {
+    "disable_A0_point.sp": ("!A", "cell_rise", 1.8, 1.764902),
+    "disable_A1_point.sp": ("A", "cell_fall", 0.0, 0.01212001),
+}
+DRIVEN_TOLERANCE = 1e-5
+
+
+def disable_run(deck_name, kind, folder):
+    deck = with_kit_root((CASES / deck_name).read_text())
+    return deck_name, run(deck, folder, [kind, "input_slew", "driven", "driven_before_edge"])
+
+
+def test_disable_points_against_a_stiff_pull(tmp_path):
+    library = read_library()
+    vdd, _, _, _ = header(library)
+    percent, picoseconds = arc_limits()
+    pin = z_pin(library)
+    capacitance = z_capacitance(pin)
+    print(f"written Z capacitance {capacitance:.7g} pF; limits {percent:g}% or {picoseconds:g} ps", flush=True)
+
+    # written value of each group at the decks' point
+    written = {}
+    for deck_name, (when, kind, _, _) in DISABLE_DECKS.items():
+        timing = timing_group(pin, "TE_B", "three_state_disable", when)
         slews, loads, values = table(timing, kind)
-        slew, load = float(slews[SLEW_INDEX]), float(loads[LOAD_INDEX])
-        written = float(values[SLEW_INDEX, LOAD_INDEX])
-        print(f"{timing_type} when {when}: {kind} at slew {slew:g} ns (index {SLEW_INDEX}), "
-              f"index_2 {load:.7g} pF (index {LOAD_INDEX})", flush=True)
-
-        # check the deck sits on that point
+        slew, load = float(slews[SLEW_INDEX]), float(loads[0])
+        written[deck_name] = float(values[SLEW_INDEX, 0])
         deck = (CASES / deck_name).read_text()
-        assert math.isclose(deck_load(deck), POINT_LOAD_PF, rel_tol=1e-9), f"{deck_name}: load line changed"
-        print(f"  deck load {POINT_LOAD_PF:.7g} pF against index_2 less Z capacitance {load - capacitance:.7g} pF",
-              flush=True)
-        assert abs(load - capacitance - POINT_LOAD_PF) <= LOAD_TOLERANCE, (
-            f"{deck_name}: load {POINT_LOAD_PF:.7g} pF is not index_2 less the Z capacitance, "
-            f"{load - capacitance:.7g} pF")
+        print(f"{deck_name}: {kind} when {when} at slew {slew:g} ns, index_2 {load:.7g} pF less Z capacitance "
+              f"{load - capacitance:.7g} pF against deck load {deck_load(deck):.7g} pF", flush=True)
+        assert abs(load - capacitance - deck_load(deck)) <= LOAD_TOLERANCE, (
+            f"{deck_name}: load {deck_load(deck):.7g} pF is not the least index_2 less the Z capacitance")
 
-        # run the hand-set deck
-        print(f"  running {deck_name}", flush=True)
-        if timing_type == "three_state_enable":
-            names = ["cell_rise", "input_slew", "output_start", "output_end", "rise_transition"]
-        else:
-            names = ["cell_rise", "input_slew", "driven", "driven_before_edge"]
-        result = run(with_kit_root(deck), tmp_path / deck_name.removesuffix(".sp"), names)
+    # run both decks
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(disable_run, deck_name, kind, tmp_path / deck_name.removesuffix(".sp"))
+                   for deck_name, (_, kind, _, _) in DISABLE_DECKS.items()]
+        results = dict(future.result() for future in futures)
+
+    # compare each run with its own group, twice and half its value and the other group
+    for deck_name, (when, kind, rail, driven) in DISABLE_DECKS.items():
+        result = results[deck_name]
+        slew = float(table(timing_group(pin, "TE_B", "three_state_disable", when), kind)[0][SLEW_INDEX])
         assert math.isclose(result["input_slew"] * 1e9, slew, rel_tol=1e-4), (
-            f"input slew {result['input_slew'] * 1e9:g} ns is not the grid slew {slew:g} ns")
-
-        # check the levels the delay starts from
-        if timing_type == "three_state_enable":
-            check_start_at_rail(result["output_start"], 0.0, vdd)
-            assert result["output_end"] > (1 - RAIL_FRACTION) * vdd, f"Z ends at {result['output_end']:g} V"
-        else:
-            print(f"  driven level {result['driven']:.6g} V, written mark {DRIVEN_LEVEL:g} V + 10% of VDD",
-                  flush=True)
-            for name in ("driven", "driven_before_edge"):
-                assert abs(result[name] - DRIVEN_LEVEL) <= DRIVEN_TOLERANCE, (
-                    f"{name} {result[name]:.6g} V is not the deck's driven level {DRIVEN_LEVEL:g} V")
-        check_within(f"{timing_type} {when} {kind}", written, result["cell_rise"] * 1e9, TIMING_BOUND)
+            f"{deck_name}: input slew {result['input_slew'] * 1e9:g} ns is not the grid slew {slew:g} ns")
+        for name in ("driven", "driven_before_edge"):
+            assert abs(result[name] - driven) <= DRIVEN_TOLERANCE, (
+                f"{deck_name}: {name} {result[name]:.6g} V is not the deck's driven level {driven:g} V")
+        assert 0 < abs(rail - driven) < 0.05 * vdd, f"{deck_name}: the pull lets Z sit {abs(rail - driven):g} V off"
+        simulated = result[kind] * 1e9
+        other = next(value for name, value in written.items() if name != deck_name)
+        print(f"  {deck_name}: driven level {result['driven']:.6g} V, {kind} {simulated * 1e3:.2f} ps", flush=True)
+        for label, value, expected in (("written", written[deck_name], True),
+                                       ("twice the written", 2 * written[deck_name], False),
+                                       ("half the written", written[deck_name] / 2, False),
+                                       ("the other group's", other, False)):
+            difference, allowed, passed = arc_error(value, simulated, percent, picoseconds)
+            print(f"    {label} value {value * 1e3:.2f} ps: difference {difference * 1e3:+.2f} ps, "
+                  f"allowed {allowed * 1e3:.2f} ps, {'passes' if passed else 'misses'}", flush=True)
+            assert passed == expected, (
+                f"{deck_name}: {label} value {value:.6g} ns against the pull's {simulated:.6g} ns "
+                f"{'misses' if expected else 'passes, so the point cannot tell it'}")
 
 
 # 2. enable decks start at the opposite rail

@@ -18,13 +18,12 @@ ${side_sources}
 
 xcell ${ports} ${cell}
 
-* ideal load behind a zero-volt current probe
-vload ${output} load 0
-cload load 0 1e-15
+* load capacitor, which the hold source keeps at a fixed voltage
+cload ${output} 0 1e-15
 
-* Pull the output toward the opposite rail, so that it moves once the driver lets go
-rpull ${output} pull ${pull_resistance}
-vpull pull 0 ${pull_level}
+* Hold the output at the rail opposite its driven level behind a zero-volt probe.
+* The probe then carries the driver's own current, and no fixture sets the delay.
+${hold}
 
 .control
 set num_threads=1
@@ -34,10 +33,7 @@ let point = 0
 
 * disabling edge
 let settle = ${settle_floor}
-let previous_load = ${first_load}
 foreach load ${loads}
-  let settle = settle * $load / previous_load
-  let previous_load = $load
   foreach slew ${slews}
     let ramp = $slew * ${edge_ramp_per_slew}
     alter @vin[pulse] = [ ${from_level} ${to_level} ${start} $&ramp $&ramp 1 2 ]
@@ -50,29 +46,31 @@ foreach load ${loads}
       let tmax = ${max_step}
     end
 
-    * double the window until the output has moved past its mark
+    * double the window until the driver current has fallen past its mark
     let tries = 0
-    let settled = 0
-    while settled < 1
+    let released = 0
+    while released < 1
       let tstop = ${start} + ramp + settle
       tran $&tmax $&tstop 0 $&tmax
-      let driven = v(${output})[0]
-      let mark = driven ${move}
-      let final = v(${output})[length(v(${output})) - 1]
-      if final ${passed} mark
-        let settled = 1
+      let current = abs(i(${probe}))
+      let driven = current[0]
+      let mark = driven * ${release_fraction}
+      let final = current[length(current) - 1]
+      if final < mark
+        let released = 1
       else
         let settle = settle * 2
         let tries = tries + 1
         if tries > ${max_tries}
           echo EMRIX_UNSETTLED ${edge} $slew $load
-          let settled = 1
+          let released = 1
         end
       end
     end
 
-    unlet cell_delay pin_charge t_moved receiver_start receiver_middle receiver_end receiver_charge1 receiver_charge2
-    meas tran cell_delay trig v(${related}) val=${edge_input_level} ${edge}=1 targ v(${output}) val=$&mark ${edge_out}=1
+    unlet cell_delay pin_charge t_released driven_current receiver_start receiver_middle receiver_end receiver_charge1 receiver_charge2
+    meas tran driven_current find i(${probe}) at=${start}
+    meas tran cell_delay trig v(${related}) val=${edge_input_level} ${edge}=1 targ current val=$&mark fall=1
     meas tran pin_charge integ i(vin) from=${start} to=$&tstop
 
     * charge into the pin over each half of its edge, in time order
@@ -81,9 +79,9 @@ foreach load ${loads}
     meas tran receiver_end when v(${related})=${edge_receiver_second} ${edge}=1
     meas tran receiver_charge1 integ i(vin) from=$&receiver_start to=$&receiver_middle
     meas tran receiver_charge2 integ i(vin) from=$&receiver_middle to=$&receiver_end
-    meas tran t_moved when v(${output})=$&mark ${edge_out}=1
-    echo EMRIX_POINT $&point ${edge} $slew $load cell_delay=$&cell_delay pin_charge=$&pin_charge receiver_charge1=$&receiver_charge1 receiver_charge2=$&receiver_charge2 tstop=$&tstop output_start=$&driven
-    let settle = (t_moved - ${start} - ramp) * 1.25
+    meas tran t_released when current=$&mark fall=1
+    echo EMRIX_POINT $&point ${edge} $slew $load cell_delay=$&cell_delay pin_charge=$&pin_charge receiver_charge1=$&receiver_charge1 receiver_charge2=$&receiver_charge2 tstop=$&tstop driven_current=$&driven_current
+    let settle = (t_released - ${start} - ramp) * 1.25
     if settle < ${settle_floor}
       let settle = ${settle_floor}
     end

@@ -1,4 +1,4 @@
-* ebufn_2 TE_B to Z disable with A low at one grid point: slew 0.122474 ns, load 0.01988875 pF
+* ebufn_2 TE_B to Z disable with A low at one grid point: slew 0.122474 ns, load 0.0005 pF
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 .temp 25
@@ -19,20 +19,22 @@ vte te_b 0 pwl(0 0 100p 0 304.123p 1.8)
 xcell a te_b vgnd vnb vpb vpwr z sky130_fd_sc_hd__ebufn_2
 
 * load capacitor, the written index_2 less the written Z capacitance
-cload z 0 19.88875f
+cload z 0 0.5f
 
-* 100 kOhm pull to VDD, which moves Z once the driver lets go
-rpull z pull 100k
+* Pull Z to VDD through 100 Ohm. The drop across the resistor is the driver
+* current times 100 Ohm, so a voltage on Z tells the current.
+rpull z pull 100
 vpull pull 0 1.8
 
-.tran 1p 2000p 0 1p
+.tran 1p 1000p 0 1p
 
-* driven level of Z against the pull, 0.025192 V in a run of this deck
+* driven level of Z against the pull, 1.764902 V in a run of this deck
 .measure tran driven find v(z) at=0
 .measure tran driven_before_edge find v(z) at=100p
 
-* TE_B rising, Z 0.18 V (10% of VDD) above its driven level: 0.025192 + 0.18 = 0.205192 V
-.measure tran cell_rise trig v(te_b) val=0.9 rise=1 targ v(z) val=0.205192 rise=1
+* TE_B rising, the drop across the pull back to 10% of its driven value:
+* 1.8 - 0.1 * (1.8 - 1.764902) = 1.7964902 V
+.measure tran cell_rise trig v(te_b) val=0.9 rise=1 targ v(z) val=1.7964902 rise=1
 
 * input slew, which must equal the grid slew
 .measure tran input_slew trig v(te_b) val=0.36 rise=1 targ v(te_b) val=1.44 rise=1
