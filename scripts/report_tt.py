@@ -4,6 +4,7 @@ import argparse
 import csv
 import hashlib
 import json
+import os
 import re
 import statistics
 import sys
@@ -203,6 +204,8 @@ Each entry is |own - kit| / kit of one table entry, as signoff's reference check
     if other:
         text += f"\n{other} entries of other tables in {REFERENCE} are not counted above.\n"
 
+    text += disable_section(ROOT / library)
+
     text += f"""
 ## Signoff
 
@@ -290,6 +293,126 @@ def sample():
     if [str(cell).strip('"') for cell in cells] != [SAMPLE_CELL]:
         raise ReportError(f"the sample holds cells {cells}, expected {SAMPLE_CELL} alone")
     return result
+
+
+DISABLE_CELL = "sky130_fd_sc_hd__ebufn_2"
+DISABLE_KINDS = ("cell_rise", "cell_fall")
+KIT_LIBERTY = Path("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
+
+
+def cell_group(text, name, where):
+    """The named cell of a Liberty text, parsed on its own."""
+    start, end = cell_span(text, name)
+    try:
+        cells = parse_liberty("library (cut) {\n" + text[start:end] + "}\n").get_groups("cell")
+    except Exception as error:
+        raise ReportError(f"{where}: cell {name} does not parse: {error}") from error
+    return cells[0]
+
+
+def disable_groups(cell, where):
+    """three_state_disable groups of a cell by (output, related pin, when)."""
+    groups = {}
+    for pin in cell.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            if str(timing["timing_type"]).strip('"') != "three_state_disable":
+                continue
+            key = tuple(str(value).strip('"') for value in (pin.args[0], timing["related_pin"], timing["when"] or ""))
+            if key in groups:
+                raise ReportError(f"{where}: two disable groups of {key[0]} from {key[1]} when {key[2] or 'always'}")
+            groups[key] = timing
+    return groups
+
+
+def load_means(timing, kind, where):
+    """Slew index, mean over the loads and spread over the loads of one table, in ns."""
+    tables = timing.get_groups(kind)
+    if len(tables) != 1:
+        raise ReportError(f"{where}: {len(tables)} {kind} tables, expected one")
+    try:
+        slews = tables[0].get_array("index_1")[0]
+        values = tables[0].get_array("values")
+    except Exception as error:
+        raise ReportError(f"{where}: {kind} is not a table of numbers: {error}") from error
+    if values.ndim != 2 or values.shape[0] != len(slews) or not values.size:
+        raise ReportError(f"{where}: {kind} values do not fit a slew by load index")
+    return slews, values.mean(axis=1), values.max(axis=1) - values.min(axis=1)
+
+
+def disable_rows(written, kit):
+    """Each disable table of a written cell beside the kit's, at every slew that both index.
+
+    written and kit are parsed cell groups. A written group is matched with the kit's
+    group of the same output, related pin and when, or else with the kit's group that
+    has no when. Returns the rows and the written slews that the kit does not index.
+    """
+    own_groups = disable_groups(written, "written library")
+    kit_groups = disable_groups(kit, "kit library")
+    if not own_groups:
+        raise ReportError("the written library holds no three_state_disable group")
+    rows, unmatched = [], set()
+    for (output, related, when), timing in sorted(own_groups.items()):
+        kinds = [kind for kind in DISABLE_KINDS if timing.get_groups(kind)]
+        if not kinds:
+            raise ReportError(f"written disable group of {output} when {when or 'always'} holds no delay table")
+        match = kit_groups.get((output, related, when)) or kit_groups.get((output, related, ""))
+        if match is None:
+            raise ReportError(f"the kit has no disable group of {output} from {related} to set beside "
+                              f"the written group when {when or 'always'}")
+        for kind in kinds:
+            where = f"{output} from {related} when {when or 'always'}"
+            slews, means, spreads = load_means(timing, kind, f"written {where}")
+            kit_slews, kit_means, kit_spreads = load_means(match, kind, f"kit {where}")
+            for slew, mean, spread in zip(slews, means, spreads):
+                found = [index for index, point in enumerate(kit_slews) if abs(point - slew) <= 1e-6 * slew]
+                if not found:
+                    unmatched.add(float(slew))
+                    continue
+                index = found[0]
+                rows.append({"group": when or "always", "table": kind, "slew": float(slew),
+                             "written": float(mean), "kit": float(kit_means[index]),
+                             "written_spread": float(spread), "kit_spread": float(kit_spreads[index])})
+    if not rows:
+        raise ReportError("no slew of a written disable table is in the kit's index")
+    return rows, sorted(unmatched)
+
+
+def ratio(written, kit):
+    return f"{written / kit:.2f}" if kit else "none"
+
+
+def disable_section(library):
+    """The disable groups of the written library beside the kit's shipped tables, per slew.
+
+    The kit's values are read for this comparison alone and never enter the model.
+    """
+    if "PDK_ROOT" not in os.environ:
+        raise ReportError("PDK_ROOT is not set, so the kit's Liberty cannot be found")
+    kit_path = Path(os.environ["PDK_ROOT"]) / KIT_LIBERTY
+    for path in (library, kit_path):
+        if not Path(path).is_file():
+            raise ReportError(f"{path} not found")
+    print(f"report: reading the disable groups of {DISABLE_CELL} in {kit_path}", flush=True)
+    rows, unmatched = disable_rows(cell_group(Path(library).read_text(), DISABLE_CELL, library),
+                                   cell_group(kit_path.read_text(errors="replace"), DISABLE_CELL, kit_path))
+
+    lines = [[row["group"], row["table"], f"{row['slew']:g}", f"{row['written'] * 1e3:.1f}",
+              f"{row['kit'] * 1e3:.1f}", f"{(row['written'] - row['kit']) * 1e3:+.1f}",
+              ratio(row["written"], row["kit"])] for row in rows]
+    left_out = ""
+    if unmatched:
+        names = [f"{slew:g}" for slew in unmatched]
+        listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+        left_out = f" The written slews {listed} ns have no row in the kit's table and are left out."
+    return f"""
+## Disable groups against the kit
+
+A three_state_disable delay of {DISABLE_CELL} ends when the current that the driver sends into Z, held at the rail opposite its driven level, has fallen to 10% of its driven value. The kit does not say how it times these groups, so this comparison is a report and not a gate. The kit's values come from its shipped tt Liberty, `$PDK_ROOT/{KIT_LIBERTY}`, and are read for this table only.
+
+The kit writes one disable group for both levels of A, so each written group stands beside the kit's table of the same edge. Each value is the mean over the loads of its table at one slew. Over the loads the written values vary by at most {max(row['written_spread'] for row in rows) * 1e3:.2f} ps and the kit's by at most {max(row['kit_spread'] for row in rows) * 1e3:.2f} ps. The ratio is the written value over the kit's.{left_out}
+
+{table(["When", "Table", "Slew (ns)", "EMRIX (ps)", "Kit (ps)", "Difference (ps)", "Ratio"], lines)}
+"""
 
 
 def main(argv=None):
