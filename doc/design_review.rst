@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding of EMRIX design review, first round (sections Ordinary operation, Limits, errors and mode changes, and Budgets) and the three cases of the second review, R2-1 to R2-3. For each finding you find the test or run that covers it, or the row of ``signoff/pending`` that holds it while the part is not built yet. A test is named by its file and function, and a row by its key.
+This table holds every finding of EMRIX design review, first round (sections Ordinary operation, Limits, errors and mode changes, and Budgets) the three cases of the second review, R2-1 to R2-3, and the findings of the review of the first landing from F1 on. For each finding you find the test or run that covers it, or the row of ``signoff/pending`` that holds it while the part is not built yet. A test is named by its file and function, and a row by its key.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ This table holds every finding of EMRIX design review, first round (sections Ord
      - The windows run in time order on each edge, as ``.measure`` lines in ``arc.sp``. Covered by the hand-computed edges of ``tests/test_receiver.py``, by the receiver proof of ``python3 -m emrix receivers --corner tt`` against ``receiver_charge.sp``, and by the ``receiver_swap`` fault of ``signoff/emrix.toml``.
    * - L2
      - With its driver off, ebufn_2 Z floats to 1.35 V with A high or 0.45 V with A low, so enable edges never cross 50% and a disable into a bare capacitor never moves.
-     - Enable decks start Z at the opposite rail by ``.ic`` and disable decks pull it with 100 kOhm, covered by ``tests/test_three_state.py::test_enable_deck_starts_at_opposite_rail`` and ``tests/test_three_state.py::test_enable_and_disable_points_against_hand_set_decks``.
+     - Enable decks start Z at the opposite rail by ``.ic``, covered by ``tests/test_three_state.py::test_enable_deck_starts_at_opposite_rail`` and ``tests/test_three_state.py::test_enable_point_against_hand_set_deck``. Disable decks hold Z at the opposite rail with an ideal source and time the current that the driver sends into it, as F1 describes, so a released output needs no move at all.
    * - L3
      - OpenSTA adds C_Z of 2.75 fF to the net of ebufn_2 Z, so tables indexed by the bare load read 3.25 fF at a 0.5 fF load and run 2.75 fF past their last index at max_capacitance.
      - Every Z index is written as the deck load plus C_Z, covered by ``tests/test_three_state.py::test_add_pin_capacitance_offsets_every_table`` and ``tests/test_three_state.py::test_written_z_load_index_is_bare_grid_plus_capacitance``. The Z tables are compared with ngspice at the index less C_Z by ``tests/test_three_state.py::test_ebufn_2_arcs_against_separate_runs``, which stands in for signoff's arcs check under the ``tool:`` rows of ``signoff/pending``. ``limits.derive`` subtracts C_Z from the index and lint adds the pin's capacitance to the limit, covered by ``tests/test_limits.py``, ``tests/test_lint.py`` and the OpenSTA check of ``sta/max_capacitance.tcl`` in ``tests/test_sta_limits.py``.
@@ -58,3 +58,6 @@ This table holds every finding of EMRIX design review, first round (sections Ord
    * - R2-3
      - The slew index of receiver_capacitance1 can end below those of the other tables, so max_transition must include it.
      - ``limits.derive`` takes max_transition over receiver_capacitance1 as well as every other kind, covered by ``tests/test_limits.py``. The issue that filed the limit tests asked that receiver_capacitance1 not limit max_transition; the project follows the second review and the requirements, which take every table kind.
+   * - F1
+     - The three_state_disable tables of hd ebufn_2 timed the fixture of L2 and not the cell. With 100 kOhm to the opposite rail and a 10% move of Z, the delay grew with the load capacitor as about 0.105 R C. Run against that deck, ``tests/test_three_state.py::test_disable_delay_is_flat_in_load`` gave 99.2 ps for A low at slew 0.01 ns and the smallest bare load of 0.5 fF, and 1450.6 ps at the largest of 125.4 fF. The kit's shipped tt table stays near 47 ps over all its loads at that slew. Signoff does not simulate disable arcs, so no check saw it.
+     - The disable deck holds Z at the rail opposite its driven level with an ideal source behind a zero-volt probe. The delay runs from TE_B crossing 50% to the point where the current through the probe has fallen to 10% of its steady value before the edge. This criterion was kept because the circuit holds no resistor or capacitor that could set the delay, so no fixture setting exists to choose. A pull fixture timed by a move of Z instead depends on its resistor. The tables keep the kit's slew by load form and come out flat in load, with scalar transitions and no output_current vectors. ``python3 -m emrix characterize --corner tt`` writes 30.0 ps at slew 0.01 ns and 55.1 ps at 1.5 ns for A low. ``tests/test_three_state.py::test_disable_delay_is_flat_in_load`` runs the product's disable deck at the smallest and the largest load of slew 0.01 ns and requires them to agree within 5% or 2 ps, which the 100 kOhm deck misses. ``tests/test_three_state.py::test_disable_points_against_a_stiff_pull`` compares one point of each disable group with a second deck that pulls Z through 100 Ohm and times the drop across the pull back to 10% of its driven value, within 5% or 2 ps. It also requires that twice and half the written value and the other group's value miss. The independent receiver deck holds Z with the same source, covered by ``tests/test_receiver.py::test_three_state_decks`` and the receiver proof of ``python3 -m emrix receivers --corner tt``. The tt report sets each disable group beside the kit's table per slew with the ratio, covered by ``tests/test_disable_report.py``. The kit's criterion is not known, so the ratio is a report and not a gate.

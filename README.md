@@ -56,8 +56,10 @@ The three-state buffer needs three things that a plain output does not.
 | Measurement | How EMRIX takes it |
 |---|---|
 | three_state_enable | TE_B falls while Z starts at the rail opposite its driven level, set by `.ic`. With the driver off Z floats between the rails and would never cross its thresholds. |
-| three_state_disable | TE_B rises while a 100 kOhm resistor pulls Z toward the opposite rail. The delay runs to the point where Z has moved 10% of VDD from its driven level. The transition of a released output is a scalar zero. |
+| three_state_disable | TE_B rises while an ideal source behind a zero-volt probe holds Z at the rail opposite its driven level. The delay runs to the point where the current that the driver sends into Z has fallen to 10% of its value before the edge. The load capacitor cannot move Z, so the tables come out flat in load. The transition of a released output is a scalar zero, and the group carries no output_current vectors. |
 | Z capacitance | Charge over swing into Z from a ramp source with TE_B high, in its own deck. |
+
+A disable deck that pulled Z through a resistor and waited for Z to move would time the resistor and the load capacitor, not the cell. The current criterion leaves nothing in the circuit that could set the delay. `tests/test_three_state.py` runs the disable deck at the smallest and the largest load of one slew and requires the two delays to agree, and compares one point of each disable group with a second deck that pulls Z through 100 Ohm and times it by voltage. The independent receiver deck holds Z with the same source, so the receiver proof of TE_B compares like with like. `scripts/report_tt.py` sets each disable group beside the kit's table in `reports/tt_first_cells.md`, per slew, with the ratio. The kit does not say how it times these groups, so that ratio is a report and not a gate.
 
 OpenSTA adds the capacitance of a driver pin to its net, so every load index of Z is written as total_output_net_capacitance, the deck's load capacitor plus the Z capacitance. signoff's arcs check simulates an index as the deck's capacitor and so cannot judge the Z tables. Those items stand in `signoff/pending` under a row whose reason starts with `tool:`, and `tests/test_three_state.py` compares the Z tables with ngspice at the index less the Z capacitance.
 
