@@ -48,7 +48,7 @@ This table holds every finding of EMRIX design review, first round (sections Ord
      - ``make test``, which ``.ci/run`` calls, fails when ``build/`` passes 1 GB. The release 2 runs are pending in ``release2:bench``, ``release2:bench:cache_proof`` and ``release2:fault:template_thresholds``.
    * - B3
      - In the last slew interval of a221oi_1, bilinear delay error reaches 4.6% at small loads and a plain 20-knot reduction adds more, so playback at unseen points there passes 5%.
-     - ``configs/tt.toml`` adds the slew points 0.45 and 1.0 ns to every cell, and load points to clkinv_8. signoff's arcs check judges each NLDM table between grid points, and the playback gate of ``python3 -m emrix playback --corner tt`` judges the vectors at unseen points, one in each last interval. ``tests/test_ccs.py::test_knots_of_two_exponentials`` covers the knot rule. Groups whose vectors still miss are written without them and listed in ``signoff/pending``.
+     - ``configs/tt.toml`` adds the slew points 0.45 and 1.0 ns to every cell, load points to clkinv_8, and load points in the three smallest load intervals of a221oi_1, where the delay of its C1 arcs above 1 ns bends in load as much as in slew. signoff's arcs check judges each NLDM table between grid points, and the playback gate of ``python3 -m emrix playback --corner tt`` judges the vectors at unseen points, one in each last interval. ``tests/test_ccs.py::test_knots_of_two_exponentials`` covers the knot rule. Groups whose vectors still miss are written without them and listed in ``signoff/pending``.
    * - R2-1
      - The bench can't compare two versions of a model file, because both configurations load the single kit root.
      - Pending in ``release2:bench``.

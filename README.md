@@ -22,7 +22,7 @@ make characterize
 make test
 ```
 
-The first command installs EMRIX and its Python packages into the `python3` on your `PATH` with `python3 -m pip install -e ".[test]"`, since EMRIX is not on PyPI. It then characterises the tt library with `python3 -m emrix characterize --corner tt`. A full run of the six cells is 56 decks and about 5,700 transients. The run recorded in `reports/tt_first_cells.md` gives its core-seconds. It writes these files.
+The first command installs EMRIX and its Python packages into the `python3` on your `PATH` with `python3 -m pip install -e ".[test]"`, since EMRIX is not on PyPI. It then characterises the tt library with `python3 -m emrix characterize --corner tt`. A full run of the six cells is 56 decks and 7,828 transients. The run recorded in `reports/tt_first_cells.md` gives its core-seconds. It writes these files.
 
 | Path | Content |
 |---|---|
