@@ -14,6 +14,9 @@ PG_PINS = (
     ("VPWR", {"pg_type": "primary_power", "related_bias_pin": "VPB", "voltage_name": "VPWR"}),
 )
 
+# Supply name that OpenSTA's delay calculators read the voltage from
+SUPPLY_NAME = "VDD"
+
 UNIT_ATTRIBUTES = ("time_unit", "voltage_unit", "leakage_power_unit", "current_unit", "pulling_resistance_unit")
 
 
@@ -205,6 +208,12 @@ def write_header(writer, header, templates):
     writer.close()
     for name, volts in header.voltage_map.items():
         writer.line(f'voltage_map("{name}", {number(volts)});')
+
+    # Name the supply VDD as well, since OpenSTA's ccs_ceff looks up the
+    # supply voltage under that name and stops without it
+    if SUPPLY_NAME not in header.voltage_map:
+        writer.line(f'voltage_map("{SUPPLY_NAME}", {number(header.vdd)});')
+
     for name in sorted(HEADER_ATTRIBUTES):
         if name in UNIT_ATTRIBUTES or name == "capacitive_load_unit":
             continue
