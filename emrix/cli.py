@@ -7,6 +7,7 @@ from emrix.cells import CellError
 from emrix.characterize import ConfigError, characterize, load_config, proof_setup
 from emrix.kit import KitError
 from emrix.measure import MeasureError
+from emrix.paths import PathError, command as paths_command
 from emrix.lint import LintError
 from emrix.playback import PlaybackError
 from emrix.receiver import ReceiverError, command as receivers_command
@@ -82,6 +83,13 @@ def main(argv=None):
         proof.add_argument("--jobs", type=int, help="ngspice workers (default: the number of cores)")
         proof.add_argument("--build", default="build", help="build folder")
 
+    timed = commands.add_parser("paths", help="time chains of written cells with RC wires in OpenSTA against ngspice")
+    timed.add_argument("--corner", default="tt", help="corner name (tt, ss, ff)")
+    timed.add_argument("--lib", help="Liberty file (default the library written for the corner)")
+    timed.add_argument("--chains", nargs="+", help="time only these chains of chains/")
+    timed.add_argument("--jobs", type=int, help="ngspice workers (default: the number of cores)")
+    timed.add_argument("--build", default="build", help="build folder")
+
     check = commands.add_parser("lint", help="report limits that pass a table's range in any Liberty")
     check.add_argument("files", nargs="+", help="Liberty files")
     check.add_argument("--strict", action="store_true", help="exit non-zero on any finding")
@@ -104,9 +112,11 @@ def main(argv=None):
             return playback_command(arguments)
         elif arguments.command == "receivers":
             return receivers_command(arguments)
+        elif arguments.command == "paths":
+            return paths_command(arguments)
         elif arguments.command == "lint":
             return lint_command(arguments)
-    except (CellError, ConfigError, KitError, MeasureError, RunError, PlaybackError, ReceiverError,
+    except (CellError, ConfigError, KitError, MeasureError, RunError, PlaybackError, ReceiverError, PathError,
             FileNotFoundError) as error:
         print(f"emrix: error: {error}", file=sys.stderr)
         return 1
