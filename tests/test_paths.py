@@ -1,0 +1,328 @@
+"""Timed paths: chain files, OpenSTA reports and the comparison"""
+
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.interpolate import RegularGridInterpolator
+
+from emrix import liberty, paths
+from emrix.cells import load_cell
+from emrix.runs import Runner, RunError
+from spice import run, with_kit_root
+
+ROOT = Path(__file__).resolve().parent.parent
+LIBRARY = ROOT / "build" / "lib" / "tt" / "emrix_sky130_fd_sc_hd__tt_025C_1v80.lib"
+CASES = Path(__file__).resolve().parent / "cases" / "paths"
+RC_NET = CASES / "rc_net.toml"
+SECOND_DECK = CASES / "rc_net_second.sp"
+
+# The chain deck and the second deck differ only in time step and source form
+SECOND_BOUND = 0.01
+
+
+@pytest.fixture(scope="module")
+def library():
+    assert LIBRARY.is_file(), f"{LIBRARY} is missing; run python3 -m emrix characterize --corner tt"
+    print(f"\nreading {LIBRARY.name}", flush=True)
+    return paths.read_library(LIBRARY)
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return {name: load_cell(ROOT / "cells" / f"{name}.toml")
+            for name in ("clkinv_8", "nor3b_4", "a221oi_1", "mux2i_1", "fa_2", "ebufn_2")}
+
+
+@pytest.fixture(scope="module")
+def rc_net(library, cells, kit, tmp_path_factory):
+    """The two-stage chain written and timed in OpenSTA once."""
+    folder = tmp_path_factory.mktemp("rc_net")
+    chain = paths.load_chain(RC_NET)
+    paths.write_files(chain, library, kit, cells, folder)
+    print(f"\nsta: timing {chain.name} in {folder}", flush=True)
+    output = paths.run_sta(chain, folder, LIBRARY, ("s2/A", "s2/Y"))
+    return chain, folder, output
+
+
+def stage_rows(errors, calculator="ccs_ceff"):
+    return [{"stage": f"s{index}", "launch": "rise", f"{calculator}_error_pct": error}
+            for index, error in enumerate(errors, start=1)]
+
+
+def copy_chain(chain, source, target):
+    for name in (f"{chain.name}.v", f"{chain.name}.spef"):
+        shutil.copy(source / name, target / name)
+
+
+# written library header
+
+def test_library_declares_vdd(kit):
+    header = kit.header()
+    text = liberty.library_text(header, [], "emrix test")
+    lines = [line.strip() for line in text.splitlines() if line.strip().startswith('voltage_map("VDD"')]
+    print(f"\ncheck: the header names VDD once, with nom_voltage {header.vdd} V: {lines}")
+    assert lines == [f'voltage_map("VDD", {liberty.number(header.vdd)});']
+
+    header.voltage_map = {**header.voltage_map, "VDD": header.vdd}
+    text = liberty.library_text(header, [], "emrix test")
+    assert text.count('voltage_map("VDD"') == 1
+
+
+def test_read_library(library):
+    print(f"\ncheck: {library.name}: {library.vdd} V, thresholds {library.thresholds}")
+    assert library.vdd == 1.8
+    assert library.thresholds["slew_upper_threshold_pct_rise"] == 0.8
+    assert library.max_capacitance[("sky130_fd_sc_hd__ebufn_2", "Z")] > 0
+    assert library.capacitance[("sky130_fd_sc_hd__ebufn_2", "Z")] > 0
+
+
+def test_missing_or_garbled_library_fails(tmp_path):
+    print("\ncheck: a missing library and one without a threshold both fail")
+    with pytest.raises(paths.PathError, match="not found"):
+        paths.read_library(tmp_path / "nokit.lib")
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text('library ("nokit") {\n  nom_voltage : 1.8;\n  nom_temperature : 25;\n'
+                       '  slew_derate_from_library : 1;\n}\n')
+    with pytest.raises(paths.PathError, match="input_threshold_pct_rise"):
+        paths.read_library(garbled)
+
+
+# chain descriptions
+
+def test_chain_keys(tmp_path):
+    print("\ncheck: a chain with both wire_capacitance and net_fraction, or an unknown key, fails")
+    text = RC_NET.read_text()
+    both = tmp_path / "both.toml"
+    both.write_text(text.replace("segments = 3", "segments = 3\nnet_fraction = 0.5"))
+    with pytest.raises(paths.PathError, match="either wire_capacitance or net_fraction"):
+        paths.load_chain(both)
+    unknown = tmp_path / "unknown.toml"
+    unknown.write_text(text.replace("segments = 3", "segments = 3\nlength = 10"))
+    with pytest.raises(paths.PathError, match="unknown keys"):
+        paths.load_chain(unknown)
+
+
+def test_ties_must_propagate_one_edge(cells):
+    print("\ncheck: a stage with a missing tie, a disabled three-state output or a blocked input fails")
+    chain = paths.load_chain(RC_NET)
+    paths.stage_senses(chain, cells)
+    assert [stage.sense for stage in chain.stages] == ["negative_unate", "negative_unate"]
+    assert paths.edges(chain, "rise") == ["fall", "rise"]
+    assert paths.edges(chain, "fall") == ["rise", "fall"]
+
+    chain.stages[1].ties = {"B": 0}
+    with pytest.raises(paths.PathError, match="tie B, C_N"):
+        paths.stage_senses(chain, cells)
+    chain.stages[1].ties = {"B": 1, "C_N": 1}
+    with pytest.raises(paths.PathError, match="does not follow"):
+        paths.stage_senses(chain, cells)
+    chain.stages[1] = paths.Stage("s2", "ebufn_2", "A", "Z", {"TE_B": 1})
+    with pytest.raises(paths.PathError, match="not enabled"):
+        paths.stage_senses(chain, cells)
+
+
+def test_net_fraction_of_max_capacitance(library, kit):
+    chain = paths.load_chain(ROOT / "chains" / "heavy.toml")
+    wires = paths.nets(chain, library, kit)
+    print(f"\ncheck: each heavy net totals {chain.net_fraction} of its driver's max_capacitance")
+    for stage, net in zip(chain.stages, wires):
+        limit = library.max_capacitance[(kit.full_name(stage.cell), stage.output)]
+        print(f"  {net.name}: {net.total:.6g} pF of {limit:.6g} pF, wire {net.capacitance:.6g} pF, "
+              f"{net.resistance:.4g} ohm")
+        assert net.total == pytest.approx(chain.net_fraction * limit, rel=1e-12)
+        assert net.resistance == pytest.approx(chain.ohm_per_pf * net.capacitance, rel=1e-12)
+
+    # a fraction whose pin loads alone pass it
+    clkinv = library.max_capacitance[("sky130_fd_sc_hd__clkinv_8", "Y")]
+    pin = library.capacitance[(kit.full_name(chain.stages[1].cell), chain.stages[1].input)]
+    chain.net_fraction = pin / clkinv * 0.999
+    with pytest.raises(paths.PathError, match="pin loads alone"):
+        paths.nets(chain, library, kit)
+
+
+def test_ladder_keeps_totals():
+    net = paths.Net("n1", "s1:Y", "s2:A", 300.0, 0.05, 0.06)
+    for segments in (1, 3, 4):
+        resistors, capacitors = paths.ladder(net, segments)
+        print(f"\ncheck: {segments} sections hold {sum(r for _, _, r in resistors):g} ohm and "
+              f"{sum(c for _, c in capacitors):g} pF")
+        assert sum(value for _, _, value in resistors) == pytest.approx(300.0)
+        assert sum(value for _, value in capacitors) == pytest.approx(0.05)
+        assert capacitors[0][0] == "s1:Y" and capacitors[-1][0] == "s2:A"
+
+
+# comparison
+
+def test_worst_stage_in_both_orders():
+    print("\ncheck: the worst stage is the largest error in size, whichever order the stages come in")
+    for errors, expected in (([3.0, -5.0], "s2"), ([-5.0, 3.0], "s1"), ([4.0, -2.0], "s1"), ([-2.0, 4.0], "s2")):
+        assert paths.worst(stage_rows(errors), "ccs_ceff")["stage"] == expected
+    with pytest.raises(paths.PathError):
+        paths.worst([], "ccs_ceff")
+
+
+def test_bound_just_past():
+    print(f"\ncheck: {paths.BOUND_PCT}% passes and just past it misses, early or late")
+    assert paths.within_bound(stage_rows([1.0, paths.BOUND_PCT]))
+    assert paths.within_bound(stage_rows([-paths.BOUND_PCT, 1.0]))
+    assert not paths.within_bound(stage_rows([1.0, paths.BOUND_PCT + 0.01]))
+    assert not paths.within_bound(stage_rows([-paths.BOUND_PCT - 0.01, 1.0]))
+
+
+def test_compare_rejects_a_swapped_edge(cells):
+    chain = paths.load_chain(RC_NET)
+    paths.stage_senses(chain, cells)
+    spice = {launch: {"s1": (0.1, 0.05), "s2": (0.3, 0.1)} for launch in paths.LAUNCHES}
+    sta = {}
+    for calculator in paths.CALCULATORS:
+        for launch in paths.LAUNCHES:
+            first, second = paths.edges(chain, launch)
+            sta[(calculator, launch)] = {"s1": (first, 0.11, 0.05), "s2": (second, 0.33, 0.1)}
+    rows = paths.compare(chain, spice, sta)
+    print(f"\ncheck: errors {[round(row['ccs_ceff_error_pct'], 3) for row in rows]}; a swapped edge fails")
+    assert [row["ccs_ceff_error_pct"] for row in rows] == pytest.approx([10.0] * 4)
+
+    sta[("ccs_ceff", "fall")]["s2"] = ("rise", 0.33, 0.1)
+    with pytest.raises(paths.PathError, match="where ngspice sees it fall"):
+        paths.compare(chain, spice, sta)
+
+
+def test_spice_result_without_a_stage_fails():
+    chain = paths.load_chain(RC_NET)
+    point = {"edge": "rise", "values": {"s1": 1e-10, "slew_s1": 5e-11, "s2": 3e-10, "slew_s2": 1e-10}}
+    found = paths.spice_arrivals(chain, {"points": [point, {**point, "edge": "fall"}]}, 1.0)
+    assert found["rise"]["s2"] == pytest.approx((0.3, 0.1))
+    print("\ncheck: an ngspice result that lacks a stage or a launch fails")
+    with pytest.raises(paths.PathError, match="no arrival for s2"):
+        paths.spice_arrivals(chain, {"points": [{"edge": "rise", "values": {"s1": 1e-10, "slew_s1": 5e-11}}]}, 1.0)
+    with pytest.raises(paths.PathError, match="launches"):
+        paths.spice_arrivals(chain, {"points": [point]}, 1.0)
+
+
+def test_bilinear_off_grid():
+    print("\ncheck: the bilinear lookup matches scipy off the grid in both axes and past the corners")
+    slews, loads = (0.05, 0.12), (0.01, 0.03)
+    values = ((0.10, 0.17), (0.13, 0.26))
+    reference = RegularGridInterpolator((slews, loads), np.array(values), bounds_error=False, fill_value=None)
+    for slew, load in ((0.07, 0.023), (0.11, 0.011), (0.14, 0.035)):
+        assert paths.bilinear(slew, load, slews, loads, values) == pytest.approx(reference([[slew, load]])[0])
+    assert paths.bilinear(0.12, 0.01, slews, loads, values) == pytest.approx(0.13)
+
+
+# ngspice
+
+def test_chain_deck_against_second_simulation(library, cells, kit, tmp_path):
+    chain = paths.load_chain(RC_NET)
+    _, deck = paths.write_files(chain, library, kit, cells, tmp_path / "files")
+    runner = Runner(build=tmp_path / "build", jobs=1)
+    result = runner.run([("rc_net", deck)])["rc_net"]
+    arrivals = paths.spice_arrivals(chain, result, library.slew_derate)
+    second = run(with_kit_root(SECOND_DECK.read_text()), tmp_path / "second",
+                 ["rise_y1", "rise_y2", "fall_y1", "fall_y2", "y2_low_start", "y2_high", "y2_low_end"])
+    assert second["y2_low_start"] < 0.01 * library.vdd and second["y2_low_end"] < 0.01 * library.vdd
+    assert second["y2_high"] > 0.99 * library.vdd
+    print("\ncheck: chain deck against a second deck of the same circuit")
+    for launch in paths.LAUNCHES:
+        for stage, node in (("s1", "y1"), ("s2", "y2")):
+            chain_ns, reference = arrivals[launch][stage][0], second[f"{launch}_{node}"] * 1e9
+            difference = (chain_ns - reference) / reference
+            print(f"  {launch} launch {stage}: chain deck {chain_ns:.5f} ns, second deck {reference:.5f} ns, "
+                  f"{difference * 100:+.3f}%")
+            assert abs(difference) <= SECOND_BOUND
+
+
+def test_failing_chain_run_fails(library, cells, kit, tmp_path):
+    chain = paths.load_chain(RC_NET)
+    _, deck = paths.write_files(chain, library, kit, cells, tmp_path / "files")
+    broken = deck.replace("targ v(s2_Y)", "targ v(s2_nowhere)", 1)
+    assert broken != deck
+    print("\ncheck: a chain deck whose measure names no node fails the run")
+    with pytest.raises(RunError):
+        Runner(build=tmp_path / "build", jobs=1).run([("rc_net_broken", broken)])
+
+
+# OpenSTA
+
+def test_ccs_ceff_times_an_rc_net(rc_net):
+    chain, _, output = rc_net
+    found = paths.sta_paths(chain, output)
+    print("\ncheck: OpenSTA timed the RC net with ccs_ceff and dmp_ceff_elmore with no warning or error")
+    for launch in paths.LAUNCHES:
+        ccs = found[("ccs_ceff", launch)]["s1"][1]
+        dmp = found[("dmp_ceff_elmore", launch)]["s1"][1]
+        print(f"  {launch} launch s1: ccs_ceff {ccs:.6f} ns, dmp_ceff_elmore {dmp:.6f} ns")
+        # ccs_ceff gives the NLDM arrival when it cannot use the vectors
+        assert abs(ccs - dmp) > 1e-4
+    assert paths.limit_violations(output) == []
+
+
+def test_library_without_vdd_fails(rc_net, tmp_path):
+    chain, folder, _ = rc_net
+    text = LIBRARY.read_text()
+    stripped = text.replace('    voltage_map("VDD", 1.8);\n', "")
+    assert stripped != text
+    copy = tmp_path / "no_vdd.lib"
+    copy.write_text(stripped)
+    copy_chain(chain, folder, tmp_path)
+    print("\ncheck: without voltage_map VDD, ccs_ceff stops and the run fails")
+    with pytest.raises(paths.PathError, match="VDD"):
+        paths.run_sta(chain, tmp_path, copy, ("s2/A", "s2/Y"))
+
+
+def test_garbled_spef_fails(rc_net, tmp_path):
+    chain, folder, _ = rc_net
+    copy_chain(chain, folder, tmp_path)
+    spef = tmp_path / f"{chain.name}.spef"
+    text = spef.read_text()
+    spef.write_text(text.replace("*RES\n1 s1:Y n1:1", "*RES\n1 s1:Y n1:1 garbled", 1))
+    assert spef.read_text() != text
+    print("\ncheck: a SPEF with a garbled line makes read_spef and the run fail")
+    with pytest.raises(paths.PathError, match="(?i)error"):
+        paths.run_sta(chain, tmp_path, LIBRARY, ("s2/A", "s2/Y"))
+
+
+def test_report_without_a_stage_fails(rc_net):
+    chain, _, output = rc_net
+    lines = output.splitlines(keepends=True)
+    dropped = [index for index, line in enumerate(lines) if re.search(r"\ss2/Y \(", line)][0]
+    print(f"\ncheck: a report without its line {lines[dropped].strip()!r} fails")
+    with pytest.raises(paths.PathError, match="lacks s2/Y"):
+        paths.sta_paths(chain, "".join(lines[:dropped] + lines[dropped + 1:]))
+
+
+def test_sdf_read_back(rc_net):
+    chain, _, output = rc_net
+    found = paths.sta_paths(chain, output)
+    print("\ncheck: the SDF read back gives the calculated arrivals; a moved arrival fails")
+    paths.check_sdf_paths(chain, found)
+    edge, arrival, slew = found[("sdf_ccs_ceff", "fall")]["s2"]
+    found[("sdf_ccs_ceff", "fall")]["s2"] = (edge, arrival + 10 * paths.SDF_TOLERANCE, slew)
+    with pytest.raises(paths.PathError, match="SDF read back"):
+        paths.check_sdf_paths(chain, found)
+
+
+def test_sdf_arc_against_report_dcalc(rc_net, tmp_path):
+    chain, folder, output = rc_net
+    check = paths.check_sdf_arc(chain, output, folder / "dmp_ceff_elmore.sdf")
+    for edge, delay in check["edges"].items():
+        print(f"\n  {check['arc']} output {edge}: slew {delay['slew_ns']} ns, Ceff {delay['ceff_pf']} pF, "
+              f"bilinear {delay['lookup_ns']:.6f} ns, report_dcalc {delay['delay_ns']} ns, SDF {delay['sdf_ns']} ns")
+    assert check["edges"]["rise"]["delay_ns"] > 2 * check["edges"]["fall"]["delay_ns"]
+
+    # exchange rise and fall of the checked IOPATH
+    text = (folder / "dmp_ceff_elmore.sdf").read_text()
+    swapped = re.sub(r"(\(IOPATH A Y )(\([^)]*\)) (\([^)]*\))\)", r"\1\3 \2)", text)
+    assert swapped != text
+    (tmp_path / "swapped.sdf").write_text(swapped)
+    print("check: the SDF with rise and fall exchanged fails")
+    with pytest.raises(paths.PathError, match="SDF"):
+        paths.check_sdf_arc(chain, output, tmp_path / "swapped.sdf")
+
+    # a report_dcalc block without its delay line
+    garbled = re.sub(r"^Delay = .*\n", "", output, count=1, flags=re.MULTILINE)
+    print("check: a report_dcalc block without its delay line fails")
+    with pytest.raises(paths.PathError, match="expected one delay lookup"):
+        paths.check_sdf_arc(chain, garbled, folder / "dmp_ceff_elmore.sdf")
