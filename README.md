@@ -99,6 +99,44 @@ OpenSTA checks max_capacitance against the whole net, the pin's own capacitance 
 
 `python3 -m emrix lint [--strict] FILE...` reads any Liberty file and reports each pin whose limit, or the library default where the pin has none, passes the least largest index of a table kind that uses it, with the kind and the amount. With `--strict` it exits 1 on any finding. `make test` lints the written library this way. `reports/lint_kit.md` gives its findings on the kit's shipped hd and hdll libraries.
 
+## Timed paths
+
+A timed path shows that OpenSTA, reading the written library, times a chain of these cells with RC wires as ngspice does at transistor level. Each chain is described in `chains/NAME.toml`. A stage names a cell, the input that carries the edge and the output that passes it on, and ties every other input to 0 or 1, so that each stage propagates one edge. Ties enable the three-state buffer.
+
+| Chain | Stages | Wires |
+|---|---|---|
+| light | clkinv_8, nor3b_4 A, a221oi_1 A1, mux2i_1 A0, fa_2 A to SUM, ebufn_2 A | 5 fF and 25 ohm on every net |
+| heavy | clkinv_8, nor3b_4 C_N, a221oi_1 B1, mux2i_1 S, fa_2 A to COUT, ebufn_2 A | each net's total capacitance at 75% of its driver's max_capacitance, 750 ohm per pF of wire |
+
+The heavy chain stays at 75% because at 80% the rising output of a221oi_1 passes its max_transition of 1.5 ns, and OpenSTA would then extrapolate the tables of the next cell.
+
+Run `python3 -m emrix paths --corner tt`, or `make paths`. For each chain the command writes these files into `build/paths/tt/NAME/`.
+
+| File | Content |
+|---|---|
+| `NAME.v` | the chain in Verilog, its ties written as 1'b0 and 1'b1 |
+| `NAME.spef` | every net as a ladder of R and C sections, pin capacitances left to the library |
+| `deck.sp` | the same chain for ngspice from `emrix/decks/chain.sp`, with the kit's netlist and models, the same ladders, the same port load and the ties as DC sources |
+| `ccs_ceff.sdf`, `dmp_ceff_elmore.sdf` | the SDF that OpenSTA writes under each delay calculator |
+| `sta.log` | the output of `sta/path.tcl` |
+
+It also writes `build/paths/tt/NAME.json` with the arrival of every stage in ngspice, ccs_ceff and dmp_ceff_elmore.
+
+The deck drives the chain input with the ramp that `set_input_transition` stands for in OpenSTA. Its 0 to 100% time is the transition times slew_derate_from_library, divided by the span between the slew thresholds, all read from the written library. Both a rising and a falling launch are timed. An arrival runs from the input's delay threshold to the stage output pin's delay threshold.
+
+`sta/path.tcl` reads the written library, the Verilog and the SPEF, sets the input transition and the port load, and reports both launches under dmp_ceff_elmore and then under ccs_ceff. The written library declares its supply voltage under the name VDD as well as VPWR, because ccs_ceff looks the voltage up under that name and stops without it. These checks stand around the comparison.
+
+| Check | Fails when |
+|---|---|
+| OpenSTA run | OpenSTA prints any warning or error, exits non-zero or stops before its last report |
+| Limits | `report_check_types -max_capacitance -max_slew -violators` lists a pin under ccs_ceff |
+| SDF read back | arrivals with either written SDF read back differ from the calculated ones by more than 0.02 ps |
+| SDF arc | the IOPATH of the second stage differs from report_dcalc, or report_dcalc from a bilinear lookup of the four table values it prints |
+
+The SDF arc is checked under dmp_ceff_elmore only, because report_dcalc of the installed OpenSTA 3.1.0 stops with a segmentation fault under ccs_ceff.
+
+The gate holds every ccs_ceff arrival within 10% of ngspice on both chains, and the command exits 1 when a stage misses it. dmp_ceff_elmore's arrivals stand beside them so that you can see what the CCS vectors change. `reports/paths_tt.md` gives the figures of a run, written by `python3 scripts/report_paths.py`.
+
 ## Repository layout
 
 | Folder | Content |
@@ -106,6 +144,8 @@ OpenSTA checks max_capacitance against the whole net, the pin's own capacitance 
 | `emrix/` | the Python package, one module per stage from kit reader to Liberty writer |
 | `emrix/decks/` | ngspice deck templates, one for each kind of run |
 | `cells/` | one description per cell with its pins and Boolean functions |
+| `chains/` | the chains of cells and wires that the timed paths use |
+| `sta/` | OpenSTA scripts |
 | `configs/` | run configurations with the cells of a corner and their added grid points |
 | `signoff/` | the signoff configuration, its limits and the list of open items |
 | `tests/` | unit tests, own test inputs in `tests/cases/` and files from elsewhere in `tests/fixtures/` |
