@@ -5,7 +5,7 @@ SHELL := /bin/bash
 PYTHON := python3
 BUILD_LIMIT_BYTES := 1000000000
 
-.PHONY: characterize test install library
+.PHONY: characterize test install library mapping
 
 # Install, then characterise the tt library into build/lib/tt
 characterize: install library
@@ -24,6 +24,10 @@ test: library
 	@if [ -f signoff/pending ]; then echo "Open items in signoff/pending:"; cat signoff/pending; else echo "make: signoff/pending is missing"; exit 1; fi
 	@size=$$(du -sb build | cut -f1); echo "build/ holds $$size bytes"; \
 	if [ "$$size" -gt $(BUILD_LIMIT_BYTES) ]; then echo "make: build/ passes 1 GB"; exit 1; fi
+
+# Map the adder onto every written library and check its function
+mapping:
+	$(PYTHON) -m emrix map build/lib/tt/*.lib
 
 # Install EMRIX and its test tools into the python3 on PATH
 install:

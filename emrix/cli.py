@@ -86,6 +86,10 @@ def main(argv=None):
     check.add_argument("files", nargs="+", help="Liberty files")
     check.add_argument("--strict", action="store_true", help="exit non-zero on any finding")
 
+    design = commands.add_parser("map", help="map synth/adder4.v onto Liberty files and check its function")
+    design.add_argument("libraries", nargs="+", help="Liberty files")
+    design.add_argument("--build", default="build", help="build folder")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "characterize":
@@ -106,6 +110,9 @@ def main(argv=None):
             return receivers_command(arguments)
         elif arguments.command == "lint":
             return lint_command(arguments)
+        elif arguments.command == "map":
+            from emrix import mapping
+            return mapping.command(arguments)
     except (CellError, ConfigError, KitError, MeasureError, RunError, PlaybackError, ReceiverError,
             FileNotFoundError) as error:
         print(f"emrix: error: {error}", file=sys.stderr)
