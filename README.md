@@ -12,7 +12,9 @@ You need these tools on the machine.
 |---|---|---|
 | ngspice | 45 | every simulation (the 44.2 that apt offers does not serve) |
 | sky130A kit | in `$PDK_ROOT` | device models, cell netlists, the shipped Liberty headers |
-| Python | 3.11 with numpy, joblib, liberty-parser and pytest | EMRIX itself and its tests |
+| Python | 3.11 with numpy, joblib, liberty-parser, pandas, matplotlib and pytest | EMRIX itself, its reports and its tests |
+| Yosys | 0.69 | mapping a design onto a written library |
+| Icarus Verilog | 13 | simulating the mapped design |
 | signoff | on `PATH` | the project's sign-off checks |
 
 Run these two commands from the root of the repository.
@@ -99,6 +101,62 @@ OpenSTA checks max_capacitance against the whole net, the pin's own capacitance 
 
 `python3 -m emrix lint [--strict] FILE...` reads any Liberty file and reports each pin whose limit, or the library default where the pin has none, passes the least largest index of a table kind that uses it, with the kind and the amount. With `--strict` it exits 1 on any finding. `make test` lints the written library this way. `reports/lint_kit.md` gives its findings on the kit's shipped hd and hdll libraries.
 
+## Mapping a design
+
+`python3 -m emrix map LIBRARY...` maps `synth/adder4.v` onto each Liberty file you give, with the cells of that file alone, and checks the mapped netlist against the design. The design is a four-bit adder with carry in whose sum and carry out are three-state outputs, driven while `oe` is high. `make mapping` maps it onto every library in `build/lib/tt`. The command exits 1 when a library is missing or unreadable, when Yosys fails, when the netlist holds any cell that is not in the library, or when its function differs from the design.
+
+Yosys runs `synth/map.tcl` in these steps.
+
+| Step | What Yosys does |
+|---|---|
+| Elaborate | reads the library's cells as black boxes, turns each `z` assignment into a three-state buffer with `tribuf` and runs its coarse synthesis |
+| Find full adders | restructures the logic into AND, OR and XOR gates with ABC and extracts full adders with `extract_fa` |
+| Map full adders and buffers | maps each full adder onto the library's cell whose outputs are the majority and the XOR of its three inputs, and each three-state buffer onto the cell whose output passes one input under an enable, with an inverter where that enable is active low. Where the library has no full adder, the adders become gates. |
+| Map the gates | maps the remaining gates with ABC's `map` onto a genlib gate library that EMRIX writes from the Liberty functions of the cells with one output |
+
+EMRIX picks the cell of least area where several qualify, and writes the gate library and the techmap rules into `build/map/LIBRARY/`.
+
+ABC's Liberty mapping, `abc -liberty`, cannot serve these six cells. These are the answers of Yosys 0.69 on the adder.
+
+| Library given to ABC | Result |
+|---|---|
+| The written tt library | segmentation fault while ABC reads the file |
+| The kit's Liberty of the same six cells | "ABC failed with status B", a crash of ABC's default mapper `&nf` |
+| The kit's Liberty of the same six cells, mapped with `map` | "Could not match both phases", since no cell is a two-input NAND or AND |
+| The kit's Liberty of clkinv_8 and a221oi_1 | "Library with only 2 cell classes cannot be used" |
+
+The first answer comes from the written file, whose lu_table_template groups carry no index_1 or index_2, and stands in `signoff/pending`. The others come from the cell set, since the kit's own Liberty gives them too.
+
+The gate library works round both limits. Its mapper is `map`, because `&nf` crashes on the gate library too. Beside each cell it holds every two-input gate that the cell forms with its pins tied to two signals, so that `map` finds a NAND2 and a NOR2. The mux2i_1 with A0 and S on one signal and A1 on the other is a NAND2, for instance. After ABC, Yosys replaces each such gate by its cell with the pins tied.
+
+The check has two parts. The mapped netlist must hold cells of the library alone, so a generic gate such as `$_AND_` or `$_NOT_` fails it. Icarus Verilog then drives every input vector into the design and into the netlist, and compares every output bit in four-valued logic, so a released output must be `z` in both. The cell models come from the same Liberty file through Yosys's `read_liberty`, which builds each cell from its `function` and `three_state` attributes.
+
+| Result on the tt library | Value |
+|---|---|
+| Cells | 4 fa_2, 5 ebufn_2, 1 clkinv_8 |
+| Input vectors simulated | 1024, all matching |
+| Time | about 8 s, most of it spent reading the 4 MB Liberty file |
+
+It writes these files into `build/map/LIBRARY/`.
+
+| File | Content |
+|---|---|
+| `adder4_mapped.v` | the mapped netlist |
+| `map.json` | the library, the cell counts, the area, the vectors simulated and the time |
+| `cells.genlib`, `cells_map.v`, `tied_map.v` | the gate library and the techmap rules written from the Liberty functions |
+| `models.v`, `bench.v`, `yosys.log`, `vvp.log` | the cell models, the bench and the logs of the check |
+
+## Error against the kit
+
+`python3 scripts/report_kit_error.py` writes `reports/kit_error_tt.md` with histograms of the delay and slew error of the tt library against the kit's tables, one for each arc class. It reads every compared table entry from signoff's `build/signoff/emrix/models/reference.tt.csv` and the class of each arc from the timing groups of the written library. Run `signoff run signoff/emrix.toml` first. The script fails when the csv is missing, lacks a column or names an arc that the library does not hold, and when its own median of all entries differs from signoff's by more than 0.01%.
+
+| Class | Timing groups |
+|---|---|
+| combinational rise | combinational groups of a related pin with one sense for its output, rise tables |
+| combinational fall | the same groups, fall tables |
+| non-unate | combinational groups of a related pin with both senses for its output, such as every input of fa_2 SUM and the S input of mux2i_1 |
+| three-state | three_state_enable and three_state_disable groups |
+
 ## Repository layout
 
 | Folder | Content |
@@ -108,6 +166,8 @@ OpenSTA checks max_capacitance against the whole net, the pin's own capacitance 
 | `cells/` | one description per cell with its pins and Boolean functions |
 | `configs/` | run configurations with the cells of a corner and their added grid points |
 | `signoff/` | the signoff configuration, its limits and the list of open items |
+| `synth/` | the design that is mapped onto each written library and the Yosys script that maps it |
+| `scripts/` | the generators of the reports |
 | `tests/` | unit tests, own test inputs in `tests/cases/` and files from elsewhere in `tests/fixtures/` |
 | `reports/` | written reports on libraries and runs |
 | `doc/` | design documents |
