@@ -149,6 +149,7 @@ def least_area(candidates):
 
 def full_adder(cells):
     """The smallest cell with a majority and a three-input XOR output of the same three inputs."""
+    ones = [sum(levels) for levels in itertools.product((0, 1), repeat=3)]
     found = []
     for cell in cells.values():
         if cell.sequential or cell.three_state or len(cell.inputs) != 3 or len(cell.functions) != 2:
@@ -156,7 +157,6 @@ def full_adder(cells):
         roles = {}
         for output, function in cell.functions.items():
             table = truth_table(function, cell.inputs)
-            ones = [sum(levels) for levels in itertools.product((0, 1), repeat=3)]
             if table == tuple(int(count >= 2) for count in ones):
                 roles["carry"] = output
             elif table == tuple(count % 2 for count in ones):
@@ -180,10 +180,10 @@ def literal(function, inputs):
 
 
 def three_state_buffer(cells):
-    """The smallest cell whose three-state output passes or inverts one input under one enable."""
+    """The smallest two-input cell whose three-state output passes or inverts one input under the other."""
     found = []
     for cell in cells.values():
-        if cell.sequential or len(cell.functions) != 1 or not cell.three_state:
+        if cell.sequential or len(cell.inputs) != 2 or len(cell.functions) != 1 or not cell.three_state:
             continue
         output, function = next(iter(cell.functions.items()))
         if output not in cell.three_state:
