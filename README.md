@@ -131,6 +131,8 @@ The gate library works round both limits. Its mapper is `map`, because `&nf` cra
 
 The check has two parts. The mapped netlist must hold cells of the library alone, so a generic gate such as `$_AND_` or `$_NOT_` fails it. Icarus Verilog then drives every input vector into the design and into the netlist, and compares every output bit in four-valued logic, so a released output must be `z` in both. The cell models come from the same Liberty file through Yosys's `read_liberty`, which builds each cell from its `function` and `three_state` attributes.
 
+These are the results of `make mapping` on the tt library that commit 8e45311 wrote.
+
 | Result on the tt library | Value |
 |---|---|
 | Cells | 4 fa_2, 5 ebufn_2, 1 clkinv_8 |
