@@ -5,7 +5,7 @@ SHELL := /bin/bash
 PYTHON := python3
 BUILD_LIMIT_BYTES := 1000000000
 
-.PHONY: characterize test install library paths
+.PHONY: characterize test install library paths mapping
 
 # Install, then characterise the tt library into build/lib/tt
 characterize: install library
@@ -19,6 +19,8 @@ test: library
 	$(PYTHON) -m emrix playback --corner tt
 	$(PYTHON) -m emrix receivers --corner tt
 	$(PYTHON) -m emrix lint --strict build/lib/tt/*.lib
+	$(PYTHON) -m emrix paths --corner tt
+	$(PYTHON) -m emrix map build/lib/tt/*.lib
 	signoff run signoff/emrix.toml | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "make: signoff ended without PASS or OPEN"; exit 1; }
 	@if [ -f signoff/pending ]; then echo "Open items in signoff/pending:"; cat signoff/pending; else echo "make: signoff/pending is missing"; exit 1; fi
@@ -28,6 +30,10 @@ test: library
 # Time the chains of chains/ in OpenSTA against ngspice; fails when a stage misses the bound
 paths: library
 	$(PYTHON) -m emrix paths --corner tt
+
+# Map the adder onto every written library and check its function
+mapping:
+	$(PYTHON) -m emrix map build/lib/tt/*.lib
 
 # Install EMRIX and its test tools into the python3 on PATH
 install:
