@@ -5,23 +5,35 @@ SHELL := /bin/bash
 PYTHON := python3
 BUILD_LIMIT_BYTES := 1000000000
 
-.PHONY: characterize test install library paths mapping
+# Time each step of the tests into build/ci_steps.jsonl
+STEP := $(PYTHON) scripts/ci_step.py
+STEP_RECORDS := build/ci_steps.jsonl
+
+# Give JOBS=N to cap the ngspice workers of each step (default: the number of cores)
+JOBS ?=
+EMRIX_JOBS := $(if $(JOBS),--jobs $(JOBS))
+
+.PHONY: characterize test install library paths mapping step-records
 
 # Install, then characterise the tt library into build/lib/tt
 characterize: install library
 
 library:
-	$(PYTHON) -m emrix characterize --corner tt
+	$(STEP) characterisation $(PYTHON) -m emrix characterize --corner tt $(EMRIX_JOBS)
+
+# Start the step records of a test run afresh
+step-records:
+	rm -f $(STEP_RECORDS)
 
 # Run the tests, the CCS proofs, then signoff, then list the open items
-test: library
-	$(PYTHON) -m pytest -q
-	$(PYTHON) -m emrix playback --corner tt
-	$(PYTHON) -m emrix receivers --corner tt
-	$(PYTHON) -m emrix lint --strict build/lib/tt/*.lib
-	$(PYTHON) -m emrix paths --corner tt
-	$(PYTHON) -m emrix map build/lib/tt/*.lib
-	signoff run signoff/emrix.toml | tee build/signoff.log
+test: step-records library
+	$(STEP) pytest $(PYTHON) -m pytest -q
+	$(STEP) playback $(PYTHON) -m emrix playback --corner tt $(EMRIX_JOBS)
+	$(STEP) receivers $(PYTHON) -m emrix receivers --corner tt $(EMRIX_JOBS)
+	$(STEP) lint $(PYTHON) -m emrix lint --strict build/lib/tt/*.lib
+	$(STEP) paths $(PYTHON) -m emrix paths --corner tt $(EMRIX_JOBS)
+	$(STEP) mapping $(PYTHON) -m emrix map build/lib/tt/*.lib
+	$(STEP) signoff signoff run signoff/emrix.toml | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "make: signoff ended without PASS or OPEN"; exit 1; }
 	@if [ -f signoff/pending ]; then echo "Open items in signoff/pending:"; cat signoff/pending; else echo "make: signoff/pending is missing"; exit 1; fi
 	@size=$$(du -sb build | cut -f1); echo "build/ holds $$size bytes"; \

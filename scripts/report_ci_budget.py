@@ -1,0 +1,369 @@
+"""CI budget on two cores"""
+
+import argparse
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+RECORDS = Path("build/ci_steps.jsonl")
+MAKEFILE = Path("Makefile")
+ESTIMATES = Path("reports/ci_estimates.toml")
+REPORT = Path("reports/ci_budget.md")
+
+TARGET = "test"
+TWO_CORES = 2
+CI_LIMIT_MINUTES = 60
+SAMPLE_RULE_MINUTES = 45
+
+RECORD_KEYS = {"step": str, "core_seconds": (int, float), "wall_seconds": (int, float), "status": int,
+               "commit": str, "cores": int, "command": str}
+ESTIMATE_KEYS = {"step": str, "part": str, "core_seconds": (int, float), "parallelism": (int, float),
+                 "basis": str}
+
+STEP_LINE = re.compile(r"^\t.*\$\(STEP\)\s+(\S+)")
+RULE_LINE = re.compile(r"^([A-Za-z0-9_.-]+)\s*:(?!=)\s*(.*)$")
+JOBS_OPTION = re.compile(r"--jobs\s+(\d+)")
+
+
+class BudgetError(Exception):
+    pass
+
+
+def makefile_steps(path, target=TARGET):
+    """Names of the timed steps that make TARGET runs, in order."""
+    if not Path(path).is_file():
+        raise BudgetError(f"{path} is missing")
+
+    # Collect prerequisites and timed recipe lines per rule
+    rules = {}
+    current = None
+    for line in Path(path).read_text().splitlines():
+        rule = RULE_LINE.match(line)
+        if rule and not line.startswith("\t"):
+            current = rule.group(1)
+            prerequisites = rule.group(2).split("#")[0].split()
+            rules[current] = {"prerequisites": prerequisites, "steps": []}
+            continue
+        step = STEP_LINE.match(line)
+        if step and current is not None:
+            rules[current]["steps"].append(step.group(1))
+
+    if target not in rules:
+        raise BudgetError(f"{path} has no rule for {target}")
+
+    # Walk the prerequisites first, as make does without -j
+    steps = []
+    seen = set()
+
+    def visit(name):
+        if name in seen or name not in rules:
+            return
+        seen.add(name)
+        for prerequisite in rules[name]["prerequisites"]:
+            visit(prerequisite)
+        steps.extend(rules[name]["steps"])
+
+    visit(target)
+    if not steps:
+        raise BudgetError(f"make {target} in {path} runs no timed step")
+    duplicates = sorted({name for name in steps if steps.count(name) > 1})
+    if duplicates:
+        raise BudgetError(f"{path} times more than one step as {', '.join(duplicates)}")
+    return steps
+
+
+def check_fields(entry, keys, where):
+    for key, kind in keys.items():
+        if key not in entry:
+            raise BudgetError(f"{where} has no {key}")
+        value = entry[key]
+        if isinstance(value, bool) or not isinstance(value, kind):
+            raise BudgetError(f"{where} has {key} = {value!r}, not a {getattr(kind, '__name__', 'number')}")
+        if kind != str and kind != int and value < 0:
+            raise BudgetError(f"{where} has a negative {key}")
+
+
+def read_records(path):
+    """Step records of one run, keyed by step name in run order."""
+    path = Path(path)
+    if not path.is_file():
+        raise BudgetError(f"{path} is missing; run make test first")
+    records = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        where = f"{path} line {number}"
+        if not line.strip():
+            raise BudgetError(f"{where} is empty")
+        try:
+            record = json.loads(line)
+        except json.JSONDecodeError as error:
+            raise BudgetError(f"{where} is not JSON: {error}") from error
+        if not isinstance(record, dict):
+            raise BudgetError(f"{where} is not a step record")
+        check_fields(record, RECORD_KEYS, where)
+        if record["step"] in records:
+            raise BudgetError(f"{where} records step {record['step']} a second time")
+        records[record["step"]] = record
+    if not records:
+        raise BudgetError(f"{path} holds no step record")
+
+    # Require one run of one commit
+    for key in ("commit", "cores"):
+        values = sorted({str(record[key]) for record in records.values()})
+        if len(values) > 1:
+            raise BudgetError(f"{path} mixes runs: {key} is {' and '.join(values)}")
+    failed = [f"{name} (exit status {record['status']})" for name, record in records.items() if record["status"]]
+    if failed:
+        raise BudgetError(f"{path} records failed steps: {', '.join(failed)}; the budget needs a passing run")
+    return records
+
+
+def read_estimates(path):
+    """Estimated steps of parts not built yet, in file order."""
+    path = Path(path)
+    if not path.is_file():
+        raise BudgetError(f"{path} is missing")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise BudgetError(f"{path} is not TOML: {error}") from error
+    parts = table.get("estimate")
+    if not isinstance(parts, list) or not parts:
+        raise BudgetError(f"{path} has no [[estimate]] entry")
+    estimates = []
+    names = set()
+    for number, part in enumerate(parts, start=1):
+        where = f"{path} estimate {number}"
+        check_fields(part, ESTIMATE_KEYS, where)
+        if part["parallelism"] < 1:
+            raise BudgetError(f"{where} has a parallelism below 1")
+        if part["step"] in names:
+            raise BudgetError(f"{where} names step {part['step']} a second time")
+        names.add(part["step"])
+        estimates.append(part)
+    return estimates
+
+
+def two_core_seconds(core_seconds, parallelism):
+    """Wall seconds of a step on two cores, given the cores it can keep busy."""
+    return core_seconds / min(parallelism, TWO_CORES)
+
+
+def measured_row(record):
+    core = record["core_seconds"]
+    wall = record["wall_seconds"]
+
+    # A step that kept fewer than two cores busy takes its measured wall time
+    parallelism = core / wall if wall > 0 else 1.0
+    return {"step": record["step"], "core_seconds": core, "wall_seconds": wall,
+            "parallelism": parallelism, "two_core_seconds": max(core / TWO_CORES, wall),
+            "measured": True}
+
+
+def estimated_row(part):
+    return {"step": part["step"], "part": part["part"], "core_seconds": part["core_seconds"],
+            "wall_seconds": None, "parallelism": part["parallelism"],
+            "two_core_seconds": two_core_seconds(part["core_seconds"], part["parallelism"]),
+            "basis": part["basis"], "measured": False}
+
+
+def budget(records, steps, estimates):
+    """Rows of make test and of the parts to come, with the two-core projection."""
+    missing = [name for name in steps if name not in records]
+    if missing:
+        raise BudgetError(f"no step record for {', '.join(missing)}")
+    unknown = [name for name in records if name not in steps]
+    if unknown:
+        raise BudgetError(f"records of steps that make test does not run: {', '.join(unknown)}")
+
+    # Let a built part replace its estimate with its measured step
+    rows = [measured_row(records[name]) for name in steps]
+    built = [part["step"] for part in estimates if part["step"] in records]
+    to_come = [estimated_row(part) for part in estimates if part["step"] not in records]
+
+    measured_core = sum(row["core_seconds"] for row in rows)
+    estimated_core = sum(row["core_seconds"] for row in to_come)
+    longest = max(rows + to_come, key=lambda row: row["two_core_seconds"])
+    projection = sum(row["two_core_seconds"] for row in rows + to_come)
+    return {
+        "rows": rows,
+        "to_come": to_come,
+        "built": built,
+        "measured_core_seconds": measured_core,
+        "measured_wall_seconds": sum(row["wall_seconds"] for row in rows),
+        "measured_two_core_seconds": sum(row["two_core_seconds"] for row in rows),
+        "estimated_core_seconds": estimated_core,
+        "estimated_two_core_seconds": sum(row["two_core_seconds"] for row in to_come),
+        "lower_bound_seconds": (measured_core + estimated_core) / TWO_CORES,
+        "projection_seconds": projection,
+        "longest": longest,
+        "passes_sample_rule": projection > SAMPLE_RULE_MINUTES * 60,
+        "passes_limit": projection > CI_LIMIT_MINUTES * 60,
+    }
+
+
+def run_jobs(records):
+    jobs = sorted({match.group(1) for record in records.values() for match in JOBS_OPTION.finditer(record["command"])})
+    if not jobs:
+        return "as many ngspice workers as cores"
+    return f"--jobs {' and '.join(jobs)} for ngspice"
+
+
+def minutes(seconds):
+    return f"{seconds / 60:.1f} min"
+
+
+def render(result, records, where):
+    first = next(iter(records.values()))
+    commit = first["commit"]
+    changed = max(record.get("changed_files", 0) for record in records.values())
+    state = f", with {changed} tracked files changed from the commit" if changed else ""
+    run = (f"`make test` in {where} of commit {commit[:7]}{state}, on {first['cores']} cores "
+           f"with {run_jobs(records)}")
+    lines = [
+        "# CI budget on two cores",
+        "",
+        "CI must end within 60 minutes on a machine with 2 cores. This report projects the time of "
+        "`make test` on such a machine from the core-seconds and wall time of each of its steps, and adds "
+        "estimates for the parts that open issues bring into CI.",
+        "",
+        f"`python3 scripts/report_ci_budget.py` wrote it from `build/ci_steps.jsonl` of {run}, and from the "
+        "estimates in `reports/ci_estimates.toml`.",
+        "",
+        "## Measured steps",
+        "",
+        "Each step of `make test` runs under `scripts/ci_step.py`, which counts the user and system time of "
+        "the step and of every process it waited for. A step that kept fewer than two cores busy on "
+        "average takes its measured wall time on two cores, and any other takes half its core-seconds.",
+        "",
+        "| Step | Core-seconds | Wall seconds | Cores kept busy | Projected on 2 cores |",
+        "|---|---:|---:|---:|---:|",
+    ]
+    for row in result["rows"]:
+        lines.append(f"| {row['step']} | {row['core_seconds']:.0f} | {row['wall_seconds']:.0f} | "
+                     f"{row['parallelism']:.2f} | {row['two_core_seconds']:.0f} s |")
+    lines.append(f"| total | {result['measured_core_seconds']:.0f} | {result['measured_wall_seconds']:.0f} | | "
+                 f"{result['measured_two_core_seconds']:.0f} s ({minutes(result['measured_two_core_seconds'])}) |")
+
+    lines += ["", "## Parts to come", ""]
+    if result["to_come"]:
+        lines += [
+            "These figures are estimates, not measurements. Each becomes the measured figure of its step once "
+            "the part is built and `make test` runs it under the step name given here.",
+            "",
+            "| Part | Step | Estimated core-seconds | Cores it keeps busy | Projected on 2 cores | Basis of the estimate |",
+            "|---|---|---:|---:|---:|---|",
+        ]
+        for row in result["to_come"]:
+            lines.append(f"| {row['part']} | {row['step']} | {row['core_seconds']:.0f} | {row['parallelism']:.2f} | "
+                         f"{row['two_core_seconds']:.0f} s | {row['basis']} |")
+        lines.append(f"| total | | {result['estimated_core_seconds']:.0f} | | "
+                     f"{result['estimated_two_core_seconds']:.0f} s ({minutes(result['estimated_two_core_seconds'])}) | |")
+    else:
+        lines.append("Every part of `reports/ci_estimates.toml` is built and measured above.")
+    if result["built"]:
+        lines += ["", f"Built and measured in place of their estimates: {', '.join(result['built'])}."]
+
+    longest = result["longest"]
+    kind = "measured" if longest["measured"] else "estimated"
+    verdict = "passes" if result["passes_sample_rule"] else "stays within"
+    limit = "passes" if result["passes_limit"] else "stays within"
+    lines += [
+        "",
+        "## Projection",
+        "",
+        "| Figure | Value |",
+        "|---|---:|",
+        f"| Measured steps on 2 cores | {minutes(result['measured_two_core_seconds'])} |",
+        f"| Estimated parts on 2 cores | {minutes(result['estimated_two_core_seconds'])} |",
+        f"| Projection of `make test` on 2 cores | {minutes(result['projection_seconds'])} |",
+        f"| Least possible time, all core-seconds over 2 | {minutes(result['lower_bound_seconds'])} |",
+        f"| Longest step on 2 cores ({longest['step']}, {kind}) | {minutes(longest['two_core_seconds'])} |",
+        "",
+        f"The rule is this. CI must end within {CI_LIMIT_MINUTES} minutes on 2 cores. When the projection passes "
+        f"{SAMPLE_RULE_MINUTES} minutes, the tt characterisation in CI moves to a fixed sample of cells named in "
+        "its configuration, written under its own library name, with a signoff configuration that lists exactly "
+        "those cells, and the full six cells stay the main command of the README. Until then the tt "
+        "characterisation in CI stays as it is.",
+        "",
+        f"The projection of {minutes(result['projection_seconds'])} {verdict} {SAMPLE_RULE_MINUTES} minutes and "
+        f"{limit} the limit of {CI_LIMIT_MINUTES} minutes. It covers `make test` alone. The apt and pip steps of "
+        "`.ci/run` come on top and are not measured here.",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def print_steps(records, steps):
+    """Print the figures of each step, as .ci/run does at its end; returns the steps without a record."""
+    total_core = 0.0
+    total_wall = 0.0
+    print(f"{'step':<18} {'core-s':>10} {'wall s':>10} {'status':>7}")
+    for name in steps + [name for name in records if name not in steps]:
+        if name not in records:
+            print(f"{name:<18} {'no record':>10}")
+            continue
+        record = records[name]
+        print(f"{name:<18} {record['core_seconds']:>10.1f} {record['wall_seconds']:>10.1f} {record['status']:>7}")
+        total_core += record["core_seconds"]
+        total_wall += record["wall_seconds"]
+    print(f"{'total':<18} {total_core:>10.1f} {total_wall:>10.1f}")
+    print(f"on 2 cores no less than {minutes(total_core / TWO_CORES)}, the core-seconds over 2")
+    return [name for name in steps if name not in records]
+
+
+def read_lines(path):
+    """Records as they stand, for printing after a failed run."""
+    records = {}
+    for line in Path(path).read_text().splitlines():
+        record = json.loads(line)
+        check_fields(record, RECORD_KEYS, str(path))
+        records[record["step"]] = record
+    return records
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--records", type=Path, default=RECORDS)
+    parser.add_argument("--makefile", type=Path, default=MAKEFILE)
+    parser.add_argument("--estimates", type=Path, default=ESTIMATES)
+    parser.add_argument("--output", type=Path, default=REPORT)
+    parser.add_argument("--where", default="a clean clone",
+                        help="where the run was made, as in 'a clean clone' or 'a worktree'")
+    parser.add_argument("--print-steps", action="store_true",
+                        help="print the recorded steps and write no report")
+    options = parser.parse_args(arguments)
+
+    try:
+        if options.print_steps:
+            if not options.records.is_file():
+                raise BudgetError(f"{options.records} is missing")
+            missing = print_steps(read_lines(options.records), makefile_steps(options.makefile))
+            if missing:
+                raise BudgetError(f"no step record for {', '.join(missing)}")
+            return 0
+
+        # Read and check every input before writing
+        print(f"report_ci_budget: reading {options.records}, {options.makefile} and {options.estimates}")
+        steps = makefile_steps(options.makefile)
+        records = read_records(options.records)
+        estimates = read_estimates(options.estimates)
+        result = budget(records, steps, estimates)
+    except (BudgetError, json.JSONDecodeError) as error:
+        print(f"report_ci_budget: error: {error}", file=sys.stderr)
+        return 1
+
+    # Write through a new file
+    text = render(result, records, options.where)
+    options.output.parent.mkdir(parents=True, exist_ok=True)
+    temporary = options.output.with_name(options.output.name + ".new")
+    temporary.write_text(text)
+    temporary.replace(options.output)
+    print(f"report_ci_budget: {len(result['rows'])} measured steps, {len(result['to_come'])} estimated parts, "
+          f"projection {minutes(result['projection_seconds'])} on 2 cores; wrote {options.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
