@@ -17,7 +17,8 @@ def child_core_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def machine_cores():
+def usable_cores():
+    """Cores this process may run on."""
     return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count()
 
 
@@ -47,7 +48,7 @@ def main(arguments):
     record = {"step": name, "core_seconds": round(core, 2), "wall_seconds": round(wall, 2),
               "status": status, "commit": git("rev-parse", "HEAD") or "unknown",
               "changed_files": len((git("status", "--porcelain", "--untracked-files=no") or "").splitlines()),
-              "cores": machine_cores(),
+              "cores": usable_cores(), "machine_cores": os.cpu_count(),
               "command": " ".join(command)}
     RECORDS.parent.mkdir(parents=True, exist_ok=True)
     with RECORDS.open("a") as records:

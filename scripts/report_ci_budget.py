@@ -120,7 +120,7 @@ def read_records(path):
 
 
 def read_estimates(path):
-    """Estimated steps of parts not built yet, in file order."""
+    """Estimated steps of parts not built yet, in file order, and the table's note."""
     path = Path(path)
     if not path.is_file():
         raise BudgetError(f"{path} is missing")
@@ -131,6 +131,9 @@ def read_estimates(path):
     parts = table.get("estimate")
     if not isinstance(parts, list) or not parts:
         raise BudgetError(f"{path} has no [[estimate]] entry")
+    note = table.get("note", "")
+    if not isinstance(note, str):
+        raise BudgetError(f"{path} has a note that is not text")
     estimates = []
     names = set()
     for number, part in enumerate(parts, start=1):
@@ -142,7 +145,7 @@ def read_estimates(path):
             raise BudgetError(f"{where} names step {part['step']} a second time")
         names.add(part["step"])
         estimates.append(part)
-    return estimates
+    return estimates, note
 
 
 def two_core_seconds(core_seconds, parallelism):
@@ -214,13 +217,14 @@ def minutes(seconds):
     return f"{seconds / 60:.1f} min"
 
 
-def render(result, records, where):
+def render(result, records, where, note="", estimates_note=""):
     first = next(iter(records.values()))
     commit = first["commit"]
     changed = max(record.get("changed_files", 0) for record in records.values())
     state = f", with {changed} tracked files changed from the commit" if changed else ""
-    run = (f"`make test` in {where} of commit {commit[:7]}{state}, on {first['cores']} cores "
-           f"with {run_jobs(records)}")
+    machine = first.get("machine_cores")
+    cores = f"{first['cores']} of {machine} cores" if machine and machine != first["cores"] else f"{first['cores']} cores"
+    run = f"`make test` in {where} of commit {commit[:7]}{state}, on {cores} with {run_jobs(records)}"
     lines = [
         "# CI budget on two cores",
         "",
@@ -229,7 +233,7 @@ def render(result, records, where):
         "estimates for the parts that open issues bring into CI.",
         "",
         f"`python3 scripts/report_ci_budget.py` wrote it from `build/ci_steps.jsonl` of {run}, and from the "
-        "estimates in `reports/ci_estimates.toml`.",
+        "estimates in `reports/ci_estimates.toml`." + (f" {note}" if note else ""),
         "",
         "## Measured steps",
         "",
@@ -260,6 +264,8 @@ def render(result, records, where):
                          f"{row['two_core_seconds']:.0f} s | {row['basis']} |")
         lines.append(f"| total | | {result['estimated_core_seconds']:.0f} | | "
                      f"{result['estimated_two_core_seconds']:.0f} s ({minutes(result['estimated_two_core_seconds'])}) | |")
+        if estimates_note:
+            lines += ["", estimates_note]
     else:
         lines.append("Every part of `reports/ci_estimates.toml` is built and measured above.")
     if result["built"]:
@@ -267,8 +273,12 @@ def render(result, records, where):
 
     longest = result["longest"]
     kind = "measured" if longest["measured"] else "estimated"
-    verdict = "passes" if result["passes_sample_rule"] else "stays within"
-    limit = "passes" if result["passes_limit"] else "stays within"
+    if result["passes_sample_rule"]:
+        verdict = (f"passes {SAMPLE_RULE_MINUTES} minutes, so the tt characterisation in CI is due to move to a "
+                   "fixed sample")
+    else:
+        verdict = f"is within {SAMPLE_RULE_MINUTES} minutes, so the tt characterisation in CI stays as it is"
+    limit = "passes" if result["passes_limit"] else "is within"
     lines += [
         "",
         "## Projection",
@@ -287,9 +297,9 @@ def render(result, records, where):
         "those cells, and the full six cells stay the main command of the README. Until then the tt "
         "characterisation in CI stays as it is.",
         "",
-        f"The projection of {minutes(result['projection_seconds'])} {verdict} {SAMPLE_RULE_MINUTES} minutes and "
-        f"{limit} the limit of {CI_LIMIT_MINUTES} minutes. It covers `make test` alone. The apt and pip steps of "
-        "`.ci/run` come on top and are not measured here.",
+        f"The projection of {minutes(result['projection_seconds'])} {verdict}. It {limit} the limit of "
+        f"{CI_LIMIT_MINUTES} minutes. It covers `make test` alone. The apt and pip steps of `.ci/run` come on top "
+        "and are not measured here.",
         "",
     ]
     return "\n".join(lines)
@@ -331,6 +341,7 @@ def main(arguments=None):
     parser.add_argument("--output", type=Path, default=REPORT)
     parser.add_argument("--where", default="a clean clone",
                         help="where the run was made, as in 'a clean clone' or 'a worktree'")
+    parser.add_argument("--note", default="", help="a sentence on the run, such as the load of a shared machine")
     parser.add_argument("--print-steps", action="store_true",
                         help="print the recorded steps and write no report")
     options = parser.parse_args(arguments)
@@ -348,14 +359,14 @@ def main(arguments=None):
         print(f"report_ci_budget: reading {options.records}, {options.makefile} and {options.estimates}")
         steps = makefile_steps(options.makefile)
         records = read_records(options.records)
-        estimates = read_estimates(options.estimates)
+        estimates, estimates_note = read_estimates(options.estimates)
         result = budget(records, steps, estimates)
     except (BudgetError, json.JSONDecodeError) as error:
         print(f"report_ci_budget: error: {error}", file=sys.stderr)
         return 1
 
     # Write through a new file
-    text = render(result, records, options.where)
+    text = render(result, records, options.where, options.note, estimates_note)
     options.output.parent.mkdir(parents=True, exist_ok=True)
     temporary = options.output.with_name(options.output.name + ".new")
     temporary.write_text(text)

@@ -147,7 +147,7 @@ def test_projection_by_hand(tmp_path):
     arguments = write_inputs(tmp_path)
     records = report.read_records(tmp_path / "ci_steps.jsonl")
     result = report.budget(records, report.makefile_steps(tmp_path / "Makefile"),
-                           report.read_estimates(tmp_path / "ci_estimates.toml"))
+                           report.read_estimates(tmp_path / "ci_estimates.toml")[0])
     assert result["measured_two_core_seconds"] == pytest.approx(MEASURED_TWO_CORE)
     assert result["projection_seconds"] == pytest.approx(PROJECTION)
     assert result["lower_bound_seconds"] == pytest.approx(LOWER_BOUND)
@@ -159,7 +159,7 @@ def test_projection_by_hand(tmp_path):
     assert f"{PROJECTION / 60:.1f} min" in text
     assert "estimates, not measurements" in text
     assert "of commit 0123abc" in text and "--jobs 2" in text
-    assert "stays within 45 minutes" in text
+    assert "is within 45 minutes, so the tt characterisation in CI stays as it is" in text
 
 
 def test_longest_step_in_both_orders(tmp_path):
@@ -195,7 +195,7 @@ def test_built_part_replaces_its_estimate(tmp_path):
     write_inputs(tmp_path, lines, makefile=makefile)
     result = report.budget(report.read_records(tmp_path / "ci_steps.jsonl"),
                            report.makefile_steps(tmp_path / "Makefile"),
-                           report.read_estimates(tmp_path / "ci_estimates.toml"))
+                           report.read_estimates(tmp_path / "ci_estimates.toml")[0])
     assert result["built"] == ["hdll"]
     assert [row["step"] for row in result["to_come"]] == ["bench"]
     assert result["projection_seconds"] == pytest.approx(MEASURED_TWO_CORE + 40.0 + 300.0)
