@@ -23,7 +23,10 @@ def usable_cores():
 
 
 def git(*arguments):
-    result = subprocess.run(["git", *arguments], capture_output=True, text=True)
+    try:
+        result = subprocess.run(["git", *arguments], capture_output=True, text=True)
+    except OSError:
+        return None
     return result.stdout.strip() if result.returncode == 0 else None
 
 

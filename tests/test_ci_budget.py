@@ -262,3 +262,28 @@ def test_print_steps_refuses_garbled_records(tmp_path):
     assert report.main(arguments + ["--print-steps"]) == 1
     (tmp_path / "ci_steps.jsonl").unlink()
     assert report.main(arguments + ["--print-steps"]) == 1
+
+
+def test_failing_step_fails_make(tmp_path):
+    print("\ncheck: a failing timed step stops make with an error, also when piped through tee")
+    scripts = tmp_path / "scripts"
+    scripts.mkdir()
+    (scripts / "ci_step.py").write_text(STEP_SCRIPT.read_text())
+    makefile = (
+        "SHELL := /bin/bash\n"
+        ".SHELLFLAGS := -euo pipefail -c\n"
+        f"STEP := {sys.executable} scripts/ci_step.py\n"
+        "piped:\n"
+        f"\t$(STEP) piped {sys.executable} -c 'import sys; sys.exit(3)' | tee piped.log\n"
+        "\ttouch after_piped\n"
+        "plain:\n"
+        f"\t$(STEP) plain {sys.executable} -c 'import sys; sys.exit(4)'\n"
+        "\ttouch after_plain\n"
+    )
+    (tmp_path / "Makefile").write_text(makefile)
+    for target in ("piped", "plain"):
+        result = subprocess.run(["make", target], cwd=tmp_path, capture_output=True, text=True)
+        assert result.returncode != 0
+        assert not (tmp_path / f"after_{target}").exists()
+    statuses = [json.loads(line)["status"] for line in (tmp_path / "build" / "ci_steps.jsonl").read_text().splitlines()]
+    assert statuses == [3, 4]
