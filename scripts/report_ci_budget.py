@@ -10,6 +10,8 @@ from pathlib import Path
 RECORDS = Path("build/ci_steps.jsonl")
 MAKEFILE = Path("Makefile")
 ESTIMATES = Path("reports/ci_estimates.toml")
+RUN = Path("build/lib/tt/run.json")
+CHARACTERISATION = "characterisation"
 REPORT = Path("reports/ci_budget.md")
 
 TARGET = "test"
@@ -148,6 +150,27 @@ def read_estimates(path):
     return estimates, note
 
 
+def cross_check(records, run_path):
+    """Compare the characterisation step with the ngspice core-seconds that the characteriser counts itself."""
+    run_path = Path(run_path)
+    if CHARACTERISATION not in records:
+        raise BudgetError(f"no step record for {CHARACTERISATION}")
+    if not run_path.is_file():
+        raise BudgetError(f"{run_path} is missing; it holds the characteriser's own count")
+    try:
+        run = json.loads(run_path.read_text())
+        ngspice = float(run["core_seconds"])
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise BudgetError(f"{run_path} has no readable core_seconds: {error}") from error
+    step = records[CHARACTERISATION]["core_seconds"]
+
+    # Fail when the wrapper counts less than the ngspice runs within the step
+    if step < ngspice:
+        raise BudgetError(f"the {CHARACTERISATION} step counts {step:.1f} core-s, less than the {ngspice:.1f} "
+                          f"core-s of ngspice that {run_path} records")
+    return {"step": step, "ngspice": ngspice}
+
+
 def two_core_seconds(core_seconds, parallelism):
     """Wall seconds of a step on two cores, given the cores it can keep busy."""
     return core_seconds / min(parallelism, TWO_CORES)
@@ -217,7 +240,7 @@ def minutes(seconds):
     return f"{seconds / 60:.1f} min"
 
 
-def render(result, records, where, note="", estimates_note=""):
+def render(result, records, where, note="", estimates_note="", check=None):
     first = next(iter(records.values()))
     commit = first["commit"]
     changed = max(record.get("changed_files", 0) for record in records.values())
@@ -240,6 +263,10 @@ def render(result, records, where, note="", estimates_note=""):
         "Each step of `make test` runs under `scripts/ci_step.py`, which counts the user and system time of "
         "the step and of every process it waited for. A step that kept fewer than two cores busy on "
         "average takes its measured wall time on two cores, and any other takes half its core-seconds.",
+        "",
+        f"The {CHARACTERISATION} step counts {check['step']:.1f} core-seconds, of which the characteriser "
+        f"itself counts {check['ngspice']:.1f} in ngspice runs in `build/lib/tt/run.json`. The script fails "
+        "when the step counts less than that.",
         "",
         "| Step | Core-seconds | Wall seconds | Cores kept busy | Projected on 2 cores |",
         "|---|---:|---:|---:|---:|",
@@ -338,6 +365,7 @@ def main(arguments=None):
     parser.add_argument("--records", type=Path, default=RECORDS)
     parser.add_argument("--makefile", type=Path, default=MAKEFILE)
     parser.add_argument("--estimates", type=Path, default=ESTIMATES)
+    parser.add_argument("--run", type=Path, default=RUN, help="run.json of the characterisation")
     parser.add_argument("--output", type=Path, default=REPORT)
     parser.add_argument("--where", default="a clean clone",
                         help="where the run was made, as in 'a clean clone' or 'a worktree'")
@@ -356,17 +384,18 @@ def main(arguments=None):
             return 0
 
         # Read and check every input before writing
-        print(f"report_ci_budget: reading {options.records}, {options.makefile} and {options.estimates}")
+        print(f"report_ci_budget: reading {options.records}, {options.makefile}, {options.estimates} and {options.run}")
         steps = makefile_steps(options.makefile)
         records = read_records(options.records)
         estimates, estimates_note = read_estimates(options.estimates)
         result = budget(records, steps, estimates)
+        check = cross_check(records, options.run)
     except (BudgetError, json.JSONDecodeError) as error:
         print(f"report_ci_budget: error: {error}", file=sys.stderr)
         return 1
 
     # Write through a new file
-    text = render(result, records, options.where, options.note, estimates_note)
+    text = render(result, records, options.where, options.note, estimates_note, check)
     options.output.parent.mkdir(parents=True, exist_ok=True)
     temporary = options.output.with_name(options.output.name + ".new")
     temporary.write_text(text)

@@ -76,13 +76,15 @@ def record(step, core, wall, status=0, commit="0123abc", cores=8):
                        "commit": commit, "cores": cores, "command": f"python3 -m {step} --jobs 2"})
 
 
-def write_inputs(tmp_path, lines=None, estimates=ESTIMATES, makefile=MAKEFILE):
+def write_inputs(tmp_path, lines=None, estimates=ESTIMATES, makefile=MAKEFILE, ngspice=950.0):
     lines = [record(*step) for step in STEPS] if lines is None else lines
     (tmp_path / "ci_steps.jsonl").write_text("".join(line + "\n" for line in lines))
     (tmp_path / "ci_estimates.toml").write_text(estimates)
     (tmp_path / "Makefile").write_text(makefile)
+    (tmp_path / "run.json").write_text(json.dumps({"core_seconds": ngspice}))
     return ["--records", str(tmp_path / "ci_steps.jsonl"), "--estimates", str(tmp_path / "ci_estimates.toml"),
-            "--makefile", str(tmp_path / "Makefile"), "--output", str(tmp_path / "ci_budget.md")]
+            "--makefile", str(tmp_path / "Makefile"), "--output", str(tmp_path / "ci_budget.md"),
+            "--run", str(tmp_path / "run.json")]
 
 
 def run_step(tmp_path, *command):
@@ -287,3 +289,21 @@ def test_failing_step_fails_make(tmp_path):
         assert not (tmp_path / f"after_{target}").exists()
     statuses = [json.loads(line)["status"] for line in (tmp_path / "build" / "ci_steps.jsonl").read_text().splitlines()]
     assert statuses == [3, 4]
+
+
+@pytest.mark.parametrize("ngspice, passes", [(1000.0, True), (1000.5, False)])
+def test_characterisation_against_its_own_count(tmp_path, ngspice, passes):
+    print(f"\ncheck: a characterisation step of 1000 core-s against {ngspice} core-s of ngspice in run.json")
+    arguments = write_inputs(tmp_path, ngspice=ngspice)
+    assert report.main(arguments) == (0 if passes else 1)
+
+
+@pytest.mark.parametrize("case", ["no file", "garbled", "no figure"])
+def test_characterisation_count_unreadable(tmp_path, case):
+    print(f"\ncheck: run.json with {case} fails the report")
+    arguments = write_inputs(tmp_path)
+    if case == "no file":
+        (tmp_path / "run.json").unlink()
+    else:
+        (tmp_path / "run.json").write_text("{\"core_seconds\": " if case == "garbled" else "{\"decks\": 56}")
+    assert report.main(arguments) == 1

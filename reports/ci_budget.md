@@ -8,6 +8,8 @@ CI must end within 60 minutes on a machine with 2 cores. This report projects th
 
 Each step of `make test` runs under `scripts/ci_step.py`, which counts the user and system time of the step and of every process it waited for. A step that kept fewer than two cores busy on average takes its measured wall time on two cores, and any other takes half its core-seconds.
 
+The characterisation step counts 808.6 core-seconds, of which the characteriser itself counts 780.6 in ngspice runs in `build/lib/tt/run.json`. The script fails when the step counts less than that.
+
 | Step | Core-seconds | Wall seconds | Cores kept busy | Projected on 2 cores |
 |---|---:|---:|---:|---:|
 | characterisation | 809 | 508 | 1.59 | 508 s |
