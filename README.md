@@ -203,7 +203,7 @@ It writes these files into `build/map/LIBRARY/`.
 
 CI runs `.ci/run`, which installs what EMRIX uses and then calls `make test`. It must end within 60 minutes on a machine with 2 cores. Each step of `make test` runs under `scripts/ci_step.py NAME COMMAND...`, which passes on the command's exit status, prints the step's core-seconds (the user and system time of the step and of every process it waited for) and its wall time, and appends a record to `build/ci_steps.jsonl`. `make test` starts that file afresh, and `.ci/run` prints every step's figures at its end and fails when a step has no record. To time a step that you add, start its Makefile line with `$(STEP) NAME`. `make test JOBS=2` caps the ngspice workers of each EMRIX step at two.
 
-`python3 scripts/report_ci_budget.py` writes `reports/ci_budget.md` from the records of a run and projects them to 2 cores. A step takes half its core-seconds there, or its measured wall time where it kept fewer than two cores busy. The parts that open issues bring into CI are added as estimates from `reports/ci_estimates.toml`, each under the step name that its Makefile line will carry, and the measured step takes the estimate's place once the part is built. The script fails when a step of `make test` has no record, when a line is garbled, or when the records come from a failed run or from more than one commit. Give it `--where "a worktree"` when the run was not made in a clean clone. When the projection passes 45 minutes, the tt characterisation in CI moves to a fixed sample of cells with its own library name and signoff configuration, and the six cells stay the main command.
+`python3 scripts/report_ci_budget.py` writes `reports/ci_budget.md` from the records of a run and projects them to 2 cores. A step takes half its core-seconds there, or its measured wall time where it kept fewer than two cores busy. The parts that open issues bring into CI are added as estimates from `reports/ci_estimates.toml`, each under the step name that its Makefile line will carry, and the measured step takes the estimate's place once the part is built. The script fails when a step of `make test` has no record, when a line is garbled, when the records come from a failed run or from more than one commit, or when the characterisation step counts fewer core-seconds than the ngspice runs that `build/lib/tt/run.json` records. Give it `--where "a worktree"` when the run was not made in a clean clone. When the projection passes 45 minutes, the tt characterisation in CI moves to a fixed sample of cells with its own library name and signoff configuration, and the six cells stay the main command.
 
 ## Repository layout
 
