@@ -10,6 +10,7 @@ from emrix.measure import MeasureError
 from emrix.paths import PathError, command as paths_command
 from emrix.lint import LintError
 from emrix.playback import PlaybackError
+from emrix.reader import LibertyError
 from emrix.receiver import ReceiverError, command as receivers_command
 from emrix.runs import RunError, child_seconds
 
@@ -43,9 +44,11 @@ def playback_command(arguments):
         "simulated_decks": runner.misses, "cached_decks": runner.hits})
     result = data["summary"]
     for row in result["classes"]:
-        print(f"  {row['class']} {row['edge']}: {row['points']} points, delay worst {row['delay_worst_pct']:.2f}% "
-              f"median {row['delay_median_pct']:.2f}%, slew worst {row['slew_worst_pct']:.2f}% "
-              f"median {row['slew_median_pct']:.2f}%")
+        print(f"  {row['class']} {row['edge']}: {row['points']} points, "
+              f"delay worst {row['delay_worst_pct']:.2f}% ({row['delay_worst_ps']:.3g} ps, "
+              f"{row['delay_worst_bound']} governs) median {row['delay_median_pct']:.2f}%, "
+              f"slew worst {row['slew_worst_pct']:.2f}% ({row['slew_worst_ps']:.3g} ps, "
+              f"{row['slew_worst_bound']} governs) median {row['slew_median_pct']:.2f}%")
     worst = result["worst_charge"]
     print(f"  charge: {result['vectors']} vectors, worst {worst['error_pct']:+.2f}% ({worst['group']}, {worst['kind']})")
     for row in result["failed"]:
@@ -123,7 +126,7 @@ def main(argv=None):
         elif arguments.command == "map":
             from emrix import mapping
             return mapping.command(arguments)
-    except (CellError, ConfigError, KitError, MeasureError, RunError, PlaybackError, ReceiverError, PathError,
+    except (CellError, ConfigError, KitError, MeasureError, RunError, PlaybackError, ReceiverError, PathError, LibertyError,
             FileNotFoundError) as error:
         print(f"emrix: error: {error}", file=sys.stderr)
         return 1

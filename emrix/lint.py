@@ -1,11 +1,9 @@
 """Lint of design-rule limits against table ranges"""
 
-import gzip
+import math
 from dataclasses import dataclass
-from pathlib import Path
 
-from liberty.parser import parse_liberty
-
+from emrix import reader
 from emrix.limits import table_kind
 
 # Written numbers carry seven significant digits, so a limit at its index may read
@@ -13,7 +11,8 @@ from emrix.limits import table_kind
 TOLERANCE = 1e-7
 NLDM_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 RECEIVER_KINDS = tuple(f"receiver_capacitance{number}_{edge}" for number in (1, 2) for edge in ("rise", "fall"))
-CURRENT_KINDS = ("output_current_rise", "output_current_fall")
+CURRENT_KINDS = reader.CURRENT_KINDS
+UNITS = {"max_capacitance": "capacitance", "max_transition": "time"}
 
 
 class LintError(Exception):
@@ -29,105 +28,50 @@ class Finding:
     kind: str
     largest: float
     source: str
+    unit: str = ""
 
     @property
     def amount(self):
         return self.value - self.largest
 
+    @property
+    def relative(self):
+        """Amount as a fraction of the index it passes."""
+        return self.amount / abs(self.largest) if self.largest else math.inf
+
     def __str__(self):
-        return (f"{self.cell} {self.pin}: {self.limit} {self.value:.7g} ({self.source}) exceeds the largest "
-                f"index {self.largest:.7g} of {self.kind} by {self.amount:.4g}")
-
-
-def _text(value):
-    return str(value).strip('"')
-
-
-def _number(value, where):
-    try:
-        return float(_text(value))
-    except (TypeError, ValueError):
-        raise LintError(f"{where}: not a number: {value!r}") from None
-
-
-def _index(group, name, where):
-    """Largest value of an index vector."""
-    value = group.get(name)
-    if value is None:
-        raise LintError(f"{where}: no {name}")
-    items = value if isinstance(value, list) else [value]
-    text = ",".join(_text(item) for item in items)
-    try:
-        numbers = [float(number) for number in text.split(",") if number.strip()]
-    except ValueError:
-        raise LintError(f"{where}: {name} is not a list of numbers: {text[:60]!r}") from None
-    if not numbers:
-        raise LintError(f"{where}: {name} is empty")
-    return max(numbers)
-
-
-def _axes(group, template_variables, where):
-    """Which index of a table holds the slew and which the load."""
-    name = _text(group.args[0]) if group.args else ""
-    if name == "scalar":
-        return {}
-    variables = template_variables.get(name)
-    if variables is None:
-        raise LintError(f"{where}: template {name!r} is not in the library")
-    axes = {}
-    for position, variable in enumerate(variables, start=1):
-        if variable in ("input_net_transition", "input_transition_time"):
-            axes["slew"] = f"index_{position}"
-        elif variable == "total_output_net_capacitance":
-            axes["load"] = f"index_{position}"
-    return axes
+        unit = f" {self.unit}" if self.unit else ""
+        return (f"{self.cell} {self.pin}: {self.limit} {self.value:.7g}{unit} ({self.source}) exceeds the largest "
+                f"index {self.largest:.7g}{unit} of {self.kind} by {self.amount:.4g}{unit}, "
+                f"{self.relative:.3%} of the index")
 
 
 def read_library(path):
-    path = Path(path)
     try:
-        text = gzip.open(path, "rt").read() if path.suffix == ".gz" else path.read_text()
-    except (OSError, EOFError) as error:
-        raise LintError(f"{path}: cannot be read: {error}") from error
-    try:
-        return parse_liberty(text)
-    except Exception as error:
-        raise LintError(f"{path}: does not parse: {error}") from error
+        return reader.read(path)
+    except reader.LibertyError as error:
+        raise LintError(str(error)) from error
 
 
-def templates(library):
-    variables = {}
-    for kind in ("lu_table_template", "output_current_template"):
-        for group in library.get_groups(kind):
-            names = [_text(group.get(f"variable_{number}")) for number in (1, 2, 3)
-                     if group.get(f"variable_{number}") is not None]
-            variables[_text(group.args[0])] = names
-    return variables
-
-
-def table_ranges(group, template_variables, where):
-    """(axis, largest, kind) of every table in a timing or receiver group."""
+def table_ranges(tables, vectors=None):
+    """(axis, largest, kind) of every NLDM and receiver table, and of output_current vectors."""
     ranges = []
-    for kind in NLDM_KINDS + RECEIVER_KINDS:
-        for table in group.get_groups(kind):
-            place = f"{where} {kind}"
-            for axis, index in _axes(table, template_variables, place).items():
-                ranges.append((axis, _index(table, index, place), table_kind(kind)))
+    for name, table in tables.items():
+        if name not in NLDM_KINDS + RECEIVER_KINDS:
+            continue
+        for axis in ("slew", "load"):
+            index = table.index(axis)
+            if len(index):
+                ranges.append((axis, float(index.max()), table_kind(name)))
+
     # each vector holds one point, so the group's range is the largest over its vectors
-    for kind in CURRENT_KINDS:
-        for current in group.get_groups(kind):
-            largest = {}
-            for vector in current.get_groups("vector"):
-                place = f"{where} {kind} vector"
-                for axis, index in _axes(vector, template_variables, place).items():
-                    largest[axis] = max(largest.get(axis, float("-inf")), _index(vector, index, place))
-            if not largest:
-                raise LintError(f"{where} {kind}: no vector")
-            ranges += [(axis, value, table_kind(kind)) for axis, value in largest.items()]
+    for name, group in (vectors or {}).items():
+        ranges.append(("slew", max(vector.slew for vector in group), table_kind(name)))
+        ranges.append(("load", max(vector.load for vector in group), table_kind(name)))
     return ranges
 
 
-def check(cell, pin, limit, value, source, ranges, offset=0.0):
+def check(cell, pin, limit, value, source, ranges, offset=0.0, unit=""):
     """One finding for each table kind whose least largest index the limit passes.
 
     offset is the pin's own capacitance, which a total_output_net_capacitance
@@ -136,67 +80,66 @@ def check(cell, pin, limit, value, source, ranges, offset=0.0):
     least = {}
     for _, largest, kind in ranges:
         least[kind] = min(largest, least.get(kind, largest))
-    return [Finding(cell, pin, limit, value + offset, kind, largest, source)
+    return [Finding(cell, pin, limit, value + offset, kind, largest, source, unit)
             for kind, largest in sorted(least.items()) if value + offset > largest * (1 + TOLERANCE)]
 
 
+def ranked(findings):
+    """Findings by how far each limit passes its index, relative to the index, largest first."""
+    return sorted(findings, key=lambda finding: (-finding.relative, finding.cell, finding.pin, finding.limit,
+                                                 finding.kind))
+
+
 def lint(path):
-    """Every pin whose limit, or the library default, passes a table that uses it."""
-    library = read_library(path)
-    variables = templates(library)
-    defaults = {}
-    for name in ("max_capacitance", "max_transition"):
-        value = library.get(f"default_{name}")
-        defaults[name] = None if value is None else _number(value, f"{path} default_{name}")
+    """Every pin whose limit, or the library default, passes a table that uses it, largest first."""
+    return findings_of(read_library(path))
+
+
+def findings_of(library):
+    """The findings of a library that the reader has read, largest first."""
+    defaults = {"max_capacitance": library.default_max_capacitance,
+                "max_transition": library.default_max_transition}
+    units = {limit: library.unit(unit) for limit, unit in UNITS.items()}
 
     # slew ranges of each input, and of the whole library for outputs
     findings, library_slews, outputs = [], [], []
-    for cell in library.get_groups("cell"):
-        cell_name = _text(cell.args[0])
+    for cell in library.cells.values():
         slews = {}
-        for pin in cell.get_groups("pin"):
-            pin_name = _text(pin.args[0])
-            for timing in pin.get_groups("timing"):
-                where = f"{cell_name} {pin_name} timing from {_text(timing.get('related_pin'))}"
-                ranges = table_ranges(timing, variables, where)
-                slews.setdefault(_text(timing.get("related_pin")), []).extend(
-                    entry for entry in ranges if entry[0] == "slew")
-            for receiver in pin.get_groups("receiver_capacitance"):
-                ranges = table_ranges(receiver, variables, f"{cell_name} {pin_name} receiver_capacitance")
-                slews.setdefault(pin_name, []).extend(entry for entry in ranges if entry[0] == "slew")
+        for pin in cell.pins.values():
+            for timing in pin.timing:
+                ranges = table_ranges(timing.tables, timing.currents)
+                slews.setdefault(timing.related_pin, []).extend(entry for entry in ranges if entry[0] == "slew")
+            for receiver in pin.receivers:
+                ranges = table_ranges(receiver.tables)
+                slews.setdefault(pin.name, []).extend(entry for entry in ranges if entry[0] == "slew")
 
-        for pin in cell.get_groups("pin"):
-            pin_name = _text(pin.args[0])
-            direction = _text(pin.get("direction"))
-
+        for pin in cell.pins.values():
             # limits of the pin, or the library's defaults
             limits = {}
             for name in ("max_capacitance", "max_transition"):
-                value = pin.get(name)
-                if value is not None:
-                    limits[name] = (_number(value, f"{cell_name} {pin_name} {name}"), "pin")
+                if getattr(pin, name) is not None:
+                    limits[name] = (getattr(pin, name), "pin")
                 elif defaults[name] is not None:
                     limits[name] = (defaults[name], "library default")
 
-            if direction == "input" and "max_transition" in limits:
+            if pin.direction == "input" and "max_transition" in limits:
                 value, source = limits["max_transition"]
-                findings += check(cell_name, pin_name, "max_transition", value, source, slews.get(pin_name, []))
-            if direction == "input":
-                library_slews += slews.get(pin_name, [])
-            if direction == "output":
-                loads = []
-                for timing in pin.get_groups("timing"):
-                    where = f"{cell_name} {pin_name} timing from {_text(timing.get('related_pin'))}"
-                    loads += [entry for entry in table_ranges(timing, variables, where) if entry[0] == "load"]
-                own = pin.get("capacitance")
-                offset = _number(own, f"{cell_name} {pin_name} capacitance") if own is not None else 0.0
+                findings += check(cell.name, pin.name, "max_transition", value, source, slews.get(pin.name, []),
+                                  unit=units["max_transition"])
+            if pin.direction == "input":
+                library_slews += slews.get(pin.name, [])
+            if pin.direction == "output":
+                loads = [entry for timing in pin.timing for entry in table_ranges(timing.tables, timing.currents)
+                         if entry[0] == "load"]
                 if "max_capacitance" in limits:
                     value, source = limits["max_capacitance"]
-                    findings += check(cell_name, pin_name, "max_capacitance", value, source, loads, offset)
+                    findings += check(cell.name, pin.name, "max_capacitance", value, source, loads,
+                                      pin.capacitance or 0.0, units["max_capacitance"])
                 if "max_transition" in limits:
-                    outputs.append((cell_name, pin_name, *limits["max_transition"]))
+                    outputs.append((cell.name, pin.name, *limits["max_transition"]))
 
     # an output's transition indexes the tables of every cell it may drive
     for cell_name, pin_name, value, source in outputs:
-        findings += check(cell_name, pin_name, "max_transition", value, source, library_slews)
-    return findings
+        findings += check(cell_name, pin_name, "max_transition", value, source, library_slews,
+                          unit=units["max_transition"])
+    return ranked(findings)

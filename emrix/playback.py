@@ -2,14 +2,13 @@
 
 import json
 import zlib
-import statistics
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
+import pandas
 
-from emrix import decks
+from emrix import decks, reader, reports
 from emrix.ccs import cumulative
 from emrix.cells import load_cell
 from emrix.kit import Kit
@@ -56,72 +55,33 @@ class GroupVectors:
     own_capacitance: float = 0.0
 
 
-def _text(value):
-    return str(value).strip('"')
-
-
-def _numbers(value, where):
-    """Floats of a Liberty list such as index_3("1, 2, 3")."""
-    if value is None:
-        raise PlaybackError(f"{where}: missing")
-    if hasattr(value, "tolist"):
-        value = value.tolist()
-    items = value if isinstance(value, list) else [value]
-    text = ",".join(_text(item) if not isinstance(item, list) else ",".join(map(str, item)) for item in items)
-    try:
-        return np.array([float(number) for number in text.split(",") if number.strip()])
-    except ValueError as error:
-        raise PlaybackError(f"{where}: not a list of numbers: {text[:80]!r}") from error
-
-
-def _single(value, where):
-    numbers = _numbers(value, where)
-    if len(numbers) != 1:
-        raise PlaybackError(f"{where}: expected one number")
-    return float(numbers[0])
-
-
 def read_vectors(path):
     """Every output_current group of a Liberty file, by cell, output and timing group."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlaybackError(f"{path}: Liberty file not found")
     try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise PlaybackError(f"{path}: does not parse: {error}") from error
+        library = reader.read(path)
+    except reader.LibertyError as error:
+        raise PlaybackError(str(error)) from error
     groups = []
-    for cell in library.get_groups("cell"):
-        cell_name = _text(cell.args[0])
-        for pin in cell.get_groups("pin"):
-            own = None
-            if _text(pin.get("direction")) == "output" and pin.get("capacitance") is not None:
-                own = _single(pin.get("capacitance"), f"{cell_name} {_text(pin.args[0])} capacitance")
-            for timing in pin.get_groups("timing"):
-                group = GroupVectors(cell_name, _text(pin.args[0]), _text(timing.get("related_pin")),
-                                     _text(timing.get("timing_type") or "combinational"),
-                                     _text(timing.get("when") or ""), own_capacitance=float(own or 0.0))
-                where = f"{cell_name} {group.output} from {group.related_pin} when {group.when or 'always'}"
+    for cell in library.cells.values():
+        for pin in cell.pins.values():
+            own = pin.capacitance if pin.direction == "output" and pin.capacitance is not None else 0.0
+            for timing in pin.timing:
+                group = GroupVectors(cell.name, pin.name, timing.related_pin, timing.timing_type, timing.when,
+                                     own_capacitance=float(own))
+                where = f"{cell.name} {group.output} from {group.related_pin} when {group.when or 'always'}"
                 for kind in KINDS:
-                    for current in timing.get_groups(kind):
-                        table = VectorTable(kind)
-                        for vector in current.get_groups("vector"):
-                            place = f"{where} {kind}"
-                            slew = _numbers(vector.get("index_1"), f"{place} index_1")
-                            load = _numbers(vector.get("index_2"), f"{place} index_2")
-                            times = _numbers(vector.get("index_3"), f"{place} index_3")
-                            currents = _numbers(vector.get("values"), f"{place} values")
-                            reference = _single(vector.get("reference_time"), f"{place} reference_time")
-                            if len(slew) != 1 or len(load) != 1:
-                                raise PlaybackError(f"{place}: a vector needs one slew and one load")
-                            if len(times) != len(currents) or len(times) < 2:
-                                raise PlaybackError(f"{place}: {len(times)} times for {len(currents)} currents")
-                            if (np.diff(times) <= 0).any():
-                                raise PlaybackError(f"{place}: times do not increase")
-                            table.vectors[(slew[0], load[0])] = (float(reference), times, currents)
-                        if not table.vectors:
-                            raise PlaybackError(f"{where}: {kind} holds no vector")
-                        group.tables[kind] = table
+                    if kind not in timing.currents:
+                        continue
+                    table = VectorTable(kind)
+                    for vector in timing.currents[kind]:
+                        point = (vector.slew, vector.load)
+                        if len(vector.times) < 2:
+                            raise PlaybackError(f"{where} {kind}: a vector needs two times or more")
+                        if point in table.vectors:
+                            raise PlaybackError(f"{where} {kind}: two vectors at slew {point[0]:g}, "
+                                                f"load {point[1]:g}")
+                        table.vectors[point] = (vector.reference_time, vector.times, vector.currents)
+                    group.tables[kind] = table
                 if group.tables:
                     groups.append(group)
     if not groups:
@@ -253,9 +213,16 @@ def playback_deck(label, points, header):
     return text, offset
 
 
+def bound(direct):
+    """Allowed difference from a direct value in ns, ERROR_PCT of it or ERROR_PS, whichever is larger,
+    and the name of the bound that governs. The percentage governs where the two are equal."""
+    relative, floor = ERROR_PCT / 100 * abs(direct), ERROR_PS * 1e-3
+    return (relative, f"{ERROR_PCT:g}%") if relative >= floor else (floor, f"{ERROR_PS:g} ps")
+
+
 def error_ok(ours, direct):
     """Within ERROR_PCT of the direct run or ERROR_PS, whichever is larger."""
-    return bool(abs(ours - direct) <= max(ERROR_PCT / 100 * abs(direct), ERROR_PS * 1e-3))
+    return bool(abs(ours - direct) <= bound(direct)[0])
 
 
 def arc_class(arc, arcs):
@@ -345,26 +312,37 @@ def run(config, library, build="build", jobs=None, cells_dir="cells"):
     return rows, charges, runner
 
 
-def percent(ours, direct):
-    return abs(ours - direct) / abs(direct) * 100 if direct else float("inf")
+def errors(rows):
+    """Rows as a pandas frame, with the percent and picosecond error of delay and slew and the bound that governs."""
+    frame = pandas.DataFrame(list(rows))
+    for name, ours, direct in (("delay", "delay", "direct_delay"), ("slew", "transition", "direct_transition")):
+        difference = (frame[ours] - frame[direct]).abs()
+        frame[f"{name}_pct"] = difference / frame[direct].abs() * 100
+        frame[f"{name}_ps"] = difference * 1e3
+        frame[f"{name}_bound"] = [bound(value)[1] for value in frame[direct]]
+    return frame
+
+
+def classes(rows):
+    """Worst and median error per arc class and output edge, each worst with its difference and bound."""
+    if not rows:
+        return []
+    frame = errors(rows)
+    table = {}
+    for name in ("delay", "slew"):
+        for entry in reports.worst_and_median(frame, ("class", "edge"), f"{name}_pct",
+                                              (f"{name}_ps", f"{name}_bound")):
+            row = table.setdefault((entry["class"], entry["edge"]), {
+                "class": entry["class"], "edge": entry["edge"], "points": entry["points"]})
+            row.update({f"{name}_worst_pct": entry["worst"], f"{name}_worst_ps": entry[f"{name}_ps"],
+                        f"{name}_worst_bound": entry[f"{name}_bound"], f"{name}_median_pct": entry["median"]})
+    return list(table.values())
 
 
 def summary(rows, charges):
     """Worst and median error per arc class and edge, and the worst charge error."""
-    classes = {}
-    for row in rows:
-        key = (row["class"], row["edge"])
-        entry = classes.setdefault(key, {"points": 0, "delay": [], "slew": []})
-        entry["points"] += 1
-        entry["delay"].append(percent(row["delay"], row["direct_delay"]))
-        entry["slew"].append(percent(row["transition"], row["direct_transition"]))
-    table = []
-    for (kind, edge), entry in sorted(classes.items()):
-        table.append({"class": kind, "edge": edge, "points": entry["points"],
-                      "delay_worst_pct": max(entry["delay"]), "delay_median_pct": statistics.median(entry["delay"]),
-                      "slew_worst_pct": max(entry["slew"]), "slew_median_pct": statistics.median(entry["slew"])})
     worst_charge = max(charges, key=lambda charge: abs(charge["error_pct"]))
-    return {"classes": table, "points": len(rows), "failed": [row for row in rows if not row["passed"]],
+    return {"classes": classes(rows), "points": len(rows), "failed": [row for row in rows if not row["passed"]],
             "vectors": len(charges), "worst_charge": worst_charge,
             "charge_failed": [charge for charge in charges if abs(charge["error_pct"]) > CHARGE_PCT]}
 

@@ -1,15 +1,14 @@
 """Receiver capacitance proof"""
 
 import json
-import statistics
 import zlib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
+import pandas
 
-from emrix import decks
+from emrix import decks, reader, reports
 from emrix.cells import load_cell
 from emrix.characterize import proof_setup
 from emrix.kit import Kit
@@ -41,17 +40,9 @@ class ReceiverError(Exception):
 
 
 @dataclass
-class ReceiverTable:
-    """One written receiver table: index_1 in ns, index_2 in pF (none for a pin table), values in pF."""
-
-    kind: str
-    index_1: np.ndarray
-    index_2: np.ndarray
-    values: np.ndarray
-
-
-@dataclass
 class GroupTables:
+    """The receiver tables of one timing group, slew by load, with the output's own capacitance."""
+
     cell: str
     output: str
     related_pin: str
@@ -61,121 +52,55 @@ class GroupTables:
     tables: dict = field(default_factory=dict)
 
 
-def _text(value):
-    return str(value).strip('"')
-
-
-def _numbers(value, where):
-    """Floats of a Liberty list, a row or several rows."""
-    if value is None:
-        raise ReceiverError(f"{where}: missing")
-    if hasattr(value, "tolist"):
-        value = value.tolist()
-    items = value if isinstance(value, list) else [value]
-    rows = []
-    for item in items:
-        text = ",".join(map(str, item)) if isinstance(item, list) else _text(item)
-        try:
-            rows.append([float(number) for number in text.split(",") if number.strip()])
-        except ValueError as error:
-            raise ReceiverError(f"{where}: not a list of numbers: {text[:80]!r}") from error
-    if not rows or not all(rows):
-        raise ReceiverError(f"{where}: empty")
-    return rows
-
-
-def _vector(value, where):
-    rows = _numbers(value, where)
-    numbers = np.array([number for row in rows for number in row])
-    if not np.isfinite(numbers).all():
-        raise ReceiverError(f"{where}: not finite")
-    if (np.diff(numbers) <= 0).any():
-        raise ReceiverError(f"{where}: index does not increase")
-    return numbers
-
-
-def read_table(group, kind, where, two_axes=True):
-    """A receiver table of a timing group (slew by load) or of a pin group (slew only)."""
-    found = group.get_groups(kind)
-    if len(found) != 1:
-        raise ReceiverError(f"{where}: {len(found)} {kind} tables, expected one")
-    table = found[0]
-    place = f"{where} {kind}"
-    index_1 = _vector(table.get("index_1"), f"{place} index_1")
-    index_2 = _vector(table.get("index_2"), f"{place} index_2") if two_axes else np.array([])
-    rows = _numbers(table.get("values"), f"{place} values")
-    if two_axes:
-        if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
-            raise ReceiverError(f"{place}: values do not fit the {len(index_1)} by {len(index_2)} index")
-        values = np.array(rows)
-    else:
-        values = np.array([number for row in rows for number in row])
-        if len(values) != len(index_1) or table.get("index_2") is not None:
-            raise ReceiverError(f"{place}: values do not fit the {len(index_1)} point index")
-    if not np.isfinite(values).all() or (values <= 0).any():
+def checked(table, where, axes):
+    """A receiver table with exactly the given axes and positive values (index in ns and pF, values in pF)."""
+    place = f"{where} {table.name}"
+    found = tuple(role for role in ("slew", "load") if table.axis(role) is not None)
+    if found != axes or len(table.variables) != len(axes):
+        raise ReceiverError(f"{place}: indexed by {', '.join(table.variables) or 'nothing'}, "
+                            f"expected {' and '.join(axes)}")
+    if not np.isfinite(table.values).all() or (table.values <= 0).any():
         raise ReceiverError(f"{place}: a value is not a positive number")
-    return ReceiverTable(kind, index_1, index_2, values)
+    return table
 
 
 def read_receivers(path):
     """Receiver tables of a Liberty file: per timing group, and per input pin.
 
     Returns ({(cell, output, related_pin, timing_type, when): GroupTables},
-    {(cell, pin): {kind: ReceiverTable}}).
+    {(cell, pin): {kind: Table}}).
     """
-    path = Path(path)
-    if not path.is_file():
-        raise ReceiverError(f"{path}: Liberty file not found")
     try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise ReceiverError(f"{path}: does not parse: {error}") from error
+        library = reader.read(path)
+    except reader.LibertyError as error:
+        raise ReceiverError(str(error)) from error
     groups, pins = {}, {}
-    for cell in library.get_groups("cell"):
-        cell_name = _text(cell.args[0])
-        for pin in cell.get_groups("pin"):
-            pin_name = _text(pin.args[0])
-            where = f"{cell_name} {pin_name}"
-            direction = _text(pin.get("direction"))
-            if direction == "input":
-                receiver = pin.get_groups("receiver_capacitance")
-                if len(receiver) != 1:
-                    raise ReceiverError(f"{where}: {len(receiver)} receiver_capacitance groups, expected one")
-                pins[(cell_name, pin_name)] = {kind: read_table(receiver[0], kind, where, two_axes=False)
-                                               for kind in KINDS}
+    for cell in library.cells.values():
+        for pin in cell.pins.values():
+            where = f"{cell.name} {pin.name}"
+            if pin.direction == "input":
+                if len(pin.receivers) != 1:
+                    raise ReceiverError(f"{where}: {len(pin.receivers)} receiver_capacitance groups, expected one")
+                tables = pin.receivers[0].tables
+                missing = [kind for kind in KINDS if kind not in tables]
+                if missing:
+                    raise ReceiverError(f"{where}: no {', '.join(missing)} table")
+                pins[(cell.name, pin.name)] = {kind: checked(tables[kind], where, ("slew",)) for kind in KINDS}
                 continue
-            own = 0.0
-            if pin.get("capacitance") is not None:
-                own = float(_vector(pin.get("capacitance"), f"{where} capacitance")[0])
-            for timing in pin.get_groups("timing"):
-                group = GroupTables(cell_name, pin_name, _text(timing.get("related_pin")),
-                                    _text(timing.get("timing_type") or "combinational"),
-                                    _text(timing.get("when") or ""), own)
+            for timing in pin.timing:
+                group = GroupTables(cell.name, pin.name, timing.related_pin, timing.timing_type, timing.when,
+                                    pin.capacitance or 0.0)
                 place = f"{where} from {group.related_pin} {group.timing_type} when {group.when or 'always'}"
                 for kind in KINDS:
-                    if timing.get_groups(kind):
-                        group.tables[kind] = read_table(timing, kind, place)
-                key = (cell_name, pin_name, group.related_pin, group.timing_type, group.when)
+                    if kind in timing.tables:
+                        group.tables[kind] = checked(timing.tables[kind], place, ("slew", "load"))
+                key = (cell.name, pin.name, group.related_pin, group.timing_type, group.when)
                 if key in groups:
                     raise ReceiverError(f"{place}: two timing groups")
                 groups[key] = group
     if not groups:
         raise ReceiverError(f"{path}: no timing group")
     return groups, pins
-
-
-def bilinear(table, slew, load):
-    """A table's value at a slew and load strictly inside its index."""
-    weights = []
-    for grid, value, name in ((table.index_1, slew, "slew"), (table.index_2, load, "load")):
-        position = int(np.searchsorted(grid, value))
-        if position == 0 or position == len(grid) or value in grid:
-            raise ReceiverError(f"{table.kind}: {name} {value:g} is not strictly inside the index")
-        share = (value - grid[position - 1]) / (grid[position] - grid[position - 1])
-        weights.append((position, share))
-    (row, row_share), (column, column_share) = weights
-    corners = table.values[row - 1:row + 1, column - 1:column + 1]
-    return float(np.array([1 - row_share, row_share]) @ corners @ np.array([1 - column_share, column_share]))
 
 
 def window_levels(header, edge):
@@ -279,9 +204,16 @@ def point_charges(result, points, label):
     return records
 
 
+def bound(independent):
+    """Allowed difference from an independent value in pF, ERROR_PCT of it or ERROR_FF, whichever is larger,
+    and the name of the bound that governs. The percentage governs where the two are equal."""
+    relative, floor = ERROR_PCT / 100 * abs(independent), ERROR_FF * 1e-3
+    return (relative, f"{ERROR_PCT:g}%") if relative >= floor else (floor, f"{ERROR_FF:g} fF")
+
+
 def passes(written, independent):
     """Within ERROR_PCT of the independent value or ERROR_FF, whichever is larger (values in pF)."""
-    return bool(abs(written - independent) <= max(ERROR_PCT / 100 * abs(independent), ERROR_FF * 1e-3))
+    return bool(abs(written - independent) <= bound(independent)[0])
 
 
 def pin_class(cell, pin):
@@ -299,13 +231,13 @@ def plan_group(arc, group, header):
         raise ReceiverError(f"{arc.label}: no {', '.join(missing)} in the written timing group")
     first = group.tables[f"receiver_capacitance1_{arc.edges[0]}"]
     for table in group.tables.values():
-        if not (np.array_equal(table.index_1, first.index_1) and np.array_equal(table.index_2, first.index_2)):
+        if not (np.array_equal(table.slews, first.slews) and np.array_equal(table.loads, first.loads)):
             raise ReceiverError(f"{arc.label}: the receiver tables of the group differ in index")
 
     # Draw each group's points from its own stream, so that no group moves another's
     rng = np.random.default_rng([SEED, zlib.crc32(arc.label.encode())])
     try:
-        grid = unseen_points(list(first.index_1), list(first.index_2), rng)
+        grid = unseen_points(list(first.slews), list(first.loads), rng)
     except PlaybackError as error:
         raise ReceiverError(f"{arc.label}: {error}") from error
     return [(edge, slew, load) for edge in arc.edges for slew, load in grid]
@@ -320,7 +252,7 @@ def check_pin_tables(groups, pins):
             rows = [group.tables[kind].values for group in related if kind in group.tables]
             if not rows:
                 raise ReceiverError(f"{cell} {pin}: a pin {kind} table but no timing group holds one")
-            if any(not np.array_equal(group.tables[kind].index_1, table.index_1)
+            if any(not np.array_equal(group.tables[kind].slews, table.slews)
                    for group in related if kind in group.tables):
                 raise ReceiverError(f"{cell} {pin} {kind}: pin and timing group slew indexes differ")
             largest = np.max([values.max(axis=1) for values in rows], axis=0)
@@ -377,7 +309,7 @@ def run(config, library, build="build", jobs=None, cells_dir="cells"):
             for window, (charge, volts) in enumerate(zip(charges[index], (abs(first - middle),
                                                                           abs(middle - second))), start=1):
                 kind = f"receiver_capacitance{window}_{edge}"
-                written = bilinear(group.tables[kind], slew, load)
+                written = group.tables[kind].at(slew=slew, load=load)
                 independent = window_capacitance(charge, edge, volts)
                 rows.append({
                     "cell": arc.cell, "group": arc.label, "timing_type": arc.timing_type,
@@ -389,21 +321,28 @@ def run(config, library, build="build", jobs=None, cells_dir="cells"):
     return rows, pin_misses, runner
 
 
+def errors(rows):
+    """Rows as a pandas frame, with the difference in fF and the bound that governs each value."""
+    frame = pandas.DataFrame(list(rows))
+    frame["difference_ff"] = (frame["written"] - frame["independent"]).abs() * 1e3
+    frame["bound"] = [bound(value)[1] for value in frame["independent"]]
+    return frame
+
+
+def classes(rows):
+    """Worst and median percent error per pin class and input edge, each worst with its difference and bound."""
+    return [{"class": entry["class"], "edge": entry["edge"], "points": entry["points"], "worst_pct": entry["worst"],
+             "worst_ff": entry["difference_ff"], "worst_bound": entry["bound"], "median_pct": entry["median"],
+             "worst_group": entry["group"], "worst_kind": entry["kind"]}
+            for entry in reports.worst_and_median(errors(rows), ("class", "edge"), "error_pct",
+                                                  ("difference_ff", "bound", "group", "kind"))]
+
+
 def summary(rows, pin_misses=()):
     """Worst and median percent error per pin class and input edge, and the misses."""
     if not rows:
         raise ReceiverError("no receiver point was compared")
-    classes = {}
-    for row in rows:
-        classes.setdefault((row["class"], row["edge"]), []).append(row)
-    table = []
-    for (kind, edge), entries in sorted(classes.items()):
-        errors = [entry["error_pct"] for entry in entries]
-        worst = max(entries, key=lambda entry: entry["error_pct"])
-        table.append({"class": kind, "edge": edge, "points": len(entries),
-                      "worst_pct": max(errors), "median_pct": statistics.median(errors),
-                      "worst_group": worst["group"], "worst_kind": worst["kind"]})
-    return {"classes": table, "points": len(rows), "failed": [row for row in rows if not row["passed"]],
+    return {"classes": classes(rows), "points": len(rows), "failed": [row for row in rows if not row["passed"]],
             "pin_failed": list(pin_misses)}
 
 
@@ -430,7 +369,8 @@ def command(arguments):
     result = data["summary"]
     for entry in result["classes"]:
         print(f"  {entry['class']} {entry['edge']}: {entry['points']} values, worst {entry['worst_pct']:.2f}% "
-              f"({entry['worst_group']} {entry['worst_kind']}), median {entry['median_pct']:.2f}%")
+              f"({entry['worst_ff']:.3g} fF, {entry['worst_bound']} governs; {entry['worst_group']} "
+              f"{entry['worst_kind']}), median {entry['median_pct']:.2f}%")
     for row in result["failed"]:
         print(f"  {MISS}: {row['group']} {row['kind']} at slew {row['slew']:.4g} ns, load {row['load']:.4g} pF: "
               f"written {row['written'] * 1e3:.4g} fF against {row['independent'] * 1e3:.4g} fF measured "

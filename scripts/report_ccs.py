@@ -1,7 +1,6 @@
 """Report of the CCS playback at tt"""
 
 import argparse
-import json
 import sys
 from pathlib import Path
 
@@ -9,7 +8,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Import the playback gates from this checkout rather than an installed copy
 sys.path.insert(0, str(ROOT))
-from emrix.playback import CHARGE_PCT, ERROR_PCT, ERROR_PS  # noqa: E402
+from emrix.playback import CHARGE_PCT, ERROR_PCT, ERROR_PS, classes  # noqa: E402
+from emrix.reports import ReportError, entries, fields, number, numbers, read_json, shown, table  # noqa: E402
 
 PLAYBACK = Path("build/playback/tt/playback.json")
 RUN = Path("build/lib/tt/run.json")
@@ -22,66 +22,13 @@ KNOTS = "largest_knot_count"
 PLAYBACK_KEYS = ("summary", "rows", "library", "cells", "core_seconds", "simulated_decks", "cached_decks")
 SUMMARY_KEYS = ("classes", "points", "failed", "vectors", "worst_charge", "charge_failed")
 RUN_KEYS = ("commit", "ngspice", "library")
-CLASS_KEYS = ("class", "edge", "points", "delay_worst_pct", "delay_median_pct", "slew_worst_pct", "slew_median_pct")
+ROW_KEYS = ("class", "edge", "delay", "direct_delay", "transition", "direct_transition")
 MISSED_KEYS = ("group", "edge", "slew", "load", "delay", "direct_delay", "transition", "direct_transition")
 CHARGE_KEYS = ("cell", "group", "kind", "slew", "load", "error_pct")
 
 
-class ReportError(Exception):
-    pass
-
-
-def shown(path):
-    """A path as the report names it, from the repository root where it lies inside."""
-    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
-
-
-def read_json(path, keys):
-    """A JSON object that must hold every named key."""
-    if not path.is_file():
-        raise ReportError(f"{shown(path)} not found")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ReportError(f"{shown(path)}: not JSON: {error}") from error
-    if not isinstance(data, dict):
-        raise ReportError(f"{shown(path)}: not a JSON object")
-    return fields(data, keys, str(shown(path)))
-
-
-def fields(entry, keys, where):
-    """The entry itself once every named key is there."""
-    if not isinstance(entry, dict):
-        raise ReportError(f"{where}: not an object")
-    missing = [key for key in keys if key not in entry]
-    if missing:
-        raise ReportError(f"{where}: missing {', '.join(missing)}")
-    return entry
-
-
-def number(entry, key, where):
-    value = entry[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise ReportError(f"{where}: {key} is {value!r}, not a number")
-    return value
-
-
-def entries(entry, key, where, keys):
-    """A list field whose every item holds the named keys."""
-    items = entry[key]
-    if not isinstance(items, list):
-        raise ReportError(f"{where}: {key} is not a list")
-    return [fields(item, keys, f"{where}: {key}[{index}]") for index, item in enumerate(items)]
-
-
 def percent(value):
     return f"{value:.2f} %"
-
-
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell).replace("|", "\\|") for cell in row) + " |" for row in rows]
-    return "\n".join(lines)
 
 
 def largest_knots(playback, run, playback_path, run_path):
@@ -116,30 +63,28 @@ def report(playback_file, run_file):
     where = f"{playback_path}: summary"
     points = number(summary, "points", where)
     vectors = number(summary, "vectors", where)
-    classes = entries(summary, "classes", where, CLASS_KEYS)
     missed = entries(summary, "failed", where, MISSED_KEYS)
     charge_missed = entries(summary, "charge_failed", where, CHARGE_KEYS)
     worst = fields(summary["worst_charge"], CHARGE_KEYS, f"{where}: worst_charge")
-    if not isinstance(playback["rows"], list):
-        raise ReportError(f"{playback_path}: rows is not a list")
+    rows = numbers(entries(playback, "rows", str(playback_path), ROW_KEYS), ROW_KEYS[2:], f"{playback_path}: rows")
 
     # check that the counts agree with each other
-    if not classes:
-        raise ReportError(f"{where}: no arc class was played back")
-    counted = sum(number(entry, "points", f"{where}: classes") for entry in classes)
-    if counted != points or len(playback["rows"]) != points:
-        raise ReportError(f"{where}: {points} points, but the classes hold {counted} "
-                          f"and {playback_path} has {len(playback['rows'])} rows")
+    if not rows:
+        raise ReportError(f"{playback_path}: no point was played back")
+    if len(rows) != points:
+        raise ReportError(f"{where}: {points} points, but {playback_path} has {len(rows)} rows")
     if not vectors:
         raise ReportError(f"{where}: no vector was checked for charge")
     if "vectors" in run and number(run, "vectors", str(run_path)) != vectors:
         raise ReportError(f"{where}: {vectors} vectors checked, but {run_path} records {run['vectors']} written")
 
+    # worst and median of each class, gathered from the rows
     class_rows = []
-    for entry in classes:
-        place = f"{where}: class {entry['class']} {entry['edge']}"
-        class_rows.append([entry["class"], entry["edge"], entry["points"]] +
-                          [percent(number(entry, key, place)) for key in CLASS_KEYS[3:]])
+    for entry in classes(rows):
+        class_rows.append([entry["class"], entry["edge"], entry["points"]] + [
+            item for name in ("delay", "slew") for item in (
+                percent(entry[f"{name}_worst_pct"]), f"{entry[f'{name}_worst_ps']:.3g}", entry[f"{name}_worst_bound"],
+                percent(entry[f"{name}_median_pct"]))])
     missed_rows = []
     for row in missed:
         place = f"{where}: failed {row['group']}"
@@ -193,7 +138,10 @@ Core-seconds are the processor time of the ngspice processes that the playback r
 
 A point is one input edge at a slew and a load strictly between grid points. The playback drives the vector interpolated from the four neighbouring vectors into the load capacitor, and the direct run simulates the cell at the same point. The error is |playback - direct| / direct. A point misses when its delay or slew differs from the direct run by more than {ERROR_PCT:g} % or {ERROR_PS:g} ps, whichever is larger.
 
-{table(["Arc class", "Output edge", "Points", "Delay worst", "Delay median", "Slew worst", "Slew median"], class_rows)}
+The table gathers the rows of each arc class and output edge. Beside each worst error it gives that point's difference |playback - direct| in picoseconds and the bound that governs it, {ERROR_PCT:g}% where {ERROR_PCT:g}% of the direct value is the larger and {ERROR_PS:g} ps elsewhere.
+
+{table(["Arc class", "Output edge", "Points", "Delay worst", "Difference (ps)", "Bound", "Delay median",
+        "Slew worst", "Difference (ps)", "Bound", "Slew median"], class_rows)}
 
 ## Charge
 

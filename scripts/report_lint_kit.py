@@ -1,21 +1,22 @@
 """Lint report of the kit's shipped Liberty"""
 
 import argparse
-import gzip
 import os
-import shutil
 import subprocess
 import sys
-import tempfile
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+import pandas
+
 ROOT = Path(__file__).resolve().parent.parent
 
-# Import lint from this checkout rather than an installed copy
+# Import lint and the shared report parts from this checkout rather than an installed copy
 sys.path.insert(0, str(ROOT))
-from emrix.lint import TOLERANCE, LintError, lint  # noqa: E402
+from emrix import reader  # noqa: E402
+from emrix.lint import RECEIVER_KINDS, TOLERANCE, LintError, findings_of  # noqa: E402
+from emrix.reports import ReportError, table, worst_and_median  # noqa: E402
 
 REPORT = Path("reports/lint_kit.md")
 
@@ -24,15 +25,14 @@ LIBRARIES = (
     ("sky130_fd_sc_hd", "sky130A/libs.ref/sky130_fd_sc_hd/lib/*.lib"),
     ("sky130_fd_sc_hdll", "sky130_fd_sc_hdll/nldm/*.lib.gz"),
 )
-UNITS = {"max_capacitance": "pF", "max_transition": "ns"}
-LARGEST = 10
 
-# group names that mark CCS tables in a library's text
-CCS_GROUPS = ("output_current_rise", "output_current_fall", "receiver_capacitance1_", "receiver_capacitance2_")
+# A finding at or past 1% of its index is one a kit maintainer acts on. Below
+# 1e-5 of the index it is a limit rounded up from its index in the last digit.
+MATTERS = 0.01
+ROUNDING = 1e-5
+LARGEST = 30
 
-
-class ReportError(Exception):
-    pass
+COLUMNS = ("library", "cell", "pin", "limit", "value", "source", "kind", "largest", "amount", "relative", "unit")
 
 
 def kit_root():
@@ -61,86 +61,93 @@ def commit():
     return result.stdout.strip()
 
 
+def ccs_tables(library):
+    """Count of output_current groups and receiver_capacitance tables in a library."""
+    count = 0
+    for cell in library.cells.values():
+        for pin in cell.pins.values():
+            for timing in pin.timing:
+                count += len(timing.currents) + sum(1 for name in timing.tables if name in RECEIVER_KINDS)
+            count += sum(len(receiver.tables) for receiver in pin.receivers)
+    return count
+
+
 def lint_one(path):
-    """Findings of one library as plain tuples, its cell count and its CCS groups.
-
-    A compressed library is read from a decompressed copy, because lint reads text.
-    """
+    """Findings of one library as plain rows, its cell count, its CCS tables and the seconds it took."""
     started = time.monotonic()
-    with tempfile.TemporaryDirectory() as folder:
-        if path.suffix == ".gz":
-            plain = Path(folder) / path.stem
-            with gzip.open(path, "rb") as source, open(plain, "wb") as target:
-                shutil.copyfileobj(source, target)
-        else:
-            plain = path
-        findings = lint(plain)
-
-        # count cells and CCS groups in the same text
-        cells, ccs = 0, 0
-        with open(plain) as handle:
-            for line in handle:
-                stripped = line.lstrip()
-                cells += stripped.startswith("cell (")
-                ccs += stripped.startswith(CCS_GROUPS)
-    rows = [(finding.cell, finding.pin, finding.limit, finding.value, finding.source, finding.kind,
-             finding.largest, finding.amount) for finding in findings]
-    return rows, cells, ccs, time.monotonic() - started
+    try:
+        library = reader.read(path)
+    except reader.LibertyError as error:
+        raise LintError(str(error)) from error
+    rows = [{"library": path.name, "cell": finding.cell, "pin": finding.pin, "limit": finding.limit,
+             "value": finding.value, "source": finding.source, "kind": finding.kind, "largest": finding.largest,
+             "amount": finding.amount, "relative": finding.relative, "unit": finding.unit}
+            for finding in findings_of(library)]
+    return rows, len(library.cells), ccs_tables(library), time.monotonic() - started
 
 
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(item) for item in row) + " |" for row in rows]
-    return "\n".join(lines)
+def share(value):
+    """A fraction of an index as a percentage."""
+    return f"{value * 100:.3g} %"
 
 
-def library_rows(results, columns):
-    """Findings of each library by limit and table kind, with a total row."""
-    rows, totals = [], [0] * (len(columns) + 4)
-    for _, path, findings, cells, ccs in results:
-        counts = [sum(1 for row in findings if (row[2], row[5]) == column) for column in columns]
-        defaults = sum(1 for row in findings if row[4] == "library default")
-        figures = [cells, ccs, len(findings), *counts, defaults]
+def library_rows(results, findings, columns):
+    """Findings of each library: total, at or past 1%, by limit and table kind, and from the default."""
+    rows, totals = [], [0] * (len(columns) + 5)
+    for path, cells, ccs in results:
+        own = findings[findings["library"] == path.name]
+        counts = [int(((own["limit"] == limit) & (own["kind"] == kind)).sum()) for limit, kind in columns]
+        figures = [cells, ccs, len(own), int((own["relative"] >= MATTERS).sum()), *counts,
+                   int((own["source"] == "library default").sum())]
         totals = [total + figure for total, figure in zip(totals, figures)]
         rows.append([f"`{path.name}`", *figures])
     return rows + [["Total", *totals]]
 
 
 def limit_rows(findings):
-    """Count, largest and median amount of the findings of each limit."""
+    """Findings of each limit in three bands of their relative amount, with the worst and the median."""
     rows = []
-    for limit, unit in UNITS.items():
-        amounts = sorted(row[8] for row in findings if row[3] == limit)
-        if amounts:
-            middle = len(amounts) // 2
-            median = amounts[middle] if len(amounts) % 2 else (amounts[middle - 1] + amounts[middle]) / 2
-            rows.append([limit, len(amounts), f"{amounts[-1]:.4g} {unit}", f"{median:.4g} {unit}"])
-        else:
-            rows.append([limit, 0, "none", "none"])
+    gathered = {entry["limit"]: entry for entry in worst_and_median(findings, ("limit",), "relative")}
+    for limit in ("max_capacitance", "max_transition"):
+        own = findings[findings["limit"] == limit]
+        if limit not in gathered:
+            rows.append([limit, 0, 0, 0, 0, "none", "none"])
+            continue
+        relative = own["relative"]
+        rows.append([limit, len(own), int((relative < ROUNDING).sum()),
+                     int(((relative >= ROUNDING) & (relative < MATTERS)).sum()), int((relative >= MATTERS).sum()),
+                     share(gathered[limit]["worst"]), share(gathered[limit]["median"])])
     return rows
 
 
-def largest_tables(findings):
-    """The largest findings of each limit, apart, since ns and pF do not compare."""
-    lines = []
-    for limit, unit in UNITS.items():
-        ranked = sorted((row for row in findings if row[3] == limit), key=lambda row: (-row[8], row[0], row[1]))
-        rows = [[f"`{name}`", cell, pin, f"{value:.7g}", source, kind, f"{index:.7g}", f"{amount:.4g}"]
-                for name, cell, pin, _, value, source, kind, index, amount in ranked[:LARGEST]]
-        lines += [f"### {limit}", ""]
-        lines += [table(["Library", "Cell", "Pin", f"Limit ({unit})", "Source", "Table kind",
-                         f"Largest index ({unit})", f"Amount ({unit})"], rows) if rows else "No finding.", ""]
-    return lines
+def pin_rows(findings):
+    """Each cell, pin, limit and table kind at or past 1% in any library, the largest first.
+
+    Returns the rows of the largest and the count of all such pins.
+    """
+    past = findings[findings["relative"] >= MATTERS]
+    if past.empty:
+        return [], 0
+    ranked = past.sort_values(["relative", "library"], ascending=[False, True], kind="stable")
+    pins = ranked.groupby(["cell", "pin", "limit", "kind"], sort=False)
+    rows = []
+    for (cell, pin, limit, kind), members in list(pins)[:LARGEST]:
+        largest = members.iloc[0]
+        rows.append([cell, pin, limit, kind, f"{largest['value']:.7g} {largest['unit']}",
+                     f"{largest['largest']:.7g} {largest['unit']}", share(largest["relative"]),
+                     f"`{largest['library']}`", len(members)])
+    return rows, pins.ngroups
 
 
-def report(results, command, revision, seconds):
+def report(results, findings, command, revision, seconds):
     """Markdown of the findings of every library."""
-    columns = sorted({(row[2], row[5]) for _, _, rows, _, _ in results for row in rows})
-    findings = [(path.name, *row) for _, path, rows, _, _ in results for row in rows]
+    columns = sorted(set(zip(findings["limit"], findings["kind"])))
     families = ", ".join(f"$PDK_ROOT/{pattern}" for _, pattern in LIBRARIES)
-    kinds = sorted({row[6] for row in findings})
-    if sum(entry[4] for entry in results):
-        ccs_text = "The CCS column counts the output_current and receiver_capacitance tables of each library."
+    kinds = sorted(set(findings["kind"]))
+    past = int((findings["relative"] >= MATTERS).sum())
+    largest, pins = pin_rows(findings)
+    if sum(ccs for _, _, ccs in results):
+        ccs_text = "The CCS column counts the output_current groups and receiver_capacitance tables of each library."
     else:
         ccs_text = ("None of the libraries holds an output_current or receiver_capacitance table, so every "
                     "comparison was against NLDM tables. The ccsnoise libraries add noise tables, which lint "
@@ -151,15 +158,19 @@ def report(results, command, revision, seconds):
         "# Lint of the kit's shipped Liberty",
         "",
         "This report gives the design-rule limits of the kit's own hd and hdll libraries that pass the largest "
-        "index of a table that uses them. Each library was read by `emrix lint`, which compares every pin's "
-        "max_capacitance and max_transition, or the library default where the pin has none, with the least "
-        "largest index of each table kind (NLDM, output_current, receiver_capacitance1 and "
-        "receiver_capacitance2). An output's max_transition is compared with the slew indexes of every input "
-        "of the library, because its net may drive any of them. Findings here are the kit's and are not "
-        "required to be zero.",
+        "index of a table that uses them. Each library was read by the EMRIX Liberty reader and linted as "
+        "`emrix lint` does. Lint compares every pin's max_capacitance and max_transition, or the library default "
+        "where the pin has none, with the least largest index of each table kind (NLDM, output_current, "
+        "receiver_capacitance1 and receiver_capacitance2). A table that gives no index of its own on an axis "
+        "takes its template's. An output's max_transition is compared with the slew indexes of every input of "
+        "the library, because its net may drive any of them. Findings here are the kit's and are not required "
+        "to be zero.",
         "",
-        f"A limit counts as past an index when it exceeds it by more than {TOLERANCE:g} of the index. The "
-        f"compressed hdll libraries were decompressed to a temporary copy before lint read them. {ccs_text}",
+        f"A limit counts as past an index when it exceeds it by more than {TOLERANCE:g} of the index. Findings "
+        f"are ranked by how far the limit passes, relative to the index. One at or past {MATTERS:.0%} of its "
+        f"index lets delay calculation run well past the end of a table. One under {ROUNDING:g} of its index is "
+        f"a limit rounded up from the index in its last digit. Limits and indexes stay in each library's own "
+        f"units. The reader reads the compressed hdll libraries as they are. {ccs_text}",
         "",
         "## Run",
         "",
@@ -173,32 +184,47 @@ def report(results, command, revision, seconds):
             ["Commit", f"`{revision}`"],
             ["Libraries read", f"{len(results)} ({families})"],
             ["Findings", len(findings)],
+            [f"Findings at or past {MATTERS:.0%} of the index", past],
             ["Table kinds with findings", ", ".join(kinds) or "none"],
             ["Wall time", f"{seconds:.0f} s"],
         ]),
         "",
         "## Findings by library",
         "",
-        "Each limit column counts the findings of one limit against one table kind. The last column counts "
+        f"The column at or past {MATTERS:.0%} counts the findings that pass their index by that share of it or "
+        "more. Each limit column counts the findings of one limit against one table kind. The last column counts "
         "the findings whose limit came from the library default.",
         "",
-        table(["Library", "Cells", "CCS tables", "Findings", *(f"{limit} against {kind}" for limit, kind in columns),
-               "From the default"], library_rows(results, columns)),
+        table(["Library", "Cells", "CCS tables", "Findings", f"At or past {MATTERS:.0%}",
+               *(f"{limit} against {kind}" for limit, kind in columns), "From the default"],
+              library_rows(results, findings, columns)),
         "",
         "## Findings by limit",
         "",
-        "The amount of a finding is the limit less the largest index it passes.",
+        "Each finding falls in one band of its amount, the limit less the index it passes, as a share of that "
+        "index. The worst and the median are such shares.",
         "",
-        table(["Limit", "Findings", "Largest amount", "Median amount"], limit_rows(findings)),
+        table(["Limit", "Findings", f"Under {ROUNDING:g}", f"{ROUNDING:g} to {MATTERS:.0%}",
+               f"At or past {MATTERS:.0%}", "Worst", "Median"], limit_rows(findings)),
         "",
-        f"## The {LARGEST} largest findings",
+        f"## Pins at or past {MATTERS:.0%}",
         "",
-        "Where the load index is the total net capacitance and the pin has a capacitance of its own, the limit "
-        "is taken with that capacitance added. "
-        "Each limit has a table of its own, because its amounts are in its own unit.",
-        "",
-        *largest_tables(findings),
     ]
+    if largest:
+        shown = f"the {len(largest)} largest of the {pins}" if pins > len(largest) else f"all {pins}"
+        text += [
+            f"This table lists {shown} pins whose limit passes a table kind by {MATTERS:.0%} of its index or more "
+            "in at least one library, the largest first. Each row gives the library where the pin passes most, "
+            "its limit and index there, and the number of libraries in which it passes by that share or more. "
+            "Where the load index is the total net capacitance and the pin has a capacitance of its own, the "
+            "limit is taken with that capacitance added.",
+            "",
+            table(["Cell", "Pin", "Limit", "Table kind", "Limit value", "Largest index", "Past the index by",
+                   "Library", "Libraries"], largest),
+            "",
+        ]
+    else:
+        text += [f"No finding passes its index by {MATTERS:.0%} or more.", ""]
     return "\n".join(text)
 
 
@@ -226,9 +252,12 @@ def main(argv=None):
                 except LintError as error:
                     raise ReportError(f"{path.name}: {error}") from error
                 outcomes[path] = (rows, cells, ccs)
-                print(f"  {path.name}: {len(rows)} findings, {cells} cells in {seconds:.1f} s", flush=True)
-        results = [(family, path, *outcomes[path]) for family, path in libraries]
-        text = report(results, command, revision, time.monotonic() - started)
+                past = sum(1 for row in rows if row["relative"] >= MATTERS)
+                print(f"  {path.name}: {len(rows)} findings, {past} at or past {MATTERS:.0%}, {cells} cells "
+                      f"in {seconds:.1f} s", flush=True)
+        results = [(path, outcomes[path][1], outcomes[path][2]) for _, path in libraries]
+        findings = pandas.DataFrame([row for _, path in libraries for row in outcomes[path][0]], columns=COLUMNS)
+        text = report(results, findings, command, revision, time.monotonic() - started)
     except ReportError as error:
         print(f"report_lint_kit: error: {error}", file=sys.stderr)
         return 1

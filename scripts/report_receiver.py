@@ -1,7 +1,6 @@
 """Report of the receiver capacitance proof at tt"""
 
 import argparse
-import json
 import sys
 from pathlib import Path
 
@@ -9,7 +8,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Import the proof's bounds from this checkout rather than an installed copy
 sys.path.insert(0, str(ROOT))
-from emrix.receiver import ERROR_FF, ERROR_PCT  # noqa: E402
+from emrix.receiver import ERROR_FF, ERROR_PCT, classes  # noqa: E402
+from emrix.reports import ReportError, entries, fields, number, numbers, read_json, shown, table  # noqa: E402
 
 RECEIVER = Path("build/receiver/tt/receiver.json")
 RUN = Path("build/lib/tt/run.json")
@@ -21,59 +21,9 @@ RECEIVERS = "python3 -m emrix receivers --corner tt"
 RECEIVER_KEYS = ("summary", "rows", "library", "cells", "core_seconds", "simulated_decks", "cached_decks")
 SUMMARY_KEYS = ("classes", "points", "failed", "pin_failed")
 RUN_KEYS = ("commit", "ngspice", "library", "core_seconds")
-CLASS_KEYS = ("class", "edge", "points", "worst_pct", "median_pct", "worst_group", "worst_kind")
+ROW_KEYS = ("class", "edge", "group", "kind", "written", "independent", "error_pct")
 MISSED_KEYS = ("group", "kind", "slew", "load", "written", "independent", "error_pct")
 PIN_KEYS = ("cell", "pin", "kind")
-
-
-class ReportError(Exception):
-    pass
-
-
-def shown(path):
-    """A path as the report names it, from the repository root where it lies inside."""
-    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
-
-
-def fields(entry, keys, where):
-    """The entry itself once every named key is there."""
-    if not isinstance(entry, dict):
-        raise ReportError(f"{where}: not an object")
-    missing = [key for key in keys if key not in entry]
-    if missing:
-        raise ReportError(f"{where}: missing {', '.join(missing)}")
-    return entry
-
-
-def read_json(path, keys):
-    if not path.is_file():
-        raise ReportError(f"{shown(path)} not found")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ReportError(f"{shown(path)}: not JSON: {error}") from error
-    return fields(data, keys, str(shown(path)))
-
-
-def number(entry, key, where):
-    value = entry[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise ReportError(f"{where}: {key} is {value!r}, not a number")
-    return value
-
-
-def entries(entry, key, where, keys):
-    """A list field whose every item holds the named keys."""
-    items = entry[key]
-    if not isinstance(items, list):
-        raise ReportError(f"{where}: {key} is not a list")
-    return [fields(item, keys, f"{where}: {key}[{index}]") for index, item in enumerate(items)]
-
-
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell).replace("|", "\\|") for cell in row) + " |" for row in rows]
-    return "\n".join(lines)
 
 
 def report(receiver_file, run_file):
@@ -93,27 +43,21 @@ def report(receiver_file, run_file):
         raise ReportError(f"{receiver_path} is older than {run_path}. Run '{RECEIVERS}' again")
 
     points = number(summary, "points", where)
-    classes = entries(summary, "classes", where, CLASS_KEYS)
     missed = entries(summary, "failed", where, MISSED_KEYS)
     pin_missed = entries(summary, "pin_failed", where, PIN_KEYS)
-    if not isinstance(proof["rows"], list):
-        raise ReportError(f"{receiver_path}: rows is not a list")
-    if not classes:
-        raise ReportError(f"{where}: no pin class was checked")
-    counted = sum(number(entry, "points", f"{where}: classes") for entry in classes)
-    if counted != points or len(proof["rows"]) != points:
-        raise ReportError(f"{where}: {points} values, but the classes hold {counted} "
-                          f"and {receiver_path} has {len(proof['rows'])} rows")
+    rows = numbers(entries(proof, "rows", str(receiver_path), ROW_KEYS), ROW_KEYS[4:], f"{receiver_path}: rows")
+    if not rows:
+        raise ReportError(f"{receiver_path}: no value was compared")
+    if len(rows) != points:
+        raise ReportError(f"{where}: {points} values, but {receiver_path} has {len(rows)} rows")
     cells = proof["cells"]
     if not isinstance(cells, list) or not cells:
         raise ReportError(f"{receiver_path}: cells is not a list of cell names")
 
-    class_rows = []
-    for entry in classes:
-        place = f"{where}: class {entry['class']} {entry['edge']}"
-        class_rows.append([entry["class"], entry["edge"], entry["points"],
-                           f"{number(entry, 'worst_pct', place):.2f} %", f"{number(entry, 'median_pct', place):.2f} %",
-                           f"{entry['worst_group']} {entry['worst_kind']}"])
+    # worst and median of each class, gathered from the rows
+    class_rows = [[entry["class"], entry["edge"], entry["points"], f"{entry['worst_pct']:.2f} %",
+                   f"{entry['worst_ff']:.3g}", entry["worst_bound"], f"{entry['median_pct']:.2f} %",
+                   f"{entry['worst_group']} {entry['worst_kind']}"] for entry in classes(rows)]
     missed_rows = []
     for row in missed:
         place = f"{where}: failed {row['group']}"
@@ -159,7 +103,9 @@ Each timing group gets four points strictly between its grid points, drawn with 
 
 ## Error per pin class and input edge
 
-{table(["Pin class", "Input edge", "Values", "Worst", "Median", "Worst at"], class_rows)}
+The table gathers the rows of each pin class and input edge. Beside each worst error it gives that value's difference |written - independent| in femtofarads and the bound that governs it, {ERROR_PCT:g}% where {ERROR_PCT:g}% of the independent value is the larger and {ERROR_FF:g} fF elsewhere.
+
+{table(["Pin class", "Input edge", "Values", "Worst", "Difference (fF)", "Bound", "Median", "Worst at"], class_rows)}
 
 ## Missed values
 

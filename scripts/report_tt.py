@@ -10,9 +10,13 @@ import statistics
 import sys
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 ROOT = Path(__file__).resolve().parent.parent
+
+# Import the shared report parts and the reader from this checkout rather than an installed copy
+sys.path.insert(0, str(ROOT))
+from emrix import reader  # noqa: E402
+from emrix.reports import ReportError, read_json, table  # noqa: E402
+
 RUN = Path("build/lib/tt/run.json")
 SIGNOFF_REPORT = Path("build/signoff/emrix/report.json")
 REFERENCE = Path("build/signoff/emrix/models/reference.tt.csv")
@@ -27,30 +31,6 @@ FIGURE = "kit_median_error_tt_plain_pct"
 RUN_KEYS = ("decks", "transients", "core_seconds", "wall_seconds", "jobs", "cells", "library", "commit", "ngspice")
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 CLASSES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew"}
-
-
-class ReportError(Exception):
-    pass
-
-
-def read_json(path, keys):
-    """A JSON object that must hold every named key."""
-    if not (ROOT / path).is_file():
-        raise ReportError(f"{path} not found")
-    try:
-        data = json.loads((ROOT / path).read_text())
-    except json.JSONDecodeError as error:
-        raise ReportError(f"{path}: not JSON: {error}") from error
-    missing = [key for key in keys if key not in data]
-    if missing:
-        raise ReportError(f"{path}: missing {', '.join(missing)}")
-    return data
-
-
-
-
-
-
 
 
 def read_reference(path):
@@ -104,12 +84,6 @@ def pending_rows(path):
 
 def percent(value):
     return f"{value:.1f} %"
-
-
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell).replace("|", "\\|") for cell in row) + " |" for row in rows]
-    return "\n".join(lines)
 
 
 def report():
@@ -287,10 +261,10 @@ def sample():
 
     # read the cut back before writing it
     try:
-        cells = [group.args[0] for group in parse_liberty(result).get_groups("cell")]
-    except Exception as error:
-        raise ReportError(f"the sample does not parse as Liberty: {error}") from error
-    if [str(cell).strip('"') for cell in cells] != [SAMPLE_CELL]:
+        cells = list(reader.parse(result, SAMPLE).cells)
+    except reader.LibertyError as error:
+        raise ReportError(f"the sample does not read as Liberty: {error}") from error
+    if cells != [SAMPLE_CELL]:
         raise ReportError(f"the sample holds cells {cells}, expected {SAMPLE_CELL} alone")
     return result
 

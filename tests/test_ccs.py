@@ -493,6 +493,32 @@ def test_error_gate():
         assert bool(playback.error_ok(ours, direct)) is expected, f"{ours} against {direct}"
 
 
+@pytest.mark.parametrize("order", [1, -1], ids=["given", "reversed"])
+def test_governing_bound(order):
+    print(f"\nbound: {playback.ERROR_PCT:g}% governs above a 40 ps direct value and {playback.ERROR_PS:g} ps below, "
+          f"rows in {'given' if order > 0 else 'reversed'} order", flush=True)
+    crossover = playback.ERROR_PS * 1e-3 / (playback.ERROR_PCT / 100)
+    assert math.isclose(crossover, 0.04, rel_tol=EXACT)
+    above, below = crossover * (1 + 1e-6), crossover * (1 - 1e-6)
+    assert playback.bound(above) == (pytest.approx(0.05 * above, rel=EXACT), "5%")
+    assert playback.bound(below) == (pytest.approx(0.002, rel=EXACT), "2 ps")
+    assert playback.bound(-above)[1] == "5%" and playback.bound(crossover)[1] == "5%"
+
+    # The worst delay and the worst slew lie in different points under different bounds
+    rows = [{"class": "combinational", "edge": "rise", "delay": below + 0.0015, "direct_delay": below,
+             "transition": below + 0.0019, "direct_transition": below},
+            {"class": "combinational", "edge": "rise", "delay": above * 1.049, "direct_delay": above,
+             "transition": above * 1.01, "direct_transition": above}][::order]
+    [entry] = playback.classes(rows)
+    print(f"  delay worst {entry['delay_worst_pct']:.3f}% at {entry['delay_worst_ps']:.4g} ps under "
+          f"{entry['delay_worst_bound']}, slew worst {entry['slew_worst_pct']:.3f}% at "
+          f"{entry['slew_worst_ps']:.4g} ps under {entry['slew_worst_bound']}", flush=True)
+    assert entry["delay_worst_pct"] == pytest.approx(4.9, rel=1e-9)
+    assert entry["delay_worst_ps"] == pytest.approx(above * 49, rel=1e-9) and entry["delay_worst_bound"] == "5%"
+    assert entry["slew_worst_pct"] == pytest.approx(0.0019 / below * 100, rel=1e-9)
+    assert entry["slew_worst_ps"] == pytest.approx(1.9, rel=1e-9) and entry["slew_worst_bound"] == "2 ps"
+
+
 def test_summary_file_writes_booleans(tmp_path):
     print("\nwrite_summary: a missed point's passed field is a JSON boolean", flush=True)
     passed = playback.error_ok(np.float64(1.06), np.float64(1.0)) and playback.error_ok(0.5, 0.5)
@@ -526,9 +552,9 @@ def test_read_good_vectors():
 
 
 @pytest.mark.parametrize("name, message", [
-    ("no_index_3.lib", "case_inv Y from A when always output_current_rise index_3: missing"),
-    ("garbled_values.lib", "output_current_rise values: not a list of numbers: '0.1, 0.3, 0.2e, 0.05'"),
-    ("times_not_increasing.lib", "output_current_rise: times do not increase"),
+    ("no_index_3.lib", "case_inv Y timing from A output_current_rise vector: no index_3 of its own or in template"),
+    ("garbled_values.lib", "output_current_rise vector values: not a list of numbers: '0.1, 0.3, 0.2e, 0.05'"),
+    ("times_not_increasing.lib", "output_current_rise vector index_3: does not increase"),
     ("absent.lib", "absent.lib: Liberty file not found"),
     ("no_output_current.lib", "no_output_current.lib: no output_current group"),
     ("garbled_reference_time.lib", "reference_time"),
@@ -541,6 +567,22 @@ def test_read_bad_vectors(name, message):
         playback.read_vectors(CASES / name)
     print(f"  {raised.value}", flush=True)
     assert message in str(raised.value)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('index_3("0.06, 0.07, 0.09, 0.12");\n                        values("0.1, 0.3, 0.2, 0.05");',
+     'index_3("0.06");\n                        values("0.1");', "a vector needs two times or more"),
+    ('index_1("0.5");\n                        index_2("0.01");\n                        index_3("0.27',
+     'index_1("0.1");\n                        index_2("0.01");\n                        index_3("0.27',
+     "two vectors at slew 0.1, load 0.01"),
+], ids=["one_time", "repeated_point"])
+def test_read_vectors_refuses_a_short_or_repeated_vector(tmp_path, old, new, message):
+    print(f"\nread_vectors: good.lib edited to fail with '{message}'", flush=True)
+    text = (CASES / "good.lib").read_text()
+    assert text.count(old) == 1, f"case text {old!r} not found once"
+    (tmp_path / "edited.lib").write_text(text.replace(old, new))
+    with pytest.raises(PlaybackError, match=message):
+        playback.read_vectors(tmp_path / "edited.lib")
 
 
 # Unseen points
@@ -585,24 +627,24 @@ def load_report():
 
 
 def summary_file():
-    """A small playback summary with one missed point and one missed vector."""
+    """A small playback summary with one missed point and one missed vector.
+
+    The missed fall point is 4.1 ps or 7.18% off a 57.1 ps delay, where 5% governs. The
+    kept rise point is 0.1 ps or 0.33% off a 30.1 ps delay, where 2 ps governs, and
+    0.1 ps or 0.12% off an 80.1 ps slew, where 5% governs.
+    """
     missed = {"cell": "case_inv", "group": "case_inv__A_Y", "class": "combinational", "edge": "fall",
               "slew": 0.75, "load": 0.03, "delay": 0.0612, "direct_delay": 0.0571, "transition": 0.081,
               "direct_transition": 0.0802, "passed": False}
-    kept = dict(missed, edge="rise", delay=0.05, direct_delay=0.0502, passed=True)
+    kept = dict(missed, edge="rise", delay=0.03, direct_delay=0.0301, transition=0.0802, direct_transition=0.0801,
+                passed=True)
     worst = {"cell": "case_inv", "group": "Y A combinational ", "kind": "output_current_fall",
              "slew": 0.5, "load": 0.05, "error_pct": -6.25}
+    rows = [missed, kept]
     data = {
-        "summary": {
-            "classes": [
-                {"class": "combinational", "edge": "fall", "points": 1, "delay_worst_pct": 7.18,
-                 "delay_median_pct": 7.18, "slew_worst_pct": 1.0, "slew_median_pct": 1.0},
-                {"class": "combinational", "edge": "rise", "points": 1, "delay_worst_pct": 0.4,
-                 "delay_median_pct": 0.4, "slew_worst_pct": 0.25, "slew_median_pct": 0.25},
-            ],
-            "points": 2, "failed": [missed], "vectors": 8, "worst_charge": worst, "charge_failed": [worst],
-        },
-        "rows": [missed, kept], "library": "build/lib/tt/case.lib", "cells": ["case_inv"],
+        "summary": {"classes": playback.classes(rows), "points": 2, "failed": [missed], "vectors": 8,
+                    "worst_charge": worst, "charge_failed": [worst]},
+        "rows": rows, "library": "build/lib/tt/case.lib", "cells": ["case_inv"],
         "core_seconds": 12.5, "simulated_decks": 2, "cached_decks": 0,
     }
     return data
@@ -633,8 +675,8 @@ def test_report_of_a_small_summary(tmp_path):
         "| Commit | `0123abc` |", "| Points played back | 2 |", "| Vectors checked for charge | 8 |",
         "| Playback core-seconds | 12.5 |", "| Largest knot count | not recorded |",
         "records the largest knot count of a vector, so this report gives none.",
-        "| combinational | fall | 1 | 7.18 % | 7.18 % | 1.00 % | 1.00 % |",
-        "| combinational | rise | 1 | 0.40 % | 0.40 % | 0.25 % | 0.25 % |",
+        "| combinational | fall | 1 | 7.18 % | 4.1 | 5% | 7.18 % | 1.00 % | 0.8 | 5% | 1.00 % |",
+        "| combinational | rise | 1 | 0.33 % | 0.1 | 2 ps | 0.33 % | 0.12 % | 0.1 | 5% | 0.12 % |",
         "The worst of the 8 vectors is case_inv Y A combinational output_current_fall at slew 0.5 ns "
         "and load 0.05 pF, with an error of -6.25 %.",
         "| case_inv__A_Y | fall | 0.75 | 0.03 | 0.0612 | 0.0571 | 0.081 | 0.0802 |",
@@ -666,7 +708,7 @@ def test_report_refuses_missing_and_garbled_inputs(tmp_path, capsys):
     print("\nreport_ccs: a missing file or field, a garbled number and another library each fail", flush=True)
     report = load_report()
     garbled = summary_file()
-    garbled["summary"]["classes"][0]["delay_worst_pct"] = "7.18x"
+    garbled["rows"][1]["direct_delay"] = "0.0301x"
     other = dict(RUN_FILE, library="build/lib/tt/other.lib")
     cases = (
         ("no playback.json", None, RUN_FILE, "playback.json not found"),
@@ -676,7 +718,8 @@ def test_report_refuses_missing_and_garbled_inputs(tmp_path, capsys):
         ("no commit", summary_file(), without(RUN_FILE, "commit"), "run.json: missing commit"),
         ("no missed point slew", without(summary_file(), "summary", "failed", 0, "slew"), RUN_FILE,
          "failed[0]: missing slew"),
-        ("garbled worst delay", garbled, RUN_FILE, "delay_worst_pct is '7.18x', not a number"),
+        ("garbled direct delay", garbled, RUN_FILE, "rows[1]: direct_delay is '0.0301x', not a number"),
+        ("no row class", without(summary_file(), "rows", 0, "class"), RUN_FILE, "rows[0]: missing class"),
         ("another library", summary_file(), other, "played back build/lib/tt/case.lib, but"),
         ("other vector count", summary_file(), dict(RUN_FILE, vectors=9), "8 vectors checked, but"),
         ("older playback", summary_file(), RUN_FILE, "playback.json is older than"),

@@ -1,6 +1,8 @@
 """Lint of design-rule limits against table ranges"""
 
+import gzip
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +16,9 @@ CASES = Path(__file__).resolve().parent / "cases" / "lint"
 LIBRARY = ROOT / "build" / "lib" / "tt" / "emrix_sky130_fd_sc_hd__tt_025C_1v80.lib"
 PRACTICAL = CASES / "practical_example.lib"
 THREE_STATE = CASES / "three_state.lib"
+TEMPLATE_INDEX = CASES / "template_index.lib"
+OVERRIDE = CASES / "override_one_axis.lib"
+FEMTOFARAD = CASES / "femtofarad.lib"
 
 # ranges of the Practical Example, in pF and ns
 NLDM_LOAD = 0.35
@@ -41,6 +46,17 @@ STEP = 1e-6
 
 # float bound of a reported figure
 BOUND = 1e-9
+
+# ranges of the template cases, in pF and ns
+TEMPLATE_LOAD = 0.35
+RECEIVER_TEMPLATE_SLEW = 1.2
+OWN_LOAD = 0.28
+OWN_SLEW = 1.2
+
+# ranges and limit of the femtofarad case, in fF and ps
+FEMTO_NET = 310.0
+FEMTO_RECEIVER2_LOAD = 280.0
+FEMTO_SLEW = 1500.0
 
 EVERY_KIND = ("nldm", "output_current", "receiver_capacitance1", "receiver_capacitance2")
 FINDING_PHRASE = "exceeds the largest index"
@@ -279,12 +295,136 @@ def test_three_state_output(tmp_path):
     assert lint_text(bare, tmp_path) == []
 
 
+# Indexes from templates
+
+def test_template_indexes(tmp_path):
+    text = TEMPLATE_INDEX.read_text()
+    print(f"\ncheck: tables that take every index from their template; Y max_capacitance {TEMPLATE_LOAD} pF and "
+          f"A and Y max_transition {RECEIVER_TEMPLATE_SLEW} ns meet the template ends, no finding")
+    assert not re.search(r"index_\d\s*\(", text.split("cell (")[1]), "a table of the case gives an index of its own"
+    assert lint(TEMPLATE_INDEX) == []
+    result = run_cli("--strict", TEMPLATE_INDEX)
+    assert result.returncode == 0 and "0 findings" in result.stdout
+
+    past = TEMPLATE_LOAD * (1 + STEP)
+    print(f"check: Y max_capacitance {past:.9g} pF is a finding against the 2-D template's loads")
+    findings = lint_text(pin_limit(text, "Y", "max_capacitance", past), tmp_path)
+    assert summary(findings) == {("Y", "max_capacitance", "nldm")}
+    assert findings[0].largest == pytest.approx(TEMPLATE_LOAD, rel=BOUND)
+
+    past = RECEIVER_TEMPLATE_SLEW * (1 + STEP)
+    print(f"check: A max_transition {past:.9g} ns is a finding against the 1-D receiver template's slews only")
+    findings = lint_text(pin_limit(text, "A", "max_transition", past), tmp_path)
+    assert summary(findings) == {("A", "max_transition", kind)
+                                 for kind in ("receiver_capacitance1", "receiver_capacitance2")}
+    assert {finding.largest for finding in findings} == {RECEIVER_TEMPLATE_SLEW}
+
+
+def test_own_index_overrides_one_axis(tmp_path):
+    text = OVERRIDE.read_text()
+    print(f"\ncheck: cell_rise loads to {OWN_LOAD} pF and cell_fall slews to {OWN_SLEW} ns override the template's "
+          f"{TEMPLATE_LOAD} pF and {SLEW} ns; limits at them are no finding")
+    assert lint(OVERRIDE) == []
+
+    past = OWN_LOAD * (1 + STEP)
+    print(f"check: Y max_capacitance {past:.9g} pF is a finding against cell_rise's own {OWN_LOAD} pF")
+    findings = lint_text(pin_limit(text, "Y", "max_capacitance", past), tmp_path)
+    assert summary(findings) == {("Y", "max_capacitance", "nldm")}
+    assert findings[0].largest == pytest.approx(OWN_LOAD, rel=BOUND)
+
+    past = OWN_SLEW * (1 + STEP)
+    print(f"check: A max_transition {past:.9g} ns is a finding against cell_fall's own {OWN_SLEW} ns")
+    findings = lint_text(pin_limit(text, "A", "max_transition", past), tmp_path)
+    assert summary(findings) == {("A", "max_transition", "nldm")}
+    assert findings[0].largest == pytest.approx(OWN_SLEW, rel=BOUND)
+
+
+def test_opensta_reads_the_template_cases(tmp_path):
+    sta = shutil.which("sta")
+    assert sta, "OpenSTA (sta) is not on the PATH"
+    for case in (TEMPLATE_INDEX, OVERRIDE, FEMTOFARAD):
+        script = tmp_path / "read.tcl"
+        script.write_text(f"read_liberty {case}\nputs \"cells [get_name [get_lib_cells */*]]\"\nexit\n")
+        result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
+                                text=True, timeout=120)
+        output = result.stdout + result.stderr
+        print(f"\ncheck: OpenSTA reads {case.name} with no warning: exit {result.returncode}, "
+              f"{output.strip().splitlines()[-1] if output.strip() else 'no output'}")
+        assert result.returncode == 0 and f"cells {case.stem}__buf_1" in output
+        assert not re.search(r"warning|error", output, re.IGNORECASE), output
+
+
+# Library units
+
+def test_library_units_stay(tmp_path):
+    text = FEMTOFARAD.read_text()
+    print(f"\ncheck: in fF and ps, max_capacitance {FEMTO_NET:g} fF against receiver_capacitance2 to "
+          f"{FEMTO_RECEIVER2_LOAD:g} fF is one finding of {FEMTO_NET - FEMTO_RECEIVER2_LOAD:g} fF")
+    findings = lint(FEMTOFARAD)
+    assert summary(findings) == {("Y", "max_capacitance", "receiver_capacitance2")}
+    (finding,) = findings
+    assert finding.value == FEMTO_NET and finding.largest == FEMTO_RECEIVER2_LOAD and finding.unit == "fF"
+    assert finding.relative == pytest.approx((FEMTO_NET - FEMTO_RECEIVER2_LOAD) / FEMTO_RECEIVER2_LOAD, rel=BOUND)
+    assert "310 fF" in str(finding) and "by 30 fF" in str(finding)
+
+    print(f"check: max_capacitance at {FEMTO_RECEIVER2_LOAD:g} fF is no finding, one part in 10^6 past it is one")
+    text = pin_limit(text, "Y", "max_capacitance", FEMTO_RECEIVER2_LOAD)
+    assert lint_text(text, tmp_path) == []
+    past = FEMTO_RECEIVER2_LOAD * (1 + STEP)
+    findings = lint_text(pin_limit(text, "Y", "max_capacitance", past), tmp_path)
+    assert summary(findings) == {("Y", "max_capacitance", "receiver_capacitance2")}
+
+    past = FEMTO_SLEW * (1 + STEP)
+    print(f"check: A max_transition {past:.9g} ps is a finding of every kind in ps")
+    findings = lint_text(pin_limit(text, "A", "max_transition", past), tmp_path)
+    assert summary(findings) == {("A", "max_transition", kind) for kind in ("nldm", "receiver_capacitance1",
+                                                                             "receiver_capacitance2")}
+    assert {finding.unit for finding in findings} == {"ps"}
+    assert {finding.largest for finding in findings} == {FEMTO_SLEW}
+
+    print("check: the library defaults of 300 fF and 1500 ps stand where the pins give none")
+    bare = pin_limit(pin_limit(text, "Y", "max_capacitance", None), "Y", "max_transition", None)
+    findings = lint_text(bare, tmp_path)
+    assert summary(findings) == {("Y", "max_capacitance", "receiver_capacitance2")}
+    assert findings[0].value == 300.0 and findings[0].source == "library default"
+
+
+# Ranking
+
+@pytest.mark.parametrize("capacitance, first", [(0.31, "max_capacitance"), (0.29, "max_transition")])
+def test_findings_ranked_by_relative_amount(tmp_path, capacitance, first):
+    transition = SLEW * 1.1
+    relative = (capacitance - RECEIVER2_LOAD) / RECEIVER2_LOAD
+    print(f"\ncheck: max_capacitance {capacitance} pF passes by {relative:.2%} and A max_transition {transition:g} ns "
+          f"by 10%, so {first} comes first, whatever the amounts in ns and pF")
+    text = pin_limit(PRACTICAL.read_text(), "Y", "max_capacitance", capacitance)
+    findings = lint_text(pin_limit(text, "A", "max_transition", transition), tmp_path)
+    assert findings[0].limit == first
+    relatives = [finding.relative for finding in findings]
+    assert relatives == sorted(relatives, reverse=True)
+    result = run_cli(tmp_path / "case.lib")
+    listed = [line for line in result.stdout.splitlines() if FINDING_PHRASE in line]
+    assert first in listed[0] and "% of the index" in listed[0]
+
+
+def test_compressed_library(tmp_path):
+    print("\ncheck: a gzip copy of the Practical Example gives the same finding")
+    packed = tmp_path / "practical_example.lib.gz"
+    with gzip.open(packed, "wt") as handle:
+        handle.write(PRACTICAL.read_text())
+    assert lint(packed) == lint(PRACTICAL)
+    assert run_cli("--strict", packed).returncode == 1
+
+
 # Garbled input
 
 @pytest.mark.parametrize("name, message", [
-    ("missing_index.lib", "missing_index__buf_1 Y timing from A cell_rise: no index_2"),
+    ("no_index.lib", "no_index__buf_1 Y timing from A cell_rise: no index_1 of its own or in template delay_2_2"),
+    ("missing_index.lib",
+     "missing_index__buf_1 Y timing from A cell_rise: no index_2 of its own or in template delay_2_2"),
     ("garbled_limit.lib", "garbled_limit__buf_1 Y max_capacitance: not a number: 0.1O"),
-    ("garbled_index.lib", "garbled_index__buf_1 Y timing from A cell_rise: index_2 is not a list of numbers"),
+    ("garbled_index.lib", "garbled_index__buf_1 Y timing from A cell_rise index_2: not a list of numbers"),
+    ("garbled_file.lib", "garbled_file.lib: does not parse"),
 ])
 def test_garbled_library(name, message):
     print(f"\ncheck: {name} raises LintError naming the place, and the command exits 2")
@@ -298,11 +438,11 @@ def test_garbled_library(name, message):
 def test_unreadable_file(tmp_path):
     missing = tmp_path / "nokit.lib"
     print("\ncheck: a file that does not exist raises LintError, and the command exits 2")
-    with pytest.raises(LintError, match="cannot be read"):
+    with pytest.raises(LintError, match="Liberty file not found"):
         lint(missing)
     result = run_cli(missing)
     assert result.returncode == 2
-    assert "cannot be read" in result.stderr
+    assert "Liberty file not found" in result.stderr
 
     print("check: a folder in place of a file raises LintError")
     with pytest.raises(LintError, match="cannot be read"):

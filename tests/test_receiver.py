@@ -15,7 +15,8 @@ from emrix import decks, measure, model, receiver, runs
 from emrix.cells import Cell, Function, Pin, load_cell
 from emrix.characterize import cell_grid, load_config
 from emrix.measure import MeasureError
-from emrix.receiver import GroupTables, ReceiverError, ReceiverTable
+from emrix.reader import Table
+from emrix.receiver import GroupTables, ReceiverError
 from emrix.runs import RunError, Runner
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -45,6 +46,9 @@ LOAD_INDEX = 3
 
 # Written tables keep 7 significant digits and ngspice prints 6
 WRITTEN_BOUND = 1e-5
+
+# template variables of a receiver table in a timing group
+SLEW_LOAD = ("input_net_transition", "total_output_net_capacitance")
 
 SUFFIXES = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 PWL = re.compile(r"^\.subckt\s+(\S+).*?pwl\(time,([^)]*)\)", re.IGNORECASE | re.MULTILINE | re.DOTALL)
@@ -326,8 +330,10 @@ def test_reader_takes_a_good_library():
     ('index_2("0.001, 0.01, 0.1");\n                    values("0.0031',
      'index_2("0.001, 0.1, 0.01");\n                    values("0.0031', "does not increase"),
     ('receiver_capacitance2_fall ("receiver_1_3") {', 'receiver_capacitance3_fall ("receiver_1_3") {',
-     "0 receiver_capacitance2_fall tables"),
+     "no receiver_capacitance2_fall table"),
     ('"0.0023, 0.0022, 0.0021"', '"0.0023, 0.0022, -0.0021"', "not a positive number"),
+    ('receiver_capacitance1_rise ("receiver_1_3_3")', 'receiver_capacitance1_rise ("receiver_1_3")',
+     "index_2 beyond the 1 variables of template receiver_1_3"),
 ])
 def test_reader_refuses_a_garbled_library(tmp_path, old, new, message):
     print(f"\nreader: a library with {new.splitlines()[0]!r} fails with '{message}'", flush=True)
@@ -338,26 +344,39 @@ def test_reader_refuses_a_garbled_library(tmp_path, old, new, message):
         receiver.read_receivers(tmp_path / "garbled.lib")
 
 
+def test_tables_on_the_wrong_axes():
+    print("\nreader: a group table indexed by slew alone and a pin table indexed by slew and load fail", flush=True)
+    slews, loads = np.array([0.1, 0.2]), np.array([0.01, 0.02])
+    pin_table = Table("receiver_capacitance1_rise", SLEW_LOAD[:1], (slews,), np.array([0.001, 0.002]))
+    group_table = Table("receiver_capacitance1_rise", SLEW_LOAD, (slews, loads), np.full((2, 2), 0.001))
+    assert receiver.checked(pin_table, "case", ("slew",)) is pin_table
+    assert receiver.checked(group_table, "case", ("slew", "load")) is group_table
+    with pytest.raises(ReceiverError, match="indexed by input_net_transition, expected slew and load"):
+        receiver.checked(pin_table, "case", ("slew", "load"))
+    with pytest.raises(ReceiverError, match="expected slew$"):
+        receiver.checked(group_table, "case", ("slew",))
+
+
 def test_reader_refuses_a_missing_library(tmp_path):
     print("\nreader: a missing library fails", flush=True)
     with pytest.raises(ReceiverError, match="not found"):
         receiver.read_receivers(tmp_path / "missing.lib")
 
 
-def test_bilinear_against_a_hand_calculation():
-    print("\nbilinear: a value between four grid points, and a point on the grid fails", flush=True)
-    table = ReceiverTable("receiver_capacitance1_rise", np.array([0.1, 0.3]), np.array([0.01, 0.05]),
-                          np.array([[1.0, 2.0], [3.0, 5.0]]))
-
-    # a quarter along the slew and three quarters along the load
-    low = 1.0 + 0.75 * (2.0 - 1.0)
-    high = 3.0 + 0.75 * (5.0 - 3.0)
-    expected = low + 0.25 * (high - low)
-    assert math.isclose(receiver.bilinear(table, 0.15, 0.04), expected)
-    print(f"  {receiver.bilinear(table, 0.15, 0.04)} against {expected}", flush=True)
-    for slew, load in ((0.1, 0.03), (0.2, 0.05), (0.35, 0.03)):
-        with pytest.raises(ReceiverError, match="not strictly inside"):
-            receiver.bilinear(table, slew, load)
+def test_reader_takes_indexes_from_templates(tmp_path):
+    print("\nreader: receiver tables with no index of their own take their template's", flush=True)
+    text = (CASES / "small.lib").read_text()
+    for template in ('lu_table_template ("receiver_1_3") {\n', 'lu_table_template ("receiver_1_3_3") {\n'):
+        assert text.count(template) == 1
+        text = text.replace(template, template + '        index_1("0.01, 0.1, 1");\n')
+    text = text.replace('                    index_1("0.01, 0.1, 1");\n', "")
+    assert 'index_1("0.01, 0.1, 1");' in text and text.count("index_1(") == 2
+    (tmp_path / "templates.lib").write_text(text)
+    groups, pins = receiver.read_receivers(tmp_path / "templates.lib")
+    group = groups[("receiver_case__inv", "Y", "A", "combinational", "")]
+    assert group.tables["receiver_capacitance2_rise"].slews.tolist() == [0.01, 0.1, 1.0]
+    assert group.tables["receiver_capacitance2_rise"].loads.tolist() == [0.001, 0.01, 0.1]
+    assert pins[("receiver_case__inv", "A")]["receiver_capacitance1_fall"].slews.tolist() == [0.01, 0.1, 1.0]
 
 
 # Comparison rule
@@ -374,9 +393,11 @@ def test_comparison_rule(independent, written, expected):
     assert receiver.passes(written, independent) is expected
 
 
-def row(group, edge, error, passed=True, kind_of_pin="data input"):
+def row(group, edge, error, passed=True, kind_of_pin="data input", independent=0.01):
+    """A compared value whose written value lies error percent above the independent one."""
     return {"group": group, "class": kind_of_pin, "edge": edge, "kind": f"receiver_capacitance1_{edge}",
-            "error_pct": error, "passed": passed}
+            "written": independent * (1 + error / 100), "independent": independent, "error_pct": error,
+            "passed": passed}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -395,15 +416,39 @@ def test_summary_takes_the_worst_in_either_order(order):
         receiver.summary([])
 
 
+@pytest.mark.parametrize("order", [1, -1], ids=["given", "reversed"])
+def test_governing_bound(order):
+    print(f"\nbound: {receiver.ERROR_PCT:g}% governs above a 2 fF independent value and {receiver.ERROR_FF:g} fF "
+          f"below, rows in {'given' if order > 0 else 'reversed'} order", flush=True)
+    crossover = receiver.ERROR_FF * 1e-3 / (receiver.ERROR_PCT / 100)
+    assert math.isclose(crossover, 0.002, rel_tol=1e-12)
+    above, below = crossover * (1 + 1e-6), crossover * (1 - 1e-6)
+    assert receiver.bound(above) == (pytest.approx(0.05 * above, rel=1e-12), "5%")
+    assert receiver.bound(below) == (pytest.approx(1e-4, rel=1e-12), "0.1 fF")
+    assert receiver.bound(crossover)[1] == "5%"
+
+    # the worst of each class keeps its own difference and bound
+    rows = [row("a", "rise", 4.0, independent=below), row("b", "rise", 3.0, independent=above),
+            row("c", "fall", 2.0, independent=below), row("d", "fall", 4.5, independent=above)][::order]
+    data = {entry["edge"]: entry for entry in receiver.summary(rows)["classes"]}
+    print(f"  rise worst {data['rise']['worst_pct']:g}% at {data['rise']['worst_ff']:.4g} fF under "
+          f"{data['rise']['worst_bound']}, fall worst {data['fall']['worst_pct']:g}% at "
+          f"{data['fall']['worst_ff']:.4g} fF under {data['fall']['worst_bound']}", flush=True)
+    assert data["rise"]["worst_group"] == "a" and data["rise"]["worst_bound"] == "0.1 fF"
+    assert data["rise"]["worst_ff"] == pytest.approx(0.04 * below * 1e3, rel=1e-9)
+    assert data["fall"]["worst_group"] == "d" and data["fall"]["worst_bound"] == "5%"
+    assert data["fall"]["worst_ff"] == pytest.approx(0.045 * above * 1e3, rel=1e-9)
+
+
 def pin_case(first, second, written):
     """Two groups of one pin and a pin table, one slew row each over two loads."""
     def group(values, when):
-        tables = {kind: ReceiverTable(kind, np.array([0.1, 0.2]), np.array([0.01, 0.02]), np.array(values))
+        tables = {kind: Table(kind, SLEW_LOAD, (np.array([0.1, 0.2]), np.array([0.01, 0.02])), np.array(values))
                   for kind in receiver.KINDS}
         return GroupTables("cell", "Y", "A", "combinational", when, 0.0, tables)
     groups = {("cell", "Y", "A", "combinational", "B"): group(first, "B"),
               ("cell", "Y", "A", "combinational", "!B"): group(second, "!B")}
-    pins = {("cell", "A"): {kind: ReceiverTable(kind, np.array([0.1, 0.2]), np.array([]), np.array(written))
+    pins = {("cell", "A"): {kind: Table(kind, SLEW_LOAD[:1], (np.array([0.1, 0.2]),), np.array(written))
                             for kind in receiver.KINDS}}
     return groups, pins
 
@@ -489,7 +534,7 @@ def report_inputs(folder):
     rows = [{**row("clkinv_8__A_Y", "fall", 1.2), "slew": 0.5, "load": 0.01, "written": 0.0140,
              "independent": 0.01383},
             {**row("mux2i_1__A0_Y_A10_S0", "rise", 6.8, passed=False), "slew": 0.17, "load": 0.00083,
-             "written": 0.002209, "independent": 0.002369}]
+             "written": 0.001602, "independent": 0.0015}]
     proof = {"summary": receiver.summary(rows), "rows": rows, "library": "build/lib/tt/case.lib",
              "cells": ["clkinv_8", "mux2i_1"], "core_seconds": 12.5, "simulated_decks": 2, "cached_decks": 0}
     run = {"commit": "abc1234", "ngspice": "ngspice-45", "library": "build/lib/tt/case.lib", "core_seconds": 99.0}
@@ -510,11 +555,21 @@ def test_report_script(tmp_path):
     text = output.read_text()
     assert text.splitlines()[0].startswith("<!-- Generated by scripts/report_receiver.py")
     assert "mux2i_1__A0_Y_A10_S0" in text and "1 of the 2 values missed" in text and "12.5" in text
+
+    # 0.17 fF off 13.83 fF, where 5% governs, and 0.102 fF off 1.5 fF, where 0.1 fF governs
+    for line in ("| data input | fall | 1 | 1.20 % | 0.17 | 5% | 1.20 % | clkinv_8__A_Y receiver_capacitance1_fall |",
+                 "| data input | rise | 1 | 6.80 % | 0.102 | 0.1 fF | 6.80 % | mux2i_1__A0_Y_A10_S0 "
+                 "receiver_capacitance1_rise |"):
+        print(f"  has: {line}", flush=True)
+        assert line in text, f"the report lacks: {line}"
     print("  report written", flush=True)
 
     assert script.main(["--receiver", str(tmp_path / "missing.json"), "--run", str(run_path),
                         "--output", str(output)]) == 1
-    del proof["summary"]["classes"][0]["median_pct"]
+    del proof["rows"][1]["independent"]
     proof_path.write_text(json.dumps(proof))
     assert script.main(arguments) == 1
-    print("  missing file and missing median_pct: refused", flush=True)
+    proof["rows"][1]["independent"] = "0.0015x"
+    proof_path.write_text(json.dumps(proof))
+    assert script.main(arguments) == 1
+    print("  missing file, missing independent value and garbled independent value: refused", flush=True)

@@ -7,9 +7,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import pytest
-from liberty.parser import parse_liberty
-
-from emrix import decks
+from emrix import decks, reader
 from emrix.kit import Kit
 from spice import SpiceError, measures, run, with_kit_root
 
@@ -94,39 +92,25 @@ def read_library():
     if not LIBRARY.is_file():
         pytest.fail(f"{LIBRARY.relative_to(ROOT)} not found; run python3 -m emrix characterize --corner tt")
     print(f"reading {LIBRARY.relative_to(ROOT)}", flush=True)
-    return parse_liberty(LIBRARY.read_text())
-
-
-def group(parent, kind, name):
-    found = [child for child in parent.get_groups(kind) if str(child.args[0]).strip('"') == name]
-    assert len(found) == 1, f"expected one {kind} {name}, found {len(found)}"
-    return found[0]
-
-
-def text(value):
-    return str(value).strip('"')
+    return reader.read(LIBRARY)
 
 
 def timing_groups(cell, output, related):
-    groups = [timing for timing in group(cell, "pin", output).get_groups("timing")
-              if text(timing["related_pin"]) == related]
+    groups = [timing for timing in cell.pin(output).timing if timing.related_pin == related]
     assert groups, f"no timing group from {related} to {output}"
     return groups
 
 
 def table(timing, kind):
-    tables = timing.get_groups(kind)
-    assert len(tables) == 1, f"expected one {kind} table, found {len(tables)}"
-    values = tables[0].get_array("values")
-    slews = tables[0].get_array("index_1")[0]
-    loads = tables[0].get_array("index_2")[0]
-    assert values.shape == (len(slews), len(loads)), f"{kind}: values do not fit the index"
-    return slews, loads, values
+    assert kind in timing.tables, f"no {kind} table"
+    found = timing.tables[kind]
+    assert found.values.shape == (len(found.slews), len(found.loads)), f"{kind}: values do not fit the index"
+    return found.slews, found.loads, found.values
 
 
 def header(library):
     """VDD, temperature, slew derate and slew threshold span of the written header."""
-    values = {name: float(library[name]) for name in (
+    values = {name: library.number(name) for name in (
         "nom_voltage", "nom_temperature", "slew_derate_from_library",
         "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
         "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall")}
@@ -146,7 +130,7 @@ def grid_index(index, value, name):
 def test_clkinv_8_point_against_hand_set_deck(tmp_path):
     library = read_library()
     vdd, _, derate, _ = header(library)
-    cell = group(library, "cell", "sky130_fd_sc_hd__clkinv_8")
+    cell = library.cell("sky130_fd_sc_hd__clkinv_8")
     [timing] = timing_groups(cell, "Y", "A")
 
     # library values at the deck's point
@@ -244,17 +228,17 @@ def pin_capacitance(label, deck, folder, edge, output_level, vdd):
 def test_a221oi_1_a1_capacitance_against_pin_cap_deck(tmp_path):
     library = read_library()
     vdd, temperature, derate, span = header(library)
-    cell = group(library, "cell", "sky130_fd_sc_hd__a221oi_1")
-    pin = group(cell, "pin", "A1")
-    written = {"rise": float(pin["rise_capacitance"]), "fall": float(pin["fall_capacitance"])}
+    cell = library.cell("sky130_fd_sc_hd__a221oi_1")
+    pin = cell.pin("A1")
+    written = {"rise": pin.rise_capacitance, "fall": pin.fall_capacitance}
 
     # side states the library took for A1
     timings = timing_groups(cell, "Y", "A1")
-    sides = [side_state(text(timing["when"])) for timing in timings]
+    sides = [side_state(timing.when) for timing in timings]
     expected = [{"A2": 1, "B1": b1, "B2": b2, "C1": 0} for b1, b2 in ((0, 0), (0, 1), (1, 0))]
     assert sorted(map(sorted, map(dict.items, sides))) == sorted(map(sorted, map(dict.items, expected))), (
         f"A1 side states {sides} differ from the hand derivation {expected}")
-    senses = {text(timing["timing_sense"]) for timing in timings}
+    senses = {timing.timing_sense for timing in timings}
     assert senses == {"negative_unate"}, f"A1 timing senses {senses}"
     output_level = {"rise": 0.0, "fall": vdd}
 

@@ -6,7 +6,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from emrix import lint
+from emrix import lint, reader
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "build" / "lib" / "tt" / "emrix_sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -33,17 +33,11 @@ def close(value, expected):
 def written_z():
     """max_capacitance, capacitance and the least last load index of ebufn_2 Z as written."""
     assert LIBRARY.is_file(), f"{LIBRARY} is missing; run python3 -m emrix characterize --corner tt"
-    library = lint.read_library(LIBRARY)
-    variables = lint.templates(library)
-    cells = [cell for cell in library.get_groups("cell") if str(cell.args[0]).strip('"') == CELL]
-    assert len(cells) == 1, f"{CELL} is not in the written library"
-    pins = [pin for pin in cells[0].get_groups("pin") if str(pin.args[0]).strip('"') == "Z"]
-    assert len(pins) == 1, f"{CELL} has no pin Z"
-    pin = pins[0]
-    loads = [largest for timing in pin.get_groups("timing")
-             for axis, largest, _ in lint.table_ranges(timing, variables, f"{CELL} Z") if axis == "load"]
+    pin = reader.read(LIBRARY).cell(CELL).pin("Z")
+    loads = [largest for timing in pin.timing
+             for axis, largest, _ in lint.table_ranges(timing.tables, timing.currents) if axis == "load"]
     assert loads, f"{CELL} Z has no table indexed by its load"
-    return float(pin["max_capacitance"]), float(pin["capacitance"]), min(loads)
+    return pin.max_capacitance, pin.capacitance, min(loads)
 
 
 def run_sta(environment):

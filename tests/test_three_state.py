@@ -9,9 +9,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from liberty.parser import parse_liberty
-
-from emrix import decks, measure, model
+from emrix import decks, measure, model, reader
 from emrix.cells import load_cell
 from emrix.runs import RunError, Runner
 from spice import run, with_kit_root
@@ -50,29 +48,24 @@ WHEN_TERM = re.compile(r"^(!?)([A-Za-z_][A-Za-z0-9_]*)$")
 LOAD_LINE = re.compile(r"^cload\s+z\s+0\s+(\S+)f\s*$", re.IGNORECASE)
 
 
-def text(value):
-    return str(value).strip('"')
-
-
 def read_library():
     if not LIBRARY.is_file():
         pytest.fail(f"{LIBRARY.relative_to(ROOT)} not found; run python3 -m emrix characterize --corner tt")
     print(f"reading {LIBRARY.relative_to(ROOT)}", flush=True)
-    return parse_liberty(LIBRARY.read_text())
+    return reader.read(LIBRARY)
 
 
 def group(parent, kind, name):
-    found = [child for child in parent.get_groups(kind) if text(child.args[0]) == name]
-    assert len(found) == 1, f"expected one {kind} {name}, found {len(found)}"
-    return found[0]
+    """A cell of a library or a pin of a cell, by name."""
+    return parent.cell(name) if kind == "cell" else parent.pin(name)
 
 
 def header(library):
     """VDD, temperature, slew derate and slew threshold span of the written header."""
-    vdd = float(library["nom_voltage"])
-    temperature = float(library["nom_temperature"])
-    derate = float(library["slew_derate_from_library"])
-    spans = [(float(library[f"slew_upper_threshold_pct_{edge}"]) - float(library[f"slew_lower_threshold_pct_{edge}"]))
+    vdd = library.number("nom_voltage")
+    temperature = library.number("nom_temperature")
+    derate = library.number("slew_derate_from_library")
+    spans = [(library.number(f"slew_upper_threshold_pct_{edge}") - library.number(f"slew_lower_threshold_pct_{edge}"))
              / 100 for edge in ("rise", "fall")]
     assert math.isclose(*spans), "rise and fall slew thresholds span different fractions"
 
@@ -80,7 +73,7 @@ def header(library):
     for edge in ("rise", "fall"):
         for name, percent in (("input_threshold_pct", 50), ("output_threshold_pct", 50),
                               ("slew_lower_threshold_pct", 20), ("slew_upper_threshold_pct", 80)):
-            assert float(library[f"{name}_{edge}"]) == percent, f"{name}_{edge} is not {percent}"
+            assert library.number(f"{name}_{edge}") == percent, f"{name}_{edge} is not {percent}"
     return vdd, temperature, derate, spans[0]
 
 
@@ -89,33 +82,27 @@ def z_pin(library):
 
 
 def z_capacitance(pin):
-    value = pin["capacitance"]
-    assert value is not None, "pin Z has no capacitance"
-    return float(value)
+    assert pin.capacitance is not None, "pin Z has no capacitance"
+    return pin.capacitance
 
 
 def timing_group(pin, related, timing_type, when):
-    found = [timing for timing in pin.get_groups("timing")
-             if text(timing["related_pin"]) == related and text(timing["timing_type"]) == timing_type
-             and text(timing["when"]) == when]
+    found = [timing for timing in pin.timing
+             if timing.related_pin == related and timing.timing_type == timing_type and timing.when == when]
     assert len(found) == 1, f"expected one {timing_type} group from {related} when {when}, found {len(found)}"
     return found[0]
 
 
 def indexed(timing, kind):
     """True when the group has a table of this kind with both indices."""
-    tables = timing.get_groups(kind)
-    return len(tables) == 1 and tables[0].get("index_1") is not None and tables[0].get("index_2") is not None
+    return kind in timing.tables and len(timing.tables[kind].slews) > 0 and len(timing.tables[kind].loads) > 0
 
 
 def table(timing, kind):
-    tables = timing.get_groups(kind)
-    assert len(tables) == 1, f"expected one {kind} table, found {len(tables)}"
-    values = tables[0].get_array("values")
-    slews = tables[0].get_array("index_1")[0]
-    loads = tables[0].get_array("index_2")[0]
-    assert values.shape == (len(slews), len(loads)), f"{kind}: values do not fit the index"
-    return slews, loads, values
+    assert kind in timing.tables, f"no {kind} table"
+    found = timing.tables[kind]
+    assert found.values.shape == (len(found.slews), len(found.loads)), f"{kind}: values do not fit the index"
+    return found.slews, found.loads, found.values
 
 
 def side_state(when):
@@ -194,23 +181,6 @@ def arc_error(library_ns, simulated_ns, percent, picoseconds):
     allowed = max(percent / 100 * abs(simulated_ns), picoseconds * 1e-3)
     difference = library_ns - simulated_ns
     return difference, allowed, abs(difference) <= allowed
-
-
-def bilinear(slews, loads, values, slew, load):
-    """Table value between grid points, interpolated in both axes as OpenSTA does."""
-    slews, loads, values = np.asarray(slews), np.asarray(loads), np.asarray(values)
-    if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
-        raise ValueError(f"point ({slew:g}, {load:g}) lies outside the table")
-
-    # find the interval of each axis
-    row = min(int(np.searchsorted(slews, slew, side="right")) - 1, len(slews) - 2)
-    column = min(int(np.searchsorted(loads, load, side="right")) - 1, len(loads) - 2)
-    x = (slew - slews[row]) / (slews[row + 1] - slews[row])
-    y = (load - loads[column]) / (loads[column + 1] - loads[column])
-
-    # weigh the four corners
-    return ((1 - x) * (1 - y) * values[row, column] + x * (1 - y) * values[row + 1, column]
-            + (1 - x) * y * values[row, column + 1] + x * y * values[row + 1, column + 1])
 
 
 def enabling_edge(three_state):
@@ -603,14 +573,13 @@ def test_written_z_load_index_is_bare_grid_plus_capacitance(kit):
     print(f"kit bare load grid {', '.join(f'{load:.7g}' for load in bare)} pF, "
           f"written Z capacitance {capacitance:.7g} pF", flush=True)
     checked = 0
-    for timing in pin.get_groups("timing"):
-        for table_group in timing.groups:
-            if table_group.get("index_2") is None:
+    for timing in pin.timing:
+        for name, written in timing.tables.items():
+            loads = written.loads
+            if not len(loads):
                 continue
-            loads = table_group.get_array("index_2")[0]
             worst = float(np.max(np.abs(loads - capacitance - bare))) if len(loads) == len(bare) else math.inf
-            print(f"  {text(timing['timing_type'])} when {text(timing['when'])} {table_group.group_name}: "
-                  f"largest difference {worst:.3g} pF", flush=True)
+            print(f"  {timing.timing_type} when {timing.when} {name}: largest difference {worst:.3g} pF", flush=True)
             assert worst <= LOAD_TOLERANCE, f"index_2 {list(loads)} less {capacitance} is not the bare grid"
             checked += 1
 
@@ -645,11 +614,11 @@ def test_ebufn_2_arcs_against_separate_runs(tmp_path, kit):
           f"written Z capacitance {capacitance:.7g} pF", flush=True)
 
     # groups with delay and slew tables, and each edge they time
-    enable_pin, enable_edge = enabling_edge(text(pin["three_state"]))
+    enable_pin, enable_edge = enabling_edge(pin.attributes["three_state"])
     cases = []
-    for timing in pin.get_groups("timing"):
-        related, when = text(timing["related_pin"]), text(timing["when"])
-        timing_type, sense = text(timing["timing_type"]), text(timing["timing_sense"])
+    for timing in pin.timing:
+        related, when = timing.related_pin, timing.when
+        timing_type, sense = timing.timing_type, timing.timing_sense
         for output_edge in ("rise", "fall"):
             if not (indexed(timing, f"cell_{output_edge}") and indexed(timing, f"{output_edge}_transition")):
                 continue
@@ -698,8 +667,7 @@ def test_ebufn_2_arcs_against_separate_runs(tmp_path, kit):
         print(f"{timing_type} when {when}, Z {output_edge}, {place}: slew {slew:.6g} ns, index_2 {load:.7g} pF, "
               f"deck load {load - capacitance:.7g} pF", flush=True)
         for kind, value in simulated.items():
-            slews, loads, values = table(timing, kind)
-            written = bilinear(slews, loads, values, slew, load)
+            written = timing.tables[kind].at(slew=slew, load=load)
             difference, allowed, passed = arc_error(written, value, percent, picoseconds)
             print(f"  {kind:<16} table {written:.6g} ns  simulation {value:.6g} ns  difference "
                   f"{difference * 1e3:+.2f} ps ({difference / value * 100:+.2f}%), allowed {allowed * 1e3:.2f} ps"
@@ -730,25 +698,6 @@ def test_enabling_edge_reading():
             enabling_edge(garbled)
 
 
-def test_bilinear_against_hand_calculation():
-    slews, loads = [0.1, 0.5, 1.5], [0.001, 0.011]
-    values = np.array([[1.0, 2.0], [3.0, 5.0], [4.0, 9.0]])
-
-    # corners return the table values
-    for row, slew in enumerate(slews):
-        for column, load in enumerate(loads):
-            assert bilinear(slews, loads, values, slew, load) == pytest.approx(values[row, column])
-
-    # middle of the last slew interval and of the load interval: (3 + 5 + 4 + 9) / 4
-    assert bilinear(slews, loads, values, 1.0, 0.006) == pytest.approx(5.25)
-
-    # a quarter into the first slew interval, at the least load: 1 + 0.25 * 2
-    assert bilinear(slews, loads, values, 0.2, 0.001) == pytest.approx(1.5)
-    for slew, load in ((0.05, 0.006), (1.6, 0.006), (1.0, 0.0), (1.0, 0.02), (float("nan"), 0.006)):
-        with pytest.raises(ValueError):
-            bilinear(slews, loads, values, slew, load)
-
-
 # 6. fa_2 SUM senses from A
 
 def sense_run(when, deck, folder, vdd):
@@ -760,8 +709,8 @@ def test_fa_2_sum_senses_from_a(tmp_path, kit):
     library = read_library()
     vdd = header(library)[0]
     cell = group(library, "cell", "sky130_fd_sc_hd__fa_2")
-    groups = [timing for timing in group(cell, "pin", "SUM").get_groups("timing") if text(timing["related_pin"]) == "A"]
-    senses = {text(timing["when"]): text(timing["timing_sense"]) for timing in groups}
+    groups = [timing for timing in group(cell, "pin", "SUM").timing if timing.related_pin == "A"]
+    senses = {timing.when: timing.timing_sense for timing in groups}
     print(f"fa_2 A to SUM groups: {senses}", flush=True)
     assert set(senses.values()) == {"positive_unate", "negative_unate"}, "expected a positive and a negative group"
 

@@ -1,6 +1,13 @@
 /* Receiver tables of one made-up cell for the reader tests */
 library ("receiver_case") {
     capacitive_load_unit(1, "pf");
+    lu_table_template ("receiver_1_3") {
+        variable_1 : "input_net_transition";
+    }
+    lu_table_template ("receiver_1_3_3") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+    }
     cell ("receiver_case__inv") {
         pin ("A") {
             capacitance : 0.002;

@@ -1,0 +1,412 @@
+"""Liberty reader"""
+
+import gzip
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+from liberty.types import EscapedString
+from scipy.interpolate import RegularGridInterpolator
+
+# template variables of each axis role
+ROLES = {
+    "slew": ("input_net_transition", "input_transition_time"),
+    "load": ("total_output_net_capacitance",),
+    "time": ("time",),
+}
+CURRENT_KINDS = ("output_current_rise", "output_current_fall")
+
+# tables of a timing group, read even where their values are missing
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint",
+                 "fall_constraint", *(f"receiver_capacitance{window}_{edge}" for window in (1, 2)
+                                      for edge in ("rise", "fall")))
+UNITS = {
+    "time": "time_unit",
+    "voltage": "voltage_unit",
+    "current": "current_unit",
+    "capacitance": "capacitive_load_unit",
+    "resistance": "pulling_resistance_unit",
+    "leakage_power": "leakage_power_unit",
+}
+PIN_NUMBERS = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance", "max_transition")
+
+
+class LibertyError(Exception):
+    pass
+
+
+@dataclass
+class Template:
+    kind: str
+    name: str
+    variables: tuple
+    indexes: dict = field(default_factory=dict)
+
+
+@dataclass
+class Table:
+    """One table: an index for each template variable and values shaped to fit them."""
+
+    name: str
+    variables: tuple
+    indexes: tuple
+    values: np.ndarray
+    template: str = ""
+
+    def axis(self, role):
+        """Position of the axis that a role's variable indexes, or None."""
+        found = [position for position, variable in enumerate(self.variables) if variable in ROLES[role]]
+        if len(found) > 1:
+            raise LibertyError(f"{self.name}: two {role} axes")
+        return found[0] if found else None
+
+    def index(self, role):
+        """Index of a role's axis, empty where the table has none."""
+        position = self.axis(role)
+        return np.array([]) if position is None else self.indexes[position]
+
+    @property
+    def slews(self):
+        return self.index("slew")
+
+    @property
+    def loads(self):
+        return self.index("load")
+
+    def at(self, **point):
+        """Value at a point given by role, linear between index points on every axis."""
+        coordinates = [None] * len(self.indexes)
+        for role, value in point.items():
+            position = self.axis(role)
+            if position is None:
+                raise LibertyError(f"{self.name}: no {role} axis")
+            coordinates[position] = value
+        if any(value is None for value in coordinates):
+            raise LibertyError(f"{self.name}: a point needs a value on each axis of {', '.join(self.variables)}")
+        if not all(np.isfinite(coordinates)):
+            raise LibertyError(f"{self.name}: the point {point} is not a number")
+        interpolator = RegularGridInterpolator(self.indexes, self.values, method="linear", bounds_error=True)
+        try:
+            return float(interpolator(coordinates)[0])
+        except ValueError as error:
+            raise LibertyError(f"{self.name}: the point {point} lies outside the table") from error
+
+
+@dataclass
+class Vector:
+    """One output_current vector: a slew, a load and the current over time."""
+
+    slew: float
+    load: float
+    reference_time: float
+    times: np.ndarray
+    currents: np.ndarray
+
+
+@dataclass
+class TimingGroup:
+    related_pin: str
+    timing_type: str
+    timing_sense: str
+    when: str
+    attributes: dict
+    tables: dict = field(default_factory=dict)
+    currents: dict = field(default_factory=dict)
+
+
+@dataclass
+class Receiver:
+    """A pin's receiver_capacitance group, its 1-D tables by kind."""
+
+    when: str
+    tables: dict = field(default_factory=dict)
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    attributes: dict
+    capacitance: float = None
+    rise_capacitance: float = None
+    fall_capacitance: float = None
+    max_capacitance: float = None
+    max_transition: float = None
+    timing: list = field(default_factory=list)
+    receivers: list = field(default_factory=list)
+
+
+@dataclass
+class Cell:
+    name: str
+    attributes: dict
+    pins: dict = field(default_factory=dict)
+
+    def pin(self, name):
+        if name not in self.pins:
+            raise LibertyError(f"{self.name}: no pin {name}")
+        return self.pins[name]
+
+
+@dataclass
+class Library:
+    name: str
+    path: str
+    attributes: dict
+    units: dict
+    default_max_transition: float
+    default_max_capacitance: float
+    templates: dict = field(default_factory=dict)
+    cells: dict = field(default_factory=dict)
+
+    def cell(self, name):
+        if name not in self.cells:
+            raise LibertyError(f"{self.path}: no cell {name}")
+        return self.cells[name]
+
+    def unit(self, kind):
+        """Unit of a quantity as engineers write it, such as ns or fF; empty where the library gives none."""
+        written = self.units.get(kind, "")
+        match = re.fullmatch(r"1\s*([a-zA-Z]+)", written)
+        if not match:
+            return written
+        name = match.group(1)
+        return name[:-1].lower() + "F" if name.lower().endswith("f") and len(name) == 2 else name
+
+    def number(self, name):
+        """A header attribute as a number."""
+        if name not in self.attributes:
+            raise LibertyError(f"{self.path}: no {name}")
+        return number(self.attributes[name], f"{self.path} {name}")
+
+
+# Values
+
+def text(value):
+    """Plain text of a liberty-parser value."""
+    if isinstance(value, list):
+        return ", ".join(text(item) for item in value)
+    if isinstance(value, EscapedString):
+        return str(value.value)
+    return str(value).strip('"')
+
+
+def number(value, where):
+    try:
+        return float(text(value))
+    except (TypeError, ValueError):
+        raise LibertyError(f"{where}: not a number: {text(value)}") from None
+
+
+def rows(value, where):
+    """Numbers of a list attribute, one list for each quoted string."""
+    items = value if isinstance(value, list) else [value]
+    found = []
+    for item in items:
+        words = [word.strip() for word in text(item).replace("\\\n", "").split(",")]
+        try:
+            found.append([float(word) for word in words if word])
+        except ValueError:
+            raise LibertyError(f"{where}: not a list of numbers: {text(item)[:80]!r}") from None
+    if not any(found):
+        raise LibertyError(f"{where}: empty")
+    return found
+
+
+def index_vector(value, where):
+    """A strictly increasing index of finite numbers."""
+    numbers = np.array([number for row in rows(value, where) for number in row])
+    if not np.isfinite(numbers).all():
+        raise LibertyError(f"{where}: not finite")
+    if (np.diff(numbers) <= 0).any():
+        raise LibertyError(f"{where}: does not increase")
+    return numbers
+
+
+def attributes(group):
+    return {attribute.name: attribute.value for attribute in group.attributes}
+
+
+# Groups
+
+def read_template(group, kind):
+    name = text(group.args[0]) if group.args else ""
+    where = f"{kind} {name}"
+    values = attributes(group)
+    variables = []
+    for position in (1, 2, 3):
+        variable = values.get(f"variable_{position}")
+        if variable is not None:
+            variables.append(text(variable))
+    indexes = {position: index_vector(values[f"index_{position + 1}"], f"{where} index_{position + 1}")
+               for position in range(len(variables)) if f"index_{position + 1}" in values}
+    return Template(kind, name, tuple(variables), indexes)
+
+
+def read_table(group, templates, kind, where):
+    """A table with each index its own or, where it gives none, its template's."""
+    name = group.group_name
+    place = f"{where} {name}"
+    values = attributes(group)
+    template_name = text(group.args[0]) if group.args else ""
+    if template_name == "scalar":
+        template = Template(kind, "scalar", ())
+    elif (kind, template_name) in templates:
+        template = templates[(kind, template_name)]
+    else:
+        raise LibertyError(f"{place}: template {template_name!r} is not a {kind} of the library")
+
+    # each axis from the table, else from the template
+    indexes = []
+    for position in range(len(template.variables)):
+        key = f"index_{position + 1}"
+        if key in values:
+            indexes.append(index_vector(values[key], f"{place} {key}"))
+        elif position in template.indexes:
+            indexes.append(template.indexes[position])
+        else:
+            raise LibertyError(f"{place}: no {key} of its own or in template {template_name}")
+    extra = [key for key in values if key.startswith("index_") and int(key[6:] or 0) > len(template.variables)]
+    if extra:
+        raise LibertyError(f"{place}: {', '.join(extra)} beyond the {len(template.variables)} variables "
+                           f"of template {template_name}")
+
+    # values shaped to the indexes
+    if "values" not in values:
+        raise LibertyError(f"{place}: no values")
+    found = rows(values["values"], f"{place} values")
+    shape = tuple(len(index) for index in indexes)
+    flat = [number for row in found for number in row]
+    if len(shape) >= 2:
+        fits = len(found) == math.prod(shape[:-1]) and all(len(row) == shape[-1] for row in found)
+    else:
+        fits = len(flat) == math.prod(shape)
+    if not fits:
+        size = " by ".join(map(str, shape)) or "scalar"
+        raise LibertyError(f"{place}: values do not fit the {size} index")
+    return Table(name, template.variables, tuple(indexes), np.array(flat).reshape(shape), template_name)
+
+
+def read_vector(group, templates, where):
+    """An output_current vector: one slew, one load and a current for each time."""
+    table = read_table(group, templates, "output_current_template", where)
+    place = f"{where} vector"
+    for role in ("slew", "load", "time"):
+        if table.axis(role) is None:
+            raise LibertyError(f"{place}: template {table.template} has no {role} variable")
+    if len(table.slews) != 1 or len(table.loads) != 1:
+        raise LibertyError(f"{place}: a vector needs one slew and one load")
+    reference = attributes(group).get("reference_time")
+    if reference is None:
+        raise LibertyError(f"{place}: no reference_time")
+    return Vector(float(table.slews[0]), float(table.loads[0]), number(reference, f"{place} reference_time"),
+                  table.index("time"), table.values.ravel())
+
+
+def read_timing(group, templates, where):
+    values = attributes(group)
+    timing = TimingGroup(text(values.get("related_pin", "")), text(values.get("timing_type", "combinational")),
+                         text(values.get("timing_sense", "")), text(values.get("when", "")),
+                         {name: text(value) for name, value in values.items()})
+    place = f"{where} timing from {timing.related_pin}"
+    if timing.timing_type != "combinational":
+        place += f" {timing.timing_type}"
+    if timing.when:
+        place += f" when {timing.when}"
+
+    for child in group.groups:
+        name = child.group_name
+        if name in timing.tables or name in timing.currents:
+            raise LibertyError(f"{place}: two {name} groups")
+        if name in CURRENT_KINDS:
+            vectors = [read_vector(vector, templates, f"{place} {name}") for vector in child.get_groups("vector")]
+            if not vectors:
+                raise LibertyError(f"{place}: {name} holds no vector")
+            timing.currents[name] = vectors
+        elif name in TIMING_TABLES or "values" in child:
+            timing.tables[name] = read_table(child, templates, "lu_table_template", place)
+    return timing
+
+
+def read_pin(group, templates, cell):
+    name = text(group.args[0]) if group.args else ""
+    where = f"{cell} {name}"
+    values = attributes(group)
+    pin = Pin(name, text(values.get("direction", "")), {key: text(value) for key, value in values.items()})
+    for key in PIN_NUMBERS:
+        if key in values:
+            setattr(pin, key, number(values[key], f"{where} {key}"))
+    for timing in group.get_groups("timing"):
+        pin.timing.append(read_timing(timing, templates, where))
+    for receiver in group.get_groups("receiver_capacitance"):
+        entry = Receiver(text(attributes(receiver).get("when", "")))
+        for table in receiver.groups:
+            if table.group_name in entry.tables:
+                raise LibertyError(f"{where} receiver_capacitance: two {table.group_name} tables")
+            entry.tables[table.group_name] = read_table(table, templates, "lu_table_template",
+                                                        f"{where} receiver_capacitance")
+        pin.receivers.append(entry)
+    return pin
+
+
+def read_group(library, path):
+    """A parsed library group as a Library."""
+    values = attributes(library)
+    templates = {}
+    for group in library.groups:
+        if group.group_name.endswith("_template"):
+            template = read_template(group, group.group_name)
+            templates[(template.kind, template.name)] = template
+
+    # units as written, such as 1ns or 1ff
+    units = {}
+    for unit, key in UNITS.items():
+        if key in values:
+            value = values[key]
+            units[unit] = "".join(text(item) for item in value) if isinstance(value, list) else text(value)
+    defaults = {key: number(values[key], f"{path} {key}") if key in values else None
+                for key in ("default_max_transition", "default_max_capacitance")}
+
+    result = Library(text(library.args[0]) if library.args else "", str(path),
+                     {key: text(value) for key, value in values.items() if not isinstance(value, list)}, units,
+                     defaults["default_max_transition"], defaults["default_max_capacitance"], templates)
+    for group in library.get_groups("cell"):
+        cell = Cell(text(group.args[0]) if group.args else "", {key: text(value) for key, value in
+                                                                 attributes(group).items()})
+        if cell.name in result.cells:
+            raise LibertyError(f"{path}: two cells {cell.name}")
+        for pin_group in group.get_groups("pin"):
+            pin = read_pin(pin_group, templates, cell.name)
+            if pin.name in cell.pins:
+                raise LibertyError(f"{cell.name}: two pins {pin.name}")
+            cell.pins[pin.name] = pin
+        result.cells[cell.name] = cell
+    return result
+
+
+def parse(text_of_library, path="<text>"):
+    """A Library from Liberty text."""
+    try:
+        library = parse_liberty(text_of_library)
+    except Exception as error:
+        raise LibertyError(f"{path}: does not parse: {error}") from error
+    if library.group_name != "library":
+        raise LibertyError(f"{path}: the top group is {library.group_name}, not library")
+    return read_group(library, path)
+
+
+def read(path):
+    """A Library from a Liberty file, plain or compressed with gzip."""
+    path = Path(path)
+    if not path.exists():
+        raise LibertyError(f"{path}: Liberty file not found")
+    try:
+        with open(path, "rb") as handle:
+            compressed = handle.read(2) == b"\x1f\x8b"
+        content = gzip.open(path, "rt").read() if compressed else path.read_text()
+    except (OSError, EOFError, UnicodeDecodeError) as error:
+        raise LibertyError(f"{path}: cannot be read: {error}") from error
+    return parse(content, path)

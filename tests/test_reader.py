@@ -1,0 +1,216 @@
+"""Liberty reader and table lookup"""
+
+import gzip
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from emrix import reader
+from emrix.reader import LibertyError, Table
+
+CASES = Path(__file__).resolve().parent / "cases"
+LINT = CASES / "lint"
+CCS = CASES / "ccs"
+
+SLEW_LOAD = ("input_net_transition", "total_output_net_capacitance")
+LOAD_SLEW = SLEW_LOAD[::-1]
+
+# indexes of the templates of the template cases
+DELAY_SLEWS = [0.01, 0.5, 1.5]
+DELAY_LOADS = [0.001, 0.1, 0.35]
+RECEIVER_SLEWS = [0.01, 0.6, 1.2]
+
+# float bound of a hand calculation
+EXACT = 1e-12
+
+
+def edited(tmp_path, case, old, new, count=1):
+    """A copy of a case with one text replaced, after checking how often it occurs."""
+    text = case.read_text()
+    assert text.count(old) == count, f"{old!r} occurs {text.count(old)} times in {case.name}"
+    path = tmp_path / case.name
+    path.write_text(text.replace(old, new))
+    return path
+
+
+# Library header
+
+def test_header_units_and_defaults():
+    print("\nreader: femtofarad.lib keeps its units, defaults and indexes as written", flush=True)
+    library = reader.read(LINT / "femtofarad.lib")
+    assert library.name == "femtofarad"
+    assert library.units["capacitance"] == "1ff" and library.units["time"] == "1ps"
+    assert library.unit("capacitance") == "fF" and library.unit("time") == "ps"
+    assert library.default_max_capacitance == 300.0 and library.default_max_transition == 1500.0
+    assert library.number("default_max_capacitance") == 300.0
+
+    pin = library.cell("femtofarad__buf_1").pin("Y")
+    assert pin.max_capacitance == 310.0 and pin.max_transition == 1500.0
+    table = pin.timing[0].tables["receiver_capacitance2_rise"]
+    assert table.loads.tolist() == [1.0, 100.0, 280.0] and table.slews.tolist() == [10.0, 700.0, 1500.0]
+    print(f"  units {library.units}, Y receiver_capacitance2_rise loads {table.loads.tolist()} fF", flush=True)
+
+    print("reader: a library without defaults has none", flush=True)
+    plain = reader.read(LINT / "practical_example.lib")
+    assert plain.default_max_capacitance is None and plain.default_max_transition is None
+    assert plain.unit("capacitance") == "pF" and plain.unit("time") == "ns"
+
+
+# Indexes from templates
+
+def test_tables_take_their_indexes_from_the_template():
+    print("\nreader: 2-D timing tables and 1-D pin receiver tables with no index of their own", flush=True)
+    cell = reader.read(LINT / "template_index.lib").cell("template_index__buf_1")
+    timing = cell.pin("Y").timing[0]
+    assert sorted(timing.tables) == ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
+    for name, table in timing.tables.items():
+        print(f"  {name}: slews {table.slews.tolist()}, loads {table.loads.tolist()}", flush=True)
+        assert table.variables == SLEW_LOAD and table.template == "delay_3_3"
+        assert table.slews.tolist() == DELAY_SLEWS and table.loads.tolist() == DELAY_LOADS
+        assert table.values.shape == (3, 3)
+    assert timing.tables["cell_rise"].values[2, 1] == 0.6
+
+    [receiver] = cell.pin("A").receivers
+    assert sorted(receiver.tables) == sorted(f"receiver_capacitance{window}_{edge}" for window in (1, 2)
+                                             for edge in ("rise", "fall"))
+    for name, table in receiver.tables.items():
+        assert table.slews.tolist() == RECEIVER_SLEWS and len(table.loads) == 0 and table.values.shape == (3,)
+    assert receiver.tables["receiver_capacitance2_rise"].values.tolist() == [0.0022, 0.0023, 0.0024]
+    print(f"  pin receiver tables: slews {RECEIVER_SLEWS}", flush=True)
+
+
+def test_own_index_overrides_one_axis_only():
+    print("\nreader: a table's own index replaces the template's on its axis and keeps the other", flush=True)
+    timing = reader.read(LINT / "override_one_axis.lib").cell("override_one_axis__buf_1").pin("Y").timing[0]
+    rise, fall = timing.tables["cell_rise"], timing.tables["cell_fall"]
+    print(f"  cell_rise: slews {rise.slews.tolist()}, loads {rise.loads.tolist()}", flush=True)
+    assert rise.slews.tolist() == DELAY_SLEWS and rise.loads.tolist() == [0.001, 0.2, 0.28]
+    print(f"  cell_fall: slews {fall.slews.tolist()}, loads {fall.loads.tolist()}", flush=True)
+    assert fall.slews.tolist() == [0.01, 0.6, 1.2] and fall.loads.tolist() == DELAY_LOADS
+    assert timing.tables["rise_transition"].slews.tolist() == DELAY_SLEWS
+
+
+def test_vectors_and_a_time_index_from_the_template(tmp_path):
+    print("\nreader: output_current vectors of good.lib, and an index_3 taken from the template", flush=True)
+    [timing] = reader.read(CCS / "good.lib").cell("case_inv").pin("Y").timing
+    vectors = timing.currents["output_current_rise"]
+    assert [(vector.slew, vector.load) for vector in vectors] == [(0.1, 0.01), (0.5, 0.01), (0.1, 0.05), (0.5, 0.05)]
+    last = vectors[-1]
+    assert last.reference_time == 0.26
+    assert last.times.tolist() == [0.29, 0.4, 0.6, 0.8, 0.99]
+    assert last.currents.tolist() == [0.04, 0.2, 0.25, 0.08, 0.01]
+
+    # the template's index_3 stands in for a vector that gives none
+    path = edited(tmp_path, CCS / "no_index_3.lib", '        variable_3 : "time";\n',
+                  '        variable_3 : "time";\n        index_3("0.06, 0.07, 0.09, 0.12");\n')
+    [vector] = reader.read(path).cell("case_inv").pin("Y").timing[0].currents["output_current_rise"]
+    print(f"  times from the template: {vector.times.tolist()}", flush=True)
+    assert vector.times.tolist() == [0.06, 0.07, 0.09, 0.12]
+
+
+def test_compressed_library_reads_the_same(tmp_path):
+    print("\nreader: a gzip copy of template_index.lib reads the same as the plain file", flush=True)
+    packed = tmp_path / "template_index.lib.gz"
+    with gzip.open(packed, "wt") as handle:
+        handle.write((LINT / "template_index.lib").read_text())
+    plain, compressed = reader.read(LINT / "template_index.lib"), reader.read(packed)
+    first = plain.cell("template_index__buf_1").pin("Y").timing[0].tables["cell_fall"]
+    second = compressed.cell("template_index__buf_1").pin("Y").timing[0].tables["cell_fall"]
+    assert np.array_equal(first.values, second.values) and np.array_equal(first.loads, second.loads)
+
+
+# Missing and garbled input
+
+@pytest.mark.parametrize("case, message", [
+    (LINT / "no_index.lib",
+     "no_index__buf_1 Y timing from A cell_rise: no index_1 of its own or in template delay_2_2"),
+    (LINT / "missing_index.lib",
+     "missing_index__buf_1 Y timing from A cell_rise: no index_2 of its own or in template delay_2_2"),
+    (LINT / "garbled_file.lib", "garbled_file.lib: does not parse"),
+    (LINT / "garbled_index.lib", "garbled_index__buf_1 Y timing from A cell_rise index_2: not a list of numbers"),
+    (LINT / "garbled_limit.lib", "garbled_limit__buf_1 Y max_capacitance: not a number: 0.1O"),
+    (CCS / "no_index_3.lib", "case_inv Y timing from A output_current_rise vector: no index_3 of its own or in "
+                             "template ccs_current"),
+    (CCS / "times_not_increasing.lib", "output_current_rise vector index_3: does not increase"),
+    (CCS / "garbled_reference_time.lib", "reference_time: not a number"),
+    (CASES / "nokit.lib", "nokit.lib: Liberty file not found"),
+    (CASES, "cannot be read"),
+], ids=["no_index", "missing_index", "garbled_file", "garbled_index", "garbled_limit", "no_index_3",
+        "times_not_increasing", "garbled_reference_time", "absent", "folder"])
+def test_refuses_missing_and_garbled_input(case, message):
+    print(f"\nreader: {case.name} fails naming '{message}'", flush=True)
+    with pytest.raises(LibertyError, match=re.escape(message)):
+        reader.read(case)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('values("0.02, 0.31, 0.98", "0.09, 0.38, 1.05", "0.18, 0.47, 1.14")',
+     'values("0.02, 0.31, 0.98", "0.09, 0.38, 1.05")', "cell_fall: values do not fit the 3 by 3 index"),
+    ('index_1("0.01, 0.5, 1.5");\n        index_2', 'index_1("0.01, 1.5, 0.5");\n        index_2',
+     "lu_table_template delay_3_3 index_1: does not increase"),
+    ('cell_rise ("delay_3_3")', 'cell_rise ("delay_4_4")', "template 'delay_4_4' is not a lu_table_template"),
+    ('receiver_capacitance1_rise ("receiver_3") {\n', 'receiver_capacitance1_rise ("receiver_3") {\n'
+     '                    index_2("0.001, 0.1");\n', "index_2 beyond the 1 variables of template receiver_3"),
+    ('receiver_capacitance2_rise ("receiver_3") {', 'receiver_capacitance1_rise ("receiver_3") {',
+     "two receiver_capacitance1_rise tables"),
+], ids=["values", "template_index", "template", "extra_index", "repeated_table"])
+def test_refuses_garbled_tables(tmp_path, old, new, message):
+    print(f"\nreader: template_index.lib edited to fail with '{message}'", flush=True)
+    path = edited(tmp_path, LINT / "template_index.lib", old, new)
+    with pytest.raises(LibertyError, match=re.escape(message)):
+        reader.read(path)
+
+
+# Lookup between index points
+
+def grid(slews, loads, values, variables=SLEW_LOAD):
+    indexes = (np.array(slews), np.array(loads))
+    values = np.array(values)
+    if variables == LOAD_SLEW:
+        indexes, values = indexes[::-1], values.T
+    return Table("cell_rise", variables, indexes, values)
+
+
+# 3 x 2 table whose corners all differ, in ns and pF
+SLEWS, LOADS = [0.1, 0.5, 1.5], [0.001, 0.011]
+VALUES = [[1.0, 2.0], [3.0, 5.0], [4.0, 9.0]]
+
+
+@pytest.mark.parametrize("variables", [SLEW_LOAD, LOAD_SLEW], ids=["slew_first", "load_first"])
+def test_lookup_against_hand_calculation(variables):
+    print(f"\nlookup: {' by '.join(variables)} table of unequal corners against hand calculations", flush=True)
+    table = grid(SLEWS, LOADS, VALUES, variables)
+
+    # grid points return the table values
+    for row, slew in enumerate(SLEWS):
+        for column, load in enumerate(LOADS):
+            assert table.at(slew=slew, load=load) == pytest.approx(VALUES[row][column], rel=EXACT)
+
+    # middle of the last slew interval and of the load interval: (3 + 5 + 4 + 9) / 4
+    assert table.at(slew=1.0, load=0.006) == pytest.approx(5.25, rel=EXACT)
+
+    # a quarter along the first slew interval and three quarters along the loads:
+    # 1 + 0.75 (2 - 1) = 1.75 at slew 0.1, 3 + 0.75 (5 - 3) = 4.5 at slew 0.5
+    expected = 1.75 + 0.25 * (4.5 - 1.75)
+    found = table.at(slew=0.2, load=0.0085)
+    print(f"  slew 0.2 ns, load 0.0085 pF: {found} against {expected}", flush=True)
+    assert found == pytest.approx(expected, rel=EXACT)
+
+    # a point past the table on either axis, or not a number
+    for slew, load in ((0.05, 0.006), (1.6, 0.006), (1.0, 0.0), (1.0, 0.02), (float("nan"), 0.006)):
+        with pytest.raises(LibertyError):
+            table.at(slew=slew, load=load)
+    with pytest.raises(LibertyError, match="needs a value on each axis"):
+        table.at(slew=1.0)
+
+
+def test_lookup_of_a_pin_table():
+    print("\nlookup: a 1-D receiver table a third into its last interval", flush=True)
+    table = Table("receiver_capacitance1_rise", ("input_net_transition",), (np.array(RECEIVER_SLEWS),),
+                  np.array([0.0018, 0.0019, 0.0021]))
+    assert math.isclose(table.at(slew=0.8), 0.0019 + (0.2 / 0.6) * 0.0002, rel_tol=EXACT)
+    with pytest.raises(LibertyError, match="no load axis"):
+        table.at(slew=0.8, load=0.01)
