@@ -10,8 +10,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
+from emrix import reader
 from emrix.cells import CellError, Function
 
 DESIGN = Path("synth/adder4.v")
@@ -39,41 +38,35 @@ class LibraryCell:
     sequential: bool = False
 
 
-def plain(value):
-    """Text of a Liberty value without its quotes."""
-    return str(getattr(value, "value", value)).strip()
-
-
 def read_cells(path):
     """Cells of a Liberty file with their areas, input pins and output functions."""
-    path = Path(path)
-    if not path.is_file():
+    if not Path(path).is_file():
         raise MappingError(f"{path}: library not found")
     try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise MappingError(f"{path}: does not parse as Liberty: {error}") from error
+        library = reader.read(path)
+    except reader.LibertyError as error:
+        raise MappingError(f"{error}") from error
 
     cells = {}
-    for group in library.get_groups("cell"):
-        name = plain(group.args[0])
-        if group["area"] is None:
-            raise MappingError(f"{path}: cell {name} has no area")
-        cell = LibraryCell(name, float(group["area"]), [])
-        cell.sequential = any(group.get_groups(kind) for kind in ("ff", "latch", "statetable"))
-        for pin in group.get_groups("pin"):
-            pin_name = plain(pin.args[0])
-            direction = plain(pin["direction"]) if pin["direction"] is not None else None
+    for group in library.cells.values():
+        if "area" not in group.attributes:
+            raise MappingError(f"{path}: cell {group.name} has no area")
+        try:
+            area = reader.number(group.attributes["area"], f"{path}: cell {group.name} area")
+        except reader.LibertyError as error:
+            raise MappingError(str(error)) from error
+        cell = LibraryCell(group.name, area, [], sequential=group.sequential)
+        for pin in group.pins.values():
             try:
-                if direction == "input":
-                    cell.inputs.append(pin_name)
-                elif direction == "output" and pin["function"] is not None:
-                    cell.functions[pin_name] = Function(plain(pin["function"]))
-                    if pin["three_state"] is not None:
-                        cell.three_state[pin_name] = Function(plain(pin["three_state"]))
+                if pin.direction == "input":
+                    cell.inputs.append(pin.name)
+                elif pin.direction == "output" and "function" in pin.attributes:
+                    cell.functions[pin.name] = Function(pin.attributes["function"])
+                    if "three_state" in pin.attributes:
+                        cell.three_state[pin.name] = Function(pin.attributes["three_state"])
             except CellError as error:
-                raise MappingError(f"{path}: cell {name} pin {pin_name}: {error}") from error
-        cells[name] = cell
+                raise MappingError(f"{path}: cell {group.name} pin {pin.name}: {error}") from error
+        cells[group.name] = cell
     if not cells:
         raise MappingError(f"{path}: holds no cell")
     return cells

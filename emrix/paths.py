@@ -9,9 +9,9 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from liberty.parser import parse_liberty
+import numpy as np
 
-from emrix import decks
+from emrix import decks, reader
 from emrix.cells import check_ports, load_cell
 from emrix.characterize import tool_versions
 from emrix.kit import Kit
@@ -100,41 +100,28 @@ class Library:
         return self.thresholds[f"{name}_{edge}"] * self.vdd
 
 
-def _text(value):
-    return str(value).strip('"')
-
-
 def read_library(path):
     """Header thresholds, pin capacitances and max_capacitance of a written Liberty file."""
-    path = Path(path)
-    if not path.is_file():
-        raise PathError(f"{path}: Liberty file not found")
     try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise PathError(f"{path}: does not parse: {error}") from error
+        library = reader.read(path)
+    except reader.LibertyError as error:
+        raise PathError(str(error)) from error
 
     # header figures, each present and a number
-    header = {}
-    for name in THRESHOLDS + ("nom_voltage", "nom_temperature", "slew_derate_from_library"):
-        try:
-            header[name] = float(_text(library[name]))
-        except (TypeError, ValueError):
-            raise PathError(f"{path}: the header lacks a number for {name}") from None
-    facts = Library(str(path), _text(library.args[0]), header["nom_voltage"], header["nom_temperature"],
+    try:
+        header = {name: library.number(name)
+                  for name in THRESHOLDS + ("nom_voltage", "nom_temperature", "slew_derate_from_library")}
+    except reader.LibertyError as error:
+        raise PathError(f"the header lacks a number: {error}") from error
+    facts = Library(str(path), library.name, header["nom_voltage"], header["nom_temperature"],
                     header["slew_derate_from_library"], {name: header[name] / 100.0 for name in THRESHOLDS})
 
     # pin capacitances and limits
-    for cell in library.get_groups("cell"):
-        for pin in cell.get_groups("pin"):
-            key = (_text(cell.args[0]), _text(pin.args[0]))
+    for cell in library.cells.values():
+        for pin in cell.pins.values():
             for name, table in (("capacitance", facts.capacitance), ("max_capacitance", facts.max_capacitance)):
-                if pin.get(name) is None:
-                    continue
-                try:
-                    table[key] = float(_text(pin[name]))
-                except (TypeError, ValueError):
-                    raise PathError(f"{path}: {key[0]} {key[1]} {name} is not a number") from None
+                if getattr(pin, name) is not None:
+                    table[(cell.name, pin.name)] = getattr(pin, name)
     return facts
 
 
@@ -500,10 +487,9 @@ SDF_IOPATH = re.compile(r"(?:\(COND ([^(]*?)\s*)?\(IOPATH (\S+) (\S+) \(([^)]*)\
 
 def bilinear(slew, load, slews, loads, values):
     """Interpolate a 2 by 2 excerpt of a table, extrapolating past its corners."""
-    x = (slew - slews[0]) / (slews[1] - slews[0])
-    y = (load - loads[0]) / (loads[1] - loads[0])
-    return ((1 - x) * (1 - y) * values[0][0] + (1 - x) * y * values[0][1]
-            + x * (1 - y) * values[1][0] + x * y * values[1][1])
+    table = reader.Table("report_dcalc", ("input_net_transition", "total_output_net_capacitance"),
+                         (np.array(slews, dtype=float), np.array(loads, dtype=float)), np.array(values, dtype=float))
+    return table.at(slew=slew, load=load, extrapolate=True)
 
 
 def dcalc_delays(text):

@@ -76,8 +76,12 @@ class Table:
     def loads(self):
         return self.index("load")
 
-    def at(self, **point):
-        """Value at a point given by role, linear between index points on every axis."""
+    def at(self, extrapolate=False, **point):
+        """Value at a point given by role, linear between index points on every axis.
+
+        A point outside the index is an error, or with extrapolate a linear
+        continuation of the outermost interval.
+        """
         coordinates = [None] * len(self.indexes)
         for role, value in point.items():
             position = self.axis(role)
@@ -88,7 +92,11 @@ class Table:
             raise LibertyError(f"{self.name}: a point needs a value on each axis of {', '.join(self.variables)}")
         if not all(np.isfinite(coordinates)):
             raise LibertyError(f"{self.name}: the point {point} is not a number")
-        interpolator = RegularGridInterpolator(self.indexes, self.values, method="linear", bounds_error=True)
+        try:
+            interpolator = RegularGridInterpolator(self.indexes, self.values, method="linear",
+                                                   bounds_error=not extrapolate, fill_value=None)
+        except ValueError as error:
+            raise LibertyError(f"{self.name}: {error}") from error
         try:
             return float(interpolator(coordinates)[0])
         except ValueError as error:
@@ -144,6 +152,11 @@ class Cell:
     name: str
     attributes: dict
     pins: dict = field(default_factory=dict)
+    groups: tuple = ()
+
+    @property
+    def sequential(self):
+        return any(name in self.groups for name in ("ff", "latch", "ff_bank", "latch_bank", "statetable"))
 
     def pin(self, name):
         if name not in self.pins:
@@ -376,6 +389,7 @@ def read_group(library, path):
     for group in library.get_groups("cell"):
         cell = Cell(text(group.args[0]) if group.args else "", {key: text(value) for key, value in
                                                                  attributes(group).items()})
+        cell.groups = tuple(child.group_name for child in group.groups)
         if cell.name in result.cells:
             raise LibertyError(f"{path}: two cells {cell.name}")
         for pin_group in group.get_groups("pin"):

@@ -2,7 +2,6 @@
 
 import argparse
 import hashlib
-import json
 import sys
 from pathlib import Path
 
@@ -12,9 +11,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 import pandas as pd  # noqa: E402
-from liberty.parser import parse_liberty  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# Import the reader and the shared report parts from this checkout rather than an installed copy
+sys.path.insert(0, str(ROOT))
+from emrix import reader  # noqa: E402
+from emrix.reports import ReportError, read_json, shown, table  # noqa: E402
+
 RUN = Path("build/lib/tt/run.json")
 SIGNOFF_REPORT = Path("build/signoff/emrix/report.json")
 REFERENCE = Path("build/signoff/emrix/models/reference.tt.csv")
@@ -39,53 +43,20 @@ AXIS_PCT = (-100.0, 50.0)
 BIN_PCT = 2.5
 
 
-class ReportError(Exception):
-    pass
-
-
-def shown(path):
-    """A path as the report names it, from the repository root where it lies inside."""
-    path = Path(path)
-    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
-
-
-def read_json(path, keys):
-    """A JSON object that must hold every named key."""
-    if not path.is_file():
-        raise ReportError(f"{shown(path)} not found")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ReportError(f"{shown(path)}: not JSON: {error}") from error
-    if not isinstance(data, dict):
-        raise ReportError(f"{shown(path)}: not a JSON object")
-    missing = [key for key in keys if key not in data]
-    if missing:
-        raise ReportError(f"{shown(path)}: missing {', '.join(missing)}")
-    return data
-
-
 def read_timing_groups(path):
     """Sense of each timing group, keyed by cell, pin, related pin, when and timing type."""
-    if not path.is_file():
-        raise ReportError(f"{shown(path)} not found")
     try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise ReportError(f"{shown(path)}: does not parse as Liberty: {error}") from error
-
-    def plain(value):
-        return "" if value is None else str(getattr(value, "value", value)).strip()
+        library = reader.read(path)
+    except reader.LibertyError as error:
+        raise ReportError(str(error)) from error
 
     groups = {}
-    for cell in library.get_groups("cell"):
-        for pin in cell.get_groups("pin"):
-            for timing in pin.get_groups("timing"):
-                timing_type = plain(timing["timing_type"]) or "combinational"
-                when = plain(timing["when"]).replace(" ", "")
-                for related in plain(timing["related_pin"]).split():
-                    groups[(plain(cell.args[0]), plain(pin.args[0]), related, when, timing_type)] = \
-                        plain(timing["timing_sense"])
+    for cell in library.cells.values():
+        for pin in cell.pins.values():
+            for timing in pin.timing:
+                when = timing.when.replace(" ", "")
+                for related in timing.related_pin.split():
+                    groups[(cell.name, pin.name, related, when, timing.timing_type)] = timing.timing_sense
     if not groups:
         raise ReportError(f"{shown(path)}: holds no timing group")
     return groups
@@ -231,11 +202,6 @@ def signoff_median(signoff):
 
 def percent(value):
     return f"{value:+.1f} %"
-
-
-def table(header, rows):
-    lines = [header, ["---"] * len(header)] + rows
-    return "\n".join("| " + " | ".join(str(cell).replace("|", "\\|") for cell in line) + " |" for line in lines)
 
 
 def report(run_file, signoff_file, reference_file, output):

@@ -1,11 +1,15 @@
 """Report of the timed paths"""
 
 import argparse
-import json
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# Import the shared report parts from this checkout rather than an installed copy
+sys.path.insert(0, str(ROOT))
+from emrix.reports import ReportError, entries, fields, read_json, shown, table  # noqa: E402
+
 CHAINS = ROOT / "chains"
 COMMAND = "python3 -m emrix paths --corner {corner}"
 CHAIN_KEYS = ("chain", "description", "corner", "library", "library_name", "commit", "ngspice", "bound_pct",
@@ -17,41 +21,17 @@ NET_KEYS = ("net", "driver", "receiver", "resistance_ohm", "wire_pf", "total_pf"
 RUN_KEYS = ("corner", "library", "library_name", "commit", "ngspice", "bound_pct")
 
 
-class ReportError(Exception):
-    pass
-
-
-def fields(entry, keys, where):
-    if not isinstance(entry, dict):
-        raise ReportError(f"{where}: not an object")
-    missing = [key for key in keys if key not in entry]
-    if missing:
-        raise ReportError(f"{where}: missing {', '.join(missing)}")
-    return entry
-
-
 def read_chain(path):
+    """One chain's record, with every row and net complete."""
     if not path.is_file():
-        raise ReportError(f"{path.relative_to(ROOT)} not found; run the paths command first")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ReportError(f"{path.relative_to(ROOT)}: not JSON: {error}") from error
-    where = str(path.relative_to(ROOT))
-    fields(data, CHAIN_KEYS, where)
-    for index, row in enumerate(data["rows"]):
-        fields(row, ROW_KEYS, f"{where}: rows[{index}]")
-    for index, net in enumerate(data["nets"]):
-        fields(net, NET_KEYS, f"{where}: nets[{index}]")
+        raise ReportError(f"{shown(path)} not found; run the paths command first")
+    data = read_json(path, CHAIN_KEYS)
+    where = str(shown(path))
+    entries(data, "rows", where, ROW_KEYS)
+    entries(data, "nets", where, NET_KEYS)
     if not data["rows"]:
         raise ReportError(f"{where}: no stage was timed")
     return data
-
-
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return "\n".join(lines)
 
 
 def chain_section(data):

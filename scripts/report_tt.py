@@ -1,14 +1,13 @@
 """Report of the first tt cells"""
 
 import argparse
-import csv
 import hashlib
-import json
 import os
 import re
-import statistics
 import sys
 from pathlib import Path
+
+import pandas
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -34,43 +33,46 @@ CLASSES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew"
 
 
 def read_reference(path):
-    """Relative errors in percent of each cell and table class."""
+    """Relative error in percent of each delay and slew entry, by cell and class, and the count of others."""
     if not (ROOT / path).is_file():
         raise ReportError(f"{path} not found")
-    errors, other = {}, 0
-    with (ROOT / path).open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        missing = [column for column in COLUMNS if column not in (reader.fieldnames or [])]
-        if missing:
-            raise ReportError(f"{path}: missing columns {', '.join(missing)}")
-        for line, row in enumerate(reader, start=2):
-            kind = CLASSES.get(row["table"])
-            if kind is None:
-                other += 1
-                continue
-            try:
-                own, kit = float(row["own_ps"]), float(row["kit_ps"])
-            except (TypeError, ValueError) as error:
-                raise ReportError(f"{path}:{line}: unreadable own_ps or kit_ps") from error
+    try:
+        frame = pandas.read_csv(ROOT / path, dtype=str, keep_default_na=False)
+    except (pandas.errors.ParserError, pandas.errors.EmptyDataError, UnicodeDecodeError) as error:
+        raise ReportError(f"{path}: does not read as csv: {error}") from error
+    missing = [column for column in COLUMNS if column not in frame.columns]
+    if missing:
+        raise ReportError(f"{path}: missing columns {', '.join(missing)}")
 
-            # refuse a kit entry that gives no relative error
-            if kit <= 0:
-                raise ReportError(f"{path}:{line}: kit_ps is {kit}, so no relative error exists")
-            errors.setdefault(row["cell"], {"delay": [], "slew": []})[kind].append(abs(own - kit) / kit * 100)
-    if not errors:
+    # keep delay and slew tables, and count the others
+    frame["kind"] = frame["table"].map(CLASSES)
+    other = int(frame["kind"].isna().sum())
+    frame = frame[frame["kind"].notna()]
+    own = pandas.to_numeric(frame["own_ps"], errors="coerce")
+    kit = pandas.to_numeric(frame["kit_ps"], errors="coerce")
+    unreadable = own.isna() | kit.isna()
+    if unreadable.any():
+        raise ReportError(f"{path}:{int(frame.index[unreadable.to_numpy()][0]) + 2}: unreadable own_ps or kit_ps")
+
+    # refuse a kit entry that gives no relative error
+    if (kit <= 0).any():
+        line = int(frame.index[(kit <= 0).to_numpy()][0]) + 2
+        raise ReportError(f"{path}:{line}: kit_ps is {kit[kit <= 0].iloc[0]}, so no relative error exists")
+    if frame.empty:
         raise ReportError(f"{path}: no delay or slew entries")
-    return errors, other
+    return frame.assign(error_pct=(own - kit).abs() / kit * 100)[["cell", "kind", "error_pct"]], other
 
 
 def full_names(cells, errors):
     """Kit names of the run's cells, each found once in the reference."""
+    present = set(errors["cell"])
     names = {}
     for cell in cells:
-        found = [name for name in errors if name.endswith("__" + cell)]
+        found = [name for name in present if name.endswith("__" + cell)]
         if len(found) != 1:
             raise ReportError(f"{cell} has {len(found)} entries of cells in {REFERENCE}, expected one")
         names[cell] = found[0]
-    extra = sorted(set(errors) - set(names.values()))
+    extra = sorted(present - set(names.values()))
     if extra:
         raise ReportError(f"{REFERENCE} holds cells the run did not make: {', '.join(extra)}")
     return names
@@ -84,6 +86,15 @@ def pending_rows(path):
 
 def percent(value):
     return f"{value:.1f} %"
+
+
+def median_columns(errors):
+    """Count and median error of the delay entries, then of the slew entries."""
+    columns = []
+    for kind in ("delay", "slew"):
+        values = errors.loc[errors["kind"] == kind, "error_pct"]
+        columns += [len(values), percent(values.median())]
+    return columns
 
 
 def report():
@@ -112,17 +123,14 @@ def report():
     names = full_names(run["cells"], errors)
 
     # medians per cell and over all cells
-    rows, every = [], {"delay": [], "slew": []}
-    for cell, name in names.items():
-        entries = errors[name]
+    rows = []
+    for name in names.values():
+        own = errors[errors["cell"] == name]
         for kind in ("delay", "slew"):
-            if not entries[kind]:
+            if not (own["kind"] == kind).any():
                 raise ReportError(f"{REFERENCE}: {name} has no {kind} entries")
-            every[kind] += entries[kind]
-        rows.append([name, len(entries["delay"]), percent(statistics.median(entries["delay"])),
-                     len(entries["slew"]), percent(statistics.median(entries["slew"]))])
-    rows.append(["All cells", len(every["delay"]), percent(statistics.median(every["delay"])),
-                 len(every["slew"]), percent(statistics.median(every["slew"]))])
+        rows.append([name, *median_columns(own)])
+    rows.append(["All cells", *median_columns(errors[errors["cell"].isin(names.values())])])
 
     head = run["commit"]
     version = run["ngspice"]
@@ -275,23 +283,23 @@ KIT_LIBERTY = Path("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025
 
 
 def cell_group(text, name, where):
-    """The named cell of a Liberty text, parsed on its own."""
+    """The named cell of a Liberty text, read with the library's header and templates alone."""
     start, end = cell_span(text, name)
     try:
-        cells = parse_liberty("library (cut) {\n" + text[start:end] + "}\n").get_groups("cell")
-    except Exception as error:
-        raise ReportError(f"{where}: cell {name} does not parse: {error}") from error
-    return cells[0]
+        library = reader.parse(text[:first_cell(text)] + text[start:end] + "}\n", where)
+    except reader.LibertyError as error:
+        raise ReportError(f"{where}: cell {name} does not read: {error}") from error
+    return library.cell(name)
 
 
 def disable_groups(cell, where):
     """three_state_disable groups of a cell by (output, related pin, when)."""
     groups = {}
-    for pin in cell.get_groups("pin"):
-        for timing in pin.get_groups("timing"):
-            if str(timing["timing_type"]).strip('"') != "three_state_disable":
+    for pin in cell.pins.values():
+        for timing in pin.timing:
+            if timing.timing_type != "three_state_disable":
                 continue
-            key = tuple(str(value).strip('"') for value in (pin.args[0], timing["related_pin"], timing["when"] or ""))
+            key = (pin.name, timing.related_pin, timing.when)
             if key in groups:
                 raise ReportError(f"{where}: two disable groups of {key[0]} from {key[1]} when {key[2] or 'always'}")
             groups[key] = timing
@@ -300,23 +308,19 @@ def disable_groups(cell, where):
 
 def load_means(timing, kind, where):
     """Slew index, mean over the loads and spread over the loads of one table, in ns."""
-    tables = timing.get_groups(kind)
-    if len(tables) != 1:
-        raise ReportError(f"{where}: {len(tables)} {kind} tables, expected one")
-    try:
-        slews = tables[0].get_array("index_1")[0]
-        values = tables[0].get_array("values")
-    except Exception as error:
-        raise ReportError(f"{where}: {kind} is not a table of numbers: {error}") from error
-    if values.ndim != 2 or values.shape[0] != len(slews) or not values.size:
-        raise ReportError(f"{where}: {kind} values do not fit a slew by load index")
-    return slews, values.mean(axis=1), values.max(axis=1) - values.min(axis=1)
+    if kind not in timing.tables:
+        raise ReportError(f"{where}: no {kind} table")
+    table = timing.tables[kind]
+    values = table.values
+    if table.axis("slew") != 0 or table.axis("load") != 1 or not values.size:
+        raise ReportError(f"{where}: {kind} is not a slew by load table")
+    return table.slews, values.mean(axis=1), values.max(axis=1) - values.min(axis=1)
 
 
 def disable_rows(written, kit):
     """Each disable table of a written cell beside the kit's, at every slew that both index.
 
-    written and kit are parsed cell groups. A written group is matched with the kit's
+    written and kit are cells that the reader has read. A written group is matched with the kit's
     group of the same output, related pin and when, or else with the kit's group that
     has no when. Returns the rows and the written slews that the kit does not index.
     """
@@ -326,7 +330,7 @@ def disable_rows(written, kit):
         raise ReportError("the written library holds no three_state_disable group")
     rows, unmatched = [], set()
     for (output, related, when), timing in sorted(own_groups.items()):
-        kinds = [kind for kind in DISABLE_KINDS if timing.get_groups(kind)]
+        kinds = [kind for kind in DISABLE_KINDS if kind in timing.tables]
         if not kinds:
             raise ReportError(f"written disable group of {output} when {when or 'always'} holds no delay table")
         match = kit_groups.get((output, related, when)) or kit_groups.get((output, related, ""))

@@ -35,7 +35,8 @@ def disable(when, tables):
 
 
 def library(groups):
-    return ('library (test) {\n  cell ("other") {\n    area : 1;\n  }\n'
+    return ('library (test) {\n  lu_table_template ("del") {\n    variable_1 : input_net_transition;\n'
+            '    variable_2 : total_output_net_capacitance;\n  }\n  cell ("other") {\n    area : 1;\n  }\n'
             f'  cell ("{CELL}") {{\n    pin ("Z") {{\n      direction : output;\n'
             + "".join(groups) + "    }\n  }\n}\n")
 

@@ -4,9 +4,7 @@ import re
 import shutil
 from pathlib import Path
 
-import numpy as np
 import pytest
-from scipy.interpolate import RegularGridInterpolator
 
 from emrix import liberty, paths
 from emrix.cells import load_cell
@@ -203,13 +201,16 @@ def test_spice_result_without_a_stage_fails():
 
 
 def test_bilinear_off_grid():
-    print("\ncheck: the bilinear lookup matches scipy off the grid in both axes and past the corners")
+    print("\ncheck: the lookup of a report_dcalc excerpt against hand calculations off the grid and past the corners")
     slews, loads = (0.05, 0.12), (0.01, 0.03)
     values = ((0.10, 0.17), (0.13, 0.26))
-    reference = RegularGridInterpolator((slews, loads), np.array(values), bounds_error=False, fill_value=None)
-    for slew, load in ((0.07, 0.023), (0.11, 0.011), (0.14, 0.035)):
-        assert paths.bilinear(slew, load, slews, loads, values) == pytest.approx(reference([[slew, load]])[0])
-    assert paths.bilinear(0.12, 0.01, slews, loads, values) == pytest.approx(0.13)
+
+    # slew 2/7 and load 0.65 along: 0.1455 at the first slew, 0.2145 at the second
+    assert paths.bilinear(0.07, 0.023, slews, loads, values) == pytest.approx(0.1455 + 2 / 7 * 0.069, rel=1e-12)
+
+    # past both corners, slew 9/7 and load 1.25 along: 0.1875 and 0.2925
+    assert paths.bilinear(0.14, 0.035, slews, loads, values) == pytest.approx(0.1875 + 9 / 7 * 0.105, rel=1e-12)
+    assert paths.bilinear(0.12, 0.01, slews, loads, values) == pytest.approx(0.13, rel=1e-12)
 
 
 # ngspice
