@@ -12,7 +12,7 @@ You need these tools on the machine.
 |---|---|---|
 | ngspice | 45 | every simulation (the 44.2 that apt offers does not serve) |
 | sky130A kit | in `$PDK_ROOT` | device models, cell netlists, the shipped Liberty headers |
-| Python | 3.11 with numpy, joblib, liberty-parser, pandas, matplotlib and pytest | EMRIX itself, its reports and its tests |
+| Python | 3.11 with numpy, scipy, pandas, joblib, liberty-parser and pytest, and matplotlib for the histograms of one report | EMRIX itself, its reports and its tests |
 | Yosys | 0.69 | mapping a design onto a written library |
 | Icarus Verilog | 13 | simulating the mapped design |
 | signoff | on `PATH` | the project's sign-off checks |
@@ -101,7 +101,18 @@ EMRIX derives the design-rule limits on the in-memory model before it writes any
 
 OpenSTA checks max_capacitance against the whole net, the pin's own capacitance included, so on ebufn_2 Z it flags a net C_Z before the net reaches the last index. That check errs on the safe side, and a net at the written limit stays within every table, as `sta/max_capacitance.tcl` shows.
 
-`python3 -m emrix lint [--strict] FILE...` reads any Liberty file and reports each pin whose limit, or the library default where the pin has none, passes the least largest index of a table kind that uses it, with the kind and the amount. With `--strict` it exits 1 on any finding. `make test` lints the written library this way. `reports/lint_kit.md` gives its findings on the kit's shipped hd and hdll libraries.
+`python3 -m emrix lint [--strict] FILE...` reads any Liberty file, plain or compressed with gzip, and reports each pin whose limit, or the library default where the pin has none, passes the least largest index of a table kind that uses it, with the kind, the amount and the amount as a share of the index. Limits and indexes stay in the library's own units. The findings come largest share first, so that a limit that lets delay calculation run well past a table stands above one rounded up from its index in the last digit. With `--strict` it exits 1 on any finding. A file that does not read, or a table with no index of its own and none in its template, stops lint with exit status 2 and a message that names the cell, pin and table. `make test` lints the written library this way. `reports/lint_kit.md`, written by `python3 scripts/report_lint_kit.py`, gives the findings on the kit's shipped hd and hdll libraries, with the count at or past 1% of the index beside the total.
+
+Lint, the proofs, the timed paths, the mapping, the report scripts and the tests all read Liberty through `emrix/reader.py`. It reads the header, units and defaults, every cell, pin and timing group, and each table as numpy arrays of values and indexes. A table that gives no index of its own on an axis takes its template's, as the Liberty format allows, and a table's own index replaces the template's on its axis alone. Every lookup of a table at a point is linear in each axis through scipy's RegularGridInterpolator.
+
+| Table | Read as |
+|---|---|
+| cell_rise, cell_fall, rise_transition, fall_transition | 2-D, input_net_transition by total_output_net_capacitance in either order |
+| receiver_capacitance1 and receiver_capacitance2 of a timing group | 2-D, as the delay tables |
+| receiver_capacitance1 and receiver_capacitance2 of a pin's receiver_capacitance group | 1-D, input_net_transition |
+| output_current_rise and output_current_fall | one vector for each slew and load, with its reference_time and its current over time |
+
+The written library gives each lu_table_template the indexes of the tables that name it, one template for each distinct set of indexes, and every table its own indexes as well.
 
 ## Timed paths
 
@@ -160,12 +171,11 @@ ABC's Liberty mapping, `abc -liberty`, cannot serve these six cells. These are t
 
 | Library given to ABC | Result |
 |---|---|
-| The written tt library | segmentation fault while ABC reads the file |
-| The kit's Liberty of the same six cells | "ABC failed with status B", a crash of ABC's default mapper `&nf` |
-| The kit's Liberty of the same six cells, mapped with `map` | "Could not match both phases", since no cell is a two-input NAND or AND |
+| The written tt library, or the kit's Liberty of the same six cells | "ABC failed with status B", a crash of ABC's default mapper `&nf` |
+| The same libraries, mapped with `map` | "Could not match both phases", since no cell is a two-input NAND or AND |
 | The kit's Liberty of clkinv_8 and a221oi_1 | "Library with only 2 cell classes cannot be used" |
 
-The first answer comes from the written file, whose lu_table_template groups carry no index_1 or index_2, and stands in `signoff/pending`. The others come from the cell set, since the kit's own Liberty gives them too.
+These answers come from the cell set, since the kit's own Liberty gives them too. ABC's Liberty reader, `yosys-abc -c "read_lib FILE"`, reads the written library, because every lu_table_template in it carries the indexes of its tables. The reader stops with a segmentation fault on templates without indexes. `tests/test_templates.py` reads the written library, the sample and a case of three cells with ABC and with OpenSTA, and shows the fault on the same case with the template indexes taken out.
 
 The gate library works round both limits. Its mapper is `map`, because `&nf` crashes on the gate library too. Beside each cell it holds every two-input gate that the cell forms with its pins tied to two signals, so that `map` finds a NAND2 and a NOR2. The mux2i_1 with A0 and S on one signal and A1 on the other is a NAND2, for instance. After ABC, Yosys replaces each such gate by its cell with the pins tied.
 
