@@ -61,3 +61,6 @@ This table holds every finding of EMRIX design review, first round (sections Ord
    * - F1
      - The three_state_disable tables of hd ebufn_2 timed the fixture of L2 and not the cell. With 100 kOhm to the opposite rail and a 10% move of Z, the delay grew with the load capacitor as about 0.105 R C. Run against that deck, ``tests/test_three_state.py::test_disable_delay_is_flat_in_load`` gave 99.2 ps for A low at slew 0.01 ns and the smallest bare load of 0.5 fF, and 1450.6 ps at the largest of 125.4 fF. The kit's shipped tt table stays near 47 ps over all its loads at that slew. Signoff does not simulate disable arcs, so no check saw it.
      - The disable deck holds Z at the rail opposite its driven level with an ideal source behind a zero-volt probe. The delay runs from TE_B crossing 50% to the point where the current through the probe has fallen to 10% of its steady value before the edge. This criterion was kept because the circuit holds no resistor or capacitor that could set the delay, so no fixture setting exists to choose. A pull fixture timed by a move of Z instead depends on its resistor. The tables keep the kit's slew by load form and come out flat in load, with scalar transitions and no output_current vectors. ``python3 -m emrix characterize --corner tt`` writes 30.0 ps at slew 0.01 ns and 55.1 ps at 1.5 ns for A low. ``tests/test_three_state.py::test_disable_delay_is_flat_in_load`` runs the product's disable deck at the smallest and the largest load of slew 0.01 ns and requires them to agree within 5% or 2 ps, which the 100 kOhm deck misses. ``tests/test_three_state.py::test_disable_points_against_a_stiff_pull`` compares one point of each disable group with a second deck that pulls Z through 100 Ohm and times the drop across the pull back to 10% of its driven value, within 5% or 2 ps. It also requires that twice and half the written value and the other group's value miss. The independent receiver deck holds Z with the same source, covered by ``tests/test_receiver.py::test_three_state_decks`` and the receiver proof of ``python3 -m emrix receivers --corner tt``. The tt report sets each disable group beside the kit's table per slew with the ratio, covered by ``tests/test_disable_report.py``. The kit's criterion is not known, so the ratio is a report and not a gate.
+   * - F2
+     - A Liberty file whose tables give no index_1 or index_2 of their own and take them from their lu_table_template, as the format allows, stopped ``python3 -m emrix lint`` with exit status 2 and "no index_1", although OpenSTA reads it with no warning. Five parts of EMRIX parsed Liberty on their own and none took an index from a template. The written library had the converse gap: its templates carried no index, and ABC's Liberty reader stops with a segmentation fault on such templates.
+     - One reader, ``emrix/reader.py``, reads Liberty for lint, the CCS and receiver proofs, the timed paths, the mapping, the report scripts and the tests. It takes each missing index from the table's template, axis by axis. Covered by ``tests/test_reader.py::test_tables_take_their_indexes_from_the_template`` (a 2-D timing table and a 1-D pin receiver table), ``tests/test_reader.py::test_own_index_overrides_one_axis_only``, ``tests/test_reader.py::test_refuses_missing_and_garbled_input`` (no index anywhere and a garbled file, both must fail) and ``tests/test_reader.py::test_header_units_and_defaults`` (a library in femtofarads). Lint on the same cases, each with a limit just past its index, is covered by ``tests/test_lint.py::test_template_indexes``, ``tests/test_lint.py::test_own_index_overrides_one_axis``, ``tests/test_lint.py::test_library_units_stay`` and ``tests/test_lint.py::test_garbled_library``, and OpenSTA's reading of the cases by ``tests/test_lint.py::test_opensta_reads_the_template_cases``. The writer gives each template the indexes of its tables, one template for each distinct set, covered by ``tests/test_templates.py``, which reads the written library, the sample and a three-cell case with ``yosys-abc`` and OpenSTA and shows the fault on the case with the template indexes taken out.
