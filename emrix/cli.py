@@ -126,8 +126,8 @@ def main(argv=None):
         elif arguments.command == "map":
             from emrix import mapping
             return mapping.command(arguments)
-    except (CellError, ConfigError, KitError, MeasureError, RunError, PlaybackError, ReceiverError, PathError, LibertyError,
-            FileNotFoundError) as error:
+    except (CellError, ConfigError, KitError, MeasureError, RunError, PlaybackError, ReceiverError, PathError,
+            LibertyError, FileNotFoundError) as error:
         print(f"emrix: error: {error}", file=sys.stderr)
         return 1
     except LintError as error:

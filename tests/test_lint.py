@@ -60,7 +60,7 @@ FEMTO_SLEW = 1500.0
 
 EVERY_KIND = ("nldm", "output_current", "receiver_capacitance1", "receiver_capacitance2")
 FINDING_PHRASE = "exceeds the largest index"
-TWO_AXES = re.compile(r'\("receiver_1_\d+_\d+"\) \{$')
+TWO_AXES = re.compile(r'\("receiver_\d+x\d+_\d+"\) \{$')
 RECEIVER_GROUP = re.compile(r"^\s*receiver_capacitance\w* \(", re.MULTILINE)
 
 
