@@ -1,0 +1,107 @@
+"""Lint report of the kit's shipped Liberty"""
+
+import gzip
+import importlib.util
+from pathlib import Path
+
+import pandas
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+REPORT_SCRIPT = ROOT / "scripts" / "report_lint_kit.py"
+CASES = Path(__file__).resolve().parent / "cases" / "lint"
+
+# relative step just across a band edge
+STEP = 1e-9
+
+
+def load_report():
+    spec = importlib.util.spec_from_file_location("report_lint_kit", REPORT_SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+report = load_report()
+
+
+def finding(library, cell, pin, limit, largest, relative, unit="ns"):
+    value = largest * (1 + relative)
+    return {"library": library, "cell": cell, "pin": pin, "limit": limit, "value": value, "source": "pin",
+            "kind": "nldm", "largest": largest, "amount": value - largest, "relative": relative, "unit": unit}
+
+
+def frame(rows):
+    return pandas.DataFrame(rows, columns=report.COLUMNS)
+
+
+def test_bands_at_and_past_each_edge():
+    print(f"\nreport_lint_kit: a share at {report.MATTERS:g} counts as at or past 1%, one just under it does not; "
+          f"a share at {report.ROUNDING:g} leaves the rounding band", flush=True)
+    rows = [
+        finding("a.lib", "c1", "X", "max_transition", 1.5, report.MATTERS),
+        finding("a.lib", "c2", "X", "max_transition", 1.5, report.MATTERS * (1 - STEP)),
+        finding("a.lib", "c3", "X", "max_transition", 1.5, report.ROUNDING),
+        finding("a.lib", "c4", "X", "max_transition", 1.5, report.ROUNDING * (1 - STEP)),
+        finding("a.lib", "c5", "Y", "max_capacitance", 0.3, 2e-7, "pF"),
+    ]
+    for order in (rows, rows[::-1]):
+        bands = {row[0]: row[1:] for row in report.limit_rows(frame(order))}
+        print(f"  {bands}", flush=True)
+        assert bands["max_transition"][:4] == [4, 1, 2, 1]
+        assert bands["max_transition"][4:] == ["1 %", report.share((report.MATTERS * (1 - STEP)
+                                                                     + report.ROUNDING) / 2)]
+        assert bands["max_capacitance"][:4] == [1, 1, 0, 0]
+
+    # a limit with no finding is a row of zeros
+    bands = {row[0]: row[1:] for row in report.limit_rows(frame(rows[:1]))}
+    assert bands["max_capacitance"] == [0, 0, 0, 0, "none", "none"]
+
+
+def test_pins_largest_first_in_either_order():
+    print("\nreport_lint_kit: pins at or past 1% come largest first, each at the library where it passes most",
+          flush=True)
+    rows = [
+        finding("a.lib", "buf_8", "X", "max_transition", 1.5, 4.1),
+        finding("b.lib", "buf_8", "X", "max_transition", 5.0, 9.9),
+        finding("a.lib", "a22oi_1", "Y", "max_transition", 1.5, 0.3),
+        finding("b.lib", "a22oi_1", "Y", "max_transition", 1.5, 0.02),
+        finding("a.lib", "inv_1", "Y", "max_transition", 1.5, 0.005),
+    ]
+    for order in (rows, rows[::-1]):
+        largest, pins = report.pin_rows(frame(order))
+        print(f"  {[(row[0], row[6], row[7], row[8]) for row in largest]}", flush=True)
+        assert pins == 2
+        assert [row[0] for row in largest] == ["buf_8", "a22oi_1"]
+        assert largest[0][4:9] == [f"{5.0 * 10.9:.7g} ns", "5 ns", "990 %", "`b.lib`", 2]
+        assert largest[1][6:9] == ["30 %", "`a.lib`", 2]
+    assert report.pin_rows(frame(rows[-1:])) == ([], 0)
+
+
+def test_lint_one_reads_plain_and_compressed(tmp_path):
+    print("\nreport_lint_kit: lint_one gives the same rows for a plain and a gzip copy of the Practical Example",
+          flush=True)
+    packed = tmp_path / "practical_example.lib.gz"
+    with gzip.open(packed, "wt") as handle:
+        handle.write((CASES / "practical_example.lib").read_text())
+    plain, cells, ccs, _ = report.lint_one(CASES / "practical_example.lib")
+    compressed, *_ = report.lint_one(packed)
+    assert [dict(row, library="") for row in plain] == [dict(row, library="") for row in compressed]
+    assert cells == 1 and ccs > 0 and len(plain) == 1
+    assert plain[0]["relative"] == pytest.approx(0.03 / 0.28, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["no_index.lib", "garbled_file.lib"])
+def test_unreadable_library_fails(name):
+    print(f"\nreport_lint_kit: {name} stops the report", flush=True)
+    with pytest.raises(report.LintError):
+        report.lint_one(CASES / name)
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    print("\nreport_lint_kit: no PDK_ROOT, or a kit root with no shipped Liberty, fails", flush=True)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(report.ReportError, match="PDK_ROOT"):
+        report.kit_root()
+    with pytest.raises(report.ReportError, match="no sky130_fd_sc_hd Liberty"):
+        report.shipped(tmp_path / "nokit")
