@@ -12,8 +12,10 @@ from emrix.cells import check_ports, load_cell
 from emrix.kit import Kit
 from emrix.runs import Runner, child_seconds
 
-CONFIG_KEYS = {"corner", "cells", "kit", "options", "grid", "ccs_left_out"}
+CONFIG_KEYS = {"corner", "cells", "kit", "options", "grid", "ccs_left_out", "name"}
 GRID_KEYS = {"extra_slews", "extra_loads"}
+SAMPLE_KEYS = {"base", "name", "cells"}
+NAME = re.compile(r"^[A-Za-z0-9][A-Za-z0-9_.-]*$")
 
 
 class ConfigError(Exception):
@@ -29,20 +31,53 @@ def tool_versions():
     return version, commit.stdout.strip() if commit.returncode == 0 else "not a git checkout"
 
 
-def load_config(path):
+def _read(path):
     path = Path(path)
     if not path.is_file():
         raise ConfigError(f"configuration {path} not found")
     try:
-        config = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"{path}: {error}") from error
+
+
+def narrow(config, cells):
+    """Keep only the named cells, and the groups left out of CCS that belong to them."""
+    config["cells"] = list(cells)
+    config["ccs_left_out"] = [label for label in config.get("ccs_left_out", []) if label.split("__")[0] in cells]
+    return config
+
+
+def load_config(path):
+    """A run configuration; one that names a base is a sample of the base's cells on its grid."""
+    path = Path(path)
+    config = _read(path)
+    if "base" in config:
+        unknown = set(config) - SAMPLE_KEYS
+        if unknown:
+            raise ConfigError(f"{path}: a configuration with a base sets only {', '.join(sorted(SAMPLE_KEYS))}, "
+                              f"not {sorted(unknown)}")
+        base_path = path.parent / str(config["base"])
+        base = _read(base_path)
+        if "base" in base:
+            raise ConfigError(f"{base_path}: the base of {path} names a base of its own")
+
+        # A sample written into its base's folder would mix with the full library
+        if "name" not in config or config["name"] == base.get("name", base.get("corner")):
+            raise ConfigError(f"{path}: a configuration with a base needs a name of its own")
+        cells = config.get("cells", base.get("cells", []))
+        outside = [cell for cell in cells if cell not in base.get("cells", [])]
+        if outside:
+            raise ConfigError(f"{path}: cells {outside} are not in its base {base_path}")
+        config = narrow({**base, "name": config["name"]}, cells)
     unknown = set(config) - CONFIG_KEYS
     if unknown:
         raise ConfigError(f"{path}: unknown keys {sorted(unknown)}")
     for key in ("corner", "cells"):
         if key not in config:
             raise ConfigError(f"{path}: missing {key}")
+    if "name" in config and not NAME.match(str(config["name"])):
+        raise ConfigError(f"{path}: name {config['name']!r} is not a plain folder name")
     for cell, entry in config.get("grid", {}).items():
         unknown = set(entry) - GRID_KEYS
         if unknown:
@@ -50,18 +85,35 @@ def load_config(path):
     return config
 
 
-def proof_setup(arguments):
-    """Configuration and written library of a proof sub-command."""
-    config = load_config(arguments.config or f"configs/{arguments.corner}.toml")
-    if config["corner"] != arguments.corner:
+def run_name(config):
+    """Name of the written library's folder: the configuration's name, else its corner."""
+    return config.get("name", config["corner"])
+
+
+def library_folder(build, config):
+    return Path(build) / "lib" / run_name(config)
+
+
+def command_config(arguments):
+    """The configuration of a sub-command: --config, else configs/CORNER.toml, narrowed to --cells."""
+    corner = arguments.corner or "tt"
+    config = load_config(arguments.config or f"configs/{corner}.toml")
+    if arguments.corner and config["corner"] != arguments.corner:
         raise ConfigError(f"configuration is for corner {config['corner']}, not {arguments.corner}")
     if arguments.cells:
-        config["cells"] = arguments.cells
+        narrow(config, arguments.cells)
+    return config
+
+
+def proof_setup(arguments):
+    """Configuration and written library of a proof sub-command."""
+    config = command_config(arguments)
     if arguments.lib:
         return config, arguments.lib
-    written = sorted(Path(arguments.build, "lib", config["corner"]).glob("*.lib"))
+    folder = library_folder(arguments.build, config)
+    written = sorted(folder.glob("*.lib"))
     if not written:
-        raise ConfigError(f"no written library in {arguments.build}/lib/{config['corner']}")
+        raise ConfigError(f"no written library in {folder}")
     return config, str(written[0])
 
 
@@ -116,7 +168,7 @@ def characterize(config, build="build", jobs=None, cells_dir="cells", command="e
     models = [model.build_cell(cell, kit, header, grids, arcs, results, capacitance_labels, left_out)
               for cell, grids, arcs, capacitance_labels in plans]
     limits.derive(models)
-    out = Path(build) / "lib" / kit.corner
+    out = library_folder(build, config)
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"{liberty.library_name(header)}.lib"
     path.write_text(liberty.library_text(header, models, command))
@@ -129,6 +181,7 @@ def characterize(config, build="build", jobs=None, cells_dir="cells", command="e
         "commit": commit,
         "ngspice": ngspice,
         "corner": kit.corner,
+        "name": run_name(config),
         "library": str(path),
         "cells": list(config["cells"]),
         "decks": len(deck_texts),

@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from emrix.cells import CellError
-from emrix.characterize import ConfigError, characterize, load_config, proof_setup
+from emrix.characterize import ConfigError, characterize, command_config, proof_setup, run_name
 from emrix.kit import KitError
 from emrix.measure import MeasureError
 from emrix.lint import LintError
@@ -36,7 +36,7 @@ def playback_command(arguments):
     before = child_seconds()
     rows, charges, runner = playback.run(config, library, build=arguments.build, jobs=arguments.jobs)
     core_seconds = child_seconds() - before
-    path = f"{arguments.build}/playback/{config['corner']}/playback.json"
+    path = f"{arguments.build}/playback/{run_name(config)}/playback.json"
     data = playback.write_summary(path, rows, charges, {
         "library": library, "cells": config["cells"], "core_seconds": round(core_seconds, 1),
         "simulated_decks": runner.misses, "cached_decks": runner.hits})
@@ -64,7 +64,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     run = commands.add_parser("characterize", help="characterise the configured cells at one corner")
-    run.add_argument("--corner", default="tt", help="corner name (tt, ss, ff)")
+    run.add_argument("--corner", help="corner name (tt, ss, ff); default the configuration's, else tt")
     run.add_argument("--config", help="run configuration (default configs/CORNER.toml)")
     run.add_argument("--cells", nargs="+", help="characterise only these cells")
     run.add_argument("--jobs", type=int, help="ngspice workers (default: the number of cores)")
@@ -75,9 +75,9 @@ def main(argv=None):
                           ("receivers", "compare the written receiver capacitances with an independent deck "
                                         "at unseen points")):
         proof = commands.add_parser(name, help=summary)
-        proof.add_argument("--corner", default="tt", help="corner name (tt, ss, ff)")
+        proof.add_argument("--corner", help="corner name (tt, ss, ff); default the configuration's, else tt")
         proof.add_argument("--config", help="run configuration (default configs/CORNER.toml)")
-        proof.add_argument("--lib", help="Liberty file (default the library written for the corner)")
+        proof.add_argument("--lib", help="Liberty file (default the library the configuration wrote)")
         proof.add_argument("--cells", nargs="+", help="check only these cells")
         proof.add_argument("--jobs", type=int, help="ngspice workers (default: the number of cores)")
         proof.add_argument("--build", default="build", help="build folder")
@@ -89,15 +89,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "characterize":
-            config = load_config(arguments.config or f"configs/{arguments.corner}.toml")
-            if config["corner"] != arguments.corner:
-                raise ConfigError(f"configuration is for corner {config['corner']}, not {arguments.corner}")
-            if arguments.cells:
-                config["cells"] = arguments.cells
-
-                # keep only the groups left out of CCS that belong to the cells of the run
-                config["ccs_left_out"] = [label for label in config.get("ccs_left_out", [])
-                                          if label.split("__")[0] in arguments.cells]
+            config = command_config(arguments)
             command = "emrix " + " ".join(argv if argv is not None else sys.argv[1:])
             characterize(config, build=arguments.build, jobs=arguments.jobs, command=command)
         elif arguments.command == "playback":

@@ -192,6 +192,10 @@ class Kit:
         if not self.root.is_dir():
             raise KitError(f"kit root {self.root} not found")
 
+        # VDD and temperature come from this file alone, so a corner without it cannot run
+        if not self.shipped_liberty.is_file():
+            raise KitError(f"corner {corner} has no shipped header: {self.shipped_liberty} not found")
+
     @property
     def model_library(self):
         return self.root / "libs.tech" / "combined" / "sky130.lib.spice"

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from emrix.kit import HEADER_ATTRIBUTES, Kit, KitError, read_header
+from emrix.kit import CORNERS, HEADER_ATTRIBUTES, Kit, KitError, read_header
 
 WRITTEN = Path(__file__).resolve().parents[1] / "build" / "lib" / "tt"
 
@@ -147,3 +147,106 @@ def test_unset_pdk_root(monkeypatch):
     print("Kit with PDK_ROOT unset: raises KitError")
     with pytest.raises(KitError, match="PDK_ROOT is not set"):
         Kit("tt")
+
+
+# corner: VDD, temperature and operating_conditions of its shipped header
+CORNER_HEADERS = {
+    "ss": (1.60, 100.0, "ss_100C_1v60"),
+    "ff": (1.95, -40.0, "ff_n40C_1v95"),
+}
+
+
+@pytest.mark.parametrize("corner", sorted(CORNER_HEADERS))
+def test_corner_header(corner):
+    vdd, temperature, name = CORNER_HEADERS[corner]
+    kit = Kit(corner)
+    header = kit.header()
+    print(f"Kit({corner!r}): section {kit.section}, {kit.shipped_liberty.name}: {header.vdd} V, "
+          f"{header.temperature} C")
+    assert kit.section == corner
+    assert kit.shipped_liberty.name == f"sky130_fd_sc_hd__{name}.lib"
+    assert header.vdd == vdd
+    assert header.temperature == temperature
+    assert header.operating_name == name
+    assert header.operating["voltage"] == vdd
+    assert header.operating["temperature"] == temperature
+    assert header.voltage_map["VPWR"] == vdd
+    assert header.thresholds("rise") == {"input": 0.5, "output": 0.5, "slew_first": 0.2, "slew_second": 0.8}
+
+
+@pytest.mark.parametrize("corner", sorted(CORNER_HEADERS))
+def test_corner_deck_takes_header(corner):
+    from emrix import decks
+    from emrix.cells import load_cell
+
+    vdd, temperature, _ = CORNER_HEADERS[corner]
+    kit = Kit(corner)
+    cell = load_cell(Path(__file__).resolve().parents[1] / "cells" / "clkinv_8.toml")
+    (arc,) = cell.timing_arcs()
+    text = decks.arc_deck(arc, cell, kit, kit.header(), decks.Grid([0.1], [0.01]))
+    print(f"{corner} clkinv_8 deck: section, temperature, supplies and the 50% level from the header")
+    assert f'.lib "{kit.model_library}" {corner}\n' in text
+    assert f".temp {temperature:g}\n" in text
+    assert f"vvpwr VPWR 0 {vdd:g}\n" in text
+    assert f"vvpb VPB 0 {vdd:g}\n" in text
+    assert f"val={vdd / 2:g} " in text
+
+
+def kit_tree(folder, corners):
+    """A kit tree that holds the shipped Liberty files of the given corners alone."""
+    shipped = Kit("tt").shipped_liberty.parent
+    lib = folder / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+    lib.mkdir(parents=True)
+    for corner in corners:
+        name = f"sky130_fd_sc_hd__{CORNERS[corner][1]}.lib"
+        (lib / name).symlink_to(shipped / name)
+    return folder
+
+
+def test_corner_missing_from_kit_tree(tmp_path):
+    root = kit_tree(tmp_path / "sky130A", ["tt", "ff"])
+    print("kit tree without the ss Liberty: Kit('ss') raises KitError, tt and ff still read")
+    assert Kit("ff", root=root).header().vdd == 1.95
+    with pytest.raises(KitError, match=r"corner ss has no shipped header: .*sky130_fd_sc_hd__ss_100C_1v60\.lib "
+                                       r"not found"):
+        Kit("ss", root=root)
+
+
+def test_made_up_corner_without_header(monkeypatch):
+    monkeypatch.setitem(CORNERS, "xx", ("tt", "xx_025C_1v80"))
+    print("corner xx mapped to a header the kit does not ship: KitError")
+    with pytest.raises(KitError, match=r"corner xx has no shipped header: .*xx_025C_1v80\.lib not found"):
+        Kit("xx")
+
+
+# name: (configuration text, words the error must hold)
+FAILED_RUNS = {
+    "wrong_kit": ('corner = "ss"\nkit = "nokit"\ncells = ["clkinv_8"]\n', "unknown kit nokit"),
+    "made_up_corner": ('corner = "xx"\ncells = ["clkinv_8"]\n', "unknown corner xx"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(FAILED_RUNS))
+def test_characterize_refuses(tmp_path, capsys, case):
+    from emrix.cli import main
+
+    text, words = FAILED_RUNS[case]
+    path = tmp_path / f"{case}.toml"
+    path.write_text(text)
+    status = main(["characterize", "--config", str(path), "--build", str(tmp_path / "build")])
+    error = capsys.readouterr().err
+    print(f"{case}: characterize exits {status}: {error.strip()}")
+    assert status == 1
+    assert words in error
+    assert not (tmp_path / "build").exists()
+
+
+def test_characterize_unknown_corner_configuration(tmp_path, monkeypatch, capsys):
+    from emrix.cli import main
+
+    monkeypatch.chdir(tmp_path)
+    status = main(["characterize", "--corner", "xx"])
+    error = capsys.readouterr().err
+    print(f"--corner xx: characterize exits {status}: {error.strip()}")
+    assert status == 1
+    assert "configs/xx.toml not found" in error

@@ -1,0 +1,135 @@
+"""Run configuration tests"""
+
+from argparse import Namespace
+from pathlib import Path
+
+import pytest
+
+from emrix.characterize import ConfigError, library_folder, load_config, proof_setup, run_name
+
+ROOT = Path(__file__).resolve().parents[1]
+
+BASE = """corner = "ss"
+cells = ["clkinv_8", "a221oi_1", "ebufn_2"]
+ccs_left_out = ["a221oi_1__C1_Y_A10_A21_B10_B20"]
+
+[grid.clkinv_8]
+extra_slews = [0.45, 1.0]
+"""
+
+SAMPLE = """base = "base.toml"
+name = "ss_sample"
+cells = ["clkinv_8", "ebufn_2"]
+"""
+
+
+def write(folder, name, text):
+    path = folder / name
+    path.write_text(text)
+    return path
+
+
+def arguments(**given):
+    fields = {"corner": None, "config": None, "cells": None, "lib": None, "build": "build"}
+    fields.update(given)
+    return Namespace(**fields)
+
+
+def test_sample_takes_grid_of_base(tmp_path):
+    write(tmp_path, "base.toml", BASE)
+    config = load_config(write(tmp_path, "sample.toml", SAMPLE))
+    print(f"sample: {config['cells']} at {config['corner']}, written as {run_name(config)}")
+    assert config["corner"] == "ss"
+    assert config["cells"] == ["clkinv_8", "ebufn_2"]
+    assert config["grid"]["clkinv_8"]["extra_slews"] == [0.45, 1.0]
+
+    # groups of cells outside the sample leave the list
+    assert config["ccs_left_out"] == []
+    assert run_name(config) == "ss_sample"
+    assert library_folder("build", config) == Path("build/lib/ss_sample")
+
+
+def test_folder_defaults_to_corner(tmp_path):
+    config = load_config(write(tmp_path, "base.toml", BASE))
+    print(f"no name: the library goes to {library_folder('build', config)}")
+    assert library_folder("build", config) == Path("build/lib/ss")
+
+
+def test_shipped_samples_stay_apart():
+    for corner in ("ss", "ff"):
+        full = load_config(ROOT / "configs" / f"{corner}.toml")
+        sample = load_config(ROOT / "configs" / f"{corner}_sample.toml")
+        print(f"{corner}: full run in {run_name(full)}, sample {sample['cells']} in {run_name(sample)}")
+        assert run_name(full) == corner
+        assert run_name(sample) == f"{corner}_sample"
+        assert sample["cells"] == ["clkinv_8", "nor3b_4", "ebufn_2"]
+        assert sample["grid"] == full["grid"]
+        assert sample.get("options") == full.get("options")
+
+
+# name: (sample text, words the message must hold)
+BAD_SAMPLES = {
+    "own_grid": (SAMPLE + "[grid.clkinv_8]\nextra_slews = [0.2]\n", "sets only"),
+    "own_corner": (SAMPLE + 'corner = "ff"\n', "sets only"),
+    "no_name": (SAMPLE.replace('name = "ss_sample"\n', ""), "name of its own"),
+    "name_of_base": (SAMPLE.replace('"ss_sample"', '"ss"'), "name of its own"),
+    "cell_outside": (SAMPLE.replace('"ebufn_2"', '"fa_2"'), "not in its base"),
+    "missing_base": (SAMPLE.replace('"base.toml"', '"absent.toml"'), "absent.toml not found"),
+    "name_with_slash": (SAMPLE.replace('"ss_sample"', '"../ss"'), "not a plain folder name"),
+    "garbled": (SAMPLE.replace('"ebufn_2"]', '"ebufn_2"'), "sample.toml"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BAD_SAMPLES))
+def test_bad_sample(tmp_path, case):
+    text, words = BAD_SAMPLES[case]
+    write(tmp_path, "base.toml", BASE)
+    path = write(tmp_path, "sample.toml", text)
+    print(f"{case}: load_config raises ConfigError with '{words}'")
+    with pytest.raises(ConfigError, match=words.replace(".", r"\.")):
+        load_config(path)
+
+
+def test_base_of_base(tmp_path):
+    write(tmp_path, "first.toml", BASE)
+    write(tmp_path, "base.toml", 'base = "first.toml"\nname = "middle"\n')
+    path = write(tmp_path, "sample.toml", SAMPLE)
+    print("a base that names a base: ConfigError")
+    with pytest.raises(ConfigError, match="names a base of its own"):
+        load_config(path)
+
+
+def test_typed_supply_refused(tmp_path):
+    path = write(tmp_path, "typed.toml", BASE.replace('corner = "ss"\n', 'corner = "ss"\nvdd = 1.6\ntemp = 100\n'))
+    print("VDD and temperature typed into a configuration: ConfigError")
+    with pytest.raises(ConfigError, match="unknown keys"):
+        load_config(path)
+
+
+def test_proof_reads_own_folder(tmp_path):
+    write(tmp_path, "base.toml", BASE)
+    sample = write(tmp_path, "sample.toml", SAMPLE)
+    build = tmp_path / "build"
+    (build / "lib" / "ss").mkdir(parents=True)
+    (build / "lib" / "ss" / "full.lib").write_text("")
+    print("proof_setup: the sample's proofs read build/lib/ss_sample, never build/lib/ss")
+    with pytest.raises(ConfigError, match="no written library in .*ss_sample"):
+        proof_setup(arguments(config=str(sample), build=str(build)))
+
+    (build / "lib" / "ss_sample").mkdir()
+    (build / "lib" / "ss_sample" / "sample.lib").write_text("")
+    config, library = proof_setup(arguments(config=str(sample), build=str(build)))
+    assert Path(library) == build / "lib" / "ss_sample" / "sample.lib"
+    assert config["corner"] == "ss"
+
+    # the full configuration keeps the corner's folder
+    config, library = proof_setup(arguments(config=str(tmp_path / "base.toml"), build=str(build)))
+    assert Path(library) == build / "lib" / "ss" / "full.lib"
+
+
+def test_corner_against_configuration(tmp_path):
+    write(tmp_path, "base.toml", BASE)
+    sample = write(tmp_path, "sample.toml", SAMPLE)
+    print("--corner ff with an ss configuration: ConfigError")
+    with pytest.raises(ConfigError, match="for corner ss, not ff"):
+        proof_setup(arguments(config=str(sample), corner="ff"))
