@@ -1,6 +1,7 @@
 """Characterisation of a library at one corner"""
 
 import json
+import os
 import re
 import subprocess
 import time
@@ -117,6 +118,17 @@ def proof_setup(arguments):
     return config, str(written[0])
 
 
+def write_new(path, text):
+    """Write a file as a new one and move it into place.
+
+    A build folder seeded with hard links shares each file with other checkouts,
+    and writing into the old file would change all of them.
+    """
+    part = path.with_name(path.name + ".part")
+    part.write_text(text)
+    os.replace(part, path)
+
+
 def cell_grid(kit, name, output, config):
     """The kit's index points of a cell output with the configuration's added points."""
     slews, loads = kit.grid(name, output)
@@ -171,7 +183,7 @@ def characterize(config, build="build", jobs=None, cells_dir="cells", command="e
     out = library_folder(build, config)
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"{liberty.library_name(header)}.lib"
-    path.write_text(liberty.library_text(header, models, command))
+    write_new(path, liberty.library_text(header, models, command))
 
     transients = sum(len(result["points"]) for result in results.values())
     knots = [len(vector.times) for cell in models for pin in cell.pins.values() for group in pin.timing
@@ -194,7 +206,7 @@ def characterize(config, build="build", jobs=None, cells_dir="cells", command="e
         "wall_seconds": round(time.time() - started, 1),
         "jobs": runner.jobs,
     }
-    (out / "run.json").write_text(json.dumps(summary, indent=2) + "\n")
+    write_new(out / "run.json", json.dumps(summary, indent=2) + "\n")
     print(f"emrix: wrote {path}: {len(deck_texts)} decks, {transients} points, {len(knots)} vectors of at most "
           f"{summary['largest_knot_count']} points, {summary['core_seconds']} core-seconds of ngspice", flush=True)
     return path, models, summary

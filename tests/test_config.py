@@ -133,3 +133,16 @@ def test_corner_against_configuration(tmp_path):
     print("--corner ff with an ss configuration: ConfigError")
     with pytest.raises(ConfigError, match="for corner ss, not ff"):
         proof_setup(arguments(config=str(sample), corner="ff"))
+
+
+def test_write_leaves_hard_links(tmp_path):
+    from emrix.characterize import write_new
+
+    path = tmp_path / "library.lib"
+    path.write_text("old")
+    (tmp_path / "linked.lib").hardlink_to(path)
+    write_new(path, "new")
+    print("write_new: the written file is new and a hard link to the old one keeps the old text")
+    assert path.read_text() == "new"
+    assert (tmp_path / "linked.lib").read_text() == "old"
+    assert not (tmp_path / "library.lib.part").exists()
