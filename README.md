@@ -12,7 +12,9 @@ You need these tools on the machine.
 |---|---|---|
 | ngspice | 45 | every simulation (the 44.2 that apt offers does not serve) |
 | sky130A kit | in `$PDK_ROOT` | device models, cell netlists, the shipped Liberty headers |
-| Python | 3.11 with numpy, joblib, liberty-parser and pytest | EMRIX itself and its tests |
+| Python | 3.11 with numpy, joblib, liberty-parser, pandas, matplotlib and pytest | EMRIX itself, its reports and its tests |
+| Yosys | 0.69 | mapping a design onto a written library |
+| Icarus Verilog | 13 | simulating the mapped design |
 | signoff | on `PATH` | the project's sign-off checks |
 
 Run these two commands from the root of the repository.
@@ -22,7 +24,7 @@ make characterize
 make test
 ```
 
-The first command installs EMRIX and its Python packages into the `python3` on your `PATH` with `python3 -m pip install -e ".[test]"`, since EMRIX is not on PyPI. It then characterises the tt library with `python3 -m emrix characterize --corner tt`. A full run of the six cells is 56 decks and about 5,700 transients. The run recorded in `reports/tt_first_cells.md` gives its core-seconds. It writes these files.
+The first command installs EMRIX and its Python packages into the `python3` on your `PATH` with `python3 -m pip install -e ".[test]"`, since EMRIX is not on PyPI. It then characterises the tt library with `python3 -m emrix characterize --corner tt`. A full run of the six cells is 56 decks and 7,828 transients. The run recorded in `reports/tt_first_cells.md` gives its core-seconds. It writes these files.
 
 | Path | Content |
 |---|---|
@@ -56,8 +58,10 @@ The three-state buffer needs three things that a plain output does not.
 | Measurement | How EMRIX takes it |
 |---|---|
 | three_state_enable | TE_B falls while Z starts at the rail opposite its driven level, set by `.ic`. With the driver off Z floats between the rails and would never cross its thresholds. |
-| three_state_disable | TE_B rises while a 100 kOhm resistor pulls Z toward the opposite rail. The delay runs to the point where Z has moved 10% of VDD from its driven level. The transition of a released output is a scalar zero. |
+| three_state_disable | TE_B rises while an ideal source behind a zero-volt probe holds Z at the rail opposite its driven level. The delay runs to the point where the current that the driver sends into Z has fallen to 10% of its value before the edge. The load capacitor cannot move Z, so the tables come out flat in load. The transition of a released output is a scalar zero, and the group carries no output_current vectors. |
 | Z capacitance | Charge over swing into Z from a ramp source with TE_B high, in its own deck. |
+
+A disable deck that pulled Z through a resistor and waited for Z to move would time the resistor and the load capacitor, not the cell. The current criterion leaves nothing in the circuit that could set the delay. `tests/test_three_state.py` runs the disable deck at the smallest and the largest load of one slew and requires the two delays to agree, and compares one point of each disable group with a second deck that pulls Z through 100 Ohm and times it by voltage. The independent receiver deck holds Z with the same source, so the receiver proof of TE_B compares like with like. `scripts/report_tt.py` sets each disable group beside the kit's table in `reports/tt_first_cells.md`, per slew, with the ratio. The kit does not say how it times these groups, so that ratio is a report and not a gate.
 
 OpenSTA adds the capacitance of a driver pin to its net, so every load index of Z is written as total_output_net_capacitance, the deck's load capacitor plus the Z capacitance. signoff's arcs check simulates an index as the deck's capacitor and so cannot judge the Z tables. Those items stand in `signoff/pending` under a row whose reason starts with `tool:`, and `tests/test_three_state.py` compares the Z tables with ngspice at the index less the Z capacitance.
 
@@ -99,6 +103,102 @@ OpenSTA checks max_capacitance against the whole net, the pin's own capacitance 
 
 `python3 -m emrix lint [--strict] FILE...` reads any Liberty file and reports each pin whose limit, or the library default where the pin has none, passes the least largest index of a table kind that uses it, with the kind and the amount. With `--strict` it exits 1 on any finding. `make test` lints the written library this way. `reports/lint_kit.md` gives its findings on the kit's shipped hd and hdll libraries.
 
+## Timed paths
+
+A timed path shows that OpenSTA, reading the written library, times a chain of these cells with RC wires as ngspice does at transistor level. Each chain is described in `chains/NAME.toml`. A stage names a cell, the input that carries the edge and the output that passes it on, and ties every other input to 0 or 1, so that each stage propagates one edge. Ties enable the three-state buffer.
+
+| Chain | Stages | Wires |
+|---|---|---|
+| light | clkinv_8, nor3b_4 A, a221oi_1 A1, mux2i_1 A0, fa_2 A to SUM, ebufn_2 A | 5 fF and 25 ohm on every net |
+| heavy | clkinv_8, nor3b_4 C_N, a221oi_1 B1, mux2i_1 S, fa_2 A to COUT, ebufn_2 A | each net's total capacitance at 75% of its driver's max_capacitance, 750 ohm per pF of wire |
+
+The heavy chain stays at 75% because at 80% the rising output of a221oi_1 passes its max_transition of 1.5 ns, and OpenSTA would then extrapolate the tables of the next cell.
+
+Run `python3 -m emrix paths --corner tt`, or `make paths`. For each chain the command writes these files into `build/paths/tt/NAME/`.
+
+| File | Content |
+|---|---|
+| `NAME.v` | the chain in Verilog, its ties written as 1'b0 and 1'b1 |
+| `NAME.spef` | every net as a ladder of R and C sections, pin capacitances left to the library |
+| `deck.sp` | the same chain for ngspice from `emrix/decks/chain.sp`, with the kit's netlist and models, the same ladders, the same port load and the ties as DC sources |
+| `ccs_ceff.sdf`, `dmp_ceff_elmore.sdf` | the SDF that OpenSTA writes under each delay calculator |
+| `sta.log` | the output of `sta/path.tcl` |
+
+It also writes `build/paths/tt/NAME.json` with the arrival of every stage in ngspice, ccs_ceff and dmp_ceff_elmore.
+
+The deck drives the chain input with the ramp that `set_input_transition` stands for in OpenSTA. Its 0 to 100% time is the transition times slew_derate_from_library, divided by the span between the slew thresholds, all read from the written library. Both a rising and a falling launch are timed. An arrival runs from the input's delay threshold to the stage output pin's delay threshold.
+
+`sta/path.tcl` reads the written library, the Verilog and the SPEF, sets the input transition and the port load, and reports both launches under dmp_ceff_elmore and then under ccs_ceff. The written library declares its supply voltage under the name VDD as well as VPWR, because ccs_ceff looks the voltage up under that name and stops without it. These checks stand around the comparison.
+
+| Check | Fails when |
+|---|---|
+| OpenSTA run | OpenSTA prints any warning or error, exits non-zero or stops before its last report |
+| Limits | `report_check_types -max_capacitance -max_slew -violators` lists a pin under ccs_ceff |
+| SDF read back | arrivals with either written SDF read back differ from the calculated ones by more than 0.02 ps |
+| SDF arc | the IOPATH of the second stage differs from report_dcalc, or report_dcalc from a bilinear lookup of the four table values it prints |
+
+The SDF arc is checked under dmp_ceff_elmore only, because report_dcalc of the installed OpenSTA 3.1.0 stops with a segmentation fault under ccs_ceff.
+
+The gate holds every ccs_ceff arrival within 10% of ngspice on both chains, and the command exits 1 when a stage misses it. dmp_ceff_elmore's arrivals stand beside them so that you can see what the CCS vectors change. `reports/paths_tt.md` gives the figures of a run, written by `python3 scripts/report_paths.py`.
+
+## Mapping a design
+
+`python3 -m emrix map LIBRARY...` maps `synth/adder4.v` onto each Liberty file you give, with the cells of that file alone, and checks the mapped netlist against the design. The design is a four-bit adder with carry in whose sum and carry out are three-state outputs, driven while `oe` is high. `make mapping` maps it onto every library in `build/lib/tt`. The command exits 1 when a library is missing or unreadable, when Yosys fails, when the netlist holds any cell that is not in the library, or when its function differs from the design.
+
+Yosys runs `synth/map.tcl` in these steps.
+
+| Step | What Yosys does |
+|---|---|
+| Elaborate | reads the library's cells as black boxes, turns each `z` assignment into a three-state buffer with `tribuf` and runs its coarse synthesis |
+| Find full adders | restructures the logic into AND, OR and XOR gates with ABC and extracts full adders with `extract_fa` |
+| Map full adders and buffers | maps each full adder onto the library's cell whose outputs are the majority and the XOR of its three inputs, and each three-state buffer onto the cell whose output passes one input under an enable, with an inverter where that enable is active low. Where the library has no full adder, the adders become gates. |
+| Map the gates | maps the remaining gates with ABC's `map` onto a genlib gate library that EMRIX writes from the Liberty functions of the cells with one output |
+
+EMRIX picks the cell of least area where several qualify, and writes the gate library and the techmap rules into `build/map/LIBRARY/`.
+
+ABC's Liberty mapping, `abc -liberty`, cannot serve these six cells. These are the answers of Yosys 0.69 on the adder.
+
+| Library given to ABC | Result |
+|---|---|
+| The written tt library | segmentation fault while ABC reads the file |
+| The kit's Liberty of the same six cells | "ABC failed with status B", a crash of ABC's default mapper `&nf` |
+| The kit's Liberty of the same six cells, mapped with `map` | "Could not match both phases", since no cell is a two-input NAND or AND |
+| The kit's Liberty of clkinv_8 and a221oi_1 | "Library with only 2 cell classes cannot be used" |
+
+The first answer comes from the written file, whose lu_table_template groups carry no index_1 or index_2, and stands in `signoff/pending`. The others come from the cell set, since the kit's own Liberty gives them too.
+
+The gate library works round both limits. Its mapper is `map`, because `&nf` crashes on the gate library too. Beside each cell it holds every two-input gate that the cell forms with its pins tied to two signals, so that `map` finds a NAND2 and a NOR2. The mux2i_1 with A0 and S on one signal and A1 on the other is a NAND2, for instance. After ABC, Yosys replaces each such gate by its cell with the pins tied.
+
+The check has two parts. The mapped netlist must hold cells of the library alone, so a generic gate such as `$_AND_` or `$_NOT_` fails it. Icarus Verilog then drives every input vector into the design and into the netlist, and compares every output bit in four-valued logic, so a released output must be `z` in both. The cell models come from the same Liberty file through Yosys's `read_liberty`, which builds each cell from its `function` and `three_state` attributes.
+
+These are the results of `make mapping` on the tt library that commit 8e45311 wrote.
+
+| Result on the tt library | Value |
+|---|---|
+| Cells | 4 fa_2, 5 ebufn_2, 1 clkinv_8 |
+| Input vectors simulated | 1024, all matching |
+| Time | about 8 s, most of it spent reading the 4 MB Liberty file |
+
+It writes these files into `build/map/LIBRARY/`.
+
+| File | Content |
+|---|---|
+| `adder4_mapped.v` | the mapped netlist |
+| `map.json` | the library, the cell counts, the area, the vectors simulated and the time |
+| `cells.genlib`, `cells_map.v`, `tied_map.v` | the gate library and the techmap rules written from the Liberty functions |
+| `models.v`, `bench.v`, `yosys.log`, `vvp.log` | the cell models, the bench and the logs of the check |
+
+## Error against the kit
+
+`python3 scripts/report_kit_error.py` writes `reports/kit_error_tt.md` with histograms of the delay and slew error of the tt library against the kit's tables, one for each arc class. It reads every compared table entry from signoff's `build/signoff/emrix/models/reference.tt.csv` and the class of each arc from the timing groups of the written library. Run `signoff run signoff/emrix.toml` first. The script fails when the csv is missing, lacks a column or names an arc that the library does not hold, and when its own median of all entries differs from signoff's by more than 0.01%.
+
+| Class | Timing groups |
+|---|---|
+| combinational rise | combinational groups of a related pin with one sense for its output, rise tables |
+| combinational fall | the same groups, fall tables |
+| non-unate | combinational groups of a related pin with both senses for its output, such as every input of fa_2 SUM and the S input of mux2i_1 |
+| three-state | three_state_enable and three_state_disable groups |
+
 ## Repository layout
 
 | Folder | Content |
@@ -106,8 +206,12 @@ OpenSTA checks max_capacitance against the whole net, the pin's own capacitance 
 | `emrix/` | the Python package, one module per stage from kit reader to Liberty writer |
 | `emrix/decks/` | ngspice deck templates, one for each kind of run |
 | `cells/` | one description per cell with its pins and Boolean functions |
+| `chains/` | the chains of cells and wires that the timed paths use |
+| `sta/` | OpenSTA scripts |
 | `configs/` | run configurations with the cells of a corner and their added grid points |
 | `signoff/` | the signoff configuration, its limits and the list of open items |
+| `synth/` | the design that is mapped onto each written library and the Yosys script that maps it |
+| `scripts/` | the generators of the reports |
 | `tests/` | unit tests, own test inputs in `tests/cases/` and files from elsewhere in `tests/fixtures/` |
 | `reports/` | written reports on libraries and runs |
 | `doc/` | design documents |
