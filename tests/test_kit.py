@@ -250,3 +250,19 @@ def test_characterize_unknown_corner_configuration(tmp_path, monkeypatch, capsys
     print(f"--corner xx: characterize exits {status}: {error.strip()}")
     assert status == 1
     assert "configs/xx.toml not found" in error
+
+
+def test_characterize_corner_without_header(tmp_path, monkeypatch, capsys):
+    from emrix.cli import main
+
+    kit_tree(tmp_path / "kit" / "sky130A", ["tt", "ff"])
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    build = tmp_path / "build"
+    status = main(["characterize", "--corner", "ss", "--config", str(Path(__file__).resolve().parents[1] / "configs"
+                                                                        / "ss.toml"), "--build", str(build)])
+    error = capsys.readouterr().err
+    print(f"--corner ss on a kit tree without the ss Liberty: characterize exits {status}: {error.strip()}")
+    assert status == 1
+    assert "corner ss has no shipped header" in error
+    assert "sky130_fd_sc_hd__ss_100C_1v60.lib not found" in error
+    assert not build.exists()
