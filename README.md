@@ -199,6 +199,62 @@ It writes these files into `build/map/LIBRARY/`.
 | non-unate | combinational groups of a related pin with both senses for its output, such as every input of fa_2 SUM and the S input of mux2i_1 |
 | three-state | three_state_enable and three_state_disable groups |
 
+## The ss and ff corners
+
+EMRIX characterises the six cells at the kit's slow and fast corners as well as at tt. Each corner takes the model section of its own name from the kit's combined model library, and reads its VDD, temperature, thresholds and operating conditions from the header of the kit's shipped Liberty of that corner. No configuration states VDD or temperature, and EMRIX refuses a configuration that tries.
+
+| Corner | Model section | Shipped header | VDD | Temperature | Configuration | Written library |
+|---|---|---|---|---|---|---|
+| tt | tt | sky130_fd_sc_hd tt_025C_1v80 | 1.80 V | 25 C | `configs/tt.toml` | `build/lib/tt/` |
+| ss | ss | sky130_fd_sc_hd ss_100C_1v60 | 1.60 V | 100 C | `configs/ss.toml` | `build/lib/ss/` |
+| ff | ff | sky130_fd_sc_hd ff_n40C_1v95 | 1.95 V | -40 C | `configs/ff.toml` | `build/lib/ff/` |
+
+You characterise, prove and sign off a corner with the commands of tt and the corner's name.
+
+```
+python3 -m emrix characterize --corner ss
+python3 -m emrix playback --corner ss
+python3 -m emrix receivers --corner ss
+python3 -m emrix lint --strict build/lib/ss/*.lib
+signoff run signoff/emrix_corners_full.toml
+```
+
+Each library carries every table kind of the tt library, with its limits derived the same way. When the kit ships no Liberty for a corner, `characterize` stops before any simulation with an error that names the missing file.
+
+The grid of each corner starts from the kit's own index at that corner. The load index differs from tt's at both corners, and at ss the slew index reaches 5 ns. Each configuration adds the points of the tt grid at the matching places of its own index, and splits further intervals at their geometric middles where playback or the receiver proof missed between the points.
+
+| Corner | Slew points added to every cell | Why |
+|---|---|---|
+| ss | 0.45, 1.0, 2.98 and 3.86 ns | 2.98 ns is the geometric middle of the last interval, and with it alone playback missed by up to 5.4% between 2.98 and 5 ns |
+| ff | 0.45, 1.0 and 1.22 ns | the last interval of the tt index split once more |
+
+At the slowest slews of both corners, the falling delay and receiver_capacitance2 of nor3b_4, a221oi_1 and mux2i_1 bend in load, because the output starts to fall before the input has passed its midpoint. There, bilinear interpolation of the NLDM and receiver tables is as far from a direct run as the played-back vectors, so the configurations split those load intervals too. Each configuration names the points and the misses behind them.
+
+A few timing groups are written without output_current vectors. Each stands in `signoff/pending` under `release1:corner:ss:ccs` or `release1:corner:ff:ccs` with its reason and figures, and keeps its NLDM and receiver tables.
+
+| Corner | Groups | Reason |
+|---|---|---|
+| ss | one of nor3b_4 and five of a221oi_1 | at the slowest slews and lightest loads the load current needs more than the 40 points that a vector may hold |
+| ss | fa_2 B to COUT with A high | one run stops a few microvolts past its settle level, earlier than the vector's window needs |
+| ff | fa_2 A and B to SUM, one group each | playback misses the rise transition by 2.2 and 3.4 ps at slews above 1.22 ns, while the NLDM tables hold there |
+
+### The corner sample
+
+signoff judges every cell of a configuration at each of its corners. CI therefore runs the slow and fast corners on a sample of three cells, with a signoff configuration of its own, `signoff/emrix_corners.toml`.
+
+| Cell | What it covers |
+|---|---|
+| sky130_fd_sc_hd__clkinv_8 | the strongest driver and the largest load index |
+| sky130_fd_sc_hd__nor3b_4 | a stack of three devices and an inverted input |
+| sky130_fd_sc_hd__ebufn_2 | the three-state output with its enable and disable groups |
+
+`configs/ss_sample.toml` and `configs/ff_sample.toml` name the full configuration of their corner as a base and take its grid, so that a sample's tables are those of the full run. Each sample writes into a folder of its own, `build/lib/ss_sample/` and `build/lib/ff_sample/`, so that it never mixes with a full library.
+
+`make corners` characterises both samples, runs playback, the receiver proof and the strict lint on each, and then runs `signoff run signoff/emrix_corners.toml` in full. It fails unless the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN, and prints the core-seconds of each step. `make test` runs it after the tt signoff. `make corners JOBS=3` limits the ngspice workers to three.
+
+
+`python3 scripts/report_corners.py` writes `reports/corners.md`. It sets the three corners side by side, with the kit median error that signoff gives, the proofs, the characterisation core-seconds and the limits of every pin. It reads the full runs of the three corners, their proofs, and the reports of `signoff run signoff/emrix.toml` and `signoff run signoff/emrix_corners_full.toml`, and fails when any of them is missing, unreadable, or made from another library.
+
 ## Repository layout
 
 | Folder | Content |
