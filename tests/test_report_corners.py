@@ -63,12 +63,14 @@ LIBRARY = """library ("emrix_case__{name}") {{
 }}
 """
 
-# Four delay entries of |error| 10, 20, 30 and 50 %, two slew entries of 4 and 8 %, one other table
+# Five delay entries of |error| 10, 20, 30, 50 and 60 %, the last of a negative kit delay, two slew
+# entries of 4 and 8 %, one other table
 REFERENCE = """cell,arc,timing_type,table,index,own_ps,kit_ps
 sky130_fd_sc_hd__clkinv_8,A-Y,combinational,cell_rise,0 0,110,100
 sky130_fd_sc_hd__clkinv_8,A-Y,combinational,cell_rise,0 1,160,200
 sky130_fd_sc_hd__clkinv_8,A-Y,combinational,cell_fall,0 0,130,100
 sky130_fd_sc_hd__clkinv_8,A-Y,combinational,cell_fall,1 0,150,100
+sky130_fd_sc_hd__clkinv_8,A-Y,combinational,cell_fall,1 1,-4,-10
 sky130_fd_sc_hd__clkinv_8,A-Y,combinational,rise_transition,0 0,104,100
 sky130_fd_sc_hd__clkinv_8,A-Y,combinational,fall_transition,0 0,92,100
 sky130_fd_sc_hd__clkinv_8,A-Y,combinational,rise_power,0 0,1,100
@@ -94,8 +96,10 @@ def project(root):
             "transients": 100, "simulated_decks": 1, "cached_decks": 0, "core_seconds": 12.4,
             "wall_seconds": 5.0, "jobs": 3}))
         signoff = SIGNOFF_NAMES[corner]
-        report = reports.setdefault(signoff, {"verdict": "OPEN", "figures": {}, "inputs": {}})
+        report = reports.setdefault(signoff, {"verdict": "OPEN", "figures": {}, "inputs": {},
+                                              "checks": {"reference": {"items": []}}})
         report["figures"][f"kit_median_error_{corner}_plain_pct"] = {"value": 17.5}
+        report["checks"]["reference"]["items"].append({"name": f"{corner}/plain", "status": "pass"})
         report["inputs"][library] = hashlib.sha256(text.encode()).hexdigest()
         write(root / "build" / "signoff" / signoff / "models" / f"reference.{corner}.csv", REFERENCE)
         write(root / "build" / "playback" / corner / "playback.json", json.dumps({"library": library, "summary": {
@@ -126,8 +130,10 @@ def test_report_from_three_corners(tmp_path):
     assert "| ss | ss_100C_1v60 | 1.6 V | 100 C |" in text
     assert "| ff | ff_n40C_1v95 | 1.95 V | -40 C |" in text
 
-    # by hand: delay |errors| 10, 20, 30, 50 give 25.0, slews 4 and 8 give 6.0; the power row is not counted
-    assert "| tt | 6 | 17.5 % | 25.0 % | 6.0 % | 25 % |" in text
+    # by hand: delay |errors| 10, 20, 30, 50 and |-4 + 10| / 10 = 60 give 30.0, slews 4 and 8 give 6.0;
+    # the power row is not counted
+    assert "| tt | 7 | 17.5 % | 30.0 % | 6.0 % | 25 % | pass |" in text
+    assert "misses the bound" not in text
 
     # limits side by side in the corners' order
     assert "| sky130_fd_sc_hd__clkinv_8 | Y | max_capacitance (pF) | 1.38 | 2.82 | 1.77 |" in text
@@ -168,6 +174,17 @@ def change_json(path, change):
     path.write_text(json.dumps(data))
 
 
+def test_missed_median_is_named(tmp_path):
+    root = project(tmp_path)
+    change_json(root / "build/signoff/emrix_corners_full/report.json",
+                lambda data: data["checks"]["reference"]["items"][0].update(status="fail"))
+    print("a corner whose median misses: the report names it")
+    assert run(root) == 0
+    text = (root / "reports" / "corners.md").read_text()
+    assert "| ss | 7 | 17.5 % | 30.0 % | 6.0 % | 25 % | fail |" in text
+    assert "The median of ss misses the bound" in text
+
+
 # name: (change to the project, words the error must hold)
 BROKEN = {
     "missing_run": (lambda root: os.remove(root / "build/lib/ff/run.json"), "build/lib/ff/run.json not found"),
@@ -192,6 +209,9 @@ BROKEN = {
                                              lambda data: data["figures"].update(
                                                  kit_median_error_tt_plain_pct={"value": "17.5"})),
                     "not a number"),
+    "no_reference_item": (lambda root: change_json(root / "build/signoff/emrix/report.json",
+                                                   lambda data: data["checks"]["reference"]["items"].clear()),
+                          "0 reference items tt/plain"),
     "missing_reference": (lambda root: os.remove(root / "build/signoff/emrix_corners_full/models/reference.ff.csv"),
                           "reference.ff.csv not found"),
     "reference_without_column": (lambda root: write(root / "build/signoff/emrix/models/reference.tt.csv",
