@@ -40,7 +40,6 @@ signoff's reference check compares every delay and slew table with the kit's tab
 
 The median of ss misses the bound, so that corner is left out of `signoff/emrix_corners.toml`, which CI runs, and stands in `signoff/pending` with its error. The verdict of a configuration covers all its corners, so a corner that passes shares the verdict of one that misses.
 
-
 ## Proofs
 
 Playback drives the interpolated CCS vectors into unseen points and compares delay and slew with a direct run. The charge proof integrates every vector against its load. The receiver proof compares every written receiver capacitance at unseen points with an independent deck. Each gate is the one of the tt library, and a playback point passes within 5% or 2 ps, whichever is larger, so a worst delay error above 5% can pass on a short delay.
