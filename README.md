@@ -227,7 +227,7 @@ The grid of each corner starts from the kit's own index at that corner. The load
 
 | Corner | Slew points added to every cell | Why |
 |---|---|---|
-| ss | 0.45, 1.0, 2.98 and 3.86 ns | 2.98 ns is the geometric middle of the last interval, and with it alone playback missed by up to 5.4% between 2.98 and 5 ns |
+| ss | 0.45, 1.0, 2.98 and 3.86 ns | 2.98 ns is the geometric middle of the last interval. With it alone, playback missed seven points between 2.98 and 5 ns by up to 38 ps, and with 3.86 ns none |
 | ff | 0.45, 1.0 and 1.22 ns | the last interval of the tt index split once more |
 
 At the slowest slews of both corners, the falling delay and receiver_capacitance2 of nor3b_4, a221oi_1 and mux2i_1 bend in load, because the output starts to fall before the input has passed its midpoint. There, bilinear interpolation of the NLDM and receiver tables is as far from a direct run as the played-back vectors, so the configurations split those load intervals too. Each configuration names the points and the misses behind them.
@@ -265,7 +265,6 @@ These are the core-seconds of each step of `make corners JOBS=3` from an empty c
 | ff_sample playback, 48 points | 40.3 |
 | ff_sample receiver proof, 112 values | 41.7 |
 | signoff of the samples | 6.0 |
-
 
 `signoff/emrix_corners_full.toml` judges the six cells of the full runs at both corners. It keeps the ss library in, so that every run measures the ss error against the kit, and its verdict stays FAIL until ss meets the kit median. `python3 scripts/report_corners.py` writes `reports/corners.md`. It sets the three corners side by side, with the kit median error that signoff gives, the proofs, the characterisation core-seconds and the limits of every pin. It reads the full runs of the three corners, their proofs, and the reports of `signoff run signoff/emrix.toml` and `signoff run signoff/emrix_corners_full.toml`, and fails when any of them is missing, unreadable, or made from another library.
 
