@@ -13,7 +13,7 @@ STEP_RECORDS := build/ci_steps.jsonl
 JOBS ?=
 EMRIX_JOBS := $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: characterize test install library paths mapping step-records
+.PHONY: characterize test install library paths mapping step-records corners
 
 # Install, then characterise the tt library into build/lib/tt
 characterize: install library
@@ -35,9 +35,23 @@ test: step-records library
 	$(STEP) mapping $(PYTHON) -m emrix map build/lib/tt/*.lib
 	$(STEP) signoff signoff run signoff/emrix.toml | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "make: signoff ended without PASS or OPEN"; exit 1; }
+	$(MAKE) corners
 	@if [ -f signoff/pending ]; then echo "Open items in signoff/pending:"; cat signoff/pending; else echo "make: signoff/pending is missing"; exit 1; fi
 	@size=$$(du -sb build | cut -f1); echo "build/ holds $$size bytes"; \
 	if [ "$$size" -gt $(BUILD_LIMIT_BYTES) ]; then echo "make: build/ passes 1 GB"; exit 1; fi
+
+# Characterise the ss and ff samples, prove them, and run signoff on both corners
+corners:
+	$(STEP) characterisation_ss_sample $(PYTHON) -m emrix characterize --config configs/ss_sample.toml $(EMRIX_JOBS)
+	$(STEP) playback_ss_sample $(PYTHON) -m emrix playback --config configs/ss_sample.toml $(EMRIX_JOBS)
+	$(STEP) receivers_ss_sample $(PYTHON) -m emrix receivers --config configs/ss_sample.toml $(EMRIX_JOBS)
+	$(STEP) lint_ss_sample $(PYTHON) -m emrix lint --strict build/lib/ss_sample/*.lib
+	$(STEP) characterisation_ff_sample $(PYTHON) -m emrix characterize --config configs/ff_sample.toml $(EMRIX_JOBS)
+	$(STEP) playback_ff_sample $(PYTHON) -m emrix playback --config configs/ff_sample.toml $(EMRIX_JOBS)
+	$(STEP) receivers_ff_sample $(PYTHON) -m emrix receivers --config configs/ff_sample.toml $(EMRIX_JOBS)
+	$(STEP) lint_ff_sample $(PYTHON) -m emrix lint --strict build/lib/ff_sample/*.lib
+	$(STEP) signoff_corners signoff run signoff/emrix_corners.toml | tee build/signoff_corners.log
+	@tail -n 1 build/signoff_corners.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "make: signoff of the corners ended without PASS or OPEN"; exit 1; }
 
 # Time the chains of chains/ in OpenSTA against ngspice; fails when a stage misses the bound
 paths: library
