@@ -269,8 +269,8 @@ class Cell:
         return self.arcs() + self.three_state_arcs()
 
 
-def load_cell(path):
-    """Read cells/NAME.toml into a Cell."""
+def load_cell(path, supplies=SUPPLY_PORTS):
+    """Read cells/NAME.toml into a Cell; ports other than the kit's supply pins are its pins."""
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
@@ -300,7 +300,7 @@ def load_cell(path):
                 pin.three_state = Function(entry["three_state"])
         cell.pins[name] = pin
 
-    signals = [port for port in cell.ports if port not in SUPPLY_PORTS]
+    signals = [port for port in cell.ports if port not in supplies]
     if sorted(signals) != sorted(cell.pins):
         raise CellError(f"{path}: ports {signals} and pins {sorted(cell.pins)} differ")
     for output in cell.outputs:

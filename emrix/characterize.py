@@ -10,7 +10,7 @@ from pathlib import Path
 
 from emrix import decks, liberty, limits, model
 from emrix.cells import check_ports, load_cell
-from emrix.kit import Kit
+from emrix.kit import Kit, KitError, read_form
 from emrix.runs import Runner, child_seconds
 
 CONFIG_KEYS = {"corner", "cells", "kit", "options", "grid", "ccs_left_out", "name"}
@@ -49,6 +49,17 @@ def narrow(config, cells):
     return config
 
 
+def _with_kit(config, path):
+    """The configuration with its [kit] table read into a whole kit form."""
+    if "kit" not in config:
+        return config
+    try:
+        form = read_form(config["kit"], Path(path).parent)
+    except KitError as error:
+        raise ConfigError(f"{path}: {error}") from error
+    return {**config, "kit": form}
+
+
 def load_config(path):
     """A run configuration; one that names a base is a sample of the base's cells on its grid."""
     path = Path(path)
@@ -62,6 +73,7 @@ def load_config(path):
         base = _read(base_path)
         if "base" in base:
             raise ConfigError(f"{base_path}: the base of {path} names a base of its own")
+        base = _with_kit(base, base_path)
 
         # A sample written into its base's folder would mix with the full library
         if "name" not in config or config["name"] == base.get("name", base.get("corner")):
@@ -71,10 +83,12 @@ def load_config(path):
         if outside:
             raise ConfigError(f"{path}: cells {outside} are not in its base {base_path}")
         config = narrow({**base, "name": config["name"]}, cells)
+    else:
+        config = _with_kit(config, path)
     unknown = set(config) - CONFIG_KEYS
     if unknown:
         raise ConfigError(f"{path}: unknown keys {sorted(unknown)}")
-    for key in ("corner", "cells"):
+    for key in ("corner", "cells", "kit"):
         if key not in config:
             raise ConfigError(f"{path}: missing {key}")
     if "name" in config and not NAME.match(str(config["name"])):
@@ -91,8 +105,18 @@ def run_name(config):
     return config.get("name", config["corner"])
 
 
+def run_folder(config):
+    """Folder of a run under each stage's build folder: the kit's library, then the run's name."""
+    return Path(config["kit"]["library"]) / run_name(config)
+
+
 def library_folder(build, config):
-    return Path(build) / "lib" / run_name(config)
+    return Path(build) / "lib" / run_folder(config)
+
+
+def config_kit(config, build="build"):
+    """The kit of a configuration at its corner."""
+    return Kit(config["corner"], form=config["kit"], build=build)
 
 
 def command_config(arguments):
@@ -140,16 +164,16 @@ def cell_grid(kit, name, output, config):
 
 def characterize(config, build="build", jobs=None, cells_dir="cells", command="emrix characterize"):
     """Run every deck of the configured cells and write one Liberty file."""
-    kit = Kit(config["corner"], name=config.get("kit", "sky130A"))
+    kit = config_kit(config, build)
     header = kit.header()
     options = config.get("options", "")
-    print(f"emrix: {kit.name} corner {kit.corner}, {header.vdd} V, {header.temperature} C, "
+    print(f"emrix: {kit.library} corner {kit.corner}, {header.vdd} V, {header.temperature} C, "
           f"header of {kit.shipped_liberty.name}", flush=True)
 
     # derive arcs and render decks
     plans, deck_texts = [], []
     for name in config["cells"]:
-        cell = load_cell(Path(cells_dir) / f"{name}.toml")
+        cell = load_cell(Path(cells_dir) / f"{name}.toml", kit.supplies)
         check_ports(cell, kit.subckt_ports(name))
         grids = {output: cell_grid(kit, name, output, config) for output in cell.outputs}
         arcs = cell.timing_arcs()
@@ -192,6 +216,7 @@ def characterize(config, build="build", jobs=None, cells_dir="cells", command="e
     summary = {
         "commit": commit,
         "ngspice": ngspice,
+        "library_name": kit.library,
         "corner": kit.corner,
         "name": run_name(config),
         "library": str(path),

@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from emrix.cells import CellError
-from emrix.characterize import ConfigError, characterize, command_config, proof_setup, run_name
+from emrix.characterize import ConfigError, characterize, command_config, proof_setup, run_folder
 from emrix.kit import KitError
 from emrix.measure import MeasureError
 from emrix.paths import PathError, command as paths_command
@@ -37,7 +37,7 @@ def playback_command(arguments):
     before = child_seconds()
     rows, charges, runner = playback.run(config, library, build=arguments.build, jobs=arguments.jobs)
     core_seconds = child_seconds() - before
-    path = f"{arguments.build}/playback/{run_name(config)}/playback.json"
+    path = f"{arguments.build}/playback/{run_folder(config)}/playback.json"
     data = playback.write_summary(path, rows, charges, {
         "library": library, "cells": config["cells"], "core_seconds": round(core_seconds, 1),
         "simulated_decks": runner.misses, "cached_decks": runner.hits})

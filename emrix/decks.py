@@ -79,9 +79,9 @@ def side_sources(side, header):
 def kit_fields(cell, kit, header, options):
     """Fields that every deck of a cell shares: models, netlist, corner and ports."""
     return {
-        "model_library": kit.model_library,
-        "section": kit.section,
-        "netlist": kit.netlist,
+        "models": kit.model_lines(),
+        "netlist": kit.cell_netlist(cell.name),
+        "supplies": kit.supply_lines(number(header.vdd)),
         "temperature": number(header.temperature),
         "seed": SEED,
         "options": options,

@@ -1,20 +1,25 @@
 """Kit and header reader"""
 
+import gzip
 import os
 import re
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-KITS = {"sky130A": "sky130_fd_sc_hd"}
+# Kit files shipped with EMRIX, one per cell library
+KIT_FOLDER = Path(__file__).resolve().parents[1] / "configs" / "kits"
+DEFAULT_KIT = "sky130_fd_sc_hd"
 
-# corner name: model section and shipped header of the same corner
-CORNERS = {
-    "tt": ("tt", "tt_025C_1v80"),
-    "ss": ("ss", "ss_100C_1v60"),
-    "ff": ("ff", "ff_n40C_1v95"),
-}
+KIT_KEYS = {"file", "library", "signoff_kit", "root", "model_library", "osdi", "netlist", "netlist_format",
+            "device_prefix", "lef", "supplies", "corners"}
+REQUIRED_KIT_KEYS = ("library", "signoff_kit", "root", "model_library", "netlist", "netlist_format", "lef",
+                     "supplies", "corners")
+CORNER_KEYS = {"section", "header", "model_library"}
+NETLIST_FORMATS = ("spice", "cdl")
+SUPPLY_ROLES = ("power", "ground")
 
 HEADER_ATTRIBUTES = (
     "time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
@@ -95,12 +100,24 @@ def _header_text(text, path):
     return text[: match.start()] + "\n}\n"
 
 
-def read_header(path):
-    """Read the header attributes of a shipped Liberty file."""
+def liberty_text(path):
+    """Text of a shipped Liberty file, plain or gzipped."""
     path = Path(path)
     if not path.is_file():
         raise KitError(f"{path}: shipped Liberty not found")
-    text = _header_text(path.read_text(errors="replace"), path)
+    try:
+        if path.suffix == ".gz":
+            with gzip.open(path, "rt", errors="replace") as stream:
+                return stream.read()
+        return path.read_text(errors="replace")
+    except (OSError, EOFError) as error:
+        raise KitError(f"{path}: shipped Liberty cannot be read: {error}") from error
+
+
+def read_header(path):
+    """Read the header attributes of a shipped Liberty file."""
+    path = Path(path)
+    text = _header_text(liberty_text(path), path)
     try:
         library = parse_liberty(text)
     except Exception as error:
@@ -171,59 +188,185 @@ def cell_group_text(text, cell):
     raise KitError(f"cell {cell}: group is not closed")
 
 
-class Kit:
-    """Paths of one kit at one corner."""
+def _read_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"kit file {path} not found")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"{path}: {error}") from error
 
-    def __init__(self, corner, name="sky130A", root=None):
-        if name not in KITS:
-            raise KitError(f"unknown kit {name}; this machine has {', '.join(KITS)}")
-        if corner not in CORNERS:
-            raise KitError(f"unknown corner {corner}; known corners are {', '.join(CORNERS)}")
-        if root is None:
-            pdk_root = os.environ.get("PDK_ROOT")
-            if not pdk_root:
-                raise KitError("PDK_ROOT is not set")
-            root = Path(pdk_root) / name
-        self.name = name
-        self.root = Path(root)
+
+def read_form(table, folder="."):
+    """The kit form of a configuration's [kit] table.
+
+    A table that names a kit file takes every key from it; a key given in the
+    table as well replaces the file's value, so a configuration can point the
+    same kit at another root.
+    """
+    if not isinstance(table, dict):
+        raise KitError(f"kit must be a table of kit keys, not {table!r}")
+    form = {}
+    if "file" in table:
+        path = Path(folder) / str(table["file"])
+        form = _read_toml(path)
+        if "file" in form:
+            raise KitError(f"{path}: a kit file names no other kit file")
+        where = str(path)
+    else:
+        where = "kit table"
+    form.update({key: value for key, value in table.items() if key != "file"})
+    check_form(form, where)
+    return form
+
+
+def check_form(form, where):
+    """Refuse unknown and missing keys, unknown netlist formats and supply roles."""
+    unknown = set(form) - KIT_KEYS
+    if unknown:
+        raise KitError(f"{where}: unknown kit keys {sorted(unknown)}")
+    missing = [key for key in REQUIRED_KIT_KEYS if key not in form]
+    if missing:
+        raise KitError(f"{where}: kit lacks {', '.join(missing)}")
+    if form["netlist_format"] not in NETLIST_FORMATS:
+        raise KitError(f"{where}: netlist_format {form['netlist_format']!r} is not one of "
+                       f"{', '.join(NETLIST_FORMATS)}")
+    if form["netlist_format"] == "cdl" and "device_prefix" not in form:
+        raise KitError(f"{where}: a CDL netlist needs device_prefix, the name that turns its device "
+                       "models into the model library's subcircuits")
+    supplies = form["supplies"]
+    if not isinstance(supplies, dict) or not supplies:
+        raise KitError(f"{where}: supplies must name each supply pin with its role")
+    for pin, role in supplies.items():
+        if role not in SUPPLY_ROLES:
+            raise KitError(f"{where}: supply {pin} has role {role!r}, not one of {', '.join(SUPPLY_ROLES)}")
+    corners = form["corners"]
+    if not isinstance(corners, dict) or not corners:
+        raise KitError(f"{where}: corners must hold a table for each corner")
+    for corner, entry in corners.items():
+        unknown = set(entry) - CORNER_KEYS
+        if unknown:
+            raise KitError(f"{where}: corners.{corner}: unknown keys {sorted(unknown)}")
+        for key in ("section", "header"):
+            if key not in entry:
+                raise KitError(f"{where}: corners.{corner} lacks {key}")
+
+
+def kit_form(name):
+    """The kit form of a kit file shipped with EMRIX, by library name."""
+    path = KIT_FOLDER / f"{name}.toml"
+    if not path.is_file():
+        known = sorted(kit.stem for kit in KIT_FOLDER.glob("*.toml"))
+        raise KitError(f"unknown kit {name}; this machine has {', '.join(known)}")
+    return read_form({"file": path.name}, KIT_FOLDER)
+
+
+def expand(value, what):
+    """A path with its $VARIABLES filled in from the environment."""
+    for variable in re.findall(r"\$\{?([A-Za-z_][A-Za-z0-9_]*)\}?", str(value)):
+        if not os.environ.get(variable):
+            raise KitError(f"{what} {value} names {variable}, but {variable} is not set")
+    return os.path.expandvars(str(value))
+
+
+class Kit:
+    """Paths of one kit at one corner.
+
+    Paths of the kit form that are relative lie under its root; a relative root
+    lies under the folder that EMRIX runs from, the project's root.
+    """
+
+    def __init__(self, corner, name=DEFAULT_KIT, root=None, form=None, build="build"):
+        form = dict(kit_form(name) if form is None else form)
+        check_form(form, f"kit {form.get('library', name)}")
+        if root is not None:
+            form["root"] = str(root)
+        if corner not in form["corners"]:
+            raise KitError(f"unknown corner {corner}; known corners of {form['library']} are "
+                           f"{', '.join(form['corners'])}")
+        self.form = form
         self.corner = corner
-        self.library = KITS[name]
-        self.section, self.header_corner = CORNERS[corner]
+        self.library = form["library"]
+        self.name = form["library"]
+        self.signoff_kit = form["signoff_kit"]
+        self.netlist_format = form["netlist_format"]
+        self.supplies = dict(form["supplies"])
+        self.build = Path(build)
+        self.root = Path(os.path.abspath(expand(form["root"], "kit root")))
+        entry = form["corners"][corner]
+        self.section = entry["section"]
         if not self.root.is_dir():
             raise KitError(f"kit root {self.root} not found")
 
         # VDD and temperature come from this file alone, so a corner without it cannot run
         if not self.shipped_liberty.is_file():
             raise KitError(f"corner {corner} has no shipped header: {self.shipped_liberty} not found")
+        self._converted = {}
+
+    def path(self, value, what):
+        """A kit path: absolute or with a variable as it stands, else under the root."""
+        text = expand(value, what)
+        path = Path(text)
+        return path if path.is_absolute() else self.root / path
 
     @property
     def model_library(self):
-        return self.root / "libs.tech" / "combined" / "sky130.lib.spice"
+        entry = self.form["corners"][self.corner]
+        return self.path(entry.get("model_library", self.form["model_library"]), "model library")
+
+    @property
+    def osdi(self):
+        return [self.path(module, "OSDI module") for module in self.form.get("osdi", [])]
 
     @property
     def netlist(self):
-        return self.root / "libs.ref" / self.library / "spice" / f"{self.library}.spice"
+        return self.path(self.form["netlist"], "netlist")
 
     @property
     def shipped_liberty(self):
-        return self.root / "libs.ref" / self.library / "lib" / f"{self.library}__{self.header_corner}.lib"
+        return self.path(self.form["corners"][self.corner]["header"], "shipped header")
+
+    @property
+    def header_corner(self):
+        return self.shipped_liberty.name.removeprefix(f"{self.library}__").split(".")[0]
 
     @property
     def lef(self):
-        return self.root / "libs.ref" / self.library / "lef" / f"{self.library}.lef"
+        return self.path(self.form["lef"], "LEF")
+
+    def model_lines(self):
+        """Deck lines that load the device models, OSDI modules first."""
+        lines = []
+        if self.osdi:
+            lines += [".control"] + [f'pre_osdi "{module}"' for module in self.osdi] + [".endc"]
+        lines.append(f'.lib "{self.model_library}" {self.section}')
+        return "\n".join(lines)
+
+    def supply_lines(self, vdd):
+        """One DC source for each supply pin, at VDD for power and 0 for ground."""
+        return "\n".join(f"v{pin.lower()} {pin} 0 {vdd if role == 'power' else '0'}"
+                         for pin, role in self.supplies.items())
 
     def full_name(self, cell):
         return f"{self.library}__{cell}"
+
+    def cell_netlist(self, cell):
+        """The netlist a deck includes for a cell: the kit's SPICE, or the cell converted from CDL."""
+        if self.netlist_format == "spice":
+            return self.netlist
+        if cell not in self._converted:
+            from emrix import cdl
+            self._converted[cell] = cdl.write_cell(self.netlist, self.full_name(cell), self.form["device_prefix"],
+                                                   self.build / "netlists" / self.library)
+        return self._converted[cell]
 
     def header(self):
         return read_header(self.shipped_liberty)
 
     def shipped_cell_text(self):
         if not hasattr(self, "_shipped_text"):
-            path = self.shipped_liberty
-            if not path.is_file():
-                raise KitError(f"{path}: shipped Liberty not found")
-            self._shipped_text = path.read_text(errors="replace")
+            self._shipped_text = liberty_text(self.shipped_liberty)
         return self._shipped_text
 
     def grid(self, cell, output):
@@ -262,7 +405,7 @@ class Kit:
     def subckt_ports(self, cell):
         """Port names of the cell's .subckt line in the kit netlist."""
         name = self.full_name(cell)
-        with open(self.netlist) as netlist:
+        with open(self.netlist, errors="replace") as netlist:
             for line in netlist:
                 words = line.split()
                 if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:

@@ -14,7 +14,7 @@ from liberty.parser import parse_liberty
 from emrix import decks
 from emrix.cells import check_ports, load_cell
 from emrix.characterize import tool_versions
-from emrix.kit import Kit
+from emrix.kit import DEFAULT_KIT, Kit
 from emrix.runs import Runner, child_seconds
 
 CHAINS = Path("chains")
@@ -618,10 +618,10 @@ def time_chain(chain, library, kit, cells, runner, folder, options=""):
     }
 
 
-def written_library(build, corner):
-    written = sorted(Path(build, "lib", corner).glob("*.lib"))
+def written_library(build, corner, library=DEFAULT_KIT):
+    written = sorted(Path(build, "lib", library, corner).glob("*.lib"))
     if not written:
-        raise PathError(f"no written library in {build}/lib/{corner}")
+        raise PathError(f"no written library in {build}/lib/{library}/{corner}")
     return written[0]
 
 

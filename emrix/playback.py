@@ -267,7 +267,7 @@ def arc_class(arc, arcs):
 
 def run(config, library, build="build", jobs=None, cells_dir="cells"):
     """Play back every group's vectors at unseen points and check each vector's charge."""
-    kit = Kit(config["corner"], name=config.get("kit", "sky130A"))
+    kit = Kit(config["corner"], form=config["kit"], build=build)
     header = kit.header()
     groups = {(group.cell, group.output, group.related_pin, group.timing_type, group.when): group
               for group in read_vectors(library)}

@@ -11,7 +11,7 @@ from liberty.parser import parse_liberty
 
 from emrix import decks
 from emrix.cells import load_cell
-from emrix.characterize import proof_setup
+from emrix.characterize import proof_setup, run_folder
 from emrix.kit import Kit
 from emrix.playback import PlaybackError, unseen_points
 from emrix.runs import Runner, child_seconds
@@ -226,18 +226,10 @@ def receiver_deck(arc, cell, kit, header, points, own_capacitance=0.0, options="
         ramps.append(decks.number(slew * 1e-9 * header.slew_derate / span))
     fields = {
         "label": arc.label,
-        "model_library": kit.model_library,
-        "section": kit.section,
-        "netlist": kit.netlist,
-        "temperature": decks.number(header.temperature),
-        "seed": decks.SEED,
-        "options": options,
-        "vdd": decks.number(header.vdd),
+        **decks.kit_fields(cell, kit, header, options),
         "related": arc.related_pin,
         "output": arc.output,
         "side_sources": decks.side_sources(arc.side, header),
-        "ports": " ".join(cell.ports),
-        "cell": kit.full_name(cell.name),
         "three_state": three_state_setup(arc, header),
         "start": decks.number(decks.START),
         "count": len(points),
@@ -335,7 +327,7 @@ def run(config, library, build="build", jobs=None, cells_dir="cells"):
 
     Returns the rows, the pin tables that are not the largest of their groups, and the runner.
     """
-    kit = Kit(config["corner"], name=config.get("kit", "sky130A"))
+    kit = Kit(config["corner"], form=config["kit"], build=build)
     header = kit.header()
     options = config.get("options", "")
     groups, pins = read_receivers(library)
@@ -423,7 +415,7 @@ def command(arguments):
     rows, pin_misses, runner = run(config, library, build=arguments.build, jobs=arguments.jobs)
     core_seconds = child_seconds() - before
 
-    path = f"{arguments.build}/receiver/{config['corner']}/receiver.json"
+    path = f"{arguments.build}/receiver/{run_folder(config)}/receiver.json"
     data = write_summary(path, rows, pin_misses, {
         "library": library, "cells": config["cells"], "core_seconds": round(core_seconds, 1),
         "simulated_decks": runner.misses, "cached_decks": runner.hits})

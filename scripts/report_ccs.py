@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from emrix.playback import CHARGE_PCT, ERROR_PCT, ERROR_PS  # noqa: E402
 
-PLAYBACK = Path("build/playback/tt/playback.json")
-RUN = Path("build/lib/tt/run.json")
+PLAYBACK = Path("build/playback/sky130_fd_sc_hd/tt/playback.json")
+RUN = Path("build/lib/sky130_fd_sc_hd/tt/run.json")
 REPORT = Path("reports/ccs_tt.md")
 
 CHARACTERIZE = "python3 -m emrix characterize --corner tt"

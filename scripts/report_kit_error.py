@@ -15,7 +15,7 @@ import pandas as pd  # noqa: E402
 from liberty.parser import parse_liberty  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-RUN = Path("build/lib/tt/run.json")
+RUN = Path("build/lib/sky130_fd_sc_hd/tt/run.json")
 SIGNOFF_REPORT = Path("build/signoff/emrix/report.json")
 REFERENCE = Path("build/signoff/emrix/models/reference.tt.csv")
 REPORT = Path("reports/kit_error_tt.md")

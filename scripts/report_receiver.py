@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from emrix.receiver import ERROR_FF, ERROR_PCT  # noqa: E402
 
-RECEIVER = Path("build/receiver/tt/receiver.json")
-RUN = Path("build/lib/tt/run.json")
+RECEIVER = Path("build/receiver/sky130_fd_sc_hd/tt/receiver.json")
+RUN = Path("build/lib/sky130_fd_sc_hd/tt/run.json")
 REPORT = Path("reports/receiver_tt.md")
 
 CHARACTERIZE = "python3 -m emrix characterize --corner tt"

@@ -13,7 +13,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 ROOT = Path(__file__).resolve().parent.parent
-RUN = Path("build/lib/tt/run.json")
+RUN = Path("build/lib/sky130_fd_sc_hd/tt/run.json")
 SIGNOFF_REPORT = Path("build/signoff/emrix/report.json")
 REFERENCE = Path("build/signoff/emrix/models/reference.tt.csv")
 PENDING = Path("signoff/pending")

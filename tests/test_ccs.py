@@ -602,13 +602,13 @@ def summary_file():
             ],
             "points": 2, "failed": [missed], "vectors": 8, "worst_charge": worst, "charge_failed": [worst],
         },
-        "rows": [missed, kept], "library": "build/lib/tt/case.lib", "cells": ["case_inv"],
+        "rows": [missed, kept], "library": "build/lib/sky130_fd_sc_hd/tt/case.lib", "cells": ["case_inv"],
         "core_seconds": 12.5, "simulated_decks": 2, "cached_decks": 0,
     }
     return data
 
 
-RUN_FILE = {"commit": "0123abc", "ngspice": "ngspice-45", "library": "build/lib/tt/case.lib"}
+RUN_FILE = {"commit": "0123abc", "ngspice": "ngspice-45", "library": "build/lib/sky130_fd_sc_hd/tt/case.lib"}
 
 
 def write_inputs(tmp_path, playback_data, run_data=RUN_FILE):
@@ -667,7 +667,7 @@ def test_report_refuses_missing_and_garbled_inputs(tmp_path, capsys):
     report = load_report()
     garbled = summary_file()
     garbled["summary"]["classes"][0]["delay_worst_pct"] = "7.18x"
-    other = dict(RUN_FILE, library="build/lib/tt/other.lib")
+    other = dict(RUN_FILE, library="build/lib/sky130_fd_sc_hd/tt/other.lib")
     cases = (
         ("no playback.json", None, RUN_FILE, "playback.json not found"),
         ("no run.json", summary_file(), None, "run.json not found"),
@@ -677,7 +677,7 @@ def test_report_refuses_missing_and_garbled_inputs(tmp_path, capsys):
         ("no missed point slew", without(summary_file(), "summary", "failed", 0, "slew"), RUN_FILE,
          "failed[0]: missing slew"),
         ("garbled worst delay", garbled, RUN_FILE, "delay_worst_pct is '7.18x', not a number"),
-        ("another library", summary_file(), other, "played back build/lib/tt/case.lib, but"),
+        ("another library", summary_file(), other, "played back build/lib/sky130_fd_sc_hd/tt/case.lib, but"),
         ("other vector count", summary_file(), dict(RUN_FILE, vectors=9), "8 vectors checked, but"),
         ("older playback", summary_file(), RUN_FILE, "playback.json is older than"),
     )

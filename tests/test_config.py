@@ -8,10 +8,14 @@ import pytest
 from emrix.characterize import ConfigError, library_folder, load_config, proof_setup, run_name
 
 ROOT = Path(__file__).resolve().parents[1]
+HD_KIT = ROOT / "configs" / "kits" / "sky130_fd_sc_hd.toml"
 
-BASE = """corner = "ss"
+BASE = f"""corner = "ss"
 cells = ["clkinv_8", "a221oi_1", "ebufn_2"]
 ccs_left_out = ["a221oi_1__C1_Y_A10_A21_B10_B20"]
+
+[kit]
+file = "{HD_KIT}"
 
 [grid.clkinv_8]
 extra_slews = [0.45, 1.0]
@@ -46,13 +50,13 @@ def test_sample_takes_grid_of_base(tmp_path):
     # groups of cells outside the sample leave the list
     assert config["ccs_left_out"] == []
     assert run_name(config) == "ss_sample"
-    assert library_folder("build", config) == Path("build/lib/ss_sample")
+    assert library_folder("build", config) == Path("build/lib/sky130_fd_sc_hd/ss_sample")
 
 
 def test_folder_defaults_to_corner(tmp_path):
     config = load_config(write(tmp_path, "base.toml", BASE))
     print(f"no name: the library goes to {library_folder('build', config)}")
-    assert library_folder("build", config) == Path("build/lib/ss")
+    assert library_folder("build", config) == Path("build/lib/sky130_fd_sc_hd/ss")
 
 
 def test_shipped_samples_stay_apart():
@@ -110,21 +114,22 @@ def test_proof_reads_own_folder(tmp_path):
     write(tmp_path, "base.toml", BASE)
     sample = write(tmp_path, "sample.toml", SAMPLE)
     build = tmp_path / "build"
-    (build / "lib" / "ss").mkdir(parents=True)
-    (build / "lib" / "ss" / "full.lib").write_text("")
-    print("proof_setup: the sample's proofs read build/lib/ss_sample, never build/lib/ss")
+    folder = build / "lib" / "sky130_fd_sc_hd"
+    (folder / "ss").mkdir(parents=True)
+    (folder / "ss" / "full.lib").write_text("")
+    print("proof_setup: the sample's proofs read build/lib/sky130_fd_sc_hd/ss_sample, never .../ss")
     with pytest.raises(ConfigError, match="no written library in .*ss_sample"):
         proof_setup(arguments(config=str(sample), build=str(build)))
 
-    (build / "lib" / "ss_sample").mkdir()
-    (build / "lib" / "ss_sample" / "sample.lib").write_text("")
+    (folder / "ss_sample").mkdir()
+    (folder / "ss_sample" / "sample.lib").write_text("")
     config, library = proof_setup(arguments(config=str(sample), build=str(build)))
-    assert Path(library) == build / "lib" / "ss_sample" / "sample.lib"
+    assert Path(library) == folder / "ss_sample" / "sample.lib"
     assert config["corner"] == "ss"
 
     # the full configuration keeps the corner's folder
     config, library = proof_setup(arguments(config=str(tmp_path / "base.toml"), build=str(build)))
-    assert Path(library) == build / "lib" / "ss" / "full.lib"
+    assert Path(library) == folder / "ss" / "full.lib"
 
 
 def test_corner_against_configuration(tmp_path):

@@ -4,9 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from emrix.kit import CORNERS, HEADER_ATTRIBUTES, Kit, KitError, read_header
+from emrix.kit import HEADER_ATTRIBUTES, Kit, KitError, kit_form, read_header
 
-WRITTEN = Path(__file__).resolve().parents[1] / "build" / "lib" / "tt"
+WRITTEN = Path(__file__).resolve().parents[1] / "build" / "lib" / "sky130_fd_sc_hd" / "tt"
 
 # A small library with the header a shipped Liberty carries and one cell
 HEADER = """library ("small_tt_025C_1v80") {
@@ -198,7 +198,7 @@ def kit_tree(folder, corners):
     lib = folder / "libs.ref" / "sky130_fd_sc_hd" / "lib"
     lib.mkdir(parents=True)
     for corner in corners:
-        name = f"sky130_fd_sc_hd__{CORNERS[corner][1]}.lib"
+        name = Path(kit_form("sky130_fd_sc_hd")["corners"][corner]["header"]).name
         (lib / name).symlink_to(shipped / name)
     return folder
 
@@ -212,17 +212,21 @@ def test_corner_missing_from_kit_tree(tmp_path):
         Kit("ss", root=root)
 
 
-def test_made_up_corner_without_header(monkeypatch):
-    monkeypatch.setitem(CORNERS, "xx", ("tt", "xx_025C_1v80"))
+def test_made_up_corner_without_header():
+    form = kit_form("sky130_fd_sc_hd")
+    form["corners"] = {**form["corners"], "xx": {"section": "tt",
+                                                 "header": "libs.ref/sky130_fd_sc_hd/lib/xx_025C_1v80.lib"}}
     print("corner xx mapped to a header the kit does not ship: KitError")
     with pytest.raises(KitError, match=r"corner xx has no shipped header: .*xx_025C_1v80\.lib not found"):
-        Kit("xx")
+        Kit("xx", form=form)
 
 
 # name: (configuration text, words the error must hold)
+HD_KIT = Path(__file__).resolve().parents[1] / "configs" / "kits" / "sky130_fd_sc_hd.toml"
 FAILED_RUNS = {
-    "wrong_kit": ('corner = "ss"\nkit = "nokit"\ncells = ["clkinv_8"]\n', "unknown kit nokit"),
-    "made_up_corner": ('corner = "xx"\ncells = ["clkinv_8"]\n', "unknown corner xx"),
+    "wrong_kit": ('corner = "ss"\ncells = ["clkinv_8"]\n[kit]\nfile = "nokit.toml"\n', "nokit.toml not found"),
+    "made_up_corner": (f'corner = "xx"\ncells = ["clkinv_8"]\n[kit]\nfile = "{HD_KIT}"\n', "unknown corner xx"),
+    "no_kit": ('corner = "tt"\ncells = ["clkinv_8"]\n', "missing kit"),
 }
 
 
@@ -250,3 +254,97 @@ def test_characterize_unknown_corner_configuration(tmp_path, monkeypatch, capsys
     print(f"--corner xx: characterize exits {status}: {error.strip()}")
     assert status == 1
     assert "configs/xx.toml not found" in error
+
+
+def test_kit_table_replaces_root(tmp_path):
+    from emrix.kit import read_form
+
+    copy = tmp_path / "copy"
+    copy.mkdir()
+    form = read_form({"file": HD_KIT.name, "root": str(copy)}, HD_KIT.parent)
+    print(f"[kit] with file and root: root {form['root']}, the rest from {HD_KIT.name}")
+    assert form["root"] == str(copy)
+    assert form["library"] == "sky130_fd_sc_hd"
+    with pytest.raises(KitError, match="corner tt has no shipped header"):
+        Kit("tt", form=form)
+
+
+def test_relative_root_is_taken_from_project_root(tmp_path, monkeypatch):
+    shipped = Kit("tt").shipped_liberty
+    folder = tmp_path / "copies" / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+    folder.mkdir(parents=True)
+    (folder / shipped.name).symlink_to(shipped)
+    monkeypatch.chdir(tmp_path)
+    form = kit_form("sky130_fd_sc_hd")
+    form["root"] = "copies/sky130A"
+    kit = Kit("tt", form=form)
+    print(f"relative root copies/sky130A: {kit.root}")
+    assert kit.root == tmp_path / "copies" / "sky130A"
+    assert kit.model_library == tmp_path / "copies" / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def test_deck_lines_of_the_kit(kit):
+    print("hd kit: the .lib line and four supply sources in deck order")
+    assert kit.model_lines() == f'.lib "{kit.model_library}" tt'
+    assert kit.supply_lines("1.8") == "vvpwr VPWR 0 1.8\nvvgnd VGND 0 0\nvvpb VPB 0 1.8\nvvnb VNB 0 0"
+
+
+def test_osdi_modules_load_first(tmp_path):
+    form = kit_form("sky130_fd_sc_hd")
+    form["osdi"] = ["/osdi/first.osdi", "second.osdi"]
+    form["supplies"] = {"VDD": "power", "VSS": "ground"}
+    kit = Kit("tt", form=form)
+    lines = kit.model_lines().splitlines()
+    print(f"kit with two OSDI modules: {lines}")
+    assert lines[:4] == [".control", 'pre_osdi "/osdi/first.osdi"', f'pre_osdi "{kit.root}/second.osdi"', ".endc"]
+    assert lines[4].startswith(".lib ")
+    assert kit.supply_lines("1.2") == "vvdd VDD 0 1.2\nvvss VSS 0 0"
+
+
+# name: (change to the hd kit form, words the error must hold)
+BAD_FORMS = {
+    "unknown_key": ({"vdd": 1.8}, "unknown kit keys"),
+    "no_library": ({"library": None}, "kit lacks library"),
+    "no_supplies": ({"supplies": None}, "kit lacks supplies"),
+    "supply_role": ({"supplies": {"VPWR": "power", "VGND": "well"}}, "role 'well'"),
+    "netlist_format": ({"netlist_format": "verilog"}, "netlist_format 'verilog'"),
+    "cdl_without_prefix": ({"netlist_format": "cdl"}, "needs device_prefix"),
+    "corner_without_header": ({"corners": {"tt": {"section": "tt"}}}, "corners.tt lacks header"),
+    "corner_key": ({"corners": {"tt": {"section": "tt", "header": "x.lib", "vdd": 1.8}}}, "unknown keys"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BAD_FORMS))
+def test_bad_kit_form(case):
+    from emrix.kit import check_form
+
+    change, words = BAD_FORMS[case]
+    form = kit_form("sky130_fd_sc_hd")
+    for key, value in change.items():
+        if value is None:
+            form.pop(key)
+        else:
+            form[key] = value
+    print(f"{case}: the kit form is refused with '{words}'")
+    with pytest.raises(KitError, match=words):
+        check_form(form, case)
+
+
+def test_unset_variable_in_a_path(monkeypatch):
+    monkeypatch.delenv("EMRIX_NO_SUCH_ROOT", raising=False)
+    form = kit_form("sky130_fd_sc_hd")
+    form["root"] = "$EMRIX_NO_SUCH_ROOT/sky130A"
+    print("root with an unset variable: KitError")
+    with pytest.raises(KitError, match="EMRIX_NO_SUCH_ROOT is not set"):
+        Kit("tt", form=form)
+
+
+def test_shipped_configurations_name_their_kit():
+    from emrix.characterize import load_config
+
+    root = Path(__file__).resolve().parents[1]
+    for name in ("tt", "ss", "ff", "ss_sample", "ff_sample"):
+        config = load_config(root / "configs" / f"{name}.toml")
+        print(f"configs/{name}.toml: kit {config['kit']['library']}, signoff kit {config['kit']['signoff_kit']}")
+        assert config["kit"]["library"] == "sky130_fd_sc_hd"
+        assert config["kit"]["signoff_kit"] == "sky130hd"

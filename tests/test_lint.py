@@ -11,7 +11,7 @@ from emrix.lint import LintError, lint
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "lint"
-LIBRARY = ROOT / "build" / "lib" / "tt" / "emrix_sky130_fd_sc_hd__tt_025C_1v80.lib"
+LIBRARY = ROOT / "build" / "lib" / "sky130_fd_sc_hd" / "tt" / "emrix_sky130_fd_sc_hd__tt_025C_1v80.lib"
 PRACTICAL = CASES / "practical_example.lib"
 THREE_STATE = CASES / "three_state.lib"
 

@@ -14,7 +14,7 @@ from emrix.runs import Runner, RunError
 from spice import run, with_kit_root
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBRARY = ROOT / "build" / "lib" / "tt" / "emrix_sky130_fd_sc_hd__tt_025C_1v80.lib"
+LIBRARY = ROOT / "build" / "lib" / "sky130_fd_sc_hd" / "tt" / "emrix_sky130_fd_sc_hd__tt_025C_1v80.lib"
 CASES = Path(__file__).resolve().parent / "cases" / "paths"
 RC_NET = CASES / "rc_net.toml"
 SECOND_DECK = CASES / "rc_net_second.sp"

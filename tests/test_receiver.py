@@ -20,8 +20,8 @@ from emrix.runs import RunError, Runner
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "receiver"
-LIBRARY = ROOT / "build" / "lib" / "tt" / "emrix_sky130_fd_sc_hd__tt_025C_1v80.lib"
-RUN_RECORD = ROOT / "build" / "lib" / "tt" / "run.json"
+LIBRARY = ROOT / "build" / "lib" / "sky130_fd_sc_hd" / "tt" / "emrix_sky130_fd_sc_hd__tt_025C_1v80.lib"
+RUN_RECORD = ROOT / "build" / "lib" / "sky130_fd_sc_hd" / "tt" / "run.json"
 REPORT_SCRIPT = ROOT / "scripts" / "report_receiver.py"
 
 # Edge levels in crossing order, as fractions of VDD
@@ -117,8 +117,8 @@ def case_cell(name):
 def case_runs(kit, header, tmp_path_factory):
     """The product's arc deck and the proof's deck on both test cells."""
     print("\ncase cells: running arc.sp and receiver_charge.sp on receiver_early and receiver_late", flush=True)
-    case_kit = SimpleNamespace(model_library=kit.model_library, section=kit.section,
-                               netlist=CASES / "pin_current.spice", full_name=lambda name: name)
+    case_kit = SimpleNamespace(model_lines=kit.model_lines, supply_lines=kit.supply_lines,
+                               cell_netlist=lambda name: CASES / "pin_current.spice", full_name=lambda name: name)
     texts = []
     for name in ("receiver_early", "receiver_late"):
         cell = case_cell(name)
@@ -490,9 +490,9 @@ def report_inputs(folder):
              "independent": 0.01383},
             {**row("mux2i_1__A0_Y_A10_S0", "rise", 6.8, passed=False), "slew": 0.17, "load": 0.00083,
              "written": 0.002209, "independent": 0.002369}]
-    proof = {"summary": receiver.summary(rows), "rows": rows, "library": "build/lib/tt/case.lib",
+    proof = {"summary": receiver.summary(rows), "rows": rows, "library": "build/lib/sky130_fd_sc_hd/tt/case.lib",
              "cells": ["clkinv_8", "mux2i_1"], "core_seconds": 12.5, "simulated_decks": 2, "cached_decks": 0}
-    run = {"commit": "abc1234", "ngspice": "ngspice-45", "library": "build/lib/tt/case.lib", "core_seconds": 99.0}
+    run = {"commit": "abc1234", "ngspice": "ngspice-45", "library": "build/lib/sky130_fd_sc_hd/tt/case.lib", "core_seconds": 99.0}
     run_path, proof_path = folder / "run.json", folder / "receiver.json"
     run_path.write_text(json.dumps(run))
     proof_path.write_text(json.dumps(proof))

@@ -14,7 +14,7 @@ from emrix.kit import Kit
 from spice import SpiceError, measures, run, with_kit_root
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBRARY = ROOT / "build" / "lib" / "tt" / "emrix_sky130_fd_sc_hd__tt_025C_1v80.lib"
+LIBRARY = ROOT / "build" / "lib" / "sky130_fd_sc_hd" / "tt" / "emrix_sky130_fd_sc_hd__tt_025C_1v80.lib"
 POINT_DECK = Path(__file__).resolve().parent / "cases" / "clkinv_8_point.sp"
 
 TIMING_BOUND = 0.01

@@ -9,7 +9,7 @@ from pathlib import Path
 from emrix import lint
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBRARY = ROOT / "build" / "lib" / "tt" / "emrix_sky130_fd_sc_hd__tt_025C_1v80.lib"
+LIBRARY = ROOT / "build" / "lib" / "sky130_fd_sc_hd" / "tt" / "emrix_sky130_fd_sc_hd__tt_025C_1v80.lib"
 NETLIST = Path(__file__).resolve().parent / "cases" / "sta" / "ebufn_2_net.v"
 SCRIPT = ROOT / "sta" / "max_capacitance.tcl"
 CELL = "sky130_fd_sc_hd__ebufn_2"

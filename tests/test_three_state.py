@@ -17,7 +17,7 @@ from emrix.runs import RunError, Runner
 from spice import run, with_kit_root
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBRARY = ROOT / "build" / "lib" / "tt" / "emrix_sky130_fd_sc_hd__tt_025C_1v80.lib"
+LIBRARY = ROOT / "build" / "lib" / "sky130_fd_sc_hd" / "tt" / "emrix_sky130_fd_sc_hd__tt_025C_1v80.lib"
 LIMITS = ROOT / "signoff" / "emrix.limits.toml"
 CASES = Path(__file__).resolve().parent / "cases" / "ebufn_2"
 CELL = "sky130_fd_sc_hd__ebufn_2"

@@ -1,14 +1,11 @@
 * EMRIX three-state disable group ${label}
-.lib "${model_library}" ${section}
+${models}
 .include "${netlist}"
 .temp ${temperature}
 .option seed=${seed} ${options}
 
 * supplies and wells
-vvpwr VPWR 0 ${vdd}
-vvgnd VGND 0 0
-vvpb VPB 0 ${vdd}
-vvnb VNB 0 0
+${supplies}
 
 * disable ramp, retimed for each point by alter
 vin ${related} 0 pulse(${from_level} ${to_level} ${start} 1e-11 1e-11 1 2)

@@ -1,14 +1,11 @@
 * EMRIX receiver charge ${label}
-.lib "${model_library}" ${section}
+${models}
 .include "${netlist}"
 .temp ${temperature}
 .option seed=${seed} ${options}
 
 * supplies and wells
-vvpwr VPWR 0 ${vdd}
-vvgnd VGND 0 0
-vvpb VPB 0 ${vdd}
-vvnb VNB 0 0
+${supplies}
 
 * related pin ramp, set for each point by alter
 vin ${related} 0 pulse(0 ${vdd} ${start} 1e-11 1e-11 1 2)

@@ -1,14 +1,11 @@
 * EMRIX capacitance of three-state output ${output} of ${cell}, driver off
-.lib "${model_library}" ${section}
+${models}
 .include "${netlist}"
 .temp ${temperature}
 .option seed=${seed} ${options}
 
 * supplies and wells
-vvpwr VPWR 0 ${vdd}
-vvgnd VGND 0 0
-vvpb VPB 0 ${vdd}
-vvnb VNB 0 0
+${supplies}
 
 * inputs held by DC sources, the driver off
 ${side_sources}

@@ -28,13 +28,50 @@ The first command installs EMRIX and its Python packages into the `python3` on y
 
 | Path | Content |
 |---|---|
-| `build/lib/tt/emrix_sky130_fd_sc_hd__tt_025C_1v80.lib` | the tt library, with units, thresholds and operating conditions from the header of the kit's tt_025C_1v80 Liberty and every table from EMRIX's own ngspice runs |
-| `build/lib/tt/run.json` | the run's cells, decks, transients, simulated and cached decks, core-seconds and wall time |
+| `build/lib/sky130_fd_sc_hd/tt/emrix_sky130_fd_sc_hd__tt_025C_1v80.lib` | the tt library, with units, thresholds and operating conditions from the header of the kit's tt_025C_1v80 Liberty and every table from EMRIX's own ngspice runs |
+| `build/lib/sky130_fd_sc_hd/tt/run.json` | the run's cells, decks, transients, simulated and cached decks, core-seconds and wall time |
 | `build/cache/` | ngspice results keyed by deck text, every included model file and the options |
 
 When you run the command again and no deck, model file or option has changed, every deck is read from the cache.
 
 The second command characterises first, which reads every deck from the cache when nothing has changed. It then runs the unit tests and the second simulations in `tests/` with `python3 -m pytest -q`, the CCS proofs with `python3 -m emrix playback --corner tt`, the receiver proof with `python3 -m emrix receivers --corner tt`, the lint of the written library, and `signoff run signoff/emrix.toml` in full. It passes only when the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN. It prints the open items in `signoff/pending` and fails when that file is missing or when `build/` holds more than 1 GB. A library is signed off only when the last line of signoff is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+## Configurations and kits
+
+A run configuration in `configs/` names the corner, the cells, the points added to the kit's grids and the kit. `python3 -m emrix characterize --corner tt` reads `configs/tt.toml`, and `--config FILE` reads any other. Each library is written under its own folder, `build/lib/LIBRARY/NAME/`, where NAME is the configuration's `name`, else its corner. The proofs write under `build/playback/LIBRARY/NAME/` and `build/receiver/LIBRARY/NAME/` in the same way, so that no library and no signoff configuration reads another's files.
+
+| Configuration key | Meaning |
+|---|---|
+| `corner` | the kit corner to run, one of the kit's `corners` |
+| `cells` | the cells to characterise, each described in `cells/NAME.toml` |
+| `name` | the folder name of the written library (default: the corner) |
+| `[kit]` | the kit, as a table of the kit keys below |
+| `[grid.CELL]` | `extra_slews` (ns) and `extra_loads` (pF) added to the kit's index points of the cell |
+| `options` | text added to each deck's `.option` line |
+| `ccs_left_out` | timing groups written without output_current vectors |
+| `base` | a sample: a configuration that sets only `base`, `name` and `cells` runs those cells of its base on the base's grid |
+
+The `[kit]` table usually names a kit file with `file`, a path from the configuration's folder, such as `file = "kits/sky130_fd_sc_hd.toml"`. Any other kit key that you give in the table replaces the file's value. To run the same kit from a copied kit tree, for instance, you set `root` beside `file`. A kit file holds these keys.
+
+| Kit key | Meaning |
+|---|---|
+| `library` | the cell library, the prefix of every cell name and the folder name under `build/lib/` |
+| `signoff_kit` | the kit name that the library's signoff configuration gives (sky130hd, sky130hdll, ihp-sg13g2) |
+| `root` | the kit tree. `$VARIABLES` are filled in from the environment, and a relative root is taken from the project's root |
+| `model_library` | the device model library that each deck loads with `.lib` |
+| `osdi` | OSDI modules that each deck loads with `pre_osdi` before the models (optional) |
+| `netlist` | the kit's cell netlist |
+| `netlist_format` | `spice`, included as it stands, or `cdl`, whose cells EMRIX converts into SPICE under `build/netlists/LIBRARY/` |
+| `device_prefix` | for a CDL netlist, the prefix that turns a CDL device model into the model library's subcircuit, such as `sky130_fd_pr__` |
+| `lef` | the LEF that gives each cell's area |
+| `supplies` | each supply pin in deck order with its role, `power` (held at VDD) or `ground` (held at 0 V) |
+| `[corners.CORNER]` | `section` of the model library, `header`, the shipped Liberty whose header the library takes, and optionally a `model_library` of its own |
+
+A path in a kit file is taken as it stands when it is absolute or starts with a variable, and from `root` otherwise. VDD and temperature always come from the corner's shipped header, and a gzipped header is read as well.
+
+| Kit file | Library | signoff kit | Netlist | Corners |
+|---|---|---|---|---|
+| `configs/kits/sky130_fd_sc_hd.toml` | sky130_fd_sc_hd | sky130hd | `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` (SPICE) | tt, ss, ff |
 
 ## The tt library
 
@@ -76,7 +113,7 @@ Every timing group except three_state_disable carries output_current_rise and ou
 | Playback | At four unseen points of each group, strictly between grid points and drawn once with a fixed seed, it interpolates a vector from the four neighbours at equal fractions of delivered charge, drives it into the point's total_output_net_capacitance through a PWL source in `emrix/decks/playback.sp`, and compares delay and slew with a direct transistor-level run at that point. | 5% or 2 ps, whichever is larger |
 | Charge | The integral of each vector against its load index times VDD. | 5% |
 
-The command writes `build/playback/tt/playback.json` and exits non-zero when a point or a vector misses. `make test` runs it, so CI fails on a miss. `reports/ccs_tt.md` gives the figures of a full run.
+The command writes `build/playback/sky130_fd_sc_hd/tt/playback.json` and exits non-zero when a point or a vector misses. `make test` runs it, so CI fails on a miss. `reports/ccs_tt.md` gives the figures of a full run.
 
 ## Receiver capacitance
 
@@ -143,7 +180,7 @@ The gate holds every ccs_ceff arrival within 10% of ngspice on both chains, and 
 
 ## Mapping a design
 
-`python3 -m emrix map LIBRARY...` maps `synth/adder4.v` onto each Liberty file you give, with the cells of that file alone, and checks the mapped netlist against the design. The design is a four-bit adder with carry in whose sum and carry out are three-state outputs, driven while `oe` is high. `make mapping` maps it onto every library in `build/lib/tt`. The command exits 1 when a library is missing or unreadable, when Yosys fails, when the netlist holds any cell that is not in the library, or when its function differs from the design.
+`python3 -m emrix map LIBRARY...` maps `synth/adder4.v` onto each Liberty file you give, with the cells of that file alone, and checks the mapped netlist against the design. The design is a four-bit adder with carry in whose sum and carry out are three-state outputs, driven while `oe` is high. `make mapping` maps it onto every library in `build/lib/sky130_fd_sc_hd/tt`. The command exits 1 when a library is missing or unreadable, when Yosys fails, when the netlist holds any cell that is not in the library, or when its function differs from the design.
 
 Yosys runs `synth/map.tcl` in these steps.
 
@@ -209,6 +246,7 @@ It writes these files into `build/map/LIBRARY/`.
 | `chains/` | the chains of cells and wires that the timed paths use |
 | `sta/` | OpenSTA scripts |
 | `configs/` | run configurations with the cells of a corner and their added grid points |
+| `configs/kits/` | one kit file for each cell library, with its models, netlist, headers and supply pins |
 | `signoff/` | the signoff configuration, its limits and the list of open items |
 | `synth/` | the design that is mapped onto each written library and the Yosys script that maps it |
 | `scripts/` | the generators of the reports |
