@@ -5,7 +5,7 @@ SHELL := /bin/bash
 PYTHON := python3
 BUILD_LIMIT_BYTES := 1000000000
 
-.PHONY: characterize test install library paths mapping
+.PHONY: characterize test install library paths mapping hdll
 
 # Install, then characterise the tt library into build/lib/sky130_fd_sc_hd/tt
 characterize: install library
@@ -21,6 +21,7 @@ test: library
 	$(PYTHON) -m emrix lint --strict build/lib/sky130_fd_sc_hd/tt/*.lib
 	$(PYTHON) -m emrix paths --corner tt
 	$(PYTHON) -m emrix map build/lib/sky130_fd_sc_hd/tt/*.lib
+	$(MAKE) --no-print-directory hdll
 	signoff run signoff/emrix.toml | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "make: signoff ended without PASS or OPEN"; exit 1; }
 	@if [ -f signoff/pending ]; then echo "Open items in signoff/pending:"; cat signoff/pending; else echo "make: signoff/pending is missing"; exit 1; fi
@@ -34,6 +35,20 @@ paths: library
 # Map the adder onto every written library and check its function
 mapping:
 	$(PYTHON) -m emrix map build/lib/sky130_fd_sc_hd/tt/*.lib
+
+# Characterise the hdll sample (clkinv_8 and ebufn_2 at tt), prove it and sign it off whole;
+# the last line gives the core-seconds of every process the target ran
+hdll:
+	@mkdir -p build; \
+	$(PYTHON) -m emrix characterize --config configs/hdll_tt_sample.toml; \
+	$(PYTHON) -m emrix playback --config configs/hdll_tt_sample.toml; \
+	$(PYTHON) -m emrix receivers --config configs/hdll_tt_sample.toml; \
+	$(PYTHON) -m emrix lint --strict build/lib/sky130_fd_sc_hdll/tt_sample/*.lib; \
+	signoff run signoff/emrix_hdll.toml | tee build/signoff_hdll.log; \
+	tail -n 1 build/signoff_hdll.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "make: hdll signoff ended without PASS or OPEN"; exit 1; }; \
+	times > build/hdll.times; \
+	awk 'NR == 2 { split($$1, user, "m"); split($$2, system, "m"); \
+	     printf "hdll: %.0f core-seconds\n", user[1] * 60 + user[2] + system[1] * 60 + system[2] }' build/hdll.times
 
 # Install EMRIX and its test tools into the python3 on PATH
 install:
