@@ -5,6 +5,9 @@ SHELL := /bin/bash
 PYTHON := python3
 BUILD_LIMIT_BYTES := 1000000000
 
+# make hdll JOBS=2 runs at most two ngspice processes (default: one a core)
+JOBS_OPTION = $(if $(JOBS),--jobs $(JOBS))
+
 .PHONY: characterize test install library paths mapping hdll
 
 # Install, then characterise the tt library into build/lib/sky130_fd_sc_hd/tt
@@ -40,9 +43,9 @@ mapping:
 # the last line gives the core-seconds of every process the target ran
 hdll:
 	@mkdir -p build; \
-	$(PYTHON) -m emrix characterize --config configs/hdll_tt_sample.toml; \
-	$(PYTHON) -m emrix playback --config configs/hdll_tt_sample.toml; \
-	$(PYTHON) -m emrix receivers --config configs/hdll_tt_sample.toml; \
+	$(PYTHON) -m emrix characterize --config configs/hdll_tt_sample.toml $(JOBS_OPTION); \
+	$(PYTHON) -m emrix playback --config configs/hdll_tt_sample.toml $(JOBS_OPTION); \
+	$(PYTHON) -m emrix receivers --config configs/hdll_tt_sample.toml $(JOBS_OPTION); \
 	$(PYTHON) -m emrix lint --strict build/lib/sky130_fd_sc_hdll/tt_sample/*.lib; \
 	signoff run signoff/emrix_hdll.toml | tee build/signoff_hdll.log; \
 	tail -n 1 build/signoff_hdll.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "make: hdll signoff ended without PASS or OPEN"; exit 1; }; \

@@ -126,6 +126,8 @@ def device_currents(kit, tmp_path_factory):
         "cdl_card": [convert_card(plain, PREFIX).format(name="C", d="{d}")],
         # the CDL card with the stress parameters that the kit gives it
         "stressed": [convert_card(plain + " sa=0.265 sb=0.265 sd=0.28", PREFIX).format(name="S", d="{d}")],
+        # the m=8 card without the layout annotations topography, area and perim
+        "unannotated": [convert_card(inverter.split(" topography")[0], PREFIX).format(name="U", d="{d}")],
     }
     names = list(cards)
     folder = tmp_path_factory.mktemp("cdl_devices")
@@ -147,6 +149,12 @@ def test_width_notation_meets_the_model_scale(device_currents):
     assert cdl_card == pytest.approx(hd_card, rel=1e-6)
 
 
+def test_layout_annotations_are_ignored(device_currents):
+    annotated, bare = device_currents["multiplied"], device_currents["unannotated"]
+    print(f"m=8 with topography, area and perim: {annotated * 1e6:.2f} uA, without: {bare * 1e6:.2f} uA")
+    assert annotated == pytest.approx(bare, rel=1e-9)
+
+
 def test_stress_parameters_reach_the_model(device_currents):
     plain, stressed = device_currents["cdl_card"], device_currents["stressed"]
     print(f"without sa, sb, sd: {plain * 1e6:.2f} uA, with them: {stressed * 1e6:.2f} uA")
@@ -154,3 +162,33 @@ def test_stress_parameters_reach_the_model(device_currents):
 
     # the m=8 card carries the stress parameters, so one of its eight devices draws the stressed current
     assert device_currents["multiplied"] / 8 == pytest.approx(stressed, rel=1e-6)
+
+
+# Netlists that signoff simulated for the hdll cells, from build/signoff/emrix_hdll_full/netlists/
+SIGNOFF_NETLISTS = Path(__file__).resolve().parent / "fixtures" / "signoff_hdll"
+
+# CDL layout annotations that the device subcircuits do not declare; ngspice ignores them
+ANNOTATIONS = {"topography", "area", "perim"}
+
+
+def devices(text):
+    """(nodes, model, parameters) of each X card of a netlist, in order."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            found.append((words[1:5], words[5], dict(word.split("=", 1) for word in words[6:])))
+    return found
+
+
+@pytest.mark.parametrize("cell", ["clkinv_8", "ebufn_2"])
+def test_converted_cell_against_signoff_netlist(cell):
+    name = f"sky130_fd_sc_hdll__{cell}"
+    ours = devices(cell_text(CDL, name, PREFIX))
+    theirs = devices((SIGNOFF_NETLISTS / f"{name}.schematic.spice").read_text())
+    print(f"{cell}: {len(ours)} devices here, {len(theirs)} in the netlist signoff simulated")
+    assert len(ours) == len(theirs) > 0
+    for (nodes, model, parameters), (their_nodes, their_model, their_parameters) in zip(ours, theirs):
+        assert nodes == their_nodes and model == their_model
+        assert {key: value for key, value in parameters.items() if key not in ANNOTATIONS} == their_parameters
+        assert set(parameters) - set(their_parameters) == ANNOTATIONS

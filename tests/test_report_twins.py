@@ -145,3 +145,36 @@ def test_missing_library_and_twin(tmp_path):
     other.groups = {("inv", "Y", "B", "combinational", ""): {}}
     with pytest.raises(TwinError, match="no hd twin"):
         twin_rows(hdll, other)
+
+
+def test_one_twin_figure_by_hand():
+    """clkinv_8 cell_fall at the reference point, worked by hand from the two samples' tables.
+
+    The hdll index 0.122474 ns at 0.07716227 pF holds 0.0982794 ns. Its 20 to 80% time is
+    0.122474 * 0.75 = 0.0918555 ns, which lies between the hd slews 0.0531329 and 0.122474
+    (fraction 0.0387226 / 0.0693411 = 0.558436). The load lies between the hd loads 0.0509
+    and 0.09845378 (fraction 0.02626227 / 0.04755378 = 0.552269). The four hd entries are
+    0.0618076 and 0.0929885 at the lower slew, 0.0862059 and 0.118703 at the upper one:
+    lower row 0.0618076 + 0.552269 * 0.0311809 = 0.0790279,
+    upper row 0.0862059 + 0.552269 * 0.0324971 = 0.1041530,
+    hd delay 0.0790279 + 0.558436 * 0.0251251 = 0.0930587 ns, so the hdll twin is
+    (0.0982794 - 0.0930587) / 0.0930587 = +5.61% slower.
+    """
+    hd = read_library(ROOT / "samples" / "emrix_clkinv_8_tt.lib")
+    hdll = read_library(ROOT / "samples" / "emrix_hdll_clkinv_8_tt.lib")
+    key = ("clkinv_8", "Y", "A", "combinational", "")
+    rows = compare(hdll.groups[key]["cell_fall"], hd.groups[key]["cell_fall"], "cell_fall", hdll.derate, hd.derate)
+    (row,) = [row for row in rows if row[0] == 0.122474 and row[1] == 0.07716227]
+    print(f"clkinv_8 cell_fall: hdll {row[2]:.7f} ns, hd {row[3]:.7f} ns, {row[4]:+.2f}%; "
+          "by hand 0.0982794, 0.0930587, +5.61%")
+    assert row[2] == pytest.approx(0.0982794, abs=1e-7)
+    assert row[3] == pytest.approx(0.0930587, abs=2e-7)
+    assert row[4] == pytest.approx(5.61, abs=0.01)
+
+    # the committed report gives the same figure at its reference point
+    report = (ROOT / "reports" / "twins_tt.md").read_text()
+    line = [line for line in report.splitlines() if line.startswith("| clkinv_8 | A to Y | cell_fall |")]
+    assert len(line) == 1
+    cells = [cell.strip() for cell in line[0].strip("|").split("|")]
+    print(f"report row: {cells[3:7]}")
+    assert cells[3:7] == ["0.07716", "98.28", "93.06", "+5.6%"]
