@@ -16,15 +16,15 @@ characterize: install library
 library:
 	$(PYTHON) -m emrix characterize --corner tt
 
-# Run the tests, the CCS proofs, then signoff, then list the open items
+# Run the hdll sample, the tests, the CCS proofs, then signoff, then list the open items
 test: library
+	$(MAKE) --no-print-directory hdll
 	$(PYTHON) -m pytest -q
 	$(PYTHON) -m emrix playback --corner tt
 	$(PYTHON) -m emrix receivers --corner tt
 	$(PYTHON) -m emrix lint --strict build/lib/sky130_fd_sc_hd/tt/*.lib
 	$(PYTHON) -m emrix paths --corner tt
 	$(PYTHON) -m emrix map build/lib/sky130_fd_sc_hd/tt/*.lib
-	$(MAKE) --no-print-directory hdll
 	signoff run signoff/emrix.toml | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "make: signoff ended without PASS or OPEN"; exit 1; }
 	@if [ -f signoff/pending ]; then echo "Open items in signoff/pending:"; cat signoff/pending; else echo "make: signoff/pending is missing"; exit 1; fi
