@@ -50,8 +50,8 @@ hdll:
 	signoff run signoff/emrix_hdll.toml | tee build/signoff_hdll.log; \
 	tail -n 1 build/signoff_hdll.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "make: hdll signoff ended without PASS or OPEN"; exit 1; }; \
 	times > build/hdll.times; \
-	awk 'NR == 2 { split($$1, user, "m"); split($$2, system, "m"); \
-	     printf "hdll: %.0f core-seconds\n", user[1] * 60 + user[2] + system[1] * 60 + system[2] }' build/hdll.times
+	awk 'NR == 2 { split($$1, user_time, "m"); split($$2, system_time, "m"); \
+	     printf "hdll: %.0f core-seconds\n", user_time[1] * 60 + user_time[2] + system_time[1] * 60 + system_time[2] }' build/hdll.times
 
 # Install EMRIX and its test tools into the python3 on PATH
 install:

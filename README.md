@@ -72,6 +72,7 @@ A path in a kit file is taken as it stands when it is absolute or starts with a 
 | Kit file | Library | signoff kit | Netlist | Corners |
 |---|---|---|---|---|
 | `configs/kits/sky130_fd_sc_hd.toml` | sky130_fd_sc_hd | sky130hd | `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` (SPICE) | tt, ss, ff |
+| `configs/kits/sky130_fd_sc_hdll.toml` | sky130_fd_sc_hdll | sky130hdll | `$PDK_ROOT/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl` (CDL) | tt, ss, ff |
 
 ## The tt library
 
@@ -101,6 +102,57 @@ The three-state buffer needs three things that a plain output does not.
 A disable deck that pulled Z through a resistor and waited for Z to move would time the resistor and the load capacitor, not the cell. The current criterion leaves nothing in the circuit that could set the delay. `tests/test_three_state.py` runs the disable deck at the smallest and the largest load of one slew and requires the two delays to agree, and compares one point of each disable group with a second deck that pulls Z through 100 Ohm and times it by voltage. The independent receiver deck holds Z with the same source, so the receiver proof of TE_B compares like with like. `scripts/report_tt.py` sets each disable group beside the kit's table in `reports/tt_first_cells.md`, per slew, with the ratio. The kit does not say how it times these groups, so that ratio is a report and not a gate.
 
 OpenSTA adds the capacitance of a driver pin to its net, so every load index of Z is written as total_output_net_capacitance, the deck's load capacitor plus the Z capacitance. signoff's arcs check simulates an index as the deck's capacitor and so cannot judge the Z tables. Those items stand in `signoff/pending` under a row whose reason starts with `tool:`, and `tests/test_three_state.py` compares the Z tables with ngspice at the index less the Z capacitance.
+
+## The hdll twins
+
+The sky130_fd_sc_hdll library has twins of five of the six hd cells. They share the cell descriptions in `cells/`, since their pins, functions and side states are the same. hdll has no full adder, so fa_2 has no twin. `configs/hdll_tt.toml` runs the five twins at tt_025C_1v80 and writes `build/lib/sky130_fd_sc_hdll/tt/emrix_sky130_fd_sc_hdll__tt_025C_1v80.lib`.
+
+| hd cell | hdll twin | Timing groups |
+|---|---|---|
+| sky130_fd_sc_hd__clkinv_8 | sky130_fd_sc_hdll__clkinv_8 | 1 |
+| sky130_fd_sc_hd__nor3b_4 | sky130_fd_sc_hdll__nor3b_4 | 3 |
+| sky130_fd_sc_hd__a221oi_1 | sky130_fd_sc_hdll__a221oi_1 | 21 |
+| sky130_fd_sc_hd__mux2i_1 | sky130_fd_sc_hdll__mux2i_1 | 6 |
+| sky130_fd_sc_hd__fa_2 | none | |
+| sky130_fd_sc_hd__ebufn_2 | sky130_fd_sc_hdll__ebufn_2 | 1 combinational, 2 three_state_enable, 2 three_state_disable |
+
+### Cells from CDL
+
+The kit ships hdll only as CDL, whose devices are M cards of models such as `nfet_01v8`. The combined model library defines each device as a subcircuit named with the prefix `sky130_fd_pr__`, so `emrix/cdl.py` turns each M card into an X card of the prefixed subcircuit and writes the converted cell to `build/netlists/sky130_fd_sc_hdll/CELL.spice`, which the decks include. Every parameter of the card stays as written. The multiplier `m=` stays on the kit's own device subcircuit, where ngspice multiplies the device, and sa, sb and sd stay because the models' stress terms read them. The layout annotations topography, area and perim stay too, and ngspice ignores them, since the device subcircuits do not declare them.
+
+`tests/test_cdl.py` checks the conversion at one device each, nfet_01v8 at 1.8 V gate and drain in the tt models.
+
+| Test | Result of the last run |
+|---|---|
+| the m=8 card of clkinv_8 against eight cards with m=1 | 1411.43 uA against 1411.43 uA |
+| `w=420000u l=150000u` as in the hd netlist against `w=0.42 l=0.15` as in the CDL | 185.37 uA against 185.37 uA |
+| a card with sa=0.265, sb=0.265 and sd=0.28 against one without | 176.43 uA against 185.37 uA |
+| every converted card of the five twins | keeps the nodes and all parameters of its M card |
+| clkinv_8 and ebufn_2 against the netlists that signoff simulated for them | the same devices, nodes and parameters, less the three layout annotations, which signoff drops |
+
+### The slew derate of hdll
+
+The hdll headers give slew_derate_from_library 0.75, where hd gives 1.0. A table's slew index times 0.75 is the input's 20 to 80% time, so a deck's ramp runs from 0 to 100% in the index times 0.75 over 0.6. A written output slew is the measured 20 to 80% time over 0.75. At an index of 0.2 ns the ramp takes 0.25 ns, and a measured 0.09 ns is written as 0.12 ns. `tests/test_hdll.py` checks both figures in the arc, receiver and three-state capacitance decks. signoff's arcs check simulates the hdll tables with the library's own thresholds and derate, and agrees with them within its bounds on every cell but ebufn_2 Z, which the next paragraph explains.
+
+### Proofs and signoff
+
+The hdll library gets the same proofs as the hd library.
+
+| Step | Command |
+|---|---|
+| characterise | `python3 -m emrix characterize --config configs/hdll_tt.toml` |
+| CCS playback and charge | `python3 -m emrix playback --config configs/hdll_tt.toml` |
+| receivers | `python3 -m emrix receivers --config configs/hdll_tt.toml` |
+| lint | `python3 -m emrix lint --strict build/lib/sky130_fd_sc_hdll/tt/*.lib` |
+| signoff | `signoff run signoff/emrix_hdll_full.toml` |
+
+`signoff/emrix_hdll.toml` (kit sky130hdll) judges the CI sample, clkinv_8 and ebufn_2 from `configs/hdll_tt_sample.toml`, written to `build/lib/sky130_fd_sc_hdll/tt_sample/`. `signoff/emrix_hdll_full.toml` judges the full library. Both include the locked `signoff/emrix_hdll.limits.toml` and name their library's file and cells exactly. `make hdll` characterises the sample, runs its playback, receivers and lint, runs `signoff run signoff/emrix_hdll.toml` whole, and prints the core-seconds of all it ran. `make test` runs it first, and fails when any step fails. `make hdll JOBS=2` runs at most two ngspice processes.
+
+As with hd ebufn_2, the Z load index of hdll ebufn_2 is the deck load plus the Z capacitance (3.44 fF at tt), and signoff simulates the index as the capacitor. Its Z items stand in `signoff/pending` under a `tool:` row, and `tests/test_hdll_three_state.py` compares the Z tables of the sample with ngspice at the index less the Z capacitance.
+
+### Twin report
+
+`python3 scripts/report_twins.py` writes `reports/twins_tt.md` from the full hdll and hd runs at tt. It sets every hdll table beside the same table of its hd twin, with the difference in percent, and gives max_capacitance and max_transition of every pin. It compares at equal input edges, since the hdll index is the 20 to 80% time over 0.75. At each point of an hdll table it reads the hd table at the same 20 to 80% time and load, by bilinear interpolation, and it gives slews and max_transition as 20 to 80% times. `tests/test_report_twins.py` checks the clkinv_8 cell_fall figure at the reference point by hand from the two samples in `samples/`. `python3 scripts/report_twins.py --sample` cuts the header and clkinv_8 of the hdll library into `samples/emrix_hdll_clkinv_8_tt.lib`.
 
 ## CCS driver tables
 
