@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding of EMRIX design review, first round (sections Ordinary operation, Limits, errors and mode changes, and Budgets) the three cases of the second review, R2-1 to R2-3, and the findings of the review of the first landing from F1 on. For each finding you find the test or run that covers it, or the row of ``signoff/pending`` that holds it while the part is not built yet. A test is named by its file and function, and a row by its key.
+This table holds every finding of EMRIX design review, first round (sections Ordinary operation, Limits, errors and mode changes, and Budgets) the three cases of the second review, R2-1 to R2-3, the cases R3-1, R3-3, R3-4 and R3-6 of the review of the hdll twins and the second kit, and the findings of the review of the first landing from F1 on. For each finding you find the test or run that covers it, or the row of ``signoff/pending`` that holds it while the part is not built yet. A test is named by its file and function, and a row by its key.
 
 .. list-table::
    :header-rows: 1
@@ -58,6 +58,18 @@ This table holds every finding of EMRIX design review, first round (sections Ord
    * - R2-3
      - The slew index of receiver_capacitance1 can end below those of the other tables, so max_transition must include it.
      - ``limits.derive`` takes max_transition over receiver_capacitance1 as well as every other kind, covered by ``tests/test_limits.py``. The issue that filed the limit tests asked that receiver_capacitance1 not limit max_transition; the project follows the second review and the requirements, which take every table kind.
+   * - R3-1
+     - The hdll headers give slew_derate_from_library 0.75 with 20 and 80% thresholds. A ramp whose 0 to 100% time is the index over 0.6 drives a 20 to 80% time of the whole index instead of 0.75 of it, and hdll clkinv_8 at 21.9 fF read 13% (fall) and 17% (rise) slow. Playback's direct runs use the same ramp, so only a second simulation sees it.
+     - Every deck's ramp runs from 0 to 100% in the index times the derate over the threshold span, and a written slew is the measured 20 to 80% time over the derate. ``tests/test_hdll.py::test_input_ramp_on_paper``, ``tests/test_hdll.py::test_proof_decks_take_the_same_ramp`` and ``tests/test_hdll.py::test_written_output_slew_on_paper`` check one point worked on paper with derate 0.75: a 0.25 ns ramp for index 0.2 ns, and 0.12 ns written for 0.09 ns measured. signoff's arcs check, which simulates with the library's thresholds and derate, passes every hdll table of the full tt run except those of ebufn_2 Z (``signoff run signoff/emrix_hdll_full.toml``, 262 of 278 items), and runs on the CI sample in ``make hdll``. ``reports/twins_tt.md`` compares hd and hdll at equal 20 to 80% input times and gives slews as 20 to 80% times, with one figure checked by hand in ``tests/test_report_twins.py::test_one_twin_figure_by_hand``.
+   * - R3-3
+     - CI ran signoff on ``signoff/emrix.toml`` alone while it built more libraries, so a wrong hdll library would pass CI.
+     - ``make test`` runs ``make hdll``, which writes the hdll sample and runs ``signoff run signoff/emrix_hdll.toml`` whole on it, and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN. ``make hdll`` prints its core-seconds, 105 from an empty build folder with two ngspice workers. The CI budget report is not in this branch, so that figure is not entered there yet.
+   * - R3-4
+     - The CDL cards carry sa=0.265, sb=0.265 and sd=0.28, which the combined models' stress terms read. Dropping them moves an nfet_01v8 card of w=0.42 and l=0.15 from 176 uA to 185 uA, and a width test against an hd card would then report that difference as a scale error.
+     - ``emrix/cdl.py`` keeps every parameter of each card. ``tests/test_cdl.py`` runs one device each: ``test_multiplier_equals_repeated_cards`` (m=8 against eight cards, 1411.43 uA both), ``test_width_notation_meets_the_model_scale`` (an hd card and a CDL card that differ only in the notation of w and l, 185.37 uA both) and ``test_stress_parameters_reach_the_model`` (176.43 uA with sa, sb and sd against 185.37 uA without). ``test_twin_keeps_every_parameter`` checks every card of the five twins, and ``test_converted_cell_against_signoff_netlist`` compares clkinv_8 and ebufn_2 with the netlists that signoff simulated for them, kept in ``tests/fixtures/signoff_hdll/``.
+   * - R3-6
+     - A library written to ``build/lib/tt/`` beside the hd one would be read by a corner glob, so each signoff configuration would judge the other's library.
+     - Each library is written under ``build/lib/LIBRARY/NAME/``, and its proofs under ``build/playback/LIBRARY/NAME/`` and ``build/receiver/LIBRARY/NAME/``. ``signoff/emrix.toml``, ``signoff/emrix_hdll.toml`` and ``signoff/emrix_hdll_full.toml`` each name one library file and exactly its cells, and signoff's liberty check passes on each. Covered by ``tests/test_config.py::test_proof_reads_own_folder`` and ``tests/test_config.py::test_sample_takes_grid_of_base``.
    * - F1
      - The three_state_disable tables of hd ebufn_2 timed the fixture of L2 and not the cell. With 100 kOhm to the opposite rail and a 10% move of Z, the delay grew with the load capacitor as about 0.105 R C. Run against that deck, ``tests/test_three_state.py::test_disable_delay_is_flat_in_load`` gave 99.2 ps for A low at slew 0.01 ns and the smallest bare load of 0.5 fF, and 1450.6 ps at the largest of 125.4 fF. The kit's shipped tt table stays near 47 ps over all its loads at that slew. Signoff does not simulate disable arcs, so no check saw it.
      - The disable deck holds Z at the rail opposite its driven level with an ideal source behind a zero-volt probe. The delay runs from TE_B crossing 50% to the point where the current through the probe has fallen to 10% of its steady value before the edge. This criterion was kept because the circuit holds no resistor or capacitor that could set the delay, so no fixture setting exists to choose. A pull fixture timed by a move of Z instead depends on its resistor. The tables keep the kit's slew by load form and come out flat in load, with scalar transitions and no output_current vectors. ``python3 -m emrix characterize --corner tt`` writes 30.0 ps at slew 0.01 ns and 55.1 ps at 1.5 ns for A low. ``tests/test_three_state.py::test_disable_delay_is_flat_in_load`` runs the product's disable deck at the smallest and the largest load of slew 0.01 ns and requires them to agree within 5% or 2 ps, which the 100 kOhm deck misses. ``tests/test_three_state.py::test_disable_points_against_a_stiff_pull`` compares one point of each disable group with a second deck that pulls Z through 100 Ohm and times the drop across the pull back to 10% of its driven value, within 5% or 2 ps. It also requires that twice and half the written value and the other group's value miss. The independent receiver deck holds Z with the same source, covered by ``tests/test_receiver.py::test_three_state_decks`` and the receiver proof of ``python3 -m emrix receivers --corner tt``. The tt report sets each disable group beside the kit's table per slew with the ratio, covered by ``tests/test_disable_report.py``. The kit's criterion is not known, so the ratio is a report and not a gate.
