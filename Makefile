@@ -8,7 +8,7 @@ BUILD_LIMIT_BYTES := 1000000000
 # make hdll JOBS=2 runs at most two ngspice processes (default: one a core)
 JOBS_OPTION = $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: characterize test install library paths mapping hdll
+.PHONY: characterize test install library paths mapping hdll hdll-corners
 
 # Install, then characterise the tt library into build/lib/sky130_fd_sc_hd/tt
 characterize: install library
@@ -16,9 +16,10 @@ characterize: install library
 library:
 	$(PYTHON) -m emrix characterize --corner tt
 
-# Run the hdll sample, the tests, the CCS proofs, then signoff, then list the open items
+# Run the hdll samples, the tests, the CCS proofs, then signoff, then list the open items
 test: library
 	$(MAKE) --no-print-directory hdll
+	$(MAKE) --no-print-directory hdll-corners
 	$(PYTHON) -m pytest -q
 	$(PYTHON) -m emrix playback --corner tt
 	$(PYTHON) -m emrix receivers --corner tt
@@ -39,19 +40,35 @@ paths: library
 mapping:
 	$(PYTHON) -m emrix map build/lib/sky130_fd_sc_hd/tt/*.lib
 
-# Characterise the hdll sample (clkinv_8 and ebufn_2 at tt), prove it and sign it off whole;
-# the last line gives the core-seconds of every process the target ran
-hdll:
+# Characterise, prove and lint the hdll samples of the corners given, sign off each
+# signoff configuration given whole, then print the core-seconds of all it ran
+define hdll_samples
 	@mkdir -p build; \
-	$(PYTHON) -m emrix characterize --config configs/hdll_tt_sample.toml $(JOBS_OPTION); \
-	$(PYTHON) -m emrix playback --config configs/hdll_tt_sample.toml $(JOBS_OPTION); \
-	$(PYTHON) -m emrix receivers --config configs/hdll_tt_sample.toml $(JOBS_OPTION); \
-	$(PYTHON) -m emrix lint --strict build/lib/sky130_fd_sc_hdll/tt_sample/*.lib; \
-	signoff run signoff/emrix_hdll.toml | tee build/signoff_hdll.log; \
-	tail -n 1 build/signoff_hdll.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "make: hdll signoff ended without PASS or OPEN"; exit 1; }; \
-	times > build/hdll.times; \
+	for corner in $(1); do \
+	    config=configs/hdll_$${corner}_sample.toml; \
+	    $(PYTHON) -m emrix characterize --config $$config $(JOBS_OPTION); \
+	    $(PYTHON) -m emrix playback --config $$config $(JOBS_OPTION); \
+	    $(PYTHON) -m emrix receivers --config $$config $(JOBS_OPTION); \
+	    $(PYTHON) -m emrix lint --strict build/lib/sky130_fd_sc_hdll/$${corner}_sample/*.lib; \
+	done; \
+	for name in $(2); do \
+	    signoff run signoff/$$name.toml | tee build/signoff_$$name.log; \
+	    tail -n 1 build/signoff_$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' \
+	        || { echo "make: signoff of $$name ended without PASS or OPEN"; exit 1; }; \
+	done; \
+	times > build/$@.times; \
 	awk 'NR == 2 { split($$1, user_time, "m"); split($$2, system_time, "m"); \
-	     printf "hdll: %.0f core-seconds\n", user_time[1] * 60 + user_time[2] + system_time[1] * 60 + system_time[2] }' build/hdll.times
+	     printf "$@: %.0f core-seconds\n", user_time[1] * 60 + user_time[2] + system_time[1] * 60 + system_time[2] }' \
+	    build/$@.times
+endef
+
+# The hdll sample at tt: clkinv_8 and ebufn_2, signed off by signoff/emrix_hdll.toml
+hdll:
+	$(call hdll_samples,tt,emrix_hdll)
+
+# The hdll samples at ss and ff, signed off by signoff/emrix_hdll_corners.toml
+hdll-corners:
+	$(call hdll_samples,ss ff,emrix_hdll_corners)
 
 # Install EMRIX and its test tools into the python3 on PATH
 install:
