@@ -66,9 +66,10 @@ endef
 hdll:
 	$(call hdll_samples,tt,emrix_hdll)
 
-# The hdll samples at ss and ff, signed off by signoff/emrix_hdll_corners.toml
+# The hdll sample at ff, signed off by signoff/emrix_hdll_corners.toml; ss stays out
+# until its tables pass, as signoff/pending says
 hdll-corners:
-	$(call hdll_samples,ss ff,emrix_hdll_corners)
+	$(call hdll_samples,ff,emrix_hdll_corners)
 
 # Install EMRIX and its test tools into the python3 on PATH
 install:

@@ -13,7 +13,13 @@ from emrix.kit import Kit
 from spice import run
 
 ROOT = Path(__file__).resolve().parents[1]
-LIBRARY = ROOT / "build" / "lib" / "sky130_fd_sc_hdll" / "tt_sample" / "emrix_sky130_fd_sc_hdll__tt_025C_1v80.lib"
+SAMPLES = ROOT / "build" / "lib" / "sky130_fd_sc_hdll"
+
+# corner: the written library of each hdll CI sample; ss has none while it stays out
+LIBRARIES = {
+    "tt": SAMPLES / "tt_sample" / "emrix_sky130_fd_sc_hdll__tt_025C_1v80.lib",
+    "ff": SAMPLES / "ff_sample" / "emrix_sky130_fd_sc_hdll__ff_100C_1v95.lib",
+}
 LIMITS = ROOT / "signoff" / "emrix_hdll.limits.toml"
 CELL = "sky130_fd_sc_hdll__ebufn_2"
 
@@ -27,14 +33,14 @@ STEP = 1e-12
 WORKERS = 2
 
 
-def read_library():
-    if not LIBRARY.is_file():
-        pytest.fail(f"{LIBRARY.relative_to(ROOT)} not found; run make hdll first")
-    print(f"reading {LIBRARY.relative_to(ROOT)}", flush=True)
-    return parse_liberty(LIBRARY.read_text())
+def read_library(path):
+    if not path.is_file():
+        pytest.fail(f"{path.relative_to(ROOT)} not found; run make hdll hdll-corners first")
+    print(f"reading {path.relative_to(ROOT)}", flush=True)
+    return parse_liberty(path.read_text())
 
 
-def deck(kit, held, related, edge, output_edge, slew_ns, load_pf, initial, vdd, derate, span):
+def deck(kit, held, related, edge, output_edge, slew_ns, load_pf, initial, vdd, temperature, derate, span):
     """One input ramp into the converted hdll cell, with delay and 20 to 80% transition measures."""
     ramp = slew_ns * 1e-9 * derate / span
     stop = START + ramp + SETTLE
@@ -43,9 +49,9 @@ def deck(kit, held, related, edge, output_edge, slew_ns, load_pf, initial, vdd, 
     start_level, end_level = (low, high) if output_edge == "rise" else (high, low)
     lines = [
         f"* {CELL} {related} {edge} to Z {output_edge}, slew {slew_ns:.6g} ns, load {load_pf:.6g} pF",
-        f'.lib "{kit.model_library}" tt',
+        f'.lib "{kit.model_library}" {kit.section}',
         f'.include "{kit.cell_netlist("ebufn_2")}"',
-        ".temp 25",
+        f".temp {temperature}",
         ".option seed=1",
         f"vvpwr vpwr 0 {vdd}",
         "vvgnd vgnd 0 0",
@@ -84,17 +90,19 @@ def points(slews, loads):
     }
 
 
-def test_z_tables_at_index_less_capacitance(tmp_path):
+@pytest.mark.parametrize("corner", sorted(LIBRARIES))
+def test_z_tables_at_index_less_capacitance(tmp_path, corner):
     """Each Z table at a grid point and between points, simulated with the index less C_Z as capacitor."""
-    library = read_library()
-    vdd, _, derate, span = three_state.header(library)
+    library = read_library(LIBRARIES[corner])
+    vdd, temperature, derate, span = three_state.header(library)
     limits = tomllib.loads(LIMITS.read_text())["limits"]
     percent, picoseconds = float(limits["arc_error_pct"]), float(limits["arc_error_ps"])
     pin = three_state.group(three_state.group(library, "cell", CELL), "pin", "Z")
     capacitance = float(pin["capacitance"])
-    kit = Kit("tt", name="sky130_fd_sc_hdll", build=tmp_path / "build")
+    kit = Kit(corner, name="sky130_fd_sc_hdll", build=tmp_path / "build")
     enable_pin, enable_edge = three_state.enabling_edge(three_state.text(pin["three_state"]))
-    print(f"written Z capacitance {capacitance * 1e3:.4g} fF, derate {derate:g}", flush=True)
+    print(f"{corner}: written Z capacitance {capacitance * 1e3:.4g} fF, {vdd:g} V, {temperature:g} C, "
+          f"derate {derate:g}", flush=True)
 
     # one deck per timed edge and point
     runs = {}
@@ -113,7 +121,7 @@ def test_z_tables_at_index_less_capacitance(tmp_path):
             slews, loads, _ = three_state.table(timing, f"cell_{output_edge}")
             for place, (slew, load) in points(slews, loads).items():
                 text = deck(kit, three_state.side_state(when), related, edge, output_edge, slew,
-                            load - capacitance, initial, vdd, derate, span)
+                            load - capacitance, initial, vdd, temperature, derate, span)
                 runs[(timing_type, when, output_edge, place)] = (text, timing, slew, load)
     print(f"{len(runs)} points of {len({key[:3] for key in runs})} timed edges", flush=True)
     assert len(runs) == 8
