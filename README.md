@@ -74,6 +74,18 @@ A path in a kit file is taken as it stands when it is absolute or starts with a 
 | `configs/kits/sky130_fd_sc_hd.toml` | sky130_fd_sc_hd | sky130hd | `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` (SPICE) | tt, ss, ff |
 | `configs/kits/sky130_fd_sc_hdll.toml` | sky130_fd_sc_hdll | sky130hdll | `$PDK_ROOT/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl` (CDL) | tt, ss, ff |
 
+### Libraries and corners
+
+Each written library comes from one configuration and is judged by one signoff configuration. The run column names the run that made the library that the figures in this README come from.
+
+| Library | Corner | Configuration | signoff configuration | Run |
+|---|---|---|---|---|
+| sky130_fd_sc_hd | tt_025C_1v80 | `configs/tt.toml` | `signoff/emrix.toml` | the run named in `reports/tt_first_cells.md` |
+| sky130_fd_sc_hd | ss_100C_1v60, ff_n40C_1v95 | `configs/ss.toml`, `configs/ff.toml` | none yet | not characterised yet, see `signoff/pending` |
+| sky130_fd_sc_hdll | tt_025C_1v80 | `configs/hdll_tt.toml` | `signoff/emrix_hdll_full.toml`, CI sample `signoff/emrix_hdll.toml` | run record 964a646 with uncommitted edits outside `emrix/` and `configs/`, 38 decks simulated in 359.9 core-seconds |
+| sky130_fd_sc_hdll | ff_100C_1v95 | `configs/hdll_ff.toml` | `signoff/emrix_hdll_corners_full.toml`, CI sample `signoff/emrix_hdll_corners.toml` | run record a53cbe5 with uncommitted edits, on the configuration of commit 8859647; 6 decks simulated in 69.5 core-seconds and 32 read from the cache of earlier runs of the same decks |
+| sky130_fd_sc_hdll | ss_n40C_1v44 | `configs/hdll_ss.toml` | none, the corner stays out | run record a53cbe5 with uncommitted edits, on the configuration of that commit; it misses signoff, see `signoff/pending` |
+
 ## The tt library
 
 The tt library holds six cells. Each is described in `cells/NAME.toml` and listed in `configs/tt.toml`.
@@ -148,7 +160,33 @@ The hdll library gets the same proofs as the hd library.
 
 `signoff/emrix_hdll.toml` (kit sky130hdll) judges the CI sample, clkinv_8 and ebufn_2 from `configs/hdll_tt_sample.toml`, written to `build/lib/sky130_fd_sc_hdll/tt_sample/`. `signoff/emrix_hdll_full.toml` judges the full library. Both include the locked `signoff/emrix_hdll.limits.toml` and name their library's file and cells exactly. `make hdll` characterises the sample, runs its playback, receivers and lint, runs `signoff run signoff/emrix_hdll.toml` whole, and prints the core-seconds of all it ran. `make test` runs it first, and fails when any step fails. `make hdll JOBS=2` runs at most two ngspice processes.
 
-As with hd ebufn_2, the Z load index of hdll ebufn_2 is the deck load plus the Z capacitance (3.44 fF at tt), and signoff simulates the index as the capacitor. Its Z items stand in `signoff/pending` under a `tool:` row, and `tests/test_hdll_three_state.py` compares the Z tables of the sample with ngspice at the index less the Z capacitance.
+As with hd ebufn_2, the Z load index of hdll ebufn_2 is the deck load plus the Z capacitance (3.44 fF at tt), and signoff simulates the index as the capacitor. Its Z items stand in `signoff/pending` under a `tool:` row, and `tests/test_hdll_three_state.py` compares the Z tables of the tt and ff samples with ngspice at the index less the Z capacitance.
+
+### Corners of the hdll twins
+
+`configs/hdll_ss.toml` and `configs/hdll_ff.toml` run the twins at ss_n40C_1v44 and ff_100C_1v95, with VDD and temperature from each shipped header. hd and hdll have different ss and ff corners, so the twins are compared at tt alone. The grids carry the points added at tt, with the load points placed in each corner's own index. Points were added where a proof missed, and the configuration says which.
+
+| Figure | tt | ff | ss |
+|---|---|---|---|
+| Transients of the full run | 5,560 | 6,154 | 6,588 |
+| Playback, points missed | 0 of 264 | 0 of 256 | 0 of 264 |
+| Playback, worst delay and slew | 2.74%, 3.70% | 11.60% (within 2 ps), 7.07% (within 2 ps) | 1.95%, 3.64% |
+| Charge, worst vector | -4.17% | -1.58% | -2.61% |
+| Receivers, values missed and worst | 0 of 544, 3.21% | 0 of 544, 4.94% | 0 of 544, 3.12% |
+| Lint findings | 0 | 0 | 0 |
+| signoff kit median error | 20.0% | 16.3% | 30.8%, past 25% |
+| signoff verdict | OPEN, ebufn_2 Z alone | OPEN, ebufn_2 Z alone | misses, see below |
+
+At ff both enable groups of ebufn_2 are written without output_current vectors. The vector of one point could not be built and two others missed the charge check, as `signoff/pending` details.
+
+The ss library stays out of the signoff configurations. Its rising outputs come out 5.0 to 11.3% faster than signoff's ngspice, and its kit median error is 30.8%. signoff runs ngspice in the compatibility mode `hsa` that the kit's `libs.tech/combined/spinit` sets, and EMRIX's runs do not read that file. Run in plain ngspice, signoff's own deck for hdll clkinv_8 at ss gives the table's 731.8 ps, and with `set ngbehavior=hsa` it gives signoff's 792.1 ps. The same mode moves the delay of one ff point of mux2i_1 by 3.7% and one tt point of clkinv_8 by 0.4%.
+
+`make hdll-corners` writes the ff sample of clkinv_8 and ebufn_2 from `configs/hdll_ff_sample.toml`, runs its proofs and `signoff run signoff/emrix_hdll_corners.toml` whole, and prints its core-seconds. `make test` runs it after `make hdll`.
+
+| CI step, from an empty build folder, two ngspice workers | Core-seconds | Wall time |
+|---|---|---|
+| `make hdll` | 105 | 57 s |
+| `make hdll-corners` | 101 | 55 s |
 
 ### Twin report
 
