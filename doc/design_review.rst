@@ -63,7 +63,7 @@ This table holds every finding of EMRIX design review, first round (sections Ord
      - Every deck's ramp runs from 0 to 100% in the index times the derate over the threshold span, and a written slew is the measured 20 to 80% time over the derate. ``tests/test_hdll.py::test_input_ramp_on_paper``, ``tests/test_hdll.py::test_proof_decks_take_the_same_ramp`` and ``tests/test_hdll.py::test_written_output_slew_on_paper`` check one point worked on paper with derate 0.75: a 0.25 ns ramp for index 0.2 ns, and 0.12 ns written for 0.09 ns measured. signoff's arcs check, which simulates with the library's thresholds and derate, passes every hdll table of the full tt run except those of ebufn_2 Z (``signoff run signoff/emrix_hdll_full.toml``, 262 of 278 items), and runs on the CI sample in ``make hdll``. ``reports/twins_tt.md`` compares hd and hdll at equal 20 to 80% input times and gives slews as 20 to 80% times, with one figure checked by hand in ``tests/test_report_twins.py::test_one_twin_figure_by_hand``.
    * - R3-3
      - CI ran signoff on ``signoff/emrix.toml`` alone while it built more libraries, so a wrong hdll library would pass CI.
-     - ``make test`` runs ``make hdll``, which writes the hdll sample and runs ``signoff run signoff/emrix_hdll.toml`` whole on it, and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN. ``make hdll`` prints its core-seconds, 105 from an empty build folder with two ngspice workers. The CI budget report is not in this branch, so that figure is not entered there yet.
+     - ``make test`` runs ``make hdll`` and ``make hdll-corners``. They write the hdll samples at tt and ff, run their playback, receiver and lint proofs, run ``signoff run signoff/emrix_hdll.toml`` and ``signoff run signoff/emrix_hdll_corners.toml`` whole, and fail unless each verdict is SIGNOFF PASS or SIGNOFF OPEN. Each target prints its core-seconds, 105 and 101 from an empty build folder with two ngspice workers. The CI budget report is not in this branch, so these figures are not entered there yet.
    * - R3-4
      - The CDL cards carry sa=0.265, sb=0.265 and sd=0.28, which the combined models' stress terms read. Dropping them moves an nfet_01v8 card of w=0.42 and l=0.15 from 176 uA to 185 uA, and a width test against an hd card would then report that difference as a scale error.
      - ``emrix/cdl.py`` keeps every parameter of each card. ``tests/test_cdl.py`` runs one device each: ``test_multiplier_equals_repeated_cards`` (m=8 against eight cards, 1411.43 uA both), ``test_width_notation_meets_the_model_scale`` (an hd card and a CDL card that differ only in the notation of w and l, 185.37 uA both) and ``test_stress_parameters_reach_the_model`` (176.43 uA with sa, sb and sd against 185.37 uA without). ``test_twin_keeps_every_parameter`` checks every card of the five twins, and ``test_converted_cell_against_signoff_netlist`` compares clkinv_8 and ebufn_2 with the netlists that signoff simulated for them, kept in ``tests/fixtures/signoff_hdll/``.
