@@ -69,7 +69,7 @@ This table holds every finding of EMRIX design review, first round (sections Ord
      - ``emrix/cdl.py`` keeps every parameter of each card. ``tests/test_cdl.py`` runs one device each: ``test_multiplier_equals_repeated_cards`` (m=8 against eight cards, 1411.43 uA both), ``test_width_notation_meets_the_model_scale`` (an hd card and a CDL card that differ only in the notation of w and l, 185.37 uA both) and ``test_stress_parameters_reach_the_model`` (176.43 uA with sa, sb and sd against 185.37 uA without). ``test_twin_keeps_every_parameter`` checks every card of the five twins, and ``test_converted_cell_against_signoff_netlist`` compares clkinv_8 and ebufn_2 with the netlists that signoff simulated for them, kept in ``tests/fixtures/signoff_hdll/``.
    * - R3-6
      - A library written to ``build/lib/tt/`` beside the hd one would be read by a corner glob, so each signoff configuration would judge the other's library.
-     - Each library is written under ``build/lib/LIBRARY/NAME/``, and its proofs under ``build/playback/LIBRARY/NAME/`` and ``build/receiver/LIBRARY/NAME/``. ``signoff/emrix.toml``, ``signoff/emrix_hdll.toml`` and ``signoff/emrix_hdll_full.toml`` each name one library file and exactly its cells, and signoff's liberty check passes on each. Covered by ``tests/test_config.py::test_proof_reads_own_folder`` and ``tests/test_config.py::test_sample_takes_grid_of_base``.
+     - Each library is written under ``build/lib/LIBRARY/NAME/``, and its proofs under ``build/playback/LIBRARY/NAME/`` and ``build/receiver/LIBRARY/NAME/``. ``signoff/emrix.toml``, ``signoff/emrix_hdll.toml`` and ``signoff/emrix_hdll_full.toml`` each name one library file and exactly its cells, and signoff's liberty check passes on each. Covered by ``tests/test_config.py::test_proof_reads_own_folder``, ``tests/test_config.py::test_sample_takes_grid_of_base`` and ``tests/test_hdll.py::test_signoff_configuration_names_its_library``, which requires of each signoff configuration the kit of its run, the run's one written file and exactly its cells.
    * - F1
      - The three_state_disable tables of hd ebufn_2 timed the fixture of L2 and not the cell. With 100 kOhm to the opposite rail and a 10% move of Z, the delay grew with the load capacitor as about 0.105 R C. Run against that deck, ``tests/test_three_state.py::test_disable_delay_is_flat_in_load`` gave 99.2 ps for A low at slew 0.01 ns and the smallest bare load of 0.5 fF, and 1450.6 ps at the largest of 125.4 fF. The kit's shipped tt table stays near 47 ps over all its loads at that slew. Signoff does not simulate disable arcs, so no check saw it.
      - The disable deck holds Z at the rail opposite its driven level with an ideal source behind a zero-volt probe. The delay runs from TE_B crossing 50% to the point where the current through the probe has fallen to 10% of its steady value before the edge. This criterion was kept because the circuit holds no resistor or capacitor that could set the delay, so no fixture setting exists to choose. A pull fixture timed by a move of Z instead depends on its resistor. The tables keep the kit's slew by load form and come out flat in load, with scalar transitions and no output_current vectors. ``python3 -m emrix characterize --corner tt`` writes 30.0 ps at slew 0.01 ns and 55.1 ps at 1.5 ns for A low. ``tests/test_three_state.py::test_disable_delay_is_flat_in_load`` runs the product's disable deck at the smallest and the largest load of slew 0.01 ns and requires them to agree within 5% or 2 ps, which the 100 kOhm deck misses. ``tests/test_three_state.py::test_disable_points_against_a_stiff_pull`` compares one point of each disable group with a second deck that pulls Z through 100 Ohm and times the drop across the pull back to 10% of its driven value, within 5% or 2 ps. It also requires that twice and half the written value and the other group's value miss. The independent receiver deck holds Z with the same source, covered by ``tests/test_receiver.py::test_three_state_decks`` and the receiver proof of ``python3 -m emrix receivers --corner tt``. The tt report sets each disable group beside the kit's table per slew with the ratio, covered by ``tests/test_disable_report.py``. The kit's criterion is not known, so the ratio is a report and not a gate.

@@ -328,10 +328,6 @@ class Kit:
         return self.path(self.form["corners"][self.corner]["header"], "shipped header")
 
     @property
-    def header_corner(self):
-        return self.shipped_liberty.name.removeprefix(f"{self.library}__").split(".")[0]
-
-    @property
     def lef(self):
         return self.path(self.form["lef"], "LEF")
 

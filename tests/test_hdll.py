@@ -96,3 +96,33 @@ def test_hdll_has_no_full_adder():
     text = Path(Kit("tt", name="sky130_fd_sc_hdll").netlist).read_text()
     print("the hdll CDL holds no fa cell")
     assert not re.search(r"^\.SUBCKT sky130_fd_sc_hdll__fa_", text, re.MULTILINE | re.IGNORECASE)
+
+
+# run configuration: the signoff configuration that judges its library
+SIGNOFF_PAIRS = {
+    "tt.toml": "emrix.toml",
+    "hdll_tt.toml": "emrix_hdll_full.toml",
+    "hdll_tt_sample.toml": "emrix_hdll.toml",
+    "hdll_ff.toml": "emrix_hdll_corners_full.toml",
+    "hdll_ff_sample.toml": "emrix_hdll_corners.toml",
+}
+
+
+@pytest.mark.parametrize("name", sorted(SIGNOFF_PAIRS))
+def test_signoff_configuration_names_its_library(name):
+    """The signoff configuration names the kit, the one written file and exactly the cells of its run."""
+    import tomllib
+
+    from emrix.characterize import library_folder
+
+    config = load_config(ROOT / "configs" / name)
+    signoff = tomllib.loads((ROOT / "signoff" / SIGNOFF_PAIRS[name]).read_text())
+    limits = tomllib.loads((ROOT / signoff["include"]).read_text())
+    kit = Kit(config["corner"], form=config["kit"])
+    written = library_folder("build", config) / f"emrix_{kit.header().library}.lib"
+    (corner,) = [corner for corner in signoff["corner"] if corner["name"] == config["corner"]]
+    print(f"{name}: signoff/{SIGNOFF_PAIRS[name]} reads {corner['lib']} with kit {limits['kit']}")
+    assert limits["kit"] == config["kit"]["signoff_kit"]
+    assert corner["lib"] == [str(written)]
+    assert signoff["library"]["cells"] == [kit.full_name(cell) for cell in config["cells"]]
+    assert corner["vdd"] == kit.header().vdd and corner["temp"] == kit.header().temperature
