@@ -34,7 +34,7 @@ The first command installs EMRIX and its Python packages into the `python3` on y
 
 When you run the command again and no deck, model file or option has changed, every deck is read from the cache.
 
-The second command characterises first, which reads every deck from the cache when nothing has changed. It then runs the unit tests and the second simulations in `tests/` with `python3 -m pytest -q`, the CCS proofs with `python3 -m emrix playback --corner tt`, the receiver proof with `python3 -m emrix receivers --corner tt`, the lint of the written library, and `signoff run signoff/emrix.toml` in full. It passes only when the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN. It prints the open items in `signoff/pending` and fails when that file is missing or when `build/` holds more than 1 GB. A library is signed off only when the last line of signoff is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The second command characterises first, which reads every deck from the cache when nothing has changed. It then writes and signs off the hdll samples with `make hdll` and `make hdll-corners`, as the section on the hdll twins describes. It then runs the unit tests and the second simulations in `tests/` with `python3 -m pytest -q`, the CCS proofs with `python3 -m emrix playback --corner tt`, the receiver proof with `python3 -m emrix receivers --corner tt`, the lint of the written library, and `signoff run signoff/emrix.toml` in full. It passes only when the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN. It prints the open items in `signoff/pending` and fails when that file is missing or when `build/` holds more than 1 GB. A library is signed off only when the last line of signoff is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Configurations and kits
 
