@@ -13,9 +13,12 @@ STEP_RECORDS := build/ci_steps.jsonl
 JOBS ?=
 EMRIX_JOBS := $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: characterize test install library paths mapping step-records corners
+HD := build/lib/sky130_fd_sc_hd
+HDLL := build/lib/sky130_fd_sc_hdll
 
-# Install, then characterise the tt library into build/lib/tt
+.PHONY: characterize test install library paths mapping step-records corners hdll hdll-corners
+
+# Install, then characterise the tt library into build/lib/sky130_fd_sc_hd/tt
 characterize: install library
 
 library:
@@ -23,35 +26,57 @@ library:
 
 # Start the step records of a test run afresh
 step-records:
+	@mkdir -p build
 	rm -f $(STEP_RECORDS)
 
-# Run the tests, the CCS proofs, then signoff, then list the open items
+# Run the tests, the CCS proofs, then signoff, then the other libraries and corners, then list the open items
 test: step-records library
 	$(STEP) pytest $(PYTHON) -m pytest -q
 	$(STEP) playback $(PYTHON) -m emrix playback --corner tt $(EMRIX_JOBS)
 	$(STEP) receivers $(PYTHON) -m emrix receivers --corner tt $(EMRIX_JOBS)
-	$(STEP) lint $(PYTHON) -m emrix lint --strict build/lib/tt/*.lib
+	$(STEP) lint $(PYTHON) -m emrix lint --strict $(HD)/tt/*.lib
 	$(STEP) paths $(PYTHON) -m emrix paths --corner tt $(EMRIX_JOBS)
-	$(STEP) mapping $(PYTHON) -m emrix map build/lib/tt/*.lib
+	$(STEP) mapping $(PYTHON) -m emrix map $(HD)/tt/*.lib
 	$(STEP) signoff signoff run signoff/emrix.toml | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "make: signoff ended without PASS or OPEN"; exit 1; }
-	$(MAKE) corners
+	$(MAKE) --no-print-directory corners
+	$(MAKE) --no-print-directory hdll
+	$(MAKE) --no-print-directory hdll-corners
 	@if [ -f signoff/pending ]; then echo "Open items in signoff/pending:"; cat signoff/pending; else echo "make: signoff/pending is missing"; exit 1; fi
 	@size=$$(du -sb build | cut -f1); echo "build/ holds $$size bytes"; \
 	if [ "$$size" -gt $(BUILD_LIMIT_BYTES) ]; then echo "make: build/ passes 1 GB"; exit 1; fi
 
-# Characterise the ss and ff samples, prove them, and run signoff on both corners
+# Characterise, prove, lint and map one sample configuration: $(1) names it, $(2) is its library folder
+define sample
+	$(STEP) characterisation_$(1) $(PYTHON) -m emrix characterize --config configs/$(1).toml $(EMRIX_JOBS)
+	$(STEP) playback_$(1) $(PYTHON) -m emrix playback --config configs/$(1).toml $(EMRIX_JOBS)
+	$(STEP) receivers_$(1) $(PYTHON) -m emrix receivers --config configs/$(1).toml $(EMRIX_JOBS)
+	$(STEP) lint_$(1) $(PYTHON) -m emrix lint --strict $(2)/*.lib
+	$(STEP) mapping_$(1) $(PYTHON) -m emrix map $(2)/*.lib
+endef
+
+# Run one signoff configuration whole; fails unless its last line is PASS or OPEN
+define signoff_whole
+	$(STEP) signoff_$(1) signoff run signoff/$(1).toml | tee build/signoff_$(1).log
+	@tail -n 1 build/signoff_$(1).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "make: signoff of $(1) ended without PASS or OPEN"; exit 1; }
+endef
+
+# The hd ss and ff samples, signed off by signoff/emrix_corners.toml
 corners:
-	$(STEP) characterisation_ss_sample $(PYTHON) -m emrix characterize --config configs/ss_sample.toml $(EMRIX_JOBS)
-	$(STEP) playback_ss_sample $(PYTHON) -m emrix playback --config configs/ss_sample.toml $(EMRIX_JOBS)
-	$(STEP) receivers_ss_sample $(PYTHON) -m emrix receivers --config configs/ss_sample.toml $(EMRIX_JOBS)
-	$(STEP) lint_ss_sample $(PYTHON) -m emrix lint --strict build/lib/ss_sample/*.lib
-	$(STEP) characterisation_ff_sample $(PYTHON) -m emrix characterize --config configs/ff_sample.toml $(EMRIX_JOBS)
-	$(STEP) playback_ff_sample $(PYTHON) -m emrix playback --config configs/ff_sample.toml $(EMRIX_JOBS)
-	$(STEP) receivers_ff_sample $(PYTHON) -m emrix receivers --config configs/ff_sample.toml $(EMRIX_JOBS)
-	$(STEP) lint_ff_sample $(PYTHON) -m emrix lint --strict build/lib/ff_sample/*.lib
-	$(STEP) signoff_corners signoff run signoff/emrix_corners.toml | tee build/signoff_corners.log
-	@tail -n 1 build/signoff_corners.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "make: signoff of the corners ended without PASS or OPEN"; exit 1; }
+	$(call sample,ss_sample,$(HD)/ss_sample)
+	$(call sample,ff_sample,$(HD)/ff_sample)
+	$(call signoff_whole,emrix_corners)
+
+# The hdll sample at tt: clkinv_8 and ebufn_2, signed off by signoff/emrix_hdll.toml
+hdll:
+	$(call sample,hdll_tt_sample,$(HDLL)/tt_sample)
+	$(call signoff_whole,emrix_hdll)
+
+# The hdll sample at ff, signed off by signoff/emrix_hdll_corners.toml; ss stays out
+# until its tables pass, as signoff/pending says
+hdll-corners:
+	$(call sample,hdll_ff_sample,$(HDLL)/ff_sample)
+	$(call signoff_whole,emrix_hdll_corners)
 
 # Time the chains of chains/ in OpenSTA against ngspice; fails when a stage misses the bound
 paths: library
@@ -59,7 +84,7 @@ paths: library
 
 # Map the adder onto every written library and check its function
 mapping:
-	$(PYTHON) -m emrix map build/lib/tt/*.lib
+	$(PYTHON) -m emrix map $(HD)/tt/*.lib
 
 # Install EMRIX and its test tools into the python3 on PATH
 install:

@@ -10,7 +10,7 @@ from pathlib import Path
 RECORDS = Path("build/ci_steps.jsonl")
 MAKEFILE = Path("Makefile")
 ESTIMATES = Path("reports/ci_estimates.toml")
-RUN = Path("build/lib/tt/run.json")
+RUN = Path("build/lib/sky130_fd_sc_hd/tt/run.json")
 CHARACTERISATION = "characterisation"
 REPORT = Path("reports/ci_budget.md")
 
@@ -265,7 +265,7 @@ def render(result, records, where, note="", estimates_note="", check=None):
         "average takes its measured wall time on two cores, and any other takes half its core-seconds.",
         "",
         f"The {CHARACTERISATION} step counts {check['step']:.1f} core-seconds, of which the characteriser "
-        f"itself counts {check['ngspice']:.1f} in ngspice runs in `build/lib/tt/run.json`. The script fails "
+        f"itself counts {check['ngspice']:.1f} in ngspice runs in `build/lib/sky130_fd_sc_hd/tt/run.json`. The script fails "
         "when the step counts less than that.",
         "",
         "| Step | Core-seconds | Wall seconds | Cores kept busy | Projected on 2 cores |",

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 from emrix import reader  # noqa: E402
 from emrix.reports import ReportError, read_json, shown, table  # noqa: E402
 
-RUN = Path("build/lib/tt/run.json")
+RUN = Path("build/lib/sky130_fd_sc_hd/tt/run.json")
 SIGNOFF_REPORT = Path("build/signoff/emrix/report.json")
 REFERENCE = Path("build/signoff/emrix/models/reference.tt.csv")
 REPORT = Path("reports/kit_error_tt.md")

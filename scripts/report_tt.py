@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 from emrix import reader  # noqa: E402
 from emrix.reports import ReportError, read_json, table  # noqa: E402
 
-RUN = Path("build/lib/tt/run.json")
+RUN = Path("build/lib/sky130_fd_sc_hd/tt/run.json")
 SIGNOFF_REPORT = Path("build/signoff/emrix/report.json")
 REFERENCE = Path("build/signoff/emrix/models/reference.tt.csv")
 PENDING = Path("signoff/pending")

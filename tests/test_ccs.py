@@ -644,13 +644,13 @@ def summary_file():
     data = {
         "summary": {"classes": playback.classes(rows), "points": 2, "failed": [missed], "vectors": 8,
                     "worst_charge": worst, "charge_failed": [worst]},
-        "rows": rows, "library": "build/lib/tt/case.lib", "cells": ["case_inv"],
+        "rows": rows, "library": "build/lib/sky130_fd_sc_hd/tt/case.lib", "cells": ["case_inv"],
         "core_seconds": 12.5, "simulated_decks": 2, "cached_decks": 0,
     }
     return data
 
 
-RUN_FILE = {"commit": "0123abc", "ngspice": "ngspice-45", "library": "build/lib/tt/case.lib"}
+RUN_FILE = {"commit": "0123abc", "ngspice": "ngspice-45", "library": "build/lib/sky130_fd_sc_hd/tt/case.lib"}
 
 
 def write_inputs(tmp_path, playback_data, run_data=RUN_FILE):
@@ -709,7 +709,7 @@ def test_report_refuses_missing_and_garbled_inputs(tmp_path, capsys):
     report = load_report()
     garbled = summary_file()
     garbled["rows"][1]["direct_delay"] = "0.0301x"
-    other = dict(RUN_FILE, library="build/lib/tt/other.lib")
+    other = dict(RUN_FILE, library="build/lib/sky130_fd_sc_hd/tt/other.lib")
     cases = (
         ("no playback.json", None, RUN_FILE, "playback.json not found"),
         ("no run.json", summary_file(), None, "run.json not found"),
@@ -720,7 +720,7 @@ def test_report_refuses_missing_and_garbled_inputs(tmp_path, capsys):
          "failed[0]: missing slew"),
         ("garbled direct delay", garbled, RUN_FILE, "rows[1]: direct_delay is '0.0301x', not a number"),
         ("no row class", without(summary_file(), "rows", 0, "class"), RUN_FILE, "rows[0]: missing class"),
-        ("another library", summary_file(), other, "played back build/lib/tt/case.lib, but"),
+        ("another library", summary_file(), other, "played back build/lib/sky130_fd_sc_hd/tt/case.lib, but"),
         ("other vector count", summary_file(), dict(RUN_FILE, vectors=9), "8 vectors checked, but"),
         ("older playback", summary_file(), RUN_FILE, "playback.json is older than"),
     )

@@ -88,10 +88,10 @@ def project(root):
     write(root / "signoff" / "emrix.limits.toml", '[limits]\nreference_plain_pct = 25\n')
     reports = {}
     for corner, (name, vdd, temp, capacitance, transition) in CORNERS.items():
-        library = f"build/lib/{corner}/emrix_case__{name}.lib"
+        library = f"build/lib/sky130_fd_sc_hd/{corner}/emrix_case__{name}.lib"
         text = LIBRARY.format(name=name, vdd=vdd, temp=temp, capacitance=capacitance, transition=transition)
         write(root / library, text)
-        write(root / "build" / "lib" / corner / "run.json", json.dumps({
+        write(root / "build" / "lib" / "sky130_fd_sc_hd" / corner / "run.json", json.dumps({
             "commit": "abc1234", "corner": corner, "library": library, "cells": ["clkinv_8"], "decks": 1,
             "transients": 100, "simulated_decks": 1, "cached_decks": 0, "core_seconds": 12.4,
             "wall_seconds": 5.0, "jobs": 3}))
@@ -102,11 +102,11 @@ def project(root):
         report["checks"]["reference"]["items"].append({"name": f"{corner}/plain", "status": "pass"})
         report["inputs"][library] = hashlib.sha256(text.encode()).hexdigest()
         write(root / "build" / "signoff" / signoff / "models" / f"reference.{corner}.csv", REFERENCE)
-        write(root / "build" / "playback" / corner / "playback.json", json.dumps({"library": library, "summary": {
+        write(root / "build" / "playback" / "sky130_fd_sc_hd" / corner / "playback.json", json.dumps({"library": library, "summary": {
             "classes": [{"delay_worst_pct": 1.5, "slew_worst_pct": 2.5}, {"delay_worst_pct": 3.25,
                                                                          "slew_worst_pct": 0.5}],
             "points": 8, "failed": [], "vectors": 20, "worst_charge": {}, "charge_failed": []}}))
-        write(root / "build" / "receiver" / corner / "receiver.json", json.dumps({"library": library, "summary": {
+        write(root / "build" / "receiver" / "sky130_fd_sc_hd" / corner / "receiver.json", json.dumps({"library": library, "summary": {
             "classes": [{"worst_pct": 0.75}], "points": 16, "failed": [], "pin_failed": []}}))
     for signoff, report in reports.items():
         write(root / "build" / "signoff" / signoff / "report.json", json.dumps(report))
@@ -146,7 +146,7 @@ def test_report_from_three_corners(tmp_path):
 
 def test_cached_run_is_named(tmp_path):
     root = project(tmp_path)
-    path = root / "build" / "lib" / "ss" / "run.json"
+    path = root / "build" / "lib" / "sky130_fd_sc_hd" / "ss" / "run.json"
     data = json.loads(path.read_text())
     data["cached_decks"] = 1
     path.write_text(json.dumps(data))
@@ -157,7 +157,7 @@ def test_cached_run_is_named(tmp_path):
 
 def rewrite_library(root, corner, text):
     """Replace a corner's library and give signoff's report its new digest."""
-    library = f"build/lib/{corner}/emrix_case__{CORNERS[corner][0]}.lib"
+    library = f"build/lib/sky130_fd_sc_hd/{corner}/emrix_case__{CORNERS[corner][0]}.lib"
     write(root / library, text)
     change_json(root / "build" / "signoff" / SIGNOFF_NAMES[corner] / "report.json",
                 lambda data: data["inputs"].update({library: hashlib.sha256(text.encode()).hexdigest()}))
@@ -165,7 +165,7 @@ def rewrite_library(root, corner, text):
     # keep the proofs newer than the library
     later = (root / library).stat().st_mtime + 1
     for proof in ("playback", "receiver"):
-        os.utime(root / "build" / proof / corner / f"{proof}.json", (later, later))
+        os.utime(root / "build" / proof / "sky130_fd_sc_hd" / corner / f"{proof}.json", (later, later))
 
 
 def change_json(path, change):
@@ -187,18 +187,18 @@ def test_missed_median_is_named(tmp_path):
 
 # name: (change to the project, words the error must hold)
 BROKEN = {
-    "missing_run": (lambda root: os.remove(root / "build/lib/ff/run.json"), "build/lib/ff/run.json not found"),
-    "garbled_run": (lambda root: write(root / "build/lib/ss/run.json", '{"commit": '), "not JSON"),
-    "run_without_core_seconds": (lambda root: change_json(root / "build/lib/tt/run.json",
+    "missing_run": (lambda root: os.remove(root / "build/lib/sky130_fd_sc_hd/ff/run.json"), "build/lib/sky130_fd_sc_hd/ff/run.json not found"),
+    "garbled_run": (lambda root: write(root / "build/lib/sky130_fd_sc_hd/ss/run.json", '{"commit": '), "not JSON"),
+    "run_without_core_seconds": (lambda root: change_json(root / "build/lib/sky130_fd_sc_hd/tt/run.json",
                                                           lambda data: data.pop("core_seconds")),
                                  "missing core_seconds"),
-    "text_core_seconds": (lambda root: change_json(root / "build/lib/tt/run.json",
+    "text_core_seconds": (lambda root: change_json(root / "build/lib/sky130_fd_sc_hd/tt/run.json",
                                                    lambda data: data.update(core_seconds="12 s")), "not a number"),
-    "run_of_other_corner": (lambda root: change_json(root / "build/lib/ss/run.json",
+    "run_of_other_corner": (lambda root: change_json(root / "build/lib/sky130_fd_sc_hd/ss/run.json",
                                                      lambda data: data.update(corner="ff")), "not ss"),
-    "missing_library": (lambda root: os.remove(root / "build/lib/ss/emrix_case__ss_100C_1v60.lib"), "not found"),
-    "changed_library": (lambda root: write(root / "build/lib/ff/emrix_case__ff_n40C_1v95.lib",
-                                           (root / "build/lib/ff/emrix_case__ff_n40C_1v95.lib").read_text()
+    "missing_library": (lambda root: os.remove(root / "build/lib/sky130_fd_sc_hd/ss/emrix_case__ss_100C_1v60.lib"), "not found"),
+    "changed_library": (lambda root: write(root / "build/lib/sky130_fd_sc_hd/ff/emrix_case__ff_n40C_1v95.lib",
+                                           (root / "build/lib/sky130_fd_sc_hd/ff/emrix_case__ff_n40C_1v95.lib").read_text()
                                            + "\n"), "did not judge the present"),
     "missing_signoff": (lambda root: os.remove(root / "build/signoff/emrix_corners_full/report.json"),
                         "report.json not found"),
@@ -222,13 +222,13 @@ BROKEN = {
                                 "reference.tt.csv:3: unreadable"),
     "zero_kit_value": (lambda root: write(root / "build/signoff/emrix/models/reference.tt.csv",
                                           REFERENCE.replace("160,200", "160,0")), "gives no relative error"),
-    "missing_playback": (lambda root: os.remove(root / "build/playback/ss/playback.json"), "playback.json not found"),
-    "playback_of_sample": (lambda root: change_json(root / "build/playback/ss/playback.json",
-                                                    lambda data: data.update(library="build/lib/ss_sample/x.lib")),
-                           "checked build/lib/ss_sample/x.lib"),
-    "older_receiver": (lambda root: os.utime(root / "build/receiver/tt/receiver.json", (0, 0)),
+    "missing_playback": (lambda root: os.remove(root / "build/playback/sky130_fd_sc_hd/ss/playback.json"), "playback.json not found"),
+    "playback_of_sample": (lambda root: change_json(root / "build/playback/sky130_fd_sc_hd/ss/playback.json",
+                                                    lambda data: data.update(library="build/lib/sky130_fd_sc_hd/ss_sample/x.lib")),
+                           "checked build/lib/sky130_fd_sc_hd/ss_sample/x.lib"),
+    "older_receiver": (lambda root: os.utime(root / "build/receiver/sky130_fd_sc_hd/tt/receiver.json", (0, 0)),
                        "receiver.json is older than"),
-    "receiver_without_summary": (lambda root: change_json(root / "build/receiver/ff/receiver.json",
+    "receiver_without_summary": (lambda root: change_json(root / "build/receiver/sky130_fd_sc_hd/ff/receiver.json",
                                                           lambda data: data.pop("summary")), "missing summary"),
     "garbled_limit": (lambda root: rewrite_library(root, "tt", LIBRARY.format(
         name="tt_025C_1v80", vdd=1.8, temp=25, capacitance='"big"', transition=1.5)), "Y max_capacitance"),

@@ -28,13 +28,63 @@ The first command installs EMRIX and its Python packages into the `python3` on y
 
 | Path | Content |
 |---|---|
-| `build/lib/tt/emrix_sky130_fd_sc_hd__tt_025C_1v80.lib` | the tt library, with units, thresholds and operating conditions from the header of the kit's tt_025C_1v80 Liberty and every table from EMRIX's own ngspice runs |
-| `build/lib/tt/run.json` | the run's cells, decks, transients, simulated and cached decks, core-seconds and wall time |
+| `build/lib/sky130_fd_sc_hd/tt/emrix_sky130_fd_sc_hd__tt_025C_1v80.lib` | the tt library, with units, thresholds and operating conditions from the header of the kit's tt_025C_1v80 Liberty and every table from EMRIX's own ngspice runs |
+| `build/lib/sky130_fd_sc_hd/tt/run.json` | the run's cells, decks, transients, simulated and cached decks, core-seconds and wall time |
 | `build/cache/` | ngspice results keyed by deck text, every included model file and the options |
 
 When you run the command again and no deck, model file or option has changed, every deck is read from the cache.
 
-The second command characterises first, which reads every deck from the cache when nothing has changed. It then runs the unit tests and the second simulations in `tests/` with `python3 -m pytest -q`, the CCS proofs with `python3 -m emrix playback --corner tt`, the receiver proof with `python3 -m emrix receivers --corner tt`, the lint of the written library, and `signoff run signoff/emrix.toml` in full. It passes only when the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN. It prints the open items in `signoff/pending` and fails when that file is missing or when `build/` holds more than 1 GB. A library is signed off only when the last line of signoff is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The second command characterises first, which reads every deck from the cache when nothing has changed. It then writes and signs off the hdll samples with `make hdll` and `make hdll-corners`, as the section on the hdll twins describes. It then runs the unit tests and the second simulations in `tests/` with `python3 -m pytest -q`, the CCS proofs with `python3 -m emrix playback --corner tt`, the receiver proof with `python3 -m emrix receivers --corner tt`, the lint of the written library, and `signoff run signoff/emrix.toml` in full. It passes only when the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN. It prints the open items in `signoff/pending` and fails when that file is missing or when `build/` holds more than 1 GB. A library is signed off only when the last line of signoff is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+## Configurations and kits
+
+A run configuration in `configs/` names the corner, the cells, the points added to the kit's grids and the kit. `python3 -m emrix characterize --corner tt` reads `configs/tt.toml`, and `--config FILE` reads any other. Each library is written under its own folder, `build/lib/LIBRARY/NAME/`, where NAME is the configuration's `name`, else its corner. The proofs write under `build/playback/LIBRARY/NAME/` and `build/receiver/LIBRARY/NAME/` in the same way, so that no library and no signoff configuration reads another's files.
+
+| Configuration key | Meaning |
+|---|---|
+| `corner` | the kit corner to run, one of the kit's `corners` |
+| `cells` | the cells to characterise, each described in `cells/NAME.toml` |
+| `name` | the folder name of the written library (default: the corner) |
+| `[kit]` | the kit, as a table of the kit keys below |
+| `[grid.CELL]` | `extra_slews` (ns) and `extra_loads` (pF) added to the kit's index points of the cell |
+| `options` | text added to each deck's `.option` line |
+| `ccs_left_out` | timing groups written without output_current vectors |
+| `base` | a sample: a configuration that sets only `base`, `name` and `cells` runs those cells of its base on the base's grid |
+
+The `[kit]` table usually names a kit file with `file`, a path from the configuration's folder, such as `file = "kits/sky130_fd_sc_hd.toml"`. Any other kit key that you give in the table replaces the file's value. To run the same kit from a copied kit tree, for instance, you set `root` beside `file`. A kit file holds these keys.
+
+| Kit key | Meaning |
+|---|---|
+| `library` | the cell library, the prefix of every cell name and the folder name under `build/lib/` |
+| `signoff_kit` | the kit name that the library's signoff configuration gives (sky130hd, sky130hdll, ihp-sg13g2) |
+| `root` | the kit tree. `$VARIABLES` are filled in from the environment, and a relative root is taken from the project's root |
+| `model_library` | the device model library that each deck loads with `.lib` |
+| `osdi` | OSDI modules that each deck loads with `pre_osdi` before the models (optional) |
+| `netlist` | the kit's cell netlist |
+| `netlist_format` | `spice`, included as it stands, or `cdl`, whose cells EMRIX converts into SPICE under `build/netlists/LIBRARY/` |
+| `device_prefix` | for a CDL netlist, the prefix that turns a CDL device model into the model library's subcircuit, such as `sky130_fd_pr__` |
+| `lef` | the LEF that gives each cell's area |
+| `supplies` | each supply pin in deck order with its role, `power` (held at VDD) or `ground` (held at 0 V) |
+| `[corners.CORNER]` | `section` of the model library, `header`, the shipped Liberty whose header the library takes, and optionally a `model_library` of its own |
+
+A path in a kit file is taken as it stands when it is absolute or starts with a variable, and from `root` otherwise. VDD and temperature always come from the corner's shipped header, and a gzipped header is read as well.
+
+| Kit file | Library | signoff kit | Netlist | Corners |
+|---|---|---|---|---|
+| `configs/kits/sky130_fd_sc_hd.toml` | sky130_fd_sc_hd | sky130hd | `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` (SPICE) | tt, ss, ff |
+| `configs/kits/sky130_fd_sc_hdll.toml` | sky130_fd_sc_hdll | sky130hdll | `$PDK_ROOT/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl` (CDL) | tt, ss, ff |
+
+### Libraries and corners
+
+Each written library comes from one configuration and is judged by one signoff configuration. The run column names the run that made the library that the figures in this README come from.
+
+| Library | Corner | Configuration | signoff configuration | Run |
+|---|---|---|---|---|
+| sky130_fd_sc_hd | tt_025C_1v80 | `configs/tt.toml` | `signoff/emrix.toml` | the run named in `reports/tt_first_cells.md` |
+| sky130_fd_sc_hd | ss_100C_1v60, ff_n40C_1v95 | `configs/ss.toml`, `configs/ff.toml` | none yet | not characterised yet, see `signoff/pending` |
+| sky130_fd_sc_hdll | tt_025C_1v80 | `configs/hdll_tt.toml` | `signoff/emrix_hdll_full.toml`, CI sample `signoff/emrix_hdll.toml` | run record 964a646 with uncommitted edits outside `emrix/` and `configs/`, 38 decks simulated in 359.9 core-seconds |
+| sky130_fd_sc_hdll | ff_100C_1v95 | `configs/hdll_ff.toml` | `signoff/emrix_hdll_corners_full.toml`, CI sample `signoff/emrix_hdll_corners.toml` | run record a53cbe5 with uncommitted edits, on the configuration of commit 8859647; 6 decks simulated in 69.5 core-seconds and 32 read from the cache of earlier runs of the same decks |
+| sky130_fd_sc_hdll | ss_n40C_1v44 | `configs/hdll_ss.toml` | none, the corner stays out | run record a53cbe5 with uncommitted edits, on the configuration of that commit; it misses signoff, see `signoff/pending` |
 
 ## The tt library
 
@@ -65,6 +115,83 @@ A disable deck that pulled Z through a resistor and waited for Z to move would t
 
 OpenSTA adds the capacitance of a driver pin to its net, so every load index of Z is written as total_output_net_capacitance, the deck's load capacitor plus the Z capacitance. signoff's arcs check simulates an index as the deck's capacitor and so cannot judge the Z tables. Those items stand in `signoff/pending` under a row whose reason starts with `tool:`, and `tests/test_three_state.py` compares the Z tables with ngspice at the index less the Z capacitance.
 
+## The hdll twins
+
+The sky130_fd_sc_hdll library has twins of five of the six hd cells. They share the cell descriptions in `cells/`, since their pins, functions and side states are the same. hdll has no full adder, so fa_2 has no twin. `configs/hdll_tt.toml` runs the five twins at tt_025C_1v80 and writes `build/lib/sky130_fd_sc_hdll/tt/emrix_sky130_fd_sc_hdll__tt_025C_1v80.lib`.
+
+| hd cell | hdll twin | Timing groups |
+|---|---|---|
+| sky130_fd_sc_hd__clkinv_8 | sky130_fd_sc_hdll__clkinv_8 | 1 |
+| sky130_fd_sc_hd__nor3b_4 | sky130_fd_sc_hdll__nor3b_4 | 3 |
+| sky130_fd_sc_hd__a221oi_1 | sky130_fd_sc_hdll__a221oi_1 | 21 |
+| sky130_fd_sc_hd__mux2i_1 | sky130_fd_sc_hdll__mux2i_1 | 6 |
+| sky130_fd_sc_hd__fa_2 | none | |
+| sky130_fd_sc_hd__ebufn_2 | sky130_fd_sc_hdll__ebufn_2 | 1 combinational, 2 three_state_enable, 2 three_state_disable |
+
+### Cells from CDL
+
+The kit ships hdll only as CDL, whose devices are M cards of models such as `nfet_01v8`. The combined model library defines each device as a subcircuit named with the prefix `sky130_fd_pr__`, so `emrix/cdl.py` turns each M card into an X card of the prefixed subcircuit and writes the converted cell to `build/netlists/sky130_fd_sc_hdll/CELL.spice`, which the decks include. Every parameter of the card stays as written. The multiplier `m=` stays on the kit's own device subcircuit, where ngspice multiplies the device, and sa, sb and sd stay because the models' stress terms read them. The layout annotations topography, area and perim stay too, and ngspice ignores them, since the device subcircuits do not declare them.
+
+`tests/test_cdl.py` checks the conversion at one device each, nfet_01v8 at 1.8 V gate and drain in the tt models.
+
+| Test | Result of the last run |
+|---|---|
+| the m=8 card of clkinv_8 against eight cards with m=1 | 1411.43 uA against 1411.43 uA |
+| `w=420000u l=150000u` as in the hd netlist against `w=0.42 l=0.15` as in the CDL | 185.37 uA against 185.37 uA |
+| a card with sa=0.265, sb=0.265 and sd=0.28 against one without | 176.43 uA against 185.37 uA |
+| every converted card of the five twins | keeps the nodes and all parameters of its M card |
+| clkinv_8 and ebufn_2 against the netlists that signoff simulated for them | the same devices, nodes and parameters, less the three layout annotations, which signoff drops |
+
+### The slew derate of hdll
+
+The hdll headers give slew_derate_from_library 0.75, where hd gives 1.0. A table's slew index times 0.75 is the input's 20 to 80% time, so a deck's ramp runs from 0 to 100% in the index times 0.75 over 0.6. A written output slew is the measured 20 to 80% time over 0.75. At an index of 0.2 ns the ramp takes 0.25 ns, and a measured 0.09 ns is written as 0.12 ns. `tests/test_hdll.py` checks both figures in the arc, receiver and three-state capacitance decks. signoff's arcs check simulates the hdll tables with the library's own thresholds and derate, and agrees with them within its bounds on every cell but ebufn_2 Z, which the next paragraph explains.
+
+### Proofs and signoff
+
+The hdll library gets the same proofs as the hd library.
+
+| Step | Command |
+|---|---|
+| characterise | `python3 -m emrix characterize --config configs/hdll_tt.toml` |
+| CCS playback and charge | `python3 -m emrix playback --config configs/hdll_tt.toml` |
+| receivers | `python3 -m emrix receivers --config configs/hdll_tt.toml` |
+| lint | `python3 -m emrix lint --strict build/lib/sky130_fd_sc_hdll/tt/*.lib` |
+| signoff | `signoff run signoff/emrix_hdll_full.toml` |
+
+`signoff/emrix_hdll.toml` (kit sky130hdll) judges the CI sample, clkinv_8 and ebufn_2 from `configs/hdll_tt_sample.toml`, written to `build/lib/sky130_fd_sc_hdll/tt_sample/`. `signoff/emrix_hdll_full.toml` judges the full library. Both include the locked `signoff/emrix_hdll.limits.toml` and name their library's file and cells exactly. `make hdll` characterises the sample, runs its playback, receivers and lint, runs `signoff run signoff/emrix_hdll.toml` whole, and prints the core-seconds of all it ran. `make test` runs it first, and fails when any step fails. `make hdll JOBS=2` runs at most two ngspice processes.
+
+As with hd ebufn_2, the Z load index of hdll ebufn_2 is the deck load plus the Z capacitance (3.44 fF at tt), and signoff simulates the index as the capacitor. Its Z items stand in `signoff/pending` under a `tool:` row, and `tests/test_hdll_three_state.py` compares the Z tables of the tt and ff samples with ngspice at the index less the Z capacitance.
+
+### Corners of the hdll twins
+
+`configs/hdll_ss.toml` and `configs/hdll_ff.toml` run the twins at ss_n40C_1v44 and ff_100C_1v95, with VDD and temperature from each shipped header. hd and hdll have different ss and ff corners, so the twins are compared at tt alone. The grids carry the points added at tt, with the load points placed in each corner's own index. Points were added where a proof missed, and the configuration says which.
+
+| Figure | tt | ff | ss |
+|---|---|---|---|
+| Transients of the full run | 5,560 | 6,154 | 6,588 |
+| Playback, points missed | 0 of 264 | 0 of 256 | 0 of 264 |
+| Playback, worst delay and slew | 2.74%, 3.70% | 11.60% (within 2 ps), 7.07% (within 2 ps) | 1.95%, 3.64% |
+| Charge, worst vector | -4.17% | -1.58% | -2.61% |
+| Receivers, values missed and worst | 0 of 544, 3.21% | 0 of 544, 4.94% | 0 of 544, 3.12% |
+| Lint findings | 0 | 0 | 0 |
+| signoff kit median error | 20.0% | 16.3% | 30.8%, past 25% |
+| signoff verdict | OPEN, ebufn_2 Z alone | OPEN, ebufn_2 Z alone | misses, see below |
+
+At ff both enable groups of ebufn_2 are written without output_current vectors. The vector of one point could not be built and two others missed the charge check, as `signoff/pending` details.
+
+The ss library stays out of the signoff configurations. Its rising outputs come out 5.0 to 11.3% faster than signoff's ngspice, and its kit median error is 30.8%. signoff runs ngspice in the compatibility mode `hsa` that the kit's `libs.tech/combined/spinit` sets, and EMRIX's runs do not read that file. Run in plain ngspice, signoff's own deck for hdll clkinv_8 at ss gives the table's 731.8 ps, and with `set ngbehavior=hsa` it gives signoff's 792.1 ps. The same mode moves the delay of one ff point of mux2i_1 by 3.7% and one tt point of clkinv_8 by 0.4%.
+
+`make hdll-corners` writes the ff sample of clkinv_8 and ebufn_2 from `configs/hdll_ff_sample.toml`, runs its proofs and `signoff run signoff/emrix_hdll_corners.toml` whole, and prints its core-seconds. `make test` runs it after `make hdll`.
+
+| CI step, from an empty build folder, two ngspice workers | Core-seconds | Wall time |
+|---|---|---|
+| `make hdll` | 105 | 57 s |
+| `make hdll-corners` | 101 | 55 s |
+
+### Twin report
+
+`python3 scripts/report_twins.py` writes `reports/twins_tt.md` from the full hdll and hd runs at tt. It sets every hdll table beside the same table of its hd twin, with the difference in percent, and gives max_capacitance and max_transition of every pin. It compares at equal input edges, since the hdll index is the 20 to 80% time over 0.75. At each point of an hdll table it reads the hd table at the same 20 to 80% time and load, by bilinear interpolation, and it gives slews and max_transition as 20 to 80% times. `tests/test_report_twins.py` checks the clkinv_8 cell_fall figure at the reference point by hand from the two samples in `samples/`. `python3 scripts/report_twins.py --sample` cuts the header and clkinv_8 of the hdll library into `samples/emrix_hdll_clkinv_8_tt.lib`.
+
 ## CCS driver tables
 
 Every timing group except three_state_disable carries output_current_rise and output_current_fall, one `vector` for each slew and load point of its grid. A vector is the current into the load, kept from the first sample above 1% of its peak (or from the output's return to its starting rail, if the input pushed it past the rail first) until the output has settled within 1% of the rail. EMRIX reduces it to the fewest time points, at most 40, for which the charge and the 20%, 50% and 80% crossings of the rebuilt output voltage each stay within 0.5% or 0.3 ps of the full waveform. The reference_time of a vector is the time at which the input crosses its delay threshold. For ebufn_2 Z the current is scaled by (deck load + C_Z) / deck load, so that the vector delivers the charge of its whole index.
@@ -76,7 +203,7 @@ Every timing group except three_state_disable carries output_current_rise and ou
 | Playback | At four unseen points of each group, strictly between grid points and drawn once with a fixed seed, it interpolates a vector from the four neighbours at equal fractions of delivered charge, drives it into the point's total_output_net_capacitance through a PWL source in `emrix/decks/playback.sp`, and compares delay and slew with a direct transistor-level run at that point. | 5% or 2 ps, whichever is larger |
 | Charge | The integral of each vector against its load index times VDD. | 5% |
 
-The command writes `build/playback/tt/playback.json` and exits non-zero when a point or a vector misses. `make test` runs it, so CI fails on a miss. `reports/ccs_tt.md` gives the figures of a full run.
+The command writes `build/playback/sky130_fd_sc_hd/tt/playback.json` and exits non-zero when a point or a vector misses. `make test` runs it, so CI fails on a miss. `reports/ccs_tt.md` gives the figures of a full run.
 
 ## Receiver capacitance
 
@@ -154,7 +281,7 @@ The gate holds every ccs_ceff arrival within 10% of ngspice on both chains, and 
 
 ## Mapping a design
 
-`python3 -m emrix map LIBRARY...` maps `synth/adder4.v` onto each Liberty file you give, with the cells of that file alone, and checks the mapped netlist against the design. The design is a four-bit adder with carry in whose sum and carry out are three-state outputs, driven while `oe` is high. `make mapping` maps it onto every library in `build/lib/tt`. The command exits 1 when a library is missing or unreadable, when Yosys fails, when the netlist holds any cell that is not in the library, or when its function differs from the design.
+`python3 -m emrix map LIBRARY...` maps `synth/adder4.v` onto each Liberty file you give, with the cells of that file alone, and checks the mapped netlist against the design. The design is a four-bit adder with carry in whose sum and carry out are three-state outputs, driven while `oe` is high. `make mapping` maps it onto every library in `build/lib/sky130_fd_sc_hd/tt`. The command exits 1 when a library is missing or unreadable, when Yosys fails, when the netlist holds any cell that is not in the library, or when its function differs from the design.
 
 Yosys runs `synth/map.tcl` in these steps.
 
@@ -294,6 +421,7 @@ These are the core-seconds of each step of `make corners JOBS=3` from an empty c
 | `chains/` | the chains of cells and wires that the timed paths use |
 | `sta/` | OpenSTA scripts |
 | `configs/` | run configurations with the cells of a corner and their added grid points |
+| `configs/kits/` | one kit file for each cell library, with its models, netlist, headers and supply pins |
 | `signoff/` | the signoff configuration, its limits and the list of open items |
 | `synth/` | the design that is mapped onto each written library and the Yosys script that maps it |
 | `scripts/` | the generators of the reports |
