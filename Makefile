@@ -29,9 +29,9 @@ step-records:
 	@mkdir -p build
 	rm -f $(STEP_RECORDS)
 
-# Run the tests, the CCS proofs, then signoff, then the other libraries and corners, then list the open items
+# Characterise and prove the tt library and sign it off, then the samples of the other libraries and corners,
+# then run the tests, which read every written library, and list the open items
 test: step-records library
-	$(STEP) pytest $(PYTHON) -m pytest -q
 	$(STEP) playback $(PYTHON) -m emrix playback --corner tt $(EMRIX_JOBS)
 	$(STEP) receivers $(PYTHON) -m emrix receivers --corner tt $(EMRIX_JOBS)
 	$(STEP) lint $(PYTHON) -m emrix lint --strict $(HD)/tt/*.lib
@@ -42,6 +42,7 @@ test: step-records library
 	$(MAKE) --no-print-directory corners
 	$(MAKE) --no-print-directory hdll
 	$(MAKE) --no-print-directory hdll-corners
+	$(STEP) pytest $(PYTHON) -m pytest -q
 	@if [ -f signoff/pending ]; then echo "Open items in signoff/pending:"; cat signoff/pending; else echo "make: signoff/pending is missing"; exit 1; fi
 	@size=$$(du -sb build | cut -f1); echo "build/ holds $$size bytes"; \
 	if [ "$$size" -gt $(BUILD_LIMIT_BYTES) ]; then echo "make: build/ passes 1 GB"; exit 1; fi
