@@ -47,13 +47,12 @@ test: step-records library
 	@size=$$(du -sb build | cut -f1); echo "build/ holds $$size bytes"; \
 	if [ "$$size" -gt $(BUILD_LIMIT_BYTES) ]; then echo "make: build/ passes 1 GB"; exit 1; fi
 
-# Characterise, prove, lint and map one sample configuration: $(1) names it, $(2) is its library folder
+# Characterise, prove and lint one sample configuration: $(1) names it, $(2) is its library folder
 define sample
 	$(STEP) characterisation_$(1) $(PYTHON) -m emrix characterize --config configs/$(1).toml $(EMRIX_JOBS)
 	$(STEP) playback_$(1) $(PYTHON) -m emrix playback --config configs/$(1).toml $(EMRIX_JOBS)
 	$(STEP) receivers_$(1) $(PYTHON) -m emrix receivers --config configs/$(1).toml $(EMRIX_JOBS)
 	$(STEP) lint_$(1) $(PYTHON) -m emrix lint --strict $(2)/*.lib
-	$(STEP) mapping_$(1) $(PYTHON) -m emrix map $(2)/*.lib
 endef
 
 # Run one signoff configuration whole; fails unless its last line is PASS or OPEN
@@ -65,10 +64,13 @@ endef
 # The hd ss and ff samples, signed off by signoff/emrix_corners.toml
 corners:
 	$(call sample,ss_sample,$(HD)/ss_sample)
+	$(STEP) mapping_ss_sample $(PYTHON) -m emrix map $(HD)/ss_sample/*.lib
 	$(call sample,ff_sample,$(HD)/ff_sample)
+	$(STEP) mapping_ff_sample $(PYTHON) -m emrix map $(HD)/ff_sample/*.lib
 	$(call signoff_whole,emrix_corners)
 
-# The hdll sample at tt: clkinv_8 and ebufn_2, signed off by signoff/emrix_hdll.toml
+# The hdll sample at tt: clkinv_8 and ebufn_2, signed off by signoff/emrix_hdll.toml. An inverter and a
+# three-state buffer cannot form the adder, so the design is not mapped onto the hdll samples
 hdll:
 	$(call sample,hdll_tt_sample,$(HDLL)/tt_sample)
 	$(call signoff_whole,emrix_hdll)
@@ -83,9 +85,9 @@ hdll-corners:
 paths: library
 	$(PYTHON) -m emrix paths --corner tt
 
-# Map the adder onto every written library and check its function
+# Map the adder onto every full library written so far and check its function
 mapping:
-	$(PYTHON) -m emrix map $(HD)/tt/*.lib
+	$(PYTHON) -m emrix map $(wildcard build/lib/*/tt/*.lib build/lib/*/ss/*.lib build/lib/*/ff/*.lib build/lib/*/typ/*.lib build/lib/*/slow/*.lib build/lib/*/fast/*.lib)
 
 # Install EMRIX and its test tools into the python3 on PATH
 install:
