@@ -6,9 +6,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
-from liberty.parser import parse_liberty
 
 import test_three_state as three_state
+from emrix import reader
 from emrix.kit import Kit
 from spice import run
 
@@ -37,7 +37,7 @@ def read_library(path):
     if not path.is_file():
         pytest.fail(f"{path.relative_to(ROOT)} not found; run make hdll hdll-corners first")
     print(f"reading {path.relative_to(ROOT)}", flush=True)
-    return parse_liberty(path.read_text())
+    return reader.read(path)
 
 
 def deck(kit, held, related, edge, output_edge, slew_ns, load_pf, initial, vdd, temperature, derate, span):
@@ -98,17 +98,17 @@ def test_z_tables_at_index_less_capacitance(tmp_path, corner):
     limits = tomllib.loads(LIMITS.read_text())["limits"]
     percent, picoseconds = float(limits["arc_error_pct"]), float(limits["arc_error_ps"])
     pin = three_state.group(three_state.group(library, "cell", CELL), "pin", "Z")
-    capacitance = float(pin["capacitance"])
+    capacitance = three_state.z_capacitance(pin)
     kit = Kit(corner, name="sky130_fd_sc_hdll", build=tmp_path / "build")
-    enable_pin, enable_edge = three_state.enabling_edge(three_state.text(pin["three_state"]))
+    enable_pin, enable_edge = three_state.enabling_edge(pin.attributes["three_state"])
     print(f"{corner}: written Z capacitance {capacitance * 1e3:.4g} fF, {vdd:g} V, {temperature:g} C, "
           f"derate {derate:g}", flush=True)
 
     # one deck per timed edge and point
     runs = {}
-    for timing in pin.get_groups("timing"):
-        related, when = three_state.text(timing["related_pin"]), three_state.text(timing["when"])
-        timing_type, sense = three_state.text(timing["timing_type"]), three_state.text(timing["timing_sense"])
+    for timing in pin.timing:
+        related, when = timing.related_pin, timing.when
+        timing_type, sense = timing.timing_type, timing.timing_sense
         for output_edge in ("rise", "fall"):
             if not (three_state.indexed(timing, f"cell_{output_edge}")
                     and three_state.indexed(timing, f"{output_edge}_transition")):
@@ -139,7 +139,7 @@ def test_z_tables_at_index_less_capacitance(tmp_path, corner):
         simulated = {f"cell_{output_edge}": results[key]["delay"] * 1e9,
                      f"{output_edge}_transition": results[key]["transition"] / derate * 1e9}
         for kind, value in simulated.items():
-            written = three_state.bilinear(*three_state.table(timing, kind), slew, load)
+            written = timing.tables[kind].at(slew=slew, load=load)
             difference, allowed, passed = three_state.arc_error(written, value, percent, picoseconds)
             print(f"  {timing_type} when {when} {kind} {place} ({slew:.4g} ns, {load * 1e3:.4g} fF): table "
                   f"{written * 1e3:.2f} ps, ngspice {value * 1e3:.2f} ps, {difference / value * 100:+.2f}%"

@@ -13,7 +13,7 @@ from emrix import liberty, reader
 from emrix.model import CellModel, PinModel, Table, TimingGroup
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBRARY = ROOT / "build" / "lib" / "tt" / "emrix_sky130_fd_sc_hd__tt_025C_1v80.lib"
+LIBRARY = ROOT / "build" / "lib" / "sky130_fd_sc_hd" / "tt" / "emrix_sky130_fd_sc_hd__tt_025C_1v80.lib"
 SAMPLE = ROOT / "samples" / "emrix_clkinv_8_tt.lib"
 
 # two grids of one size that differ in their loads, in ns and pF
