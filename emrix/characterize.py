@@ -10,13 +10,18 @@ from pathlib import Path
 
 from emrix import decks, liberty, limits, model
 from emrix.cells import check_ports, load_cell
-from emrix.kit import Kit
+from emrix.kit import CORNERS, Kit
 from emrix.runs import Runner, child_seconds
 
-CONFIG_KEYS = {"corner", "cells", "kit", "options", "grid", "ccs_left_out", "name"}
+CONFIG_KEYS = {"corner", "cells", "kit", "options", "templates", "grid", "grid_size", "ccs_left_out", "name"}
 GRID_KEYS = {"extra_slews", "extra_loads"}
-SAMPLE_KEYS = {"base", "name", "cells"}
+SAMPLE_KEYS = {"base", "name", "cells", "options", "templates", "grid_size"}
+OPTION_KEYS = {"reltol", "method", "max_step_scale"}
+METHODS = ("trap", "gear")
 NAME = re.compile(r"^[A-Za-z0-9][A-Za-z0-9_.-]*$")
+
+# Templates that a characterisation renders
+TEMPLATES = ("arc.sp", "enable.sp", "disable.sp", "tristate_cap.sp")
 
 
 class ConfigError(Exception):
@@ -49,10 +54,44 @@ def narrow(config, cells):
     return config
 
 
+def read_options(table, path):
+    """ngspice options of a configuration's [options] table."""
+    if not isinstance(table, dict):
+        raise ConfigError(f"{path}: options is a table of {', '.join(sorted(OPTION_KEYS))}")
+    unknown = set(table) - OPTION_KEYS
+    if unknown:
+        raise ConfigError(f"{path}: unknown options {sorted(unknown)}; known are {sorted(OPTION_KEYS)}")
+    for name in ("reltol", "max_step_scale"):
+        value = table.get(name)
+        if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0):
+            raise ConfigError(f"{path}: options.{name} must be a positive number, not {value!r}")
+    if table.get("max_step_scale", 1.0) > 1.0:
+        raise ConfigError(f"{path}: options.max_step_scale {table['max_step_scale']} would lengthen the time step")
+    if "method" in table and table["method"] not in METHODS:
+        raise ConfigError(f"{path}: options.method must be one of {', '.join(METHODS)}, not {table['method']!r}")
+    return decks.Options(reltol=table.get("reltol"), method=table.get("method"),
+                         max_step_scale=float(table.get("max_step_scale", 1.0)))
+
+
+def read_templates(value, path):
+    """Deck template folder, relative to the configuration's own folder."""
+    folder = (Path(path).parent / str(value)).resolve()
+    if not folder.is_dir():
+        raise ConfigError(f"{path}: deck template folder {folder} not found")
+    missing = [name for name in TEMPLATES if not (folder / name).is_file()]
+    if missing:
+        raise ConfigError(f"{path}: deck template folder {folder} lacks {', '.join(missing)}")
+    return folder
+
+
 def load_config(path):
-    """A run configuration; one that names a base is a sample of the base's cells on its grid."""
+    """A run configuration; one that names a base is a sample of the base's cells on its grid.
+
+    A sample may set its own options, template folder and grid size.
+    """
     path = Path(path)
     config = _read(path)
+    own = {}
     if "base" in config:
         unknown = set(config) - SAMPLE_KEYS
         if unknown:
@@ -70,6 +109,10 @@ def load_config(path):
         outside = [cell for cell in cells if cell not in base.get("cells", [])]
         if outside:
             raise ConfigError(f"{path}: cells {outside} are not in its base {base_path}")
+        own = {key: config[key] for key in ("options", "templates", "grid_size") if key in config}
+        for key in ("options", "templates"):
+            if key in base:
+                base[key] = (read_options if key == "options" else read_templates)(base[key], base_path)
         config = narrow({**base, "name": config["name"]}, cells)
     unknown = set(config) - CONFIG_KEYS
     if unknown:
@@ -77,13 +120,38 @@ def load_config(path):
     for key in ("corner", "cells"):
         if key not in config:
             raise ConfigError(f"{path}: missing {key}")
+    if config["corner"] not in CORNERS:
+        raise ConfigError(f"{path}: unknown corner {config['corner']}; known corners are {', '.join(CORNERS)}")
     if "name" in config and not NAME.match(str(config["name"])):
         raise ConfigError(f"{path}: name {config['name']!r} is not a plain folder name")
     for cell, entry in config.get("grid", {}).items():
         unknown = set(entry) - GRID_KEYS
         if unknown:
             raise ConfigError(f"{path}: grid.{cell}: unknown keys {sorted(unknown)}")
+
+    # options and templates of the file itself, over those of its base
+    if "options" in own:
+        config["options"] = read_options(own["options"], path)
+    elif "options" in config and not isinstance(config["options"], decks.Options):
+        config["options"] = read_options(config["options"], path)
+    if "templates" in own:
+        config["templates"] = read_templates(own["templates"], path)
+    elif "templates" in config and not isinstance(config["templates"], Path):
+        config["templates"] = read_templates(config["templates"], path)
+    if "grid_size" in own:
+        config["grid_size"] = own["grid_size"]
+    size = config.get("grid_size")
+    if size is not None and (isinstance(size, bool) or not isinstance(size, int) or size < 2):
+        raise ConfigError(f"{path}: grid_size must be a whole number of at least 2, not {size!r}")
     return config
+
+
+def options_of(config):
+    return config.get("options") or decks.Options()
+
+
+def templates_of(config):
+    return config.get("templates") or decks.DECKS
 
 
 def run_name(config):
@@ -129,9 +197,22 @@ def write_new(path, text):
     os.replace(part, path)
 
 
+def thinned(points, size):
+    """The first, the last and evenly spaced points between them."""
+    if size >= len(points):
+        return list(points)
+    return [points[round(position * (len(points) - 1) / (size - 1))] for position in range(size)]
+
+
 def cell_grid(kit, name, output, config):
-    """The kit's index points of a cell output with the configuration's added points."""
+    """The kit's index points of a cell output with the configuration's added points.
+
+    With grid_size, each axis is the kit's index thinned to that many points and no point is added.
+    """
     slews, loads = kit.grid(name, output)
+    size = config.get("grid_size")
+    if size is not None:
+        return decks.Grid(thinned(slews, size), thinned(loads, size))
     extra = config.get("grid", {}).get(name, {})
     slews = sorted(set(slews) | set(extra.get("extra_slews", [])))
     loads = sorted(set(loads) | set(extra.get("extra_loads", [])))
@@ -142,9 +223,12 @@ def characterize(config, build="build", jobs=None, cells_dir="cells", command="e
     """Run every deck of the configured cells and write one Liberty file."""
     kit = Kit(config["corner"], name=config.get("kit", "sky130A"))
     header = kit.header()
-    options = config.get("options", "")
+    options = options_of(config)
+    folder = templates_of(config)
     print(f"emrix: {kit.name} corner {kit.corner}, {header.vdd} V, {header.temperature} C, "
           f"header of {kit.shipped_liberty.name}", flush=True)
+    if str(options) or options.max_step_scale != 1.0 or folder != decks.DECKS:
+        print(f"  options '{options}', time step scale {options.max_step_scale:g}, templates {folder}", flush=True)
 
     # derive arcs and render decks
     plans, deck_texts = [], []
@@ -154,12 +238,14 @@ def characterize(config, build="build", jobs=None, cells_dir="cells", command="e
         grids = {output: cell_grid(kit, name, output, config) for output in cell.outputs}
         arcs = cell.timing_arcs()
         for arc in arcs:
-            deck_texts.append((arc.label, decks.arc_deck(arc, cell, kit, header, grids[arc.output], options)))
+            deck_texts.append((arc.label, decks.arc_deck(arc, cell, kit, header, grids[arc.output], options,
+                                                                 folder)))
         capacitance_labels = {}
         for output, side in cell.driver_off_states():
             label = f"{name}__{output}_capacitance" + "".join(f"_{pin}{level}" for pin, level in side.items())
             slew = grids[output].slews[model.pin_charge_point(grids[output])[0]]
-            deck_texts.append((label, decks.tristate_cap_deck(cell, output, side, kit, header, slew, options)))
+            deck_texts.append((label, decks.tristate_cap_deck(cell, output, side, kit, header, slew, options,
+                                                                      folder)))
             capacitance_labels.setdefault(output, []).append(label)
         sizes = ", ".join(f"{output} {len(grid.slews)} by {len(grid.loads)}" for output, grid in grids.items())
         print(f"  {name}: {len(arcs)} timing groups, grids {sizes}", flush=True)

@@ -3,6 +3,7 @@
 import argparse
 import sys
 
+from emrix.bench import BenchError
 from emrix.cells import CellError
 from emrix.characterize import ConfigError, characterize, command_config, proof_setup, run_name
 from emrix.kit import KitError
@@ -94,6 +95,21 @@ def main(argv=None):
     check.add_argument("files", nargs="+", help="Liberty files")
     check.add_argument("--strict", action="store_true", help="exit non-zero on any finding")
 
+    bench = commands.add_parser("bench", help="characterise two configurations and report which tables and "
+                                               "limits moved")
+    bench.add_argument("baseline", help="baseline configuration")
+    bench.add_argument("candidate", help="candidate configuration")
+    bench.add_argument("--name", help="report name (default the candidate's run name)")
+    bench.add_argument("--out", help="folder of the report (default BUILD/bench)")
+    bench.add_argument("--jobs", type=int, help="ngspice workers (default: the number of cores)")
+    bench.add_argument("--build", default="build", help="build folder")
+
+    proof = commands.add_parser("cache-proof", help="prove the cache key on a copy of the kit tree")
+    proof.add_argument("config", help="configuration whose decks the proof runs")
+    proof.add_argument("--out", help="folder of the report (default BUILD/bench)")
+    proof.add_argument("--jobs", type=int, help="ngspice workers (default: the number of cores)")
+    proof.add_argument("--build", default="build", help="build folder")
+
     design = commands.add_parser("map", help="map synth/adder4.v onto Liberty files and check its function")
     design.add_argument("libraries", nargs="+", help="Liberty files")
     design.add_argument("--build", default="build", help="build folder")
@@ -112,10 +128,20 @@ def main(argv=None):
             return paths_command(arguments)
         elif arguments.command == "lint":
             return lint_command(arguments)
+        elif arguments.command in ("bench", "cache-proof"):
+            from emrix import bench
+            command = "emrix " + " ".join(argv if argv is not None else sys.argv[1:])
+            if arguments.command == "bench":
+                result = bench.run(arguments.baseline, arguments.candidate, build=arguments.build,
+                                   jobs=arguments.jobs, out=arguments.out, name=arguments.name, command=command)
+            else:
+                result = bench.cache_proof(arguments.config, build=arguments.build, jobs=arguments.jobs,
+                                           out=arguments.out, command=command)
+            return 1 if result.failed else 0
         elif arguments.command == "map":
             from emrix import mapping
             return mapping.command(arguments)
-    except (CellError, ConfigError, KitError, MeasureError, RunError, PlaybackError, ReceiverError, PathError,
+    except (BenchError, CellError, ConfigError, KitError, MeasureError, RunError, PlaybackError, ReceiverError, PathError,
             FileNotFoundError) as error:
         print(f"emrix: error: {error}", file=sys.stderr)
         return 1

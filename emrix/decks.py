@@ -35,6 +35,36 @@ def number(value):
     return f"{value:.6g}"
 
 
+@dataclass(frozen=True)
+class Options:
+    """ngspice options of a run: reltol and method go on the .option line, max_step_scale scales every time step.
+
+    The text of the default is empty, so a run without options renders the decks it always did.
+    """
+
+    reltol: float = None
+    method: str = None
+    max_step_scale: float = 1.0
+
+    def __str__(self):
+        words = []
+        if self.reltol is not None:
+            words.append(f"reltol={number(self.reltol)}")
+        if self.method is not None:
+            words.append(f"method={self.method}")
+        return " ".join(words)
+
+
+def step_fields(options):
+    """Time step settings of a deck; the maximum step shrinks with max_step_scale."""
+    scale = getattr(options, "max_step_scale", 1.0)
+    return {
+        "steps_per_slew": number(STEPS_PER_SLEW / scale),
+        "min_step": number(MIN_STEP * scale),
+        "max_step": number(MAX_STEP * scale),
+    }
+
+
 class DeckTemplate(Template):
     """Only ${name} is a placeholder, so ngspice's $variables pass through."""
 
@@ -103,9 +133,7 @@ def common_fields(arc, cell, kit, header, grid, options):
         "first_load": number(grid.loads[0] * 1e-12),
         "loads": " ".join(number(load * 1e-12) for load in grid.loads),
         "slews": " ".join(number(slew * 1e-9) for slew in grid.slews),
-        "steps_per_slew": STEPS_PER_SLEW,
-        "min_step": number(MIN_STEP),
-        "max_step": number(MAX_STEP),
+        **step_fields(options),
         "max_tries": MAX_TRIES,
     }
 
@@ -171,7 +199,7 @@ def tristate_cap_deck(cell, output, side, kit, header, slew, options="", folder=
         "start": number(START),
         "slew": number(slew * 1e-9),
         "ramp": number(ramp),
-        "step": number(MIN_STEP),
+        "step": step_fields(options)["min_step"],
         "stop": number(START + ramp + CAPACITANCE_SETTLE),
     }
     return template("tristate_cap.sp", folder).substitute(fields)
