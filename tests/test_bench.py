@@ -243,24 +243,26 @@ def write(folder, name, text):
 
 
 def test_configuration_errors(tmp_path):
-    shutil.copy(ROOT / "configs" / "tt.toml", tmp_path / "tt.toml")
+    tt = ROOT / "configs" / "tt.toml"
+    kit = ROOT / "configs" / "kits" / "sky130_fd_sc_hd.toml"
     print("config: an unknown key, an unknown option, a missing template folder and the corner nokit fail")
     with pytest.raises(ConfigError, match=r"sets only .* not \['reltol'\]"):
-        load_config(write(tmp_path, "a.toml", 'base = "tt.toml"\nname = "a"\nreltol = 1e-4\n'))
+        load_config(write(tmp_path, "a.toml", f'base = "{tt}"\nname = "a"\nreltol = 1e-4\n'))
     with pytest.raises(ConfigError, match=r"unknown keys \['template'\]"):
-        load_config(write(tmp_path, "g.toml", 'corner = "tt"\ncells = ["clkinv_8"]\ntemplate = "decks"\n'))
+        load_config(write(tmp_path, "g.toml", f'corner = "tt"\ncells = ["clkinv_8"]\ntemplate = "decks"\n'
+                                              f'[kit]\nfile = "{kit}"\n'))
     with pytest.raises(ConfigError, match="unknown options"):
-        load_config(write(tmp_path, "b.toml", 'base = "tt.toml"\nname = "b"\n[options]\nabstol = 1e-12\n'))
+        load_config(write(tmp_path, "b.toml", f'base = "{tt}"\nname = "b"\n[options]\nabstol = 1e-12\n'))
     with pytest.raises(ConfigError, match="template folder .* not found"):
-        load_config(write(tmp_path, "c.toml", 'base = "tt.toml"\nname = "c"\ntemplates = "no_such_folder"\n'))
+        load_config(write(tmp_path, "c.toml", f'base = "{tt}"\nname = "c"\ntemplates = "no_such_folder"\n'))
     with pytest.raises(ConfigError, match="unknown corner nokit"):
-        load_config(write(tmp_path, "d.toml", 'corner = "nokit"\ncells = ["clkinv_8"]\n'))
+        load_config(write(tmp_path, "d.toml", f'corner = "nokit"\ncells = ["clkinv_8"]\n[kit]\nfile = "{kit}"\n'))
     with pytest.raises(ConfigError, match="method must be one of"):
-        load_config(write(tmp_path, "e.toml", 'base = "tt.toml"\nname = "e"\n[options]\nmethod = "euler"\n'))
+        load_config(write(tmp_path, "e.toml", f'base = "{tt}"\nname = "e"\n[options]\nmethod = "euler"\n'))
     (tmp_path / "half").mkdir()
     shutil.copy(decks.DECKS / "arc.sp", tmp_path / "half" / "arc.sp")
     with pytest.raises(ConfigError, match="lacks enable.sp"):
-        load_config(write(tmp_path, "f.toml", 'base = "tt.toml"\nname = "f"\ntemplates = "half"\n'))
+        load_config(write(tmp_path, "f.toml", f'base = "{tt}"\nname = "f"\ntemplates = "half"\n'))
     print("bench: two configurations that write one library fail")
     with pytest.raises(BenchError, match="both write"):
         bench.run(ROOT / "configs" / "tt.toml", ROOT / "configs" / "tt.toml", build=tmp_path)
