@@ -595,3 +595,192 @@ def run(baseline, candidate, build="build", jobs=None, out=None, name=None, comm
     print(f"bench: {'FAIL' if comparison.failed else 'PASS'}: {verdict(comparison)}; wrote {folder}/bench_{name}.md",
           flush=True)
     return comparison
+
+
+@dataclass
+class ProofCase:
+    """One case of the cache proof: what changed, the counts and what they had to be."""
+
+    name: str
+    change: str
+    decks: int
+    hits: int
+    misses: int
+    must: str
+
+    @property
+    def passed(self):
+        if self.must == "any":
+            return True
+        return self.hits == self.decks if self.must == "hit" else self.misses == self.decks
+
+    @property
+    def required(self):
+        return {"hit": "every deck hits", "miss": "every deck misses", "any": "not judged"}[self.must]
+
+
+@dataclass
+class CacheProof:
+    cases: list = field(default_factory=list)
+    copied: int = 0
+
+    @property
+    def failed(self):
+        return len(self.cases) != 4 or not all(case.passed for case in self.cases)
+
+    @property
+    def verdict(self):
+        return "FAIL" if self.failed else "PASS"
+
+
+def section_files(kit, section):
+    """Every file that one section of the kit's model library reads."""
+    from emrix.runs import included_files
+    return [path for path, _ in included_files([f'.lib "{kit.model_library}" {section}'], ".")]
+
+
+def library_files(kit):
+    """Every file that any section of the kit's model library reads.
+
+    ngspice looks for the includes of every section while it reads the library,
+    not only those of the section it loads.
+    """
+    from emrix.runs import SECTION
+    sections = []
+    for line in kit.model_library.read_text(errors="replace").splitlines():
+        match = SECTION.match(line)
+        if match and match.group(1) not in sections:
+            sections.append(match.group(1))
+    files = {kit.model_library}
+    for section in sections:
+        files.update(section_files(kit, section))
+    return files
+
+
+def change_one_byte(path):
+    """Change the case of the first letter on the file's first comment line, keeping its size.
+
+    A comment byte changes the file's content and not the simulation, so a
+    miss can come only from the key.
+    """
+    data = bytearray(path.read_bytes())
+    start = 0
+    for line in bytes(data).split(b"\n"):
+        if line.startswith(b"*"):
+            for offset, byte in enumerate(line):
+                if chr(byte).isalpha():
+                    position = start + offset
+                    old = data[position]
+                    data[position] = ord(chr(old).swapcase())
+                    path.write_bytes(bytes(data))
+                    return position, chr(old), chr(data[position])
+        start += len(line) + 1
+    raise BenchError(f"{path}: no comment line with a letter to change")
+
+
+def restore_byte(path, position, old):
+    data = bytearray(path.read_bytes())
+    data[position] = ord(old)
+    path.write_bytes(bytes(data))
+
+
+def copy_kit(kit, files, copy_root):
+    """Copy the named kit files under a new root, each at its place relative to the kit's root."""
+    import shutil
+    root = kit.root.resolve()
+    for path in files:
+        try:
+            relative = Path(path).resolve().relative_to(root)
+        except ValueError:
+            raise BenchError(f"{path} lies outside the kit root {root}, so a copy of the root would not hold it")
+        target = Path(copy_root) / relative
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(path, target)
+
+
+def proof_text(command, config_path, proof, chosen, corners):
+    from emrix.characterize import tool_versions
+    ngspice, commit = tool_versions()
+    lines = ["# Cache proof on a copy of the kit", ""]
+    own, other = corners
+    lines.append(f"This report was written by `{command}` at commit {commit} with {ngspice}, on the decks of "
+                 f"`{config_path}`. The run copied {proof.copied} files of the kit into a temporary folder: every "
+                 "file that a section of the model library reads, since ngspice looks for all of them, with the "
+                 f"cell netlist, the LEF and the shipped {own} header, each at its place under the copied root, because the corner "
+                 "files include libs.ref/sky130_fd_pr by relative paths. The run then characterised from the copy "
+                 "with a cache of its own, emptied first, and counted hits and misses by asking the cache for "
+                 "each deck's key before the deck ran.")
+    lines += ["", f"The file that only the {own} section reads and that was changed is `{chosen[own]}`, and the "
+                  f"file that only the {other} section reads is `{chosen[other]}`. Each change swaps the case of "
+                  "one letter in a comment, so the size stays and the simulation does not change.", ""]
+    lines += ["| Case | Change | Decks | Hits | Misses | Required | Result |", "|---|---|---|---|---|---|---|"]
+    for case in proof.cases:
+        lines.append(f"| {case.name} | {case.change} | {case.decks} | {case.hits} | {case.misses} | "
+                     f"{case.required} | {'passed' if case.passed else 'failed'} |")
+    lines += ["", "The first run from the copy misses because the copy's paths are in the deck text, so it is "
+                  "counted and not judged.", "", f"Result: {proof.verdict}.", ""]
+    return "\n".join(lines)
+
+
+def cache_proof(config_path, build="build", jobs=None, out=None, command="emrix cache-proof", other="ss"):
+    """Prove the cache key on a copy of the kit: no change hits, a tt byte misses, an ss byte hits."""
+    import shutil
+    import tempfile
+    from emrix.characterize import characterize, config_kit, load_config, run_name, write_new
+
+    config = load_config(config_path)
+    kit = config_kit(config, build)
+    if other not in config["kit"]["corners"] or other == config["corner"]:
+        raise BenchError(f"the proof needs a second corner besides {config['corner']}; {other} is not one")
+    other_section = config["kit"]["corners"][other]["section"]
+    own = section_files(kit, kit.section)
+    others = section_files(kit, other_section)
+    own_only = [path for path in own if path not in others]
+    other_only = [path for path in others if path not in own]
+    if not own_only or not other_only:
+        raise BenchError(f"sections {kit.section} and {other_section} share every file, so nothing can be proven")
+
+    # prefer files that the corner files reach by relative paths into libs.ref
+    def pick(paths):
+        deep = [path for path in paths if "libs.ref" in path.parts]
+        return (deep or paths)[0]
+
+    proof_folder = Path(build) / "cache_proof"
+    if proof_folder.exists():
+        shutil.rmtree(proof_folder)
+    proof = CacheProof()
+    with tempfile.TemporaryDirectory(prefix="emrix-kit-copy-") as copy_root:
+        files = sorted(library_files(kit) | {kit.netlist, kit.lef, kit.shipped_liberty})
+        copy_kit(kit, files, copy_root)
+        proof.copied = len(files)
+        root = kit.root.resolve()
+        chosen = {corner: pick(paths).resolve().relative_to(root)
+                  for corner, paths in ((config["corner"], own_only), (other, other_only))}
+        print(f"cache proof: {proof.copied} kit files copied to {copy_root}; {chosen[config['corner']]} is read "
+              f"by {kit.section} only, {chosen[other]} by {other_section} only", flush=True)
+        copied = {**config, "kit": {**config["kit"], "root": copy_root},
+                  "name": f"{run_name(config)}_kit_copy"}
+
+        def case(name, change, must):
+            _, _, summary = characterize(copied, build=proof_folder, jobs=jobs, command=f"{command} ({name})")
+            result = ProofCase(name, change, summary["decks"], summary["cached_decks"], summary["simulated_decks"],
+                               must)
+            print(f"cache proof: {name}: {result.decks} decks, {result.hits} hits, {result.misses} misses; "
+                  f"{result.required}: {'passed' if result.passed else 'FAILED'}", flush=True)
+            proof.cases.append(result)
+
+        case("first run from the copy", "none", "any")
+        case("second run from the copy", "none", "hit")
+        path = Path(copy_root) / chosen[config["corner"]]
+        position, old, new = change_one_byte(path)
+        case(f"one byte of a {config['corner']} file", f"`{old}` to `{new}` at byte {position}", "miss")
+        restore_byte(path, position, old)
+        path = Path(copy_root) / chosen[other]
+        position, old, new = change_one_byte(path)
+        case(f"one byte of an {other} file", f"`{old}` to `{new}` at byte {position}", "hit")
+
+    folder = Path(out or Path(build) / "bench")
+    folder.mkdir(parents=True, exist_ok=True)
+    write_new(folder / "cache_proof.md", proof_text(command, config_path, proof, chosen, (config["corner"], other)))
+    print(f"cache proof: {proof.verdict}; wrote {folder}/cache_proof.md", flush=True)
+    return proof
