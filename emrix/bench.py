@@ -480,10 +480,9 @@ def side_row(side, path, config, summary):
             f"{summary['simulated_decks']} | {summary['cached_decks']} | {summary['core_seconds']:.0f} |")
 
 
-def report_text(name, command, sides, comparison):
-    """The bench report in Markdown."""
-    from emrix.characterize import tool_versions
-    ngspice, commit = tool_versions()
+def report_text(name, command, sides, comparison, versions):
+    """The bench report in Markdown; versions are the ngspice version and commit at the run's start."""
+    ngspice, commit = versions
     lines = [f"# Regression bench {name}", ""]
     lines.append(f"This report was written by `{command}` at commit {commit} with {ngspice}. "
                  "Both libraries were characterised in that run, and a deck was read from the cache only where "
@@ -559,7 +558,8 @@ def run(baseline, candidate, build="build", jobs=None, out=None, name=None, comm
     Returns the comparison; the report goes to out (default build/bench) and the
     table of every point to build/bench.
     """
-    from emrix.characterize import characterize, load_config, run_name, write_new
+    from emrix.characterize import characterize, load_config, run_name, tool_versions, write_new
+    versions = tool_versions()
     configs = [load_config(baseline), load_config(candidate)]
     if run_name(configs[0]) == run_name(configs[1]):
         raise BenchError(f"{baseline} and {candidate} both write the library {run_name(configs[0])}")
@@ -580,7 +580,7 @@ def run(baseline, candidate, build="build", jobs=None, out=None, name=None, comm
     folder.mkdir(parents=True, exist_ok=True)
     points = Path(build) / "bench"
     points.mkdir(parents=True, exist_ok=True)
-    write_new(folder / f"bench_{name}.md", report_text(name, command, sides, comparison))
+    write_new(folder / f"bench_{name}.md", report_text(name, command, sides, comparison, versions))
     write_new(folder / f"bench_{name}.csv", rows_csv(comparison))
     write_new(points / f"bench_{name}_points.csv", points_csv(comparison))
 
@@ -698,9 +698,8 @@ def copy_kit(kit, files, copy_root):
         shutil.copy2(path, target)
 
 
-def proof_text(command, config_path, proof, chosen, corners):
-    from emrix.characterize import tool_versions
-    ngspice, commit = tool_versions()
+def proof_text(command, config_path, proof, chosen, corners, versions):
+    ngspice, commit = versions
     lines = ["# Cache proof on a copy of the kit", ""]
     own, other = corners
     lines.append(f"This report was written by `{command}` at commit {commit} with {ngspice}, on the decks of "
@@ -726,8 +725,9 @@ def cache_proof(config_path, build="build", jobs=None, out=None, command="emrix 
     """Prove the cache key on a copy of the kit: no change hits, a tt byte misses, an ss byte hits."""
     import shutil
     import tempfile
-    from emrix.characterize import characterize, config_kit, load_config, run_name, write_new
+    from emrix.characterize import characterize, config_kit, load_config, run_name, tool_versions, write_new
 
+    versions = tool_versions()
     config = load_config(config_path)
     kit = config_kit(config, build)
     if other not in config["kit"]["corners"] or other == config["corner"]:
@@ -781,6 +781,7 @@ def cache_proof(config_path, build="build", jobs=None, out=None, command="emrix 
 
     folder = Path(out or Path(build) / "bench")
     folder.mkdir(parents=True, exist_ok=True)
-    write_new(folder / "cache_proof.md", proof_text(command, config_path, proof, chosen, (config["corner"], other)))
+    write_new(folder / "cache_proof.md", proof_text(command, config_path, proof, chosen, (config["corner"], other),
+                                                         versions))
     print(f"cache proof: {proof.verdict}; wrote {folder}/cache_proof.md", flush=True)
     return proof
