@@ -5,7 +5,7 @@ SHELL := /bin/bash
 PYTHON := python3
 BUILD_LIMIT_BYTES := 1000000000
 
-.PHONY: characterize test install library paths mapping
+.PHONY: characterize test install library paths mapping bench
 
 # Install, then characterise the tt library into build/lib/sky130_fd_sc_hd/tt
 characterize: install library
@@ -16,6 +16,7 @@ library:
 # Run the tests, the CCS proofs, then signoff, then list the open items
 test: library
 	$(PYTHON) -m pytest -q
+	$(MAKE) bench
 	$(PYTHON) -m emrix playback --corner tt
 	$(PYTHON) -m emrix receivers --corner tt
 	$(PYTHON) -m emrix lint --strict build/lib/sky130_fd_sc_hd/tt/*.lib
@@ -34,6 +35,18 @@ paths: library
 # Map the adder onto every written library and check its function
 mapping:
 	$(PYTHON) -m emrix map build/lib/sky130_fd_sc_hd/tt/*.lib
+
+# Bench the CI sample against one option and one corner candidate and against the
+# templates kept in build/bench/shipped_decks, which the template fault compares with
+# emrix/decks; then prove the cache key on a copy of the kit
+bench:
+	rm -rf build/bench/shipped_decks
+	mkdir -p build/bench
+	cp -r emrix/decks build/bench/shipped_decks
+	$(PYTHON) -m emrix bench configs/bench_sample.toml configs/reltol_sample.toml
+	$(PYTHON) -m emrix bench configs/bench_sample.toml configs/ss_bench_sample.toml
+	$(PYTHON) -m emrix bench configs/shipped_sample.toml configs/bench_sample.toml --name templates
+	$(PYTHON) -m emrix cache-proof configs/bench_sample.toml
 
 # Install EMRIX and its test tools into the python3 on PATH
 install:

@@ -592,8 +592,9 @@ def run(baseline, candidate, build="build", jobs=None, out=None, name=None, comm
         print(f"  moved: {cell} {pin} {limit} {old:.7g} ({old_kinds}) to {new:.7g} ({new_kinds})")
     for drift in comparison.beyond_rows if comparison.mode == "option" else comparison.wrong_sign:
         print(f"  finding: {drift.row} {drift.kind}: worst {percent(drift.worst)}%, median {percent(drift.median)}%")
-    print(f"bench: {'FAIL' if comparison.failed else 'PASS'}: {verdict(comparison)}; wrote {folder}/bench_{name}.md",
-          flush=True)
+    seconds = sum(side[3]["core_seconds"] for side in sides)
+    print(f"bench: {'FAIL' if comparison.failed else 'PASS'}: {verdict(comparison)}; {seconds:.0f} core-seconds "
+          f"of ngspice; wrote {folder}/bench_{name}.md", flush=True)
     return comparison
 
 
@@ -623,6 +624,7 @@ class ProofCase:
 class CacheProof:
     cases: list = field(default_factory=list)
     copied: int = 0
+    core_seconds: float = 0.0
 
     @property
     def failed(self):
@@ -717,7 +719,8 @@ def proof_text(command, config_path, proof, chosen, corners, versions):
         lines.append(f"| {case.name} | {case.change} | {case.decks} | {case.hits} | {case.misses} | "
                      f"{case.required} | {'passed' if case.passed else 'failed'} |")
     lines += ["", "The first run from the copy misses because the copy's paths are in the deck text, so it is "
-                  "counted and not judged.", "", f"Result: {proof.verdict}.", ""]
+                  "counted and not judged.", "",
+              f"Result: {proof.verdict}, with {proof.core_seconds:.0f} core-seconds of ngspice in the four runs.", ""]
     return "\n".join(lines)
 
 
@@ -765,6 +768,7 @@ def cache_proof(config_path, build="build", jobs=None, out=None, command="emrix 
             _, _, summary = characterize(copied, build=proof_folder, jobs=jobs, command=f"{command} ({name})")
             result = ProofCase(name, change, summary["decks"], summary["cached_decks"], summary["simulated_decks"],
                                must)
+            proof.core_seconds += summary["core_seconds"]
             print(f"cache proof: {name}: {result.decks} decks, {result.hits} hits, {result.misses} misses; "
                   f"{result.required}: {'passed' if result.passed else 'FAILED'}", flush=True)
             proof.cases.append(result)
@@ -783,5 +787,6 @@ def cache_proof(config_path, build="build", jobs=None, out=None, command="emrix 
     folder.mkdir(parents=True, exist_ok=True)
     write_new(folder / "cache_proof.md", proof_text(command, config_path, proof, chosen, (config["corner"], other),
                                                          versions))
-    print(f"cache proof: {proof.verdict}; wrote {folder}/cache_proof.md", flush=True)
+    print(f"cache proof: {proof.verdict}; {proof.core_seconds:.0f} core-seconds of ngspice; wrote "
+          f"{folder}/cache_proof.md", flush=True)
     return proof

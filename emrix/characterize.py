@@ -15,7 +15,7 @@ from emrix.runs import Runner, child_seconds
 
 CONFIG_KEYS = {"corner", "cells", "kit", "options", "templates", "grid", "grid_size", "ccs_left_out", "name"}
 GRID_KEYS = {"extra_slews", "extra_loads"}
-SAMPLE_KEYS = {"base", "name", "cells", "options", "templates", "grid_size"}
+SAMPLE_KEYS = {"base", "name", "cells", "kit", "options", "templates", "grid_size"}
 OPTION_KEYS = {"reltol", "method", "max_step_scale"}
 METHODS = ("trap", "gear")
 NAME = re.compile(r"^[A-Za-z0-9][A-Za-z0-9_.-]*$")
@@ -112,6 +112,13 @@ def load_config(path):
         base = _read(base_path)
         if "base" in base:
             raise ConfigError(f"{base_path}: the base of {path} names a base of its own")
+
+        # kit keys of the sample, such as another root, replace those of the base
+        if "kit" in config:
+            if not isinstance(config["kit"], dict) or "file" in config["kit"]:
+                raise ConfigError(f"{path}: the [kit] table of a sample replaces keys of its base's kit, "
+                                  "and names no kit file")
+            base["kit"] = {**base.get("kit", {}), **config["kit"]}
         base = _with_kit(base, base_path)
 
         # A sample written into its base's folder would mix with the full library

@@ -89,6 +89,8 @@ def test_limit_moved_by_one_index():
     assert result.limits == [("inv", "Y", "max_capacitance", LOADS[-1], kinds, LOADS[-2], "receiver_capacitance2")]
     print("limits: an unchanged max_transition is not reported, nor a limit within the written digits")
     assert compare(base, library(limit=LOADS[-1] * (1 + 1e-8), limit_kinds=kinds)).limits == []
+    print("limits: a move of 1e-5 of the value, past the written digits, is reported")
+    assert len(compare(base, library(limit=LOADS[-1] * (1 + 1e-5), limit_kinds=kinds)).limits) == 1
 
 
 def test_bound_just_past_each_limit():
@@ -141,6 +143,11 @@ def test_interpolation_off_the_grid():
     base = table(np.ones((2, 2)), slews=[0.1, 3.0], loads=[0.02, 0.25])
     _, found, left_out, _ = aligned(base, table(values, slews, loads))
     assert left_out == 2 and len(found) == 2
+    print("aligned: 1% of the last slew interval past the end is extrapolated, 3% is left out")
+    past = [1.5 + 0.01 * 1.3, 1.5 + 0.03 * 1.3]
+    _, found, left_out, _ = aligned(table(np.ones((2, 1)), slews=past, loads=[0.02]), table(values, slews, loads))
+    assert left_out == 1 and found[0] == pytest.approx(by_hand(1.2, 0.02) + (by_hand(1.5, 0.02) - by_hand(1.2, 0.02))
+                                                       * (past[0] - 1.2) / 0.3)
 
 
 VECTOR = """vector ("ccs_current") {{
@@ -318,3 +325,14 @@ def test_template_fault_moves_receiver_tables_only(tmp_path):
     assert result.kinds["receiver_capacitance1"].beyond and result.kinds["receiver_capacitance2"].beyond
     for kind in ("delay", "slew"):
         assert result.kinds[kind].beyond == 0
+
+
+def test_sample_names_another_kit_root(tmp_path):
+    print("config: a sample of tt.toml with its own kit root keeps the kit file's other keys")
+    config = load_config(write(tmp_path, "copy.toml", f'base = "{ROOT}/configs/tt.toml"\nname = "copied"\n'
+                                                      f'[kit]\nroot = "{tmp_path}"\n'))
+    assert config["kit"]["root"] == str(tmp_path)
+    assert config["kit"]["model_library"] == "libs.tech/combined/sky130.lib.spice"
+    with pytest.raises(ConfigError, match="names no kit file"):
+        load_config(write(tmp_path, "file.toml", f'base = "{ROOT}/configs/tt.toml"\nname = "other"\n'
+                                                 '[kit]\nfile = "kits/sky130_fd_sc_hdll.toml"\n'))

@@ -1,0 +1,2 @@
+* Slow corner, which reads its resistor two levels up
+.include "../../parts/load_ss.spice"

@@ -1,0 +1,2 @@
+* Typical corner, which reads its resistor two levels up
+.include "../../parts/load_tt.spice"

@@ -1,0 +1,2 @@
+* Load resistance of the slow corner
+.param rload_value = 2k

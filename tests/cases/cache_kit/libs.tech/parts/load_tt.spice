@@ -1,0 +1,2 @@
+* Load resistance of the typical corner
+.param rload_value = 1k

@@ -47,9 +47,11 @@ A run configuration in `configs/` names the corner, the cells, the points added 
 | `name` | the folder name of the written library (default: the corner) |
 | `[kit]` | the kit, as a table of the kit keys below |
 | `[grid.CELL]` | `extra_slews` (ns) and `extra_loads` (pF) added to the kit's index points of the cell |
-| `options` | text added to each deck's `.option` line |
+| `[options]` | ngspice options: `reltol`, `method` (`trap` or `gear`) and `max_step_scale`, which multiplies every deck's maximum time step (default 1). A run without options renders the decks it always did |
+| `templates` | the folder of deck templates, from the configuration's folder (default: the package's `emrix/decks/`) |
+| `grid_size` | thin each axis of the kit's index to this many points, the first, the last and evenly spaced ones between, with no points added |
 | `ccs_left_out` | timing groups written without output_current vectors |
-| `base` | a sample: a configuration that sets only `base`, `name` and `cells` runs those cells of its base on the base's grid |
+| `base` | a sample: a configuration that sets `base`, `name` and some of `cells`, `[kit]`, `[options]`, `templates` and `grid_size` runs those cells of its base on the base's grid. Its `[kit]` keys replace those of the base's kit, such as `root` |
 
 The `[kit]` table usually names a kit file with `file`, a path from the configuration's folder, such as `file = "kits/sky130_fd_sc_hd.toml"`. Any other kit key that you give in the table replaces the file's value. To run the same kit from a copied kit tree, for instance, you set `root` beside `file`. A kit file holds these keys.
 
@@ -235,6 +237,61 @@ It writes these files into `build/map/LIBRARY/`.
 | combinational fall | the same groups, fall tables |
 | non-unate | combinational groups of a related pin with both senses for its output, such as every input of fa_2 SUM and the S input of mux2i_1 |
 | three-state | three_state_enable and three_state_disable groups |
+
+## Regression bench
+
+The bench shows you which tables and limits moved when a model file, an ngspice option, a deck template or the corner changes. You give it a baseline and a candidate configuration.
+
+```
+python3 -m emrix bench configs/tt.toml configs/reltol.toml
+```
+
+It characterises both in the one run, writes each library under its own folder and reads the two written libraries back. A deck comes from the cache only when its text, every file it includes and the options are the same, so the tt baseline reads every deck of `make characterize` from the cache. The run writes these files.
+
+| Path | Content |
+|---|---|
+| `build/bench/bench_NAME.md` | runs, result, drift per table kind, limits that moved, findings and drift per timing group and pin |
+| `build/bench/bench_NAME.csv` | worst and median drift of each timing group or pin and table kind |
+| `build/bench/bench_NAME_points.csv` | every compared point with its baseline and candidate value |
+
+NAME is the candidate's run name unless you give `--name`, and `--out reports` puts the report and the small CSV into `reports/`. The drift of a point is the candidate's change in percent of the baseline, with its sign. For each table kind the bench gives the worst, the change of largest size, and the median.
+
+| Table kind | Liberty tables |
+|---|---|
+| delay | cell_rise, cell_fall |
+| slew | rise_transition, fall_transition |
+| output_current | each vector, by the voltage it drives into its own load: the 50% crossing after reference_time and the 20 to 80% time |
+| receiver_capacitance1, receiver_capacitance2 | the tables of each timing group and the 1-D tables of each input pin |
+| capacitance | capacitance, rise_capacitance and fall_capacitance of each pin |
+
+Each max_capacitance and max_transition that moved is listed with its old and new value and the table kinds that set each, read from the record that the writer puts beside the limit. When the two sides index a table differently, as the ss grid and the tt grid do, the candidate is interpolated bilinearly at the baseline's points, and baseline points outside the candidate's table are counted and left out. A table or a limit on one side only is an error.
+
+A candidate at the baseline's corner must stay within 5% or 2 ps of the baseline at every point of every table, and capacitances within 5%. A candidate beyond that fails the bench, and the report names each timing group or pin and table kind past the bound. A candidate at another corner is not judged against that bound. Its drift is reported with its direction, and the median delay of every timing group must move the way the corner does, slower at ss and faster at ff. A timing group that moves the other way fails the bench.
+
+| Configuration | Candidate |
+|---|---|
+| `configs/tt.toml` | the baseline, the six cells at tt |
+| `configs/reltol.toml` | reltol 1e-4 |
+| `configs/gear.toml` | the gear integration method |
+| `configs/maxstep.toml` | every maximum time step halved |
+| `configs/ss.toml`, `configs/ff.toml` | the ss and ff corners, each on the grid of its own shipped tables |
+
+To compare a model file, copy the kit tree, edit the copy and give the candidate a `[kit]` table with the copy's `root`. To compare deck templates, copy `emrix/decks/`, edit the copy and give the candidate its folder in `templates`.
+
+### CI sample and cache proof
+
+`make bench`, which `make test` runs after pytest, benches clkinv_8 and ebufn_2 on the kit's first, middle and last index points at tt (`configs/bench_sample.toml`). That grid differs from the main run's, so its baseline runs afresh and is counted.
+
+| Step | Candidate or check |
+|---|---|
+| `emrix bench configs/bench_sample.toml configs/reltol_sample.toml` | reltol 1e-4, judged against the bound |
+| `emrix bench configs/bench_sample.toml configs/ss_bench_sample.toml` | the ss corner, judged by its direction |
+| `emrix bench configs/shipped_sample.toml configs/bench_sample.toml --name templates` | the templates in `emrix/decks/` against the copy that `make bench` keeps in `build/bench/shipped_decks/` |
+| `emrix cache-proof configs/bench_sample.toml` | the cache key on a copy of the kit |
+
+The cache proof copies every file that a section of the model library reads, with the netlist, the LEF and the tt header, into a temporary folder with the kit's layout, since the corner files include libs.ref/sky130_fd_pr by relative paths. It characterises the sample from the copy with a cache of its own and counts hits and misses by asking the cache for each deck's key. Run twice with no change, the second run must hit on every deck. After one comment byte changes in a file that only the tt section reads, every deck must miss. After one byte changes in a file that only the ss section reads, every deck must hit. It writes `build/bench/cache_proof.md`.
+
+The template fault `template_thresholds` in `signoff/emrix.toml` applies `tests/faults/template_thresholds.patch`, which moves the receiver windows of `arc.sp` to 30% and 70% of the supply, and runs the templates step. The bench must report receiver_capacitance1 and receiver_capacitance2 beyond the bound while delay and slew stay within it. `tests/test_bench.py` applies the same patch to a copy of the templates.
 
 ## Repository layout
 
