@@ -271,7 +271,8 @@ def _inside(points, index):
 
 
 def aligned(base, candidate):
-    """Baseline values, candidate values at the baseline's points, the points left out and whether interpolated.
+    """Baseline values, candidate values at the baseline's points, the points' indexes, the points left out and
+    whether the candidate was interpolated.
 
     Equal indexes compare point by point. Otherwise the candidate is interpolated
     bilinearly at each baseline point inside its own range.
@@ -279,13 +280,13 @@ def aligned(base, candidate):
     if base.values.ndim != candidate.values.ndim:
         raise BenchError(f"a table of {base.values.ndim} axes against one of {candidate.values.ndim}")
     if base.values.ndim == 0:
-        return np.atleast_1d(base.values), np.atleast_1d(candidate.values), 0, False
+        return np.atleast_1d(base.values), np.atleast_1d(candidate.values), np.zeros((1, 0)), 0, False
     axes_base = [base.index_1] + ([base.index_2] if base.values.ndim == 2 else [])
     axes_candidate = [candidate.index_1] + ([candidate.index_2] if candidate.values.ndim == 2 else [])
-    if all(_same(first, second) for first, second in zip(axes_base, axes_candidate)):
-        return base.values.reshape(-1), candidate.values.reshape(-1), 0, False
     grid = np.meshgrid(*axes_base, indexing="ij")
     points = np.stack([axis.reshape(-1) for axis in grid], axis=-1)
+    if all(_same(first, second) for first, second in zip(axes_base, axes_candidate)):
+        return base.values.reshape(-1), candidate.values.reshape(-1), points, 0, False
     keep = np.ones(len(points), bool)
     for number, index in enumerate(axes_candidate):
         keep &= _inside(points[:, number], index)
@@ -295,7 +296,7 @@ def aligned(base, candidate):
         raise BenchError("a candidate index of one point cannot be interpolated")
     interpolate = RegularGridInterpolator(axes_candidate, candidate.values, method="linear", bounds_error=False,
                                           fill_value=None)
-    return base.values.reshape(-1)[keep], interpolate(points[keep]), int((~keep).sum()), True
+    return base.values.reshape(-1)[keep], interpolate(points[keep]), points[keep], int((~keep).sum()), True
 
 
 def drift_pct(base, candidate):
@@ -381,7 +382,7 @@ def compare(base, candidate, base_corner="tt", candidate_corner="tt"):
         if kind != candidate_kind:
             raise BenchError(f"{row} {name}: kind {kind} against {candidate_kind}")
         try:
-            base_values, candidate_values, left_out, interpolated = aligned(base_table, candidate_table)
+            base_values, candidate_values, where, left_out, interpolated = aligned(base_table, candidate_table)
         except BenchError as error:
             raise BenchError(f"{row} {name}: {error}") from error
         result.interpolated += int(interpolated)
@@ -392,7 +393,8 @@ def compare(base, candidate, base_corner="tt", candidate_corner="tt"):
             drift.beyond += int(beyond.sum())
             drift.left_out += left_out
         for number, (old, new) in enumerate(zip(base_values, candidate_values)):
-            result.points.append((row, name, kind, number, float(old), float(new), float(pct[number]),
+            index = [float(value) for value in where[number]] + [None] * (2 - where.shape[1])
+            result.points.append((row, name, kind, *index, float(old), float(new), float(pct[number]),
                                   bool(beyond[number])))
 
     # every limit, moved or not, must be on both sides
@@ -429,6 +431,10 @@ def direction(value, kind):
     return "larger" if value > 0 else "smaller"
 
 
+def index_text(value):
+    return "" if value is None else f"{value:.7g}"
+
+
 def rows_csv(comparison):
     """Worst and median drift of each row and kind."""
     out = io.StringIO()
@@ -443,9 +449,10 @@ def rows_csv(comparison):
 def points_csv(comparison):
     out = io.StringIO()
     writer = csv.writer(out, lineterminator="\n")
-    writer.writerow(["row", "table", "kind", "point", "baseline", "candidate", "pct", "beyond_bound"])
-    for row, name, kind, number, old, new, pct, beyond in comparison.points:
-        writer.writerow([row, name, kind, number, f"{old:.7g}", f"{new:.7g}", f"{pct:.4g}", int(beyond)])
+    writer.writerow(["row", "table", "kind", "slew", "load", "baseline", "candidate", "pct", "beyond_bound"])
+    for row, name, kind, slew, load, old, new, pct, beyond in comparison.points:
+        writer.writerow([row, name, kind, index_text(slew), index_text(load), f"{old:.7g}", f"{new:.7g}",
+                         f"{pct:.4g}", int(beyond)])
     return out.getvalue()
 
 
@@ -485,8 +492,8 @@ def report_text(name, command, sides, comparison, versions):
     ngspice, commit = versions
     lines = [f"# Regression bench {name}", ""]
     lines.append(f"This report was written by `{command}` at commit {commit} with {ngspice}. "
-                 "Both libraries were characterised in that run, and a deck was read from the cache only where "
-                 "its text, every file it includes and the options were the same.")
+                 "That run built both libraries, and it read a deck's results from the cache only where the "
+                 "deck's text, every file it includes and the options were the same.")
     lines.append("")
     if comparison.mode == "option":
         lines.append(f"The candidate keeps the baseline's corner, so every table must stay within "
@@ -531,9 +538,13 @@ def report_text(name, command, sides, comparison, versions):
     if comparison.failed:
         lines += ["", "## Findings", ""]
         if comparison.mode == "option":
-            lines += ["| Row | Table kind | Points beyond | Worst % |", "|---|---|---|---|"]
-            for drift in comparison.beyond_rows:
-                lines.append(f"| {drift.row} | {drift.kind} | {drift.beyond} | {percent(drift.worst)} |")
+            lines += ["Each point beyond the bound, with its slew (ns) and load (pF) index. Delay, slew and "
+                      "output_current values are in ns, capacitances in pF.", "",
+                      "| Row | Table | Slew | Load | Baseline | Candidate | Drift % |", "|---|---|---|---|---|---|---|"]
+            for row, name, _, slew, load, old, new, pct, beyond in comparison.points:
+                if beyond:
+                    lines.append(f"| {row} | {name} | {index_text(slew)} | {index_text(load)} | {old:.7g} | "
+                                 f"{new:.7g} | {percent(pct)} |")
         else:
             lines += ["| Timing group | Median delay % |", "|---|---|"]
             for drift in comparison.wrong_sign:

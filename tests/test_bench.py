@@ -124,7 +124,7 @@ def test_interpolation_off_the_grid():
     slews, loads = np.array([0.01, 0.2, 1.5]), np.array([0.001, 0.05, 0.3])
     values = np.array([[1.0, 2.0, 4.0], [3.0, 5.0, 11.0], [7.0, 13.0, 17.0]])
     base = table(np.ones((2, 2)), slews=[0.1, 1.2], loads=[0.02, 0.25])
-    _, found, left_out, interpolated = aligned(base, table(values, slews, loads))
+    _, found, _, left_out, interpolated = aligned(base, table(values, slews, loads))
     assert interpolated and left_out == 0
 
     # bilinear by hand in each cell
@@ -141,11 +141,11 @@ def test_interpolation_off_the_grid():
     assert found == pytest.approx(expected, rel=1e-12)
     print("aligned: a baseline point past the candidate's range is left out")
     base = table(np.ones((2, 2)), slews=[0.1, 3.0], loads=[0.02, 0.25])
-    _, found, left_out, _ = aligned(base, table(values, slews, loads))
+    _, found, _, left_out, _ = aligned(base, table(values, slews, loads))
     assert left_out == 2 and len(found) == 2
     print("aligned: 1% of the last slew interval past the end is extrapolated, 3% is left out")
     past = [1.5 + 0.01 * 1.3, 1.5 + 0.03 * 1.3]
-    _, found, left_out, _ = aligned(table(np.ones((2, 1)), slews=past, loads=[0.02]), table(values, slews, loads))
+    _, found, _, left_out, _ = aligned(table(np.ones((2, 1)), slews=past, loads=[0.02]), table(values, slews, loads))
     assert left_out == 1 and found[0] == pytest.approx(by_hand(1.2, 0.02) + (by_hand(1.5, 0.02) - by_hand(1.2, 0.02))
                                                        * (past[0] - 1.2) / 0.3)
 
