@@ -194,6 +194,19 @@ def group_row(cell, pin, timing):
     return " ".join(words)
 
 
+def group_rows(models, labels):
+    """Row names of the timing groups with the given labels in in-memory cell models."""
+    rows = []
+    for cell in models:
+        for pin in cell.pins.values():
+            for group in pin.timing:
+                arc = group.arc
+                if arc.label in labels:
+                    words = [cell.name, pin.name, "from", arc.related_pin, arc.timing_type, arc.sense]
+                    rows.append(" ".join(words + (["when", arc.when] if arc.side else [])))
+    return rows
+
+
 def read_library(path):
     """Read the tables and limits of a written Liberty file."""
     path = Path(path)
@@ -346,6 +359,7 @@ class Comparison:
     limits: list = field(default_factory=list)
     wrong_sign: list = field(default_factory=list)
     interpolated: int = 0
+    left_out: list = field(default_factory=list)
 
     @property
     def beyond_rows(self):
@@ -364,18 +378,29 @@ def expected_sign(base_corner, candidate_corner):
     return int(np.sign(SPEED[candidate_corner] - SPEED[base_corner]))
 
 
-def compare(base, candidate, base_corner="tt", candidate_corner="tt"):
-    """Drift of every table and every moved limit, baseline against candidate."""
+def compare(base, candidate, base_corner="tt", candidate_corner="tt", left_out=(frozenset(), frozenset())):
+    """Drift of every table and every moved limit, baseline against candidate.
+
+    left_out holds, for each side, the timing groups that its configuration writes
+    without output_current vectors; their vectors on the other side are not compared.
+    """
     sign = expected_sign(base_corner, candidate_corner)
     result = Comparison("option" if sign == 0 else "corner", sign)
-    only = sorted(set(base.tables) ^ set(candidate.tables))
+    only = []
+    for key in sorted(set(base.tables) ^ set(candidate.tables)):
+        row, name = key
+        lacking = 1 if key in base.tables else 0
+        if name.startswith("output_current") and row in left_out[lacking]:
+            result.left_out.append((row, name, ("baseline", "candidate")[lacking]))
+        else:
+            only.append(key)
     if only:
         sides = ["baseline" if key in base.tables else "candidate" for key in only]
         named = "; ".join(f"{row} {name} ({side} only)" for (row, name), side in zip(only[:6], sides))
         raise BenchError(f"{len(only)} tables are on one side only: {named}")
     for kind in KINDS:
         result.kinds[kind] = Drift("library", kind)
-    for key in sorted(base.tables):
+    for key in sorted(set(base.tables) & set(candidate.tables)):
         row, name = key
         kind, base_table = base.tables[key]
         candidate_kind, candidate_table = candidate.tables[key]
@@ -514,6 +539,11 @@ def report_text(name, command, sides, comparison, versions):
                   "candidate's tables and were not compared.", ""]
     lines += ["output_current is compared by the voltage each vector drives into its own load: the 50% crossing "
               "after reference_time and the 20 to 80% time.", ""]
+    if comparison.left_out:
+        groups = sorted({(row, side) for row, _, side in comparison.left_out})
+        lines += [f"The {groups[0][1]} configuration writes {len(groups)} timing groups without output_current "
+                  "vectors (ccs_left_out), so their vectors on the other side are not compared: "
+                  + "; ".join(row for row, _ in groups) + ".", ""]
 
     # drift per table kind
     lines += ["## Drift per table kind", "",
@@ -577,16 +607,17 @@ def run(baseline, candidate, build="build", jobs=None, out=None, name=None, comm
     expected_sign(configs[0]["corner"], configs[1]["corner"])
     name = name or run_name(configs[1])
 
-    sides, libraries = [], []
+    sides, libraries, left_out = [], [], []
     for side, path, config in zip(("baseline", "candidate"), (baseline, candidate), configs):
         print(f"bench: {side} {path}", flush=True)
-        library, _, summary = characterize(config, build=build, jobs=jobs, command=f"{command} ({side})")
+        library, models, summary = characterize(config, build=build, jobs=jobs, command=f"{command} ({side})")
+        left_out.append(frozenset(group_rows(models, config.get("ccs_left_out", []))))
         print(f"bench: {side}: {summary['decks']} decks, {summary['simulated_decks']} simulated, "
               f"{summary['cached_decks']} read from the cache", flush=True)
         sides.append((side, path, config, summary))
         libraries.append(read_library(library))
 
-    comparison = compare(*libraries, configs[0]["corner"], configs[1]["corner"])
+    comparison = compare(*libraries, configs[0]["corner"], configs[1]["corner"], tuple(left_out))
     folder = Path(out or Path(build) / "bench")
     folder.mkdir(parents=True, exist_ok=True)
     points = Path(build) / "bench"

@@ -15,7 +15,7 @@ from emrix.runs import Runner, child_seconds
 
 CONFIG_KEYS = {"corner", "cells", "kit", "options", "templates", "grid", "grid_size", "ccs_left_out", "name"}
 GRID_KEYS = {"extra_slews", "extra_loads"}
-SAMPLE_KEYS = {"base", "name", "cells", "kit", "options", "templates", "grid_size"}
+SAMPLE_KEYS = {"base", "name", "cells", "kit", "options", "templates", "grid_size", "ccs_left_out"}
 OPTION_KEYS = {"reltol", "method", "max_step_scale"}
 METHODS = ("trap", "gear")
 NAME = re.compile(r"^[A-Za-z0-9][A-Za-z0-9_.-]*$")
@@ -132,7 +132,11 @@ def load_config(path):
         for key in ("options", "templates"):
             if key in base:
                 base[key] = (read_options if key == "options" else read_templates)(base[key], base_path)
+        left_out = config.get("ccs_left_out", [])
         config = narrow({**base, "name": config["name"]}, cells)
+
+        # groups the sample leaves out of CCS, beside those of its base
+        config["ccs_left_out"] += [label for label in left_out if label not in config["ccs_left_out"]]
     else:
         config = _with_kit(config, path)
     unknown = set(config) - CONFIG_KEYS

@@ -336,3 +336,19 @@ def test_sample_names_another_kit_root(tmp_path):
     with pytest.raises(ConfigError, match="names no kit file"):
         load_config(write(tmp_path, "file.toml", f'base = "{ROOT}/configs/tt.toml"\nname = "other"\n'
                                                  '[kit]\nfile = "kits/sky130_fd_sc_hdll.toml"\n'))
+
+
+def test_vectors_left_out_by_a_configuration():
+    base, candidate = library(), library()
+    row = "inv Y from A combinational negative_unate"
+    vectors = table(DELAY)
+    base.tables[(row, "output_current_rise delay")] = ("output_current", vectors)
+    print("compare: vectors that the candidate's configuration leaves out are not compared, and are listed")
+    result = compare(base, candidate, left_out=(frozenset(), frozenset({row})))
+    assert result.left_out == [(row, "output_current_rise delay", "candidate")]
+    assert len(result.kinds["output_current"].pct) == 0
+    print("compare: the same vectors missing without that entry, or left out by the other side, are an error")
+    with pytest.raises(BenchError, match="one side only"):
+        compare(base, candidate)
+    with pytest.raises(BenchError, match="one side only"):
+        compare(base, candidate, left_out=(frozenset({row}), frozenset()))
