@@ -312,12 +312,19 @@ def aligned(base, candidate):
     return base.values.reshape(-1)[keep], interpolate(points[keep]), points[keep], int((~keep).sum()), True
 
 
-def drift_pct(base, candidate):
-    """Signed change in percent of the baseline; a change from zero is infinite."""
+def drift_pct(kind, base, candidate):
+    """Signed change in percent of the baseline; a change from zero is infinite.
+
+    A time is taken against the baseline or 40 ps, whichever is larger, so that a
+    drift of 5% is the bound of 5% or 2 ps, and a delay near zero does not swamp the worst.
+    """
     base = np.asarray(base, dtype=float)
     change = np.asarray(candidate, dtype=float) - base
+    scale = np.abs(base)
+    if kind in TIME_KINDS:
+        scale = np.maximum(scale, BOUND_TIME_NS / BOUND_FRACTION)
     with np.errstate(divide="ignore", invalid="ignore"):
-        pct = np.where(base != 0, 100.0 * change / np.abs(base), np.where(change == 0, 0.0, np.inf * np.sign(change)))
+        pct = np.where(scale != 0, 100.0 * change / scale, np.where(change == 0, 0.0, np.inf * np.sign(change)))
     return pct
 
 
@@ -411,7 +418,7 @@ def compare(base, candidate, base_corner="tt", candidate_corner="tt", left_out=(
         except BenchError as error:
             raise BenchError(f"{row} {name}: {error}") from error
         result.interpolated += int(interpolated)
-        pct = drift_pct(base_values, candidate_values)
+        pct = drift_pct(kind, base_values, candidate_values)
         beyond = beyond_bound(kind, base_values, candidate_values)
         for drift in (result.rows.setdefault((row, kind), Drift(row, kind)), result.kinds[kind]):
             drift.pct.extend(float(value) for value in pct)
@@ -537,8 +544,10 @@ def report_text(name, command, sides, comparison, versions):
         lines += [f"{comparison.interpolated} tables have other indexes in the candidate, so the candidate was "
                   f"interpolated bilinearly at the baseline's points. {left_out} baseline points lie outside the "
                   "candidate's tables and were not compared.", ""]
-    lines += ["output_current is compared by the voltage each vector drives into its own load: the 50% crossing "
-              "after reference_time and the 20 to 80% time.", ""]
+    lines += ["A drift is the candidate's change in percent of the baseline. A time is taken against the "
+              "baseline or 40 ps, whichever is larger, so that 5% of it is the bound of 5% or 2 ps. output_current "
+              "is compared by the voltage each vector drives into its own load: the 50% crossing after "
+              "reference_time and the 20 to 80% time.", ""]
     if comparison.left_out:
         groups = sorted({(row, side) for row, _, side in comparison.left_out})
         lines += [f"The {groups[0][1]} configuration writes {len(groups)} timing groups without output_current "

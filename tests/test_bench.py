@@ -47,12 +47,18 @@ def changed(values, changes):
 
 def test_worst_of_unequal_changes_in_both_orders():
     print("drift: +3% and -7% on two points, then on the other points, then across the two delay tables")
-    for changes in ([(0, 0, 3.0), (2, 2, -7.0)], [(0, 0, -7.0), (2, 2, 3.0)]):
+    for changes in ([(1, 1, 3.0), (2, 2, -7.0)], [(1, 1, -7.0), (2, 2, 3.0)]):
         result = compare(library(), library(delay_rise=changed(DELAY, changes)))
         drift = result.kinds["delay"]
         print(f"  changes {changes}: worst {drift.worst:+.3f}%, median {drift.median:+.3f}%")
         assert drift.worst == pytest.approx(-7.0)
         assert drift.median == pytest.approx(0.0)
+    print("drift: a delay of 20 ps that moves 1.5 ps is 3.75% of 40 ps, within the bound of 2 ps")
+    result = compare(library(), library(delay_rise=changed(DELAY, [(0, 0, 7.5)])))
+    assert result.kinds["delay"].worst == pytest.approx(3.75)
+    assert result.kinds["delay"].beyond == 0
+    print("drift: a capacitance has no time floor, 0.0020 to 0.0021 pF is +5%")
+    assert bench.drift_pct("receiver_capacitance2", [0.002], [0.0021])[0] == pytest.approx(5.0)
     for rise, fall in (([(1, 1, 4.0)], [(1, 1, 6.0)]), ([(1, 1, 6.0)], [(1, 1, 4.0)])):
         result = compare(library(), library(delay_rise=changed(DELAY, rise), delay_fall=changed(DELAY, fall)))
         drift = result.rows[("inv Y from A combinational negative_unate", "delay")]
