@@ -274,7 +274,16 @@ A candidate at the baseline's corner must stay within 5% or 2 ps of the baseline
 | `configs/reltol.toml` | reltol 1e-4 |
 | `configs/gear.toml` | the gear integration method |
 | `configs/maxstep.toml` | every maximum time step halved |
-| `configs/ss.toml`, `configs/ff.toml` | the ss and ff corners, each on the grid of its own shipped tables |
+| `configs/ss_bench.toml`, `configs/ff.toml` | the ss and ff corners, each on the grid of its own shipped tables |
+
+The committed reports of the six cells came from `python3 -m emrix bench configs/tt.toml configs/reltol.toml --jobs 1 --out reports` and `python3 -m emrix bench configs/tt.toml configs/ss_bench.toml --jobs 1 --out reports --name ss`, both at commit f179ec4 and both with every deck read from the cache of earlier runs of the same decks. The reltol candidate's 56 decks took 883 core-seconds of ngspice when they were simulated, in the same command at commit 339f56d.
+
+| Report | Candidate | Result |
+|---|---|---|
+| `reports/bench_reltol.md` | reltol 1e-4 | fails: two output_current vectors move their 20 to 80% time past 5% or 2 ps, while delay moves at most 0.07% and slew 0.16%. The row `release2:bench:reltol` of `signoff/pending` holds it |
+| `reports/bench_ss.md` | ss | every timing group slower, with a median drift of +45.7% on delay and +38.7% on slew, -3.8% on receiver_capacitance1 and -5.3% on receiver_capacitance2; every limit moves to the ss index |
+
+`configs/ss_bench.toml` runs ss on the grid of `configs/ss.toml` and writes six timing groups without output_current vectors, which `signoff/pending` lists under `release2:bench:ss`.
 
 To compare a model file, copy the kit tree, edit the copy and give the candidate a `[kit]` table with the copy's `root`. To compare deck templates, copy `emrix/decks/`, edit the copy and give the candidate its folder in `templates`.
 
