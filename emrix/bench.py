@@ -667,6 +667,12 @@ class ProofCase:
         return self.hits == self.decks if self.must == "hit" else self.misses == self.decks
 
     @property
+    def outcome(self):
+        if self.must == "any":
+            return "counted"
+        return "passed" if self.passed else "FAILED"
+
+    @property
     def required(self):
         return {"hit": "every deck hits", "miss": "every deck misses", "any": "not judged"}[self.must]
 
@@ -768,7 +774,7 @@ def proof_text(command, config_path, proof, chosen, corners, versions):
     lines += ["| Case | Change | Decks | Hits | Misses | Required | Result |", "|---|---|---|---|---|---|---|"]
     for case in proof.cases:
         lines.append(f"| {case.name} | {case.change} | {case.decks} | {case.hits} | {case.misses} | "
-                     f"{case.required} | {'passed' if case.passed else 'failed'} |")
+                     f"{case.required} | {case.outcome} |")
     lines += ["", "The first run from the copy misses because the copy's paths are in the deck text, so it is "
                   "counted and not judged.", "",
               f"Result: {proof.verdict}, with {proof.core_seconds:.0f} core-seconds of ngspice in the four runs.", ""]
@@ -821,7 +827,7 @@ def cache_proof(config_path, build="build", jobs=None, out=None, command="emrix 
                                must)
             proof.core_seconds += summary["core_seconds"]
             print(f"cache proof: {name}: {result.decks} decks, {result.hits} hits, {result.misses} misses; "
-                  f"{result.required}: {'passed' if result.passed else 'FAILED'}", flush=True)
+                  f"{result.required}: {result.outcome}", flush=True)
             proof.cases.append(result)
 
         case("first run from the copy", "none", "any")

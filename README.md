@@ -300,6 +300,8 @@ To compare a model file, copy the kit tree, edit the copy and give the candidate
 
 The cache proof copies every file that a section of the model library reads, with the netlist, the LEF and the tt header, into a temporary folder with the kit's layout, since the corner files include libs.ref/sky130_fd_pr by relative paths. It characterises the sample from the copy with a cache of its own and counts hits and misses by asking the cache for each deck's key. Run twice with no change, the second run must hit on every deck. After one comment byte changes in a file that only the tt section reads, every deck must miss. After one byte changes in a file that only the ss section reads, every deck must hit. It writes `build/bench/cache_proof.md`.
 
+From an empty build folder these four steps took 231 core-seconds of ngspice on this machine, 85 for the reltol step with its baseline, 59 for the ss step, none for the templates step, whose decks all come from the cache, and 87 for the cache proof, and about 20 core-seconds of Python besides. The committed `reports/cache_proof.md` gives the counts of one proof run.
+
 The template fault `template_thresholds` in `signoff/emrix.toml` applies `tests/faults/template_thresholds.patch`, which moves the receiver windows of `arc.sp` to 30% and 70% of the supply, and runs the templates step. The bench must report receiver_capacitance1 and receiver_capacitance2 beyond the bound while delay and slew stay within it. `tests/test_bench.py` applies the same patch to a copy of the templates.
 
 ## Repository layout
