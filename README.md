@@ -34,7 +34,7 @@ The first command installs EMRIX and its Python packages into the `python3` on y
 
 When you run the command again and no deck, model file or option has changed, every deck is read from the cache.
 
-The second command characterises first, which reads every deck from the cache when nothing has changed. It then runs the unit tests and the second simulations in `tests/` with `python3 -m pytest -q`, the CCS proofs with `python3 -m emrix playback --corner tt`, the receiver proof with `python3 -m emrix receivers --corner tt`, the lint of the written library, and `signoff run signoff/emrix.toml` in full. It passes only when the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN. It prints the open items in `signoff/pending` and fails when that file is missing or when `build/` holds more than 1 GB. A library is signed off only when the last line of signoff is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The second command characterises first, which reads every deck from the cache when nothing has changed. It then runs the unit tests and the second simulations in `tests/` with `python3 -m pytest -q`, the CCS proofs with `python3 -m emrix playback --corner tt`, the receiver proof with `python3 -m emrix receivers --corner tt`, the bench sample and the cache proof with `make bench`, the lint of the written library, and `signoff run signoff/emrix.toml` in full. It passes only when the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN. It prints the open items in `signoff/pending` and fails when that file is missing or when `build/` holds more than 1 GB. A library is signed off only when the last line of signoff is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Configurations and kits
 
@@ -254,7 +254,7 @@ It characterises both in the one run, writes each library under its own folder a
 | `build/bench/bench_NAME.csv` | worst and median drift of each timing group or pin and table kind |
 | `build/bench/bench_NAME_points.csv` | every compared point with its baseline and candidate value |
 
-NAME is the candidate's run name unless you give `--name`, and `--out reports` puts the report and the small CSV into `reports/`. The drift of a point is the candidate's change in percent of the baseline, with its sign. For each table kind the bench gives the worst, the change of largest size, and the median.
+NAME is the candidate's run name unless you give `--name`, and `--out reports` puts the report and the small CSV into `reports/`. The drift of a point is the candidate's change in percent of the baseline, with its sign. A time is taken against the baseline or 40 ps, whichever is larger, so that a drift of 5% is the bound of 5% or 2 ps. For each table kind the bench gives the worst, the change of largest size, and the median.
 
 | Table kind | Liberty tables |
 |---|---|
@@ -264,7 +264,7 @@ NAME is the candidate's run name unless you give `--name`, and `--out reports` p
 | receiver_capacitance1, receiver_capacitance2 | the tables of each timing group and the 1-D tables of each input pin |
 | capacitance | capacitance, rise_capacitance and fall_capacitance of each pin |
 
-Each max_capacitance and max_transition that moved is listed with its old and new value and the table kinds that set each, read from the record that the writer puts beside the limit. When the two sides index a table differently, as the ss grid and the tt grid do, the candidate is interpolated bilinearly at the baseline's points, and baseline points outside the candidate's table are counted and left out. A table or a limit on one side only is an error.
+Each max_capacitance and max_transition that moved is listed with its old and new value and the table kinds that set each, read from the record that the writer puts beside the limit. When the two sides index a table differently, as the ss grid and the tt grid do, the candidate is interpolated bilinearly at the baseline's points, and baseline points outside the candidate's table are counted and left out. A table or a limit on one side only is an error, except the vectors of a timing group that the other side's configuration names in `ccs_left_out`, which the report lists.
 
 A candidate at the baseline's corner must stay within 5% or 2 ps of the baseline at every point of every table, and capacitances within 5%. A candidate beyond that fails the bench, and the report names each timing group or pin and table kind past the bound. A candidate at another corner is not judged against that bound. Its drift is reported with its direction, and the median delay of every timing group must move the way the corner does, slower at ss and faster at ff. A timing group that moves the other way fails the bench.
 
@@ -294,13 +294,13 @@ To compare a model file, copy the kit tree, edit the copy and give the candidate
 | Step | Candidate or check |
 |---|---|
 | `emrix bench configs/bench_sample.toml configs/reltol_sample.toml` | reltol 1e-4, judged against the bound |
-| `emrix bench configs/bench_sample.toml configs/ss_bench_sample.toml` | the ss corner, judged by its direction |
+| `emrix bench configs/bench_sample.toml configs/ss_bench_sample.toml` | the ss corner on the first, middle and last points of the kit's ss index, interpolated at the tt points and judged by its direction |
 | `emrix bench configs/shipped_sample.toml configs/bench_sample.toml --name templates` | the templates in `emrix/decks/` against the copy that `make bench` keeps in `build/bench/shipped_decks/` |
 | `emrix cache-proof configs/bench_sample.toml` | the cache key on a copy of the kit |
 
 The cache proof copies every file that a section of the model library reads, with the netlist, the LEF and the tt header, into a temporary folder with the kit's layout, since the corner files include libs.ref/sky130_fd_pr by relative paths. It characterises the sample from the copy with a cache of its own and counts hits and misses by asking the cache for each deck's key. Run twice with no change, the second run must hit on every deck. After one comment byte changes in a file that only the tt section reads, every deck must miss. After one byte changes in a file that only the ss section reads, every deck must hit. It writes `build/bench/cache_proof.md`.
 
-From an empty build folder these four steps took 231 core-seconds of ngspice on this machine, 85 for the reltol step with its baseline, 59 for the ss step, none for the templates step, whose decks all come from the cache, and 87 for the cache proof, and about 20 core-seconds of Python besides. The committed `reports/cache_proof.md` gives the counts of one proof run.
+From an empty build folder at commit 464b3a3, with `--jobs 1`, these four steps took 231 core-seconds of ngspice on this machine, 85 for the reltol step with its baseline, 59 for the ss step, none for the templates step, whose decks all come from the cache, and 87 for the cache proof, and about 20 core-seconds of Python besides. The committed `reports/cache_proof.md` gives the counts of one proof run.
 
 The template fault `template_thresholds` in `signoff/emrix.toml` applies `tests/faults/template_thresholds.patch`, which moves the receiver windows of `arc.sp` to 30% and 70% of the supply, and runs the templates step. The bench must report receiver_capacitance1 and receiver_capacitance2 beyond the bound while delay and slew stay within it. `tests/test_bench.py` applies the same patch to a copy of the templates.
 
