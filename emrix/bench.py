@@ -619,7 +619,10 @@ def run(baseline, candidate, build="build", jobs=None, out=None, name=None, comm
     sides, libraries, left_out = [], [], []
     for side, path, config in zip(("baseline", "candidate"), (baseline, candidate), configs):
         print(f"bench: {side} {path}", flush=True)
-        library, models, summary = characterize(config, build=build, jobs=jobs, command=f"{command} ({side})")
+        try:
+            library, models, summary = characterize(config, build=build, jobs=jobs, command=f"{command} ({side})")
+        except ccs.CcsError as error:
+            raise BenchError(f"{side} {path}: {error}") from error
         left_out.append(frozenset(group_rows(models, config.get("ccs_left_out", []))))
         print(f"bench: {side}: {summary['decks']} decks, {summary['simulated_decks']} simulated, "
               f"{summary['cached_decks']} read from the cache", flush=True)
