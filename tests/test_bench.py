@@ -230,6 +230,31 @@ def test_read_library_and_current_against_a_hand_calculation(tmp_path):
     assert slew == pytest.approx(0.06, abs=1e-6)
 
 
+def test_current_of_few_knots_against_a_hand_calculation(tmp_path):
+    print("output_current: a triangle of three knots, 0.1 ns up and 0.1 ns down, charging the load to the supply")
+    text = liberty_text()
+    triangle = '"0, {peak:.7g}, 0"'
+    for load in (0.001, 0.1):
+        peak = 2 * load * 1.8 / 0.2
+        text = text.replace(f'index_2("{load}");\n    index_3("1, 1.0001, 1.1, 1.1001");',
+                            f'index_2("{load}");\n    index_3("1, 1.1, 1.2");')
+        text = text.replace(f'values("0, {load * 1.8 / 0.1:.7g}, {load * 1.8 / 0.1:.7g}, 0");',
+                            f'values({triangle.format(peak=peak)});')
+    path = tmp_path / "triangle.lib"
+    path.write_text(text)
+    found = read_library(path)
+    row = "inv Y from A combinational negative_unate"
+    delay = found.tables[(row, "output_current_rise delay")][1].values
+    slew = found.tables[(row, "output_current_rise slew")][1].values
+
+    # The charge grows as the square of time on the way up: 20% at 0.1 ns times
+    # the root of 0.4, 50% at the peak, and 80% as far before the end
+    first = 0.1 * 0.4 ** 0.5
+    print(f"  delay {delay.ravel()}, slew {slew.ravel()}; by hand 0.15 and {0.2 - 2 * first:.5f} ns")
+    assert delay == pytest.approx(1.1 - 0.95, abs=1e-6)
+    assert slew == pytest.approx(0.2 - 2 * first, abs=1e-6)
+
+
 def test_garbled_or_incomplete_library_fails(tmp_path):
     path = tmp_path / "hand.lib"
     print("read_library: a missing file, a garbled value, a limit without its record and an unparsed file fail")
