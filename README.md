@@ -276,12 +276,13 @@ A candidate at the baseline's corner must stay within 5% or 2 ps of the baseline
 | `configs/maxstep.toml` | every maximum time step halved |
 | `configs/ss_bench.toml`, `configs/ff.toml` | the ss and ff corners, each on the grid of its own shipped tables |
 
-The committed reports of the six cells came from `python3 -m emrix bench configs/tt.toml configs/reltol.toml --jobs 1 --out reports` and `python3 -m emrix bench configs/tt.toml configs/ss_bench.toml --jobs 1 --out reports --name ss`, both at commit f179ec4 and both with every deck read from the cache of earlier runs of the same decks. The reltol candidate's 56 decks took 883 core-seconds of ngspice when they were simulated, in the same command at commit 339f56d.
+The committed reports of the six cells came from `python3 -m emrix bench configs/tt.toml CANDIDATE --jobs 2 --out reports` at commit d5ca338, with `--name ss` for the ss candidate. Every deck came from the cache of earlier runs of the same decks. The reltol candidate's 56 decks took 883 core-seconds of ngspice when they were simulated, and the maxstep candidate's 1,154.
 
 | Report | Candidate | Result |
 |---|---|---|
-| `reports/bench_reltol.md` | reltol 1e-4 | fails: two output_current vectors move their 20 to 80% time past 5% or 2 ps, while delay moves at most 0.07% and slew 0.16%. The row `release2:bench:reltol` of `signoff/pending` holds it |
-| `reports/bench_ss.md` | ss | every timing group slower, with a median drift of +45.7% on delay and +38.7% on slew, -3.8% on receiver_capacitance1 and -5.3% on receiver_capacitance2; every limit moves to the ss index |
+| `reports/bench_reltol.md` | reltol 1e-4 | within the bound: delay moves at most 0.01%, slew 0.16% and output_current 3.13% |
+| `reports/bench_maxstep.md` | every maximum time step halved | fails: ten output_current vectors of fa_2 SUM after slow inputs move their 20 to 80% time by 5.0% to 9.95%, while delay moves at most 1.55% and slew 4.35%. The row `release2:bench:maxstep` of `signoff/pending` holds it |
+| `reports/bench_ss.md` | ss | every timing group slower, with a median drift of +45.7% on delay and +38.7% on slew, -3.8% on receiver_capacitance1 and -5.3% on receiver_capacitance2. Every limit moves to the ss index |
 
 `configs/ss_bench.toml` runs ss on the grid of `configs/ss.toml` and writes six timing groups without output_current vectors, which `signoff/pending` lists under `release2:bench:ss`.
 
