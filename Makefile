@@ -16,7 +16,7 @@ EMRIX_JOBS := $(if $(JOBS),--jobs $(JOBS))
 HD := build/lib/sky130_fd_sc_hd
 HDLL := build/lib/sky130_fd_sc_hdll
 
-.PHONY: characterize test install library paths mapping step-records corners hdll hdll-corners
+.PHONY: characterize test install library paths mapping step-records corners hdll hdll-corners bench
 
 # Install, then characterise the tt library into build/lib/sky130_fd_sc_hd/tt
 characterize: install library
@@ -29,14 +29,16 @@ step-records:
 	@mkdir -p build
 	rm -f $(STEP_RECORDS)
 
-# Characterise and prove the tt library and sign it off, then the samples of the other libraries and corners,
-# then run the tests, which read every written library, and list the open items
+# Characterise and prove the tt library, run the bench, whose kept templates the template fault reads, and
+# sign the library off. Then the samples of the other libraries and corners, then the tests, which read every
+# written library, and the list of open items
 test: step-records library
 	$(STEP) playback $(PYTHON) -m emrix playback --corner tt $(EMRIX_JOBS)
 	$(STEP) receivers $(PYTHON) -m emrix receivers --corner tt $(EMRIX_JOBS)
 	$(STEP) lint $(PYTHON) -m emrix lint --strict $(HD)/tt/*.lib
 	$(STEP) paths $(PYTHON) -m emrix paths --corner tt $(EMRIX_JOBS)
 	$(STEP) mapping $(PYTHON) -m emrix map $(HD)/tt/*.lib
+	$(MAKE) --no-print-directory bench
 	$(STEP) signoff signoff run signoff/emrix.toml | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "make: signoff ended without PASS or OPEN"; exit 1; }
 	$(MAKE) --no-print-directory corners
@@ -88,6 +90,18 @@ paths: library
 # Map the adder onto every full library written so far and check its function
 mapping:
 	$(PYTHON) -m emrix map $(wildcard build/lib/*/tt/*.lib build/lib/*/ss/*.lib build/lib/*/ff/*.lib build/lib/*/typ/*.lib build/lib/*/slow/*.lib build/lib/*/fast/*.lib)
+
+# Bench the CI sample against one option and one corner candidate and against the
+# templates kept in build/bench/shipped_decks, which the template fault compares with
+# emrix/decks; then prove the cache key on a copy of the kit
+bench:
+	rm -rf build/bench/shipped_decks
+	mkdir -p build/bench
+	cp -r emrix/decks build/bench/shipped_decks
+	$(STEP) bench_reltol $(PYTHON) -m emrix bench configs/bench_sample.toml configs/reltol_sample.toml $(EMRIX_JOBS)
+	$(STEP) bench_ss $(PYTHON) -m emrix bench configs/bench_sample.toml configs/ss_bench_sample.toml $(EMRIX_JOBS)
+	$(STEP) bench_templates $(PYTHON) -m emrix bench configs/shipped_sample.toml configs/bench_sample.toml --name templates $(EMRIX_JOBS)
+	$(STEP) cache_proof $(PYTHON) -m emrix cache-proof configs/bench_sample.toml $(EMRIX_JOBS)
 
 # Install EMRIX and its test tools into the python3 on PATH
 install:

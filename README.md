@@ -36,6 +36,8 @@ When you run the command again and no deck, model file or option has changed, ev
 
 The second command characterises first, which reads every deck from the cache when nothing has changed. It then writes and signs off the hdll samples with `make hdll` and `make hdll-corners`, as the section on the hdll twins describes. It then runs the unit tests and the second simulations in `tests/` with `python3 -m pytest -q`, the CCS proofs with `python3 -m emrix playback --corner tt`, the receiver proof with `python3 -m emrix receivers --corner tt`, the lint of the written library, and `signoff run signoff/emrix.toml` in full. It passes only when the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN. It prints the open items in `signoff/pending` and fails when that file is missing or when `build/` holds more than 1 GB. A library is signed off only when the last line of signoff is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
+The second command characterises first, which reads every deck from the cache when nothing has changed. It then runs the unit tests and the second simulations in `tests/` with `python3 -m pytest -q`, the CCS proofs with `python3 -m emrix playback --corner tt`, the receiver proof with `python3 -m emrix receivers --corner tt`, the bench sample and the cache proof with `make bench`, the lint of the written library, and `signoff run signoff/emrix.toml` in full. It passes only when the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN. It prints the open items in `signoff/pending` and fails when that file is missing or when `build/` holds more than 1 GB. A library is signed off only when the last line of signoff is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
 ## Configurations and kits
 
 A run configuration in `configs/` names the corner, the cells, the points added to the kit's grids and the kit. `python3 -m emrix characterize --corner tt` reads `configs/tt.toml`, and `--config FILE` reads any other. Each library is written under its own folder, `build/lib/LIBRARY/NAME/`, where NAME is the configuration's `name`, else its corner. The proofs write under `build/playback/LIBRARY/NAME/` and `build/receiver/LIBRARY/NAME/` in the same way, so that no library and no signoff configuration reads another's files.
@@ -47,9 +49,11 @@ A run configuration in `configs/` names the corner, the cells, the points added 
 | `name` | the folder name of the written library (default: the corner) |
 | `[kit]` | the kit, as a table of the kit keys below |
 | `[grid.CELL]` | `extra_slews` (ns) and `extra_loads` (pF) added to the kit's index points of the cell |
-| `options` | text added to each deck's `.option` line |
+| `[options]` | ngspice options: `reltol`, `method` (`trap` or `gear`) and `max_step_scale`, which multiplies every deck's maximum time step (default 1). A run without options renders the decks it always did |
+| `templates` | the folder of deck templates, from the configuration's folder (default: the package's `emrix/decks/`) |
+| `grid_size` | thin each axis of the kit's index to this many points, the first, the last and evenly spaced ones between, with no points added |
 | `ccs_left_out` | timing groups written without output_current vectors |
-| `base` | a sample: a configuration that sets only `base`, `name` and `cells` runs those cells of its base on the base's grid |
+| `base` | a sample: a configuration that sets `base`, `name` and some of `cells`, `[kit]`, `[options]`, `templates` and `grid_size` runs those cells of its base on the base's grid. Its `[kit]` keys replace those of the base's kit, such as `root` |
 
 The `[kit]` table usually names a kit file with `file`, a path from the configuration's folder, such as `file = "kits/sky130_fd_sc_hd.toml"`. Any other kit key that you give in the table replaces the file's value. To run the same kit from a copied kit tree, for instance, you set `root` beside `file`. A kit file holds these keys.
 
@@ -410,6 +414,73 @@ These are the core-seconds of each step of `make corners JOBS=3` from an empty c
 | signoff of the samples | 6.0 |
 
 `signoff/emrix_corners_full.toml` judges the six cells of the full runs at both corners. It keeps the ss library in, so that every run measures the ss error against the kit, and its verdict stays FAIL until ss meets the kit median. `python3 scripts/report_corners.py` writes `reports/corners.md`. It sets the three corners side by side, with the kit median error that signoff gives, the proofs, the characterisation core-seconds and the limits of every pin. It reads the full runs of the three corners, their proofs, and the reports of `signoff run signoff/emrix.toml` and `signoff run signoff/emrix_corners_full.toml`, and fails when any of them is missing, unreadable, or made from another library.
+
+## Regression bench
+
+The bench shows you which tables and limits moved when a model file, an ngspice option, a deck template or the corner changes. You give it a baseline and a candidate configuration.
+
+```
+python3 -m emrix bench configs/tt.toml configs/reltol.toml
+```
+
+It characterises both in the one run, writes each library under its own folder and reads the two written libraries back. A deck comes from the cache only when its text, every file it includes and the options are the same, so the tt baseline reads every deck of `make characterize` from the cache. The run writes these files.
+
+| Path | Content |
+|---|---|
+| `build/bench/bench_NAME.md` | runs, result, drift per table kind, limits that moved, findings and drift per timing group and pin |
+| `build/bench/bench_NAME.csv` | worst and median drift of each timing group or pin and table kind |
+| `build/bench/bench_NAME_points.csv` | every compared point with its baseline and candidate value |
+
+NAME is the candidate's run name unless you give `--name`, and `--out reports` puts the report and the small CSV into `reports/`. The drift of a point is the candidate's change in percent of the baseline, with its sign. A time is taken against the baseline or 40 ps, whichever is larger, so that a drift of 5% is the bound of 5% or 2 ps. For each table kind the bench gives the worst, the change of largest size, and the median.
+
+| Table kind | Liberty tables |
+|---|---|
+| delay | cell_rise, cell_fall |
+| slew | rise_transition, fall_transition |
+| output_current | each vector, by the voltage it drives into its own load: the 50% crossing after reference_time and the 20 to 80% time |
+| receiver_capacitance1, receiver_capacitance2 | the tables of each timing group and the 1-D tables of each input pin |
+| capacitance | capacitance, rise_capacitance and fall_capacitance of each pin |
+
+Each max_capacitance and max_transition that moved is listed with its old and new value and the table kinds that set each, read from the record that the writer puts beside the limit. When the two sides index a table differently, as the ss grid and the tt grid do, the candidate is interpolated bilinearly at the baseline's points, and baseline points outside the candidate's table are counted and left out. A table or a limit on one side only is an error, except the vectors of a timing group that the other side's configuration names in `ccs_left_out`, which the report lists.
+
+A candidate at the baseline's corner must stay within 5% or 2 ps of the baseline at every point of every table, and capacitances within 5%. A candidate beyond that fails the bench, and the report names each timing group or pin and table kind past the bound. A candidate at another corner is not judged against that bound. Its drift is reported with its direction, and the median delay of every timing group must move the way the corner does, slower at ss and faster at ff. A timing group that moves the other way fails the bench.
+
+| Configuration | Candidate |
+|---|---|
+| `configs/tt.toml` | the baseline, the six cells at tt |
+| `configs/reltol.toml` | reltol 1e-4 |
+| `configs/gear.toml` | the gear integration method |
+| `configs/maxstep.toml` | every maximum time step halved |
+| `configs/ss_bench.toml`, `configs/ff.toml` | the ss and ff corners, each on the grid of its own shipped tables |
+
+The committed reports of the six cells came from `python3 -m emrix bench configs/tt.toml CANDIDATE --jobs 2 --out reports` at commit d5ca338, with `--name ss` for the ss candidate. Every deck came from the cache of earlier runs of the same decks. The reltol candidate's 56 decks took 883 core-seconds of ngspice when they were simulated, and the maxstep candidate's 1,154.
+
+| Report | Candidate | Result |
+|---|---|---|
+| `reports/bench_reltol.md` | reltol 1e-4 | within the bound: delay moves at most 0.01%, slew 0.16% and output_current 3.13% |
+| `reports/bench_maxstep.md` | every maximum time step halved | fails: ten output_current vectors of fa_2 SUM after slow inputs move their 20 to 80% time by 5.0% to 9.95%, while delay moves at most 1.55% and slew 4.35%. The row `release2:bench:maxstep` of `signoff/pending` holds it |
+| `reports/bench_ss.md` | ss | every timing group slower, with a median drift of +45.7% on delay and +38.7% on slew, -3.8% on receiver_capacitance1 and -5.3% on receiver_capacitance2. Every limit moves to the ss index |
+
+`configs/ss_bench.toml` runs ss on the grid of `configs/ss.toml` and writes six timing groups without output_current vectors, which `signoff/pending` lists under `release2:bench:ss`.
+
+To compare a model file, copy the kit tree, edit the copy and give the candidate a `[kit]` table with the copy's `root`. To compare deck templates, copy `emrix/decks/`, edit the copy and give the candidate its folder in `templates`.
+
+### CI sample and cache proof
+
+`make bench`, which `make test` runs after pytest, benches clkinv_8 and ebufn_2 on the kit's first, middle and last index points at tt (`configs/bench_sample.toml`). That grid differs from the main run's, so its baseline runs afresh and is counted.
+
+| Step | Candidate or check |
+|---|---|
+| `emrix bench configs/bench_sample.toml configs/reltol_sample.toml` | reltol 1e-4, judged against the bound |
+| `emrix bench configs/bench_sample.toml configs/ss_bench_sample.toml` | the ss corner on the first, middle and last points of the kit's ss index, interpolated at the tt points and judged by its direction |
+| `emrix bench configs/shipped_sample.toml configs/bench_sample.toml --name templates` | the templates in `emrix/decks/` against the copy that `make bench` keeps in `build/bench/shipped_decks/` |
+| `emrix cache-proof configs/bench_sample.toml` | the cache key on a copy of the kit |
+
+The cache proof copies every file that a section of the model library reads, with the netlist, the LEF and the tt header, into a temporary folder with the kit's layout, since the corner files include libs.ref/sky130_fd_pr by relative paths. It characterises the sample from the copy with a cache of its own and counts hits and misses by asking the cache for each deck's key. Run twice with no change, the second run must hit on every deck. After one comment byte changes in a file that only the tt section reads, every deck must miss. After one byte changes in a file that only the ss section reads, every deck must hit. It writes `build/bench/cache_proof.md`.
+
+From an empty build folder at commit 464b3a3, with `--jobs 1`, these four steps took 231 core-seconds of ngspice on this machine, 85 for the reltol step with its baseline, 59 for the ss step, none for the templates step, whose decks all come from the cache, and 87 for the cache proof, and about 20 core-seconds of Python besides. The committed `reports/cache_proof.md` gives the counts of one proof run.
+
+The template fault `template_thresholds` in `signoff/emrix.toml` applies `tests/faults/template_thresholds.patch`, which moves the receiver windows of `arc.sp` to 30% and 70% of the supply, and runs the templates step. The bench must report receiver_capacitance1 and receiver_capacitance2 beyond the bound while delay and slew stay within it. `tests/test_bench.py` applies the same patch to a copy of the templates.
 
 ## Repository layout
 
