@@ -36,22 +36,22 @@ This table holds every finding of EMRIX design review, first round (sections Ord
      - Every Z index is written as the deck load plus C_Z, covered by ``tests/test_three_state.py::test_add_pin_capacitance_offsets_every_table`` and ``tests/test_three_state.py::test_written_z_load_index_is_bare_grid_plus_capacitance``. The Z tables are compared with ngspice at the index less C_Z by ``tests/test_three_state.py::test_ebufn_2_arcs_against_separate_runs``, which stands in for signoff's arcs check under the ``tool:`` rows of ``signoff/pending``. ``limits.derive`` subtracts C_Z from the index and lint adds the pin's capacitance to the limit, covered by ``tests/test_limits.py``, ``tests/test_lint.py`` and the OpenSTA check of ``sta/max_capacitance.tcl`` in ``tests/test_sta_limits.py``.
    * - L4
      - A planted receiver-threshold patch showed no drift, because the thresholds lived only in Python and the proof deck and both sides of the bench read one template folder.
-     - The receiver windows are ``.measure`` lines of the ``arc.sp`` template, so a template change moves the tables. The bench side is pending in ``release2:bench`` and ``release2:fault:template_thresholds``.
+     - The receiver windows are ``.measure`` lines of the ``arc.sp`` template, so a template change moves the tables. Each bench configuration names its own template folder. The ``template_thresholds`` fault of ``signoff/emrix.toml`` moves the window thresholds in ``arc.sp``, and the bench of the patched folder against the shipped one must report receiver_capacitance1 and receiver_capacitance2 beyond the option bound. ``tests/test_bench.py::test_template_fault_moves_receiver_tables_only`` requires that delay, slew and output_current stay within it.
    * - L5
      - Copying the model tree for the cache proof changes the .lib path in every deck, so every deck misses with no byte changed and a key blind to file content still passes.
-     - The cache key is covered by ``tests/test_runs.py::test_included_files_follow_sections``, ``tests/test_runs.py::test_key_changes_two_levels_down`` and ``tests/test_runs.py::test_key_unchanged_for_other_section``. The proof on a copy of the kit tree is pending in ``release2:bench:cache_proof``.
+     - The cache key is covered by ``tests/test_runs.py::test_included_files_follow_sections``, ``tests/test_runs.py::test_key_changes_two_levels_down`` and ``tests/test_runs.py::test_key_unchanged_for_other_section``. ``python3 -m emrix cache-proof`` in ``make bench`` copies every file that a model section reads into a fresh tree with a fresh cache and counts hits and misses from the cache for the three cases, as ``reports/cache_proof.md`` gives. Covered also by ``tests/test_cache.py::test_hits_and_misses_of_the_three_cases`` and ``tests/test_cache.py::test_section_follows_two_levels_up``.
    * - B1
      - One CI run would characterise the six tt cells seven times over, about 100 minutes on 2 cores.
-     - ``.ci/run`` fails when ``make test`` runs past 55 minutes, and ``reports/tt_first_cells.md`` gives the core-seconds of the tt characterisation. The release 2 runs on the fixed sample are pending in ``release2:bench``, ``release2:bench:cache_proof`` and ``release2:fault:template_thresholds``.
+     - ``.ci/run`` fails when ``make test`` runs past 55 minutes, and ``reports/tt_first_cells.md`` gives the core-seconds of the tt characterisation. ``make bench`` runs the bench and the cache proof on the fixed sample of clkinv_8 and ebufn_2 on a 3 by 3 grid, and ``reports/ci_budget.md`` gives the core-seconds of each of its steps.
    * - B2
      - Full wrdata output of seven runs fills 2 to 4 GB, and past 3 GB signoff's fault copies leave out files over 1 MB, so every deck misses there.
-     - ``make test``, which ``.ci/run`` calls, fails when ``build/`` passes 1 GB. The release 2 runs are pending in ``release2:bench``, ``release2:bench:cache_proof`` and ``release2:fault:template_thresholds``.
+     - ``make test``, which ``.ci/run`` calls, fails when ``build/`` passes 1 GB. The bench writes its two libraries and a CSV of the compared points, with no waveforms, into ``build/bench/``.
    * - B3
      - In the last slew interval of a221oi_1, bilinear delay error reaches 4.6% at small loads and a plain 20-knot reduction adds more, so playback at unseen points there passes 5%.
      - ``configs/tt.toml`` adds the slew points 0.45 and 1.0 ns to every cell, load points to clkinv_8, and load points in the three smallest load intervals of a221oi_1, where the delay of its C1 arcs above 1 ns bends in load as much as in slew. signoff's arcs check judges each NLDM table between grid points, and the playback gate of ``python3 -m emrix playback --corner tt`` judges the vectors at unseen points, one in each last interval. ``tests/test_ccs.py::test_knots_of_two_exponentials`` covers the knot rule. Groups whose vectors still miss are written without them and listed in ``signoff/pending``.
    * - R2-1
      - The bench can't compare two versions of a model file, because both configurations load the single kit root.
-     - Pending in ``release2:bench``.
+     - A configuration's ``[kit]`` table may set ``root``, so that a candidate reads a copied kit with an edited model file. Covered by ``tests/test_bench.py::test_sample_names_another_kit_root`` and by the cache proof.
    * - R2-2
      - The CCS currents of a pin with its own capacitance, such as ebufn_2 Z, lack the charge of C_Z that their total_output_net_capacitance index includes, so each vector must be scaled by (deck load + C_Z) / deck load, and playback and the charge check must use the written index as their capacitor.
      - ``model.add_vectors`` scales the current of ebufn_2 Z by (deck load + C_Z) / deck load, and playback and the charge check take the written index as their capacitor. Covered by the charge check and the three_state_enable and ebufn_2 combinational points of the playback gate, and by ``tests/test_ccs.py::test_charge_against_a_hand_calculation``.
@@ -63,7 +63,7 @@ This table holds every finding of EMRIX design review, first round (sections Ord
      - Every deck's ramp runs from 0 to 100% in the index times the derate over the threshold span, and a written slew is the measured 20 to 80% time over the derate. ``tests/test_hdll.py::test_input_ramp_on_paper``, ``tests/test_hdll.py::test_proof_decks_take_the_same_ramp`` and ``tests/test_hdll.py::test_written_output_slew_on_paper`` check one point worked on paper with derate 0.75: a 0.25 ns ramp for index 0.2 ns, and 0.12 ns written for 0.09 ns measured. signoff's arcs check, which simulates with the library's thresholds and derate, passes every hdll table of the full tt run except those of ebufn_2 Z (``signoff run signoff/emrix_hdll_full.toml``, 262 of 278 items), and runs on the CI sample in ``make hdll``. ``reports/twins_tt.md`` compares hd and hdll at equal 20 to 80% input times and gives slews as 20 to 80% times, with one figure checked by hand in ``tests/test_report_twins.py::test_one_twin_figure_by_hand``.
    * - R3-3
      - CI ran signoff on ``signoff/emrix.toml`` alone while it built more libraries, so a wrong hdll library would pass CI.
-     - ``make test`` runs ``make hdll`` and ``make hdll-corners``. They write the hdll samples at tt and ff, run their playback, receiver and lint proofs, run ``signoff run signoff/emrix_hdll.toml`` and ``signoff run signoff/emrix_hdll_corners.toml`` whole, and fail unless each verdict is SIGNOFF PASS or SIGNOFF OPEN. Each target prints its core-seconds, 105 and 101 from an empty build folder with two ngspice workers. The CI budget report is not in this branch, so these figures are not entered there yet.
+     - ``make test`` runs ``make hdll`` and ``make hdll-corners``. They write the hdll samples at tt and ff, run their playback, receiver and lint proofs, run ``signoff run signoff/emrix_hdll.toml`` and ``signoff run signoff/emrix_hdll_corners.toml`` whole, and fail unless each verdict is SIGNOFF PASS or SIGNOFF OPEN. Each step prints its core-seconds, and ``reports/ci_budget.md`` gives them for the run it names.
    * - R3-4
      - The CDL cards carry sa=0.265, sb=0.265 and sd=0.28, which the combined models' stress terms read. Dropping them moves an nfet_01v8 card of w=0.42 and l=0.15 from 176 uA to 185 uA, and a width test against an hd card would then report that difference as a scale error.
      - ``emrix/cdl.py`` keeps every parameter of each card. ``tests/test_cdl.py`` runs one device each: ``test_multiplier_equals_repeated_cards`` (m=8 against eight cards, 1411.43 uA both), ``test_width_notation_meets_the_model_scale`` (an hd card and a CDL card that differ only in the notation of w and l, 185.37 uA both) and ``test_stress_parameters_reach_the_model`` (176.43 uA with sa, sb and sd against 185.37 uA without). ``test_twin_keeps_every_parameter`` checks every card of the five twins, and ``test_converted_cell_against_signoff_netlist`` compares clkinv_8 and ebufn_2 with the netlists that signoff simulated for them, kept in ``tests/fixtures/signoff_hdll/``.
