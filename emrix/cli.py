@@ -4,7 +4,9 @@ import argparse
 import sys
 
 from emrix.bench import BenchError
+from emrix.ccs import CcsError
 from emrix.cells import CellError
+from emrix.limits import LimitError
 from emrix.characterize import ConfigError, characterize, command_config, proof_setup, run_folder
 from emrix.kit import KitError
 from emrix.measure import MeasureError
@@ -144,8 +146,8 @@ def main(argv=None):
         elif arguments.command == "map":
             from emrix import mapping
             return mapping.command(arguments)
-    except (BenchError, CellError, ConfigError, KitError, MeasureError, RunError, PlaybackError, ReceiverError, PathError,
-            LibertyError, FileNotFoundError) as error:
+    except (BenchError, CcsError, CellError, ConfigError, KitError, LibertyError, LimitError, MeasureError,
+            PathError, PlaybackError, ReceiverError, RunError, FileNotFoundError) as error:
         print(f"emrix: error: {error}", file=sys.stderr)
         return 1
     except LintError as error:

@@ -38,7 +38,9 @@ def least(ranges, what):
     if not ranges:
         raise LimitError(f"no table indexes {what}")
     value = min(entry[0] for entry in ranges)
-    kinds = sorted({kind for limit, kind in ranges if limit - value <= TIE * max(abs(value), 1.0)})
+    # Split kinds already joined by an earlier least, so that each is named once
+    kinds = sorted({part for limit, kind in ranges if limit - value <= TIE * max(abs(value), 1.0)
+                    for part in kind.split(", ")})
     return Limit(value, ", ".join(kinds))
 
 

@@ -269,3 +269,9 @@ def test_empty_ranges_raise():
     print("\ncheck: least() of no range raises LimitError")
     with pytest.raises(LimitError, match="no table indexes"):
         least([], "nothing")
+
+
+def test_least_names_each_kind_once():
+    print("\ncheck: least() over limits that already name several kinds names each kind once")
+    ranges = [(1.5, "nldm, receiver_capacitance1"), (1.5, "nldm, receiver_capacitance2"), (2.0, "output_current")]
+    assert least(ranges, "library slew") == Limit(1.5, "nldm, receiver_capacitance1, receiver_capacitance2")
