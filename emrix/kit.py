@@ -13,8 +13,8 @@ from liberty.parser import parse_liberty
 KIT_FOLDER = Path(__file__).resolve().parents[1] / "configs" / "kits"
 DEFAULT_KIT = "sky130_fd_sc_hd"
 
-KIT_KEYS = {"file", "library", "signoff_kit", "root", "model_library", "osdi", "netlist", "netlist_format",
-            "device_prefix", "lef", "supplies", "corners"}
+KIT_KEYS = {"file", "library", "signoff_kit", "root", "model_library", "ngspice_init", "osdi", "netlist",
+            "netlist_format", "device_prefix", "lef", "supplies", "corners"}
 REQUIRED_KIT_KEYS = ("library", "signoff_kit", "root", "model_library", "netlist", "netlist_format", "lef",
                      "supplies", "corners")
 CORNER_KEYS = {"section", "header", "model_library"}
@@ -316,6 +316,13 @@ class Kit:
         return self.path(entry.get("model_library", self.form["model_library"]), "model library")
 
     @property
+    def ngspice_init(self):
+        """The kit's ngspice initialisation file, or None where the kit has none."""
+        if "ngspice_init" not in self.form:
+            return None
+        return self.path(self.form["ngspice_init"], "ngspice initialisation file")
+
+    @property
     def osdi(self):
         return [self.path(module, "OSDI module") for module in self.form.get("osdi", [])]
 
@@ -332,11 +339,23 @@ class Kit:
         return self.path(self.form["lef"], "LEF")
 
     def model_lines(self):
-        """Deck lines that load the device models, OSDI modules first."""
+        """Deck lines that load the device models, OSDI modules first.
+
+        A kit with an ngspice initialisation file gets a last comment line that
+        names it. The runner writes that file as .spiceinit beside the deck, since
+        ngspice takes settings such as ngbehavior only before it reads a deck.
+        """
         lines = []
         if self.osdi:
             lines += [".control"] + [f'pre_osdi "{module}"' for module in self.osdi] + [".endc"]
         lines.append(f'.lib "{self.model_library}" {self.section}')
+
+        # Refuse a missing file here, since the kit's settings change every device result
+        init = self.ngspice_init
+        if init is not None:
+            if not init.is_file():
+                raise KitError(f"kit {self.library} names ngspice_init {init}, which is not found")
+            lines.append(f'* ngspice_init "{init}"')
         return "\n".join(lines)
 
     def supply_lines(self, vdd):

@@ -20,6 +20,11 @@ INCLUDE = re.compile(r"^\s*\.(include|inc)\s+(\S+)", re.IGNORECASE)
 LIBRARY = re.compile(r"^\s*\.lib\s+(\S+)\s+(\S+)", re.IGNORECASE)
 SECTION = re.compile(r"^\s*\.lib\s+(\S+)\s*$", re.IGNORECASE)
 SECTION_END = re.compile(r"^\s*\.endl\b", re.IGNORECASE)
+INIT = re.compile(r"^\*\s*ngspice_init\s+\"?([^\"]+?)\"?\s*$", re.IGNORECASE)
+
+# ngspice reads .spiceinit from its working folder before HOME, so an empty file
+# keeps a user's own settings out of a deck whose kit names no initialisation
+NO_INIT = "* the kit names no ngspice initialisation\n"
 
 class RunError(Exception):
     pass
@@ -88,8 +93,32 @@ def included_files(lines, base, seen=None):
     return seen
 
 
+def init_file(deck_text):
+    """The ngspice initialisation file a deck names in its ngspice_init line, or None."""
+    paths = {match.group(1) for match in map(INIT.match, deck_text.splitlines()) if match}
+    if len(paths) > 1:
+        raise RunError(f"deck names {len(paths)} ngspice initialisation files: {', '.join(sorted(paths))}")
+    if not paths:
+        return None
+    path = Path(paths.pop())
+    if not path.is_file():
+        raise RunError(f"ngspice initialisation file {path} not found")
+    return path
+
+
+def init_text(deck_text):
+    """Text that ngspice reads as .spiceinit before the deck."""
+    path = init_file(deck_text)
+    if path is None:
+        return NO_INIT
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise RunError(f"ngspice initialisation file {path} cannot be read: {error}") from error
+
+
 def deck_key(deck_text, options="", base=".", digests=None):
-    """SHA-256 of the deck text, the bytes of every file it includes and the options.
+    """SHA-256 of the deck text, its ngspice initialisation, the bytes of every file it includes and the options.
 
     Pass one digests dict to share file hashes between the decks of one run; a file
     is read again in every run, since a time stamp can hide an edit.
@@ -97,6 +126,7 @@ def deck_key(deck_text, options="", base=".", digests=None):
     digests = {} if digests is None else digests
     digest = hashlib.sha256()
     digest.update(deck_text.encode())
+    digest.update(f"\nspiceinit:{init_text(deck_text)}".encode())
     for path, section in included_files(deck_text.splitlines(), base):
         if path not in digests:
             digests[path] = hashlib.sha256(path.read_bytes()).hexdigest()
@@ -152,7 +182,10 @@ def simulate(key, deck_text, folder_root):
     folder = tempfile.mkdtemp(prefix="run-", dir=folder_root)
     deck = Path(folder) / "deck.sp"
     deck.write_text(deck_text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+    # Write the kit's initialisation where ngspice looks first, and point the user folder there too
+    (Path(folder) / ".spiceinit").write_text(init_text(deck_text))
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=folder)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                             env=environment)
     output = result.stdout + result.stderr

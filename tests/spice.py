@@ -5,6 +5,9 @@ import re
 import subprocess
 from pathlib import Path
 
+from emrix.kit import Kit
+from emrix.runs import init_file
+
 TIMEOUT = 600
 FAILURE = re.compile(r"\berror\b|failed|no such vector|simulation interrupted|timestep too small", re.IGNORECASE)
 MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)(.*)$", re.IGNORECASE)
@@ -54,12 +57,29 @@ def measures(output, names):
     return found
 
 
-def run(text, folder, names, deck="deck.sp"):
-    """Run one deck in batch mode on one thread and return the named measures."""
+def kit_init(text):
+    """The ngspice initialisation a hand-set deck runs with.
+
+    That is the file the deck names, else the hd kit's, since every hand-set deck
+    loads the sky130A models that the characteriser runs with that file.
+    """
+    path = init_file(text) or Kit("tt").ngspice_init
+    if path is None:
+        raise SpiceError("the hd kit names no ngspice initialisation file")
+    return path.read_text()
+
+
+def run(text, folder, names, deck="deck.sp", init=None):
+    """Run one deck in batch mode on one thread and return the named measures.
+
+    Pass init to give the .spiceinit text; by default it is the kit's, as in
+    the characteriser's runs, so a second simulation runs in the same mode.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / deck).write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    (folder / ".spiceinit").write_text(kit_init(text) if init is None else init)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
                             env=environment, timeout=TIMEOUT)
     output = result.stdout + result.stderr
