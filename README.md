@@ -59,6 +59,7 @@ The `[kit]` table usually names a kit file with `file`, a path from the configur
 | `signoff_kit` | the kit name that the library's signoff configuration gives (sky130hd, sky130hdll, ihp-sg13g2) |
 | `root` | the kit tree. `$VARIABLES` are filled in from the environment, and a relative root is taken from the project's root |
 | `model_library` | the device model library that each deck loads with `.lib` |
+| `ngspice_init` | the kit's ngspice initialisation file, which each run folder gets as `.spiceinit` (optional) |
 | `osdi` | OSDI modules that each deck loads with `pre_osdi` before the models (optional) |
 | `netlist` | the kit's cell netlist |
 | `netlist_format` | `spice`, included as it stands, or `cdl`, whose cells EMRIX converts into SPICE under `build/netlists/LIBRARY/` |
@@ -68,6 +69,8 @@ The `[kit]` table usually names a kit file with `file`, a path from the configur
 | `[corners.CORNER]` | `section` of the model library, `header`, the shipped Liberty whose header the library takes, and optionally a `model_library` of its own |
 
 A path in a kit file is taken as it stands when it is absolute or starts with a variable, and from `root` otherwise. VDD and temperature always come from the corner's shipped header, and a gzipped header is read as well.
+
+The sky130A kit files name `libs.tech/ngspice/spinit` as `ngspice_init`. It sets the compatibility mode `hsa`, which changes the kit's device results, and ngspice takes that mode only from an initialisation file, so EMRIX writes the file as `.spiceinit` beside every deck, keys the run cache on its text, and keeps a `.spiceinit` of your home folder out of the runs.
 
 | Kit file | Library | signoff kit | Netlist | Corners |
 |---|---|---|---|---|
