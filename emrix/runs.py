@@ -22,8 +22,8 @@ SECTION = re.compile(r"^\s*\.lib\s+(\S+)\s*$", re.IGNORECASE)
 SECTION_END = re.compile(r"^\s*\.endl\b", re.IGNORECASE)
 INIT = re.compile(r"^\*\s*ngspice_init\s+\"?([^\"]+?)\"?\s*$", re.IGNORECASE)
 
-# ngspice reads .spiceinit from its working folder before HOME, so an empty file
-# keeps a user's own settings out of a deck whose kit names no initialisation
+# ngspice reads .spiceinit from its working folder before HOME, so a comment-only
+# file keeps a user's own settings out of a deck whose kit names no initialisation
 NO_INIT = "* the kit names no ngspice initialisation\n"
 
 class RunError(Exception):
