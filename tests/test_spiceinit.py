@@ -2,15 +2,12 @@
 
 import os
 import tomllib
-from pathlib import Path
 
 import pytest
 
 from emrix.kit import KIT_FOLDER, Kit, KitError, kit_form
 from emrix.runs import NO_INIT, Runner, RunError, deck_key, init_text
 from spice import run
-
-CASES = Path(__file__).resolve().parent / "cases"
 
 # Sets hsa to 1 when ngspice runs in HSPICE compatibility mode for all devices
 BEHAVIOR_PROBE = """
@@ -19,8 +16,10 @@ r1 a 0 1k
 .control
 op
 let hsa = 0
-if $ngbehavior eq hsa
-  let hsa = 1
+if $?ngbehavior
+  if $ngbehavior eq hsa
+    let hsa = 1
+  end
 end
 echo "EMRIX_POINT 0 rise 0 0 hsa=$&hsa"
 .endc
@@ -160,12 +159,25 @@ def test_hand_set_deck_runs_with_kit_init(tmp_path):
     assert run(text, tmp_path / "plain", ["hsa"], init=NO_INIT) == {"hsa": 0.0}
 
 
-def test_mode_moves_clkinv_8_delay(tmp_path):
-    deck = (CASES / "clkinv_8_point.sp").read_text().replace("$PDK_ROOT", os.environ["PDK_ROOT"])
-    names = ["cell_rise", "cell_fall"]
-    kit_mode = run(deck, tmp_path / "kit", names)
-    plain = run(deck, tmp_path / "plain", names, init=NO_INIT)
-    change = {name: kit_mode[name] / plain[name] - 1 for name in names}
-    print("clkinv_8 hand-set point, hsa against plain: "
-          + ", ".join(f"{name} {value * 100:+.3f}%" for name, value in change.items()))
-    assert any(abs(value) > 1e-4 for value in change.values())
+def test_mode_moves_pfet_current(tmp_path):
+    deck = """* pfet_01v8_hvt of l=0.18 as in the hdll netlist, at ss
+{models}
+xp d g 0 0 sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.18
+vd d 0 -1.8
+vg g 0 -1.8
+.control
+op
+let current = i(vd)
+echo "EMRIX_POINT 0 fall 0 0 drain_current=$&current"
+.endc
+.end
+"""
+    lines = Kit("ss").model_lines()
+    plain_lines = "\n".join(line for line in lines.splitlines() if "ngspice_init" not in line)
+    results = Runner(build=tmp_path, jobs=1).run([("kit", deck.format(models=lines)),
+                                                  ("plain", deck.format(models=plain_lines))])
+    kit_mode, plain = (results[name]["points"][0]["values"]["drain_current"] for name in ("kit", "plain"))
+    change = kit_mode / plain - 1
+    print(f"pfet_01v8_hvt w=1 l=0.18 at ss, drain current with the kit's init {kit_mode * 1e6:.3f} uA, "
+          f"plain {plain * 1e6:.3f} uA, {change * 100:+.2f}%")
+    assert abs(change) > 0.05
