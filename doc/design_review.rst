@@ -75,4 +75,4 @@ This table holds every finding of EMRIX design review, first round (sections Ord
      - The disable deck holds Z at the rail opposite its driven level with an ideal source behind a zero-volt probe. The delay runs from TE_B crossing 50% to the point where the current through the probe has fallen to 10% of its steady value before the edge. This criterion was kept because the circuit holds no resistor or capacitor that could set the delay, so no fixture setting exists to choose. A pull fixture timed by a move of Z instead depends on its resistor. The tables keep the kit's slew by load form and come out flat in load, with scalar transitions and no output_current vectors. ``python3 -m emrix characterize --corner tt`` writes 30.0 ps at slew 0.01 ns and 55.1 ps at 1.5 ns for A low. ``tests/test_three_state.py::test_disable_delay_is_flat_in_load`` runs the product's disable deck at the smallest and the largest load of slew 0.01 ns and requires them to agree within 5% or 2 ps, which the 100 kOhm deck misses. ``tests/test_three_state.py::test_disable_points_against_a_stiff_pull`` compares one point of each disable group with a second deck that pulls Z through 100 Ohm and times the drop across the pull back to 10% of its driven value, within 5% or 2 ps. It also requires that twice and half the written value and the other group's value miss. The independent receiver deck holds Z with the same source, covered by ``tests/test_receiver.py::test_three_state_decks`` and the receiver proof of ``python3 -m emrix receivers --corner tt``. The tt report sets each disable group beside the kit's table per slew with the ratio, covered by ``tests/test_disable_report.py``. The kit's criterion is not known, so the ratio is a report and not a gate.
    * - F2
      - The sky130A kit's ngspice initialisation file ``libs.tech/ngspice/spinit`` sets the compatibility mode ``hsa``, and signoff runs its decks with it while EMRIX's runs did not. ngspice takes that mode only from an initialisation file read before the deck, so a ``pre_set`` or ``.option`` line in a deck leaves it unchanged. Run in plain ngspice, signoff's own deck for hdll clkinv_8 at ss gives the table's 731.8 ps, and with the mode it gives signoff's 792.1 ps, so the rising outputs of the ss libraries missed signoff's arcs check by 5 to 11%.
-     - Each kit file names its initialisation file with ``ngspice_init``. ``Kit.model_lines`` adds a comment line naming it to every deck that takes its model lines, ``emrix/runs.py`` writes the file's text as ``.spiceinit`` into the run folder where ngspice starts, points ``SPICE_USERINIT_DIR`` there and writes a comment-only file for a kit without one, so a ``.spiceinit`` in the home folder never reaches a run. The text is part of each run's cache key. ``tests/spice.py`` gives the hand-set second-simulation decks the same file. Covered by ``tests/test_spiceinit.py``, which reads ``$ngbehavior`` back from runs with and without the kit's file and with a ``.spiceinit`` in HOME, checks that the key follows the file's text alone, fails a kit or deck that names an absent file, and runs a pfet_01v8_hvt of l=0.18, as in the hdll cells, at ss in both modes, whose drain current differs by 6.7%. The chain decks of ``python3 -m emrix paths`` and ``pin_cap.sp`` load the models with their own ``.lib`` line, so they still run without the kit's file.
+     - Each kit file names its initialisation file with ``ngspice_init``. ``Kit.model_lines`` adds a comment line naming it to every deck that takes its model lines, ``emrix/runs.py`` writes the file's text as ``.spiceinit`` into the run folder where ngspice starts, points ``SPICE_USERINIT_DIR`` there and writes a comment-only file for a kit without one, so a ``.spiceinit`` in the home folder never reaches a run. The text is part of each run's cache key. ``tests/spice.py`` gives the hand-set second-simulation decks the same file. Covered by ``tests/test_spiceinit.py``, which reads ``$ngbehavior`` back from runs with and without the kit's file and with a ``.spiceinit`` in HOME, checks that the key follows the file's text alone, fails a kit or deck that names an absent file, and runs a pfet_01v8_hvt of l=0.18, as in the hdll cells, at ss in both modes, whose drain current differs by 6.7%. The chain decks of ``python3 -m emrix paths`` load the models with their own ``.lib`` line, so they still run without the kit's file.
