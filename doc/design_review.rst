@@ -76,3 +76,6 @@ This table holds every finding of EMRIX design review, first round (sections Ord
    * - F2
      - A Liberty file whose tables give no index_1 or index_2 of their own and take them from their lu_table_template, as the format allows, stopped ``python3 -m emrix lint`` with exit status 2 and "no index_1", although OpenSTA reads it with no warning. Five parts of EMRIX parsed Liberty on their own and none took an index from a template. The written library had the converse gap: its templates carried no index, and ABC's Liberty reader stops with a segmentation fault on such templates.
      - One reader, ``emrix/reader.py``, reads Liberty for lint, the CCS and receiver proofs, the timed paths, the mapping, the report scripts and the tests. It takes each missing index from the table's template, axis by axis. Covered by ``tests/test_reader.py::test_tables_take_their_indexes_from_the_template`` (a 2-D timing table and a 1-D pin receiver table), ``tests/test_reader.py::test_own_index_overrides_one_axis_only``, ``tests/test_reader.py::test_refuses_missing_and_garbled_input`` (no index anywhere and a garbled file, both must fail) and ``tests/test_reader.py::test_header_units_and_defaults`` (a library in femtofarads). Lint on the same cases, each with a limit just past its index, is covered by ``tests/test_lint.py::test_template_indexes``, ``tests/test_lint.py::test_own_index_overrides_one_axis``, ``tests/test_lint.py::test_library_units_stay`` and ``tests/test_lint.py::test_garbled_library``, and OpenSTA's reading of the cases by ``tests/test_lint.py::test_opensta_reads_the_template_cases``. The writer gives each template the indexes of its tables, one template for each distinct set, covered by ``tests/test_templates.py``, which reads the written library, the sample and a three-cell case with ``yosys-abc`` and OpenSTA and shows the fault on the case with the template indexes taken out.
+   * - F3
+     - The sky130A kit's ngspice initialisation file ``libs.tech/ngspice/spinit`` sets the compatibility mode ``hsa``, and signoff runs its decks with it while EMRIX's runs did not. ngspice takes that mode only from an initialisation file read before the deck, so a ``pre_set`` or ``.option`` line in a deck leaves it unchanged. Run in plain ngspice, signoff's own deck for hdll clkinv_8 at ss gives the table's 731.8 ps, and with the mode it gives signoff's 792.1 ps, so the rising outputs of the ss libraries missed signoff's arcs check by 5 to 11%.
+     - Each kit file names its initialisation file with ``ngspice_init``. ``Kit.model_lines`` adds a comment line naming it to every deck that takes its model lines, ``emrix/runs.py`` writes the file's text as ``.spiceinit`` into the run folder where ngspice starts, points ``SPICE_USERINIT_DIR`` there and writes a comment-only file for a kit without one, so a ``.spiceinit`` in the home folder never reaches a run. The text is part of each run's cache key. ``tests/spice.py`` gives the hand-set second-simulation decks the same file. Covered by ``tests/test_spiceinit.py``, which reads ``$ngbehavior`` back from runs with and without the kit's file and with a ``.spiceinit`` in HOME, checks that the key follows the file's text alone, fails a kit or deck that names an absent file, and runs a pfet_01v8_hvt of l=0.18, as in the hdll cells, at ss in both modes, whose drain current differs by 6.7%. The chain decks of ``python3 -m emrix paths`` take the same model lines and so the same file.

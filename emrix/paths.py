@@ -310,8 +310,7 @@ def deck_text(chain, wires, library, kit, cells, options=""):
     last = spice_node(wires[-1].driver)
     fields = {
         "chain": chain.name,
-        "model_library": kit.model_library,
-        "section": kit.section,
+        "models": kit.model_lines(),
         "netlist": kit.netlist,
         "temperature": decks.number(library.temperature),
         "seed": decks.SEED,

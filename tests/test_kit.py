@@ -301,7 +301,7 @@ def test_relative_root_is_taken_from_project_root(tmp_path, monkeypatch):
 
 def test_deck_lines_of_the_kit(kit):
     print("hd kit: the .lib line and four supply sources in deck order")
-    assert kit.model_lines() == f'.lib "{kit.model_library}" tt'
+    assert kit.model_lines() == f'.lib "{kit.model_library}" tt\n* ngspice_init "{kit.ngspice_init}"'
     assert kit.supply_lines("1.8") == "vvpwr VPWR 0 1.8\nvvgnd VGND 0 0\nvvpb VPB 0 1.8\nvvnb VNB 0 0"
 
 

@@ -1,5 +1,5 @@
 * EMRIX timed path ${chain}
-.lib "${model_library}" ${section}
+${models}
 .include "${netlist}"
 .temp ${temperature}
 .option seed=${seed} ${options}
