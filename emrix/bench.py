@@ -773,7 +773,8 @@ def proof_text(command, config_path, proof, chosen, corners, versions):
     lines.append(f"This report was written by `{command}` at commit {commit} with {ngspice}, on the decks of "
                  f"`{config_path}`. The run copied {proof.copied} files of the kit into a temporary folder: every "
                  "file that a section of the model library reads, since ngspice looks for all of them, with the "
-                 f"cell netlist, the LEF and the shipped {own} header, each at its place under the copied root, because the corner "
+                 f"cell netlist, the LEF, the kit's ngspice initialisation file and the shipped {own} header, each at its place "
+                 "under the copied root, because the corner "
                  "files include libs.ref/sky130_fd_pr by relative paths. The run then characterised from the copy "
                  "with a cache of its own, emptied first, and counted hits and misses by asking the cache for "
                  "each deck's key before the deck ran.")
@@ -819,7 +820,10 @@ def cache_proof(config_path, build="build", jobs=None, out=None, command="emrix 
         shutil.rmtree(proof_folder)
     proof = CacheProof()
     with tempfile.TemporaryDirectory(prefix="emrix-kit-copy-") as copy_root:
-        files = sorted(library_files(kit) | {kit.netlist, kit.lef, kit.shipped_liberty})
+        files = {kit.netlist, kit.lef, kit.shipped_liberty} | library_files(kit)
+        if kit.ngspice_init is not None:
+            files.add(kit.ngspice_init)
+        files = sorted(files)
         copy_kit(kit, files, copy_root)
         proof.copied = len(files)
         root = kit.root.resolve()
