@@ -38,6 +38,7 @@ def least(ranges, what):
     if not ranges:
         raise LimitError(f"no table indexes {what}")
     value = min(entry[0] for entry in ranges)
+
     # Split kinds already joined by an earlier least, so that each is named once
     kinds = sorted({part for limit, kind in ranges if limit - value <= TIE * max(abs(value), 1.0)
                     for part in kind.split(", ")})
