@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass
 
+import re
+
 import numpy as np
 
 MAX_KNOTS = 40
@@ -12,8 +14,20 @@ LEVELS = (0.2, 0.5, 0.8)
 START_FRACTION = 0.01
 
 
+CURRENT_PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+CURRENT_UNIT = re.compile(r"^\s*(1|10|100)\s*([munp]?)A\s*$")
+
+
 class CcsError(Exception):
     pass
+
+
+def current_unit_amperes(text):
+    """Amperes in one current_unit of a Liberty header, such as "1mA" or "1uA"."""
+    match = CURRENT_UNIT.match(str(text).strip('"'))
+    if not match:
+        raise CcsError(f"current_unit {text!r} is not one of 1, 10 or 100 A, mA, uA, nA or pA")
+    return float(match.group(1)) * CURRENT_PREFIXES[match.group(2)]
 
 
 @dataclass

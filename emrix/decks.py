@@ -48,6 +48,34 @@ def template(name, folder=None):
     return DeckTemplate(path.read_text())
 
 
+def osdi_block(kit):
+    """A control block that loads the kit's OSDI modules, or nothing for a kit without them."""
+    modules = list(getattr(kit, "osdi_modules", ()) or ())
+    if not modules:
+        return ""
+    lines = [f"pre_osdi {module}" for module in modules]
+    return "\n".join([".control", *lines, ".endc"]) + "\n"
+
+
+def with_osdi(text, kit):
+    """Put the OSDI block right after the title line.
+
+    ngspice runs pre_osdi before it parses the netlist, so the models that name the
+    compiled devices are read with them loaded. A kit without modules keeps its deck
+    text, and so its cache keys.
+    """
+    block = osdi_block(kit)
+    if not block:
+        return text
+    title, _, rest = text.partition("\n")
+    return f"{title}\n{block}{rest}"
+
+
+def render(name, fields, kit, folder=None):
+    """Fill a deck template for a kit."""
+    return with_osdi(template(name, folder).substitute(fields), kit)
+
+
 def edge_fields(prefix, input_edge, output_edge, header):
     """Levels, directions and settle test for one input edge."""
     vdd = header.vdd
@@ -119,7 +147,7 @@ def arc_deck(arc, cell, kit, header, grid, options="", folder=None):
     fields = common_fields(arc, cell, kit, header, grid, options)
     for input_edge in ("rise", "fall"):
         fields.update(edge_fields(input_edge, input_edge, arc.output_edge(input_edge), header))
-    return template("arc.sp", folder).substitute(fields)
+    return render("arc.sp", fields, kit, folder)
 
 
 def single_edge_fields(arc, cell, kit, header, grid, options):
@@ -140,7 +168,7 @@ def enable_deck(arc, cell, kit, header, grid, options="", folder=None):
     """Render enable.sp: the output starts at the rail opposite its driven level."""
     fields = single_edge_fields(arc, cell, kit, header, grid, options)
     fields["output_start"] = number(0 if arc.level else header.vdd)
-    return template("enable.sp", folder).substitute(fields)
+    return render("enable.sp", fields, kit, folder)
 
 
 def hold_source(arc, header):
@@ -157,7 +185,7 @@ def disable_deck(arc, cell, kit, header, grid, options="", folder=None):
         "probe": PROBE,
         "release_fraction": number(RELEASE_FRACTION),
     })
-    return template("disable.sp", folder).substitute(fields)
+    return render("disable.sp", fields, kit, folder)
 
 
 def tristate_cap_deck(cell, output, side, kit, header, slew, options="", folder=None):
@@ -174,4 +202,4 @@ def tristate_cap_deck(cell, output, side, kit, header, slew, options="", folder=
         "step": number(MIN_STEP),
         "stop": number(START + ramp + CAPACITANCE_SETTLE),
     }
-    return template("tristate_cap.sp", folder).substitute(fields)
+    return render("tristate_cap.sp", fields, kit, folder)

@@ -9,6 +9,12 @@ from liberty.parser import parse_liberty
 
 KITS = {"sky130A": "sky130_fd_sc_hd"}
 
+# Compiled device modules that each deck of a kit loads before its netlist is read.
+# The sg13g2 MOS models name psp103va and, in their RF variants, pspnqs103va.
+OSDI_MODULES = {
+    "ihp-sg13g2": ("libs.tech/ngspice/osdi/psp103.osdi", "libs.tech/ngspice/osdi/psp103_nqs.osdi"),
+}
+
 # corner name: model section and shipped header of the same corner
 CORNERS = {
     "tt": ("tt", "tt_025C_1v80"),
@@ -199,6 +205,15 @@ class Kit:
     @property
     def model_library(self):
         return self.root / "libs.tech" / "combined" / "sky130.lib.spice"
+
+    @property
+    def osdi_modules(self):
+        """Paths of the OSDI modules every deck loads, none for a kit of plain SPICE models."""
+        modules = [self.root / module for module in OSDI_MODULES.get(self.name, ())]
+        missing = [str(module) for module in modules if not module.is_file()]
+        if missing:
+            raise KitError(f"OSDI module not found: {', '.join(missing)}")
+        return modules
 
     @property
     def netlist(self):

@@ -10,7 +10,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from emrix import decks
-from emrix.ccs import cumulative
+from emrix.ccs import CcsError, cumulative, current_unit_amperes
 from emrix.cells import load_cell
 from emrix.kit import Kit
 from emrix.runs import Runner
@@ -23,6 +23,7 @@ FRACTIONS = np.linspace(0.0, 1.0, 201)
 RESAMPLE = 4001
 CORNER = 1e-6
 KINDS = ("output_current_rise", "output_current_fall")
+MILLIAMPERE = 1e-3
 
 
 class PlaybackError(Exception):
@@ -81,8 +82,22 @@ def _single(value, where):
     return float(numbers[0])
 
 
+def library_milliamperes(library, path):
+    """Milliamperes in one current_unit of a parsed library; the unit must be stated."""
+    unit = library.get("current_unit")
+    if unit is None:
+        raise PlaybackError(f"{path}: no current_unit, so its vectors cannot be read")
+    try:
+        return current_unit_amperes(_text(unit)) / MILLIAMPERE
+    except CcsError as error:
+        raise PlaybackError(f"{path}: {error}") from error
+
+
 def read_vectors(path):
-    """Every output_current group of a Liberty file, by cell, output and timing group."""
+    """Every output_current group of a Liberty file, by cell, output and timing group.
+
+    Currents come back in mA, whatever the library's current_unit.
+    """
     path = Path(path)
     if not path.is_file():
         raise PlaybackError(f"{path}: Liberty file not found")
@@ -90,6 +105,7 @@ def read_vectors(path):
         library = parse_liberty(path.read_text())
     except Exception as error:
         raise PlaybackError(f"{path}: does not parse: {error}") from error
+    scale = library_milliamperes(library, path)
     groups = []
     for cell in library.get_groups("cell"):
         cell_name = _text(cell.args[0])
@@ -118,7 +134,7 @@ def read_vectors(path):
                                 raise PlaybackError(f"{place}: {len(times)} times for {len(currents)} currents")
                             if (np.diff(times) <= 0).any():
                                 raise PlaybackError(f"{place}: times do not increase")
-                            table.vectors[(slew[0], load[0])] = (float(reference), times, currents)
+                            table.vectors[(slew[0], load[0])] = (float(reference), times, currents * scale)
                         if not table.vectors:
                             raise PlaybackError(f"{where}: {kind} holds no vector")
                         group.tables[kind] = table

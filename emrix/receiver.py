@@ -251,7 +251,7 @@ def receiver_deck(arc, cell, kit, header, points, own_capacitance=0.0, options="
     for edge in ("rise", "fall"):
         for name, level in zip(("first", "middle", "second"), window_levels(header, edge)):
             fields[f"{edge}_{name}"] = decks.number(level)
-    return decks.template("receiver_charge.sp", folder).substitute(fields)
+    return decks.render("receiver_charge.sp", fields, kit, folder)
 
 
 def point_charges(result, points, label):

@@ -20,6 +20,7 @@ INCLUDE = re.compile(r"^\s*\.(include|inc)\s+(\S+)", re.IGNORECASE)
 LIBRARY = re.compile(r"^\s*\.lib\s+(\S+)\s+(\S+)", re.IGNORECASE)
 SECTION = re.compile(r"^\s*\.lib\s+(\S+)\s*$", re.IGNORECASE)
 SECTION_END = re.compile(r"^\s*\.endl\b", re.IGNORECASE)
+OSDI = re.compile(r"^\s*(?:pre_osdi|osdi)\s+(\S+)", re.IGNORECASE)
 
 class RunError(Exception):
     pass
@@ -63,13 +64,22 @@ def _section_lines(path, section):
 def included_files(lines, base, seen=None):
     """Every file a deck reads, followed through .include and .lib sections.
 
+    OSDI modules that a pre_osdi or osdi line loads count as files the deck reads.
     Paths are resolved from the folder of the file that names them.
     """
     seen = [] if seen is None else seen
     for line in lines:
         include = INCLUDE.match(line)
         library = LIBRARY.match(line)
-        if include:
+        module = OSDI.match(line)
+        if module:
+            path = (Path(base) / _unquote(module.group(1))).resolve()
+            if not path.is_file():
+                raise RunError(f"OSDI module {path} not found")
+            key = (path, "osdi")
+            if key not in seen:
+                seen.append(key)
+        elif include:
             path = (Path(base) / _unquote(include.group(2))).resolve()
             if not path.is_file():
                 raise RunError(f"included file {path} not found")
@@ -89,7 +99,7 @@ def included_files(lines, base, seen=None):
 
 
 def deck_key(deck_text, options="", base=".", digests=None):
-    """SHA-256 of the deck text, the bytes of every file it includes and the options.
+    """SHA-256 of the deck text, the bytes of every file and OSDI module it reads, and the options.
 
     Pass one digests dict to share file hashes between the decks of one run; a file
     is read again in every run, since a time stamp can hide an edit.
