@@ -7,7 +7,8 @@ from emrix.kit import HEADER_ATTRIBUTES
 
 INDENT = "    "
 
-# pg_pin groups of every sky130_fd_sc_hd cell
+# pg_pin groups of every sky130 cell, whose wells are pins of their own
+SKY130_SUPPLIES = {"VPWR": "power", "VGND": "ground", "VPB": "power", "VNB": "ground"}
 PG_PINS = (
     ("VGND", {"pg_type": "primary_ground", "related_bias_pin": "VNB", "voltage_name": "VGND"}),
     ("VNB", {"pg_type": "pwell", "physical_connection": "device_layer", "voltage_name": "VNB"}),
@@ -17,6 +18,8 @@ PG_PINS = (
 
 # Supply name that OpenSTA's delay calculators read the voltage from
 SUPPLY_NAME = "VDD"
+
+PG_TYPES = {"power": "primary_power", "ground": "primary_ground"}
 
 UNIT_ATTRIBUTES = ("time_unit", "voltage_unit", "leakage_power_unit", "current_unit", "pulling_resistance_unit")
 
@@ -71,6 +74,31 @@ def template_name(table):
     if not len(table.index_2):
         return f"{prefix}_1_{len(table.index_1)}"
     return f"{prefix}_1_{len(table.index_1)}_{len(table.index_2)}"
+
+
+class Supplies:
+    """pg_pin groups and the supply names of signal pins, from a kit's supply pins and their roles."""
+
+    def __init__(self, supplies=None):
+        supplies = dict(SKY130_SUPPLIES if supplies is None else supplies)
+        if supplies == SKY130_SUPPLIES:
+            self.pg_pins = PG_PINS
+            self.power, self.ground = "VPWR", "VGND"
+            return
+
+        # Cells with their bulk tied inside have one power and one ground pin
+        power = [pin for pin, role in supplies.items() if role == "power"]
+        ground = [pin for pin, role in supplies.items() if role == "ground"]
+        if len(power) != 1 or len(ground) != 1 or len(supplies) != 2:
+            raise ValueError(f"supplies {supplies}: expected the sky130 four or one power and one ground pin")
+        self.power, self.ground = power[0], ground[0]
+        self.pg_pins = tuple((pin, {"pg_type": PG_TYPES[supplies[pin]], "voltage_name": pin})
+                             for pin in sorted(supplies))
+
+    def voltages(self, vdd):
+        """Supply voltage of each pg_pin's voltage_name."""
+        return {pin: (vdd if pin == self.power or attributes.get("pg_type") == "nwell" else 0.0)
+                for pin, attributes in self.pg_pins}
 
 
 def library_name(header):
@@ -138,7 +166,7 @@ def write_limit(writer, name, limit):
     writer.line(f"{name} : {number_down(limit.value)};")
 
 
-def write_pin(writer, pin, amperes):
+def write_pin(writer, pin, amperes, supplies):
     writer.open(f'pin ("{pin.name}")')
     if pin.direction == "input":
         writer.attribute("capacitance", pin.capacitance)
@@ -150,8 +178,8 @@ def write_pin(writer, pin, amperes):
             for kind in sorted(pin.receiver):
                 write_table(writer, pin.receiver[kind])
             writer.close()
-        writer.attribute("related_ground_pin", "VGND")
-        writer.attribute("related_power_pin", "VPWR")
+        writer.attribute("related_ground_pin", supplies.ground)
+        writer.attribute("related_power_pin", supplies.power)
         writer.attribute("rise_capacitance", pin.rise_capacitance)
     else:
         if pin.own_capacitance is not None:
@@ -160,9 +188,9 @@ def write_pin(writer, pin, amperes):
         writer.attribute("function", pin.function)
         write_limit(writer, "max_capacitance", pin.max_capacitance)
         write_limit(writer, "max_transition", pin.max_transition)
-        writer.attribute("power_down_function", "(!VPWR + VGND)")
-        writer.attribute("related_ground_pin", "VGND")
-        writer.attribute("related_power_pin", "VPWR")
+        writer.attribute("power_down_function", f"(!{supplies.power} + {supplies.ground})")
+        writer.attribute("related_ground_pin", supplies.ground)
+        writer.attribute("related_power_pin", supplies.power)
         if pin.three_state:
             writer.attribute("three_state", pin.three_state)
         for group in pin.timing:
@@ -170,20 +198,20 @@ def write_pin(writer, pin, amperes):
     writer.close()
 
 
-def write_cell(writer, cell, amperes):
+def write_cell(writer, cell, amperes, supplies):
     writer.open(f'cell ("{cell.full_name}")')
     writer.attribute("area", cell.area)
-    for name, attributes in PG_PINS:
+    for name, attributes in supplies.pg_pins:
         writer.open(f'pg_pin ("{name}")')
         for key, value in attributes.items():
             writer.attribute(key, value)
         writer.close()
     for name in sorted(cell.pins):
-        write_pin(writer, cell.pins[name], amperes)
+        write_pin(writer, cell.pins[name], amperes, supplies)
     writer.close()
 
 
-def write_header(writer, header, templates):
+def write_header(writer, header, templates, supplies):
     attributes = header.attributes
     writer.line("technology(\"cmos\");")
     writer.attribute("delay_model", "table_lookup")
@@ -210,9 +238,14 @@ def write_header(writer, header, templates):
     for name, volts in header.voltage_map.items():
         writer.line(f'voltage_map("{name}", {number(volts)});')
 
+    # Map every pg_pin's voltage_name that the shipped header leaves out
+    for name, volts in supplies.voltages(header.vdd).items():
+        if name not in header.voltage_map:
+            writer.line(f'voltage_map("{name}", {number(volts)});')
+
     # Name the supply VDD as well, since OpenSTA's ccs_ceff looks up the
     # supply voltage under that name and stops without it
-    if SUPPLY_NAME not in header.voltage_map:
+    if SUPPLY_NAME not in header.voltage_map and SUPPLY_NAME not in supplies.voltages(header.vdd):
         writer.line(f'voltage_map("{SUPPLY_NAME}", {number(header.vdd)});')
 
     for name in sorted(HEADER_ATTRIBUTES):
@@ -221,8 +254,12 @@ def write_header(writer, header, templates):
         writer.attribute(name, attributes[name])
 
 
-def library_text(header, cells, command):
-    """The whole library: header matched to the shipped one, then each cell."""
+def library_text(header, cells, command, supplies=None):
+    """The whole library: header matched to the shipped one, then each cell.
+
+    supplies maps the kit's supply pins to their roles; the default is sky130's four.
+    """
+    supplies = Supplies(supplies)
     templates = {}
     for cell in cells:
         for pin in cell.pins.values():
@@ -233,9 +270,9 @@ def library_text(header, cells, command):
     writer = Writer()
     writer.line(f"/* Generated by EMRIX with '{command}'. Do not edit. */")
     writer.open(f'library ("{library_name(header)}")')
-    write_header(writer, header, templates)
+    write_header(writer, header, templates, supplies)
     amperes = current_unit_amperes(header.attributes["current_unit"])
     for cell in cells:
-        write_cell(writer, cell, amperes)
+        write_cell(writer, cell, amperes, supplies)
     writer.close()
     return writer.text()

@@ -2,28 +2,23 @@
 
 import os
 import shutil
-from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
 from emrix import decks
+from emrix.cells import load_cell
+from emrix.kit import Kit, KitError, kit_form
 from emrix.runs import RunError, deck_key, included_files
 
 CASES = Path(__file__).resolve().parent / "cases"
+CELLS = Path(__file__).resolve().parent.parent / "cells"
 KIT_ROOT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
 PSP = KIT_ROOT / "libs.tech" / "ngspice" / "osdi" / "psp103.osdi"
 NQS = KIT_ROOT / "libs.tech" / "ngspice" / "osdi" / "psp103_nqs.osdi"
 
 # byte of the copied module that the tests change, well inside its code
 CHANGED_OFFSET = 100_000
-
-
-@dataclass
-class ModuleKit:
-    """Stand-in for a kit: only the OSDI modules that decks load."""
-
-    osdi_modules: list
 
 
 @pytest.fixture
@@ -85,27 +80,43 @@ def test_osdi_line_without_pre_counts_too(tree):
     assert deck_key(text, base=tree) != before
 
 
-def test_rendered_deck_loads_every_module_first():
-    print("with_osdi: both PSP modules load in a control block right after the title line")
-    kit = ModuleKit([PSP, NQS])
-    text = decks.with_osdi("* title\n.lib models.lib tt\n.end\n", kit)
-    lines = text.splitlines()
-    assert lines[:5] == ["* title", ".control", f"pre_osdi {PSP}", f"pre_osdi {NQS}", ".endc"]
-    assert lines[5] == ".lib models.lib tt"
+def ihp_kit(tmp_path, module=None):
+    """The sg13g2 kit at typ, its first OSDI module replaced by a copy when given one."""
+    form = kit_form("sg13g2_stdcell")
+    if module is not None:
+        form["osdi"] = [str(module)] + form["osdi"][1:]
+    return Kit("typ", form=form, build=tmp_path)
 
 
-def test_kit_without_modules_keeps_its_deck_text():
-    print("with_osdi: a kit without OSDI modules keeps the deck text, and so its cache keys")
-    text = "* title\n.lib models.lib tt\n.end\n"
-    assert decks.with_osdi(text, ModuleKit([])) == text
-    assert decks.with_osdi(text, object()) == text
+def test_kit_deck_lines_load_every_module_first(tmp_path):
+    print("model_lines: both PSP modules load bare in a control block before the model library")
+    lines = ihp_kit(tmp_path).model_lines().splitlines()
+    assert lines[:4] == [".control", f"pre_osdi {PSP}", f"pre_osdi {NQS}", ".endc"]
+    assert lines[4].startswith(".lib ") and lines[4].endswith(" mos_tt")
+
+
+def test_kit_without_modules_has_no_control_block(tmp_path):
+    print("model_lines: the hd kit loads no module, so its decks keep their text")
+    lines = Kit("tt", form=kit_form("sky130_fd_sc_hd"), build=tmp_path).model_lines().splitlines()
+    assert len(lines) == 1 and lines[0].startswith(".lib ")
+
+
+def test_missing_kit_module_fails(tmp_path):
+    print("model_lines: a kit naming an OSDI module that is not there raises KitError")
+    with pytest.raises(KitError, match="OSDI module"):
+        ihp_kit(tmp_path, tmp_path / "absent.osdi").model_lines()
 
 
 def test_rendered_deck_key_follows_the_module(tmp_path):
-    print("deck_key: a deck rendered for a kit with a copied module misses after one changed byte")
+    print("deck_key: an arc deck of sg13g2_inv_8 rendered with a copied module misses after one changed byte")
     module = tmp_path / "psp103.osdi"
     shutil.copy(PSP, module)
-    text = decks.with_osdi("* title\nvsupply vdd 0 1.2\nrload vdd 0 1k\n.end\n", ModuleKit([module]))
-    before = deck_key(text, base=tmp_path)
+    kit = ihp_kit(tmp_path, module)
+    cell = load_cell(CELLS / "sg13g2_inv_8.toml", kit.supplies)
+    [arc] = cell.timing_arcs()
+    grid = decks.Grid([0.0186, 0.0966, 0.174], [0.001, 0.1872, 0.312])
+    text = decks.arc_deck(arc, cell, kit, kit.header(), grid)
+    assert f"pre_osdi {module}" in text.splitlines()
+    before = deck_key(text)
     flip_byte(module, CHANGED_OFFSET)
-    assert deck_key(text, base=tmp_path) != before
+    assert deck_key(text) != before
