@@ -207,7 +207,9 @@ def bare_loads(pin, loads, where):
     offset = loads[0] - least
     if offset <= 1e-9:
         return loads
-    return [round(load - offset, 9) for load in loads]
+
+    # Round to the six digits that the shipped index carries
+    return [float(f"{load - offset:.6g}") for load in loads]
 
 
 def _read_toml(path):
