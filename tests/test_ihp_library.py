@@ -160,3 +160,70 @@ def test_ebufn_2_smallest_load_delivers_the_whole_index(tmp_path):
               f"slew {transition * 1e3:.2f} ps against {direct_transition * 1e3:.2f} ps", flush=True)
         for ours, theirs in ((delay, direct_delay), (transition, direct_transition)):
             assert abs(ours - theirs) <= max(ERROR_PCT / 100 * abs(theirs), ERROR_PS * 1e-3)
+
+
+def midpoints(index):
+    return [float(low + high) / 2 for low, high in zip(index[:-1], index[1:])]
+
+
+def test_ebufn_2_z_tables_between_points(tmp_path):
+    """The Z tables at the middle of every slew and load interval against ngspice at the index less C_Z.
+
+    signoff simulates a load index as the deck's capacitor, so its runs of these tables
+    stand C_Z heavier than the tables mean. This check runs the arc and enable decks
+    at the deck load that each index means, and compares the bilinear value.
+    """
+    from scipy.interpolate import RegularGridInterpolator
+
+    library = read_library()
+    derate = float(library["slew_derate_from_library"])
+    pin = child(child(library, "cell", "sg13g2_ebufn_2"), "pin", "Z")
+    own = float(pin["capacitance"])
+    config = load_config(SAMPLE)
+    kit = config_kit(config, build=tmp_path)
+    header = kit.header()
+    cell = load_cell(ROOT / "cells" / "sg13g2_ebufn_2.toml", kit.supplies)
+    arcs = {(arc.timing_type, arc.when): arc for arc in cell.timing_arcs() if arc.timing_type != "three_state_disable"}
+    print(f"sg13g2_ebufn_2 Z: C_Z {own * 1e3:.4g} fF, {len(arcs)} timed groups", flush=True)
+
+    # one deck per group over every middle point
+    plans, texts = [], []
+    for timing in pin.get_groups("timing"):
+        timing_type = str(timing["timing_type"]).strip('"')
+        when = str(timing["when"]).strip('"') if timing["when"] is not None else ""
+        if timing_type == "three_state_disable":
+            continue
+        arc = arcs[(timing_type, when)]
+        [cell_table] = timing.get_groups(f"cell_{arc.output_edge(arc.edges[0])}")
+        slews, loads = cell_table.get_array("index_1")[0], cell_table.get_array("index_2")[0]
+        grid = decks.Grid(midpoints(slews), [load - own for load in midpoints(loads)])
+        texts.append((arc.label, decks.arc_deck(arc, cell, kit, header, grid, config.get("options", ""))))
+        plans.append((arc, timing))
+    results = Runner(build=tmp_path, jobs=1).run(texts)
+
+    # compare each point with the bilinear value at its index
+    misses, worst = [], {}
+    for arc, timing in plans:
+        for point in results[arc.label]["points"]:
+            output_edge = arc.output_edge(point["edge"])
+            slew, index = point["slew"] * 1e9, point["load"] * 1e12 + own
+            measured = {f"cell_{output_edge}": point["values"]["cell_delay"] * 1e9,
+                        f"{output_edge}_transition": point["values"]["transition"] / derate * 1e9}
+            for kind, value in measured.items():
+                [table] = timing.get_groups(kind)
+                lookup = RegularGridInterpolator((table.get_array("index_1")[0], table.get_array("index_2")[0]),
+                                                 table.get_array("values"))
+                written = float(lookup([slew, index])[0])
+                error = abs(written - value)
+                allowed = max(ERROR_PCT / 100 * abs(value), ERROR_PS * 1e-3)
+                key = (arc.label, kind)
+                if key not in worst or error / allowed > worst[key][0]:
+                    worst[key] = (error / allowed, slew, index, written, value)
+                if error > allowed:
+                    misses.append(f"{arc.label} {kind} at {slew:.4g} ns, index {index * 1e3:.4g} fF: "
+                                  f"table {written * 1e3:.2f} ps, ngspice {value * 1e3:.2f} ps")
+    for (label, kind), (share, slew, index, written, value) in sorted(worst.items()):
+        print(f"  {label} {kind}: worst at {slew:.4g} ns, index {index * 1e3:.4g} fF, table {written * 1e3:.2f} ps "
+              f"against {value * 1e3:.2f} ps, {share * 100:.0f}% of the bound", flush=True)
+    assert len(worst) == 8, "expected delay and slew of A to Z rise and fall and of two enable edges"
+    assert not misses, f"{len(misses)} points outside 5% or 2 ps: " + "; ".join(misses[:5])
