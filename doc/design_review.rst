@@ -61,3 +61,6 @@ This table holds every finding of EMRIX design review, first round (sections Ord
    * - F1
      - The three_state_disable tables of hd ebufn_2 timed the fixture of L2 and not the cell. With 100 kOhm to the opposite rail and a 10% move of Z, the delay grew with the load capacitor as about 0.105 R C. Run against that deck, ``tests/test_three_state.py::test_disable_delay_is_flat_in_load`` gave 99.2 ps for A low at slew 0.01 ns and the smallest bare load of 0.5 fF, and 1450.6 ps at the largest of 125.4 fF. The kit's shipped tt table stays near 47 ps over all its loads at that slew. Signoff does not simulate disable arcs, so no check saw it.
      - The disable deck holds Z at the rail opposite its driven level with an ideal source behind a zero-volt probe. The delay runs from TE_B crossing 50% to the point where the current through the probe has fallen to 10% of its steady value before the edge. This criterion was kept because the circuit holds no resistor or capacitor that could set the delay, so no fixture setting exists to choose. A pull fixture timed by a move of Z instead depends on its resistor. The tables keep the kit's slew by load form and come out flat in load, with scalar transitions and no output_current vectors. ``python3 -m emrix characterize --corner tt`` writes 30.0 ps at slew 0.01 ns and 55.1 ps at 1.5 ns for A low. ``tests/test_three_state.py::test_disable_delay_is_flat_in_load`` runs the product's disable deck at the smallest and the largest load of slew 0.01 ns and requires them to agree within 5% or 2 ps, which the 100 kOhm deck misses. ``tests/test_three_state.py::test_disable_points_against_a_stiff_pull`` compares one point of each disable group with a second deck that pulls Z through 100 Ohm and times the drop across the pull back to 10% of its driven value, within 5% or 2 ps. It also requires that twice and half the written value and the other group's value miss. The independent receiver deck holds Z with the same source, covered by ``tests/test_receiver.py::test_three_state_decks`` and the receiver proof of ``python3 -m emrix receivers --corner tt``. The tt report sets each disable group beside the kit's table per slew with the ratio, covered by ``tests/test_disable_report.py``. The kit's criterion is not known, so the ratio is a report and not a gate.
+   * - R3-2 (sg13g2)
+     - A three-state output's vectors that hold only the deck load's current fall short of the charge of their index. At the smallest point of sg13g2_ebufn_2 Z, a deck load of 1 fF beside a C_Z of about 5.5 fF, they would deliver 85% less than the index needs.
+     - ``model.add_vectors`` scales the current of every pin with its own capacitance by (deck load + C_Z) / deck load in this kit as in sky130, and the kit reader takes the bare load grid of sg13g2_ebufn_2 Z from min_capacitance, since the kit writes even its internal_power index as load plus pin capacitance. Covered by ``tests/test_ihp_library.py::test_ebufn_2_smallest_load_delivers_the_whole_index``, which checks the charge of both vectors at the smallest index (6.48 fF) against the index times VDD and plays them as they stand into that index against a direct run at 1 fF, by ``tests/test_ihp.py::test_three_state_grid_is_bare``, and by the charge check and playback of ``python3 -m emrix playback`` in ``make ihp``. The figures of the full typ run stand in ``reports/sg13g2_typ.md``.

@@ -301,7 +301,7 @@ def run(config, library, build="build", jobs=None, cells_dir="cells"):
     plans, direct_decks, playback_decks = [], [], []
     left_out = set(config.get("ccs_left_out", []))
     for name in config["cells"]:
-        cell = load_cell(Path(cells_dir) / f"{name}.toml")
+        cell = load_cell(Path(cells_dir) / f"{name}.toml", kit.supplies)
         arcs = [arc for arc in cell.timing_arcs() if arc.timing_type != "three_state_disable"]
         for arc in arcs:
             if arc.label in left_out:

@@ -33,6 +33,13 @@ PIN_CLASSES = {
     "mux2i_1": {"A0": "data input", "A1": "data input", "S": "select input"},
     "fa_2": {"A": "data input", "B": "data input", "CIN": "carry input"},
     "ebufn_2": {"A": "data input", "TE_B": "enable input"},
+    "sg13g2_inv_8": {"A": "inverter input"},
+    "sg13g2_nor3_2": {"A": "data input", "B": "data input", "C": "data input"},
+    "sg13g2_a221oi_1": {"A1": "data input", "A2": "data input", "B1": "data input", "B2": "data input",
+                        "C1": "data input"},
+    "sg13g2_mux2_1": {"A0": "data input", "A1": "data input", "S": "select input"},
+    "sg13g2_xor2_1": {"A": "data input", "B": "data input"},
+    "sg13g2_ebufn_2": {"A": "data input", "TE_B": "enable input"},
 }
 
 
@@ -336,7 +343,7 @@ def run(config, library, build="build", jobs=None, cells_dir="cells"):
     # unseen points and one deck per group
     plans, deck_texts = [], []
     for name in config["cells"]:
-        cell = load_cell(Path(cells_dir) / f"{name}.toml")
+        cell = load_cell(Path(cells_dir) / f"{name}.toml", kit.supplies)
         full_name = kit.full_name(name)
         for pin in cell.inputs:
             if (full_name, pin) not in pins:

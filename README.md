@@ -63,6 +63,7 @@ The `[kit]` table usually names a kit file with `file`, a path from the configur
 | `netlist` | the kit's cell netlist |
 | `netlist_format` | `spice`, included as it stands, or `cdl`, whose cells EMRIX converts into SPICE under `build/netlists/LIBRARY/` |
 | `device_prefix` | for a CDL netlist, the prefix that turns a CDL device model into the model library's subcircuit, such as `sky130_fd_pr__` |
+| `cell_prefix` | what stands before a cell description's name in the kit (default: the library name and two underscores; `""` where the descriptions carry the kit's whole names) |
 | `lef` | the LEF that gives each cell's area |
 | `supplies` | each supply pin in deck order with its role, `power` (held at VDD) or `ground` (held at 0 V) |
 | `[corners.CORNER]` | `section` of the model library, `header`, the shipped Liberty whose header the library takes, and optionally a `model_library` of its own |
@@ -72,6 +73,7 @@ A path in a kit file is taken as it stands when it is absolute or starts with a 
 | Kit file | Library | signoff kit | Netlist | Corners |
 |---|---|---|---|---|
 | `configs/kits/sky130_fd_sc_hd.toml` | sky130_fd_sc_hd | sky130hd | `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` (SPICE) | tt, ss, ff |
+| `configs/kits/sg13g2_stdcell.toml` | sg13g2_stdcell | ihp-sg13g2 | `libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` (SPICE) | typ, slow, fast |
 
 ## The tt library
 
