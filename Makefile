@@ -40,16 +40,19 @@ mapping:
 IHP_SAMPLE := configs/ihp_typ_sample.toml
 IHP_LIBRARY := build/lib/sg13g2_stdcell/typ_sample/emrix_sg13g2_stdcell_typ_1p20V_25C.lib
 
+# make ihp JOBS=N runs N ngspice workers (default: the number of cores)
+IHP_JOBS := $(if $(JOBS),--jobs $(JOBS),)
+
 ihp-library:
-	$(PYTHON) -m emrix characterize --config $(IHP_SAMPLE)
+	$(PYTHON) -m emrix characterize --config $(IHP_SAMPLE) $(IHP_JOBS)
 
 # Prove the sg13g2 sample and sign it off whole, then print the core-seconds of the
 # shell's children, which are every step of the target
 ihp:
-	$(PYTHON) -m emrix characterize --config $(IHP_SAMPLE); \
-	$(PYTHON) -m pytest -q tests/test_ihp.py tests/test_ihp_cache.py tests/test_ihp_current_unit.py tests/test_ihp_library.py; \
-	$(PYTHON) -m emrix playback --config $(IHP_SAMPLE); \
-	$(PYTHON) -m emrix receivers --config $(IHP_SAMPLE); \
+	$(PYTHON) -m emrix characterize --config $(IHP_SAMPLE) $(IHP_JOBS); \
+	$(PYTHON) -m pytest -q tests/test_ihp.py tests/test_ihp_cache.py tests/test_ihp_current_unit.py tests/test_ihp_library.py tests/test_ihp_report.py; \
+	$(PYTHON) -m emrix playback --config $(IHP_SAMPLE) $(IHP_JOBS); \
+	$(PYTHON) -m emrix receivers --config $(IHP_SAMPLE) $(IHP_JOBS); \
 	$(PYTHON) -m emrix lint --strict $(IHP_LIBRARY); \
 	signoff run signoff/emrix_ihp_sample.toml | tee build/signoff_ihp.log; \
 	tail -n 1 build/signoff_ihp.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "make: sg13g2 signoff ended without PASS or OPEN"; exit 1; }; \
