@@ -4,6 +4,7 @@ import argparse
 import hashlib
 import json
 import sys
+import tomllib
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -126,6 +127,23 @@ def proof_rows(summary, where, worst_key, median_key):
     return rows
 
 
+def read_left_out(path):
+    """Timing groups that the run configuration writes without output_current vectors."""
+    try:
+        config = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ReportError(f"{shown(path)}: {error}") from error
+    return list(config.get("ccs_left_out", []))
+
+
+def left_out_text(groups):
+    if not groups:
+        return "Every timing group except three_state_disable carries output_current vectors."
+    names = ", ".join(f"`{group}`" for group in groups)
+    return (f"{len(groups)} timing groups are written without output_current vectors, as `{CONFIG}` says, and "
+            f"stand on `signoff/pending` by name: {names}.")
+
+
 def report(run_file, playback_file, receiver_file, signoff_file):
     """Gather the run, the proofs, the lint and signoff into one Markdown text."""
     print(f"report_sg13g2: reading {shown(run_file)}", flush=True)
@@ -187,8 +205,9 @@ def report(run_file, playback_file, receiver_file, signoff_file):
     charge_misses = len(playback["summary"].get("charge_failed", []))
     receiver_misses = len(receiver["summary"].get("failed", [])) + len(receiver["summary"].get("pin_failed", []))
 
-    # lint of the written library
+    # lint of the written library, and the groups written without vectors
     findings = lint.lint(library_path)
+    left_out = read_left_out(ROOT / CONFIG)
 
     core = [number(run, "core_seconds", shown(run_file)), number(playback, "core_seconds", shown(playback_file)),
             number(receiver, "core_seconds", shown(receiver_file))]
@@ -233,8 +252,15 @@ Core-seconds are the processor time of the ngspice processes that each command r
 {table(["Check", "Status", "Items", "Failed"], check_rows)}
 """
     if failed_arcs:
-        text += "\nThe arcs that signoff failed are these.\n\n" + table(
-            ["Item", "What signoff saw"], [[item["name"], item.get("text", "")] for item in failed_arcs]) + "\n"
+        unlisted = [item["name"] for item in failed_arcs if not item.get("pending")]
+        if unlisted:
+            raise ReportError(f"{shown(signoff_file)}: failed arcs with no row in signoff/pending: "
+                              f"{', '.join(unlisted)}")
+        text += ("\nThe arcs that signoff failed all stand open under a row of `signoff/pending`, whose reason "
+                 "starts as shown.\n\n" + table(
+                     ["Item", "What signoff saw", "Open under"],
+                     [[item["name"], item.get("text", ""), item["pending"].split(". ")[0][:120]]
+                      for item in failed_arcs]) + "\n")
 
     text += f"""
 ## Proofs
@@ -248,6 +274,8 @@ The charge of each vector is compared with its load index times VDD, in the libr
 The receiver proof compares every written receiver capacitance at four unseen points of each group with an independent deck. A value misses beyond {RECEIVER_PCT:g} % or {ERROR_FF:g} fF, whichever is larger. {receiver_misses} values or pin tables missed.
 
 {table(["Pin class", "Input edge", "Values", "Worst", "Median"], receiver_rows)}
+
+{left_out_text(left_out)}
 
 ## Lint
 

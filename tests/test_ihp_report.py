@@ -105,3 +105,19 @@ def test_garbled_proof_figure_fails(tmp_path, capsys):
     paths["playback"].write_text(json.dumps(data))
     assert report_sg13g2.main(arguments(paths, tmp_path / "report.md")) == 1
     assert "not a number" in capsys.readouterr().err
+
+
+def test_failed_arc_without_a_row_fails(tmp_path, capsys):
+    print("report_sg13g2: an arc that signoff failed with no pending row fails; one with a row is listed")
+    paths = case_files(tmp_path)
+    data = json.loads(paths["signoff"].read_text())
+    data["checks"]["arcs"]["items"].append({"name": "case_inv/typ/delay/A-Y/rise", "status": "fail",
+                                            "text": "the table gives 10 ps"})
+    paths["signoff"].write_text(json.dumps(data))
+    assert report_sg13g2.main(arguments(paths, tmp_path / "report.md")) == 1
+    assert "no row in signoff/pending" in capsys.readouterr().err
+
+    data["checks"]["arcs"]["items"][-1]["pending"] = "tool: a reason. More words"
+    paths["signoff"].write_text(json.dumps(data))
+    assert report_sg13g2.main(arguments(paths, tmp_path / "report.md")) == 0
+    assert "| case_inv/typ/delay/A-Y/rise | the table gives 10 ps | tool: a reason |" in (tmp_path / "report.md").read_text()
