@@ -238,6 +238,45 @@ It writes these files into `build/map/LIBRARY/`.
 | non-unate | combinational groups of a related pin with both senses for its output, such as every input of fa_2 SUM and the S input of mux2i_1 |
 | three-state | three_state_enable and three_state_disable groups |
 
+## The sg13g2 library
+
+The second kit is IHP SG13G2 at typ_1p20V_25C. `configs/ihp_typ.toml` characterises six of its cells through the kit file `configs/kits/sg13g2_stdcell.toml`, with the same decks, proofs and limits as the hd library. The cells cover the same kinds as the hd set, since the kit has no mux2i, nor3b or full adder. The cells tie their bulk inside, so sg13g2_inv_8 has four ports and every cell has VDD and VSS as its only supply pins. The library writes them as primary_power and primary_ground pg_pins.
+
+| Cell | Kind | hd cell of the same kind | Outputs | Timing groups |
+|---|---|---|---|---|
+| sg13g2_inv_8 | inverter, strong drive | clkinv_8 | Y | 1 |
+| sg13g2_nor3_2 | three-input NOR | nor3b_4 | Y | 3 |
+| sg13g2_a221oi_1 | AND-OR-invert | a221oi_1 | Y | 21 |
+| sg13g2_mux2_1 | two-input multiplexer | mux2i_1 | X | 6 |
+| sg13g2_xor2_1 | non-unate arcs | fa_2 | X | 4 |
+| sg13g2_ebufn_2 | three-state buffer | ebufn_2 | Z | 1 combinational, 2 three_state_enable, 2 three_state_disable |
+
+The kit differs from sky130 in four ways that EMRIX handles as follows.
+
+| Difference | How EMRIX handles it |
+|---|---|
+| The devices are PSP 103 models compiled to OSDI | Each deck loads `psp103.osdi` and `psp103_nqs.osdi` with `pre_osdi` in a control block before the model library, so that ngspice knows the devices when it reads the netlist. The paths stand without quotes, because ngspice takes quotes as part of the file name there. The cache key includes the bytes of every module a deck loads, as of any model file, so a changed module runs every deck again. |
+| The header gives current_unit 1uA, where sky130 gives 1mA | The output_current vectors are written in the header's unit, and the charge check and playback read the unit of the library they are given. |
+| The shipped index of a three-state pin, even its internal_power index, already holds the pin's capacitance | The kit reader moves such an index down so that it starts at the pin's min_capacitance, which gives sg13g2_ebufn_2 Z the same bare loads as the other 0.6 pF outputs. EMRIX then writes each Z index as the deck load plus its own C_Z and scales the vectors to the charge of the whole index, as for hd ebufn_2. |
+| The operating conditions carry no tree_type | The written library carries none either. |
+
+The kit's first load interval spans a factor of 23 to 187, over which the delay bends too much for bilinear interpolation at slow input slews, so `configs/ihp_typ.toml` splits it and adds the middles of the last slew intervals. sg13g2_ebufn_2 gets more load and slew points, because its enable delay with Z rising bends in load over the whole light range and crosses zero at slow slews. Two groups of sg13g2_a221oi_1 are written without output_current vectors, since one of their vectors needs 41 time points where the limit is 40. They stand on `signoff/pending` by name.
+
+You run the CI sample, sg13g2_inv_8 and sg13g2_ebufn_2 on the grid of the full run, with `make ihp`, which `make test` calls after the hd library's signoff. `make ihp JOBS=N` runs N ngspice workers. The target prints the core-seconds of its steps at its end.
+
+| Step | Command |
+|---|---|
+| characterisation | `python3 -m emrix characterize --config configs/ihp_typ_sample.toml` |
+| tests and second simulations | `python3 -m pytest -q tests/test_ihp*.py` |
+| CCS proofs | `python3 -m emrix playback --config configs/ihp_typ_sample.toml` |
+| receiver proof | `python3 -m emrix receivers --config configs/ihp_typ_sample.toml` |
+| lint | `python3 -m emrix lint --strict` on the written sample |
+| signoff | `signoff run signoff/emrix_ihp_sample.toml`, which names exactly the sample and includes the same locked limits as `signoff/emrix_ihp.toml` |
+
+`tests/test_ihp_library.py` reads the sample by default and the library that `EMRIX_IHP_LIBRARY` names otherwise. It compares sg13g2_inv_8 at one grid point with a hand-set deck, plays the vectors of sg13g2_ebufn_2 Z at its smallest index into that index against a direct run at the deck load, and compares the Z tables at the middle of every slew and load interval with ngspice at the index less C_Z. The last check stands in for signoff's arcs check on Z, which simulates each index as the deck's capacitor and so runs every Z point about 5.5 fF heavier than the table means.
+
+For the full library you run the commands that `reports/sg13g2_typ.md` lists, which end with `signoff run signoff/emrix_ihp.toml` and `python3 scripts/report_sg13g2.py`. The report gives the cells, groups, transients and core-seconds of the run, the kit median error that signoff gives, and the proofs' worst figures per arc class. `python3 scripts/report_sg13g2.py --sample` cuts `samples/emrix_sg13g2_inv_8_typ.lib` from the written library. The slow_1p08V_125C and fast_1p32V_m40C corners stand on `signoff/pending`.
+
 ## Repository layout
 
 | Folder | Content |
