@@ -21,7 +21,7 @@ from emrix.receiver import ERROR_FF, ERROR_PCT as RECEIVER_PCT  # noqa: E402
 RUN = Path("build/lib/sg13g2_stdcell/typ/run.json")
 PLAYBACK = Path("build/playback/sg13g2_stdcell/typ/playback.json")
 RECEIVER = Path("build/receiver/sg13g2_stdcell/typ/receiver.json")
-SIGNOFF = Path("build/signoff/emrix_ihp/report.json")
+SIGNOFF = Path("build/signoff/emrix_ihp_full/report.json")
 REPORT = Path("reports/sg13g2_typ.md")
 SAMPLE = Path("samples/emrix_sg13g2_inv_8_typ.lib")
 SAMPLE_CELL = "sg13g2_inv_8"
@@ -31,7 +31,7 @@ COMMANDS = (f"python3 -m emrix characterize --config {CONFIG}",
             f"python3 -m emrix playback --config {CONFIG}",
             f"python3 -m emrix receivers --config {CONFIG}",
             "python3 -m emrix lint --strict build/lib/sg13g2_stdcell/typ/*.lib",
-            "signoff run signoff/emrix_ihp.toml",
+            "signoff run signoff/emrix_ihp_full.toml",
             "python3 scripts/report_sg13g2.py")
 FIGURE = "kit_median_error_typ_plain_pct"
 
