@@ -1,4 +1,4 @@
-"""Report of the sg13g2 library at typ"""
+"""Report of the sg13g2 library at one corner"""
 
 import argparse
 import hashlib
@@ -18,31 +18,47 @@ from emrix.kit import KitError, cell_group_text  # noqa: E402
 from emrix.playback import CHARGE_PCT, ERROR_PCT, ERROR_PS  # noqa: E402
 from emrix.receiver import ERROR_FF, ERROR_PCT as RECEIVER_PCT  # noqa: E402
 
-RUN = Path("build/lib/sg13g2_stdcell/typ/run.json")
-PLAYBACK = Path("build/playback/sg13g2_stdcell/typ/playback.json")
-RECEIVER = Path("build/receiver/sg13g2_stdcell/typ/receiver.json")
-SIGNOFF = Path("build/signoff/emrix_ihp_full/report.json")
-REPORT = Path("reports/sg13g2_typ.md")
+# Shipped header and full signoff configuration of each corner
+CORNERS = {"typ": ("typ_1p20V_25C", "emrix_ihp_full"),
+           "slow": ("slow_1p08V_125C", "emrix_ihp_corners_full"),
+           "fast": ("fast_1p32V_m40C", "emrix_ihp_corners_full")}
+BASE = "typ"
 SAMPLE = Path("samples/emrix_sg13g2_inv_8_typ.lib")
+LIMITS = ("max_capacitance", "max_transition")
 SAMPLE_CELL = "sg13g2_inv_8"
 
-CONFIG = "configs/ihp_typ.toml"
-COMMANDS = (f"python3 -m emrix characterize --config {CONFIG}",
-            f"python3 -m emrix playback --config {CONFIG}",
-            f"python3 -m emrix receivers --config {CONFIG}",
-            "python3 -m emrix lint --strict build/lib/sg13g2_stdcell/typ/*.lib",
-            "signoff run signoff/emrix_ihp_full.toml",
-            "python3 scripts/report_sg13g2.py")
-FIGURE = "kit_median_error_typ_plain_pct"
+
+
+class ReportError(Exception):
+    pass
+
+
+class Corner:
+    """Default paths, commands and figure name of one corner's run."""
+
+    def __init__(self, name):
+        if name not in CORNERS:
+            raise ReportError(f"unknown corner {name}; the sg13g2 corners are {', '.join(CORNERS)}")
+        self.name = name
+        self.header, self.signoff = CORNERS[name]
+        self.config = f"configs/ihp_{name}.toml"
+        self.run = Path(f"build/lib/sg13g2_stdcell/{name}/run.json")
+        self.playback = Path(f"build/playback/sg13g2_stdcell/{name}/playback.json")
+        self.receiver = Path(f"build/receiver/sg13g2_stdcell/{name}/receiver.json")
+        self.signoff_report = Path(f"build/signoff/{self.signoff}/report.json")
+        self.report = Path(f"reports/sg13g2_{name}.md")
+        self.figure = f"kit_median_error_{name}_plain_pct"
+        self.commands = (f"python3 -m emrix characterize --config {self.config}",
+                         f"python3 -m emrix playback --config {self.config}",
+                         f"python3 -m emrix receivers --config {self.config}",
+                         f"python3 -m emrix lint --strict build/lib/sg13g2_stdcell/{name}/*.lib",
+                         f"signoff run signoff/{self.signoff}.toml",
+                         "python3 scripts/report_sg13g2.py" + ("" if name == BASE else f" --corner {name}"))
 
 RUN_KEYS = ("commit", "ngspice", "library", "cells", "decks", "transients", "simulated_decks", "cached_decks",
             "core_seconds", "wall_seconds", "jobs")
 PROOF_KEYS = ("summary", "rows", "library", "cells", "core_seconds", "simulated_decks", "cached_decks")
 SIGNOFF_KEYS = ("verdict", "name", "checks", "inputs", "figures")
-
-
-class ReportError(Exception):
-    pass
 
 
 def shown(path):
@@ -78,6 +94,34 @@ def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(str(cell).replace("|", "\\|") for cell in row) + " |" for row in rows]
     return "\n".join(lines)
+
+
+def library_limits(path):
+    """max_capacitance and max_transition of every pin of a written library, by cell, pin and limit."""
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise ReportError(f"{shown(path)}: does not parse as Liberty: {error}") from error
+    limits = {}
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for name in LIMITS:
+                if pin.get(name) is not None:
+                    key = (str(cell.args[0]).strip('"'), str(pin.args[0]).strip('"'), name)
+                    limits[key] = float(pin.get(name))
+    return limits
+
+
+def limit_rows(limits, base):
+    """Each limit beside the base corner's, with the sign of its move."""
+    rows = []
+    for key in sorted(limits):
+        if key not in base:
+            raise ReportError(f"{' '.join(key)} has no value at {BASE} to compare with")
+        value, reference = limits[key], base[key]
+        sign = "+" if value > reference else "-" if value < reference else "0"
+        rows.append([key[0], key[1], key[2], f"{reference:.7g}", f"{value:.7g}", sign])
+    return rows
 
 
 def library_cells(path):
@@ -140,11 +184,11 @@ def left_out_text(groups):
     if not groups:
         return "Every timing group except three_state_disable carries output_current vectors."
     names = ", ".join(f"`{group}`" for group in groups)
-    return (f"{len(groups)} timing groups are written without output_current vectors, as `{CONFIG}` says, and "
+    return (f"{len(groups)} timing groups are written without output_current vectors, as the run configuration says, and "
             f"stand on `signoff/pending` by name: {names}.")
 
 
-def report(run_file, playback_file, receiver_file, signoff_file):
+def report(corner, run_file, playback_file, receiver_file, signoff_file, base_run=None):
     """Gather the run, the proofs, the lint and signoff into one Markdown text."""
     print(f"report_sg13g2: reading {shown(run_file)}", flush=True)
     run = read_json(run_file, RUN_KEYS)
@@ -162,7 +206,7 @@ def report(run_file, playback_file, receiver_file, signoff_file):
     digest = hashlib.sha256(library_path.read_bytes()).hexdigest() if library_path.is_file() else None
     if signoff["inputs"].get(str(run["library"])) != digest:
         raise ReportError(f"{shown(signoff_file)} did not judge the library of {shown(run_file)} as it stands; "
-                          f"run '{COMMANDS[4]}' again")
+                          f"run '{corner.commands[4]}' again")
     for proof, path in ((playback, playback_file), (receiver, receiver_file)):
         if path.stat().st_mtime_ns < run_file.stat().st_mtime_ns:
             raise ReportError(f"{shown(path)} is older than {shown(run_file)}; run the proofs again")
@@ -183,10 +227,10 @@ def report(run_file, playback_file, receiver_file, signoff_file):
     if not isinstance(checks, dict) or not checks:
         raise ReportError(f"{shown(signoff_file)}: no checks")
     reference = checks.get("reference", {})
-    figure = reference.get("figures", {}).get(FIGURE)
+    figure = reference.get("figures", {}).get(corner.figure)
     if not isinstance(figure, dict):
-        raise ReportError(f"{shown(signoff_file)}: the reference check gives no {FIGURE}")
-    median = number(figure, "value", f"{shown(signoff_file)}: {FIGURE}")
+        raise ReportError(f"{shown(signoff_file)}: the reference check gives no {corner.figure}")
+    median = number(figure, "value", f"{shown(signoff_file)}: {corner.figure}")
     check_rows = []
     for name, check in checks.items():
         items = check.get("items", []) if isinstance(check, dict) else []
@@ -207,15 +251,15 @@ def report(run_file, playback_file, receiver_file, signoff_file):
 
     # lint of the written library, and the groups written without vectors
     findings = lint.lint(library_path)
-    left_out = read_left_out(ROOT / CONFIG)
+    left_out = read_left_out(ROOT / corner.config)
 
     core = [number(run, "core_seconds", shown(run_file)), number(playback, "core_seconds", shown(playback_file)),
             number(receiver, "core_seconds", shown(receiver_file))]
-    commands = "\n".join(COMMANDS)
+    commands = "\n".join(corner.commands)
     text = f"""<!-- Generated by scripts/report_sg13g2.py. Run the script again rather than editing this file. -->
-# sg13g2 library at typ
+# sg13g2 library at {corner.name}
 
-This report gives the sg13g2_stdcell library that EMRIX wrote at typ_1p20V_25C from the IHP SG13G2 kit, with its proofs and its signoff. The figures come from {shown(run_file)}, {shown(playback_file)}, {shown(receiver_file)}, {shown(signoff_file)} and a lint of the library as it stands.
+This report gives the sg13g2_stdcell library that EMRIX wrote at {corner.header} from the IHP SG13G2 kit, with its proofs and its signoff. The figures come from {shown(run_file)}, {shown(playback_file)}, {shown(receiver_file)}, {shown(signoff_file)} and a lint of the library as it stands.
 
 ## Run
 
@@ -247,7 +291,7 @@ Core-seconds are the processor time of the ngspice processes that each command r
 
 ## Signoff
 
-`{COMMANDS[4]}` ended with the verdict {signoff['verdict']}. It gives a kit median error of {median:.2f} %, the median of the error of every delay and slew table entry against the kit's typ tables, where the limit is 25 %.
+`{corner.commands[4]}` ended with the verdict {signoff['verdict']}. It gives a kit median error of {median:.2f} % at {corner.name}, the median of the error of every delay and slew table entry against the kit's {corner.name} tables, where the limit is 25 %. The checks below cover every corner of that configuration.
 
 {table(["Check", "Status", "Items", "Failed"], check_rows)}
 """
@@ -283,7 +327,21 @@ The receiver proof compares every written receiver capacitance at four unseen po
 """
     for finding in findings:
         text += f"\n- {finding}"
-    return text + ("\n" if findings else "")
+    if findings:
+        text += "\n"
+
+    # limits against the base corner
+    if base_run is not None:
+        base = read_json(base_run, ("library",))
+        base_library = Path(base["library"])
+        base_path = base_library if base_library.is_absolute() else ROOT / base_library
+        if not base_path.is_file():
+            raise ReportError(f"{base_library}, named in {shown(base_run)}, not found")
+        rows = limit_rows(library_limits(library_path), library_limits(base_path))
+        text += (f"\n## Limits against {BASE}\n\nEach limit of this library beside the same limit of the {BASE} "
+                 f"library `{base_library}`, with the sign of its move.\n\n"
+                 + table(["Cell", "Pin", "Limit", BASE, corner.name, "Move"], rows) + "\n")
+    return text
 
 
 def sample(run_file):
@@ -316,21 +374,32 @@ def sample(run_file):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the report of the sg13g2 library at typ.")
-    parser.add_argument("--run", type=Path, default=RUN, help=f"characterisation record (default {RUN})")
-    parser.add_argument("--playback", type=Path, default=PLAYBACK, help=f"playback summary (default {PLAYBACK})")
-    parser.add_argument("--receiver", type=Path, default=RECEIVER, help=f"receiver summary (default {RECEIVER})")
-    parser.add_argument("--signoff", type=Path, default=SIGNOFF, help=f"signoff report (default {SIGNOFF})")
-    parser.add_argument("--output", type=Path, help=f"file to write (default {REPORT}, or {SAMPLE} with --sample)")
+    parser = argparse.ArgumentParser(description="Write the report of the sg13g2 library at one corner.")
+    parser.add_argument("--corner", default=BASE, help=f"corner: {', '.join(CORNERS)} (default {BASE})")
+    parser.add_argument("--run", type=Path, help="characterisation record (default the corner's run.json)")
+    parser.add_argument("--playback", type=Path, help="playback summary (default the corner's)")
+    parser.add_argument("--receiver", type=Path, help="receiver summary (default the corner's)")
+    parser.add_argument("--signoff", type=Path, help="signoff report (default the corner's full configuration's)")
+    parser.add_argument("--base-run", type=Path, help=f"run.json of the {BASE} library whose limits a corner's "
+                                                       f"are set beside (default the {BASE} run's)")
+    parser.add_argument("--output", type=Path, help="file to write (default reports/sg13g2_CORNER.md, "
+                                                    f"or {SAMPLE} with --sample)")
     parser.add_argument("--sample", action="store_true", help=f"write the Liberty sample of {SAMPLE_CELL} instead")
     arguments = parser.parse_args(argv)
-    arguments.output = arguments.output or (SAMPLE if arguments.sample else REPORT)
+    try:
+        corner = Corner(arguments.corner)
+    except ReportError as error:
+        print(f"report_sg13g2: error: {error}", file=sys.stderr)
+        return 1
+    base_run = arguments.base_run or (None if corner.name == BASE else Corner(BASE).run)
+    chosen = [arguments.run or corner.run, arguments.playback or corner.playback,
+              arguments.receiver or corner.receiver, arguments.signoff or corner.signoff_report,
+              arguments.output or (SAMPLE if arguments.sample else corner.report), base_run]
 
     # read relative paths from the repository root
-    paths = [path if path.is_absolute() else ROOT / path for path in
-             (arguments.run, arguments.playback, arguments.receiver, arguments.signoff, arguments.output)]
+    paths = [None if path is None else path if path.is_absolute() else ROOT / path for path in chosen]
     try:
-        text = sample(paths[0]) if arguments.sample else report(*paths[:4])
+        text = sample(paths[0]) if arguments.sample else report(corner, *paths[:4], base_run=paths[5])
     except (ReportError, lint.LintError) as error:
         print(f"report_sg13g2: error: {error}", file=sys.stderr)
         return 1

@@ -39,7 +39,7 @@ def case_files(folder):
             "failed": [], "pin_failed": []}},
         "signoff": {"verdict": "PASS", "name": "emrix_ihp", "figures": {}, "inputs": {str(library): digest},
                     "checks": {"reference": {"status": "pass", "items": [{"name": "median", "status": "pass"}],
-                                             "figures": {report_sg13g2.FIGURE: {"value": MEDIAN_PCT}}},
+                                             "figures": {report_sg13g2.Corner("typ").figure: {"value": MEDIAN_PCT}}},
                                "arcs": {"status": "pass", "items": [{"name": "a", "status": "pass"}]}}},
     }
     paths = {}
@@ -94,7 +94,7 @@ def test_signoff_without_median_fails(tmp_path, capsys):
     data["checks"]["reference"]["figures"] = {}
     paths["signoff"].write_text(json.dumps(data))
     assert report_sg13g2.main(arguments(paths, tmp_path / "report.md")) == 1
-    assert report_sg13g2.FIGURE in capsys.readouterr().err
+    assert report_sg13g2.Corner("typ").figure in capsys.readouterr().err
 
 
 def test_garbled_proof_figure_fails(tmp_path, capsys):
@@ -121,3 +121,26 @@ def test_failed_arc_without_a_row_fails(tmp_path, capsys):
     paths["signoff"].write_text(json.dumps(data))
     assert report_sg13g2.main(arguments(paths, tmp_path / "report.md")) == 0
     assert "| case_inv/typ/delay/A-Y/rise | the table gives 10 ps | tool: a reason |" in (tmp_path / "report.md").read_text()
+
+
+def test_limit_moves_in_both_orders():
+    print("limit_rows: a limit above, below and equal to typ gets +, - and 0, in either order of the keys")
+    key_up, key_down, key_same = ("c", "Y", "max_capacitance"), ("c", "A", "max_transition"), ("d", "Z", "max_capacitance")
+    base = {key_up: 0.3, key_down: 2.5, key_same: 0.6}
+    corner = {key_same: 0.6, key_down: 1.5, key_up: 0.35}
+    rows = report_sg13g2.limit_rows(corner, base)
+    moves = {(row[0], row[1], row[2]): row[5] for row in rows}
+    assert moves == {key_up: "+", key_down: "-", key_same: "0"}
+    assert [row[:3] for row in rows] == sorted(row[:3] for row in rows)
+
+
+def test_limit_without_base_fails():
+    print("limit_rows: a pin that the typ library lacks raises")
+    with pytest.raises(report_sg13g2.ReportError, match="no value at typ"):
+        report_sg13g2.limit_rows({("c", "Y", "max_capacitance"): 0.3}, {})
+
+
+def test_unknown_corner_fails(capsys):
+    print("report_sg13g2: corner nokit is refused")
+    assert report_sg13g2.main(["--corner", "nokit"]) == 1
+    assert "unknown corner nokit" in capsys.readouterr().err
