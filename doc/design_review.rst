@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding of EMRIX design review, first round (sections Ordinary operation, Limits, errors and mode changes, and Budgets) the three cases of the second review, R2-1 to R2-3, the cases R3-1, R3-3, R3-4 and R3-6 of the review of the hdll twins and the second kit, and the findings of the review of the first landing from F1 on. For each finding you find the test or run that covers it, or the row of ``signoff/pending`` that holds it while the part is not built yet. A test is named by its file and function, and a row by its key.
+This table holds every finding of EMRIX design review, first round (sections Ordinary operation, Limits, errors and mode changes, and Budgets) the three cases of the second review, R2-1 to R2-3, the cases R3-1, R3-3, R3-4 and R3-6 of the review of the hdll twins and the second kit with R3-2 at the second kit, and the findings of the review of the first landing from F1 on. For each finding you find the test or run that covers it, or the row of ``signoff/pending`` that holds it while the part is not built yet. A test is named by its file and function, and a row by its key.
 
 .. list-table::
    :header-rows: 1
