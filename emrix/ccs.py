@@ -185,6 +185,22 @@ def select_knots(times, currents, capacitance, vdd, rising, reference_time, max_
     return np.array(knots)
 
 
+def end_on_settled_sample(times, voltages, currents, wave, scale, vdd, rising):
+    """Close the step means with the deck's last sample where only that sample has settled.
+
+    A deck stops once its last sample lies within 1% of the rail, while the mean of
+    the last step also holds the sample before it and can lie just outside. The
+    last sample then ends the window, so the vector runs as far as the deck did.
+    """
+    def settled(level):
+        return level >= (1 - START_FRACTION) * vdd if rising else level <= START_FRACTION * vdd
+
+    if settled(voltages[-1]) or not settled(wave[-1, 1]):
+        return times, voltages, currents
+    return (np.append(times, wave[-1, 0]), np.append(voltages, wave[-1, 1]),
+            np.append(currents, wave[-1, 2] * scale))
+
+
 def build_vector(point, grid_slew, grid_load, capacitance, vdd, rising, reference_time, scale=1.0):
     """Reduce one point's load current to a vector.
 
@@ -193,6 +209,7 @@ def build_vector(point, grid_slew, grid_load, capacitance, vdd, rising, referenc
     """
     wave = point["wave"].astype(float)
     times, voltages, currents = step_means(wave[:, 0], wave[:, 1], wave[:, 2] * scale)
+    times, voltages, currents = end_on_settled_sample(times, voltages, currents, wave, scale, vdd, rising)
     span = window(times, voltages, currents, vdd, rising)
     times, currents = from_rail(times[span], voltages[span], currents[span], vdd, rising)
     knots = select_knots(times, currents, capacitance, vdd, rising, reference_time)
