@@ -21,6 +21,7 @@ test: library
 	$(MAKE) --no-print-directory hdll
 	$(MAKE) --no-print-directory hdll-corners
 	$(MAKE) --no-print-directory ihp
+	$(MAKE) --no-print-directory ihp-corners
 	$(PYTHON) -m pytest -q
 	$(PYTHON) -m emrix playback --corner tt
 	$(PYTHON) -m emrix receivers --corner tt
@@ -103,9 +104,10 @@ IHP_TESTS := tests/test_ihp.py tests/test_ihp_cache.py tests/test_ihp_current_un
 ihp:
 	$(call ihp_samples,typ,emrix_ihp,$(PYTHON) -m pytest -q $(IHP_TESTS);)
 
-# The sg13g2 samples at slow and fast, signed off by signoff/emrix_ihp_corners.toml
+# The sg13g2 samples at slow and fast with their Z check, signed off by
+# signoff/emrix_ihp_corners.toml
 ihp-corners:
-	$(call ihp_samples,slow fast,emrix_ihp_corners,)
+	$(call ihp_samples,slow fast,emrix_ihp_corners,$(PYTHON) -m pytest -q tests/test_ihp_corners.py;)
 
 # Install EMRIX and its test tools into the python3 on PATH
 install:

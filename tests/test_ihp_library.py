@@ -167,6 +167,10 @@ def midpoints(index):
 
 
 def test_ebufn_2_z_tables_between_points(tmp_path):
+    check_z_between(read_library(), SAMPLE, tmp_path)
+
+
+def check_z_between(library, sample, tmp_path):
     """The Z tables at the middle of every slew and load interval against ngspice at the index less C_Z.
 
     signoff simulates a load index as the deck's capacitor, so its runs of these tables
@@ -175,11 +179,10 @@ def test_ebufn_2_z_tables_between_points(tmp_path):
     """
     from scipy.interpolate import RegularGridInterpolator
 
-    library = read_library()
     derate = float(library["slew_derate_from_library"])
     pin = child(child(library, "cell", "sg13g2_ebufn_2"), "pin", "Z")
     own = float(pin["capacitance"])
-    config = load_config(SAMPLE)
+    config = load_config(sample)
     kit = config_kit(config, build=tmp_path)
     header = kit.header()
     cell = load_cell(ROOT / "cells" / "sg13g2_ebufn_2.toml", kit.supplies)
