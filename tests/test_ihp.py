@@ -110,3 +110,33 @@ def test_pg_pins_refuse_other_supplies(supplies):
     print(f"Supplies: {supplies} is neither sky130's four nor one power and one ground")
     with pytest.raises(ValueError):
         liberty.Supplies(supplies)
+
+
+# run configuration: the signoff configuration that judges its library
+SIGNOFF_PAIRS = {
+    "ihp_typ.toml": "emrix_ihp_full.toml",
+    "ihp_typ_sample.toml": "emrix_ihp.toml",
+    "ihp_slow.toml": "emrix_ihp_corners_full.toml",
+    "ihp_fast.toml": "emrix_ihp_corners_full.toml",
+    "ihp_slow_sample.toml": "emrix_ihp_corners.toml",
+    "ihp_fast_sample.toml": "emrix_ihp_corners.toml",
+}
+
+
+@pytest.mark.parametrize("name", sorted(SIGNOFF_PAIRS))
+def test_signoff_configuration_names_its_library(name):
+    import tomllib
+
+    from emrix.characterize import library_folder, load_config
+
+    config = load_config(ROOT / "configs" / name)
+    signoff = tomllib.loads((ROOT / "signoff" / SIGNOFF_PAIRS[name]).read_text())
+    limits = tomllib.loads((ROOT / signoff["include"]).read_text())
+    kit = Kit(config["corner"], form=config["kit"])
+    written = library_folder("build", config) / f"emrix_{kit.header().library}.lib"
+    (corner,) = [corner for corner in signoff["corner"] if corner["name"] == config["corner"]]
+    print(f"{name}: signoff/{SIGNOFF_PAIRS[name]} reads {corner['lib']} with kit {limits['kit']}")
+    assert limits["kit"] == config["kit"]["signoff_kit"] == "ihp-sg13g2"
+    assert corner["lib"] == [str(written)]
+    assert signoff["library"]["cells"] == [kit.full_name(cell) for cell in config["cells"]]
+    assert corner["vdd"] == kit.header().vdd and corner["temp"] == kit.header().temperature

@@ -87,6 +87,8 @@ Each written library comes from one configuration and is judged by one signoff c
 | sky130_fd_sc_hdll | tt_025C_1v80 | `configs/hdll_tt.toml` | `signoff/emrix_hdll_full.toml`, CI sample `signoff/emrix_hdll.toml` | run record 964a646 with uncommitted edits outside `emrix/` and `configs/`, 38 decks simulated in 359.9 core-seconds |
 | sky130_fd_sc_hdll | ff_100C_1v95 | `configs/hdll_ff.toml` | `signoff/emrix_hdll_corners_full.toml`, CI sample `signoff/emrix_hdll_corners.toml` | run record a53cbe5 with uncommitted edits, on the configuration of commit 8859647; 6 decks simulated in 69.5 core-seconds and 32 read from the cache of earlier runs of the same decks |
 | sky130_fd_sc_hdll | ss_n40C_1v44 | `configs/hdll_ss.toml` | none, the corner stays out | run record a53cbe5 with uncommitted edits, on the configuration of that commit; it misses signoff, see `signoff/pending` |
+| sg13g2_stdcell | typ_1p20V_25C | `configs/ihp_typ.toml` | `signoff/emrix_ihp_full.toml`, CI sample `signoff/emrix_ihp.toml` | the run recorded in `reports/sg13g2_typ.md`, 42 decks simulated from an empty cache in 768.8 core-seconds |
+| sg13g2_stdcell | slow_1p08V_125C, fast_1p32V_m40C | `configs/ihp_slow.toml`, `configs/ihp_fast.toml` | `signoff/emrix_ihp_corners_full.toml`, CI samples `signoff/emrix_ihp_corners.toml` | the runs recorded in `reports/sg13g2_slow.md` and `reports/sg13g2_fast.md` |
 
 ## The tt library
 
@@ -365,7 +367,21 @@ You run the CI sample, sg13g2_inv_8 and sg13g2_ebufn_2 on the grid of the full r
 
 `tests/test_ihp_library.py` reads the sample by default and the library that `EMRIX_IHP_LIBRARY` names otherwise. It compares sg13g2_inv_8 at one grid point with a hand-set deck, plays the vectors of sg13g2_ebufn_2 Z at its smallest index into that index against a direct run at the deck load, and compares the Z tables at the middle of every slew and load interval with ngspice at the index less C_Z. The last check stands in for signoff's arcs check on Z, which simulates each index as the deck's capacitor and so runs every Z point about 5.5 fF heavier than the table means.
 
-`signoff/emrix_ihp_full.toml` judges the full library with the same locked limits and names its file and cells exactly. For the full library you run the commands that `reports/sg13g2_typ.md` lists, which end with `signoff run signoff/emrix_ihp_full.toml` and `python3 scripts/report_sg13g2.py`. The report gives the cells, groups, transients and core-seconds of the run, the kit median error that signoff gives, and the proofs' worst figures per arc class. `python3 scripts/report_sg13g2.py --sample` cuts `samples/emrix_sg13g2_inv_8_typ.lib` from the written library. The slow_1p08V_125C and fast_1p32V_m40C corners stand on `signoff/pending`.
+`signoff/emrix_ihp_full.toml` judges the full library with the same locked limits and names its file and cells exactly. For the full library you run the commands that `reports/sg13g2_typ.md` lists, which end with `signoff run signoff/emrix_ihp_full.toml` and `python3 scripts/report_sg13g2.py`. The report gives the cells, groups, transients and core-seconds of the run, the kit median error that signoff gives, and the proofs' worst figures per arc class. `python3 scripts/report_sg13g2.py --sample` cuts `samples/emrix_sg13g2_inv_8_typ.lib` from the written library.
+
+### Corners of the sg13g2 cells
+
+`configs/ihp_slow.toml` and `configs/ihp_fast.toml` run the six cells at slow_1p08V_125C (section mos_ss) and fast_1p32V_m40C (section mos_ff) on the typ grid. The fast grid has one more slew point for sg13g2_xor2_1 and two more load points for sg13g2_ebufn_2, whose enable delay crosses zero at heavier loads there. `signoff/emrix_ihp_corners_full.toml` judges both full libraries and `signoff/emrix_ihp_corners.toml` both CI samples, sg13g2_inv_8 and sg13g2_ebufn_2. `make ihp-corners` writes, proves and signs off the samples, runs `tests/test_ihp_corners.py`, which checks the Z tables of both samples between points as at typ, and prints its core-seconds. `make test` runs it after `make ihp`.
+
+| Corner | Kit median error | Playback misses | Receiver misses | Lint findings | Groups without vectors |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | 3.45 % | 0 of 280 points | 0 of 608 values | 0 | 2 |
+| slow_1p08V_125C | 3.09 % | 0 of 296 points | 0 of 608 values | 0 | 0 |
+| fast_1p32V_m40C | 3.59 % | 0 of 240 points | 0 of 608 values | 0 | 7 |
+
+The figures come from the runs that `reports/sg13g2_typ.md`, `reports/sg13g2_slow.md` and `reports/sg13g2_fast.md` record, where each limit of slow and fast also stands beside typ's. At fast seven groups of sg13g2_nor3_2 and sg13g2_a221oi_1 are written without output_current vectors, because at the two slowest slews and the lightest loads a rising input gives a vector that needs 41 to 48 time points. They stand on `signoff/pending` by name.
+
+From an empty build folder with two ngspice workers, `make ihp` took 137 core-seconds and `make ihp-corners` 314.
 
 ## Repository layout
 
