@@ -15,8 +15,9 @@ EMRIX_JOBS := $(if $(JOBS),--jobs $(JOBS))
 
 HD := build/lib/sky130_fd_sc_hd
 HDLL := build/lib/sky130_fd_sc_hdll
+SG13G2 := build/lib/sg13g2_stdcell
 
-.PHONY: characterize test install library paths mapping step-records corners hdll hdll-corners bench
+.PHONY: characterize test install library paths mapping step-records corners hdll hdll-corners ihp ihp-corners bench
 
 # Install, then characterise the tt library into build/lib/sky130_fd_sc_hd/tt
 characterize: install library
@@ -44,6 +45,8 @@ test: step-records library
 	$(MAKE) --no-print-directory corners
 	$(MAKE) --no-print-directory hdll
 	$(MAKE) --no-print-directory hdll-corners
+	$(MAKE) --no-print-directory ihp
+	$(MAKE) --no-print-directory ihp-corners
 	$(STEP) pytest $(PYTHON) -m pytest -q
 	@if [ -f signoff/pending ]; then echo "Open items in signoff/pending:"; cat signoff/pending; else echo "make: signoff/pending is missing"; exit 1; fi
 	@size=$$(du -sb build | cut -f1); echo "build/ holds $$size bytes"; \
@@ -102,6 +105,18 @@ bench:
 	$(STEP) bench_ss $(PYTHON) -m emrix bench configs/bench_sample.toml configs/ss_bench_sample.toml $(EMRIX_JOBS)
 	$(STEP) bench_templates $(PYTHON) -m emrix bench configs/shipped_sample.toml configs/bench_sample.toml --name templates $(EMRIX_JOBS)
 	$(STEP) cache_proof $(PYTHON) -m emrix cache-proof configs/bench_sample.toml $(EMRIX_JOBS)
+
+# The sg13g2 sample at typ: sg13g2_inv_8 and sg13g2_ebufn_2, signed off by signoff/emrix_ihp.toml.
+# Like the hdll samples, these two cells cannot form the adder, so the design is not mapped onto them
+ihp:
+	$(call sample,ihp_typ_sample,$(SG13G2)/typ_sample)
+	$(call signoff_whole,emrix_ihp)
+
+# The sg13g2 samples at slow and fast, signed off by signoff/emrix_ihp_corners.toml
+ihp-corners:
+	$(call sample,ihp_slow_sample,$(SG13G2)/slow_sample)
+	$(call sample,ihp_fast_sample,$(SG13G2)/fast_sample)
+	$(call signoff_whole,emrix_ihp_corners)
 
 # Install EMRIX and its test tools into the python3 on PATH
 install:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding of EMRIX design review, first round (sections Ordinary operation, Limits, errors and mode changes, and Budgets) the three cases of the second review, R2-1 to R2-3, the cases R3-1, R3-3, R3-4 and R3-6 of the review of the hdll twins and the second kit, and the findings of the review of the first landing from F1 on. For each finding you find the test or run that covers it, or the row of ``signoff/pending`` that holds it while the part is not built yet. A test is named by its file and function, and a row by its key.
+This table holds every finding of EMRIX design review, first round (sections Ordinary operation, Limits, errors and mode changes, and Budgets) the three cases of the second review, R2-1 to R2-3, the cases R3-1, R3-3, R3-4 and R3-6 of the review of the hdll twins and the second kit with R3-2 at the second kit, and the findings of the review of the first landing from F1 on. For each finding you find the test or run that covers it, or the row of ``signoff/pending`` that holds it while the part is not built yet. A test is named by its file and function, and a row by its key.
 
 .. list-table::
    :header-rows: 1
@@ -79,3 +79,6 @@ This table holds every finding of EMRIX design review, first round (sections Ord
    * - F3
      - The sky130A kit's ngspice initialisation file ``libs.tech/ngspice/spinit`` sets the compatibility mode ``hsa``, and signoff runs its decks with it while EMRIX's runs did not. ngspice takes that mode only from an initialisation file read before the deck, so a ``pre_set`` or ``.option`` line in a deck leaves it unchanged. Run in plain ngspice, signoff's own deck for hdll clkinv_8 at ss gives the table's 731.8 ps, and with the mode it gives signoff's 792.1 ps, so the rising outputs of the ss libraries missed signoff's arcs check by 5 to 11%.
      - Each kit file names its initialisation file with ``ngspice_init``. ``Kit.model_lines`` adds a comment line naming it to every deck that takes its model lines, ``emrix/runs.py`` writes the file's text as ``.spiceinit`` into the run folder where ngspice starts, points ``SPICE_USERINIT_DIR`` there and writes a comment-only file for a kit without one, so a ``.spiceinit`` in the home folder never reaches a run. The text is part of each run's cache key. ``tests/spice.py`` gives the hand-set second-simulation decks the same file. Covered by ``tests/test_spiceinit.py``, which reads ``$ngbehavior`` back from runs with and without the kit's file and with a ``.spiceinit`` in HOME, checks that the key follows the file's text alone, fails a kit or deck that names an absent file, and runs a pfet_01v8_hvt of l=0.18, as in the hdll cells, at ss in both modes, whose drain current differs by 6.7%. The chain decks of ``python3 -m emrix paths`` take the same model lines and so the same file.
+   * - R3-2 (sg13g2)
+     - A three-state output's vectors that hold only the deck load's current fall short of the charge of their index. At the smallest point of sg13g2_ebufn_2 Z, a deck load of 1 fF beside a C_Z of about 5.5 fF, they would deliver 85% less than the index needs.
+     - ``model.add_vectors`` scales the current of every pin with its own capacitance by (deck load + C_Z) / deck load in this kit as in sky130, and the kit reader takes the bare load grid of sg13g2_ebufn_2 Z from min_capacitance, since the kit writes even its internal_power index as load plus pin capacitance. Covered by ``tests/test_ihp_library.py::test_ebufn_2_smallest_load_delivers_the_whole_index``, which checks the charge of both vectors at the smallest index (6.48 fF) against the index times VDD and plays them as they stand into that index against a direct run at 1 fF, by ``tests/test_ihp.py::test_three_state_grid_is_bare``, and by the charge check and playback of ``python3 -m emrix playback`` in ``make ihp``. The figures of the full typ run stand in ``reports/sg13g2_typ.md``.

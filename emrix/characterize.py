@@ -305,7 +305,7 @@ def characterize(config, build="build", jobs=None, cells_dir="cells", command="e
     out = library_folder(build, config)
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"{liberty.library_name(header)}.lib"
-    write_new(path, liberty.library_text(header, models, command))
+    write_new(path, liberty.library_text(header, models, command, kit.supplies))
 
     transients = sum(len(result["points"]) for result in results.values())
     knots = [len(vector.times) for cell in models for pin in cell.pins.values() for group in pin.timing

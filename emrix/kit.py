@@ -14,7 +14,7 @@ KIT_FOLDER = Path(__file__).resolve().parents[1] / "configs" / "kits"
 DEFAULT_KIT = "sky130_fd_sc_hd"
 
 KIT_KEYS = {"file", "library", "signoff_kit", "root", "model_library", "ngspice_init", "osdi", "netlist",
-            "netlist_format", "device_prefix", "lef", "supplies", "corners"}
+            "netlist_format", "device_prefix", "cell_prefix", "lef", "supplies", "corners"}
 REQUIRED_KIT_KEYS = ("library", "signoff_kit", "root", "model_library", "netlist", "netlist_format", "lef",
                      "supplies", "corners")
 CORNER_KEYS = {"section", "header", "model_library"}
@@ -32,6 +32,9 @@ HEADER_ATTRIBUTES = (
 )
 
 OPERATING_ATTRIBUTES = ("voltage", "process", "temperature", "tree_type")
+
+# The sg13g2 headers give no tree_type; a header without it is written without it
+OPTIONAL_OPERATING = ("tree_type",)
 
 
 class KitError(Exception):
@@ -140,6 +143,8 @@ def read_header(path):
     operating = {}
     for name in OPERATING_ATTRIBUTES:
         value = groups[0].get(name)
+        if value is None and name in OPTIONAL_OPERATING:
+            continue
         if value is None:
             raise KitError(f"{path}: operating_conditions lacks {name}")
         operating[name] = _clean(value)
@@ -186,6 +191,25 @@ def cell_group_text(text, cell):
             if depth == 0:
                 return text[match.start(): position + 1]
     raise KitError(f"cell {cell}: group is not closed")
+
+
+def bare_loads(pin, loads, where):
+    """Load capacitors of a pin's index, without the pin's own capacitance.
+
+    The sg13g2 library writes even the internal_power index of a three-state pin as
+    the load plus the pin's capacitance, starting at min_capacitance plus that
+    capacitance. Such an index is moved down by its first point less
+    min_capacitance, so that the grid starts at the least load the kit allows.
+    """
+    if pin.get("three_state") is None or pin.get("min_capacitance") is None:
+        return loads
+    least = _number(where, "min_capacitance", _clean(pin.get("min_capacitance")))
+    offset = loads[0] - least
+    if offset <= 1e-9:
+        return loads
+
+    # Round to the six digits that the shipped index carries
+    return [float(f"{load - offset:.6g}") for load in loads]
 
 
 def _read_toml(path):
@@ -346,8 +370,16 @@ class Kit:
         ngspice takes settings such as ngbehavior only before it reads a deck.
         """
         lines = []
-        if self.osdi:
-            lines += [".control"] + [f'pre_osdi "{module}"' for module in self.osdi] + [".endc"]
+
+        # Write each module bare, since pre_osdi keeps quotes as part of the file name
+        modules = self.osdi
+        for module in modules:
+            if not module.is_file():
+                raise KitError(f"OSDI module {module} not found")
+            if re.search(r"\s", str(module)):
+                raise KitError(f"OSDI module {module}: pre_osdi cannot load a path with white space")
+        if modules:
+            lines += [".control"] + [f"pre_osdi {module}" for module in modules] + [".endc"]
         lines.append(f'.lib "{self.model_library}" {self.section}')
 
         # Refuse a missing file here, since the kit's settings change every device result
@@ -364,7 +396,8 @@ class Kit:
                          for pin, role in self.supplies.items())
 
     def full_name(self, cell):
-        return f"{self.library}__{cell}"
+        """Name of a cell in the kit: the library name and two underscores before it, or the kit's cell_prefix."""
+        return f"{self.form.get('cell_prefix', self.library + '__')}{cell}"
 
     def cell_netlist(self, cell):
         """The netlist a deck includes for a cell: the kit's SPICE, or the cell converted from CDL."""
@@ -406,7 +439,7 @@ class Kit:
             raise KitError(f"{cell} {output}: the shipped pin lacks a timing or internal_power group")
         slews = _index(timing[0], "index_1", f"{cell} {output} timing")
         loads = _index(power[0], "index_2", f"{cell} {output} internal_power")
-        return slews, loads
+        return slews, bare_loads(pins[0], loads, f"{cell} {output}")
 
     def area(self, cell):
         """Cell area in square microns from the LEF SIZE."""

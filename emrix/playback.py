@@ -9,7 +9,7 @@ import numpy as np
 import pandas
 
 from emrix import decks, reader, reports
-from emrix.ccs import cumulative
+from emrix.ccs import CcsError, cumulative, current_unit_amperes
 from emrix.cells import load_cell
 from emrix.kit import Kit
 from emrix.runs import Runner
@@ -22,6 +22,7 @@ FRACTIONS = np.linspace(0.0, 1.0, 201)
 RESAMPLE = 4001
 CORNER = 1e-6
 KINDS = ("output_current_rise", "output_current_fall")
+MILLIAMPERE = 1e-3
 
 
 class PlaybackError(Exception):
@@ -55,12 +56,27 @@ class GroupVectors:
     own_capacitance: float = 0.0
 
 
+def library_milliamperes(library, path):
+    """Milliamperes in one current_unit of a library; the unit must be stated."""
+    unit = library.units.get("current")
+    if not unit:
+        raise PlaybackError(f"{path}: no current_unit, so its vectors cannot be read")
+    try:
+        return current_unit_amperes(unit) / MILLIAMPERE
+    except CcsError as error:
+        raise PlaybackError(f"{path}: {error}") from error
+
+
 def read_vectors(path):
-    """Every output_current group of a Liberty file, by cell, output and timing group."""
+    """Every output_current group of a Liberty file, by cell, output and timing group.
+
+    Currents come back in mA, whatever the library's current_unit.
+    """
     try:
         library = reader.read(path)
     except reader.LibertyError as error:
         raise PlaybackError(str(error)) from error
+    scale = library_milliamperes(library, path)
     groups = []
     for cell in library.cells.values():
         for pin in cell.pins.values():
@@ -80,7 +96,7 @@ def read_vectors(path):
                         if point in table.vectors:
                             raise PlaybackError(f"{where} {kind}: two vectors at slew {point[0]:g}, "
                                                 f"load {point[1]:g}")
-                        table.vectors[point] = (vector.reference_time, vector.times, vector.currents)
+                        table.vectors[point] = (vector.reference_time, vector.times, vector.currents * scale)
                     group.tables[kind] = table
                 if group.tables:
                     groups.append(group)
@@ -252,7 +268,7 @@ def run(config, library, build="build", jobs=None, cells_dir="cells"):
     plans, direct_decks, playback_decks = [], [], []
     left_out = set(config.get("ccs_left_out", []))
     for name in config["cells"]:
-        cell = load_cell(Path(cells_dir) / f"{name}.toml")
+        cell = load_cell(Path(cells_dir) / f"{name}.toml", kit.supplies)
         arcs = [arc for arc in cell.timing_arcs() if arc.timing_type != "three_state_disable"]
         for arc in arcs:
             if arc.label in left_out:

@@ -306,13 +306,20 @@ def test_deck_lines_of_the_kit(kit):
 
 
 def test_osdi_modules_load_first(tmp_path):
+    # ngspice reads a quoted pre_osdi path with its quotes, so the modules stand bare
+    first = tmp_path / "first.osdi"
+    first.write_bytes(b"module")
     form = kit_form("sky130_fd_sc_hd")
-    form["osdi"] = ["/osdi/first.osdi", "second.osdi"]
+    form["root"] = str(tmp_path / "root")
+    (tmp_path / "root").mkdir()
+    (tmp_path / "root" / "second.osdi").write_bytes(b"module")
+    form["corners"]["tt"]["header"] = str(Kit("tt").shipped_liberty)
+    form["osdi"] = [str(first), "second.osdi"]
     form["supplies"] = {"VDD": "power", "VSS": "ground"}
     kit = Kit("tt", form=form)
     lines = kit.model_lines().splitlines()
     print(f"kit with two OSDI modules: {lines}")
-    assert lines[:4] == [".control", 'pre_osdi "/osdi/first.osdi"', f'pre_osdi "{kit.root}/second.osdi"', ".endc"]
+    assert lines[:4] == [".control", f"pre_osdi {first}", f"pre_osdi {kit.root}/second.osdi", ".endc"]
     assert lines[4].startswith(".lib ")
     assert kit.supply_lines("1.2") == "vvdd VDD 0 1.2\nvvss VSS 0 0"
 

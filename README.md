@@ -68,6 +68,7 @@ The `[kit]` table usually names a kit file with `file`, a path from the configur
 | `netlist` | the kit's cell netlist |
 | `netlist_format` | `spice`, included as it stands, or `cdl`, whose cells EMRIX converts into SPICE under `build/netlists/LIBRARY/` |
 | `device_prefix` | for a CDL netlist, the prefix that turns a CDL device model into the model library's subcircuit, such as `sky130_fd_pr__` |
+| `cell_prefix` | what stands before a cell description's name in the kit (default: the library name and two underscores; `""` where the descriptions carry the kit's whole names) |
 | `lef` | the LEF that gives each cell's area |
 | `supplies` | each supply pin in deck order with its role, `power` (held at VDD) or `ground` (held at 0 V) |
 | `[corners.CORNER]` | `section` of the model library, `header`, the shipped Liberty whose header the library takes, and optionally a `model_library` of its own |
@@ -80,6 +81,7 @@ The sky130A kit files name `libs.tech/ngspice/spinit` as `ngspice_init`. It sets
 |---|---|---|---|---|
 | `configs/kits/sky130_fd_sc_hd.toml` | sky130_fd_sc_hd | sky130hd | `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` (SPICE) | tt, ss, ff |
 | `configs/kits/sky130_fd_sc_hdll.toml` | sky130_fd_sc_hdll | sky130hdll | `$PDK_ROOT/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl` (CDL) | tt, ss, ff |
+| `configs/kits/sg13g2_stdcell.toml` | sg13g2_stdcell | ihp-sg13g2 | `libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` (SPICE) | typ, slow, fast |
 
 ### Libraries and corners
 
@@ -92,6 +94,8 @@ Each written library comes from one configuration and is judged by one signoff c
 | sky130_fd_sc_hdll | tt_025C_1v80 | `configs/hdll_tt.toml` | `signoff/emrix_hdll_full.toml`, CI sample `signoff/emrix_hdll.toml` | run record 964a646 with uncommitted edits outside `emrix/` and `configs/`, 38 decks simulated in 359.9 core-seconds |
 | sky130_fd_sc_hdll | ff_100C_1v95 | `configs/hdll_ff.toml` | `signoff/emrix_hdll_corners_full.toml`, CI sample `signoff/emrix_hdll_corners.toml` | run record a53cbe5 with uncommitted edits, on the configuration of commit 8859647; 6 decks simulated in 69.5 core-seconds and 32 read from the cache of earlier runs of the same decks |
 | sky130_fd_sc_hdll | ss_n40C_1v44 | `configs/hdll_ss.toml` | none, the corner stays out | run record a53cbe5 with uncommitted edits, on the configuration of that commit; it misses signoff, see `signoff/pending` |
+| sg13g2_stdcell | typ_1p20V_25C | `configs/ihp_typ.toml` | `signoff/emrix_ihp_full.toml`, CI sample `signoff/emrix_ihp.toml` | the run recorded in `reports/sg13g2_typ.md`, 42 decks simulated from an empty cache in 768.8 core-seconds |
+| sg13g2_stdcell | slow_1p08V_125C, fast_1p32V_m40C | `configs/ihp_slow.toml`, `configs/ihp_fast.toml` | `signoff/emrix_ihp_corners_full.toml`, CI samples `signoff/emrix_ihp_corners.toml` | the runs recorded in `reports/sg13g2_slow.md` and `reports/sg13g2_fast.md` |
 
 ## The tt library
 
@@ -484,6 +488,59 @@ The cache proof copies every file that a section of the model library reads, wit
 From an empty build folder at commit 464b3a3, with `--jobs 1`, these four steps took 231 core-seconds of ngspice on this machine, 85 for the reltol step with its baseline, 59 for the ss step, none for the templates step, whose decks all come from the cache, and 87 for the cache proof, and about 20 core-seconds of Python besides. The committed `reports/cache_proof.md` gives the counts of one proof run.
 
 The template fault `template_thresholds` in `signoff/emrix.toml` applies `tests/faults/template_thresholds.patch`, which moves the receiver windows of `arc.sp` to 30% and 70% of the supply, and runs the templates step. The bench must report receiver_capacitance1 and receiver_capacitance2 beyond the bound while delay and slew stay within it. `tests/test_bench.py` applies the same patch to a copy of the templates.
+
+## The sg13g2 library
+
+The second kit is IHP SG13G2 at typ_1p20V_25C. `configs/ihp_typ.toml` characterises six of its cells through the kit file `configs/kits/sg13g2_stdcell.toml`, with the same decks, proofs and limits as the hd library. The cells cover the same kinds as the hd set, since the kit has no mux2i, nor3b or full adder. The cells tie their bulk inside, so sg13g2_inv_8 has four ports and every cell has VDD and VSS as its only supply pins. The library writes them as primary_power and primary_ground pg_pins.
+
+| Cell | Kind | hd cell of the same kind | Outputs | Timing groups |
+|---|---|---|---|---|
+| sg13g2_inv_8 | inverter, strong drive | clkinv_8 | Y | 1 |
+| sg13g2_nor3_2 | three-input NOR | nor3b_4 | Y | 3 |
+| sg13g2_a221oi_1 | AND-OR-invert | a221oi_1 | Y | 21 |
+| sg13g2_mux2_1 | two-input multiplexer | mux2i_1 | X | 6 |
+| sg13g2_xor2_1 | non-unate arcs | fa_2 | X | 4 |
+| sg13g2_ebufn_2 | three-state buffer | ebufn_2 | Z | 1 combinational, 2 three_state_enable, 2 three_state_disable |
+
+The kit differs from sky130 in four ways that EMRIX handles as follows.
+
+| Difference | How EMRIX handles it |
+|---|---|
+| The devices are PSP 103 models compiled to OSDI | Each deck loads `psp103.osdi` and `psp103_nqs.osdi` with `pre_osdi` in a control block before the model library, so that ngspice knows the devices when it reads the netlist. The paths stand without quotes, because ngspice takes quotes as part of the file name there. The cache key includes the bytes of every module a deck loads, as of any model file, so a changed module runs every deck again. |
+| The header gives current_unit 1uA, where sky130 gives 1mA | The output_current vectors are written in the header's unit, and the charge check and playback read the unit of the library they are given. |
+| The shipped index of a three-state pin, even its internal_power index, already holds the pin's capacitance | The kit reader moves such an index down so that it starts at the pin's min_capacitance, which gives sg13g2_ebufn_2 Z the same bare loads as the other 0.6 pF outputs. EMRIX then writes each Z index as the deck load plus its own C_Z and scales the vectors to the charge of the whole index, as for hd ebufn_2. |
+| The operating conditions carry no tree_type | The written library carries none either. |
+
+The kit's first load interval spans a factor of 23 to 187, over which the delay bends too much for bilinear interpolation at slow input slews, so `configs/ihp_typ.toml` splits it and adds the middles of the last slew intervals. sg13g2_ebufn_2 gets more load and slew points, because its enable delay with Z rising bends in load over the whole light range and crosses zero at slow slews. Two groups of sg13g2_a221oi_1 are written without output_current vectors, since one of their vectors needs 41 time points where the limit is 40. They stand on `signoff/pending` by name.
+
+You run the CI sample, sg13g2_inv_8 and sg13g2_ebufn_2 on the grid of the full run, with `make ihp`, which `make test` runs before its pytest step, and fails when any step fails. `make ihp JOBS=2` runs at most two ngspice processes. The target prints the core-seconds of all it ran.
+
+| Step | Command |
+|---|---|
+| characterisation | `python3 -m emrix characterize --config configs/ihp_typ_sample.toml` |
+| tests and second simulations | `python3 -m pytest -q tests/test_ihp*.py` |
+| CCS proofs | `python3 -m emrix playback --config configs/ihp_typ_sample.toml` |
+| receiver proof | `python3 -m emrix receivers --config configs/ihp_typ_sample.toml` |
+| lint | `python3 -m emrix lint --strict` on the written sample |
+| signoff | `signoff run signoff/emrix_ihp.toml`, which names exactly the sample and includes the locked `signoff/emrix_ihp.limits.toml` |
+
+`tests/test_ihp_library.py` reads the sample by default and the library that `EMRIX_IHP_LIBRARY` names otherwise. It compares sg13g2_inv_8 at one grid point with a hand-set deck, plays the vectors of sg13g2_ebufn_2 Z at its smallest index into that index against a direct run at the deck load, and compares the Z tables at the middle of every slew and load interval with ngspice at the index less C_Z. The last check stands in for signoff's arcs check on Z, which simulates each index as the deck's capacitor and so runs every Z point about 5.5 fF heavier than the table means.
+
+`signoff/emrix_ihp_full.toml` judges the full library with the same locked limits and names its file and cells exactly. For the full library you run the commands that `reports/sg13g2_typ.md` lists, which end with `signoff run signoff/emrix_ihp_full.toml` and `python3 scripts/report_sg13g2.py`. The report gives the cells, groups, transients and core-seconds of the run, the kit median error that signoff gives, and the proofs' worst figures per arc class. `python3 scripts/report_sg13g2.py --sample` cuts `samples/emrix_sg13g2_inv_8_typ.lib` from the written library.
+
+### Corners of the sg13g2 cells
+
+`configs/ihp_slow.toml` and `configs/ihp_fast.toml` run the six cells at slow_1p08V_125C (section mos_ss) and fast_1p32V_m40C (section mos_ff) on the typ grid. The fast grid has one more slew point for sg13g2_xor2_1 and two more load points for sg13g2_ebufn_2, whose enable delay crosses zero at heavier loads there. `signoff/emrix_ihp_corners_full.toml` judges both full libraries and `signoff/emrix_ihp_corners.toml` both CI samples, sg13g2_inv_8 and sg13g2_ebufn_2. `make ihp-corners` writes, proves and signs off the samples, runs `tests/test_ihp_corners.py`, which checks the Z tables of both samples between points as at typ, and prints its core-seconds. `make test` runs it after `make ihp`.
+
+| Corner | Kit median error | Playback misses | Receiver misses | Lint findings | Groups without vectors |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | 3.45 % | 0 of 280 points | 0 of 608 values | 0 | 2 |
+| slow_1p08V_125C | 3.09 % | 0 of 296 points | 0 of 608 values | 0 | 0 |
+| fast_1p32V_m40C | 3.59 % | 0 of 240 points | 0 of 608 values | 0 | 7 |
+
+The figures come from the runs that `reports/sg13g2_typ.md`, `reports/sg13g2_slow.md` and `reports/sg13g2_fast.md` record, where each limit of slow and fast also stands beside typ's. At fast seven groups of sg13g2_nor3_2 and sg13g2_a221oi_1 are written without output_current vectors, because at the two slowest slews and the lightest loads a rising input gives a vector that needs 41 to 48 time points. They stand on `signoff/pending` by name.
+
+From an empty build folder with two ngspice workers, `make ihp` took 137 core-seconds and `make ihp-corners` 314.
 
 ## Repository layout
 
