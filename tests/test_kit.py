@@ -316,6 +316,7 @@ def test_osdi_modules_load_first(tmp_path):
     form["corners"]["tt"]["header"] = str(Kit("tt").shipped_liberty)
     form["osdi"] = [str(first), "second.osdi"]
     form["supplies"] = {"VDD": "power", "VSS": "ground"}
+    form.pop("ngspice_init")
     kit = Kit("tt", form=form)
     lines = kit.model_lines().splitlines()
     print(f"kit with two OSDI modules: {lines}")
