@@ -130,9 +130,10 @@ def read_estimates(path):
         table = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise BudgetError(f"{path} is not TOML: {error}") from error
+    # Take an empty list as every part built; a missing list is an error
     parts = table.get("estimate")
-    if not isinstance(parts, list) or not parts:
-        raise BudgetError(f"{path} has no [[estimate]] entry")
+    if not isinstance(parts, list):
+        raise BudgetError(f"{path} has no estimate list")
     note = table.get("note", "")
     if not isinstance(note, str):
         raise BudgetError(f"{path} has a note that is not text")

@@ -307,3 +307,13 @@ def test_characterisation_count_unreadable(tmp_path, case):
     else:
         (tmp_path / "run.json").write_text("{\"core_seconds\": " if case == "garbled" else "{\"decks\": 56}")
     assert report.main(arguments) == 1
+
+
+def test_empty_estimate_list_means_every_part_built(tmp_path):
+    print("\ncheck: an empty estimate list projects the measured steps alone")
+    write_inputs(tmp_path, estimates='note = ""\nestimate = []\n')
+    result = report.budget(report.read_records(tmp_path / "ci_steps.jsonl"),
+                           report.makefile_steps(tmp_path / "Makefile"),
+                           report.read_estimates(tmp_path / "ci_estimates.toml")[0])
+    assert result["to_come"] == []
+    assert result["projection_seconds"] == pytest.approx(MEASURED_TWO_CORE)
