@@ -98,7 +98,8 @@ def test_kit_deck_lines_load_every_module_first(tmp_path):
 def test_kit_without_modules_has_no_control_block(tmp_path):
     print("model_lines: the hd kit loads no module, so its decks keep their text")
     lines = Kit("tt", form=kit_form("sky130_fd_sc_hd"), build=tmp_path).model_lines().splitlines()
-    assert len(lines) == 1 and lines[0].startswith(".lib ")
+    assert lines[0].startswith(".lib ")
+    assert all(not line.lower().startswith((".control", "pre_osdi")) for line in lines)
 
 
 def test_missing_kit_module_fails(tmp_path):

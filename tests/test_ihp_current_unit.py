@@ -42,6 +42,11 @@ def library(unit, written):
     time_unit : "1ns";
     current_unit : "{unit}";
     capacitive_load_unit(1, "pf");
+    output_current_template ("ccs_current") {{
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        variable_3 : time;
+    }}
     cell ("case_inv") {{
         pin ("Y") {{
             direction : "output";
