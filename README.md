@@ -1,6 +1,6 @@
 # EMRIX
 
-EMRIX characterises sky130 standard cells in ngspice. It simulates each cell from the kit's own transistor netlist and device models and writes Liberty with NLDM tables and CCS driver and receiver tables. It derives max_capacitance for every output pin and max_transition for every pin, each as the lowest largest index over every table kind that uses the pin, so that delay calculation within those limits never runs past the end of a table. It also lints any Liberty for limits that exceed its table ranges. A later release adds a regression bench that shows which tables and limits moved after a change of device model, ngspice option or corner. Whatever of this is not built yet is listed in `signoff/pending`.
+EMRIX characterises sky130 standard cells in ngspice. It simulates each cell from the kit's own transistor netlist and device models and writes Liberty with NLDM tables and CCS driver and receiver tables. It derives max_capacitance for every output pin and max_transition for every pin, each as the lowest largest index over every table kind that uses the pin, so that delay calculation within those limits never runs past the end of a table. It also lints any Liberty for limits that exceed its table ranges. Its regression bench shows which tables and limits moved after a change of device model, ngspice option or corner. EMRIX covers the sky130 hd cells at tt, ss and ff, their hdll twins at the same three corners and six IHP SG13G2 cells at typ, slow and fast. Whatever does not pass yet is listed in `signoff/pending` with its measured figures.
 
 You would use EMRIX as a PDK maintainer, or as a library or timing engineer who builds on the kit.
 
@@ -11,7 +11,10 @@ You need these tools on the machine.
 | Tool | Version | Used for |
 |---|---|---|
 | ngspice | 45 | every simulation (the 44.2 that apt offers does not serve) |
-| sky130A kit | in `$PDK_ROOT` | device models, cell netlists, the shipped Liberty headers |
+| sky130A kit | in `$PDK_ROOT` | device models, hd cell netlists, the shipped Liberty headers, the ngspice initialisation |
+| sky130_fd_sc_hdll | in `$PDK_ROOT` | the CDL netlists and Liberty headers of the hdll twins |
+| ihp-sg13g2 | in `$PDK_ROOT` | the PSP models compiled to OSDI, the sg13g2 cell netlists and Liberty headers |
+| OpenSTA | 3.1.0, as `sta` | the timed paths and the limit checks |
 | Python | 3.11 with numpy, scipy, pandas, joblib, liberty-parser and pytest, and matplotlib for the histograms of one report | EMRIX itself, its reports and its tests |
 | Yosys | 0.69 | mapping a design onto a written library |
 | Icarus Verilog | 13 | simulating the mapped design |
@@ -34,9 +37,19 @@ The first command installs EMRIX and its Python packages into the `python3` on y
 
 When you run the command again and no deck, model file or option has changed, every deck is read from the cache.
 
-The second command characterises first, which reads every deck from the cache when nothing has changed. It then writes and signs off the hdll samples with `make hdll` and `make hdll-corners`, as the section on the hdll twins describes. It then runs the unit tests and the second simulations in `tests/` with `python3 -m pytest -q`, the CCS proofs with `python3 -m emrix playback --corner tt`, the receiver proof with `python3 -m emrix receivers --corner tt`, the lint of the written library, and `signoff run signoff/emrix.toml` in full. It passes only when the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN. It prints the open items in `signoff/pending` and fails when that file is missing or when `build/` holds more than 1 GB. A library is signed off only when the last line of signoff is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The second command runs the whole test in this order, and fails at the first step that fails.
 
-The second command characterises first, which reads every deck from the cache when nothing has changed. It then runs the unit tests and the second simulations in `tests/` with `python3 -m pytest -q`, the CCS proofs with `python3 -m emrix playback --corner tt`, the receiver proof with `python3 -m emrix receivers --corner tt`, the bench sample and the cache proof with `make bench`, the lint of the written library, and `signoff run signoff/emrix.toml` in full. It passes only when the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN. It prints the open items in `signoff/pending` and fails when that file is missing or when `build/` holds more than 1 GB. A library is signed off only when the last line of signoff is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+| Step | Command |
+|---|---|
+| tt library | `python3 -m emrix characterize --corner tt`, which reads every deck from the cache when nothing has changed |
+| CCS and receiver proofs | `python3 -m emrix playback --corner tt` and `python3 -m emrix receivers --corner tt` |
+| lint, timed paths, mapping | `python3 -m emrix lint --strict`, `python3 -m emrix paths --corner tt` and `python3 -m emrix map` on the tt library |
+| bench and cache proof | `make bench` |
+| tt signoff | `signoff run signoff/emrix.toml` in full |
+| samples of the other libraries and corners | `make corners`, `make hdll`, `make hdll-corners`, `make ihp` and `make ihp-corners`, each signed off in full by its own signoff configuration |
+| tests | `python3 -m pytest -q`, the unit tests and the second simulations in `tests/`, some of which read the written libraries |
+
+Each signoff step passes only when the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN. The test then prints the open items in `signoff/pending`, and fails when that file is missing or when `build/` holds more than 1 GB. A library is signed off only when the last line of signoff is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Configurations and kits
 
@@ -82,6 +95,7 @@ The sky130A kit files name `libs.tech/ngspice/spinit` as `ngspice_init`. It sets
 | `configs/kits/sky130_fd_sc_hd.toml` | sky130_fd_sc_hd | sky130hd | `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` (SPICE) | tt, ss, ff |
 | `configs/kits/sky130_fd_sc_hdll.toml` | sky130_fd_sc_hdll | sky130hdll | `$PDK_ROOT/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl` (CDL) | tt, ss, ff |
 | `configs/kits/sg13g2_stdcell.toml` | sg13g2_stdcell | ihp-sg13g2 | `libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` (SPICE) | typ, slow, fast |
+| `configs/kits/sg13g2_stdcell.toml` | sg13g2_stdcell | ihp-sg13g2 | `libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` (SPICE) | typ, slow, fast |
 
 ### Libraries and corners
 
@@ -90,10 +104,13 @@ Each written library comes from one configuration and is judged by one signoff c
 | Library | Corner | Configuration | signoff configuration | Run |
 |---|---|---|---|---|
 | sky130_fd_sc_hd | tt_025C_1v80 | `configs/tt.toml` | `signoff/emrix.toml` | the run named in `reports/tt_first_cells.md` |
-| sky130_fd_sc_hd | ss_100C_1v60, ff_n40C_1v95 | `configs/ss.toml`, `configs/ff.toml` | none yet | not characterised yet, see `signoff/pending` |
+| sky130_fd_sc_hd | ff_n40C_1v95 | `configs/ff.toml` | `signoff/emrix_corners_full.toml`, CI sample `signoff/emrix_corners.toml` | the run named in `reports/corners.md` |
+| sky130_fd_sc_hd | ss_100C_1v60 | `configs/ss.toml` | none, the corner stays out | the run named in `reports/corners.md`; it misses the kit median, see `signoff/pending` |
 | sky130_fd_sc_hdll | tt_025C_1v80 | `configs/hdll_tt.toml` | `signoff/emrix_hdll_full.toml`, CI sample `signoff/emrix_hdll.toml` | run record 964a646 with uncommitted edits outside `emrix/` and `configs/`, 38 decks simulated in 359.9 core-seconds |
 | sky130_fd_sc_hdll | ff_100C_1v95 | `configs/hdll_ff.toml` | `signoff/emrix_hdll_corners_full.toml`, CI sample `signoff/emrix_hdll_corners.toml` | run record a53cbe5 with uncommitted edits, on the configuration of commit 8859647; 6 decks simulated in 69.5 core-seconds and 32 read from the cache of earlier runs of the same decks |
 | sky130_fd_sc_hdll | ss_n40C_1v44 | `configs/hdll_ss.toml` | none, the corner stays out | run record a53cbe5 with uncommitted edits, on the configuration of that commit; it misses signoff, see `signoff/pending` |
+| sg13g2_stdcell | typ_1p20V_25C | `configs/ihp_typ.toml` | `signoff/emrix_ihp_full.toml`, CI sample `signoff/emrix_ihp.toml` | the run named in `reports/sg13g2_typ.md` |
+| sg13g2_stdcell | slow_1p08V_125C, fast_1p32V_m40C | `configs/ihp_slow.toml`, `configs/ihp_fast.toml` | `signoff/emrix_ihp_corners_full.toml`, CI sample `signoff/emrix_ihp_corners.toml` | the runs named in `reports/sg13g2_slow.md` and `reports/sg13g2_fast.md` |
 | sg13g2_stdcell | typ_1p20V_25C | `configs/ihp_typ.toml` | `signoff/emrix_ihp_full.toml`, CI sample `signoff/emrix_ihp.toml` | the run recorded in `reports/sg13g2_typ.md`, 42 decks simulated from an empty cache in 768.8 core-seconds |
 | sg13g2_stdcell | slow_1p08V_125C, fast_1p32V_m40C | `configs/ihp_slow.toml`, `configs/ihp_fast.toml` | `signoff/emrix_ihp_corners_full.toml`, CI samples `signoff/emrix_ihp_corners.toml` | the runs recorded in `reports/sg13g2_slow.md` and `reports/sg13g2_fast.md` |
 
@@ -169,7 +186,7 @@ The hdll library gets the same proofs as the hd library.
 | lint | `python3 -m emrix lint --strict build/lib/sky130_fd_sc_hdll/tt/*.lib` |
 | signoff | `signoff run signoff/emrix_hdll_full.toml` |
 
-`signoff/emrix_hdll.toml` (kit sky130hdll) judges the CI sample, clkinv_8 and ebufn_2 from `configs/hdll_tt_sample.toml`, written to `build/lib/sky130_fd_sc_hdll/tt_sample/`. `signoff/emrix_hdll_full.toml` judges the full library. Both include the locked `signoff/emrix_hdll.limits.toml` and name their library's file and cells exactly. `make hdll` characterises the sample, runs its playback, receivers and lint, runs `signoff run signoff/emrix_hdll.toml` whole, and prints the core-seconds of all it ran. `make test` runs it first, and fails when any step fails. `make hdll JOBS=2` runs at most two ngspice processes.
+`signoff/emrix_hdll.toml` (kit sky130hdll) judges the CI sample, clkinv_8 and ebufn_2 from `configs/hdll_tt_sample.toml`, written to `build/lib/sky130_fd_sc_hdll/tt_sample/`. `signoff/emrix_hdll_full.toml` judges the full library. Both include the locked `signoff/emrix_hdll.limits.toml` and name their library's file and cells exactly. `make hdll` characterises the sample, runs its playback, receivers and lint, runs `signoff run signoff/emrix_hdll.toml` whole, and prints the core-seconds of each step. `make test` runs it after the hd corner samples, and fails when any step fails. `make hdll JOBS=2` runs at most two ngspice processes.
 
 As with hd ebufn_2, the Z load index of hdll ebufn_2 is the deck load plus the Z capacitance (3.44 fF at tt), and signoff simulates the index as the capacitor. Its Z items stand in `signoff/pending` under a `tool:` row, and `tests/test_hdll_three_state.py` compares the Z tables of the tt and ff samples with ngspice at the index less the Z capacitance.
 
@@ -351,7 +368,7 @@ It writes these files into `build/map/LIBRARY/`.
 
 CI runs `.ci/run`, which installs what EMRIX uses and then calls `make test`. It must end within 60 minutes on a machine with 2 cores. Each step of `make test` runs under `scripts/ci_step.py NAME COMMAND...`, which passes on the command's exit status, prints the step's core-seconds (the user and system time of the step and of every process it waited for) and its wall time, and appends a record to `build/ci_steps.jsonl`. `make test` starts that file afresh, and `.ci/run` prints every step's figures at its end and fails when a step has no record. To time a step that you add, start its Makefile line with `$(STEP) NAME`. `make test JOBS=2` caps the ngspice workers of each EMRIX step at two.
 
-`python3 scripts/report_ci_budget.py` writes `reports/ci_budget.md` from the records of a run and projects them to 2 cores. A step takes half its core-seconds there, or its measured wall time where it kept fewer than two cores busy. The parts that open issues bring into CI are added as estimates from `reports/ci_estimates.toml`, each under the step name that its Makefile line will carry, and the measured step takes the estimate's place once the part is built. The script fails when a step of `make test` has no record, when a line is garbled, when the records come from a failed run or from more than one commit, or when the characterisation step counts fewer core-seconds than the ngspice runs that `build/lib/tt/run.json` records. Give it `--where "a worktree"` when the run was not made in a clean clone. When the projection passes 45 minutes, the tt characterisation in CI moves to a fixed sample of cells with its own library name and signoff configuration, and the six cells stay the main command.
+`python3 scripts/report_ci_budget.py` writes `reports/ci_budget.md` from the records of a run and projects them to 2 cores. A step takes half its core-seconds there, or its measured wall time where it kept fewer than two cores busy. Parts not built yet are added as estimates from `reports/ci_estimates.toml`, each under the step name that its Makefile line will carry, and the measured step takes the estimate's place once the part is built. Every part that CI needs is built now, so that list is empty. The script fails when a step of `make test` has no record, when a line is garbled, when the records come from a failed run or from more than one commit, or when the characterisation step counts fewer core-seconds than the ngspice runs that `build/lib/sky130_fd_sc_hd/tt/run.json` records. Give it `--where "a worktree"` when the run was not made in a clean clone. When the projection passes 45 minutes, the tt characterisation in CI moves to a fixed sample of cells with its own library name and signoff configuration, and the six cells stay the main command.
 
 ## The ss and ff corners
 
@@ -359,9 +376,9 @@ EMRIX characterises the six cells at the kit's slow and fast corners as well as 
 
 | Corner | Model section | Shipped header | VDD | Temperature | Configuration | Written library |
 |---|---|---|---|---|---|---|
-| tt | tt | sky130_fd_sc_hd tt_025C_1v80 | 1.80 V | 25 C | `configs/tt.toml` | `build/lib/tt/` |
-| ss | ss | sky130_fd_sc_hd ss_100C_1v60 | 1.60 V | 100 C | `configs/ss.toml` | `build/lib/ss/` |
-| ff | ff | sky130_fd_sc_hd ff_n40C_1v95 | 1.95 V | -40 C | `configs/ff.toml` | `build/lib/ff/` |
+| tt | tt | sky130_fd_sc_hd tt_025C_1v80 | 1.80 V | 25 C | `configs/tt.toml` | `build/lib/sky130_fd_sc_hd/tt/` |
+| ss | ss | sky130_fd_sc_hd ss_100C_1v60 | 1.60 V | 100 C | `configs/ss.toml` | `build/lib/sky130_fd_sc_hd/ss/` |
+| ff | ff | sky130_fd_sc_hd ff_n40C_1v95 | 1.95 V | -40 C | `configs/ff.toml` | `build/lib/sky130_fd_sc_hd/ff/` |
 
 The ss corner is not signed off. Its tables lie below the kit's ss tables by a median of 27.5%, where signoff allows at most 25%, as `reports/corners.md` shows for the full runs. The ss libraries are still written, and pass playback, the receiver proof and the lint. `signoff/emrix_corners.toml` leaves ss out, and `signoff/pending` holds the corner with its error.
 
@@ -371,7 +388,7 @@ You characterise, prove and sign off a corner with the commands of tt and the co
 python3 -m emrix characterize --corner ss
 python3 -m emrix playback --corner ss
 python3 -m emrix receivers --corner ss
-python3 -m emrix lint --strict build/lib/ss/*.lib
+python3 -m emrix lint --strict build/lib/sky130_fd_sc_hd/ss/*.lib
 signoff run signoff/emrix_corners_full.toml
 ```
 
@@ -404,7 +421,7 @@ signoff judges every cell of a configuration at each of its corners. CI therefor
 | sky130_fd_sc_hd__nor3b_4 | a stack of three devices and an inverted input |
 | sky130_fd_sc_hd__ebufn_2 | the three-state output with its enable and disable groups |
 
-`configs/ss_sample.toml` and `configs/ff_sample.toml` name the full configuration of their corner as a base and take its grid, so that a sample's tables are those of the full run. Each sample writes into a folder of its own, `build/lib/ss_sample/` and `build/lib/ff_sample/`, so that it never mixes with a full library.
+`configs/ss_sample.toml` and `configs/ff_sample.toml` name the full configuration of their corner as a base and take its grid, so that a sample's tables are those of the full run. Each sample writes into a folder of its own, `build/lib/sky130_fd_sc_hd/ss_sample/` and `build/lib/sky130_fd_sc_hd/ff_sample/`, so that it never mixes with a full library.
 
 `make corners` characterises both samples, runs playback, the receiver proof and the strict lint on each, and then runs `signoff run signoff/emrix_corners.toml` in full. It fails unless the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN, and prints the core-seconds of each step. `make test` runs it after the tt signoff. `make corners JOBS=3` limits the ngspice workers to three.
 
@@ -513,12 +530,11 @@ The kit differs from sky130 in four ways that EMRIX handles as follows.
 
 The kit's first load interval spans a factor of 23 to 187, over which the delay bends too much for bilinear interpolation at slow input slews, so `configs/ihp_typ.toml` splits it and adds the middles of the last slew intervals. sg13g2_ebufn_2 gets more load and slew points, because its enable delay with Z rising bends in load over the whole light range and crosses zero at slow slews. Two groups of sg13g2_a221oi_1 are written without output_current vectors, since one of their vectors needs 41 time points where the limit is 40. They stand on `signoff/pending` by name.
 
-You run the CI sample, sg13g2_inv_8 and sg13g2_ebufn_2 on the grid of the full run, with `make ihp`, which `make test` runs before its pytest step, and fails when any step fails. `make ihp JOBS=2` runs at most two ngspice processes. The target prints the core-seconds of all it ran.
+You run the CI sample, sg13g2_inv_8 and sg13g2_ebufn_2 on the grid of the full run, with `make ihp`, which `make test` runs, and which fails when any step fails. `make ihp JOBS=2` runs at most two ngspice processes. The target prints the core-seconds of each step.
 
 | Step | Command |
 |---|---|
 | characterisation | `python3 -m emrix characterize --config configs/ihp_typ_sample.toml` |
-| tests and second simulations | `python3 -m pytest -q tests/test_ihp*.py` |
 | CCS proofs | `python3 -m emrix playback --config configs/ihp_typ_sample.toml` |
 | receiver proof | `python3 -m emrix receivers --config configs/ihp_typ_sample.toml` |
 | lint | `python3 -m emrix lint --strict` on the written sample |
@@ -530,7 +546,7 @@ You run the CI sample, sg13g2_inv_8 and sg13g2_ebufn_2 on the grid of the full r
 
 ### Corners of the sg13g2 cells
 
-`configs/ihp_slow.toml` and `configs/ihp_fast.toml` run the six cells at slow_1p08V_125C (section mos_ss) and fast_1p32V_m40C (section mos_ff) on the typ grid. The fast grid has one more slew point for sg13g2_xor2_1 and two more load points for sg13g2_ebufn_2, whose enable delay crosses zero at heavier loads there. `signoff/emrix_ihp_corners_full.toml` judges both full libraries and `signoff/emrix_ihp_corners.toml` both CI samples, sg13g2_inv_8 and sg13g2_ebufn_2. `make ihp-corners` writes, proves and signs off the samples, runs `tests/test_ihp_corners.py`, which checks the Z tables of both samples between points as at typ, and prints its core-seconds. `make test` runs it after `make ihp`.
+`configs/ihp_slow.toml` and `configs/ihp_fast.toml` run the six cells at slow_1p08V_125C (section mos_ss) and fast_1p32V_m40C (section mos_ff) on the typ grid. The fast grid has one more slew point for sg13g2_xor2_1 and two more load points for sg13g2_ebufn_2, whose enable delay crosses zero at heavier loads there. `signoff/emrix_ihp_corners_full.toml` judges both full libraries and `signoff/emrix_ihp_corners.toml` both CI samples, sg13g2_inv_8 and sg13g2_ebufn_2. `make ihp-corners` writes, proves and signs off the samples, and prints the core-seconds of each step. The pytest step of `make test` then runs `tests/test_ihp_corners.py`, which checks the Z tables of both samples between points as at typ, and the tests of `tests/test_ihp*.py` on the typ sample. `make test` runs it after `make ihp`.
 
 | Corner | Kit median error | Playback misses | Receiver misses | Lint findings | Groups without vectors |
 |---|---|---|---|---|---|
