@@ -25,6 +25,8 @@ ESTIMATE_KEYS = {"step": str, "part": str, "core_seconds": (int, float), "parall
                  "basis": str}
 
 STEP_LINE = re.compile(r"^\t.*\$\(STEP\)\s+(\S+)")
+MAKE_LINE = re.compile(r"^\t\$\(MAKE\)(?:\s+-\S+)*\s+([A-Za-z0-9_.-]+)\s*$")
+CALL_LINE = re.compile(r"^\t\$\(call\s+([A-Za-z0-9_]+),(.*)\)\s*$")
 RULE_LINE = re.compile(r"^([A-Za-z0-9_.-]+)\s*:(?!=)\s*(.*)$")
 JOBS_OPTION = re.compile(r"--jobs\s+(\d+)")
 
@@ -38,10 +40,36 @@ def makefile_steps(path, target=TARGET):
     if not Path(path).is_file():
         raise BudgetError(f"{path} is missing")
 
-    # Collect prerequisites and timed recipe lines per rule
+    # Collect prerequisites and timed recipe lines per rule, and the timed lines of each define
     rules = {}
+    macros = {}
     current = None
+    macro = None
     for line in Path(path).read_text().splitlines():
+        if line.startswith("define "):
+            macro = line.split()[1]
+            macros[macro] = []
+            continue
+        if macro is not None:
+            if line.strip() == "endef":
+                macro = None
+            else:
+                step = STEP_LINE.match(line)
+                if step:
+                    macros[macro].append(step.group(1))
+            continue
+        submake = MAKE_LINE.match(line)
+        if submake and current is not None:
+            rules[current]["steps"].append(("make", submake.group(1)))
+            continue
+        call = CALL_LINE.match(line)
+        if call and current is not None and call.group(1) in macros:
+            arguments = [argument.strip() for argument in call.group(2).split(",")]
+            for name in macros[call.group(1)]:
+                for number, argument in enumerate(arguments, start=1):
+                    name = name.replace(f"$({number})", argument)
+                rules[current]["steps"].append(name)
+            continue
         rule = RULE_LINE.match(line)
         if rule and not line.startswith("\t"):
             current = rule.group(1)
@@ -65,7 +93,13 @@ def makefile_steps(path, target=TARGET):
         seen.add(name)
         for prerequisite in rules[name]["prerequisites"]:
             visit(prerequisite)
-        steps.extend(rules[name]["steps"])
+
+        # Follow a recipe line that runs make on another target in its place
+        for step in rules[name]["steps"]:
+            if isinstance(step, tuple):
+                visit(step[1])
+            else:
+                steps.append(step)
 
     visit(target)
     if not steps:

@@ -317,3 +317,14 @@ def test_empty_estimate_list_means_every_part_built(tmp_path):
                            report.read_estimates(tmp_path / "ci_estimates.toml")[0])
     assert result["to_come"] == []
     assert result["projection_seconds"] == pytest.approx(MEASURED_TWO_CORE)
+
+
+def test_steps_of_macros_and_sub_makes(tmp_path):
+    print("\ncheck: steps in a define called from a rule and in a target that make runs again are counted")
+    makefile = ("STEP := python3 scripts/ci_step.py\n\n"
+                "define sample\n\t$(STEP) characterisation_$(1) true $(2)\nendef\n\n"
+                "test: library\n\t$(MAKE) --no-print-directory corners\n\t$(STEP) pytest true\n\n"
+                "library:\n\t$(STEP) characterisation true\n\n"
+                "corners:\n\t$(call sample,ss_sample,$(HD)/ss_sample)\n")
+    (tmp_path / "Makefile").write_text(makefile)
+    assert report.makefile_steps(tmp_path / "Makefile") == ["characterisation", "characterisation_ss_sample", "pytest"]
