@@ -202,12 +202,12 @@ As with hd ebufn_2, the Z load index of hdll ebufn_2 is the deck load plus the Z
 | Charge, worst vector | -4.17% | -1.58% | -2.61% |
 | Receivers, values missed and worst | 0 of 544, 3.21% | 0 of 544, 4.94% | 0 of 544, 3.12% |
 | Lint findings | 0 | 0 | 0 |
-| signoff kit median error | 20.0% | 16.3% | 30.8%, past 25% |
+| signoff kit median error | 20.10% | 15.11% | 28.42%, past 25% |
 | signoff verdict | OPEN, ebufn_2 Z alone | OPEN, ebufn_2 Z alone | misses, see below |
 
 At ff both enable groups of ebufn_2 are written without output_current vectors. The vector of one point could not be built and two others missed the charge check, as `signoff/pending` details.
 
-The ss library stays out of the signoff configurations. Its rising outputs come out 5.0 to 11.3% faster than signoff's ngspice, and its kit median error is 30.8%. signoff runs ngspice in the compatibility mode `hsa` that the kit's `libs.tech/combined/spinit` sets, and EMRIX's runs do not read that file. Run in plain ngspice, signoff's own deck for hdll clkinv_8 at ss gives the table's 731.8 ps, and with `set ngbehavior=hsa` it gives signoff's 792.1 ps. The same mode moves the delay of one ff point of mux2i_1 by 3.7% and one tt point of clkinv_8 by 0.4%.
+The ss library stays out of the signoff configurations. With the kit's ngspice initialisation, which sets the compatibility mode `hsa` that signoff also uses, its arcs items pass except those of ebufn_2 Z, but its kit median error is 28.42% where 25% is allowed. Before the runs read that file, its rising outputs came out 5.0 to 11.3% faster than signoff's ngspice. `reports/corners_release3.md` gives the figures of the full runs of both corners with the kit's initialisation, written by `python3 scripts/report_corners_release3.py`, and those of the sg13g2 corners.
 
 `make hdll-corners` writes the ff sample of clkinv_8 and ebufn_2 from `configs/hdll_ff_sample.toml`, runs its proofs and `signoff run signoff/emrix_hdll_corners.toml` whole, and prints its core-seconds. `make test` runs it after `make hdll`.
 
