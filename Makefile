@@ -94,7 +94,7 @@ paths: library
 mapping:
 	$(PYTHON) -m emrix map $(wildcard build/lib/*/tt/*.lib build/lib/*/ss/*.lib build/lib/*/ff/*.lib build/lib/*/typ/*.lib build/lib/*/slow/*.lib build/lib/*/fast/*.lib)
 
-# Bench the CI sample against one option and one corner candidate and against the
+# Bench the CI sample against two option candidates, one corner candidate and the
 # templates kept in build/bench/shipped_decks, which the template fault compares with
 # emrix/decks; then prove the cache key on a copy of the kit
 bench:
@@ -102,6 +102,7 @@ bench:
 	mkdir -p build/bench
 	cp -r emrix/decks build/bench/shipped_decks
 	$(STEP) bench_reltol $(PYTHON) -m emrix bench configs/bench_sample.toml configs/reltol_sample.toml $(EMRIX_JOBS)
+	$(STEP) bench_maxstep $(PYTHON) -m emrix bench configs/bench_sample.toml configs/maxstep_sample.toml $(EMRIX_JOBS)
 	$(STEP) bench_ss $(PYTHON) -m emrix bench configs/bench_sample.toml configs/ss_bench_sample.toml $(EMRIX_JOBS)
 	$(STEP) bench_templates $(PYTHON) -m emrix bench configs/shipped_sample.toml configs/bench_sample.toml --name templates $(EMRIX_JOBS)
 	$(STEP) cache_proof $(PYTHON) -m emrix cache-proof configs/bench_sample.toml $(EMRIX_JOBS)

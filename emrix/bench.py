@@ -36,9 +36,6 @@ SPEED = {"ff": -1, "tt": 0, "ss": 1}
 SAME_INDEX = 1e-6
 SAME_LIMIT = 1e-6
 
-# Points of a vector's current between its first and last time, for its crossings
-RESAMPLED = 4001
-
 # A baseline point this far past the candidate's last interval, as a share of it, is still compared
 EXTRAPOLATION = 0.02
 
@@ -147,16 +144,12 @@ def _current_tables(group, vdd, units, where):
         if slew.size != 1 or load.size != 1 or times.size != currents.size or times.size < 2 or reference is None:
             raise BenchError(f"{place}: garbled vector")
 
-        # Resample the current, a line between knots, finely before integrating. The
-        # voltage is a parabola between knots, so a line between the knots' voltages
-        # would misplace the crossings of a vector with few knots.
-        fine = np.union1d(times, np.linspace(times[0], times[-1], RESAMPLED))
         scale = current_unit * time_unit / capacitance_unit
         try:
-            first, middle, last = ccs.crossings(fine, np.interp(fine, times, currents) * scale, load[0], vdd, rising)
+            points[(slew[0], load[0])] = ccs.vector_times(times, currents * scale, load[0], vdd, rising,
+                                                          float(_text(reference)))
         except ccs.CcsError as error:
             raise BenchError(f"{place} at {slew[0]:g}, {load[0]:g}: {error}") from error
-        points[(slew[0], load[0])] = (middle - float(_text(reference)), last - first)
     if not points:
         raise BenchError(f"{where}: no vector")
     slews = np.array(sorted({slew for slew, _ in points}))

@@ -13,6 +13,9 @@ CROSSING_FLOOR = 0.3e-12
 LEVELS = (0.2, 0.5, 0.8)
 START_FRACTION = 0.01
 
+# Points of a vector's current between its first and last time, for its crossings
+RESAMPLED = 4001
+
 
 CURRENT_PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 CURRENT_UNIT = re.compile(r"^\s*(1|10|100)\s*([munp]?)A\s*$")
@@ -75,6 +78,20 @@ def crossings(times, currents, capacitance, vdd, rising):
     return [crossing(times, voltage, level * vdd if rising else (1 - level) * vdd) for level in LEVELS]
 
 
+def vector_times(times, currents, capacitance, vdd, rising, reference_time):
+    """Delay and 20 to 80% time of the voltage that a vector drives into its capacitance.
+
+    The current, a line between knots, is resampled finely before it is integrated.
+    The voltage is a parabola between knots, so a line between the knots' voltages
+    would misplace the crossings of a vector with few knots.
+    """
+    times = np.asarray(times, dtype=float)
+    fine = np.union1d(times, np.linspace(times[0], times[-1], RESAMPLED))
+    first, middle, last = crossings(fine, np.interp(fine, times, np.asarray(currents, dtype=float)),
+                                    capacitance, vdd, rising)
+    return middle - reference_time, last - first
+
+
 def step_means(times, voltages, currents):
     """Mean current of each time step, placed at the step's middle.
 
@@ -129,17 +146,28 @@ def from_rail(times, voltages, currents, vdd, rising):
     return times, currents
 
 
+def crossing_bounds(full_times, reference_time):
+    """Allowed move of the 20, 50 and 80% crossings: 0.5% of the span each one times, or 0.3 ps.
+
+    The 50% crossing times the delay from the reference time. The 20 and 80%
+    crossings time the slew, so each is held to its span from the 50% crossing; a
+    crossing held to its time from the input would let a slow input's 20 to 80%
+    time move by 5 ps.
+    """
+    first, middle, last = full_times
+    spans = (middle - first, middle - reference_time, last - middle)
+    return [max(CROSSING_BOUND * abs(span), CROSSING_FLOOR) for span in spans]
+
+
 def within(full, reduced, reference_time):
     """Charge and the 20, 50 and 80% crossings within their bounds."""
     full_charge, full_times = full
     reduced_charge, reduced_times = reduced
     if abs(reduced_charge - full_charge) > CHARGE_BOUND * abs(full_charge):
         return False
-    for full_time, reduced_time in zip(full_times, reduced_times):
-        bound = max(CROSSING_BOUND * abs(full_time - reference_time), CROSSING_FLOOR)
-        if abs(reduced_time - full_time) > bound:
-            return False
-    return True
+    bounds = crossing_bounds(full_times, reference_time)
+    return all(abs(reduced_time - full_time) <= bound
+               for full_time, reduced_time, bound in zip(full_times, reduced_times, bounds))
 
 
 def select_knots(times, currents, capacitance, vdd, rising, reference_time, max_knots=MAX_KNOTS):

@@ -119,6 +119,18 @@ def main(argv=None):
     design.add_argument("libraries", nargs="+", help="Liberty files")
     design.add_argument("--build", default="build", help="build folder")
 
+    # one sub-command for each report, with the options they share
+    from emrix.reports import REPORTS, ReportError, report_module
+    report = commands.add_parser("report", help="write one of the reports")
+    names = report.add_subparsers(dest="report", required=True)
+    for name, summary in REPORTS.items():
+        one = names.add_parser(name, help=summary)
+        one.add_argument("--jobs", type=int, help="ngspice workers (default: the number of cores)")
+        one.add_argument("--build", default="build", help="build folder")
+        one.add_argument("--allow-changes", action="store_true",
+                         help="run on a checkout with changed tracked files, and say so in the report")
+        report_module(name).add_arguments(one)
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "characterize":
@@ -146,6 +158,12 @@ def main(argv=None):
         elif arguments.command == "map":
             from emrix import mapping
             return mapping.command(arguments)
+        elif arguments.command == "report":
+            command = "python3 -m emrix " + " ".join(argv if argv is not None else sys.argv[1:])
+            return report_module(arguments.report).write(arguments, command)
+    except ReportError as error:
+        print(f"emrix report: error: {error}", file=sys.stderr)
+        return 1
     except (BenchError, CcsError, CellError, ConfigError, KitError, LibertyError, LimitError, MeasureError,
             PathError, PlaybackError, ReceiverError, RunError, FileNotFoundError) as error:
         print(f"emrix: error: {error}", file=sys.stderr)

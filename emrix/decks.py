@@ -16,6 +16,12 @@ SETTLE_FLOOR = 50e-12
 MAX_TRIES = 10
 SETTLED_FRACTION = 0.01
 
+# Truncation-error control of every transient. At its default of 10 fC, chgtol
+# exceeds the whole charge of a femtofarad node, so trtol would never shorten a
+# step there; it is set below the charge of the smallest load instead.
+TRTOL = 0.1
+CHGTOL = 1e-16
+
 # Three-state settings: a disable delay ends when the driver current falls to this fraction
 RELEASE_FRACTION = 0.1
 PROBE = "vprobe"
@@ -53,6 +59,16 @@ class Options:
         if self.method is not None:
             words.append(f"method={self.method}")
         return " ".join(words)
+
+
+def truncation(options):
+    """trtol and chgtol of a deck's .option line.
+
+    trtol shrinks with the square of max_step_scale, because the step that the
+    trapezoidal rule's error allows grows with the square root of trtol.
+    """
+    scale = getattr(options, "max_step_scale", 1.0)
+    return f"trtol={number(TRTOL * scale * scale)} chgtol={number(CHGTOL)}"
 
 
 def step_fields(options):
@@ -114,6 +130,7 @@ def kit_fields(cell, kit, header, options):
         "supplies": kit.supply_lines(number(header.vdd)),
         "temperature": number(header.temperature),
         "seed": SEED,
+        "truncation": truncation(options),
         "options": options,
         "vdd": number(header.vdd),
         "ports": " ".join(cell.ports),

@@ -314,6 +314,7 @@ def deck_text(chain, wires, library, kit, cells, options=""):
         "netlist": kit.netlist,
         "temperature": decks.number(library.temperature),
         "seed": decks.SEED,
+        "truncation": decks.truncation(options),
         "options": options,
         "vdd": decks.number(library.vdd),
         "input": "in",

@@ -7,6 +7,10 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from emrix.reports import (ReportError, STEP_RECORD_KEYS as RECORD_KEYS, check_fields,  # noqa: E402
+                           read_step_records as read_records)
+
 RECORDS = Path("build/ci_steps.jsonl")
 MAKEFILE = Path("Makefile")
 ESTIMATES = Path("reports/ci_estimates.toml")
@@ -19,8 +23,6 @@ TWO_CORES = 2
 CI_LIMIT_MINUTES = 60
 SAMPLE_RULE_MINUTES = 45
 
-RECORD_KEYS = {"step": str, "core_seconds": (int, float), "wall_seconds": (int, float), "status": int,
-               "commit": str, "cores": int, "command": str}
 ESTIMATE_KEYS = {"step": str, "part": str, "core_seconds": (int, float), "parallelism": (int, float),
                  "basis": str}
 
@@ -31,7 +33,7 @@ RULE_LINE = re.compile(r"^([A-Za-z0-9_.-]+)\s*:(?!=)\s*(.*)$")
 JOBS_OPTION = re.compile(r"--jobs\s+(\d+)")
 
 
-class BudgetError(Exception):
+class BudgetError(ReportError):
     pass
 
 
@@ -108,51 +110,6 @@ def makefile_steps(path, target=TARGET):
     if duplicates:
         raise BudgetError(f"{path} times more than one step as {', '.join(duplicates)}")
     return steps
-
-
-def check_fields(entry, keys, where):
-    for key, kind in keys.items():
-        if key not in entry:
-            raise BudgetError(f"{where} has no {key}")
-        value = entry[key]
-        if isinstance(value, bool) or not isinstance(value, kind):
-            raise BudgetError(f"{where} has {key} = {value!r}, not a {getattr(kind, '__name__', 'number')}")
-        if kind != str and kind != int and value < 0:
-            raise BudgetError(f"{where} has a negative {key}")
-
-
-def read_records(path):
-    """Step records of one run, keyed by step name in run order."""
-    path = Path(path)
-    if not path.is_file():
-        raise BudgetError(f"{path} is missing; run make test first")
-    records = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        where = f"{path} line {number}"
-        if not line.strip():
-            raise BudgetError(f"{where} is empty")
-        try:
-            record = json.loads(line)
-        except json.JSONDecodeError as error:
-            raise BudgetError(f"{where} is not JSON: {error}") from error
-        if not isinstance(record, dict):
-            raise BudgetError(f"{where} is not a step record")
-        check_fields(record, RECORD_KEYS, where)
-        if record["step"] in records:
-            raise BudgetError(f"{where} records step {record['step']} a second time")
-        records[record["step"]] = record
-    if not records:
-        raise BudgetError(f"{path} holds no step record")
-
-    # Require one run of one commit
-    for key in ("commit", "cores"):
-        values = sorted({str(record[key]) for record in records.values()})
-        if len(values) > 1:
-            raise BudgetError(f"{path} mixes runs: {key} is {' and '.join(values)}")
-    failed = [f"{name} (exit status {record['status']})" for name, record in records.items() if record["status"]]
-    if failed:
-        raise BudgetError(f"{path} records failed steps: {', '.join(failed)}; the budget needs a passing run")
-    return records
 
 
 def read_estimates(path):
@@ -425,7 +382,7 @@ def main(arguments=None):
         estimates, estimates_note = read_estimates(options.estimates)
         result = budget(records, steps, estimates)
         check = cross_check(records, options.run)
-    except (BudgetError, json.JSONDecodeError) as error:
+    except (ReportError, json.JSONDecodeError) as error:
         print(f"report_ci_budget: error: {error}", file=sys.stderr)
         return 1
 

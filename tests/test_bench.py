@@ -315,19 +315,21 @@ def test_options_change_only_their_lines(kit):
     base = load_config(ROOT / "configs" / "tt.toml")
     grid = cell_grid(kit, "clkinv_8", "Y", base)
     shipped = decks.arc_deck(arc, cell, kit, header, grid, options_of(base))
-    print("decks: the tt run renders the option line and the step rule it always had")
+    print("decks: the tt run renders the truncation control and the step rule of the tt decks")
     assert decks.arc_deck(arc, cell, kit, header, grid, "") == shipped
-    assert ".option seed=1 \n" in shipped and "let tmax = $slew / 50\n" in shipped
+    line = ".option seed=1 trtol=0.1 chgtol=1e-16 \n"
+    assert line in shipped and "let tmax = $slew / 50\n" in shipped
     assert "if tmax < 1e-12" in shipped and "if tmax > 1e-11" in shipped
-    for name, old, new in (("reltol", ".option seed=1 \n", ".option seed=1 reltol=0.0001\n"),
-                           ("gear", ".option seed=1 \n", ".option seed=1 method=gear\n")):
+    for name, new in (("reltol", line.replace(" \n", " reltol=0.0001\n")),
+                      ("gear", line.replace(" \n", " method=gear\n"))):
         text = decks.arc_deck(arc, cell, kit, header, grid, options_of(load_config(ROOT / "configs" / f"{name}.toml")))
         print(f"decks: {name} changes the option line alone")
-        assert text == shipped.replace(old, new)
+        assert text == shipped.replace(line, new)
     text = decks.arc_deck(arc, cell, kit, header, grid, options_of(load_config(ROOT / "configs" / "maxstep.toml")))
-    print("decks: maxstep halves the time step rule alone")
+    print("decks: maxstep halves the step bounds and quarters trtol, whose step grows with its square root")
     assert text == (shipped.replace("$slew / 50\n", "$slew / 100\n").replace("< 1e-12", "< 5e-13")
-                    .replace("= 1e-12", "= 5e-13").replace("> 1e-11", "> 5e-12").replace("= 1e-11", "= 5e-12"))
+                    .replace("= 1e-12", "= 5e-13").replace("> 1e-11", "> 5e-12").replace("= 1e-11", "= 5e-12")
+                    .replace("trtol=0.1 ", "trtol=0.025 "))
 
 
 def test_sample_grid_is_three_by_three(kit):

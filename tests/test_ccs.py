@@ -43,7 +43,7 @@ LOW = 0.3e-3
 # is 0.65 mA, so 40 steps deliver 260 fC and 60 steps 390 fC.
 STAIR_40_CAPACITANCE = 144e-15
 STAIR_60_CAPACITANCE = 216e-15
-LARGE_LIMIT = 100
+LARGE_LIMIT = 200
 
 # relative agreement of floating-point hand calculations
 EXACT = 1e-9
@@ -125,9 +125,12 @@ def check_reduced(label, times, currents, knots, capacitance, full_charge, full_
           f"(bound {CHARGE_BOUND * 100:g}%)", flush=True)
     assert charge_error <= CHARGE_BOUND, f"{label}: charge off by {charge_error * 100:.3f}%"
 
+    # The 50% crossing is held to its time from the reference, the 20 and 80% crossings to their span from it
+    middle = full_crossings[1]
     for level, full_time in zip(LEVELS, full_crossings):
         reduced_time = linear_crossing(knot_times, knot_currents, level * capacitance * VDD)
-        bound = max(CROSSING_BOUND * abs(full_time - reference), CROSSING_FLOOR)
+        origin = reference if level == 0.5 else middle
+        bound = max(CROSSING_BOUND * abs(full_time - origin), CROSSING_FLOOR)
         print(f"  {label}: {level:.0%} crossing at {full_time * 1e12:.3f} ps, reduced off by "
               f"{(reduced_time - full_time) * 1e12:+.4f} ps (bound {bound * 1e12:.4f} ps)", flush=True)
         assert abs(reduced_time - full_time) <= bound, f"{label}: {level:.0%} crossing out of bound"
@@ -214,11 +217,19 @@ def test_bounds_of_a_reduced_vector():
         times = [relative[1][0], relative[1][1] + shift, relative[1][2]]
         assert ccs.within(relative, (1.0, times), 0.0) is expected, f"50% crossing moved {shift:g} s"
 
+    # 0.5% of the 100 ps between the 50 and the 80% crossing is 0.5 ps, on both sides of the edge
+    for position in (0, 2):
+        for shift, expected in ((0.49e-12, True), (0.51e-12, False), (-0.49e-12, True), (-0.51e-12, False)):
+            times = list(relative[1])
+            times[position] += shift
+            assert ccs.within(relative, (1.0, times), 0.0) is expected, f"crossing {position} moved {shift:g} s"
+
     # the 0.3 ps floor holds where 0.5% of the time is less
     for shift, expected in ((0.29e-12, True), (0.31e-12, False), (-0.29e-12, True), (-0.31e-12, False)):
         times = [floor[1][0] + shift, floor[1][1], floor[1][2]]
         assert ccs.within(floor, (1.0, times), 0.0) is expected, f"20% crossing moved {shift:g} s"
-    print("  0.5% charge, 0.5% of the time from the reference and the 0.3 ps floor hold", flush=True)
+    print("  0.5% charge, 0.5% of the delay for the 50% crossing, 0.5% of its span from the 50% crossing for the "
+          "20 and 80% crossings, and the 0.3 ps floor hold", flush=True)
 
 
 def test_crossings_of_a_constant_current():

@@ -2,7 +2,7 @@
 ${models}
 .include "${netlist}"
 .temp ${temperature}
-.option seed=${seed} ${options}
+.option seed=${seed} ${truncation} ${options}
 
 * supplies and wells
 ${supplies}

@@ -62,7 +62,7 @@ A run configuration in `configs/` names the corner, the cells, the points added 
 | `name` | the folder name of the written library (default: the corner) |
 | `[kit]` | the kit, as a table of the kit keys below |
 | `[grid.CELL]` | `extra_slews` (ns) and `extra_loads` (pF) added to the kit's index points of the cell |
-| `[options]` | ngspice options: `reltol`, `method` (`trap` or `gear`) and `max_step_scale`, which multiplies every deck's maximum time step (default 1). A run without options renders the decks it always did |
+| `[options]` | ngspice options: `reltol`, `method` (`trap` or `gear`) and `max_step_scale`, which multiplies every deck's bounds on the time step and trtol by its square, so that every step the solver takes shrinks by that factor (default 1) |
 | `templates` | the folder of deck templates, from the configuration's folder (default: the package's `emrix/decks/`) |
 | `grid_size` | thin each axis of the kit's index to this many points, the first, the last and evenly spaced ones between, with no points added |
 | `ccs_left_out` | timing groups written without output_current vectors |
@@ -220,9 +220,13 @@ The ss library stays out of the signoff configurations. With the kit's ngspice i
 
 `python3 scripts/report_twins.py` writes `reports/twins_tt.md` from the full hdll and hd runs at tt. It sets every hdll table beside the same table of its hd twin, with the difference in percent, and gives max_capacitance and max_transition of every pin. It compares at equal input edges, since the hdll index is the 20 to 80% time over 0.75. At each point of an hdll table it reads the hd table at the same 20 to 80% time and load, by bilinear interpolation, and it gives slews and max_transition as 20 to 80% times. `tests/test_report_twins.py` checks the clkinv_8 cell_fall figure at the reference point by hand from the two samples in `samples/`. `python3 scripts/report_twins.py --sample` cuts the header and clkinv_8 of the hdll library into `samples/emrix_hdll_clkinv_8_tt.lib`.
 
+## Time steps
+
+Every deck that times or samples an output converges in time, so that a table moves when the cell or its models move and not when the solver's step does. A deck bounds its largest time step by the input ramp, at most the slew over 50 and 10 ps, and ngspice's truncation-error control shortens the step where the output moves, with `trtol=0.1` and `chgtol=1e-16` on the `.option` line of every template. At its default of 10 fC, chgtol exceeds the whole charge of a femtofarad node, and trtol alone then shortens no step. `python3 -m emrix report convergence` runs chosen points again at half and at a quarter of every step and writes `reports/convergence.md`, and the maxstep bench below halves every step of the six cells.
+
 ## CCS driver tables
 
-Every timing group except three_state_disable carries output_current_rise and output_current_fall, one `vector` for each slew and load point of its grid. A vector is the current into the load, kept from the first sample above 1% of its peak (or from the output's return to its starting rail, if the input pushed it past the rail first) until the output has settled within 1% of the rail. EMRIX reduces it to the fewest time points, at most 40, for which the charge and the 20%, 50% and 80% crossings of the rebuilt output voltage each stay within 0.5% or 0.3 ps of the full waveform. The reference_time of a vector is the time at which the input crosses its delay threshold. For ebufn_2 Z the current is scaled by (deck load + C_Z) / deck load, so that the vector delivers the charge of its whole index.
+Every timing group except three_state_disable carries output_current_rise and output_current_fall, one `vector` for each slew and load point of its grid. A vector is the current into the load, kept from the first sample above 1% of its peak (or from the output's return to its starting rail, if the input pushed it past the rail first) until the output has settled within 1% of the rail. EMRIX reduces it to the fewest time points, at most 40, for which the charge and the 20%, 50% and 80% crossings of the rebuilt output voltage each stay within 0.5% or 0.3 ps of the full waveform. The 50% crossing is held to 0.5% of its time after reference_time, which is the vector's delay, and the 20% and 80% crossings to 0.5% of their distance from the 50% crossing, which is the vector's slew. Held to their time after reference_time instead, a crossing half a nanosecond after a slow input could move 2.5 ps and the 20 to 80% time 5 ps, more than a change of the solver's step moved the waveform itself. The reference_time of a vector is the time at which the input crosses its delay threshold. For ebufn_2 Z the current is scaled by (deck load + C_Z) / deck load, so that the vector delivers the charge of its whole index.
 
 `python3 -m emrix playback --corner tt` proves the vectors of the written library in two ways.
 
