@@ -68,7 +68,8 @@ def test_worst_points_take_largest_drift_in_either_order(tmp_path):
     lines = ["inv Y from A combinational negative_unate,cell_rise,delay,0.1,0.01,1,1,-4.5,0",
              "inv Y from A combinational negative_unate,rise_transition,slew,0.1,0.01,1,1,3.0,0",
              "inv Y from A combinational negative_unate,cell_fall,delay,1,0.1,1,1,2.0,0",
-             "inv A,capacitance,capacitance,,,1,1,9.0,0"]
+             "inv A,capacitance,capacitance,,,1,1,9.0,0",
+             "inv A,receiver_capacitance2_rise,receiver_capacitance2,0.1,,1,1,8.0,0"]
     for order in (lines, lines[::-1]):
         points = read_bench_points(bench_csv(tmp_path, order))
         chosen = worst_points(points, GROUPS, count=2)

@@ -61,7 +61,8 @@ def read_bench_points(path):
         raise ReportError(f"{shown(path)}: no compared point")
     points = []
     for number, row in enumerate(rows, start=2):
-        if row["kind"] not in BENCH_KINDS:
+        # Leave out the pin tables, which have no load
+        if row["kind"] not in BENCH_KINDS or not row["load"].strip():
             continue
         try:
             points.append((row["row"], row["table"], float(row["slew"]), float(row["load"]), float(row["pct"])))
