@@ -2,6 +2,7 @@
 
 import csv
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -131,7 +132,7 @@ def point_values(arc, result, slew, load, header):
             except CcsError as error:
                 raise ReportError(f"{arc.label} {input_edge} at {slew:g} ns, {load:g} pF: {error}") from error
             entry["current_delay"], entry["current_slew"] = delay * 1e12, span * 1e12
-        values[input_edge] = entry
+        values[input_edge] = {quantity: entry[quantity] for quantity in QUANTITIES if quantity in entry}
     return values
 
 
@@ -214,7 +215,9 @@ def run_text(records):
     first = next(iter(records.values()))
     changed = max(record.get("changed_files", 0) for record in records.values())
     state = f" with {changed} tracked files changed" if changed else ""
-    return f"commit {first['commit'][:7]}{state} on {first['cores']} cores"
+    jobs = sorted({match for record in records.values() for match in re.findall(r"--jobs\s+(\d+)", record["command"])})
+    workers = f", --jobs {' and '.join(jobs)}" if jobs else ""
+    return f"commit {first['commit'][:7]}{state} on {first['cores']} cores{workers}"
 
 
 QUANTITY_NAMES = {
@@ -224,7 +227,7 @@ QUANTITY_NAMES = {
 
 
 def render(command, commit, config_path, bench_path, frame, totals, costs, before_path, after_path, before,
-           after, core_seconds):
+           after, core_seconds, note=""):
     def figure(value, digits=4):
         return "" if value is None or (isinstance(value, float) and math.isnan(value)) else f"{value:.{digits}g}"
 
@@ -285,7 +288,7 @@ def render(command, commit, config_path, bench_path, frame, totals, costs, befor
         f"The runs above took {core_seconds:.0f} core-seconds of ngspice. The table gives the core-seconds of each "
         f"step of `make test` before the rule, from `{shown(before_path)}` ({run_text(before)}), and with it, from "
         f"`{shown(after_path)}` ({run_text(after)}). The characterisation step is the tt run of the six cells, and "
-        "the other characterisation steps are the CI samples.",
+        "the other characterisation steps are the CI samples." + (f" {note}" if note else ""),
         "",
     ]
     shown_costs = costs.assign(before=[figure(value, 5) for value in costs.before],
@@ -304,6 +307,7 @@ def add_arguments(parser):
                         help="step records of make test before the rule")
     parser.add_argument("--after", default="build/ci_steps.jsonl", help="step records of make test with the rule")
     parser.add_argument("--output", default="reports/convergence.md")
+    parser.add_argument("--note", default="", help="a sentence on the two runs, such as how the machine was shared")
 
 
 def write(arguments, command):
@@ -338,7 +342,7 @@ def write(arguments, command):
     core_seconds = child_seconds() - started
     totals = summary(frame)
     text = render(command, commit, arguments.config, arguments.bench, frame, totals, cost(before, after),
-                  arguments.before, arguments.after, before, after, core_seconds)
+                  arguments.before, arguments.after, before, after, core_seconds, arguments.note)
     output = Path(arguments.output)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)
