@@ -227,7 +227,7 @@ QUANTITY_NAMES = {
 
 
 def render(command, commit, config_path, bench_path, frame, totals, costs, before_path, after_path, before,
-           after, core_seconds, note=""):
+           after, core_seconds, simulated, cached, note=""):
     def figure(value, digits=4):
         return "" if value is None or (isinstance(value, float) and math.isnan(value)) else f"{value:.{digits}g}"
 
@@ -285,7 +285,8 @@ def render(command, commit, config_path, bench_path, frame, totals, costs, befor
     lines += [
         "## Cost",
         "",
-        f"The runs above took {core_seconds:.0f} core-seconds of ngspice. The table gives the core-seconds of each "
+        f"Of the {simulated + cached} decks above, {simulated} ran in {core_seconds:.0f} core-seconds of ngspice "
+        f"and {cached} came from the cache of earlier runs of the same decks. The table gives the core-seconds of each "
         f"step of `make test` before the rule, from `{shown(before_path)}` ({run_text(before)}), and with it, from "
         f"`{shown(after_path)}` ({run_text(after)}). The characterisation step is the tt run of the six cells, and "
         "the other characterisation steps are the CI samples." + (f" {note}" if note else ""),
@@ -338,11 +339,12 @@ def write(arguments, command):
 
     points = worst_points(read_bench_points(arguments.bench), groups) + middle_points(cells)
     started = child_seconds()
-    frame, _ = measure_points(config, points, build=arguments.build, jobs=arguments.jobs)
+    frame, runner = measure_points(config, points, build=arguments.build, jobs=arguments.jobs)
     core_seconds = child_seconds() - started
     totals = summary(frame)
     text = render(command, commit, arguments.config, arguments.bench, frame, totals, cost(before, after),
-                  arguments.before, arguments.after, before, after, core_seconds, arguments.note)
+                  arguments.before, arguments.after, before, after, core_seconds, runner.misses, runner.hits,
+                  arguments.note)
     output = Path(arguments.output)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)
