@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding of EMRIX design review, first round (sections Ordinary operation, Limits, errors and mode changes, and Budgets) the three cases of the second review, R2-1 to R2-3, the cases R3-1, R3-3, R3-4 and R3-6 of the review of the hdll twins and the second kit with R3-2 at the second kit, and the findings of the review of the first landing from F1 on. For each finding you find the test or run that covers it, or the row of ``signoff/pending`` that holds it while the part is not built yet. A test is named by its file and function, and a row by its key.
+This table holds every finding of EMRIX design review, first round (sections Ordinary operation, Limits, errors and mode changes, and Budgets) the three cases of the second review, R2-1 to R2-3, the cases R3-1, R3-3, R3-4 and R3-6 of the review of the hdll twins and the second kit with R3-2 at the second kit, the findings of the review of the first landing from F1 on, and those of the review of the second landing whose parts are built, R4-4 so far. For each finding you find the test or run that covers it, or the row of ``signoff/pending`` that holds it while the part is not built yet. A test is named by its file and function, and a row by its key.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,6 @@ This table holds every finding of EMRIX design review, first round (sections Ord
    * - R3-2 (sg13g2)
      - A three-state output's vectors that hold only the deck load's current fall short of the charge of their index. At the smallest point of sg13g2_ebufn_2 Z, a deck load of 1 fF beside a C_Z of about 5.5 fF, they would deliver 85% less than the index needs.
      - ``model.add_vectors`` scales the current of every pin with its own capacitance by (deck load + C_Z) / deck load in this kit as in sky130, and the kit reader takes the bare load grid of sg13g2_ebufn_2 Z from min_capacitance, since the kit writes even its internal_power index as load plus pin capacitance. Covered by ``tests/test_ihp_library.py::test_ebufn_2_smallest_load_delivers_the_whole_index``, which checks the charge of both vectors at the smallest index (6.48 fF) against the index times VDD and plays them as they stand into that index against a direct run at 1 fF, by ``tests/test_ihp.py::test_three_state_grid_is_bare``, and by the charge check and playback of ``python3 -m emrix playback`` in ``make ihp``. The figures of the full typ run stand in ``reports/sg13g2_typ.md``.
+   * - R4-4
+     - The decks bounded the time step by the input alone, slew/50 and at most 10 ps, so an output edge of 30 ps after a 1.5 ns input got about three steps. Halving every step moved ten output_current vectors of fa_2 SUM by 5.0% to 9.95% of their 20 to 80% time, NLDM slew by up to 4.35% and delay by 1.55%. ngspice's trtol did not help alone: at its default of 10 fC, chgtol exceeds the whole charge of a femtofarad node, and trtol=1 gave the same 271 time points as the default at fa_2 SUM from B, slew 1.5 ns and 1.44 fF. A fixed step of 1/50 of the output edge over the whole window would take at least 4,170 time points there.
+     - Every template that times or samples an output (arc, enable, disable, receiver, three-state capacitance and chain) sets ``trtol=0.1`` and ``chgtol=1e-16`` on its ``.option`` line, and keeps the step bounded by the input ramp and by 10 ps. ``max_step_scale`` halves the bounds and quarters trtol, since the step that the trapezoidal rule's error allows grows with the square root of trtol. trtol 0.3 and 0.1 cost the same within 2% (767 and 782 core-seconds of ngspice for the tt run, side by side), so 0.1 was taken, which lies further under the bound. Once the decks converged, the vectors still moved by up to 6.2% of their 20 to 80% time while the full waveforms moved 0.6%, because a crossing held to 0.5% of its time after the input could move 2.5 ps at a slow input. The 20 and 80% crossings are now held to 0.5% of their span from the 50% crossing, covered by ``tests/test_ccs.py::test_bounds_of_a_reduced_vector``. The maxstep bench of the six cells, ``reports/bench_maxstep.md`` at commit d8b523b, passes with delay within 0.25%, slew 0.63%, output_current 1.66% and the receiver tables 0.72%, and ``make bench`` runs its CI sample. ``reports/convergence.md``, from ``python3 -m emrix report convergence`` at the ten worst points of that bench and the middle of each cell's grid, gives at most 1.66% at half and 1.53% at a quarter of the step, and the core-seconds of ``make test`` before and after: 913 and 962 for the tt run, side by side. The templates, the step scale and the vector timing are covered by ``tests/test_convergence.py``.

@@ -478,16 +478,16 @@ A candidate at the baseline's corner must stay within 5% or 2 ps of the baseline
 | `configs/tt.toml` | the baseline, the six cells at tt |
 | `configs/reltol.toml` | reltol 1e-4 |
 | `configs/gear.toml` | the gear integration method |
-| `configs/maxstep.toml` | every maximum time step halved |
+| `configs/maxstep.toml` | every time step halved, the bounds on the step and the step that trtol allows |
 | `configs/ss_bench.toml`, `configs/ff.toml` | the ss and ff corners, each on the grid of its own shipped tables |
 
-The committed reports of the six cells came from `python3 -m emrix bench configs/tt.toml CANDIDATE --jobs 2 --out reports` at commit d5ca338, with `--name ss` for the ss candidate. Every deck came from the cache of earlier runs of the same decks. The reltol candidate's 56 decks took 883 core-seconds of ngspice when they were simulated, and the maxstep candidate's 1,154.
+The committed reports of the six cells came from `python3 -m emrix bench configs/tt.toml CANDIDATE` at commit d8b523b in a clean clone, with `--name ss` for the ss candidate. The baseline's 56 decks came from the cache of the `make test` run of commit 8efebe0 in the same clone, whose decks are the same. The maxstep candidate's 56 decks took 1,460 core-seconds of ngspice and the reltol candidate's 1,096.
 
 | Report | Candidate | Result |
 |---|---|---|
-| `reports/bench_reltol.md` | reltol 1e-4 | within the bound: delay moves at most 0.01%, slew 0.16% and output_current 3.13% |
-| `reports/bench_maxstep.md` | every maximum time step halved | fails: ten output_current vectors of fa_2 SUM after slow inputs move their 20 to 80% time by 5.0% to 9.95%, while delay moves at most 1.55% and slew 4.35%. The row `release2:bench:maxstep` of `signoff/pending` holds it |
-| `reports/bench_ss.md` | ss | every timing group slower, with a median drift of +45.7% on delay and +38.7% on slew, -3.8% on receiver_capacitance1 and -5.3% on receiver_capacitance2. Every limit moves to the ss index |
+| `reports/bench_reltol.md` | reltol 1e-4 | within the bound: delay moves at most 0.39%, slew 0.68%, output_current 1.35% and the receiver tables 0.58% |
+| `reports/bench_maxstep.md` | every time step halved | within the bound: delay moves at most 0.25%, slew 0.63%, output_current 1.66% and the receiver tables 0.72% |
+| `reports/bench_ss.md` | ss | every timing group slower, with a median drift of +46.2% on delay and +39.0% on slew, -3.8% on receiver_capacitance1 and -5.3% on receiver_capacitance2. Every limit moves to the ss index |
 
 `configs/ss_bench.toml` runs ss on the grid of `configs/ss.toml` and writes six timing groups without output_current vectors, which `signoff/pending` lists under `release2:bench:ss`.
 
@@ -495,18 +495,19 @@ To compare a model file, copy the kit tree, edit the copy and give the candidate
 
 ### CI sample and cache proof
 
-`make bench`, which `make test` runs after pytest, benches clkinv_8 and ebufn_2 on the kit's first, middle and last index points at tt (`configs/bench_sample.toml`). That grid differs from the main run's, so its baseline runs afresh and is counted.
+`make bench`, which `make test` runs before the tt signoff, benches clkinv_8 and ebufn_2 on the kit's first, middle and last index points at tt (`configs/bench_sample.toml`). That grid differs from the main run's, so its baseline runs afresh and is counted.
 
 | Step | Candidate or check |
 |---|---|
 | `emrix bench configs/bench_sample.toml configs/reltol_sample.toml` | reltol 1e-4, judged against the bound |
+| `emrix bench configs/bench_sample.toml configs/maxstep_sample.toml` | every time step halved, judged against the bound |
 | `emrix bench configs/bench_sample.toml configs/ss_bench_sample.toml` | the ss corner on the first, middle and last points of the kit's ss index, interpolated at the tt points and judged by its direction |
 | `emrix bench configs/shipped_sample.toml configs/bench_sample.toml --name templates` | the templates in `emrix/decks/` against the copy that `make bench` keeps in `build/bench/shipped_decks/` |
 | `emrix cache-proof configs/bench_sample.toml` | the cache key on a copy of the kit |
 
 The cache proof copies every file that a section of the model library reads, with the netlist, the LEF and the tt header, into a temporary folder with the kit's layout, since the corner files include libs.ref/sky130_fd_pr by relative paths. It characterises the sample from the copy with a cache of its own and counts hits and misses by asking the cache for each deck's key. Run twice with no change, the second run must hit on every deck. After one comment byte changes in a file that only the tt section reads, every deck must miss. After one byte changes in a file that only the ss section reads, every deck must hit. It writes `build/bench/cache_proof.md`.
 
-From an empty build folder at commit 464b3a3, with `--jobs 1`, these four steps took 231 core-seconds of ngspice on this machine, 85 for the reltol step with its baseline, 59 for the ss step, none for the templates step, whose decks all come from the cache, and 87 for the cache proof, and about 20 core-seconds of Python besides. The committed `reports/cache_proof.md` gives the counts of one proof run.
+In the `make test` run of commit 8efebe0 in a clean clone, with four ngspice workers, these five steps took 311 core-seconds: 97 for the reltol step with the baseline it runs first, 56 for the maxstep step and 56 for the ss step, which read the baseline from the cache, 5 for the templates step, whose decks all come from the cache, and 97 for the cache proof. The committed `reports/cache_proof.md` gives the counts of one proof run.
 
 The template fault `template_thresholds` in `signoff/emrix.toml` applies `tests/faults/template_thresholds.patch`, which moves the receiver windows of `arc.sp` to 30% and 70% of the supply, and runs the templates step. The bench must report receiver_capacitance1 and receiver_capacitance2 beyond the bound while delay and slew stay within it. `tests/test_bench.py` applies the same patch to a copy of the templates.
 
