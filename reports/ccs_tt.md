@@ -15,16 +15,16 @@ python3 scripts/report_ccs.py
 
 | Item | Value |
 |---|---|
-| Commit | `558d833` |
+| Commit | `7f78452` |
 | ngspice | ngspice-45 |
 | Cells | clkinv_8, nor3b_4, a221oi_1, mux2i_1, fa_2, ebufn_2 |
 | Library | `build/lib/sky130_fd_sc_hd/tt/emrix_sky130_fd_sc_hd__tt_025C_1v80.lib` |
 | Points played back | 408 |
 | Vectors checked for charge | 7698 |
-| Largest knot count | 28 (from build/lib/sky130_fd_sc_hd/tt/run.json) |
+| Largest knot count | 29 (from build/lib/sky130_fd_sc_hd/tt/run.json) |
 | Playback decks simulated | 104 |
 | Playback decks from the cache | 0 |
-| Playback core-seconds | 343.2 |
+| Playback core-seconds | 419.5 |
 
 Core-seconds are the processor time of the ngspice processes that the playback ran, so decks taken from the cache add none.
 
@@ -36,16 +36,16 @@ The table gathers the rows of each arc class and output edge. Beside each worst 
 
 | Arc class | Output edge | Points | Delay worst | Difference (ps) | Bound | Delay median | Slew worst | Difference (ps) | Bound | Slew median |
 |---|---|---|---|---|---|---|---|---|---|---|
-| combinational | fall | 144 | 15.80 % | 0.804 | 2 ps | 1.16 % | 5.47 % | 0.41 | 2 ps | 0.63 % |
-| combinational | rise | 144 | 1.65 % | 11 | 5% | 0.25 % | 3.72 % | 1.21 | 2 ps | 0.50 % |
-| non-unate | fall | 56 | 2.37 % | 3.63 | 5% | 0.31 % | 2.59 % | 1.21 | 5% | 1.42 % |
-| non-unate | rise | 56 | 1.22 % | 5.63 | 5% | 0.16 % | 5.38 % | 1.67 | 2 ps | 0.69 % |
-| three_state_enable | fall | 4 | 0.53 % | 2.17 | 5% | 0.20 % | 1.81 % | 1.46 | 5% | 1.58 % |
-| three_state_enable | rise | 4 | 0.84 % | 2.02 | 5% | 0.42 % | 2.39 % | 21.2 | 5% | 0.76 % |
+| combinational | fall | 144 | 20.47 % | 1.04 | 2 ps | 1.37 % | 6.47 % | 0.483 | 2 ps | 0.60 % |
+| combinational | rise | 144 | 1.73 % | 8.83 | 5% | 0.13 % | 2.09 % | 21 | 5% | 0.26 % |
+| non-unate | fall | 56 | 2.52 % | 3.86 | 5% | 0.37 % | 1.29 % | 1.06 | 5% | 0.69 % |
+| non-unate | rise | 56 | 1.10 % | 5.09 | 5% | 0.12 % | 1.72 % | 2.26 | 5% | 0.17 % |
+| three_state_enable | fall | 4 | 0.65 % | 2.63 | 5% | 0.33 % | 0.67 % | 1.07 | 5% | 0.48 % |
+| three_state_enable | rise | 4 | 0.99 % | 2.38 | 5% | 0.36 % | 1.81 % | 16 | 5% | 0.57 % |
 
 ## Charge
 
-The charge of each vector is compared with its load index times VDD. A vector misses when the two differ by more than 5 %. The worst of the 7698 vectors is sky130_fd_sc_hd__ebufn_2 Z TE_B three_state_enable !A output_current_fall at slew 1 ns and load 0.003581 pF, with an error of -2.93 %.
+The charge of each vector is compared with its load index times VDD. A vector misses when the two differ by more than 5 %. The worst of the 7698 vectors is sky130_fd_sc_hd__mux2i_1 Y A0 combinational A1&!S output_current_fall at slew 1 ns and load 0.0005 pF, with an error of -1.45 %.
 
 ## Missed points
 

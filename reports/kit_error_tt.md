@@ -15,12 +15,12 @@ python3 scripts/report_kit_error.py
 
 | Item | Value |
 |---|---|
-| Commit of the characterisation | `558d833` |
+| Commit of the characterisation | `7f78452` |
 | Library | `build/lib/sky130_fd_sc_hd/tt/emrix_sky130_fd_sc_hd__tt_025C_1v80.lib` |
 | Cells | clkinv_8, nor3b_4, a221oi_1, mux2i_1, fa_2, ebufn_2 |
 | Signoff verdict | OPEN |
-| Median error of all delay and slew entries (kit_median_error_tt_plain_pct) | 19.372 % |
-| The same median recomputed from the csv | 19.372 % |
+| Median error of all delay and slew entries (kit_median_error_tt_plain_pct) | 19.462 % |
+| The same median recomputed from the csv | 19.462 % |
 
 ## Arc classes
 
@@ -50,11 +50,11 @@ The median and the worst are of the signed error. The median |error| is the figu
 | Class | Kind | Entries | Median | Median |error| | Worst | Worst entry |
 |---|---|---|---|---|---|---|
 | combinational rise | delay | 2890 | -19.3 % | 19.3 % | -76.4 % | sky130_fd_sc_hd__a221oi_1 C1-Y@!A1&!A2&!B1&!B2 cell_rise at index 0 0 |
-| combinational rise | slew | 2890 | -21.7 % | 21.7 % | -77.3 % | sky130_fd_sc_hd__a221oi_1 C1-Y@!A1&!A2&!B1&!B2 rise_transition at index 1 0 |
+| combinational rise | slew | 2890 | -21.8 % | 21.8 % | -77.3 % | sky130_fd_sc_hd__a221oi_1 C1-Y@!A1&!A2&!B1&!B2 rise_transition at index 1 0 |
 | combinational fall | delay | 2890 | -20.5 % | 20.5 % | -247.6 % | sky130_fd_sc_hd__clkinv_8 A-Y cell_fall at index 8 0 |
-| combinational fall | slew | 2890 | -17.8 % | 17.8 % | -73.3 % | sky130_fd_sc_hd__a221oi_1 C1-Y@!A1&!A2&!B1&!B2 fall_transition at index 0 0 |
-| non-unate | delay | 1792 | -20.3 % | 20.3 % | -54.9 % | sky130_fd_sc_hd__mux2i_1 S-Y@A0&!A1 cell_rise at index 9 0 |
-| non-unate | slew | 1792 | -15.5 % | 15.5 % | -54.3 % | sky130_fd_sc_hd__fa_2 CIN-SUM@A&B fall_transition at index 3 0 |
+| combinational fall | slew | 2890 | -17.9 % | 17.9 % | -73.4 % | sky130_fd_sc_hd__a221oi_1 C1-Y@!A1&!A2&!B1&!B2 fall_transition at index 0 0 |
+| non-unate | delay | 1792 | -20.3 % | 20.3 % | -54.8 % | sky130_fd_sc_hd__mux2i_1 S-Y@A0&!A1 cell_rise at index 9 0 |
+| non-unate | slew | 1792 | -15.6 % | 15.6 % | -54.4 % | sky130_fd_sc_hd__fa_2 CIN-SUM@A&B fall_transition at index 3 0 |
 | three-state | delay | 126 | -14.1 % | 14.1 % | -41.9 % | sky130_fd_sc_hd__ebufn_2 TE_B-Z@A cell_rise at index 0 0 |
 | three-state | slew | 126 | -13.8 % | 13.8 % | -44.1 % | sky130_fd_sc_hd__ebufn_2 TE_B-Z@A rise_transition at index 1 0 |
 

@@ -15,14 +15,14 @@ python3 scripts/report_tt.py
 
 | Item | Value |
 |---|---|
-| Commit | `558d833` |
+| Commit | `7f78452` |
 | ngspice | ngspice-45 |
 | Cells | clkinv_8, nor3b_4, a221oi_1, mux2i_1, fa_2, ebufn_2 |
 | Library | `build/lib/sky130_fd_sc_hd/tt/emrix_sky130_fd_sc_hd__tt_025C_1v80.lib` |
 
 | Decks | Simulated | From the cache | Points | Core-seconds | Wall seconds |
 |---|---|---|---|---|---|
-| 56 | 56 | 0 | 7828 | 709.4 | 111.7 on 8 jobs |
+| 56 | 56 | 0 | 7828 | 895.7 | 149.0 on 8 jobs |
 
 A point is one transient at one slew, load and input edge. Core-seconds are the processor time of the ngspice processes that ran, so decks taken from the cache add none.
 
@@ -33,12 +33,12 @@ Each entry is |own - kit| / kit of one table entry, as signoff's reference check
 | Cell | Delay entries | Delay median | Slew entries | Slew median |
 |---|---|---|---|---|
 | sky130_fd_sc_hd__clkinv_8 | 180 | 15.0 % | 180 | 18.3 % |
-| sky130_fd_sc_hd__nor3b_4 | 378 | 18.6 % | 378 | 21.6 % |
+| sky130_fd_sc_hd__nor3b_4 | 378 | 18.6 % | 378 | 21.8 % |
 | sky130_fd_sc_hd__a221oi_1 | 3780 | 22.1 % | 3780 | 23.5 % |
 | sky130_fd_sc_hd__mux2i_1 | 840 | 10.4 % | 840 | 7.7 % |
-| sky130_fd_sc_hd__fa_2 | 2268 | 20.9 % | 2268 | 16.4 % |
-| sky130_fd_sc_hd__ebufn_2 | 252 | 13.9 % | 252 | 14.8 % |
-| All cells | 7698 | 19.9 % | 7698 | 18.7 % |
+| sky130_fd_sc_hd__fa_2 | 2268 | 20.9 % | 2268 | 16.5 % |
+| sky130_fd_sc_hd__ebufn_2 | 252 | 13.9 % | 252 | 15.0 % |
+| All cells | 7698 | 19.9 % | 7698 | 18.9 % |
 
 ## Disable groups against the kit
 
@@ -51,16 +51,16 @@ The kit writes one disable group for both levels of A, so each written group sta
 | !A | cell_rise | 0.01 | 30.0 | 46.7 | -16.7 | 0.64 |
 | !A | cell_rise | 0.0230506 | 34.7 | 52.0 | -17.3 | 0.67 |
 | !A | cell_rise | 0.0531329 | 44.7 | 63.5 | -18.8 | 0.70 |
-| !A | cell_rise | 0.122474 | 56.4 | 83.5 | -27.1 | 0.68 |
-| !A | cell_rise | 0.282311 | 69.8 | 108.8 | -39.0 | 0.64 |
-| !A | cell_rise | 0.650743 | 77.3 | 137.0 | -59.7 | 0.56 |
-| !A | cell_rise | 1.5 | 55.1 | 158.7 | -103.6 | 0.35 |
+| !A | cell_rise | 0.122474 | 56.4 | 83.5 | -27.1 | 0.67 |
+| !A | cell_rise | 0.282311 | 69.4 | 108.8 | -39.5 | 0.64 |
+| !A | cell_rise | 0.650743 | 76.5 | 137.0 | -60.6 | 0.56 |
+| !A | cell_rise | 1.5 | 55.2 | 158.7 | -103.4 | 0.35 |
 | A | cell_fall | 0.01 | 29.2 | 37.7 | -8.5 | 0.78 |
-| A | cell_fall | 0.0230506 | 26.4 | 36.9 | -10.5 | 0.72 |
+| A | cell_fall | 0.0230506 | 26.4 | 36.9 | -10.4 | 0.72 |
 | A | cell_fall | 0.0531329 | 23.1 | 38.0 | -14.9 | 0.61 |
 | A | cell_fall | 0.122474 | 12.7 | 33.5 | -20.8 | 0.38 |
-| A | cell_fall | 0.282311 | -4.6 | 20.9 | -25.5 | -0.22 |
-| A | cell_fall | 0.650743 | -41.8 | -5.2 | -36.6 | 8.05 |
+| A | cell_fall | 0.282311 | -4.6 | 20.9 | -25.6 | -0.22 |
+| A | cell_fall | 0.650743 | -41.9 | -5.2 | -36.7 | 8.06 |
 | A | cell_fall | 1.5 | -127.5 | -67.0 | -60.5 | 1.90 |
 
 ## Signoff
@@ -68,11 +68,11 @@ The kit writes one disable group for both levels of A, so each written group sta
 | Item | Value |
 |---|---|
 | Verdict | OPEN |
-| Median error of all delay and slew entries (kit_median_error_tt_plain_pct) | 19.4 % |
+| Median error of all delay and slew entries (kit_median_error_tt_plain_pct) | 19.5 % |
 
 | Reference item | What signoff says |
 |---|---|
-| tt/plain | 19.372 % (at most 25), the median of 15396 entries; sky130_fd_sc_hd__a221oi_1 is furthest, at 22.8% |
+| tt/plain | 19.462 % (at most 25), the median of 15396 entries; sky130_fd_sc_hd__a221oi_1 is furthest, at 22.7% |
 
 | Check | Status |
 |---|---|
