@@ -17,7 +17,7 @@ HD := build/lib/sky130_fd_sc_hd
 HDLL := build/lib/sky130_fd_sc_hdll
 SG13G2 := build/lib/sg13g2_stdcell
 
-.PHONY: characterize test install library paths mapping step-records corners hdll hdll-corners ihp ihp-corners bench
+.PHONY: characterize test install library paths mapping step-records corners hdll hdll-corners ihp ihp-corners bench full
 
 # Install, then characterise the tt library into build/lib/sky130_fd_sc_hd/tt
 characterize: install library
@@ -65,6 +65,34 @@ define signoff_whole
 	$(STEP) signoff_$(1) signoff run signoff/$(1).toml | tee build/signoff_$(1).log
 	@tail -n 1 build/signoff_$(1).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "make: signoff of $(1) ended without PASS or OPEN"; exit 1; }
 endef
+
+# Run one signoff configuration whole that judges a corner left out of the others, whose
+# verdict stays FAIL while that corner misses the kit median
+define signoff_measured
+	$(STEP) signoff_$(1) signoff run signoff/$(1).toml > build/signoff_$(1).log || true
+	@tail -n 1 build/signoff_$(1).log
+endef
+
+# Every library at every corner on its full grid, proved and signed off, with the step
+# records that the corner reports read. make test runs samples of these instead
+full: step-records
+	$(call sample,tt,$(HD)/tt)
+	$(call sample,ss,$(HD)/ss)
+	$(call sample,ff,$(HD)/ff)
+	$(call sample,hdll_tt,$(HDLL)/tt)
+	$(call sample,hdll_ss,$(HDLL)/ss)
+	$(call sample,hdll_ff,$(HDLL)/ff)
+	$(call sample,ihp_typ,$(SG13G2)/typ)
+	$(call sample,ihp_slow,$(SG13G2)/slow)
+	$(call sample,ihp_fast,$(SG13G2)/fast)
+	$(call signoff_whole,emrix)
+	$(call signoff_whole,emrix_corners_full)
+	$(call signoff_whole,emrix_hdll_full)
+	$(call signoff_whole,emrix_hdll_corners_full)
+	$(call signoff_whole,emrix_ihp_full)
+	$(call signoff_whole,emrix_ihp_corners_full)
+	$(call signoff_measured,emrix_ss_full)
+	$(call signoff_measured,emrix_hdll_ss_full)
 
 # The hd ss and ff samples, signed off by signoff/emrix_corners.toml
 corners:

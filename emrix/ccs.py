@@ -1,8 +1,8 @@
 """CCS driver vectors"""
 
-from dataclasses import dataclass
-
+import math
 import re
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -159,74 +159,95 @@ def crossing_bounds(full_times, reference_time):
     return [max(CROSSING_BOUND * abs(span), CROSSING_FLOOR) for span in spans]
 
 
-def within(full, reduced, reference_time):
-    """Charge and the 20, 50 and 80% crossings within their bounds."""
+def worst_error(full, reduced, reference_time):
+    """The largest of the charge and crossing errors, each over its bound; every bound holds up to 1."""
     full_charge, full_times = full
     reduced_charge, reduced_times = reduced
-    if abs(reduced_charge - full_charge) > CHARGE_BOUND * abs(full_charge):
-        return False
-    bounds = crossing_bounds(full_times, reference_time)
-    return all(abs(reduced_time - full_time) <= bound
-               for full_time, reduced_time, bound in zip(full_times, reduced_times, bounds))
+    errors = [abs(reduced_charge - full_charge) / (CHARGE_BOUND * abs(full_charge))]
+    errors += [abs(reduced_time - full_time) / bound for full_time, reduced_time, bound
+               in zip(full_times, reduced_times, crossing_bounds(full_times, reference_time))]
+    return max(errors)
+
+
+def within(full, reduced, reference_time):
+    """Charge and the 20, 50 and 80% crossings within their bounds."""
+    return worst_error(full, reduced, reference_time) <= 1
+
+
+def moved(knots, position, error):
+    """The knots with one moved to the sample between its neighbours that leaves the least worst error."""
+    samples = range(knots[position - 1] + 1, knots[position + 1])
+    if len(samples) < 2:
+        return knots
+    best = min(samples, key=lambda sample: error(knots[:position] + [sample] + knots[position + 1:]))
+    return knots[:position] + [best] + knots[position + 1:]
+
+
+def thinned(knots, error, max_knots):
+    """Take knots out until max_knots are left; raise when no knot can go.
+
+    Each round takes out the knot that leaves the least worst error once the two
+    knots beside the gap have moved to their best samples, among those whose
+    removal keeps every bound.
+    """
+    while len(knots) > max_knots:
+        best = None
+        for position in range(1, len(knots) - 1):
+            trial = knots[:position] + knots[position + 1:]
+            for neighbour in (position - 1, position):
+                if 0 < neighbour < len(trial) - 1:
+                    trial = moved(trial, neighbour, error)
+            worst = error(trial)
+            if worst <= 1 and (best is None or worst < best[0]):
+                best = (worst, trial)
+        if best is None:
+            raise CcsError(f"the waveform needs more than {max_knots} points: it holds {len(knots)}, "
+                           "none of which can go")
+        knots = best[1]
+    return knots
 
 
 def select_knots(times, currents, capacitance, vdd, rising, reference_time, max_knots=MAX_KNOTS):
-    """Fewest samples, added greedily, that keep the charge and crossings within bounds.
+    """Fewest samples that keep the charge and crossings within bounds, at most max_knots.
 
     The reduced current is a line between knots, and the first and last samples are
     always knots. Each step splits the span between knots whose area between the
-    full and the reduced current is largest, at the sample it misses most. Knots
-    that the bounds can spare are then dropped. More than max_knots raises.
+    full and the reduced current is largest, at the sample it misses most, so that
+    the knots follow the current's shape. Knots that the bounds can spare are then
+    dropped. Where more than max_knots are left, knots are taken out one at a time
+    as thinned() does, and a waveform that still needs more raises.
     """
     times = np.asarray(times, dtype=float)
     currents = np.asarray(currents, dtype=float)
     full = (charge(times, currents), crossings(times, currents, capacitance, vdd, rising))
 
-    def holds(knots):
+    def error(knots):
         reduced_currents = np.interp(times, times[knots], currents[knots])
         try:
             reduced = (charge(times, reduced_currents),
                        crossings(times, reduced_currents, capacitance, vdd, rising))
         except CcsError:
-            return False
-        return within(full, reduced, reference_time)
+            return math.inf
+        return worst_error(full, reduced, reference_time)
 
     knots = [0, len(times) - 1]
-    while not holds(knots):
+    while error(knots) > 1:
         reduced_currents = np.interp(times, times[knots], currents[knots])
 
         # split the span with the largest area of error
-        error = np.abs(currents - reduced_currents)
-        area = cumulative(times, error)
+        misses = np.abs(currents - reduced_currents)
+        area = cumulative(times, misses)
         spans = [(area[last] - area[first], first, last) for first, last in zip(knots[:-1], knots[1:])
                  if last - first > 1]
         _, first, last = max(spans)
-        knots = sorted(knots + [first + 1 + int(np.argmax(error[first + 1:last]))])
+        knots = sorted(knots + [first + 1 + int(np.argmax(misses[first + 1:last]))])
 
     # drop each knot in turn that the bounds can spare
     for knot in list(knots[1:-1]):
         trial = [other for other in knots if other != knot]
-        if holds(trial):
+        if error(trial) <= 1:
             knots = trial
-    if len(knots) > max_knots:
-        raise CcsError(f"the waveform needs more than {max_knots} points")
-    return np.array(knots)
-
-
-def end_on_settled_sample(times, voltages, currents, wave, scale, vdd, rising):
-    """Close the step means with the deck's last sample where only that sample has settled.
-
-    A deck stops once its last sample lies within 1% of the rail, while the mean of
-    the last step also holds the sample before it and can lie just outside. The
-    last sample then ends the window, so the vector runs as far as the deck did.
-    """
-    def settled(level):
-        return level >= (1 - START_FRACTION) * vdd if rising else level <= START_FRACTION * vdd
-
-    if settled(voltages[-1]) or not settled(wave[-1, 1]):
-        return times, voltages, currents
-    return (np.append(times, wave[-1, 0]), np.append(voltages, wave[-1, 1]),
-            np.append(currents, wave[-1, 2] * scale))
+    return np.array(thinned(knots, error, max_knots))
 
 
 def build_vector(point, grid_slew, grid_load, capacitance, vdd, rising, reference_time, scale=1.0):
@@ -237,7 +258,6 @@ def build_vector(point, grid_slew, grid_load, capacitance, vdd, rising, referenc
     """
     wave = point["wave"].astype(float)
     times, voltages, currents = step_means(wave[:, 0], wave[:, 1], wave[:, 2] * scale)
-    times, voltages, currents = end_on_settled_sample(times, voltages, currents, wave, scale, vdd, rising)
     span = window(times, voltages, currents, vdd, rising)
     times, currents = from_rail(times[span], voltages[span], currents[span], vdd, rising)
     knots = select_knots(times, currents, capacitance, vdd, rising, reference_time)

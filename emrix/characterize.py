@@ -9,11 +9,14 @@ import tomllib
 from pathlib import Path
 
 from emrix import decks, liberty, limits, model
+from emrix.ccs import CcsError
 from emrix.cells import check_ports, load_cell
 from emrix.kit import Kit, KitError, read_form
 from emrix.runs import Runner, child_seconds
 
-CONFIG_KEYS = {"corner", "cells", "kit", "options", "templates", "grid", "grid_size", "ccs_left_out", "name"}
+CONFIG_KEYS = {"corner", "cells", "kit", "options", "templates", "grid", "grid_size", "ccs_left_out", "name",
+               "receiver_cases"}
+CASE_KEYS = {"group", "edge", "slew", "load"}
 GRID_KEYS = {"extra_slews", "extra_loads"}
 SAMPLE_KEYS = {"base", "name", "cells", "kit", "options", "templates", "grid_size", "ccs_left_out"}
 OPTION_KEYS = {"reltol", "method", "max_step_scale"}
@@ -51,7 +54,26 @@ def narrow(config, cells):
     """Keep only the named cells, and the groups left out of CCS that belong to them."""
     config["cells"] = list(cells)
     config["ccs_left_out"] = [label for label in config.get("ccs_left_out", []) if label.split("__")[0] in cells]
+    config["receiver_cases"] = [case for case in config.get("receiver_cases", [])
+                                if case["group"].split("__")[0] in cells]
     return config
+
+
+def read_cases(cases, path):
+    """Fixed points of the receiver proof: a timing group's label, an input edge, a slew (ns) and a load (pF)."""
+    if not isinstance(cases, list):
+        raise ConfigError(f"{path}: receiver_cases is a list of tables")
+    for number, case in enumerate(cases, start=1):
+        where = f"{path}: receiver case {number}"
+        if not isinstance(case, dict) or set(case) != CASE_KEYS:
+            raise ConfigError(f"{where} needs exactly {', '.join(sorted(CASE_KEYS))}")
+        if not isinstance(case["group"], str) or case["edge"] not in ("rise", "fall"):
+            raise ConfigError(f"{where}: group is a label and edge is rise or fall")
+        for key in ("slew", "load"):
+            value = case[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+                raise ConfigError(f"{where}: {key} must be a positive number, not {value!r}")
+    return cases
 
 
 def read_options(table, path):
@@ -148,6 +170,7 @@ def load_config(path):
     if config["corner"] not in config["kit"]["corners"]:
         raise ConfigError(f"{path}: unknown corner {config['corner']}; known corners of {config['kit']['library']} "
                           f"are {', '.join(config['kit']['corners'])}")
+    read_cases(config.get("receiver_cases", []), path)
     if "name" in config and not NAME.match(str(config["name"])):
         raise ConfigError(f"{path}: name {config['name']!r} is not a plain folder name")
     for cell, entry in config.get("grid", {}).items():
@@ -299,8 +322,12 @@ def characterize(config, build="build", jobs=None, cells_dir="cells", command="e
     known = {arc.label for _, _, arcs, _ in plans for arc in arcs}
     if left_out - known:
         raise ConfigError(f"ccs_left_out names no timing group of the run: {sorted(left_out - known)}")
-    models = [model.build_cell(cell, kit, header, grids, arcs, results, capacitance_labels, left_out)
+    failures = []
+    models = [model.build_cell(cell, kit, header, grids, arcs, results, capacitance_labels, left_out, failures)
               for cell, grids, arcs, capacitance_labels in plans]
+    if failures:
+        raise CcsError(f"{len(failures)} timing groups cannot carry output_current vectors; each stays out only "
+                       "when ccs_left_out names it:\n  " + "\n  ".join(failures))
     limits.derive(models)
     out = library_folder(build, config)
     out.mkdir(parents=True, exist_ok=True)

@@ -16,6 +16,10 @@ SETTLE_FLOOR = 50e-12
 MAX_TRIES = 10
 SETTLED_FRACTION = 0.01
 
+# An output's last step is settled this far inside the vector window's level, since
+# the waveform is stored in single precision
+SETTLE_MARGIN = 1e-5
+
 # Truncation-error control of every transient. At its default of 10 fC, chgtol
 # exceeds the whole charge of a femtofarad node, so trtol would never shorten a
 # step there; it is set below the charge of the smallest load instead.
@@ -110,7 +114,8 @@ def edge_fields(prefix, input_edge, output_edge, header):
         f"{prefix}_slew_first": number(out_levels["slew_first"] * vdd),
         f"{prefix}_slew_second": number(out_levels["slew_second"] * vdd),
         f"{prefix}_settle_level": number(settle_level),
-        f"{prefix}_settled": ("> " if rising else "< ") + number(settle_level),
+        f"{prefix}_settled": (f"> {number(settle_level + SETTLE_MARGIN)}" if rising
+                              else f"< {number(settle_level - SETTLE_MARGIN)}"),
         f"{prefix}_ramp_per_slew": number(header.slew_derate / (upper - lower)),
         f"{prefix}_receiver_first": number(in_levels["slew_first"] * vdd),
         f"{prefix}_receiver_second": number(in_levels["slew_second"] * vdd),

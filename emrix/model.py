@@ -202,12 +202,13 @@ def pin_receiver(name, pins):
     return receiver
 
 
-def build_cell(cell, kit, header, grids, arcs, results, capacitance_labels=None, ccs_left_out=()):
+def build_cell(cell, kit, header, grids, arcs, results, capacitance_labels=None, ccs_left_out=(), failures=None):
     """Tables per timing group and capacitance per pin from the runs of one cell.
 
     grids maps each output to its grid; capacitance_labels maps each three-state
     output to the labels of its driver-off capacitance runs. Groups named in
-    ccs_left_out get no output_current vectors.
+    ccs_left_out get no output_current vectors. Where a failures list is given, a
+    group whose vectors cannot be built goes into it and the others carry on.
     """
     pins = {}
     for name, pin in cell.pins.items():
@@ -224,7 +225,12 @@ def build_cell(cell, kit, header, grids, arcs, results, capacitance_labels=None,
         points = results[arc.label]["points"]
         group, charges = timing_group(arc, points, grids[arc.output], header)
         if arc.timing_type != "three_state_disable" and arc.label not in ccs_left_out:
-            add_vectors(group, points, grids[arc.output], header, own.get(arc.output, 0.0))
+            try:
+                add_vectors(group, points, grids[arc.output], header, own.get(arc.output, 0.0))
+            except ccs.CcsError as error:
+                if failures is None:
+                    raise
+                failures.append(str(error))
         pins[arc.output].timing.append(group)
 
         # take the worst side state for the pin

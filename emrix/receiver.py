@@ -222,8 +222,9 @@ def pin_class(cell, pin):
         raise ReceiverError(f"{cell} {pin}: no pin class in the receiver proof's table") from None
 
 
-def plan_group(arc, group, header):
-    """Four unseen points of a group's written index, and the deck's (edge, slew, load) list."""
+def plan_group(arc, group, header, cases=()):
+    """Four unseen points of a group's written index for each edge and then its fixed cases, as the deck's
+    (edge, slew, load) list, and the number of unseen points."""
     missing = [f"receiver_capacitance{window}_{edge}" for edge in arc.edges for window in (1, 2)
                if f"receiver_capacitance{window}_{edge}" not in group.tables]
     if missing:
@@ -239,7 +240,15 @@ def plan_group(arc, group, header):
         grid = unseen_points(list(first.slews), list(first.loads), rng)
     except PlaybackError as error:
         raise ReceiverError(f"{arc.label}: {error}") from error
-    return [(edge, slew, load) for edge in arc.edges for slew, load in grid]
+    points = [(edge, slew, load) for edge in arc.edges for slew, load in grid]
+    for case in cases:
+        if case["edge"] not in arc.edges:
+            raise ReceiverError(f"{arc.label}: a receiver case on a {case['edge']} edge, which the group lacks")
+        if not (first.slews[0] < case["slew"] < first.slews[-1] and first.loads[0] < case["load"] < first.loads[-1]):
+            raise ReceiverError(f"{arc.label}: the receiver case at {case['slew']:g} ns and {case['load']:g} pF "
+                                "lies outside the written table")
+        points.append((case["edge"], float(case["slew"]), float(case["load"])))
+    return points, len(points) - len(cases)
 
 
 def check_pin_tables(groups, pins):
@@ -272,7 +281,10 @@ def run(config, library, build="build", jobs=None, cells_dir="cells"):
     groups, pins = read_receivers(library)
     print(f"receivers: {len(groups)} timing groups and {len(pins)} input pins in {library}", flush=True)
 
-    # unseen points and one deck per group
+    # unseen points, fixed cases and one deck per group
+    cases = {}
+    for case in config.get("receiver_cases", []):
+        cases.setdefault(case["group"], []).append(case)
     plans, deck_texts = [], []
     for name in config["cells"]:
         cell = load_cell(Path(cells_dir) / f"{name}.toml", kit.supplies)
@@ -285,10 +297,13 @@ def run(config, library, build="build", jobs=None, cells_dir="cells"):
             if key not in groups:
                 raise ReceiverError(f"{arc.label}: no timing group in {library}")
             group = groups[key]
-            points = plan_group(arc, group, header)
+            points, drawn = plan_group(arc, group, header, cases.pop(arc.label, ()))
             deck_texts.append((arc.label + "__receiver",
                                receiver_deck(arc, cell, kit, header, points, group.own_capacitance, options)))
-            plans.append((arc, group, points, pin_class(name, arc.related_pin)))
+            plans.append((arc, group, points, drawn, pin_class(name, arc.related_pin)))
+
+    if cases:
+        raise ReceiverError(f"receiver cases name no timing group of the run: {', '.join(sorted(cases))}")
 
     # pin tables of the configured cells against their groups
     names = {kit.full_name(name) for name in config["cells"]}
@@ -300,7 +315,7 @@ def run(config, library, build="build", jobs=None, cells_dir="cells"):
 
     # compare the written tables with the independent charges
     rows = []
-    for arc, group, points, kind_of_pin in plans:
+    for arc, group, points, drawn, kind_of_pin in plans:
         label = arc.label + "__receiver"
         charges = point_charges(results[label], points, label)
         for index, (edge, slew, load) in enumerate(points):
@@ -313,7 +328,8 @@ def run(config, library, build="build", jobs=None, cells_dir="cells"):
                 rows.append({
                     "cell": arc.cell, "group": arc.label, "timing_type": arc.timing_type,
                     "pin": arc.related_pin, "class": kind_of_pin, "edge": edge, "kind": kind,
-                    "slew": slew, "load": load, "written": written, "independent": independent,
+                    "slew": slew, "load": load, "point": "drawn" if index < drawn else "fixed",
+                    "written": written, "independent": independent,
                     "error_pct": abs(written - independent) / independent * 100,
                     "passed": passes(written, independent),
                 })

@@ -21,7 +21,7 @@ LIMITS = Path("signoff/emrix.limits.toml")
 LIBRARY = "sky130_fd_sc_hd"
 
 # corner: signoff configuration that judged its full library
-SIGNOFF = {"tt": "emrix", "ss": "emrix_corners_full", "ff": "emrix_corners_full"}
+SIGNOFF = {"tt": "emrix", "ss": "emrix_ss_full", "ff": "emrix_corners_full"}
 CORNERS = tuple(SIGNOFF)
 
 RUN_KEYS = ("commit", "corner", "library", "cells", "decks", "transients", "simulated_decks", "cached_decks",

@@ -4,6 +4,7 @@ import importlib.util
 import json
 import math
 import os
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -169,38 +170,53 @@ def test_knots_just_inside_the_default_limit():
     check_reduced("40 steps", times, currents, knots, STAIR_40_CAPACITANCE, full_charge, full_crossings, REFERENCE)
 
 
-def test_knots_one_past_the_default_limit():
-    print("\nknots: a staircase that needs 41 knots raises at the default limit and passes at 41", flush=True)
+def test_knots_past_the_greedy_limit():
+    print("\nknots: a staircase whose greedy knots are 41 is thinned to the default limit of 40", flush=True)
     times, currents = staircase(40, opening=True)
-    knots = ccs.select_knots(times, currents, STAIR_40_CAPACITANCE, VDD, True, REFERENCE, max_knots=LARGE_LIMIT)
-    print(f"  needs {len(knots)} knots under a limit of {LARGE_LIMIT}", flush=True)
-    assert len(knots) == 41
+    greedy = ccs.select_knots(times, currents, STAIR_40_CAPACITANCE, VDD, True, REFERENCE, max_knots=LARGE_LIMIT)
+    print(f"  greedy knots: {len(greedy)} under a limit of {LARGE_LIMIT}", flush=True)
+    assert len(greedy) == 41
+    at_41 = ccs.select_knots(times, currents, STAIR_40_CAPACITANCE, VDD, True, REFERENCE, max_knots=41)
+    assert list(at_41) == list(greedy)
 
-    with pytest.raises(CcsError, match="more than 40 points"):
-        ccs.select_knots(times, currents, STAIR_40_CAPACITANCE, VDD, True, REFERENCE)
-    print("  the default limit of 40 raises CcsError", flush=True)
-    inside = ccs.select_knots(times, currents, STAIR_40_CAPACITANCE, VDD, True, REFERENCE, max_knots=41)
-    assert list(inside) == list(knots)
+    knots = ccs.select_knots(times, currents, STAIR_40_CAPACITANCE, VDD, True, REFERENCE)
+    print(f"  at the default limit: {len(knots)} knots", flush=True)
+    assert len(knots) <= ccs.MAX_KNOTS
     full_charge, full_crossings = staircase_reference(times, currents, STAIR_40_CAPACITANCE)
-    check_reduced("41 knots", times, currents, inside, STAIR_40_CAPACITANCE, full_charge, full_crossings, REFERENCE)
+    check_reduced("thinned", times, currents, knots, STAIR_40_CAPACITANCE, full_charge, full_crossings, REFERENCE)
+
+
+def sawtooth(samples):
+    """Currents alternating between 0.3 and 1 mA at every 1 ps sample, each sample a corner."""
+    index = np.arange(samples)
+    return index * 1e-12, np.where(index % 2 == 0, LOW, HIGH)
+
+
+def test_knots_one_past_the_limit_of_the_placement():
+    print("\nknots: a 43-sample sawtooth needs 41 knots, fails at the default limit and passes at 41", flush=True)
+    times, currents = sawtooth(43)
+
+    # Every sample is a corner, so no knot can move, and one taken out moves 1.3% of the charge
+    capacitance = linear_charge(times, currents) / VDD * 1.001
+    with pytest.raises(CcsError, match="more than 40 points"):
+        ccs.select_knots(times, currents, capacitance, VDD, True, REFERENCE)
+    print("  the default limit of 40 raises CcsError", flush=True)
+    knots = ccs.select_knots(times, currents, capacitance, VDD, True, REFERENCE, max_knots=41)
+    assert len(knots) == 41
+    full_charge, full_crossings = staircase_reference(times, currents, capacitance)
+    check_reduced("41 knots", times, currents, knots, capacitance, full_charge, full_crossings, REFERENCE)
 
 
 def test_knots_of_a_long_staircase():
-    print("\nknots: a 60-step staircase needs more than 40 knots and fewer than a larger limit", flush=True)
+    print("\nknots: a 60-step staircase needs 120 greedy knots, and four are taken out at a limit of 116", flush=True)
     times, currents = staircase(60)
-    knots = ccs.select_knots(times, currents, STAIR_60_CAPACITANCE, VDD, True, REFERENCE, max_knots=LARGE_LIMIT)
-    needed = len(knots)
-    print(f"  needs {needed} knots under a limit of {LARGE_LIMIT}", flush=True)
-    assert 40 < needed < LARGE_LIMIT
-
-    for limit in (40, needed - 1):
-        with pytest.raises(CcsError, match=f"more than {limit} points"):
-            ccs.select_knots(times, currents, STAIR_60_CAPACITANCE, VDD, True, REFERENCE, max_knots=limit)
-        print(f"  a limit of {limit} raises CcsError", flush=True)
-    exact = ccs.select_knots(times, currents, STAIR_60_CAPACITANCE, VDD, True, REFERENCE, max_knots=needed)
-    print(f"  a limit of {needed} passes", flush=True)
+    greedy = ccs.select_knots(times, currents, STAIR_60_CAPACITANCE, VDD, True, REFERENCE, max_knots=LARGE_LIMIT)
+    print(f"  greedy knots: {len(greedy)}", flush=True)
+    assert len(greedy) == 120
+    knots = ccs.select_knots(times, currents, STAIR_60_CAPACITANCE, VDD, True, REFERENCE, max_knots=116)
+    assert len(knots) == 116
     full_charge, full_crossings = staircase_reference(times, currents, STAIR_60_CAPACITANCE)
-    check_reduced("60 steps", times, currents, exact, STAIR_60_CAPACITANCE, full_charge, full_crossings, REFERENCE)
+    check_reduced("116 knots", times, currents, knots, STAIR_60_CAPACITANCE, full_charge, full_crossings, REFERENCE)
 
 
 def test_bounds_of_a_reduced_vector():
@@ -750,3 +766,31 @@ def test_report_refuses_missing_and_garbled_inputs(tmp_path, capsys):
             print(f"  {label}: {error.strip()}", flush=True)
         assert message in error, f"{label}: {error}"
         assert not (tmp_path / "ccs_tt.md").exists()
+
+
+def test_every_group_without_vectors_is_named(monkeypatch):
+    from emrix import model
+    from emrix.characterize import characterize, load_config
+    print("\ncharacterize: two groups whose vectors fail are named together, and the run writes nothing", flush=True)
+    config = load_config(ROOT / "configs" / "bench_sample.toml")
+    failing = {"clkinv_8__A_Y", "ebufn_2__TE_B_Z_enable_A1"}
+    add_vectors = model.add_vectors
+
+    def failing_vectors(group, *arguments):
+        if group.arc.label in failing:
+            raise CcsError(f"{group.arc.label}: the waveform needs more than 40 points")
+        return add_vectors(group, *arguments)
+
+    monkeypatch.setattr(model, "add_vectors", failing_vectors)
+    with pytest.raises(CcsError, match="2 timing groups cannot carry") as raised:
+        characterize({**config, "name": "vector_failures"}, build=ROOT / "build", jobs=2)
+    assert all(label in str(raised.value) for label in failing)
+    assert not (ROOT / "build" / "lib" / "sky130_fd_sc_hd" / "vector_failures").exists()
+
+    print("characterize: the same groups named in ccs_left_out are written without vectors", flush=True)
+    path, models, _ = characterize({**config, "name": "vector_failures", "ccs_left_out": sorted(failing)},
+                                   build=ROOT / "build", jobs=2)
+    groups = {group.arc.label: group for cell in models for pin in cell.pins.values() for group in pin.timing}
+    assert all(not groups[label].vectors for label in failing)
+    assert groups["ebufn_2__A_Z_TE_B0"].vectors
+    shutil.rmtree(path.parent)

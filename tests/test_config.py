@@ -151,3 +151,27 @@ def test_write_leaves_hard_links(tmp_path):
     assert path.read_text() == "new"
     assert (tmp_path / "linked.lib").read_text() == "old"
     assert not (tmp_path / "library.lib.part").exists()
+
+
+CASE = '{ group = "a221oi_1__B1_Y_A10_A20_B21_C10", edge = "rise", slew = 0.2152, load = 0.0005687 }'
+
+
+def test_receiver_cases_follow_their_cells(tmp_path):
+    print("receiver cases: a sample keeps the cases of its own cells only")
+    write(tmp_path, "base.toml", BASE.replace("[kit]", f"receiver_cases = [{CASE}]\n\n[kit]"))
+    config = load_config(tmp_path / "base.toml")
+    assert config["receiver_cases"][0]["slew"] == 0.2152
+    assert load_config(write(tmp_path, "sample.toml", SAMPLE))["receiver_cases"] == []
+
+
+@pytest.mark.parametrize("case, message", [
+    ('{ group = "a221oi_1__B1_Y_A10_A20_B21_C10", edge = "rise", slew = 0.2152 }', "needs exactly"),
+    ('{ group = "a221oi_1__B1_Y_A10_A20_B21_C10", edge = "up", slew = 0.2152, load = 0.0005687 }', "rise or fall"),
+    ('{ group = "a221oi_1__B1_Y_A10_A20_B21_C10", edge = "rise", slew = -0.2, load = 0.0005687 }', "positive"),
+    ('{ group = "a221oi_1__B1_Y_A10_A20_B21_C10", edge = "rise", slew = 0.2152, load = "light" }', "positive"),
+])
+def test_bad_receiver_case(tmp_path, case, message):
+    print(f"receiver cases: {message}")
+    write(tmp_path, "base.toml", BASE.replace("[kit]", f"receiver_cases = [{case}]\n\n[kit]"))
+    with pytest.raises(ConfigError, match=message):
+        load_config(tmp_path / "base.toml")

@@ -473,9 +473,9 @@ def test_unseen_points_of_a_group(kit):
     groups, _ = receiver.read_receivers(CASES / "small.lib")
     group = groups[("receiver_case__inv", "Y", "A", "combinational", "")]
     (arc,) = case_cell("receiver_case").arcs()
-    points = receiver.plan_group(arc, group, header)
-    assert points == receiver.plan_group(arc, group, header)
-    assert len(points) == 8 and [edge for edge, _, _ in points] == ["rise"] * 4 + ["fall"] * 4
+    points, drawn = receiver.plan_group(arc, group, header)
+    assert (points, drawn) == receiver.plan_group(arc, group, header)
+    assert drawn == len(points) == 8 and [edge for edge, _, _ in points] == ["rise"] * 4 + ["fall"] * 4
     slews = sorted({slew for _, slew, _ in points})
     assert 0.01 < slews[0] < 0.1 < slews[1] < 1.0
 
@@ -483,6 +483,18 @@ def test_unseen_points_of_a_group(kit):
     for slew in slews:
         loads = sorted({load for _, point_slew, load in points if point_slew == slew})
         assert len(loads) == 2 and 0.001 < loads[0] < 0.01 < loads[1] < 0.1
+
+    print("points: a fixed case comes after the drawn points, which stay as they are", flush=True)
+    case = {"group": arc.label, "edge": "rise", "slew": 0.2, "load": 0.005}
+    with_case, drawn = receiver.plan_group(arc, group, header, [case])
+    assert drawn == 8 and with_case == points + [("rise", 0.2, 0.005)]
+
+    print("points: a case on an edge the group lacks, or outside the table, fails", flush=True)
+    with pytest.raises(ReceiverError, match="lacks"):
+        receiver.plan_group(arc, group, header, [{**case, "edge": "sideways"}])
+    for outside in ({"slew": 1.5}, {"load": 0.0005}, {"slew": 0.01}):
+        with pytest.raises(ReceiverError, match="outside the written table"):
+            receiver.plan_group(arc, group, header, [{**case, **outside}])
 
     del group.tables["receiver_capacitance2_fall"]
     with pytest.raises(ReceiverError, match="no receiver_capacitance2_fall"):

@@ -176,7 +176,7 @@ def change_json(path, change):
 
 def test_missed_median_is_named(tmp_path):
     root = project(tmp_path)
-    change_json(root / "build/signoff/emrix_corners_full/report.json",
+    change_json(root / "build" / "signoff" / SIGNOFF_NAMES["ss"] / "report.json",
                 lambda data: data["checks"]["reference"]["items"][0].update(status="fail"))
     print("a corner whose median misses: the report names it")
     assert run(root) == 0

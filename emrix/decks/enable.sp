@@ -47,13 +47,15 @@ foreach load ${loads}
       let tmax = ${max_step}
     end
 
-    * double the window until the output has settled
+    * Double the window until the mean of the output's last step has settled, as the
+    * vector's window tests it; the settle level lies 10 uV inside that window's level.
     let tries = 0
     let settled = 0
     while settled < 1
       let tstop = ${start} + ramp + settle
       tran $&tmax $&tstop 0 $&tmax
-      let final = v(${output})[length(v(${output})) - 1]
+      let last = length(v(${output})) - 1
+      let final = (v(${output})[last] + v(${output})[last - 1]) / 2
       if final ${edge_settled}
         let settled = 1
       else
