@@ -17,7 +17,7 @@ HD := build/lib/sky130_fd_sc_hd
 HDLL := build/lib/sky130_fd_sc_hdll
 SG13G2 := build/lib/sg13g2_stdcell
 
-.PHONY: characterize test install library paths mapping step-records corners hdll hdll-corners ihp ihp-corners bench full
+.PHONY: characterize test install library paths mapping step-records corners hdll hdll-corners ihp ihp-corners bench full shipped-decks
 
 # Install, then characterise the tt library into build/lib/sky130_fd_sc_hd/tt
 characterize: install library
@@ -75,7 +75,7 @@ endef
 
 # Every library at every corner on its full grid, proved and signed off, with the step
 # records that the corner reports read. make test runs samples of these instead
-full: step-records
+full: step-records shipped-decks
 	$(call sample,tt,$(HD)/tt)
 	$(call sample,ss,$(HD)/ss)
 	$(call sample,ff,$(HD)/ff)
@@ -122,13 +122,16 @@ paths: library
 mapping:
 	$(PYTHON) -m emrix map $(wildcard build/lib/*/tt/*.lib build/lib/*/ss/*.lib build/lib/*/ff/*.lib build/lib/*/typ/*.lib build/lib/*/slow/*.lib build/lib/*/fast/*.lib)
 
-# Bench the CI sample against two option candidates, one corner candidate and the
-# templates kept in build/bench/shipped_decks, which the template fault compares with
-# emrix/decks; then prove the cache key on a copy of the kit
-bench:
+# Keep the templates as shipped, which the bench and the template fault of the tt signoff compare with
+shipped-decks:
 	rm -rf build/bench/shipped_decks
 	mkdir -p build/bench
 	cp -r emrix/decks build/bench/shipped_decks
+
+# Bench the CI sample against two option candidates, one corner candidate and the
+# templates kept in build/bench/shipped_decks, which the template fault compares with
+# emrix/decks; then prove the cache key on a copy of the kit
+bench: shipped-decks
 	$(STEP) bench_reltol $(PYTHON) -m emrix bench configs/bench_sample.toml configs/reltol_sample.toml $(EMRIX_JOBS)
 	$(STEP) bench_maxstep $(PYTHON) -m emrix bench configs/bench_sample.toml configs/maxstep_sample.toml $(EMRIX_JOBS)
 	$(STEP) bench_ss $(PYTHON) -m emrix bench configs/bench_sample.toml configs/ss_bench_sample.toml $(EMRIX_JOBS)

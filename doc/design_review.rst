@@ -24,7 +24,7 @@ This table holds every finding of EMRIX design review, first round (sections Ord
      - As for L4.
    * - O5
      - A clkinv_8 fall at the largest load, reduced to knots that hold only the charge and the 50% crossing, leaves the 20 to 80% slew 5% off, so playback fails on slew at unseen points.
-     - The knot rule bounds the charge and the 20, 50 and 80% crossings, covered by ``tests/test_ccs.py::test_knots_of_two_exponentials``, ``tests/test_ccs.py::test_knots_one_past_the_default_limit`` and ``tests/test_ccs.py::test_bounds_of_a_reduced_vector``, and by the playback gate of ``python3 -m emrix playback --corner tt`` in ``make test``.
+     - The knot rule bounds the charge and the 20, 50 and 80% crossings, covered by ``tests/test_ccs.py::test_knots_of_two_exponentials``, ``tests/test_ccs.py::test_knots_past_the_greedy_limit``, ``tests/test_ccs.py::test_knots_one_past_the_limit_of_the_placement`` and ``tests/test_ccs.py::test_bounds_of_a_reduced_vector``, and by the playback gate of ``python3 -m emrix playback --corner tt`` in ``make test``.
    * - L1
      - For a falling A of clkinv_8 at 0.28 ns and 20 fF, windows picked by threshold name give receiver_capacitance1_fall the second half of the edge (13.9 fF against 21.7 fF measured), which plants a swap in every fall table.
      - The windows run in time order on each edge, as ``.measure`` lines in ``arc.sp``. Covered by the hand-computed edges of ``tests/test_receiver.py``, by the receiver proof of ``python3 -m emrix receivers --corner tt`` against ``receiver_charge.sp``, and by the ``receiver_swap`` fault of ``signoff/emrix.toml``.

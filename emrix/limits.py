@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass
 
+from emrix.liberty import number
+
 NLDM_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -45,16 +47,27 @@ def least(ranges, what):
     return Limit(value, ", ".join(kinds))
 
 
+def outside_load(index, own):
+    """Load outside a pin whose index holds its own capacitance, from the two numbers as the writer gives them.
+
+    Taken from the exact values, a limit plus the written capacitance could pass the
+    written index by one digit in the seventh place.
+    """
+    if not own:
+        return float(index)
+    return float(number(index)) - float(number(own))
+
+
 def load_ranges(pin):
     """Largest load index, less the pin's own capacitance, of every table indexed by the pin's load."""
     ranges = []
     for group in pin.timing:
         for name, table in group.tables.items():
             if len(table.index_2):
-                ranges.append((float(table.index_2.max()) - table.load_offset, table_kind(name)))
+                ranges.append((outside_load(table.index_2.max(), table.load_offset), table_kind(name)))
         for name, vectors in group.vectors.items():
             if vectors:
-                ranges.append((max(vector.load for vector in vectors) * 1e12 - (pin.own_capacitance or 0.0),
+                ranges.append((outside_load(max(vector.load for vector in vectors) * 1e12, pin.own_capacitance),
                                table_kind(name)))
     return ranges
 

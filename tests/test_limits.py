@@ -202,6 +202,23 @@ def test_own_capacitance_taken_off():
     assert_limit(output.max_capacitance, LOAD, EVERY_KIND)
 
 
+def test_own_capacitance_as_written():
+    # The index 0.1253825455 pF is written 0.1253825 and the own capacitance 0.0038348455 pF
+    # 0.003834846, so the deck's 0.1215477 pF plus the written capacitance would pass the
+    # written index by 4.6e-8 pF, 3.7e-7 of it, beyond lint's allowance of 1e-7
+    deck, own = 0.1215477, 0.0038348455
+    print(f"\ncheck: deck load {deck} pF and {own} pF of its own: the written limit and capacitance stay "
+          "within the written index")
+    (cell,) = derived(buffer_cell({kind: index(SLEW) for kind in KINDS}, {kind: index(deck) for kind in KINDS},
+                                  own=own))
+    written_index = float(liberty.number(deck + own))
+    written_own = float(liberty.number(own))
+    written_limit = float(liberty.number_down(cell.pins["Y"].max_capacitance.value))
+    print(f"  limit {written_limit} + {written_own} against {written_index}")
+    assert written_limit + written_own <= written_index
+    assert float(liberty.number_down(deck)) + written_own > written_index * (1 + 1e-7)
+
+
 @pytest.mark.parametrize("kind", ["output_current", "receiver_capacitance2"])
 def test_own_capacitance_both_orders(kind):
     print(f"\ncheck: with {OWN_CAPACITANCE} pF of its own, {kind} shorter gives {SHORT_LOAD} pF by {kind}")

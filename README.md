@@ -226,7 +226,7 @@ Every deck that times or samples an output converges in time, so that a table mo
 
 ## CCS driver tables
 
-Every timing group except three_state_disable carries output_current_rise and output_current_fall, one `vector` for each slew and load point of its grid. A vector is the current into the load, kept from the first sample above 1% of its peak (or from the output's return to its starting rail, if the input pushed it past the rail first) until the output has settled within 1% of the rail. EMRIX reduces it to the fewest time points, at most 40, for which the charge and the 20%, 50% and 80% crossings of the rebuilt output voltage each stay within 0.5% or 0.3 ps of the full waveform. The 50% crossing is held to 0.5% of its time after reference_time, which is the vector's delay, and the 20% and 80% crossings to 0.5% of their distance from the 50% crossing, which is the vector's slew. Held to their time after reference_time instead, a crossing half a nanosecond after a slow input could move 2.5 ps and the 20 to 80% time 5 ps, more than a change of the solver's step moved the waveform itself. The reference_time of a vector is the time at which the input crosses its delay threshold. For ebufn_2 Z the current is scaled by (deck load + C_Z) / deck load, so that the vector delivers the charge of its whole index.
+Every timing group except three_state_disable carries output_current_rise and output_current_fall, one `vector` for each slew and load point of its grid. A vector is the current into the load, kept from the first sample above 1% of its peak (or from the output's return to its starting rail, if the input pushed it past the rail first) until the output has settled within 1% of the rail. EMRIX reduces it to the fewest time points, at most 40, for which the charge and the 20%, 50% and 80% crossings of the rebuilt output voltage each stay within 0.5% or 0.3 ps of the full waveform. The 50% crossing is held to 0.5% of its time after reference_time, which is the vector's delay, and the 20% and 80% crossings to 0.5% of their distance from the 50% crossing, which is the vector's slew. Held to their time after reference_time instead, a crossing half a nanosecond after a slow input could move 2.5 ps and the 20 to 80% time 5 ps, more than a change of the solver's step moved the waveform itself. Knots are added one at a time where the current misses most, so that they follow its shape, and knots that the bounds can spare are then dropped. Where more than 40 remain, EMRIX takes knots out one at a time, each time the one that leaves the least error once the two knots beside the gap have moved to their best samples, until 40 are left. A waveform from which no knot can go while more than 40 remain stops the characterisation, which names every such timing group in one message. You then name the groups in the configuration's `ccs_left_out`, which writes them without vectors, and `signoff/pending` lists each with the count it needed. An arc or enable deck runs on until the mean of the output's last time step lies within 1% of the rail, 10 uV inside it, because the vector's window tests that mean and the waveform is kept in single precision. The reference_time of a vector is the time at which the input crosses its delay threshold. For ebufn_2 Z the current is scaled by (deck load + C_Z) / deck load, so that the vector delivers the charge of its whole index.
 
 `python3 -m emrix playback --corner tt` proves the vectors of the written library in two ways.
 
