@@ -34,8 +34,25 @@ UNITS = {
 PIN_NUMBERS = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance", "max_transition")
 
 
+# SI value of each prefix of a Liberty unit, and the base unit of each quantity
+PREFIXES = {"": 1.0, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+BASE_UNITS = {"time": "s", "voltage": "v", "current": "a", "capacitance": "f", "resistance": "ohm",
+              "leakage_power": "w"}
+UNIT = re.compile(r"^\s*([0-9.eE+-]+)?\s*([kmunpf]?)(s|v|a|f|ohm|w)\s*$", re.IGNORECASE)
+
+
 class LibertyError(Exception):
     pass
+
+
+class OutsideTable(LibertyError):
+    """A lookup at a point outside a table's index; the table never extrapolates."""
+
+    def __init__(self, table, point):
+        self.table = table
+        self.point = dict(point)
+        where = ", ".join(f"{role} {value:g}" for role, value in self.point.items())
+        super().__init__(f"{table}: the point at {where} lies outside the table")
 
 
 @dataclass
@@ -76,11 +93,10 @@ class Table:
     def loads(self):
         return self.index("load")
 
-    def at(self, extrapolate=False, **point):
+    def at(self, **point):
         """Value at a point given by role, linear between index points on every axis.
 
-        A point outside the index is an error, or with extrapolate a linear
-        continuation of the outermost interval.
+        A point outside the index raises OutsideTable, which a caller counts and names.
         """
         coordinates = [None] * len(self.indexes)
         for role, value in point.items():
@@ -92,15 +108,13 @@ class Table:
             raise LibertyError(f"{self.name}: a point needs a value on each axis of {', '.join(self.variables)}")
         if not all(np.isfinite(coordinates)):
             raise LibertyError(f"{self.name}: the point {point} is not a number")
+        if any(not index[0] <= value <= index[-1] for index, value in zip(self.indexes, coordinates)):
+            raise OutsideTable(self.name, point)
         try:
-            interpolator = RegularGridInterpolator(self.indexes, self.values, method="linear",
-                                                   bounds_error=not extrapolate, fill_value=None)
+            interpolator = RegularGridInterpolator(self.indexes, self.values, method="linear")
         except ValueError as error:
             raise LibertyError(f"{self.name}: {error}") from error
-        try:
-            return float(interpolator(coordinates)[0])
-        except ValueError as error:
-            raise LibertyError(f"{self.name}: the point {point} lies outside the table") from error
+        return float(interpolator(coordinates)[0])
 
 
 @dataclass
@@ -188,6 +202,23 @@ class Library:
             return written
         name = match.group(1)
         return name[:-1].lower() + "F" if name.lower().endswith("f") and len(name) == 2 else name
+
+    def si(self, kind):
+        """SI value of one unit of a quantity, such as 1e-9 for a time_unit of 1ns.
+
+        A unit the header does not give, or cannot be read, is an error.
+        """
+        if kind not in BASE_UNITS:
+            raise LibertyError(f"no unit of {kind}; the quantities are {', '.join(BASE_UNITS)}")
+        written = self.units.get(kind)
+        if written is None:
+            raise LibertyError(f"{self.path}: no {UNITS[kind]}")
+        words = [word.strip() for word in written.replace('"', "").split(",")] if "," in written else None
+        match = UNIT.match(words[0] + words[1] if words else written)
+        if not match or match.group(3).lower() != BASE_UNITS[kind]:
+            raise LibertyError(f"{self.path}: {UNITS[kind]} {written!r} is not a unit of {kind}")
+        scale = float(match.group(1)) if match.group(1) else 1.0
+        return scale * PREFIXES[match.group(2).lower()]
 
     def number(self, name):
         """A header attribute as a number."""
