@@ -5,7 +5,7 @@ import re
 import tempfile
 from pathlib import Path
 
-from emrix.kit import KitError
+from emrix.errors import KitError
 
 PARAMETER = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*=\S+$")
 

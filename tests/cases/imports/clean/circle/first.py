@@ -1,0 +1,3 @@
+"""First"""
+
+from circle import second

@@ -1,0 +1,6 @@
+"""Second"""
+
+
+def later():
+    from circle import third
+    return third

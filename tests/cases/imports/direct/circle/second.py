@@ -1,0 +1,3 @@
+"""Second"""
+
+import circle.first

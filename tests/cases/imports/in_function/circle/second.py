@@ -1,0 +1,6 @@
+"""Second"""
+
+
+def later():
+    from circle import first
+    return first

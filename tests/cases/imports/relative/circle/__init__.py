@@ -1,0 +1,3 @@
+"""Planted package"""
+
+from .first import NAME

@@ -1,0 +1,5 @@
+"""First"""
+
+from . import second
+
+NAME = "first"

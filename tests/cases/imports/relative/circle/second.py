@@ -1,0 +1,3 @@
+"""Second"""
+
+NAME = "second"

@@ -1,0 +1,3 @@
+"""First"""
+
+from circle.second import VALUE

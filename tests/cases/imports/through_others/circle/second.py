@@ -1,0 +1,5 @@
+"""Second"""
+
+from circle import third
+
+VALUE = 1

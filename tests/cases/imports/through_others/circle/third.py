@@ -1,0 +1,6 @@
+"""Third"""
+
+try:
+    from circle import first
+except ImportError:
+    first = None
