@@ -1,13 +1,13 @@
 """Kit and header reader"""
 
-import gzip
 import os
 import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from liberty.parser import parse_liberty
+from emrix import reader
+from emrix.errors import KitError
 
 # Kit files shipped with EMRIX, one per cell library
 KIT_FOLDER = Path(__file__).resolve().parents[1] / "configs" / "kits"
@@ -35,10 +35,6 @@ OPERATING_ATTRIBUTES = ("voltage", "process", "temperature", "tree_type")
 
 # The sg13g2 headers give no tree_type; a header without it is written without it
 OPTIONAL_OPERATING = ("tree_type",)
-
-
-class KitError(Exception):
-    pass
 
 
 @dataclass
@@ -79,15 +75,6 @@ class Header:
         return float(self.attributes["slew_derate_from_library"])
 
 
-def _clean(value):
-    """Turn a liberty-parser value into plain Python."""
-    if isinstance(value, list):
-        return [_clean(item) for item in value]
-    if isinstance(value, (int, float)):
-        return value
-    return str(value).strip('"')
-
-
 def _number(path, name, value):
     try:
         return float(value)
@@ -95,102 +82,66 @@ def _number(path, name, value):
         raise KitError(f"{path}: {name} is not a number: {value!r}") from None
 
 
-def _header_text(text, path):
-    """Cut the library text at its first cell and close the group."""
-    match = re.search(r"^\s*cell\s*\(", text, re.MULTILINE)
-    if not match:
-        raise KitError(f"{path}: no cell group, so no header can be cut from it")
-    return text[: match.start()] + "\n}\n"
-
-
-def liberty_text(path):
-    """Text of a shipped Liberty file, plain or gzipped."""
+def read_header(path):
+    """Read the header attributes of a shipped Liberty file."""
     path = Path(path)
     if not path.is_file():
         raise KitError(f"{path}: shipped Liberty not found")
     try:
-        if path.suffix == ".gz":
-            with gzip.open(path, "rt", errors="replace") as stream:
-                return stream.read()
-        return path.read_text(errors="replace")
-    except (OSError, EOFError) as error:
-        raise KitError(f"{path}: shipped Liberty cannot be read: {error}") from error
+        library = reader.read_header(path)
+    except reader.LibertyError as error:
+        raise KitError(str(error)) from error
 
-
-def read_header(path):
-    """Read the header attributes of a shipped Liberty file."""
-    path = Path(path)
-    text = _header_text(liberty_text(path), path)
-    try:
-        library = parse_liberty(text)
-    except Exception as error:
-        raise KitError(f"{path}: Liberty header does not parse: {error}") from error
-    if library.group_name != "library":
-        raise KitError(f"{path}: top group is {library.group_name}, not library")
-
+    # units as written, the load unit as its number and unit
     attributes = {}
     for name in HEADER_ATTRIBUTES:
-        value = library.get(name)
-        if value is None:
+        if name == "capacitive_load_unit":
+            written = library.complex_attributes.get(name, [])
+            if len(written) != 1 or len(written[0]) != 2:
+                raise KitError(f"{path}: header lacks {name} as one number and one unit")
+            attributes[name] = [_number(path, name, written[0][0]), written[0][1]]
+            continue
+        if name not in library.attributes:
             raise KitError(f"{path}: header lacks {name}")
-        attributes[name] = _clean(value)
+        attributes[name] = library.attributes[name]
         if not name.endswith("_unit"):
             attributes[name] = _number(path, name, attributes[name])
 
-    groups = library.get_groups("operating_conditions")
+    groups = library.operating_conditions
     if len(groups) != 1:
         raise KitError(f"{path}: expected one operating_conditions group, found {len(groups)}")
+    [(operating_name, values)] = groups.items()
     operating = {}
     for name in OPERATING_ATTRIBUTES:
-        value = groups[0].get(name)
-        if value is None and name in OPTIONAL_OPERATING:
+        if name not in values and name in OPTIONAL_OPERATING:
             continue
-        if value is None:
+        if name not in values:
             raise KitError(f"{path}: operating_conditions lacks {name}")
-        operating[name] = _clean(value)
+        operating[name] = values[name]
         if name != "tree_type":
             operating[name] = _number(path, f"operating_conditions {name}", operating[name])
 
     voltage_map = {}
-    for attribute in library.attributes:
-        if attribute.name == "voltage_map":
-            name, volts = _clean(attribute.value)
-            voltage_map[name] = _number(path, f"voltage_map {name}", volts)
+    for entry in library.complex_attributes.get("voltage_map", []):
+        if len(entry) != 2:
+            raise KitError(f"{path}: voltage_map {entry} is not a name and a voltage")
+        voltage_map[entry[0]] = _number(path, f"voltage_map {entry[0]}", entry[1])
 
     return Header(
-        library=_clean(library.args[0]),
+        library=library.name,
         attributes=attributes,
-        operating_name=_clean(groups[0].args[0]),
+        operating_name=operating_name,
         operating=operating,
         voltage_map=voltage_map,
     )
 
 
-def _index(group, name, where):
-    """First index vector of the tables in a group."""
-    for table in group.groups:
-        value = table.get(name)
-        if value is not None:
-            value = _clean(value)
-            text = ",".join(value) if isinstance(value, list) else str(value)
-            return [float(point) for point in text.split(",")]
-    raise KitError(f"{where}: no {name}")
-
-
 def cell_group_text(text, cell):
-    """Return the text of one cell group of a Liberty file."""
-    match = re.search(r'^\s*cell\s*\(\s*"?%s"?\s*\)\s*\{' % re.escape(cell), text, re.MULTILINE)
-    if not match:
-        raise KitError(f"cell {cell} not in the shipped Liberty")
-    depth = 0
-    for position in range(match.end() - 1, len(text)):
-        if text[position] == "{":
-            depth += 1
-        elif text[position] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[match.start(): position + 1]
-    raise KitError(f"cell {cell}: group is not closed")
+    """The text of one cell group of a Liberty file, cut by the reader."""
+    try:
+        return reader.cell_text(text, cell).rstrip("\n")
+    except reader.LibertyError as error:
+        raise KitError(str(error)) from error
 
 
 def bare_loads(pin, loads, where):
@@ -201,9 +152,9 @@ def bare_loads(pin, loads, where):
     capacitance. Such an index is moved down by its first point less
     min_capacitance, so that the grid starts at the least load the kit allows.
     """
-    if pin.get("three_state") is None or pin.get("min_capacitance") is None:
+    if "three_state" not in pin.attributes or "min_capacitance" not in pin.attributes:
         return loads
-    least = _number(where, "min_capacitance", _clean(pin.get("min_capacitance")))
+    least = _number(where, "min_capacitance", pin.attributes["min_capacitance"])
     offset = loads[0] - least
     if offset <= 1e-9:
         return loads
@@ -412,34 +363,36 @@ class Kit:
     def header(self):
         return read_header(self.shipped_liberty)
 
-    def shipped_cell_text(self):
+    def shipped_text(self):
         if not hasattr(self, "_shipped_text"):
-            self._shipped_text = liberty_text(self.shipped_liberty)
+            try:
+                self._shipped_text = reader.read_text(self.shipped_liberty)
+            except reader.LibertyError as error:
+                raise KitError(str(error)) from error
         return self._shipped_text
 
     def grid(self, cell, output):
         """Slew and bare load index points of one output pin of a cell.
 
-        The slews come from the pin's first timing table. The loads come from its
-        internal_power table, whose index is the load capacitor alone even where the
-        timing index adds the pin's own capacitance. Only index vectors are read;
-        they place the grid, they are no values.
+        The slews come from the first table of the pin's first timing group. The loads
+        come from the first table of its first internal_power group, whose index is
+        the load capacitor alone even where the timing index adds the pin's own
+        capacitance. Only index vectors are read; they place the grid, they are no values.
         """
-        text = cell_group_text(self.shipped_cell_text(), self.full_name(cell))
+        name = self.full_name(cell)
         try:
-            group = parse_liberty("library (shipped) {\n" + text + "\n}\n").get_groups("cell")[0]
-        except Exception as error:
-            raise KitError(f"{cell}: shipped cell group does not parse: {error}") from error
-        pins = [pin for pin in group.get_groups("pin") if _clean(pin.args[0]) == output]
-        if len(pins) != 1:
-            raise KitError(f"{cell}: no pin {output} in the shipped Liberty")
-        timing = pins[0].get_groups("timing")
-        power = pins[0].get_groups("internal_power")
-        if not timing or not power:
-            raise KitError(f"{cell} {output}: the shipped pin lacks a timing or internal_power group")
-        slews = _index(timing[0], "index_1", f"{cell} {output} timing")
-        loads = _index(power[0], "index_2", f"{cell} {output} internal_power")
-        return slews, bare_loads(pins[0], loads, f"{cell} {output}")
+            shipped = reader.parse_cells(self.shipped_text(), [name], self.shipped_liberty)
+            pin = shipped.cell(name).pin(output)
+        except reader.LibertyError as error:
+            raise KitError(f"{cell}: the shipped Liberty cannot give a grid: {error}") from error
+        if not pin.timing or not pin.timing[0].tables or not pin.power or not pin.power[0].tables:
+            raise KitError(f"{cell} {output}: the shipped pin lacks a timing or internal_power table")
+        slews = next(iter(pin.timing[0].tables.values())).slews
+        loads = next(iter(pin.power[0].tables.values())).loads
+        if not len(slews) or not len(loads):
+            raise KitError(f"{cell} {output}: the first timing table has no slew index or the first "
+                           "internal_power table no load index")
+        return [float(slew) for slew in slews], bare_loads(pin, [float(load) for load in loads], f"{cell} {output}")
 
     def area(self, cell):
         """Cell area in square microns from the LEF SIZE."""

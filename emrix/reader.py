@@ -32,6 +32,14 @@ UNITS = {
     "leakage_power": "leakage_power_unit",
 }
 PIN_NUMBERS = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance", "max_transition")
+LIMITS = ("max_capacitance", "max_transition")
+POWER_TABLES = ("rise_power", "fall_power", "power")
+
+# lines that the text cuts and the limit records look for
+CELL_START = re.compile(r'^[ \t]*cell\s*\(\s*"?([^"\s)]+)"?\s*\)\s*\{', re.MULTILINE)
+PIN_START = re.compile(r'^\s*pin\s*\(\s*"?([^"\s)]+)"?\s*\)')
+LIMIT_RECORD = re.compile(r"^\s*/\*\s*set by\s+(.*?)\s*\*/\s*$")
+LIMIT_LINE = re.compile(r"^\s*(max_capacitance|max_transition)\s*:")
 
 
 # SI value of each prefix of a Liberty unit, and the base unit of each quantity
@@ -148,7 +156,18 @@ class Receiver:
 
 
 @dataclass
+class PowerGroup:
+    """A pin's internal_power group, its tables by kind."""
+
+    related_pin: str
+    when: str
+    tables: dict = field(default_factory=dict)
+
+
+@dataclass
 class Pin:
+    """One pin; records holds, for each limit, the table kinds that its record comment names."""
+
     name: str
     direction: str
     attributes: dict
@@ -159,6 +178,8 @@ class Pin:
     max_transition: float = None
     timing: list = field(default_factory=list)
     receivers: list = field(default_factory=list)
+    power: list = field(default_factory=list)
+    records: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -180,6 +201,13 @@ class Cell:
 
 @dataclass
 class Library:
+    """One library.
+
+    attributes holds the simple header attributes as text, complex_attributes each
+    complex one (such as voltage_map) as a list of its occurrences, each a list of
+    text, and operating_conditions the attributes of each such group by name.
+    """
+
     name: str
     path: str
     attributes: dict
@@ -188,6 +216,8 @@ class Library:
     default_max_capacitance: float
     templates: dict = field(default_factory=dict)
     cells: dict = field(default_factory=dict)
+    complex_attributes: dict = field(default_factory=dict)
+    operating_conditions: dict = field(default_factory=dict)
 
     def cell(self, name):
         if name not in self.cells:
@@ -393,6 +423,16 @@ def read_pin(group, templates, cell):
             entry.tables[table.group_name] = read_table(table, templates, "lu_table_template",
                                                         f"{where} receiver_capacitance")
         pin.receivers.append(entry)
+    for group_of_power in group.get_groups("internal_power"):
+        values = attributes(group_of_power)
+        power = PowerGroup(text(values.get("related_pin", "")), text(values.get("when", "")))
+        for table in group_of_power.groups:
+            if table.group_name in POWER_TABLES:
+                if table.group_name in power.tables:
+                    raise LibertyError(f"{where} internal_power: two {table.group_name} tables")
+                power.tables[table.group_name] = read_table(table, templates, "power_lut_template",
+                                                            f"{where} internal_power")
+        pin.power.append(power)
     return pin
 
 
@@ -417,6 +457,14 @@ def read_group(library, path):
     result = Library(text(library.args[0]) if library.args else "", str(path),
                      {key: text(value) for key, value in values.items() if not isinstance(value, list)}, units,
                      defaults["default_max_transition"], defaults["default_max_capacitance"], templates)
+    for attribute in library.attributes:
+        if isinstance(attribute.value, list):
+            result.complex_attributes.setdefault(attribute.name, []).append([text(item) for item in attribute.value])
+    for group in library.get_groups("operating_conditions"):
+        name = text(group.args[0]) if group.args else ""
+        if name in result.operating_conditions:
+            raise LibertyError(f"{path}: two operating_conditions {name}")
+        result.operating_conditions[name] = {key: text(value) for key, value in attributes(group).items()}
     for group in library.get_groups("cell"):
         cell = Cell(text(group.args[0]) if group.args else "", {key: text(value) for key, value in
                                                                  attributes(group).items()})
@@ -432,26 +480,104 @@ def read_group(library, path):
     return result
 
 
+def limit_records(text_of_library, path="<text>"):
+    """Table kinds that set each limit, by cell, pin and limit, from the record above the limit.
+
+    The writer puts a comment such as /* set by nldm */ on the line above each
+    max_capacitance and max_transition. liberty-parser drops comments, so they are
+    read from the text. A record that no limit follows is an error.
+    """
+    records, cell, pin, pending = {}, None, None, None
+    for number, line in enumerate(text_of_library.splitlines(), start=1):
+        if pending is not None and line.strip():
+            match = LIMIT_LINE.match(line)
+            if not match:
+                raise LibertyError(f"{path} line {number}: the record of line {number - 1} stands above no limit")
+            records[(cell, pin, match.group(1))] = pending
+            pending = None
+            continue
+        if match := CELL_START.match(line):
+            cell, pin = match.group(1), None
+        elif match := PIN_START.match(line):
+            pin = match.group(1)
+        elif match := LIMIT_RECORD.match(line):
+            pending = match.group(1)
+    if pending is not None:
+        raise LibertyError(f"{path}: the last record stands above no limit")
+    return records
+
+
 def parse(text_of_library, path="<text>"):
-    """A Library from Liberty text."""
+    """A Library from Liberty text, with the limit records the writer put beside each limit."""
     try:
         library = parse_liberty(text_of_library)
     except Exception as error:
         raise LibertyError(f"{path}: does not parse: {error}") from error
     if library.group_name != "library":
         raise LibertyError(f"{path}: the top group is {library.group_name}, not library")
-    return read_group(library, path)
+    result = read_group(library, path)
+
+    # attach each record to its pin, which must hold the limit
+    for (cell, pin, limit), kinds in limit_records(text_of_library, path).items():
+        found = result.cells.get(cell)
+        if found is None or pin not in found.pins or getattr(found.pins[pin], limit) is None:
+            named = f"{cell} {pin}" if pin else f"the cell {cell}"
+            raise LibertyError(f"{path}: a record of {limit} names {named}, which has no such limit")
+        found.pins[pin].records[limit] = kinds
+    return result
 
 
-def read(path):
-    """A Library from a Liberty file, plain or compressed with gzip."""
+def read_text(path):
+    """Text of a Liberty file, plain or compressed with gzip."""
     path = Path(path)
     if not path.exists():
         raise LibertyError(f"{path}: Liberty file not found")
     try:
         with open(path, "rb") as handle:
             compressed = handle.read(2) == b"\x1f\x8b"
-        content = gzip.open(path, "rt").read() if compressed else path.read_text()
+        return gzip.open(path, "rt").read() if compressed else path.read_text()
     except (OSError, EOFError, UnicodeDecodeError) as error:
         raise LibertyError(f"{path}: cannot be read: {error}") from error
-    return parse(content, path)
+
+
+def read(path):
+    """A Library from a Liberty file, plain or compressed with gzip."""
+    return parse(read_text(path), path)
+
+
+# Parts of a large library
+
+def header_text(text_of_library, path="<text>"):
+    """The library's text up to its first cell, closed, so that a large library's header reads quickly."""
+    match = CELL_START.search(text_of_library)
+    if not match:
+        raise LibertyError(f"{path}: no cell group, so no header can be cut from it")
+    return text_of_library[:match.start()] + "}\n"
+
+
+def cell_text(text_of_library, name, path="<text>"):
+    """The text of one cell group, from its first line to its closing brace."""
+    starts = [match for match in CELL_START.finditer(text_of_library) if match.group(1) == name]
+    if len(starts) != 1:
+        raise LibertyError(f"{path}: {len(starts)} cell groups {name}, expected one")
+    depth = 0
+    for position in range(starts[0].end() - 1, len(text_of_library)):
+        if text_of_library[position] == "{":
+            depth += 1
+        elif text_of_library[position] == "}":
+            depth -= 1
+            if depth == 0:
+                return text_of_library[starts[0].start():position + 1] + "\n"
+    raise LibertyError(f"{path}: cell {name} is not closed")
+
+
+def read_header(path):
+    """A Library of the header alone: attributes, units, operating conditions and templates."""
+    return parse(header_text(read_text(path), path), path)
+
+
+def parse_cells(text_of_library, names, path="<text>"):
+    """A Library of the header and the named cells alone, from the text of a whole library."""
+    header = header_text(text_of_library, path)
+    cells = "".join(cell_text(text_of_library, name, path) for name in names)
+    return parse(header[:-2] + cells + "}\n", path)

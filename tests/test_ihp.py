@@ -4,9 +4,8 @@ import math
 from pathlib import Path
 
 import pytest
-from liberty.parser import parse_liberty
 
-from emrix import liberty
+from emrix import liberty, reader
 from emrix.cells import check_ports, load_cell
 from emrix.kit import Kit, KitError, bare_loads, kit_form
 
@@ -69,7 +68,9 @@ def test_hd_three_state_grid_unchanged():
 
 
 def pin_group(text):
-    return parse_liberty("library (x) { cell (c) { " + text + " } }").get_groups("cell")[0].get_groups("pin")[0]
+    """A pin read from a library that holds it alone."""
+    [pin] = reader.parse("library (x) { cell (c) { " + text + " } }").cell("c").pins.values()
+    return pin
 
 
 @pytest.mark.parametrize("text, expected", [

@@ -214,3 +214,107 @@ def test_lookup_of_a_pin_table():
     assert math.isclose(table.at(slew=0.8), 0.0019 + (0.2 / 0.6) * 0.0002, rel_tol=EXACT)
     with pytest.raises(LibertyError, match="no load axis"):
         table.at(slew=0.8, load=0.01)
+
+
+# Lookup at the ends of each axis
+
+# step past or short of an end, in ns and pF
+NEAR = 1e-9
+
+
+@pytest.mark.parametrize("variables", [SLEW_LOAD, LOAD_SLEW], ids=["slew_first", "load_first"])
+def test_lookup_at_each_end_of_each_axis(variables):
+    print(f"\nlookup: {' by '.join(variables)} table, {NEAR:g} inside and past both ends of each axis", flush=True)
+    table = grid(SLEWS, LOADS, VALUES, variables)
+
+    # Middle of the loads is (1 + 2) / 2 = 1.5 at slew 0.1, 4 at slew 0.5 and 6.5 at
+    # slew 1.5; halfway between slews 0.5 and 1.5 it is 3.5 at load 0.001 and 7 at 0.011
+    middle_load, middle_slew = 0.006, 1.0
+    inside = {
+        "first slew": ((SLEWS[0] + NEAR, middle_load), 1.5 + NEAR / 0.4 * (4.0 - 1.5)),
+        "last slew": ((SLEWS[-1] - NEAR, middle_load), 6.5 - NEAR / 1.0 * (6.5 - 4.0)),
+        "first load": ((middle_slew, LOADS[0] + NEAR), 3.5 + NEAR / 0.01 * (7.0 - 3.5)),
+        "last load": ((middle_slew, LOADS[-1] - NEAR), 7.0 - NEAR / 0.01 * (7.0 - 3.5)),
+    }
+    for end, ((slew, load), expected) in inside.items():
+        found = table.at(slew=slew, load=load)
+        print(f"  just inside the {end}: {found!r}, by hand {expected!r}", flush=True)
+        assert found == pytest.approx(expected, rel=EXACT)
+
+    past = {"first slew": (SLEWS[0] - NEAR, middle_load), "last slew": (SLEWS[-1] + NEAR, middle_load),
+            "first load": (middle_slew, LOADS[0] - NEAR), "last load": (middle_slew, LOADS[-1] + NEAR)}
+    for end, (slew, load) in past.items():
+        with pytest.raises(reader.OutsideTable) as refused:
+            table.at(slew=slew, load=load)
+        print(f"  just past the {end}: {refused.value}", flush=True)
+        assert refused.value.table == "cell_rise" and refused.value.point == {"slew": slew, "load": load}
+        assert isinstance(refused.value, LibertyError)
+
+
+# Header alone, cells cut from the text, power tables and limit records
+
+TWO_CELLS = CASES / "reader" / "two_cells.lib"
+
+
+def test_header_alone_with_its_groups():
+    print("\nreader: the header of two_cells.lib without its cells, with operating conditions and voltage_map",
+          flush=True)
+    header = reader.read_header(TWO_CELLS)
+    assert header.name == "two_cells" and header.cells == {}
+    assert header.operating_conditions == {"typical": {"voltage": "1.2", "process": "1", "temperature": "25"}}
+    assert header.complex_attributes["voltage_map"] == [["VDD", "1.2"], ["VSS", "0"]]
+    assert header.complex_attributes["capacitive_load_unit"] == [["1", "pf"]]
+    assert ("power_lut_template", "power_2_2") in header.templates
+    assert header.si("current") == 1e-6 and header.number("nom_voltage") == 1.2
+
+
+def test_one_cell_cut_from_the_text(tmp_path):
+    text = reader.read_text(TWO_CELLS)
+    print("\nreader: two_cells__buf_1 cut from the text reads alone behind the header", flush=True)
+    part = reader.parse_cells(text, ["two_cells__buf_1"], TWO_CELLS)
+    assert list(part.cells) == ["two_cells__buf_1"]
+    assert sorted(part.templates) == sorted(reader.read(TWO_CELLS).templates)
+    cut = reader.cell_text(text, "two_cells__buf_1")
+    assert cut.lstrip().startswith('cell ("two_cells__buf_1") {') and cut.rstrip().endswith("}")
+
+    print("reader: a cell that is absent or not closed, and a library without cells, fail", flush=True)
+    with pytest.raises(LibertyError, match="0 cell groups two_cells__nokit_1"):
+        reader.parse_cells(text, ["two_cells__nokit_1"])
+    with pytest.raises(LibertyError, match="two_cells__buf_1 is not closed"):
+        reader.cell_text(text[:text.rindex("}", 0, text.rindex("}"))], "two_cells__buf_1")
+    with pytest.raises(LibertyError, match="no cell group"):
+        reader.header_text(text[:text.index("    cell (")] + "}\n")
+
+
+def test_internal_power_tables():
+    print("\nreader: internal_power of two_cells__inv_1 Y, one table on its template's index and one with its "
+          "own load index", flush=True)
+    [power] = reader.read(TWO_CELLS).cell("two_cells__inv_1").pin("Y").power
+    assert power.related_pin == "A" and sorted(power.tables) == ["fall_power", "rise_power"]
+    fall, rise = power.tables["fall_power"], power.tables["rise_power"]
+    assert fall.slews.tolist() == [0.01, 1.0] and fall.loads.tolist() == [0.001, 0.1]
+    assert rise.slews.tolist() == [0.01, 1.0] and rise.loads.tolist() == [0.002, 0.2]
+    assert rise.values.tolist() == [[0.1, 0.2], [0.3, 0.4]]
+
+
+def test_limit_records(tmp_path):
+    print("\nreader: the record above each limit of two_cells__inv_1, and none where the line above is no record",
+          flush=True)
+    cell = reader.read(TWO_CELLS).cell("two_cells__inv_1")
+    assert cell.pin("A").records == {"max_transition": "nldm, receiver_capacitance2"}
+    assert cell.pin("Y").records == {"max_capacitance": "receiver_capacitance2"}
+
+    print("reader: a record above no limit, or above a limit of another pin, fails", flush=True)
+    path = edited(tmp_path, TWO_CELLS, '            function : "!A";\n',
+                  '            /* set by nldm */\n            function : "!A";\n')
+    with pytest.raises(LibertyError, match="stands above no limit"):
+        reader.read(path)
+    path = edited(tmp_path, TWO_CELLS, '            function : "A";\n',
+                  '            /* set by nldm */\n            max_transition : 1;\n            function : "A";\n')
+    assert reader.read(path).cell("two_cells__buf_1").pin("Y").records == {"max_transition": "nldm"}
+    with pytest.raises(LibertyError, match="stands above no limit"):
+        reader.limit_records("/* set by nldm */\n}\n")
+    path = edited(tmp_path, TWO_CELLS, "        area : 3.75;\n",
+                  "        area : 3.75;\n        /* set by nldm */\n        max_transition : 1;\n")
+    with pytest.raises(LibertyError, match="names the cell two_cells__buf_1, which has no such limit"):
+        reader.read(path)
