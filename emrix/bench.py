@@ -2,16 +2,13 @@
 
 import csv
 import io
-import re
 import statistics
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
-from scipy.interpolate import RegularGridInterpolator
 
-from emrix import ccs
+from emrix import ccs, reader
 
 KINDS = ("delay", "slew", "output_current", "receiver_capacitance1", "receiver_capacitance2", "capacitance")
 TIME_KINDS = ("delay", "slew", "output_current")
@@ -21,9 +18,15 @@ TABLE_KINDS = {
     "receiver_capacitance1_rise": "receiver_capacitance1", "receiver_capacitance1_fall": "receiver_capacitance1",
     "receiver_capacitance2_rise": "receiver_capacitance2", "receiver_capacitance2_fall": "receiver_capacitance2",
 }
-CURRENT_KINDS = ("output_current_rise", "output_current_fall")
+CURRENT_KINDS = reader.CURRENT_KINDS
 PIN_CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
-LIMITS = ("max_capacitance", "max_transition")
+LIMITS = reader.LIMITS
+LIMIT_UNITS = {"max_capacitance": "capacitance", "max_transition": "time"}
+SLEW_LOAD = ("input_net_transition", "total_output_net_capacitance")
+
+# The bench compares in ns and pF, whatever units a library states
+NANOSECOND = 1e-9
+PICOFARAD = 1e-12
 
 # Bound of an option candidate: 5% of the baseline or 2 ps
 BOUND_FRACTION = 0.05
@@ -36,147 +39,9 @@ SPEED = {"ff": -1, "tt": 0, "ss": 1}
 SAME_INDEX = 1e-6
 SAME_LIMIT = 1e-6
 
-# A baseline point this far past the candidate's last interval, as a share of it, is still compared
-EXTRAPOLATION = 0.02
-
-LIMIT_RECORD = re.compile(r"/\*\s*set by\s+(.*?)\s*\*/")
-LIMIT_LINE = re.compile(r"^\s*(max_capacitance|max_transition)\s*:")
-CELL_LINE = re.compile(r'^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)')
-PIN_LINE = re.compile(r'^\s*pin\s*\(\s*"?([^"\s)]+)"?\s*\)')
-
-UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12,
-         "a": 1.0, "ma": 1e-3, "ua": 1e-6, "na": 1e-9,
-         "f": 1.0, "pf": 1e-12, "ff": 1e-15}
-
 
 class BenchError(Exception):
     pass
-
-
-@dataclass
-class Table:
-    """Values over input_net_transition (index_1) and total_output_net_capacitance (index_2)."""
-
-    index_1: np.ndarray
-    index_2: np.ndarray
-    values: np.ndarray
-
-
-@dataclass
-class Library:
-    """The tables and limits of one written library, in library units.
-
-    tables maps (row, table name) to (kind, Table); a row is a timing group or a pin.
-    limits maps (cell, pin, limit) to (value, table kinds that set it).
-    """
-
-    path: str
-    vdd: float
-    tables: dict = field(default_factory=dict)
-    limits: dict = field(default_factory=dict)
-
-
-def _text(value):
-    return str(value).strip().strip('"')
-
-
-def _numbers(value, where):
-    items = value if isinstance(value, list) else [value]
-    try:
-        return [[float(number) for number in _text(item).split(",") if number.strip()] for item in items]
-    except ValueError:
-        raise BenchError(f"{where}: not a list of numbers: {str(value)[:60]!r}") from None
-
-
-def _vector(group, name, where):
-    value = group.get(name)
-    if value is None:
-        raise BenchError(f"{where}: no {name}")
-    rows = _numbers(value, f"{where} {name}")
-    return np.array([number for row in rows for number in row])
-
-
-def _table(group, where):
-    """A table group as a Table; a scalar has no index."""
-    values = group.get("values")
-    if values is None:
-        raise BenchError(f"{where}: no values")
-    rows = np.array(_numbers(values, f"{where} values"), dtype=float)
-    if group.get("index_1") is None:
-        if rows.size != 1:
-            raise BenchError(f"{where}: a table without index holds {rows.size} values")
-        return Table(np.array([]), np.array([]), rows.reshape(()))
-    index_1 = _vector(group, "index_1", where)
-    if group.get("index_2") is None:
-        values = rows.reshape(-1)
-        if values.shape != index_1.shape:
-            raise BenchError(f"{where}: {values.size} values for an index of {index_1.size}")
-        return Table(index_1, np.array([]), values)
-    index_2 = _vector(group, "index_2", where)
-    if rows.shape != (index_1.size, index_2.size):
-        raise BenchError(f"{where}: values {rows.shape} do not fit the index {index_1.size} by {index_2.size}")
-    return Table(index_1, index_2, rows)
-
-
-def _unit(text, where):
-    match = re.fullmatch(r"\s*([0-9.]+)\s*([a-zA-Z]+)\s*", _text(text))
-    if not match or match.group(2).lower() not in UNITS:
-        raise BenchError(f"{where}: unit {text!r} not understood")
-    return float(match.group(1)) * UNITS[match.group(2).lower()]
-
-
-def _current_tables(group, vdd, units, where):
-    """Delay and slew of the voltage that each output_current vector drives into its own load.
-
-    Vectors are reduced differently in every run, so they are compared by what an STA
-    tool makes of them: the 50% crossing after reference_time and the 20 to 80% time.
-    """
-    time_unit, current_unit, capacitance_unit = units
-    rising = group.group_name.endswith("rise")
-    points = {}
-    for vector in group.get_groups("vector"):
-        place = f"{where} vector"
-        slew = _vector(vector, "index_1", place)
-        load = _vector(vector, "index_2", place)
-        times = _vector(vector, "index_3", place)
-        currents = _vector(vector, "values", place)
-        reference = vector.get("reference_time")
-        if slew.size != 1 or load.size != 1 or times.size != currents.size or times.size < 2 or reference is None:
-            raise BenchError(f"{place}: garbled vector")
-
-        scale = current_unit * time_unit / capacitance_unit
-        try:
-            points[(slew[0], load[0])] = ccs.vector_times(times, currents * scale, load[0], vdd, rising,
-                                                          float(_text(reference)))
-        except ccs.CcsError as error:
-            raise BenchError(f"{place} at {slew[0]:g}, {load[0]:g}: {error}") from error
-    if not points:
-        raise BenchError(f"{where}: no vector")
-    slews = np.array(sorted({slew for slew, _ in points}))
-    loads = np.array(sorted({load for _, load in points}))
-    if len(points) != slews.size * loads.size:
-        raise BenchError(f"{where}: {len(points)} vectors do not fill a {slews.size} by {loads.size} grid")
-    delay = np.array([[points[(slew, load)][0] for load in loads] for slew in slews])
-    slew_times = np.array([[points[(slew, load)][1] for load in loads] for slew in slews])
-    return Table(slews, loads, delay), Table(slews, loads, slew_times)
-
-
-def _limit_records(text):
-    """Table kinds that set each limit, from the record the writer puts above it."""
-    records, cell, pin, kinds = {}, None, None, None
-    for line in text.splitlines():
-        if match := CELL_LINE.match(line):
-            cell, pin = match.group(1), None
-        elif match := PIN_LINE.match(line):
-            pin = match.group(1)
-        elif match := LIMIT_RECORD.search(line):
-            kinds = match.group(1)
-        elif match := LIMIT_LINE.match(line):
-            if kinds is None:
-                raise BenchError(f"{cell} {pin}: {match.group(1)} has no record of the table kind that set it")
-            records[(cell, pin, match.group(1))] = kinds
-            kinds = None
-    return records
 
 
 def short_name(cell):
@@ -185,11 +50,9 @@ def short_name(cell):
 
 def group_row(cell, pin, timing):
     """Name of a timing group: cell, output, related pin, type, sense and condition."""
-    words = [short_name(cell), pin, "from", _text(timing.get("related_pin")), _text(timing.get("timing_type")),
-             _text(timing.get("timing_sense"))]
-    when = timing.get("when")
-    if when is not None:
-        words += ["when", _text(when)]
+    words = [short_name(cell), pin, "from", timing.related_pin, timing.timing_type, timing.timing_sense]
+    if timing.when:
+        words += ["when", timing.when]
     return " ".join(words)
 
 
@@ -206,109 +69,213 @@ def group_rows(models, labels):
     return rows
 
 
+# Reading a written library
+
 def read_library(path):
-    """Read the tables and limits of a written Liberty file."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: library not found")
-    text = path.read_text(errors="replace")
-    try:
-        library = parse_liberty(text)
-    except Exception as error:
-        raise BenchError(f"{path}: does not parse: {error}") from error
-    try:
-        vdd = float(_text(library.get("nom_voltage")))
-        units = (_unit(library.get("time_unit"), path), _unit(library.get("current_unit"), path))
-        load_unit = library.get("capacitive_load_unit")
-        capacitance = _unit(f"{_text(load_unit[0])}{_text(load_unit[1])}", path)
-    except (TypeError, ValueError, IndexError):
-        raise BenchError(f"{path}: the header lacks nom_voltage or a unit") from None
-    result = Library(str(path), vdd)
-    records = _limit_records(text)
+    """A written Liberty file, read by the reader.
 
-    def add(key, kind, table):
-        if key in result.tables:
-            raise BenchError(f"{path}: {key[0]} holds {key[1]} twice")
-        result.tables[key] = (kind, table)
-
-    for cell in library.get_groups("cell"):
-        cell_name = _text(cell.args[0])
-        for pin in cell.get_groups("pin"):
-            pin_name = _text(pin.args[0])
-            row = f"{short_name(cell_name)} {pin_name}"
-            for name in PIN_CAPACITANCES:
-                if pin.get(name) is not None:
-                    value = float(_text(pin.get(name)))
-                    add((row, name), "capacitance", Table(np.array([]), np.array([]), np.array(value)))
-            for name in LIMITS:
-                if pin.get(name) is not None:
-                    kinds = records.get((cell_name, pin_name, name))
-                    if kinds is None:
-                        raise BenchError(f"{path}: {row} {name} has no record of the table kind that set it")
-                    result.limits[(short_name(cell_name), pin_name, name)] = (float(_text(pin.get(name))), kinds)
-            for receiver in pin.get_groups("receiver_capacitance"):
-                for table in receiver.groups:
-                    kind = TABLE_KINDS.get(table.group_name)
-                    if kind is None:
-                        raise BenchError(f"{path}: {row}: unknown table {table.group_name}")
-                    add((row, table.group_name), kind, _table(table, f"{row} {table.group_name}"))
-            for timing in pin.get_groups("timing"):
-                row = group_row(cell_name, pin_name, timing)
-                for table in timing.groups:
-                    where = f"{row} {table.group_name}"
-                    if table.group_name in CURRENT_KINDS:
-                        delay, slew = _current_tables(table, vdd, (units[0], units[1], capacitance), where)
-                        add((row, f"{table.group_name} delay"), "output_current", delay)
-                        add((row, f"{table.group_name} slew"), "output_current", slew)
-                    elif table.group_name in TABLE_KINDS:
-                        add((row, table.group_name), TABLE_KINDS[table.group_name], _table(table, where))
-                    else:
-                        raise BenchError(f"{path}: {where}: unknown table")
-    if not result.tables:
-        raise BenchError(f"{path}: no table")
-    return result
-
-
-def _same(first, second):
-    return first.shape == second.shape and np.allclose(first, second, rtol=SAME_INDEX, atol=0)
-
-
-def _inside(points, index):
-    """Which points lie within the index, or past its end by a small share of the end interval."""
-    if index.size < 2:
-        return np.isclose(points, index[0], rtol=SAME_INDEX, atol=0) if index.size else np.ones(points.shape, bool)
-    low = index[0] - EXTRAPOLATION * (index[1] - index[0])
-    high = index[-1] + EXTRAPOLATION * (index[-1] - index[-2])
-    return (points >= low) & (points <= high)
-
-
-def aligned(base, candidate):
-    """Baseline values, candidate values at the baseline's points, the points' indexes, the points left out and
-    whether the candidate was interpolated.
-
-    Equal indexes compare point by point. Otherwise the candidate is interpolated
-    bilinearly at each baseline point inside its own range.
+    The library must state nom_voltage and the units the bench converts, and every
+    table and limit must read here, so that a garbled library fails before it is compared.
     """
-    if base.values.ndim != candidate.values.ndim:
-        raise BenchError(f"a table of {base.values.ndim} axes against one of {candidate.values.ndim}")
+    try:
+        library = reader.read(path)
+        library.number("nom_voltage")
+        for kind in ("time", "current", "capacitance"):
+            library.si(kind)
+    except reader.LibertyError as error:
+        raise BenchError(str(error)) from error
+    tables(library)
+    limits(library)
+    return library
+
+
+def scales(library):
+    """Nanoseconds in one time_unit and picofarads in one capacitive_load_unit of a library."""
+    try:
+        return library.si("time") / NANOSECOND, library.si("capacitance") / PICOFARAD
+    except reader.LibertyError as error:
+        raise BenchError(str(error)) from error
+
+
+def own_capacitances(library):
+    """C_Z in pF of each output whose load index holds its own capacitance, by short cell name and pin."""
+    _, load = scales(library)
+    return {(short_name(cell.name), pin.name): pin.capacitance * load for cell in library.cells.values()
+            for pin in cell.pins.values() if pin.direction == "output" and pin.capacitance is not None}
+
+
+def on_deck_grid(table, library, kind, own, where):
+    """A table in ns and pF whose load index is the deck's: the written index less the pin's own capacitance.
+
+    own is 0 for a pin without a capacitance attribute, whose index is the deck load already.
+    """
+    time, load = scales(library)
+    indexes = []
+    for variable, index in zip(table.variables, table.indexes):
+        if variable in reader.ROLES["slew"]:
+            indexes.append(index * time)
+        elif variable in reader.ROLES["load"]:
+            indexes.append(index * load - own)
+            if indexes[-1][0] <= 0:
+                raise BenchError(f"{where}: the load index starts at {index[0] * load:.7g} pF, not past the pin's "
+                                 f"own {own:.7g} pF")
+        else:
+            raise BenchError(f"{where}: axis {variable} is neither a slew nor a load")
+    values = table.values * (time if kind in TIME_KINDS else load)
+    return reader.Table(table.name, table.variables, tuple(indexes), values, table.template)
+
+
+def current_tables(name, vectors, library, where):
+    """Delay and slew of the voltage that each output_current vector drives into its own load.
+
+    Vectors are reduced differently in every run, so they are compared by what an STA
+    tool makes of them: the 50% crossing after reference_time and the 20 to 80% time.
+    Each vector drives its written load index, which holds the pin's own capacitance
+    where the pin has one.
+    """
+    scale = library.si("current") * library.si("time") / library.si("capacitance")
+    vdd = library.number("nom_voltage")
+    rising = name.endswith("rise")
+    points = {}
+    for vector in vectors:
+        point = (vector.slew, vector.load)
+        if len(vector.times) < 2:
+            raise BenchError(f"{where} vector at {point[0]:g}, {point[1]:g}: a vector needs two times or more")
+        if point in points:
+            raise BenchError(f"{where}: two vectors at {point[0]:g}, {point[1]:g}")
+        try:
+            points[point] = ccs.vector_times(vector.times, vector.currents * scale, vector.load, vdd, rising,
+                                             vector.reference_time)
+        except ccs.CcsError as error:
+            raise BenchError(f"{where} vector at {point[0]:g}, {point[1]:g}: {error}") from error
+    slews = np.array(sorted({slew for slew, _ in points}))
+    loads = np.array(sorted({load for _, load in points}))
+    if len(points) != slews.size * loads.size:
+        raise BenchError(f"{where}: {len(points)} vectors do not fill a {slews.size} by {loads.size} grid")
+    found = []
+    for position, measure in enumerate(("delay", "slew")):
+        values = np.array([[points[(slew, load)][position] for load in loads] for slew in slews])
+        found.append(reader.Table(f"{name} {measure}", SLEW_LOAD, (slews, loads), values))
+    return found
+
+
+def tables(library):
+    """Every compared table of a library in ns and pF, by (row, table name), each with its kind and the C_Z in pF
+    taken off its load index.
+
+    A row is a timing group or a pin. The tables of a pin with its own capacitance
+    stand on the deck grid; every other table has a C_Z of 0.
+    """
+    found = {}
+    own = own_capacitances(library)
+    _, load = scales(library)
+
+    def add(key, kind, table, offset=0.0):
+        if key in found:
+            raise BenchError(f"{library.path}: {key[0]} holds {key[1]} twice")
+        found[key] = (kind, table, offset)
+
+    for cell in library.cells.values():
+        for pin in cell.pins.values():
+            row = f"{short_name(cell.name)} {pin.name}"
+            for name in PIN_CAPACITANCES:
+                if getattr(pin, name) is not None:
+                    add((row, name), "capacitance", reader.Table(name, (), (), np.array(getattr(pin, name) * load)))
+            for receiver in pin.receivers:
+                for name, table in receiver.tables.items():
+                    add((row, name), TABLE_KINDS[name], on_deck_grid(table, library, TABLE_KINDS[name], 0.0,
+                                                                     f"{row} {name}"))
+            offset = own.get((short_name(cell.name), pin.name), 0.0)
+            for timing in pin.timing:
+                group = group_row(cell.name, pin.name, timing)
+                for name, table in timing.tables.items():
+                    if name not in TABLE_KINDS:
+                        raise BenchError(f"{library.path}: {group} {name}: unknown table")
+                    add((group, name), TABLE_KINDS[name], on_deck_grid(table, library, TABLE_KINDS[name], offset,
+                                                                       f"{group} {name}"), offset)
+                for name, vectors in timing.currents.items():
+                    for table in current_tables(name, vectors, library, f"{group} {name}"):
+                        add((group, table.name), "output_current",
+                            on_deck_grid(table, library, "output_current", offset, f"{group} {table.name}"), offset)
+    if not found:
+        raise BenchError(f"{library.path}: no table")
+    return found
+
+
+def limits(library):
+    """Every max_capacitance and max_transition in pF and ns, with the table kinds that its record names."""
+    scale = dict(zip(("time", "capacitance"), scales(library)))
+    found = {}
+    for cell in library.cells.values():
+        for pin in cell.pins.values():
+            for limit in LIMITS:
+                value = getattr(pin, limit)
+                if value is None:
+                    continue
+                if limit not in pin.records:
+                    raise BenchError(f"{library.path}: {short_name(cell.name)} {pin.name} {limit} has no record of "
+                                     "the table kind that set it")
+                found[(short_name(cell.name), pin.name, limit)] = (value * scale[LIMIT_UNITS[limit]],
+                                                                  pin.records[limit])
+    return found
+
+
+# Comparing tables
+
+def _same(first, second, slack):
+    """Equal indexes, within the written digits of each point and slack."""
+    return first.shape == second.shape and np.allclose(first, second, rtol=SAME_INDEX, atol=slack)
+
+
+def snapped(value, index, slack):
+    """A point within the written digits of an end of an index, and slack, read as that end."""
+    for end in (index[0], index[-1]):
+        if abs(value - end) <= SAME_INDEX * abs(end) + slack:
+            return float(end)
+    return float(value)
+
+
+def role(variable):
+    return "slew" if variable in reader.ROLES["slew"] else "load"
+
+
+def aligned(base, candidate, own=0.0):
+    """Baseline values, candidate values at the baseline's points, those points, the points outside the
+    candidate's table and whether the candidate was interpolated.
+
+    Equal indexes compare point by point. Otherwise the candidate is looked up
+    bilinearly at each baseline point; a point outside its table is not compared.
+    own is the larger C_Z in pF taken off the two load indexes.
+    """
+    if base.values.ndim != candidate.values.ndim or base.variables != candidate.variables:
+        raise BenchError(f"a table over {', '.join(base.variables) or 'no axis'} against one over "
+                         f"{', '.join(candidate.variables) or 'no axis'}")
+    none = np.zeros((0, base.values.ndim))
     if base.values.ndim == 0:
-        return np.atleast_1d(base.values), np.atleast_1d(candidate.values), np.zeros((1, 0)), 0, False
-    axes_base = [base.index_1] + ([base.index_2] if base.values.ndim == 2 else [])
-    axes_candidate = [candidate.index_1] + ([candidate.index_2] if candidate.values.ndim == 2 else [])
-    grid = np.meshgrid(*axes_base, indexing="ij")
+        return np.atleast_1d(base.values), np.atleast_1d(candidate.values), np.zeros((1, 0)), none, False
+    grid = np.meshgrid(*base.indexes, indexing="ij")
     points = np.stack([axis.reshape(-1) for axis in grid], axis=-1)
-    if all(_same(first, second) for first, second in zip(axes_base, axes_candidate)):
-        return base.values.reshape(-1), candidate.values.reshape(-1), points, 0, False
-    keep = np.ones(len(points), bool)
-    for number, index in enumerate(axes_candidate):
-        keep &= _inside(points[:, number], index)
-    if not keep.any():
+    # Allow a deck load the rounding of C_Z on both sides, besides that of its written index
+    roles = [role(variable) for variable in candidate.variables]
+    slacks = [2 * SAME_INDEX * own if name == "load" else 0.0 for name in roles]
+    if all(_same(first, second, slack) for first, second, slack in zip(base.indexes, candidate.indexes, slacks)):
+        return base.values.reshape(-1), candidate.values.reshape(-1), points, none, False
+
+    kept, found, outside = [], [], []
+    for number, point in enumerate(points):
+        at = {name: snapped(value, index, slack)
+              for name, value, index, slack in zip(roles, point, candidate.indexes, slacks)}
+        try:
+            found.append(candidate.at(**at))
+            kept.append(number)
+        except reader.OutsideTable:
+            outside.append(point)
+        except reader.LibertyError as error:
+            raise BenchError(str(error)) from error
+    if not kept:
         raise BenchError("no baseline point lies inside the candidate's table")
-    if any(index.size < 2 for index in axes_candidate):
-        raise BenchError("a candidate index of one point cannot be interpolated")
-    interpolate = RegularGridInterpolator(axes_candidate, candidate.values, method="linear", bounds_error=False,
-                                          fill_value=None)
-    return base.values.reshape(-1)[keep], interpolate(points[keep]), points[keep], int((~keep).sum()), True
+    outside = np.array(outside).reshape(-1, base.values.ndim)
+    return base.values.reshape(-1)[kept], np.array(found), points[kept], outside, True
 
 
 def drift_pct(kind, base, candidate):
@@ -344,7 +311,7 @@ class Drift:
     kind: str
     pct: list = field(default_factory=list)
     beyond: int = 0
-    left_out: int = 0
+    outside: int = 0
 
     @property
     def worst(self):
@@ -357,6 +324,13 @@ class Drift:
 
 @dataclass
 class Comparison:
+    """What the bench found.
+
+    outside holds each baseline point that lies outside the candidate's table, as
+    (row, table, kind, slew, load); own holds each pin whose load index holds its own
+    capacitance, as (row, baseline C_Z, candidate C_Z) in pF.
+    """
+
     mode: str
     expected_sign: int
     rows: dict = field(default_factory=dict)
@@ -366,6 +340,8 @@ class Comparison:
     wrong_sign: list = field(default_factory=list)
     interpolated: int = 0
     left_out: list = field(default_factory=list)
+    outside: list = field(default_factory=list)
+    own: list = field(default_factory=list)
 
     @property
     def beyond_rows(self):
@@ -373,7 +349,10 @@ class Comparison:
 
     @property
     def failed(self):
-        return bool(self.beyond_rows) if self.mode == "option" else bool(self.wrong_sign)
+        """An option candidate fails on a point past the bound or one it could not compare."""
+        if self.mode == "option":
+            return bool(self.beyond_rows or self.outside)
+        return bool(self.wrong_sign)
 
 
 def expected_sign(base_corner, candidate_corner):
@@ -384,57 +363,74 @@ def expected_sign(base_corner, candidate_corner):
     return int(np.sign(SPEED[candidate_corner] - SPEED[base_corner]))
 
 
+def index_of(point, position):
+    """Slew and load of a compared point, None where its table has no such axis."""
+    values = [float(value) for value in point] + [None] * (2 - len(point))
+    return values[position]
+
+
 def compare(base, candidate, base_corner="tt", candidate_corner="tt", left_out=(frozenset(), frozenset())):
-    """Drift of every table and every moved limit, baseline against candidate.
+    """Drift of every table and every moved limit, baseline against candidate, two libraries of the reader.
 
     left_out holds, for each side, the timing groups that its configuration writes
     without output_current vectors; their vectors on the other side are not compared.
     """
     sign = expected_sign(base_corner, candidate_corner)
     result = Comparison("option" if sign == 0 else "corner", sign)
+    base_tables, candidate_tables = tables(base), tables(candidate)
     only = []
-    for key in sorted(set(base.tables) ^ set(candidate.tables)):
+    for key in sorted(set(base_tables) ^ set(candidate_tables)):
         row, name = key
-        lacking = 1 if key in base.tables else 0
+        lacking = 1 if key in base_tables else 0
         if name.startswith("output_current") and row in left_out[lacking]:
             result.left_out.append((row, name, ("baseline", "candidate")[lacking]))
         else:
             only.append(key)
     if only:
-        sides = ["baseline" if key in base.tables else "candidate" for key in only]
+        sides = ["baseline" if key in base_tables else "candidate" for key in only]
         named = "; ".join(f"{row} {name} ({side} only)" for (row, name), side in zip(only[:6], sides))
         raise BenchError(f"{len(only)} tables are on one side only: {named}")
+
+    # each pin whose index holds its own capacitance, on both sides
+    base_own, candidate_own = own_capacitances(base), own_capacitances(candidate)
+    if set(base_own) != set(candidate_own):
+        named = ", ".join(" ".join(key) for key in sorted(set(base_own) ^ set(candidate_own)))
+        raise BenchError(f"pins with their own capacitance on one side only: {named}")
+    result.own = [(" ".join(key), base_own[key], candidate_own[key]) for key in sorted(base_own)]
+
     for kind in KINDS:
         result.kinds[kind] = Drift("library", kind)
-    for key in sorted(set(base.tables) & set(candidate.tables)):
+    for key in sorted(set(base_tables) & set(candidate_tables)):
         row, name = key
-        kind, base_table = base.tables[key]
-        candidate_kind, candidate_table = candidate.tables[key]
+        kind, base_table, base_offset = base_tables[key]
+        candidate_kind, candidate_table, candidate_offset = candidate_tables[key]
         if kind != candidate_kind:
             raise BenchError(f"{row} {name}: kind {kind} against {candidate_kind}")
         try:
-            base_values, candidate_values, where, left_out, interpolated = aligned(base_table, candidate_table)
+            base_values, candidate_values, where, outside, interpolated = aligned(
+                base_table, candidate_table, max(base_offset, candidate_offset))
         except BenchError as error:
             raise BenchError(f"{row} {name}: {error}") from error
         result.interpolated += int(interpolated)
+        result.outside += [(row, name, kind, index_of(point, 0), index_of(point, 1)) for point in outside]
         pct = drift_pct(kind, base_values, candidate_values)
         beyond = beyond_bound(kind, base_values, candidate_values)
         for drift in (result.rows.setdefault((row, kind), Drift(row, kind)), result.kinds[kind]):
             drift.pct.extend(float(value) for value in pct)
             drift.beyond += int(beyond.sum())
-            drift.left_out += left_out
+            drift.outside += len(outside)
         for number, (old, new) in enumerate(zip(base_values, candidate_values)):
-            index = [float(value) for value in where[number]] + [None] * (2 - where.shape[1])
-            result.points.append((row, name, kind, *index, float(old), float(new), float(pct[number]),
-                                  bool(beyond[number])))
+            result.points.append((row, name, kind, index_of(where[number], 0), index_of(where[number], 1),
+                                  float(old), float(new), float(pct[number]), bool(beyond[number])))
 
     # every limit, moved or not, must be on both sides
-    only = sorted(set(base.limits) ^ set(candidate.limits))
+    base_limits, candidate_limits = limits(base), limits(candidate)
+    only = sorted(set(base_limits) ^ set(candidate_limits))
     if only:
         raise BenchError(f"limits on one side only: {', '.join(' '.join(key) for key in only[:6])}")
-    for key in sorted(base.limits):
-        old, old_kinds = base.limits[key]
-        new, new_kinds = candidate.limits[key]
+    for key in sorted(base_limits):
+        old, old_kinds = base_limits[key]
+        new, new_kinds = candidate_limits[key]
         if abs(new - old) > SAME_LIMIT * max(abs(old), abs(new)):
             result.limits.append((*key, old, old_kinds, new, new_kinds))
 
@@ -470,10 +466,10 @@ def rows_csv(comparison):
     """Worst and median drift of each row and kind."""
     out = io.StringIO()
     writer = csv.writer(out, lineterminator="\n")
-    writer.writerow(["row", "kind", "points", "worst_pct", "median_pct", "beyond_bound", "left_out"])
+    writer.writerow(["row", "kind", "points", "worst_pct", "median_pct", "beyond_bound", "outside"])
     for (row, kind), drift in sorted(comparison.rows.items()):
         writer.writerow([row, kind, len(drift.pct), f"{drift.worst:.4g}", f"{drift.median:.4g}", drift.beyond,
-                         drift.left_out])
+                         drift.outside])
     return out.getvalue()
 
 
@@ -489,17 +485,55 @@ def points_csv(comparison):
 
 def verdict(comparison):
     """One line that says whether the candidate passed."""
+    outside = len(comparison.outside)
     if comparison.mode == "option":
         if not comparison.failed:
             return f"every table within {BOUND_FRACTION:.0%} or {BOUND_TIME_NS * 1e3:g} ps of the baseline"
-        kinds = sorted({drift.kind for drift in comparison.beyond_rows}, key=KINDS.index)
-        return (f"{sum(drift.beyond for drift in comparison.beyond_rows)} points of {', '.join(kinds)} in "
-                f"{len({drift.row for drift in comparison.beyond_rows})} rows beyond the option bound of "
-                f"{BOUND_FRACTION:.0%} or {BOUND_TIME_NS * 1e3:g} ps")
+        words = []
+        if comparison.beyond_rows:
+            kinds = sorted({drift.kind for drift in comparison.beyond_rows}, key=KINDS.index)
+            words.append(f"{sum(drift.beyond for drift in comparison.beyond_rows)} points of {', '.join(kinds)} in "
+                         f"{len({drift.row for drift in comparison.beyond_rows})} rows beyond the option bound of "
+                         f"{BOUND_FRACTION:.0%} or {BOUND_TIME_NS * 1e3:g} ps")
+        if outside:
+            words.append(f"{outside} baseline points outside the candidate's tables, where the bound cannot be "
+                         "judged")
+        return " and ".join(words)
     expected = "slower" if comparison.expected_sign > 0 else "faster"
     if not comparison.failed:
         return f"every timing group's median delay moved {expected}, as the corner should"
     return f"{len(comparison.wrong_sign)} timing groups moved against the corner, which should be {expected}"
+
+
+def outside_lines(comparison):
+    """The report's section on baseline points outside the candidate's tables."""
+    lines = ["", "## Points outside the candidate's tables", ""]
+    if not comparison.outside:
+        return lines + ["Every baseline point lies inside the candidate's tables."]
+    lines += [f"{len(comparison.outside)} baseline points lie outside the candidate's tables, so they were not "
+              "compared. The lookup never extrapolates. Each point is given as its slew (ns) and deck load (pF).",
+              "", "| Row | Table | Points |", "|---|---|---|"]
+    named = {}
+    for row, name, _, slew, load in comparison.outside:
+        named.setdefault((row, name), []).append(f"{index_text(slew)}, {index_text(load)}" if load is not None
+                                                 else index_text(slew))
+    for (row, name), points in named.items():
+        lines.append(f"| {row} | {name} | " + "; ".join(points) + " |")
+    return lines
+
+
+def own_lines(comparison):
+    """The report's paragraph on tables compared on the deck grid, with each pin's C_Z."""
+    if not comparison.own:
+        return []
+    lines = ["The load index of each pin below is the deck load plus the pin's own capacitance C_Z of its run, "
+             "and C_Z differs between runs. Its tables are therefore compared on the deck grid, the index less "
+             "that run's C_Z on each side, and C_Z's own move is the pin's capacitance drift.", "",
+             "| Pin | Baseline C_Z (fF) | Candidate C_Z (fF) | Drift % |", "|---|---|---|---|"]
+    for row, old, new in comparison.own:
+        lines.append(f"| {row} | {old * 1e3:.4f} | {new * 1e3:.4f} | "
+                     f"{percent(drift_pct('capacitance', [old], [new])[0])} |")
+    return lines + [""]
 
 
 def side_row(side, path, config, summary):
@@ -538,11 +572,13 @@ def report_text(name, command, sides, comparison, versions):
                   "Core-seconds |", "|---|---|---|---|---|---|---|---|---|"]
     lines += [side_row(*side) for side in sides]
     lines += ["", f"Result: {verdict(comparison)}.", ""]
+    lines += own_lines(comparison)
     if comparison.interpolated:
-        left_out = sum(drift.left_out for drift in comparison.kinds.values())
+        where = (f"{len(comparison.outside)} baseline points lie outside the candidate's tables and were not "
+                 "compared; they are named below." if comparison.outside else
+                 "Every baseline point lies inside the candidate's tables.")
         lines += [f"{comparison.interpolated} tables have other indexes in the candidate, so the candidate was "
-                  f"interpolated bilinearly at the baseline's points. {left_out} baseline points lie outside the "
-                  "candidate's tables and were not compared.", ""]
+                  f"looked up bilinearly at the baseline's points. {where}", ""]
     lines += ["A drift is the candidate's change in percent of the baseline. A time is taken against the "
               "baseline or 40 ps, whichever is larger, so that 5% of it is the bound of 5% or 2 ps. output_current "
               "is compared by the voltage each vector drives into its own load: the 50% crossing after "
@@ -571,9 +607,10 @@ def report_text(name, command, sides, comparison, versions):
             lines.append(f"| {cell} | {pin} | {limit} | {old:.7g} | {old_kinds} | {new:.7g} | {new_kinds} |")
     else:
         lines.append("No max_capacitance or max_transition moved.")
+    lines += outside_lines(comparison)
 
     # failures named
-    if comparison.failed:
+    if comparison.beyond_rows if comparison.mode == "option" else comparison.wrong_sign:
         lines += ["", "## Findings", ""]
         if comparison.mode == "option":
             lines += ["Each point beyond the bound, with its slew (ns) and load (pF) index. Delay, slew and "
@@ -645,6 +682,12 @@ def run(baseline, candidate, build="build", jobs=None, out=None, name=None, comm
         print(f"  moved: {cell} {pin} {limit} {old:.7g} ({old_kinds}) to {new:.7g} ({new_kinds})")
     for drift in comparison.beyond_rows if comparison.mode == "option" else comparison.wrong_sign:
         print(f"  finding: {drift.row} {drift.kind}: worst {percent(drift.worst)}%, median {percent(drift.median)}%")
+    for row, old, new in comparison.own:
+        print(f"  deck grid: {row} C_Z {old * 1e3:.4f} fF to {new * 1e3:.4f} fF")
+    if comparison.outside:
+        tables_outside = len({(row, name) for row, name, *_ in comparison.outside})
+        print(f"  outside: {len(comparison.outside)} baseline points in {tables_outside} tables lie outside the "
+              "candidate's tables and were not compared")
     seconds = sum(side[3]["core_seconds"] for side in sides)
     print(f"bench: {'FAIL' if comparison.failed else 'PASS'}: {verdict(comparison)}; {seconds:.0f} core-seconds "
           f"of ngspice; wrote {folder}/bench_{name}.md", flush=True)

@@ -8,7 +8,7 @@ from emrix.ccs import CcsError
 from emrix.cells import CellError
 from emrix.limits import LimitError
 from emrix.characterize import ConfigError, characterize, command_config, proof_setup, run_folder
-from emrix.kit import KitError
+from emrix.errors import KitError
 from emrix.measure import MeasureError
 from emrix.paths import PathError, command as paths_command
 from emrix.lint import LintError

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from emrix import bench, decks
-from emrix.bench import BenchError, Library, Table, aligned, compare, read_library
+from emrix import bench, decks, reader
+from emrix.bench import BenchError, aligned, compare, read_library
 from emrix.characterize import ConfigError, load_config
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,23 +18,105 @@ SLEWS = [0.01, 0.1, 1.0]
 LOADS = [0.001, 0.01, 0.1]
 DELAY = [[0.020, 0.030, 0.100], [0.040, 0.050, 0.120], [0.300, 0.310, 0.400]]
 RECEIVER = [[0.0020, 0.0021, 0.0022], [0.0023, 0.0024, 0.0025], [0.0026, 0.0027, 0.0028]]
+SLEW_LOAD = ("input_net_transition", "total_output_net_capacitance")
+ROW = "inv Y from A combinational negative_unate"
+VDD = 1.8
+
+# the kit's C_Z of ebufn_2 at tt and at ss, in pF
+OWN_TT = 0.002754
+OWN_SS = 0.002605
 
 
 def table(values, slews=SLEWS, loads=LOADS):
-    return Table(np.array(slews, float), np.array(loads, float), np.array(values, float))
+    return reader.Table("cell_rise", SLEW_LOAD, (np.array(slews, float), np.array(loads, float)),
+                        np.array(values, float))
 
 
-def library(delay_rise=DELAY, delay_fall=DELAY, receiver=RECEIVER, limit=1.0, limit_kinds="nldm", corner_row="inv Y"):
-    """A hand-made model of one timing group, its input pin and one limit."""
-    result = Library("hand-made", 1.8)
-    row = f"{corner_row} from A combinational negative_unate"
-    result.tables[(row, "cell_rise")] = ("delay", table(delay_rise))
-    result.tables[(row, "cell_fall")] = ("delay", table(delay_fall))
-    result.tables[(row, "receiver_capacitance2_rise")] = ("receiver_capacitance2", table(receiver))
-    result.tables[("inv A", "capacitance")] = ("capacitance", Table(np.array([]), np.array([]), np.array(0.002)))
-    result.limits[("inv", "Y", "max_capacitance")] = (limit, limit_kinds)
-    result.limits[("inv", "A", "max_transition")] = (1.0, "nldm")
-    return result
+def quoted(values):
+    return '"' + ", ".join(f"{value:.12g}" for value in values) + '"'
+
+
+def table_text(name, values, slews, loads):
+    """A table group; values given as text stand as written."""
+    rows = values if isinstance(values, str) else ", ".join(quoted(row) for row in values)
+    return (f'                {name} ("slew_load") {{\n                    index_1({quoted(slews)});\n'
+            f'                    index_2({quoted(loads)});\n                    values({rows});\n'
+            "                }")
+
+
+def vector_text(slew, load, shape):
+    """One vector that charges its load to VDD: a square pulse of 0.1 ns or a triangle of 0.2 ns from 1 ns."""
+    if shape == "square":
+        times, amplitude = [1, 1.0001, 1.1, 1.1001], load * VDD / 0.1
+        currents = [0, amplitude, amplitude, 0]
+    else:
+        times, currents = [1, 1.1, 1.2], [0, 2 * load * VDD / 0.2, 0]
+    return (f'                    vector ("ccs_current") {{\n                        reference_time : 0.95;\n'
+            f'                        index_1("{slew:.12g}");\n                        index_2("{load:.12g}");\n'
+            f'                        index_3({quoted(times)});\n                        values({quoted(currents)});\n'
+            "                    }")
+
+
+def liberty_text(delay_rise=DELAY, delay_fall=DELAY, receiver=RECEIVER, slews=SLEWS, loads=LOADS, own=None,
+                 limit=1.0, limit_kinds="nldm", vectors=None):
+    """A hand-made library of one inverter: its input pin, one timing group of Y and their limits.
+
+    The tables are given on the deck loads. With own, Y carries that capacitance and
+    writes each load index as the deck load plus it, as the writer does for a
+    three-state output. vectors, square or triangle, adds output_current_rise.
+    """
+    index = [load + (own or 0.0) for load in loads]
+    groups = [table_text(name, values, slews, index) for name, values in
+              (("cell_rise", delay_rise), ("cell_fall", delay_fall), ("receiver_capacitance2_rise", receiver))
+              if values is not None]
+    if vectors:
+        groups.append("                output_current_rise () {\n"
+                      + "\n".join(vector_text(slew, load, vectors) for slew in slews for load in index)
+                      + "\n                }")
+    record = f"            /* set by {limit_kinds} */\n" if limit_kinds else ""
+    capacitance = f"            capacitance : {own:.12g};\n" if own is not None else ""
+    timing = "\n".join(groups)
+    return f"""library ("hand_made") {{
+    time_unit : "1ns";
+    current_unit : "1mA";
+    capacitive_load_unit(1, "pf");
+    nom_voltage : {VDD};
+    lu_table_template ("slew_load") {{
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+    }}
+    output_current_template ("ccs_current") {{
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        variable_3 : "time";
+    }}
+    cell ("lib__inv") {{
+        pin ("A") {{
+            capacitance : 0.002;
+            direction : "input";
+            /* set by nldm */
+            max_transition : 1;
+        }}
+        pin ("Y") {{
+            direction : "output";
+{capacitance}{record}            max_capacitance : {limit:.12g};
+            /* set by nldm */
+            max_transition : 1;
+            timing () {{
+                related_pin : "A";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+{timing}
+            }}
+        }}
+    }}
+}}
+"""
+
+
+def library(delay_rise=DELAY, delay_fall=DELAY, **choices):
+    """A hand-made library read by the reader; see liberty_text for the choices."""
+    return reader.parse(liberty_text(delay_rise, delay_fall, **choices), "hand-made")
 
 
 def changed(values, changes):
@@ -61,7 +143,7 @@ def test_worst_of_unequal_changes_in_both_orders():
     assert bench.drift_pct("receiver_capacitance2", [0.002], [0.0021])[0] == pytest.approx(5.0)
     for rise, fall in (([(1, 1, 4.0)], [(1, 1, 6.0)]), ([(1, 1, 6.0)], [(1, 1, 4.0)])):
         result = compare(library(), library(delay_rise=changed(DELAY, rise), delay_fall=changed(DELAY, fall)))
-        drift = result.rows[("inv Y from A combinational negative_unate", "delay")]
+        drift = result.rows[(ROW, "delay")]
         print(f"  rise {rise}, fall {fall}: worst {drift.worst:+.3f}%")
         assert drift.worst == pytest.approx(6.0)
 
@@ -71,14 +153,13 @@ def test_drift_against_a_hand_calculation():
     values = np.array(DELAY)
     values[1, 1] = 0.0535
     result = compare(library(), library(delay_rise=values))
-    assert result.rows[("inv Y from A combinational negative_unate", "delay")].worst == pytest.approx(7.0)
+    assert result.rows[(ROW, "delay")].worst == pytest.approx(7.0)
     assert result.kinds["delay"].beyond == 1
     assert result.failed
 
 
 def test_table_on_one_side_only_is_an_error():
-    base, candidate = library(), library()
-    del candidate.tables[("inv Y from A combinational negative_unate", "receiver_capacitance2_rise")]
+    base, candidate = library(), library(receiver=None)
     print("compare: receiver_capacitance2_rise missing from the candidate, then from the baseline")
     with pytest.raises(BenchError, match="receiver_capacitance2_rise .candidate only|baseline only"):
         compare(base, candidate)
@@ -130,8 +211,8 @@ def test_interpolation_off_the_grid():
     slews, loads = np.array([0.01, 0.2, 1.5]), np.array([0.001, 0.05, 0.3])
     values = np.array([[1.0, 2.0, 4.0], [3.0, 5.0, 11.0], [7.0, 13.0, 17.0]])
     base = table(np.ones((2, 2)), slews=[0.1, 1.2], loads=[0.02, 0.25])
-    _, found, _, left_out, interpolated = aligned(base, table(values, slews, loads))
-    assert interpolated and left_out == 0
+    _, found, _, outside, interpolated = aligned(base, table(values, slews, loads))
+    assert interpolated and len(outside) == 0
 
     # bilinear by hand in each cell
     def by_hand(slew, load):
@@ -145,86 +226,34 @@ def test_interpolation_off_the_grid():
     expected = [by_hand(slew, load) for slew in (0.1, 1.2) for load in (0.02, 0.25)]
     print(f"  found {np.round(found, 4)}, by hand {np.round(expected, 4)}")
     assert found == pytest.approx(expected, rel=1e-12)
-    print("aligned: a baseline point past the candidate's range is left out")
+    print("aligned: a baseline point past the candidate's range is outside and not compared")
     base = table(np.ones((2, 2)), slews=[0.1, 3.0], loads=[0.02, 0.25])
-    _, found, _, left_out, _ = aligned(base, table(values, slews, loads))
-    assert left_out == 2 and len(found) == 2
-    print("aligned: 1% of the last slew interval past the end is extrapolated, 3% is left out")
-    past = [1.5 + 0.01 * 1.3, 1.5 + 0.03 * 1.3]
-    _, found, _, left_out, _ = aligned(table(np.ones((2, 1)), slews=past, loads=[0.02]), table(values, slews, loads))
-    assert left_out == 1 and found[0] == pytest.approx(by_hand(1.2, 0.02) + (by_hand(1.5, 0.02) - by_hand(1.2, 0.02))
-                                                       * (past[0] - 1.2) / 0.3)
+    _, found, where, outside, _ = aligned(base, table(values, slews, loads))
+    assert outside.tolist() == [[3.0, 0.02], [3.0, 0.25]] and len(found) == 2
+    assert where.tolist() == [[0.1, 0.02], [0.1, 0.25]]
+    print("aligned: 1% of the last slew interval past the end, which the bench once extrapolated, is outside")
+    past = [1.2, 1.5 + 0.01 * 1.3]
+    _, found, _, outside, _ = aligned(table(np.ones((2, 1)), slews=past, loads=[0.02]), table(values, slews, loads))
+    assert outside.tolist() == [[past[1], 0.02]] and found == pytest.approx([by_hand(1.2, 0.02)], rel=1e-12)
 
 
-VECTOR = """vector ("ccs_current") {{
-    reference_time : {reference};
-    index_1("{slew}");
-    index_2("{load}");
-    index_3("{times}");
-    values("{currents}");
-}}"""
-
-LIBERTY = """library ("hand_made") {{
-    time_unit : "1ns";
-    current_unit : "1mA";
-    capacitive_load_unit(1, "pf");
-    nom_voltage : 1.8;
-    cell ("lib__inv") {{
-        pin ("A") {{
-            capacitance : 0.002;
-            direction : "input";
-            /* set by nldm */
-            max_transition : 1;
-        }}
-        pin ("Y") {{
-            direction : "output";
-            {record}
-            max_capacitance : 0.1;
-            /* set by nldm */
-            max_transition : 1;
-            timing () {{
-                cell_rise ("del_1_2_2") {{
-                    index_1("0.01, 1");
-                    index_2("0.001, 0.1");
-                    values("{values}");
-                }}
-                output_current_rise () {{
-                    {vectors}
-                }}
-                related_pin : "A";
-                timing_sense : "negative_unate";
-                timing_type : "combinational";
-            }}
-        }}
-    }}
-}}
-"""
-
-
-def liberty_text(values='0.02, 0.1", "0.3, 0.4', record="/* set by nldm */"):
-    """A hand-made library; each vector is a square current pulse of 0.1 ns from 1 ns."""
-    vectors = []
-    for slew in (0.01, 1):
-        for load in (0.001, 0.1):
-            # a pulse that charges the load to the supply over its length
-            amplitude = load * 1.8 / 0.1
-            vectors.append(VECTOR.format(reference=0.95, slew=slew, load=load, times="1, 1.0001, 1.1, 1.1001",
-                                         currents=f"0, {amplitude:.7g}, {amplitude:.7g}, 0"))
-    return LIBERTY.format(values=values, record=record, vectors="\n".join(vectors))
+# a 2 by 2 library whose vectors a hand calculation times
+SMALL = {"delay_fall": None, "receiver": None, "slews": [0.01, 1.0], "loads": [0.001, 0.1], "limit": 0.1}
+SMALL_DELAY = [[0.02, 0.1], [0.3, 0.4]]
 
 
 def test_read_library_and_current_against_a_hand_calculation(tmp_path):
     path = tmp_path / "hand.lib"
-    path.write_text(liberty_text())
-    found = read_library(path)
-    row = "inv Y from A combinational negative_unate"
-    assert found.tables[(row, "cell_rise")][1].values.tolist() == [[0.02, 0.1], [0.3, 0.4]]
-    assert found.limits[("inv", "Y", "max_capacitance")] == (0.1, "nldm")
+    path.write_text(liberty_text(SMALL_DELAY, vectors="square", **SMALL))
+    found = bench.tables(read_library(path))
+    row = ROW
+    assert found[(row, "cell_rise")][1].values.tolist() == SMALL_DELAY and found[(row, "cell_rise")][2] == 0.0
+    assert bench.limits(read_library(path))[("inv", "Y", "max_capacitance")] == (0.1, "nldm")
 
     # The pulse rises over 0.1 ps and then holds, so 50% of its charge has flowed
     # at 1.0001 + 0.04995 ns, and 20 to 80% takes 60% of the flat part's 0.1 ns
-    delay = found.tables[(row, "output_current_rise delay")][1].values
-    slew = found.tables[(row, "output_current_rise slew")][1].values
+    delay = found[(row, "output_current_rise delay")][1].values
+    slew = found[(row, "output_current_rise slew")][1].values
     print(f"output_current: delay {delay.ravel()}, slew {slew.ravel()}; by hand 0.10005 and 0.06 ns")
     assert delay == pytest.approx(1.0001 + 0.04995 - 0.95, abs=1e-6)
     assert slew == pytest.approx(0.06, abs=1e-6)
@@ -232,20 +261,11 @@ def test_read_library_and_current_against_a_hand_calculation(tmp_path):
 
 def test_current_of_few_knots_against_a_hand_calculation(tmp_path):
     print("output_current: a triangle of three knots, 0.1 ns up and 0.1 ns down, charging the load to the supply")
-    text = liberty_text()
-    triangle = '"0, {peak:.7g}, 0"'
-    for load in (0.001, 0.1):
-        peak = 2 * load * 1.8 / 0.2
-        text = text.replace(f'index_2("{load}");\n    index_3("1, 1.0001, 1.1, 1.1001");',
-                            f'index_2("{load}");\n    index_3("1, 1.1, 1.2");')
-        text = text.replace(f'values("0, {load * 1.8 / 0.1:.7g}, {load * 1.8 / 0.1:.7g}, 0");',
-                            f'values({triangle.format(peak=peak)});')
     path = tmp_path / "triangle.lib"
-    path.write_text(text)
-    found = read_library(path)
-    row = "inv Y from A combinational negative_unate"
-    delay = found.tables[(row, "output_current_rise delay")][1].values
-    slew = found.tables[(row, "output_current_rise slew")][1].values
+    path.write_text(liberty_text(SMALL_DELAY, vectors="triangle", **SMALL))
+    found = bench.tables(read_library(path))
+    delay = found[(ROW, "output_current_rise delay")][1].values
+    slew = found[(ROW, "output_current_rise slew")][1].values
 
     # The charge grows as the square of time on the way up: 20% at 0.1 ns times
     # the root of 0.4, 50% at the peak, and 80% as far before the end
@@ -257,20 +277,24 @@ def test_current_of_few_knots_against_a_hand_calculation(tmp_path):
 
 def test_garbled_or_incomplete_library_fails(tmp_path):
     path = tmp_path / "hand.lib"
-    print("read_library: a missing file, a garbled value, a limit without its record and an unparsed file fail")
+    print("read_library: a missing file, a garbled value, a limit without its record, an unparsed file, values "
+          "that do not fit and a missing unit fail")
     with pytest.raises(BenchError, match="not found"):
         read_library(path)
-    path.write_text(liberty_text(values='0.02, x", "0.3, 0.4'))
+    path.write_text(liberty_text('"0.02, x", "0.3, 0.4"', **SMALL))
     with pytest.raises(BenchError, match="not a list of numbers"):
         read_library(path)
-    path.write_text(liberty_text(record=""))
+    path.write_text(liberty_text(SMALL_DELAY, **{**SMALL, "limit_kinds": None}))
     with pytest.raises(BenchError, match="no record of the table kind"):
         read_library(path)
-    path.write_text(liberty_text().replace("cell (", "cell ((", 1))
+    path.write_text(liberty_text(SMALL_DELAY, **SMALL).replace("cell (", "cell ((", 1))
     with pytest.raises(BenchError, match="does not parse"):
         read_library(path)
-    path.write_text(liberty_text(values='0.02, 0.1, 0.2", "0.3, 0.4, 0.5'))
+    path.write_text(liberty_text('"0.02, 0.1, 0.2", "0.3, 0.4, 0.5"', **SMALL))
     with pytest.raises(BenchError, match="do not fit"):
+        read_library(path)
+    path.write_text(liberty_text(SMALL_DELAY, **SMALL).replace('    current_unit : "1mA";\n', ""))
+    with pytest.raises(BenchError, match="no current_unit"):
         read_library(path)
 
 
@@ -372,16 +396,93 @@ def test_sample_names_another_kit_root(tmp_path):
 
 
 def test_vectors_left_out_by_a_configuration():
-    base, candidate = library(), library()
-    row = "inv Y from A combinational negative_unate"
-    vectors = table(DELAY)
-    base.tables[(row, "output_current_rise delay")] = ("output_current", vectors)
+    base, candidate = library(vectors="square"), library()
+    row = ROW
     print("compare: vectors that the candidate's configuration leaves out are not compared, and are listed")
     result = compare(base, candidate, left_out=(frozenset(), frozenset({row})))
-    assert result.left_out == [(row, "output_current_rise delay", "candidate")]
+    assert result.left_out == [(row, "output_current_rise delay", "candidate"),
+                               (row, "output_current_rise slew", "candidate")]
     assert len(result.kinds["output_current"].pct) == 0
     print("compare: the same vectors missing without that entry, or left out by the other side, are an error")
     with pytest.raises(BenchError, match="one side only"):
         compare(base, candidate)
     with pytest.raises(BenchError, match="one side only"):
         compare(base, candidate, left_out=(frozenset({row}), frozenset()))
+
+
+def test_unequal_own_capacitance_compares_equal_deck_loads():
+    print(f"deck grid: Y writes its index as the deck load plus C_Z, {OWN_TT * 1e3} fF on one side and "
+          f"{OWN_SS * 1e3} fF on the other, over the same deck loads and values")
+    tt, ss = library(own=OWN_TT, vectors="square"), library(own=OWN_SS, vectors="square")
+
+    # the written index of one side runs past the other's last point
+    written = tt.cell("lib__inv").pin("Y").timing[0].tables["cell_rise"]
+    with pytest.raises(reader.OutsideTable):
+        ss.cell("lib__inv").pin("Y").timing[0].tables["cell_rise"].at(slew=SLEWS[0], load=written.loads[-1])
+
+    for base, candidate, old, new in ((tt, ss, OWN_TT, OWN_SS), (ss, tt, OWN_SS, OWN_TT)):
+        result = compare(base, candidate)
+        own = (new - old) / old * 100
+        capacitance = result.rows[("inv Y", "capacitance")]
+        print(f"  C_Z {old * 1e3} to {new * 1e3} fF: {result.interpolated} tables looked up, "
+              f"{len(result.outside)} points outside, C_Z drift {capacitance.worst:+.3f}% (by hand {own:+.3f}%)")
+        assert result.interpolated == 0 and result.outside == []
+        assert result.own == [("inv Y", old, new)]
+        assert capacitance.pct == [pytest.approx(own, rel=1e-9)]
+        for kind in ("delay", "receiver_capacitance2", "output_current"):
+            assert result.kinds[kind].pct == pytest.approx([0.0] * len(result.kinds[kind].pct), abs=1e-9), kind
+            assert result.kinds[kind].pct, kind
+
+        # every compared point stands at a deck load
+        loads = {load for row, name, kind, slew, load, *_ in result.points if load is not None}
+        assert sorted(loads) == pytest.approx(LOADS, rel=1e-9)
+        assert "capacitance drift" in "\n".join(bench.own_lines(result))
+
+
+def test_index_less_own_capacitance_must_stay_positive():
+    print("deck grid: a written index of Y that starts at 1.5 fF below its own 2 fF is garbled and fails")
+    with pytest.raises(BenchError, match="not past the pin's own"):
+        bench.tables(library(own=0.002, loads=[-0.0005, 0.008, 0.098]))
+
+
+@pytest.mark.parametrize("end, candidate, expected", [
+    ("last load", {"loads": [LOADS[0], LOADS[1], LOADS[2] * (1 - 1e-5)]}, [(slew, LOADS[2]) for slew in SLEWS]),
+    ("first load", {"loads": [LOADS[0] * (1 + 1e-3), LOADS[1], LOADS[2]]}, [(slew, LOADS[0]) for slew in SLEWS]),
+    ("first slew", {"slews": [SLEWS[0] * (1 + 1e-4), SLEWS[1], SLEWS[2]]}, [(SLEWS[0], load) for load in LOADS]),
+    ("last slew", {"slews": [SLEWS[0], SLEWS[1], SLEWS[2] * (1 - 1e-5)]}, [(SLEWS[2], load) for load in LOADS]),
+], ids=["last_load", "first_load", "first_slew", "last_slew"])
+def test_baseline_point_just_outside_is_counted_and_named(end, candidate, expected):
+    print(f"outside: the candidate's {end} moves just inside the baseline's, so those baseline points lie outside")
+    result = compare(library(), library(**candidate))
+    tables = ["cell_fall", "cell_rise", "receiver_capacitance2_rise"]
+    named = sorted((name, slew, load) for row, name, kind, slew, load in result.outside)
+    print(f"  {len(result.outside)} points outside: {named[:3]} ...")
+    assert named == sorted((name, *point) for name in tables for point in expected)
+    assert all(row == ROW for row, *_ in result.outside)
+    assert result.kinds["delay"].outside == 2 * len(expected) and len(result.kinds["delay"].pct) == 2 * 6
+    assert not any((slew, load) in expected for _, _, _, slew, load, *_ in result.points)
+
+    print("outside: the report names each point, and an option candidate fails on it")
+    lines = "\n".join(bench.outside_lines(result))
+    assert f"| {ROW} | cell_rise | " in lines and "lie outside the candidate's tables" in lines
+    assert result.failed and "outside the candidate's tables" in bench.verdict(result)
+    print("outside: a corner candidate counts and names the same points without failing on them")
+    slower = changed(DELAY, [(row, column, 30.0) for row in range(3) for column in range(3)])
+    corner = compare(library(), library(slower, slower, **candidate), "tt", "ss")
+    assert len(corner.outside) == len(result.outside) and not corner.failed
+
+
+def test_point_within_the_written_digits_of_an_end_is_compared():
+    print("outside: a candidate with another middle load, whose last load is 5e-7 short of the baseline's, within "
+          "the written digits, compares every point; 2e-6 short leaves the last loads outside")
+    inside = compare(library(), library(loads=[LOADS[0], 0.02, LOADS[2] * (1 - 5e-7)]))
+    assert inside.outside == [] and inside.interpolated == 3
+    past = compare(library(), library(loads=[LOADS[0], 0.02, LOADS[2] * (1 - 2e-6)]))
+    assert len(past.outside) == 3 * len(SLEWS) and past.interpolated == 3
+
+    print("outside: on the deck grid a first load 1e-9 pF off, the rounding of a written index and C_Z, is the same "
+          "point; 1e-8 pF inside leaves the first loads outside")
+    rounded = compare(library(own=OWN_TT), library(own=OWN_SS, loads=[LOADS[0] - 1e-9, LOADS[1], LOADS[2]]))
+    assert rounded.outside == [] and rounded.interpolated == 0
+    past = compare(library(own=OWN_TT), library(own=OWN_SS, loads=[LOADS[0] + 1e-8, LOADS[1], LOADS[2]]))
+    assert len(past.outside) == 3 * len(SLEWS) and {load for *_, load in past.outside} == {LOADS[0]}
