@@ -486,14 +486,19 @@ SDF_IOPATH = re.compile(r"(?:\(COND ([^(]*?)\s*)?\(IOPATH (\S+) (\S+) \(([^)]*)\
 
 
 def bilinear(slew, load, slews, loads, values):
-    """Interpolate a 2 by 2 excerpt of a table, extrapolating past its corners."""
-    table = reader.Table("report_dcalc", ("input_net_transition", "total_output_net_capacitance"),
+    """Look up a 2 by 2 excerpt of a table; a point outside it raises reader.OutsideTable."""
+    table = reader.Table("report_dcalc excerpt", ("input_net_transition", "total_output_net_capacitance"),
                          (np.array(slews, dtype=float), np.array(loads, dtype=float)), np.array(values, dtype=float))
-    return table.at(slew=slew, load=load, extrapolate=True)
+    return table.at(slew=slew, load=load)
 
 
 def dcalc_delays(text):
-    """Delay of each output edge in a report_dcalc block, with the bilinear lookup of its printed table."""
+    """Delay of each output edge in a report_dcalc block, with the bilinear lookup of its printed table.
+
+    OpenSTA prints the interval it reads; where the point lies outside it, OpenSTA
+    has read past the table's end. Such an edge gets no lookup and names the point
+    under outside, a finding of the timed-path check.
+    """
     delays = {}
     for section in re.split(r"^\.{10,}$", text, flags=re.MULTILINE):
         edge = DCALC_EDGE.search(section)
@@ -505,8 +510,15 @@ def dcalc_delays(text):
             raise PathError(f"report_dcalc of {edge.group(0)}: expected one delay lookup, found {len(lookups)}")
         numbers = [float(value) for value in lookups[0].groups()[:12]] + [float(lookups[0].group(14))]
         slew, load, load_1, load_2, slew_1, v11, v12, slew_2, v21, v22, table, scale, delay = numbers
-        hand = bilinear(slew, load, (slew_1, slew_2), (load_1, load_2), ((v11, v12), (v21, v22))) * scale
-        delays[output_edge] = {"slew_ns": slew, "ceff_pf": load, "lookup_ns": hand, "delay_ns": delay}
+        try:
+            hand = bilinear(slew, load, (slew_1, slew_2), (load_1, load_2), ((v11, v12), (v21, v22))) * scale
+            outside = None
+        except reader.OutsideTable:
+            hand = None
+            outside = (f"slew {slew:g} ns and Ceff {load:g} pF lie outside the printed excerpt, slews {slew_1:g} to "
+                       f"{slew_2:g} ns and loads {load_1:g} to {load_2:g} pF, so OpenSTA read past the table")
+        delays[output_edge] = {"slew_ns": slew, "ceff_pf": load, "lookup_ns": hand, "delay_ns": delay,
+                               "outside": outside}
     if set(delays) != {"rise", "fall"}:
         raise PathError(f"report_dcalc gave the output edges {sorted(delays)}, expected rise and fall")
     return delays
@@ -538,14 +550,19 @@ def check_sdf_arc(chain, output, sdf_path):
     if not Path(sdf_path).is_file():
         raise PathError(f"{chain.name}: {sdf_path} was not written")
     written = sdf_iopath(Path(sdf_path).read_text(), stage.name, stage.input, stage.output, stage.ties)
+    findings = []
     for edge, delay in delays.items():
         delay["sdf_ns"] = written[edge]
-        if abs(delay["lookup_ns"] - delay["delay_ns"]) > LOOKUP_TOLERANCE or \
+        where = f"{chain.name}: {stage.name} {stage.input} -> {stage.output} output {edge}"
+        if delay["outside"]:
+            findings.append(f"{where}: {delay['outside']}")
+        lookup = f"{delay['lookup_ns']:.6f} ns" if delay["lookup_ns"] is not None else "none"
+        if (delay["lookup_ns"] is not None and abs(delay["lookup_ns"] - delay["delay_ns"]) > LOOKUP_TOLERANCE) or \
                 abs(delay["sdf_ns"] - delay["delay_ns"]) > DCALC_TOLERANCE:
-            raise PathError(f"{chain.name}: {stage.name} {stage.input} -> {stage.output} output {edge}: SDF "
-                            f"{delay['sdf_ns']} ns, report_dcalc {delay['delay_ns']} ns, bilinear lookup "
-                            f"{delay['lookup_ns']:.6f} ns")
-    return {"instance": stage.name, "cell": stage.cell, "arc": f"{stage.input} -> {stage.output}", "edges": delays}
+            raise PathError(f"{where}: SDF {delay['sdf_ns']} ns, report_dcalc {delay['delay_ns']} ns, bilinear "
+                            f"lookup {lookup}")
+    return {"instance": stage.name, "cell": stage.cell, "arc": f"{stage.input} -> {stage.output}", "edges": delays,
+            "findings": findings}
 
 
 def limit_violations(output):
@@ -597,7 +614,8 @@ def time_chain(chain, library, kit, cells, runner, folder, options=""):
                   "wire_pf": net.capacitance, "total_pf": net.total} for net in wires],
         "rows": rows,
         "worst": {calculator: worst(rows, calculator) for calculator in CALCULATORS},
-        "passed": within_bound(rows),
+        "passed": within_bound(rows) and not sdf["findings"],
+        "findings": sdf["findings"],
         "sdf_check": sdf,
         "files": [str(folder / name) for name in (f"{chain.name}.v", f"{chain.name}.spef", "deck.sp",
                                                    "ccs_ceff.sdf", "dmp_ceff_elmore.sdf", "sta.log")],
@@ -619,10 +637,13 @@ def print_chain(data, path):
               f"({row['dmp_ceff_elmore_error_pct']:+.2f}%)")
     check = data["sdf_check"]
     for edge, delay in check["edges"].items():
+        lookup = f"{delay['lookup_ns']:.6f} ns" if delay["lookup_ns"] is not None else "outside the printed excerpt"
         print(f"  SDF {check['instance']} {check['arc']} output {edge}: {delay['sdf_ns']:.6f} ns, report_dcalc "
-              f"{delay['delay_ns']:.6f} ns, bilinear lookup {delay['lookup_ns']:.6f} ns")
+              f"{delay['delay_ns']:.6f} ns, bilinear lookup {lookup}")
+    for finding in data["findings"]:
+        print(f"  finding: {finding}")
     ccs = data["worst"]["ccs_ceff"]
-    verdict = "within" if data["passed"] else "MISSES"
+    verdict = "within" if within_bound(data["rows"]) else "MISSES"
     print(f"paths: {data['chain']}: worst ccs_ceff stage {ccs['stage']} ({ccs['launch']} launch) "
           f"{ccs['ccs_ceff_error_pct']:+.2f}%, {verdict} {BOUND_PCT:g}%; {data['core_seconds']} core-seconds; "
           f"wrote {path}", flush=True)
@@ -660,5 +681,5 @@ def command(arguments):
         if not data["passed"]:
             missed.append(chain.name)
     names = f": {', '.join(missed)}" if missed else ""
-    print(f"paths: {len(chains)} chains, {len(missed)} past {BOUND_PCT:g}%{names}", flush=True)
+    print(f"paths: {len(chains)} chains, {len(missed)} past {BOUND_PCT:g}% or read past a table{names}", flush=True)
     return 1 if missed else 0

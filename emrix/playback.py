@@ -9,7 +9,7 @@ import numpy as np
 import pandas
 
 from emrix import decks, reader, reports
-from emrix.ccs import CcsError, cumulative, current_unit_amperes
+from emrix.ccs import cumulative
 from emrix.cells import load_cell
 from emrix.kit import Kit
 from emrix.runs import Runner
@@ -57,14 +57,11 @@ class GroupVectors:
 
 
 def library_milliamperes(library, path):
-    """Milliamperes in one current_unit of a library; the unit must be stated."""
-    unit = library.units.get("current")
-    if not unit:
-        raise PlaybackError(f"{path}: no current_unit, so its vectors cannot be read")
+    """Milliamperes in one current_unit of a library; the unit must be stated and readable."""
     try:
-        return current_unit_amperes(unit) / MILLIAMPERE
-    except CcsError as error:
-        raise PlaybackError(f"{path}: {error}") from error
+        return library.si("current") / MILLIAMPERE
+    except reader.LibertyError as error:
+        raise PlaybackError(f"{path}: {error}; its vectors cannot be read") from error
 
 
 def read_vectors(path):

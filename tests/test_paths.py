@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from emrix import liberty, paths
+from emrix import liberty, paths, reader
 from emrix.cells import load_cell
 from emrix.runs import Runner, RunError
 from spice import run, with_kit_root
@@ -203,16 +203,44 @@ def test_spice_result_without_a_stage_fails():
 
 
 def test_bilinear_off_grid():
-    print("\ncheck: the lookup of a report_dcalc excerpt against hand calculations off the grid and past the corners")
+    print("\ncheck: the lookup of a report_dcalc excerpt against hand calculations off the grid and at a corner")
     slews, loads = (0.05, 0.12), (0.01, 0.03)
     values = ((0.10, 0.17), (0.13, 0.26))
 
     # slew 2/7 and load 0.65 along: 0.1455 at the first slew, 0.2145 at the second
     assert paths.bilinear(0.07, 0.023, slews, loads, values) == pytest.approx(0.1455 + 2 / 7 * 0.069, rel=1e-12)
-
-    # past both corners, slew 9/7 and load 1.25 along: 0.1875 and 0.2925
-    assert paths.bilinear(0.14, 0.035, slews, loads, values) == pytest.approx(0.1875 + 9 / 7 * 0.105, rel=1e-12)
     assert paths.bilinear(0.12, 0.01, slews, loads, values) == pytest.approx(0.13, rel=1e-12)
+
+    print("check: a point past a corner of the excerpt on either axis is refused, not extrapolated")
+    for slew, load in ((0.14, 0.035), (0.12 + 1e-9, 0.02), (0.07, 0.01 - 1e-9)):
+        with pytest.raises(reader.OutsideTable):
+            paths.bilinear(slew, load, slews, loads, values)
+
+
+# report_dcalc of nor3b_4 A to Y in the light chain, as OpenSTA printed it
+DCALC = CASES / "dcalc_nor3b_4.txt"
+
+
+def test_dcalc_point_outside_its_excerpt_is_a_finding():
+    text = DCALC.read_text()
+    print("\ncheck: report_dcalc of nor3b_4 reads both edges inside their excerpts", flush=True)
+    delays = paths.dcalc_delays(text)
+    for edge, delay in sorted(delays.items()):
+        print(f"  output {edge}: lookup {delay['lookup_ns']:.6f} ns, report_dcalc {delay['delay_ns']} ns", flush=True)
+        assert delay["outside"] is None
+        assert abs(delay["lookup_ns"] - delay["delay_ns"]) <= paths.LOOKUP_TOLERANCE
+
+    # the rising output's delay lookup, moved just inside and just past the last slew of its excerpt
+    old = "------- input_net_transition = 0.027517\n"
+    assert text.count(old) == 2
+    for slew, outside in (("0.053132", False), ("0.053134", True)):
+        moved = text.replace(old, f"------- input_net_transition = {slew}\n", 1)
+        rise = paths.dcalc_delays(moved)["rise"]
+        print(f"check: the rising output at slew {slew} ns against the last excerpt slew 0.053133 ns: "
+              f"{rise['outside'] or 'inside'}", flush=True)
+        assert (rise["outside"] is not None) == outside and (rise["lookup_ns"] is None) == outside
+        if outside:
+            assert "slew 0.053134 ns and Ceff 0.007008 pF lie outside the printed excerpt" in rise["outside"]
 
 
 # ngspice
@@ -323,6 +351,15 @@ def test_sdf_arc_against_report_dcalc(rc_net, tmp_path):
     print("check: the SDF with rise and fall exchanged fails")
     with pytest.raises(paths.PathError, match="SDF"):
         paths.check_sdf_arc(chain, output, tmp_path / "swapped.sdf")
+
+    # a lookup outside its excerpt
+    moved = output.replace(f"input_net_transition = {check['edges']['fall']['slew_ns']:.6f}\n",
+                           "input_net_transition = 9.999999\n", 1)
+    assert moved != output
+    print("check: a report_dcalc point moved past its excerpt is a finding, with no lookup")
+    found = paths.check_sdf_arc(chain, moved, folder / "dmp_ceff_elmore.sdf")
+    assert found["edges"]["fall"]["lookup_ns"] is None and len(found["findings"]) == 1
+    assert "output fall: slew 10 ns" in found["findings"][0] and check["findings"] == []
 
     # a report_dcalc block without its delay line
     garbled = re.sub(r"^Delay = .*\n", "", output, count=1, flags=re.MULTILINE)
