@@ -9,6 +9,7 @@ from emrix import decks, measure, model, receiver
 from emrix.cells import load_cell
 from emrix.characterize import load_config
 from emrix.kit import Kit
+from helpers import check_signoff_configuration
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -110,19 +111,4 @@ SIGNOFF_PAIRS = {
 
 @pytest.mark.parametrize("name", sorted(SIGNOFF_PAIRS))
 def test_signoff_configuration_names_its_library(name):
-    """The signoff configuration names the kit, the one written file and exactly the cells of its run."""
-    import tomllib
-
-    from emrix.characterize import library_folder
-
-    config = load_config(ROOT / "configs" / name)
-    signoff = tomllib.loads((ROOT / "signoff" / SIGNOFF_PAIRS[name]).read_text())
-    limits = tomllib.loads((ROOT / signoff["include"]).read_text())
-    kit = Kit(config["corner"], form=config["kit"])
-    written = library_folder("build", config) / f"emrix_{kit.header().library}.lib"
-    (corner,) = [corner for corner in signoff["corner"] if corner["name"] == config["corner"]]
-    print(f"{name}: signoff/{SIGNOFF_PAIRS[name]} reads {corner['lib']} with kit {limits['kit']}")
-    assert limits["kit"] == config["kit"]["signoff_kit"]
-    assert corner["lib"] == [str(written)]
-    assert signoff["library"]["cells"] == [kit.full_name(cell) for cell in config["cells"]]
-    assert corner["vdd"] == kit.header().vdd and corner["temp"] == kit.header().temperature
+    check_signoff_configuration(name, SIGNOFF_PAIRS[name])

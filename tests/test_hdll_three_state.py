@@ -8,8 +8,8 @@ from pathlib import Path
 import pytest
 
 import test_three_state as three_state
-from emrix import reader
 from emrix.kit import Kit
+from helpers import START, SETTLE, STEP, read_written
 from spice import run
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,17 +27,7 @@ CELL = "sky130_fd_sc_hdll__ebufn_2"
 GRID_POINT = (3, 4)
 BETWEEN = ((2, 3), (3, 4))
 
-START = 100e-12
-SETTLE = 3e-9
-STEP = 1e-12
 WORKERS = 2
-
-
-def read_library(path):
-    if not path.is_file():
-        pytest.fail(f"{path.relative_to(ROOT)} not found; run make hdll hdll-corners first")
-    print(f"reading {path.relative_to(ROOT)}", flush=True)
-    return reader.read(path)
 
 
 def deck(kit, held, related, edge, output_edge, slew_ns, load_pf, initial, vdd, temperature, derate, span):
@@ -93,7 +83,7 @@ def points(slews, loads):
 @pytest.mark.parametrize("corner", sorted(LIBRARIES))
 def test_z_tables_at_index_less_capacitance(tmp_path, corner):
     """Each Z table at a grid point and between points, simulated with the index less C_Z as capacitor."""
-    library = read_library(LIBRARIES[corner])
+    library = read_written(LIBRARIES[corner], "run make hdll hdll-corners first")
     vdd, temperature, derate, span = three_state.header(library)
     limits = tomllib.loads(LIMITS.read_text())["limits"]
     percent, picoseconds = float(limits["arc_error_pct"]), float(limits["arc_error_ps"])

@@ -8,6 +8,7 @@ import pytest
 from emrix import liberty, reader
 from emrix.cells import check_ports, load_cell
 from emrix.kit import Kit, KitError, bare_loads, kit_form
+from helpers import check_signoff_configuration
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["sg13g2_inv_8", "sg13g2_nor3_2", "sg13g2_a221oi_1", "sg13g2_mux2_1", "sg13g2_xor2_1", "sg13g2_ebufn_2"]
@@ -126,18 +127,4 @@ SIGNOFF_PAIRS = {
 
 @pytest.mark.parametrize("name", sorted(SIGNOFF_PAIRS))
 def test_signoff_configuration_names_its_library(name):
-    import tomllib
-
-    from emrix.characterize import library_folder, load_config
-
-    config = load_config(ROOT / "configs" / name)
-    signoff = tomllib.loads((ROOT / "signoff" / SIGNOFF_PAIRS[name]).read_text())
-    limits = tomllib.loads((ROOT / signoff["include"]).read_text())
-    kit = Kit(config["corner"], form=config["kit"])
-    written = library_folder("build", config) / f"emrix_{kit.header().library}.lib"
-    (corner,) = [corner for corner in signoff["corner"] if corner["name"] == config["corner"]]
-    print(f"{name}: signoff/{SIGNOFF_PAIRS[name]} reads {corner['lib']} with kit {limits['kit']}")
-    assert limits["kit"] == config["kit"]["signoff_kit"] == "ihp-sg13g2"
-    assert corner["lib"] == [str(written)]
-    assert signoff["library"]["cells"] == [kit.full_name(cell) for cell in config["cells"]]
-    assert corner["vdd"] == kit.header().vdd and corner["temp"] == kit.header().temperature
+    assert check_signoff_configuration(name, SIGNOFF_PAIRS[name]) == "ihp-sg13g2"

@@ -3,8 +3,8 @@
 from pathlib import Path
 
 import pytest
-from liberty.parser import parse_liberty
 
+from helpers import read_written
 from test_ihp_library import check_z_between
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,7 +15,5 @@ HEADERS = {"slow": "slow_1p08V_125C", "fast": "fast_1p32V_m40C"}
 def test_ebufn_2_z_tables_between_points_at_corner(corner, tmp_path):
     path = (ROOT / "build" / "lib" / "sg13g2_stdcell" / f"{corner}_sample"
             / f"emrix_sg13g2_stdcell_{HEADERS[corner]}.lib")
-    if not path.is_file():
-        pytest.fail(f"{path} not found; run make ihp-corners")
-    print(f"reading {path}", flush=True)
-    check_z_between(parse_liberty(path.read_text()), ROOT / "configs" / f"ihp_{corner}_sample.toml", tmp_path)
+    check_z_between(read_written(path, "run make ihp-corners"), ROOT / "configs" / f"ihp_{corner}_sample.toml",
+                    tmp_path)

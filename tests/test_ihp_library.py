@@ -6,12 +6,12 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from liberty.parser import parse_liberty
 
 from emrix import decks, playback
 from emrix.cells import load_cell
 from emrix.characterize import config_kit, load_config
 from emrix.runs import Runner
+from helpers import grid_index, read_written
 from spice import run, with_kit_root
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,37 +34,21 @@ SETTLED_FRACTION = 0.01
 
 
 def read_library():
-    if not LIBRARY.is_file():
-        pytest.fail(f"{LIBRARY} not found; run python3 -m emrix characterize --config {SAMPLE.relative_to(ROOT)}")
-    print(f"reading {LIBRARY}", flush=True)
-    return parse_liberty(LIBRARY.read_text())
-
-
-def child(parent, kind, name):
-    found = [group for group in parent.get_groups(kind) if str(group.args[0]).strip('"') == name]
-    assert len(found) == 1, f"expected one {kind} {name}, found {len(found)}"
-    return found[0]
-
-
-def position(index, value, name):
-    matches = [place for place, point in enumerate(index) if math.isclose(point, value, rel_tol=1e-6)]
-    assert len(matches) == 1, f"{name} {value:g} is not a grid point of {list(index)}"
-    return matches[0]
+    return read_written(LIBRARY, f"run python3 -m emrix characterize --config {SAMPLE.relative_to(ROOT)}")
 
 
 def test_inv_8_point_against_hand_set_deck(tmp_path):
     library = read_library()
-    derate = float(library["slew_derate_from_library"])
-    vdd = float(library["nom_voltage"])
-    [timing] = child(child(library, "cell", "sg13g2_inv_8"), "pin", "Y").get_groups("timing")
+    derate = library.number("slew_derate_from_library")
+    vdd = library.number("nom_voltage")
+    [timing] = library.cell("sg13g2_inv_8").pin("Y").timing
 
     # library values at the deck's point
     written = {}
     for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        [table] = timing.get_groups(kind)
-        slews, loads = table.get_array("index_1")[0], table.get_array("index_2")[0]
-        row, column = position(slews, POINT_SLEW_NS, "slew"), position(loads, POINT_LOAD_PF, "load")
-        written[kind] = float(table.get_array("values")[row, column])
+        table = timing.tables[kind]
+        row, column = grid_index(table.slews, POINT_SLEW_NS, "slew"), grid_index(table.loads, POINT_LOAD_PF, "load")
+        written[kind] = float(table.values[row, column])
     print(f"sg13g2_inv_8 A to Y at slew {POINT_SLEW_NS} ns, load {POINT_LOAD_PF} pF", flush=True)
 
     # run the hand-set deck
@@ -109,8 +93,8 @@ def test_ebufn_2_smallest_load_delivers_the_whole_index(tmp_path):
     the cell.
     """
     library = read_library()
-    vdd = float(library["nom_voltage"])
-    own = float(child(child(library, "cell", "sg13g2_ebufn_2"), "pin", "Z")["capacitance"])
+    vdd = library.number("nom_voltage")
+    own = library.cell("sg13g2_ebufn_2").pin("Z").capacitance
     groups = [group for group in playback.read_vectors(LIBRARY)
               if group.cell == "sg13g2_ebufn_2" and group.timing_type == "combinational"]
     assert len(groups) == 1, "expected one combinational group of sg13g2_ebufn_2 with vectors"
@@ -177,11 +161,9 @@ def check_z_between(library, sample, tmp_path):
     stand C_Z heavier than the tables mean. This check runs the arc and enable decks
     at the deck load that each index means, and compares the bilinear value.
     """
-    from scipy.interpolate import RegularGridInterpolator
-
-    derate = float(library["slew_derate_from_library"])
-    pin = child(child(library, "cell", "sg13g2_ebufn_2"), "pin", "Z")
-    own = float(pin["capacitance"])
+    derate = library.number("slew_derate_from_library")
+    pin = library.cell("sg13g2_ebufn_2").pin("Z")
+    own = pin.capacitance
     config = load_config(sample)
     kit = config_kit(config, build=tmp_path)
     header = kit.header()
@@ -191,15 +173,12 @@ def check_z_between(library, sample, tmp_path):
 
     # one deck per group over every middle point
     plans, texts = [], []
-    for timing in pin.get_groups("timing"):
-        timing_type = str(timing["timing_type"]).strip('"')
-        when = str(timing["when"]).strip('"') if timing["when"] is not None else ""
-        if timing_type == "three_state_disable":
+    for timing in pin.timing:
+        if timing.timing_type == "three_state_disable":
             continue
-        arc = arcs[(timing_type, when)]
-        [cell_table] = timing.get_groups(f"cell_{arc.output_edge(arc.edges[0])}")
-        slews, loads = cell_table.get_array("index_1")[0], cell_table.get_array("index_2")[0]
-        grid = decks.Grid(midpoints(slews), [load - own for load in midpoints(loads)])
+        arc = arcs[(timing.timing_type, timing.when)]
+        cell_table = timing.tables[f"cell_{arc.output_edge(arc.edges[0])}"]
+        grid = decks.Grid(midpoints(cell_table.slews), [load - own for load in midpoints(cell_table.loads)])
         texts.append((arc.label, decks.arc_deck(arc, cell, kit, header, grid, config.get("options", ""))))
         plans.append((arc, timing))
     results = Runner(build=tmp_path, jobs=1).run(texts)
@@ -213,10 +192,7 @@ def check_z_between(library, sample, tmp_path):
             measured = {f"cell_{output_edge}": point["values"]["cell_delay"] * 1e9,
                         f"{output_edge}_transition": point["values"]["transition"] / derate * 1e9}
             for kind, value in measured.items():
-                [table] = timing.get_groups(kind)
-                lookup = RegularGridInterpolator((table.get_array("index_1")[0], table.get_array("index_2")[0]),
-                                                 table.get_array("values"))
-                written = float(lookup([slew, index])[0])
+                written = timing.tables[kind].at(slew=slew, load=index)
                 error = abs(written - value)
                 allowed = max(ERROR_PCT / 100 * abs(value), ERROR_PS * 1e-3)
                 key = (arc.label, kind)

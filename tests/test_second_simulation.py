@@ -2,17 +2,16 @@
 
 import math
 import os
-import re
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import pytest
-from emrix import decks, reader
+from emrix import decks
 from emrix.kit import Kit
+from helpers import START, STEP, check_within, grid_index, header, read_written, side_state, table
 from spice import SpiceError, measures, run, with_kit_root
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBRARY = ROOT / "build" / "lib" / "sky130_fd_sc_hd" / "tt" / "emrix_sky130_fd_sc_hd__tt_025C_1v80.lib"
 POINT_DECK = Path(__file__).resolve().parent / "cases" / "clkinv_8_point.sp"
 
 TIMING_BOUND = 0.01
@@ -23,9 +22,7 @@ POINT_SLEW_NS = 0.122474
 POINT_LOAD_LINE = "cload y 0 98.4538f"
 POINT_LOAD_PF = 0.0984538
 
-# pin capacitance run timing in seconds
-START = 100e-12
-STEP = 1e-12
+# pin capacitance run timing in seconds, besides the shared start and step
 FINISH = 10e-12
 TAIL = 0.5e-9
 
@@ -40,21 +37,6 @@ SETTLED_FRACTION = 0.01
 # charge over the last TAIL of a hold, as a fraction of the edge's charge
 TAIL_FRACTION = 1e-3
 
-WHEN_TERM = re.compile(r"^(!?)([A-Za-z_][A-Za-z0-9_]*)$")
-
-
-def relative_difference(library, simulated):
-    return (library - simulated) / abs(simulated)
-
-
-def check_within(name, library, simulated, bound):
-    difference = relative_difference(library, simulated)
-    print(f"  {name:<20} library {library:.6g}  second simulation {simulated:.6g}  "
-          f"difference {difference * 100:+.3f}%", flush=True)
-    assert abs(difference) <= bound, (
-        f"{name}: library {library:.6g} and second simulation {simulated:.6g} differ by "
-        f"{difference * 100:+.3f}%, bound {bound * 100:g}%")
-
 
 def check_own_edges(name, library, simulated):
     """Each library edge must lie nearer its own simulated edge than the other one."""
@@ -66,20 +48,6 @@ def check_own_edges(name, library, simulated):
             f"{simulated[other]:.6g} than the simulated {edge} {simulated[edge]:.6g}")
 
 
-def side_state(when):
-    """Pin levels of a Liberty when condition that is a plain conjunction."""
-    state = {}
-    for term in when.split("&"):
-        match = WHEN_TERM.match(term.strip())
-        if not match:
-            raise ValueError(f"when {when!r}: cannot read term {term!r}")
-        inverted, pin = match.groups()
-        if pin in state:
-            raise ValueError(f"when {when!r}: pin {pin} named twice")
-        state[pin] = 0 if inverted else 1
-    return state
-
-
 def largest(values):
     """Side state label and value of the largest value."""
     if not values:
@@ -88,47 +56,14 @@ def largest(values):
     return label, values[label]
 
 
-def read_library():
-    if not LIBRARY.is_file():
-        pytest.fail(f"{LIBRARY.relative_to(ROOT)} not found; run python3 -m emrix characterize --corner tt")
-    print(f"reading {LIBRARY.relative_to(ROOT)}", flush=True)
-    return reader.read(LIBRARY)
-
-
 def timing_groups(cell, output, related):
     groups = [timing for timing in cell.pin(output).timing if timing.related_pin == related]
     assert groups, f"no timing group from {related} to {output}"
     return groups
 
 
-def table(timing, kind):
-    assert kind in timing.tables, f"no {kind} table"
-    found = timing.tables[kind]
-    assert found.values.shape == (len(found.slews), len(found.loads)), f"{kind}: values do not fit the index"
-    return found.slews, found.loads, found.values
-
-
-def header(library):
-    """VDD, temperature, slew derate and slew threshold span of the written header."""
-    values = {name: library.number(name) for name in (
-        "nom_voltage", "nom_temperature", "slew_derate_from_library",
-        "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
-        "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall")}
-    span_rise = (values["slew_upper_threshold_pct_rise"] - values["slew_lower_threshold_pct_rise"]) / 100
-    span_fall = (values["slew_upper_threshold_pct_fall"] - values["slew_lower_threshold_pct_fall"]) / 100
-    assert math.isclose(span_rise, span_fall), "rise and fall slew thresholds span different fractions"
-    return values["nom_voltage"], values["nom_temperature"], values["slew_derate_from_library"], span_rise
-
-
-def grid_index(index, value, name):
-    """Position of the deck's point in a written index; the point must be a grid point."""
-    matches = [position for position, point in enumerate(index) if math.isclose(point, value, rel_tol=1e-6)]
-    assert len(matches) == 1, f"{name} {value:g} is not a grid point of {list(index)}"
-    return matches[0]
-
-
 def test_clkinv_8_point_against_hand_set_deck(tmp_path):
-    library = read_library()
+    library = read_written()
     vdd, _, derate, _ = header(library)
     cell = library.cell("sky130_fd_sc_hd__clkinv_8")
     [timing] = timing_groups(cell, "Y", "A")
@@ -226,7 +161,7 @@ def pin_capacitance(label, deck, folder, edge, output_level, vdd):
 
 
 def test_a221oi_1_a1_capacitance_against_pin_cap_deck(tmp_path):
-    library = read_library()
+    library = read_written()
     vdd, temperature, derate, span = header(library)
     cell = library.cell("sky130_fd_sc_hd__a221oi_1")
     pin = cell.pin("A1")

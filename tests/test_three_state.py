@@ -9,13 +9,13 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from emrix import decks, measure, model, reader
+from emrix import decks, measure, model
 from emrix.cells import load_cell
 from emrix.runs import RunError, Runner
+from helpers import START, SETTLE, STEP, check_within, header, read_written, side_state, table
 from spice import run, with_kit_root
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBRARY = ROOT / "build" / "lib" / "sky130_fd_sc_hd" / "tt" / "emrix_sky130_fd_sc_hd__tt_025C_1v80.lib"
 LIMITS = ROOT / "signoff" / "emrix.limits.toml"
 CASES = Path(__file__).resolve().parent / "cases" / "ebufn_2"
 CELL = "sky130_fd_sc_hd__ebufn_2"
@@ -39,42 +39,12 @@ TAIL_FRACTION = 5e-3
 # written index_2 less the written capacitance against the kit's bare loads, in pF
 LOAD_TOLERANCE = 1e-6
 
-# transient runs of the arc and sense checks, in seconds
-START = 100e-12
-SETTLE = 3e-9
-STEP = 1e-12
-
-WHEN_TERM = re.compile(r"^(!?)([A-Za-z_][A-Za-z0-9_]*)$")
 LOAD_LINE = re.compile(r"^cload\s+z\s+0\s+(\S+)f\s*$", re.IGNORECASE)
-
-
-def read_library():
-    if not LIBRARY.is_file():
-        pytest.fail(f"{LIBRARY.relative_to(ROOT)} not found; run python3 -m emrix characterize --corner tt")
-    print(f"reading {LIBRARY.relative_to(ROOT)}", flush=True)
-    return reader.read(LIBRARY)
 
 
 def group(parent, kind, name):
     """A cell of a library or a pin of a cell, by name."""
     return parent.cell(name) if kind == "cell" else parent.pin(name)
-
-
-def header(library):
-    """VDD, temperature, slew derate and slew threshold span of the written header."""
-    vdd = library.number("nom_voltage")
-    temperature = library.number("nom_temperature")
-    derate = library.number("slew_derate_from_library")
-    spans = [(library.number(f"slew_upper_threshold_pct_{edge}") - library.number(f"slew_lower_threshold_pct_{edge}"))
-             / 100 for edge in ("rise", "fall")]
-    assert math.isclose(*spans), "rise and fall slew thresholds span different fractions"
-
-    # check the levels the decks here are written for
-    for edge in ("rise", "fall"):
-        for name, percent in (("input_threshold_pct", 50), ("output_threshold_pct", 50),
-                              ("slew_lower_threshold_pct", 20), ("slew_upper_threshold_pct", 80)):
-            assert library.number(f"{name}_{edge}") == percent, f"{name}_{edge} is not {percent}"
-    return vdd, temperature, derate, spans[0]
 
 
 def z_pin(library):
@@ -96,36 +66,6 @@ def timing_group(pin, related, timing_type, when):
 def indexed(timing, kind):
     """True when the group has a table of this kind with both indices."""
     return kind in timing.tables and len(timing.tables[kind].slews) > 0 and len(timing.tables[kind].loads) > 0
-
-
-def table(timing, kind):
-    assert kind in timing.tables, f"no {kind} table"
-    found = timing.tables[kind]
-    assert found.values.shape == (len(found.slews), len(found.loads)), f"{kind}: values do not fit the index"
-    return found.slews, found.loads, found.values
-
-
-def side_state(when):
-    """Pin levels of a Liberty when condition that is a plain conjunction."""
-    state = {}
-    for term in when.split("&"):
-        match = WHEN_TERM.match(term.strip())
-        if not match:
-            raise ValueError(f"when {when!r}: cannot read term {term!r}")
-        inverted, pin = match.groups()
-        if pin in state:
-            raise ValueError(f"when {when!r}: pin {pin} named twice")
-        state[pin] = 0 if inverted else 1
-    return state
-
-
-def check_within(name, library, simulated, bound):
-    difference = (library - simulated) / abs(simulated)
-    print(f"  {name:<28} library {library:.6g}  second simulation {simulated:.6g}  "
-          f"difference {difference * 100:+.3f}%", flush=True)
-    assert abs(difference) <= bound, (
-        f"{name}: library {library:.6g} and second simulation {simulated:.6g} differ by "
-        f"{difference * 100:+.3f}%, bound {bound * 100:g}%")
 
 
 def deck_load(deck):
@@ -293,7 +233,7 @@ def point_deck(cell, ports, held, related, edge, output_edge, slew_ns, load_pf, 
 # 1. enable and disable points against hand-set decks
 
 def test_enable_point_against_hand_set_deck(tmp_path):
-    library = read_library()
+    library = read_written()
     vdd, _, _, _ = header(library)
     pin = z_pin(library)
     capacitance = z_capacitance(pin)
@@ -344,7 +284,7 @@ def disable_run(deck_name, kind, folder):
 
 
 def test_disable_points_against_a_stiff_pull(tmp_path):
-    library = read_library()
+    library = read_written()
     vdd, _, _, _ = header(library)
     percent, picoseconds = arc_limits()
     pin = z_pin(library)
@@ -483,7 +423,7 @@ def capacitance_run(name, folder, vdd):
 
 
 def test_z_capacitance_against_slow_ramp(tmp_path):
-    library = read_library()
+    library = read_written()
     vdd = header(library)[0]
     written = z_capacitance(z_pin(library))
     print(f"written Z capacitance {written:.7g} pF; slow ramps of 2 ns with TE_B high", flush=True)
@@ -566,7 +506,7 @@ def test_add_pin_capacitance_refuses_garbled():
 
 
 def test_written_z_load_index_is_bare_grid_plus_capacitance(kit):
-    library = read_library()
+    library = read_written()
     pin = z_pin(library)
     capacitance = z_capacitance(pin)
     bare = np.array(kit.grid("ebufn_2", "Z")[1])
@@ -604,7 +544,7 @@ def arc_run(key, deck, folder):
 
 
 def test_ebufn_2_arcs_against_separate_runs(tmp_path, kit):
-    library = read_library()
+    library = read_written()
     vdd, _, derate, _ = header(library)
     percent, picoseconds = arc_limits()
     pin = z_pin(library)
@@ -706,7 +646,7 @@ def sense_run(when, deck, folder, vdd):
 
 
 def test_fa_2_sum_senses_from_a(tmp_path, kit):
-    library = read_library()
+    library = read_written()
     vdd = header(library)[0]
     cell = group(library, "cell", "sky130_fd_sc_hd__fa_2")
     groups = [timing for timing in group(cell, "pin", "SUM").timing if timing.related_pin == "A"]
