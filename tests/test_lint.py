@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from emrix import reader
 from emrix.lint import LintError, lint
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -60,8 +61,6 @@ FEMTO_SLEW = 1500.0
 
 EVERY_KIND = ("nldm", "output_current", "receiver_capacitance1", "receiver_capacitance2")
 FINDING_PHRASE = "exceeds the largest index"
-TWO_AXES = re.compile(r'\("receiver_\d+x\d+_\d+"\) \{$')
-RECEIVER_GROUP = re.compile(r"^\s*receiver_capacitance\w* \(", re.MULTILINE)
 
 
 # Case editing
@@ -81,12 +80,14 @@ def replaced_at(text, old, new, occurrence):
 
 
 def pin_limit(text, pin, name, value):
-    """Set or remove (value None) a limit inside one pin group."""
-    pattern = re.compile(rf'(pin \("{pin}"\) \{{.*?)\n\s*{name} : [^;]+;', re.DOTALL)
+    """Set or remove (value None) the first line of a limit that follows a pin's opening line."""
+    opening = f'pin ("{pin}") {{'
+    assert opening in text, f"no pin {pin}"
+    start = text.find(f"{name} : ", text.index(opening))
+    assert start >= 0, f"pin {pin} has no {name}"
+    first, last = text.rindex("\n", 0, start), text.index(";", start) + 1
     line = "" if value is None else f"\n{' ' * 12}{name} : {value:.9g};"
-    edited, count = pattern.subn(lambda match: match.group(1) + line, text, count=1)
-    assert count == 1, f"pin {pin} has no {name}"
-    return edited
+    return text[:first] + line + text[last:]
 
 
 def library_default(text, name, value):
@@ -114,14 +115,16 @@ def dropped_receiver_point(text):
     lines, inside = [], False
     for line in text.splitlines():
         stripped = line.strip()
-        if stripped.startswith("receiver_capacitance2_") and TWO_AXES.search(stripped):
+        if stripped.startswith("receiver_capacitance2_") and "x" in stripped.partition('("')[2]:
             inside = True
         elif inside and stripped == "}":
             inside = False
         elif inside and stripped.startswith("index_2("):
-            line = re.sub(r', [^,"]+"\);$', '");', line)
+            line = line.rpartition(", ")[0] + '");'
         elif inside and (stripped.startswith("values(") or stripped.startswith('"')):
-            line = re.sub(r', [^,"]+"', '"', line)
+            # drop the last number of each quoted row
+            parts = line.split('"')
+            line = '"'.join(part.rpartition(", ")[0] if number % 2 else part for number, part in enumerate(parts))
         lines.append(line)
     return "\n".join(lines) + "\n"
 
@@ -164,7 +167,9 @@ def test_practical_example():
 def test_nldm_only_view_is_clean(tmp_path):
     print("\ncheck: the same file with its receiver tables left out has no finding")
     text = without_receivers(PRACTICAL.read_text())
-    assert not RECEIVER_GROUP.search(text)
+    pins = [pin for cell in reader.parse(text).cells.values() for pin in cell.pins.values()]
+    assert not any(pin.receivers or any(name.startswith("receiver") for timing in pin.timing for name in timing.tables)
+                   for pin in pins)
     assert lint_text(text, tmp_path) == []
 
 
@@ -301,7 +306,8 @@ def test_template_indexes(tmp_path):
     text = TEMPLATE_INDEX.read_text()
     print(f"\ncheck: tables that take every index from their template; Y max_capacitance {TEMPLATE_LOAD} pF and "
           f"A and Y max_transition {RECEIVER_TEMPLATE_SLEW} ns meet the template ends, no finding")
-    assert not re.search(r"index_\d\s*\(", text.split("cell (")[1]), "a table of the case gives an index of its own"
+    lines = text.split("cell (")[1].splitlines()
+    assert not any(line.lstrip().startswith("index_") for line in lines), "a table of the case has an index of its own"
     assert lint(TEMPLATE_INDEX) == []
     result = run_cli("--strict", TEMPLATE_INDEX)
     assert result.returncode == 0 and "0 findings" in result.stdout
@@ -484,7 +490,8 @@ def test_written_library_dropped_receiver_point(tmp_path):
     findings = lint_text(dropped, tmp_path)
     assert {finding.kind for finding in findings} == {"receiver_capacitance2"}
     assert {finding.limit for finding in findings} == {"max_capacitance"}
-    counted = len(re.findall(r"max_capacitance : ", text))
+    counted = sum(pin.max_capacitance is not None for cell in reader.read(LIBRARY).cells.values()
+                  for pin in cell.pins.values())
     print(f"  {len(findings)} findings for {counted} outputs")
     assert len(findings) == counted
     assert lint_text(without_receivers(dropped), tmp_path) == []

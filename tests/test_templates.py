@@ -114,7 +114,9 @@ def test_every_template_carries_the_indexes_of_its_tables(written):
     # the tables read the same with their own indexes taken out
     bare = written.with_name("bare.lib")
     start = text.index("    cell (")
-    bare.write_text(text[:start] + re.sub(r"\n\s*index_[12]\([^)]*\);", "", text[start:]))
+    kept = [line for line in text[start:].splitlines(keepends=True)
+            if not line.lstrip().startswith(("index_1(", "index_2("))]
+    bare.write_text(text[:start] + "".join(kept))
     assert bare.read_text().count("index_1(") == len(names)
     again = reader.read(bare)
     for cell in ("nokit__inv_1", "nokit__buf_1", "nokit__nand2_1"):
@@ -172,10 +174,18 @@ def test_abc_stops_on_templates_without_indexes(written, tmp_path):
     print("\ntemplates: yosys-abc fails on the case with the template indexes taken out, so the check has teeth",
           flush=True)
     stripped = tmp_path / "no_template_index.lib"
-    text = re.sub(r'(lu_table_template \("[^"]+"\) \{(?:\n[^}\n]*)*?)\n\s*index_1\([^)]*\);', r"\1",
-                  written.read_text())
-    text = re.sub(r'(lu_table_template \("[^"]+"\) \{(?:\n[^}\n]*)*?)\n\s*index_2\([^)]*\);', r"\1", text)
-    assert len(re.findall(r"lu_table_template", text)) == 5
+    lines, template = [], False
+    for line in written.read_text().splitlines(keepends=True):
+        words = line.strip()
+        if words.startswith("lu_table_template ("):
+            template = True
+        elif template and words == "}":
+            template = False
+        elif template and words.startswith(("index_1(", "index_2(")):
+            continue
+        lines.append(line)
+    text = "".join(lines)
+    assert text.count("lu_table_template") == 5
     stripped.write_text(text)
     library = reader.read(stripped)
     assert all(not template.indexes for template in library.templates.values())
