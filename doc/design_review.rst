@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding of EMRIX design review, first round (sections Ordinary operation, Limits, errors and mode changes, and Budgets) the three cases of the second review, R2-1 to R2-3, the cases R3-1, R3-3, R3-4 and R3-6 of the review of the hdll twins and the second kit with R3-2 at the second kit, the findings of the review of the first landing from F1 on, and those of the review of the second landing whose parts are built, R4-4 so far. For each finding you find the test or run that covers it, or the row of ``signoff/pending`` that holds it while the part is not built yet. A test is named by its file and function, and a row by its key.
+This table holds every finding of EMRIX design review, first round (sections Ordinary operation, Limits, errors and mode changes, and Budgets) the three cases of the second review, R2-1 to R2-3, the cases R3-1, R3-3, R3-4 and R3-6 of the review of the hdll twins and the second kit with R3-2 at the second kit, the findings of the review of the first landing from F1 on, and those of the review of the second landing whose parts are built, R4-4 and R4-5 so far. For each finding you find the test or run that covers it, or the row of ``signoff/pending`` that holds it while the part is not built yet. A test is named by its file and function, and a row by its key.
 
 .. list-table::
    :header-rows: 1
@@ -85,3 +85,6 @@ This table holds every finding of EMRIX design review, first round (sections Ord
    * - R4-4
      - The decks bounded the time step by the input alone, slew/50 and at most 10 ps, so an output edge of 30 ps after a 1.5 ns input got about three steps. Halving every step moved ten output_current vectors of fa_2 SUM by 5.0% to 9.95% of their 20 to 80% time, NLDM slew by up to 4.35% and delay by 1.55%. ngspice's trtol did not help alone: at its default of 10 fC, chgtol exceeds the whole charge of a femtofarad node, and trtol=1 gave the same 271 time points as the default at fa_2 SUM from B, slew 1.5 ns and 1.44 fF. A fixed step of 1/50 of the output edge over the whole window would take at least 4,170 time points there.
      - Every template that times or samples an output (arc, enable, disable, receiver, three-state capacitance and chain) sets ``trtol=0.1`` and ``chgtol=1e-16`` on its ``.option`` line, and keeps the step bounded by the input ramp and by 10 ps. ``max_step_scale`` halves the bounds and quarters trtol, since the step that the trapezoidal rule's error allows grows with the square root of trtol. trtol 0.3 and 0.1 cost the same within 2% (767 and 782 core-seconds of ngspice for the tt run, side by side), so 0.1 was taken, which lies further under the bound. Once the decks converged, the vectors still moved by up to 6.2% of their 20 to 80% time while the full waveforms moved 0.6%, because a crossing held to 0.5% of its time after the input could move 2.5 ps at a slow input. The 20 and 80% crossings are now held to 0.5% of their span from the 50% crossing, covered by ``tests/test_ccs.py::test_bounds_of_a_reduced_vector``. The maxstep bench of the six cells, ``reports/bench_maxstep.md`` at commit d8b523b, passes with delay within 0.25%, slew 0.63%, output_current 1.66% and the receiver tables 0.72%, and ``make bench`` runs its CI sample. ``reports/convergence.md``, from ``python3 -m emrix report convergence`` at the ten worst points of that bench and the middle of each cell's grid, gives at most 1.66% at half and 1.53% at a quarter of the step, and the core-seconds of ``make test`` before and after: 913 and 962 for the tt run, side by side. The templates, the step scale and the vector timing are covered by ``tests/test_convergence.py``.
+   * - R4-5
+     - The bench read the tables of ebufn_2 Z on their written load index, which is the deck load plus C_Z of each run. C_Z differs by corner (2.754 fF at tt and 2.605 fF at ss in the kit), so on the tt to ss candidate the largest tt index lies 0.15 fF past the last ss index. A lookup there either failed or, since the bench allowed 2% of the last interval past each end, extrapolated. The twin report at equal input times likewise ran past the last slew point of hdll.
+     - The one lookup, ``Table.at`` of ``emrix/reader.py``, refuses any point outside its table on any axis and never extrapolates, and each caller counts and names such points. The bench compares the tables of a pin with its own capacitance on the deck grid, the index less that run's C_Z on each side, and reports C_Z's move as that pin's capacitance drift, with both values in its report. It reads deck loads that agree within the written digits of the index and of C_Z as equal. A baseline point outside the candidate's table is counted, named in the report and not compared, and it fails an option candidate, whose bound cannot be judged there. The timed-path check reports a report_dcalc point outside its printed excerpt as a finding of its chain. The lookup is covered by ``tests/test_reader.py::test_lookup_at_each_end_of_each_axis``, which looks up just inside and just past both ends of the slew and the load axis of a table whose corners all differ, against values by hand. The bench is covered by ``tests/test_bench.py::test_unequal_own_capacitance_compares_equal_deck_loads`` (C_Z of 2.754 and 2.605 fF in both orders, equal deck loads and a C_Z drift of -5.41% and +5.72%), ``tests/test_bench.py::test_baseline_point_just_outside_is_counted_and_named`` (each end of each axis), ``tests/test_bench.py::test_point_within_the_written_digits_of_an_end_is_compared``, ``tests/test_bench.py::test_index_less_own_capacitance_must_stay_positive`` and ``tests/test_bench.py::test_interpolation_off_the_grid``. The timed-path finding is covered by ``tests/test_paths.py::test_bilinear_off_grid``, ``tests/test_paths.py::test_dcalc_point_outside_its_excerpt_is_a_finding`` and ``tests/test_paths.py::test_sdf_arc_against_report_dcalc``. ``tests/test_liberty_readers.py::test_no_file_parses_liberty_itself`` names every module, script and test that parses Liberty outside the reader.
