@@ -1,6 +1,7 @@
 """Shared test helpers"""
 
 import math
+import os
 import re
 import tomllib
 from pathlib import Path
@@ -17,6 +18,9 @@ TT_HINT = "run python3 -m emrix characterize --corner tt"
 START = 100e-12
 SETTLE = 3e-9
 STEP = 1e-12
+
+# ngspice runs of one test at a time; EMRIX_TEST_WORKERS lowers it on a shared machine
+WORKERS = int(os.environ.get("EMRIX_TEST_WORKERS") or os.cpu_count() or 1)
 
 WHEN_TERM = re.compile(r"^(!?)([A-Za-z_][A-Za-z0-9_]*)$")
 

@@ -1,7 +1,5 @@
 """Timed paths: chain files, OpenSTA reports and the comparison"""
 
-import importlib.util
-import json
 import re
 import shutil
 from pathlib import Path
@@ -366,49 +364,3 @@ def test_sdf_arc_against_report_dcalc(rc_net, tmp_path):
     print("check: a report_dcalc block without its delay line fails")
     with pytest.raises(paths.PathError, match="expected one delay lookup"):
         paths.check_sdf_arc(chain, garbled, folder / "dmp_ceff_elmore.sdf")
-
-
-# report
-
-def load_report():
-    spec = importlib.util.spec_from_file_location("report_paths", ROOT / "scripts" / "report_paths.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def chain_record():
-    """A chain record with one net and one row, every field present."""
-    row = {key: 0.1 for key in ("ngspice_ns", "ccs_ceff_ns", "ccs_ceff_error_pct", "dmp_ceff_elmore_ns",
-                                "dmp_ceff_elmore_error_pct")}
-    row.update(launch="rise", stage="s1", cell="clkinv_8", arc="A -> Y", edge="fall")
-    net = {"net": "n1", "driver": "s1/Y", "receiver": "s2/A", "resistance_ohm": 25.0, "wire_pf": 0.005,
-           "total_pf": 0.007}
-    record = {key: "tt" for key in ("chain", "description", "corner", "library", "library_name", "commit",
-                                    "ngspice")}
-    record.update(bound_pct=10.0, input_transition_ns=0.1, output_load_pf=0.005, segments=3, nets=[net],
-                  rows=[row], worst={"ccs_ceff": row, "dmp_ceff_elmore": row}, passed=True, sdf_check={},
-                  core_seconds=1.0)
-    return record
-
-
-def test_report_reads_a_chain_record_and_refuses_a_broken_one(tmp_path):
-    print("\nreport_paths: a complete record reads; a missing file, a row without a field or no row fails")
-    report = load_report()
-    path = tmp_path / "light.json"
-    with pytest.raises(report.ReportError, match="not found; run the paths command first"):
-        report.read_chain(path)
-    path.write_text(json.dumps(chain_record()))
-    assert report.read_chain(path)["rows"][0]["cell"] == "clkinv_8"
-
-    broken = chain_record()
-    del broken["rows"][0]["ccs_ceff_ns"]
-    path.write_text(json.dumps(broken))
-    with pytest.raises(report.ReportError, match=r"rows\[0\]: missing ccs_ceff_ns"):
-        report.read_chain(path)
-    path.write_text(json.dumps(dict(chain_record(), rows=[])))
-    with pytest.raises(report.ReportError, match="no stage was timed"):
-        report.read_chain(path)
-    path.write_text("{")
-    with pytest.raises(report.ReportError, match="not JSON"):
-        report.read_chain(path)

@@ -1,14 +1,13 @@
 """Written library against a second simulation"""
 
 import math
-import os
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import pytest
 from emrix import decks
 from emrix.kit import Kit
-from helpers import START, STEP, check_within, grid_index, header, read_written, side_state, table
+from helpers import START, STEP, WORKERS, check_within, grid_index, header, read_written, side_state, table
 from spice import SpiceError, measures, run, with_kit_root
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -189,7 +188,7 @@ def test_a221oi_1_a1_capacitance_against_pin_cap_deck(tmp_path):
     # run pin_cap.sp for each side state and edge
     kit = Kit("tt")
     runs = {}
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         for side in sides:
             for edge in ("rise", "fall"):
                 label, deck = pin_cap_deck(kit, "a221oi_1", "A1", "Y", side, edge, slew, load, vdd,

@@ -1,7 +1,6 @@
 """ebufn_2 three-state model against second simulations"""
 
 import math
-import os
 import re
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -12,7 +11,7 @@ import pytest
 from emrix import decks, measure, model
 from emrix.cells import load_cell
 from emrix.runs import RunError, Runner
-from helpers import START, SETTLE, STEP, check_within, header, read_written, side_state, table
+from helpers import SETTLE, START, STEP, WORKERS, check_within, header, read_written, side_state, table
 from spice import run, with_kit_root
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -431,7 +430,7 @@ def test_z_capacitance_against_slow_ramp(tmp_path):
     # run a rise and a fall deck for A low and A high
     names = [f"z_capacitance_A{level}_{edge}" for level in (0, 1) for edge in ("rise", "fall")]
     capacitance = {"rise": {}, "fall": {}}
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {name: pool.submit(capacitance_run, name, tmp_path / name, vdd) for name in names}
         for name, future in futures.items():
             edge, value = future.result()
@@ -586,7 +585,7 @@ def test_ebufn_2_arcs_against_separate_runs(tmp_path, kit):
 
     # simulate in parallel
     results = {}
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = [pool.submit(arc_run, key, deck, tmp_path / f"run{number}")
                    for number, (key, (deck, _, _, _)) in enumerate(runs.items())]
         for future in futures:
@@ -664,7 +663,7 @@ def test_fa_2_sum_senses_from_a(tmp_path, kit):
         lines = transient_deck(title, "fa_2", ports, side_state(when), "A", "rise", slew, "sum", load, None,
                                   library)
         decks_by_when[when] = "\n".join(lines + ["", ".control", "set num_threads=1", ".endc", ".end"]) + "\n"
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = [pool.submit(sense_run, when, deck, tmp_path / f"run{number}", vdd)
                    for number, (when, deck) in enumerate(decks_by_when.items())]
         outcomes = [future.result() for future in futures]
