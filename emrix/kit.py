@@ -136,14 +136,6 @@ def read_header(path):
     )
 
 
-def cell_group_text(text, cell):
-    """The text of one cell group of a Liberty file, cut by the reader."""
-    try:
-        return reader.cell_text(text, cell).rstrip("\n")
-    except reader.LibertyError as error:
-        raise KitError(str(error)) from error
-
-
 def bare_loads(pin, loads, where):
     """Load capacitors of a pin's index, without the pin's own capacitance.
 
