@@ -128,17 +128,13 @@ def test_vectors_read_under_the_wrong_unit_miss(tmp_path):
         assert math.isclose(error, 99900.0, rel_tol=1e-9)
 
 
-def test_library_without_current_unit_fails(tmp_path):
-    print("read_vectors: a library that states no current_unit raises PlaybackError")
+@pytest.mark.parametrize("line, message", [
+    ("", "no current_unit"),
+    ('    current_unit : "1 furlong";\n', "'1 furlong' is not a unit of current"),
+], ids=["missing", "garbled"])
+def test_library_without_a_readable_current_unit_fails(tmp_path, line, message):
+    print(f"read_vectors: a library whose current_unit gives '{message}' raises PlaybackError")
     path = tmp_path / "unit.lib"
-    path.write_text(library("1uA", vectors()).replace('    current_unit : "1uA";\n', ""))
-    with pytest.raises(PlaybackError, match="current_unit"):
-        playback.read_vectors(path)
-
-
-def test_library_with_garbled_current_unit_fails(tmp_path):
-    print("read_vectors: current_unit \"1 furlong\" raises PlaybackError")
-    path = tmp_path / "unit.lib"
-    path.write_text(library("1uA", vectors()).replace('current_unit : "1uA"', 'current_unit : "1 furlong"'))
-    with pytest.raises(PlaybackError, match="current_unit"):
+    path.write_text(library("1uA", vectors()).replace('    current_unit : "1uA";\n', line))
+    with pytest.raises(PlaybackError, match=message):
         playback.read_vectors(path)
