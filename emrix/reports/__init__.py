@@ -14,8 +14,21 @@ STEP_RECORD_KEYS = {"step": str, "core_seconds": (int, float), "wall_seconds": (
 
 # Reports that python3 -m emrix report writes, each a module of this package
 REPORTS = {
+    "ccs": "CCS playback and charge check of the library of one configuration",
+    "ci_budget": "time of make test projected onto a CI machine with 2 cores",
     "convergence": "delay, slew, vectors and receiver capacitance at half and a quarter of the time step",
+    "corners": "the corners of one cell library side by side",
+    "kit_error": "histograms of the delay and slew error against the kit's tables",
+    "library": "the library of one configuration with its run, proofs, lint and signoff",
+    "lint_kit": "lint of the kit's shipped hd and hdll Liberty",
+    "paths": "OpenSTA's arrivals along the timed chains against ngspice",
+    "receiver": "receiver capacitance proof of the library of one configuration",
+    "sample": "the header and one cell of a written library as a small Liberty file",
+    "twins": "the hdll twins beside their hd cells at tt",
 }
+
+# Short name of each cell library in the names of report files
+SHORT_NAMES = {"sky130_fd_sc_hd": "hd", "sky130_fd_sc_hdll": "hdll", "sg13g2_stdcell": "sg13g2"}
 
 
 class ReportError(Exception):
@@ -28,28 +41,64 @@ def report_module(name):
     return importlib.import_module(f"emrix.reports.{name}")
 
 
+def short_name(library):
+    if library not in SHORT_NAMES:
+        raise ReportError(f"no report names the cell library {library}; the known ones are "
+                          f"{', '.join(SHORT_NAMES)}")
+    return SHORT_NAMES[library]
+
+
+def report_path(subject, library=None, run=None):
+    """reports/SUBJECT.md, reports/SUBJECT_LIBRARY.md or reports/SUBJECT_LIBRARY_RUN.md, by short library name."""
+    words = [subject] + ([short_name(library)] if library else []) + ([str(run)] if run else [])
+    return Path("reports") / ("_".join(words) + ".md")
+
+
 def shown(path):
-    """A path as a report names it, from the repository root where it lies inside."""
+    """A path as a report names it, from the working folder or the repository root where it lies inside."""
     path = Path(path)
-    return path.relative_to(ROOT) if path.is_absolute() and path.is_relative_to(ROOT) else path
+    if not path.is_absolute():
+        return path
+    for base in (Path.cwd(), ROOT):
+        if path.is_relative_to(base):
+            return path.relative_to(base)
+    return path
+
+
+def first_line(command, commit):
+    """The first line of a Markdown report: the command that wrote it and the commit it ran at."""
+    return f"<!-- Written by `{command}` at commit {commit}. Run the command again rather than editing this file. -->"
+
+
+def run_section(commands, note=""):
+    """The Run heading of a report with the commands that repeat its runs, the report's own last."""
+    return ["## Run", "", "You can repeat the run with these commands from the repository root."
+            + (f" {note}" if note else ""), "", "```", *commands, "```", ""]
+
+
+def write_report(path, text, name):
+    """Write a new file and move it into place, so that a failed run leaves no half report."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    part = path.with_name(path.name + ".part")
+    part.write_text(text)
+    part.replace(path)
+    print(f"report {name}: wrote {shown(path)}", flush=True)
+    return path
 
 
 def read_json(path, keys):
-    """A run record or proof summary: a JSON object that must hold every named key.
-
-    A relative path is read from the repository root.
-    """
+    """A run record or proof summary: a JSON object that must hold every named key."""
     path = Path(path)
-    full = path if path.is_absolute() else ROOT / path
-    if not full.is_file():
-        raise ReportError(f"{shown(full)} not found")
+    if not path.is_file():
+        raise ReportError(f"{shown(path)} not found")
     try:
-        data = json.loads(full.read_text())
-    except json.JSONDecodeError as error:
-        raise ReportError(f"{shown(full)}: not JSON: {error}") from error
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ReportError(f"{shown(path)}: not JSON: {error}") from error
     if not isinstance(data, dict):
-        raise ReportError(f"{shown(full)}: not a JSON object")
-    return fields(data, keys, str(shown(full)))
+        raise ReportError(f"{shown(path)}: not a JSON object")
+    return fields(data, keys, str(shown(path)))
 
 
 def fields(entry, keys, where):
@@ -63,8 +112,9 @@ def fields(entry, keys, where):
 
 
 def number(entry, key, where):
-    value = entry[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
+    """A finite number of an entry, never a boolean or a text."""
+    value = entry.get(key) if isinstance(entry, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value:
         raise ReportError(f"{where}: {key} is {value!r}, not a number")
     return value
 
@@ -85,19 +135,20 @@ def numbers(items, keys, where):
     return items
 
 
-def table(header, rows):
-    """A Markdown table; a bar inside a cell is escaped."""
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell).replace("|", "\\|") for cell in row) + " |" for row in rows]
-    return "\n".join(lines)
+def frame_table(frame, columns, right=()):
+    """A Markdown table of a pandas frame.
 
-
-def frame_table(frame, columns):
-    """A Markdown table of a pandas frame; columns maps each column shown to its heading."""
+    columns maps each column shown to its heading, and right names the columns
+    aligned to the right. A bar inside a cell is escaped.
+    """
     missing = [name for name in columns if name not in frame.columns]
     if missing:
         raise ReportError(f"no column {', '.join(missing)} to write")
-    return table(list(columns.values()), frame[list(columns)].itertuples(index=False, name=None))
+    lines = ["| " + " | ".join(columns.values()) + " |",
+             "|" + "".join("---:|" if name in right else "---|" for name in columns)]
+    for row in frame[list(columns)].itertuples(index=False, name=None):
+        lines.append("| " + " | ".join(str(cell).replace("|", "\\|") for cell in row) + " |")
+    return "\n".join(lines)
 
 
 def commit_state(allow_changes=False):
@@ -148,14 +199,17 @@ def check_fields(entry, keys, where):
             raise ReportError(f"{where} has a negative {key}")
 
 
-def read_step_records(path):
-    """Step records of one run, keyed by step name in run order."""
+def read_step_records(path, passing=True):
+    """Step records of one run, keyed by step name in run order.
+
+    With passing, a record of a failed step is refused as well.
+    """
     path = Path(path)
     if not path.is_file():
-        raise ReportError(f"{path} is missing; run make test first")
+        raise ReportError(f"{shown(path)} is missing; run make test first")
     records = {}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
-        where = f"{path} line {number}"
+        where = f"{shown(path)} line {number}"
         if not line.strip():
             raise ReportError(f"{where} is empty")
         try:
@@ -169,14 +223,14 @@ def read_step_records(path):
             raise ReportError(f"{where} records step {record['step']} a second time")
         records[record["step"]] = record
     if not records:
-        raise ReportError(f"{path} holds no step record")
+        raise ReportError(f"{shown(path)} holds no step record")
 
     # Require one run of one commit
     for key in ("commit", "cores"):
         values = sorted({str(record[key]) for record in records.values()})
         if len(values) > 1:
-            raise ReportError(f"{path} mixes runs: {key} is {' and '.join(values)}")
+            raise ReportError(f"{shown(path)} mixes runs: {key} is {' and '.join(values)}")
     failed = [f"{name} (exit status {record['status']})" for name, record in records.items() if record["status"]]
-    if failed:
-        raise ReportError(f"{path} records failed steps: {', '.join(failed)}; the budget needs a passing run")
+    if failed and passing:
+        raise ReportError(f"{shown(path)} records failed steps: {', '.join(failed)}; the budget needs a passing run")
     return records

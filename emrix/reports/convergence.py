@@ -8,12 +8,13 @@ from pathlib import Path
 
 import pandas as pd
 
-from emrix import decks, measure, model
+from emrix import decks, model
 from emrix.cells import load_cell
 from emrix.characterize import cell_grid, config_kit, library_folder, load_config, options_of
 from emrix.ccs import CcsError, vector_times
 from emrix import reader
-from emrix.reports import ReportError, commit_state, read_step_records, shown, frame_table
+from emrix.reports import (ReportError, commit_state, first_line, frame_table, read_step_records, shown,
+                           write_report)
 from emrix.runs import Runner, child_seconds
 
 NAME = "convergence"
@@ -235,9 +236,8 @@ def render(command, commit, config_path, bench_path, frame, totals, costs, befor
         return f"{value:+.2f}"
 
     lines = [
+        first_line(command, commit),
         "# Time-step convergence",
-        "",
-        f"This report was written by `{command}` at commit {commit}.",
         "",
         "Every deck that times or samples an output bounds its maximum time step by the input ramp, at most "
         f"slew/{decks.STEPS_PER_SLEW} and {decks.MAX_STEP * 1e12:g} ps, and lets ngspice's truncation-error "
@@ -345,11 +345,8 @@ def write(arguments, command):
     text = render(command, commit, arguments.config, arguments.bench, frame, totals, cost(before, after),
                   arguments.before, arguments.after, before, after, core_seconds, runner.misses, runner.hits,
                   arguments.note)
-    output = Path(arguments.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(text)
     for row in totals.itertuples():
         print(f"  {row.quantity}: {row.values} values, worst {row.half:+.2f}% at half, {row.quarter:+.2f}% "
               f"at a quarter of the step, {100 * row.share:.0f}% of the bound")
-    print(f"report convergence: wrote {output}")
+    write_report(arguments.output, text, NAME)
     return 0

@@ -1,23 +1,17 @@
 """CI budget on two cores"""
 
-import argparse
 import json
 import re
-import sys
 import tomllib
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from emrix.reports import (ReportError, STEP_RECORD_KEYS as RECORD_KEYS, check_fields,  # noqa: E402
-                           read_step_records as read_records)
+import pandas as pd
 
-RECORDS = Path("build/ci_steps.jsonl")
-MAKEFILE = Path("Makefile")
-ESTIMATES = Path("reports/ci_estimates.toml")
-RUN = Path("build/lib/sky130_fd_sc_hd/tt/run.json")
+from emrix.reports import (STEP_RECORD_KEYS, ReportError, check_fields, commit_state, first_line, frame_table,
+                           read_step_records, report_path, shown, write_report)
+
+NAME = "ci_budget"
 CHARACTERISATION = "characterisation"
-REPORT = Path("reports/ci_budget.md")
-
 TARGET = "test"
 TWO_CORES = 2
 CI_LIMIT_MINUTES = 60
@@ -33,14 +27,10 @@ RULE_LINE = re.compile(r"^([A-Za-z0-9_.-]+)\s*:(?!=)\s*(.*)$")
 JOBS_OPTION = re.compile(r"--jobs\s+(\d+)")
 
 
-class BudgetError(ReportError):
-    pass
-
-
 def makefile_steps(path, target=TARGET):
     """Names of the timed steps that make TARGET runs, in order."""
     if not Path(path).is_file():
-        raise BudgetError(f"{path} is missing")
+        raise ReportError(f"{path} is missing")
 
     # Collect prerequisites and timed recipe lines per rule, and the timed lines of each define
     rules = {}
@@ -83,7 +73,7 @@ def makefile_steps(path, target=TARGET):
             rules[current]["steps"].append(step.group(1))
 
     if target not in rules:
-        raise BudgetError(f"{path} has no rule for {target}")
+        raise ReportError(f"{path} has no rule for {target}")
 
     # Walk the prerequisites first, as make does without -j
     steps = []
@@ -105,10 +95,10 @@ def makefile_steps(path, target=TARGET):
 
     visit(target)
     if not steps:
-        raise BudgetError(f"make {target} in {path} runs no timed step")
+        raise ReportError(f"make {target} in {path} runs no timed step")
     duplicates = sorted({name for name in steps if steps.count(name) > 1})
     if duplicates:
-        raise BudgetError(f"{path} times more than one step as {', '.join(duplicates)}")
+        raise ReportError(f"{path} times more than one step as {', '.join(duplicates)}")
     return steps
 
 
@@ -116,27 +106,28 @@ def read_estimates(path):
     """Estimated steps of parts not built yet, in file order, and the table's note."""
     path = Path(path)
     if not path.is_file():
-        raise BudgetError(f"{path} is missing")
+        raise ReportError(f"{path} is missing")
     try:
         table = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
-        raise BudgetError(f"{path} is not TOML: {error}") from error
+        raise ReportError(f"{path} is not TOML: {error}") from error
+
     # Take an empty list as every part built; a missing list is an error
     parts = table.get("estimate")
     if not isinstance(parts, list):
-        raise BudgetError(f"{path} has no estimate list")
+        raise ReportError(f"{path} has no estimate list")
     note = table.get("note", "")
     if not isinstance(note, str):
-        raise BudgetError(f"{path} has a note that is not text")
+        raise ReportError(f"{path} has a note that is not text")
     estimates = []
     names = set()
     for number, part in enumerate(parts, start=1):
         where = f"{path} estimate {number}"
         check_fields(part, ESTIMATE_KEYS, where)
         if part["parallelism"] < 1:
-            raise BudgetError(f"{where} has a parallelism below 1")
+            raise ReportError(f"{where} has a parallelism below 1")
         if part["step"] in names:
-            raise BudgetError(f"{where} names step {part['step']} a second time")
+            raise ReportError(f"{where} names step {part['step']} a second time")
         names.add(part["step"])
         estimates.append(part)
     return estimates, note
@@ -146,26 +137,21 @@ def cross_check(records, run_path):
     """Compare the characterisation step with the ngspice core-seconds that the characteriser counts itself."""
     run_path = Path(run_path)
     if CHARACTERISATION not in records:
-        raise BudgetError(f"no step record for {CHARACTERISATION}")
+        raise ReportError(f"no step record for {CHARACTERISATION}")
     if not run_path.is_file():
-        raise BudgetError(f"{run_path} is missing; it holds the characteriser's own count")
+        raise ReportError(f"{run_path} is missing; it holds the characteriser's own count")
     try:
         run = json.loads(run_path.read_text())
         ngspice = float(run["core_seconds"])
     except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
-        raise BudgetError(f"{run_path} has no readable core_seconds: {error}") from error
+        raise ReportError(f"{run_path} has no readable core_seconds: {error}") from error
     step = records[CHARACTERISATION]["core_seconds"]
 
     # Fail when the wrapper counts less than the ngspice runs within the step
     if step < ngspice:
-        raise BudgetError(f"the {CHARACTERISATION} step counts {step:.1f} core-s, less than the {ngspice:.1f} "
+        raise ReportError(f"the {CHARACTERISATION} step counts {step:.1f} core-s, less than the {ngspice:.1f} "
                           f"core-s of ngspice that {run_path} records")
-    return {"step": step, "ngspice": ngspice}
-
-
-def two_core_seconds(core_seconds, parallelism):
-    """Wall seconds of a step on two cores, given the cores it can keep busy."""
-    return core_seconds / min(parallelism, TWO_CORES)
+    return {"step": step, "ngspice": ngspice, "run": run_path}
 
 
 def measured_row(record):
@@ -174,15 +160,15 @@ def measured_row(record):
 
     # A step that kept fewer than two cores busy takes its measured wall time
     parallelism = core / wall if wall > 0 else 1.0
-    return {"step": record["step"], "core_seconds": core, "wall_seconds": wall,
-            "parallelism": parallelism, "two_core_seconds": max(core / TWO_CORES, wall),
+    return {"step": record["step"], "part": "", "core_seconds": core, "wall_seconds": wall,
+            "parallelism": parallelism, "two_core_seconds": max(core / TWO_CORES, wall), "basis": "",
             "measured": True}
 
 
 def estimated_row(part):
     return {"step": part["step"], "part": part["part"], "core_seconds": part["core_seconds"],
             "wall_seconds": None, "parallelism": part["parallelism"],
-            "two_core_seconds": two_core_seconds(part["core_seconds"], part["parallelism"]),
+            "two_core_seconds": part["core_seconds"] / min(part["parallelism"], TWO_CORES),
             "basis": part["basis"], "measured": False}
 
 
@@ -190,10 +176,10 @@ def budget(records, steps, estimates):
     """Rows of make test and of the parts to come, with the two-core projection."""
     missing = [name for name in steps if name not in records]
     if missing:
-        raise BudgetError(f"no step record for {', '.join(missing)}")
+        raise ReportError(f"no step record for {', '.join(missing)}")
     unknown = [name for name in records if name not in steps]
     if unknown:
-        raise BudgetError(f"records of steps that make test does not run: {', '.join(unknown)}")
+        raise ReportError(f"records of steps that make test does not run: {', '.join(unknown)}")
 
     # Let a built part replace its estimate with its measured step
     rows = [measured_row(records[name]) for name in steps]
@@ -232,23 +218,40 @@ def minutes(seconds):
     return f"{seconds / 60:.1f} min"
 
 
-def render(result, records, where, note="", estimates_note="", check=None):
+def step_rows(rows):
+    """Rows of measured or estimated steps as text."""
+    return [{"part": row["part"], "step": row["step"], "core": f"{row['core_seconds']:.0f}",
+             "wall": "" if row["wall_seconds"] is None else f"{row['wall_seconds']:.0f}",
+             "busy": f"{row['parallelism']:.2f}", "projected": f"{row['two_core_seconds']:.0f} s",
+             "basis": row["basis"]} for row in rows]
+
+
+def total_row(core, wall, projected):
+    """The total row of a step table, in the step and the part column alike."""
+    return {"part": "total", "step": "total", "core": f"{core:.0f}", "wall": "" if wall is None else f"{wall:.0f}",
+            "busy": "", "projected": f"{projected:.0f} s ({minutes(projected)})", "basis": ""}
+
+
+def render(command, commit, result, records, records_path, estimates_path, where, note="", estimates_note="",
+           check=None):
     first = next(iter(records.values()))
-    commit = first["commit"]
     changed = max(record.get("changed_files", 0) for record in records.values())
     state = f", with {changed} tracked files changed from the commit" if changed else ""
     machine = first.get("machine_cores")
-    cores = f"{first['cores']} of {machine} cores" if machine and machine != first["cores"] else f"{first['cores']} cores"
-    run = f"`make test` in {where} of commit {commit[:7]}{state}, on {cores} with {run_jobs(records)}"
+    cores = f"{first['cores']} cores"
+    if machine and machine != first["cores"]:
+        cores = f"{first['cores']} of {machine} cores"
+    run = f"`make test` in {where} of commit {first['commit'][:7]}{state}, on {cores} with {run_jobs(records)}"
     lines = [
+        first_line(command, commit),
         "# CI budget on two cores",
         "",
         "CI must end within 60 minutes on a machine with 2 cores. This report projects the time of "
         "`make test` on such a machine from the core-seconds and wall time of each of its steps, and adds "
         "estimates for the parts that open issues bring into CI.",
         "",
-        f"`python3 scripts/report_ci_budget.py` wrote it from `build/ci_steps.jsonl` of {run}, and from the "
-        "estimates in `reports/ci_estimates.toml`." + (f" {note}" if note else ""),
+        f"It was written from `{shown(records_path)}` of {run}, and from the estimates in "
+        f"`{shown(estimates_path)}`." + (f" {note}" if note else ""),
         "",
         "## Measured steps",
         "",
@@ -257,36 +260,30 @@ def render(result, records, where, note="", estimates_note="", check=None):
         "average takes its measured wall time on two cores, and any other takes half its core-seconds.",
         "",
         f"The {CHARACTERISATION} step counts {check['step']:.1f} core-seconds, of which the characteriser "
-        f"itself counts {check['ngspice']:.1f} in ngspice runs in `build/lib/sky130_fd_sc_hd/tt/run.json`. The script fails "
+        f"itself counts {check['ngspice']:.1f} in ngspice runs in `{shown(check['run'])}`. The report fails "
         "when the step counts less than that.",
         "",
-        "| Step | Core-seconds | Wall seconds | Cores kept busy | Projected on 2 cores |",
-        "|---|---:|---:|---:|---:|",
     ]
-    for row in result["rows"]:
-        lines.append(f"| {row['step']} | {row['core_seconds']:.0f} | {row['wall_seconds']:.0f} | "
-                     f"{row['parallelism']:.2f} | {row['two_core_seconds']:.0f} s |")
-    lines.append(f"| total | {result['measured_core_seconds']:.0f} | {result['measured_wall_seconds']:.0f} | | "
-                 f"{result['measured_two_core_seconds']:.0f} s ({minutes(result['measured_two_core_seconds'])}) |")
-
-    lines += ["", "## Parts to come", ""]
+    measured = pd.DataFrame(step_rows(result["rows"]) + [total_row(
+        result["measured_core_seconds"], result["measured_wall_seconds"], result["measured_two_core_seconds"])])
+    lines += [frame_table(measured, {"step": "Step", "core": "Core-seconds", "wall": "Wall seconds",
+                                     "busy": "Cores kept busy", "projected": "Projected on 2 cores"},
+                          right=("core", "wall", "busy", "projected")), "", "## Parts to come", ""]
     if result["to_come"]:
+        to_come = pd.DataFrame(step_rows(result["to_come"]) + [dict(total_row(
+            result["estimated_core_seconds"], None, result["estimated_two_core_seconds"]), step="")])
         lines += [
             "These figures are estimates, not measurements. Each becomes the measured figure of its step once "
             "the part is built and `make test` runs it under the step name given here.",
             "",
-            "| Part | Step | Estimated core-seconds | Cores it keeps busy | Projected on 2 cores | Basis of the estimate |",
-            "|---|---|---:|---:|---:|---|",
+            frame_table(to_come, {"part": "Part", "step": "Step", "core": "Estimated core-seconds",
+                                  "busy": "Cores it keeps busy", "projected": "Projected on 2 cores",
+                                  "basis": "Basis of the estimate"}, right=("core", "busy", "projected")),
         ]
-        for row in result["to_come"]:
-            lines.append(f"| {row['part']} | {row['step']} | {row['core_seconds']:.0f} | {row['parallelism']:.2f} | "
-                         f"{row['two_core_seconds']:.0f} s | {row['basis']} |")
-        lines.append(f"| total | | {result['estimated_core_seconds']:.0f} | | "
-                     f"{result['estimated_two_core_seconds']:.0f} s ({minutes(result['estimated_two_core_seconds'])}) | |")
         if estimates_note:
             lines += ["", estimates_note]
     else:
-        lines.append("Every part of `reports/ci_estimates.toml` is built and measured above.")
+        lines.append(f"Every part of `{shown(estimates_path)}` is built and measured above.")
     if result["built"]:
         lines += ["", f"Built and measured in place of their estimates: {', '.join(result['built'])}."]
 
@@ -298,17 +295,18 @@ def render(result, records, where, note="", estimates_note="", check=None):
     else:
         verdict = f"is within {SAMPLE_RULE_MINUTES} minutes, so the tt characterisation in CI stays as it is"
     limit = "passes" if result["passes_limit"] else "is within"
+    figures = pd.DataFrame([
+        ("Measured steps on 2 cores", minutes(result["measured_two_core_seconds"])),
+        ("Estimated parts on 2 cores", minutes(result["estimated_two_core_seconds"])),
+        ("Projection of `make test` on 2 cores", minutes(result["projection_seconds"])),
+        ("Least possible time, all core-seconds over 2", minutes(result["lower_bound_seconds"])),
+        (f"Longest step on 2 cores ({longest['step']}, {kind})", minutes(longest["two_core_seconds"]))],
+        columns=["figure", "value"])
     lines += [
         "",
         "## Projection",
         "",
-        "| Figure | Value |",
-        "|---|---:|",
-        f"| Measured steps on 2 cores | {minutes(result['measured_two_core_seconds'])} |",
-        f"| Estimated parts on 2 cores | {minutes(result['estimated_two_core_seconds'])} |",
-        f"| Projection of `make test` on 2 cores | {minutes(result['projection_seconds'])} |",
-        f"| Least possible time, all core-seconds over 2 | {minutes(result['lower_bound_seconds'])} |",
-        f"| Longest step on 2 cores ({longest['step']}, {kind}) | {minutes(longest['two_core_seconds'])} |",
+        frame_table(figures, {"figure": "Figure", "value": "Value"}, right=("value",)),
         "",
         f"The rule is this. CI must end within {CI_LIMIT_MINUTES} minutes on 2 cores. When the projection passes "
         f"{SAMPLE_RULE_MINUTES} minutes, the tt characterisation in CI moves to a fixed sample of cells named in "
@@ -344,58 +342,58 @@ def print_steps(records, steps):
 
 def read_lines(path):
     """Records as they stand, for printing after a failed run."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path} is missing")
     records = {}
-    for line in Path(path).read_text().splitlines():
-        record = json.loads(line)
-        check_fields(record, RECORD_KEYS, str(path))
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        try:
+            record = json.loads(line)
+        except json.JSONDecodeError as error:
+            raise ReportError(f"{path} line {number} is not JSON: {error}") from error
+        check_fields(record, STEP_RECORD_KEYS, f"{path} line {number}")
         records[record["step"]] = record
     return records
 
 
-def main(arguments=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--records", type=Path, default=RECORDS)
-    parser.add_argument("--makefile", type=Path, default=MAKEFILE)
-    parser.add_argument("--estimates", type=Path, default=ESTIMATES)
-    parser.add_argument("--run", type=Path, default=RUN, help="run.json of the characterisation")
-    parser.add_argument("--output", type=Path, default=REPORT)
+def add_arguments(parser):
+    parser.add_argument("--records", help="step records of make test (default BUILD/ci_steps.jsonl)")
+    parser.add_argument("--makefile", default="Makefile")
+    parser.add_argument("--estimates", default="reports/ci_estimates.toml")
+    parser.add_argument("--run", help="run.json of the characterisation "
+                                      "(default BUILD/lib/sky130_fd_sc_hd/tt/run.json)")
+    parser.add_argument("--output", help="report to write (default reports/ci_budget.md)")
     parser.add_argument("--where", default="a clean clone",
                         help="where the run was made, as in 'a clean clone' or 'a worktree'")
     parser.add_argument("--note", default="", help="a sentence on the run, such as the load of a shared machine")
     parser.add_argument("--print-steps", action="store_true",
                         help="print the recorded steps and write no report")
-    options = parser.parse_args(arguments)
 
-    try:
-        if options.print_steps:
-            if not options.records.is_file():
-                raise BudgetError(f"{options.records} is missing")
-            missing = print_steps(read_lines(options.records), makefile_steps(options.makefile))
-            if missing:
-                raise BudgetError(f"no step record for {', '.join(missing)}")
-            return 0
 
-        # Read and check every input before writing
-        print(f"report_ci_budget: reading {options.records}, {options.makefile}, {options.estimates} and {options.run}")
-        steps = makefile_steps(options.makefile)
-        records = read_records(options.records)
-        estimates, estimates_note = read_estimates(options.estimates)
-        result = budget(records, steps, estimates)
-        check = cross_check(records, options.run)
-    except (ReportError, json.JSONDecodeError) as error:
-        print(f"report_ci_budget: error: {error}", file=sys.stderr)
-        return 1
+def write(arguments, command):
+    build = Path(arguments.build)
+    records_path = Path(arguments.records or build / "ci_steps.jsonl")
 
-    # Write through a new file
-    text = render(result, records, options.where, options.note, estimates_note, check)
-    options.output.parent.mkdir(parents=True, exist_ok=True)
-    temporary = options.output.with_name(options.output.name + ".new")
-    temporary.write_text(text)
-    temporary.replace(options.output)
-    print(f"report_ci_budget: {len(result['rows'])} measured steps, {len(result['to_come'])} estimated parts, "
-          f"projection {minutes(result['projection_seconds'])} on 2 cores; wrote {options.output}")
+    # Print the records as they stand, which needs no clean commit, since nothing is written
+    if arguments.print_steps:
+        missing = print_steps(read_lines(records_path), makefile_steps(arguments.makefile))
+        if missing:
+            raise ReportError(f"no step record for {', '.join(missing)}")
+        return 0
+
+    # Read and check every input before writing
+    commit = commit_state(arguments.allow_changes)
+    run_path = Path(arguments.run or build / "lib" / "sky130_fd_sc_hd" / "tt" / "run.json")
+    print(f"report ci_budget: reading {shown(records_path)}, {arguments.makefile}, {arguments.estimates} and "
+          f"{shown(run_path)}", flush=True)
+    steps = makefile_steps(arguments.makefile)
+    records = read_step_records(records_path)
+    estimates, estimates_note = read_estimates(arguments.estimates)
+    result = budget(records, steps, estimates)
+    check = cross_check(records, run_path)
+    text = render(command, commit, result, records, records_path, arguments.estimates, arguments.where,
+                  arguments.note, estimates_note, check)
+    print(f"report ci_budget: {len(result['rows'])} measured steps, {len(result['to_come'])} estimated parts, "
+          f"projection {minutes(result['projection_seconds'])} on 2 cores", flush=True)
+    write_report(arguments.output or report_path(NAME), text, NAME)
     return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
