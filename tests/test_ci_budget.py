@@ -1,6 +1,5 @@
 """CI step timing and budget report"""
 
-import importlib.util
 import json
 import subprocess
 import sys
@@ -8,9 +7,12 @@ from pathlib import Path
 
 import pytest
 
+from emrix.reports import ci_budget as report
+from emrix.reports import read_step_records
+from report_cases import report as run_report
+
 ROOT = Path(__file__).resolve().parent.parent
 STEP_SCRIPT = ROOT / "scripts" / "ci_step.py"
-REPORT_SCRIPT = ROOT / "scripts" / "report_ci_budget.py"
 
 MAKEFILE = """\
 STEP := python3 scripts/ci_step.py
@@ -59,16 +61,6 @@ core_seconds = 120
 parallelism = 1.5
 basis = "hand figure"
 """
-
-
-def load_report():
-    spec = importlib.util.spec_from_file_location("report_ci_budget", REPORT_SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-report = load_report()
 
 
 def record(step, core, wall, status=0, commit="0123abc", cores=8):
@@ -147,7 +139,7 @@ def test_makefile_steps_in_run_order(tmp_path):
 def test_projection_by_hand(tmp_path):
     print("\ncheck: the projection equals the hand figures")
     arguments = write_inputs(tmp_path)
-    records = report.read_records(tmp_path / "ci_steps.jsonl")
+    records = read_step_records(tmp_path / "ci_steps.jsonl")
     result = report.budget(records, report.makefile_steps(tmp_path / "Makefile"),
                            report.read_estimates(tmp_path / "ci_estimates.toml")[0])
     assert result["measured_two_core_seconds"] == pytest.approx(MEASURED_TWO_CORE)
@@ -156,7 +148,7 @@ def test_projection_by_hand(tmp_path):
     assert result["longest"]["step"] == "characterisation"
 
     print("check: the written report carries the figures and marks the estimates")
-    assert report.main(arguments) == 0
+    assert run_report("ci_budget", *arguments) == 0
     text = (tmp_path / "ci_budget.md").read_text()
     assert f"{PROJECTION / 60:.1f} min" in text
     assert "estimates, not measurements" in text
@@ -172,7 +164,7 @@ def test_longest_step_in_both_orders(tmp_path):
         lines = [record("characterisation", order[0], order[0] / 2), record("pytest", order[1], order[1] / 2),
                  record("signoff", 10.0, 10.0)]
         write_inputs(tmp_path, lines)
-        result = report.budget(report.read_records(tmp_path / "ci_steps.jsonl"), steps, [])
+        result = report.budget(read_step_records(tmp_path / "ci_steps.jsonl"), steps, [])
         longest = "characterisation" if order[0] > order[1] else "pytest"
         assert result["longest"]["step"] == longest
 
@@ -185,7 +177,7 @@ def test_sample_rule_just_past_45_minutes(tmp_path):
         lines = [record("characterisation", 2 * (seconds - 200), (seconds - 200) / 2),
                  record("pytest", 100.0, 100.0), record("signoff", 100.0, 100.0)]
         write_inputs(tmp_path, lines)
-        result = report.budget(report.read_records(tmp_path / "ci_steps.jsonl"), steps, [])
+        result = report.budget(read_step_records(tmp_path / "ci_steps.jsonl"), steps, [])
         assert result["projection_seconds"] == pytest.approx(seconds)
         assert result["passes_sample_rule"] is passes
 
@@ -195,7 +187,7 @@ def test_built_part_replaces_its_estimate(tmp_path):
     makefile = MAKEFILE.replace("\t@echo done", "\t$(STEP) hdll python3 -m emrix characterize --corner tt\n\t@echo done")
     lines = [record(*step) for step in STEPS] + [record("hdll", 50.0, 40.0)]
     write_inputs(tmp_path, lines, makefile=makefile)
-    result = report.budget(report.read_records(tmp_path / "ci_steps.jsonl"),
+    result = report.budget(read_step_records(tmp_path / "ci_steps.jsonl"),
                            report.makefile_steps(tmp_path / "Makefile"),
                            report.read_estimates(tmp_path / "ci_estimates.toml")[0])
     assert result["built"] == ["hdll"]
@@ -229,7 +221,7 @@ def test_bad_records_fail(tmp_path, case):
     arguments = write_inputs(tmp_path, lines)
     if case == "no file":
         (tmp_path / "ci_steps.jsonl").unlink()
-    assert report.main(arguments) == 1
+    assert run_report("ci_budget", *arguments) == 1
     assert not (tmp_path / "ci_budget.md").exists()
 
 
@@ -242,28 +234,28 @@ def test_bad_estimates_fail(tmp_path, case):
     arguments = write_inputs(tmp_path, estimates=estimates)
     if case == "no file":
         (tmp_path / "ci_estimates.toml").unlink()
-    assert report.main(arguments) == 1
+    assert run_report("ci_budget", *arguments) == 1
 
 
 def test_print_steps(tmp_path, capsys):
     print("\ncheck: printing the steps of a whole run passes and gives each step's figures")
     arguments = write_inputs(tmp_path)
-    assert report.main(arguments + ["--print-steps"]) == 0
+    assert run_report("ci_budget", *arguments, "--print-steps") == 0
     printed = capsys.readouterr().out
     assert "characterisation" in printed and "1000.0" in printed and "1500.0" in printed
 
     print("check: printing fails when a step has no record")
     write_inputs(tmp_path, [record(*step) for step in STEPS[:2]])
-    assert report.main(arguments + ["--print-steps"]) == 1
+    assert run_report("ci_budget", *arguments, "--print-steps") == 1
     assert "no record" in capsys.readouterr().out
 
 
 def test_print_steps_refuses_garbled_records(tmp_path):
     print("\ncheck: printing the steps fails on a garbled line and on a missing file")
     arguments = write_inputs(tmp_path, [record(*STEPS[0]), "{\"step\": \"pytest\""])
-    assert report.main(arguments + ["--print-steps"]) == 1
+    assert run_report("ci_budget", *arguments, "--print-steps") == 1
     (tmp_path / "ci_steps.jsonl").unlink()
-    assert report.main(arguments + ["--print-steps"]) == 1
+    assert run_report("ci_budget", *arguments, "--print-steps") == 1
 
 
 def test_failing_step_fails_make(tmp_path):
@@ -295,7 +287,7 @@ def test_failing_step_fails_make(tmp_path):
 def test_characterisation_against_its_own_count(tmp_path, ngspice, passes):
     print(f"\ncheck: a characterisation step of 1000 core-s against {ngspice} core-s of ngspice in run.json")
     arguments = write_inputs(tmp_path, ngspice=ngspice)
-    assert report.main(arguments) == (0 if passes else 1)
+    assert run_report("ci_budget", *arguments) == (0 if passes else 1)
 
 
 @pytest.mark.parametrize("case", ["no file", "garbled", "no figure"])
@@ -306,13 +298,13 @@ def test_characterisation_count_unreadable(tmp_path, case):
         (tmp_path / "run.json").unlink()
     else:
         (tmp_path / "run.json").write_text("{\"core_seconds\": " if case == "garbled" else "{\"decks\": 56}")
-    assert report.main(arguments) == 1
+    assert run_report("ci_budget", *arguments) == 1
 
 
 def test_empty_estimate_list_means_every_part_built(tmp_path):
     print("\ncheck: an empty estimate list projects the measured steps alone")
     write_inputs(tmp_path, estimates='note = ""\nestimate = []\n')
-    result = report.budget(report.read_records(tmp_path / "ci_steps.jsonl"),
+    result = report.budget(read_step_records(tmp_path / "ci_steps.jsonl"),
                            report.makefile_steps(tmp_path / "Makefile"),
                            report.read_estimates(tmp_path / "ci_estimates.toml")[0])
     assert result["to_come"] == []

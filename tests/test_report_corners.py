@@ -1,254 +1,241 @@
 """Corner report tests"""
 
-import hashlib
-import importlib.util
-import json
 import os
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SPEC = importlib.util.spec_from_file_location("report_corners", ROOT / "scripts" / "report_corners.py")
-report_corners = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(report_corners)
+from emrix.reports.records import move_sign
+from report_cases import change_json, change_run, library_text, library_tree, report, rewrite_library, write
 
-# corner: header name, VDD, temperature, max_capacitance of Y, max_transition of A
-CORNERS = {
-    "tt": ("tt_025C_1v80", 1.8, 25, 1.38, 1.5),
-    "ss": ("ss_100C_1v60", 1.6, 100, 2.82, 5.0),
-    "ff": ("ff_n40C_1v95", 1.95, -40, 1.77, 1.5),
-}
-
-LIBRARY = """library ("emrix_case__{name}") {{
-    time_unit : "1ns";
-    voltage_unit : "1V";
-    leakage_power_unit : "1nW";
-    current_unit : "1mA";
-    pulling_resistance_unit : "1kohm";
-    capacitive_load_unit(1.0, "pf");
-    operating_conditions ("{name}") {{
-        voltage : {vdd};
-        process : 1.0;
-        temperature : {temp};
-        tree_type : "balanced_tree";
-    }}
-    voltage_map("VPWR", {vdd});
-    voltage_map("VGND", 0);
-    input_threshold_pct_fall : 50;
-    input_threshold_pct_rise : 50;
-    nom_process : 1;
-    nom_temperature : {temp};
-    nom_voltage : {vdd};
-    output_threshold_pct_fall : 50;
-    output_threshold_pct_rise : 50;
-    slew_derate_from_library : 1;
-    slew_lower_threshold_pct_fall : 20;
-    slew_lower_threshold_pct_rise : 20;
-    slew_upper_threshold_pct_fall : 80;
-    slew_upper_threshold_pct_rise : 80;
-    cell ("sky130_fd_sc_hd__clkinv_8") {{
-        area : 1.0;
-        pin ("A") {{
-            direction : "input";
-            max_transition : {transition};
-        }}
-        pin ("Y") {{
-            direction : "output";
-            function : "!A";
-            max_capacitance : {capacitance};
-            max_transition : {transition};
-        }}
-    }}
-}}
-"""
-
-# Five delay entries of |error| 10, 20, 30, 50 and 60 %, the last of a negative kit delay, two slew
-# entries of 4 and 8 %, one other table
-REFERENCE = """cell,arc,timing_type,table,index,own_ps,kit_ps
-sky130_fd_sc_hd__clkinv_8,A-Y,combinational,cell_rise,0 0,110,100
-sky130_fd_sc_hd__clkinv_8,A-Y,combinational,cell_rise,0 1,160,200
-sky130_fd_sc_hd__clkinv_8,A-Y,combinational,cell_fall,0 0,130,100
-sky130_fd_sc_hd__clkinv_8,A-Y,combinational,cell_fall,1 0,150,100
-sky130_fd_sc_hd__clkinv_8,A-Y,combinational,cell_fall,1 1,-4,-10
-sky130_fd_sc_hd__clkinv_8,A-Y,combinational,rise_transition,0 0,104,100
-sky130_fd_sc_hd__clkinv_8,A-Y,combinational,fall_transition,0 0,92,100
-sky130_fd_sc_hd__clkinv_8,A-Y,combinational,rise_power,0 0,1,100
-"""
+HD, HDLL, SG13G2 = "sky130_fd_sc_hd", "sky130_fd_sc_hdll", "sg13g2_stdcell"
+OUTPUTS = {HD: "reports/corners_hd.md", HDLL: "reports/corners_hdll.md", SG13G2: "reports/corners_sg13g2.md"}
 
 
-def write(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path
+@pytest.fixture
+def tree(tmp_path, monkeypatch):
+    """A tree of records, which the report reads from the working folder as from a repository root."""
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
 
 
-def project(root):
-    """A repository root with the records of three corners, each consistent with its library."""
-    write(root / "signoff" / "emrix.limits.toml", '[limits]\nreference_plain_pct = 25\n')
-    reports = {}
-    for corner, (name, vdd, temp, capacitance, transition) in CORNERS.items():
-        library = f"build/lib/sky130_fd_sc_hd/{corner}/emrix_case__{name}.lib"
-        text = LIBRARY.format(name=name, vdd=vdd, temp=temp, capacitance=capacitance, transition=transition)
-        write(root / library, text)
-        write(root / "build" / "lib" / "sky130_fd_sc_hd" / corner / "run.json", json.dumps({
-            "commit": "abc1234", "corner": corner, "library": library, "cells": ["clkinv_8"], "decks": 1,
-            "transients": 100, "simulated_decks": 1, "cached_decks": 0, "core_seconds": 12.4,
-            "wall_seconds": 5.0, "jobs": 3}))
-        signoff = SIGNOFF_NAMES[corner]
-        report = reports.setdefault(signoff, {"verdict": "OPEN", "figures": {}, "inputs": {},
-                                              "checks": {"reference": {"items": []}}})
-        report["figures"][f"kit_median_error_{corner}_plain_pct"] = {"value": 17.5}
-        report["checks"]["reference"]["items"].append({"name": f"{corner}/plain", "status": "pass"})
-        report["inputs"][library] = hashlib.sha256(text.encode()).hexdigest()
-        write(root / "build" / "signoff" / signoff / "models" / f"reference.{corner}.csv", REFERENCE)
-        write(root / "build" / "playback" / "sky130_fd_sc_hd" / corner / "playback.json", json.dumps({"library": library, "summary": {
-            "classes": [{"delay_worst_pct": 1.5, "slew_worst_pct": 2.5}, {"delay_worst_pct": 3.25,
-                                                                         "slew_worst_pct": 0.5}],
-            "points": 8, "failed": [], "vectors": 20, "worst_charge": {}, "charge_failed": []}}))
-        write(root / "build" / "receiver" / "sky130_fd_sc_hd" / corner / "receiver.json", json.dumps({"library": library, "summary": {
-            "classes": [{"worst_pct": 0.75}], "points": 16, "failed": [], "pin_failed": []}}))
-    for signoff, report in reports.items():
-        write(root / "build" / "signoff" / signoff / "report.json", json.dumps(report))
-    return root
+def run(library):
+    print(f"  python3 -m emrix report corners --library {library}", flush=True)
+    return report("corners", "--library", library)
 
 
-SIGNOFF_NAMES = report_corners.SIGNOFF
+def text_of(root, library):
+    return (root / OUTPUTS[library]).read_text()
 
 
-def run(root):
-    return report_corners.main(["--root", str(root), "--output", "reports/corners.md"])
+def line_of(text, start):
+    return next(line for line in text.splitlines() if line.startswith(start))
 
 
-def test_report_from_three_corners(tmp_path):
-    root = project(tmp_path)
-    print("three consistent corners: the report is written")
-    assert run(root) == 0
-    text = (root / "reports" / "corners.md").read_text()
+@pytest.mark.parametrize("library", [HD, HDLL, SG13G2])
+def test_report_from_records(tree, library):
+    print(f"\nreport corners: records of {library} at its three corners give the report", flush=True)
+    library_tree(tree, library)
+    assert run(library) == 0
+    text = text_of(tree, library)
+    assert text.splitlines()[0].startswith(f"<!-- Written by `python3 -m emrix report corners --library {library} "
+                                           "--allow-changes` at commit ")
+    assert "| 17.50 % |" in text
+    assert f"| 2 of 3, misses in {library}__buf |" in text
 
-    # the header of each written library, read back
+
+def test_header_of_each_written_library(tree):
+    print("\nreport corners: the operating conditions, VDD and temperature come from each written library",
+          flush=True)
+    library_tree(tree, HD)
+    assert run(HD) == 0
+    text = text_of(tree, HD)
     assert "| ss | ss_100C_1v60 | 1.6 V | 100 C |" in text
     assert "| ff | ff_n40C_1v95 | 1.95 V | -40 C |" in text
-
-    # by hand: delay |errors| 10, 20, 30, 50 and |-4 + 10| / 10 = 60 give 30.0, slews 4 and 8 give 6.0;
-    # the power row is not counted
-    assert "| tt | 7 | 17.5 % | 30.0 % | 6.0 % | 25 % | pass |" in text
-    assert "misses the bound" not in text
-
-    # limits side by side in the corners' order
-    assert "| sky130_fd_sc_hd__clkinv_8 | Y | max_capacitance (pF) | 1.38 | 2.82 | 1.77 |" in text
-    assert "| sky130_fd_sc_hd__clkinv_8 | A | max_transition (ns) | 1.5 | 5 | 1.5 |" in text
-
-    # the worst class of each proof, taken in both orders of the rows
-    assert "| tt | 8, 0 missed | 3.25 % | 2.50 % | 20, 0 off | 16, 0 missed | 0.75 % |" in text
     assert "| ff | 1 | 1 | 0 | 100 | 12 | 5 | 3 |" in text
 
 
-def test_cached_run_is_named(tmp_path):
-    root = project(tmp_path)
-    path = root / "build" / "lib" / "sky130_fd_sc_hd" / "ss" / "run.json"
-    data = json.loads(path.read_text())
-    data["cached_decks"] = 1
-    path.write_text(json.dumps(data))
-    print("a run that took decks from the cache: the report says its core-seconds are partial")
-    assert run(root) == 0
-    assert "The runs of ss took decks from the cache" in (root / "reports" / "corners.md").read_text()
+def test_delay_median_by_hand(tree):
+    # Delay errors |110-100|/100, |160-200|/200, |130-100|/100, |150-100|/100 and |-4+10|/10 are
+    # 10, 20, 30, 50 and 60 %, so the median is 30 %; the slew errors 4 and 8 % give 6 %, and the
+    # power row is not counted
+    print("\nreport corners: median of the delay and slew entries against a hand calculation", flush=True)
+    library_tree(tree, HDLL)
+    assert run(HDLL) == 0
+    row = line_of(text_of(tree, HDLL), "| tt | 7 |")
+    print(f"  {row}", flush=True)
+    cells = [cell.strip() for cell in row.strip("|").split("|")]
+    assert cells[3] == "30.0 %"
+    assert cells[4] == "6.0 %"
 
 
-def rewrite_library(root, corner, text):
-    """Replace a corner's library and give signoff's report its new digest."""
-    library = f"build/lib/sky130_fd_sc_hd/{corner}/emrix_case__{CORNERS[corner][0]}.lib"
-    write(root / library, text)
-    change_json(root / "build" / "signoff" / SIGNOFF_NAMES[corner] / "report.json",
-                lambda data: data["inputs"].update({library: hashlib.sha256(text.encode()).hexdigest()}))
-
-    # keep the proofs newer than the library
-    later = (root / library).stat().st_mtime + 1
-    for proof in ("playback", "receiver"):
-        os.utime(root / "build" / proof / "sky130_fd_sc_hd" / corner / f"{proof}.json", (later, later))
-
-
-def change_json(path, change):
-    data = json.loads(path.read_text())
-    change(data)
-    path.write_text(json.dumps(data))
+def test_proof_worst_figures(tree):
+    print("\nreport corners: the worst of two classes is taken in either order", flush=True)
+    library_tree(tree, SG13G2)
+    path = tree / "build" / "playback" / SG13G2 / "fast" / "playback.json"
+    change_json(path, lambda data: data["summary"]["classes"].reverse())
+    assert run(SG13G2) == 0
+    text = text_of(tree, SG13G2)
+    for corner in ("slow", "fast"):
+        row = line_of(text, f"| {corner} | 8, 0 missed")
+        print(f"  {row}", flush=True)
+        assert "| 3.25 % | 2.50 % |" in row
+        assert "| -2.61 % |" in row
+        assert "| 3.12 % |" in row
 
 
-def test_missed_median_is_named(tmp_path):
-    root = project(tmp_path)
-    change_json(root / "build" / "signoff" / SIGNOFF_NAMES["ss"] / "report.json",
-                lambda data: data["checks"]["reference"]["items"][0].update(status="fail"))
-    print("a corner whose median misses: the report names it")
-    assert run(root) == 0
-    text = (root / "reports" / "corners.md").read_text()
-    assert "| ss | 7 | 17.5 % | 30.0 % | 6.0 % | 25 % | fail |" in text
-    assert "The median of ss misses the bound" in text
+def test_cached_run_is_named(tree):
+    library_tree(tree, HD)
+    change_run(tree, HD, "ss", lambda data: data.update(cached_decks=1))
+    print("\nreport corners: a run that took decks from the cache: the report says its core-seconds are partial",
+          flush=True)
+    assert run(HD) == 0
+    assert "The runs of ss took decks from the cache" in text_of(tree, HD)
 
 
-# name: (change to the project, words the error must hold)
+def test_missed_corner_is_left_out(tree):
+    print("\nreport corners: a corner that misses the kit median is marked left out with its row", flush=True)
+    library_tree(tree, HDLL, missed=("ss",))
+    assert run(HDLL) == 0
+    text = text_of(tree, HDLL)
+    ss = line_of(text, "| ss | 7 |")
+    assert "| fail |" in ss and "left out, listed as `next:hdll:corner:ss`" in ss
+    assert "meets the kit median" in line_of(text, "| ff | 7 |")
+    assert "`next:hdll:corner:ff` still stands" in text
+
+    library_tree(tree, SG13G2, missed=("fast",))
+    assert run(SG13G2) == 0
+    assert "left out, listed as `next:kit:ihp-sg13g2:fast`" in line_of(text_of(tree, SG13G2), "| fast | 7 |")
+
+
+def test_missed_corner_without_a_row(tree):
+    print("\nreport corners: a corner that misses with no row in signoff/pending is marked not yet listed",
+          flush=True)
+    library_tree(tree, HD, missed=("ss",))
+    write(tree / "signoff" / "pending", "# open items\n")
+    assert run(HD) == 0
+    assert "left out, not yet listed" in line_of(text_of(tree, HD), "| ss | 7 |")
+
+
+def test_move_sign_both_orders():
+    print("\nmove_sign: a larger and a smaller limit in both orders, and an equal one", flush=True)
+    assert move_sign(1.38, 2.82) == "+"
+    assert move_sign(2.82, 1.38) == "-"
+    assert move_sign(1.5, 1.5) == "0"
+
+
+def test_limit_moves_in_the_report(tree):
+    print("\nreport corners: limit rows carry the sign of the move from tt and typ", flush=True)
+    library_tree(tree, HD)
+    assert run(HD) == 0
+    row = line_of(text_of(tree, HD), "| sky130_fd_sc_hd__inv | Y | max_capacitance (pF)")
+    print(f"  {row}", flush=True)
+    assert "| 1.38 | 2.82 (+) | 0.91 (-) |" in row
+    library_tree(tree, SG13G2)
+    assert run(SG13G2) == 0
+    row = line_of(text_of(tree, SG13G2), "| sg13g2_inv | A | max_transition (ns)")
+    print(f"  {row}", flush=True)
+    assert "| 2.5 | 2.5 (0) | 2 (-) |" in row
+
+
+def test_unknown_library_fails(tree, capsys):
+    print("\nreport corners: the library nokit is refused", flush=True)
+    assert run("nokit") == 1
+    assert "unknown cell library nokit" in capsys.readouterr().err
+
+
+def remove(path):
+    return lambda root: os.remove(root / path)
+
+
+# name: (library, change to the tree, words the error must hold)
 BROKEN = {
-    "missing_run": (lambda root: os.remove(root / "build/lib/sky130_fd_sc_hd/ff/run.json"), "build/lib/sky130_fd_sc_hd/ff/run.json not found"),
-    "garbled_run": (lambda root: write(root / "build/lib/sky130_fd_sc_hd/ss/run.json", '{"commit": '), "not JSON"),
-    "run_without_core_seconds": (lambda root: change_json(root / "build/lib/sky130_fd_sc_hd/tt/run.json",
-                                                          lambda data: data.pop("core_seconds")),
+    "missing_run": (HD, remove("build/lib/sky130_fd_sc_hd/ff/run.json"), "build/lib/sky130_fd_sc_hd/ff/run.json not found"),
+    "missing_hdll_run": (HDLL, remove("build/lib/sky130_fd_sc_hdll/ff/run.json"), "run.json not found"),
+    "garbled_run": (HD, lambda root: write(root / "build/lib/sky130_fd_sc_hd/ss/run.json", '{"commit": '), "not JSON"),
+    "run_without_core_seconds": (HD, lambda root: change_json(root / "build/lib/sky130_fd_sc_hd/tt/run.json",
+                                                              lambda data: data.pop("core_seconds")),
                                  "missing core_seconds"),
-    "text_core_seconds": (lambda root: change_json(root / "build/lib/sky130_fd_sc_hd/tt/run.json",
-                                                   lambda data: data.update(core_seconds="12 s")), "not a number"),
-    "run_of_other_corner": (lambda root: change_json(root / "build/lib/sky130_fd_sc_hd/ss/run.json",
-                                                     lambda data: data.update(corner="ff")), "not ss"),
-    "missing_library": (lambda root: os.remove(root / "build/lib/sky130_fd_sc_hd/ss/emrix_case__ss_100C_1v60.lib"), "not found"),
-    "changed_library": (lambda root: write(root / "build/lib/sky130_fd_sc_hd/ff/emrix_case__ff_n40C_1v95.lib",
-                                           (root / "build/lib/sky130_fd_sc_hd/ff/emrix_case__ff_n40C_1v95.lib").read_text()
-                                           + "\n"), "did not judge the present"),
-    "missing_signoff": (lambda root: os.remove(root / "build/signoff/emrix_corners_full/report.json"),
-                        "report.json not found"),
-    "missing_median": (lambda root: change_json(root / "build/signoff/emrix/report.json",
-                                                lambda data: data["figures"].clear()),
+    "text_core_seconds": (HD, lambda root: change_json(root / "build/lib/sky130_fd_sc_hd/tt/run.json",
+                                                       lambda data: data.update(core_seconds="12 s")), "not a number"),
+    "run_of_other_corner": (HD, lambda root: change_json(root / "build/lib/sky130_fd_sc_hd/ss/run.json",
+                                                         lambda data: data.update(corner="ff")), "not ss"),
+    "missing_library": (HD, remove("build/lib/sky130_fd_sc_hd/ss/emrix_sky130_fd_sc_hd__ss.lib"), "not found"),
+    "changed_library": (HD, lambda root: write(root / "build/lib/sky130_fd_sc_hd/ff/emrix_sky130_fd_sc_hd__ff.lib",
+                                               library_text(HD, "ff") + "\n"), "did not judge the present"),
+    "changed_sg13g2_library": (SG13G2, lambda root: write(
+        root / "build/lib/sg13g2_stdcell/slow/emrix_sg13g2_stdcell__slow.lib",
+        library_text(SG13G2, "slow").replace("area : 1.0;", "area : 2.0;")), "did not judge the present"),
+    "missing_signoff": (HD, remove("build/signoff/emrix_corners_full/report.json"), "report.json not found"),
+    "missing_hdll_signoff": (HDLL, remove("build/signoff/emrix_hdll_ss_full/report.json"), "report.json not found"),
+    "missing_median": (HD, lambda root: change_json(root / "build/signoff/emrix/report.json",
+                                                    lambda data: data["figures"].clear()),
                        "figure kit_median_error_tt_plain_pct missing"),
-    "text_median": (lambda root: change_json(root / "build/signoff/emrix/report.json",
-                                             lambda data: data["figures"].update(
-                                                 kit_median_error_tt_plain_pct={"value": "17.5"})),
+    "text_median": (HD, lambda root: change_json(root / "build/signoff/emrix/report.json",
+                                                 lambda data: data["figures"].update(
+                                                     kit_median_error_tt_plain_pct={"value": "17.5"})),
                     "not a number"),
-    "no_reference_item": (lambda root: change_json(root / "build/signoff/emrix/report.json",
-                                                   lambda data: data["checks"]["reference"]["items"].clear()),
+    "no_reference_item": (HD, lambda root: change_json(root / "build/signoff/emrix/report.json",
+                                                       lambda data: data["checks"]["reference"]["items"].clear()),
                           "0 reference items tt/plain"),
-    "missing_reference": (lambda root: os.remove(root / "build/signoff/emrix_corners_full/models/reference.ff.csv"),
+    "no_arcs_item": (HDLL, lambda root: change_json(root / "build/signoff/emrix_hdll_full/report.json",
+                                                    lambda data: data["checks"]["arcs"]["items"].clear()),
+                     "no arcs item of corner tt"),
+    "missing_reference": (HD, remove("build/signoff/emrix_corners_full/models/reference.ff.csv"),
                           "reference.ff.csv not found"),
-    "reference_without_column": (lambda root: write(root / "build/signoff/emrix/models/reference.tt.csv",
-                                                    REFERENCE.replace(",kit_ps\n", ",kit\n", 1)),
+    "missing_slow_reference": (SG13G2, remove("build/signoff/emrix_ihp_corners_full/models/reference.slow.csv"),
+                               "reference.slow.csv not found"),
+    "reference_without_column": (HD, lambda root: write(root / "build/signoff/emrix/models/reference.tt.csv", (
+        root / "build/signoff/emrix/models/reference.tt.csv").read_text().replace(",kit_ps\n", ",kit\n", 1)),
                                  "missing columns kit_ps"),
-    "garbled_reference_value": (lambda root: write(root / "build/signoff/emrix/models/reference.tt.csv",
-                                                   REFERENCE.replace("160,200", "16o,200")),
+    "garbled_reference_value": (HD, lambda root: write(root / "build/signoff/emrix/models/reference.tt.csv", (
+        root / "build/signoff/emrix/models/reference.tt.csv").read_text().replace("160,200", "16o,200")),
                                 "reference.tt.csv:3: unreadable"),
-    "zero_kit_value": (lambda root: write(root / "build/signoff/emrix/models/reference.tt.csv",
-                                          REFERENCE.replace("160,200", "160,0")), "gives no relative error"),
-    "missing_playback": (lambda root: os.remove(root / "build/playback/sky130_fd_sc_hd/ss/playback.json"), "playback.json not found"),
-    "playback_of_sample": (lambda root: change_json(root / "build/playback/sky130_fd_sc_hd/ss/playback.json",
-                                                    lambda data: data.update(library="build/lib/sky130_fd_sc_hd/ss_sample/x.lib")),
+    "reference_of_three_columns": (HDLL, lambda root: write(root / "build/signoff/emrix_hdll_full/models/reference.tt.csv",
+                                                            "cell,arc,table,own_ps,kit_ps\ninv,A-Y,cell_rise,x,1\n"),
+                                   "missing columns timing_type, index"),
+    "zero_kit_value": (HD, lambda root: write(root / "build/signoff/emrix/models/reference.tt.csv", (
+        root / "build/signoff/emrix/models/reference.tt.csv").read_text().replace("160,200", "160,0")),
+                       "gives no relative error"),
+    "missing_playback": (HD, remove("build/playback/sky130_fd_sc_hd/ss/playback.json"), "playback.json not found"),
+    "garbled_playback": (HDLL, lambda root: write(root / "build/playback/sky130_fd_sc_hdll/tt/playback.json",
+                                                  '{"library": '), "not JSON"),
+    "playback_of_sample": (HD, lambda root: change_json(root / "build/playback/sky130_fd_sc_hd/ss/playback.json",
+                                                        lambda data: data.update(
+                                                            library="build/lib/sky130_fd_sc_hd/ss_sample/x.lib")),
                            "checked build/lib/sky130_fd_sc_hd/ss_sample/x.lib"),
-    "older_receiver": (lambda root: os.utime(root / "build/receiver/sky130_fd_sc_hd/tt/receiver.json", (0, 0)),
+    "missing_receiver": (SG13G2, remove("build/receiver/sg13g2_stdcell/fast/receiver.json"), "receiver.json not found"),
+    "older_receiver": (HD, lambda root: os.utime(root / "build/receiver/sky130_fd_sc_hd/tt/receiver.json", (0, 0)),
                        "receiver.json is older than"),
-    "receiver_without_summary": (lambda root: change_json(root / "build/receiver/sky130_fd_sc_hd/ff/receiver.json",
-                                                          lambda data: data.pop("summary")), "missing summary"),
-    "garbled_limit": (lambda root: rewrite_library(root, "tt", LIBRARY.format(
-        name="tt_025C_1v80", vdd=1.8, temp=25, capacitance='"big"', transition=1.5)), "Y max_capacitance"),
-    "garbled_header": (lambda root: rewrite_library(root, "ff", LIBRARY.format(
-        name="ff_n40C_1v95", vdd=1.95, temp=-40, capacitance=1.77, transition=1.5).replace(
-        "    nom_voltage : 1.95;\n", "")), "header lacks nom_voltage"),
-    "unparsed_library": (lambda root: rewrite_library(root, "ss", LIBRARY.format(
-        name="ss_100C_1v60", vdd=1.6, temp=100, capacitance=2.82, transition=5.0)[:-4]), "does not parse"),
-    "missing_limits_file": (lambda root: os.remove(root / "signoff/emrix.limits.toml"), "emrix.limits.toml not found"),
+    "receiver_without_summary": (HD, lambda root: change_json(root / "build/receiver/sky130_fd_sc_hd/ff/receiver.json",
+                                                              lambda data: data.pop("summary")), "missing summary"),
+    "garbled_limit": (HD, lambda root: rewrite_library(root, HD, "tt", library_text(HD, "tt").replace(
+        "max_capacitance : 1.38;", 'max_capacitance : "big";')), "max_capacitance: not a number"),
+    "garbled_header": (HD, lambda root: rewrite_library(root, HD, "ff", library_text(HD, "ff").replace(
+        "    nom_voltage : 1.95;\n", "")), "no nom_voltage"),
+    "unparsed_library": (HD, lambda root: rewrite_library(root, HD, "ss", library_text(HD, "ss")[:-4]),
+                         "does not parse"),
+    "unparsed_sg13g2_library": (SG13G2, lambda root: rewrite_library(root, SG13G2, "typ", "library (x) { cell ( \n"),
+                                "does not parse"),
+    "missing_limits_file": (HD, remove("signoff/emrix.limits.toml"), "emrix.limits.toml not found"),
+    "missing_ihp_limits_file": (SG13G2, remove("signoff/emrix_ihp.limits.toml"), "emrix_ihp.limits.toml not found"),
+    "missing_pending": (HD, remove("signoff/pending"), "pending not found"),
+    "missing_steps": (HDLL, remove("build/ci_steps.jsonl"), "ci_steps.jsonl is missing"),
+    "garbled_steps": (HDLL, lambda root: write(root / "build/ci_steps.jsonl", "step characterisation_hdll_tt took 10 s\n"),
+                      "is not JSON"),
+    "missing_signoff_step": (SG13G2, lambda root: write(root / "build/ci_steps.jsonl", "\n".join(
+        line for line in (root / "build/ci_steps.jsonl").read_text().splitlines()
+        if '"signoff_emrix_ihp_full"' not in line) + "\n"), "holds no step signoff_emrix_ihp_full"),
 }
 
 
 @pytest.mark.parametrize("case", sorted(BROKEN))
-def test_broken_input_fails(tmp_path, capsys, case):
-    change, words = BROKEN[case]
-    root = project(tmp_path)
-    change(root)
-    status = run(root)
+def test_broken_input_fails(tree, capsys, case):
+    library, change, words = BROKEN[case]
+    library_tree(tree, library)
+    change(tree)
+    status = run(library)
     error = capsys.readouterr().err
-    print(f"{case}: report_corners exits {status}: {error.strip()}")
+    print(f"{case}: report corners exits {status}: {error.strip()}", flush=True)
     assert status == 1
     assert words in error
-    assert not (root / "reports" / "corners.md").exists()
+    assert not (tree / OUTPUTS[library]).exists()

@@ -1,28 +1,18 @@
 """Lint report of the kit's shipped Liberty"""
 
 import gzip
-import importlib.util
 from pathlib import Path
 
 import pandas
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-REPORT_SCRIPT = ROOT / "scripts" / "report_lint_kit.py"
+from emrix.reports import lint_kit as report
+from report_cases import report as run_report
+
 CASES = Path(__file__).resolve().parent / "cases" / "lint"
 
 # relative step just across a band edge
 STEP = 1e-9
-
-
-def load_report():
-    spec = importlib.util.spec_from_file_location("report_lint_kit", REPORT_SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-report = load_report()
 
 
 def finding(library, cell, pin, limit, largest, relative, unit="ns"):
@@ -36,7 +26,7 @@ def frame(rows):
 
 
 def test_bands_at_and_past_each_edge():
-    print(f"\nreport_lint_kit: a share at {report.MATTERS:g} counts as at or past 1%, one just under it does not; "
+    print(f"\nreport lint_kit: a share at {report.MATTERS:g} counts as at or past 1%, one just under it does not; "
           f"a share at {report.ROUNDING:g} leaves the rounding band", flush=True)
     rows = [
         finding("a.lib", "c1", "X", "max_transition", 1.5, report.MATTERS),
@@ -59,7 +49,7 @@ def test_bands_at_and_past_each_edge():
 
 
 def test_pins_largest_first_in_either_order():
-    print("\nreport_lint_kit: pins at or past 1% come largest first, each at the library where it passes most",
+    print("\nreport lint_kit: pins at or past 1% come largest first, each at the library where it passes most",
           flush=True)
     rows = [
         finding("a.lib", "buf_8", "X", "max_transition", 1.5, 4.1),
@@ -79,7 +69,7 @@ def test_pins_largest_first_in_either_order():
 
 
 def test_lint_one_reads_plain_and_compressed(tmp_path):
-    print("\nreport_lint_kit: lint_one gives the same rows for a plain and a gzip copy of the Practical Example",
+    print("\nreport lint_kit: lint_one gives the same rows for a plain and a gzip copy of the Practical Example",
           flush=True)
     packed = tmp_path / "practical_example.lib.gz"
     with gzip.open(packed, "wt") as handle:
@@ -93,15 +83,23 @@ def test_lint_one_reads_plain_and_compressed(tmp_path):
 
 @pytest.mark.parametrize("name", ["no_index.lib", "garbled_file.lib"])
 def test_unreadable_library_fails(name):
-    print(f"\nreport_lint_kit: {name} stops the report", flush=True)
+    print(f"\nreport lint_kit: {name} stops the report", flush=True)
     with pytest.raises(report.LintError):
         report.lint_one(CASES / name)
 
 
 def test_missing_kit_fails(tmp_path, monkeypatch):
-    print("\nreport_lint_kit: no PDK_ROOT, or a kit root with no shipped Liberty, fails", flush=True)
+    print("\nreport lint_kit: no PDK_ROOT, or a kit root with no shipped Liberty, fails", flush=True)
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(report.ReportError, match="PDK_ROOT"):
         report.kit_root()
     with pytest.raises(report.ReportError, match="no sky130_fd_sc_hd Liberty"):
         report.shipped(tmp_path / "nokit")
+
+
+def test_report_without_a_kit_fails(tmp_path, monkeypatch, capsys):
+    print("\nreport lint_kit: the command fails on a kit root with no shipped Liberty and writes nothing", flush=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert run_report("lint_kit", "--output", str(tmp_path / "lint_kit.md")) == 1
+    assert "no sky130_fd_sc_hd Liberty" in capsys.readouterr().err
+    assert not (tmp_path / "lint_kit.md").exists()

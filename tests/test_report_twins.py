@@ -1,81 +1,101 @@
 """Twin report tests"""
 
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "scripts"))
+from emrix import reader
+from emrix.reports import ReportError
+from emrix.reports.twins import Twin, compare, left_out_text, limit_rows, twin_rows
+from report_cases import ROOT, report, write, write_json
 
-import report_twins  # noqa: E402
-from report_twins import Table, TwinError, compare, limit_rows, lookup, read_library, twin_rows  # noqa: E402
+SLEW_LOAD = ("input_net_transition", "total_output_net_capacitance")
 
 # A table whose four corners of every interval differ
-TABLE = Table(np.array([0.1, 0.2, 0.4]), np.array([0.01, 0.02, 0.05]),
-              np.array([[1.0, 2.0, 4.0],
-                        [3.0, 5.0, 9.0],
-                        [6.0, 10.0, 17.0]]))
+TABLE = reader.Table("cell_rise", SLEW_LOAD, (np.array([0.1, 0.2, 0.4]), np.array([0.01, 0.02, 0.05])),
+                     np.array([[1.0, 2.0, 4.0],
+                               [3.0, 5.0, 9.0],
+                               [6.0, 10.0, 17.0]]))
+
+
+class Units:
+    """A twin's units for compare: ns, pF and a derate."""
+
+    def __init__(self, derate):
+        self.derate, self.time, self.capacitance = derate, 1e-9, 1e-12
+
+    def physical(self, value, kind):
+        return Twin.physical(self, value, kind)
+
+
+def one_point(slew, load, value):
+    return reader.Table("cell_rise", SLEW_LOAD, (np.array([slew]), np.array([load])), np.array([[value]]))
 
 
 def test_lookup_off_grid_in_the_last_interval():
     # slew 0.3 is halfway from 0.2 to 0.4, load 0.035 halfway from 0.02 to 0.05:
     # (5 + 9 + 10 + 17) / 4 = 10.25
-    value = lookup(TABLE, 0.3, 0.035)
-    print(f"lookup at 0.3 ns, 0.035 pF: {value}; by hand 10.25")
+    value = TABLE.at(slew=0.3, load=0.035)
+    print(f"\nlookup at 0.3 ns, 0.035 pF: {value}; by hand 10.25", flush=True)
     assert value == pytest.approx(10.25)
 
 
 def test_lookup_off_grid_in_each_axis_alone():
     # slew 0.15 between rows 1 and 2 at load 0.02: (2 + 5) / 2 = 3.5
     # slew 0.4 on the last row, load 0.0125 a quarter into the first interval: 6 + 0.25 * 4 = 7
-    print("lookup off grid in slew alone, then in load alone")
-    assert lookup(TABLE, 0.15, 0.02) == pytest.approx(3.5)
-    assert lookup(TABLE, 0.4, 0.0125) == pytest.approx(7.0)
-    assert lookup(TABLE, 0.1, 0.01) == 1.0 and lookup(TABLE, 0.4, 0.05) == 17.0
+    print("\nlookup off grid in slew alone, then in load alone", flush=True)
+    assert TABLE.at(slew=0.15, load=0.02) == pytest.approx(3.5)
+    assert TABLE.at(slew=0.4, load=0.0125) == pytest.approx(7.0)
+    assert TABLE.at(slew=0.1, load=0.01) == 1.0 and TABLE.at(slew=0.4, load=0.05) == 17.0
 
 
 @pytest.mark.parametrize("slew, load", [(0.09, 0.02), (0.41, 0.02), (0.2, 0.0099), (0.2, 0.051)])
 def test_lookup_outside_the_index_fails(slew, load):
-    print(f"lookup at {slew} ns, {load} pF: outside the index, TwinError")
-    with pytest.raises(TwinError, match="outside the index"):
-        lookup(TABLE, slew, load)
+    print(f"\nlookup at {slew} ns, {load} pF: outside the index, OutsideTable", flush=True)
+    with pytest.raises(reader.OutsideTable, match="outside the table"):
+        TABLE.at(slew=slew, load=load)
 
 
 def test_compare_at_equal_input_times():
     # hdll index 0.2 with derate 0.75 is a 0.15 ns edge, which the hd table (derate 1.0)
     # reads halfway between its rows 0.1 and 0.2. At load 0.02 that is (2 + 5) / 2 = 3.5.
-    hdll = Table(np.array([0.2]), np.array([0.02]), np.array([[4.2]]))
-    (row,) = compare(hdll, TABLE, "cell_rise", 0.75, 1.0)
-    print(f"delay at hdll index 0.2: hdll {row[2]}, hd {row[3]}, {row[4]:+.2f}%")
-    assert row[3] == pytest.approx(3.5)
-    assert row[4] == pytest.approx((4.2 - 3.5) / 3.5 * 100)
+    ((row,), outside) = compare(one_point(0.2, 0.02, 4.2), TABLE, "cell_rise", Units(0.75), Units(1.0))
+    print(f"\ndelay at hdll index 0.2: hdll {row['hdll']} ps, hd {row['hd']} ps, {row['pct']:+.2f}%", flush=True)
+    assert outside == []
+    assert row["hd"] == pytest.approx(3500.0)
+    assert row["pct"] == pytest.approx((4.2 - 3.5) / 3.5 * 100)
 
     # a slew is compared as a 20 to 80% time: 4.2 * 0.75 = 3.15 against 3.5
-    (row,) = compare(hdll, TABLE, "rise_transition", 0.75, 1.0)
-    print(f"slew at hdll index 0.2: hdll {row[2]}, hd {row[3]}, {row[4]:+.2f}%")
-    assert row[2] == pytest.approx(3.15)
-    assert row[4] == pytest.approx((3.15 - 3.5) / 3.5 * 100)
+    ((row,), _) = compare(one_point(0.2, 0.02, 4.2), TABLE, "rise_transition", Units(0.75), Units(1.0))
+    print(f"slew at hdll index 0.2: hdll {row['hdll']} ps, hd {row['hd']} ps, {row['pct']:+.2f}%", flush=True)
+    assert row["hdll"] == pytest.approx(3150.0)
+    assert row["pct"] == pytest.approx((3.15 - 3.5) / 3.5 * 100)
 
 
-def test_compare_leaves_out_points_past_the_hd_index():
-    # index 0.1 is a 0.075 ns edge and 0.6 a 0.45 ns one, both outside the hd slews 0.1 to 0.4
-    hdll = Table(np.array([0.1, 0.2, 0.6]), np.array([0.02, 0.08]),
-                 np.array([[1.0, 2.0], [3.0, 4.0], [5.0, 6.0]]))
-    rows = compare(hdll, TABLE, "cell_fall", 0.75, 1.0)
-    print(f"hdll points inside the hd index: {[(row[0], row[1]) for row in rows]}")
-    assert [(row[0], row[1]) for row in rows] == [(0.2, 0.02)]
+def test_compare_counts_and_names_points_past_the_hd_index():
+    # index 0.1 is a 0.075 ns edge and 0.6 a 0.45 ns one, both outside the hd slews 0.1 to 0.4,
+    # and the load 0.08 lies past the hd loads 0.01 to 0.05
+    hdll = reader.Table("cell_fall", SLEW_LOAD, (np.array([0.1, 0.2, 0.6]), np.array([0.02, 0.08])),
+                        np.array([[1.0, 2.0], [3.0, 4.0], [5.0, 6.0]]))
+    rows, outside = compare(hdll, TABLE, "cell_fall", Units(0.75), Units(1.0))
+    print(f"\nhdll points inside the hd index: {[(row['slew'], row['load']) for row in rows]}; left out {outside}",
+          flush=True)
+    assert [(row["slew"], row["load"]) for row in rows] == [pytest.approx((0.2, 0.02))]
+    assert len(outside) == 5
+    text = left_out_text(outside, 2)
+    print(f"  named: {text}", flush=True)
+    assert text == "0.1 ns at every load; 0.2 ns at 0.08 pF; 0.6 ns at every load"
+    assert left_out_text([], 2) == "none"
 
 
 def test_limit_differences_in_both_orders():
-    hdll = report_twins.Library(Path("hdll.lib"), 0.75, limits={("inv", "Y", "max_capacitance"): 0.2,
-                                                                 ("inv", "A", "max_transition"): 2.0})
-    hd = report_twins.Library(Path("hd.lib"), 1.0, limits={("inv", "Y", "max_capacitance"): 0.1,
-                                                           ("inv", "A", "max_transition"): 1.6})
+    print("\nlimits: the difference of each hdll limit from its hd twin, max_transition as a 20 to 80% time",
+          flush=True)
+    hdll, hd = Units(0.75), Units(1.0)
+    hdll.limits = {("inv", "Y", "max_capacitance"): 0.2, ("inv", "A", "max_transition"): 2.0}
+    hd.limits = {("inv", "A", "max_transition"): 1.6, ("inv", "Y", "max_capacitance"): 0.1}
     rows = {row["key"][2]: row for row in limit_rows(hdll, hd)}
-    print(f"max_capacitance {rows['max_capacitance']['pct']:+.1f}%, "
-          f"max_transition {rows['max_transition']['pct']:+.1f}%")
+    print(f"  max_capacitance {rows['max_capacitance']['pct']:+.1f}%, "
+          f"max_transition {rows['max_transition']['pct']:+.1f}%", flush=True)
     assert rows["max_capacitance"]["pct"] == pytest.approx(100.0)
 
     # 2.0 written with derate 0.75 is a 1.5 ns edge, below the hd 1.6 ns
@@ -83,18 +103,28 @@ def test_limit_differences_in_both_orders():
     assert rows["max_transition"]["pct"] == pytest.approx((1.5 - 1.6) / 1.6 * 100)
 
 
+# A library with one two-axis table and a released output's scalar transition, which has no index
 LIBRARY = """library ("case") {
+    time_unit : "1ns";
+    capacitive_load_unit(1, "pf");
     slew_derate_from_library : 0.75;
+    lu_table_template ("delay") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+    }
     cell ("lib__inv") {
         pin ("Y") {
             direction : "output";
             max_capacitance : 0.05;
             timing () {
                 related_pin : "A";
-                cell_rise ("table") {
+                cell_fall ("delay") {
                     index_1 ("0.1, 0.2, 0.4");
                     index_2 ("0.01, 0.02, 0.05");
                     values ("1, 2, 4", "3, 5, 9", "6, 10, 17");
+                }
+                fall_transition ("scalar") {
+                    values ("0.01");
                 }
             }
         }
@@ -104,14 +134,14 @@ LIBRARY = """library ("case") {
 
 
 def test_library_reads(tmp_path):
-    path = tmp_path / "case.lib"
-    path.write_text(LIBRARY)
-    library = read_library(path)
-    print(f"case.lib: derate {library.derate}, groups {list(library.groups)}")
-    assert library.derate == 0.75
-    table = library.groups[("inv", "Y", "A", "combinational", "")]["cell_rise"]
-    assert np.array_equal(table.values, TABLE.values)
-    assert library.limits == {("inv", "Y", "max_capacitance"): 0.05}
+    print("\ntwins: a library gives its derate, units, two-axis tables and limits", flush=True)
+    twin = Twin(write(tmp_path / "case.lib", LIBRARY))
+    print(f"  derate {twin.derate}, groups {list(twin.groups)}", flush=True)
+    assert twin.derate == 0.75 and twin.time == 1e-9 and twin.capacitance == 1e-12
+    tables = twin.groups[("inv", "Y", "A", "combinational", "")]
+    assert list(tables) == ["cell_fall"]
+    assert np.array_equal(tables["cell_fall"].values, TABLE.values)
+    assert twin.limits == {("inv", "Y", "max_capacitance"): 0.05}
 
 
 # name: (change to the case library, words the error must hold)
@@ -119,6 +149,7 @@ GARBLED = {
     "short_row": ('"6, 10, 17"', '"6, 10"', "do not fit"),
     "word_in_values": ('"3, 5, 9"', '"3, five, 9"', "not a list of numbers"),
     "no_derate": ("    slew_derate_from_library : 0.75;\n", "", "no slew_derate_from_library"),
+    "no_time_unit": ('    time_unit : "1ns";\n', "", "no time_unit"),
     "open_group": ("    }\n}\n", "    }\n", "does not parse"),
 }
 
@@ -127,24 +158,32 @@ GARBLED = {
 def test_garbled_library_fails(tmp_path, case):
     old, new, words = GARBLED[case]
     assert old in LIBRARY
-    path = tmp_path / f"{case}.lib"
-    path.write_text(LIBRARY.replace(old, new, 1))
-    print(f"{case}: read_library raises TwinError with '{words}'")
-    with pytest.raises(TwinError, match=words):
-        read_library(path)
+    print(f"\n{case}: reading the library raises ReportError with '{words}'", flush=True)
+    with pytest.raises(ReportError, match=words):
+        Twin(write(tmp_path / f"{case}.lib", LIBRARY.replace(old, new, 1)))
 
 
 def test_missing_library_and_twin(tmp_path):
-    print("absent file, and an hdll group without an hd twin: TwinError")
-    with pytest.raises(TwinError, match="not found"):
-        read_library(tmp_path / "absent.lib")
-    path = tmp_path / "case.lib"
-    path.write_text(LIBRARY)
-    hdll = read_library(path)
-    other = read_library(path)
+    print("\ntwins: an absent file, and an hdll group without an hd twin, fail", flush=True)
+    with pytest.raises(ReportError, match="not found"):
+        Twin(tmp_path / "absent.lib")
+    path = write(tmp_path / "case.lib", LIBRARY)
+    hdll, other = Twin(path), Twin(path)
     other.groups = {("inv", "Y", "B", "combinational", ""): {}}
-    with pytest.raises(TwinError, match="no hd twin"):
+    with pytest.raises(ReportError, match="no hd twin"):
         twin_rows(hdll, other)
+
+
+def test_report_needs_every_twin(tmp_path, capsys):
+    print("\nreport twins: runs without the full set of twins fail", flush=True)
+    for folder in ("sky130_fd_sc_hdll/tt", "sky130_fd_sc_hd/tt"):
+        library = write(tmp_path / "build" / "lib" / folder / "case.lib", LIBRARY)
+        write_json(tmp_path / "build" / "lib" / folder / "run.json", {
+            "commit": "abc1234", "ngspice": "ngspice-45", "library": str(library), "cells": ["inv"], "decks": 1,
+            "simulated_decks": 1, "cached_decks": 0})
+    assert report("twins", "--build", str(tmp_path / "build"), "--output", str(tmp_path / "twins.md")) == 1
+    assert "the runs lack twins" in capsys.readouterr().err
+    assert not (tmp_path / "twins.md").exists()
 
 
 def test_one_twin_figure_by_hand():
@@ -160,21 +199,21 @@ def test_one_twin_figure_by_hand():
     hd delay 0.0790279 + 0.558436 * 0.0251251 = 0.0930587 ns, so the hdll twin is
     (0.0982794 - 0.0930587) / 0.0930587 = +5.61% slower.
     """
-    hd = read_library(ROOT / "samples" / "emrix_clkinv_8_tt.lib")
-    hdll = read_library(ROOT / "samples" / "emrix_hdll_clkinv_8_tt.lib")
+    hd = Twin(ROOT / "samples" / "emrix_clkinv_8_tt.lib")
+    hdll = Twin(ROOT / "samples" / "emrix_hdll_clkinv_8_tt.lib")
     key = ("clkinv_8", "Y", "A", "combinational", "")
-    rows = compare(hdll.groups[key]["cell_fall"], hd.groups[key]["cell_fall"], "cell_fall", hdll.derate, hd.derate)
-    (row,) = [row for row in rows if row[0] == 0.122474 and row[1] == 0.07716227]
-    print(f"clkinv_8 cell_fall: hdll {row[2]:.7f} ns, hd {row[3]:.7f} ns, {row[4]:+.2f}%; "
-          "by hand 0.0982794, 0.0930587, +5.61%")
-    assert row[2] == pytest.approx(0.0982794, abs=1e-7)
-    assert row[3] == pytest.approx(0.0930587, abs=2e-7)
-    assert row[4] == pytest.approx(5.61, abs=0.01)
+    rows, _ = compare(hdll.groups[key]["cell_fall"], hd.groups[key]["cell_fall"], "cell_fall", hdll, hd)
+    (row,) = [row for row in rows if row["slew"] == pytest.approx(0.122474) and row["load"] == pytest.approx(0.07716227)]
+    print(f"\nclkinv_8 cell_fall: hdll {row['hdll']:.4f} ps, hd {row['hd']:.4f} ps, {row['pct']:+.2f}%; "
+          "by hand 98.2794, 93.0587, +5.61%", flush=True)
+    assert row["hdll"] == pytest.approx(98.2794, abs=1e-4)
+    assert row["hd"] == pytest.approx(93.0587, abs=2e-4)
+    assert row["pct"] == pytest.approx(5.61, abs=0.01)
 
     # the committed report gives the same figure at its reference point
-    report = (ROOT / "reports" / "twins_tt.md").read_text()
-    line = [line for line in report.splitlines() if line.startswith("| clkinv_8 | A to Y | cell_fall |")]
+    committed = (ROOT / "reports" / "twins_tt.md").read_text()
+    line = [line for line in committed.splitlines() if line.startswith("| clkinv_8 | A to Y | cell_fall |")]
     assert len(line) == 1
     cells = [cell.strip() for cell in line[0].strip("|").split("|")]
-    print(f"report row: {cells[3:7]}")
+    print(f"  report row: {cells[3:7]}", flush=True)
     assert cells[3:7] == ["0.07716", "98.28", "93.06", "+5.6%"]

@@ -1,0 +1,89 @@
+"""Timed paths report"""
+
+import json
+
+import pytest
+
+from emrix.reports import ReportError
+from emrix.reports.paths import read_chain
+from report_cases import report, write, write_json
+
+ROW_NUMBERS = ("ngspice_ns", "ccs_ceff_ns", "ccs_ceff_error_pct", "dmp_ceff_elmore_ns", "dmp_ceff_elmore_error_pct")
+
+
+def chain_record(name="light", error=0.1):
+    """A chain record with one net and one row, every field present."""
+    row = {key: 0.1 for key in ROW_NUMBERS}
+    row.update(launch="rise", stage="s1", cell="clkinv_8", arc="A -> Y", edge="fall", ccs_ceff_error_pct=error)
+    net = {"net": "n1", "driver": "s1/Y", "receiver": "s2/A", "resistance_ohm": 25.0, "wire_pf": 0.005,
+           "total_pf": 0.007}
+    record = {key: "tt" for key in ("description", "corner", "library", "commit", "ngspice")}
+    record.update(chain=name, library_name="sky130_fd_sc_hd", bound_pct=10.0, input_transition_ns=0.1,
+                  output_load_pf=0.005, segments=3, nets=[net], rows=[row, dict(row, launch="fall")],
+                  worst={"ccs_ceff": row, "dmp_ceff_elmore": row}, passed=abs(error) <= 10.0, core_seconds=1.0,
+                  sdf_check={"cell": "clkinv_8", "arc": "A -> Y", "instance": "s1", "edges": {"fall": {
+                      "slew_ns": 0.05, "ceff_pf": 0.004, "lookup_ns": 0.021, "delay_ns": 0.021, "sdf_ns": 0.021}}})
+    return record
+
+
+def test_read_chain_and_refuse_a_broken_one(tmp_path):
+    print("\nreport paths: a complete record reads; a missing file, a row without a field or no row fails",
+          flush=True)
+    path = tmp_path / "light.json"
+    with pytest.raises(ReportError, match="not found; run the paths command first"):
+        read_chain(path)
+    path.write_text(json.dumps(chain_record()))
+    assert read_chain(path)["rows"][0]["cell"] == "clkinv_8"
+
+    broken = chain_record()
+    del broken["rows"][0]["ccs_ceff_ns"]
+    path.write_text(json.dumps(broken))
+    with pytest.raises(ReportError, match=r"rows\[0\]: missing ccs_ceff_ns"):
+        read_chain(path)
+    path.write_text(json.dumps(dict(chain_record(), rows=[])))
+    with pytest.raises(ReportError, match="no stage was timed"):
+        read_chain(path)
+    path.write_text("{")
+    with pytest.raises(ReportError, match="not JSON"):
+        read_chain(path)
+
+
+def chains(root, records):
+    """Chain descriptions and their records of one run at tt; the options that read them."""
+    for record in records:
+        write(root / "chains" / f"{record['chain']}.toml", "")
+        write_json(root / "build" / "paths" / "tt" / f"{record['chain']}.json", record)
+    return ["--chains", str(root / "chains"), "--build", str(root / "build"), "--output", str(root / "paths.md")]
+
+
+def test_report_of_two_chains(tmp_path):
+    print("\nreport paths: two chains give the summary, the stages and the SDF arc of each", flush=True)
+    assert report("paths", *chains(tmp_path, [chain_record("light"), chain_record("heavy", error=-12.5)])) == 0
+    text = (tmp_path / "paths.md").read_text()
+    assert text.splitlines()[0].startswith("<!-- Written by `python3 -m emrix report paths --chains ")
+    for line in ("| heavy | 1 | -12.50 | +0.10 | miss |", "| light | 1 | +0.10 | +0.10 | pass |",
+                 "At least one chain misses the gate", "| `n1` | s1/Y | s2/A | 25 | 5 | 7 |",
+                 "| fall | 0.05 | 4 | 0.021000 | 0.021000 | 0.021000 |"):
+        print(f"  has: {line}", flush=True)
+        assert line in text
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda records: records[1].update(commit="4567def"), "differ in commit"),
+    (lambda records: [record.update(corner="ss") for record in records], "the run is for corner ss, not tt"),
+])
+def test_chains_of_another_run_fail(tmp_path, capsys, change, words):
+    print(f"\nreport paths: chains that fail with '{words}'", flush=True)
+    records = [chain_record("light"), chain_record("heavy")]
+    change(records)
+    assert report("paths", *chains(tmp_path, records)) == 1
+    assert words in capsys.readouterr().err
+    assert not (tmp_path / "paths.md").exists()
+
+
+def test_chain_without_a_record_fails(tmp_path, capsys):
+    print("\nreport paths: a chain of chains/ without its record fails", flush=True)
+    arguments = chains(tmp_path, [chain_record("light")])
+    write(tmp_path / "chains" / "heavy.toml", "")
+    assert report("paths", *arguments) == 1
+    assert "heavy.json not found" in capsys.readouterr().err
