@@ -27,7 +27,7 @@ make characterize
 make test
 ```
 
-The first command installs EMRIX and its Python packages into the `python3` on your `PATH` with `python3 -m pip install -e ".[test]"`, since EMRIX is not on PyPI. It then characterises the tt library with `python3 -m emrix characterize --corner tt`. A full run of the six cells is 56 decks and 7,828 transients. The run recorded in `reports/tt_first_cells.md` gives its core-seconds. It writes these files.
+The first command installs EMRIX and its Python packages into the `python3` on your `PATH` with `python3 -m pip install -e ".[test]"`, since EMRIX is not on PyPI. It then characterises the tt library with `python3 -m emrix characterize --corner tt`. A full run of the six cells is 56 decks and 7,828 transients. The run recorded in `reports/library_hd_tt.md` gives its core-seconds. It writes these files.
 
 | Path | Content |
 |---|---|
@@ -103,16 +103,14 @@ Each written library comes from one configuration and is judged by one signoff c
 
 | Library | Corner | Configuration | signoff configuration | Run |
 |---|---|---|---|---|
-| sky130_fd_sc_hd | tt_025C_1v80 | `configs/tt.toml` | `signoff/emrix.toml` | the run named in `reports/tt_first_cells.md` |
-| sky130_fd_sc_hd | ff_n40C_1v95 | `configs/ff.toml` | `signoff/emrix_corners_full.toml`, CI sample `signoff/emrix_corners.toml` | the run named in `reports/corners.md` |
-| sky130_fd_sc_hd | ss_100C_1v60 | `configs/ss.toml` | none, the corner stays out | the run named in `reports/corners.md`; it misses the kit median, see `signoff/pending` |
+| sky130_fd_sc_hd | tt_025C_1v80 | `configs/tt.toml` | `signoff/emrix.toml` | the run named in `reports/library_hd_tt.md` |
+| sky130_fd_sc_hd | ff_n40C_1v95 | `configs/ff.toml` | `signoff/emrix_corners_full.toml`, CI sample `signoff/emrix_corners.toml` | the run named in `reports/corners_hd.md` |
+| sky130_fd_sc_hd | ss_100C_1v60 | `configs/ss.toml` | none, the corner stays out | the run named in `reports/corners_hd.md`; it misses the kit median, see `signoff/pending` |
 | sky130_fd_sc_hdll | tt_025C_1v80 | `configs/hdll_tt.toml` | `signoff/emrix_hdll_full.toml`, CI sample `signoff/emrix_hdll.toml` | run record 964a646 with uncommitted edits outside `emrix/` and `configs/`, 38 decks simulated in 359.9 core-seconds |
 | sky130_fd_sc_hdll | ff_100C_1v95 | `configs/hdll_ff.toml` | `signoff/emrix_hdll_corners_full.toml`, CI sample `signoff/emrix_hdll_corners.toml` | run record a53cbe5 with uncommitted edits, on the configuration of commit 8859647; 6 decks simulated in 69.5 core-seconds and 32 read from the cache of earlier runs of the same decks |
 | sky130_fd_sc_hdll | ss_n40C_1v44 | `configs/hdll_ss.toml` | none, the corner stays out | run record a53cbe5 with uncommitted edits, on the configuration of that commit; it misses signoff, see `signoff/pending` |
-| sg13g2_stdcell | typ_1p20V_25C | `configs/ihp_typ.toml` | `signoff/emrix_ihp_full.toml`, CI sample `signoff/emrix_ihp.toml` | the run named in `reports/sg13g2_typ.md` |
-| sg13g2_stdcell | slow_1p08V_125C, fast_1p32V_m40C | `configs/ihp_slow.toml`, `configs/ihp_fast.toml` | `signoff/emrix_ihp_corners_full.toml`, CI sample `signoff/emrix_ihp_corners.toml` | the runs named in `reports/sg13g2_slow.md` and `reports/sg13g2_fast.md` |
-| sg13g2_stdcell | typ_1p20V_25C | `configs/ihp_typ.toml` | `signoff/emrix_ihp_full.toml`, CI sample `signoff/emrix_ihp.toml` | the run recorded in `reports/sg13g2_typ.md`, 42 decks simulated from an empty cache in 768.8 core-seconds |
-| sg13g2_stdcell | slow_1p08V_125C, fast_1p32V_m40C | `configs/ihp_slow.toml`, `configs/ihp_fast.toml` | `signoff/emrix_ihp_corners_full.toml`, CI samples `signoff/emrix_ihp_corners.toml` | the runs recorded in `reports/sg13g2_slow.md` and `reports/sg13g2_fast.md` |
+| sg13g2_stdcell | typ_1p20V_25C | `configs/ihp_typ.toml` | `signoff/emrix_ihp_full.toml`, CI sample `signoff/emrix_ihp.toml` | the run recorded in `reports/library_sg13g2_typ.md`, 42 decks simulated from an empty cache in 768.8 core-seconds |
+| sg13g2_stdcell | slow_1p08V_125C, fast_1p32V_m40C | `configs/ihp_slow.toml`, `configs/ihp_fast.toml` | `signoff/emrix_ihp_corners_full.toml`, CI samples `signoff/emrix_ihp_corners.toml` | the runs recorded in `reports/library_sg13g2_slow.md` and `reports/library_sg13g2_fast.md` |
 
 ## The tt library
 
@@ -139,7 +137,7 @@ The three-state buffer needs three things that a plain output does not.
 | three_state_disable | TE_B rises while an ideal source behind a zero-volt probe holds Z at the rail opposite its driven level. The delay runs to the point where the current that the driver sends into Z has fallen to 10% of its value before the edge. The load capacitor cannot move Z, so the tables come out flat in load. The transition of a released output is a scalar zero, and the group carries no output_current vectors. |
 | Z capacitance | Charge over swing into Z from a ramp source with TE_B high, in its own deck. |
 
-A disable deck that pulled Z through a resistor and waited for Z to move would time the resistor and the load capacitor, not the cell. The current criterion leaves nothing in the circuit that could set the delay. `tests/test_three_state.py` runs the disable deck at the smallest and the largest load of one slew and requires the two delays to agree, and compares one point of each disable group with a second deck that pulls Z through 100 Ohm and times it by voltage. The independent receiver deck holds Z with the same source, so the receiver proof of TE_B compares like with like. `scripts/report_tt.py` sets each disable group beside the kit's table in `reports/tt_first_cells.md`, per slew, with the ratio. The kit does not say how it times these groups, so that ratio is a report and not a gate.
+A disable deck that pulled Z through a resistor and waited for Z to move would time the resistor and the load capacitor, not the cell. The current criterion leaves nothing in the circuit that could set the delay. `tests/test_three_state.py` runs the disable deck at the smallest and the largest load of one slew and requires the two delays to agree, and compares one point of each disable group with a second deck that pulls Z through 100 Ohm and times it by voltage. The independent receiver deck holds Z with the same source, so the receiver proof of TE_B compares like with like. The library report sets each disable group beside the kit's table in `reports/library_hd_tt.md`, per slew, with the ratio. The kit does not say how it times these groups, so that ratio is a report and not a gate.
 
 OpenSTA adds the capacitance of a driver pin to its net, so every load index of Z is written as total_output_net_capacitance, the deck's load capacitor plus the Z capacitance. signoff's arcs check simulates an index as the deck's capacitor and so cannot judge the Z tables. Those items stand in `signoff/pending` under a row whose reason starts with `tool:`, and `tests/test_three_state.py` compares the Z tables with ngspice at the index less the Z capacitance.
 
@@ -207,7 +205,7 @@ As with hd ebufn_2, the Z load index of hdll ebufn_2 is the deck load plus the Z
 
 At ff both enable groups of ebufn_2 are written without output_current vectors. The vector of one point could not be built and two others missed the charge check, as `signoff/pending` details.
 
-The ss library stays out of the signoff configurations. With the kit's ngspice initialisation, which sets the compatibility mode `hsa` that signoff also uses, its arcs items pass except those of ebufn_2 Z, but its kit median error is 28.42% where 25% is allowed. Before the runs read that file, its rising outputs came out 5.0 to 11.3% faster than signoff's ngspice. `reports/corners_release3.md` gives the figures of the full runs of both corners with the kit's initialisation, written by `python3 scripts/report_corners_release3.py`, and those of the sg13g2 corners.
+The ss library stays out of the signoff configurations. With the kit's ngspice initialisation, which sets the compatibility mode `hsa` that signoff also uses, its arcs items pass except those of ebufn_2 Z, but its kit median error is 28.42% where 25% is allowed. Before the runs read that file, its rising outputs came out 5.0 to 11.3% faster than signoff's ngspice. `reports/corners_hdll.md`, written by `python3 -m emrix report corners --library sky130_fd_sc_hdll`, gives the figures of the full runs of all three corners with the kit's initialisation.
 
 `make hdll-corners` writes the ff sample of clkinv_8 and ebufn_2 from `configs/hdll_ff_sample.toml`, runs its proofs and `signoff run signoff/emrix_hdll_corners.toml` whole, and prints its core-seconds. `make test` runs it after `make hdll`.
 
@@ -218,7 +216,7 @@ The ss library stays out of the signoff configurations. With the kit's ngspice i
 
 ### Twin report
 
-`python3 scripts/report_twins.py` writes `reports/twins_tt.md` from the full hdll and hd runs at tt. It sets every hdll table beside the same table of its hd twin, with the difference in percent, and gives max_capacitance and max_transition of every pin. It compares at equal input edges, since the hdll index is the 20 to 80% time over 0.75. At each point of an hdll table it reads the hd table at the same 20 to 80% time and load, by bilinear interpolation, and it gives slews and max_transition as 20 to 80% times. `tests/test_report_twins.py` checks the clkinv_8 cell_fall figure at the reference point by hand from the two samples in `samples/`. `python3 scripts/report_twins.py --sample` cuts the header and clkinv_8 of the hdll library into `samples/emrix_hdll_clkinv_8_tt.lib`.
+`python3 -m emrix report twins` writes `reports/twins_hdll_tt.md` from the full hdll and hd runs at tt. It sets every hdll table beside the same table of its hd twin, with the difference in percent, and gives max_capacitance and max_transition of every pin. It compares at equal input edges, since the hdll index is the 20 to 80% time over 0.75 and the hd index the same time over 1.0. At each point of an hdll table it reads the hd table at the same 20 to 80% time and load, by bilinear interpolation, and it gives slews and max_transition as 20 to 80% times. It compares the twins only over the input times and loads that both grids cover. A point outside the hd index is left out, never extrapolated, and the report counts such points and names them beside each table. `tests/test_report_twins.py` checks the clkinv_8 cell_fall figure at the reference point by hand from the two samples in `samples/`. `python3 -m emrix report sample --config configs/hdll_tt.toml` cuts the header and clkinv_8 of the hdll library into `samples/emrix_hdll_clkinv_8_tt.lib`.
 
 ## Time steps
 
@@ -235,7 +233,7 @@ Every timing group except three_state_disable carries output_current_rise and ou
 | Playback | At four unseen points of each group, strictly between grid points and drawn once with a fixed seed, it interpolates a vector from the four neighbours at equal fractions of delivered charge, drives it into the point's total_output_net_capacitance through a PWL source in `emrix/decks/playback.sp`, and compares delay and slew with a direct transistor-level run at that point. | 5% or 2 ps, whichever is larger |
 | Charge | The integral of each vector against its load index times VDD. | 5% |
 
-The command writes `build/playback/sky130_fd_sc_hd/tt/playback.json` and exits non-zero when a point or a vector misses. `make test` runs it, so CI fails on a miss. `reports/ccs_tt.md` gives the figures of a full run.
+The command writes `build/playback/sky130_fd_sc_hd/tt/playback.json` and exits non-zero when a point or a vector misses. `make test` runs it, so CI fails on a miss. `reports/ccs_hd_tt.md`, written by `python3 -m emrix report ccs`, gives the figures of a full run.
 
 ## Receiver capacitance
 
@@ -260,9 +258,9 @@ EMRIX derives the design-rule limits on the in-memory model before it writes any
 
 OpenSTA checks max_capacitance against the whole net, the pin's own capacitance included, so on ebufn_2 Z it flags a net C_Z before the net reaches the last index. That check errs on the safe side, and a net at the written limit stays within every table, as `sta/max_capacitance.tcl` shows.
 
-`python3 -m emrix lint [--strict] FILE...` reads any Liberty file, plain or compressed with gzip, and reports each pin whose limit, or the library default where the pin has none, passes the least largest index of a table kind that uses it, with the kind, the amount and the amount as a share of the index. Limits and indexes stay in the library's own units. The findings come largest share first, so that a limit that lets delay calculation run well past a table stands above one rounded up from its index in the last digit. With `--strict` it exits 1 on any finding. A file that does not read, or a table with no index of its own and none in its template, stops lint with exit status 2 and a message that names the cell, pin and table. `make test` lints the written library this way. `reports/lint_kit.md`, written by `python3 scripts/report_lint_kit.py`, gives the findings on the kit's shipped hd and hdll libraries, with the count at or past 1% of the index beside the total.
+`python3 -m emrix lint [--strict] FILE...` reads any Liberty file, plain or compressed with gzip, and reports each pin whose limit, or the library default where the pin has none, passes the least largest index of a table kind that uses it, with the kind, the amount and the amount as a share of the index. Limits and indexes stay in the library's own units. The findings come largest share first, so that a limit that lets delay calculation run well past a table stands above one rounded up from its index in the last digit. With `--strict` it exits 1 on any finding. A file that does not read, or a table with no index of its own and none in its template, stops lint with exit status 2 and a message that names the cell, pin and table. `make test` lints the written library this way. `reports/lint_kit.md`, written by `python3 -m emrix report lint_kit`, gives the findings on the kit's shipped hd and hdll libraries, with the count at or past 1% of the index beside the total.
 
-Lint, the proofs, the timed paths, the mapping, the report scripts and the tests all read Liberty through `emrix/reader.py`. It reads the header, units and defaults, every cell, pin and timing group, and each table as numpy arrays of values and indexes. A table that gives no index of its own on an axis takes its template's, as the Liberty format allows, and a table's own index replaces the template's on its axis alone. Every lookup of a table at a point is linear in each axis through scipy's RegularGridInterpolator.
+Lint, the proofs, the timed paths, the mapping, the reports and the tests all read Liberty through `emrix/reader.py`. It reads the header, units and defaults, every cell, pin and timing group, and each table as numpy arrays of values and indexes. A table that gives no index of its own on an axis takes its template's, as the Liberty format allows, and a table's own index replaces the template's on its axis alone. Every lookup of a table at a point is linear in each axis through scipy's RegularGridInterpolator.
 
 | Table | Read as |
 |---|---|
@@ -309,7 +307,7 @@ The deck drives the chain input with the ramp that `set_input_transition` stands
 
 The SDF arc is checked under dmp_ceff_elmore only, because report_dcalc of the installed OpenSTA 3.1.0 stops with a segmentation fault under ccs_ceff.
 
-The gate holds every ccs_ceff arrival within 10% of ngspice on both chains, and the command exits 1 when a stage misses it. dmp_ceff_elmore's arrivals stand beside them so that you can see what the CCS vectors change. `reports/paths_tt.md` gives the figures of a run, written by `python3 scripts/report_paths.py`.
+The gate holds every ccs_ceff arrival within 10% of ngspice on both chains, and the command exits 1 when a stage misses it. dmp_ceff_elmore's arrivals stand beside them so that you can see what the CCS vectors change. `reports/paths_hd_tt.md` gives the figures of a run, written by `python3 -m emrix report paths --corner tt`.
 
 ## Mapping a design
 
@@ -359,7 +357,7 @@ It writes these files into `build/map/LIBRARY/`.
 
 ## Error against the kit
 
-`python3 scripts/report_kit_error.py` writes `reports/kit_error_tt.md` with histograms of the delay and slew error of the tt library against the kit's tables, one for each arc class. It reads every compared table entry from signoff's `build/signoff/emrix/models/reference.tt.csv` and the class of each arc from the timing groups of the written library. Run `signoff run signoff/emrix.toml` first. The script fails when the csv is missing, lacks a column or names an arc that the library does not hold, and when its own median of all entries differs from signoff's by more than 0.01%.
+`python3 -m emrix report kit_error` writes `reports/kit_error_hd_tt.md` with histograms of the delay and slew error of the tt library against the kit's tables, one for each arc class, in `reports/kit_error_hd_tt_delay.png` and `reports/kit_error_hd_tt_slew.png`. It reads every compared table entry from signoff's `build/signoff/emrix/models/reference.tt.csv` and the class of each arc from the timing groups of the written library. Run `signoff run signoff/emrix.toml` first. Each error is taken against the magnitude of the kit's entry, as signoff takes it. The report fails when the csv is missing, lacks a column, holds a kit entry of zero or names an arc that the library does not hold, and when its own median of all entries differs from signoff's by more than 0.01%.
 
 | Class | Timing groups |
 |---|---|
@@ -372,7 +370,7 @@ It writes these files into `build/map/LIBRARY/`.
 
 CI runs `.ci/run`, which installs what EMRIX uses and then calls `make test`. It must end within 60 minutes on a machine with 2 cores. Each step of `make test` runs under `scripts/ci_step.py NAME COMMAND...`, which passes on the command's exit status, prints the step's core-seconds (the user and system time of the step and of every process it waited for) and its wall time, and appends a record to `build/ci_steps.jsonl`. `make test` starts that file afresh, and `.ci/run` prints every step's figures at its end and fails when a step has no record. To time a step that you add, start its Makefile line with `$(STEP) NAME`. `make test JOBS=2` caps the ngspice workers of each EMRIX step at two.
 
-`python3 scripts/report_ci_budget.py` writes `reports/ci_budget.md` from the records of a run and projects them to 2 cores. A step takes half its core-seconds there, or its measured wall time where it kept fewer than two cores busy. Parts not built yet are added as estimates from `reports/ci_estimates.toml`, each under the step name that its Makefile line will carry, and the measured step takes the estimate's place once the part is built. Every part that CI needs is built now, so that list is empty. The script fails when a step of `make test` has no record, when a line is garbled, when the records come from a failed run or from more than one commit, or when the characterisation step counts fewer core-seconds than the ngspice runs that `build/lib/sky130_fd_sc_hd/tt/run.json` records. Give it `--where "a worktree"` when the run was not made in a clean clone. When the projection passes 45 minutes, the tt characterisation in CI moves to a fixed sample of cells with its own library name and signoff configuration, and the six cells stay the main command.
+`python3 -m emrix report ci_budget` writes `reports/ci_budget.md` from the records of a run and projects them to 2 cores. A step takes half its core-seconds there, or its measured wall time where it kept fewer than two cores busy. Parts not built yet are added as estimates from `reports/ci_estimates.toml`, each under the step name that its Makefile line will carry, and the measured step takes the estimate's place once the part is built. Every part that CI needs is built now, so that list is empty. The report fails when a step of `make test` has no record, when a line is garbled, when the records come from a failed run or from more than one commit, or when the characterisation step counts fewer core-seconds than the ngspice runs that `build/lib/sky130_fd_sc_hd/tt/run.json` records. Give it `--where "a worktree"` when the run was not made in a clean clone. `python3 -m emrix report ci_budget --print-steps` prints the figures of each step, as `.ci/run` does, and writes no report. When the projection passes 45 minutes, the tt characterisation in CI moves to a fixed sample of cells with its own library name and signoff configuration, and the six cells stay the main command.
 
 ## The ss and ff corners
 
@@ -384,7 +382,7 @@ EMRIX characterises the six cells at the kit's slow and fast corners as well as 
 | ss | ss | sky130_fd_sc_hd ss_100C_1v60 | 1.60 V | 100 C | `configs/ss.toml` | `build/lib/sky130_fd_sc_hd/ss/` |
 | ff | ff | sky130_fd_sc_hd ff_n40C_1v95 | 1.95 V | -40 C | `configs/ff.toml` | `build/lib/sky130_fd_sc_hd/ff/` |
 
-The ss corner is not signed off. Its tables lie below the kit's ss tables by a median of 27.5%, where signoff allows at most 25%, as `reports/corners.md` shows for the full runs. The ss libraries are still written, and pass playback, the receiver proof and the lint. `signoff/emrix_corners.toml` leaves ss out, and `signoff/pending` holds the corner with its error.
+The ss corner is not signed off. Its tables lie below the kit's ss tables by a median of 27.5%, where signoff allows at most 25%, as `reports/corners_hd.md` shows for the full runs. The ss libraries are still written, and pass playback, the receiver proof and the lint. `signoff/emrix_corners.toml` leaves ss out, and `signoff/pending` holds the corner with its error.
 
 You characterise, prove and sign off a corner with the commands of tt and the corner's name.
 
@@ -441,7 +439,7 @@ These are the core-seconds of each step of `make corners JOBS=3` from an empty c
 | ff_sample receiver proof, 112 values | 41.7 |
 | signoff of the samples | 6.0 |
 
-`signoff/emrix_corners_full.toml` judges the six cells of the full runs at both corners. It keeps the ss library in, so that every run measures the ss error against the kit, and its verdict stays FAIL until ss meets the kit median. `python3 scripts/report_corners.py` writes `reports/corners.md`. It sets the three corners side by side, with the kit median error that signoff gives, the proofs, the characterisation core-seconds and the limits of every pin. It reads the full runs of the three corners, their proofs, and the reports of `signoff run signoff/emrix.toml` and `signoff run signoff/emrix_corners_full.toml`, and fails when any of them is missing, unreadable, or made from another library.
+`signoff/emrix_corners_full.toml` judges the six cells of the full runs at both corners. It keeps the ss library in, so that every run measures the ss error against the kit, and its verdict stays FAIL until ss meets the kit median. `python3 -m emrix report corners --library sky130_fd_sc_hd` writes `reports/corners_hd.md` after `make full`. It sets the three corners side by side, with the kit median error that signoff gives, the proofs, the steps and characterisation core-seconds and the limits of every pin with the sign of each move from tt. It reads the full runs of the three corners, their proofs, the reports of `signoff run signoff/emrix.toml`, `signoff run signoff/emrix_ss_full.toml` and `signoff run signoff/emrix_corners_full.toml` and the step records of `make full`, and fails when any of them is missing, unreadable, or made from another library.
 
 ## Regression bench
 
@@ -547,7 +545,7 @@ You run the CI sample, sg13g2_inv_8 and sg13g2_ebufn_2 on the grid of the full r
 
 `tests/test_ihp_library.py` reads the sample by default and the library that `EMRIX_IHP_LIBRARY` names otherwise. It compares sg13g2_inv_8 at one grid point with a hand-set deck, plays the vectors of sg13g2_ebufn_2 Z at its smallest index into that index against a direct run at the deck load, and compares the Z tables at the middle of every slew and load interval with ngspice at the index less C_Z. The last check stands in for signoff's arcs check on Z, which simulates each index as the deck's capacitor and so runs every Z point about 5.5 fF heavier than the table means.
 
-`signoff/emrix_ihp_full.toml` judges the full library with the same locked limits and names its file and cells exactly. For the full library you run the commands that `reports/sg13g2_typ.md` lists, which end with `signoff run signoff/emrix_ihp_full.toml` and `python3 scripts/report_sg13g2.py`. The report gives the cells, groups, transients and core-seconds of the run, the kit median error that signoff gives, and the proofs' worst figures per arc class. `python3 scripts/report_sg13g2.py --sample` cuts `samples/emrix_sg13g2_inv_8_typ.lib` from the written library.
+`signoff/emrix_ihp_full.toml` judges the full library with the same locked limits and names its file and cells exactly. For the full library you run the commands that `reports/library_sg13g2_typ.md` lists, which end with `signoff run signoff/emrix_ihp_full.toml` and `python3 -m emrix report library --config configs/ihp_typ.toml`. The report gives the cells, groups, transients and core-seconds of the run, the kit median error that signoff gives, and the proofs' worst figures per arc class. `python3 -m emrix report sample --config configs/ihp_typ.toml` cuts `samples/emrix_sg13g2_inv_8_typ.lib` from the written library.
 
 ### Corners of the sg13g2 cells
 
@@ -559,9 +557,31 @@ You run the CI sample, sg13g2_inv_8 and sg13g2_ebufn_2 on the grid of the full r
 | slow_1p08V_125C | 3.09 % | 0 of 296 points | 0 of 608 values | 0 | 0 |
 | fast_1p32V_m40C | 3.59 % | 0 of 240 points | 0 of 608 values | 0 | 7 |
 
-The figures come from the runs that `reports/sg13g2_typ.md`, `reports/sg13g2_slow.md` and `reports/sg13g2_fast.md` record, where each limit of slow and fast also stands beside typ's. At fast seven groups of sg13g2_nor3_2 and sg13g2_a221oi_1 are written without output_current vectors, because at the two slowest slews and the lightest loads a rising input gives a vector that needs 41 to 48 time points. They stand on `signoff/pending` by name.
+The figures come from the runs that `reports/library_sg13g2_typ.md`, `reports/library_sg13g2_slow.md` and `reports/library_sg13g2_fast.md` record, where each limit of slow and fast also stands beside typ's. `reports/corners_sg13g2.md`, written by `python3 -m emrix report corners --library sg13g2_stdcell`, sets the three corners side by side. At fast seven groups of sg13g2_nor3_2 and sg13g2_a221oi_1 are written without output_current vectors, because at the two slowest slews and the lightest loads a rising input gives a vector that needs 41 to 48 time points. They stand on `signoff/pending` by name.
 
 From an empty build folder with two ngspice workers, `make ihp` took 137 core-seconds and `make ihp-corners` 314.
+
+## Reports
+
+One command writes every report, `python3 -m emrix report NAME`, and each report is a module of `emrix/reports/`. You run it from the repository root after the runs it reads. It reads the run, proof, signoff and step records under `build/`, the run configurations and `signoff/` from the folder it runs in, and the kit from `$PDK_ROOT`. A report that finds a record missing, unreadable, or made from another library than the run wrote stops with a message that names the file, and writes nothing.
+
+| Report | Command | File | Reads |
+|---|---|---|---|
+| library | `python3 -m emrix report library --config configs/tt.toml` | `reports/library_hd_tt.md` | the run, both proofs, signoff's report and reference csv, the written library, and for the hd cells the kit's shipped disable tables of ebufn_2 |
+| corners | `python3 -m emrix report corners --library sky130_fd_sc_hd` | `reports/corners_hd.md` | the full run of every corner, its proofs and signoff reports, and the step records of `make full` |
+| ccs | `python3 -m emrix report ccs` | `reports/ccs_hd_tt.md` | run.json and playback.json |
+| receiver | `python3 -m emrix report receiver` | `reports/receiver_hd_tt.md` | run.json and receiver.json |
+| kit_error | `python3 -m emrix report kit_error` | `reports/kit_error_hd_tt.md` and its two histograms | run.json, signoff's report and reference csv, and the written library |
+| paths | `python3 -m emrix report paths --corner tt` | `reports/paths_hd_tt.md` | the chain records of `python3 -m emrix paths` |
+| twins | `python3 -m emrix report twins` | `reports/twins_hdll_tt.md` | the full hdll and hd runs at tt |
+| lint_kit | `python3 -m emrix report lint_kit` | `reports/lint_kit.md` | the kit's shipped hd and hdll Liberty |
+| ci_budget | `python3 -m emrix report ci_budget` | `reports/ci_budget.md` | the step records of `make test`, `reports/ci_estimates.toml` and the tt run |
+| convergence | `python3 -m emrix report convergence` | `reports/convergence.md` | the maxstep bench and the step records of two `make test` runs, and it runs ngspice itself |
+| sample | `python3 -m emrix report sample --config configs/tt.toml` | `samples/emrix_clkinv_8_tt.lib` | the written library |
+
+A file is named by the report's subject, the short name of the cell library (hd, hdll or sg13g2) and the run. The library, ccs, receiver, kit_error and sample reports take `--config`, configs/tt.toml unless you give another, so `python3 -m emrix report library --config configs/ihp_slow.toml` writes `reports/library_sg13g2_slow.md`. The corner report takes `--library` and writes `reports/corners_hd.md`, `reports/corners_hdll.md` or `reports/corners_sg13g2.md`. The library report of a slow or fast corner sets each limit beside the limit of the typical corner's full run, or of the configuration that `--base-config` names. A report finds the signoff configuration that judged a configuration's library in the table of libraries and corners above, and a configuration of your own takes `--signoff NAME`.
+
+The first line of each report names the command that wrote it and the commit it ran at. A report refuses to run on a checkout with changed tracked files, since that commit would not describe the code that wrote it. Give `--allow-changes` to run it anyway, and the first line then says how many tracked files were changed. Every report takes `--build` for another build folder and `--output` for another file. `--jobs` caps the ngspice workers of the convergence report and the processes of the kit lint.
 
 ## Repository layout
 
@@ -576,7 +596,8 @@ From an empty build folder with two ngspice workers, `make ihp` took 137 core-se
 | `configs/kits/` | one kit file for each cell library, with its models, netlist, headers and supply pins |
 | `signoff/` | the signoff configuration, its limits and the list of open items |
 | `synth/` | the design that is mapped onto each written library and the Yosys script that maps it |
-| `scripts/` | the generators of the reports |
+| `emrix/reports/` | one module for each report that `python3 -m emrix report` writes |
+| `scripts/` | `ci_step.py`, which times each step of `make test` |
 | `tests/` | unit tests, own test inputs in `tests/cases/` and files from elsewhere in `tests/fixtures/` |
 | `reports/` | written reports on libraries and runs |
 | `doc/` | design documents |
