@@ -16,6 +16,7 @@ from emrix.measure import MeasureError
 from emrix.reader import Table
 from emrix.receiver import GroupTables, ReceiverError
 from emrix.runs import RunError, Runner
+from helpers import WORKERS
 from report_cases import proof_tree, report
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -129,7 +130,7 @@ def case_runs(kit, header, tmp_path_factory):
         texts.append((f"{name}__arc", decks.arc_deck(arc, cell, case_kit, header, grid)))
         points = [("rise", SLEW_NS, LOAD_PF), ("fall", SLEW_NS, LOAD_PF)]
         texts.append((f"{name}__receiver", receiver.receiver_deck(arc, cell, case_kit, header, points)))
-    results = Runner(tmp_path_factory.mktemp("receiver_build"), jobs=4).run(texts)
+    results = Runner(tmp_path_factory.mktemp("receiver_build"), jobs=WORKERS).run(texts)
     return results
 
 
@@ -197,7 +198,8 @@ def test_written_values_from_own_record(kit):
     (arc,) = cell.timing_arcs()
     grid = cell_grid(kit, CELL, arc.output, config)
     text = decks.arc_deck(arc, cell, kit, header, grid, config.get("options", ""))
-    points = Runner(ROOT / "build").run([(arc.label, text)], config.get("options", ""))[arc.label]["points"]
+    runner = Runner(ROOT / "build", jobs=WORKERS)
+    points = runner.run([(arc.label, text)], config.get("options", ""))[arc.label]["points"]
     slew = grid.slews[SLEW_INDEX]
 
     groups, pins = receiver.read_receivers(LIBRARY)
