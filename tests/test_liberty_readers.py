@@ -1,4 +1,4 @@
-"""One Liberty reader: no other module, script or test parses Liberty text"""
+"""Liberty read by the reader alone"""
 
 import ast
 import re

@@ -1,4 +1,4 @@
-"""Clean: patterns for SDF, SPICE and OpenSTA reports, and Liberty words in plain text"""
+"""Clean case with SDF, SPICE and report patterns and Liberty words in plain text"""
 
 import re
 

@@ -1,4 +1,4 @@
-"""Planted: a file that does not parse as Python"""
+"""Planted case that does not parse as Python"""
 
 def broken(:
     return

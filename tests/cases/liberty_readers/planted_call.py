@@ -1,4 +1,4 @@
-"""Planted: a module that calls parse_liberty by name and through its module"""
+"""Planted case that calls parse_liberty by name and through its module"""
 
 import parsers
 

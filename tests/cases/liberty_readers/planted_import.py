@@ -1,4 +1,4 @@
-"""Planted: a module that brings in liberty-parser four ways"""
+"""Planted case that brings in liberty-parser four ways"""
 
 import importlib
 import liberty.parser

@@ -1,4 +1,4 @@
-"""Planted: a module that reads Liberty lines with regular expressions"""
+"""Planted case that reads Liberty lines with regular expressions"""
 
 import re
 from re import search as look
