@@ -183,6 +183,8 @@ def tables(library):
                     add((row, name), "capacitance", reader.Table(name, (), (), np.array(getattr(pin, name) * load)))
             for receiver in pin.receivers:
                 for name, table in receiver.tables.items():
+                    if name not in TABLE_KINDS:
+                        raise BenchError(f"{library.path}: {row} {name}: unknown table")
                     add((row, name), TABLE_KINDS[name], on_deck_grid(table, library, TABLE_KINDS[name], 0.0,
                                                                      f"{row} {name}"))
             offset = own.get((short_name(cell.name), pin.name), 0.0)
