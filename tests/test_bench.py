@@ -278,7 +278,7 @@ def test_current_of_few_knots_against_a_hand_calculation(tmp_path):
 def test_garbled_or_incomplete_library_fails(tmp_path):
     path = tmp_path / "hand.lib"
     print("read_library: a missing file, a garbled value, a limit without its record, an unparsed file, values "
-          "that do not fit and a missing unit fail")
+          "that do not fit, a missing unit and an unknown receiver table fail")
     with pytest.raises(BenchError, match="not found"):
         read_library(path)
     path.write_text(liberty_text('"0.02, x", "0.3, 0.4"', **SMALL))
@@ -295,6 +295,12 @@ def test_garbled_or_incomplete_library_fails(tmp_path):
         read_library(path)
     path.write_text(liberty_text(SMALL_DELAY, **SMALL).replace('    current_unit : "1mA";\n', ""))
     with pytest.raises(BenchError, match="no current_unit"):
+        read_library(path)
+    unknown = table_text("receiver_capacitance3_rise", SMALL_DELAY, SMALL["slews"], SMALL["loads"])
+    group = f"            receiver_capacitance () {{\n{unknown}\n            }}\n"
+    path.write_text(liberty_text(SMALL_DELAY, **SMALL).replace(
+        "            max_transition : 1;\n        }\n", f"            max_transition : 1;\n{group}        }}\n", 1))
+    with pytest.raises(BenchError, match="inv A receiver_capacitance3_rise: unknown table"):
         read_library(path)
 
 
