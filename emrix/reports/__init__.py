@@ -70,6 +70,11 @@ def first_line(command, commit):
     return f"<!-- Written by `{command}` at commit {commit}. Run the command again rather than editing this file. -->"
 
 
+def opening(command, commit, title):
+    """The first lines of a Markdown report: the command and commit that wrote it, then its title."""
+    return [first_line(command, commit), f"# {title}", ""]
+
+
 def run_section(commands, note=""):
     """The Run heading of a report with the commands that repeat its runs, the report's own last."""
     return ["## Run", "", "You can repeat the run with these commands from the repository root."

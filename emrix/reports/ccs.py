@@ -3,8 +3,9 @@
 import pandas as pd
 
 from emrix.playback import CHARGE_PCT, ERROR_PCT, ERROR_PS, classes
-from emrix.reports import ReportError, entries, fields, first_line, frame_table, number, numbers, run_section
-from emrix.reports.records import PLAYBACK_SUMMARY_KEYS, add_config_arguments, write_proof_report
+from emrix.reports import ReportError, entries, fields, frame_table, number, numbers
+from emrix.reports.records import (PLAYBACK_SUMMARY_KEYS, add_config_arguments, proof_head,
+                                   write_proof_report)
 
 NAME = "ccs"
 KNOTS = "largest_knot_count"
@@ -51,9 +52,6 @@ def render(command, commit, config_path, run_name, playback, run, playback_path,
         raise ReportError(f"{where}: no vector was checked for charge")
     if "vectors" in run and number(run, "vectors", str(run_path)) != vectors:
         raise ReportError(f"{where}: {vectors} vectors checked, but {run_path} records {run['vectors']} written")
-    cells = playback["cells"]
-    if not isinstance(cells, list) or not cells:
-        raise ReportError(f"{playback_path}: cells is not a list of cell names")
 
     # Gather the worst and median of each class from the rows
     class_rows = pd.DataFrame([{"class": entry["class"], "edge": entry["edge"], "points": entry["points"], **{
@@ -72,29 +70,14 @@ def render(command, commit, config_path, run_name, playback, run, playback_path,
                                  "error": f"{number(charge, 'error_pct', where):+.2f} %"} for charge in charge_missed])
     worst_values = [number(worst, key, f"{where}: worst_charge") for key in ("slew", "load", "error_pct")]
     knots = largest_knots(playback, run, playback_path, run_path)
-    items = pd.DataFrame([
-        ("Commit", f"`{run['commit']}`"), ("ngspice", run["ngspice"]), ("Cells", ", ".join(map(str, cells))),
-        ("Library", f"`{playback['library']}`"), ("Points played back", points),
-        ("Vectors checked for charge", vectors),
-        ("Largest knot count", f"{knots[0]} (from {knots[1]})" if knots else "not recorded"),
-        ("Playback decks simulated", playback["simulated_decks"]),
-        ("Playback decks from the cache", playback["cached_decks"]),
-        ("Playback core-seconds", number(playback, "core_seconds", str(playback_path)))], columns=["item", "value"])
+    counts = [("Points played back", points), ("Vectors checked for charge", vectors),
+              ("Largest knot count", f"{knots[0]} (from {knots[1]})" if knots else "not recorded")]
 
     lines = [
-        first_line(command, commit),
-        f"# CCS playback at {run_name}",
-        "",
-        f"This report gives the playback of the CCS driver vectors of the {run_name} library at slews and loads off "
-        "the characterisation grid, and the charge check of every vector. The figures come from "
-        f"{playback_path} and {run_path}.",
-        "",
-        *run_section([f"python3 -m emrix characterize --config {config_path}",
-                      f"python3 -m emrix playback --config {config_path}", command],
-                     "The commit is the one that run.json recorded for the characterisation, because playback.json "
-                     "records none of its own."),
-        frame_table(items, {"item": "Item", "value": "Value"}),
-        "",
+        *proof_head(command, commit, f"CCS playback at {run_name}",
+                    f"This report gives the playback of the CCS driver vectors of the {run_name} library at slews and "
+                    "loads off the characterisation grid, and the charge check of every vector. The figures come from "
+                    f"{playback_path} and {run_path}.", config_path, "playback", run, playback, playback_path, counts),
         "Core-seconds are the processor time of the ngspice processes that the playback ran, so decks taken from "
         "the cache add none.",
         "",

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from emrix.reports import (STEP_RECORD_KEYS, ReportError, check_fields, commit_state, first_line, frame_table,
+from emrix.reports import (STEP_RECORD_KEYS, ReportError, check_fields, commit_state, frame_table, opening,
                            read_step_records, report_path, shown, write_report)
 
 NAME = "ci_budget"
@@ -243,9 +243,7 @@ def render(command, commit, result, records, records_path, estimates_path, where
         cores = f"{first['cores']} of {machine} cores"
     run = f"`make test` in {where} of commit {first['commit'][:7]}{state}, on {cores} with {run_jobs(records)}"
     lines = [
-        first_line(command, commit),
-        "# CI budget on two cores",
-        "",
+        *opening(command, commit, "CI budget on two cores"),
         "CI must end within 60 minutes on a machine with 2 cores. This report projects the time of "
         "`make test` on such a machine from the core-seconds and wall time of each of its steps, and adds "
         "estimates for the parts that open issues bring into CI.",

@@ -13,8 +13,7 @@ from emrix.cells import load_cell
 from emrix.characterize import cell_grid, config_kit, library_folder, load_config, options_of
 from emrix.ccs import CcsError, vector_times
 from emrix import reader
-from emrix.reports import (ReportError, commit_state, first_line, frame_table, read_step_records, shown,
-                           write_report)
+from emrix.reports import ReportError, commit_state, frame_table, opening, read_step_records, shown, write_report
 from emrix.runs import Runner, child_seconds
 
 NAME = "convergence"
@@ -236,9 +235,7 @@ def render(command, commit, config_path, bench_path, frame, totals, costs, befor
         return f"{value:+.2f}"
 
     lines = [
-        first_line(command, commit),
-        "# Time-step convergence",
-        "",
+        *opening(command, commit, "Time-step convergence"),
         "Every deck that times or samples an output bounds its maximum time step by the input ramp, at most "
         f"slew/{decks.STEPS_PER_SLEW} and {decks.MAX_STEP * 1e12:g} ps, and lets ngspice's truncation-error "
         f"control refine the step where the output moves, with trtol={decks.number(decks.TRTOL)} and "

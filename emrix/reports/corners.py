@@ -5,7 +5,7 @@ from pathlib import Path
 import pandas as pd
 
 from emrix import reader
-from emrix.reports import (ReportError, commit_state, fields, first_line, frame_table, number, read_step_records,
+from emrix.reports import (ReportError, commit_state, fields, frame_table, number, opening, read_step_records,
                            report_path, shown, write_report)
 from emrix.reports.records import (PLAYBACK_SUMMARY_KEYS, RECEIVER_SUMMARY_KEYS, LIMIT_UNITS, arcs_items,
                                    cell_library, move_sign, pending_rows, pin_limits, read_library, read_proof,
@@ -163,9 +163,7 @@ def render(command, commit, library, corners, bound, pending, steps_path):
     limits, limit_columns = limit_rows(library, corners)
 
     lines = [
-        first_line(command, commit),
-        f"# Corners of the {library.title}",
-        "",
+        *opening(command, commit, f"Corners of the {library.title}"),
         f"This report sets the {library.name} library at its corners {', '.join(names)} side by side. Each library "
         "takes its VDD, temperature and thresholds from the header of the kit's shipped Liberty of its corner, and "
         "its device models from the kit's model section of the same name." + (f" {library.note}" if library.note

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from emrix.reports import ReportError, first_line, frame_table, read_json, report_path, run_section, shown, write_report
+from emrix.reports import ReportError, frame_table, opening, read_json, report_path, run_section, shown, write_report
 from emrix.reports.records import (add_config_arguments, judged_configuration, read_library, read_reference,
                                    read_signoff, signoff_figure)
 
@@ -216,9 +216,7 @@ def write(arguments, command):
                        "so the three-state class covers the enable groups alone.")
 
     lines = [
-        first_line(command, commit),
-        f"# Error against the kit at {run_name}",
-        "",
+        *opening(command, commit, f"Error against the kit at {run_name}"),
         f"This report shows how far the delay and slew tables of the {run_name} library lie from the kit's own "
         "tables of the same cells, one histogram for each arc class. Each entry is one table entry that signoff's "
         "reference check compared, and its error is (own - kit) / |kit|, so a negative error means that the written "

@@ -8,7 +8,7 @@ import pandas as pd
 from emrix import lint, reader
 from emrix.playback import CHARGE_PCT, ERROR_PCT, ERROR_PS
 from emrix.receiver import ERROR_FF, ERROR_PCT as RECEIVER_PCT
-from emrix.reports import ReportError, first_line, frame_table, number, report_path, run_section, shown, write_report
+from emrix.reports import ReportError, frame_table, number, opening, report_path, run_section, shown, write_report
 from emrix.reports.records import (PLAYBACK_SUMMARY_KEYS, RECEIVER_SUMMARY_KEYS, add_config_arguments,
                                    check_items, configuration, judged_configuration, kit_of, move_sign,
                                    pending_rows, pin_limits, read_library, read_proof, read_reference, read_run,
@@ -318,9 +318,7 @@ def write(arguments, command):
     receiver_rows = class_rows(receiver["summary"], shown(receiver_path), ("worst_pct", "median_pct"))
 
     lines = [
-        first_line(command, commit),
-        f"# The {library.name} library at {run_name}",
-        "",
+        *opening(command, commit, f"The {library.name} library at {run_name}"),
         f"This report gives the library that EMRIX wrote from `{arguments.config}` at "
         f"{written.attributes['default_operating_conditions']}, with its proofs, its lint and signoff's judgement. "
         f"The figures come from {shown(run_path)}, {shown(playback_path)}, {shown(receiver_path)}, "

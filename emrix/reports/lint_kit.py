@@ -9,8 +9,7 @@ import pandas as pd
 
 from emrix import reader
 from emrix.lint import RECEIVER_KINDS, TOLERANCE, LintError, findings_of
-from emrix.reports import (ReportError, commit_state, first_line, frame_table, report_path, worst_and_median,
-                           write_report)
+from emrix.reports import ReportError, commit_state, frame_table, opening, report_path, worst_and_median, write_report
 
 NAME = "lint_kit"
 
@@ -146,9 +145,7 @@ def render(results, findings, command, commit, seconds):
                     "does not read.")
 
     text = [
-        first_line(command, commit),
-        "# Lint of the kit's shipped Liberty",
-        "",
+        *opening(command, commit, "Lint of the kit's shipped Liberty"),
         "This report gives the design-rule limits of the kit's own hd and hdll libraries that pass the largest "
         "index of a table that uses them. Each library was read by the EMRIX Liberty reader and linted as "
         "`emrix lint` does. Lint compares every pin's max_capacitance and max_transition, or the library default "

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pandas as pd
 
-from emrix.reports import (ReportError, commit_state, entries, fields, first_line, frame_table, read_json,
-                           report_path, run_section, shown, write_report)
+from emrix.reports import (ReportError, commit_state, entries, fields, frame_table, opening, read_json, report_path,
+                           run_section, shown, write_report)
 
 NAME = "paths"
 CHAIN_KEYS = ("chain", "description", "corner", "library", "library_name", "commit", "ngspice", "bound_pct",
@@ -15,6 +15,15 @@ ROW_KEYS = ("launch", "stage", "cell", "arc", "edge", "ngspice_ns", "ccs_ceff_ns
             "dmp_ceff_elmore_ns", "dmp_ceff_elmore_error_pct")
 NET_KEYS = ("net", "driver", "receiver", "resistance_ohm", "wire_pf", "total_pf")
 RUN_KEYS = ("corner", "library", "library_name", "commit", "ngspice", "bound_pct")
+
+# Headings of the tables of a chain
+NET_COLUMNS = {"net": "Net", "driver": "Driver", "receiver": "Receiver", "r": "Wire R (ohm)", "wire": "Wire C (fF)",
+               "total": "Total C (fF)"}
+STAGE_COLUMNS = {"launch": "Launch", "stage": "Stage", "cell": "Cell", "arc": "Arc", "edge": "Output edge",
+                 "ngspice": "ngspice", "ccs": "ccs_ceff", "ccs_error": "Error", "dmp": "dmp_ceff_elmore",
+                 "dmp_error": "Error"}
+EDGE_COLUMNS = {"edge": "Output edge", "slew": "Slew (ns)", "ceff": "Ceff (fF)", "lookup": "Lookup (ns)",
+                "dcalc": "report_dcalc (ns)", "sdf": "SDF (ns)"}
 
 
 def read_chain(path):
@@ -60,15 +69,12 @@ def chain_section(data):
         "The total is the capacitance that OpenSTA sums on the net: the wire, the receiving pin and, on ebufn_2 Z, "
         "the driver pin's own capacitance.",
         "",
-        frame_table(nets, {"net": "Net", "driver": "Driver", "receiver": "Receiver", "r": "Wire R (ohm)",
-                           "wire": "Wire C (fF)", "total": "Total C (fF)"}),
+        frame_table(nets, NET_COLUMNS),
         "",
         "Arrivals are in ns at each stage output pin, from the input port's delay threshold. Errors are against "
         "ngspice in percent.",
         "",
-        frame_table(rows, {"launch": "Launch", "stage": "Stage", "cell": "Cell", "arc": "Arc", "edge": "Output edge",
-                           "ngspice": "ngspice", "ccs": "ccs_ceff", "ccs_error": "Error", "dmp": "dmp_ceff_elmore",
-                           "dmp_error": "Error"}),
+        frame_table(rows, STAGE_COLUMNS),
         "",
         f"The largest ccs_ceff error is {ccs['ccs_ceff_error_pct']:+.2f}% at {ccs['stage']} ({ccs['cell']}) on the "
         f"{ccs['launch']} launch, {verdict} the bound of {data['bound_pct']:g}%. The largest dmp_ceff_elmore error "
@@ -79,8 +85,7 @@ def chain_section(data):
         "lookup is a bilinear interpolation of the four table values that report_dcalc prints, at the slew and "
         "effective capacitance it prints.",
         "",
-        frame_table(edges, {"edge": "Output edge", "slew": "Slew (ns)", "ceff": "Ceff (fF)", "lookup": "Lookup (ns)",
-                            "dcalc": "report_dcalc (ns)", "sdf": "SDF (ns)"}),
+        frame_table(edges, EDGE_COLUMNS),
         "",
         f"The chain took {data['core_seconds']:g} core-seconds of ngspice and OpenSTA.",
         "",
@@ -108,9 +113,7 @@ def render(command, commit, corner, names, chains):
                           ("Core-seconds", f"{sum(data['core_seconds'] for data in chains):g}")],
                          columns=["item", "value"])
     lines = [
-        first_line(command, commit),
-        f"# Timed paths at {corner}",
-        "",
+        *opening(command, commit, f"Timed paths at {corner}"),
         "This report compares OpenSTA's arrivals along chains of written cells with RC wires against ngspice on the "
         "same chains at transistor level. OpenSTA times each chain with ccs_ceff, which drives the wires with the CCS "
         "output_current vectors, and with dmp_ceff_elmore, which uses the NLDM tables alone. The gate holds every "

@@ -3,8 +3,9 @@
 import pandas as pd
 
 from emrix.receiver import ERROR_FF, ERROR_PCT, classes
-from emrix.reports import ReportError, entries, first_line, frame_table, number, numbers, run_section
-from emrix.reports.records import RECEIVER_SUMMARY_KEYS, add_config_arguments, write_proof_report
+from emrix.reports import ReportError, entries, frame_table, number, numbers
+from emrix.reports.records import (RECEIVER_SUMMARY_KEYS, add_config_arguments, proof_head,
+                                   write_proof_report)
 
 NAME = "receiver"
 RUN_KEYS = ("commit", "ngspice", "library", "core_seconds")
@@ -25,9 +26,6 @@ def render(command, commit, config_path, run_name, proof, run, receiver_path, ru
         raise ReportError(f"{receiver_path}: no value was compared")
     if len(rows) != points:
         raise ReportError(f"{where}: {points} values, but {receiver_path} has {len(rows)} rows")
-    cells = proof["cells"]
-    if not isinstance(cells, list) or not cells:
-        raise ReportError(f"{receiver_path}: cells is not a list of cell names")
 
     # Gather the worst and median of each class from the rows
     class_rows = pd.DataFrame([{
@@ -42,27 +40,13 @@ def render(command, commit, config_path, run_name, proof, run, receiver_path, ru
         missed_rows.append({"group": row["group"], "kind": row["kind"], "slew": f"{slew:.4g}", "load": f"{load:.4g}",
                             "written": f"{written * 1e3:.4g}", "independent": f"{independent * 1e3:.4g}",
                             "error": f"{error:.2f} %"})
-    items = pd.DataFrame([
-        ("Commit", f"`{run['commit']}`"), ("ngspice", run["ngspice"]), ("Cells", ", ".join(map(str, cells))),
-        ("Library", f"`{proof['library']}`"), ("Values compared", points),
-        ("Proof decks simulated", proof["simulated_decks"]), ("Proof decks from the cache", proof["cached_decks"]),
-        ("Proof core-seconds", number(proof, "core_seconds", str(receiver_path))),
-        ("Characterisation core-seconds", number(run, "core_seconds", str(run_path)))], columns=["item", "value"])
-
     lines = [
-        first_line(command, commit),
-        f"# Receiver capacitance at {run_name}",
-        "",
-        f"This report compares the receiver capacitance tables of the {run_name} library with an independent "
-        "measurement at slews and loads off the characterisation grid. The figures come from "
-        f"{receiver_path} and {run_path}.",
-        "",
-        *run_section([f"python3 -m emrix characterize --config {config_path}",
-                      f"python3 -m emrix receivers --config {config_path}", command],
-                     "The commit is the one that run.json recorded for the characterisation, because receiver.json "
-                     "records none of its own."),
-        frame_table(items, {"item": "Item", "value": "Value"}),
-        "",
+        *proof_head(command, commit, f"Receiver capacitance at {run_name}",
+                    f"This report compares the receiver capacitance tables of the {run_name} library with an "
+                    "independent measurement at slews and loads off the characterisation grid. The figures come from "
+                    f"{receiver_path} and {run_path}.", config_path, "receivers", run, proof, receiver_path,
+                    [("Values compared", points)],
+                    [("Characterisation core-seconds", number(run, "core_seconds", str(run_path)))]),
         "Core-seconds are the processor time of the ngspice processes that each command ran, so decks taken from "
         "the cache add none.",
         "",

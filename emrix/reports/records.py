@@ -10,7 +10,8 @@ import pandas as pd
 from emrix import reader
 from emrix.characterize import ConfigError, config_kit, load_config, run_folder
 from emrix.kit import KitError
-from emrix.reports import ReportError, commit_state, fields, number, read_json, report_path, shown, write_report
+from emrix.reports import (ReportError, commit_state, fields, frame_table, number, opening, read_json, report_path,
+                           run_section, shown, write_report)
 
 RUN_KEYS = ("commit", "ngspice", "corner", "library", "cells", "decks", "transients", "simulated_decks",
             "cached_decks", "core_seconds", "wall_seconds", "jobs")
@@ -233,6 +234,28 @@ def write_proof_report(arguments, command, name, stage, summary_keys, run_keys, 
     text = render(command, commit, arguments.config, folder.name, proof, run, proof_path, run_path)
     write_report(arguments.output or report_path(name, library.name, folder.name), text, name)
     return 0
+
+
+def proof_head(command, commit, title, intro, config_path, verb, run, proof, where, counts, after=()):
+    """The head of a proof report: title, introduction, the commands of the run and the table of its items.
+
+    The table gives the run's commit and ngspice, the cells and library proved, the
+    proof's own counts, its decks and core-seconds, and the rows given after them.
+    """
+    cells = proof["cells"]
+    if not isinstance(cells, list) or not cells:
+        raise ReportError(f"{where}: cells is not a list of cell names")
+    label = "Playback" if verb == "playback" else "Proof"
+    items = [("Commit", f"`{run['commit']}`"), ("ngspice", run["ngspice"]), ("Cells", ", ".join(map(str, cells))),
+             ("Library", f"`{proof['library']}`"), *counts, (f"{label} decks simulated", proof["simulated_decks"]),
+             (f"{label} decks from the cache", proof["cached_decks"]),
+             (f"{label} core-seconds", number(proof, "core_seconds", str(where))), *after]
+    return [*opening(command, commit, title), intro, "",
+            *run_section([f"python3 -m emrix characterize --config {config_path}",
+                          f"python3 -m emrix {verb} --config {config_path}", command],
+                         "The commit is the one that run.json recorded for the characterisation, because "
+                         f"{Path(str(where)).name} records none of its own."),
+            frame_table(pd.DataFrame(items, columns=["item", "value"]), {"item": "Item", "value": "Value"}), ""]
 
 
 def read_reference(path):

@@ -6,7 +6,7 @@ from pathlib import Path
 import pandas as pd
 
 from emrix import reader
-from emrix.reports import ReportError, commit_state, first_line, frame_table, report_path, shown, write_report
+from emrix.reports import ReportError, commit_state, frame_table, opening, report_path, shown, write_report
 from emrix.reports.records import read_library, read_run
 
 NAME = "twins"
@@ -205,9 +205,7 @@ def render(command, commit, hdll, hd, hdll_run, hd_run):
         "limit": f"{row['key'][2]} ({'pF' if row['key'][2] == 'max_capacitance' else 'ns'})",
         "hdll": f"{row['hdll']:.5g}", "hd": f"{row['hd']:.5g}", "pct": f"{row['pct']:+.1f}%"} for row in limits])
     lines = [
-        first_line(command, commit),
-        "# hdll twins beside their hd cells at tt",
-        "",
+        *opening(command, commit, "hdll twins beside their hd cells at tt"),
         "This report sets every timing group of the hdll twins at tt beside the same group of its hd cell. The "
         f"figures come from {hdll_run['library']} and {hd_run['library']}, each from a full run, and their run "
         "records.",
