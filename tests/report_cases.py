@@ -23,10 +23,10 @@ CORNERS = {"tt": ("tt_025C_1v80", 1.8, 25, 1.38, 1.5), "ss": ("ss_100C_1v60", 1.
 LIBRARY = """library ("emrix_{library}__{name}") {{
     time_unit : "1ns";
     voltage_unit : "1V";
-    leakage_power_unit : "1nW";
-    current_unit : "1mA";
-    pulling_resistance_unit : "1kohm";
     capacitive_load_unit(1.0, "pf");
+    current_unit : "1mA";
+    leakage_power_unit : "1nW";
+    pulling_resistance_unit : "1kohm";
     default_operating_conditions : "{name}";
     operating_conditions ("{name}") {{
         voltage : {vdd};

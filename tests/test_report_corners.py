@@ -31,6 +31,15 @@ def line_of(text, start):
     return next(line for line in text.splitlines() if line.startswith(start))
 
 
+def report_row(tree, library, start):
+    """Write the records of a library and its corner report, and return the report's row that starts so."""
+    library_tree(tree, library)
+    assert run(library) == 0
+    row = line_of(text_of(tree, library), start)
+    print(f"  {row}", flush=True)
+    return row
+
+
 @pytest.mark.parametrize("library", [HD, HDLL, SG13G2])
 def test_report_from_records(tree, library):
     print(f"\nreport corners: records of {library} at its three corners give the report", flush=True)
@@ -59,10 +68,7 @@ def test_delay_median_by_hand(tree):
     # 10, 20, 30, 50 and 60 %, so the median is 30 %; the slew errors 4 and 8 % give 6 %, and the
     # power row is not counted
     print("\nreport corners: median of the delay and slew entries against a hand calculation", flush=True)
-    library_tree(tree, HDLL)
-    assert run(HDLL) == 0
-    row = line_of(text_of(tree, HDLL), "| tt | 7 |")
-    print(f"  {row}", flush=True)
+    row = report_row(tree, HDLL, "| tt | 7 |")
     cells = [cell.strip() for cell in row.strip("|").split("|")]
     assert cells[3] == "30.0 %"
     assert cells[4] == "6.0 %"
@@ -125,16 +131,8 @@ def test_move_sign_both_orders():
 
 def test_limit_moves_in_the_report(tree):
     print("\nreport corners: limit rows carry the sign of the move from tt and typ", flush=True)
-    library_tree(tree, HD)
-    assert run(HD) == 0
-    row = line_of(text_of(tree, HD), "| sky130_fd_sc_hd__inv | Y | max_capacitance (pF)")
-    print(f"  {row}", flush=True)
-    assert "| 1.38 | 2.82 (+) | 0.91 (-) |" in row
-    library_tree(tree, SG13G2)
-    assert run(SG13G2) == 0
-    row = line_of(text_of(tree, SG13G2), "| sg13g2_inv | A | max_transition (ns)")
-    print(f"  {row}", flush=True)
-    assert "| 2.5 | 2.5 (0) | 2 (-) |" in row
+    assert "| 1.38 | 2.82 (+) | 0.91 (-) |" in report_row(tree, HD, "| sky130_fd_sc_hd__inv | Y | max_capacitance (pF)")
+    assert "| 2.5 | 2.5 (0) | 2 (-) |" in report_row(tree, SG13G2, "| sg13g2_inv | A | max_transition (ns)")
 
 
 def test_unknown_library_fails(tree, capsys):
