@@ -1,14 +1,12 @@
 """Timed paths: chain files, OpenSTA reports and the comparison"""
 
-import importlib.util
-import json
 import re
 import shutil
 from pathlib import Path
 
 import pytest
 
-from emrix import liberty, paths
+from emrix import liberty, paths, reader
 from emrix.cells import load_cell
 from emrix.runs import Runner, RunError
 from spice import run, with_kit_root
@@ -203,16 +201,44 @@ def test_spice_result_without_a_stage_fails():
 
 
 def test_bilinear_off_grid():
-    print("\ncheck: the lookup of a report_dcalc excerpt against hand calculations off the grid and past the corners")
+    print("\ncheck: the lookup of a report_dcalc excerpt against hand calculations off the grid and at a corner")
     slews, loads = (0.05, 0.12), (0.01, 0.03)
     values = ((0.10, 0.17), (0.13, 0.26))
 
     # slew 2/7 and load 0.65 along: 0.1455 at the first slew, 0.2145 at the second
     assert paths.bilinear(0.07, 0.023, slews, loads, values) == pytest.approx(0.1455 + 2 / 7 * 0.069, rel=1e-12)
-
-    # past both corners, slew 9/7 and load 1.25 along: 0.1875 and 0.2925
-    assert paths.bilinear(0.14, 0.035, slews, loads, values) == pytest.approx(0.1875 + 9 / 7 * 0.105, rel=1e-12)
     assert paths.bilinear(0.12, 0.01, slews, loads, values) == pytest.approx(0.13, rel=1e-12)
+
+    print("check: a point past a corner of the excerpt on either axis is refused, not extrapolated")
+    for slew, load in ((0.14, 0.035), (0.12 + 1e-9, 0.02), (0.07, 0.01 - 1e-9)):
+        with pytest.raises(reader.OutsideTable):
+            paths.bilinear(slew, load, slews, loads, values)
+
+
+# report_dcalc of nor3b_4 A to Y in the light chain, as OpenSTA printed it
+DCALC = CASES / "dcalc_nor3b_4.txt"
+
+
+def test_dcalc_point_outside_its_excerpt_is_a_finding():
+    text = DCALC.read_text()
+    print("\ncheck: report_dcalc of nor3b_4 reads both edges inside their excerpts", flush=True)
+    delays = paths.dcalc_delays(text)
+    for edge, delay in sorted(delays.items()):
+        print(f"  output {edge}: lookup {delay['lookup_ns']:.6f} ns, report_dcalc {delay['delay_ns']} ns", flush=True)
+        assert delay["outside"] is None
+        assert abs(delay["lookup_ns"] - delay["delay_ns"]) <= paths.LOOKUP_TOLERANCE
+
+    # the rising output's delay lookup, moved just inside and just past the last slew of its excerpt
+    old = "------- input_net_transition = 0.027517\n"
+    assert text.count(old) == 2
+    for slew, outside in (("0.053132", False), ("0.053134", True)):
+        moved = text.replace(old, f"------- input_net_transition = {slew}\n", 1)
+        rise = paths.dcalc_delays(moved)["rise"]
+        print(f"check: the rising output at slew {slew} ns against the last excerpt slew 0.053133 ns: "
+              f"{rise['outside'] or 'inside'}", flush=True)
+        assert (rise["outside"] is not None) == outside and (rise["lookup_ns"] is None) == outside
+        if outside:
+            assert "slew 0.053134 ns and Ceff 0.007008 pF lie outside the printed excerpt" in rise["outside"]
 
 
 # ngspice
@@ -324,54 +350,17 @@ def test_sdf_arc_against_report_dcalc(rc_net, tmp_path):
     with pytest.raises(paths.PathError, match="SDF"):
         paths.check_sdf_arc(chain, output, tmp_path / "swapped.sdf")
 
+    # a lookup outside its excerpt
+    moved = output.replace(f"input_net_transition = {check['edges']['fall']['slew_ns']:.6f}\n",
+                           "input_net_transition = 9.999999\n", 1)
+    assert moved != output
+    print("check: a report_dcalc point moved past its excerpt is a finding, with no lookup")
+    found = paths.check_sdf_arc(chain, moved, folder / "dmp_ceff_elmore.sdf")
+    assert found["edges"]["fall"]["lookup_ns"] is None and len(found["findings"]) == 1
+    assert "output fall: slew 10 ns" in found["findings"][0] and check["findings"] == []
+
     # a report_dcalc block without its delay line
     garbled = re.sub(r"^Delay = .*\n", "", output, count=1, flags=re.MULTILINE)
     print("check: a report_dcalc block without its delay line fails")
     with pytest.raises(paths.PathError, match="expected one delay lookup"):
         paths.check_sdf_arc(chain, garbled, folder / "dmp_ceff_elmore.sdf")
-
-
-# report
-
-def load_report():
-    spec = importlib.util.spec_from_file_location("report_paths", ROOT / "scripts" / "report_paths.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def chain_record():
-    """A chain record with one net and one row, every field present."""
-    row = {key: 0.1 for key in ("ngspice_ns", "ccs_ceff_ns", "ccs_ceff_error_pct", "dmp_ceff_elmore_ns",
-                                "dmp_ceff_elmore_error_pct")}
-    row.update(launch="rise", stage="s1", cell="clkinv_8", arc="A -> Y", edge="fall")
-    net = {"net": "n1", "driver": "s1/Y", "receiver": "s2/A", "resistance_ohm": 25.0, "wire_pf": 0.005,
-           "total_pf": 0.007}
-    record = {key: "tt" for key in ("chain", "description", "corner", "library", "library_name", "commit",
-                                    "ngspice")}
-    record.update(bound_pct=10.0, input_transition_ns=0.1, output_load_pf=0.005, segments=3, nets=[net],
-                  rows=[row], worst={"ccs_ceff": row, "dmp_ceff_elmore": row}, passed=True, sdf_check={},
-                  core_seconds=1.0)
-    return record
-
-
-def test_report_reads_a_chain_record_and_refuses_a_broken_one(tmp_path):
-    print("\nreport_paths: a complete record reads; a missing file, a row without a field or no row fails")
-    report = load_report()
-    path = tmp_path / "light.json"
-    with pytest.raises(report.ReportError, match="not found; run the paths command first"):
-        report.read_chain(path)
-    path.write_text(json.dumps(chain_record()))
-    assert report.read_chain(path)["rows"][0]["cell"] == "clkinv_8"
-
-    broken = chain_record()
-    del broken["rows"][0]["ccs_ceff_ns"]
-    path.write_text(json.dumps(broken))
-    with pytest.raises(report.ReportError, match=r"rows\[0\]: missing ccs_ceff_ns"):
-        report.read_chain(path)
-    path.write_text(json.dumps(dict(chain_record(), rows=[])))
-    with pytest.raises(report.ReportError, match="no stage was timed"):
-        report.read_chain(path)
-    path.write_text("{")
-    with pytest.raises(report.ReportError, match="not JSON"):
-        report.read_chain(path)

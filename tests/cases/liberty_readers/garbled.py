@@ -1,0 +1,4 @@
+"""Planted case that does not parse as Python"""
+
+def broken(:
+    return
