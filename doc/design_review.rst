@@ -42,7 +42,7 @@ This table holds every finding of EMRIX design review, first round (sections Ord
      - The cache key is covered by ``tests/test_runs.py::test_included_files_follow_sections``, ``tests/test_runs.py::test_key_changes_two_levels_down`` and ``tests/test_runs.py::test_key_unchanged_for_other_section``. ``python3 -m emrix cache-proof`` in ``make bench`` copies every file that a model section reads into a fresh tree with a fresh cache and counts hits and misses from the cache for the three cases, as ``reports/cache_proof.md`` gives. Covered also by ``tests/test_cache.py::test_hits_and_misses_of_the_three_cases`` and ``tests/test_cache.py::test_section_follows_two_levels_up``.
    * - B1
      - One CI run would characterise the six tt cells seven times over, about 100 minutes on 2 cores.
-     - ``.ci/run`` fails when ``make test`` runs past 55 minutes, and ``reports/tt_first_cells.md`` gives the core-seconds of the tt characterisation. ``make bench`` runs the bench and the cache proof on the fixed sample of clkinv_8 and ebufn_2 on a 3 by 3 grid, and ``reports/ci_budget.md`` gives the core-seconds of each of its steps.
+     - ``.ci/run`` fails when ``make test`` runs past 55 minutes, and ``reports/library_hd_tt.md`` gives the core-seconds of the tt characterisation. ``make bench`` runs the bench and the cache proof on the fixed sample of clkinv_8 and ebufn_2 on a 3 by 3 grid, and ``reports/ci_budget.md`` gives the core-seconds of each of its steps.
    * - B2
      - Full wrdata output of seven runs fills 2 to 4 GB, and past 3 GB signoff's fault copies leave out files over 1 MB, so every deck misses there.
      - ``make test``, which ``.ci/run`` calls, fails when ``build/`` passes 1 GB. The bench writes its two libraries and a CSV of the compared points, with no waveforms, into ``build/bench/``.
@@ -60,7 +60,7 @@ This table holds every finding of EMRIX design review, first round (sections Ord
      - ``limits.derive`` takes max_transition over receiver_capacitance1 as well as every other kind, covered by ``tests/test_limits.py``. The issue that filed the limit tests asked that receiver_capacitance1 not limit max_transition; the project follows the second review and the requirements, which take every table kind.
    * - R3-1
      - The hdll headers give slew_derate_from_library 0.75 with 20 and 80% thresholds. A ramp whose 0 to 100% time is the index over 0.6 drives a 20 to 80% time of the whole index instead of 0.75 of it, and hdll clkinv_8 at 21.9 fF read 13% (fall) and 17% (rise) slow. Playback's direct runs use the same ramp, so only a second simulation sees it.
-     - Every deck's ramp runs from 0 to 100% in the index times the derate over the threshold span, and a written slew is the measured 20 to 80% time over the derate. ``tests/test_hdll.py::test_input_ramp_on_paper``, ``tests/test_hdll.py::test_proof_decks_take_the_same_ramp`` and ``tests/test_hdll.py::test_written_output_slew_on_paper`` check one point worked on paper with derate 0.75: a 0.25 ns ramp for index 0.2 ns, and 0.12 ns written for 0.09 ns measured. signoff's arcs check, which simulates with the library's thresholds and derate, passes every hdll table of the full tt run except those of ebufn_2 Z (``signoff run signoff/emrix_hdll_full.toml``, 262 of 278 items), and runs on the CI sample in ``make hdll``. ``reports/twins_tt.md`` compares hd and hdll at equal 20 to 80% input times and gives slews as 20 to 80% times, with one figure checked by hand in ``tests/test_report_twins.py::test_one_twin_figure_by_hand``.
+     - Every deck's ramp runs from 0 to 100% in the index times the derate over the threshold span, and a written slew is the measured 20 to 80% time over the derate. ``tests/test_hdll.py::test_input_ramp_on_paper``, ``tests/test_hdll.py::test_proof_decks_take_the_same_ramp`` and ``tests/test_hdll.py::test_written_output_slew_on_paper`` check one point worked on paper with derate 0.75: a 0.25 ns ramp for index 0.2 ns, and 0.12 ns written for 0.09 ns measured. signoff's arcs check, which simulates with the library's thresholds and derate, passes every hdll table of the full tt run except those of ebufn_2 Z (``signoff run signoff/emrix_hdll_full.toml``, 262 of 278 items), and runs on the CI sample in ``make hdll``. ``reports/twins_hdll_tt.md`` compares hd and hdll at equal 20 to 80% input times and gives slews as 20 to 80% times, with one figure checked by hand in ``tests/test_report_twins.py::test_one_twin_figure_by_hand``.
    * - R3-3
      - CI ran signoff on ``signoff/emrix.toml`` alone while it built more libraries, so a wrong hdll library would pass CI.
      - ``make test`` runs ``make hdll`` and ``make hdll-corners``. They write the hdll samples at tt and ff, run their playback, receiver and lint proofs, run ``signoff run signoff/emrix_hdll.toml`` and ``signoff run signoff/emrix_hdll_corners.toml`` whole, and fail unless each verdict is SIGNOFF PASS or SIGNOFF OPEN. Each step prints its core-seconds, and ``reports/ci_budget.md`` gives them for the run it names.
@@ -81,7 +81,7 @@ This table holds every finding of EMRIX design review, first round (sections Ord
      - Each kit file names its initialisation file with ``ngspice_init``. ``Kit.model_lines`` adds a comment line naming it to every deck that takes its model lines, ``emrix/runs.py`` writes the file's text as ``.spiceinit`` into the run folder where ngspice starts, points ``SPICE_USERINIT_DIR`` there and writes a comment-only file for a kit without one, so a ``.spiceinit`` in the home folder never reaches a run. The text is part of each run's cache key. ``tests/spice.py`` gives the hand-set second-simulation decks the same file. Covered by ``tests/test_spiceinit.py``, which reads ``$ngbehavior`` back from runs with and without the kit's file and with a ``.spiceinit`` in HOME, checks that the key follows the file's text alone, fails a kit or deck that names an absent file, and runs a pfet_01v8_hvt of l=0.18, as in the hdll cells, at ss in both modes, whose drain current differs by 6.7%. The chain decks of ``python3 -m emrix paths`` take the same model lines and so the same file.
    * - R3-2 (sg13g2)
      - A three-state output's vectors that hold only the deck load's current fall short of the charge of their index. At the smallest point of sg13g2_ebufn_2 Z, a deck load of 1 fF beside a C_Z of about 5.5 fF, they would deliver 85% less than the index needs.
-     - ``model.add_vectors`` scales the current of every pin with its own capacitance by (deck load + C_Z) / deck load in this kit as in sky130, and the kit reader takes the bare load grid of sg13g2_ebufn_2 Z from min_capacitance, since the kit writes even its internal_power index as load plus pin capacitance. Covered by ``tests/test_ihp_library.py::test_ebufn_2_smallest_load_delivers_the_whole_index``, which checks the charge of both vectors at the smallest index (6.48 fF) against the index times VDD and plays them as they stand into that index against a direct run at 1 fF, by ``tests/test_ihp.py::test_three_state_grid_is_bare``, and by the charge check and playback of ``python3 -m emrix playback`` in ``make ihp``. The figures of the full typ run stand in ``reports/sg13g2_typ.md``.
+     - ``model.add_vectors`` scales the current of every pin with its own capacitance by (deck load + C_Z) / deck load in this kit as in sky130, and the kit reader takes the bare load grid of sg13g2_ebufn_2 Z from min_capacitance, since the kit writes even its internal_power index as load plus pin capacitance. Covered by ``tests/test_ihp_library.py::test_ebufn_2_smallest_load_delivers_the_whole_index``, which checks the charge of both vectors at the smallest index (6.48 fF) against the index times VDD and plays them as they stand into that index against a direct run at 1 fF, by ``tests/test_ihp.py::test_three_state_grid_is_bare``, and by the charge check and playback of ``python3 -m emrix playback`` in ``make ihp``. The figures of the full typ run stand in ``reports/library_sg13g2_typ.md``.
    * - R4-4
      - The decks bounded the time step by the input alone, slew/50 and at most 10 ps, so an output edge of 30 ps after a 1.5 ns input got about three steps. Halving every step moved ten output_current vectors of fa_2 SUM by 5.0% to 9.95% of their 20 to 80% time, NLDM slew by up to 4.35% and delay by 1.55%. ngspice's trtol did not help alone: at its default of 10 fC, chgtol exceeds the whole charge of a femtofarad node, and trtol=1 gave the same 271 time points as the default at fa_2 SUM from B, slew 1.5 ns and 1.44 fF. A fixed step of 1/50 of the output edge over the whole window would take at least 4,170 time points there.
      - Every template that times or samples an output (arc, enable, disable, receiver, three-state capacitance and chain) sets ``trtol=0.1`` and ``chgtol=1e-16`` on its ``.option`` line, and keeps the step bounded by the input ramp and by 10 ps. ``max_step_scale`` halves the bounds and quarters trtol, since the step that the trapezoidal rule's error allows grows with the square root of trtol. trtol 0.3 and 0.1 cost the same within 2% (767 and 782 core-seconds of ngspice for the tt run, side by side), so 0.1 was taken, which lies further under the bound. Once the decks converged, the vectors still moved by up to 6.2% of their 20 to 80% time while the full waveforms moved 0.6%, because a crossing held to 0.5% of its time after the input could move 2.5 ps at a slow input. The 20 and 80% crossings are now held to 0.5% of their span from the 50% crossing, covered by ``tests/test_ccs.py::test_bounds_of_a_reduced_vector``. The maxstep bench of the six cells, ``reports/bench_maxstep.md`` at commit d8b523b, passes with delay within 0.25%, slew 0.63%, output_current 1.66% and the receiver tables 0.72%, and ``make bench`` runs its CI sample. ``reports/convergence.md``, from ``python3 -m emrix report convergence`` at the ten worst points of that bench and the middle of each cell's grid, gives at most 1.66% at half and 1.53% at a quarter of the step, and the core-seconds of ``make test`` before and after: 913 and 962 for the tt run, side by side. The templates, the step scale and the vector timing are covered by ``tests/test_convergence.py``.

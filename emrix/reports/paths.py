@@ -55,7 +55,8 @@ def chain_section(data):
         "dmp_error": f"{row['dmp_ceff_elmore_error_pct']:+.2f}"} for row in data["rows"]])
     check = data["sdf_check"]
     edges = pd.DataFrame([{"edge": edge, "slew": f"{delay['slew_ns']:g}", "ceff": f"{delay['ceff_pf'] * 1e3:.4g}",
-                           "lookup": f"{delay['lookup_ns']:.6f}", "dcalc": f"{delay['delay_ns']:.6f}",
+                           "lookup": "outside its excerpt" if delay["lookup_ns"] is None else f"{delay['lookup_ns']:.6f}",
+                           "dcalc": f"{delay['delay_ns']:.6f}",
                            "sdf": f"{delay['sdf_ns']:.6f}"} for edge, delay in sorted(check["edges"].items())])
     verdict = "within" if data["passed"] else "outside"
     ccs, dmp = worst["ccs_ceff"], worst["dmp_ceff_elmore"]
@@ -87,6 +88,7 @@ def chain_section(data):
         "",
         frame_table(edges, EDGE_COLUMNS),
         "",
+        *([f"Findings of the timed-path check: {'; '.join(check['findings'])}.", ""] if check.get("findings") else []),
         f"The chain took {data['core_seconds']:g} core-seconds of ngspice and OpenSTA.",
         "",
     ]

@@ -47,7 +47,7 @@ The second command runs the whole test in this order, and fails at the first ste
 | bench and cache proof | `make bench` |
 | tt signoff | `signoff run signoff/emrix.toml` in full |
 | samples of the other libraries and corners | `make corners`, `make hdll`, `make hdll-corners`, `make ihp` and `make ihp-corners`, each signed off in full by its own signoff configuration |
-| tests | `python3 -m pytest -q`, the unit tests and the second simulations in `tests/`, some of which read the written libraries |
+| tests | `python3 -m pytest -q`, the unit tests and the second simulations in `tests/`, some of which read the written libraries. `EMRIX_TEST_WORKERS=2` limits the second simulations to two ngspice runs at a time |
 
 Each signoff step passes only when the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN. The test then prints the open items in `signoff/pending`, and fails when that file is missing or when `build/` holds more than 1 GB. A library is signed off only when the last line of signoff is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -305,7 +305,7 @@ The deck drives the chain input with the ramp that `set_input_transition` stands
 | SDF read back | arrivals with either written SDF read back differ from the calculated ones by more than 0.02 ps |
 | SDF arc | the IOPATH of the second stage differs from report_dcalc, or report_dcalc from a bilinear lookup of the four table values it prints |
 
-The SDF arc is checked under dmp_ceff_elmore only, because report_dcalc of the installed OpenSTA 3.1.0 stops with a segmentation fault under ccs_ceff.
+The SDF arc is checked under dmp_ceff_elmore only, because report_dcalc of the installed OpenSTA 3.1.0 stops with a segmentation fault under ccs_ceff. report_dcalc prints the two index points on each side of its lookup. A point outside that excerpt means that OpenSTA read past the table, so the check names it as a finding of its chain, gives no bilinear value for it, and the chain fails.
 
 The gate holds every ccs_ceff arrival within 10% of ngspice on both chains, and the command exits 1 when a stage misses it. dmp_ceff_elmore's arrivals stand beside them so that you can see what the CCS vectors change. `reports/paths_hd_tt.md` gives the figures of a run, written by `python3 -m emrix report paths --corner tt`.
 
@@ -453,7 +453,7 @@ It characterises both in the one run, writes each library under its own folder a
 
 | Path | Content |
 |---|---|
-| `build/bench/bench_NAME.md` | runs, result, drift per table kind, limits that moved, findings and drift per timing group and pin |
+| `build/bench/bench_NAME.md` | runs, result, drift per table kind, C_Z of each pin compared on the deck grid, points outside the candidate's tables, limits that moved, findings and drift per timing group and pin |
 | `build/bench/bench_NAME.csv` | worst and median drift of each timing group or pin and table kind |
 | `build/bench/bench_NAME_points.csv` | every compared point with its baseline and candidate value |
 
@@ -467,7 +467,9 @@ NAME is the candidate's run name unless you give `--name`, and `--out reports` p
 | receiver_capacitance1, receiver_capacitance2 | the tables of each timing group and the 1-D tables of each input pin |
 | capacitance | capacitance, rise_capacitance and fall_capacitance of each pin |
 
-Each max_capacitance and max_transition that moved is listed with its old and new value and the table kinds that set each, read from the record that the writer puts beside the limit. When the two sides index a table differently, as the ss grid and the tt grid do, the candidate is interpolated bilinearly at the baseline's points, and baseline points outside the candidate's table are counted and left out. A table or a limit on one side only is an error, except the vectors of a timing group that the other side's configuration names in `ccs_left_out`, which the report lists.
+Each max_capacitance and max_transition that moved is listed with its old and new value and the table kinds that set each, read from the record that the writer puts beside the limit. The bench compares in ns and pF, whatever units the libraries state. A three-state output such as ebufn_2 Z writes its load index as the deck load plus its own capacitance C_Z of that run, and C_Z differs between runs (the kit's ebufn_2 C_Z is 2.754 fF at tt and 2.605 fF at ss). The bench therefore compares the tables of such a pin on the deck grid, the written index less that run's C_Z on each side, and reports C_Z's own move as the capacitance drift of that pin, with both values in a table of the report. Deck loads that agree within the written digits of the index and of C_Z are the same point.
+
+When the two sides index a table differently, as the ss grid and the tt grid do, the candidate is looked up bilinearly at each baseline point. The lookup never extrapolates. A baseline point outside the candidate's table is counted, named with its slew and deck load in the report's section "Points outside the candidate's tables", and not compared. A candidate at the baseline's corner fails on such a point, because the bound cannot be judged there. A candidate at another corner counts and names it. A table or a limit on one side only is an error, except the vectors of a timing group that the other side's configuration names in `ccs_left_out`, which the report lists.
 
 A candidate at the baseline's corner must stay within 5% or 2 ps of the baseline at every point of every table, and capacitances within 5%. A candidate beyond that fails the bench, and the report names each timing group or pin and table kind past the bound. A candidate at another corner is not judged against that bound. Its drift is reported with its direction, and the median delay of every timing group must move the way the corner does, slower at ss and faster at ff. A timing group that moves the other way fails the bench.
 
