@@ -303,7 +303,8 @@ def add_arguments(parser):
                         help="compared points of the maxstep bench")
     parser.add_argument("--before", default="reports/convergence_before.jsonl",
                         help="step records of make test before the rule")
-    parser.add_argument("--after", default="build/ci_steps.jsonl", help="step records of make test with the rule")
+    parser.add_argument("--after", default="reports/convergence_after.jsonl",
+                        help="step records of make test with the rule")
     parser.add_argument("--output", default="reports/convergence.md")
     parser.add_argument("--note", default="", help="a sentence on the two runs, such as how the machine was shared")
 

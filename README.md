@@ -578,7 +578,7 @@ One command writes every report, `python3 -m emrix report NAME`, and each report
 | twins | `python3 -m emrix report twins` | `reports/twins_hdll_tt.md` | the full hdll and hd runs at tt |
 | lint_kit | `python3 -m emrix report lint_kit` | `reports/lint_kit.md` | the kit's shipped hd and hdll Liberty |
 | ci_budget | `python3 -m emrix report ci_budget` | `reports/ci_budget.md` | the step records of `make test`, `reports/ci_estimates.toml` and the tt run |
-| convergence | `python3 -m emrix report convergence` | `reports/convergence.md` | the maxstep bench and the step records of two `make test` runs, and it runs ngspice itself |
+| convergence | `python3 -m emrix report convergence` | `reports/convergence.md` | the points of the maxstep bench in `build/bench/`, and the step records of `make test` before and after the time-step rule, kept in `reports/convergence_before.jsonl` and `reports/convergence_after.jsonl`, and it runs ngspice itself |
 | sample | `python3 -m emrix report sample --config configs/tt.toml` | `samples/emrix_clkinv_8_tt.lib` | the written library |
 
 A file is named by the report's subject, the short name of the cell library (hd, hdll or sg13g2) and the run. The library, ccs, receiver, kit_error and sample reports take `--config`, configs/tt.toml unless you give another, so `python3 -m emrix report library --config configs/ihp_slow.toml` writes `reports/library_sg13g2_slow.md`. The corner report takes `--library` and writes `reports/corners_hd.md`, `reports/corners_hdll.md` or `reports/corners_sg13g2.md`. The library report of a slow or fast corner sets each limit beside the limit of the typical corner's full run, or of the configuration that `--base-config` names. A report finds the signoff configuration that judged a configuration's library in the table of libraries and corners above, and a configuration of your own takes `--signoff NAME`.
