@@ -44,6 +44,23 @@ def test_changed_checkout_is_refused_unless_allowed(checkout):
     assert commit_state(allow_changes=True) == f"{commit} with 1 tracked files changed"
 
 
+def test_written_reports_do_not_count(checkout):
+    print("\ncommit_state: a changed report or sample leaves the commit clean, a changed source does not", flush=True)
+    commit = git(checkout, "rev-parse", "--short=7", "HEAD")
+    for folder in ("reports", "samples", "emrix"):
+        (checkout / folder).mkdir()
+        (checkout / folder / "written.md").write_text("first\n")
+        git(checkout, "add", f"{folder}/written.md")
+    git(checkout, "commit", "-q", "-m", "written")
+    commit = git(checkout, "rev-parse", "--short=7", "HEAD")
+    (checkout / "reports" / "written.md").write_text("second\n")
+    (checkout / "samples" / "written.md").write_text("second\n")
+    assert commit_state() == commit
+    (checkout / "emrix" / "written.md").write_text("second\n")
+    with pytest.raises(ReportError, match="1 changed tracked files"):
+        commit_state()
+
+
 def test_report_on_a_changed_checkout(checkout, tmp_path, capsys):
     print("\nreport receiver: refused on a changed checkout without --allow-changes, and says so with it",
           flush=True)

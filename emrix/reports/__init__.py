@@ -156,8 +156,15 @@ def frame_table(frame, columns, right=()):
     return "\n".join(lines)
 
 
+# Written by the reports themselves, so a change there leaves the code that writes them as committed
+WRITTEN = ("reports", "samples")
+
+
 def commit_state(allow_changes=False):
-    """The short commit of the checkout; a checkout with changed tracked files is refused unless allowed."""
+    """The short commit of the checkout; a checkout with changed tracked files is refused unless allowed.
+
+    Changes to written reports and samples do not count, so that one report can follow another.
+    """
     def git(*words):
         result = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
         if result.returncode != 0:
@@ -165,7 +172,9 @@ def commit_state(allow_changes=False):
         return result.stdout
 
     commit = git("rev-parse", "--short=7", "HEAD").strip()
-    changed = [line for line in git("status", "--porcelain", "--untracked-files=no").splitlines() if line.strip()]
+    outside = [f":(exclude){folder}" for folder in WRITTEN]
+    changed = [line for line in git("status", "--porcelain", "--untracked-files=no", "--", ".", *outside).splitlines()
+               if line.strip()]
     if not changed:
         return commit
     if not allow_changes:

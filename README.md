@@ -583,7 +583,7 @@ One command writes every report, `python3 -m emrix report NAME`, and each report
 
 A file is named by the report's subject, the short name of the cell library (hd, hdll or sg13g2) and the run. The library, ccs, receiver, kit_error and sample reports take `--config`, configs/tt.toml unless you give another, so `python3 -m emrix report library --config configs/ihp_slow.toml` writes `reports/library_sg13g2_slow.md`. The corner report takes `--library` and writes `reports/corners_hd.md`, `reports/corners_hdll.md` or `reports/corners_sg13g2.md`. The library report of a slow or fast corner sets each limit beside the limit of the typical corner's full run, or of the configuration that `--base-config` names. A report finds the signoff configuration that judged a configuration's library in the table of libraries and corners above, and a configuration of your own takes `--signoff NAME`.
 
-The first line of each report names the command that wrote it and the commit it ran at. A report refuses to run on a checkout with changed tracked files, since that commit would not describe the code that wrote it. Give `--allow-changes` to run it anyway, and the first line then says how many tracked files were changed. Every report takes `--build` for another build folder and `--output` for another file. `--jobs` caps the ngspice workers of the convergence report and the processes of the kit lint.
+The first line of each report names the command that wrote it and the commit it ran at. A report refuses to run on a checkout with changed tracked files, since that commit would not describe the code that wrote it. Changes to the files under `reports/` and `samples/` do not count, since reports write them, so that you can write one report after another. Give `--allow-changes` to run it anyway, and the first line then says how many tracked files were changed. Every report takes `--build` for another build folder and `--output` for another file. `--jobs` caps the ngspice workers of the convergence report and the processes of the kit lint.
 
 ## Repository layout
 
