@@ -17,8 +17,9 @@ def chain_record(name="light", error=0.1):
     row.update(launch="rise", stage="s1", cell="clkinv_8", arc="A -> Y", edge="fall", ccs_ceff_error_pct=error)
     net = {"net": "n1", "driver": "s1/Y", "receiver": "s2/A", "resistance_ohm": 25.0, "wire_pf": 0.005,
            "total_pf": 0.007}
-    record = {key: "tt" for key in ("description", "corner", "library", "commit", "ngspice")}
-    record.update(chain=name, library_name="sky130_fd_sc_hd", bound_pct=10.0, input_transition_ns=0.1,
+    record = {key: "tt" for key in ("description", "corner", "commit", "ngspice")}
+    record.update(chain=name, library="build/lib/sky130_fd_sc_hd/tt/emrix_sky130_fd_sc_hd__tt_025C_1v80.lib",
+                  library_name="emrix_sky130_fd_sc_hd__tt_025C_1v80", bound_pct=10.0, input_transition_ns=0.1,
                   output_load_pf=0.005, segments=3, nets=[net], rows=[row, dict(row, launch="fall")],
                   worst={"ccs_ceff": row, "dmp_ceff_elmore": row}, passed=abs(error) <= 10.0, core_seconds=1.0,
                   sdf_check={"cell": "clkinv_8", "arc": "A -> Y", "instance": "s1", "edges": {"fall": {
@@ -87,3 +88,10 @@ def test_chain_without_a_record_fails(tmp_path, capsys):
     write(tmp_path / "chains" / "heavy.toml", "")
     assert report("paths", *arguments) == 1
     assert "heavy.json not found" in capsys.readouterr().err
+
+
+def test_default_file_named_by_the_cell_library():
+    from emrix.reports.paths import default_output
+    record = chain_record("light")
+    print(f"\nreport paths: a chain of {record['library']} goes to {default_output(record, 'tt')}", flush=True)
+    assert str(default_output(record, "tt")).endswith("paths_hd_tt.md")

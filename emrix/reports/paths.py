@@ -94,6 +94,11 @@ def chain_section(data):
     ]
 
 
+def default_output(record, corner):
+    """The report's file, named by the cell library of the written library's folder, build/lib/LIBRARY/RUN/."""
+    return report_path(NAME, Path(record["library"]).parent.parent.name, corner)
+
+
 def render(command, commit, corner, names, chains):
     """Markdown of the chains of one run, which must share their corner, library and commit."""
     run = {key: chains[0][key] for key in RUN_KEYS}
@@ -153,5 +158,5 @@ def write(arguments, command):
         print(f"report paths: reading {shown(path)}", flush=True)
         chains.append(read_chain(path))
     text = render(command, commit, arguments.corner, names, chains)
-    write_report(arguments.output or report_path(NAME, chains[0]["library_name"], arguments.corner), text, NAME)
+    write_report(arguments.output or default_output(chains[0], arguments.corner), text, NAME)
     return 0
