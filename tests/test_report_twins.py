@@ -189,15 +189,15 @@ def test_report_needs_every_twin(tmp_path, capsys):
 def test_one_twin_figure_by_hand():
     """clkinv_8 cell_fall at the reference point, worked by hand from the two samples' tables.
 
-    The hdll index 0.122474 ns at 0.07716227 pF holds 0.0982794 ns. Its 20 to 80% time is
+    The hdll index 0.122474 ns at 0.07716227 pF holds 0.0982862 ns. Its 20 to 80% time is
     0.122474 * 0.75 = 0.0918555 ns, which lies between the hd slews 0.0531329 and 0.122474
     (fraction 0.0387226 / 0.0693411 = 0.558436). The load lies between the hd loads 0.0509
-    and 0.09845378 (fraction 0.02626227 / 0.04755378 = 0.552269). The four hd entries are
-    0.0618076 and 0.0929885 at the lower slew, 0.0862059 and 0.118703 at the upper one:
-    lower row 0.0618076 + 0.552269 * 0.0311809 = 0.0790279,
-    upper row 0.0862059 + 0.552269 * 0.0324971 = 0.1041530,
-    hd delay 0.0790279 + 0.558436 * 0.0251251 = 0.0930587 ns, so the hdll twin is
-    (0.0982794 - 0.0930587) / 0.0930587 = +5.61% slower.
+    and 0.09845378 (fraction 0.02626227 / 0.04755378 = 0.552265). The four hd entries are
+    0.0618077 and 0.0929883 at the lower slew, 0.0862109 and 0.118703 at the upper one:
+    lower row 0.0618077 + 0.552265 * 0.0311806 = 0.0790276,
+    upper row 0.0862109 + 0.552265 * 0.0324921 = 0.1041551,
+    hd delay 0.0790276 + 0.558436 * 0.0251275 = 0.0930598 ns, so the hdll twin is
+    (0.0982862 - 0.0930598) / 0.0930598 = +5.62% slower.
     """
     hd = Twin(ROOT / "samples" / "emrix_clkinv_8_tt.lib")
     hdll = Twin(ROOT / "samples" / "emrix_hdll_clkinv_8_tt.lib")
@@ -205,15 +205,15 @@ def test_one_twin_figure_by_hand():
     rows, _ = compare(hdll.groups[key]["cell_fall"], hd.groups[key]["cell_fall"], "cell_fall", hdll, hd)
     (row,) = [row for row in rows if row["slew"] == pytest.approx(0.122474) and row["load"] == pytest.approx(0.07716227)]
     print(f"\nclkinv_8 cell_fall: hdll {row['hdll']:.4f} ps, hd {row['hd']:.4f} ps, {row['pct']:+.2f}%; "
-          "by hand 98.2794, 93.0587, +5.61%", flush=True)
-    assert row["hdll"] == pytest.approx(98.2794, abs=1e-4)
-    assert row["hd"] == pytest.approx(93.0587, abs=2e-4)
-    assert row["pct"] == pytest.approx(5.61, abs=0.01)
+          "by hand 98.2862, 93.0598, +5.62%", flush=True)
+    assert row["hdll"] == pytest.approx(98.2862, abs=1e-4)
+    assert row["hd"] == pytest.approx(93.0598, abs=2e-4)
+    assert row["pct"] == pytest.approx(5.62, abs=0.01)
 
     # the committed report gives the same figure at its reference point
-    committed = (ROOT / "reports" / "twins_tt.md").read_text()
+    committed = (ROOT / "reports" / "twins_hdll_tt.md").read_text()
     line = [line for line in committed.splitlines() if line.startswith("| clkinv_8 | A to Y | cell_fall |")]
     assert len(line) == 1
     cells = [cell.strip() for cell in line[0].strip("|").split("|")]
     print(f"  report row: {cells[3:7]}", flush=True)
-    assert cells[3:7] == ["0.07716", "98.28", "93.06", "+5.6%"]
+    assert cells[3:7] == ["0.07716", "98.29", "93.06", "+5.6%"]

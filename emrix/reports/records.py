@@ -56,7 +56,7 @@ class CellLibrary:
 LIBRARIES = {library.name: library for library in (
     CellLibrary("sky130_fd_sc_hd", "hd cells", "tt", "signoff/emrix.limits.toml", (
         Corner("tt", "configs/tt.toml", "emrix"),
-        Corner("ss", "configs/ss.toml", "emrix_ss_full", "emrix_corners:liberty:ss/present"),
+        Corner("ss", "configs/ss.toml", "emrix_ss_full", "emrix_corners*:liberty:ss/present"),
         Corner("ff", "configs/ff.toml", "emrix_corners_full"),
     ), "clkinv_8", disable_cell="ebufn_2"),
     CellLibrary("sky130_fd_sc_hdll", "hdll twins", "tt", "signoff/emrix_hdll.limits.toml", (

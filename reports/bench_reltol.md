@@ -1,17 +1,21 @@
 # Regression bench reltol
 
-This report was written by `emrix bench configs/tt.toml configs/reltol.toml --out build/reports_out` at commit d8b523b with ngspice-45. That run built both libraries, and it read a deck's results from the cache only where the deck's text, every file it includes and the options were the same.
+This report was written by `emrix bench configs/tt.toml configs/reltol.toml --jobs 3 --out build/reports_out` at commit c8f29ab with ngspice-45. That run built both libraries, and it read a deck's results from the cache only where the deck's text, every file it includes and the options were the same.
 
 The candidate keeps the baseline's corner, so every table must stay within 5% or 2 ps of the baseline at every point. Capacitances have no time allowance.
 
 | Side | Configuration | Corner | Options | Templates | Decks | Simulated | Cached | Core-seconds |
 |---|---|---|---|---|---|---|---|---|
 | baseline | `configs/tt.toml` | tt | none | `emrix/decks` | 56 | 0 | 56 | 0 |
-| candidate | `configs/reltol.toml` | tt | reltol=0.0001 | `emrix/decks` | 56 | 56 | 0 | 1096 |
+| candidate | `configs/reltol.toml` | tt | reltol=0.0001 | `emrix/decks` | 56 | 56 | 0 | 888 |
 
 Result: every table within 5% or 2 ps of the baseline.
 
-30 tables have other indexes in the candidate, so the candidate was interpolated bilinearly at the baseline's points. 0 baseline points lie outside the candidate's tables and were not compared.
+The load index of each pin below is the deck load plus the pin's own capacitance C_Z of its run, and C_Z differs between runs. Its tables are therefore compared on the deck grid, the index less that run's C_Z on each side, and C_Z's own move is the pin's capacitance drift.
+
+| Pin | Baseline C_Z (fF) | Candidate C_Z (fF) | Drift % |
+|---|---|---|---|
+| ebufn_2 Z | 3.0811 | 3.0811 | -0.00 |
 
 A drift is the candidate's change in percent of the baseline. A time is taken against the baseline or 40 ps, whichever is larger, so that 5% of it is the bound of 5% or 2 ps. output_current is compared by the voltage each vector drives into its own load: the 50% crossing after reference_time and the 20 to 80% time.
 
@@ -19,16 +23,20 @@ A drift is the candidate's change in percent of the baseline. A time is taken ag
 
 | Table kind | Points | Worst % | Median % | Beyond the bound |
 |---|---|---|---|---|
-| delay | 7824 | -0.39 | +0.00 | 0 |
-| slew | 7700 | -0.68 | -0.00 | 0 |
-| output_current | 15396 | +1.35 | -0.00 | 0 |
-| receiver_capacitance1 | 8136 | -0.58 | -0.01 | 0 |
-| receiver_capacitance2 | 8136 | -0.54 | +0.00 | 0 |
+| delay | 8244 | -0.39 | +0.00 | 0 |
+| slew | 8120 | -0.68 | -0.00 | 0 |
+| output_current | 16236 | +1.35 | -0.00 | 0 |
+| receiver_capacitance1 | 8566 | -0.58 | -0.01 | 0 |
+| receiver_capacitance2 | 8566 | -0.54 | +0.00 | 0 |
 | capacitance | 52 | -0.08 | -0.01 | 0 |
 
 ## Limits that moved
 
 No max_capacitance or max_transition moved.
+
+## Points outside the candidate's tables
+
+Every baseline point lies inside the candidate's tables.
 
 ## Drift per timing group and pin
 
@@ -36,32 +44,32 @@ Each cell gives the worst and the median drift in percent.
 
 | Row | delay | slew | output_current | receiver_capacitance1 | receiver_capacitance2 | capacitance |
 |---|---|---|---|---|---|---|
-| a221oi_1 A1 |  |  |  | -0.27 / -0.01 | -0.17 / -0.01 | -0.01 / -0.00 |
-| a221oi_1 A2 |  |  |  | -0.15 / +0.02 | +0.13 / +0.02 | -0.06 / -0.03 |
-| a221oi_1 B1 |  |  |  | -0.28 / -0.02 | -0.12 / -0.04 | -0.04 / -0.02 |
-| a221oi_1 B2 |  |  |  | +0.22 / -0.02 | -0.20 / -0.00 | -0.02 / -0.01 |
-| a221oi_1 C1 |  |  |  | -0.23 / -0.02 | +0.23 / +0.01 | -0.04 / -0.03 |
-| a221oi_1 Y from A1 combinational negative_unate when A2&!B1&!B2&!C1 | +0.06 / +0.00 | -0.27 / -0.00 | -0.73 / -0.00 | -0.31 / -0.02 | -0.23 / +0.01 |  |
-| a221oi_1 Y from A1 combinational negative_unate when A2&!B1&B2&!C1 | +0.09 / +0.00 | -0.19 / -0.00 | -0.64 / -0.00 | -0.32 / -0.01 | -0.17 / +0.00 |  |
-| a221oi_1 Y from A1 combinational negative_unate when A2&B1&!B2&!C1 | -0.06 / +0.00 | -0.18 / -0.00 | -0.67 / -0.00 | +0.25 / +0.00 | +0.19 / -0.00 |  |
-| a221oi_1 Y from A2 combinational negative_unate when A1&!B1&!B2&!C1 | +0.04 / +0.00 | -0.22 / -0.00 | -0.85 / +0.00 | -0.26 / -0.02 | -0.24 / +0.00 |  |
+| a221oi_1 A1 |  |  |  | -0.27 / -0.03 | -0.17 / -0.01 | +0.03 / +0.00 |
+| a221oi_1 A2 |  |  |  | -0.15 / +0.02 | +0.13 / +0.01 | +0.01 / +0.01 |
+| a221oi_1 B1 |  |  |  | -0.28 / -0.04 | +0.12 / -0.03 | -0.01 / -0.00 |
+| a221oi_1 B2 |  |  |  | +0.22 / -0.01 | -0.20 / +0.00 | -0.02 / -0.01 |
+| a221oi_1 C1 |  |  |  | -0.23 / -0.04 | +0.23 / +0.01 | -0.04 / -0.03 |
+| a221oi_1 Y from A1 combinational negative_unate when A2&!B1&!B2&!C1 | +0.06 / +0.00 | -0.27 / -0.00 | -0.75 / -0.00 | -0.31 / -0.02 | -0.23 / +0.01 |  |
+| a221oi_1 Y from A1 combinational negative_unate when A2&!B1&B2&!C1 | +0.09 / +0.00 | -0.19 / -0.00 | -0.64 / -0.00 | -0.32 / -0.02 | +0.18 / +0.00 |  |
+| a221oi_1 Y from A1 combinational negative_unate when A2&B1&!B2&!C1 | -0.06 / +0.00 | -0.18 / -0.00 | -0.72 / -0.00 | +0.25 / -0.01 | +0.19 / +0.00 |  |
+| a221oi_1 Y from A2 combinational negative_unate when A1&!B1&!B2&!C1 | +0.04 / +0.00 | -0.24 / -0.00 | -0.85 / +0.00 | -0.26 / -0.04 | -0.24 / +0.00 |  |
 | a221oi_1 Y from A2 combinational negative_unate when A1&!B1&B2&!C1 | +0.04 / +0.00 | -0.21 / -0.00 | +0.79 / +0.00 | -0.26 / -0.02 | +0.25 / -0.01 |  |
 | a221oi_1 Y from A2 combinational negative_unate when A1&B1&!B2&!C1 | -0.03 / +0.00 | -0.19 / -0.00 | +0.68 / +0.00 | -0.29 / -0.02 | +0.33 / -0.00 |  |
 | a221oi_1 Y from B1 combinational negative_unate when !A1&!A2&B2&!C1 | +0.13 / +0.00 | -0.17 / -0.00 | -0.83 / -0.00 | -0.34 / -0.01 | +0.35 / +0.00 |  |
-| a221oi_1 Y from B1 combinational negative_unate when !A1&A2&B2&!C1 | +0.14 / +0.00 | -0.22 / -0.00 | +0.74 / -0.00 | -0.36 / -0.01 | +0.36 / +0.00 |  |
-| a221oi_1 Y from B1 combinational negative_unate when A1&!A2&B2&!C1 | -0.10 / +0.00 | -0.18 / -0.00 | +0.72 / -0.00 | -0.27 / -0.01 | +0.35 / +0.00 |  |
-| a221oi_1 Y from B2 combinational negative_unate when !A1&!A2&B1&!C1 | +0.04 / +0.00 | -0.28 / -0.01 | +0.72 / -0.00 | -0.26 / -0.02 | -0.54 / +0.01 |  |
-| a221oi_1 Y from B2 combinational negative_unate when !A1&A2&B1&!C1 | +0.04 / +0.00 | -0.25 / -0.01 | -1.12 / -0.00 | -0.26 / -0.02 | -0.31 / +0.00 |  |
-| a221oi_1 Y from B2 combinational negative_unate when A1&!A2&B1&!C1 | -0.07 / +0.00 | -0.21 / -0.00 | -0.58 / -0.00 | -0.28 / -0.01 | -0.39 / +0.00 |  |
-| a221oi_1 Y from C1 combinational negative_unate when !A1&!A2&!B1&!B2 | +0.17 / +0.00 | -0.24 / -0.01 | +1.30 / -0.00 | +0.27 / -0.01 | -0.37 / +0.01 |  |
-| a221oi_1 Y from C1 combinational negative_unate when !A1&!A2&!B1&B2 | +0.17 / +0.00 | -0.30 / -0.01 | -1.18 / -0.00 | -0.58 / -0.01 | +0.37 / +0.01 |  |
-| a221oi_1 Y from C1 combinational negative_unate when !A1&!A2&B1&!B2 | -0.27 / +0.00 | -0.18 / -0.00 | +1.24 / -0.00 | -0.32 / -0.01 | +0.36 / +0.01 |  |
-| a221oi_1 Y from C1 combinational negative_unate when !A1&A2&!B1&!B2 | +0.16 / +0.00 | -0.30 / -0.01 | -0.84 / +0.00 | +0.27 / -0.01 | +0.32 / +0.00 |  |
-| a221oi_1 Y from C1 combinational negative_unate when !A1&A2&!B1&B2 | +0.16 / +0.00 | -0.24 / -0.01 | -0.76 / -0.00 | -0.56 / -0.01 | +0.36 / +0.01 |  |
-| a221oi_1 Y from C1 combinational negative_unate when !A1&A2&B1&!B2 | -0.27 / +0.00 | -0.15 / -0.00 | -0.79 / -0.00 | -0.29 / -0.01 | +0.37 / +0.01 |  |
-| a221oi_1 Y from C1 combinational negative_unate when A1&!A2&!B1&!B2 | -0.26 / +0.00 | -0.20 / -0.01 | +0.97 / -0.00 | +0.28 / -0.01 | +0.30 / +0.00 |  |
-| a221oi_1 Y from C1 combinational negative_unate when A1&!A2&!B1&B2 | -0.31 / +0.00 | -0.13 / -0.01 | -1.34 / -0.00 | -0.56 / -0.01 | +0.35 / +0.01 |  |
-| a221oi_1 Y from C1 combinational negative_unate when A1&!A2&B1&!B2 | -0.39 / -0.00 | -0.15 / -0.01 | -1.10 / -0.00 | -0.31 / -0.01 | +0.34 / +0.01 |  |
+| a221oi_1 Y from B1 combinational negative_unate when !A1&A2&B2&!C1 | +0.14 / +0.00 | -0.22 / -0.00 | +0.74 / -0.00 | -0.36 / -0.01 | +0.36 / +0.01 |  |
+| a221oi_1 Y from B1 combinational negative_unate when A1&!A2&B2&!C1 | -0.10 / +0.00 | -0.18 / -0.00 | +0.72 / -0.00 | -0.27 / -0.01 | +0.35 / +0.01 |  |
+| a221oi_1 Y from B2 combinational negative_unate when !A1&!A2&B1&!C1 | +0.04 / +0.00 | -0.28 / -0.01 | -1.09 / -0.00 | -0.26 / -0.01 | -0.54 / +0.01 |  |
+| a221oi_1 Y from B2 combinational negative_unate when !A1&A2&B1&!C1 | +0.04 / +0.00 | -0.25 / -0.00 | -1.12 / -0.00 | -0.26 / -0.01 | -0.31 / +0.01 |  |
+| a221oi_1 Y from B2 combinational negative_unate when A1&!A2&B1&!C1 | -0.07 / +0.00 | -0.21 / -0.00 | +0.97 / -0.00 | -0.28 / -0.01 | -0.39 / +0.01 |  |
+| a221oi_1 Y from C1 combinational negative_unate when !A1&!A2&!B1&!B2 | +0.17 / +0.00 | -0.24 / -0.01 | +1.30 / -0.00 | +0.27 / -0.02 | -0.39 / +0.01 |  |
+| a221oi_1 Y from C1 combinational negative_unate when !A1&!A2&!B1&B2 | +0.17 / +0.00 | -0.30 / -0.01 | -1.18 / -0.00 | -0.58 / -0.02 | +0.37 / +0.01 |  |
+| a221oi_1 Y from C1 combinational negative_unate when !A1&!A2&B1&!B2 | -0.27 / +0.00 | -0.18 / -0.01 | +1.24 / -0.01 | -0.32 / -0.01 | +0.36 / +0.01 |  |
+| a221oi_1 Y from C1 combinational negative_unate when !A1&A2&!B1&!B2 | +0.16 / +0.00 | -0.30 / -0.01 | -0.84 / +0.00 | +0.27 / -0.02 | +0.32 / +0.00 |  |
+| a221oi_1 Y from C1 combinational negative_unate when !A1&A2&!B1&B2 | +0.16 / +0.00 | -0.24 / -0.01 | -0.76 / -0.00 | -0.56 / -0.02 | +0.36 / +0.01 |  |
+| a221oi_1 Y from C1 combinational negative_unate when !A1&A2&B1&!B2 | -0.27 / +0.00 | -0.15 / -0.00 | -1.18 / -0.00 | -0.29 / -0.01 | +0.37 / +0.01 |  |
+| a221oi_1 Y from C1 combinational negative_unate when A1&!A2&!B1&!B2 | -0.26 / +0.00 | -0.20 / -0.01 | +0.97 / -0.00 | +0.28 / -0.01 | +0.30 / +0.01 |  |
+| a221oi_1 Y from C1 combinational negative_unate when A1&!A2&!B1&B2 | -0.31 / +0.00 | -0.13 / -0.01 | -1.34 / -0.00 | -0.56 / -0.02 | +0.35 / +0.01 |  |
+| a221oi_1 Y from C1 combinational negative_unate when A1&!A2&B1&!B2 | -0.39 / -0.00 | -0.15 / -0.01 | -1.10 / -0.00 | -0.31 / -0.02 | +0.34 / +0.01 |  |
 | clkinv_8 A |  |  |  | +0.22 / +0.00 | +0.13 / +0.01 | +0.01 / +0.01 |
 | clkinv_8 Y from A combinational negative_unate | +0.15 / +0.00 | -0.33 / -0.01 | +0.76 / -0.00 | +0.22 / -0.00 | -0.35 / +0.00 |  |
 | ebufn_2 A |  |  |  | +0.19 / -0.00 | +0.15 / -0.01 | -0.03 / -0.01 |

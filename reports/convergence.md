@@ -1,6 +1,5 @@
+<!-- Written by `python3 -m emrix report convergence --jobs 8 --note The two runs were made at the same time, each in a clean clone.` at commit 78f4bd4. Run the command again rather than editing this file. -->
 # Time-step convergence
-
-This report was written by `python3 -m emrix report convergence --output build/reports_out/convergence.md --build build --note The two runs were made at the same time, each in a clean clone.` at commit 7224da3.
 
 Every deck that times or samples an output bounds its maximum time step by the input ramp, at most slew/50 and 10 ps, and lets ngspice's truncation-error control refine the step where the output moves, with trtol=0.1 and chgtol=1e-16 on the `.option` line. Halving the step halves the bounds and divides trtol by four, because the step that the trapezoidal rule's error allows grows with the square root of trtol. A quarter of the step divides trtol by sixteen.
 
@@ -202,7 +201,7 @@ Times are in ps and capacitances in fF.
 
 ## Cost
 
-Of the 54 decks above, 0 ran in 0 core-seconds of ngspice and 54 came from the cache of earlier runs of the same decks. The table gives the core-seconds of each step of `make test` before the rule, from `reports/convergence_before.jsonl` (commit 0da86ca on 8 cores, --jobs 4), and with it, from `build/ci_steps.jsonl` (commit 8efebe0 on 8 cores, --jobs 4). The characterisation step is the tt run of the six cells, and the other characterisation steps are the CI samples. The two runs were made at the same time, each in a clean clone.
+Of the 54 decks above, 54 ran in 246 core-seconds of ngspice and 0 came from the cache of earlier runs of the same decks. The table gives the core-seconds of each step of `make test` before the rule, from `reports/convergence_before.jsonl` (commit 0da86ca on 8 cores, --jobs 4), and with it, from `reports/convergence_after.jsonl` (commit 8efebe0 on 8 cores, --jobs 4). The characterisation step is the tt run of the six cells, and the other characterisation steps are the CI samples. The two runs were made at the same time, each in a clean clone.
 
 | Step | Before, core-s | After, core-s | After over before |
 |---|---|---|---|
