@@ -1,4 +1,4 @@
-<!-- Written by `python3 -m emrix report corners --library sky130_fd_sc_hd` at commit 78f4bd4. Run the command again rather than editing this file. -->
+<!-- Written by `python3 -m emrix report corners --library sky130_fd_sc_hd` at commit 9c02c71. Run the command again rather than editing this file. -->
 # Corners of the hd cells
 
 This report sets the sky130_fd_sc_hd library at its corners tt, ss, ff side by side. Each library takes its VDD, temperature and thresholds from the header of the kit's shipped Liberty of its corner, and its device models from the kit's model section of the same name.
@@ -43,7 +43,7 @@ A corner whose median misses the bound is left out of the signoff configurations
 | Corner | Entries | Kit median, signoff's figure | Median of delays | Median of slews | Bound | signoff's item | Arcs items passed | Standing |
 |---|---|---|---|---|---|---|---|---|
 | tt | 16236 | 19.60 % | 19.9 % | 19.2 % | 25 % | pass | 412 of 425, misses in sky130_fd_sc_hd__ebufn_2 | meets the kit median |
-| ss | 20124 | 27.48 % | 29.1 % | 25.9 % | 25 % | fail | 445 of 455, misses in sky130_fd_sc_hd__ebufn_2 | left out, not yet listed |
+| ss | 20124 | 27.48 % | 29.1 % | 25.9 % | 25 % | fail | 445 of 455, misses in sky130_fd_sc_hd__ebufn_2 | left out, listed as `emrix_corners*:liberty:ss/present` |
 | ff | 20520 | 11.93 % | 12.3 % | 11.5 % | 25 % | pass | 413 of 425, misses in sky130_fd_sc_hd__ebufn_2 | meets the kit median |
 
 ## Proofs
