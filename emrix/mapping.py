@@ -13,15 +13,17 @@ from pathlib import Path
 from emrix import reader
 from emrix.cells import CellError, Function
 
-DESIGN = Path("synth/adder4.v")
-TOP = "adder4"
 SCRIPT = Path("synth/map.tcl")
+
+# designs, the adder where ABC has gates and the driver bus elsewhere
+ADDER = Path("synth/adder4.v")
+DRIVER = Path("synth/driver4.v")
 
 # exhaustive simulation stays below a million vectors
 MOST_INPUT_BITS = 20
 
 BENCH_LINE = re.compile(r"^bench: (\d+) vectors, (\d+) misses$", re.MULTILINE)
-MAPPING_FILES = ("cells.genlib", "cells_map.v", "tied_map.v")
+MAPPING_FILES = ("cells.genlib", "cells_map.v", "tied_map.v", "inverter_map.v")
 
 
 class MappingError(Exception):
@@ -110,6 +112,32 @@ def simple_cells(cells):
             if not cell.sequential and len(cell.functions) == 1 and not cell.three_state]
 
 
+def abc_gates(cells):
+    """Simple cells of two inputs or more, from which ABC can build logic."""
+    return [cell for cell in simple_cells(cells) if len(cell.inputs) >= 2]
+
+
+def inverter(cells):
+    """The simple cell of least area whose output is the inverse of its one input, with that output."""
+    found = [cell for cell in simple_cells(cells)
+             if len(cell.inputs) == 1
+             and literal(next(iter(cell.functions.values())), cell.inputs) == (cell.inputs[0], False)]
+    chosen = least_area(found)
+    return (chosen, next(iter(chosen.functions))) if chosen else None
+
+
+def choose_design(cells):
+    """The design a library can carry, its top module and the reason.
+
+    A library with a gate of two inputs or more takes the adder. One whose
+    combinational cells are inverters and three-state buffers alone takes the
+    driver bus, whose logic is one inverter on each data bit and one on the enable.
+    """
+    if abc_gates(cells):
+        return ADDER, "adder4", "the library has gates of two inputs for ABC"
+    return DRIVER, "driver4", "the library has no gate of two inputs, so ABC cannot build the adder's logic"
+
+
 def tied_variants(cell):
     """Two-input gates made of a cell whose pins are tied to two signals a and b.
 
@@ -190,7 +218,11 @@ def three_state_buffer(cells):
 
 
 def gate_library(cells):
-    """The genlib text of the simple cells and their tied two-input variants, and the variants."""
+    """The genlib text of the simple cells and their tied two-input variants, and the variants.
+
+    Give it only a library with a gate of two inputs or more, since ABC stops on
+    a gate library of inverters alone.
+    """
     lines, variants = [], []
     for cell in simple_cells(cells):
         output, function = next(iter(cell.functions.items()))
@@ -201,8 +233,8 @@ def gate_library(cells):
             lines.append(f"GATE {name} {cell.area:g} {output}={genlib_expression(function.tree, tie)};")
             lines.append("PIN * UNKNOWN 1 999 1 0 1 0")
             variants.append((name, cell, output, tie))
-    if not lines:
-        raise MappingError("the library has no combinational cell with one output for ABC")
+    if not abc_gates(cells):
+        raise MappingError("the library has no combinational gate of two inputs or more for ABC")
     return "\n".join(lines) + "\n", variants
 
 
@@ -221,6 +253,24 @@ def tied_map(variants):
             "endmodule",
         ]
     return "\n".join(text) + "\n"
+
+
+def inverter_map(cells):
+    """Yosys techmap rules that put each inverter on the library's own, where ABC does not run."""
+    text = ["// Inverters onto the library's inverter"]
+    found = inverter(cells)
+    if found:
+        cell, output = found
+        text += [
+            "",
+            '(* techmap_celltype = "$_NOT_" *)',
+            "module map_inverter (A, Y);",
+            "    input A;",
+            "    output Y;",
+            f"    {cell.name} cell (.{cell.inputs[0]}(A), .{output}(Y));",
+            "endmodule",
+        ]
+    return "\n".join(text) + "\n", found
 
 
 def cells_map(cells):
@@ -426,24 +476,42 @@ def check_netlist(library, design, top, netlist, folder, cells=None):
     return counts, vectors
 
 
-def map_library(library, build="build", design=DESIGN, top=TOP, script=SCRIPT):
-    """Map the design onto one library, check its cells and its function, and write map.json."""
+def map_library(library, build="build", design=None, top=None, script=SCRIPT):
+    """Map a design onto one library, check its cells and its function, and write map.json.
+
+    Without a design, take the one the library can carry. Without a top, take the
+    design's file name.
+    """
     library = Path(library)
     started = time.monotonic()
     cells = read_cells(library)
+    if design is None:
+        design, top, reason = choose_design(cells)
+    else:
+        reason = "as given"
+    design = Path(design)
+    top = top or design.stem
     folder = Path(build) / "map" / library.stem
     folder.mkdir(parents=True, exist_ok=True)
     for name in MAPPING_FILES + (f"{top}_mapped.v", "map.json"):
         (folder / name).unlink(missing_ok=True)
+    print(f"map: {library}: design {top} from {design}, {reason}", flush=True)
 
     # gate library and techmap rules from the cells' functions
-    genlib, variants = gate_library(cells)
-    (folder / "cells.genlib").write_text(genlib)
-    (folder / "tied_map.v").write_text(tied_map(variants))
     rules, adder, buffer = cells_map(cells)
     (folder / "cells_map.v").write_text(rules)
-    print(f"map: {library}: {len(simple_cells(cells))} cells and {len(variants)} tied variants for ABC, "
-          f"full adder {adder[0].name if adder else 'none'}, "
+    if abc_gates(cells):
+        genlib, variants = gate_library(cells)
+        (folder / "cells.genlib").write_text(genlib)
+        (folder / "tied_map.v").write_text(tied_map(variants))
+        gates = f"{len(simple_cells(cells))} cells and {len(variants)} tied variants for ABC"
+    else:
+
+        # leave cells.genlib out, which tells map.tcl to skip ABC
+        inverters, found = inverter_map(cells)
+        (folder / "inverter_map.v").write_text(inverters)
+        gates = f"no gate for ABC, inverter {found[0].name if found else 'none'}"
+    print(f"map: {library}: {gates}, full adder {adder[0].name if adder else 'none'}, "
           f"three-state buffer {buffer[0].name if buffer else 'none'}", flush=True)
 
     netlist = folder / f"{top}_mapped.v"
@@ -456,7 +524,7 @@ def map_library(library, build="build", design=DESIGN, top=TOP, script=SCRIPT):
 
     counts, vectors = check_netlist(library, design, top, netlist, folder, cells)
     summary = {
-        "library": str(library), "design": str(design), "top": top, "netlist": str(netlist),
+        "library": str(library), "design": str(design), "top": top, "choice": reason, "netlist": str(netlist),
         "cells": counts, "area": round(sum(cells[kind].area * count for kind, count in counts.items()), 4),
         "vectors": vectors, "misses": 0, "seconds": round(time.monotonic() - started, 1),
     }
@@ -465,7 +533,7 @@ def map_library(library, build="build", design=DESIGN, top=TOP, script=SCRIPT):
 
 
 def command(arguments):
-    """Map the design onto each library; non-zero when any mapping or check fails."""
+    """Map the design each library can carry onto it; non-zero when any mapping or check fails."""
     failed = 0
     for library in arguments.libraries:
         try:
@@ -474,7 +542,7 @@ def command(arguments):
             print(f"emrix map: error: {error}", file=sys.stderr, flush=True)
             failed += 1
             continue
-        print(f"map: {library}: passed, {sum(summary['cells'].values())} cells, area {summary['area']} um2, "
-              f"{summary['seconds']} s; wrote {Path(arguments.build) / 'map' / Path(library).stem / 'map.json'}",
-              flush=True)
+        written = Path(arguments.build) / "map" / Path(library).stem / "map.json"
+        print(f"map: {library}: {summary['top']} passed, {sum(summary['cells'].values())} cells, "
+              f"area {summary['area']} um2, {summary['seconds']} s; wrote {written}", flush=True)
     return 1 if failed else 0

@@ -35,9 +35,15 @@ opt -fast
 
 # the remaining gates onto the library's own and tied cells
 # Run ABC's older mapper, since its default one, &nf, stops with a segmentation
-# fault on these gates.
-abc -genlib $folder/cells.genlib -script "+strash;dch;map"
-techmap -map $folder/tied_map.v
+# fault on these gates. A library without a gate of two inputs gets no gate
+# library, because ABC stops on one of inverters alone, and its inverters are
+# mapped directly.
+if {[file exists $folder/cells.genlib]} {
+    abc -genlib $folder/cells.genlib -script "+strash;dch;map"
+    techmap -map $folder/tied_map.v
+} else {
+    techmap -map $folder/inverter_map.v
+}
 opt_clean
 
 hierarchy -check -top $top
