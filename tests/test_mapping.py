@@ -1,8 +1,10 @@
 """Mapping onto a written library"""
 
+import json
 import re
 import subprocess
 import sys
+from argparse import Namespace
 from pathlib import Path
 
 import pytest
@@ -14,11 +16,25 @@ from emrix.mapping import LibraryCell, MappingError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "mapping"
 LIBRARY = CASES / "six_cells.lib"
+TWO_CELLS = CASES / "two_cells.lib"
 SMALL = CASES / "small.v"
 DESIGN = ROOT / "synth" / "adder4.v"
+DRIVER = ROOT / "synth" / "driver4.v"
 SCRIPT = ROOT / "synth" / "map.tcl"
 
 ADDER_CELLS = {"sky130_fd_sc_hd__clkinv_8": 1, "sky130_fd_sc_hd__ebufn_2": 5, "sky130_fd_sc_hd__fa_2": 4}
+
+# Two-cell CI samples: library, configuration, inverter, three-state buffer
+SAMPLES = {
+    "hdll_tt_sample": (ROOT / "build" / "lib" / "sky130_fd_sc_hdll" / "tt_sample"
+                       / "emrix_sky130_fd_sc_hdll__tt_025C_1v80.lib",
+                       "sky130_fd_sc_hdll__clkinv_8", "sky130_fd_sc_hdll__ebufn_2"),
+    "ihp_typ_sample": (ROOT / "build" / "lib" / "sg13g2_stdcell" / "typ_sample"
+                       / "emrix_sg13g2_stdcell_typ_1p20V_25C.lib", "sg13g2_inv_8", "sg13g2_ebufn_2"),
+}
+
+# one inverter for each data bit and one for the enable
+DRIVER_VECTORS = 2 ** 5
 NAND = (1, 1, 1, 0)
 NOR = (1, 0, 0, 0)
 INSTANCE = re.compile(r"^  (\S+) (\S+) \((.*?)\n  \);", re.MULTILINE | re.DOTALL)
@@ -42,10 +58,25 @@ def mapped(tmp_path_factory):
     return summary, Path(summary["netlist"]).read_text()
 
 
+@pytest.fixture(scope="module")
+def driven(tmp_path_factory):
+    """The driver bus mapped onto the two-cell case library."""
+    build = tmp_path_factory.mktemp("build")
+    print("mapping: driver4 onto the two-cell case", flush=True)
+    summary = mapping.map_library(TWO_CELLS, build=build, design=DRIVER, script=SCRIPT)
+    return summary, Path(summary["netlist"]).read_text()
+
+
 def check(tmp_path, text):
     netlist = tmp_path / "adder4_mapped.v"
     netlist.write_text(text)
     return mapping.check_netlist(LIBRARY, DESIGN, "adder4", netlist, tmp_path / "check")
+
+
+def check_driver(tmp_path, text):
+    netlist = tmp_path / "driver4_mapped.v"
+    netlist.write_text(text)
+    return mapping.check_netlist(TWO_CELLS, DRIVER, "driver4", netlist, tmp_path / "check")
 
 
 # Gate library
@@ -192,3 +223,111 @@ def test_library_without_full_adder_still_maps(tmp_path):
     print(f"mapping: without a full adder {summary['cells']}", flush=True)
     assert "sky130_fd_sc_hd__fa_2" not in summary["cells"]
     assert summary["vectors"] == 2 ** 10
+
+
+# Designs a library can carry
+
+def test_design_chosen_by_the_gates_of_the_library():
+    inverter = cell("inv", 1.0, ["A"], {"Y": "(!A)"})
+    buffer = cell("ebufn", 2.0, ["A", "TE_B"], {"Z": "(A)"}, {"Z": "(TE_B)"})
+    nand = cell("nand2", 1.5, ["A", "B"], {"Y": "(!(A&B))"})
+    two = mapping.choose_design({"inv": inverter, "ebufn": buffer})
+    three = mapping.choose_design({"inv": inverter, "ebufn": buffer, "nand2": nand})
+    print(f"mapping: two cells take {two[1]}, with a NAND {three[1]}", flush=True)
+    assert two[:2] == (mapping.DRIVER, "driver4")
+    assert three[:2] == (mapping.ADDER, "adder4")
+    with pytest.raises(MappingError, match="no combinational gate of two inputs"):
+        mapping.gate_library({"inv": inverter, "ebufn": buffer})
+
+
+def test_inverter_of_least_area_in_both_orders():
+    small = cell("inv_1", 1.0, ["A"], {"Y": "(!A)"})
+    large = cell("inv_8", 8.0, ["A"], {"Y": "(!A)"})
+    buffer = cell("buf_1", 0.5, ["A"], {"X": "(A)"})
+    for order in ([small, large, buffer], [buffer, large, small]):
+        rules, (found, output) = mapping.inverter_map({entry.name: entry for entry in order})
+        assert found.name == "inv_1" and output == "Y"
+        assert "inv_1 cell (.A(A), .Y(Y));" in rules
+
+    # a library without an inverter gets no rule
+    rules, found = mapping.inverter_map({"buf_1": buffer})
+    assert found is None and "techmap_celltype" not in rules
+
+
+def test_driver_maps_onto_the_two_cell_case(driven):
+    summary, text = driven
+    print(f"mapping: {summary['cells']}, {summary['vectors']} vectors", flush=True)
+    assert summary["cells"] == {"sky130_fd_sc_hdll__clkinv_8": 5, "sky130_fd_sc_hdll__ebufn_2": 4}
+    assert summary["vectors"] == DRIVER_VECTORS and summary["misses"] == 0
+    assert len(instances(text, "sky130_fd_sc_hdll__ebufn_2")) == 4
+
+
+@pytest.mark.parametrize("sample", SAMPLES)
+def test_driver_maps_onto_each_two_cell_sample(sample, tmp_path, monkeypatch, capsys):
+    library, inverter, buffer = SAMPLES[sample]
+    if not library.is_file():
+        pytest.fail(f"{library.relative_to(ROOT)} not found; run python3 -m emrix characterize "
+                    f"--config configs/{sample}.toml")
+
+    # run the command as make does, from the repository root
+    monkeypatch.chdir(ROOT)
+    result = mapping.command(Namespace(libraries=[str(library)], build=str(tmp_path)))
+    output = capsys.readouterr()
+    with capsys.disabled():
+        print(f"\nmapping: {sample}\n{output.out}{output.err}", end="", flush=True)
+    assert result == 0 and not output.err
+    assert f"design driver4 from {Path('synth') / 'driver4.v'}" in output.out
+    summary = json.loads((tmp_path / "map" / library.stem / "map.json").read_text())
+    assert (summary["design"], summary["top"]) == (str(Path("synth") / "driver4.v"), "driver4")
+    assert summary["cells"] == {inverter: 5, buffer: 4}
+    assert summary["vectors"] == DRIVER_VECTORS and summary["misses"] == 0
+
+
+def test_adder_onto_two_cells_leaves_generic_gates(tmp_path):
+    print("mapping: the adder given for the two-cell case keeps gates that ABC could not map", flush=True)
+    with pytest.raises(MappingError, match="left unmapped"):
+        mapping.map_library(TWO_CELLS, build=tmp_path, design=DESIGN, script=SCRIPT)
+
+
+def test_driver_with_a_generic_inverter_fails(driven, tmp_path):
+    text = driven[1]
+    inverter = instances(text, "sky130_fd_sc_hdll__clkinv_8")[0]
+    text = text[:inverter.start(1)] + "\\$_NOT_" + text[inverter.end(1):]
+    with pytest.raises(MappingError, match=r"left unmapped .*1 \$_NOT_"):
+        check_driver(tmp_path, text)
+
+
+def test_driver_with_two_data_bits_swapped_fails(driven, tmp_path):
+    text = driven[1]
+    assert ".A(a[0])" in text and ".A(a[1])" in text
+    swapped = text.replace(".A(a[0])", ".A(HOLD)").replace(".A(a[1])", ".A(a[0])").replace(".A(HOLD)", ".A(a[1])")
+
+    # the bus differs where it drives and the two bits differ, a quarter of the vectors
+    with pytest.raises(MappingError, match=f"differs from .* in 8 of {DRIVER_VECTORS}"):
+        check_driver(tmp_path, swapped)
+
+
+def test_driver_with_the_enable_inverter_left_out_fails(driven, tmp_path):
+    text = driven[1]
+
+    # drive TE_B from oe itself, so each bit is released where it should drive
+    enable = [match for match in instances(text, "sky130_fd_sc_hdll__clkinv_8") if ".A(oe)" in match.group(3)]
+    assert len(enable) == 1
+    net = re.search(r"\.Y\(([^)]*)\)", enable[0].group(3)).group(1)
+    planted = text.replace(f".TE_B({net})", ".TE_B(oe)")
+    assert planted.count(".TE_B(oe)") == 4
+    with pytest.raises(MappingError, match=f"differs from .* in {DRIVER_VECTORS} of {DRIVER_VECTORS}"):
+        check_driver(tmp_path, planted)
+
+
+def test_driver_released_bit_must_be_z(driven, tmp_path):
+    text = driven[1]
+
+    # a design copy that pulls the released bus low instead of releasing it
+    design = tmp_path / "driver4.v"
+    design.write_text(DRIVER.read_text().replace("4'bz", "4'b0000"))
+    assert design.read_text() != DRIVER.read_text()
+    netlist = tmp_path / "driver4_mapped.v"
+    netlist.write_text(text)
+    with pytest.raises(MappingError, match=f"differs from .* in 16 of {DRIVER_VECTORS}"):
+        mapping.check_netlist(TWO_CELLS, design, "driver4", netlist, tmp_path / "check")
