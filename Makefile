@@ -103,15 +103,17 @@ corners:
 	$(call signoff_whole,emrix_corners)
 
 # The hdll sample at tt: clkinv_8 and ebufn_2, signed off by signoff/emrix_hdll.toml. An inverter and a
-# three-state buffer cannot form the adder, so the design is not mapped onto the hdll samples
+# three-state buffer cannot form the adder, so emrix map maps the driver bus of synth/driver4.v onto them
 hdll:
 	$(call sample,hdll_tt_sample,$(HDLL)/tt_sample)
+	$(STEP) mapping_hdll_tt_sample $(PYTHON) -m emrix map $(HDLL)/tt_sample/*.lib
 	$(call signoff_whole,emrix_hdll)
 
 # The hdll sample at ff, signed off by signoff/emrix_hdll_corners.toml; ss stays out
 # until its tables pass, as signoff/pending says
 hdll-corners:
 	$(call sample,hdll_ff_sample,$(HDLL)/ff_sample)
+	$(STEP) mapping_hdll_ff_sample $(PYTHON) -m emrix map $(HDLL)/ff_sample/*.lib
 	$(call signoff_whole,emrix_hdll_corners)
 
 # Time the chains of chains/ in OpenSTA against ngspice; fails when a stage misses the bound
@@ -139,15 +141,18 @@ bench: shipped-decks
 	$(STEP) cache_proof $(PYTHON) -m emrix cache-proof configs/bench_sample.toml $(EMRIX_JOBS)
 
 # The sg13g2 sample at typ: sg13g2_inv_8 and sg13g2_ebufn_2, signed off by signoff/emrix_ihp.toml.
-# Like the hdll samples, these two cells cannot form the adder, so the design is not mapped onto them
+# Like the hdll samples, these two cells take the driver bus in place of the adder
 ihp:
 	$(call sample,ihp_typ_sample,$(SG13G2)/typ_sample)
+	$(STEP) mapping_ihp_typ_sample $(PYTHON) -m emrix map $(SG13G2)/typ_sample/*.lib
 	$(call signoff_whole,emrix_ihp)
 
 # The sg13g2 samples at slow and fast, signed off by signoff/emrix_ihp_corners.toml
 ihp-corners:
 	$(call sample,ihp_slow_sample,$(SG13G2)/slow_sample)
+	$(STEP) mapping_ihp_slow_sample $(PYTHON) -m emrix map $(SG13G2)/slow_sample/*.lib
 	$(call sample,ihp_fast_sample,$(SG13G2)/fast_sample)
+	$(STEP) mapping_ihp_fast_sample $(PYTHON) -m emrix map $(SG13G2)/fast_sample/*.lib
 	$(call signoff_whole,emrix_ihp_corners)
 
 # Install EMRIX and its test tools into the python3 on PATH
