@@ -1,4 +1,4 @@
-"""Lint of the kit's shipped Liberty"""
+"""Lint of the kits' shipped Liberty"""
 
 import os
 import time
@@ -17,6 +17,7 @@ NAME = "lint_kit"
 LIBRARIES = (
     ("sky130_fd_sc_hd", "sky130A/libs.ref/sky130_fd_sc_hd/lib/*.lib"),
     ("sky130_fd_sc_hdll", "sky130_fd_sc_hdll/nldm/*.lib.gz"),
+    ("sg13g2_stdcell", "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/*.lib"),
 )
 
 # A finding at or past 1% of its index is one a kit maintainer acts on. Below
@@ -79,7 +80,7 @@ def share(value):
 def library_rows(results, findings, columns):
     """Findings of each library: total, at or past 1%, by limit and table kind, and from the default."""
     rows, totals = [], [0] * (len(columns) + 5)
-    for path, cells, ccs in results:
+    for _, path, cells, ccs in results:
         own = findings[findings["library"] == path.name]
         counts = [int(((own["limit"] == limit) & (own["kind"] == kind)).sum()) for limit, kind in columns]
         figures = [cells, ccs, len(own), int((own["relative"] >= MATTERS).sum()), *counts,
@@ -87,6 +88,20 @@ def library_rows(results, findings, columns):
         totals = [total + figure for total, figure in zip(totals, figures)]
         rows.append([f"`{path.name}`", *figures])
     return rows + [["Total", *totals]]
+
+
+def family_rows(results, findings):
+    """Libraries and findings of each cell library, with the worst and the median share of its index."""
+    rows = []
+    for family, _ in LIBRARIES:
+        names = [path.name for own, path, _, _ in results if own == family]
+        relative = findings.loc[findings["library"].isin(names), "relative"]
+        if relative.empty:
+            rows.append([family, len(names), 0, 0, "none", "none"])
+            continue
+        rows.append([family, len(names), len(relative), int((relative >= MATTERS).sum()), share(relative.max()),
+                     share(relative.median())])
+    return rows
 
 
 def limit_rows(findings):
@@ -137,7 +152,7 @@ def render(results, findings, command, commit, seconds):
     kinds = sorted(set(findings["kind"]))
     past = int((findings["relative"] >= MATTERS).sum())
     largest, pins = pin_rows(findings)
-    if sum(ccs for _, _, ccs in results):
+    if sum(ccs for _, _, _, ccs in results):
         ccs_text = "The CCS column counts the output_current groups and receiver_capacitance tables of each library."
     else:
         ccs_text = ("None of the libraries holds an output_current or receiver_capacitance table, so every "
@@ -145,9 +160,11 @@ def render(results, findings, command, commit, seconds):
                     "does not read.")
 
     text = [
-        *opening(command, commit, "Lint of the kit's shipped Liberty"),
-        "This report gives the design-rule limits of the kit's own hd and hdll libraries that pass the largest "
-        "index of a table that uses them. Each library was read by the EMRIX Liberty reader and linted as "
+        *opening(command, commit, "Lint of the kits' shipped Liberty"),
+        "This report gives the design-rule limits of the shipped Liberty of three cell libraries that pass the "
+        "largest index of a table that uses them. These are sky130_fd_sc_hd of the sky130A kit, sky130_fd_sc_hdll "
+        "as released on its own and sg13g2_stdcell of the ihp-sg13g2 kit, each at every corner and voltage "
+        "shipped. Each library was read by the EMRIX Liberty reader and linted as "
         "`emrix lint` does. Lint compares every pin's max_capacitance and max_transition, or the library default "
         "where the pin has none, with the least largest index of each table kind (NLDM, output_current, "
         "receiver_capacitance1 and receiver_capacitance2). A table that gives no index of its own on an axis "
@@ -173,6 +190,13 @@ def render(results, findings, command, commit, seconds):
                 ["Findings", len(findings)], [f"Findings at or past {MATTERS:.0%} of the index", past],
                 ["Table kinds with findings", ", ".join(kinds) or "none"], ["Wall time", f"{seconds:.0f} s"]],
                ["Item", "Value"]),
+        "",
+        "## Findings by cell library",
+        "",
+        "The worst and the median are the amounts by which a limit passes its index, as a share of that index.",
+        "",
+        listed(family_rows(results, findings), ["Cell library", "Libraries", "Findings", f"At or past {MATTERS:.0%}",
+                                                "Worst", "Median"]),
         "",
         "## Findings by library",
         "",
@@ -220,7 +244,8 @@ def add_arguments(parser):
 def write(arguments, command):
     commit = commit_state(arguments.allow_changes)
     libraries = shipped(kit_root())
-    print(f"report lint_kit: {len(libraries)} libraries", flush=True)
+    counts = ", ".join(f"{sum(1 for own, _ in libraries if own == family)} {family}" for family, _ in LIBRARIES)
+    print(f"report lint_kit: {len(libraries)} libraries, {counts}", flush=True)
 
     # Lint every library, largest first so that the long ones start early
     started = time.monotonic()
@@ -237,7 +262,7 @@ def write(arguments, command):
             past = sum(1 for row in rows if row["relative"] >= MATTERS)
             print(f"  {path.name}: {len(rows)} findings, {past} at or past {MATTERS:.0%}, {cells} cells "
                   f"in {seconds:.1f} s", flush=True)
-    results = [(path, outcomes[path][1], outcomes[path][2]) for _, path in libraries]
+    results = [(family, path, outcomes[path][1], outcomes[path][2]) for family, path in libraries]
     findings = pd.DataFrame([row for _, path in libraries for row in outcomes[path][0]], columns=COLUMNS)
     text = render(results, findings, command, commit, time.monotonic() - started)
     write_report(arguments.output or report_path(NAME), text, NAME)
