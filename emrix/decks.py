@@ -32,6 +32,27 @@ PROBE = "vprobe"
 CAPACITANCE_STEP = 1e-12
 CAPACITANCE_SETTLE = 1e-9
 
+# Driven preparation of an enable group, times in seconds from the operating point
+# enabled cell driving its output
+DRIVE_TIME = 1e-9
+
+# disabling edge of the enable pin
+DISABLE_RAMP = 100e-12
+
+# driver letting go before the pull
+DISABLE_TIME = 500e-12
+
+# pull switching on and off
+PULL_RAMP = 20e-12
+
+# pull holding the output at the opposite rail, with its conductance in siemens
+PULL_TIME = 1.5e-9
+PULL_CONDUCTANCE = 2e-3
+
+# Release the pull this long before the enabling edge starts, as signoff's arcs
+# check does. The stack node of the driver keeps its charge over that time.
+RELEASE_TIME = 1.5e-9
+
 
 @dataclass
 class Grid:
@@ -191,6 +212,46 @@ def enable_deck(arc, cell, kit, header, grid, options="", folder=None):
     fields = single_edge_fields(arc, cell, kit, header, grid, options)
     fields["output_start"] = number(0 if arc.level else header.vdd)
     return template("enable.sp", folder).substitute(fields)
+
+
+def driven_times():
+    """Times of the driven preparation: disabling edge, pull on and off, release and enabling edge."""
+    disable_end = DRIVE_TIME + DISABLE_RAMP
+    pull_start = disable_end + DISABLE_TIME
+    pull_on = pull_start + PULL_RAMP
+    pull_off = pull_on + PULL_TIME
+    release = pull_off + PULL_RAMP
+    return {
+        "disable_start": DRIVE_TIME,
+        "disable_end": disable_end,
+        "pull_start": pull_start,
+        "pull_on": pull_on,
+        "pull_off": pull_off,
+        "release": release,
+        "enable_start": release + RELEASE_TIME,
+    }
+
+
+def enable_driven_deck(arc, cell, kit, header, grid, options="", folder=None):
+    """Render enable_driven.sp: the cell drives the output, lets go, and a pull takes it to the opposite rail.
+
+    The pull is released RELEASE_TIME before the enabling edge, and each earlier
+    phase is checked in the run to have left the output at its level.
+    """
+    fields = single_edge_fields(arc, cell, kit, header, grid, options)
+    times = driven_times()
+    driven_high = bool(arc.level)
+    high = number((1 - SETTLED_FRACTION) * header.vdd)
+    low = number(SETTLED_FRACTION * header.vdd)
+    fields.update({name: number(value) for name, value in times.items()})
+    fields.update({
+        "enable_end": number(times["enable_start"] + 1e-11),
+        "pull_level": number(0 if driven_high else header.vdd),
+        "pull_conductance": number(PULL_CONDUCTANCE),
+        "driven_unsettled": f"< {high}" if driven_high else f"> {low}",
+        "pulled_unsettled": f"> {low}" if driven_high else f"< {high}",
+    })
+    return template("enable_driven.sp", folder).substitute(fields)
 
 
 def hold_source(arc, header):
