@@ -18,6 +18,7 @@ REPORTS = {
     "ci_budget": "time of make test projected onto a CI machine with 2 cores",
     "convergence": "delay, slew, vectors and receiver capacitance at half and a quarter of the time step",
     "corners": "the corners of one cell library side by side",
+    "enable": "enable delay and slew of the three-state cells after the DC and the driven preparation",
     "kit_error": "histograms of the delay and slew error against the kit's tables",
     "library": "the library of one configuration with its run, proofs, lint and signoff",
     "lint_kit": "lint of the kit's shipped hd and hdll Liberty",
