@@ -106,15 +106,24 @@ def allowed_ns(simulated):
 
 
 def judge(table, simulated):
-    """Difference, allowed difference and verdict of a table value against ngspice's, all in ns."""
+    """Difference, allowed difference and verdict of a table value against ngspice's, all in ns.
+
+    An enable delay can be negative, where the output crosses its threshold before the
+    input does, so the bound takes the magnitude of ngspice's value.
+    """
     for name, value in (("table", table), ("ngspice", simulated)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise StandinError(f"the {name} value {value!r} is not a number")
-    if simulated <= 0:
-        raise StandinError(f"ngspice's value {simulated!r} ns is not positive")
     difference = table - simulated
     allowed = allowed_ns(simulated)
     return difference, allowed, abs(difference) <= allowed
+
+
+def percent(difference, reference):
+    """A difference in percent of the magnitude of its reference value."""
+    if reference == 0:
+        raise StandinError(f"a difference of {difference:g} ns from a value of zero has no percent")
+    return 100 * difference / abs(reference)
 
 
 def middle_points(slews, loads):
@@ -180,8 +189,8 @@ def check_header(library, header):
             if not math.isclose(written, shipped, rel_tol=1e-9, abs_tol=1e-12):
                 raise StandinError(f"{library.path}: {name} is {written:g}, the kit's header gives {shipped:g}")
         return library.si("time") / 1e-9, library.si("capacitance") / 1e-12
-    except (reader.LibertyError, KeyError) as error:
-        raise StandinError(f"{library.path}: {error}") from error
+    except reader.LibertyError as error:
+        raise StandinError(str(error)) from error
 
 
 def enabling_edge(three_state):
@@ -363,12 +372,12 @@ def frame(plan):
                    "input_edge": point.edge, "table": kind, "quantity": quantity, "place": point.place,
                    "slew_ns": point.slew, "index_pf": point.index, "own_pf": point.own,
                    "deck_load_pf": point.index - point.own, "table_ns": value, "ngspice_ns": simulated,
-                   "difference_ns": difference, "difference_pct": 100 * difference / simulated,
+                   "difference_ns": difference, "difference_pct": percent(difference, simulated),
                    "allowed_ns": allowed, "passed": passed}
             if "index" in plan.roles:
                 heavy = point.simulated["index"][quantity]
                 row.update({"index_ngspice_ns": heavy, "index_difference_ns": value - heavy,
-                            "index_difference_pct": 100 * (value - heavy) / heavy})
+                            "index_difference_pct": percent(value - heavy, heavy)})
             rows.append(row)
     return pd.DataFrame(rows)
 

@@ -135,10 +135,22 @@ def test_bound_is_the_arc_bound_of_every_library():
         assert (float(limits["arc_error_pct"]), float(limits["arc_error_ps"])) == (standin.ERROR_PCT, standin.ERROR_PS)
 
 
+def test_bound_of_a_negative_delay():
+    print("\nstand-in bound: an enable delay below zero is judged on its magnitude", flush=True)
+    for simulated, allowed in ((-0.2, 0.010), (-0.03, 0.002)):
+        for sign in (1, -1):
+            assert standin.judge(simulated + sign * 0.999 * allowed, simulated)[2]
+            assert not standin.judge(simulated + sign * 1.001 * allowed, simulated)[2]
+    assert math.isclose(standin.percent(0.01, -0.2), 5.0)
+    assert math.isclose(standin.percent(-0.01, 0.2), -5.0)
+    with pytest.raises(standin.StandinError):
+        standin.percent(0.001, 0.0)
+
+
 def test_garbled_values_fail():
-    print("\nstand-in bound: a value that is no number, or a non-positive ngspice value, fails", flush=True)
+    print("\nstand-in bound: a value that is no number fails", flush=True)
     for table, simulated in ((float("nan"), 0.1), (0.1, float("nan")), (None, 0.1), (0.1, "0.1"), (True, 0.1),
-                             (0.1, 0.0), (0.1, -0.05), (0.1, float("inf"))):
+                             (0.1, None), (0.1, float("inf")), (float("-inf"), 0.1)):
         with pytest.raises(standin.StandinError):
             standin.judge(table, simulated)
 
@@ -358,9 +370,9 @@ def summary_frame(first, second):
         difference, allowed, passed = standin.judge(table, simulated)
         rows.append({"group": group, "table": "cell_rise", "place": "grid point", "slew_ns": 0.1, "index_pf": 0.01,
                      "table_ns": table, "ngspice_ns": simulated, "difference_ns": difference,
-                     "difference_pct": 100 * difference / simulated, "allowed_ns": allowed, "passed": passed,
-                     "index_ngspice_ns": heavy, "index_difference_ns": table - heavy,
-                     "index_difference_pct": 100 * (table - heavy) / heavy})
+                     "difference_pct": standin.percent(difference, simulated), "allowed_ns": allowed,
+                     "passed": passed, "index_ngspice_ns": heavy, "index_difference_ns": table - heavy,
+                     "index_difference_pct": standin.percent(table - heavy, heavy)})
     return pd.DataFrame(rows)
 
 
