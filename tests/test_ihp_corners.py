@@ -15,5 +15,5 @@ HEADERS = {"slow": "slow_1p08V_125C", "fast": "fast_1p32V_m40C"}
 def test_ebufn_2_z_tables_between_points_at_corner(corner, tmp_path):
     path = (ROOT / "build" / "lib" / "sg13g2_stdcell" / f"{corner}_sample"
             / f"emrix_sg13g2_stdcell_{HEADERS[corner]}.lib")
-    check_z_between(read_written(path, "run make ihp-corners"), ROOT / "configs" / f"ihp_{corner}_sample.toml",
-                    tmp_path)
+    read_written(path, "run make ihp-corners")
+    check_z_between(path, ROOT / "configs" / f"ihp_{corner}_sample.toml", tmp_path)

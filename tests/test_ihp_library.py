@@ -7,11 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from emrix import decks, playback
+from emrix import decks, playback, standin
 from emrix.cells import load_cell
 from emrix.characterize import config_kit, load_config
 from emrix.runs import Runner
-from helpers import grid_index, read_written
+from helpers import WORKERS, grid_index, read_written
 from spice import run, with_kit_root
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -146,63 +146,33 @@ def test_ebufn_2_smallest_load_delivers_the_whole_index(tmp_path):
             assert abs(ours - theirs) <= max(ERROR_PCT / 100 * abs(theirs), ERROR_PS * 1e-3)
 
 
-def midpoints(index):
-    return [float(low + high) / 2 for low, high in zip(index[:-1], index[1:])]
-
-
 def test_ebufn_2_z_tables_between_points(tmp_path):
-    check_z_between(read_library(), SAMPLE, tmp_path)
+    # check that the sample is written
+    read_library()
+    check_z_between(LIBRARY, SAMPLE, tmp_path)
 
 
 def check_z_between(library, sample, tmp_path):
     """The Z tables at the middle of every slew and load interval against ngspice at the index less C_Z.
 
     signoff simulates a load index as the deck's capacitor, so its runs of these tables
-    stand C_Z heavier than the tables mean. This check runs the arc and enable decks
-    at the deck load that each index means, and compares the bilinear value.
+    stand C_Z heavier than the tables mean. The stand-in runs the arc and enable decks
+    at the deck load that each index means, here at every interval rather than at its
+    two points, and compares the bilinear value.
     """
-    derate = library.number("slew_derate_from_library")
-    pin = library.cell("sg13g2_ebufn_2").pin("Z")
-    own = pin.capacitance
-    config = load_config(sample)
-    kit = config_kit(config, build=tmp_path)
-    header = kit.header()
-    cell = load_cell(ROOT / "cells" / "sg13g2_ebufn_2.toml", kit.supplies)
-    arcs = {(arc.timing_type, arc.when): arc for arc in cell.timing_arcs() if arc.timing_type != "three_state_disable"}
-    print(f"sg13g2_ebufn_2 Z: C_Z {own * 1e3:.4g} fF, {len(arcs)} timed groups", flush=True)
+    frame = standin.compare(load_config(sample), library, build=tmp_path, jobs=WORKERS, cells_dir=ROOT / "cells",
+                            places=standin.interval_middles, roles=("stand-in",))
+    print(f"sg13g2_ebufn_2 Z: C_Z {frame['own_pf'].iloc[0] * 1e3:.4g} fF, {frame['group'].nunique()} timed groups, "
+          f"{len(frame)} values", flush=True)
 
-    # one deck per group over every middle point
-    plans, texts = [], []
-    for timing in pin.timing:
-        if timing.timing_type == "three_state_disable":
-            continue
-        arc = arcs[(timing.timing_type, timing.when)]
-        cell_table = timing.tables[f"cell_{arc.output_edge(arc.edges[0])}"]
-        grid = decks.Grid(midpoints(cell_table.slews), [load - own for load in midpoints(cell_table.loads)])
-        texts.append((arc.label, decks.arc_deck(arc, cell, kit, header, grid, config.get("options", ""))))
-        plans.append((arc, timing))
-    results = Runner(build=tmp_path, jobs=1).run(texts)
-
-    # compare each point with the bilinear value at its index
-    misses, worst = [], {}
-    for arc, timing in plans:
-        for point in results[arc.label]["points"]:
-            output_edge = arc.output_edge(point["edge"])
-            slew, index = point["slew"] * 1e9, point["load"] * 1e12 + own
-            measured = {f"cell_{output_edge}": point["values"]["cell_delay"] * 1e9,
-                        f"{output_edge}_transition": point["values"]["transition"] / derate * 1e9}
-            for kind, value in measured.items():
-                written = timing.tables[kind].at(slew=slew, load=index)
-                error = abs(written - value)
-                allowed = max(ERROR_PCT / 100 * abs(value), ERROR_PS * 1e-3)
-                key = (arc.label, kind)
-                if key not in worst or error / allowed > worst[key][0]:
-                    worst[key] = (error / allowed, slew, index, written, value)
-                if error > allowed:
-                    misses.append(f"{arc.label} {kind} at {slew:.4g} ns, index {index * 1e3:.4g} fF: "
-                                  f"table {written * 1e3:.2f} ps, ngspice {value * 1e3:.2f} ps")
-    for (label, kind), (share, slew, index, written, value) in sorted(worst.items()):
-        print(f"  {label} {kind}: worst at {slew:.4g} ns, index {index * 1e3:.4g} fF, table {written * 1e3:.2f} ps "
-              f"against {value * 1e3:.2f} ps, {share * 100:.0f}% of the bound", flush=True)
+    # the worst point of each table against its bound
+    worst = {}
+    for (label, kind), values in frame.groupby(["group", "table"]):
+        row = values.loc[(values["difference_ns"].abs() / values["allowed_ns"]).idxmax()]
+        worst[(label, kind)] = row
+        print(f"  {label} {kind}: worst at {row.slew_ns:.4g} ns, index {row.index_pf * 1e3:.4g} fF, table "
+              f"{row.table_ns * 1e3:.2f} ps against {row.ngspice_ns * 1e3:.2f} ps, "
+              f"{100 * abs(row.difference_ns) / row.allowed_ns:.0f}% of the bound", flush=True)
     assert len(worst) == 8, "expected delay and slew of A to Z rise and fall and of two enable edges"
+    misses = standin.misses(frame)
     assert not misses, f"{len(misses)} points outside 5% or 2 ps: " + "; ".join(misses[:5])
