@@ -5,7 +5,9 @@ import json
 import os
 from pathlib import Path
 
-from emrix import cli
+import pandas as pd
+
+from emrix import cli, standin
 from emrix.reports.records import LIBRARIES
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -228,3 +230,25 @@ def proof_tree(root, stage, proof, run):
     (Path(root) / f"{stage}.md").unlink(missing_ok=True)
     return ["--config", str(ROOT / "configs" / "tt.toml"), "--build", str(build),
             "--output", str(Path(root) / f"{stage}.md")]
+
+
+# Table, ngspice at the index less C_Z and ngspice at the index itself of the stand-in's
+# values of one enable group, in ns. The delay is 3 ps (1.96 %) under ngspice and the slew
+# 0.2 ps over; at the index the table lies 30 ps (16.7 %) and 15 ps (20 %) under
+STANDIN_VALUES = (("cell_rise", 0.150, 0.153, 0.180), ("rise_transition", 0.060, 0.0598, 0.075))
+
+
+def standin_frame(values=STANDIN_VALUES):
+    """A stand-in frame of one enable group at its grid point, each row built as the stand-in builds it."""
+    rows = []
+    for table, written, simulated, heavy in values:
+        difference, allowed, passed = standin.judge(written, simulated)
+        rows.append({"cell": "ebufn_2", "output": "Z", "group": "ebufn_2__TE_B_Z_enable_A1",
+                     "timing_type": "three_state_enable", "when": "A", "related_pin": "TE_B", "input_edge": "fall",
+                     "table": table, "quantity": "delay" if table.startswith("cell") else "slew",
+                     "place": "grid point", "slew_ns": 0.2823, "index_pf": 0.011, "own_pf": 0.003,
+                     "deck_load_pf": 0.008, "table_ns": written, "ngspice_ns": simulated, "difference_ns": difference,
+                     "difference_pct": standin.percent(difference, simulated), "allowed_ns": allowed,
+                     "passed": passed, "index_ngspice_ns": heavy, "index_difference_ns": written - heavy,
+                     "index_difference_pct": standin.percent(written - heavy, heavy)})
+    return pd.DataFrame(rows)

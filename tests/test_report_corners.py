@@ -1,19 +1,47 @@
 """Corner report tests"""
 
+import json
 import os
 
+import pandas as pd
 import pytest
 
-from emrix.reports.records import move_sign
-from report_cases import change_json, change_run, library_text, library_tree, report, rewrite_library, write
+from emrix.reports import corners
+from emrix.reports.records import LIBRARIES, Corner, move_sign
+from report_cases import (STANDIN_VALUES, change_json, change_run, library_text, library_tree, report,
+                          rewrite_library, standin_frame, write)
 
 HD, HDLL, SG13G2 = "sky130_fd_sc_hd", "sky130_fd_sc_hdll", "sg13g2_stdcell"
 OUTPUTS = {HD: "reports/corners_hd.md", HDLL: "reports/corners_hdll.md", SG13G2: "reports/corners_sg13g2.md"}
 
+# The report's own stand-in, which the tests of a tree replace
+REAL_STANDIN = corners.standin_frame
+
+
+class FakeStandin:
+    """The stand-in of each corner without ngspice: it records the call and gives a fixed frame."""
+
+    def __init__(self):
+        self.calls, self.frames = [], {}
+
+    def __call__(self, corner, library_file, build, jobs):
+        self.calls.append((corner.name, str(library_file), str(build), jobs))
+        return self.frames.get(corner.name, standin_frame())
+
 
 @pytest.fixture
-def tree(tmp_path, monkeypatch):
-    """A tree of records, which the report reads from the working folder as from a repository root."""
+def stand_in(monkeypatch):
+    fake = FakeStandin()
+    monkeypatch.setattr(corners, "standin_frame", fake)
+    return fake
+
+
+@pytest.fixture
+def tree(tmp_path, monkeypatch, stand_in):
+    """A tree of records, which the report reads from the working folder as from a repository root.
+
+    The stand-in of its corners gives fixed frames, since the tree's libraries hold no three-state cell.
+    """
     monkeypatch.chdir(tmp_path)
     return tmp_path
 
@@ -237,3 +265,92 @@ def test_broken_input_fails(tree, capsys, case):
     assert status == 1
     assert words in error
     assert not (tree / OUTPUTS[library]).exists()
+
+
+# Three-state stand-in
+
+def section_text(frames):
+    entries = [{"corner": Corner(name, f"configs/{name}.toml", "emrix"), "standin": frame}
+               for name, frame in frames.items()]
+    return "\n".join(corners.standin_section(entries))
+
+
+def test_standin_section_by_hand():
+    # cell_rise: 150 against 153 ps is -3 ps, -1.96 %, of an allowed 7.65 ps (39 %); the slew's
+    # +0.2 ps of an allowed 2.99 ps is less. At the index: -30 ps (-16.7 %) and -15 ps (-20 %),
+    # so the largest are -30 ps and -20 %, the medians 22.5 ps and 18.3 %
+    print("\nreport corners: the stand-in section of one frame against a hand calculation, in both orders",
+          flush=True)
+    frame = standin_frame()
+    for order in (frame, frame.iloc[::-1].reset_index(drop=True)):
+        text = section_text({"tt": order})
+        row = line_of(text, "| tt | 3.000 |")
+        print(f"  {row}", flush=True)
+        assert row == "| tt | 3.000 | 2 | 0 | -3.00 ps (-1.96 %) | 39 % | pass | -30.00 | -20.0 | 22.50 | 18.3 |"
+        assert ("| tt | `ebufn_2__TE_B_Z_enable_A1` | cell_rise | grid point | 0.2823 | 11 | 8 | 150.00 | 153.00 "
+                "| -3.00 ps (-2.0 %) | passes | 180.00 | -30.00 ps (-16.7 %) |") in text
+        assert "Every value lies within the bound." in text
+
+
+def test_standin_value_past_the_bound_is_named():
+    # 150 against 160 ps is -6.25 %, past the 8 ps that 5 % allows
+    print("\nreport corners: a stand-in value past the bound is a finding with its point", flush=True)
+    values = (("cell_rise", 0.150, 0.160, 0.180), STANDIN_VALUES[1])
+    text = section_text({"tt": standin_frame(), "ff": standin_frame(values)})
+    assert "| ff | 3.000 | 2 | 1 | -10.00 ps (-6.25 %) | 125 % | fail |" in text
+    assert "| tt | 3.000 | 2 | 0 |" in text
+    assert "One value lies past the bound:" in text
+    assert ("- ff: ebufn_2__TE_B_Z_enable_A1 cell_rise at grid point (slew 0.2823 ns, index 11 fF): table 150.00 ps, "
+            "ngspice 160.00 ps, -6.25%") in text
+    assert "| 160.00 | -10.00 ps (-6.3 %) | misses |" in text
+
+
+def test_report_runs_the_standin_on_each_corner(tree, stand_in):
+    print("\nreport corners: the stand-in runs on the library that each corner's run record names", flush=True)
+    library_tree(tree, HDLL)
+    assert report("corners", "--library", HDLL, "--jobs", "2") == 0
+    expected = []
+    for corner in LIBRARIES[HDLL].corners:
+        run_record = json.loads((tree / "build" / "lib" / HDLL / corner.name / "run.json").read_text())
+        expected.append((corner.name, run_record["library"], "build", 2))
+    print(f"  calls {stand_in.calls}", flush=True)
+    assert stand_in.calls == expected
+    text = text_of(tree, HDLL)
+    assert "## Three-state stand-in" in text
+    for corner in ("tt", "ss", "ff"):
+        assert f"| {corner} | 3.000 | 2 | 0 | -3.00 ps (-1.96 %) |" in text
+
+
+def test_standin_refuses_a_library_without_thresholds(tree, monkeypatch, capsys):
+    # The tree's libraries carry no slew or delay thresholds, which the stand-in's decks take from the kit
+    print("\nreport corners: the stand-in itself refuses a library whose header is not the kit's", flush=True)
+    monkeypatch.setattr(corners, "standin_frame", REAL_STANDIN)
+    library_tree(tree, SG13G2)
+    assert run(SG13G2) == 1
+    error = capsys.readouterr().err
+    print(f"  {error.strip()}", flush=True)
+    assert "stand-in of configs/ihp_typ.toml: " in error and "no input_threshold_pct_rise" in error
+    assert not (tree / OUTPUTS[SG13G2]).exists()
+
+
+# name: frame the stand-in gives at ss, and words the error must hold
+BROKEN_STANDIN = {
+    "empty": (pd.DataFrame(), "stand-in of ss: no group"),
+    "no_rows": (standin_frame().iloc[0:0], "stand-in of ss: the stand-in compared no value"),
+    "no_index_run": (standin_frame().drop(columns=["index_ngspice_ns", "index_difference_ns",
+                                                   "index_difference_pct"]), "no index_ngspice_ns"),
+    "no_verdict": (standin_frame().drop(columns=["passed"]), "stand-in of ss: no passed"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BROKEN_STANDIN))
+def test_broken_standin_fails(tree, stand_in, capsys, case):
+    frame, words = BROKEN_STANDIN[case]
+    stand_in.frames["ss"] = frame
+    library_tree(tree, HD)
+    status = run(HD)
+    error = capsys.readouterr().err
+    print(f"{case}: report corners exits {status}: {error.strip()}", flush=True)
+    assert status == 1
+    assert words in error
+    assert not (tree / OUTPUTS[HD]).exists()

@@ -4,16 +4,21 @@ from pathlib import Path
 
 import pandas as pd
 
-from emrix import reader
+from emrix import reader, standin
 from emrix.reports import (ReportError, commit_state, fields, frame_table, number, opening, read_step_records,
                            report_path, shown, write_report)
 from emrix.reports.records import (PLAYBACK_SUMMARY_KEYS, RECEIVER_SUMMARY_KEYS, LIMIT_UNITS, arcs_items,
-                                   cell_library, move_sign, pending_rows, pin_limits, read_library, read_proof,
-                                   read_reference, read_run, read_signoff, reference_bound, reference_status,
-                                   signoff_figure, worst)
+                                   cell_library, configuration, move_sign, pending_rows, pin_limits, read_library,
+                                   read_proof, read_reference, read_run, read_signoff, reference_bound,
+                                   reference_status, signoff_figure, worst)
 
 NAME = "corners"
 STEP_KINDS = ("characterisation", "playback", "receivers", "lint")
+
+# Columns of a stand-in frame that the report writes
+STANDIN_COLUMNS = ("group", "table", "place", "slew_ns", "index_pf", "own_pf", "deck_load_pf", "table_ns", "ngspice_ns",
+                   "difference_ns", "difference_pct", "allowed_ns", "passed", "index_ngspice_ns",
+                   "index_difference_ns", "index_difference_pct")
 
 
 def step(steps, name, path):
@@ -64,9 +69,9 @@ def read_corner(library, corner, build, steps, steps_path):
                   "vdd": written.number("nom_voltage"), "temperature": written.number("nom_temperature")}
     except reader.LibertyError as error:
         raise ReportError(str(error)) from error
-    return {"corner": corner, "run": run, "signoff": signoff, "median": median, "status": status, "arcs": arcs,
-            "entries": entries, "playback": playback["summary"], "receiver": receiver["summary"],
-            "charge": charge["error_pct"], "runs": runs, "header": header,
+    return {"corner": corner, "run": run, "library_file": library_file, "signoff": signoff, "median": median,
+            "status": status, "arcs": arcs, "entries": entries, "playback": playback["summary"],
+            "receiver": receiver["summary"], "charge": charge["error_pct"], "runs": runs, "header": header,
             "limits": pin_limits(written, run["library"])}
 
 
@@ -106,6 +111,94 @@ def limit_rows(library, corners):
         rows.append(row)
     names = [library.base] + [entry["corner"].name for entry in others]
     return pd.DataFrame(rows), {"cell": "Cell", "pin": "Pin", "limit": "Limit", **{name: name for name in names}}
+
+
+def standin_frame(corner, library_file, build, jobs):
+    """The stand-in of a corner's three-state tables, run in ngspice on its written library."""
+    config, _, _ = configuration(corner.config)
+    print(f"report corners: {corner.name}: stand-in of the three-state tables of {shown(library_file)}", flush=True)
+    try:
+        return standin.compare(config, library_file, build=build, jobs=jobs)
+    except standin.StandinError as error:
+        raise ReportError(f"stand-in of {corner.config}: {error}") from error
+
+
+def difference_text(value_ns, value_pct):
+    return f"{value_ns * 1e3:+.2f} ps ({value_pct:+.1f} %)"
+
+
+def standin_section(corners):
+    """The stand-in of every corner: a summary row each, the values past the bound, and every value."""
+    summary_rows, value_rows, findings = [], [], []
+    for entry in corners:
+        name, frame = entry["corner"].name, entry["standin"]
+        missing = [column for column in STANDIN_COLUMNS if column not in frame.columns]
+        if missing:
+            raise ReportError(f"stand-in of {name}: no {', '.join(missing)}")
+        try:
+            figures = standin.summary(frame)
+        except standin.StandinError as error:
+            raise ReportError(f"stand-in of {name}: {error}") from error
+        own = ", ".join(f"{value * 1e3:.3f}" for value in sorted(frame["own_pf"].unique()))
+        summary_rows.append({
+            "corner": name, "own": own, "values": figures["values"], "missed": figures["missed"],
+            "worst": f"{figures['worst_ps']:+.2f} ps ({figures['worst_pct']:+.2f} %)",
+            "share": f"{100 * figures['worst_share']:.0f} %", "verdict": figures["verdict"],
+            "load_worst_ps": f"{figures['load_worst_ps']:+.2f}",
+            "load_worst_pct": f"{figures['load_worst_pct']:+.1f}",
+            "load_median_ps": f"{figures['load_median_ps']:.2f}",
+            "load_median_pct": f"{figures['load_median_pct']:.1f}"})
+        findings += [f"{name}: {line}" for line in standin.misses(frame)]
+        for row in frame.itertuples():
+            value_rows.append({
+                "corner": name, "group": f"`{row.group}`", "table": row.table, "place": row.place,
+                "slew": f"{row.slew_ns:.4g}", "index": f"{row.index_pf * 1e3:.4g}",
+                "load": f"{row.deck_load_pf * 1e3:.4g}", "written": f"{row.table_ns * 1e3:.2f}",
+                "ngspice": f"{row.ngspice_ns * 1e3:.2f}",
+                "difference": difference_text(row.difference_ns, row.difference_pct),
+                "verdict": "passes" if row.passed else "misses", "heavy": f"{row.index_ngspice_ns * 1e3:.2f}",
+                "cause": difference_text(row.index_difference_ns, row.index_difference_pct)})
+
+    lines = [
+        "## Three-state stand-in",
+        "",
+        "EMRIX writes each load index of a three-state output as the deck's load capacitor plus the pin's own "
+        "capacitance C_Z, because OpenSTA adds a driver pin's capacitance to its net. signoff's arcs check runs each "
+        "index as the capacitor itself and prepares an enabled output otherwise, so its items of these tables stand "
+        "in `signoff/pending` under 'tool:' rows. The stand-in takes their place. For each three-state output it "
+        "runs the characteriser's own decks, with the DC preparation of the tables, for the combinational group and "
+        "both enable groups at the middle grid point and at the middle of the middle slew and load interval, with "
+        "the index less C_Z as the load. A value passes within "
+        f"{standin.ERROR_PCT:g} % or {standin.ERROR_PS:g} ps, whichever is larger, and the worst difference is the "
+        "value nearest its bound. The same points run once more with the index itself as the capacitor, as "
+        "signoff's check runs them. The load cause is the table against that run, its largest value in ps and in "
+        "percent with their signs and the median of its size. The report runs these decks on the library of each "
+        "corner named under Runs.",
+        "",
+        frame_table(pd.DataFrame(summary_rows), {
+            "corner": "Corner", "own": "C_Z (fF)", "values": "Values", "missed": "Past the bound",
+            "worst": "Worst difference", "share": "Share of its bound", "verdict": "Verdict",
+            "load_worst_ps": "Load cause, largest (ps)", "load_worst_pct": "Largest (%)",
+            "load_median_ps": "Median size (ps)", "load_median_pct": "Median size (%)"}),
+        "",
+    ]
+    if findings:
+        count = "One value lies" if len(findings) == 1 else f"{len(findings)} values lie"
+        lines += [f"{count} past the bound:", "", *[f"- {line}" for line in findings], ""]
+    else:
+        lines += ["Every value lies within the bound.", ""]
+    lines += [
+        "Times are in ps, slews in ns and loads in fF. A difference is the table less ngspice, in percent of "
+        "ngspice's value.",
+        "",
+        frame_table(pd.DataFrame(value_rows), {
+            "corner": "Corner", "group": "Group", "table": "Table", "place": "Point", "slew": "Slew",
+            "index": "Index", "load": "Deck load", "written": "Table", "ngspice": "ngspice",
+            "difference": "Difference", "verdict": "Verdict", "heavy": "ngspice at the index",
+            "cause": "Load cause"}),
+        "",
+    ]
+    return lines
 
 
 def render(command, commit, library, corners, bound, pending, steps_path):
@@ -254,6 +347,7 @@ def render(command, commit, library, corners, bound, pending, steps_path):
         "",
         frame_table(limits, limit_columns),
         "",
+        *standin_section(corners),
     ]
     return "\n".join(lines)
 
@@ -274,6 +368,10 @@ def write(arguments, command):
     pending = pending_rows(arguments.pending)
     bound = reference_bound(library.limits)
     corners = [read_corner(library, corner, arguments.build, steps, steps_path) for corner in library.corners]
+
+    # Run the stand-ins once every record has been read
+    for entry in corners:
+        entry["standin"] = standin_frame(entry["corner"], entry["library_file"], arguments.build, arguments.jobs)
     text = render(command, commit, library, corners, bound, pending, steps_path)
     write_report(arguments.output or report_path(NAME, library.name), text, NAME)
     return 0
