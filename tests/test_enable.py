@@ -330,7 +330,9 @@ def test_report_says_when_a_corner_has_no_slower_point():
     text = enable_report.render("python3 -m emrix report enable", "abc1234", study, inputs)
     print(f"\n{text[text.index('## Points slower'):text.index('## sky130_fd_sc_hd tt')]}", flush=True)
     assert "sky130_fd_sc_hd ss has no such point." in text
-    assert "sky130_fd_sc_hd tt has 1 such values." in text
+    assert "sky130_fd_sc_hd tt has one such value." in text
+    assert "smaller delay at 2 of 3 points and the smaller slew at 0" in text
+    assert "in delay at 1 point and in slew at 0 points" in text
     assert "| ebufn_2__TE_B_Z_enable_A1 | delay | 1.5 | 1 | 100.00 | 106.00 | +6.00 | +6.00 | 5.00 |" in text
     assert "read from the cache" in text
 

@@ -68,6 +68,10 @@ def femtofarads(value):
     return f"{value * 1e3:.4g}"
 
 
+def counted(number, noun):
+    return f"{number} {noun}" + ("" if number == 1 else "s")
+
+
 def largest_rows(points):
     """For each library, corner and quantity, the largest difference in ps and in percent, and the greatest excess."""
     rows = []
@@ -164,6 +168,12 @@ def render(command, commit, study, inputs):
     shown_largest = largest.assign(difference=[signed(value) for value in largest.difference],
                                    percent=[signed(value) for value in largest.percent],
                                    excess=[signed(value) for value in largest.excess])
+    points = study.points
+    faster = {quantity: int((points[f"{quantity}_difference"] < 0).sum()) for quantity in enable.QUANTITIES}
+    slower = {quantity: int((study.findings.quantity == quantity).sum()) for quantity in enable.QUANTITIES}
+    lines += [f"Over all corners, the driven preparation gives the smaller delay at {faster['delay']} of "
+              f"{len(points)} points and the smaller slew at {faster['slew']}. It is slower past the bound in "
+              f"delay at {counted(slower['delay'], 'point')} and in slew at {counted(slower['slew'], 'point')}.", ""]
     lines += [frame_table(shown_largest, {
         "library": "Library", "corner": "Corner", "quantity": "Quantity", "points": "Points",
         "difference": "Largest (ps)", "difference_at": "At", "percent": "Largest (%)", "percent_at": "At",
@@ -177,7 +187,8 @@ def render(command, commit, study, inputs):
         if members.empty:
             lines += [f"{library} {corner} has no such point.", ""]
         else:
-            lines += [f"{library} {corner} has {len(members)} such values.", "", finding_table(members), ""]
+            count = "one such value" if len(members) == 1 else f"{len(members)} such values"
+            lines += [f"{library} {corner} has {count}.", "", finding_table(members), ""]
 
     for (library, corner), members in study.points.groupby(["library", "corner"], sort=False):
         lines += [f"## {library} {corner}", ""]
