@@ -32,8 +32,9 @@ PROBE = "vprobe"
 CAPACITANCE_STEP = 1e-12
 CAPACITANCE_SETTLE = 1e-9
 
-# Driven preparation of an enable group, times in seconds from the operating point
-# enabled cell driving its output
+# Phases of the driven preparation of an enable group, in seconds
+
+# enabled cell driving its output from its operating point
 DRIVE_TIME = 1e-9
 
 # disabling edge of the enable pin

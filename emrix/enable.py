@@ -208,7 +208,7 @@ def collect(study_plan, results, written=None):
             continue
         arc = deck.arc
         dc, driven = values[(arc.label, "dc")], values[(arc.label, "driven")]
-        own = written.own_capacitance(deck.cell, arc.output) if written else None
+        own = written.own_capacitance(deck.cell, arc.output) if written is not None else None
         for (slew, load), base in dc.items():
             other = driven[(slew, load)]
             row = {"library": library, "corner": study_plan.config["corner"], "cell": deck.cell, "group": arc.label,
@@ -219,7 +219,7 @@ def collect(study_plan, results, written=None):
                 row[f"{quantity}_difference"] = other[quantity] - base[quantity]
                 row[f"{quantity}_percent"] = percent(base[quantity], other[quantity])
             row["start_dc"], row["start_driven"] = base["start"], other["start"]
-            if written:
+            if written is not None:
                 row["own"], row["index"] = own, load + own
                 for quantity, value in written.values(deck.cell, arc, slew, load + own).items():
                     row[f"{quantity}_written"] = value
