@@ -9,7 +9,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from emrix import standin
+from emrix import reader, standin
 from emrix.characterize import config_kit, library_folder, load_config, narrow
 from helpers import WORKERS
 
@@ -23,6 +23,10 @@ CONFIGS = ("tt.toml", "ss_sample.toml", "ff_sample.toml", "hdll_tt_sample.toml",
 # groups on one edge each, so four edges, two points, a delay and a slew
 GROUPS = 3
 VALUES = 4 * 2 * 2
+
+# The load cause that ngspice gives must lie within these ratios of the table's own rise over
+# C_Z, which a factor of 2 or a swapped sign falls outside
+LOAD_CAUSE_RATIOS = (0.8, 1.25)
 
 # Index of the small test library, in ns and pF
 SLEWS = (0.01, 0.1, 1.0)
@@ -45,8 +49,7 @@ TEMPLATE = """library ("test_ebufn_2") {{
             direction : "output";
             function : "(A)";
             three_state : "{three_state}";
-            capacitance : {own};
-{groups}
+{capacitance}{groups}
         }}
     }}
 }}
@@ -77,13 +80,13 @@ def group_text(related, timing_type, when, edges, drop=()):
 
 def library_text(kit, specs=GROUP_SPECS, drop=(), header=None, own=OWN, three_state="(TE_B)"):
     """A small library of the ebufn_2 Z groups on a 3 by 3 index, with the kit's header numbers."""
-    numbers = dict((name, kit.header().attributes[name]) for name in standin.HEADER_NUMBERS)
+    numbers = {name: kit.header().attributes[name] for name in standin.HEADER_NUMBERS}
     numbers.update(header or {})
     lines = "\n".join(f"    {name} : {value};" for name, value in numbers.items())
-    capacitance = "" if own is None else own
-    text = TEMPLATE.format(header=lines, slews=", ".join(map(str, SLEWS)), loads=", ".join(map(str, LOADS)),
-                           own=capacitance, three_state=three_state, groups="\n".join(group_text(*spec, drop=drop) for spec in specs))
-    return text if own is not None else text.replace("            capacitance : ;\n", "")
+    capacitance = "" if own is None else f"            capacitance : {own};\n"
+    groups = "\n".join(group_text(*spec, drop=drop) for spec in specs)
+    return TEMPLATE.format(header=lines, slews=", ".join(map(str, SLEWS)), loads=", ".join(map(str, LOADS)),
+                           three_state=three_state, capacitance=capacitance, groups=groups)
 
 
 @pytest.fixture(scope="module")
@@ -415,6 +418,21 @@ def test_z_tables_against_ngspice(name, tmp_path):
           f"{100 * figures['worst_share']:.0f}% of its bound; load cause worst {figures['load_worst_ps']:+.2f} ps "
           f"({figures['load_worst_pct']:+.1f}%), median {figures['load_median_ps']:.2f} ps "
           f"({figures['load_median_pct']:.1f}%)", flush=True)
+
+    # check the load cause against the table's own rise over C_Z
+    library, kit = reader.read(written[0]), config_kit(config, tmp_path)
+    assert (library.si("time"), library.si("capacitance")) == (1e-9, 1e-12)
+    for row in frame.itertuples():
+        [timing] = [timing for timing in library.cell(kit.full_name(row.cell)).pin(row.output).timing
+                    if (timing.related_pin, timing.timing_type, timing.when)
+                    == (row.related_pin, row.timing_type, row.when)]
+        table = timing.tables[row.table]
+        predicted = (table.at(slew=row.slew_ns, load=row.index_pf + row.own_pf)
+                     - table.at(slew=row.slew_ns, load=row.index_pf))
+        ratio = (row.index_ngspice_ns - row.ngspice_ns) / predicted
+        assert LOAD_CAUSE_RATIOS[0] <= ratio <= LOAD_CAUSE_RATIOS[1], (
+            f"{row.group} {row.table} at {row.place}: the index run moves {row.index_ngspice_ns - row.ngspice_ns:.4g} "
+            f"ns, the table rises {predicted:.4g} ns over C_Z")
 
     # four edges in three groups at two points, a delay and a slew each
     for output, values in frame.groupby(["cell", "output"]):
