@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 from emrix import decks, measure, model
+from emrix.standin import enabling_edge
 from emrix.cells import load_cell
 from emrix.runs import RunError, Runner
 from helpers import SETTLE, START, STEP, WORKERS, check_within, header, read_written, side_state, table
@@ -48,6 +49,11 @@ def group(parent, kind, name):
 
 def z_pin(library):
     return group(group(library, "cell", CELL), "pin", "Z")
+
+
+def indexed(timing, kind):
+    """True when the group has a table of this kind with both indices."""
+    return kind in timing.tables and len(timing.tables[kind].slews) > 0 and len(timing.tables[kind].loads) > 0
 
 
 def z_capacitance(pin):
@@ -187,6 +193,28 @@ def transient_deck(title, cell, ports, held, related, edge, slew_ns, output, loa
     lines.append(f".measure tran input_slew trig v({related.lower()}) val={number(lower)} {edge}=1 "
                  f"targ v({related.lower()}) val={number(upper)} {edge}=1")
     return lines
+
+
+def point_deck(cell, ports, held, related, edge, output_edge, slew_ns, load_pf, initial, library):
+    """Deck of one arc point: delay from input 50% to output 50%, transition from 20% to 80%."""
+    vdd = header(library)[0]
+    title = f"{cell} {related} {edge} to Z {output_edge}, slew {slew_ns:.6g} ns, load {load_pf:.6g} pF"
+    lines = transient_deck(title, cell, ports, held, related, edge, slew_ns, "z", load_pf, initial, library)
+    first, second = (0.2 * vdd, 0.8 * vdd) if output_edge == "rise" else (0.8 * vdd, 0.2 * vdd)
+    lines += [
+        "",
+        "* delay and transition",
+        f".measure tran delay trig v({related.lower()}) val={number(vdd / 2)} {edge}=1 "
+        f"targ v(z) val={number(vdd / 2)} {output_edge}=1",
+        f".measure tran transition trig v(z) val={number(first)} {output_edge}=1 "
+        f"targ v(z) val={number(second)} {output_edge}=1",
+        "",
+        ".control",
+        "set num_threads=1",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
 
 
 # 1. enable and disable points against hand-set decks
@@ -487,7 +515,97 @@ def test_written_z_load_index_is_bare_grid_plus_capacitance(kit):
     assert checked == 22, f"{checked} Z tables carry a load index, expected 22"
 
 
-# 5. arc error bound
+# 5. ebufn_2 arcs against separate runs in hand-built decks
+
+def arc_points(slews, loads):
+    """One grid point and one point amid an interval of both axes, in the last slew interval."""
+    grid = (float(slews[SLEW_INDEX]), float(loads[LOAD_INDEX]))
+    between = ((float(slews[-2]) + float(slews[-1])) / 2,
+               (float(loads[LOAD_INDEX - 1]) + float(loads[LOAD_INDEX])) / 2)
+    return {"grid point": grid, "between points": between}
+
+
+def arc_run(key, deck, folder):
+    result = run(with_kit_root(deck), folder, ["delay", "transition", "input_slew", "output_start", "output_end"])
+    return key, result
+
+
+def test_ebufn_2_arcs_against_separate_runs(tmp_path, kit):
+    library = read_written()
+    vdd, _, derate, _ = header(library)
+    percent, picoseconds = arc_limits()
+    pin = z_pin(library)
+    capacitance = z_capacitance(pin)
+    ports = kit.subckt_ports("ebufn_2")
+    print(f"limits {percent:g}% or {picoseconds:g} ps, whichever is larger; "
+          f"written Z capacitance {capacitance:.7g} pF", flush=True)
+
+    # groups with delay and slew tables, and each edge they time
+    enable_pin, enable_edge = enabling_edge(pin.attributes["three_state"])
+    cases = []
+    for timing in pin.timing:
+        related, when = timing.related_pin, timing.when
+        timing_type, sense = timing.timing_type, timing.timing_sense
+        for output_edge in ("rise", "fall"):
+            if not (indexed(timing, f"cell_{output_edge}") and indexed(timing, f"{output_edge}_transition")):
+                continue
+            edge = output_edge if sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[output_edge]
+            initial = None
+            if timing_type == "three_state_enable":
+                assert related == enable_pin, f"enable group related to {related}, not {enable_pin}"
+                edge = enable_edge
+                initial = 0.0 if output_edge == "rise" else vdd
+            cases.append((timing, related, when, timing_type, output_edge, edge, initial))
+    kinds = sorted({(case[3], case[2]) for case in cases})
+    print(f"{len(cases)} timed edges in groups {kinds}", flush=True)
+    assert len(cases) == 4 and len(kinds) == 3, "expected A to Z rise and fall and two enable edges"
+
+    # render one deck per edge and point
+    runs = {}
+    for timing, related, when, timing_type, output_edge, edge, initial in cases:
+        slews, loads, _ = table(timing, f"cell_{output_edge}")
+        held = side_state(when)
+        for place, (slew, load) in arc_points(slews, loads).items():
+            key = (timing_type, when, output_edge, place)
+            deck = point_deck("ebufn_2", ports, held, related, edge, output_edge, slew, load - capacitance,
+                            initial, library)
+            runs[key] = (deck, timing, slew, load)
+
+    # simulate in parallel
+    results = {}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(arc_run, key, deck, tmp_path / f"run{number}")
+                   for number, (key, (deck, _, _, _)) in enumerate(runs.items())]
+        for future in futures:
+            key, result = future.result()
+            results[key] = result
+
+    # compare each table with its run
+    misses = []
+    for key, (deck, timing, slew, load) in runs.items():
+        timing_type, when, output_edge, place = key
+        result = results[key]
+        assert math.isclose(result["input_slew"] * 1e9, slew, rel_tol=1e-4), f"{key}: input slew differs"
+        start, end = (0.0, vdd) if output_edge == "rise" else (vdd, 0.0)
+        assert abs(result["output_start"] - start) < RAIL_FRACTION * vdd, f"{key}: Z starts at {result['output_start']:g} V"
+        assert abs(result["output_end"] - end) < RAIL_FRACTION * vdd, f"{key}: Z ends at {result['output_end']:g} V"
+        simulated = {f"cell_{output_edge}": result["delay"] * 1e9,
+                     f"{output_edge}_transition": result["transition"] / derate * 1e9}
+        print(f"{timing_type} when {when}, Z {output_edge}, {place}: slew {slew:.6g} ns, index_2 {load:.7g} pF, "
+              f"deck load {load - capacitance:.7g} pF", flush=True)
+        for kind, value in simulated.items():
+            written = timing.tables[kind].at(slew=slew, load=load)
+            difference, allowed, passed = arc_error(written, value, percent, picoseconds)
+            print(f"  {kind:<16} table {written:.6g} ns  simulation {value:.6g} ns  difference "
+                  f"{difference * 1e3:+.2f} ps ({difference / value * 100:+.2f}%), allowed {allowed * 1e3:.2f} ps"
+                  f"{'' if passed else '  MISS'}", flush=True)
+            if not passed:
+                misses.append(f"{timing_type} when {when} {kind} at {place}: table {written:.6g} ns, "
+                              f"simulation {value:.6g} ns, {difference / value * 100:+.2f}%")
+    assert not misses, "arc points outside the limits: " + "; ".join(misses)
+
+
+# 6. arc error bound
 
 def test_arc_error_limits():
     percent, picoseconds = 5.0, 2.0
@@ -500,7 +618,7 @@ def test_arc_error_limits():
     assert arc_limits() == (5.0, 2.0)
 
 
-# 6. fa_2 SUM senses from A
+# 7. fa_2 SUM senses from A
 
 def sense_run(when, deck, folder, vdd):
     result = run(with_kit_root(deck), folder, ["output_start", "output_end", "input_slew"])
@@ -551,7 +669,7 @@ def test_observed_sense_limits():
             observed_sense(start, end, vdd)
 
 
-# 7. disable delays do not depend on the load
+# 8. disable delays do not depend on the load
 
 def disable_delays(arcs, kit, header_values, grid, folder):
     """cell_delay of each disable arc at every load of a one-slew grid, in ns, from the product's deck."""
