@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 from emrix import decks, measure, model
+from emrix.standin import enabling_edge
 from emrix.cells import load_cell
 from emrix.runs import RunError, Runner
 from helpers import SETTLE, START, STEP, WORKERS, check_within, header, read_written, side_state, table
@@ -50,6 +51,11 @@ def z_pin(library):
     return group(group(library, "cell", CELL), "pin", "Z")
 
 
+def indexed(timing, kind):
+    """True when the group has a table of this kind with both indices."""
+    return kind in timing.tables and len(timing.tables[kind].slews) > 0 and len(timing.tables[kind].loads) > 0
+
+
 def z_capacitance(pin):
     assert pin.capacitance is not None, "pin Z has no capacitance"
     return pin.capacitance
@@ -60,11 +66,6 @@ def timing_group(pin, related, timing_type, when):
              if timing.related_pin == related and timing.timing_type == timing_type and timing.when == when]
     assert len(found) == 1, f"expected one {timing_type} group from {related} when {when}, found {len(found)}"
     return found[0]
-
-
-def indexed(timing, kind):
-    """True when the group has a table of this kind with both indices."""
-    return kind in timing.tables and len(timing.tables[kind].slews) > 0 and len(timing.tables[kind].loads) > 0
 
 
 def deck_load(deck):
@@ -120,19 +121,6 @@ def arc_error(library_ns, simulated_ns, percent, picoseconds):
     allowed = max(percent / 100 * abs(simulated_ns), picoseconds * 1e-3)
     difference = library_ns - simulated_ns
     return difference, allowed, abs(difference) <= allowed
-
-
-def enabling_edge(three_state):
-    """Pin and edge that turn on the driver of a three_state expression of one pin.
-
-    Liberty writes the sense of three-state groups from the enable pin, so the
-    enabling edge comes from the expression, not from timing_sense.
-    """
-    match = re.fullmatch(r"\s*\(?\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*(')?\s*\)?\s*", three_state)
-    if not match:
-        raise ValueError(f"three_state {three_state!r} is not one pin")
-    inverted = bool(match.group(1)) != bool(match.group(3))
-    return match.group(2), "rise" if inverted else "fall"
 
 
 def observed_sense(start, end, vdd):
@@ -527,7 +515,7 @@ def test_written_z_load_index_is_bare_grid_plus_capacitance(kit):
     assert checked == 22, f"{checked} Z tables carry a load index, expected 22"
 
 
-# 5. ebufn_2 arcs against separate runs
+# 5. ebufn_2 arcs against separate runs in hand-built decks
 
 def arc_points(slews, loads):
     """One grid point and one point amid an interval of both axes, in the last slew interval."""
@@ -617,6 +605,8 @@ def test_ebufn_2_arcs_against_separate_runs(tmp_path, kit):
     assert not misses, "arc points outside the limits: " + "; ".join(misses)
 
 
+# 6. arc error bound
+
 def test_arc_error_limits():
     percent, picoseconds = 5.0, 2.0
 
@@ -628,16 +618,7 @@ def test_arc_error_limits():
     assert arc_limits() == (5.0, 2.0)
 
 
-def test_enabling_edge_reading():
-    assert enabling_edge("(TE_B)") == ("TE_B", "fall")
-    assert enabling_edge("!TE") == ("TE", "rise")
-    assert enabling_edge("(TE')") == ("TE", "rise")
-    for garbled in ("(TE_B&A)", "", "(!)"):
-        with pytest.raises(ValueError):
-            enabling_edge(garbled)
-
-
-# 6. fa_2 SUM senses from A
+# 7. fa_2 SUM senses from A
 
 def sense_run(when, deck, folder, vdd):
     result = run(with_kit_root(deck), folder, ["output_start", "output_end", "input_slew"])
@@ -688,7 +669,7 @@ def test_observed_sense_limits():
             observed_sense(start, end, vdd)
 
 
-# 7. disable delays do not depend on the load
+# 8. disable delays do not depend on the load
 
 def disable_delays(arcs, kit, header_values, grid, folder):
     """cell_delay of each disable arc at every load of a one-slew grid, in ns, from the product's deck."""
