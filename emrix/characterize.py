@@ -23,8 +23,8 @@ OPTION_KEYS = {"reltol", "method", "max_step_scale"}
 METHODS = ("trap", "gear")
 NAME = re.compile(r"^[A-Za-z0-9][A-Za-z0-9_.-]*$")
 
-# Templates that a characterisation renders
-TEMPLATES = ("arc.sp", "enable.sp", "disable.sp", "tristate_cap.sp")
+# Templates that a characterisation and the enable study render
+TEMPLATES = ("arc.sp", "enable.sp", "enable_driven.sp", "disable.sp", "tristate_cap.sp")
 
 
 class ConfigError(Exception):

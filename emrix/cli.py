@@ -115,7 +115,7 @@ def main(argv=None):
     proof.add_argument("--jobs", type=int, help="ngspice workers (default: the number of cores)")
     proof.add_argument("--build", default="build", help="build folder")
 
-    design = commands.add_parser("map", help="map synth/adder4.v onto Liberty files and check its function")
+    design = commands.add_parser("map", help="map synth/adder4.v, or synth/driver4.v where a library has no gate of two inputs, onto Liberty files and check its function")
     design.add_argument("libraries", nargs="+", help="Liberty files")
     design.add_argument("--build", default="build", help="build folder")
 

@@ -21,7 +21,7 @@ REPORTS = {
     "enable": "enable delay and slew of the three-state cells after the DC and the driven preparation",
     "kit_error": "histograms of the delay and slew error against the kit's tables",
     "library": "the library of one configuration with its run, proofs, lint and signoff",
-    "lint_kit": "lint of the kit's shipped hd and hdll Liberty",
+    "lint_kit": "lint of the kits' shipped hd, hdll and sg13g2 Liberty",
     "paths": "OpenSTA's arrivals along the timed chains against ngspice",
     "receiver": "receiver capacitance proof of the library of one configuration",
     "sample": "the header and one cell of a written library as a small Liberty file",
