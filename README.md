@@ -139,7 +139,11 @@ The three-state buffer needs three things that a plain output does not.
 
 A disable deck that pulled Z through a resistor and waited for Z to move would time the resistor and the load capacitor, not the cell. The current criterion leaves nothing in the circuit that could set the delay. `tests/test_three_state.py` runs the disable deck at the smallest and the largest load of one slew and requires the two delays to agree, and compares one point of each disable group with a second deck that pulls Z through 100 Ohm and times it by voltage. The independent receiver deck holds Z with the same source, so the receiver proof of TE_B compares like with like. The library report sets each disable group beside the kit's table in `reports/library_hd_tt.md`, per slew, with the ratio. The kit does not say how it times these groups, so that ratio is a report and not a gate.
 
-OpenSTA adds the capacitance of a driver pin to its net, so every load index of Z is written as total_output_net_capacitance, the deck's load capacitor plus the Z capacitance. signoff's arcs check simulates an index as the deck's capacitor and so cannot judge the Z tables. Those items stand in `signoff/pending` under a row whose reason starts with `tool:`, and `tests/test_three_state.py` compares the Z tables with ngspice at the index less the Z capacitance.
+OpenSTA adds the capacitance of a driver pin to its net, so every load index of Z is written as total_output_net_capacitance, the deck's load capacitor plus the Z capacitance. signoff's arcs check simulates an index as the deck's capacitor and so cannot judge the Z tables. It also prepares an enabled Z another way, as the enable study below shows. Those items stand in `signoff/pending` under rows whose reason starts with `tool:` and names both causes with their size at that corner. `emrix/standin.py` stands in for them. It runs the product's arc and enable decks for the A group and both enable groups at the middle grid point and at the middle of the middle slew and load interval, with the index less C_Z as the load, and requires 5% or 2 ps. It runs the same points with the index itself as the capacitor, as signoff does, so that you see the size of that cause. `tests/test_standin.py` runs it on the tt library and on every CI sample with a three-state cell, and the corner report of each library runs it on every full corner. `tests/test_three_state.py::test_ebufn_2_arcs_against_separate_runs` compares the same tables with hand-built decks that share no template with the characteriser.
+
+### Enable study
+
+EMRIX times each three-state enable group from the DC state of the disabled cell, with the output started at the opposite rail by `.ic`. The node between the stacked output devices keeps the charge of whatever the cell did before, so the enable depends on that history. The enable study times every enable group a second time after the preparation that signoff's arcs check uses. The cell drives the output, is disabled, a conductance pulls the output to the opposite rail, and the pull is released 1.5 ns before the enabling edge (`emrix/decks/enable_driven.sp`). The study runs every slew of each grid at the smallest and the middle deck load, and gives delay and slew under both preparations beside the written table, with their difference. It lists every value where the driven preparation is slower than the DC one by more than 5% or 2 ps, whichever is larger. You run it with `python3 -m emrix report enable`, and it writes `reports/enable.md` for the nine configurations whose libraries hold a three-state cell. After the driven preparation every enable delay is faster, so the DC state that the tables keep is the slower one for delay. The slew, however, comes out larger at most points, and past the bound at the smallest load, as `reports/enable.md` lists and `signoff/pending` holds under `next:three_state:enable_slew`.
 
 ## The hdll twins
 
@@ -186,7 +190,7 @@ The hdll library gets the same proofs as the hd library.
 
 `signoff/emrix_hdll.toml` (kit sky130hdll) judges the CI sample, clkinv_8 and ebufn_2 from `configs/hdll_tt_sample.toml`, written to `build/lib/sky130_fd_sc_hdll/tt_sample/`. `signoff/emrix_hdll_full.toml` judges the full library. Both include the locked `signoff/emrix_hdll.limits.toml` and name their library's file and cells exactly. `make hdll` characterises the sample, runs its playback, receivers and lint, runs `signoff run signoff/emrix_hdll.toml` whole, and prints the core-seconds of each step. `make test` runs it after the hd corner samples, and fails when any step fails. `make hdll JOBS=2` runs at most two ngspice processes.
 
-As with hd ebufn_2, the Z load index of hdll ebufn_2 is the deck load plus the Z capacitance (3.44 fF at tt), and signoff simulates the index as the capacitor. Its Z items stand in `signoff/pending` under a `tool:` row, and `tests/test_hdll_three_state.py` compares the Z tables of the tt and ff samples with ngspice at the index less the Z capacitance.
+As with hd ebufn_2, the Z load index of hdll ebufn_2 is the deck load plus the Z capacitance (3.44 fF at tt), and signoff simulates the index as the capacitor. Its Z items stand in `signoff/pending` under `tool:` rows, and the stand-in of `tests/test_standin.py` compares the Z tables of the tt and ff samples with ngspice at the index less the Z capacitance, as the corner report does for the full tt, ss and ff libraries. `tests/test_hdll_three_state.py` compares the samples with hand-built decks as well.
 
 ### Corners of the hdll twins
 
@@ -258,7 +262,7 @@ EMRIX derives the design-rule limits on the in-memory model before it writes any
 
 OpenSTA checks max_capacitance against the whole net, the pin's own capacitance included, so on ebufn_2 Z it flags a net C_Z before the net reaches the last index. That check errs on the safe side, and a net at the written limit stays within every table, as `sta/max_capacitance.tcl` shows.
 
-`python3 -m emrix lint [--strict] FILE...` reads any Liberty file, plain or compressed with gzip, and reports each pin whose limit, or the library default where the pin has none, passes the least largest index of a table kind that uses it, with the kind, the amount and the amount as a share of the index. Limits and indexes stay in the library's own units. The findings come largest share first, so that a limit that lets delay calculation run well past a table stands above one rounded up from its index in the last digit. With `--strict` it exits 1 on any finding. A file that does not read, or a table with no index of its own and none in its template, stops lint with exit status 2 and a message that names the cell, pin and table. `make test` lints the written library this way. `reports/lint_kit.md`, written by `python3 -m emrix report lint_kit`, gives the findings on the kit's shipped hd and hdll libraries, with the count at or past 1% of the index beside the total.
+`python3 -m emrix lint [--strict] FILE...` reads any Liberty file, plain or compressed with gzip, and reports each pin whose limit, or the library default where the pin has none, passes the least largest index of a table kind that uses it, with the kind, the amount and the amount as a share of the index. Limits and indexes stay in the library's own units. The findings come largest share first, so that a limit that lets delay calculation run well past a table stands above one rounded up from its index in the last digit. With `--strict` it exits 1 on any finding. A file that does not read, or a table with no index of its own and none in its template, stops lint with exit status 2 and a message that names the cell, pin and table. `make test` lints the written library this way. `reports/lint_kit.md`, written by `python3 -m emrix report lint_kit`, gives the findings on the shipped Liberty of three cell libraries at every corner and voltage that the kits ship, sky130_fd_sc_hd of sky130A, sky130_fd_sc_hdll, and sg13g2_stdcell of ihp-sg13g2. It ranks the findings by amount and sums them for each cell library, with the count at or past 1% of the index beside the total.
 
 Lint, the proofs, the timed paths, the mapping, the reports and the tests all read Liberty through `emrix/reader.py`. It reads the header, units and defaults, every cell, pin and timing group, and each table as numpy arrays of values and indexes. A table that gives no index of its own on an axis takes its template's, as the Liberty format allows, and a table's own index replaces the template's on its axis alone. Every lookup of a table at a point is linear in each axis through scipy's RegularGridInterpolator.
 
@@ -311,7 +315,7 @@ The gate holds every ccs_ceff arrival within 10% of ngspice on both chains, and 
 
 ## Mapping a design
 
-`python3 -m emrix map LIBRARY...` maps `synth/adder4.v` onto each Liberty file you give, with the cells of that file alone, and checks the mapped netlist against the design. The design is a four-bit adder with carry in whose sum and carry out are three-state outputs, driven while `oe` is high. `make mapping` maps it onto every library in `build/lib/sky130_fd_sc_hd/tt`. The command exits 1 when a library is missing or unreadable, when Yosys fails, when the netlist holds any cell that is not in the library, or when its function differs from the design.
+`python3 -m emrix map LIBRARY...` maps one of two designs onto each Liberty file you give, with the cells of that file alone, and checks the mapped netlist against it. A library with a combinational gate of two inputs or more takes `synth/adder4.v`, a four-bit adder with carry in whose sum and carry out are three-state outputs, driven while `oe` is high. A library whose only cells are an inverter and a three-state buffer takes `synth/driver4.v`, a bus of four three-state drivers, each driving the inverse of its input while `oe` is high, which maps to one inverter on each data bit, one on the enable and four active-low three-state buffers. The command prints which design it mapped and why, and writes both into `map.json`. CI maps the adder onto the hd tt library and the hd ss and ff samples, and the driver bus onto the hdll samples at tt and ff and the sg13g2 samples at typ, slow and fast. `make mapping` maps a design onto every full library written. The command exits 1 when a library is missing or unreadable, when Yosys fails, when the netlist holds any cell that is not in the library, or when its function differs from the design.
 
 Yosys runs `synth/map.tcl` in these steps.
 
@@ -338,6 +342,8 @@ The gate library works round both limits. Its mapper is `map`, because `&nf` cra
 
 The check has two parts. The mapped netlist must hold cells of the library alone, so a generic gate such as `$_AND_` or `$_NOT_` fails it. Icarus Verilog then drives every input vector into the design and into the netlist, and compares every output bit in four-valued logic, so a released output must be `z` in both. The cell models come from the same Liberty file through Yosys's `read_liberty`, which builds each cell from its `function` and `three_state` attributes.
 
+For a library of an inverter and a three-state buffer EMRIX writes no gate library, because ABC stops on one of inverters alone. Yosys then maps each inverter directly onto the library's smallest inverter with `inverter_map.v`.
+
 These are the results of `make mapping` on the tt library that commit 8e45311 wrote.
 
 | Result on the tt library | Value |
@@ -346,13 +352,15 @@ These are the results of `make mapping` on the tt library that commit 8e45311 wr
 | Input vectors simulated | 1024, all matching |
 | Time | about 8 s, most of it spent reading the 4 MB Liberty file |
 
+On each two-cell sample the driver bus maps to 5 inverters and 4 three-state buffers, 137.632 um2 on hdll and 163.296 um2 on sg13g2, and its 32 input vectors all match in under a second.
+
 It writes these files into `build/map/LIBRARY/`.
 
 | File | Content |
 |---|---|
 | `adder4_mapped.v` | the mapped netlist |
 | `map.json` | the library, the cell counts, the area, the vectors simulated and the time |
-| `cells.genlib`, `cells_map.v`, `tied_map.v` | the gate library and the techmap rules written from the Liberty functions |
+| `cells.genlib`, `cells_map.v`, `tied_map.v`, `inverter_map.v` | the gate library and the techmap rules written from the Liberty functions |
 | `models.v`, `bench.v`, `yosys.log`, `vvp.log` | the cell models, the bench and the logs of the check |
 
 ## Error against the kit
@@ -545,13 +553,13 @@ You run the CI sample, sg13g2_inv_8 and sg13g2_ebufn_2 on the grid of the full r
 | lint | `python3 -m emrix lint --strict` on the written sample |
 | signoff | `signoff run signoff/emrix_ihp.toml`, which names exactly the sample and includes the locked `signoff/emrix_ihp.limits.toml` |
 
-`tests/test_ihp_library.py` reads the sample by default and the library that `EMRIX_IHP_LIBRARY` names otherwise. It compares sg13g2_inv_8 at one grid point with a hand-set deck, plays the vectors of sg13g2_ebufn_2 Z at its smallest index into that index against a direct run at the deck load, and compares the Z tables at the middle of every slew and load interval with ngspice at the index less C_Z. The last check stands in for signoff's arcs check on Z, which simulates each index as the deck's capacitor and so runs every Z point about 5.5 fF heavier than the table means.
+`tests/test_ihp_library.py` reads the sample by default and the library that `EMRIX_IHP_LIBRARY` names otherwise. It compares sg13g2_inv_8 at one grid point with a hand-set deck, plays the vectors of sg13g2_ebufn_2 Z at its smallest index into that index against a direct run at the deck load, and compares the Z tables at the middle of every slew and load interval with ngspice at the index less C_Z, through the same stand-in as `tests/test_standin.py`, which also checks the typ, slow and fast samples at their two points. The stand-in takes the place of signoff's arcs check on Z, which simulates each index as the deck's capacitor and so runs every Z point about 5.5 fF heavier than the table means.
 
 `signoff/emrix_ihp_full.toml` judges the full library with the same locked limits and names its file and cells exactly. For the full library you run the commands that `reports/library_sg13g2_typ.md` lists, which end with `signoff run signoff/emrix_ihp_full.toml` and `python3 -m emrix report library --config configs/ihp_typ.toml`. The report gives the cells, groups, transients and core-seconds of the run, the kit median error that signoff gives, and the proofs' worst figures per arc class. `python3 -m emrix report sample --config configs/ihp_typ.toml` cuts `samples/emrix_sg13g2_inv_8_typ.lib` from the written library.
 
 ### Corners of the sg13g2 cells
 
-`configs/ihp_slow.toml` and `configs/ihp_fast.toml` run the six cells at slow_1p08V_125C (section mos_ss) and fast_1p32V_m40C (section mos_ff) on the typ grid. The fast grid has one more slew point for sg13g2_xor2_1 and two more load points for sg13g2_ebufn_2, whose enable delay crosses zero at heavier loads there. `signoff/emrix_ihp_corners_full.toml` judges both full libraries and `signoff/emrix_ihp_corners.toml` both CI samples, sg13g2_inv_8 and sg13g2_ebufn_2. `make ihp-corners` writes, proves and signs off the samples, and prints the core-seconds of each step. The pytest step of `make test` then runs `tests/test_ihp_corners.py`, which checks the Z tables of both samples between points as at typ, and the tests of `tests/test_ihp*.py` on the typ sample. `make test` runs it after `make ihp`.
+`configs/ihp_slow.toml` and `configs/ihp_fast.toml` run the six cells at slow_1p08V_125C (section mos_ss) and fast_1p32V_m40C (section mos_ff) on the typ grid. The fast grid has one more slew point for sg13g2_xor2_1 and two more load points for sg13g2_ebufn_2, whose enable delay crosses zero at heavier loads there. `signoff/emrix_ihp_corners_full.toml` judges both full libraries and `signoff/emrix_ihp_corners.toml` both CI samples, sg13g2_inv_8 and sg13g2_ebufn_2. `make ihp-corners` writes, proves and signs off the samples, and prints the core-seconds of each step. The pytest step of `make test` then runs `tests/test_ihp_corners.py`, which checks the Z tables of both samples at every interval as at typ, `tests/test_standin.py` on both samples, and the tests of `tests/test_ihp*.py` on the typ sample. `make test` runs it after `make ihp`.
 
 | Corner | Kit median error | Playback misses | Receiver misses | Lint findings | Groups without vectors |
 |---|---|---|---|---|---|
@@ -576,7 +584,7 @@ One command writes every report, `python3 -m emrix report NAME`, and each report
 | kit_error | `python3 -m emrix report kit_error` | `reports/kit_error_hd_tt.md` and its two histograms | run.json, signoff's report and reference csv, and the written library |
 | paths | `python3 -m emrix report paths --corner tt` | `reports/paths_hd_tt.md` | the chain records of `python3 -m emrix paths` |
 | twins | `python3 -m emrix report twins` | `reports/twins_hdll_tt.md` | the full hdll and hd runs at tt |
-| lint_kit | `python3 -m emrix report lint_kit` | `reports/lint_kit.md` | the kit's shipped hd and hdll Liberty |
+| lint_kit | `python3 -m emrix report lint_kit` | `reports/lint_kit.md` | the kits' shipped hd, hdll and sg13g2 Liberty |
 | ci_budget | `python3 -m emrix report ci_budget` | `reports/ci_budget.md` | the step records of `make test`, `reports/ci_estimates.toml` and the tt run |
 | convergence | `python3 -m emrix report convergence` | `reports/convergence.md` | the points of the maxstep bench in `build/bench/`, and the step records of `make test` before and after the time-step rule, kept in `reports/convergence_before.jsonl` and `reports/convergence_after.jsonl`, and it runs ngspice itself |
 | sample | `python3 -m emrix report sample --config configs/tt.toml` | `samples/emrix_clkinv_8_tt.lib` | the written library |

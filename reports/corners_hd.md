@@ -1,4 +1,4 @@
-<!-- Written by `python3 -m emrix report corners --library sky130_fd_sc_hd` at commit 9c02c71. Run the command again rather than editing this file. -->
+<!-- Written by `python3 -m emrix report corners --library sky130_fd_sc_hd --jobs 4` at commit 02116fa. Run the command again rather than editing this file. -->
 # Corners of the hd cells
 
 This report sets the sky130_fd_sc_hd library at its corners tt, ss, ff side by side. Each library takes its VDD, temperature and thresholds from the header of the kit's shipped Liberty of its corner, and its device models from the kit's model section of the same name.
@@ -25,7 +25,7 @@ python3 -m emrix lint --strict build/lib/sky130_fd_sc_hd/ff/emrix_sky130_fd_sc_h
 signoff run signoff/emrix.toml
 signoff run signoff/emrix_ss_full.toml
 signoff run signoff/emrix_corners_full.toml
-python3 -m emrix report corners --library sky130_fd_sc_hd
+python3 -m emrix report corners --library sky130_fd_sc_hd --jobs 4
 ```
 
 | Corner | Operating conditions | VDD | Temperature | Configuration | Library | Commit | Signoff configuration | Its verdict |
@@ -125,3 +125,68 @@ EMRIX derives each limit as the least largest index over every table kind that u
 | sky130_fd_sc_hd__nor3b_4 | C_N | max_transition (ns) | 1.5 | 5 (+) | 1.5 (0) |
 | sky130_fd_sc_hd__nor3b_4 | Y | max_capacitance (pF) | 0.146494 | 0.319682 (+) | 0.201426 (+) |
 | sky130_fd_sc_hd__nor3b_4 | Y | max_transition (ns) | 1.5 | 5 (+) | 1.5 (0) |
+
+## Three-state stand-in
+
+EMRIX writes each load index of a three-state output as the deck's load capacitor plus the pin's own capacitance C_Z, because OpenSTA adds a driver pin's capacitance to its net. signoff's arcs check runs each index as the capacitor itself and prepares an enabled output otherwise, so its items of these tables stand in `signoff/pending` under 'tool:' rows. The stand-in takes their place. For each three-state output it runs the characteriser's own decks, with the DC preparation of the tables, for the combinational group and both enable groups at the middle grid point and at the middle of the middle slew and load interval, with the index less C_Z as the load. A value passes within 5 % or 2 ps, whichever is larger, and the worst difference is the value nearest its bound. The same points run once more with the index itself as the capacitor, as signoff's check runs them. The load cause is the table against that run, its largest value in ps and in percent with their signs and the median of its size. The report runs these decks on the library of each corner named under Runs.
+
+| Corner | C_Z (fF) | Values | Past the bound | Worst difference | Share of its bound | Verdict | Load cause, largest (ps) | Largest (%) | Median size (ps) | Median size (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.081 | 16 | 0 | +0.76 ps (+2.16 %) | 38 % | pass | -32.99 | -29.4 | 19.07 | 17.0 |
+| ss | 3.166 | 16 | 0 | -4.95 ps (-1.44 %) | 29 % | pass | -48.67 | -24.3 | 28.29 | 13.3 |
+| ff | 2.998 | 16 | 0 | -3.58 ps (-2.06 %) | 41 % | pass | -31.01 | -25.7 | 14.81 | 13.8 |
+
+Every value lies within the bound.
+
+Times are in ps, slews in ns and loads in fF. A difference is the table less ngspice, in percent of ngspice's value.
+
+| Corner | Group | Table | Point | Slew | Index | Deck load | Table | ngspice | Difference | Verdict | ngspice at the index | Load cause |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | `ebufn_2__A_Z_TE_B0` | cell_rise | grid point | 0.2823 | 11 | 7.92 | 190.40 | 190.40 | +0.00 ps (+0.0 %) | passes | 215.48 | -25.08 ps (-11.6 %) |
+| tt | `ebufn_2__A_Z_TE_B0` | rise_transition | grid point | 0.2823 | 11 | 7.92 | 105.07 | 105.07 | +0.00 ps (+0.0 %) | passes | 138.06 | -32.99 ps (-23.9 %) |
+| tt | `ebufn_2__A_Z_TE_B0` | cell_fall | grid point | 0.2823 | 11 | 7.92 | 234.31 | 234.31 | -0.00 ps (-0.0 %) | passes | 244.48 | -10.16 ps (-4.2 %) |
+| tt | `ebufn_2__A_Z_TE_B0` | fall_transition | grid point | 0.2823 | 11 | 7.92 | 45.31 | 45.31 | +0.00 ps (+0.0 %) | passes | 55.11 | -9.79 ps (-17.8 %) |
+| tt | `ebufn_2__A_Z_TE_B0` | cell_rise | between points | 0.2024 | 8.618 | 5.536 | 155.52 | 157.80 | -2.28 ps (-1.4 %) | passes | 183.19 | -27.67 ps (-15.1 %) |
+| tt | `ebufn_2__A_Z_TE_B0` | rise_transition | between points | 0.2024 | 8.618 | 5.536 | 79.17 | 79.10 | +0.07 ps (+0.1 %) | passes | 112.12 | -32.95 ps (-29.4 %) |
+| tt | `ebufn_2__A_Z_TE_B0` | cell_fall | between points | 0.2024 | 8.618 | 5.536 | 190.57 | 192.91 | -2.34 ps (-1.2 %) | passes | 203.64 | -13.07 ps (-6.4 %) |
+| tt | `ebufn_2__A_Z_TE_B0` | fall_transition | between points | 0.2024 | 8.618 | 5.536 | 36.20 | 35.43 | +0.76 ps (+2.2 %) | passes | 45.57 | -9.37 ps (-20.6 %) |
+| tt | `ebufn_2__TE_B_Z_enable_A0` | cell_fall | grid point | 0.2823 | 11 | 7.92 | 181.69 | 181.69 | -0.00 ps (-0.0 %) | passes | 191.59 | -9.90 ps (-5.2 %) |
+| tt | `ebufn_2__TE_B_Z_enable_A0` | fall_transition | grid point | 0.2823 | 11 | 7.92 | 43.10 | 43.03 | +0.07 ps (+0.2 %) | passes | 53.67 | -10.57 ps (-19.7 %) |
+| tt | `ebufn_2__TE_B_Z_enable_A0` | cell_fall | between points | 0.2024 | 8.618 | 5.536 | 146.86 | 149.55 | -2.69 ps (-1.8 %) | passes | 159.83 | -12.97 ps (-8.1 %) |
+| tt | `ebufn_2__TE_B_Z_enable_A0` | fall_transition | between points | 0.2024 | 8.618 | 5.536 | 33.38 | 33.56 | -0.17 ps (-0.5 %) | passes | 44.43 | -11.05 ps (-24.9 %) |
+| tt | `ebufn_2__TE_B_Z_enable_A1` | cell_rise | grid point | 0.2823 | 11 | 7.92 | 198.99 | 198.99 | +0.00 ps (+0.0 %) | passes | 225.97 | -26.97 ps (-11.9 %) |
+| tt | `ebufn_2__TE_B_Z_enable_A1` | rise_transition | grid point | 0.2823 | 11 | 7.92 | 120.94 | 120.94 | +0.00 ps (+0.0 %) | passes | 149.63 | -28.69 ps (-19.2 %) |
+| tt | `ebufn_2__TE_B_Z_enable_A1` | cell_rise | between points | 0.2024 | 8.618 | 5.536 | 148.31 | 150.95 | -2.64 ps (-1.8 %) | passes | 177.21 | -28.90 ps (-16.3 %) |
+| tt | `ebufn_2__TE_B_Z_enable_A1` | rise_transition | between points | 0.2024 | 8.618 | 5.536 | 90.10 | 88.91 | +1.19 ps (+1.3 %) | passes | 118.59 | -28.48 ps (-24.0 %) |
+| ss | `ebufn_2__A_Z_TE_B0` | cell_rise | grid point | 0.63 | 14.66 | 11.49 | 418.35 | 418.35 | +0.00 ps (+0.0 %) | passes | 455.32 | -36.97 ps (-8.1 %) |
+| ss | `ebufn_2__A_Z_TE_B0` | rise_transition | grid point | 0.63 | 14.66 | 11.49 | 205.46 | 205.46 | +0.00 ps (+0.0 %) | passes | 253.79 | -48.33 ps (-19.0 %) |
+| ss | `ebufn_2__A_Z_TE_B0` | cell_fall | grid point | 0.63 | 14.66 | 11.49 | 467.50 | 467.50 | +0.00 ps (+0.0 %) | passes | 483.38 | -15.87 ps (-3.3 %) |
+| ss | `ebufn_2__A_Z_TE_B0` | fall_transition | grid point | 0.63 | 14.66 | 11.49 | 94.21 | 94.21 | +0.00 ps (+0.0 %) | passes | 111.20 | -16.98 ps (-15.3 %) |
+| ss | `ebufn_2__A_Z_TE_B0` | cell_rise | between points | 0.54 | 10.93 | 7.765 | 354.31 | 355.48 | -1.17 ps (-0.3 %) | passes | 392.78 | -38.47 ps (-9.8 %) |
+| ss | `ebufn_2__A_Z_TE_B0` | rise_transition | between points | 0.54 | 10.93 | 7.765 | 148.91 | 148.38 | +0.53 ps (+0.4 %) | passes | 196.59 | -47.68 ps (-24.3 %) |
+| ss | `ebufn_2__A_Z_TE_B0` | cell_fall | between points | 0.54 | 10.93 | 7.765 | 411.36 | 414.06 | -2.71 ps (-0.7 %) | passes | 430.97 | -19.62 ps (-4.6 %) |
+| ss | `ebufn_2__A_Z_TE_B0` | fall_transition | between points | 0.54 | 10.93 | 7.765 | 72.56 | 72.41 | +0.15 ps (+0.2 %) | passes | 89.22 | -16.66 ps (-18.7 %) |
+| ss | `ebufn_2__TE_B_Z_enable_A0` | cell_fall | grid point | 0.63 | 14.66 | 11.49 | 369.37 | 369.37 | +0.00 ps (+0.0 %) | passes | 385.06 | -15.69 ps (-4.1 %) |
+| ss | `ebufn_2__TE_B_Z_enable_A0` | fall_transition | grid point | 0.63 | 14.66 | 11.49 | 91.44 | 91.44 | +0.00 ps (+0.0 %) | passes | 109.26 | -17.82 ps (-16.3 %) |
+| ss | `ebufn_2__TE_B_Z_enable_A0` | cell_fall | between points | 0.54 | 10.93 | 7.765 | 323.50 | 325.56 | -2.07 ps (-0.6 %) | passes | 342.09 | -18.59 ps (-5.4 %) |
+| ss | `ebufn_2__TE_B_Z_enable_A0` | fall_transition | between points | 0.54 | 10.93 | 7.765 | 69.14 | 69.31 | -0.17 ps (-0.3 %) | passes | 87.29 | -18.15 ps (-20.8 %) |
+| ss | `ebufn_2__TE_B_Z_enable_A1` | cell_rise | grid point | 0.63 | 14.66 | 11.49 | 425.07 | 425.07 | +0.00 ps (+0.0 %) | passes | 466.89 | -41.82 ps (-9.0 %) |
+| ss | `ebufn_2__TE_B_Z_enable_A1` | rise_transition | grid point | 0.63 | 14.66 | 11.49 | 245.46 | 245.46 | +0.00 ps (+0.0 %) | passes | 285.74 | -40.28 ps (-14.1 %) |
+| ss | `ebufn_2__TE_B_Z_enable_A1` | cell_rise | between points | 0.54 | 10.93 | 7.765 | 337.98 | 342.93 | -4.95 ps (-1.4 %) | passes | 386.65 | -48.67 ps (-12.6 %) |
+| ss | `ebufn_2__TE_B_Z_enable_A1` | rise_transition | between points | 0.54 | 10.93 | 7.765 | 184.76 | 186.16 | -1.40 ps (-0.8 %) | passes | 226.24 | -41.48 ps (-18.3 %) |
+| ff | `ebufn_2__A_Z_TE_B0` | cell_rise | grid point | 0.45 | 12.27 | 9.277 | 143.26 | 143.27 | -0.01 ps (-0.0 %) | passes | 162.74 | -19.48 ps (-12.0 %) |
+| ff | `ebufn_2__A_Z_TE_B0` | rise_transition | grid point | 0.45 | 12.27 | 9.277 | 99.13 | 99.13 | -0.00 ps (-0.0 %) | passes | 125.60 | -26.47 ps (-21.1 %) |
+| ff | `ebufn_2__A_Z_TE_B0` | cell_fall | grid point | 0.45 | 12.27 | 9.277 | 235.51 | 235.51 | -0.00 ps (-0.0 %) | passes | 242.93 | -7.42 ps (-3.1 %) |
+| ff | `ebufn_2__A_Z_TE_B0` | fall_transition | grid point | 0.45 | 12.27 | 9.277 | 43.22 | 43.22 | -0.00 ps (-0.0 %) | passes | 48.82 | -5.61 ps (-11.5 %) |
+| ff | `ebufn_2__A_Z_TE_B0` | cell_rise | between points | 0.3662 | 9.388 | 6.391 | 122.74 | 123.51 | -0.77 ps (-0.6 %) | passes | 143.06 | -20.32 ps (-14.2 %) |
+| ff | `ebufn_2__A_Z_TE_B0` | rise_transition | between points | 0.3662 | 9.388 | 6.391 | 74.13 | 73.63 | +0.50 ps (+0.7 %) | passes | 99.79 | -25.66 ps (-25.7 %) |
+| ff | `ebufn_2__A_Z_TE_B0` | cell_fall | between points | 0.3662 | 9.388 | 6.391 | 203.82 | 205.89 | -2.07 ps (-1.0 %) | passes | 213.95 | -10.13 ps (-4.7 %) |
+| ff | `ebufn_2__A_Z_TE_B0` | fall_transition | between points | 0.3662 | 9.388 | 6.391 | 34.92 | 35.23 | -0.31 ps (-0.9 %) | passes | 40.89 | -5.97 ps (-14.6 %) |
+| ff | `ebufn_2__TE_B_Z_enable_A0` | cell_fall | grid point | 0.45 | 12.27 | 9.277 | 178.84 | 178.84 | +0.00 ps (+0.0 %) | passes | 186.00 | -7.16 ps (-3.9 %) |
+| ff | `ebufn_2__TE_B_Z_enable_A0` | fall_transition | grid point | 0.45 | 12.27 | 9.277 | 37.35 | 37.35 | +0.00 ps (+0.0 %) | passes | 43.62 | -6.27 ps (-14.4 %) |
+| ff | `ebufn_2__TE_B_Z_enable_A0` | cell_fall | between points | 0.3662 | 9.388 | 6.391 | 153.43 | 154.81 | -1.39 ps (-0.9 %) | passes | 162.52 | -9.09 ps (-5.6 %) |
+| ff | `ebufn_2__TE_B_Z_enable_A0` | fall_transition | between points | 0.3662 | 9.388 | 6.391 | 29.55 | 29.73 | -0.19 ps (-0.6 %) | passes | 36.13 | -6.58 ps (-18.2 %) |
+| ff | `ebufn_2__TE_B_Z_enable_A1` | cell_rise | grid point | 0.45 | 12.27 | 9.277 | 220.85 | 220.84 | +0.01 ps (+0.0 %) | passes | 247.61 | -26.75 ps (-10.8 %) |
+| ff | `ebufn_2__TE_B_Z_enable_A1` | rise_transition | grid point | 0.45 | 12.27 | 9.277 | 143.58 | 143.57 | +0.01 ps (+0.0 %) | passes | 165.88 | -22.30 ps (-13.4 %) |
+| ff | `ebufn_2__TE_B_Z_enable_A1` | cell_rise | between points | 0.3662 | 9.388 | 6.391 | 170.54 | 174.12 | -3.58 ps (-2.1 %) | passes | 201.56 | -31.01 ps (-15.4 %) |
+| ff | `ebufn_2__TE_B_Z_enable_A1` | rise_transition | between points | 0.3662 | 9.388 | 6.391 | 109.05 | 109.85 | -0.80 ps (-0.7 %) | passes | 132.46 | -23.41 ps (-17.7 %) |

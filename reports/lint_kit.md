@@ -1,7 +1,7 @@
-<!-- Written by `python3 -m emrix report lint_kit --jobs 4` at commit 78f4bd4. Run the command again rather than editing this file. -->
-# Lint of the kit's shipped Liberty
+<!-- Written by `python3 -m emrix report lint_kit --jobs 4` at commit 02116fa. Run the command again rather than editing this file. -->
+# Lint of the kits' shipped Liberty
 
-This report gives the design-rule limits of the kit's own hd and hdll libraries that pass the largest index of a table that uses them. Each library was read by the EMRIX Liberty reader and linted as `emrix lint` does. Lint compares every pin's max_capacitance and max_transition, or the library default where the pin has none, with the least largest index of each table kind (NLDM, output_current, receiver_capacitance1 and receiver_capacitance2). A table that gives no index of its own on an axis takes its template's. An output's max_transition is compared with the slew indexes of every input of the library, because its net may drive any of them. Findings here are the kit's and are not required to be zero.
+This report gives the design-rule limits of the shipped Liberty of three cell libraries that pass the largest index of a table that uses them. These are sky130_fd_sc_hd of the sky130A kit, sky130_fd_sc_hdll as released on its own and sg13g2_stdcell of the ihp-sg13g2 kit, each at every corner and voltage shipped. Each library was read by the EMRIX Liberty reader and linted as `emrix lint` does. Lint compares every pin's max_capacitance and max_transition, or the library default where the pin has none, with the least largest index of each table kind (NLDM, output_current, receiver_capacitance1 and receiver_capacitance2). A table that gives no index of its own on an axis takes its template's. An output's max_transition is compared with the slew indexes of every input of the library, because its net may drive any of them. Findings here are the kit's and are not required to be zero.
 
 A limit counts as past an index when it exceeds it by more than 1e-07 of the index. Findings are ranked by how far the limit passes, relative to the index. One at or past 1% of its index lets delay calculation run well past the end of a table. One under 1e-05 of its index is a limit rounded up from the index in its last digit. Limits and indexes stay in each library's own units. The reader reads the compressed hdll libraries as they are. None of the libraries holds an output_current or receiver_capacitance table, so every comparison was against NLDM tables. The ccsnoise libraries add noise tables, which lint does not read.
 
@@ -15,12 +15,22 @@ python3 -m emrix report lint_kit --jobs 4
 
 | Item | Value |
 |---|---|
-| Commit | `78f4bd4` |
-| Libraries read | 21 ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/*.lib, $PDK_ROOT/sky130_fd_sc_hdll/nldm/*.lib.gz) |
-| Findings | 5134 |
+| Commit | `02116fa` |
+| Libraries read | 27 ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/*.lib, $PDK_ROOT/sky130_fd_sc_hdll/nldm/*.lib.gz, $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/*.lib) |
+| Findings | 5170 |
 | Findings at or past 1% of the index | 283 |
 | Table kinds with findings | nldm |
-| Wall time | 45 s |
+| Wall time | 46 s |
+
+## Findings by cell library
+
+The worst and the median are the amounts by which a limit passes its index, as a share of that index.
+
+| Cell library | Libraries | Findings | At or past 1% | Worst | Median |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd | 18 | 4533 | 276 | 992 % | 0.238 % |
+| sky130_fd_sc_hdll | 3 | 601 | 7 | 2.84 % | 0.15 % |
+| sg13g2_stdcell | 6 | 36 | 0 | 0.291 % | 0.208 % |
 
 ## Findings by library
 
@@ -49,7 +59,13 @@ The column at or past 1% counts the findings that pass their index by that share
 | `sky130_fd_sc_hdll__ff_100C_1v95.lib.gz` | 324 | 0 | 172 | 4 | 29 | 143 | 0 |
 | `sky130_fd_sc_hdll__ss_n40C_1v44.lib.gz` | 324 | 0 | 195 | 0 | 34 | 161 | 0 |
 | `sky130_fd_sc_hdll__tt_025C_1v80.lib.gz` | 324 | 0 | 234 | 3 | 52 | 182 | 0 |
-| Total | 8676 | 0 | 5134 | 283 | 710 | 4424 | 0 |
+| `sg13g2_stdcell_fast_1p32V_m40C.lib` | 84 | 0 | 6 | 0 | 6 | 0 | 0 |
+| `sg13g2_stdcell_fast_1p65V_m40C.lib` | 84 | 0 | 6 | 0 | 6 | 0 | 0 |
+| `sg13g2_stdcell_slow_1p08V_125C.lib` | 84 | 0 | 6 | 0 | 6 | 0 | 0 |
+| `sg13g2_stdcell_slow_1p35V_125C.lib` | 84 | 0 | 6 | 0 | 6 | 0 | 0 |
+| `sg13g2_stdcell_typ_1p20V_25C.lib` | 84 | 0 | 6 | 0 | 6 | 0 | 0 |
+| `sg13g2_stdcell_typ_1p50V_25C.lib` | 84 | 0 | 6 | 0 | 6 | 0 | 0 |
+| Total | 9180 | 0 | 5170 | 283 | 746 | 4424 | 0 |
 
 ## Findings by limit
 
@@ -57,7 +73,7 @@ Each finding falls in one band of its amount, the limit less the index it passes
 
 | Limit | Findings | Under 1e-05 | 1e-05 to 1% | At or past 1% | Worst | Median |
 |---|---|---|---|---|---|---|
-| max_capacitance | 710 | 673 | 37 | 0 | 0.00299 % | 0.000314 % |
+| max_capacitance | 746 | 673 | 73 | 0 | 0.291 % | 0.000329 % |
 | max_transition | 4424 | 7 | 4134 | 283 | 992 % | 0.277 % |
 
 ## Pins at or past 1%
