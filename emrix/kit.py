@@ -398,9 +398,18 @@ class Kit:
     def subckt_ports(self, cell):
         """Port names of the cell's .subckt line in the kit netlist."""
         name = self.full_name(cell)
+        ports = None
         with open(self.netlist, errors="replace") as netlist:
             for line in netlist:
                 words = line.split()
-                if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
-                    return words[2:]
+
+                # Take the ports of continuation lines too, as a long port list wraps
+                if ports is not None:
+                    if not line.lstrip().startswith("+"):
+                        return ports
+                    ports += line.lstrip()[1:].split()
+                elif len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+                    ports = words[2:]
+        if ports is not None:
+            return ports
         raise KitError(f"{name}: no .subckt line in {self.netlist}")
