@@ -14,11 +14,13 @@ KIT_FOLDER = Path(__file__).resolve().parents[1] / "configs" / "kits"
 DEFAULT_KIT = "sky130_fd_sc_hd"
 
 KIT_KEYS = {"file", "library", "signoff_kit", "root", "model_library", "ngspice_init", "osdi", "netlist",
-            "netlist_format", "device_prefix", "cell_prefix", "lef", "supplies", "corners"}
+            "netlist_format", "device_prefix", "cell_prefix", "lef", "supplies", "corners", "layout", "magicrc",
+            "view"}
 REQUIRED_KIT_KEYS = ("library", "signoff_kit", "root", "model_library", "netlist", "netlist_format", "lef",
                      "supplies", "corners")
 CORNER_KEYS = {"section", "header", "model_library"}
 NETLIST_FORMATS = ("spice", "cdl")
+VIEWS = ("plain", "extracted")
 SUPPLY_ROLES = ("power", "ground")
 
 HEADER_ATTRIBUTES = (
@@ -184,6 +186,8 @@ def read_form(table, folder="."):
     else:
         where = "kit table"
     form.update({key: value for key, value in table.items() if key != "file"})
+    if "view" in form:
+        raise KitError(f"{where}: view is a key of the run configuration, not of its kit")
     check_form(form, where)
     return form
 
@@ -196,6 +200,8 @@ def check_form(form, where):
     missing = [key for key in REQUIRED_KIT_KEYS if key not in form]
     if missing:
         raise KitError(f"{where}: kit lacks {', '.join(missing)}")
+    if form.get("view", "plain") not in VIEWS:
+        raise KitError(f"{where}: view {form['view']!r} is not one of {', '.join(VIEWS)}")
     if form["netlist_format"] not in NETLIST_FORMATS:
         raise KitError(f"{where}: netlist_format {form['netlist_format']!r} is not one of "
                        f"{', '.join(NETLIST_FORMATS)}")
@@ -259,6 +265,7 @@ class Kit:
         self.signoff_kit = form["signoff_kit"]
         self.netlist_format = form["netlist_format"]
         self.supplies = dict(form["supplies"])
+        self.view = form.get("view", "plain")
         self.build = Path(build)
         self.root = Path(os.path.abspath(expand(form["root"], "kit root")))
         entry = form["corners"][corner]
@@ -270,6 +277,7 @@ class Kit:
         if not self.shipped_liberty.is_file():
             raise KitError(f"corner {corner} has no shipped header: {self.shipped_liberty} not found")
         self._converted = {}
+        self._extracted = {}
 
     def path(self, value, what):
         """A kit path: absolute or with a variable as it stands, else under the root."""
@@ -304,6 +312,19 @@ class Kit:
     @property
     def lef(self):
         return self.path(self.form["lef"], "LEF")
+
+    @property
+    def layout_folder(self):
+        """The folder of the kit's Magic layouts, one CELL.mag for each cell."""
+        return self.path(self.form.get("layout", f"libs.ref/{self.library}/mag"), "layout folder")
+
+    def layout(self, cell):
+        return self.layout_folder / f"{self.full_name(cell)}.mag"
+
+    @property
+    def magicrc(self):
+        """The kit's Magic start-up file, named after the kit's root folder as the kits ship it."""
+        return self.path(self.form.get("magicrc", f"libs.tech/magic/{self.root.name}.magicrc"), "magicrc")
 
     def model_lines(self):
         """Deck lines that load the device models, OSDI modules first.
@@ -343,7 +364,16 @@ class Kit:
         return f"{self.form.get('cell_prefix', self.library + '__')}{cell}"
 
     def cell_netlist(self, cell):
-        """The netlist a deck includes for a cell: the kit's SPICE, or the cell converted from CDL."""
+        """The netlist a deck includes for a cell.
+
+        That is the cell extracted from the kit's layout with capacitance only in the
+        extracted view, else the kit's SPICE or the cell converted from its CDL.
+        """
+        if self.view == "extracted":
+            if cell not in self._extracted:
+                from emrix import extract
+                self._extracted[cell] = extract.extract(self, cell, "c").path
+            return self._extracted[cell]
         if self.netlist_format == "spice":
             return self.netlist
         if cell not in self._converted:
