@@ -11,14 +11,14 @@ from pathlib import Path
 from emrix import decks, liberty, limits, model
 from emrix.ccs import CcsError
 from emrix.cells import check_ports, load_cell
-from emrix.kit import Kit, KitError, read_form
+from emrix.kit import VIEWS, Kit, KitError, read_form
 from emrix.runs import Runner, child_seconds
 
 CONFIG_KEYS = {"corner", "cells", "kit", "options", "templates", "grid", "grid_size", "ccs_left_out", "name",
-               "receiver_cases"}
+               "receiver_cases", "view"}
 CASE_KEYS = {"group", "edge", "slew", "load"}
 GRID_KEYS = {"extra_slews", "extra_loads"}
-SAMPLE_KEYS = {"base", "name", "cells", "kit", "options", "templates", "grid_size", "ccs_left_out"}
+SAMPLE_KEYS = {"base", "name", "cells", "kit", "options", "templates", "grid_size", "ccs_left_out", "view"}
 OPTION_KEYS = {"reltol", "method", "max_step_scale"}
 METHODS = ("trap", "gear")
 NAME = re.compile(r"^[A-Za-z0-9][A-Za-z0-9_.-]*$")
@@ -120,7 +120,9 @@ def _with_kit(config, path):
 def load_config(path):
     """A run configuration; one that names a base is a sample of the base's cells on its grid.
 
-    A sample may set its own options, template folder and grid size.
+    A sample may set its own options, template folder, grid size and netlist view.
+    The view also goes into the kit form, so that every kit built from it
+    includes the view's cell netlists.
     """
     path = Path(path)
     config = _read(path)
@@ -150,7 +152,7 @@ def load_config(path):
         outside = [cell for cell in cells if cell not in base.get("cells", [])]
         if outside:
             raise ConfigError(f"{path}: cells {outside} are not in its base {base_path}")
-        own = {key: config[key] for key in ("options", "templates", "grid_size") if key in config}
+        own = {key: config[key] for key in ("options", "templates", "grid_size", "view") if key in config}
         for key in ("options", "templates"):
             if key in base:
                 base[key] = (read_options if key == "options" else read_templates)(base[key], base_path)
@@ -189,6 +191,11 @@ def load_config(path):
         config["templates"] = read_templates(config["templates"], path)
     if "grid_size" in own:
         config["grid_size"] = own["grid_size"]
+    view = own.get("view", config.get("view", "plain"))
+    if view not in VIEWS:
+        raise ConfigError(f"{path}: view {view!r} is not one of {', '.join(VIEWS)}")
+    config["view"] = view
+    config["kit"] = {**config["kit"], "view": view}
     size = config.get("grid_size")
     if size is not None and (isinstance(size, bool) or not isinstance(size, int) or size < 2):
         raise ConfigError(f"{path}: grid_size must be a whole number of at least 2, not {size!r}")
@@ -204,8 +211,9 @@ def templates_of(config):
 
 
 def run_name(config):
-    """Name of the written library's folder: the configuration's name, else its corner."""
-    return config.get("name", config["corner"])
+    """Name of the written library's folder: the configuration's name, else its corner and any view but plain."""
+    view = config.get("view", "plain")
+    return config.get("name", config["corner"] + ("" if view == "plain" else f"_{view}"))
 
 
 def run_folder(config):
@@ -285,7 +293,7 @@ def characterize(config, build="build", jobs=None, cells_dir="cells", command="e
     options = options_of(config)
     folder = templates_of(config)
     print(f"emrix: {kit.library} corner {kit.corner}, {header.vdd} V, {header.temperature} C, "
-          f"header of {kit.shipped_liberty.name}", flush=True)
+          f"header of {kit.shipped_liberty.name}, {kit.view} netlists", flush=True)
     if str(options) or options.max_step_scale != 1.0 or folder != decks.DECKS:
         print(f"  options '{options}', time step scale {options.max_step_scale:g}, templates {folder}", flush=True)
 
@@ -344,6 +352,7 @@ def characterize(config, build="build", jobs=None, cells_dir="cells", command="e
         "library_name": kit.library,
         "corner": kit.corner,
         "name": run_name(config),
+        "view": kit.view,
         "library": str(path),
         "cells": list(config["cells"]),
         "decks": len(deck_texts),

@@ -7,7 +7,7 @@ from emrix.bench import BenchError
 from emrix.ccs import CcsError
 from emrix.cells import CellError
 from emrix.limits import LimitError
-from emrix.characterize import ConfigError, characterize, command_config, proof_setup, run_folder
+from emrix.characterize import ConfigError, characterize, command_config, config_kit, proof_setup, run_folder
 from emrix.errors import KitError
 from emrix.measure import MeasureError
 from emrix.paths import PathError, command as paths_command
@@ -32,6 +32,21 @@ def lint_command(arguments):
         for finding in findings:
             print(f"  {finding}")
     return 1 if arguments.strict and total else 0
+
+
+def extract_command(arguments):
+    """Extract the configuration's cells and print each netlist with its device count."""
+    from emrix import extract
+    config = command_config(arguments)
+    kit = config_kit(config, arguments.build)
+    print(f"extract: {len(config['cells'])} cells of {kit.library}, {extract.MODES[arguments.mode]}, "
+          f"Magic {extract.magic_version()}", flush=True)
+    results = extract.extract_cells(kit, config["cells"], arguments.mode, arguments.jobs)
+    for result in results:
+        print(f"{result.path}: {result.devices} devices")
+    kept = sum(result.cached for result in results)
+    print(f"extract: {len(results)} netlists, {len(results) - kept} extracted, {kept} kept", flush=True)
+    return 0
 
 
 def playback_command(arguments):
@@ -76,6 +91,15 @@ def main(argv=None):
     run.add_argument("--cells", nargs="+", help="characterise only these cells")
     run.add_argument("--jobs", type=int, help="ngspice workers (default: the number of cores)")
     run.add_argument("--build", default="build", help="build folder")
+
+    layout = commands.add_parser("extract", help="extract the configured cells from the kit's layout with Magic")
+    layout.add_argument("--corner", help="corner name (tt, ss, ff); default the configuration's, else tt")
+    layout.add_argument("--config", help="run configuration (default configs/CORNER.toml)")
+    layout.add_argument("--cells", nargs="+", help="extract only these cells")
+    layout.add_argument("--mode", choices=("c", "rc"), default="c",
+                        help="c: capacitance only, as the extracted view uses (default); rc: resistors as well")
+    layout.add_argument("--jobs", type=int, help="Magic processes (default: the number of cores)")
+    layout.add_argument("--build", default="build", help="build folder")
 
     # proofs on a written library share their options
     for name, summary in (("playback", "play back the CCS vectors of a written library at unseen points"),
@@ -137,6 +161,8 @@ def main(argv=None):
             config = command_config(arguments)
             command = "emrix " + " ".join(argv if argv is not None else sys.argv[1:])
             characterize(config, build=arguments.build, jobs=arguments.jobs, command=command)
+        elif arguments.command == "extract":
+            return extract_command(arguments)
         elif arguments.command == "playback":
             return playback_command(arguments)
         elif arguments.command == "receivers":
