@@ -425,6 +425,21 @@ def test_cache_and_deck_keys():
     assert deck_key(text) == script_key
 
 
+def test_rc_without_selected_cell_fails():
+    """Without select top cell, extresist writes no resistor, and Magic only says so in its log and exits 0."""
+    build = fresh("rc_unselected")
+    script = build / "extract.tcl"
+    text = extract.SCRIPT.read_text()
+    assert "    select top cell\n" in text
+    script.write_text(text.replace("    select top cell\n", ""))
+    print("RC extraction of clkinv_1 without select top cell raises ExtractError")
+    with pytest.raises(ExtractError, match="Magic exited with 0 .*: Couldn't find def corresponding to box"):
+        extract.extract(hd_kit(build), "clkinv_1", "rc", script=script)
+    netlist = build / "extracted" / HD / "rc" / "clkinv_1" / f"{HD}__clkinv_1.spice"
+    print(f"Magic still wrote {netlist.name}, with no resistor")
+    assert netlist.is_file() and not [line for line in netlist.read_text().splitlines() if line.startswith("R")]
+
+
 def test_extract_command():
     build = fresh("command")
     command = [sys.executable, "-m", "emrix", "extract", "--config", "configs/tt_extracted_sample.toml",

@@ -1,9 +1,9 @@
 # Cell extraction in Magic
 
-# Load the cell and mode (c or rc) that the runner sets above these lines
+# Load the cell, which the runner sets above these lines with the mode (c or rc)
 load $cell
 
-# Select the cell first, since extresist writes no resistor and no error without it
+# Select the cell first, or extresist finds no cell and writes no resistor, though Magic exits 0
 if {$mode eq "rc"} {
     select top cell
 }
