@@ -17,7 +17,7 @@ HD := build/lib/sky130_fd_sc_hd
 HDLL := build/lib/sky130_fd_sc_hdll
 SG13G2 := build/lib/sg13g2_stdcell
 
-.PHONY: characterize test install library paths mapping step-records corners hdll hdll-corners ihp ihp-corners bench full shipped-decks
+.PHONY: characterize test install library paths mapping step-records corners hdll hdll-corners ihp ihp-corners bench full shipped-decks extracted
 
 # Install, then characterise the tt library into build/lib/sky130_fd_sc_hd/tt
 characterize: install library
@@ -47,6 +47,7 @@ test: step-records library
 	$(MAKE) --no-print-directory hdll-corners
 	$(MAKE) --no-print-directory ihp
 	$(MAKE) --no-print-directory ihp-corners
+	$(MAKE) --no-print-directory extracted
 	$(STEP) pytest $(PYTHON) -m pytest -q
 	@if [ -f signoff/pending ]; then echo "Open items in signoff/pending:"; cat signoff/pending; else echo "make: signoff/pending is missing"; exit 1; fi
 	@size=$$(du -sb build | cut -f1); echo "build/ holds $$size bytes"; \
@@ -85,14 +86,19 @@ full: step-records shipped-decks
 	$(call sample,ihp_typ,$(SG13G2)/typ)
 	$(call sample,ihp_slow,$(SG13G2)/slow)
 	$(call sample,ihp_fast,$(SG13G2)/fast)
+	$(call sample,tt_extracted,$(HD)/tt_extracted)
+	$(call sample,ss_extracted,$(HD)/ss_extracted)
+	$(call sample,ff_extracted,$(HD)/ff_extracted)
 	$(call signoff_whole,emrix)
 	$(call signoff_whole,emrix_corners_full)
 	$(call signoff_whole,emrix_hdll_full)
 	$(call signoff_whole,emrix_hdll_corners_full)
 	$(call signoff_whole,emrix_ihp_full)
 	$(call signoff_whole,emrix_ihp_corners_full)
+	$(call signoff_whole,emrix_extracted_full)
 	$(call signoff_measured,emrix_ss_full)
 	$(call signoff_measured,emrix_hdll_ss_full)
+	$(call signoff_measured,emrix_extracted_corners_full)
 
 # The hd ss and ff samples, signed off by signoff/emrix_corners.toml
 corners:
@@ -146,6 +152,13 @@ ihp:
 	$(call sample,ihp_typ_sample,$(SG13G2)/typ_sample)
 	$(STEP) mapping_ihp_typ_sample $(PYTHON) -m emrix map $(SG13G2)/typ_sample/*.lib
 	$(call signoff_whole,emrix_ihp)
+
+# The extracted view's sample at tt, from the kit's layout, signed off by signoff/emrix_extracted.toml,
+# where signoff simulates its own C-only extraction
+extracted:
+	$(STEP) extract_tt_extracted_sample $(PYTHON) -m emrix extract --config configs/tt_extracted_sample.toml $(EMRIX_JOBS)
+	$(call sample,tt_extracted_sample,$(HD)/tt_extracted_sample)
+	$(call signoff_whole,emrix_extracted)
 
 # The sg13g2 samples at slow and fast, signed off by signoff/emrix_ihp_corners.toml
 ihp-corners:
