@@ -19,6 +19,7 @@ You need these tools on the machine.
 | Yosys | 0.69 | mapping a design onto a written library |
 | Icarus Verilog | 13 | simulating the mapped design |
 | signoff | on `PATH` | the project's sign-off checks |
+| Magic | 8.3.629 | extracting the kit's layouts for the extracted view |
 
 Run these two commands from the root of the repository.
 
@@ -66,7 +67,9 @@ A run configuration in `configs/` names the corner, the cells, the points added 
 | `templates` | the folder of deck templates, from the configuration's folder (default: the package's `emrix/decks/`) |
 | `grid_size` | thin each axis of the kit's index to this many points, the first, the last and evenly spaced ones between, with no points added |
 | `ccs_left_out` | timing groups written without output_current vectors |
-| `base` | a sample: a configuration that sets `base`, `name` and some of `cells`, `[kit]`, `[options]`, `templates` and `grid_size` runs those cells of its base on the base's grid. Its `[kit]` keys replace those of the base's kit, such as `root` |
+| `receiver_cases` | fixed points of the receiver proof beside the drawn ones, each a table of `group`, `edge`, `slew` (ns) and `load` (pF) |
+| `view` | the cell netlists that every deck includes: `plain`, the kit's netlist as shipped (default), or `extracted`, each cell's layout extracted by Magic with capacitance only. Without a `name`, an extracted run is written to `CORNER_extracted` |
+| `base` | a sample: a configuration that sets `base`, `name` and some of `cells`, `[kit]`, `[options]`, `view`, `templates` and `grid_size` runs those cells of its base on the base's grid. Its `[kit]` keys replace those of the base's kit, such as `root` |
 
 The `[kit]` table usually names a kit file with `file`, a path from the configuration's folder, such as `file = "kits/sky130_fd_sc_hd.toml"`. Any other kit key that you give in the table replaces the file's value. To run the same kit from a copied kit tree, for instance, you set `root` beside `file`. A kit file holds these keys.
 
@@ -83,6 +86,8 @@ The `[kit]` table usually names a kit file with `file`, a path from the configur
 | `device_prefix` | for a CDL netlist, the prefix that turns a CDL device model into the model library's subcircuit, such as `sky130_fd_pr__` |
 | `cell_prefix` | what stands before a cell description's name in the kit (default: the library name and two underscores; `""` where the descriptions carry the kit's whole names) |
 | `lef` | the LEF that gives each cell's area |
+| `layout` | the folder of the kit's Magic layouts, one `CELL.mag` for each cell (default `libs.ref/LIBRARY/mag`) |
+| `magicrc` | the kit's Magic start-up file (default `libs.tech/magic/ROOT.magicrc`, where ROOT is the name of the kit's root folder) |
 | `supplies` | each supply pin in deck order with its role, `power` (held at VDD) or `ground` (held at 0 V) |
 | `[corners.CORNER]` | `section` of the model library, `header`, the shipped Liberty whose header the library takes, and optionally a `model_library` of its own |
 
@@ -221,6 +226,21 @@ The ss library stays out of the signoff configurations. With the kit's ngspice i
 ### Twin report
 
 `python3 -m emrix report twins` writes `reports/twins_hdll_tt.md` from the full hdll and hd runs at tt. It sets every hdll table beside the same table of its hd twin, with the difference in percent, and gives max_capacitance and max_transition of every pin. It compares at equal input edges, since the hdll index is the 20 to 80% time over 0.75 and the hd index the same time over 1.0. At each point of an hdll table it reads the hd table at the same 20 to 80% time and load, by bilinear interpolation, and it gives slews and max_transition as 20 to 80% times. It compares the twins only over the input times and loads that both grids cover. A point outside the hd index is left out, never extrapolated, and the report counts such points and names them beside each table. `tests/test_report_twins.py` checks the clkinv_8 cell_fall figure at the reference point by hand from the two samples in `samples/`. `python3 -m emrix report sample --config configs/hdll_tt.toml` cuts the header and clkinv_8 of the hdll library into `samples/emrix_hdll_clkinv_8_tt.lib`.
+
+## The extracted view
+
+The kit's plain hd netlist gives its transistors no source and drain areas and holds no wiring, so the plain tables come out fast against the kit's. When you set `view = "extracted"` in a configuration, EMRIX extracts each cell's layout with Magic and the kit's magicrc, with capacitance only, and every deck of the run and of its proofs includes that netlist in place of the kit's.
+
+| Configuration | Cells | Library |
+|---|---|---|
+| `configs/tt_extracted.toml`, `ss_extracted.toml`, `ff_extracted.toml` | the six hd cells on the grid of the plain run | `build/lib/sky130_fd_sc_hd/CORNER_extracted/` |
+| `configs/tt_extracted_sample.toml` | the CI sample at tt on the full grid | `build/lib/sky130_fd_sc_hd/tt_extracted_sample/` |
+
+`python3 -m emrix characterize` extracts what it needs by itself. You can also run `python3 -m emrix extract --config FILE`, which prints each netlist with its device count, and `--mode rc` adds resistors for a bench candidate. EMRIX never runs Magic in the kit. It copies each layout to `build/extracted/LIBRARY/MODE/CELL/`, where Magic writes its files, and keeps the checked netlist as `build/extracted/LIBRARY/MODE/CELL.spice`. The script, `emrix/extract/extract.tcl`, loads the cell, runs `extract all`, `ext2spice lvs`, `ext2spice cthresh 0` and `ext2spice`, and in RC mode `select top cell` and `extresist` before the last step. Without `select top cell` extresist writes no resistor, so an RC netlist with no resistor is an error.
+
+A netlist must have the kit netlist's ports, which it takes in the kit's order, and the same devices with the same models, widths, lengths and multipliers. Every device must carry ad, as, pd and ps. A C-only netlist must hold capacitors and no resistor, and an RC netlist must hold resistors. Anything else stops the run with a message that names the device, port or line. A netlist is kept until its layout, the script as run, the mode, the kit's magicrc or a file it reads, or Magic's version changes. Its key stands in its second line, so the decks that include it follow it through their own cache key.
+
+`make extracted`, which `make test` runs, characterises the CI sample, runs its proofs and lint, and runs `signoff run signoff/emrix_extracted.toml` whole with `parasitics = "c"`. signoff then simulates its own extraction of the kit's layout and bounds the kit median at 10%. `signoff/emrix_extracted_full.toml` judges the full tt library and `signoff/emrix_extracted_corners_full.toml` the ss and ff libraries, which `make full` writes.
 
 ## Time steps
 
