@@ -72,6 +72,26 @@ LIBRARIES = {library.name: library for library in (
     ), "sg13g2_inv_8"),
 )}
 
+@dataclass(frozen=True)
+class ViewRun:
+    """A corner's full run on one netlist view and the signoff configuration that judges its library."""
+
+    corner: str
+    view: str
+    config: str
+    signoff: str
+
+
+# Full runs of the libraries written in both netlist views, each corner plain then extracted
+VIEW_RUNS = {"sky130_fd_sc_hd": (
+    ViewRun("tt", "plain", "configs/tt.toml", "emrix"),
+    ViewRun("tt", "extracted", "configs/tt_extracted.toml", "emrix_extracted_full"),
+    ViewRun("ss", "plain", "configs/ss.toml", "emrix_ss_full"),
+    ViewRun("ss", "extracted", "configs/ss_extracted.toml", "emrix_extracted_corners_full"),
+    ViewRun("ff", "plain", "configs/ff.toml", "emrix_corners_full"),
+    ViewRun("ff", "extracted", "configs/ff_extracted.toml", "emrix_extracted_corners_full"),
+)}
+
 # Signoff configuration that judges the library of each CI sample
 SAMPLE_SIGNOFF = {"ff_sample": "emrix_corners", "hdll_tt_sample": "emrix_hdll", "hdll_ff_sample": "emrix_hdll_corners",
                   "ihp_typ_sample": "emrix_ihp", "ihp_slow_sample": "emrix_ihp_corners",
@@ -162,6 +182,11 @@ def read_signoff(path, run, library, name):
     if not isinstance(signoff["checks"], dict) or not signoff["checks"]:
         raise ReportError(f"{shown(path)}: no checks")
     return signoff
+
+
+def kit_median_name(corner, view="plain"):
+    """Name of signoff's figure of the kit median error of one corner and netlist view."""
+    return f"kit_median_error_{corner}_{view}_pct"
 
 
 def signoff_figure(signoff, name, where):
