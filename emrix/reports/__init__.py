@@ -19,6 +19,7 @@ REPORTS = {
     "convergence": "delay, slew, vectors and receiver capacitance at half and a quarter of the time step",
     "corners": "the corners of one cell library side by side",
     "enable": "enable delay and slew of the three-state cells after the DC and the driven preparation",
+    "extraction": "the plain and extracted views of the hd cells against the kit's tables at each corner",
     "kit_error": "histograms of the delay and slew error against the kit's tables",
     "library": "the library of one configuration with its run, proofs, lint and signoff",
     "lint_kit": "lint of the kits' shipped hd, hdll and sg13g2 Liberty",
