@@ -72,6 +72,7 @@ LIBRARIES = {library.name: library for library in (
     ), "sg13g2_inv_8"),
 )}
 
+
 @dataclass(frozen=True)
 class ViewRun:
     """A corner's full run on one netlist view and the signoff configuration that judges its library."""
