@@ -8,7 +8,7 @@ from pathlib import Path
 import pandas as pd
 
 from emrix import cli, standin
-from emrix.reports.records import LIBRARIES
+from emrix.reports.records import LIBRARIES, VIEW_RUNS, kit_median_name
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -81,6 +81,57 @@ REFERENCE = """cell,arc,timing_type,table,index,own_ps,kit_ps
 {cell},A-Y,combinational,fall_transition,0 0,92,100
 {cell},A-Y,combinational,rise_power,0 0,1,100
 """
+
+
+# Timing groups without tables of an inverter and a three-state buffer, written alike in both views
+VIEW_LIBRARY = """library ("emrix_views") {
+    cell ("sky130_fd_sc_hd__inv") {
+        pin ("A") { direction : "input"; }
+        pin ("Y") {
+            direction : "output";
+            function : "(!A)";
+            timing () { related_pin : "A"; timing_sense : "negative_unate"; timing_type : "combinational"; }
+        }
+    }
+    cell ("sky130_fd_sc_hd__ebufn") {
+        pin ("A") { direction : "input"; }
+        pin ("TE_B") { direction : "input"; }
+        pin ("Z") {
+            direction : "output";
+            function : "(A)";
+            three_state : "(TE_B)";
+            timing () { related_pin : "A"; timing_sense : "positive_unate"; timing_type : "combinational"; when : "!TE_B"; }
+            timing () { related_pin : "TE_B"; timing_sense : "negative_unate"; timing_type : "three_state_enable"; when : "A"; }
+        }
+    }
+}
+"""
+
+# Entries of the plain and the extracted view at every corner. Plain errors are +10, -20, +4, +30,
+# +60, -10 and +10 %, extracted ones +21, -10, -6, +43, +50, -1 and +37.5 %. The inverter's cell_fall
+# at 1 1 is plain alone and at 0 1 extracted alone; the other five pairs move by +10, +12.5,
+# -9.6, +10, +10 and +25 %
+VIEW_REFERENCES = {"plain": """cell,arc,timing_type,table,index,own_ps,kit_ps
+sky130_fd_sc_hd__inv,A-Y,combinational,cell_rise,0 0,110,100
+sky130_fd_sc_hd__inv,A-Y,combinational,cell_rise,0 1,160,200
+sky130_fd_sc_hd__inv,A-Y,combinational,rise_transition,0 0,104,100
+sky130_fd_sc_hd__inv,A-Y,combinational,cell_fall,0 0,130,100
+sky130_fd_sc_hd__inv,A-Y,combinational,cell_fall,1 1,-4,-10
+sky130_fd_sc_hd__ebufn,A-Z@!TE_B,combinational,cell_rise,0 0,90,100
+sky130_fd_sc_hd__ebufn,TE_B-Z@A,three_state_enable,cell_rise,0 0,44,40
+sky130_fd_sc_hd__inv,A-Y,combinational,rise_power,0 0,1,100
+""", "extracted": """cell,arc,timing_type,table,index,own_ps,kit_ps
+sky130_fd_sc_hd__inv,A-Y,combinational,cell_rise,0 0,121,100
+sky130_fd_sc_hd__inv,A-Y,combinational,cell_rise,0 1,180,200
+sky130_fd_sc_hd__inv,A-Y,combinational,rise_transition,0 0,94,100
+sky130_fd_sc_hd__inv,A-Y,combinational,cell_fall,0 0,143,100
+sky130_fd_sc_hd__inv,A-Y,combinational,cell_fall,0 1,150,100
+sky130_fd_sc_hd__ebufn,A-Z@!TE_B,combinational,cell_rise,0 0,99,100
+sky130_fd_sc_hd__ebufn,TE_B-Z@A,three_state_enable,cell_rise,0 0,55,40
+"""}
+
+# Median |error| of all delay and slew entries of each view: 4 10 10 [10] 20 30 60 and 1 6 10 [21] 37.5 43 50
+VIEW_MEDIANS = {"plain": 10.0, "extracted": 21.0}
 
 
 def write(path, text):
@@ -252,3 +303,45 @@ def standin_frame(values=STANDIN_VALUES):
                      "passed": passed, "index_ngspice_ns": heavy, "index_difference_ns": written - heavy,
                      "index_difference_pct": standin.percent(written - heavy, heavy)})
     return pd.DataFrame(rows)
+
+
+def view_tree(root, corners=("tt", "ss", "ff"), references=None, libraries=None):
+    """A tree with the configurations, run, signoff and reference records of both views of the hd cells.
+
+    references and libraries map a view to its csv and Liberty text, VIEW_REFERENCES
+    and VIEW_LIBRARY unless given, and signoff's figure of each view is VIEW_MEDIANS.
+    Every record agrees with the library it names.
+    """
+    root = Path(root)
+    references = {**VIEW_REFERENCES, **(references or {})}
+    libraries = {"plain": VIEW_LIBRARY, "extracted": VIEW_LIBRARY, **(libraries or {})}
+    kit = ROOT / "configs" / "kits" / "sky130_fd_sc_hd.toml"
+    runs = [run for run in VIEW_RUNS["sky130_fd_sc_hd"] if run.corner in corners]
+    signoffs = {}
+    for run in runs:
+        name = Path(run.config).stem
+        if run.view == "plain":
+            write(root / run.config, f'corner = "{run.corner}"\ncells = ["inv", "ebufn_2"]\n\n[kit]\nfile = "{kit}"\n')
+        else:
+            base = next(other for other in runs if other.corner == run.corner and other.view == "plain")
+            write(root / run.config, f'base = "{Path(base.config).name}"\nname = "{name}"\nview = "extracted"\n')
+
+        # Write the library and its run record
+        written = f"build/lib/sky130_fd_sc_hd/{name}/emrix_sky130_fd_sc_hd__{CORNERS[run.corner][0]}.lib"
+        text = write(root / written, libraries[run.view]).read_text()
+        write_json(root / "build" / "lib" / "sky130_fd_sc_hd" / name / "run.json", {
+            "commit": "abc1234", "ngspice": "ngspice-45", "corner": run.corner, "view": run.view,
+            "library": written, "cells": ["inv", "ebufn_2"], "decks": 4, "transients": 120, "simulated_decks": 4,
+            "cached_decks": 0, "core_seconds": 20.4, "wall_seconds": 6.0, "jobs": 3})
+
+        # Write signoff's report and its reference csv
+        signoff = signoffs.setdefault(run.signoff, {"verdict": "OPEN", "figures": {}, "inputs": {}, "checks": {
+            "reference": {"status": "pass", "items": []}}})
+        signoff["figures"][kit_median_name(run.corner, run.view)] = VIEW_MEDIANS[run.view]
+        signoff["checks"]["reference"]["items"].append({"name": f"{run.corner}/{run.view}", "status": "pass"})
+        signoff["inputs"][written] = hashlib.sha256(text.encode()).hexdigest()
+        write(root / "build" / "signoff" / run.signoff / "models" / f"reference.{run.corner}.csv",
+              references[run.view])
+    for name, signoff in signoffs.items():
+        write_json(root / "build" / "signoff" / name / "report.json", signoff)
+    return root
