@@ -582,6 +582,7 @@ One command writes every report, `python3 -m emrix report NAME`, and each report
 | ccs | `python3 -m emrix report ccs` | `reports/ccs_hd_tt.md` | run.json and playback.json |
 | receiver | `python3 -m emrix report receiver` | `reports/receiver_hd_tt.md` | run.json and receiver.json |
 | kit_error | `python3 -m emrix report kit_error` | `reports/kit_error_hd_tt.md` and its two histograms | run.json, signoff's report and reference csv, and the written library |
+| extraction | `python3 -m emrix report extraction` | `reports/extraction_hd.md` and a histogram of each corner | the plain and extracted run of each corner that `--corners` names (tt, ss and ff unless you name fewer), signoff's report and reference csv of each, and the written libraries |
 | paths | `python3 -m emrix report paths --corner tt` | `reports/paths_hd_tt.md` | the chain records of `python3 -m emrix paths` |
 | twins | `python3 -m emrix report twins` | `reports/twins_hdll_tt.md` | the full hdll and hd runs at tt |
 | lint_kit | `python3 -m emrix report lint_kit` | `reports/lint_kit.md` | the kits' shipped hd, hdll and sg13g2 Liberty |
