@@ -80,3 +80,14 @@ def test_report_on_a_changed_checkout(checkout, tmp_path, capsys):
     first = (tmp_path / "receiver.md").read_text().splitlines()[0]
     print(f"  {first}", flush=True)
     assert f"--allow-changes` at commit {commit} with 1 tracked files changed." in first
+
+
+def test_frame_table_escapes_bars_and_refuses_a_missing_column():
+    import pandas as pd
+    from emrix.reports import frame_table
+    print("\nframe_table: a bar in a heading or a cell is escaped, and a column that is not there fails", flush=True)
+    frame = pd.DataFrame({"error": [1.5], "entry": ["A|Y"]})
+    text = frame_table(frame, {"error": "Median |error|", "entry": "Entry"}, right=("error",))
+    assert text.splitlines() == ["| Median \\|error\\| | Entry |", "|---:|---|", "| 1.5 | A\\|Y |"]
+    with pytest.raises(ReportError, match="no column worst"):
+        frame_table(frame, {"worst": "Worst"})

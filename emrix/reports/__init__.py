@@ -146,12 +146,12 @@ def frame_table(frame, columns, right=()):
     """A Markdown table of a pandas frame.
 
     columns maps each column shown to its heading, and right names the columns
-    aligned to the right. A bar inside a cell is escaped.
+    aligned to the right. A bar inside a heading or a cell is escaped.
     """
     missing = [name for name in columns if name not in frame.columns]
     if missing:
         raise ReportError(f"no column {', '.join(missing)} to write")
-    lines = ["| " + " | ".join(columns.values()) + " |",
+    lines = ["| " + " | ".join(str(heading).replace("|", "\\|") for heading in columns.values()) + " |",
              "|" + "".join("---:|" if name in right else "---|" for name in columns)]
     for row in frame[list(columns)].itertuples(index=False, name=None):
         lines.append("| " + " | ".join(str(cell).replace("|", "\\|") for cell in row) + " |")
