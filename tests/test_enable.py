@@ -206,11 +206,18 @@ def test_written_tables_refuse_a_point_off_the_index(tmp_path):
         written.values(deck.cell, deck.arc, TT_SLEW_NS, TT_LOAD_PF)
 
 
+def without_first_capacitance(text):
+    """The text with its first capacitance attribute line taken out."""
+    lines = text.split("\n")
+    first = next(number for number, line in enumerate(lines) if line.strip().startswith("capacitance :"))
+    return "\n".join(lines[:first] + lines[first + 1:])
+
+
 def test_written_tables_refuse_an_output_without_capacitance():
     text = written_text()
     cell = reader.cell_text(text, "sky130_fd_sc_hd__ebufn_2")
     z = cell.index('pin ("Z")')
-    changed = cell[:z] + re.sub(r"\n\s*capacitance : [0-9.e-]+;", "", cell[z:], count=1)
+    changed = cell[:z] + without_first_capacitance(cell[z:])
     library = reader.parse(reader.header_text(text)[:-2] + changed + "}\n")
     with pytest.raises(reader.LibertyError, match="Z has no capacitance"):
         enable.Written(library, Kit("tt")).own_capacitance("ebufn_2", "Z")
@@ -274,7 +281,7 @@ def without_capacitance(build):
     text = written_text()
     cell = reader.cell_text(text, "sky130_fd_sc_hd__ebufn_2")
     z = cell.index('pin ("Z")')
-    changed = cell[:z] + re.sub(r"\n\s*capacitance : [0-9.e-]+;", "", cell[z:], count=1)
+    changed = cell[:z] + without_first_capacitance(cell[z:])
     folder = Path(build) / "lib" / "sky130_fd_sc_hd" / "tt"
     run_record(build, library=write(folder / "emrix_sky130_fd_sc_hd__tt_025C_1v80.lib",
                                     reader.header_text(text)[:-2] + changed + "}\n"))
