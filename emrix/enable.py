@@ -8,7 +8,7 @@ import pandas as pd
 
 from emrix import decks, measure, reader
 from emrix.cells import load_cell
-from emrix.characterize import ConfigError, cell_grid, config_kit, options_of, run_folder, templates_of
+from emrix.characterize import ConfigError, cell_grid, config_kit, options_of, run_folder, run_name, templates_of
 from emrix.runs import Runner, child_seconds, deck_key
 
 # Preparations of the output before the enabling edge, each with its deck
@@ -211,7 +211,7 @@ def collect(study_plan, results, written=None):
         own = written.own_capacitance(deck.cell, arc.output) if written is not None else None
         for (slew, load), base in dc.items():
             other = driven[(slew, load)]
-            row = {"library": library, "corner": study_plan.config["corner"], "cell": deck.cell, "group": arc.label,
+            row = {"library": library, "corner": run_name(study_plan.config), "cell": deck.cell, "group": arc.label,
                    "when": arc.when, "edge": arc.output_edge(arc.edges[0]), "slew": slew, "load": load}
             for quantity in QUANTITIES:
                 row[f"{quantity}_dc"] = base[quantity]
@@ -293,7 +293,7 @@ def run_plans(plans, build="build", jobs=None, written=None):
 
     points = pd.concat([collect(study_plan, results, (written or {}).get(number))
                         for number, study_plan in enumerate(plans)], ignore_index=True)
-    states = pd.DataFrame([{"library": study_plan.config["kit"]["library"], "corner": study_plan.config["corner"],
+    states = pd.DataFrame([{"library": study_plan.config["kit"]["library"], "corner": run_name(study_plan.config),
                             "deck": deck.name, "points": len(deck.grid.slews) * len(deck.grid.loads),
                             "cached": cached[deck.name]}
                            for study_plan in plans for deck in study_plan.decks])

@@ -6,7 +6,7 @@ import pandas as pd
 
 from emrix import decks, enable, reader
 from emrix.cells import CellError, load_cell
-from emrix.characterize import ConfigError, config_kit, narrow
+from emrix.characterize import ConfigError, config_kit, narrow, run_name
 from emrix.kit import KitError
 from emrix.measure import MeasureError
 from emrix.reports import (ReportError, commit_state, frame_table, opening, report_path, run_section, shown,
@@ -18,7 +18,8 @@ NAME = "enable"
 RUN_KEYS = ("commit", "corner", "library", "cells")
 
 # Every configuration that writes a library with a three-state cell, by cell library and corner
-CONFIGS = ("configs/tt.toml", "configs/ss.toml", "configs/ff.toml", "configs/hdll_tt.toml", "configs/hdll_ss.toml",
+CONFIGS = ("configs/tt.toml", "configs/ss.toml", "configs/ff.toml", "configs/tt_extracted.toml",
+           "configs/ss_extracted.toml", "configs/ff_extracted.toml", "configs/hdll_tt.toml", "configs/hdll_ss.toml",
            "configs/hdll_ff.toml", "configs/ihp_typ.toml", "configs/ihp_slow.toml", "configs/ihp_fast.toml")
 
 
@@ -253,7 +254,7 @@ def write(arguments, command):
         except reader.LibertyError as error:
             raise ReportError(str(error)) from error
         plans.append(study_plan)
-        inputs.append({"library": config["kit"]["library"], "corner": config["corner"], "config": path,
+        inputs.append({"library": config["kit"]["library"], "corner": run_name(config), "config": path,
                        "written": f"`{shown(library_path)}`", "commit": f"`{run['commit']}`"})
         print(f"report enable: {path}: {len(study_plan.decks)} decks of {', '.join(cells)}", flush=True)
 
