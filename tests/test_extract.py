@@ -269,7 +269,7 @@ def test_extracted_configurations(corner):
 def test_extracted_sample():
     config = load_config(CONFIGS / "tt_extracted_sample.toml")
     print(f"sample: {config['cells']}, view {config['view']}, grid of tt")
-    assert config["cells"] == ["clkinv_8", "ebufn_2"] and config["kit"]["view"] == "extracted"
+    assert config["cells"] == ["clkinv_8"] and config["kit"]["view"] == "extracted"
     assert config["grid"]["clkinv_8"] == load_config(CONFIGS / "tt.toml")["grid"]["clkinv_8"]
     assert "grid_size" not in config
     assert run_name(config) == "tt_extracted_sample"
