@@ -35,6 +35,9 @@ BOUND_TIME_NS = 0.002
 # Speed order of the model corners, slow positive
 SPEED = {"ff": -1, "tt": 0, "ss": 1}
 
+# Speed order of the netlist views: extraction adds junction and wiring capacitance
+VIEW_SPEED = {"plain": 0, "extracted": 1}
+
 # Written numbers carry seven significant digits
 SAME_INDEX = 1e-6
 SAME_LIMIT = 1e-6
@@ -357,12 +360,30 @@ class Comparison:
         return bool(self.wrong_sign)
 
 
-def expected_sign(base_corner, candidate_corner):
-    """+1 when the candidate corner is slower, -1 when faster, 0 for the same corner."""
+def expected_sign(base_corner, candidate_corner, base_view="plain", candidate_view="plain"):
+    """+1 when the candidate is slower, -1 when faster, 0 for the same corner and view.
+
+    A candidate that moves both the corner and the view is refused, since the two
+    moves can pull the delays opposite ways and no direction can be judged.
+    """
     for corner in (base_corner, candidate_corner):
         if corner not in SPEED:
             raise BenchError(f"corner {corner} has no known speed; known are {', '.join(SPEED)}")
-    return int(np.sign(SPEED[candidate_corner] - SPEED[base_corner]))
+    for view in (base_view, candidate_view):
+        if view not in VIEW_SPEED:
+            raise BenchError(f"view {view} has no known speed; known are {', '.join(VIEW_SPEED)}")
+    corner = int(np.sign(SPEED[candidate_corner] - SPEED[base_corner]))
+    view = int(np.sign(VIEW_SPEED[candidate_view] - VIEW_SPEED[base_view]))
+    if corner and view:
+        raise BenchError("the candidate moves both the corner and the netlist view; bench one change at a time")
+    return corner or view
+
+
+def move_of(base_corner, candidate_corner, base_view="plain", candidate_view="plain"):
+    """The kind of candidate: an option at the baseline's corner and view, or a move of the corner or the view."""
+    if base_view != candidate_view:
+        return "view"
+    return "option" if base_corner == candidate_corner else "corner"
 
 
 def index_of(point, position):
@@ -371,14 +392,15 @@ def index_of(point, position):
     return values[position]
 
 
-def compare(base, candidate, base_corner="tt", candidate_corner="tt", left_out=(frozenset(), frozenset())):
+def compare(base, candidate, base_corner="tt", candidate_corner="tt", left_out=(frozenset(), frozenset()),
+            views=("plain", "plain")):
     """Drift of every table and every moved limit, baseline against candidate, two libraries of the reader.
 
     left_out holds, for each side, the timing groups that its configuration writes
     without output_current vectors; their vectors on the other side are not compared.
     """
-    sign = expected_sign(base_corner, candidate_corner)
-    result = Comparison("option" if sign == 0 else "corner", sign)
+    sign = expected_sign(base_corner, candidate_corner, *views)
+    result = Comparison(move_of(base_corner, candidate_corner, *views), sign)
     base_tables, candidate_tables = tables(base), tables(candidate)
     only = []
     for key in sorted(set(base_tables) ^ set(candidate_tables)):
@@ -503,8 +525,9 @@ def verdict(comparison):
         return " and ".join(words)
     expected = "slower" if comparison.expected_sign > 0 else "faster"
     if not comparison.failed:
-        return f"every timing group's median delay moved {expected}, as the corner should"
-    return f"{len(comparison.wrong_sign)} timing groups moved against the corner, which should be {expected}"
+        return f"every timing group's median delay moved {expected}, as the {comparison.mode} should"
+    return (f"{len(comparison.wrong_sign)} timing groups moved against the {comparison.mode}, which should be "
+            f"{expected}")
 
 
 def outside_lines(comparison):
@@ -550,7 +573,8 @@ def side_row(side, path, config, summary):
     words = str(options) or "none"
     if options.max_step_scale != 1.0:
         words += f", time step times {options.max_step_scale:g}"
-    return (f"| {side} | `{path}` | {summary['corner']} | {words} | `{folder}` | {summary['decks']} | "
+    return (f"| {side} | `{path}` | {summary['corner']} | {config.get('view', 'plain')} | {words} | `{folder}` | "
+            f"{summary['decks']} | "
             f"{summary['simulated_decks']} | {summary['cached_decks']} | {summary['core_seconds']:.0f} |")
 
 
@@ -566,12 +590,17 @@ def report_text(name, command, sides, comparison, versions):
         lines.append(f"The candidate keeps the baseline's corner, so every table must stay within "
                      f"{BOUND_FRACTION:.0%} or {BOUND_TIME_NS * 1e3:g} ps of the baseline at every point. "
                      "Capacitances have no time allowance.")
-    else:
+    elif comparison.mode == "corner":
         lines.append("The candidate moves the corner, so the drift is reported with its sign and not judged "
                      "against the option bound. The median delay of every timing group must move the way the "
                      "corner does.")
-    lines += ["", "| Side | Configuration | Corner | Options | Templates | Decks | Simulated | Cached | "
-                  "Core-seconds |", "|---|---|---|---|---|---|---|---|---|"]
+    else:
+        lines.append("The candidate moves the netlist view, so the drift is what the layout moves, reported with its "
+                     "sign and not judged against the option bound. Extraction adds junction and wiring capacitance, "
+                     "so the median delay of every timing group must move slower from the plain view to the "
+                     "extracted one.")
+    lines += ["", "| Side | Configuration | Corner | View | Options | Templates | Decks | Simulated | Cached | "
+                  "Core-seconds |", "|---|---|---|---|---|---|---|---|---|---|"]
     lines += [side_row(*side) for side in sides]
     lines += ["", f"Result: {verdict(comparison)}.", ""]
     lines += own_lines(comparison)
@@ -651,7 +680,8 @@ def run(baseline, candidate, build="build", jobs=None, out=None, name=None, comm
     configs = [load_config(baseline), load_config(candidate)]
     if run_name(configs[0]) == run_name(configs[1]):
         raise BenchError(f"{baseline} and {candidate} both write the library {run_name(configs[0])}")
-    expected_sign(configs[0]["corner"], configs[1]["corner"])
+    views = tuple(config.get("view", "plain") for config in configs)
+    expected_sign(configs[0]["corner"], configs[1]["corner"], *views)
     name = name or run_name(configs[1])
 
     sides, libraries, left_out = [], [], []
@@ -667,7 +697,7 @@ def run(baseline, candidate, build="build", jobs=None, out=None, name=None, comm
         sides.append((side, path, config, summary))
         libraries.append(read_library(library))
 
-    comparison = compare(*libraries, configs[0]["corner"], configs[1]["corner"], tuple(left_out))
+    comparison = compare(*libraries, configs[0]["corner"], configs[1]["corner"], tuple(left_out), views)
     folder = Path(out or Path(build) / "bench")
     folder.mkdir(parents=True, exist_ok=True)
     points = Path(build) / "bench"

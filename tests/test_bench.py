@@ -206,6 +206,23 @@ def test_corner_move_of_wrong_sign_is_flagged():
     assert compare(library(), library(slower, slower), "tt", "ss").mode == "corner"
 
 
+def test_view_move_must_run_slower():
+    slower = changed(DELAY, [(row, column, 30.0) for row in range(3) for column in range(3)])
+    faster = changed(DELAY, [(row, column, -20.0) for row in range(3) for column in range(3)])
+    print("view: plain to extracted slower passes and faster is flagged, extracted to plain the other way")
+    moved = compare(library(), library(slower, slower), "tt", "tt", views=("plain", "extracted"))
+    assert moved.mode == "view" and not moved.failed
+    wrong = compare(library(), library(faster, faster), "tt", "tt", views=("plain", "extracted"))
+    assert wrong.failed and [drift.row for drift in wrong.wrong_sign] == ["inv Y from A combinational negative_unate"]
+    assert not compare(library(slower, slower), library(), "tt", "tt", views=("extracted", "plain")).failed
+    assert compare(library(), library(slower, slower), "tt", "tt", views=("extracted", "plain")).failed
+    print("view: a move of both the corner and the view is refused, and so is an unknown view")
+    with pytest.raises(BenchError, match="one change at a time"):
+        compare(library(), library(slower, slower), "tt", "ss", views=("plain", "extracted"))
+    with pytest.raises(BenchError, match="view layout has no known speed"):
+        compare(library(), library(), "tt", "tt", views=("plain", "layout"))
+
+
 def test_interpolation_off_the_grid():
     print("aligned: a candidate whose corners all differ, read at points off its grid and in its last interval")
     slews, loads = np.array([0.01, 0.2, 1.5]), np.array([0.001, 0.05, 0.3])

@@ -499,7 +499,7 @@ Each max_capacitance and max_transition that moved is listed with its old and ne
 
 When the two sides index a table differently, as the ss grid and the tt grid do, the candidate is looked up bilinearly at each baseline point. The lookup never extrapolates. A baseline point outside the candidate's table is counted, named with its slew and deck load in the report's section "Points outside the candidate's tables", and not compared. A candidate at the baseline's corner fails on such a point, because the bound cannot be judged there. A candidate at another corner counts and names it. A table or a limit on one side only is an error, except the vectors of a timing group that the other side's configuration names in `ccs_left_out`, which the report lists.
 
-A candidate at the baseline's corner must stay within 5% or 2 ps of the baseline at every point of every table, and capacitances within 5%. A candidate beyond that fails the bench, and the report names each timing group or pin and table kind past the bound. A candidate at another corner is not judged against that bound. Its drift is reported with its direction, and the median delay of every timing group must move the way the corner does, slower at ss and faster at ff. A timing group that moves the other way fails the bench.
+A candidate at the baseline's corner must stay within 5% or 2 ps of the baseline at every point of every table, and capacitances within 5%. A candidate beyond that fails the bench, and the report names each timing group or pin and table kind past the bound. A candidate at another corner is not judged against that bound. Its drift is reported with its direction, and the median delay of every timing group must move the way the corner does, slower at ss and faster at ff. A timing group that moves the other way fails the bench. A candidate of the other netlist view, such as `configs/tt_extracted.toml` against `configs/tt.toml`, is judged the same way: its drift is what the layout moves, and since extraction adds junction and wiring capacitance, the median delay of every timing group must move slower from the plain view to the extracted one. A candidate that moves both the corner and the view is refused, since the two moves can pull the delays opposite ways.
 
 | Configuration | Candidate |
 |---|---|
@@ -508,6 +508,7 @@ A candidate at the baseline's corner must stay within 5% or 2 ps of the baseline
 | `configs/gear.toml` | the gear integration method |
 | `configs/maxstep.toml` | every time step halved, the bounds on the step and the step that trtol allows |
 | `configs/ss_bench.toml`, `configs/ff.toml` | the ss and ff corners, each on the grid of its own shipped tables |
+| `configs/tt_extracted.toml` | the extracted view at tt, which shows what the layout moves |
 
 The committed reports of the six cells came from `python3 -m emrix bench configs/tt.toml CANDIDATE` at commit d8b523b in a clean clone, with `--name ss` for the ss candidate. The baseline's 56 decks came from the cache of the `make test` run of commit 8efebe0 in the same clone, whose decks are the same. The maxstep candidate's 56 decks took 1,460 core-seconds of ngspice and the reltol candidate's 1,096.
 
