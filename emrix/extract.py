@@ -4,6 +4,8 @@ import hashlib
 import os
 import re
 import shutil
+import signal
+import struct
 import subprocess
 import tempfile
 import time
@@ -17,7 +19,11 @@ from emrix import cdl
 from emrix.errors import KitError
 
 SCRIPT = Path(__file__).parent / "extract" / "extract.tcl"
+GDS_SCRIPT = Path(__file__).parent / "extract" / "read_gds.tcl"
 MODES = {"c": "C only", "rc": "RC"}
+
+# Seconds that one Magic run may take; a cell takes well under ten
+MAGIC_SECONDS = 600
 
 # Magic reports a failed command in its log and still exits 0
 FAILURE = re.compile(r"\berror\b|cannot|can't|couldn't|not found|no such", re.IGNORECASE)
@@ -35,6 +41,17 @@ JUNCTION = ("ad", "as", "pd", "ps")
 
 # Names that extresist gives the pieces of a net, such as Y.t14 and Y.n3
 PIECE = re.compile(r"\.[nt]\d+$")
+
+# GDS record types
+HEADER, ENDLIB, BGNSTR, STRNAME, ENDSTR, SREF, AREF, SNAME = 0x00, 0x04, 0x05, 0x06, 0x07, 0x0A, 0x0B, 0x12
+
+# What the cut of one cell keeps, written into the script as run and so into the key
+CUT = "the library's records before its first structure, the cell's structure and ENDLIB, as the GDS holds them"
+
+# Port names that a Tcl list carries as they stand
+PORT_NAME = re.compile(r"^[A-Za-z0-9_.<>\[\]]+$")
+MADE_PORT = re.compile(r"^Port (\S+) made from its label$", re.MULTILINE)
+MADE_PORTS = "ports made from labels on no pin shape:"
 
 
 class ExtractError(KitError):
@@ -93,6 +110,7 @@ class Extraction:
     capacitors: int
     cached: bool
     seconds: float
+    made_ports: list
 
 
 def round_size(value):
@@ -149,12 +167,98 @@ def setup_files(magicrc, pdk_root):
     return found
 
 
-def script_text(full_name, mode, script=SCRIPT):
-    """The Tcl script as Magic runs it: the cell and the mode, then the script."""
+def read_script(script):
     script = Path(script)
     if not script.is_file():
         raise ExtractError(f"extraction script {script} not found")
-    return f"set cell {full_name}\nset mode {mode}\n" + script.read_text()
+    return script.read_text()
+
+
+def script_text(full_name, mode, script=SCRIPT, gds=None, ports=(), gds_script=GDS_SCRIPT):
+    """The Tcl script as Magic runs it: the cell and the mode, then the script.
+
+    A cell cut from a GDS adds the cut's file, what the cut keeps and the kit's ports,
+    and the script that reads the cell before the extraction script.
+    """
+    text = f"set cell {full_name}\nset mode {mode}\n"
+    if gds is not None:
+        wrong = [port for port in ports if not PORT_NAME.match(port)]
+        if wrong or not ports:
+            raise ExtractError(f"{full_name}: the ports {list(ports)} cannot be handed to Magic as a Tcl list")
+        text += f"# {gds}: {CUT}\nset gds {gds}\nset ports {{{' '.join(ports)}}}\n" + read_script(gds_script)
+    return text + read_script(script)
+
+
+def gds_records(data, where):
+    """Type, first byte and end of each record of a GDS stream, up to its ENDLIB; bytes after it are padding."""
+    records, position = [], 0
+    while position < len(data):
+        if position + 4 > len(data):
+            raise ExtractError(f"{where}: the record at byte {position} is cut short")
+        length, kind = struct.unpack_from(">HB", data, position)
+        if length < 4 or length % 2:
+            raise ExtractError(f"{where}: the record at byte {position} gives the length {length}, "
+                               "which no GDS record has")
+        if position + length > len(data):
+            raise ExtractError(f"{where}: the record at byte {position} of length {length} runs past the end "
+                               f"of the {len(data)} bytes")
+        if not records and kind != HEADER:
+            raise ExtractError(f"{where}: no GDS stream, as its first record is no HEADER")
+        records.append((kind, position, position + length))
+        position += length
+        if kind == ENDLIB:
+            return records
+    raise ExtractError(f"{where}: the GDS ends without ENDLIB" if records else f"{where}: the GDS is empty")
+
+
+def record_text(data, record):
+    _, start, end = record
+    return data[start + 4:end].rstrip(b"\0").decode("ascii", errors="replace")
+
+
+def cut_cell(data, full_name, where):
+    """A GDS of one cell: the library's records before its first structure, the cell's structure and ENDLIB.
+
+    Every record keeps its bytes, so the cut changes with the cell and with the
+    library's header, and with nothing else in the GDS.
+    """
+    records = gds_records(data, where)
+
+    # Find each structure by name, with the cells that it places
+    structures, current = [], None
+    for record in records:
+        kind = record[0]
+        if kind == BGNSTR:
+            if current is not None:
+                raise ExtractError(f"{where}: a structure begins at byte {record[1]} inside another")
+            current = {"name": None, "start": record[1], "placed": []}
+        elif current is None and kind in (STRNAME, ENDSTR, SREF, AREF, SNAME):
+            raise ExtractError(f"{where}: a record of type {kind:#04x} at byte {record[1]} lies outside a structure")
+        elif kind == STRNAME and current["name"] is None:
+            current["name"] = record_text(data, record)
+        elif kind == SNAME:
+            current["placed"].append(record_text(data, record))
+        elif kind == ENDSTR:
+            structures.append({**current, "end": record[2]})
+            current = None
+    if current is not None:
+        raise ExtractError(f"{where}: the structure {current['name']} has no ENDSTR")
+
+    # Take the one structure of the cell
+    found = [structure for structure in structures if structure["name"] == full_name]
+    if not found:
+        raise ExtractError(f"{where}: the GDS holds no cell {full_name} among its {len(structures)} cells")
+    if len(found) > 1:
+        raise ExtractError(f"{where}: the GDS holds {len(found)} cells named {full_name}")
+    cell = found[0]
+    placed = sorted(set(cell["placed"]))
+    if placed:
+        named = ", ".join(placed[:3]) + (f" and {len(placed) - 3} more" if len(placed) > 3 else "")
+        raise ExtractError(f"{where}: {full_name} places {len(placed)} other cells ({named}), "
+                           "which a cut of one cell does not hold")
+    first = structures[0]["start"]
+    _, start, end = records[-1]
+    return data[:first] + data[cell["start"]:cell["end"]] + data[start:end]
 
 
 def netlist_key(layout, script, mode, setup, version):
@@ -254,17 +358,22 @@ def parse_subckt(path, full_name):
 
 
 def kit_devices(kit, full_name):
-    """The MOS devices of a cell in the kit's plain netlist."""
+    """The MOS devices of a cell in the kit's plain netlist, a CDL cell as the plain view converts it."""
     prefix = kit.form.get("device_prefix", "")
+    where = f"{kit.netlist}: {full_name}"
+    if kit.netlist_format == "cdl":
+        lines = cdl.logical_lines(cdl.cell_text(kit.netlist, full_name, prefix))[1:]
+        where += " as converted"
+    else:
+        lines = cdl.subckt_lines(kit.netlist, full_name)
     devices = []
-    for line_number, line in enumerate(cdl.subckt_lines(kit.netlist, full_name)[1:-1], start=1):
+    for line_number, line in enumerate(lines[1:-1], start=1):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         if words[0][0].upper() not in "XM":
-            raise ExtractError(f"{kit.netlist}: {full_name} line {line_number}: no device to compare: "
-                               f"{line.strip()!r}")
-        devices.append(parse_device(line, f"{kit.netlist}: {full_name}", prefix, extracted=False))
+            raise ExtractError(f"{where} line {line_number}: no device to compare: {line.strip()!r}")
+        devices.append(parse_device(line, where, prefix, extracted=False))
     return devices
 
 
@@ -322,11 +431,15 @@ def check(subckt, kit, cell, mode, path):
     return ports
 
 
-def netlist_text(subckt, ports, full_name, mode, version, key):
-    """The checked netlist: the kit's port order, and capacitors sorted, since Magic lists them in any order."""
+def netlist_text(subckt, ports, full_name, mode, version, key, made_ports=()):
+    """The checked netlist: the kit's port order, and capacitors sorted, since Magic lists them in any order.
+
+    Ports that Magic made from labels on no pin shape are named in a third comment line.
+    """
     capacitors = sorted((*sorted(words[1:3]), words[3]) for words in subckt.capacitor_lines)
     lines = [f"* {full_name} extracted from the kit's layout by Magic {version}, {MODES[mode]}",
              f"* key {key}",
+             *([f"* {MADE_PORTS} {' '.join(made_ports)}"] if made_ports else []),
              f".subckt {full_name} {' '.join(ports)}",
              *subckt.device_lines,
              *subckt.resistor_lines,
@@ -346,24 +459,48 @@ def stored_key(path):
     return words[2] if words[:2] == ["*", "key"] and len(words) == 3 else None
 
 
-def run_magic(folder, magicrc, pdk_root, full_name):
-    """Run the script in the folder; Magic's log goes to magic.log beside it."""
+def stored_made_ports(path):
+    """The ports that a written netlist names as made from labels."""
+    with open(path) as netlist:
+        for line in netlist:
+            if line.startswith(f"* {MADE_PORTS} "):
+                return line.split(":", 1)[1].split()
+            if not line.startswith("*"):
+                return []
+    return []
+
+
+def run_magic(folder, magicrc, pdk_root, full_name, read_here, seconds=None):
+    """Run the script in the folder and return Magic's log, which goes to magic.log beside it.
+
+    read_here is the line by which Magic's log shows that it read the cell from the folder.
+    """
+    seconds = seconds or MAGIC_SECONDS
     environment = dict(os.environ, PDK_ROOT=str(pdk_root))
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), "extract.tcl"]
 
-    # Give Magic an empty input, so that it leaves once the script ends
-    result = subprocess.run(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL, capture_output=True,
-                            text=True)
-    log = result.stdout + result.stderr
+    # Give Magic an empty input, so that it leaves once the script ends. Start it in a
+    # session of its own, since the magic wrapper leaves its Tcl shell running when killed alone
+    process = subprocess.Popen(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
+    try:
+        stdout, stderr = process.communicate(timeout=seconds)
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        stdout, stderr = process.communicate()
+        (folder / "magic.log").write_text(stdout + stderr)
+        raise ExtractError(f"{full_name}: Magic did not finish within {seconds:g} s in {folder}; see magic.log")
+    log = stdout + stderr
     (folder / "magic.log").write_text(log)
     failures = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
-    if result.returncode != 0 or failures:
-        raise ExtractError(f"{full_name}: Magic exited with {result.returncode} in {folder}: "
+    if process.returncode != 0 or failures:
+        raise ExtractError(f"{full_name}: Magic exited with {process.returncode} in {folder}: "
                            + " | ".join((failures or log.strip().splitlines()[-3:])[:5]))
 
     # Refuse a run that found the cell anywhere but in its own folder
-    if f"Cell {full_name} read from current working directory" not in log:
+    if read_here not in log:
         raise ExtractError(f"{full_name}: Magic did not read the copy of the layout in {folder}; see magic.log")
+    return log
 
 
 def write_new(path, text):
@@ -374,20 +511,21 @@ def write_new(path, text):
     os.replace(part, path)
 
 
-def extract(kit, cell, mode="c", script=SCRIPT):
-    """The checked netlist of one cell's layout, extracted afresh unless its key is unchanged.
+def layout_input(kit, cell, mode, script, gds_script):
+    """The bytes of the cell's layout, the file name of its copy, the script as run and the log line of its reading.
 
-    Magic runs in build/extracted/LIBRARY/MODE/CELL/ on a copy of the layout, since it
-    writes its .ext files beside the layout it loads. The netlist goes to
-    build/extracted/LIBRARY/MODE/CELL.spice with its key in its second line.
+    A cell of a GDS is cut from the library's GDS, and the script as run reads the
+    cut before it extracts.
     """
-    if mode not in MODES:
-        raise ExtractError(f"extraction mode {mode!r} is not one of {', '.join(MODES)}")
-    started = time.time()
     full_name = kit.full_name(cell)
     layout = kit.layout(cell)
     if not layout.is_file():
         raise ExtractError(f"{cell}: the kit has no layout {layout}")
+    if kit.layout_format == "gds":
+        layout_bytes = cut_cell(layout.read_bytes(), full_name, layout)
+        name = f"{full_name}.gds"
+        text = script_text(full_name, mode, script, name, kit.subckt_ports(cell), gds_script)
+        return layout_bytes, name, text, f'Reading "{full_name}".'
     layout_bytes = layout.read_bytes()
 
     # Refuse subcells, whose .ext files Magic would write beside their layouts in the kit
@@ -395,12 +533,28 @@ def extract(kit, cell, mode="c", script=SCRIPT):
     if subcells:
         raise ExtractError(f"{layout}: places subcells {', '.join(name.decode() for name in subcells)}, "
                            "which extraction does not copy")
+    return layout_bytes, layout.name, script_text(full_name, mode, script), \
+        f"Cell {full_name} read from current working directory"
+
+
+def extract(kit, cell, mode="c", script=SCRIPT, gds_script=GDS_SCRIPT):
+    """The checked netlist of one cell's layout, extracted afresh unless its key is unchanged.
+
+    Magic runs in build/extracted/LIBRARY/MODE/CELL/ on a copy of the layout, since it
+    writes its .ext files beside the layout it loads: the kit's CELL.mag, or the cell
+    cut from the library's GDS where the kit names a GDS. The netlist goes to
+    build/extracted/LIBRARY/MODE/CELL.spice with its key in its second line.
+    """
+    if mode not in MODES:
+        raise ExtractError(f"extraction mode {mode!r} is not one of {', '.join(MODES)}")
+    started = time.time()
+    full_name = kit.full_name(cell)
+    layout_bytes, layout_name, script, read_here = layout_input(kit, cell, mode, script, gds_script)
 
     # Build the key from everything that Magic reads
     pdk_root = kit.root.parent
     setup = setup_files(kit.magicrc, pdk_root)
     version = magic_version()
-    script = script_text(full_name, mode, script)
     key = netlist_key(layout_bytes, script, mode, setup, version)
     folder = Path(os.path.abspath(kit.build)) / "extracted" / kit.library / mode / cell
     path = folder.with_name(f"{cell}.spice")
@@ -411,22 +565,27 @@ def extract(kit, cell, mode="c", script=SCRIPT):
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
-        (folder / layout.name).write_bytes(layout_bytes)
+        (folder / layout_name).write_bytes(layout_bytes)
         (folder / "extract.tcl").write_text(script)
-        run_magic(folder, setup[0], pdk_root, full_name)
+        log = run_magic(folder, setup[0], pdk_root, full_name, read_here)
+        made_ports = MADE_PORT.findall(log)
         written = folder / f"{full_name}.spice"
         if not written.is_file():
             raise ExtractError(f"{full_name}: Magic wrote no {written.name} in {folder}; see magic.log")
         subckt = parse_subckt(written, full_name)
         ports = check(subckt, kit, cell, mode, written)
-        write_new(path, netlist_text(subckt, ports, full_name, mode, version, key))
+        write_new(path, netlist_text(subckt, ports, full_name, mode, version, key, made_ports))
+    else:
+        made_ports = stored_made_ports(path)
     subckt = parse_subckt(path, full_name)
     check(subckt, kit, cell, mode, path)
     result = Extraction(cell, mode, path, key, sum(device.count for device in subckt.devices),
-                        len(subckt.resistor_lines), len(subckt.capacitor_lines), cached, time.time() - started)
+                        len(subckt.resistor_lines), len(subckt.capacitor_lines), cached, time.time() - started,
+                        made_ports)
     state = "kept" if cached else f"extracted in {result.seconds:.1f} s"
+    labels = f"; {MADE_PORTS} {' '.join(made_ports)}" if made_ports else ""
     print(f"  extract: {cell} {MODES[mode]}, {state}: {result.devices} devices, {result.resistors} resistors, "
-          f"{result.capacitors} capacitors in {path}", flush=True)
+          f"{result.capacitors} capacitors in {path}{labels}", flush=True)
     return result
 
 

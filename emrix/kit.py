@@ -314,11 +314,24 @@ class Kit:
         return self.path(self.form["lef"], "LEF")
 
     @property
+    def layout_path(self):
+        """The kit's layouts: a folder of Magic layouts, one CELL.mag for each cell, or the library's GDS."""
+        return self.path(self.form.get("layout", f"libs.ref/{self.library}/mag"), "layout")
+
+    @property
+    def layout_format(self):
+        """gds where the layout key names a .gds file, else mag."""
+        return "gds" if self.layout_path.suffix.lower() == ".gds" else "mag"
+
+    @property
     def layout_folder(self):
-        """The folder of the kit's Magic layouts, one CELL.mag for each cell."""
-        return self.path(self.form.get("layout", f"libs.ref/{self.library}/mag"), "layout folder")
+        """The folder that holds the kit's layouts."""
+        return self.layout_path.parent if self.layout_format == "gds" else self.layout_path
 
     def layout(self, cell):
+        """The file of a cell's layout: its CELL.mag, or the library's GDS, from which the cell is cut."""
+        if self.layout_format == "gds":
+            return self.layout_path
         return self.layout_folder / f"{self.full_name(cell)}.mag"
 
     @property
