@@ -17,7 +17,7 @@ HD := build/lib/sky130_fd_sc_hd
 HDLL := build/lib/sky130_fd_sc_hdll
 SG13G2 := build/lib/sg13g2_stdcell
 
-.PHONY: characterize test install library paths mapping step-records corners hdll hdll-corners ihp ihp-corners bench full shipped-decks extracted
+.PHONY: characterize test install library paths mapping step-records corners hdll hdll-corners ihp ihp-corners bench full shipped-decks extracted hdll-extracted
 
 # Install, then characterise the tt library into build/lib/sky130_fd_sc_hd/tt
 characterize: install library
@@ -48,6 +48,7 @@ test: step-records library
 	$(MAKE) --no-print-directory ihp
 	$(MAKE) --no-print-directory ihp-corners
 	$(MAKE) --no-print-directory extracted
+	$(MAKE) --no-print-directory hdll-extracted
 	$(STEP) pytest $(PYTHON) -m pytest -q
 	@if [ -f signoff/pending ]; then echo "Open items in signoff/pending:"; cat signoff/pending; else echo "make: signoff/pending is missing"; exit 1; fi
 	@size=$$(du -sb build | cut -f1); echo "build/ holds $$size bytes"; \
@@ -89,6 +90,9 @@ full: step-records shipped-decks
 	$(call sample,tt_extracted,$(HD)/tt_extracted)
 	$(call sample,ss_extracted,$(HD)/ss_extracted)
 	$(call sample,ff_extracted,$(HD)/ff_extracted)
+	$(call sample,hdll_tt_extracted,$(HDLL)/tt_extracted)
+	$(call sample,hdll_ss_extracted,$(HDLL)/ss_extracted)
+	$(call sample,hdll_ff_extracted,$(HDLL)/ff_extracted)
 	$(call signoff_whole,emrix)
 	$(call signoff_whole,emrix_corners_full)
 	$(call signoff_whole,emrix_hdll_full)
@@ -96,9 +100,11 @@ full: step-records shipped-decks
 	$(call signoff_whole,emrix_ihp_full)
 	$(call signoff_whole,emrix_ihp_corners_full)
 	$(call signoff_whole,emrix_extracted_full)
+	$(call signoff_whole,emrix_hdll_extracted_full)
 	$(call signoff_measured,emrix_ss_full)
 	$(call signoff_measured,emrix_hdll_ss_full)
 	$(call signoff_measured,emrix_extracted_corners_full)
+	$(call signoff_measured,emrix_hdll_extracted_corners_full)
 
 # The hd ss and ff samples, signed off by signoff/emrix_corners.toml
 corners:
@@ -159,6 +165,13 @@ extracted:
 	$(STEP) extract_tt_extracted_sample $(PYTHON) -m emrix extract --config configs/tt_extracted_sample.toml $(EMRIX_JOBS)
 	$(call sample,tt_extracted_sample,$(HD)/tt_extracted_sample)
 	$(call signoff_whole,emrix_extracted)
+
+# The hdll sample on the extracted view at tt, each cell cut from the library's GDS, signed off by
+# signoff/emrix_hdll_extracted.toml, where signoff simulates its own C-only extraction
+hdll-extracted:
+	$(STEP) extract_hdll_tt_extracted_sample $(PYTHON) -m emrix extract --config configs/hdll_tt_extracted_sample.toml $(EMRIX_JOBS)
+	$(call sample,hdll_tt_extracted_sample,$(HDLL)/tt_extracted_sample)
+	$(call signoff_whole,emrix_hdll_extracted)
 
 # The sg13g2 samples at slow and fast, signed off by signoff/emrix_ihp_corners.toml
 ihp-corners:
