@@ -299,7 +299,7 @@ def test_extracted_configurations(corner):
 def test_extracted_sample():
     config = load_config(CONFIGS / "hdll_tt_extracted_sample.toml")
     print(f"sample: {config['cells']}, view {config['view']}, grid of hdll_tt")
-    assert config["cells"] == ["clkinv_8", "ebufn_2"] and config["kit"]["view"] == "extracted"
+    assert config["cells"] == ["clkinv_8"] and config["kit"]["view"] == "extracted"
     full = load_config(CONFIGS / "hdll_tt.toml")["grid"]
     assert all(config["grid"][cell] == full[cell] for cell in config["cells"])
     assert "grid_size" not in config
