@@ -354,17 +354,36 @@ class Comparison:
 
     @property
     def failed(self):
-        """An option candidate fails on a point past the bound or one it could not compare."""
+        """An option candidate fails on a point past the bound or one it could not compare.
+
+        A move of the corner or the view fails on a timing group that moves the wrong
+        way, and a move of the model set is not judged.
+        """
         if self.mode == "option":
             return bool(self.beyond_rows or self.outside)
+        if self.mode == "models":
+            return False
         return bool(self.wrong_sign)
 
 
-def expected_sign(base_corner, candidate_corner, base_view="plain", candidate_view="plain"):
+def model_set(config):
+    """The model library and section that a configuration's decks load at its corner, as its kit names them.
+
+    The library is taken as the kit key gives it, relative to the kit's root, so that
+    a candidate run from a copied kit tree loads the same model set as its baseline.
+    """
+    kit = config["kit"]
+    entry = kit["corners"][config["corner"]]
+    return f"{entry.get('model_library', kit['model_library'])} {entry['section']}"
+
+
+def expected_sign(base_corner, candidate_corner, base_view="plain", candidate_view="plain", models=(None, None)):
     """+1 when the candidate is slower, -1 when faster, 0 for the same corner and view.
 
     A candidate that moves both the corner and the view is refused, since the two
-    moves can pull the delays opposite ways and no direction can be judged.
+    moves can pull the delays opposite ways and no direction can be judged. So is
+    a candidate that loads another model set beside a move of the corner or the view,
+    since the drift would mix the two changes.
     """
     for corner in (base_corner, candidate_corner):
         if corner not in SPEED:
@@ -376,11 +395,17 @@ def expected_sign(base_corner, candidate_corner, base_view="plain", candidate_vi
     view = int(np.sign(VIEW_SPEED[candidate_view] - VIEW_SPEED[base_view]))
     if corner and view:
         raise BenchError("the candidate moves both the corner and the netlist view; bench one change at a time")
+    if models[0] != models[1] and (corner or view):
+        moved = "corner" if corner else "netlist view"
+        raise BenchError(f"the candidate loads the model set {models[1]} in place of {models[0]} and moves the "
+                         f"{moved} as well; bench one change at a time")
     return corner or view
 
 
-def move_of(base_corner, candidate_corner, base_view="plain", candidate_view="plain"):
-    """The kind of candidate: an option at the baseline's corner and view, or a move of the corner or the view."""
+def move_of(base_corner, candidate_corner, base_view="plain", candidate_view="plain", models=(None, None)):
+    """The kind of candidate: an option at the baseline's corner, view and model set, or a move of one of them."""
+    if models[0] != models[1]:
+        return "models"
     if base_view != candidate_view:
         return "view"
     return "option" if base_corner == candidate_corner else "corner"
@@ -393,14 +418,15 @@ def index_of(point, position):
 
 
 def compare(base, candidate, base_corner="tt", candidate_corner="tt", left_out=(frozenset(), frozenset()),
-            views=("plain", "plain")):
+            views=("plain", "plain"), models=(None, None)):
     """Drift of every table and every moved limit, baseline against candidate, two libraries of the reader.
 
     left_out holds, for each side, the timing groups that its configuration writes
     without output_current vectors; their vectors on the other side are not compared.
+    models names the model set of each side, as model_set gives it.
     """
-    sign = expected_sign(base_corner, candidate_corner, *views)
-    result = Comparison(move_of(base_corner, candidate_corner, *views), sign)
+    sign = expected_sign(base_corner, candidate_corner, *views, models=models)
+    result = Comparison(move_of(base_corner, candidate_corner, *views, models=models), sign)
     base_tables, candidate_tables = tables(base), tables(candidate)
     only = []
     for key in sorted(set(base_tables) ^ set(candidate_tables)):
@@ -523,6 +549,8 @@ def verdict(comparison):
             words.append(f"{outside} baseline points outside the candidate's tables, where the bound cannot be "
                          "judged")
         return " and ".join(words)
+    if comparison.mode == "models":
+        return "the candidate loads another model set, so its drift is reported with its sign and not judged"
     expected = "slower" if comparison.expected_sign > 0 else "faster"
     if not comparison.failed:
         return f"every timing group's median delay moved {expected}, as the {comparison.mode} should"
@@ -573,8 +601,9 @@ def side_row(side, path, config, summary):
     words = str(options) or "none"
     if options.max_step_scale != 1.0:
         words += f", time step times {options.max_step_scale:g}"
-    return (f"| {side} | `{path}` | {summary['corner']} | {config.get('view', 'plain')} | {words} | `{folder}` | "
-            f"{summary['decks']} | "
+    library, section = model_set(config).rsplit(" ", 1)
+    return (f"| {side} | `{path}` | {summary['corner']} | {config.get('view', 'plain')} | `{library}` {section} | "
+            f"{words} | `{folder}` | {summary['decks']} | "
             f"{summary['simulated_decks']} | {summary['cached_decks']} | {summary['core_seconds']:.0f} |")
 
 
@@ -594,13 +623,18 @@ def report_text(name, command, sides, comparison, versions):
         lines.append("The candidate moves the corner, so the drift is reported with its sign and not judged "
                      "against the option bound. The median delay of every timing group must move the way the "
                      "corner does.")
-    else:
+    elif comparison.mode == "view":
         lines.append("The candidate moves the netlist view, so the drift is what the layout moves, reported with its "
                      "sign and not judged against the option bound. Extraction adds junction and wiring capacitance, "
                      "so the median delay of every timing group must move slower from the plain view to the "
                      "extracted one.")
-    lines += ["", "| Side | Configuration | Corner | View | Options | Templates | Decks | Simulated | Cached | "
-                  "Core-seconds |", "|---|---|---|---|---|---|---|---|---|---|"]
+    else:
+        lines.append("The candidate loads another model set at the baseline's corner and netlist view, so the drift "
+                     "is what the device models move. It is reported with its sign and not judged. The option bound "
+                     "does not apply to another set of models, and no direction is known beforehand, since either "
+                     "set may be the slower.")
+    lines += ["", "| Side | Configuration | Corner | View | Models | Options | Templates | Decks | Simulated | "
+                  "Cached | Core-seconds |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     lines += [side_row(*side) for side in sides]
     lines += ["", f"Result: {verdict(comparison)}.", ""]
     lines += own_lines(comparison)
@@ -681,7 +715,8 @@ def run(baseline, candidate, build="build", jobs=None, out=None, name=None, comm
     if run_name(configs[0]) == run_name(configs[1]):
         raise BenchError(f"{baseline} and {candidate} both write the library {run_name(configs[0])}")
     views = tuple(config.get("view", "plain") for config in configs)
-    expected_sign(configs[0]["corner"], configs[1]["corner"], *views)
+    model_sets = tuple(model_set(config) for config in configs)
+    expected_sign(configs[0]["corner"], configs[1]["corner"], *views, models=model_sets)
     name = name or run_name(configs[1])
 
     sides, libraries, left_out = [], [], []
@@ -697,7 +732,8 @@ def run(baseline, candidate, build="build", jobs=None, out=None, name=None, comm
         sides.append((side, path, config, summary))
         libraries.append(read_library(library))
 
-    comparison = compare(*libraries, configs[0]["corner"], configs[1]["corner"], tuple(left_out), views)
+    comparison = compare(*libraries, configs[0]["corner"], configs[1]["corner"], tuple(left_out), views,
+                         model_sets)
     folder = Path(out or Path(build) / "bench")
     folder.mkdir(parents=True, exist_ok=True)
     points = Path(build) / "bench"
@@ -721,8 +757,9 @@ def run(baseline, candidate, build="build", jobs=None, out=None, name=None, comm
         print(f"  outside: {len(comparison.outside)} baseline points in {tables_outside} tables lie outside the "
               "candidate's tables and were not compared")
     seconds = sum(side[3]["core_seconds"] for side in sides)
-    print(f"bench: {'FAIL' if comparison.failed else 'PASS'}: {verdict(comparison)}; {seconds:.0f} core-seconds "
-          f"of ngspice; wrote {folder}/bench_{name}.md", flush=True)
+    outcome = "FAIL" if comparison.failed else "NOT JUDGED" if comparison.mode == "models" else "PASS"
+    print(f"bench: {outcome}: {verdict(comparison)}; {seconds:.0f} core-seconds of ngspice; wrote "
+          f"{folder}/bench_{name}.md", flush=True)
     return comparison
 
 

@@ -223,6 +223,107 @@ def test_view_move_must_run_slower():
         compare(library(), library(), "tt", "tt", views=("plain", "layout"))
 
 
+# the model sets of sky130A at tt, as the configurations name them
+COMBINED = "libs.tech/combined/sky130.lib.spice tt"
+OLDER = "libs.tech/ngspice/sky130.lib.spice tt"
+
+
+def test_model_set_move_is_reported_and_not_judged():
+    slower = changed(DELAY, [(row, column, 30.0) for row in range(3) for column in range(3)])
+    faster = changed(DELAY, [(row, column, -20.0) for row in range(3) for column in range(3)])
+    print("models: another model set at the same corner and view is reported with its sign, slower or faster")
+    for values, median in ((slower, 30.0), (faster, -20.0)):
+        moved = compare(library(), library(values, values), "tt", "tt", views=("extracted", "extracted"),
+                        models=(COMBINED, OLDER))
+        print(f"  median delay drift {moved.kinds['delay'].median:+.2f}%, mode {moved.mode}, "
+              f"failed {moved.failed}")
+        assert moved.mode == "models" and moved.expected_sign == 0
+        assert not moved.failed and moved.wrong_sign == []
+        assert moved.kinds["delay"].median == pytest.approx(median)
+        assert "not judged" in bench.verdict(moved)
+    print("models: the older set as baseline and the combined one as candidate is the same kind of move")
+    back = compare(library(slower, slower), library(), "ss", "ss", models=(OLDER, COMBINED))
+    assert back.mode == "models" and not back.failed
+    print("models: a drift far past the option bound is reported, not failed")
+    far = changed(DELAY, [(1, 1, 40.0)])
+    moved = compare(library(), library(far), models=(COMBINED, OLDER))
+    assert moved.kinds["delay"].worst == pytest.approx(40.0) and not moved.failed
+    assert compare(library(), library(far), models=(COMBINED, COMBINED)).failed
+    print("models: a change of the model set with the corner or the view is refused")
+    with pytest.raises(BenchError, match="moves the corner as well; bench one change at a time"):
+        compare(library(), library(slower, slower), "tt", "ss", models=(COMBINED, OLDER))
+    with pytest.raises(BenchError, match="moves the netlist view as well; bench one change at a time"):
+        compare(library(), library(slower, slower), "tt", "tt", views=("plain", "extracted"),
+                models=(COMBINED, OLDER))
+
+
+def test_model_set_report_names_both_sets():
+    print("models: the report names each side's model set and says that the drift is not judged; one of 18 "
+          "delay points moves 0.050 to 0.055 ns, +10%, and the median stays 0")
+    base, candidate = library(), library(changed(DELAY, [(1, 1, 10.0)]))
+    result = compare(base, candidate, views=("extracted", "extracted"), models=(COMBINED, OLDER))
+    sides = []
+    for side, path in (("baseline", "configs/tt_extracted.toml"),
+                       ("candidate", "configs/model_sets/tt_extracted_ngspice.toml")):
+        config = load_config(ROOT / path)
+        summary = {"corner": "tt", "decks": 7, "simulated_decks": 7, "cached_decks": 0, "core_seconds": 12.0}
+        sides.append((side, path, config, summary))
+    text = bench.report_text("tt_extracted_ngspice", "emrix bench", sides, result, ("ngspice-45", "abc1234"))
+    for line in ("| baseline | `configs/tt_extracted.toml` | tt | extracted | `libs.tech/combined/sky130.lib.spice` tt |",
+                 "| candidate | `configs/model_sets/tt_extracted_ngspice.toml` | tt | extracted | "
+                 "`libs.tech/ngspice/sky130.lib.spice` tt |",
+                 "The candidate loads another model set at the baseline's corner and netlist view",
+                 "Result: the candidate loads another model set, so its drift is reported with its sign and not "
+                 "judged.",
+                 "| delay | 18 | +10.00 | +0.00 | none |"):
+        print(f"  has: {line}")
+        assert line in text
+    assert "## Findings" not in text
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_model_set_candidates_load_the_older_library(corner):
+    from emrix.cells import load_cell
+    from emrix.characterize import cell_grid, config_kit
+    print(f"model sets: the {corner} candidate is its extracted configuration with the older model library")
+    baseline = load_config(ROOT / "configs" / f"{corner}_extracted.toml")
+    candidate = load_config(ROOT / "configs" / "model_sets" / f"{corner}_extracted_ngspice.toml")
+    assert candidate["name"] == f"{corner}_extracted_ngspice" and candidate["view"] == "extracted"
+    assert {key: value for key, value in candidate.items() if key not in ("name", "kit")} == \
+        {key: value for key, value in baseline.items() if key not in ("name", "kit")}
+    assert {**candidate["kit"], "model_library": baseline["kit"]["model_library"]} == baseline["kit"]
+    assert bench.model_set(baseline) == f"libs.tech/combined/sky130.lib.spice {corner}"
+    assert bench.model_set(candidate) == f"libs.tech/ngspice/sky130.lib.spice {corner}"
+
+    # every deck of a three-state cell loads the older library's section and no other
+    kit = config_kit(candidate, ROOT / "build")
+    older = kit.root / "libs.tech" / "ngspice" / "sky130.lib.spice"
+    assert kit.model_library == older and older.is_file() and kit.section == corner
+    assert kit.ngspice_init == config_kit(baseline, ROOT / "build").ngspice_init
+    header = kit.header()
+    cell = load_cell(ROOT / "cells" / "ebufn_2.toml", kit.supplies)
+    grid = cell_grid(kit, "ebufn_2", "Z", candidate)
+    texts = [decks.arc_deck(arc, cell, kit, header, grid) for arc in cell.timing_arcs()]
+    texts += [decks.tristate_cap_deck(cell, "Z", side, kit, header, grid.slews[0])
+              for _, side in cell.driver_off_states()]
+    print(f"  {len(texts)} decks of ebufn_2, each loading {older.name} {corner} through {kit.model_library.parent}")
+    for text in texts:
+        lines = [line for line in text.splitlines() if line.lower().startswith(".lib")]
+        assert lines == [f'.lib "{older}" {corner}']
+        assert "extracted" in text and "combined" not in text
+
+
+def test_model_set_with_a_corner_or_view_move_is_refused_before_a_run(tmp_path):
+    print("bench: the older set at ss against the combined set at tt, and on the extracted view against the "
+          "plain one, are refused before any deck runs")
+    configs = ROOT / "configs"
+    with pytest.raises(BenchError, match="moves the corner as well"):
+        bench.run(configs / "tt_extracted.toml", configs / "model_sets" / "ss_extracted_ngspice.toml", build=tmp_path)
+    with pytest.raises(BenchError, match="moves the netlist view as well"):
+        bench.run(configs / "tt.toml", configs / "model_sets" / "tt_extracted_ngspice.toml", build=tmp_path)
+    assert not (tmp_path / "lib").exists()
+
+
 def test_interpolation_off_the_grid():
     print("aligned: a candidate whose corners all differ, read at points off its grid and in its last interval")
     slews, loads = np.array([0.01, 0.2, 1.5]), np.array([0.001, 0.05, 0.3])
