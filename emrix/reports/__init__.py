@@ -23,6 +23,8 @@ REPORTS = {
     "kit_error": "histograms of the delay and slew error against the kit's tables",
     "library": "the library of one configuration with its run, proofs, lint and signoff",
     "lint_kit": "lint of the kits' shipped hd, hdll and sg13g2 Liberty",
+    "model_sets": "the hd cells on the extracted view with the combined and the older sky130 model sets against "
+                  "the kit's tables",
     "paths": "OpenSTA's arrivals along the timed chains against ngspice",
     "receiver": "receiver capacitance proof of the library of one configuration",
     "sample": "the header and one cell of a written library as a small Liberty file",

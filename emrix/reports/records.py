@@ -93,6 +93,29 @@ VIEW_RUNS = {"sky130_fd_sc_hd": (
     ViewRun("ff", "extracted", "configs/ff_extracted.toml", "emrix_extracted_corners_full"),
 )}
 
+@dataclass(frozen=True)
+class ModelSetRun:
+    """A corner's full run on the extracted view with one model set, and the signoff configuration that measures it."""
+
+    corner: str
+    models: str
+    config: str
+    signoff: str
+
+
+# Model library of each side of the model-set study, as the kit key names it
+MODEL_SETS = {"combined": "libs.tech/combined/sky130.lib.spice", "older": "libs.tech/ngspice/sky130.lib.spice"}
+
+# Full runs of the model-set study, each corner with the combined then the older set
+MODEL_SET_RUNS = {"sky130_fd_sc_hd": (
+    ModelSetRun("tt", "combined", "configs/tt_extracted.toml", "emrix_extracted_full"),
+    ModelSetRun("tt", "older", "configs/model_sets/tt_extracted_ngspice.toml", "study_model_sets"),
+    ModelSetRun("ss", "combined", "configs/ss_extracted.toml", "emrix_extracted_corners_full"),
+    ModelSetRun("ss", "older", "configs/model_sets/ss_extracted_ngspice.toml", "study_model_sets"),
+    ModelSetRun("ff", "combined", "configs/ff_extracted.toml", "emrix_extracted_corners_full"),
+    ModelSetRun("ff", "older", "configs/model_sets/ff_extracted_ngspice.toml", "study_model_sets"),
+)}
+
 # Signoff configuration that judges the library of each CI sample
 SAMPLE_SIGNOFF = {"ff_sample": "emrix_corners", "hdll_tt_sample": "emrix_hdll", "hdll_ff_sample": "emrix_hdll_corners",
                   "ihp_typ_sample": "emrix_ihp", "ihp_slow_sample": "emrix_ihp_corners",
@@ -336,6 +359,18 @@ def reference_bound(path):
     except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
         raise ReportError(f"{shown(path)}: no readable reference_plain_pct: {error}") from error
     return number(limits, "reference_plain_pct", str(shown(path)))
+
+
+def limit_of(path, key):
+    """One bound in percent from the [limits] table of a signoff limits file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{shown(path)} not found")
+    try:
+        limits = tomllib.loads(path.read_text())["limits"]
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise ReportError(f"{shown(path)}: no readable {key}: {error}") from error
+    return number(limits, key, str(shown(path)))
 
 
 def pending_rows(path):
