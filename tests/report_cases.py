@@ -8,7 +8,7 @@ from pathlib import Path
 import pandas as pd
 
 from emrix import cli, standin
-from emrix.reports.records import LIBRARIES, VIEW_RUNS, kit_median_name
+from emrix.reports.records import LIBRARIES, MODEL_SET_RUNS, MODEL_SETS, VIEW_RUNS, kit_median_name
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -342,6 +342,203 @@ def view_tree(root, corners=("tt", "ss", "ff"), references=None, libraries=None)
         signoff["inputs"][written] = hashlib.sha256(text.encode()).hexdigest()
         write(root / "build" / "signoff" / run.signoff / "models" / f"reference.{run.corner}.csv",
               references[run.view])
+    for name, signoff in signoffs.items():
+        write_json(root / "build" / "signoff" / name / "report.json", signoff)
+    return root
+
+
+# A written library of an inverter and a three-state buffer with tables, whose three-state
+# load index is the deck load plus the buffer's own capacitance {own} in pF
+MODEL_SET_LIBRARY = """library ("emrix_model_sets") {{
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    capacitive_load_unit(1, "pf");
+    nom_voltage : 1.8;
+    slew_derate_from_library : 1;
+    lu_table_template ("slew_load") {{
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+    }}
+    cell ("sky130_fd_sc_hd__inv") {{
+        pin ("A") {{
+            direction : "input";
+            capacitance : 0.002;
+            /* set by nldm */
+            max_transition : 1;
+        }}
+        pin ("Y") {{
+            direction : "output";
+            function : "(!A)";
+            /* set by nldm */
+            max_capacitance : 0.1;
+            /* set by nldm */
+            max_transition : 1;
+            timing () {{
+                related_pin : "A";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+{inverter}
+            }}
+        }}
+    }}
+    cell ("sky130_fd_sc_hd__ebufn") {{
+        pin ("A") {{
+            direction : "input";
+            capacitance : 0.002;
+            /* set by nldm */
+            max_transition : 1;
+        }}
+        pin ("TE_B") {{
+            direction : "input";
+            capacitance : 0.003;
+            /* set by nldm */
+            max_transition : 1;
+        }}
+        pin ("Z") {{
+            direction : "output";
+            function : "(A)";
+            three_state : "(TE_B)";
+            capacitance : {own};
+            /* set by nldm */
+            max_capacitance : 0.1;
+            /* set by nldm */
+            max_transition : 1;
+            timing () {{
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                when : "!TE_B";
+{buffer}
+            }}
+            timing () {{
+                related_pin : "TE_B";
+                timing_sense : "negative_unate";
+                timing_type : "three_state_enable";
+                when : "A";
+{enable}
+            }}
+        }}
+    }}
+}}
+"""
+
+# Slew and deck load index of every table of the model-set libraries, in ns and pF
+MODEL_SET_INDEX = ((0.01, 1.0), (0.001, 0.1))
+
+# Tables of each side in ns. From the combined set to the older one, the inverter's cell_rise
+# drifts +10, -5, +10 and 0 %, its cell_fall -10 % at every point, its rise_transition -10, 0, 0
+# and +12 %, its fall_transition not at all, the buffer's cell_rise -8 % and the enable's
+# cell_rise +10 % at every point
+MODEL_SET_TABLES = {
+    "combined": {"inverter": {"cell_rise": [[0.100, 0.200], [0.300, 0.400]],
+                              "cell_fall": [[0.100, 0.200], [0.300, 0.400]],
+                              "rise_transition": [[0.050, 0.100], [0.150, 0.200]],
+                              "fall_transition": [[0.050, 0.100], [0.150, 0.200]]},
+                 "buffer": {"cell_rise": [[0.100, 0.100], [0.100, 0.100]]},
+                 "enable": {"cell_rise": [[0.040, 0.060], [0.080, 0.100]]}},
+    "older": {"inverter": {"cell_rise": [[0.110, 0.190], [0.330, 0.400]],
+                           "cell_fall": [[0.090, 0.180], [0.270, 0.360]],
+                           "rise_transition": [[0.045, 0.100], [0.150, 0.224]],
+                           "fall_transition": [[0.050, 0.100], [0.150, 0.200]]},
+              "buffer": {"cell_rise": [[0.092, 0.092], [0.092, 0.092]]},
+              "enable": {"cell_rise": [[0.044, 0.066], [0.088, 0.110]]}},
+}
+
+# Own capacitance of the buffer's output in each set, the kit's C_Z of ebufn_2 at tt and at ss
+MODEL_SET_OWN = {"combined": 0.002754, "older": 0.002605}
+
+# Entries of each set at every corner. Combined errors are +10, -10, -6, +4, -5 and +5 %: |error|
+# 4 5 [5 6] 10 10, median 5.5. Older ones are +20, -15, -12, +10, +3 and +20 %: |error| 3 10
+# [12 15] 20 20, median 13.5
+MODEL_SET_REFERENCES = {"combined": """cell,arc,timing_type,table,index,own_ps,kit_ps
+sky130_fd_sc_hd__inv,A-Y,combinational,cell_rise,0 0,110,100
+sky130_fd_sc_hd__inv,A-Y,combinational,cell_rise,0 1,180,200
+sky130_fd_sc_hd__inv,A-Y,combinational,cell_fall,0 0,94,100
+sky130_fd_sc_hd__inv,A-Y,combinational,rise_transition,0 0,104,100
+sky130_fd_sc_hd__ebufn,A-Z@!TE_B,combinational,cell_rise,0 0,95,100
+sky130_fd_sc_hd__ebufn,TE_B-Z@A,three_state_enable,cell_rise,0 0,42,40
+""", "older": """cell,arc,timing_type,table,index,own_ps,kit_ps
+sky130_fd_sc_hd__inv,A-Y,combinational,cell_rise,0 0,120,100
+sky130_fd_sc_hd__inv,A-Y,combinational,cell_rise,0 1,170,200
+sky130_fd_sc_hd__inv,A-Y,combinational,cell_fall,0 0,88,100
+sky130_fd_sc_hd__inv,A-Y,combinational,rise_transition,0 0,110,100
+sky130_fd_sc_hd__ebufn,A-Z@!TE_B,combinational,cell_rise,0 0,103,100
+sky130_fd_sc_hd__ebufn,TE_B-Z@A,three_state_enable,cell_rise,0 0,48,40
+sky130_fd_sc_hd__inv,A-Y,combinational,rise_power,0 0,1,100
+"""}
+
+# signoff's kit median of each set, as the entries above give it
+MODEL_SET_MEDIANS = {"combined": 5.5, "older": 13.5}
+
+
+def liberty_tables(tables, own=0.0):
+    """Table groups of one timing group on MODEL_SET_INDEX, the load index raised by own."""
+    slews, loads = MODEL_SET_INDEX
+    index = ", ".join(f"{load + own:.12g}" for load in loads)
+    groups = []
+    for name, values in tables.items():
+        rows = ", ".join('"' + ", ".join(f"{value:.12g}" for value in row) + '"' for row in values)
+        groups.append(f'                {name} ("slew_load") {{\n'
+                      f'                    index_1("{slews[0]:g}, {slews[1]:g}");\n'
+                      f'                    index_2("{index}");\n'
+                      f"                    values({rows});\n                }}")
+    return "\n".join(groups)
+
+
+def model_set_library(side, tables=None, own=None):
+    """The written library of one model set, with MODEL_SET_TABLES and MODEL_SET_OWN unless given."""
+    tables = tables or MODEL_SET_TABLES[side]
+    own = MODEL_SET_OWN[side] if own is None else own
+    return MODEL_SET_LIBRARY.format(own=f"{own:.12g}", inverter=liberty_tables(tables["inverter"]),
+                                    buffer=liberty_tables(tables["buffer"], own),
+                                    enable=liberty_tables(tables["enable"], own))
+
+
+def model_set_tree(root, corners=("tt", "ss", "ff"), references=None, libraries=None, medians=None):
+    """A tree with the configurations, runs, signoff reports and reference csvs of both model sets.
+
+    references, libraries and medians map a side to its csv, its Liberty text and
+    signoff's figure, MODEL_SET_REFERENCES, model_set_library and MODEL_SET_MEDIANS
+    unless given. Every record agrees with the library it names.
+    """
+    root = Path(root)
+    references = {**MODEL_SET_REFERENCES, **(references or {})}
+    libraries = {**{side: model_set_library(side) for side in MODEL_SET_TABLES}, **(libraries or {})}
+    medians = {**MODEL_SET_MEDIANS, **(medians or {})}
+    kit = ROOT / "configs" / "kits" / "sky130_fd_sc_hd.toml"
+    write(root / "signoff" / "emrix.limits.toml", "[limits]\nreference_plain_pct = 25\nreference_extracted_pct = 10\n")
+    signoffs = {}
+    for run in MODEL_SET_RUNS["sky130_fd_sc_hd"]:
+        if run.corner not in corners:
+            continue
+        name = Path(run.config).stem
+        write(root / "configs" / f"{run.corner}.toml",
+              f'corner = "{run.corner}"\ncells = ["inv", "ebufn_2"]\n\n[kit]\nfile = "{kit}"\n')
+        if run.models == "combined":
+            write(root / run.config, f'base = "{run.corner}.toml"\nname = "{name}"\nview = "extracted"\n')
+        else:
+            write(root / run.config, f'base = "../{run.corner}.toml"\nname = "{name}"\nview = "extracted"\n\n'
+                                     f'[kit]\nmodel_library = "{MODEL_SETS["older"]}"\n')
+
+        # Write the library and its run record
+        written = f"build/lib/sky130_fd_sc_hd/{name}/emrix_sky130_fd_sc_hd__{CORNERS[run.corner][0]}.lib"
+        text = write(root / written, libraries[run.models]).read_text()
+        write_json(root / "build" / "lib" / "sky130_fd_sc_hd" / name / "run.json", {
+            "commit": "abc1234", "ngspice": "ngspice-45", "corner": run.corner, "view": "extracted",
+            "library": written, "cells": ["inv", "ebufn_2"], "decks": 4, "transients": 120, "simulated_decks": 4,
+            "cached_decks": 0, "core_seconds": 20.4 if run.models == "combined" else 31.6, "wall_seconds": 6.0,
+            "jobs": 2})
+
+        # Write signoff's report and its reference csv
+        signoff = signoffs.setdefault(run.signoff, {"verdict": "FAIL", "figures": {}, "inputs": {}, "checks": {
+            "reference": {"status": "fail", "items": []}}})
+        signoff["figures"][kit_median_name(run.corner, "extracted")] = {"value": medians[run.models]}
+        signoff["checks"]["reference"]["items"].append({
+            "name": f"{run.corner}/extracted", "status": "pass" if medians[run.models] <= 10 else "fail"})
+        signoff["inputs"][written] = hashlib.sha256(text.encode()).hexdigest()
+        write(root / "build" / "signoff" / run.signoff / "models" / f"reference.{run.corner}.csv",
+              references[run.models])
     for name, signoff in signoffs.items():
         write_json(root / "build" / "signoff" / name / "report.json", signoff)
     return root

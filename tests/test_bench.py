@@ -269,7 +269,8 @@ def test_model_set_report_names_both_sets():
         summary = {"corner": "tt", "decks": 7, "simulated_decks": 7, "cached_decks": 0, "core_seconds": 12.0}
         sides.append((side, path, config, summary))
     text = bench.report_text("tt_extracted_ngspice", "emrix bench", sides, result, ("ngspice-45", "abc1234"))
-    for line in ("| baseline | `configs/tt_extracted.toml` | tt | extracted | `libs.tech/combined/sky130.lib.spice` tt |",
+    for line in ("| baseline | `configs/tt_extracted.toml` | tt | extracted | "
+                 "`libs.tech/combined/sky130.lib.spice` tt |",
                  "| candidate | `configs/model_sets/tt_extracted_ngspice.toml` | tt | extracted | "
                  "`libs.tech/ngspice/sky130.lib.spice` tt |",
                  "The candidate loads another model set at the baseline's corner and netlist view",
