@@ -28,7 +28,7 @@ REPORTS = {
     "paths": "OpenSTA's arrivals along the timed chains against ngspice",
     "receiver": "receiver capacitance proof of the library of one configuration",
     "sample": "the header and one cell of a written library as a small Liberty file",
-    "twins": "the hdll twins beside their hd cells at tt",
+    "twins": "the hdll twins beside their hd cells at tt on the plain and the extracted view",
 }
 
 # Short name of each cell library in the names of report files

@@ -13,6 +13,11 @@ NAME = "twins"
 RUN_KEYS = ("commit", "ngspice", "library", "cells", "decks", "simulated_decks", "cached_decks")
 TWINS = ["clkinv_8", "nor3b_4", "a221oi_1", "mux2i_1", "ebufn_2"]
 
+# Run folders of the hdll and the hd library at tt in each netlist view, under BUILD/lib
+VIEW_FOLDERS = {"plain": ("sky130_fd_sc_hdll/tt", "sky130_fd_sc_hd/tt"),
+                "extracted": ("sky130_fd_sc_hdll/tt_extracted", "sky130_fd_sc_hd/tt_extracted")}
+VIEWS = tuple(VIEW_FOLDERS)
+
 # Liberty table kind: quantity, and whether its values are times or capacitances
 KINDS = {
     "cell_rise": ("delay", "time"),
@@ -141,7 +146,8 @@ def twin_rows(hdll, hd):
             worst = max(points, key=lambda point: abs(point["hdll"] - point["hd"]))
             rows.append({"key": key, "kind": kind, "points": len(points), "reference": at[0],
                          "median_pct": statistics.median(point["pct"] for point in points), "worst": worst,
-                         "outside": len(outside), "left_out": left_out_text(outside, len(table.loads))})
+                         "outside": len(outside), "left_out": left_out_text(outside, len(table.loads)),
+                         "pcts": [point["pct"] for point in points]})
     return rows
 
 
@@ -165,16 +171,21 @@ def group_name(key):
     return f"{related} to {output}{kind}" + (f" when {when}" if when else "")
 
 
-def table_frame(rows):
+def cell_text(cell, view):
+    """A twin's name in a table; rows of the extracted view name the view after the cell."""
+    return cell if view == "plain" else f"{cell} ({view})"
+
+
+def table_frame(rows, view="plain"):
     """Rows of one section as text: reference point, median, largest difference and the points left out."""
     lines = []
     for row in rows:
         unit = "ps" if KINDS[row["kind"]][1] == "time" else "fF"
         at, worst = row["reference"], row["worst"]
         lines.append({
-            "cell": row["key"][0], "group": group_name(row["key"]), "kind": row["kind"], "load": f"{at['load']:.4g}",
-            "hdll": f"{at['hdll']:.4g}", "hd": f"{at['hd']:.4g}", "difference": f"{at['pct']:+.1f}%",
-            "median": f"{row['median_pct']:+.1f}% ({row['points']} points)",
+            "cell": cell_text(row["key"][0], view), "group": group_name(row["key"]), "kind": row["kind"],
+            "load": f"{at['load']:.4g}", "hdll": f"{at['hdll']:.4g}", "hd": f"{at['hd']:.4g}",
+            "difference": f"{at['pct']:+.1f}%", "median": f"{row['median_pct']:+.1f}% ({row['points']} points)",
             "largest": f"{worst['hdll'] - worst['hd']:+.3g} {unit} ({worst['pct']:+.1f}%) at {worst['slew']:.4g} ns, "
                        f"{worst['load']:.4g} pF",
             "left_out": row["left_out"]})
@@ -186,13 +197,37 @@ TABLE_COLUMNS = {"cell": "Cell", "group": "Timing group", "kind": "Table", "load
                  "left_out": "Left out (hdll index)"}
 
 
-def render(command, commit, hdll, hd, hdll_run, hd_run):
-    rows, limits = twin_rows(hdll, hd), limit_rows(hdll, hd)
-    timing = [row for row in rows if KINDS[row["kind"]][0] in ("delay", "slew")]
-    receiver = [row for row in rows if KINDS[row["kind"]][0] not in ("delay", "slew")]
-    compared = sum(row["points"] for row in rows)
-    outside = sum(row["outside"] for row in rows)
-    runs = pd.DataFrame([
+def twin_medians(rows):
+    """Median difference in percent of delay and of slew of each twin, over every point of its tables."""
+    medians = {}
+    for cell in sorted({row["key"][0] for row in rows}):
+        for quantity in ("delay", "slew"):
+            pcts = [pct for row in rows if row["key"][0] == cell and KINDS[row["kind"]][0] == quantity
+                    for pct in row["pcts"]]
+            medians[(cell, quantity)] = (statistics.median(pcts), len(pcts)) if pcts else (None, 0)
+    return medians
+
+
+def views_frame(views):
+    """One row per twin with the median difference of delay and slew in each view, side by side."""
+    medians = {view: twin_medians(entry["rows"]) for view, entry in views.items()}
+    cells = sorted({cell for found in medians.values() for cell, _ in found})
+    lines = []
+    for cell in cells:
+        line = {"cell": cell}
+        for quantity in ("delay", "slew"):
+            for view in views:
+                median, count = medians[view].get((cell, quantity), (None, 0))
+                line[f"{view}_{quantity}"] = "none" if median is None else f"{median:+.1f}% ({count} points)"
+        lines.append(line)
+    columns = {"cell": "Twin"}
+    columns.update({f"{view}_{quantity}": f"{quantity.capitalize()}, {view}" for quantity in ("delay", "slew")
+                    for view in views})
+    return pd.DataFrame(lines), columns
+
+
+def runs_frame(hdll_run, hd_run, hdll, hd):
+    return pd.DataFrame([
         ("Library", f"`{hdll_run['library']}`", f"`{hd_run['library']}`"),
         ("Commit", hdll_run["commit"], hd_run["commit"]), ("ngspice", hdll_run["ngspice"], hd_run["ngspice"]),
         ("Cells", ", ".join(hdll_run["cells"]), ", ".join(hd_run["cells"])),
@@ -200,18 +235,75 @@ def render(command, commit, hdll, hd, hdll_run, hd_run):
                                       f"{hdll_run['cached_decks']})",
          f"{hd_run['decks']} ({hd_run['simulated_decks']}, {hd_run['cached_decks']})"),
         ("slew_derate_from_library", f"{hdll.derate:g}", f"{hd.derate:g}")], columns=["run", "hdll", "hd"])
+
+
+def view_section(view, entry):
+    """The delay, slew, receiver and limit tables of one netlist view."""
+    rows, limits = entry["rows"], entry["limits"]
+    timing = [row for row in rows if KINDS[row["kind"]][0] in ("delay", "slew")]
+    receiver = [row for row in rows if KINDS[row["kind"]][0] not in ("delay", "slew")]
     limit_frame = pd.DataFrame([{
-        "cell": row["key"][0], "pin": row["key"][1],
+        "cell": cell_text(row["key"][0], view), "pin": row["key"][1],
         "limit": f"{row['key'][2]} ({'pF' if row['key'][2] == 'max_capacitance' else 'ns'})",
         "hdll": f"{row['hdll']:.5g}", "hd": f"{row['hd']:.5g}", "pct": f"{row['pct']:+.1f}%"} for row in limits])
+    compared = sum(row["points"] for row in rows)
+    outside = sum(row["outside"] for row in rows)
+
+    # Name a kind of table that the hdll library does not hold, rather than draw an empty table
+    def tables(found, what, units):
+        if not found:
+            return [f"The hdll library holds no {what} table on a slew and load index.", ""]
+        return [frame_table(table_frame(found, view), TABLE_COLUMNS), "", units, ""]
+
+    return [
+        f"## {view.capitalize()} view",
+        "",
+        f"Of the {compared + outside} points of the hdll tables, {outside} lie outside the hd index.",
+        "",
+        "### Delay and slew",
+        "",
+        "Each row gives one table at the reference point, the median difference over every point that both indexes "
+        "hold, and the largest difference in ps with the hdll index and load where it lies.",
+        "",
+        *tables(timing, "delay or slew", "Delays and slews are in ps. A slew is the 20 to 80% time of the output."),
+        "### Receiver capacitance",
+        "",
+        "The rows read as those of delay and slew, with the largest difference in fF.",
+        "",
+        *tables(receiver, "receiver capacitance", "Receiver capacitances are in fF."),
+        "### Limits",
+        "",
+        "max_transition is given as a 20 to 80% time, the written limit times its library's derate.",
+        "",
+        frame_table(limit_frame, {"cell": "Cell", "pin": "Pin", "limit": "Limit", "hdll": "hdll", "hd": "hd",
+                                  "pct": "Difference"}),
+        "",
+    ]
+
+
+def render(command, commit, views):
+    """Markdown of every view covered; views maps a view to its libraries, run records, rows and limits."""
+    names = list(views)
+    first = views[names[0]]
+    hdll, hd = first["hdll"], first["hd"]
+    if len(names) == 1:
+        covered = (f"It covers the {names[0]} view alone, as --views asks, so the two views are not set side by "
+                   "side.")
+    else:
+        covered = ("It covers both netlist views: the plain view, the kit's netlists as shipped, and the extracted "
+                   "view, each cell's layout extracted by Magic with capacitance only. Rows of the extracted view "
+                   "name the view after the cell, so that a row read on its own says which netlists it compares.")
     lines = [
         *opening(command, commit, "hdll twins beside their hd cells at tt"),
-        "This report sets every timing group of the hdll twins at tt beside the same group of its hd cell. The "
-        f"figures come from {hdll_run['library']} and {hd_run['library']}, each from a full run, and their run "
-        "records.",
+        "This report sets every timing group of the hdll twins at tt beside the same group of its hd cell, each "
+        f"library from a full run. {covered}",
         "",
-        frame_table(runs, {"run": "Run", "hdll": "hdll", "hd": "hd"}),
-        "",
+    ]
+    for view, entry in views.items():
+        lines += [f"The {view} view's figures come from these libraries and their run records.", "",
+                  frame_table(runs_frame(entry["hdll_run"], entry["hd_run"], entry["hdll"], entry["hd"]),
+                              {"run": "Run", "hdll": "hdll", "hd": "hd"}), ""]
+    lines += [
         "## How the twins are compared",
         "",
         f"The hdll tables divide the 20 to 80% time by {hdll.derate:g} and the hd tables by {hd.derate:g}, so equal "
@@ -219,66 +311,75 @@ def render(command, commit, hdll, hd, hdll_run, hd_run):
         f"times {hdll.derate:g}. The hd table is read at that time over {hd.derate:g} and at the same load, by "
         "bilinear interpolation. The twins are compared only over the input times and loads that both grids cover: "
         "a point whose time or load lies outside the hd index is left out and never extrapolated, and the last "
-        f"column of each table names the hdll index points left out. Of the {compared + outside} points of the hdll "
-        f"tables, {outside} lie outside the hd index. Output slews are given as 20 to 80% times, the table value "
-        "times its library's derate. Delays and receiver capacitances are compared as written. The difference is "
-        "(hdll - hd) / hd, so a positive figure means that the hdll twin is slower or has the larger capacitance.",
+        "column of each table names the hdll index points left out. Output slews are given as 20 to 80% times, the "
+        "table value times its library's derate. Delays and receiver capacitances are compared as written. The "
+        "difference is (hdll - hd) / hd, so a positive figure means that the hdll twin is slower or has the larger "
+        "capacitance. Each view compares an hdll library with the hd library of the same view.",
         "",
         f"The reference point of each table is the hdll slew index {REFERENCE_SLEW:g} ns "
         f"({REFERENCE_SLEW * hdll.derate:.4g} ns from 20 to 80%) and the middle load of its index.",
         "",
-        "## Delay and slew",
-        "",
-        "Each row gives one table at the reference point, the median difference over every point that both indexes "
-        "hold, and the largest difference in ps with the hdll index and load where it lies.",
-        "",
-        frame_table(table_frame(timing), TABLE_COLUMNS),
-        "",
-        "Delays and slews are in ps. A slew is the 20 to 80% time of the output.",
-        "",
-        "## Receiver capacitance",
-        "",
-        "The rows read as those of delay and slew, with the largest difference in fF.",
-        "",
-        frame_table(table_frame(receiver), TABLE_COLUMNS),
-        "",
-        "Receiver capacitances are in fF.",
-        "",
-        "## Limits",
-        "",
-        "max_transition is given as a 20 to 80% time, the written limit times its library's derate.",
-        "",
-        frame_table(limit_frame, {"cell": "Cell", "pin": "Pin", "limit": "Limit", "hdll": "hdll", "hd": "hd",
-                                  "pct": "Difference"}),
-        "",
-        "hdll has no full adder, so fa_2 has no twin and stands in the hd library alone.",
-        "",
     ]
-    return "\n".join(lines), rows, limits
+    for view, entry in views.items():
+        lines += view_section(view, entry)
+    if len(names) > 1:
+        frame, columns = views_frame(views)
+        lines += [
+            "## Both views",
+            "",
+            "Each row gives the median difference of one twin over every point of its delay tables and of its slew "
+            "tables that both indexes hold, in each view.",
+            "",
+            frame_table(frame, columns),
+            "",
+        ]
+    lines += ["hdll has no full adder, so fa_2 has no twin and stands in the hd library alone.", ""]
+    return "\n".join(lines)
 
 
 def add_arguments(parser):
-    parser.add_argument("--hdll", default="sky130_fd_sc_hdll/tt", help="run folder of the hdll library under "
-                                                                        "BUILD/lib (default sky130_fd_sc_hdll/tt)")
-    parser.add_argument("--hd", default="sky130_fd_sc_hd/tt", help="run folder of the hd library under BUILD/lib "
-                                                                    "(default sky130_fd_sc_hd/tt)")
+    parser.add_argument("--views", nargs="+", choices=VIEWS, default=list(VIEWS),
+                        help=f"netlist views to report (default {' '.join(VIEWS)})")
+    for view, (hdll, hd) in VIEW_FOLDERS.items():
+        suffix = "" if view == "plain" else f"-{view}"
+        parser.add_argument(f"--hdll{suffix}", default=hdll, help=f"run folder of the {view} hdll library under "
+                                                                  f"BUILD/lib (default {hdll})")
+        parser.add_argument(f"--hd{suffix}", default=hd, help=f"run folder of the {view} hd library under BUILD/lib "
+                                                              f"(default {hd})")
     parser.add_argument("--output", help="report to write (default reports/twins_hdll_tt.md)")
 
 
-def write(arguments, command):
-    commit = commit_state(arguments.allow_changes)
+def read_view(arguments, view):
+    """The libraries, run records, compared tables and limits of one view, each run holding every twin."""
+    suffix = "" if view == "plain" else f"_{view}"
+    folders = (getattr(arguments, f"hdll{suffix}"), getattr(arguments, f"hd{suffix}"))
     twins, runs = [], []
-    for folder in (arguments.hdll, arguments.hd):
+    for folder in folders:
         path = Path(arguments.build) / "lib" / folder / "run.json"
-        print(f"report twins: reading {shown(path)}", flush=True)
+        print(f"report twins: {view}: reading {shown(path)}", flush=True)
+        if not path.is_file():
+            hint = "" if view == "plain" else ", or leave the view out with --views plain"
+            raise ReportError(f"{shown(path)} not found; write the {view} library of tt first{hint}")
         run, library = read_run(path, RUN_KEYS)
-        print(f"report twins: reading {run['library']}", flush=True)
+        if run.get("view", "plain") != view:
+            raise ReportError(f"{shown(path)} records view {run.get('view')!r}, not {view!r}")
+        print(f"report twins: {view}: reading {run['library']}", flush=True)
         twins.append(Twin(library))
         runs.append(run)
     missing = [cell for cell in TWINS if cell not in runs[0]["cells"] or cell not in runs[1]["cells"]]
     if missing:
-        raise ReportError(f"the runs lack twins {missing}; the report needs full runs")
-    text, rows, limits = render(command, commit, twins[0], twins[1], *runs)
-    print(f"report twins: {len(rows)} tables and {len(limits)} limits compared", flush=True)
-    write_report(arguments.output or report_path(NAME, "sky130_fd_sc_hdll", "tt"), text, NAME)
+        raise ReportError(f"the runs lack twins {missing} on the {view} view; the report needs full runs")
+    rows, limits = twin_rows(*twins), limit_rows(*twins)
+    print(f"report twins: {view}: {len(rows)} tables and {len(limits)} limits compared", flush=True)
+    return {"hdll": twins[0], "hd": twins[1], "hdll_run": runs[0], "hd_run": runs[1], "rows": rows,
+            "limits": limits}
+
+
+def write(arguments, command):
+    commit = commit_state(arguments.allow_changes)
+
+    # Read every view asked for before anything is written
+    views = {view: read_view(arguments, view) for view in VIEWS if view in arguments.views}
+    write_report(arguments.output or report_path(NAME, "sky130_fd_sc_hdll", "tt"), render(command, commit, views),
+                 NAME)
     return 0
