@@ -5,8 +5,8 @@ import pytest
 
 from emrix import reader
 from emrix.reports import ReportError
-from emrix.reports.twins import Twin, compare, left_out_text, limit_rows, twin_rows
-from report_cases import ROOT, report, write, write_json
+from emrix.reports.twins import Twin, compare, left_out_text, limit_rows, twin_medians, twin_rows
+from report_cases import ROOT, change_json, report, write, write_json
 
 SLEW_LOAD = ("input_net_transition", "total_output_net_capacitance")
 
@@ -217,3 +217,170 @@ def test_one_twin_figure_by_hand():
     cells = [cell.strip() for cell in line[0].strip("|").split("|")]
     print(f"  report row: {cells[3:7]}", flush=True)
     assert cells[3:7] == ["0.07716", "98.29", "93.06", "+5.6%"]
+
+
+# A twin of one inverter with two delay tables and a slew table over the loads 0.01, 0.02 and 0.05 pF
+TWIN_LIBRARY = """library ("case") {{
+    time_unit : "1ns";
+    capacitive_load_unit(1, "pf");
+    slew_derate_from_library : {derate};
+    lu_table_template ("delay") {{
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+    }}
+    cell ("lib__inv") {{
+        pin ("A") {{
+            direction : "input";
+            max_transition : {transition};
+        }}
+        pin ("Y") {{
+            direction : "output";
+            max_capacitance : 0.05;
+            max_transition : {transition};
+            timing () {{
+                related_pin : "A";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+{tables}
+            }}
+        }}
+    }}
+}}
+"""
+LOADS = (0.01, 0.02, 0.05)
+HD_SLEWS = (0.05, 0.1, 0.2, 0.4)
+HDLL_SLEWS = (0.1, 0.2, 0.4)
+
+
+def delay(time, load):
+    """Delay of the hd twin in ns, linear in the input's 20 to 80% time and the load, so bilinear reads it exactly."""
+    return 0.1 + 0.5 * time + 2 * load
+
+
+def output_slew(time, load):
+    """20 to 80% time of the hd twin's output in ns, linear as the delay."""
+    return 0.02 + 0.25 * time + load
+
+
+def table_group(name, slews, value):
+    rows = ", ".join('"' + ", ".join(f"{value(slew, load):.12g}" for load in LOADS) + '"' for slew in slews)
+    return (f'                {name} ("delay") {{\n                    index_1 ("{", ".join(map(str, slews))}");\n'
+            f'                    index_2 ("{", ".join(map(str, LOADS))}");\n'
+            f"                    values ({rows});\n                }}")
+
+
+def hd_library():
+    tables = [table_group("cell_rise", HD_SLEWS, delay), table_group("cell_fall", HD_SLEWS, delay),
+              table_group("fall_transition", HD_SLEWS, output_slew)]
+    return TWIN_LIBRARY.format(derate=1, transition=1.5, tables="\n".join(tables))
+
+
+def hdll_library(rise, fall, slew):
+    """The hdll twin: each delay table is the hd delay at the same input edge times the factor of its slew row,
+    and the slew table the hd slew times one factor, written over the derate 0.75."""
+    tables = [table_group(name, HDLL_SLEWS, lambda index, load, factors=factors: factors[HDLL_SLEWS.index(index)]
+                          * delay(0.75 * index, load)) for name, factors in (("cell_rise", rise), ("cell_fall", fall))]
+    tables.append(table_group("fall_transition", HDLL_SLEWS,
+                              lambda index, load: slew * output_slew(0.75 * index, load) / 0.75))
+    return TWIN_LIBRARY.format(derate=0.75, transition=2.0, tables="\n".join(tables))
+
+
+# Factors of each view: the rise and fall delay of each slew row and the slew
+VIEW_FACTORS = {"plain": ((1.0, 1.02, 1.04), (1.1, 1.2, 1.3), 1.05),
+                "extracted": ((1.05, 1.06, 1.07), (1.2, 1.3, 1.4), 1.08)}
+
+
+def view_tree(root, views=("plain", "extracted")):
+    """Run records and libraries of both twins in each view, under root/build/lib."""
+    for view in views:
+        suffix = "" if view == "plain" else f"_{view}"
+        for library, text in (("sky130_fd_sc_hdll", hdll_library(*VIEW_FACTORS[view])),
+                              ("sky130_fd_sc_hd", hd_library())):
+            folder = root / "build" / "lib" / library / f"tt{suffix}"
+            path = write(folder / "case.lib", text)
+            write_json(folder / "run.json", {
+                "commit": "abc1234", "ngspice": "ngspice-45", "view": view, "library": str(path),
+                "cells": ["clkinv_8", "nor3b_4", "a221oi_1", "mux2i_1", "ebufn_2"], "decks": 3,
+                "simulated_decks": 3, "cached_decks": 0})
+    return root / "build"
+
+
+def row_of(text, start):
+    rows = [line for line in text.splitlines() if line.startswith(start)]
+    print(f"  {rows}", flush=True)
+    assert len(rows) == 1
+    return rows[0]
+
+
+def test_both_views_from_records(tmp_path):
+    # The plain cell_fall at hdll index 0.1 ns and 0.02 pF is an edge of 0.075 ns, where the hd delay is
+    # 0.1 + 0.5 * 0.075 + 2 * 0.02 = 0.1775 ns and the hdll one 1.1 times that, 195.25 ps, shown as 195.3:
+    # +10 %. Its rows drift +10, +20 and +30 %, median +20 %, and the largest difference is 0.3 * 0.35 ns
+    # = +105 ps at 0.4 ns and 0.05 pF. Pooled over cell_rise and cell_fall the plain delays drift 0 2 4 10 20 30 % three
+    # times each, median (4 + 10) / 2 = +7 %, the extracted ones 5 6 7 20 30 40 %, median +13.5 %
+    print("\nreport twins: both views of one twin, each in its own section, and side by side", flush=True)
+    build = view_tree(tmp_path)
+    output = tmp_path / "twins.md"
+    assert report("twins", "--build", str(build), "--output", str(output)) == 0
+    text = output.read_text()
+    assert "It covers both netlist views" in text
+    assert text.index("## Plain view") < text.index("## Extracted view") < text.index("## Both views")
+    assert row_of(text, "| inv | A to Y | cell_fall |") == (
+        "| inv | A to Y | cell_fall | 0.02 | 195.3 | 177.5 | +10.0% | +20.0% (9 points) | +105 ps (+30.0%) at 0.4 ns, "
+        "0.05 pF | none |")
+    assert row_of(text, "| inv (extracted) | A to Y | cell_fall |").startswith(
+        "| inv (extracted) | A to Y | cell_fall | 0.02 | 213 | 177.5 | +20.0% | +30.0% (9 points) |")
+    assert row_of(text, "| inv | Y | max_transition (ns) |") == (
+        "| inv | Y | max_transition (ns) | 1.5 | 1.5 | +0.0% |")
+    assert row_of(text, "| Twin |") == "| Twin | Delay, plain | Delay, extracted | Slew, plain | Slew, extracted |"
+    assert row_of(text, "| inv | +") == ("| inv | +7.0% (18 points) | +13.5% (18 points) | +5.0% (9 points) | "
+                                          "+8.0% (9 points) |")
+
+
+def test_missing_extracted_view_fails_unless_left_out(tmp_path, capsys):
+    print("\nreport twins: without the extracted libraries the report fails, and --views plain covers the plain "
+          "view alone", flush=True)
+    build = view_tree(tmp_path, views=("plain",))
+    output = tmp_path / "twins.md"
+    assert report("twins", "--build", str(build), "--output", str(output)) == 1
+    message = capsys.readouterr().err
+    print(f"  {message.strip()}", flush=True)
+    assert "sky130_fd_sc_hdll/tt_extracted/run.json not found" in message and "--views plain" in message
+    assert not output.exists()
+    assert report("twins", "--build", str(build), "--output", str(output), "--views", "plain") == 0
+    text = output.read_text()
+    assert "It covers the plain view alone, as --views asks" in text
+    assert "## Extracted view" not in text and "## Both views" not in text
+
+
+def test_extracted_record_of_another_view_fails(tmp_path, capsys):
+    print("\nreport twins: a run record under the extracted folder that records the plain view fails", flush=True)
+    build = view_tree(tmp_path)
+    change_json(build / "lib" / "sky130_fd_sc_hd" / "tt_extracted" / "run.json",
+                lambda data: data.update(view="plain"))
+    assert report("twins", "--build", str(build), "--output", str(tmp_path / "twins.md")) == 1
+    assert "records view 'plain', not 'extracted'" in capsys.readouterr().err
+    assert not (tmp_path / "twins.md").exists()
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED))
+def test_garbled_extracted_library_fails(tmp_path, capsys, case):
+    old, new, words = GARBLED[case]
+    print(f"\nreport twins: {case} in the extracted hd library fails with '{words}'", flush=True)
+    build = view_tree(tmp_path)
+    write(build / "lib" / "sky130_fd_sc_hd" / "tt_extracted" / "case.lib", LIBRARY.replace(old, new, 1))
+    assert report("twins", "--build", str(build), "--output", str(tmp_path / "twins.md")) == 1
+    assert words in capsys.readouterr().err
+    assert not (tmp_path / "twins.md").exists()
+
+
+def test_twin_medians_in_both_orders():
+    print("\ntwins: the median of a twin pools every point of its delay tables, whatever their order", flush=True)
+    first = {"key": ("inv", "Y", "A", "combinational", ""), "kind": "cell_rise", "pcts": [1.0, 9.0, 2.0]}
+    second = {"key": ("inv", "Y", "A", "combinational", ""), "kind": "cell_fall", "pcts": [-4.0]}
+    slew = {"key": ("inv", "Y", "A", "combinational", ""), "kind": "fall_transition", "pcts": [3.0, -1.0]}
+    for rows in ([first, second, slew], [slew, second, first]):
+        medians = twin_medians(rows)
+        print(f"  {[row['kind'] for row in rows]}: {medians}", flush=True)
+        assert medians[("inv", "delay")] == (1.5, 4) and medians[("inv", "slew")] == (1.0, 2)
+    assert twin_medians([first])[("inv", "slew")] == (None, 0)
