@@ -99,10 +99,10 @@ def test_report_from_records(tree):
 
     # 20.4 and 31.6 core-seconds show as 20 and 32
     for line in (f"| ss | combined | `configs/ss_extracted.toml` | {COMBINED} ss | "
-                 "`build/lib/sky130_fd_sc_hd/ss_extracted/run.json` | `abc1234` | 4 | 20 | "
+                 "`build/lib/sky130_fd_sc_hd/ss_extracted/run.json` | `abc1234` | 4 | 4 | 0 | 20 | "
                  "`signoff/emrix_extracted_corners_full.toml` | SHA-256 ",
                  f"| ff | older | `configs/model_sets/ff_extracted_ngspice.toml` | {OLDER} ff | "
-                 "`build/lib/sky130_fd_sc_hd/ff_extracted_ngspice/run.json` | `abc1234` | 4 | 32 | "
+                 "`build/lib/sky130_fd_sc_hd/ff_extracted_ngspice/run.json` | `abc1234` | 4 | 4 | 0 | 32 | "
                  "`signoff/study_model_sets.toml` | SHA-256 ",
                  "signoff run signoff/study_model_sets.toml --only reference"):
         print(f"  has: {line}", flush=True)
@@ -291,6 +291,8 @@ GARBLED = {
                      "not JSON"),
     "run_of_another_corner": (lambda: change_json("build/lib/sky130_fd_sc_hd/tt_extracted/run.json",
                                                   lambda data: data.update(corner="ss")), "records corner 'ss'"),
+    "run_without_cached_decks": (lambda: change_json("build/lib/sky130_fd_sc_hd/tt_extracted_ngspice/run.json",
+                                                     lambda data: data.pop("cached_decks")), "missing cached_decks"),
     "run_of_the_plain_view": (lambda: change_json("build/lib/sky130_fd_sc_hd/tt_extracted_ngspice/run.json",
                                                   lambda data: data.update(view="plain")), "records view 'plain'"),
     "library_changed_after_signoff": (lambda: write(library_path("tt", "older"), model_set_library("combined")),

@@ -17,7 +17,8 @@ NAME = "model_sets"
 LIBRARY = "sky130_fd_sc_hd"
 VIEW = "extracted"
 SIDES = tuple(MODEL_SETS)
-RUN_KEYS = ("commit", "corner", "view", "library", "cells", "decks", "core_seconds")
+RUN_KEYS = ("commit", "corner", "view", "library", "cells", "decks", "simulated_decks", "cached_decks",
+            "core_seconds")
 LIMITS = "signoff/emrix.limits.toml"
 BOUND_KEY = "reference_extracted_pct"
 
@@ -57,7 +58,8 @@ def read_side(run, build):
                           f"'python3 -m emrix characterize --config {run.config}', {leave_out}")
     record, library_file = read_run(run_path, RUN_KEYS)
     where = str(shown(run_path))
-    number(record, "decks", where)
+    for key in ("decks", "simulated_decks", "cached_decks"):
+        number(record, key, where)
     for key, value in (("corner", run.corner), ("view", VIEW)):
         if record[key] != value:
             raise ReportError(f"{where} records {key} {record[key]!r}, not {value!r}")
@@ -296,6 +298,7 @@ def render(command, commit, corners, left_out, bound):
         "corner": side["run"].corner, "side": side["run"].models, "config": f"`{side['run'].config}`",
         "models": f"`{side['model_library']}` {side['section']}", "record": f"`{side['run_path']}`",
         "commit": f"`{side['record']['commit']}`", "decks": side["record"]["decks"],
+        "simulated": side["record"]["simulated_decks"], "cached": side["record"]["cached_decks"],
         "core": f"{side['record']['core_seconds']:.0f}", "signoff": f"`signoff/{side['run'].signoff}.toml`",
         "judged": f"SHA-256 `{side['digest'][:12]}`"} for side in sides]
     names = [entry["corner"] for entry in corners]
@@ -337,12 +340,15 @@ def render(command, commit, corners, left_out, bound):
         "",
         *run_section([*commands, command]),
         "signoff's report holds the SHA-256 digest of every file it read, and the report checks that each written "
-        "library still has it.",
+        "library still has it. A run record gives the core-seconds of the run that last wrote its library. Where "
+        "that run read its decks from the cache, as a bench after the characterisation does, an earlier run spent "
+        "the ngspice time.",
         "",
         frame_table(pd.DataFrame(run_rows), {
             "corner": "Corner", "side": "Model set", "config": "Configuration", "models": "Model library",
-            "record": "Run record", "commit": "Commit", "decks": "Decks", "core": "ngspice core-seconds",
-            "signoff": "Signoff configuration", "judged": "signoff judged"}, right=("decks", "core")),
+            "record": "Run record", "commit": "Commit", "decks": "Decks", "simulated": "Simulated",
+            "cached": "From the cache", "core": "ngspice core-seconds", "signoff": "Signoff configuration",
+            "judged": "signoff judged"}, right=("decks", "simulated", "cached", "core")),
         "",
     ]
     if len(commits) > 1:
