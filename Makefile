@@ -17,7 +17,7 @@ HD := build/lib/sky130_fd_sc_hd
 HDLL := build/lib/sky130_fd_sc_hdll
 SG13G2 := build/lib/sg13g2_stdcell
 
-.PHONY: characterize test install library paths mapping step-records corners hdll hdll-corners ihp ihp-corners bench full shipped-decks extracted hdll-extracted
+.PHONY: characterize test install library paths mapping step-records corners hdll hdll-corners ihp ihp-corners bench full shipped-decks extracted model-sets hdll-extracted
 
 # Install, then characterise the tt library into build/lib/sky130_fd_sc_hd/tt
 characterize: install library
@@ -105,6 +105,23 @@ full: step-records shipped-decks
 	$(call signoff_measured,emrix_hdll_ss_full)
 	$(call signoff_measured,emrix_extracted_corners_full)
 	$(call signoff_measured,emrix_hdll_extracted_corners_full)
+
+# The model-set study: the hd cells on the extracted view at tt, ss and ff with the kit's older
+# model set, benched against the combined set and measured against the kit. Run it after make
+# full. The benches write both libraries of each corner again, so signoff runs after them.
+# signoff's reference check exits 1 while a corner misses 10%, as the study expects, and 2 on an error
+model-sets:
+	$(STEP) characterisation_tt_extracted_ngspice $(PYTHON) -m emrix characterize --config configs/model_sets/tt_extracted_ngspice.toml $(EMRIX_JOBS)
+	$(STEP) characterisation_ss_extracted_ngspice $(PYTHON) -m emrix characterize --config configs/model_sets/ss_extracted_ngspice.toml $(EMRIX_JOBS)
+	$(STEP) characterisation_ff_extracted_ngspice $(PYTHON) -m emrix characterize --config configs/model_sets/ff_extracted_ngspice.toml $(EMRIX_JOBS)
+	$(STEP) bench_tt_model_sets $(PYTHON) -m emrix bench configs/tt_extracted.toml configs/model_sets/tt_extracted_ngspice.toml $(EMRIX_JOBS)
+	$(STEP) bench_ss_model_sets $(PYTHON) -m emrix bench configs/ss_extracted.toml configs/model_sets/ss_extracted_ngspice.toml $(EMRIX_JOBS)
+	$(STEP) bench_ff_model_sets $(PYTHON) -m emrix bench configs/ff_extracted.toml configs/model_sets/ff_extracted_ngspice.toml $(EMRIX_JOBS)
+	$(call signoff_whole,emrix_extracted_full)
+	$(call signoff_measured,emrix_extracted_corners_full)
+	$(STEP) signoff_study_model_sets signoff run signoff/study_model_sets.toml --only reference > build/signoff_study_model_sets.log || [ $$? -eq 1 ]
+	@tail -n 1 build/signoff_study_model_sets.log
+	$(STEP) report_model_sets $(PYTHON) -m emrix report model_sets
 
 # The hd ss and ff samples, signed off by signoff/emrix_corners.toml
 corners:

@@ -366,17 +366,6 @@ class Comparison:
         return bool(self.wrong_sign)
 
 
-def model_set(config):
-    """The model library and section that a configuration's decks load at its corner, as its kit names them.
-
-    The library is taken as the kit key gives it, relative to the kit's root, so that
-    a candidate run from a copied kit tree loads the same model set as its baseline.
-    """
-    kit = config["kit"]
-    entry = kit["corners"][config["corner"]]
-    return f"{entry.get('model_library', kit['model_library'])} {entry['section']}"
-
-
 def expected_sign(base_corner, candidate_corner, base_view="plain", candidate_view="plain", models=(None, None)):
     """+1 when the candidate is slower, -1 when faster, 0 for the same corner and view.
 
@@ -591,7 +580,7 @@ def own_lines(comparison):
 
 def side_row(side, path, config, summary):
     """One row of the runs table."""
-    from emrix.characterize import options_of, templates_of
+    from emrix.characterize import model_set, options_of, templates_of
     options = options_of(config)
     folder = templates_of(config)
     try:
@@ -709,7 +698,7 @@ def run(baseline, candidate, build="build", jobs=None, out=None, name=None, comm
     Returns the comparison; the report goes to out (default build/bench) and the
     table of every point to build/bench.
     """
-    from emrix.characterize import characterize, load_config, run_name, tool_versions, write_new
+    from emrix.characterize import characterize, load_config, model_set, run_name, tool_versions, write_new
     versions = tool_versions()
     configs = [load_config(baseline), load_config(candidate)]
     if run_name(configs[0]) == run_name(configs[1]):

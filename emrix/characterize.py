@@ -202,6 +202,17 @@ def load_config(path):
     return config
 
 
+def model_set(config):
+    """The model library and section that a configuration's decks load at its corner, as its kit names them.
+
+    The library is taken as the kit key gives it, relative to the kit's root, so that
+    a candidate run from a copied kit tree loads the same model set as its baseline.
+    """
+    kit = config["kit"]
+    entry = kit["corners"][config["corner"]]
+    return f"{entry.get('model_library', kit['model_library'])} {entry['section']}"
+
+
 def options_of(config):
     return config.get("options") or decks.Options()
 
@@ -353,6 +364,7 @@ def characterize(config, build="build", jobs=None, cells_dir="cells", command="e
         "corner": kit.corner,
         "name": run_name(config),
         "view": kit.view,
+        "model_library": model_set(config),
         "library": str(path),
         "cells": list(config["cells"]),
         "decks": len(deck_texts),

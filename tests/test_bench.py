@@ -9,7 +9,7 @@ import pytest
 
 from emrix import bench, decks, reader
 from emrix.bench import BenchError, aligned, compare, read_library
-from emrix.characterize import ConfigError, load_config
+from emrix.characterize import ConfigError, load_config, model_set
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULT = ROOT / "tests" / "faults" / "template_thresholds.patch"
@@ -293,8 +293,8 @@ def test_model_set_candidates_load_the_older_library(corner):
     assert {key: value for key, value in candidate.items() if key not in ("name", "kit")} == \
         {key: value for key, value in baseline.items() if key not in ("name", "kit")}
     assert {**candidate["kit"], "model_library": baseline["kit"]["model_library"]} == baseline["kit"]
-    assert bench.model_set(baseline) == f"libs.tech/combined/sky130.lib.spice {corner}"
-    assert bench.model_set(candidate) == f"libs.tech/ngspice/sky130.lib.spice {corner}"
+    assert model_set(baseline) == f"libs.tech/combined/sky130.lib.spice {corner}"
+    assert model_set(candidate) == f"libs.tech/ngspice/sky130.lib.spice {corner}"
 
     # every deck of a three-state cell loads the older library's section and no other
     kit = config_kit(candidate, ROOT / "build")

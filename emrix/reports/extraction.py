@@ -24,9 +24,9 @@ COLOURS = {"plain": "tab:blue", "extracted": "tab:orange"}
 
 # Headings of the figures of each view and of the moves
 FIGURE_COLUMNS = {
-    "plain_entries": "Plain entries", "plain_median_abs": "Plain median \\|error\\|",
+    "plain_entries": "Plain entries", "plain_median_abs": "Plain median |error|",
     "plain_median": "Plain median error", "extracted_entries": "Extracted entries",
-    "extracted_median_abs": "Extracted median \\|error\\|", "extracted_median": "Extracted median error",
+    "extracted_median_abs": "Extracted median |error|", "extracted_median": "Extracted median error",
     "pairs": "Pairs", "median_move": "Median move"}
 
 

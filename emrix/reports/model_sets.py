@@ -6,6 +6,7 @@ from pathlib import Path
 import pandas as pd
 
 from emrix import bench
+from emrix.characterize import model_set
 from emrix.reports import (ReportError, commit_state, frame_table, number, opening, report_path, run_section, shown,
                            write_report)
 from emrix.reports.extraction import spoken
@@ -46,7 +47,7 @@ def read_side(run, build):
     leave_out = f"or leave {run.corner} out with --corners"
 
     # Refuse a configuration that loads another model set or view than its side
-    model_library, section = bench.model_set(config).rsplit(" ", 1)
+    model_library, section = model_set(config).rsplit(" ", 1)
     if model_library != MODEL_SETS[run.models] or config["view"] != VIEW:
         raise ReportError(f"{run.config} loads {model_library} on the {config['view']} view, but the {run.models} "
                           f"side of the study is {MODEL_SETS[run.models]} on the {VIEW} view")

@@ -86,7 +86,7 @@ The `[kit]` table usually names a kit file with `file`, a path from the configur
 | `device_prefix` | for a CDL netlist, the prefix that turns a CDL device model into the model library's subcircuit, such as `sky130_fd_pr__` |
 | `cell_prefix` | what stands before a cell description's name in the kit (default: the library name and two underscores; `""` where the descriptions carry the kit's whole names) |
 | `lef` | the LEF that gives each cell's area |
-| `layout` | the folder of the kit's Magic layouts, one `CELL.mag` for each cell (default `libs.ref/LIBRARY/mag`) |
+| `layout` | the layouts that the extracted view extracts: a folder of Magic layouts with one `CELL.mag` for each cell (default `libs.ref/LIBRARY/mag`), or the library's GDS, a path ending in `.gds`, from which each cell is cut |
 | `magicrc` | the kit's Magic start-up file (default `libs.tech/magic/ROOT.magicrc`, where ROOT is the name of the kit's root folder) |
 | `supplies` | each supply pin in deck order with its role, `power` (held at VDD) or `ground` (held at 0 V) |
 | `[corners.CORNER]` | `section` of the model library, `header`, the shipped Liberty whose header the library takes, and optionally a `model_library` of its own |
@@ -223,9 +223,15 @@ The ss library stays out of the signoff configurations. With the kit's ngspice i
 | `make hdll` | 105 | 57 s |
 | `make hdll-corners` | 101 | 55 s |
 
+### Extracted view of the hdll twins
+
+The kit ships no Magic layouts of hdll, so its kit file names the library's GDS as `layout`, and the extracted view cuts each twin from it, as the section on the extracted view describes. `configs/hdll_tt_extracted.toml`, `configs/hdll_ss_extracted.toml` and `configs/hdll_ff_extracted.toml` run the five twins on the grids of the plain runs and write to `build/lib/sky130_fd_sc_hdll/CORNER_extracted/`. `configs/hdll_tt_extracted_sample.toml` is the CI sample at tt, which `make hdll-extracted` extracts, characterises, proves and lints, and which it then signs off whole with `signoff run signoff/emrix_hdll_extracted.toml`. `make test` runs it after `make extracted`. `signoff/emrix_hdll_extracted_full.toml` judges the full tt library, and `signoff/emrix_hdll_extracted_corners_full.toml` measures ss and ff.
+
+Magic makes a port of a GDS text label only where the label lies on a pin shape of its layer. The TE_B label of hdll ebufn_2 lies 15 nm beside its pin shape, so `emrix/extract/read_gds.tcl` makes a port of each kit port that the cell carries only as such a label, and the written netlist names these ports in a comment line. A port that has no label at all stays missing, and the port check fails.
+
 ### Twin report
 
-`python3 -m emrix report twins` writes `reports/twins_hdll_tt.md` from the full hdll and hd runs at tt. It sets every hdll table beside the same table of its hd twin, with the difference in percent, and gives max_capacitance and max_transition of every pin. It compares at equal input edges, since the hdll index is the 20 to 80% time over 0.75 and the hd index the same time over 1.0. At each point of an hdll table it reads the hd table at the same 20 to 80% time and load, by bilinear interpolation, and it gives slews and max_transition as 20 to 80% times. It compares the twins only over the input times and loads that both grids cover. A point outside the hd index is left out, never extrapolated, and the report counts such points and names them beside each table. `tests/test_report_twins.py` checks the clkinv_8 cell_fall figure at the reference point by hand from the two samples in `samples/`. `python3 -m emrix report sample --config configs/hdll_tt.toml` cuts the header and clkinv_8 of the hdll library into `samples/emrix_hdll_clkinv_8_tt.lib`.
+`python3 -m emrix report twins` writes `reports/twins_hdll_tt.md` from the full hdll and hd runs at tt on both netlist views. The plain view compares `build/lib/sky130_fd_sc_hdll/tt/` with `build/lib/sky130_fd_sc_hd/tt/`, and the extracted view compares `tt_extracted/` with `tt_extracted/`. Each view has its own section with the same tables, the rows of the extracted view name the view after the cell, and a last table sets each twin's median difference of delay and slew in both views side by side. The report fails when an extracted library is missing, unless you leave that view out with `--views plain`, and it says which views it covers. It sets every hdll table beside the same table of its hd twin, with the difference in percent, and gives max_capacitance and max_transition of every pin. It compares at equal input edges, since the hdll index is the 20 to 80% time over 0.75 and the hd index the same time over 1.0. At each point of an hdll table it reads the hd table at the same 20 to 80% time and load, by bilinear interpolation, and it gives slews and max_transition as 20 to 80% times. It compares the twins only over the input times and loads that both grids cover. A point outside the hd index is left out, never extrapolated, and the report counts such points and names them beside each table. `tests/test_report_twins.py` checks the clkinv_8 cell_fall figure at the reference point by hand from the two samples in `samples/`. `python3 -m emrix report sample --config configs/hdll_tt.toml` cuts the header and clkinv_8 of the hdll library into `samples/emrix_hdll_clkinv_8_tt.lib`.
 
 ## The extracted view
 
@@ -240,7 +246,30 @@ The kit's plain hd netlist gives its transistors no source and drain areas and h
 
 A netlist must have the kit netlist's ports, which it takes in the kit's order, and the same devices with the same models, widths, lengths and multipliers. Every device must carry ad, as, pd and ps. A C-only netlist must hold capacitors and no resistor, and an RC netlist must hold resistors. Anything else stops the run with a message that names the device, port or line. A netlist is kept until its layout, the script as run, the mode, the kit's magicrc or a file it reads, or Magic's version changes. Its key stands in its second line, so the decks that include it follow it through their own cache key.
 
+For a GDS, EMRIX cuts the cell first: it copies the GDS records before the first structure, the cell's structure and the closing ENDLIB record, each as the GDS holds it, and Magic reads that cut with `gds read`. The extraction stops before Magic runs if the GDS lacks the cell, holds it twice or has it place other cells, or if the stream is cut short or garbled. Because the key of a GDS cell holds only its own cut, a change to another cell of the GDS leaves its netlist as it is. Magic runs under a limit of 600 s in its own process group, which is killed when the limit passes.
+
 `make extracted`, which `make test` runs, characterises the CI sample, runs its proofs and lint, and runs `signoff run signoff/emrix_extracted.toml` whole with `parasitics = "c"`. signoff then simulates its own extraction of the kit's layout and bounds the kit median at 10%. `signoff/emrix_extracted_full.toml` judges the full tt library and `signoff/emrix_extracted_corners_full.toml` the ss and ff libraries, which `make full` writes.
+
+### Which model set the kit's tables follow
+
+The sky130A kit ships two device model sets, each with the sections tt, ss and ff. EMRIX writes every library with `libs.tech/combined/sky130.lib.spice`, as the kit's documents name it. The older set, `libs.tech/ngspice/sky130.lib.spice`, appears only as a bench candidate of this study, which shows the kit's maintainers which set each shipped corner follows on the extracted view.
+
+| Configuration | Model library | Library |
+|---|---|---|
+| `configs/tt_extracted.toml`, `ss_extracted.toml`, `ff_extracted.toml` | combined | `build/lib/sky130_fd_sc_hd/CORNER_extracted/` |
+| `configs/model_sets/CORNER_extracted_ngspice.toml` | older | `build/lib/sky130_fd_sc_hd/CORNER_extracted_ngspice/` |
+
+Each candidate is a sample of the corner's plain configuration with `view = "extracted"`, and its `[kit]` table sets `model_library` alone, so its cells, grid, decks, sections and ngspice initialisation are those of the combined run. `make model-sets` runs the whole study after `make full`.
+
+| Step | Command |
+|---|---|
+| characterise each candidate | `python3 -m emrix characterize --config configs/model_sets/CORNER_extracted_ngspice.toml` |
+| bench each corner | `python3 -m emrix bench configs/CORNER_extracted.toml configs/model_sets/CORNER_extracted_ngspice.toml` |
+| kit medians of the combined set | `signoff run signoff/emrix_extracted_full.toml` and `signoff run signoff/emrix_extracted_corners_full.toml` |
+| kit medians of the older set | `signoff run signoff/study_model_sets.toml --only reference` |
+| report | `python3 -m emrix report model_sets`, which writes `reports/model_sets_hd.md` |
+
+signoff's arcs check simulates a library with the combined models, so it cannot judge tables made with the older set, and the study runs only its reference check on them. That check fails while a corner's kit median passes 10%, so `make model-sets` accepts exit status 1 from it and stops on any other. A bench writes both of its libraries again, so signoff runs after the benches. The report gives, for each corner, the kit median of each set with its signed median, the errors by arc class and output edge, and the drift from the combined to the older set at equal points, names the runs it read, and ends with a conclusion per corner.
 
 ## Time steps
 
@@ -499,7 +528,7 @@ Each max_capacitance and max_transition that moved is listed with its old and ne
 
 When the two sides index a table differently, as the ss grid and the tt grid do, the candidate is looked up bilinearly at each baseline point. The lookup never extrapolates. A baseline point outside the candidate's table is counted, named with its slew and deck load in the report's section "Points outside the candidate's tables", and not compared. A candidate at the baseline's corner fails on such a point, because the bound cannot be judged there. A candidate at another corner counts and names it. A table or a limit on one side only is an error, except the vectors of a timing group that the other side's configuration names in `ccs_left_out`, which the report lists.
 
-A candidate at the baseline's corner must stay within 5% or 2 ps of the baseline at every point of every table, and capacitances within 5%. A candidate beyond that fails the bench, and the report names each timing group or pin and table kind past the bound. A candidate at another corner is not judged against that bound. Its drift is reported with its direction, and the median delay of every timing group must move the way the corner does, slower at ss and faster at ff. A timing group that moves the other way fails the bench. A candidate of the other netlist view, such as `configs/tt_extracted.toml` against `configs/tt.toml`, is judged the same way: its drift is what the layout moves, and since extraction adds junction and wiring capacitance, the median delay of every timing group must move slower from the plain view to the extracted one. A candidate that moves both the corner and the view is refused, since the two moves can pull the delays opposite ways.
+A candidate at the baseline's corner must stay within 5% or 2 ps of the baseline at every point of every table, and capacitances within 5%. A candidate beyond that fails the bench, and the report names each timing group or pin and table kind past the bound. A candidate at another corner is not judged against that bound. Its drift is reported with its direction, and the median delay of every timing group must move the way the corner does, slower at ss and faster at ff. A timing group that moves the other way fails the bench. A candidate of the other netlist view, such as `configs/tt_extracted.toml` against `configs/tt.toml`, is judged the same way: its drift is what the layout moves, and since extraction adds junction and wiring capacitance, the median delay of every timing group must move slower from the plain view to the extracted one. A candidate that moves both the corner and the view is refused, since the two moves can pull the delays opposite ways. A candidate that loads another model library at the baseline's corner and view, such as `configs/model_sets/tt_extracted_ngspice.toml` against `configs/tt_extracted.toml`, moves the model set. Its drift is reported with its sign and not judged, since the option bound does not apply to another set of models and no direction is known beforehand. The runs table names each side's model library and section, and the run ends with NOT JUDGED. A candidate that changes the model library together with the corner or the view is refused. A candidate run from a copied kit tree keeps the `model_library` key of its baseline, so it stays an option candidate and is judged against the bound.
 
 | Configuration | Candidate |
 |---|---|
@@ -509,6 +538,7 @@ A candidate at the baseline's corner must stay within 5% or 2 ps of the baseline
 | `configs/maxstep.toml` | every time step halved, the bounds on the step and the step that trtol allows |
 | `configs/ss_bench.toml`, `configs/ff.toml` | the ss and ff corners, each on the grid of its own shipped tables |
 | `configs/tt_extracted.toml` | the extracted view at tt, which shows what the layout moves |
+| `configs/model_sets/CORNER_extracted_ngspice.toml` | the older model set on the extracted view, against `configs/CORNER_extracted.toml` |
 
 The committed reports of the six cells came from `python3 -m emrix bench configs/tt.toml CANDIDATE` at commit d8b523b in a clean clone, with `--name ss` for the ss candidate. The baseline's 56 decks came from the cache of the `make test` run of commit 8efebe0 in the same clone, whose decks are the same. The maxstep candidate's 56 decks took 1,460 core-seconds of ngspice and the reltol candidate's 1,096.
 
@@ -605,7 +635,9 @@ One command writes every report, `python3 -m emrix report NAME`, and each report
 | kit_error | `python3 -m emrix report kit_error` | `reports/kit_error_hd_tt.md` and its two histograms | run.json, signoff's report and reference csv, and the written library |
 | extraction | `python3 -m emrix report extraction` | `reports/extraction_hd.md` and a histogram of each corner | the plain and extracted run of each corner that `--corners` names (tt, ss and ff unless you name fewer), signoff's report and reference csv of each, and the written libraries |
 | paths | `python3 -m emrix report paths --corner tt` | `reports/paths_hd_tt.md` | the chain records of `python3 -m emrix paths` |
-| twins | `python3 -m emrix report twins` | `reports/twins_hdll_tt.md` | the full hdll and hd runs at tt |
+| twins | `python3 -m emrix report twins` | `reports/twins_hdll_tt.md` | the full hdll and hd runs at tt on the plain and the extracted view, or the plain view alone with `--views plain` |
+| model_sets | `python3 -m emrix report model_sets` | `reports/model_sets_hd.md` | the extracted run of each corner with the combined and with the older model set, signoff's report and reference csv of each, and the written libraries |
+| enable | `python3 -m emrix report enable` | `reports/enable.md` | the written library of every configuration with a three-state cell, and it runs ngspice itself |
 | lint_kit | `python3 -m emrix report lint_kit` | `reports/lint_kit.md` | the kits' shipped hd, hdll and sg13g2 Liberty |
 | ci_budget | `python3 -m emrix report ci_budget` | `reports/ci_budget.md` | the step records of `make test`, `reports/ci_estimates.toml` and the tt run |
 | convergence | `python3 -m emrix report convergence` | `reports/convergence.md` | the points of the maxstep bench in `build/bench/`, and the step records of `make test` before and after the time-step rule, kept in `reports/convergence_before.jsonl` and `reports/convergence_after.jsonl`, and it runs ngspice itself |
