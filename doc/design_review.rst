@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding of EMRIX design review, first round (sections Ordinary operation, Limits, errors and mode changes, and Budgets) the three cases of the second review, R2-1 to R2-3, the cases R3-1, R3-3, R3-4 and R3-6 of the review of the hdll twins and the second kit with R3-2 at the second kit, the findings of the review of the first landing from F1 on, and those of the review of the second landing whose parts are built, R4-4, R4-5 and E1 so far. For each finding you find the test or run that covers it, or the row of ``signoff/pending`` that holds it while the part is not built yet. A test is named by its file and function, and a row by its key.
+This table holds every finding of EMRIX design review, first round (sections Ordinary operation, Limits, errors and mode changes, and Budgets) the three cases of the second review, R2-1 to R2-3, the cases R3-1, R3-3, R3-4 and R3-6 of the review of the hdll twins and the second kit with R3-2 at the second kit, the findings of the review of the first landing from F1 on, and those of the review of the second landing whose parts are built, R4-3, R4-4, R4-5, E1 and E2 so far. For each finding you find the test or run that covers it, or the row of ``signoff/pending`` that holds it while the part is not built yet. A test is named by its file and function, and a row by its key.
 
 .. list-table::
    :header-rows: 1
@@ -91,3 +91,9 @@ This table holds every finding of EMRIX design review, first round (sections Ord
    * - E1
      - sg13g2_ebufn_2 at typ, TE_B falling with A high at slew 1.574 ns into 6.797 fF, enabled in 85.5 ps from the DC state that ``.ic`` gives and in 73.8 ps when the cell had driven Z high, was disabled and Z was pulled low 1.5 ns before the edge, as signoff's deck does. The node between the stacked output devices keeps the earlier drive. The 'tool:' rows on ebufn_2 Z named only the load that signoff runs as the index, so they hid 11 to 14 ps, and at most corners no own check compared the Z tables with ngspice.
      - ``emrix/decks/enable_driven.sp`` prepares Z the driven way, and ``python3 -m emrix report enable`` times every enable group of the nine libraries under both preparations at every slew and two loads (``reports/enable.md``). The tables keep the DC state, which is the slower for delay at every point. The driven preparation gives a larger slew past 5% or 2 ps at 80 values, all at the smallest load, which ``signoff/pending`` lists under ``next:three_state:enable_slew``. The 'tool:' rows of each corner name both causes with their measured size. ``emrix/standin.py`` compares the A and enable tables of Z with ngspice at the index less C_Z at a grid point and a point between points, covered by ``tests/test_standin.py::test_z_tables_against_ngspice`` on the tt library and every CI sample, and by the stand-in section of each corner report on the full corners. The driven deck is compared with a hand-set deck by ``tests/test_enable.py::test_driven_preparation_against_hand_set_deck`` (74.31 against 74.32 ps, where the DC preparation gives 85.96 ps), and the DC preparation with the written table by ``tests/test_enable.py::test_dc_preparation_repeats_the_written_table``.
+   * - E2
+     - The plain netlists carry no junction areas or perimeters, so the hd library runs fast of the kit's by 19.4% at tt and 27.5% at ss in the kit median. A C-only extraction of the kit's layouts gives 5.0% and 16.2%. At ss the combined model set runs 22.9% fast on falling delays where the older model set of libs.tech/ngspice runs 9.5% fast.
+     - The extracted view, ``view = "extracted"`` with ``emrix extract``, writes the hd and hdll libraries at tt, ss and ff from Magic's C-only netlists of the kit's layouts and signs them off against the 10% bound: ``signoff/emrix_extracted_full.toml`` and ``signoff/emrix_hdll_extracted_full.toml`` in ``make full``, and the clkinv_8 samples in ``make extracted`` and ``make hdll-extracted``. ``reports/extraction_hd.md``, from ``python3 -m emrix report extraction``, sets the kit error of the plain and the extracted hd libraries side by side at each corner, by arc class and by cell. The ss and ff corners of the extracted view stay in ``signoff/pending`` with their measured medians. The model-set study of ``make model-sets`` writes the same cells with the older model set, benches them against the combined set and sets both kit medians side by side in ``reports/model_sets.md``. The extraction is covered by ``tests/test_extract.py`` and ``tests/test_extract_hdll.py``, the study's report by ``tests/test_model_sets.py``.
+   * - R4-3
+     - The C-only netlists and an RC candidate of nor3b_4 share the layout, the technology files and Magic's version, so a key of those alone would serve one cached netlist to both modes, and an edit of the extraction script would reuse every netlist.
+     - ``extract.netlist_key`` hashes the layout's bytes, the script as Magic runs it with the cell and the mode, the mode, the magicrc with every file it sources and Magic's version, and each mode writes into its own folder under ``build/extracted``. Covered by ``tests/test_extract.py::test_key_holds_every_input``, which changes one byte of each input in turn and gets a key of its own for each, and by ``tests/test_extract.py::test_cache_and_deck_keys`` and ``tests/test_extract_hdll.py::test_cache_and_deck_keys``, where a layout byte, a script line and the other mode each extract afresh and move the deck key.
