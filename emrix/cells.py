@@ -129,6 +129,11 @@ class Function:
         return left != right
 
 
+def when(state):
+    """Liberty when of a state of pins: each pin, inverted where it is low, joined by &."""
+    return "&".join(name if level else f"!{name}" for name, level in state.items())
+
+
 @dataclass
 class Pin:
     name: str
@@ -156,7 +161,7 @@ class Arc:
 
     @property
     def when(self):
-        return "&".join(name if level else f"!{name}" for name, level in self.side.items())
+        return when(self.side)
 
     @property
     def sdf_cond(self):
@@ -267,6 +272,33 @@ class Cell:
 
     def timing_arcs(self):
         return self.arcs() + self.three_state_arcs()
+
+    def input_states(self):
+        """Every assignment of the inputs, the first input the slowest to change."""
+        return [dict(zip(self.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(self.inputs))]
+
+    def quiet_states(self, related):
+        """Assignments of the other inputs under which no output moves when one input switches.
+
+        An output stays still where it is off at both levels of the input, or
+        driven at both with the same level.
+        """
+        others = [name for name in self.inputs if name != related]
+        states = []
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, levels))
+            low, high = {**side, related: 0}, {**side, related: 1}
+            still = True
+            for output in self.outputs:
+                pin = self.pins[output]
+                off = [bool(pin.three_state and pin.three_state(state)) for state in (low, high)]
+                if all(off):
+                    continue
+                if any(off) or pin.function(low) != pin.function(high):
+                    still = False
+            if still:
+                states.append(side)
+        return states
 
 
 def load_cell(path, supplies=SUPPLY_PORTS):

@@ -15,6 +15,7 @@ from joblib import Memory, Parallel, delayed
 
 BUILD = Path("build")
 POINT = re.compile(r"^EMRIX_POINT\s+(\S+)\s+(rise|fall)\s+(\S+)\s+(\S+)\s+(.*)$")
+STATE = re.compile(r"^EMRIX_STATE\s+(\S+)\s+(.*)$")
 FAILURE = re.compile(r"\berror\b|failed|EMRIX_UNSETTLED|no such vector|simulation interrupted", re.IGNORECASE)
 INCLUDE = re.compile(r"^\s*\.(include|inc)\s+(\S+)", re.IGNORECASE)
 LIBRARY = re.compile(r"^\s*\.lib\s+(\S+)\s+(\S+)", re.IGNORECASE)
@@ -159,27 +160,44 @@ def _read_wave(path):
     return data.astype(np.float32)
 
 
+def _values(rest, line):
+    """Named numbers of a point or state line."""
+    values = {}
+    for pair in rest.split():
+        name, _, value = pair.partition("=")
+        try:
+            values[name] = float(value)
+        except ValueError as error:
+            raise RunError(f"unparsed measure line: {line.strip()}") from error
+    return values
+
+
 def parse_output(text, folder, deck_text=""):
-    """Measures of each point, and its waveform where the deck writes one; any failure raises."""
+    """Measures of each point, and its waveform where the deck writes one; any failure raises.
+
+    A state line of an operating-point deck gives a point with its index and values alone.
+    """
     bad = [line for line in text.splitlines() if FAILURE.search(line)]
     if bad:
         raise RunError("ngspice reported: " + " | ".join(bad[:5]))
     waves = "wrdata" in deck_text
     points = []
     for line in text.splitlines():
+        state = STATE.match(line.strip())
+        if state:
+            index, rest = state.groups()
+            try:
+                index = int(index)
+            except ValueError as error:
+                raise RunError(f"unparsed state line: {line.strip()}") from error
+            points.append({"index": index, "values": _values(rest, line)})
+            continue
         match = POINT.match(line.strip())
         if not match:
             continue
         index, edge, slew, load, rest = match.groups()
-        values = {}
-        for pair in rest.split():
-            name, _, value = pair.partition("=")
-            try:
-                values[name] = float(value)
-            except ValueError as error:
-                raise RunError(f"unparsed measure line: {line.strip()}") from error
         point = {"index": int(float(index)), "edge": edge, "slew": float(slew), "load": float(load),
-                 "values": values}
+                 "values": _values(rest, line)}
         if waves:
             point["wave"] = _read_wave(Path(folder) / f"wave{point['index']}")
         points.append(point)

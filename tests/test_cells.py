@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from emrix.cells import CellError, Function, check_ports, load_cell
+from emrix.cells import CellError, Function, check_ports, load_cell, when
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
 
@@ -217,3 +217,22 @@ def test_missing_cell_file(tmp_path):
     print("absent cell file: load_cell raises CellError")
     with pytest.raises(CellError, match="absent.toml"):
         load_cell(tmp_path / "absent.toml")
+
+
+def test_input_states_and_quiet_states_by_hand():
+    print("states: every input assignment in order, and the side states in which a pin moves no output")
+    ebufn_2 = load_cell(CELLS / "ebufn_2.toml")
+    assert [when(state) for state in ebufn_2.input_states()] == ["!A&!TE_B", "!A&TE_B", "A&!TE_B", "A&TE_B"]
+
+    # A moves nothing while the driver is off, and TE_B always turns the output on or off
+    assert ebufn_2.quiet_states("A") == [{"TE_B": 1}]
+    assert ebufn_2.quiet_states("TE_B") == []
+    assert load_cell(CELLS / "clkinv_8.toml").quiet_states("A") == []
+    mux = load_cell(CELLS / "mux2i_1.toml")
+    print(f"  mux2i_1: A0 still under {mux.quiet_states('A0')}, S under {mux.quiet_states('S')}")
+    assert mux.quiet_states("A0") == [{"A1": 0, "S": 1}, {"A1": 1, "S": 1}]
+    assert mux.quiet_states("S") == [{"A0": 0, "A1": 0}, {"A0": 1, "A1": 1}]
+
+    # each output of the full adder follows every input in some state of the others
+    fa_2 = load_cell(CELLS / "fa_2.toml")
+    assert all(fa_2.quiet_states(pin) == [] for pin in fa_2.inputs)

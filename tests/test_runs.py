@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from emrix.decks import template
-from emrix.runs import Runner, RunError, deck_key, included_files
+from emrix.runs import Runner, RunError, deck_key, included_files, parse_output
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -167,3 +167,16 @@ def test_failed_measure_fails(kit, tmp_path):
     assert "cell_delay" in str(error.value) and "out of interval" in str(error.value)
     assert not runner.is_cached(run_key)
     print("  RunError names the failed measure cell_delay")
+
+
+def test_state_lines_of_an_operating_point_deck(tmp_path):
+    print("state lines: index and values of each operating point; garbled ones raise")
+    text = "EMRIX_STATE 0 A=0 TE_B=1.8 supply_current=-7.87872E-12\nEMRIX_STATE 1 A=1.8 TE_B=1.8 supply_current=-9.3E-12\n"
+    points = parse_output(text, tmp_path)
+    assert points == [{"index": 0, "values": {"A": 0.0, "TE_B": 1.8, "supply_current": -7.87872e-12}},
+                      {"index": 1, "values": {"A": 1.8, "TE_B": 1.8, "supply_current": -9.3e-12}}]
+    for garbled in ("EMRIX_STATE 0.5 A=0 supply_current=-7.9E-12", "EMRIX_STATE 0 A= supply_current=-7.9E-12",
+                    "EMRIX_STATE 0 A=0 supply_current=-7.9E-1x", "Total analysis time (seconds) = 0.1"):
+        print(f"  {garbled}")
+        with pytest.raises(RunError):
+            parse_output(garbled, tmp_path)
