@@ -26,6 +26,15 @@ SETTLE_MARGIN = 1e-5
 TRTOL = 0.1
 CHGTOL = 1e-16
 
+# A run that times no output edge ends once the supply current has fallen below
+# this share of its peak. At 0.01, hd ebufn_2 with A rising and TE_B high left 5%
+# of its energy in a tail of a few nA after the window.
+QUIET_FRACTION = 1e-3
+
+# Shunt conductance of the leakage deck in siemens. clkinv_8 with A low draws
+# 14.7 pA at ngspice's default of 1e-12 S, 0.34 pA at 1e-15 and 0.32 pA at 1e-18 and below.
+LEAKAGE_GMIN = 1e-18
+
 # Three-state settings: a disable delay ends when the driver current falls to this fraction
 RELEASE_FRACTION = 0.1
 PROBE = "vprobe"
@@ -149,12 +158,33 @@ def side_sources(side, header):
     return "\n".join(lines) or "* none"
 
 
+def supply_current(kit):
+    """Sum of the branch currents of the kit's power supplies, negative while they deliver.
+
+    The wells of a power role count as well, since a well supply may draw
+    current of its own.
+    """
+    lines = kit.supply_lines("0").splitlines()
+    sources = []
+    for pin, role in kit.supplies.items():
+        if role != "power":
+            continue
+        source = f"v{pin.lower()}"
+        if not any(line.split()[:2] == [source, pin] for line in lines):
+            raise ValueError(f"kit {kit.library}: no supply source {source} on {pin}")
+        sources.append(f"i({source})")
+    if not sources:
+        raise ValueError(f"kit {kit.library}: no supply pin of the power role")
+    return " + ".join(sources)
+
+
 def kit_fields(cell, kit, header, options):
     """Fields that every deck of a cell shares: models, netlist, corner and ports."""
     return {
         "models": kit.model_lines(),
         "netlist": kit.cell_netlist(cell.name),
         "supplies": kit.supply_lines(number(header.vdd)),
+        "supply_current": supply_current(kit),
         "temperature": number(header.temperature),
         "seed": SEED,
         "truncation": truncation(options),
@@ -287,3 +317,67 @@ def tristate_cap_deck(cell, output, side, kit, header, slew, options="", folder=
         "stop": number(START + ramp + CAPACITANCE_SETTLE),
     }
     return template("tristate_cap.sp", folder).substitute(fields)
+
+
+def vector_name(pin):
+    """ngspice vector of one input's levels in the leakage deck."""
+    return f"levels_{pin.lower()}"
+
+
+def leakage_deck(cell, states, kit, header, options="", folder=None):
+    """Render leakage.sp: one operating point for each state of the cell's inputs.
+
+    states is a list of {input: level} in the order of the echoed states.
+    """
+    if not states:
+        raise ValueError(f"{cell.name}: no input state to run")
+    inputs = cell.inputs
+    if any(sorted(state) != sorted(inputs) for state in states):
+        raise ValueError(f"{cell.name}: every state must set exactly the inputs {inputs}")
+    levels = {pin: " ".join(number(header.vdd if state[pin] else 0) for state in states) for pin in inputs}
+    fields = {
+        **kit_fields(cell, kit, header, options),
+        "gmin": number(LEAKAGE_GMIN),
+        "input_sources": "\n".join(f"vin_{pin.lower()} {pin} 0 0" for pin in inputs),
+        "input_levels": "\n".join(f"compose {vector_name(pin)} values {levels[pin]}" for pin in inputs),
+        "states": len(states),
+        "set_inputs": "\n".join(f"  let level_{pin.lower()} = {vector_name(pin)}[state]\n"
+                                 f"  alter vin_{pin.lower()} $&level_{pin.lower()}" for pin in inputs),
+        "state_levels": " ".join(f"{pin}=$&level_{pin.lower()}" for pin in inputs),
+    }
+    return template("leakage.sp", folder).substitute(fields)
+
+
+def disable_power_deck(arc, cell, kit, header, grid, options="", folder=None):
+    """Render disable_power.sp: the output drives its load capacitor and floats on it after the edge."""
+    if arc.timing_type != "three_state_disable":
+        raise ValueError(f"{arc.label}: the disable energy deck takes a three_state_disable group")
+    fields = single_edge_fields(arc, cell, kit, header, grid, options)
+    fields["quiet_fraction"] = number(QUIET_FRACTION)
+    return template("disable_power.sp", folder).substitute(fields)
+
+
+def input_power_deck(cell, related, side, kit, header, grids, options="", folder=None):
+    """Render input_power.sp: an input switching in a state where no output moves.
+
+    The slews are those of the first output's grid, and each output carries the
+    least load of its own grid.
+    """
+    outputs = cell.outputs
+    grid = grids[outputs[0]]
+    fields = {
+        **kit_fields(cell, kit, header, options),
+        "related": related,
+        "side_sources": side_sources(side, header),
+        "output_loads": "\n".join(f"cload_{output.lower()} {output} 0 {number(grids[output].loads[0] * 1e-12)}"
+                                   for output in outputs),
+        "start": number(START),
+        "settle_floor": number(SETTLE_FLOOR),
+        "slews": " ".join(number(slew * 1e-9) for slew in grid.slews),
+        **step_fields(options),
+        "max_tries": MAX_TRIES,
+        "quiet_fraction": number(QUIET_FRACTION),
+    }
+    for edge in ("rise", "fall"):
+        fields.update(edge_fields(edge, edge, edge, header))
+    return template("input_power.sp", folder).substitute(fields)

@@ -14,7 +14,8 @@ from emrix.reports.convergence import (Point, change_pct, cost, deck_load, measu
                                        summary, worst_points)
 
 ROOT = Path(__file__).resolve().parents[1]
-TEMPLATES = ("arc.sp", "enable.sp", "enable_driven.sp", "disable.sp", "receiver_charge.sp", "tristate_cap.sp", "chain.sp")
+TEMPLATES = ("arc.sp", "enable.sp", "enable_driven.sp", "disable.sp", "receiver_charge.sp", "tristate_cap.sp", "chain.sp",
+             "disable_power.sp", "input_power.sp")
 HEADER = "row,table,kind,slew,load,baseline,candidate,pct,beyond_bound\n"
 GROUPS = {"inv Y from A combinational negative_unate": ("inv__A_Y", [0.001, 0.01, 0.1], 0.0),
           "buf Z from A combinational positive_unate when !EN": ("buf__A_Z_EN0", [0.001, 0.01], 0.003)}

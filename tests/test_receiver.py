@@ -120,8 +120,9 @@ def case_cell(name):
 def case_runs(kit, header, tmp_path_factory):
     """The product's arc deck and the proof's deck on both test cells."""
     print("\ncase cells: running arc.sp and receiver_charge.sp on receiver_early and receiver_late", flush=True)
-    case_kit = SimpleNamespace(model_lines=kit.model_lines, supply_lines=kit.supply_lines,
-                               cell_netlist=lambda name: CASES / "pin_current.spice", full_name=lambda name: name)
+    case_kit = SimpleNamespace(model_lines=kit.model_lines, supply_lines=kit.supply_lines, supplies=kit.supplies,
+                               library=kit.library, cell_netlist=lambda name: CASES / "pin_current.spice",
+                               full_name=lambda name: name)
     texts = []
     for name in ("receiver_early", "receiver_late"):
         cell = case_cell(name)

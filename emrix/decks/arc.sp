@@ -64,7 +64,7 @@ foreach load ${loads}
       end
     end
 
-    unlet cell_delay transition pin_charge t_settled receiver_start receiver_middle receiver_end receiver_charge1 receiver_charge2
+    unlet cell_delay transition pin_charge t_settled receiver_start receiver_middle receiver_end receiver_charge1 receiver_charge2 supply_charge load_charge
     meas tran cell_delay trig v(${related}) val=${rise_input_level} rise=1 targ v(${output}) val=${rise_output_level} ${rise_out}=1
     meas tran transition trig v(${output}) val=${rise_slew_first} ${rise_out}=1 targ v(${output}) val=${rise_slew_second} ${rise_out}=1
     meas tran pin_charge integ i(vin) from=${start} to=$&tstop
@@ -76,7 +76,12 @@ foreach load ${loads}
     meas tran receiver_charge1 integ i(vin) from=$&receiver_start to=$&receiver_middle
     meas tran receiver_charge2 integ i(vin) from=$&receiver_middle to=$&receiver_end
     meas tran t_settled when v(${output})=${rise_settle_level} cross=last
-    echo EMRIX_POINT $&point rise $slew $load cell_delay=$&cell_delay transition=$&transition pin_charge=$&pin_charge receiver_charge1=$&receiver_charge1 receiver_charge2=$&receiver_charge2 tstop=$&tstop
+
+    * charge drawn from the power supplies and carried into the load over the window
+    let supply = ${supply_current}
+    meas tran supply_charge integ supply from=${start} to=$&tstop
+    meas tran load_charge integ i(vload) from=${start} to=$&tstop
+    echo EMRIX_POINT $&point rise $slew $load cell_delay=$&cell_delay transition=$&transition pin_charge=$&pin_charge receiver_charge1=$&receiver_charge1 receiver_charge2=$&receiver_charge2 supply_charge=$&supply_charge load_charge=$&load_charge tstop=$&tstop
     wrdata wave$&point v(${output}) i(vload)
     let settle = (t_settled - ${start} - ramp) * 1.25
     if settle < ${settle_floor}
@@ -125,7 +130,7 @@ foreach load ${loads}
       end
     end
 
-    unlet cell_delay transition pin_charge t_settled receiver_start receiver_middle receiver_end receiver_charge1 receiver_charge2
+    unlet cell_delay transition pin_charge t_settled receiver_start receiver_middle receiver_end receiver_charge1 receiver_charge2 supply_charge load_charge
     meas tran cell_delay trig v(${related}) val=${fall_input_level} fall=1 targ v(${output}) val=${fall_output_level} ${fall_out}=1
     meas tran transition trig v(${output}) val=${fall_slew_first} ${fall_out}=1 targ v(${output}) val=${fall_slew_second} ${fall_out}=1
     meas tran pin_charge integ i(vin) from=${start} to=$&tstop
@@ -137,7 +142,12 @@ foreach load ${loads}
     meas tran receiver_charge1 integ i(vin) from=$&receiver_start to=$&receiver_middle
     meas tran receiver_charge2 integ i(vin) from=$&receiver_middle to=$&receiver_end
     meas tran t_settled when v(${output})=${fall_settle_level} cross=last
-    echo EMRIX_POINT $&point fall $slew $load cell_delay=$&cell_delay transition=$&transition pin_charge=$&pin_charge receiver_charge1=$&receiver_charge1 receiver_charge2=$&receiver_charge2 tstop=$&tstop
+
+    * charge drawn from the power supplies and carried into the load over the window
+    let supply = ${supply_current}
+    meas tran supply_charge integ supply from=${start} to=$&tstop
+    meas tran load_charge integ i(vload) from=${start} to=$&tstop
+    echo EMRIX_POINT $&point fall $slew $load cell_delay=$&cell_delay transition=$&transition pin_charge=$&pin_charge receiver_charge1=$&receiver_charge1 receiver_charge2=$&receiver_charge2 supply_charge=$&supply_charge load_charge=$&load_charge tstop=$&tstop
     wrdata wave$&point v(${output}) i(vload)
     let settle = (t_settled - ${start} - ramp) * 1.25
     if settle < ${settle_floor}

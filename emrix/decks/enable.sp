@@ -68,7 +68,7 @@ foreach load ${loads}
       end
     end
 
-    unlet cell_delay transition pin_charge t_settled receiver_start receiver_middle receiver_end receiver_charge1 receiver_charge2 output_start
+    unlet cell_delay transition pin_charge t_settled receiver_start receiver_middle receiver_end receiver_charge1 receiver_charge2 output_start supply_charge load_charge
     meas tran output_start find v(${output}) at=${start}
     meas tran cell_delay trig v(${related}) val=${edge_input_level} ${edge}=1 targ v(${output}) val=${edge_output_level} ${edge_out}=1
     meas tran transition trig v(${output}) val=${edge_slew_first} ${edge_out}=1 targ v(${output}) val=${edge_slew_second} ${edge_out}=1
@@ -81,7 +81,12 @@ foreach load ${loads}
     meas tran receiver_charge1 integ i(vin) from=$&receiver_start to=$&receiver_middle
     meas tran receiver_charge2 integ i(vin) from=$&receiver_middle to=$&receiver_end
     meas tran t_settled when v(${output})=${edge_settle_level} cross=last
-    echo EMRIX_POINT $&point ${edge} $slew $load cell_delay=$&cell_delay transition=$&transition pin_charge=$&pin_charge receiver_charge1=$&receiver_charge1 receiver_charge2=$&receiver_charge2 tstop=$&tstop output_start=$&output_start
+
+    * charge drawn from the power supplies and carried into the load over the window
+    let supply = ${supply_current}
+    meas tran supply_charge integ supply from=${start} to=$&tstop
+    meas tran load_charge integ i(vload) from=${start} to=$&tstop
+    echo EMRIX_POINT $&point ${edge} $slew $load cell_delay=$&cell_delay transition=$&transition pin_charge=$&pin_charge receiver_charge1=$&receiver_charge1 receiver_charge2=$&receiver_charge2 supply_charge=$&supply_charge load_charge=$&load_charge tstop=$&tstop output_start=$&output_start
     wrdata wave$&point v(${output}) i(vload)
     let settle = (t_settled - ${start} - ramp) * 1.25
     if settle < ${settle_floor}

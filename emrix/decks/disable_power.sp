@@ -1,0 +1,75 @@
+* EMRIX three-state disable energy ${label}
+${models}
+.include "${netlist}"
+.temp ${temperature}
+.option seed=${seed} ${truncation} ${options}
+
+* supplies and wells
+${supplies}
+
+* disable ramp, retimed for each point by alter
+vin ${related} 0 pulse(${from_level} ${to_level} ${start} 1e-11 1e-11 1 2)
+
+* side inputs held by DC sources
+${side_sources}
+
+xcell ${ports} ${cell}
+
+* Load the output with a bare capacitor. The cell drives it up to the edge and
+* leaves it floating after, so no fixture draws current through the driver.
+cload ${output} 0 1e-15
+
+.control
+set num_threads=1
+let point = 0
+
+* disabling edge, each point from the shortest window
+foreach load ${loads}
+  foreach slew ${slews}
+    let settle = ${settle_floor}
+    let ramp = $slew * ${edge_ramp_per_slew}
+    alter @vin[pulse] = [ ${from_level} ${to_level} ${start} $&ramp $&ramp 1 2 ]
+    alter cload $load
+    let tmax = $slew / ${steps_per_slew}
+    if tmax < ${min_step}
+      let tmax = ${min_step}
+    end
+    if tmax > ${max_step}
+      let tmax = ${max_step}
+    end
+
+    * Double the window until the mean of the supply current's last step has fallen to a
+    * small share of its peak. Single samples alternate in sign where the trapezoidal rule
+    * rings after an edge, and would keep the window growing.
+    let tries = 0
+    let quiet = 0
+    while quiet < 1
+      let tstop = ${start} + ramp + settle
+      tran $&tmax $&tstop 0 $&tmax
+      let drawn = ${supply_current}
+      let last = length(drawn) - 1
+      let final = abs(drawn[last] + drawn[last - 1]) / 2
+      let mark = vecmax(abs(drawn)) * ${quiet_fraction}
+      if final < mark
+        let quiet = 1
+      else
+        let settle = settle * 2
+        let tries = tries + 1
+        if tries > ${max_tries}
+          echo EMRIX_UNSETTLED ${edge} $slew $load
+          let quiet = 1
+        end
+      end
+    end
+
+    * charge drawn from the power supplies over the window
+    unlet supply_charge output_start
+    meas tran output_start find v(${output}) at=${start}
+    let supply = ${supply_current}
+    meas tran supply_charge integ supply from=${start} to=$&tstop
+    echo EMRIX_POINT $&point ${edge} $slew $load supply_charge=$&supply_charge output_start=$&output_start tstop=$&tstop
+    let point = point + 1
+  end
+end
+.endc
+.end

@@ -1,0 +1,115 @@
+* EMRIX internal energy of input ${related} of ${cell} in a state that moves no output
+${models}
+.include "${netlist}"
+.temp ${temperature}
+.option seed=${seed} ${truncation} ${options}
+
+* supplies and wells
+${supplies}
+
+* input ramp, retimed for each point by alter
+vin ${related} 0 pulse(0 ${vdd} ${start} 1e-11 1e-11 1 2)
+
+* side inputs held by DC sources
+${side_sources}
+
+xcell ${ports} ${cell}
+
+* each output on the least load of its grid
+${output_loads}
+
+.control
+set num_threads=1
+let point = 0
+
+* input rising, each point from the shortest window
+foreach slew ${slews}
+  let settle = ${settle_floor}
+  let ramp = $slew * ${rise_ramp_per_slew}
+  alter @vin[pulse] = [ 0 ${vdd} ${start} $&ramp $&ramp 1 2 ]
+  let tmax = $slew / ${steps_per_slew}
+  if tmax < ${min_step}
+    let tmax = ${min_step}
+  end
+  if tmax > ${max_step}
+    let tmax = ${max_step}
+  end
+
+  * Double the window until the mean of the supply current's last step has fallen to a
+  * small share of its peak. Single samples alternate in sign where the trapezoidal rule
+  * rings after an edge, and would keep the window growing.
+  let tries = 0
+  let quiet = 0
+  while quiet < 1
+    let tstop = ${start} + ramp + settle
+    tran $&tmax $&tstop 0 $&tmax
+    let drawn = ${supply_current}
+    let last = length(drawn) - 1
+    let final = abs(drawn[last] + drawn[last - 1]) / 2
+    let mark = vecmax(abs(drawn)) * ${quiet_fraction}
+    if final < mark
+      let quiet = 1
+    else
+      let settle = settle * 2
+      let tries = tries + 1
+      if tries > ${max_tries}
+        echo EMRIX_UNSETTLED rise $slew 0
+        let quiet = 1
+      end
+    end
+  end
+
+  * charge drawn from the power supplies over the window
+  unlet supply_charge
+  let supply = ${supply_current}
+  meas tran supply_charge integ supply from=${start} to=$&tstop
+  echo EMRIX_POINT $&point rise $slew 0 supply_charge=$&supply_charge tstop=$&tstop
+  let point = point + 1
+end
+
+* input falling, each point from the shortest window
+foreach slew ${slews}
+  let settle = ${settle_floor}
+  let ramp = $slew * ${fall_ramp_per_slew}
+  alter @vin[pulse] = [ ${vdd} 0 ${start} $&ramp $&ramp 1 2 ]
+  let tmax = $slew / ${steps_per_slew}
+  if tmax < ${min_step}
+    let tmax = ${min_step}
+  end
+  if tmax > ${max_step}
+    let tmax = ${max_step}
+  end
+
+  * Double the window until the mean of the supply current's last step has fallen to a
+  * small share of its peak. Single samples alternate in sign where the trapezoidal rule
+  * rings after an edge, and would keep the window growing.
+  let tries = 0
+  let quiet = 0
+  while quiet < 1
+    let tstop = ${start} + ramp + settle
+    tran $&tmax $&tstop 0 $&tmax
+    let drawn = ${supply_current}
+    let last = length(drawn) - 1
+    let final = abs(drawn[last] + drawn[last - 1]) / 2
+    let mark = vecmax(abs(drawn)) * ${quiet_fraction}
+    if final < mark
+      let quiet = 1
+    else
+      let settle = settle * 2
+      let tries = tries + 1
+      if tries > ${max_tries}
+        echo EMRIX_UNSETTLED fall $slew 0
+        let quiet = 1
+      end
+    end
+  end
+
+  * charge drawn from the power supplies over the window
+  unlet supply_charge
+  let supply = ${supply_current}
+  meas tran supply_charge integ supply from=${start} to=$&tstop
+  echo EMRIX_POINT $&point fall $slew 0 supply_charge=$&supply_charge tstop=$&tstop
+  let point = point + 1
+end
+.endc
+.end
