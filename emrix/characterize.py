@@ -24,7 +24,8 @@ METHODS = ("trap", "gear")
 NAME = re.compile(r"^[A-Za-z0-9][A-Za-z0-9_.-]*$")
 
 # Templates that a characterisation and the enable study render
-TEMPLATES = ("arc.sp", "enable.sp", "enable_driven.sp", "disable.sp", "tristate_cap.sp")
+TEMPLATES = ("arc.sp", "enable.sp", "enable_driven.sp", "disable.sp", "tristate_cap.sp", "leakage.sp",
+             "disable_power.sp", "input_power.sp")
 
 
 class ConfigError(Exception):
@@ -286,6 +287,33 @@ def cell_grid(kit, name, output, config):
     return decks.Grid(slews, loads)
 
 
+def power_decks(cell, kit, header, grids, arcs, options, folder):
+    """Labels and texts of a cell's power runs.
+
+    That is one leakage deck over every input state, an energy deck for each
+    disable group, and a deck for each input that can switch without moving an
+    output, in the first such state.
+    """
+    states = cell.input_states()
+    runs = model.PowerRuns(f"{cell.name}__leakage", states)
+    texts = [(runs.leakage, decks.leakage_deck(cell, states, kit, header, options, folder))]
+    for arc in arcs:
+        if arc.timing_type == "three_state_disable":
+            runs.disable[arc.label] = f"{arc.label}_energy"
+            texts.append((runs.disable[arc.label],
+                          decks.disable_power_deck(arc, cell, kit, header, grids[arc.output], options, folder)))
+    for pin in cell.inputs:
+        quiet = cell.quiet_states(pin)
+        if not quiet:
+            continue
+        side = quiet[0]
+        runs.inputs[pin] = (side, f"{cell.name}__{pin}_power" + "".join(f"_{name}{level}"
+                                                                          for name, level in side.items()))
+        texts.append((runs.inputs[pin][1], decks.input_power_deck(cell, pin, side, kit, header, grids, options,
+                                                                  folder)))
+    return runs, texts
+
+
 def characterize(config, build="build", jobs=None, cells_dir="cells", command="emrix characterize"):
     """Run every deck of the configured cells and write one Liberty file."""
     kit = config_kit(config, build)
@@ -314,9 +342,11 @@ def characterize(config, build="build", jobs=None, cells_dir="cells", command="e
             deck_texts.append((label, decks.tristate_cap_deck(cell, output, side, kit, header, slew, options,
                                                                       folder)))
             capacitance_labels.setdefault(output, []).append(label)
+        power, texts = power_decks(cell, kit, header, grids, arcs, options, folder)
+        deck_texts += texts
         sizes = ", ".join(f"{output} {len(grid.slews)} by {len(grid.loads)}" for output, grid in grids.items())
-        print(f"  {name}: {len(arcs)} timing groups, grids {sizes}", flush=True)
-        plans.append((cell, grids, arcs, capacitance_labels))
+        print(f"  {name}: {len(arcs)} timing groups, grids {sizes}, {len(texts)} power decks", flush=True)
+        plans.append((cell, grids, arcs, capacitance_labels, power))
 
     # simulate
     runner = Runner(build=build, jobs=jobs)
@@ -327,12 +357,13 @@ def characterize(config, build="build", jobs=None, cells_dir="cells", command="e
 
     # build models and write
     left_out = set(config.get("ccs_left_out", []))
-    known = {arc.label for _, _, arcs, _ in plans for arc in arcs}
+    known = {arc.label for _, _, arcs, _, _ in plans for arc in arcs}
     if left_out - known:
         raise ConfigError(f"ccs_left_out names no timing group of the run: {sorted(left_out - known)}")
     failures = []
-    models = [model.build_cell(cell, kit, header, grids, arcs, results, capacitance_labels, left_out, failures)
-              for cell, grids, arcs, capacitance_labels in plans]
+    models = [model.build_cell(cell, kit, header, grids, arcs, results, capacitance_labels, left_out, failures,
+                               power)
+              for cell, grids, arcs, capacitance_labels, power in plans]
     if failures:
         raise CcsError(f"{len(failures)} timing groups cannot carry output_current vectors; each stays out only "
                        "when ccs_left_out names it:\n  " + "\n  ".join(failures))
@@ -340,7 +371,7 @@ def characterize(config, build="build", jobs=None, cells_dir="cells", command="e
     out = library_folder(build, config)
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"{liberty.library_name(header)}.lib"
-    write_new(path, liberty.library_text(header, models, command, kit.supplies))
+    write_new(path, liberty.library_text(header, models, command, kit.supplies, liberty.layout(kit.library)))
 
     transients = sum(len(result["points"]) for result in results.values())
     knots = [len(vector.times) for cell in models for pin in cell.pins.values() for group in pin.timing

@@ -1,6 +1,7 @@
 """Liberty writer"""
 
 import math
+from dataclasses import dataclass
 
 from emrix.ccs import current_unit_amperes
 from emrix.kit import HEADER_ATTRIBUTES
@@ -22,6 +23,40 @@ SUPPLY_NAME = "VDD"
 PG_TYPES = {"power": "primary_power", "ground": "primary_ground"}
 
 UNIT_ATTRIBUTES = ("time_unit", "voltage_unit", "leakage_power_unit", "current_unit", "pulling_resistance_unit")
+
+# Template prefixes of the power tables, by the number of their indexes, and the
+# variables of each template kind
+POWER_PREFIXES = {1: "power_inputs", 2: "power_outputs"}
+POWER_KINDS = ("rise_power", "fall_power")
+VARIABLES = {
+    "lu_table_template": ("input_net_transition", "total_output_net_capacitance"),
+    "power_lut_template": ("input_transition_time", "total_output_net_capacitance"),
+}
+
+
+@dataclass(frozen=True)
+class Layout:
+    """Where a kit's shipped Liberty places its power groups.
+
+    leakage_first puts the leakage_power groups before the cell's area, power_last
+    puts a pin's internal_power groups after its timing groups, and power_order
+    gives the attributes and tables of an internal_power group in order.
+    """
+
+    leakage_first: bool
+    power_last: bool
+    power_order: tuple
+
+
+# sky130 writes every group's attributes in alphabetical order, sg13g2 its own way
+ALPHABETICAL = Layout(True, False, ("fall_power", "related_pin", "rise_power", "when"))
+SG13G2 = Layout(False, True, ("related_pin", "when", "rise_power", "fall_power"))
+LAYOUTS = {"sg13g2_stdcell": SG13G2}
+
+
+def layout(library):
+    """The power layout of a kit's cell library."""
+    return LAYOUTS.get(library, ALPHABETICAL)
 
 
 def number(value):
@@ -72,15 +107,23 @@ class Writer:
 
 def template_key(table):
     """Kind and indexes of a table as written, which pick its template."""
-    prefix = "receiver" if table.kind.startswith("receiver_capacitance") else "del"
+    if table.kind in POWER_KINDS:
+        prefix = POWER_PREFIXES[2 if len(table.index_2) else 1]
+    else:
+        prefix = "receiver" if table.kind.startswith("receiver_capacitance") else "del"
     return prefix, tuple(number(value) for value in table.index_1), tuple(number(value) for value in table.index_2)
 
 
+def template_kind(prefix):
+    return "power_lut_template" if prefix.startswith("power") else "lu_table_template"
+
+
 def template_names(keys):
-    """One lu_table_template name for each distinct set of indexes.
+    """One template name for each distinct set of indexes.
 
     A name gives the kind, the size and a count within that size, such as
-    del_9x7_2. The names come in order of kind, size and index values.
+    del_9x7_2 or power_outputs_9x7_1. The names come in order of kind, size and
+    index values.
     """
     def order(key):
         prefix, first, second = key
@@ -177,6 +220,32 @@ def write_timing(writer, group, amperes):
     writer.close()
 
 
+def write_power(writer, group, layout):
+    """One internal_power group, its attributes and tables in the kit's order."""
+    entries = dict(group.tables)
+    if group.related_pin:
+        entries["related_pin"] = group.related_pin
+    if group.when:
+        entries["when"] = group.when
+    unknown = set(entries) - set(layout.power_order)
+    if unknown:
+        raise ValueError(f"internal_power of {group.related_pin}: no place for {sorted(unknown)}")
+    writer.open("internal_power ()")
+    for name in layout.power_order:
+        if name not in entries:
+            continue
+        if isinstance(entries[name], str):
+            writer.attribute(name, entries[name])
+        else:
+            write_table(writer, entries[name])
+    writer.close()
+
+
+def write_power_groups(writer, pin, layout):
+    for group in pin.power:
+        write_power(writer, group, layout)
+
+
 def write_limit(writer, name, limit):
     """A limit that limits.derive set; the writer never derives one."""
     if limit is None:
@@ -185,12 +254,15 @@ def write_limit(writer, name, limit):
     writer.line(f"{name} : {number_down(limit.value)};")
 
 
-def write_pin(writer, pin, amperes, supplies):
+def write_pin(writer, pin, amperes, supplies, layout=ALPHABETICAL):
+    """One pin, its internal_power groups in their alphabetical place or after everything else."""
     writer.open(f'pin ("{pin.name}")')
     if pin.direction == "input":
         writer.attribute("capacitance", pin.capacitance)
         writer.attribute("direction", "input")
         writer.attribute("fall_capacitance", pin.fall_capacitance)
+        if not layout.power_last:
+            write_power_groups(writer, pin, layout)
         write_limit(writer, "max_transition", pin.max_transition)
         if pin.receiver:
             writer.open("receiver_capacitance ()")
@@ -205,6 +277,8 @@ def write_pin(writer, pin, amperes, supplies):
             writer.attribute("capacitance", pin.own_capacitance)
         writer.attribute("direction", "output")
         writer.attribute("function", pin.function)
+        if not layout.power_last:
+            write_power_groups(writer, pin, layout)
         write_limit(writer, "max_capacitance", pin.max_capacitance)
         write_limit(writer, "max_transition", pin.max_transition)
         writer.attribute("power_down_function", f"(!{supplies.power} + {supplies.ground})")
@@ -214,19 +288,36 @@ def write_pin(writer, pin, amperes, supplies):
             writer.attribute("three_state", pin.three_state)
         for group in pin.timing:
             write_timing(writer, group, amperes)
+    if layout.power_last:
+        write_power_groups(writer, pin, layout)
     writer.close()
 
 
-def write_cell(writer, cell, amperes, supplies):
+def write_leakage(writer, cell):
+    for state in cell.leakage:
+        writer.open("leakage_power ()")
+        writer.attribute("value", state.value)
+        if state.when:
+            writer.attribute("when", state.when)
+        writer.close()
+
+
+def write_cell(writer, cell, amperes, supplies, layout=ALPHABETICAL):
     writer.open(f'cell ("{cell.full_name}")')
+    if layout.leakage_first:
+        write_leakage(writer, cell)
     writer.attribute("area", cell.area)
+    if cell.leakage:
+        writer.attribute("cell_leakage_power", cell.cell_leakage_power)
+    if not layout.leakage_first:
+        write_leakage(writer, cell)
     for name, attributes in supplies.pg_pins:
         writer.open(f'pg_pin ("{name}")')
         for key, value in attributes.items():
             writer.attribute(key, value)
         writer.close()
     for name in sorted(cell.pins):
-        write_pin(writer, cell.pins[name], amperes, supplies)
+        write_pin(writer, cell.pins[name], amperes, supplies, layout)
     writer.close()
 
 
@@ -246,11 +337,12 @@ def write_header(writer, header, supplies):
 
     # Give each template the indexes of its tables, since some readers take
     # a table's shape from its template alone
-    for (_, first, second), name in writer.templates.items():
-        writer.open(f'lu_table_template ("{name}")')
-        writer.attribute("variable_1", "input_net_transition")
+    for (prefix, first, second), name in writer.templates.items():
+        kind = template_kind(prefix)
+        writer.open(f'{kind} ("{name}")')
+        writer.attribute("variable_1", VARIABLES[kind][0])
         if second:
-            writer.attribute("variable_2", "total_output_net_capacitance")
+            writer.attribute("variable_2", VARIABLES[kind][1])
         writer.line(f'index_1("{", ".join(first)}");')
         if second:
             writer.line(f'index_2("{", ".join(second)}");')
@@ -279,16 +371,17 @@ def write_header(writer, header, supplies):
         writer.attribute(name, attributes[name])
 
 
-def library_text(header, cells, command, supplies=None):
+def library_text(header, cells, command, supplies=None, layout=ALPHABETICAL):
     """The whole library: header matched to the shipped one, then each cell.
 
     supplies maps the kit's supply pins to their roles; the default is sky130's four.
+    layout places the power groups as the kit's shipped library does.
     """
     supplies = Supplies(supplies)
     keys = []
     for cell in cells:
         for pin in cell.pins.values():
-            tables = [table for group in pin.timing for table in group.tables.values()]
+            tables = [table for group in pin.timing + pin.power for table in group.tables.values()]
             keys += [template_key(table) for table in tables + list(pin.receiver.values()) if len(table.index_1)]
     writer = Writer(template_names(keys))
     writer.line(f"/* Generated by EMRIX with '{command}'. Do not edit. */")
@@ -296,6 +389,6 @@ def library_text(header, cells, command, supplies=None):
     write_header(writer, header, supplies)
     amperes = current_unit_amperes(header.attributes["current_unit"])
     for cell in cells:
-        write_cell(writer, cell, amperes, supplies)
+        write_cell(writer, cell, amperes, supplies, layout)
     writer.close()
     return writer.text()

@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from emrix import ccs, decks, measure
+from emrix.cells import when
 
 
 @dataclass
@@ -47,6 +48,43 @@ class TimingGroup:
 
 
 @dataclass
+class PowerGroup:
+    """Energy tables of one internal_power group by edge, in the header's energy unit.
+
+    An output's group shares the index, related_pin and when of its timing groups;
+    an input's group has a slew index alone, and neither related_pin nor when.
+    """
+
+    related_pin: str = None
+    when: str = ""
+    tables: dict = field(default_factory=dict)
+
+
+@dataclass
+class LeakageState:
+    """Leakage of one state of the cell's inputs, in the header's leakage_power_unit."""
+
+    when: str
+    value: float
+
+
+@dataclass
+class PowerRuns:
+    """Labels of the power runs of one cell.
+
+    states lists the input states of the leakage deck in its order, disable maps
+    each disable group's label to its energy run, and inputs maps each input pin
+    that can switch without moving an output to the side state and the label of
+    its run.
+    """
+
+    leakage: str
+    states: list
+    disable: dict = field(default_factory=dict)
+    inputs: dict = field(default_factory=dict)
+
+
+@dataclass
 class PinModel:
     name: str
     direction: str
@@ -57,6 +95,7 @@ class PinModel:
     own_capacitance: float = None
     timing: list = field(default_factory=list)
     receiver: dict = field(default_factory=dict)
+    power: list = field(default_factory=list)
     max_capacitance: object = None
     max_transition: object = None
 
@@ -71,6 +110,14 @@ class CellModel:
     full_name: str
     area: float
     pins: dict
+    leakage: list = field(default_factory=list)
+
+    @property
+    def cell_leakage_power(self):
+        """Mean leakage over the states, or None where the cell has none."""
+        if not self.leakage:
+            return None
+        return float(np.mean([state.value for state in self.leakage]))
 
 
 def add_pin_capacitance(pin, capacitance):
@@ -82,7 +129,7 @@ def add_pin_capacitance(pin, capacitance):
     if not math.isfinite(capacitance) or capacitance <= 0:
         raise measure.MeasureError(f"{pin.name}: own capacitance {capacitance} pF is not positive")
     pin.own_capacitance = capacitance
-    for group in pin.timing:
+    for group in pin.timing + pin.power:
         for table in group.tables.values():
             if len(table.index_2):
                 table.index_2 = table.index_2 + capacitance
@@ -184,6 +231,118 @@ def add_vectors(group, points, grid, header, own_capacitance=0.0):
         group.vectors[f"output_current_{output_edge}"] = vectors
 
 
+def state_key(cell, state):
+    """Levels of a full input state in the order of the cell's inputs."""
+    if sorted(state) != sorted(cell.inputs):
+        raise measure.MeasureError(f"{cell.name}: state {state} does not set exactly the inputs {cell.inputs}")
+    return tuple(int(state[pin]) for pin in cell.inputs)
+
+
+def leakage_power(cell, runs, results, header):
+    """Leakage in watts of each input state, by state key, from the cell's leakage run.
+
+    Each state line must echo the input levels that the deck was rendered with.
+    """
+    points = results[runs.leakage]["points"]
+    if [point["index"] for point in points] != list(range(len(runs.states))):
+        raise measure.MeasureError(f"{runs.leakage}: {len(points)} states where {len(runs.states)} were run")
+    leakage = {}
+    for point, state in zip(points, runs.states):
+        values = point["values"]
+        missing = [name for name in [*cell.inputs, "supply_current"] if name not in values]
+        if missing:
+            raise measure.MeasureError(f"{runs.leakage} state {point['index']}: no {', '.join(missing)}")
+        for pin in cell.inputs:
+            if not math.isclose(values[pin], header.vdd * state[pin], abs_tol=1e-6):
+                raise measure.MeasureError(f"{runs.leakage} state {point['index']}: {pin} at {values[pin]} V, "
+                                           f"not at level {state[pin]}")
+        leakage[state_key(cell, state)] = measure.leakage_watts(values["supply_current"], header.vdd).item()
+    return leakage
+
+
+def edge_states(cell, side, related, input_edge):
+    """State keys before and after an input edge."""
+    low, high = state_key(cell, {**side, related: 0}), state_key(cell, {**side, related: 1})
+    return (low, high) if input_edge == "rise" else (high, low)
+
+
+def energy(cell, side, related, input_edge, output_edge, points, grid, header, leakage, label):
+    """Internal energy (J) of each point of one input edge, slew by load.
+
+    That is the energy drawn from the power supplies over the run's window, less
+    the leakage of the states before and after the edge over the same window, less
+    the energy that the supply carried into the load where the output rises. An
+    output_edge of None marks a run whose load takes no charge from the supplies.
+    """
+    names = ("supply_charge", "tstop") + (("load_charge",) if output_edge else ())
+    tables = measure.point_tables(points, grid, input_edge, names)
+    before, after = (leakage[key] for key in edge_states(cell, side, related, input_edge))
+    middle = np.array([[reference_time(slew * 1e-9, input_edge, header)] for slew in grid.slews])
+    supply = measure.supply_energy(tables["supply_charge"], header.vdd)
+    drawn = measure.leakage_energy(before, after, decks.START, middle, tables["tstop"])
+    if output_edge is None:
+        return supply - drawn
+    load = measure.load_energy(tables["load_charge"], output_edge, header.vdd)
+    measure.check_sense(supply, drawn, load, f"{label} {input_edge}")
+    return supply - drawn - load
+
+
+def check_driven(points, level, vdd, label):
+    """The output of a disable energy run must start at its driven rail."""
+    for point in points:
+        start = point["values"].get("output_start")
+        if start is None or not math.isfinite(start):
+            raise measure.MeasureError(f"{label} point {point['index']}: no output_start")
+        if abs(start - level * vdd) > decks.SETTLED_FRACTION * vdd:
+            raise measure.MeasureError(f"{label} point {point['index']}: the output starts at {start} V, "
+                                       f"not at its driven level {level * vdd} V")
+
+
+def output_power(cell, arcs, results, grids, header, leakage, runs):
+    """internal_power groups of each output, one for each related pin and when.
+
+    The enable and the disable group of one state share a power group, the one
+    filling the table of its output edge, as the kits write them.
+    """
+    unit = measure.energy_unit_joules(header)
+    groups = {}
+    for arc in arcs:
+        grid = grids[arc.output]
+        if arc.timing_type == "three_state_disable":
+            label = runs.disable[arc.label]
+            points = results[label]["points"]
+            check_driven(points, arc.level, header.vdd, label)
+        else:
+            label = arc.label
+            points = results[label]["points"]
+        key = (arc.output, arc.related_pin, arc.when)
+        group = groups.setdefault(key, PowerGroup(arc.related_pin, arc.when))
+        for input_edge in arc.edges:
+            output_edge = arc.output_edge(input_edge)
+            kind = f"{output_edge}_power"
+            if kind in group.tables:
+                raise measure.MeasureError(f"{arc.label}: a second {kind} for {arc.related_pin} when {arc.when!r}")
+            charged = None if arc.timing_type == "three_state_disable" else output_edge
+            values = energy(cell, arc.side, arc.related_pin, input_edge, charged, points, grid, header, leakage,
+                            label)
+            group.tables[kind] = Table(kind, grid.slews, grid.loads, values / unit)
+    return groups
+
+
+def input_power(cell, related, runs, results, grid, header, leakage):
+    """internal_power group of an input from its run in a state where it moves no output."""
+    unit = measure.energy_unit_joules(header)
+    side, label = runs.inputs[related]
+    slews = decks.Grid(list(grid.slews), [0.0])
+    group = PowerGroup()
+    for input_edge in ("rise", "fall"):
+        values = energy(cell, side, related, input_edge, None, results[label]["points"], slews, header, leakage,
+                        label)[:, 0]
+        kind = f"{input_edge}_power"
+        group.tables[kind] = Table(kind, grid.slews, [], values / unit)
+    return group
+
+
 RECEIVER_KINDS = tuple(f"receiver_capacitance{number}_{edge}" for number in (1, 2) for edge in ("rise", "fall"))
 
 
@@ -202,13 +361,16 @@ def pin_receiver(name, pins):
     return receiver
 
 
-def build_cell(cell, kit, header, grids, arcs, results, capacitance_labels=None, ccs_left_out=(), failures=None):
+def build_cell(cell, kit, header, grids, arcs, results, capacitance_labels=None, ccs_left_out=(), failures=None,
+               power=None):
     """Tables per timing group and capacitance per pin from the runs of one cell.
 
     grids maps each output to its grid; capacitance_labels maps each three-state
     output to the labels of its driver-off capacitance runs. Groups named in
     ccs_left_out get no output_current vectors. Where a failures list is given, a
     group whose vectors cannot be built goes into it and the others carry on.
+    power gives the labels of the cell's power runs; without it the cell carries
+    no leakage and no internal_power.
     """
     pins = {}
     for name, pin in cell.pins.items():
@@ -240,6 +402,17 @@ def build_cell(cell, kit, header, grids, arcs, results, capacitance_labels=None,
             if getattr(pin, attribute) is None or capacitance > getattr(pin, attribute):
                 setattr(pin, attribute, capacitance)
 
+    leakage = []
+    if power is not None:
+        # take leakage by state, then internal energy
+        watts = leakage_power(cell, power, results, header)
+        unit = measure.leakage_unit_watts(header)
+        leakage = [LeakageState(when(state), watts[state_key(cell, state)] / unit) for state in power.states]
+        for (output, _, _), group in output_power(cell, arcs, results, grids, header, watts, power).items():
+            pins[output].power.append(group)
+        for name in power.inputs:
+            pins[name].power.append(input_power(cell, name, power, results, grids[cell.outputs[0]], header, watts))
+
     for output, capacitance in own.items():
         add_pin_capacitance(pins[output], capacitance)
     for pin in pins.values():
@@ -249,4 +422,4 @@ def build_cell(cell, kit, header, grids, arcs, results, capacitance_labels=None,
     for pin in pins.values():
         if pin.direction == "input" and (pin.rise_capacitance is None or pin.fall_capacitance is None):
             raise measure.MeasureError(f"{cell.name} {pin.name}: no arc measured its capacitance")
-    return CellModel(cell.name, kit.full_name(cell.name), kit.area(cell.name), pins)
+    return CellModel(cell.name, kit.full_name(cell.name), kit.area(cell.name), pins, leakage)
