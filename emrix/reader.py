@@ -157,11 +157,25 @@ class Receiver:
 
 @dataclass
 class PowerGroup:
-    """A pin's internal_power group, its tables by kind."""
+    """A pin's internal_power group, its tables by kind.
+
+    An output's group names the input that switches in related_pin; an input's
+    group has none.
+    """
 
     related_pin: str
     when: str
     tables: dict = field(default_factory=dict)
+    attributes: dict = field(default_factory=dict)
+
+
+@dataclass
+class Leakage:
+    """A cell's leakage_power group: its value in leakage_power_unit and the state it holds in."""
+
+    when: str
+    value: float
+    attributes: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -184,10 +198,15 @@ class Pin:
 
 @dataclass
 class Cell:
+    """One cell; leakage holds its leakage_power groups in file order, in leakage_power_unit like
+    cell_leakage_power."""
+
     name: str
     attributes: dict
     pins: dict = field(default_factory=dict)
     groups: tuple = ()
+    leakage: list = field(default_factory=list)
+    cell_leakage_power: float = None
 
     @property
     def sequential(self):
@@ -236,10 +255,14 @@ class Library:
     def si(self, kind):
         """SI value of one unit of a quantity, such as 1e-9 for a time_unit of 1ns.
 
-        A unit the header does not give, or cannot be read, is an error.
+        energy is the unit of internal_power tables in joules, capacitive_load_unit
+        times voltage_unit squared, as Liberty defines it. A unit the header does not
+        give, or cannot be read, is an error.
         """
+        if kind == "energy":
+            return self.si("capacitance") * self.si("voltage") ** 2
         if kind not in BASE_UNITS:
-            raise LibertyError(f"no unit of {kind}; the quantities are {', '.join(BASE_UNITS)}")
+            raise LibertyError(f"no unit of {kind}; the quantities are {', '.join(BASE_UNITS)} and energy")
         written = self.units.get(kind)
         if written is None:
             raise LibertyError(f"{self.path}: no {UNITS[kind]}")
@@ -302,6 +325,45 @@ def index_vector(value, where):
 
 def attributes(group):
     return {attribute.name: attribute.value for attribute in group.attributes}
+
+
+def state(when, where="when"):
+    """The pin levels of a when that is a conjunction of pins and negated pins, such as !A&B or (A0 * !A1).
+
+    An empty when gives no levels. An operator other than AND, or a pin given two
+    levels, is an error, since such a when names no single state.
+    """
+    words = when.replace("(", " ").replace(")", " ").replace("&", " ").replace("*", " ").split()
+    if any(mark in when for mark in "|+^"):
+        raise LibertyError(f"{where} {when!r}: not a conjunction of pins")
+    levels = {}
+    for word in words:
+        level = 1
+        if word.startswith("!"):
+            word, level = word[1:], 0
+        elif word.endswith("'"):
+            word, level = word[:-1], 0
+        if not word or not (word[0].isalpha() or word[0] == "_") or not all(
+                character.isalnum() or character in "_[]" for character in word):
+            raise LibertyError(f"{where} {when!r}: {word!r} is not a pin")
+        if levels.get(word, level) != level:
+            raise LibertyError(f"{where} {when!r}: {word} is both high and low")
+        levels[word] = level
+    return levels
+
+
+def states(when, where="when"):
+    """The levels of each product of a when that is a sum of products, such as A1&!A2+!A1&A2.
+
+    An empty when gives one product without levels, which holds in every state. A
+    product that opens a parenthesis it does not close, as in A&(B|C), is an error.
+    """
+    if not when.strip():
+        return [{}]
+    products = when.replace("|", "+").split("+")
+    if any(product.count("(") != product.count(")") or not product.strip() for product in products):
+        raise LibertyError(f"{where} {when!r}: not a sum of products")
+    return [state(product, where) for product in products]
 
 
 # Groups
@@ -424,16 +486,60 @@ def read_pin(group, templates, cell):
                                                         f"{where} receiver_capacitance")
         pin.receivers.append(entry)
     for group_of_power in group.get_groups("internal_power"):
-        values = attributes(group_of_power)
-        power = PowerGroup(text(values.get("related_pin", "")), text(values.get("when", "")))
-        for table in group_of_power.groups:
-            if table.group_name in POWER_TABLES:
-                if table.group_name in power.tables:
-                    raise LibertyError(f"{where} internal_power: two {table.group_name} tables")
-                power.tables[table.group_name] = read_table(table, templates, "power_lut_template",
-                                                            f"{where} internal_power")
-        pin.power.append(power)
+        pin.power.append(read_power(group_of_power, templates, where))
     return pin
+
+
+def read_power(group, templates, where):
+    """An internal_power group with its rise_power, fall_power or power tables.
+
+    A group that holds no table, or a group of another name, is an error, so that
+    no energy goes missing without a word.
+    """
+    values = attributes(group)
+    power = PowerGroup(text(values.get("related_pin", "")), text(values.get("when", "")),
+                       attributes={name: text(value) for name, value in values.items()})
+    place = f"{where} internal_power"
+    if power.related_pin:
+        place += f" from {power.related_pin}"
+    if power.when:
+        place += f" when {power.when}"
+    for table in group.groups:
+        if table.group_name not in POWER_TABLES:
+            raise LibertyError(f"{place}: {table.group_name} is not one of {', '.join(POWER_TABLES)}")
+        if table.group_name in power.tables:
+            raise LibertyError(f"{place}: two {table.group_name} tables")
+        power.tables[table.group_name] = read_table(table, templates, "power_lut_template", place)
+    if not power.tables:
+        raise LibertyError(f"{place}: holds no {', '.join(POWER_TABLES)} table")
+    return power
+
+
+def read_leakage(group, cell):
+    """The leakage_power groups and cell_leakage_power of a cell, each value a finite number.
+
+    Two groups of one when are an error, since a tool would take either.
+    """
+    found = []
+    for leakage in group.get_groups("leakage_power"):
+        values = attributes(leakage)
+        when = text(values.get("when", ""))
+        place = f"{cell} leakage_power" + (f" when {when}" if when else "")
+        if "value" not in values:
+            raise LibertyError(f"{place}: no value")
+        value = number(values["value"], f"{place} value")
+        if not math.isfinite(value):
+            raise LibertyError(f"{place} value: not finite")
+        if any(entry.when.replace(" ", "") == when.replace(" ", "") for entry in found):
+            raise LibertyError(f"{cell}: two leakage_power groups" + (f" when {when}" if when else " without when"))
+        found.append(Leakage(when, value, {name: text(item) for name, item in values.items()}))
+    total = attributes(group).get("cell_leakage_power")
+    if total is None:
+        return found, None
+    total = number(total, f"{cell} cell_leakage_power")
+    if not math.isfinite(total):
+        raise LibertyError(f"{cell} cell_leakage_power: not finite")
+    return found, total
 
 
 def read_group(library, path):
@@ -469,6 +575,7 @@ def read_group(library, path):
         cell = Cell(text(group.args[0]) if group.args else "", {key: text(value) for key, value in
                                                                  attributes(group).items()})
         cell.groups = tuple(child.group_name for child in group.groups)
+        cell.leakage, cell.cell_leakage_power = read_leakage(group, cell.name)
         if cell.name in result.cells:
             raise LibertyError(f"{path}: two cells {cell.name}")
         for pin_group in group.get_groups("pin"):

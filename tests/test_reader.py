@@ -318,3 +318,120 @@ def test_limit_records(tmp_path):
                   "        area : 3.75;\n        /* set by nldm */\n        max_transition : 1;\n")
     with pytest.raises(LibertyError, match="names the cell two_cells__buf_1, which has no such limit"):
         reader.read(path)
+
+
+# Leakage and internal power
+
+POWER = CASES / "reader" / "power.lib"
+POWER_CELL = "power__ebufn_1"
+
+
+def test_leakage_of_each_state_in_watts():
+    print("\nreader: the four leakage states of power__ebufn_1 in pW, and in watts through the library's unit",
+          flush=True)
+    library = reader.read(POWER)
+    cell = library.cell(POWER_CELL)
+    found = {entry.when: entry.value for entry in cell.leakage}
+    print(f"  {found}, cell_leakage_power {cell.cell_leakage_power}", flush=True)
+    assert found == {"A&TE_B": 186.5, "!A&TE_B": 138.5, "A&!TE_B": 289.0, "!A&!TE_B": 311.0}
+    assert library.si("leakage_power") == 1e-12
+
+    # 186.5 pW is 1.865e-10 W, and the mean of the four states is 925 / 4 = 231.25 pW
+    assert cell.leakage[0].value * library.si("leakage_power") == pytest.approx(1.865e-10, rel=EXACT)
+    assert cell.cell_leakage_power == pytest.approx(sum(found.values()) / 4, rel=EXACT) == 231.25
+
+
+def test_internal_power_of_outputs_and_inputs_in_joules():
+    print("\nreader: internal_power of Z from A and from TE_B under each level of A, and of the inputs A and TE_B",
+          flush=True)
+    library = reader.read(POWER)
+    cell = library.cell(POWER_CELL)
+    groups = [(group.related_pin, group.when, sorted(group.tables)) for group in cell.pin("Z").power]
+    assert groups == [("A", "", ["fall_power", "rise_power"]), ("TE_B", "A", ["rise_power"]),
+                      ("TE_B", "!A", ["fall_power"])]
+
+    # one unit of energy is 1 fF times (1 V) squared
+    assert library.si("energy") == pytest.approx(1e-15, rel=EXACT)
+    rise = cell.pin("Z").power[0].tables["rise_power"]
+    assert rise.variables == ("input_transition_time", "total_output_net_capacitance")
+    assert rise.slews.tolist() == [0.02, 1.0] and rise.loads.tolist() == [1.0, 100.0]
+
+    # the middle of the table is (9 + 9.5 + 10 + 11) / 4 = 9.875 fF V^2, 9.875e-15 J
+    middle = rise.at(slew=0.51, load=50.5) * library.si("energy")
+    print(f"  Z rise_power from A at its middle: {middle:.6g} J, by hand 9.875e-15 J", flush=True)
+    assert middle == pytest.approx(9.875e-15, rel=EXACT)
+    assert cell.pin("Z").power[0].tables["fall_power"].loads.tolist() == [5.0, 104.0]
+
+    [one_dimension] = cell.pin("A").power
+    assert one_dimension.related_pin == "" and one_dimension.when == ""
+    assert one_dimension.tables["rise_power"].slews.tolist() == [0.02, 1.0]
+    assert one_dimension.tables["fall_power"].slews.tolist() == [0.05, 1.5]
+    assert one_dimension.tables["rise_power"].at(slew=0.51) == pytest.approx((3.5 + 4.25) / 2, rel=EXACT)
+    [scalar] = cell.pin("TE_B").power
+    assert scalar.when == "A" and scalar.tables["fall_power"].values.shape == ()
+    assert float(scalar.tables["fall_power"].values) == -0.25
+
+
+def test_energy_unit_follows_capacitance_and_voltage(tmp_path):
+    print("\nreader: pF and mV give an energy unit of 1e-18 J; a library without voltage_unit has none", flush=True)
+    path = edited(tmp_path, POWER, 'capacitive_load_unit(1, "ff");', 'capacitive_load_unit(1, "pf");')
+    path.write_text(path.read_text().replace('voltage_unit : "1V";', 'voltage_unit : "1mV";'))
+    assert reader.read(path).si("energy") == pytest.approx(1e-18, rel=EXACT)
+    path = edited(tmp_path, POWER, '    voltage_unit : "1V";\n', "")
+    with pytest.raises(LibertyError, match="no voltage_unit"):
+        reader.read(path).si("energy")
+
+
+@pytest.mark.parametrize("when, levels", [
+    ("", {}), ("A", {"A": 1}), ("!A&TE_B", {"A": 0, "TE_B": 1}), ("(A0 * !A1)", {"A0": 1, "A1": 0}),
+    ("(!A1&!S)", {"A1": 0, "S": 0}), ("A' B", {"A": 0, "B": 1}), ("A&A", {"A": 1}),
+], ids=["empty", "one_pin", "and", "star", "parentheses", "prime", "repeated"])
+def test_state_of_a_when(when, levels):
+    print(f"\nreader: when {when!r} holds {levels}", flush=True)
+    assert reader.state(when) == levels
+
+
+@pytest.mark.parametrize("when, message", [
+    ("A|B", "not a conjunction"), ("A+B", "not a conjunction"), ("A^B", "not a conjunction"),
+    ("A&!A", "A is both high and low"), ("!(A&B)", "'' is not a pin"), ("A&1", "'1' is not a pin"),
+], ids=["or", "plus", "xor", "both_levels", "negated_group", "constant"])
+def test_state_of_a_garbled_when_fails(when, message):
+    print(f"\nreader: when {when!r} names no single state and fails with '{message}'", flush=True)
+    with pytest.raises(LibertyError, match=re.escape(message)):
+        reader.state(when, "case")
+
+
+def test_states_of_a_sum_of_products():
+    print("\nreader: the products of an sg13g2 leakage when, and an empty when that holds in every state", flush=True)
+    assert reader.states("A1&!A2&!C1+!A1&A2&!C1|B1") == [{"A1": 1, "A2": 0, "C1": 0}, {"A1": 0, "A2": 1, "C1": 0},
+                                                         {"B1": 1}]
+    assert reader.states("(A0 * !A1)") == [{"A0": 1, "A1": 0}] and reader.states("") == [{}]
+    print("reader: a product that opens a parenthesis it does not close, or an empty product, fails", flush=True)
+    for when in ("A&(B|C)", "A+", "(A+B)&C"):
+        with pytest.raises(LibertyError, match="not a sum of products"):
+            reader.states(when, "case")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("            value : 186.5;\n", "", "power__ebufn_1 leakage_power when A&TE_B: no value"),
+    ("value : 186.5;", "value : 18x6.5;", "leakage_power when A&TE_B value: not a number: 18x6.5"),
+    ('when : "!A&TE_B";', 'when : "A & TE_B";', "power__ebufn_1: two leakage_power groups when A & TE_B"),
+    ("cell_leakage_power : 231.25;", "cell_leakage_power : 2x31;", "cell_leakage_power: not a number: 2x31"),
+    ('rise_power ("energy_2") {', 'rise_powr ("energy_2") {',
+     "power__ebufn_1 A internal_power: rise_powr is not one of rise_power, fall_power, power"),
+    ('fall_power ("energy_2") {', 'rise_power ("energy_2") {', "A internal_power: two rise_power tables"),
+    ('values("12, 13", "14, 15.5");', 'values("12, 13", "14");',
+     "Z internal_power from TE_B when A rise_power: values do not fit the 2 by 2 index"),
+    ('rise_power ("scalar") {\n                    values("0.5");\n                }\n'
+     '                fall_power ("scalar") {\n                    values("-0.25");\n                }\n', "",
+     "TE_B internal_power when A: holds no rise_power, fall_power, power table"),
+    ('fall_power ("energy_2_2") {\n                    index_2("5, 104");',
+     'fall_power ("energy_2_2") {\n                    index_2("5, 104, 3");', "index_2: does not increase"),
+    ('rise_power ("energy_2")', 'rise_power ("delay_2_2")', "template 'delay_2_2' is not a power_lut_template"),
+], ids=["no_value", "garbled_value", "two_states", "garbled_total", "unknown_table", "two_tables", "values",
+        "no_table", "index", "template"])
+def test_refuses_garbled_power_groups(tmp_path, old, new, message):
+    print(f"\nreader: power.lib edited to fail with '{message}'", flush=True)
+    path = edited(tmp_path, POWER, old, new)
+    with pytest.raises(LibertyError, match=re.escape(message)):
+        reader.read(path)
