@@ -10,8 +10,10 @@ import numpy as np
 
 from emrix import ccs, reader
 
-KINDS = ("delay", "slew", "output_current", "receiver_capacitance1", "receiver_capacitance2", "capacitance")
+KINDS = ("delay", "slew", "output_current", "receiver_capacitance1", "receiver_capacitance2", "capacitance",
+         "leakage_power", "internal_power")
 TIME_KINDS = ("delay", "slew", "output_current")
+POWER_KINDS = ("leakage_power", "internal_power")
 TABLE_KINDS = {
     "cell_rise": "delay", "cell_fall": "delay",
     "rise_transition": "slew", "fall_transition": "slew",
@@ -24,13 +26,22 @@ LIMITS = reader.LIMITS
 LIMIT_UNITS = {"max_capacitance": "capacitance", "max_transition": "time"}
 SLEW_LOAD = ("input_net_transition", "total_output_net_capacitance")
 
-# The bench compares in ns and pF, whatever units a library states
+# The bench compares in ns, pF, pJ and nW, whatever units a library states
 NANOSECOND = 1e-9
 PICOFARAD = 1e-12
+PICOJOULE = 1e-12
+NANOWATT = 1e-9
 
 # Bound of an option candidate: 5% of the baseline or 2 ps
 BOUND_FRACTION = 0.05
 BOUND_TIME_NS = 0.002
+
+# Take an energy (pJ) or a leakage (nW) against the baseline or this floor, whichever is larger.
+# Internal energy crosses zero where the supply's energy and the load's nearly cancel, and a percent
+# of a value near zero says nothing: the kit's hd tables of the six cells hold 671 negative values
+# of 2,226 at tt, and 77 whose size is under the energy floor of 1 fJ. The leakage floor of 0.01 pW
+# lies under their least leakage state, 0.034 pW at ff, and keeps a state of 0 from an infinite drift
+POWER_FLOORS = {"internal_power": 0.001, "leakage_power": 1e-5}
 
 # Speed order of the model corners, slow positive
 SPEED = {"ff": -1, "tt": 0, "ss": 1}
@@ -104,8 +115,21 @@ def own_capacitances(library):
             for pin in cell.pins.values() if pin.direction == "output" and pin.capacitance is not None}
 
 
+def value_scale(library, kind):
+    """The bench's unit of a table kind in the library's unit: ns, pF, pJ or nW."""
+    if kind in TIME_KINDS:
+        return scales(library)[0]
+    unit, bench_unit = {"internal_power": ("energy", PICOJOULE),
+                        "leakage_power": ("leakage_power", NANOWATT)}.get(kind, ("capacitance", PICOFARAD))
+    try:
+        return library.si(unit) / bench_unit
+    except reader.LibertyError as error:
+        raise BenchError(str(error)) from error
+
+
 def on_deck_grid(table, library, kind, own, where):
-    """A table in ns and pF whose load index is the deck's: the written index less the pin's own capacitance.
+    """A table in the bench's units whose load index is the deck's: the written index less the pin's own
+    capacitance.
 
     own is 0 for a pin without a capacitance attribute, whose index is the deck load already.
     """
@@ -121,7 +145,7 @@ def on_deck_grid(table, library, kind, own, where):
                                  f"own {own:.7g} pF")
         else:
             raise BenchError(f"{where}: axis {variable} is neither a slew nor a load")
-    values = table.values * (time if kind in TIME_KINDS else load)
+    values = table.values * value_scale(library, kind)
     return reader.Table(table.name, table.variables, tuple(indexes), values, table.template)
 
 
@@ -159,12 +183,23 @@ def current_tables(name, vectors, library, where):
     return found
 
 
-def tables(library):
-    """Every compared table of a library in ns and pF, by (row, table name), each with its kind and the C_Z in pF
-    taken off its load index.
+def power_row(cell, pin, power):
+    """Name of an internal_power group: cell, pin, the related pin of an output and the condition."""
+    words = [short_name(cell), pin, "internal_power"]
+    if power.related_pin:
+        words += ["from", power.related_pin]
+    if power.when:
+        words += ["when", power.when]
+    return " ".join(words)
 
-    A row is a timing group or a pin. The tables of a pin with its own capacitance
-    stand on the deck grid; every other table has a C_Z of 0.
+
+def tables(library):
+    """Every compared table of a library in the bench's units, by (row, table name), each with its kind and the
+    C_Z in pF taken off its load index.
+
+    A row is a timing group, a pin, an internal_power group or a cell, whose
+    leakage_power tables are named by their when. The tables of a pin with its own
+    capacitance stand on the deck grid; every other table has a C_Z of 0.
     """
     found = {}
     own = own_capacitances(library)
@@ -176,6 +211,14 @@ def tables(library):
         found[key] = (kind, table, offset)
 
     for cell in library.cells.values():
+        leakage = value_scale(library, "leakage_power") if cell.leakage or cell.cell_leakage_power is not None else 0
+        for entry in cell.leakage:
+            name = "leakage_power" + (f" when {entry.when}" if entry.when else "")
+            add((short_name(cell.name), name), "leakage_power",
+                reader.Table(name, (), (), np.array(entry.value * leakage)))
+        if cell.cell_leakage_power is not None:
+            add((short_name(cell.name), "cell_leakage_power"), "leakage_power",
+                reader.Table("cell_leakage_power", (), (), np.array(cell.cell_leakage_power * leakage)))
         for pin in cell.pins.values():
             row = f"{short_name(cell.name)} {pin.name}"
             for name in PIN_CAPACITANCES:
@@ -188,6 +231,11 @@ def tables(library):
                     add((row, name), TABLE_KINDS[name], on_deck_grid(table, library, TABLE_KINDS[name], 0.0,
                                                                      f"{row} {name}"))
             offset = own.get((short_name(cell.name), pin.name), 0.0)
+            for power in pin.power:
+                group = power_row(cell.name, pin.name, power)
+                for name, table in power.tables.items():
+                    add((group, name), "internal_power",
+                        on_deck_grid(table, library, "internal_power", offset, f"{group} {name}"), offset)
             for timing in pin.timing:
                 group = group_row(cell.name, pin.name, timing)
                 for name, table in timing.tables.items():
@@ -285,23 +333,29 @@ def drift_pct(kind, base, candidate):
 
     A time is taken against the baseline or 40 ps, whichever is larger, so that a
     drift of 5% is the bound of 5% or 2 ps, and a delay near zero does not swamp the worst.
+    An energy or a leakage is taken against the baseline or its floor in the same way.
     """
     base = np.asarray(base, dtype=float)
     change = np.asarray(candidate, dtype=float) - base
     scale = np.abs(base)
     if kind in TIME_KINDS:
         scale = np.maximum(scale, BOUND_TIME_NS / BOUND_FRACTION)
+    elif kind in POWER_FLOORS:
+        scale = np.maximum(scale, POWER_FLOORS[kind])
     with np.errstate(divide="ignore", invalid="ignore"):
         pct = np.where(scale != 0, 100.0 * change / scale, np.where(change == 0, 0.0, np.inf * np.sign(change)))
     return pct
 
 
 def beyond_bound(kind, base, candidate):
-    """Points past 5% of the baseline, and for a time also past 2 ps."""
+    """Points past 5% of the baseline, for a time also past 2 ps, and for an energy or a leakage past 5% of
+    its floor."""
     change = np.abs(np.asarray(candidate, dtype=float) - np.asarray(base, dtype=float))
     allowed = BOUND_FRACTION * np.abs(np.asarray(base, dtype=float))
     if kind in TIME_KINDS:
         allowed = np.maximum(allowed, BOUND_TIME_NS)
+    elif kind in POWER_FLOORS:
+        allowed = np.maximum(allowed, BOUND_FRACTION * POWER_FLOORS[kind])
     return change > allowed
 
 
@@ -380,6 +434,13 @@ def compare(base, candidate, base_corner="tt", candidate_corner="tt", left_out=(
     sign = expected_sign(base_corner, candidate_corner)
     result = Comparison("option" if sign == 0 else "corner", sign)
     base_tables, candidate_tables = tables(base), tables(candidate)
+
+    # power on one side only is named before its tables
+    powered = [any(kind in POWER_KINDS for kind, *_ in found.values()) for found in (base_tables, candidate_tables)]
+    if powered[0] != powered[1]:
+        bare = ("baseline", "candidate")[powered.index(False)]
+        raise BenchError(f"the {bare} library {(base, candidate)[powered.index(False)].path} carries no "
+                         "leakage_power or internal_power group, while the other library does")
     only = []
     for key in sorted(set(base_tables) ^ set(candidate_tables)):
         row, name = key
@@ -490,13 +551,13 @@ def verdict(comparison):
     outside = len(comparison.outside)
     if comparison.mode == "option":
         if not comparison.failed:
-            return f"every table within {BOUND_FRACTION:.0%} or {BOUND_TIME_NS * 1e3:g} ps of the baseline"
+            return f"every table within {BOUND_FRACTION:.0%} of the baseline, or {BOUND_TIME_NS * 1e3:g} ps for a time"
         words = []
         if comparison.beyond_rows:
             kinds = sorted({drift.kind for drift in comparison.beyond_rows}, key=KINDS.index)
             words.append(f"{sum(drift.beyond for drift in comparison.beyond_rows)} points of {', '.join(kinds)} in "
                          f"{len({drift.row for drift in comparison.beyond_rows})} rows beyond the option bound of "
-                         f"{BOUND_FRACTION:.0%} or {BOUND_TIME_NS * 1e3:g} ps")
+                         f"{BOUND_FRACTION:.0%}, or {BOUND_TIME_NS * 1e3:g} ps for a time")
         if outside:
             words.append(f"{outside} baseline points outside the candidate's tables, where the bound cannot be "
                          "judged")
@@ -565,7 +626,7 @@ def report_text(name, command, sides, comparison, versions):
     if comparison.mode == "option":
         lines.append(f"The candidate keeps the baseline's corner, so every table must stay within "
                      f"{BOUND_FRACTION:.0%} or {BOUND_TIME_NS * 1e3:g} ps of the baseline at every point. "
-                     "Capacitances have no time allowance.")
+                     "Capacitances, energies and leakage have no time allowance.")
     else:
         lines.append("The candidate moves the corner, so the drift is reported with its sign and not judged "
                      "against the option bound. The median delay of every timing group must move the way the "
@@ -584,7 +645,9 @@ def report_text(name, command, sides, comparison, versions):
     lines += ["A drift is the candidate's change in percent of the baseline. A time is taken against the "
               "baseline or 40 ps, whichever is larger, so that 5% of it is the bound of 5% or 2 ps. output_current "
               "is compared by the voltage each vector drives into its own load: the 50% crossing after "
-              "reference_time and the 20 to 80% time.", ""]
+              "reference_time and the 20 to 80% time. Internal energy crosses zero inside a table, so an "
+              f"energy is taken against the baseline or {POWER_FLOORS['internal_power'] * 1e3:g} fJ and a leakage "
+              f"against the baseline or {POWER_FLOORS['leakage_power'] * 1e3:g} pW, whichever is larger.", ""]
     if comparison.left_out:
         groups = sorted({(row, side) for row, _, side in comparison.left_out})
         lines += [f"The {groups[0][1]} configuration writes {len(groups)} timing groups without output_current "
@@ -616,7 +679,8 @@ def report_text(name, command, sides, comparison, versions):
         lines += ["", "## Findings", ""]
         if comparison.mode == "option":
             lines += ["Each point beyond the bound, with its slew (ns) and load (pF) index. Delay, slew and "
-                      "output_current values are in ns, capacitances in pF.", "",
+                      "output_current values are in ns, capacitances in pF, internal energies in pJ and leakage "
+                      "in nW.", "",
                       "| Row | Table | Slew | Load | Baseline | Candidate | Drift % |", "|---|---|---|---|---|---|---|"]
             for row, name, _, slew, load, old, new, pct, beyond in comparison.points:
                 if beyond:
@@ -629,7 +693,9 @@ def report_text(name, command, sides, comparison, versions):
 
     # every row
     lines += ["", "## Drift per timing group and pin", "",
-              "Each cell gives the worst and the median drift in percent.", "",
+              "Each cell gives the worst and the median drift in percent. A row of a cell alone holds its "
+              "leakage_power states and cell_leakage_power, and a row with internal_power holds that group's "
+              "rise_power and fall_power.", "",
               "| Row | " + " | ".join(KINDS) + " |", "|---|" + "---|" * len(KINDS)]
     for row in sorted({row for row, _ in comparison.rows}):
         cells = []

@@ -1,5 +1,6 @@
 """Regression bench tests"""
 
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -57,15 +58,44 @@ def vector_text(slew, load, shape):
             "                    }")
 
 
+def power_text(power, slews, index):
+    """The cell's leakage groups, the input pin's internal_power and that of Y, each as a text or None.
+
+    power maps leakage to the value of each state by its when, total to
+    cell_leakage_power, input to the 1-D rise_power of A, and rise and fall to the
+    tables of Y from A; a key left out leaves its group out.
+    """
+    if not power:
+        return "", "", ""
+    cell = "".join(f'        leakage_power () {{\n            value : {value:.12g};\n            when : "{when}";\n'
+                   "        }\n" for when, value in power.get("leakage", {}).items())
+    if "total" in power:
+        cell += f"        cell_leakage_power : {power['total']:.12g};\n"
+    pin = ""
+    if "input" in power:
+        pin = (f'            internal_power () {{\n                rise_power ("energy_slew") {{\n'
+               f'                    index_1({quoted(slews)});\n                    values({quoted(power["input"])});\n'
+               "                }\n            }\n")
+    groups = [table_text(name, power[edge], slews, index).replace('("slew_load")', '("energy_slew_load")')
+              for name, edge in (("rise_power", "rise"), ("fall_power", "fall")) if edge in power]
+    output = ""
+    if groups:
+        output = ('            internal_power () {\n                related_pin : "A";\n' + "\n".join(groups)
+                  + "\n            }\n")
+    return cell, pin, output
+
+
 def liberty_text(delay_rise=DELAY, delay_fall=DELAY, receiver=RECEIVER, slews=SLEWS, loads=LOADS, own=None,
-                 limit=1.0, limit_kinds="nldm", vectors=None):
+                 limit=1.0, limit_kinds="nldm", vectors=None, power=None):
     """A hand-made library of one inverter: its input pin, one timing group of Y and their limits.
 
     The tables are given on the deck loads. With own, Y carries that capacitance and
     writes each load index as the deck load plus it, as the writer does for a
-    three-state output. vectors, square or triangle, adds output_current_rise.
+    three-state output. vectors, square or triangle, adds output_current_rise, and
+    power the power groups of power_text.
     """
     index = [load + (own or 0.0) for load in loads]
+    cell_power, input_power, output_power = power_text(power, slews, index)
     groups = [table_text(name, values, slews, index) for name, values in
               (("cell_rise", delay_rise), ("cell_fall", delay_fall), ("receiver_capacitance2_rise", receiver))
               if values is not None]
@@ -78,12 +108,21 @@ def liberty_text(delay_rise=DELAY, delay_fall=DELAY, receiver=RECEIVER, slews=SL
     timing = "\n".join(groups)
     return f"""library ("hand_made") {{
     time_unit : "1ns";
+    voltage_unit : "1V";
     current_unit : "1mA";
+    leakage_power_unit : "1nW";
     capacitive_load_unit(1, "pf");
     nom_voltage : {VDD};
     lu_table_template ("slew_load") {{
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
+    }}
+    power_lut_template ("energy_slew_load") {{
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+    }}
+    power_lut_template ("energy_slew") {{
+        variable_1 : "input_transition_time";
     }}
     output_current_template ("ccs_current") {{
         variable_1 : "input_net_transition";
@@ -91,10 +130,10 @@ def liberty_text(delay_rise=DELAY, delay_fall=DELAY, receiver=RECEIVER, slews=SL
         variable_3 : "time";
     }}
     cell ("lib__inv") {{
-        pin ("A") {{
+{cell_power}        pin ("A") {{
             capacitance : 0.002;
             direction : "input";
-            /* set by nldm */
+{input_power}            /* set by nldm */
             max_transition : 1;
         }}
         pin ("Y") {{
@@ -102,7 +141,7 @@ def liberty_text(delay_rise=DELAY, delay_fall=DELAY, receiver=RECEIVER, slews=SL
 {capacitance}{record}            max_capacitance : {limit:.12g};
             /* set by nldm */
             max_transition : 1;
-            timing () {{
+{output_power}            timing () {{
                 related_pin : "A";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -492,3 +531,177 @@ def test_point_within_the_written_digits_of_an_end_is_compared():
     assert rounded.outside == [] and rounded.interpolated == 0
     past = compare(library(own=OWN_TT), library(own=OWN_SS, loads=[LOADS[0] + 1e-8, LOADS[1], LOADS[2]]))
     assert len(past.outside) == 3 * len(SLEWS) and {load for *_, load in past.outside} == {LOADS[0]}
+
+
+# Leakage and internal power
+
+# Energies of Y from A in pJ on the deck loads: the rise grows with the load, the fall
+# crosses zero as the kit's do, and A's own energy grows with its slew
+ENERGY_RISE = [[0.010, 0.020, 0.090], [0.011, 0.021, 0.091], [0.012, 0.022, 0.092]]
+ENERGY_FALL = [[0.0004, -0.002, -0.030], [0.0005, -0.0019, -0.029], [0.0006, -0.0018, -0.028]]
+INPUT_ENERGY = [0.003, 0.0031, 0.0035]
+
+# Leakage of the two states in nW, and their mean
+LEAKAGE = {"A": 0.0023765, "!A": 0.0040487}
+POWER = {"leakage": LEAKAGE, "total": (LEAKAGE["A"] + LEAKAGE["!A"]) / 2, "input": INPUT_ENERGY,
+         "rise": ENERGY_RISE, "fall": ENERGY_FALL}
+POWER_ROW = "inv Y internal_power from A"
+
+
+def powered(**changes):
+    """The hand-made library with power, its groups changed or left out (None)."""
+    power = {**POWER, **changes}
+    return library(power={key: value for key, value in power.items() if value is not None})
+
+
+def test_power_tables_read_in_the_bench_units():
+    print("\npower: leakage in nW, energies in pJ, each group a row, the leakage of each state under its when",
+          flush=True)
+    found = bench.tables(powered())
+    kinds = {key: kind for key, (kind, _, _) in found.items() if kind in bench.POWER_KINDS}
+    assert kinds == {("inv", "leakage_power when A"): "leakage_power", ("inv", "leakage_power when !A"): "leakage_power",
+                     ("inv", "cell_leakage_power"): "leakage_power", ("inv A internal_power", "rise_power"):
+                     "internal_power", (POWER_ROW, "rise_power"): "internal_power",
+                     (POWER_ROW, "fall_power"): "internal_power"}
+    assert float(found[("inv", "leakage_power when !A")][1].values) == LEAKAGE["!A"]
+    assert found[(POWER_ROW, "fall_power")][1].values.tolist() == ENERGY_FALL
+
+    # the same leakage written in pW reads the same in nW
+    picowatt = {"leakage": {when: value * 1000 for when, value in LEAKAGE.items()}, "total": POWER["total"] * 1000}
+    text = liberty_text(power={**POWER, **picowatt}).replace('leakage_power_unit : "1nW";',
+                                                             'leakage_power_unit : "1pW";')
+    in_picowatt = bench.tables(reader.parse(text, "picowatt"))
+    assert float(in_picowatt[("inv", "leakage_power when A")][1].values) == pytest.approx(LEAKAGE["A"], rel=1e-12)
+    print("power: the same leakage in pW compares with no drift, in both orders", flush=True)
+    for base, candidate in ((powered(), reader.parse(text, "picowatt")), (reader.parse(text, "picowatt"), powered())):
+        drift = compare(base, candidate).rows[("inv", "leakage_power")]
+        assert len(drift.pct) == 3 and max(abs(value) for value in drift.pct) < 1e-9
+
+
+@pytest.mark.parametrize("factor, beyond", [(1.0499, 0), (1.0501, 1), (0.9501, 0), (0.9499, 1)],
+                         ids=["up_inside", "up_past", "down_inside", "down_past"])
+def test_power_bound_just_inside_and_just_past(factor, beyond):
+    print(f"\npower: one energy and one leakage state times {factor}, {beyond} point past 5% each", flush=True)
+    rise = changed(ENERGY_RISE, [(1, 1, (factor - 1) * 100)])
+    leakage = {"A": LEAKAGE["A"] * factor, "!A": LEAKAGE["!A"]}
+    result = compare(powered(), powered(rise=rise, leakage=leakage))
+    for kind in ("internal_power", "leakage_power"):
+        drift = result.kinds[kind]
+        print(f"  {kind}: worst {drift.worst:+.3f}%, {drift.beyond} beyond", flush=True)
+        assert drift.worst == pytest.approx((factor - 1) * 100, rel=1e-6)
+        assert drift.beyond == beyond
+    assert result.failed == bool(beyond)
+
+
+def test_power_drift_against_a_hand_calculation():
+    print("\npower: a leakage state of 4.0487 pW that reads 4.2 pW drifts by +3.737%", flush=True)
+    result = compare(powered(), powered(leakage={"A": LEAKAGE["A"], "!A": 0.0042}))
+    expected = (0.0042 - 0.0040487) / 0.0040487 * 100
+    assert result.rows[("inv", "leakage_power")].pct[1] == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(3.737, abs=5e-4)
+
+    # 0.4 fJ to 0.44 fJ is 0.04 of the 1 fJ floor, 4%, although it is 10% of 0.4 fJ
+    print("power: a fall energy of 0.4 fJ moves 0.04 fJ (4% of the 1 fJ floor) and then 0.06 fJ (6%)", flush=True)
+    for change, drift, beyond in ((0.00004, 4.0, 0), (0.00006, 6.0, 1)):
+        fall = np.array(ENERGY_FALL)
+        fall[0, 0] += change
+        result = compare(powered(), powered(fall=fall))
+        found = result.kinds["internal_power"]
+        print(f"  +{change * 1e3:g} fJ: worst {found.worst:+.3f}%, {found.beyond} beyond", flush=True)
+        assert found.worst == pytest.approx(drift, rel=1e-6) and found.beyond == beyond
+
+    # a negative energy is taken by its size: -2 fJ to -2.09 fJ is -4.5%
+    fall = np.array(ENERGY_FALL)
+    fall[0, 1] = -0.00209
+    assert compare(powered(), powered(fall=fall)).kinds["internal_power"].worst == pytest.approx(-4.5, rel=1e-6)
+
+
+def test_worst_power_drift_of_unequal_changes_in_both_orders():
+    print("\npower: +3% and -7% on the two leakage states, then the other way round", flush=True)
+    for first, second in ((3.0, -7.0), (-7.0, 3.0)):
+        leakage = {"A": LEAKAGE["A"] * (1 + first / 100), "!A": LEAKAGE["!A"] * (1 + second / 100)}
+        drift = compare(powered(), powered(leakage=leakage)).kinds["leakage_power"]
+        print(f"  A {first:+}%, !A {second:+}%: worst {drift.worst:+.3f}%", flush=True)
+        assert drift.worst == pytest.approx(-7.0, rel=1e-9)
+    # the fall energy there is negative, so a growth of its size is a negative drift
+    print("power: rise +4% and fall -6% of one group, then +6% and -4%", flush=True)
+    for rise, fall, worst in ((4.0, 6.0, -6.0), (6.0, 4.0, 6.0)):
+        result = compare(powered(), powered(rise=changed(ENERGY_RISE, [(2, 2, rise)]),
+                                            fall=changed(ENERGY_FALL, [(2, 2, fall)])))
+        drift = result.rows[(POWER_ROW, "internal_power")]
+        print(f"  worst {drift.worst:+.3f}%", flush=True)
+        assert drift.worst == pytest.approx(worst, rel=1e-9) and drift.beyond == 1
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"fall": None}, f"{POWER_ROW} fall_power (baseline only)"),
+    ({"leakage": {"A": LEAKAGE["A"]}}, "inv leakage_power when !A (baseline only)"),
+    ({"input": None}, "inv A internal_power rise_power (baseline only)"),
+    ({"total": None}, "inv cell_leakage_power (baseline only)"),
+], ids=["fall_power", "leakage_state", "input_pin", "cell_leakage_power"])
+def test_power_group_on_one_side_only_fails(changes, message):
+    print(f"\npower: the candidate lacks {message.split(' (')[0]}, then the baseline does", flush=True)
+    with pytest.raises(BenchError, match=re.escape(message)):
+        compare(powered(), powered(**changes))
+    with pytest.raises(BenchError, match=re.escape(message.replace("baseline only", "candidate only"))):
+        compare(powered(**changes), powered())
+
+
+def test_library_without_power_on_one_side_fails():
+    print("\npower: a library without power against one with it fails in both orders", flush=True)
+    with pytest.raises(BenchError, match="the candidate library hand-made carries no leakage_power or "
+                                         "internal_power group"):
+        compare(powered(), library())
+    with pytest.raises(BenchError, match="the baseline library hand-made carries no"):
+        compare(library(), powered())
+    print("power: two libraries without power compare as before", flush=True)
+    assert len(compare(library(), library()).kinds["internal_power"].pct) == 0
+
+
+def test_power_units_must_be_given(tmp_path):
+    print("\npower: a library with power but no voltage_unit or leakage_power_unit fails", flush=True)
+    path = tmp_path / "units.lib"
+    for unit in ('    voltage_unit : "1V";\n', '    leakage_power_unit : "1nW";\n'):
+        path.write_text(liberty_text(power=POWER).replace(unit, ""))
+        with pytest.raises(BenchError, match=f"no {unit.split(':')[0].strip()}"):
+            read_library(path)
+    print("power: a garbled energy fails", flush=True)
+    path.write_text(liberty_text(power={**POWER, "rise": '"0.01, 0.02, 0.09", "0.011, 0.0x21, 0.091", '
+                                                       '"0.012, 0.022, 0.092"'}))
+    with pytest.raises(BenchError, match="internal_power from A rise_power values: not a list of numbers"):
+        read_library(path)
+
+
+def test_unequal_own_capacitance_compares_power_on_deck_loads():
+    print(f"\npower: Y's energies indexed by the deck load plus C_Z of {OWN_TT * 1e3} fF and of {OWN_SS * 1e3} fF "
+          "compare at equal deck loads in both orders", flush=True)
+    tt, ss = library(own=OWN_TT, power=POWER), library(own=OWN_SS, power=POWER)
+    for base, candidate in ((tt, ss), (ss, tt)):
+        result = compare(base, candidate)
+        drift = result.kinds["internal_power"]
+        assert result.interpolated == 0 and result.outside == []
+        assert len(drift.pct) == 2 * 9 + 3 and drift.pct == pytest.approx([0.0] * len(drift.pct), abs=1e-9)
+        loads = {load for row, name, kind, slew, load, *_ in result.points if row == POWER_ROW}
+        assert sorted(loads) == pytest.approx(LOADS, rel=1e-9)
+    print("power: C_Z on one side only is an error, as it is for the timing tables", flush=True)
+    with pytest.raises(BenchError, match="inv Y capacitance .candidate only"):
+        compare(library(power=POWER), library(own=OWN_TT, power=POWER))
+
+
+def test_power_in_the_report_and_the_tables_of_points():
+    print("\npower: the per-kind table, the per-row table and both csv files carry leakage and internal power",
+          flush=True)
+    leakage = {"A": LEAKAGE["A"] * 1.06, "!A": LEAKAGE["!A"]}
+    result = compare(powered(), powered(leakage=leakage, input=[0.003, 0.0031, 0.0035 * 1.02]))
+    text = bench.report_text("power", "pytest", [], result, ("ngspice-45", "abc1234"))
+    assert "| leakage_power | 3 | +6.00 | +0.00 | 1 |" in text
+    assert "| internal_power | 21 | +2.00 | +0.00 | 0 |" in text
+    assert "| inv |  |  |  |  |  |  | +6.00 / +0.00 |  |" in text
+    assert "| inv A internal_power |  |  |  |  |  |  |  | +2.00 / +0.00 |" in text
+    assert "| inv | leakage_power when A |  |  | 0.0023765 | 0.00251909 | +6.00 |" in text
+    assert "1 fJ and a leakage against the baseline or 0.01 pW" in text
+    points = bench.points_csv(result).splitlines()
+    assert "inv,leakage_power when A,leakage_power,,,0.0023765,0.00251909,6,1" in points
+    assert "inv A internal_power,rise_power,internal_power,1,,0.0035,0.00357,2,0" in points
+    rows = bench.rows_csv(result).splitlines()
+    assert "inv,leakage_power,3,6,0,1,0" in rows and f"{POWER_ROW},internal_power,18,0,0,0,0" in rows
