@@ -252,3 +252,34 @@ def standin_frame(values=STANDIN_VALUES):
                      "passed": passed, "index_ngspice_ns": heavy, "index_difference_ns": written - heavy,
                      "index_difference_pct": standin.percent(written - heavy, heavy)})
     return pd.DataFrame(rows)
+
+
+# A written library with power and the kit's Liberty of the same cells, at hd tt
+POWER_CASES = ROOT / "tests" / "cases" / "power"
+POWER_CELLS = ["inv_1", "xor2_1", "ebufn_1"]
+KIT_HEADER = "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+WRITTEN = "emrix_sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+
+def power_tree(root, written=None, kit=None, run=None):
+    """A configuration at hd tt whose kit root holds only the kit's Liberty, with the run record and the written
+    library under root/build; None takes the case's text, and run changes the run record.
+
+    Returns the options of python3 -m emrix report power that read them and write root/power_hd_tt.md.
+    """
+    root = Path(root)
+    kit_root = root / "kit"
+    write(kit_root / KIT_HEADER, kit if kit is not None else (POWER_CASES / "kit.lib").read_text())
+    config = write(root / "power.toml", f'corner = "tt"\ncells = {json.dumps(POWER_CELLS)}\n\n[kit]\n'
+                                        f'file = "{ROOT / "configs" / "kits" / "sky130_fd_sc_hd.toml"}"\n'
+                                        f'root = "{kit_root}"\n')
+    folder = root / "build" / "lib" / "sky130_fd_sc_hd" / "tt"
+    library = write(folder / WRITTEN, written if written is not None else (POWER_CASES / "written.lib").read_text())
+    record = {"commit": "abc1234", "ngspice": "ngspice-45", "corner": "tt", "library": str(library),
+              "cells": POWER_CELLS, "decks": 21, "transients": 900, "simulated_decks": 21, "cached_decks": 0,
+              "core_seconds": 812.4, "wall_seconds": 130.0, "jobs": 2}
+    if run is not None:
+        run(record)
+    write_json(folder / "run.json", record)
+    (root / "power_hd_tt.md").unlink(missing_ok=True)
+    return ["--config", str(config), "--build", str(root / "build"), "--output", str(root / "power_hd_tt.md")]

@@ -23,6 +23,7 @@ REPORTS = {
     "library": "the library of one configuration with its run, proofs, lint and signoff",
     "lint_kit": "lint of the kits' shipped hd, hdll and sg13g2 Liberty",
     "paths": "OpenSTA's arrivals along the timed chains against ngspice",
+    "power": "leakage and internal energy of the library of one configuration against the kit's Liberty",
     "receiver": "receiver capacitance proof of the library of one configuration",
     "sample": "the header and one cell of a written library as a small Liberty file",
     "twins": "the hdll twins beside their hd cells at tt",
