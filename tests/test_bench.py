@@ -601,14 +601,23 @@ def test_power_drift_against_a_hand_calculation():
     assert expected == pytest.approx(3.737, abs=5e-4)
 
     # 0.4 fJ to 0.44 fJ is 0.04 of the 1 fJ floor, 4%, although it is 10% of 0.4 fJ
-    print("power: a fall energy of 0.4 fJ moves 0.04 fJ (4% of the 1 fJ floor) and then 0.06 fJ (6%)", flush=True)
-    for change, drift, beyond in ((0.00004, 4.0, 0), (0.00006, 6.0, 1)):
+    print("power: a fall energy of 0.4 fJ moves 0.04 fJ (4% of the 1 fJ floor), 0.0499 fJ, 0.0501 fJ and 0.06 fJ",
+          flush=True)
+    for change, drift, beyond in ((0.00004, 4.0, 0), (0.0000499, 4.99, 0), (0.0000501, 5.01, 1), (0.00006, 6.0, 1)):
         fall = np.array(ENERGY_FALL)
         fall[0, 0] += change
         result = compare(powered(), powered(fall=fall))
         found = result.kinds["internal_power"]
         print(f"  +{change * 1e3:g} fJ: worst {found.worst:+.3f}%, {found.beyond} beyond", flush=True)
         assert found.worst == pytest.approx(drift, rel=1e-6) and found.beyond == beyond
+
+    # a state that leaks nothing drifts against the 0.01 pW floor
+    print("power: a state of 0 that reads 0.000499 pW is within the bound, 0.000501 pW is past it", flush=True)
+    for value, beyond in ((4.99e-7, 0), (5.01e-7, 1)):
+        result = compare(powered(leakage={"A": 0.0, "!A": LEAKAGE["!A"]}),
+                         powered(leakage={"A": value, "!A": LEAKAGE["!A"]}))
+        assert result.kinds["leakage_power"].worst == pytest.approx(value / 1e-5 * 100, rel=1e-6)
+        assert result.kinds["leakage_power"].beyond == beyond
 
     # a negative energy is taken by its size: -2 fJ to -2.09 fJ is -4.5%
     fall = np.array(ENERGY_FALL)
