@@ -26,6 +26,7 @@ REPORTS = {
     "model_sets": "the hd cells on the extracted view with the combined and the older sky130 model sets against "
                   "the kit's tables",
     "paths": "OpenSTA's arrivals along the timed chains against ngspice",
+    "power": "leakage and internal energy of the library of one configuration against the kit's Liberty",
     "receiver": "receiver capacitance proof of the library of one configuration",
     "sample": "the header and one cell of a written library as a small Liberty file",
     "twins": "the hdll twins beside their hd cells at tt on the plain and the extracted view",
