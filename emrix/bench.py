@@ -420,6 +420,11 @@ class Comparison:
         return bool(self.wrong_sign)
 
 
+def library_of(models):
+    """The model library of a model set, without the section that its corner selects."""
+    return models.rsplit(" ", 1)[0] if models else models
+
+
 def expected_sign(base_corner, candidate_corner, base_view="plain", candidate_view="plain", models=(None, None)):
     """+1 when the candidate is slower, -1 when faster, 0 for the same corner and view.
 
@@ -438,7 +443,7 @@ def expected_sign(base_corner, candidate_corner, base_view="plain", candidate_vi
     view = int(np.sign(VIEW_SPEED[candidate_view] - VIEW_SPEED[base_view]))
     if corner and view:
         raise BenchError("the candidate moves both the corner and the netlist view; bench one change at a time")
-    if models[0] != models[1] and (corner or view):
+    if library_of(models[0]) != library_of(models[1]) and (corner or view):
         moved = "corner" if corner else "netlist view"
         raise BenchError(f"the candidate loads the model set {models[1]} in place of {models[0]} and moves the "
                          f"{moved} as well; bench one change at a time")
@@ -447,7 +452,7 @@ def expected_sign(base_corner, candidate_corner, base_view="plain", candidate_vi
 
 def move_of(base_corner, candidate_corner, base_view="plain", candidate_view="plain", models=(None, None)):
     """The kind of candidate: an option at the baseline's corner, view and model set, or a move of one of them."""
-    if models[0] != models[1]:
+    if library_of(models[0]) != library_of(models[1]):
         return "models"
     if base_view != candidate_view:
         return "view"

@@ -296,6 +296,21 @@ def test_model_set_move_is_reported_and_not_judged():
                 models=(COMBINED, OLDER))
 
 
+def test_corner_move_in_one_model_library_is_judged_as_a_corner():
+    print("models: the ss sample loads the ss section of the combined library, which is a move of the corner alone")
+    configs = ROOT / "configs"
+    pair = [load_config(configs / name) for name in ("bench_sample.toml", "ss_bench_sample.toml")]
+    sets = tuple(model_set(config) for config in pair)
+    assert sets == ("libs.tech/combined/sky130.lib.spice tt", "libs.tech/combined/sky130.lib.spice ss")
+    assert bench.expected_sign("tt", "ss", models=sets) == 1
+    assert bench.move_of("tt", "ss", models=sets) == "corner"
+    slower = changed(DELAY, [(row, column, 30.0) for row in range(3) for column in range(3)])
+    moved = compare(library(), library(slower, slower), "tt", "ss", models=sets)
+    assert moved.mode == "corner" and not moved.failed
+    print("models: the same sections in two libraries are still a model set move")
+    assert bench.move_of("tt", "tt", models=(COMBINED, OLDER)) == "models"
+
+
 def test_model_set_report_names_both_sets():
     print("models: the report names each side's model set and says that the drift is not judged; one of 18 "
           "delay points moves 0.050 to 0.055 ns, +10%, and the median stays 0")
