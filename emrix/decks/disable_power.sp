@@ -28,6 +28,12 @@ foreach load ${loads}
   foreach slew ${slews}
     let settle = ${settle_floor}
     let ramp = $slew * ${edge_ramp_per_slew}
+
+    * Start the window at the ramp's length. A node that charges through a transistor
+    * in subthreshold draws a tail that falls as 1/t, so the quiet window grows with the ramp.
+    if settle < ramp
+      let settle = ramp
+    end
     alter @vin[pulse] = [ ${from_level} ${to_level} ${start} $&ramp $&ramp 1 2 ]
     alter cload $load
     let tmax = $slew / ${steps_per_slew}

@@ -26,6 +26,12 @@ let point = 0
 foreach slew ${slews}
   let settle = ${settle_floor}
   let ramp = $slew * ${rise_ramp_per_slew}
+
+  * Start the window at the ramp's length. A node that charges through a transistor
+  * in subthreshold draws a tail that falls as 1/t, so the quiet window grows with the ramp.
+  if settle < ramp
+    let settle = ramp
+  end
   alter @vin[pulse] = [ 0 ${vdd} ${start} $&ramp $&ramp 1 2 ]
   let tmax = $slew / ${steps_per_slew}
   if tmax < ${min_step}
@@ -71,6 +77,12 @@ end
 foreach slew ${slews}
   let settle = ${settle_floor}
   let ramp = $slew * ${fall_ramp_per_slew}
+
+  * Start the window at the ramp's length. A node that charges through a transistor
+  * in subthreshold draws a tail that falls as 1/t, so the quiet window grows with the ramp.
+  if settle < ramp
+    let settle = ramp
+  end
   alter @vin[pulse] = [ ${vdd} 0 ${start} $&ramp $&ramp 1 2 ]
   let tmax = $slew / ${steps_per_slew}
   if tmax < ${min_step}
