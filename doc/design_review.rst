@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding of EMRIX design review, first round (sections Ordinary operation, Limits, errors and mode changes, and Budgets) the three cases of the second review, R2-1 to R2-3, the cases R3-1, R3-3, R3-4 and R3-6 of the review of the hdll twins and the second kit with R3-2 at the second kit, the findings of the review of the first landing from F1 on, and those of the review of the second landing whose parts are built, R4-3, R4-4, R4-5, E1 and E2 so far. For each finding you find the test or run that covers it, or the row of ``signoff/pending`` that holds it while the part is not built yet. A test is named by its file and function, and a row by its key.
+This table holds every finding of EMRIX design review, first round (sections Ordinary operation, Limits, errors and mode changes, and Budgets) the three cases of the second review, R2-1 to R2-3, the cases R3-1, R3-3, R3-4 and R3-6 of the review of the hdll twins and the second kit with R3-2 at the second kit, the findings of the review of the first landing from F1 on, and those of the review of the second landing whose parts are built, R4-1 to R4-5, E1 and E2. For each finding you find the test or run that covers it, or the row of ``signoff/pending`` that holds it while the part is not built yet. A test is named by its file and function, and a row by its key.
 
 .. list-table::
    :header-rows: 1
@@ -87,13 +87,19 @@ This table holds every finding of EMRIX design review, first round (sections Ord
      - Every template that times or samples an output (arc, enable, disable, receiver, three-state capacitance and chain) sets ``trtol=0.1`` and ``chgtol=1e-16`` on its ``.option`` line, and keeps the step bounded by the input ramp and by 10 ps. ``max_step_scale`` halves the bounds and quarters trtol, since the step that the trapezoidal rule's error allows grows with the square root of trtol. trtol 0.3 and 0.1 cost the same within 2% (767 and 782 core-seconds of ngspice for the tt run, side by side), so 0.1 was taken, which lies further under the bound. Once the decks converged, the vectors still moved by up to 6.2% of their 20 to 80% time while the full waveforms moved 0.6%, because a crossing held to 0.5% of its time after the input could move 2.5 ps at a slow input. The 20 and 80% crossings are now held to 0.5% of their span from the 50% crossing, covered by ``tests/test_ccs.py::test_bounds_of_a_reduced_vector``. The maxstep bench of the six cells, ``reports/bench_maxstep.md`` at commit d8b523b, passes with delay within 0.25%, slew 0.63%, output_current 1.66% and the receiver tables 0.72%, and ``make bench`` runs its CI sample. ``reports/convergence.md``, from ``python3 -m emrix report convergence`` at the ten worst points of that bench and the middle of each cell's grid, gives at most 1.66% at half and 1.53% at a quarter of the step, and the core-seconds of ``make test`` before and after: 913 and 962 for the tt run, side by side. The templates, the step scale and the vector timing are covered by ``tests/test_convergence.py``.
    * - R4-5
      - The bench read the tables of ebufn_2 Z on their written load index, which is the deck load plus C_Z of each run. C_Z differs by corner (2.754 fF at tt and 2.605 fF at ss in the kit), so on the tt to ss candidate the largest tt index lies 0.15 fF past the last ss index. A lookup there either failed or, since the bench allowed 2% of the last interval past each end, extrapolated. The twin report at equal input times likewise ran past the last slew point of hdll.
-     - The one lookup, ``Table.at`` of ``emrix/reader.py``, refuses any point outside its table on any axis and never extrapolates, and each caller counts and names such points. The bench compares the tables of a pin with its own capacitance on the deck grid, the index less that run's C_Z on each side, and reports C_Z's move as that pin's capacitance drift, with both values in its report. It reads deck loads that agree within the written digits of the index and of C_Z as equal. A baseline point outside the candidate's table is counted, named in the report and not compared, and it fails an option candidate, whose bound cannot be judged there. The timed-path check reports a report_dcalc point outside its printed excerpt as a finding of its chain. The lookup is covered by ``tests/test_reader.py::test_lookup_at_each_end_of_each_axis``, which looks up just inside and just past both ends of the slew and the load axis of a table whose corners all differ, against values by hand. The bench is covered by ``tests/test_bench.py::test_unequal_own_capacitance_compares_equal_deck_loads`` (C_Z of 2.754 and 2.605 fF in both orders, equal deck loads and a C_Z drift of -5.41% and +5.72%), ``tests/test_bench.py::test_baseline_point_just_outside_is_counted_and_named`` (each end of each axis), ``tests/test_bench.py::test_point_within_the_written_digits_of_an_end_is_compared``, ``tests/test_bench.py::test_index_less_own_capacitance_must_stay_positive`` and ``tests/test_bench.py::test_interpolation_off_the_grid``. The timed-path finding is covered by ``tests/test_paths.py::test_bilinear_off_grid``, ``tests/test_paths.py::test_dcalc_point_outside_its_excerpt_is_a_finding`` and ``tests/test_paths.py::test_sdf_arc_against_report_dcalc``. ``tests/test_liberty_readers.py::test_no_file_parses_liberty_itself`` names every module, script and test that parses Liberty outside the reader.
+     - The one lookup, ``Table.at`` of ``emrix/reader.py``, refuses any point outside its table on any axis and never extrapolates, and each caller counts and names such points. The bench compares the tables of a pin with its own capacitance on the deck grid, the index less that run's C_Z on each side, and reports C_Z's move as that pin's capacitance drift, with both values in its report. It reads deck loads that agree within the written digits of the index and of C_Z as equal. A baseline point outside the candidate's table is counted, named in the report and not compared, and it fails an option candidate, whose bound cannot be judged there. The timed-path check reports a report_dcalc point outside its printed excerpt as a finding of its chain. The lookup is covered by ``tests/test_reader.py::test_lookup_at_each_end_of_each_axis``, which looks up just inside and just past both ends of the slew and the load axis of a table whose corners all differ, against values by hand. The bench is covered by ``tests/test_bench.py::test_unequal_own_capacitance_compares_equal_deck_loads`` (C_Z of 2.754 and 2.605 fF in both orders, equal deck loads and a C_Z drift of -5.41% and +5.72%), ``tests/test_bench.py::test_baseline_point_just_outside_is_counted_and_named`` (each end of each axis), ``tests/test_bench.py::test_point_within_the_written_digits_of_an_end_is_compared``, ``tests/test_bench.py::test_index_less_own_capacitance_must_stay_positive`` and ``tests/test_bench.py::test_interpolation_off_the_grid``. The internal_power tables of such a pin are compared on the deck grid in the same way, covered by ``tests/test_bench.py::test_unequal_own_capacitance_compares_power_on_deck_loads``. The timed-path finding is covered by ``tests/test_paths.py::test_bilinear_off_grid``, ``tests/test_paths.py::test_dcalc_point_outside_its_excerpt_is_a_finding`` and ``tests/test_paths.py::test_sdf_arc_against_report_dcalc``. ``tests/test_liberty_readers.py::test_no_file_parses_liberty_itself`` names every module, script and test that parses Liberty outside the reader.
    * - E1
      - sg13g2_ebufn_2 at typ, TE_B falling with A high at slew 1.574 ns into 6.797 fF, enabled in 85.5 ps from the DC state that ``.ic`` gives and in 73.8 ps when the cell had driven Z high, was disabled and Z was pulled low 1.5 ns before the edge, as signoff's deck does. The node between the stacked output devices keeps the earlier drive. The 'tool:' rows on ebufn_2 Z named only the load that signoff runs as the index, so they hid 11 to 14 ps, and at most corners no own check compared the Z tables with ngspice.
      - ``emrix/decks/enable_driven.sp`` prepares Z the driven way, and ``python3 -m emrix report enable`` times every enable group of the nine libraries under both preparations at every slew and two loads (``reports/enable.md``). The tables keep the DC state, which is the slower for delay at every point. The driven preparation gives a larger slew past 5% or 2 ps at 80 values, all at the smallest load, which ``signoff/pending`` lists under ``next:three_state:enable_slew``. The 'tool:' rows of each corner name both causes with their measured size. ``emrix/standin.py`` compares the A and enable tables of Z with ngspice at the index less C_Z at a grid point and a point between points, covered by ``tests/test_standin.py::test_z_tables_against_ngspice`` on the tt library and every CI sample, and by the stand-in section of each corner report on the full corners. The driven deck is compared with a hand-set deck by ``tests/test_enable.py::test_driven_preparation_against_hand_set_deck`` (74.31 against 74.32 ps, where the DC preparation gives 85.96 ps), and the DC preparation with the written table by ``tests/test_enable.py::test_dc_preparation_repeats_the_written_table``.
    * - E2
      - The plain netlists carry no junction areas or perimeters, so the hd library runs fast of the kit's by 19.4% at tt and 27.5% at ss in the kit median. A C-only extraction of the kit's layouts gives 5.0% and 16.2%. At ss the combined model set runs 22.9% fast on falling delays where the older model set of libs.tech/ngspice runs 9.5% fast.
      - The extracted view, ``view = "extracted"`` with ``emrix extract``, writes the hd and hdll libraries at tt, ss and ff from Magic's C-only netlists of the kit's layouts and signs them off against the 10% bound: ``signoff/emrix_extracted_full.toml`` and ``signoff/emrix_hdll_extracted_full.toml`` in ``make full``, and the clkinv_8 samples in ``make extracted`` and ``make hdll-extracted``. ``reports/extraction_hd.md``, from ``python3 -m emrix report extraction``, sets the kit error of the plain and the extracted hd libraries side by side at each corner, by arc class and by cell. The ss and ff corners of the extracted view stay in ``signoff/pending`` with their measured medians. The model-set study of ``make model-sets`` writes the same cells with the older model set, benches them against the combined set and sets both kit medians side by side in ``reports/model_sets.md``. The extraction is covered by ``tests/test_extract.py`` and ``tests/test_extract_hdll.py``, the study's report by ``tests/test_model_sets.py``.
+   * - R4-1
+     - The disable deck holds ebufn_2 Z at the rail opposite its driven level with an ideal source, so with A high at slew 1.5 ns VPWR drives at least 92 uA into that source until the driver lets go. Its window holds at least 0.21 pJ against the kit's TE_B energy of 0.023 pJ.
+     - The energy of a three_state_disable group comes from ``emrix/decks/disable_power.sp``, in which Z drives a bare load capacitor up to the edge and floats on it after, so that no fixture draws current through the driver. ``model.check_driven`` requires that Z start at its driven rail. ``tests/test_power.py::test_disable_energy_against_floating_load_run`` compares the written energy at the least load and at the fastest and slowest slew with a hand-set floating-load deck in ``tests/cases/``, within 5%. With A high the library gave -5.757 and -5.767 fJ against -5.724 and -5.771 fJ, and with A low -6.120 and -5.709 fJ against -6.104 and -5.709 fJ. The same pipeline on a copy of the template that holds Z with a source misses by more than 5% at both slews in both states and fails the test. With A high the copy gave -2.85 fJ at 0.01 ns and 142.5 fJ at 1.5 ns, and with A low -8.29 and -7.65 fJ.
+   * - R4-2
+     - A run of clkinv_8 with Y rising into 1.38154 pF ends when Y is within 1% of VDD, so subtracting the whole C VDD squared from the supply energy of the window takes 44.8 fJ too much, more than the kit's whole internal energy of 20.9 fJ at that point.
+     - The arc and enable decks integrate the current through the load's probe over the same window as the supply currents, and ``measure.load_energy`` subtracts VDD times that charge where the output rises. ``tests/test_power.py::test_internal_energy_against_a_long_run`` compares the written rise energy at the largest load with a hand-set deck run until Y is within 0.01% of VDD, in which the load's energy comes from its voltage. The library gave 52.16 fJ against 51.62 fJ (+1.05%), and the product's window less the whole C VDD squared gives 16.9 fJ, which misses. ``tests/test_power.py::test_rise_energy_against_hand_calculation`` compares the supply energy of that rise beyond leakage with C VDD squared, 4493.1 against 4476.2 fJ. ``tests/test_power.py::test_swapped_edges_fail_the_sense_check`` requires that a table whose rise and fall energies are swapped fail the sense check of ``measure.check_sense``.
    * - R4-3
      - The C-only netlists and an RC candidate of nor3b_4 share the layout, the technology files and Magic's version, so a key of those alone would serve one cached netlist to both modes, and an edit of the extraction script would reuse every netlist.
      - ``extract.netlist_key`` hashes the layout's bytes, the script as Magic runs it with the cell and the mode, the mode, the magicrc with every file it sources and Magic's version, and each mode writes into its own folder under ``build/extracted``. Covered by ``tests/test_extract.py::test_key_holds_every_input``, which changes one byte of each input in turn and gets a key of its own for each, and by ``tests/test_extract.py::test_cache_and_deck_keys`` and ``tests/test_extract_hdll.py::test_cache_and_deck_keys``, where a layout byte, a script line and the other mode each extract afresh and move the deck key.
