@@ -146,11 +146,13 @@ def leakage_energy(before, after, start, middle, stop):
     return before * (middle - start) + after * (stop - middle)
 
 
-def load_energy(load_charge, output_edge, vdd):
+def load_energy(load_charge, output_edge, vdd, scale=1.0):
     """Energy that the supply carried into the load: VDD times the load's charge on a rising output.
 
     On a falling output the load gives its charge to ground and the supply carries
-    none. The load's charge must have the sign of the output's edge.
+    none. The load's charge must have the sign of the output's edge. scale takes
+    the charge of the deck's load to that of the written index, where the index
+    carries the pin's own capacitance as well.
     """
     charge = np.asarray(load_charge, dtype=float)
     if not np.isfinite(charge).all():
@@ -158,7 +160,7 @@ def load_energy(load_charge, output_edge, vdd):
     if output_edge == "rise":
         if (charge <= 0).any():
             raise MeasureError("a rising output's load took no charge")
-        return charge * vdd
+        return charge * vdd * scale
     if (charge >= 0).any():
         raise MeasureError("a falling output's load gave no charge")
     return np.zeros_like(charge)

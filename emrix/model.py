@@ -266,13 +266,15 @@ def edge_states(cell, side, related, input_edge):
     return (low, high) if input_edge == "rise" else (high, low)
 
 
-def energy(cell, side, related, input_edge, output_edge, points, grid, header, leakage, label):
+def energy(cell, side, related, input_edge, output_edge, points, grid, header, leakage, label, own_capacitance=0.0):
     """Internal energy (J) of each point of one input edge, slew by load.
 
     That is the energy drawn from the power supplies over the run's window, less
     the leakage of the states before and after the edge over the same window, less
     the energy that the supply carried into the load where the output rises. An
     output_edge of None marks a run whose load takes no charge from the supplies.
+    Where the written index adds the pin's own capacitance (pF) to the deck's load,
+    the load's energy is that of the whole index, as for the vectors.
     """
     names = ("supply_charge", "tstop") + (("load_charge",) if output_edge else ())
     tables = measure.point_tables(points, grid, input_edge, names)
@@ -282,7 +284,8 @@ def energy(cell, side, related, input_edge, output_edge, points, grid, header, l
     drawn = measure.leakage_energy(before, after, decks.START, middle, tables["tstop"])
     if output_edge is None:
         return supply - drawn
-    load = measure.load_energy(tables["load_charge"], output_edge, header.vdd)
+    loads = np.asarray(grid.loads, dtype=float)
+    load = measure.load_energy(tables["load_charge"], output_edge, header.vdd, (loads + own_capacitance) / loads)
     measure.check_sense(supply, drawn, load, f"{label} {input_edge}")
     return supply - drawn - load
 
@@ -298,12 +301,14 @@ def check_driven(points, level, vdd, label):
                                        f"not at its driven level {level * vdd} V")
 
 
-def output_power(cell, arcs, results, grids, header, leakage, runs):
+def output_power(cell, arcs, results, grids, header, leakage, runs, own=None):
     """internal_power groups of each output, one for each related pin and when.
 
     The enable and the disable group of one state share a power group, the one
-    filling the table of its output edge, as the kits write them.
+    filling the table of its output edge, as the kits write them. own gives the
+    own capacitance (pF) of each output whose index carries it.
     """
+    own = own or {}
     unit = measure.energy_unit_joules(header)
     groups = {}
     for arc in arcs:
@@ -324,7 +329,7 @@ def output_power(cell, arcs, results, grids, header, leakage, runs):
                 raise measure.MeasureError(f"{arc.label}: a second {kind} for {arc.related_pin} when {arc.when!r}")
             charged = None if arc.timing_type == "three_state_disable" else output_edge
             values = energy(cell, arc.side, arc.related_pin, input_edge, charged, points, grid, header, leakage,
-                            label)
+                            label, own.get(arc.output, 0.0))
             group.tables[kind] = Table(kind, grid.slews, grid.loads, values / unit)
     return groups
 
@@ -408,7 +413,7 @@ def build_cell(cell, kit, header, grids, arcs, results, capacitance_labels=None,
         watts = leakage_power(cell, power, results, header)
         unit = measure.leakage_unit_watts(header)
         leakage = [LeakageState(when(state), watts[state_key(cell, state)] / unit) for state in power.states]
-        for (output, _, _), group in output_power(cell, arcs, results, grids, header, watts, power).items():
+        for (output, _, _), group in output_power(cell, arcs, results, grids, header, watts, power, own).items():
             pins[output].power.append(group)
         for name in power.inputs:
             pins[name].power.append(input_power(cell, name, power, results, grids[cell.outputs[0]], header, watts))

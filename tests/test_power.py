@@ -349,6 +349,30 @@ def test_swapped_edges_fail_the_sense_check(clkinv_8, header, clkinv_8_point):
                      point.watts, arc.label)
 
 
+def test_own_capacitance_takes_its_share_of_the_load_energy(clkinv_8, header, clkinv_8_point):
+    point = clkinv_8_point
+    arc = point.arc
+    vdd = header.vdd
+
+    # Give the output the C_Z of ebufn_2 Z at tt, so that its charge comes off the internal energy
+    own = 0.0030791
+    print(f"clkinv_8 Y rise at {LARGEST_LOAD} pF with an own capacitance of {own * 1e3:.4f} fF", flush=True)
+    bare = model.energy(clkinv_8, arc.side, arc.related_pin, "fall", "rise", point.points, point.grid, header,
+                        point.watts, arc.label)[0, 0]
+    whole = model.energy(clkinv_8, arc.side, arc.related_pin, "fall", "rise", point.points, point.grid, header,
+                         point.watts, arc.label, own)[0, 0]
+    charge = measure.point_tables(point.points, point.grid, "fall", ("load_charge",))["load_charge"][0, 0]
+    hand = vdd * charge * own / LARGEST_LOAD
+    print(f"  internal energy {bare * 1e15:.4f} fJ bare, {whole * 1e15:.4f} fJ with the own capacitance, "
+          f"hand calculation of the difference {hand * 1e15:.4f} fJ", flush=True)
+    assert bare - whole == pytest.approx(hand, rel=1e-9)
+
+    # a falling output carries no load energy, so its table does not move
+    falls = [model.energy(clkinv_8, arc.side, arc.related_pin, "rise", "fall", point.points, point.grid, header,
+                          point.watts, arc.label, capacitance)[0, 0] for capacitance in (0.0, own)]
+    assert falls[0] == falls[1]
+
+
 def test_sense_share_at_its_limit():
     carried = np.array([[1e-12, 4e-12], [1e-12, 4e-12]])
     leakage = np.zeros_like(carried)
@@ -376,6 +400,8 @@ def test_sense_share_at_its_limit():
 def test_load_energy_takes_the_sense_of_its_edge():
     vdd = 1.8
     assert measure.load_energy(np.array([2e-12]), "rise", vdd) == pytest.approx([3.6e-12])
+    assert measure.load_energy(np.array([2e-12]), "rise", vdd, 1.5) == pytest.approx([5.4e-12])
+    assert measure.load_energy(np.array([-2e-12]), "fall", vdd, 1.5) == pytest.approx([0.0])
     assert measure.load_energy(np.array([-2e-12]), "fall", vdd) == pytest.approx([0.0])
     for charge, edge in (([2e-12, -1e-15], "rise"), ([-2e-12, 1e-15], "fall"), ([0.0], "rise"), ([0.0], "fall"),
                          ([math.nan], "rise")):
