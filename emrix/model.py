@@ -276,12 +276,12 @@ def energy(cell, side, related, input_edge, output_edge, points, grid, header, l
     Where the written index adds the pin's own capacitance (pF) to the deck's load,
     the load's energy is that of the whole index, as for the vectors.
     """
-    names = ("supply_charge", "tstop") + (("load_charge",) if output_edge else ())
+    names = ("supply_charge", "energy_stop") + (("load_charge",) if output_edge else ())
     tables = measure.point_tables(points, grid, input_edge, names)
     before, after = (leakage[key] for key in edge_states(cell, side, related, input_edge))
     middle = np.array([[reference_time(slew * 1e-9, input_edge, header)] for slew in grid.slews])
     supply = measure.supply_energy(tables["supply_charge"], header.vdd)
-    drawn = measure.leakage_energy(before, after, decks.START, middle, tables["tstop"])
+    drawn = measure.leakage_energy(before, after, decks.START, middle, tables["energy_stop"])
     if output_edge is None:
         return supply - drawn
     loads = np.asarray(grid.loads, dtype=float)

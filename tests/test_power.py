@@ -422,7 +422,7 @@ def test_garbled_or_missing_supply_measures_fail(clkinv_8, header, clkinv_8_poin
     point = clkinv_8_point
     arc = point.arc
     line = (f"EMRIX_POINT 0 rise {RISE_SLEW * 1e-9:g} {LARGEST_LOAD * 1e-12:g} "
-            "cell_delay=1e-10 supply_charge=-2.5e-12 load_charge=2.4e-12 tstop=3e-9")
+            "cell_delay=1e-10 supply_charge=-2.5e-12 load_charge=2.4e-12 energy_stop=2e-9 tstop=3e-9")
     parse_output(line, tmp_path)
 
     # garbled or failed measures stop the run
@@ -436,7 +436,7 @@ def test_garbled_or_missing_supply_measures_fail(clkinv_8, header, clkinv_8_poin
             parse_output(bad, tmp_path)
 
     # a point without a supply or load measure, or with a supply charge that is no number
-    for name in ("supply_charge", "load_charge", "tstop"):
+    for name in ("supply_charge", "load_charge", "energy_stop"):
         missing = [{**one, "values": {key: value for key, value in one["values"].items() if key != name}}
                    for one in point.points]
         with pytest.raises(measure.MeasureError, match=name):

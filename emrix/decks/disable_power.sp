@@ -68,12 +68,21 @@ foreach load ${loads}
       end
     end
 
-    * charge drawn from the power supplies over the window
-    unlet supply_charge output_start
+    * End the energy window where the supply current last falls to its quiet mark, or
+    * where the disabling ramp ends if later, so that it does not move by doublings.
+    unlet supply_charge output_start quiet_time
     meas tran output_start find v(${output}) at=${start}
     let supply = ${supply_current}
-    meas tran supply_charge integ supply from=${start} to=$&tstop
-    echo EMRIX_POINT $&point ${edge} $slew $load supply_charge=$&supply_charge output_start=$&output_start tstop=$&tstop
+    let excess = abs(supply)
+    meas tran quiet_time when excess=$&mark cross=last
+    let energy_stop = quiet_time
+    if energy_stop < ${start} + ramp
+      let energy_stop = ${start} + ramp
+    end
+
+    * charge drawn from the power supplies over the energy window
+    meas tran supply_charge integ supply from=${start} to=$&energy_stop
+    echo EMRIX_POINT $&point ${edge} $slew $load supply_charge=$&supply_charge output_start=$&output_start energy_stop=$&energy_stop tstop=$&tstop
     let point = point + 1
   end
 end

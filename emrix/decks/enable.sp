@@ -82,11 +82,19 @@ foreach load ${loads}
     meas tran receiver_charge2 integ i(vin) from=$&receiver_middle to=$&receiver_end
     meas tran t_settled when v(${output})=${edge_settle_level} cross=last
 
-    * charge drawn from the power supplies and carried into the load over the window
+    * End the energy window where the output settles, or where the input ramp ends if
+    * later. The window's own end moves by doublings, and a supply tail cut there
+    * would move the energy with the solver's tolerance.
+    let energy_stop = t_settled
+    if energy_stop < ${start} + ramp
+      let energy_stop = ${start} + ramp
+    end
+
+    * charge drawn from the power supplies and carried into the load over the energy window
     let supply = ${supply_current}
-    meas tran supply_charge integ supply from=${start} to=$&tstop
-    meas tran load_charge integ i(vload) from=${start} to=$&tstop
-    echo EMRIX_POINT $&point ${edge} $slew $load cell_delay=$&cell_delay transition=$&transition pin_charge=$&pin_charge receiver_charge1=$&receiver_charge1 receiver_charge2=$&receiver_charge2 supply_charge=$&supply_charge load_charge=$&load_charge tstop=$&tstop output_start=$&output_start
+    meas tran supply_charge integ supply from=${start} to=$&energy_stop
+    meas tran load_charge integ i(vload) from=${start} to=$&energy_stop
+    echo EMRIX_POINT $&point ${edge} $slew $load cell_delay=$&cell_delay transition=$&transition pin_charge=$&pin_charge receiver_charge1=$&receiver_charge1 receiver_charge2=$&receiver_charge2 supply_charge=$&supply_charge load_charge=$&load_charge energy_stop=$&energy_stop tstop=$&tstop output_start=$&output_start
     wrdata wave$&point v(${output}) i(vload)
     let settle = (t_settled - ${start} - ramp) * 1.25
     if settle < ${settle_floor}

@@ -22,6 +22,14 @@ ${output_loads}
 set num_threads=1
 let point = 0
 
+* Take the quiet level from the DC current once the input has settled. At a slow
+* corner the leakage passes a share of a slow edge's peak, and would never fall below it.
+alter @vin[pulse] = [ ${vdd} ${vdd} ${start} 1e-11 1e-11 1 2 ]
+op
+let rest_now = ${supply_current}
+set rest = "$&rest_now"
+setplot const
+
 * input rising, each point from the shortest window
 foreach slew ${slews}
   let settle = ${settle_floor}
@@ -41,9 +49,9 @@ foreach slew ${slews}
     let tmax = ${max_step}
   end
 
-  * Double the window until the mean of the supply current's last step has fallen to a
-  * small share of its peak. Single samples alternate in sign where the trapezoidal rule
-  * rings after an edge, and would keep the window growing.
+  * Double the window until the mean of the supply current's last step lies within a
+  * small share of its peak of the quiet level. Single samples alternate in sign where
+  * the trapezoidal rule rings after an edge, and would keep the window growing.
   let tries = 0
   let quiet = 0
   while quiet < 1
@@ -51,8 +59,8 @@ foreach slew ${slews}
     tran $&tmax $&tstop 0 $&tmax
     let drawn = ${supply_current}
     let last = length(drawn) - 1
-    let final = abs(drawn[last] + drawn[last - 1]) / 2
-    let mark = vecmax(abs(drawn)) * ${quiet_fraction}
+    let final = abs((drawn[last] + drawn[last - 1]) / 2 - ($rest))
+    let mark = vecmax(abs(drawn - ($rest))) * ${quiet_fraction}
     if final < mark
       let quiet = 1
     else
@@ -65,13 +73,30 @@ foreach slew ${slews}
     end
   end
 
-  * charge drawn from the power supplies over the window
-  unlet supply_charge
+  * End the energy window where the supply current last falls to its quiet mark, or
+  * where the input ramp ends if later, so that it does not move by doublings.
+  unlet supply_charge quiet_time
   let supply = ${supply_current}
-  meas tran supply_charge integ supply from=${start} to=$&tstop
-  echo EMRIX_POINT $&point rise $slew 0 supply_charge=$&supply_charge tstop=$&tstop
+  let excess = abs(supply - ($rest))
+  meas tran quiet_time when excess=$&mark cross=last
+  let energy_stop = quiet_time
+  if energy_stop < ${start} + ramp
+    let energy_stop = ${start} + ramp
+  end
+
+  * charge drawn from the power supplies over the energy window
+  meas tran supply_charge integ supply from=${start} to=$&energy_stop
+  echo EMRIX_POINT $&point rise $slew 0 supply_charge=$&supply_charge energy_stop=$&energy_stop tstop=$&tstop
   let point = point + 1
 end
+
+* Take the quiet level from the DC current once the input has settled. At a slow
+* corner the leakage passes a share of a slow edge's peak, and would never fall below it.
+alter @vin[pulse] = [ 0 0 ${start} 1e-11 1e-11 1 2 ]
+op
+let rest_now = ${supply_current}
+set rest = "$&rest_now"
+setplot const
 
 * input falling, each point from the shortest window
 foreach slew ${slews}
@@ -92,9 +117,9 @@ foreach slew ${slews}
     let tmax = ${max_step}
   end
 
-  * Double the window until the mean of the supply current's last step has fallen to a
-  * small share of its peak. Single samples alternate in sign where the trapezoidal rule
-  * rings after an edge, and would keep the window growing.
+  * Double the window until the mean of the supply current's last step lies within a
+  * small share of its peak of the quiet level. Single samples alternate in sign where
+  * the trapezoidal rule rings after an edge, and would keep the window growing.
   let tries = 0
   let quiet = 0
   while quiet < 1
@@ -102,8 +127,8 @@ foreach slew ${slews}
     tran $&tmax $&tstop 0 $&tmax
     let drawn = ${supply_current}
     let last = length(drawn) - 1
-    let final = abs(drawn[last] + drawn[last - 1]) / 2
-    let mark = vecmax(abs(drawn)) * ${quiet_fraction}
+    let final = abs((drawn[last] + drawn[last - 1]) / 2 - ($rest))
+    let mark = vecmax(abs(drawn - ($rest))) * ${quiet_fraction}
     if final < mark
       let quiet = 1
     else
@@ -116,11 +141,20 @@ foreach slew ${slews}
     end
   end
 
-  * charge drawn from the power supplies over the window
-  unlet supply_charge
+  * End the energy window where the supply current last falls to its quiet mark, or
+  * where the input ramp ends if later, so that it does not move by doublings.
+  unlet supply_charge quiet_time
   let supply = ${supply_current}
-  meas tran supply_charge integ supply from=${start} to=$&tstop
-  echo EMRIX_POINT $&point fall $slew 0 supply_charge=$&supply_charge tstop=$&tstop
+  let excess = abs(supply - ($rest))
+  meas tran quiet_time when excess=$&mark cross=last
+  let energy_stop = quiet_time
+  if energy_stop < ${start} + ramp
+    let energy_stop = ${start} + ramp
+  end
+
+  * charge drawn from the power supplies over the energy window
+  meas tran supply_charge integ supply from=${start} to=$&energy_stop
+  echo EMRIX_POINT $&point fall $slew 0 supply_charge=$&supply_charge energy_stop=$&energy_stop tstop=$&tstop
   let point = point + 1
 end
 .endc
