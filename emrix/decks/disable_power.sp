@@ -68,17 +68,12 @@ foreach load ${loads}
       end
     end
 
-    * End the energy window where the supply current last falls to its quiet mark, or
-    * where the disabling ramp ends if later, so that it does not move by doublings.
-    unlet supply_charge output_start quiet_time
+    * Keep the whole window. The tail below the quiet mark can last nanoseconds and
+    * hold several percent of the energy.
+    unlet supply_charge output_start
     meas tran output_start find v(${output}) at=${start}
     let supply = ${supply_current}
-    let excess = abs(supply)
-    meas tran quiet_time when excess=$&mark cross=last
-    let energy_stop = quiet_time
-    if energy_stop < ${start} + ramp
-      let energy_stop = ${start} + ramp
-    end
+    let energy_stop = tstop
 
     * charge drawn from the power supplies over the energy window
     meas tran supply_charge integ supply from=${start} to=$&energy_stop
