@@ -99,7 +99,7 @@ This table holds every finding of EMRIX design review, first round (sections Ord
      - The energy of a three_state_disable group comes from ``emrix/decks/disable_power.sp``, in which Z drives a bare load capacitor up to the edge and floats on it after, so that no fixture draws current through the driver. ``model.check_driven`` requires that Z start at its driven rail. ``tests/test_power.py::test_disable_energy_against_floating_load_run`` compares the written energy at the least load and at the fastest and slowest slew with a hand-set floating-load deck in ``tests/cases/``, within 5%. With A high the library gave -5.757 and -5.767 fJ against -5.724 and -5.771 fJ, and with A low -6.120 and -5.709 fJ against -6.104 and -5.709 fJ. The same pipeline on a copy of the template that holds Z with a source misses by more than 5% at both slews in both states and fails the test. With A high the copy gave -2.85 fJ at 0.01 ns and 142.5 fJ at 1.5 ns, and with A low -8.29 and -7.65 fJ.
    * - R4-2
      - A run of clkinv_8 with Y rising into 1.38154 pF ends when Y is within 1% of VDD, so subtracting the whole C VDD squared from the supply energy of the window takes 44.8 fJ too much, more than the kit's whole internal energy of 20.9 fJ at that point.
-     - The arc and enable decks integrate the current through the load's probe over the same window as the supply currents, and ``measure.load_energy`` subtracts VDD times that charge where the output rises. ``tests/test_power.py::test_internal_energy_against_a_long_run`` compares the written rise energy at the largest load with a hand-set deck run until Y is within 0.01% of VDD, in which the load's energy comes from its voltage. The library gave 52.16 fJ against 51.62 fJ (+1.05%), and the product's window less the whole C VDD squared gives 16.9 fJ, which misses. ``tests/test_power.py::test_rise_energy_against_hand_calculation`` compares the supply energy of that rise beyond leakage with C VDD squared, 4493.1 against 4476.2 fJ. ``tests/test_power.py::test_swapped_edges_fail_the_sense_check`` requires that a table whose rise and fall energies are swapped fail the sense check of ``measure.check_sense``.
+     - The arc and enable decks integrate the current through the load's probe over the same window as the supply currents, and ``measure.load_energy`` subtracts VDD times that charge where the output rises. ``tests/test_power.py::test_internal_energy_against_a_long_run`` compares the written rise energy at the largest load with a hand-set deck run until Y is within 0.01% of VDD, in which the load's energy comes from its voltage. The library gave 51.95 fJ against 51.62 fJ (+0.63%), and the product's window less the whole C VDD squared gives 7.18 fJ, which misses. ``tests/test_power.py::test_rise_energy_against_hand_calculation`` compares the supply energy of that rise beyond leakage with C VDD squared, 4483.4 against 4476.2 fJ. ``tests/test_power.py::test_swapped_edges_fail_the_sense_check`` requires that a table whose rise and fall energies are swapped fail the sense check of ``measure.check_sense``.
    * - R4-3
      - The C-only netlists and an RC candidate of nor3b_4 share the layout, the technology files and Magic's version, so a key of those alone would serve one cached netlist to both modes, and an edit of the extraction script would reuse every netlist.
      - ``extract.netlist_key`` hashes the layout's bytes, the script as Magic runs it with the cell and the mode, the mode, the magicrc with every file it sources and Magic's version, and each mode writes into its own folder under ``build/extracted``. Covered by ``tests/test_extract.py::test_key_holds_every_input``, which changes one byte of each input in turn and gets a key of its own for each, and by ``tests/test_extract.py::test_cache_and_deck_keys`` and ``tests/test_extract_hdll.py::test_cache_and_deck_keys``, where a layout byte, a script line and the other mode each extract afresh and move the deck key.
