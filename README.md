@@ -317,7 +317,7 @@ The enable and the disable group of one state share one internal_power group, as
 
 The load's energy is taken from the current through its probe and not as C times VDD squared, because a run ends when the output is within 1% of the rail. For clkinv_8 rising into 1.38 pF the missing 1% is 44.8 fJ, more than the kit's whole internal energy there. A three-state output such as ebufn_2 Z writes its index as the deck load plus C_Z, and a power tool charges that whole index as switching energy, so the load's energy of such a pin is scaled by (deck load + C_Z) / deck load, as its vectors are. A disable run of its own is needed because the timing deck holds Z with an ideal source, into which the driver pushes its full current until it lets go. A rising output whose supplies deliver less than 95% of the load's energy at the largest load stops the run, since its rise and fall tables would be swapped.
 
-signoff's arcs check compares three leakage states of each cell and each pin's rise plus fall energy with its own runs within a factor of 1.35. `python3 -m emrix report power --config FILE` sets the leakage of each state and the internal energy of each arc class beside the kit's shipped Liberty of the same corner, at the kit's index points inside the written tables, and draws histograms of the ratio. A ratio is taken only where the kit's energy exceeds 1 fJ, since the kit's energies cross zero.
+signoff's arcs check compares three leakage states of each cell and each pin's rise plus fall energy with its own runs within a factor of 1.35. It runs each load index of a three-state output as a capacitor beside the cell's own C_Z and takes only that capacitor's energy off, so the charge of C_Z counts as internal energy in its run, about 10 fJ for ebufn_2 Z at tt, and its energy items of ebufn_2 Z stand under 'tool:' rows of `signoff/pending`. `tests/test_power.py` stands in for them. `python3 -m emrix report power --config FILE` sets the leakage of each state and the internal energy of each arc class beside the kit's shipped Liberty of the same corner, at the kit's index points inside the written tables, and draws histograms of the ratio. A ratio is taken only where the kit's energy exceeds 1 fJ, since the kit's energies cross zero.
 
 ## Limits and lint
 
