@@ -319,6 +319,17 @@ The load's energy is taken from the current through its probe and not as C times
 
 signoff's arcs check compares three leakage states of each cell and each pin's rise plus fall energy with its own runs within a factor of 1.35. It runs each load index of a three-state output as a capacitor beside the cell's own C_Z and takes only that capacitor's energy off, so the charge of C_Z counts as internal energy in its run, about 10 fJ for ebufn_2 Z at tt, and its energy items of ebufn_2 Z stand under 'tool:' rows of `signoff/pending`. `tests/test_power.py` stands in for them. `python3 -m emrix report power --config FILE` sets the leakage of each state and the internal energy of each arc class beside the kit's shipped Liberty of the same corner, at the kit's index points inside the written tables, and draws histograms of the ratio. A ratio is taken only where the kit's energy exceeds 1 fJ, since the kit's energies cross zero.
 
+The committed power reports came from the full libraries of `make full` at commit fd571b0 for hd and hdll and at commit 05d2734 for sg13g2 and the hd extracted view, whose decks are the same. The table gives the median ratio of the written value to the kit's at tt and typ.
+
+| Library | Leakage states | Combinational rise | Combinational fall | Three-state | Input pins |
+|---|---:|---:|---:|---:|---:|
+| hd, plain | 0.909 | 0.400 | 0.225 | 0.357 | 0.778 |
+| hd, extracted | 0.904 | 0.635 | 0.854 | 0.362 | 0.940 |
+| hdll, plain | 0.978 | 0.577 | 0.086 | 0.390 | 0.854 |
+| sg13g2 | 0.691 | 1.630 | 0.137 | 0.180 | 1.054 |
+
+The internal energies lie well below the kit's on most arc classes, while signoff's own runs agree with them within its factor of 1.35 except on ebufn_2 Z. The kits do not state the window or the load convention of their energies, so the gap is reported and not gated.
+
 ## Limits and lint
 
 EMRIX derives the design-rule limits on the in-memory model before it writes anything, and records in a comment beside each limit the table kinds that set it.
@@ -658,6 +669,7 @@ One command writes every report, `python3 -m emrix report NAME`, and each report
 | twins | `python3 -m emrix report twins` | `reports/twins_hdll_tt.md` | the full hdll and hd runs at tt on the plain and the extracted view, or the plain view alone with `--views plain` |
 | model_sets | `python3 -m emrix report model_sets` | `reports/model_sets_hd.md` | the extracted run of each corner with the combined and with the older model set, signoff's report and reference csv of each, and the written libraries |
 | enable | `python3 -m emrix report enable` | `reports/enable.md` | the written library of every configuration with a three-state cell, and it runs ngspice itself |
+| power | `python3 -m emrix report power --config configs/tt.toml` | `reports/power_hd_tt.md` and its histograms | the run, the written library and the kit's shipped Liberty of its corner |
 | lint_kit | `python3 -m emrix report lint_kit` | `reports/lint_kit.md` | the kits' shipped hd, hdll and sg13g2 Liberty |
 | ci_budget | `python3 -m emrix report ci_budget` | `reports/ci_budget.md` | the step records of `make test`, `reports/ci_estimates.toml` and the tt run |
 | convergence | `python3 -m emrix report convergence` | `reports/convergence.md` | the points of the maxstep bench in `build/bench/`, and the step records of `make test` before and after the time-step rule, kept in `reports/convergence_before.jsonl` and `reports/convergence_after.jsonl`, and it runs ngspice itself |
