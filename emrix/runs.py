@@ -17,6 +17,10 @@ BUILD = Path("build")
 POINT = re.compile(r"^EMRIX_POINT\s+(\S+)\s+(rise|fall)\s+(\S+)\s+(\S+)\s+(.*)$")
 STATE = re.compile(r"^EMRIX_STATE\s+(\S+)\s+(.*)$")
 FAILURE = re.compile(r"\berror\b|failed|EMRIX_UNSETTLED|no such vector|simulation interrupted", re.IGNORECASE)
+
+# A gmin stepping that fails hands the operating point to the next homotopy. Only the
+# failure of source stepping, the last one before ngspice's transient fallback, fails it
+STEPPING = re.compile(r"\bgmin stepping failed", re.IGNORECASE)
 INCLUDE = re.compile(r"^\s*\.(include|inc)\s+(\S+)", re.IGNORECASE)
 LIBRARY = re.compile(r"^\s*\.lib\s+(\S+)\s+(\S+)", re.IGNORECASE)
 SECTION = re.compile(r"^\s*\.lib\s+(\S+)\s*$", re.IGNORECASE)
@@ -177,7 +181,7 @@ def parse_output(text, folder, deck_text=""):
 
     A state line of an operating-point deck gives a point with its index and values alone.
     """
-    bad = [line for line in text.splitlines() if FAILURE.search(line)]
+    bad = [line for line in text.splitlines() if FAILURE.search(line) and not STEPPING.search(line)]
     if bad:
         raise RunError("ngspice reported: " + " | ".join(bad[:5]))
     waves = "wrdata" in deck_text

@@ -180,3 +180,19 @@ def test_state_lines_of_an_operating_point_deck(tmp_path):
         print(f"  {garbled}")
         with pytest.raises(RunError):
             parse_output(garbled, tmp_path)
+
+
+def test_operating_point_fails_only_when_every_homotopy_fails(tmp_path):
+    state = "EMRIX_STATE 0 A1=0 supply_current=-3.4972E-15\n"
+    print("operating point: a failed gmin stepping that a later homotopy completes passes")
+    for steps in ("Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n",
+                  "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+                  "Note: Source stepping completed\n"):
+        assert parse_output(steps + state, tmp_path) == [{"index": 0, "values": {"A1": 0.0,
+                                                                                "supply_current": -3.4972e-15}}]
+
+    # source stepping is the last homotopy before the transient fallback, whose state can be wrong
+    print("operating point: a failed source stepping raises")
+    with pytest.raises(RunError, match="source stepping failed"):
+        parse_output("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+                     "Warning: source stepping failed\nNote: Transient op started\n" + state, tmp_path)
