@@ -32,8 +32,10 @@ CHGTOL = 1e-16
 QUIET_FRACTION = 1e-3
 
 # Shunt conductance of the leakage deck in siemens. clkinv_8 with A low draws
-# 14.7 pA at ngspice's default of 1e-12 S, 0.34 pA at 1e-15 and 0.32 pA at 1e-18 and below.
-LEAKAGE_GMIN = 1e-18
+# 14.7 pA at ngspice's default of 1e-12 S, 0.34 pA at 1e-15 and 0.32 pA at 1e-18.
+# At 1e-17 the states of nor3b_4 and fa_2 at ff on the extracted view agree with
+# 1e-18 within 0.01%, and their operating points converge more readily.
+LEAKAGE_GMIN = 1e-17
 
 # Three-state settings: a disable delay ends when the driver current falls to this fraction
 RELEASE_FRACTION = 0.1

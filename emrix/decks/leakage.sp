@@ -5,9 +5,9 @@ ${models}
 
 * Shrink gmin far below its default of 1e-12 S. At the default, the shunts that
 * ngspice puts across every junction carry more current than the devices leak.
-* Allow 500 Newton iterations for each operating point. At this gmin the stepping
+* Allow 2000 Newton iterations for each operating point. At this gmin the stepping
 * methods can fail, and the transient fallback then settles in a wrong state.
-.option seed=${seed} gmin=${gmin} itl1=500 ${options}
+.option seed=${seed} gmin=${gmin} itl1=2000 ${options}
 
 * supplies and wells
 ${supplies}

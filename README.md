@@ -305,7 +305,7 @@ Every written library carries leakage and internal power in the header's units, 
 
 | Table | Run | Value |
 |---|---|---|
-| leakage_power, one for each state of the inputs, with the state's complete `when` | `leakage.sp`, an operating point for each state in one `.control` loop, at gmin 1e-18 | the DC current of the supplies times VDD |
+| leakage_power, one for each state of the inputs, with the state's complete `when` | `leakage.sp`, an operating point for each state in one `.control` loop, at gmin 1e-17 and up to 2000 Newton iterations | the DC current of the supplies times VDD |
 | cell_leakage_power | | the mean of the cell's leakage_power values |
 | internal_power of an output, beside each timing group, with its related_pin and `when` | `arc.sp` and `enable.sp`, the decks that time the group | the energy from the supplies over the energy window, less the leakage over the window, less VDD times the charge through the load's probe where the output rises, taken to the whole index on a pin with its own capacitance |
 | internal_power of a three_state_disable group | `disable_power.sp`, in which Z drives a bare load capacitor and floats on it after the edge | the energy from the supplies over the energy window, less the leakage |
@@ -313,7 +313,7 @@ Every written library carries leakage and internal power in the header's units, 
 
 Each energy is integrated over an energy window that starts with the input edge. In an arc or enable run it ends where the output settles within 1% of the rail, or where the input ramp ends if that is later. An arc window does not end at the simulated window's end, since that moves by doublings of the settling time, and the energy would move with them. An input or disable run has no output edge, so it doubles its simulated window, starting at the ramp's length, until the mean supply current of its last time step lies within 0.1% of its peak of the quiet level, and its energy window is the whole simulated window. The quiet level of an input run is the DC current of the supplies in the state after its edge, and that of a disable run is zero. A tail below that mark can last nanoseconds and hold several percent of the energy, which is why these runs keep it. The leakage of the window is that of the state before the edge up to the middle of the input's ramp and that of the state after it beyond. A node that an input charges through a transistor in subthreshold draws a tail that falls as 1/t, such as the node between the A1 and A2 devices of a221oi_1 when A1 rises with A2 low, so the energy of such an edge depends on where its window ends.
 
-The enable and the disable group of one state share one internal_power group, as the kits write them, the enable run filling the table of its output edge and the disable run the other. ngspice's default gmin of 1e-12 S puts shunts across every junction that carry more current than the devices leak, so the leakage deck sets gmin to 1e-18 S.
+The enable and the disable group of one state share one internal_power group, as the kits write them, the enable run filling the table of its output edge and the disable run the other. ngspice's default gmin of 1e-12 S puts shunts across every junction that carry more current than the devices leak, so the leakage deck sets gmin to 1e-17 S. An operating point whose homotopies all fail stops the run, since ngspice's transient fallback then gave fa_2 at ff on the extracted view a supply current of +659 nA in a state that draws 11.5 pA.
 
 The load's energy is taken from the current through its probe and not as C times VDD squared, because a run ends when the output is within 1% of the rail. For clkinv_8 rising into 1.38 pF the missing 1% is 44.8 fJ, more than the kit's whole internal energy there. A three-state output such as ebufn_2 Z writes its index as the deck load plus C_Z, and a power tool charges that whole index as switching energy, so the load's energy of such a pin is scaled by (deck load + C_Z) / deck load, as its vectors are. A disable run of its own is needed because the timing deck holds Z with an ideal source, into which the driver pushes its full current until it lets go. A rising output whose supplies deliver less than 95% of the load's energy at the largest load stops the run, since its rise and fall tables would be swapped.
 
