@@ -211,7 +211,6 @@ def common_fields(arc, cell, kit, header, grid, options):
         "slews": " ".join(number(slew * 1e-9) for slew in grid.slews),
         **step_fields(options),
         "max_tries": MAX_TRIES,
-        "quiet_fraction": number(QUIET_FRACTION),
     }
 
 
@@ -355,7 +354,9 @@ def disable_power_deck(arc, cell, kit, header, grid, options="", folder=None):
     """Render disable_power.sp: the output drives its load capacitor and floats on it after the edge."""
     if arc.timing_type != "three_state_disable":
         raise ValueError(f"{arc.label}: the disable energy deck takes a three_state_disable group")
-    return template("disable_power.sp", folder).substitute(single_edge_fields(arc, cell, kit, header, grid, options))
+    fields = single_edge_fields(arc, cell, kit, header, grid, options)
+    fields["quiet_fraction"] = number(QUIET_FRACTION)
+    return template("disable_power.sp", folder).substitute(fields)
 
 
 def input_power_deck(cell, related, side, kit, header, grids, options="", folder=None):
