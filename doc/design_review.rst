@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding of EMRIX design review, first round (sections Ordinary operation, Limits, errors and mode changes, and Budgets) the three cases of the second review, R2-1 to R2-3, the cases R3-1, R3-3, R3-4 and R3-6 of the review of the hdll twins and the second kit with R3-2 at the second kit, the findings of the review of the first landing from F1 on, and those of the review of the second landing whose parts are built, R4-1 to R4-5, E1 and E2. For each finding you find the test or run that covers it, or the row of ``signoff/pending`` that holds it while the part is not built yet. A test is named by its file and function, and a row by its key.
+This table holds every finding of EMRIX design review, first round (sections Ordinary operation, Limits, errors and mode changes, and Budgets) the three cases of the second review, R2-1 to R2-3, the cases R3-1, R3-3, R3-4 and R3-6 of the review of the hdll twins and the second kit with R3-2 at the second kit, the findings of the review of the first landing from F1 on, and those of the review of the second landing whose parts are built, R4-1 to R4-5, E1 and E2, and T1, found inside the table cells of the tt library. For each finding you find the test or run that covers it, or the row of ``signoff/pending`` that holds it while the part is not built yet. A test is named by its file and function, and a row by its key.
 
 .. list-table::
    :header-rows: 1
@@ -103,3 +103,6 @@ This table holds every finding of EMRIX design review, first round (sections Ord
    * - R4-3
      - The C-only netlists and an RC candidate of nor3b_4 share the layout, the technology files and Magic's version, so a key of those alone would serve one cached netlist to both modes, and an edit of the extraction script would reuse every netlist.
      - ``extract.netlist_key`` hashes the layout's bytes, the script as Magic runs it with the cell and the mode, the mode, the magicrc with every file it sources and Magic's version, and each mode writes into its own folder under ``build/extracted``. Covered by ``tests/test_extract.py::test_key_holds_every_input``, which changes one byte of each input in turn and gets a key of its own for each, and by ``tests/test_extract.py::test_cache_and_deck_keys`` and ``tests/test_extract_hdll.py::test_cache_and_deck_keys``, where a layout byte, a script line and the other mode each extract afresh and move the deck key.
+   * - T1
+     - Bilinear lookup between tt grid points missed direct runs where delay or receiver_capacitance2 bends, clkinv_8 cell_fall by -8.6%.
+     - Added tt grid points, ``python3 -m emrix survey`` at every table cell's middle, ``tests/test_table_cells.py``.

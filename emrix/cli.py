@@ -16,6 +16,7 @@ from emrix.playback import PlaybackError
 from emrix.reader import LibertyError
 from emrix.receiver import ReceiverError, command as receivers_command
 from emrix.runs import RunError, child_seconds
+from emrix.survey import SurveyError
 
 
 def lint_command(arguments):
@@ -104,7 +105,9 @@ def main(argv=None):
     # proofs on a written library share their options
     for name, summary in (("playback", "play back the CCS vectors of a written library at unseen points"),
                           ("receivers", "compare the written receiver capacitances with an independent deck "
-                                        "at unseen points")):
+                                        "at unseen points"),
+                          ("survey", "compare every written delay, slew and receiver table with a direct run at "
+                                     "the middle of each table cell")):
         proof = commands.add_parser(name, help=summary)
         proof.add_argument("--corner", help="corner name (tt, ss, ff); default the configuration's, else tt")
         proof.add_argument("--config", help="run configuration (default configs/CORNER.toml)")
@@ -167,6 +170,9 @@ def main(argv=None):
             return playback_command(arguments)
         elif arguments.command == "receivers":
             return receivers_command(arguments)
+        elif arguments.command == "survey":
+            from emrix import survey
+            return survey.command(arguments)
         elif arguments.command == "paths":
             return paths_command(arguments)
         elif arguments.command == "lint":
@@ -191,7 +197,7 @@ def main(argv=None):
         print(f"emrix report: error: {error}", file=sys.stderr)
         return 1
     except (BenchError, CcsError, CellError, ConfigError, KitError, LibertyError, LimitError, MeasureError,
-            PathError, PlaybackError, ReceiverError, RunError, FileNotFoundError) as error:
+            PathError, PlaybackError, ReceiverError, RunError, SurveyError, FileNotFoundError) as error:
         print(f"emrix: error: {error}", file=sys.stderr)
         return 1
     except LintError as error:

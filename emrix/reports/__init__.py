@@ -29,6 +29,8 @@ REPORTS = {
     "power": "leakage and internal energy of the library of one configuration against the kit's Liberty",
     "receiver": "receiver capacitance proof of the library of one configuration",
     "sample": "the header and one cell of a written library as a small Liberty file",
+    "survey": "every delay, slew and receiver table of the library of one configuration against a direct run at the "
+              "middle of each table cell",
     "twins": "the hdll twins beside their hd cells at tt on the plain and the extracted view",
 }
 

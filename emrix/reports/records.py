@@ -18,6 +18,7 @@ RUN_KEYS = ("commit", "ngspice", "corner", "library", "cells", "decks", "transie
 PROOF_KEYS = ("summary", "rows", "library", "cells", "core_seconds", "simulated_decks", "cached_decks")
 PLAYBACK_SUMMARY_KEYS = ("classes", "points", "failed", "vectors", "worst_charge", "charge_failed")
 RECEIVER_SUMMARY_KEYS = ("classes", "points", "failed", "pin_failed")
+SURVEY_SUMMARY_KEYS = ("kinds", "values", "failed")
 SIGNOFF_KEYS = ("verdict", "figures", "inputs", "checks")
 REFERENCE_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 PIN_LIMITS = ("max_capacitance", "max_transition")

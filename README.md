@@ -28,7 +28,7 @@ make characterize
 make test
 ```
 
-The first command installs EMRIX and its Python packages into the `python3` on your `PATH` with `python3 -m pip install -e ".[test]"`, since EMRIX is not on PyPI. It then characterises the tt library with `python3 -m emrix characterize --corner tt`. A full run of the six cells is 56 decks and 7,828 transients. The run recorded in `reports/library_hd_tt.md` gives its core-seconds. It writes these files.
+The first command installs EMRIX and its Python packages into the `python3` on your `PATH` with `python3 -m pip install -e ".[test]"`, since EMRIX is not on PyPI. It then characterises the tt library with `python3 -m emrix characterize --corner tt`. A full run of the six cells is 76 decks and 9,088 transients. The run recorded in `reports/library_hd_tt.md` gives its core-seconds. It writes these files.
 
 | Path | Content |
 |---|---|
@@ -299,6 +299,21 @@ Each input pin gets receiver_capacitance1 and receiver_capacitance2 for a rising
 
 The tables stand in every timing group of the related pin, indexed by input_net_transition and total_output_net_capacitance, and as 1-D tables in the pin's `receiver_capacitance` group, the largest over its groups and loads at each slew. `python3 -m emrix receivers --corner tt` compares every written value, interpolated at four unseen points of each group, with an independent run of `emrix/decks/receiver_charge.sp` that measures the same charges with ngspice's own `.measure` lines. A value passes within 5% or 0.1 fF, whichever is larger, and the command exits non-zero on a miss.
 
+## Table cells between grid points
+
+The proofs above draw four points of each group, so they visit only a few table cells. `python3 -m emrix survey --corner tt` visits every one. For each timing group it runs the group's own arc deck at the middle of every slew interval and every load interval of the written index, and compares cell_rise, cell_fall, rise_transition, fall_transition and both receiver tables of each edge, interpolated bilinearly at that middle, with the direct run. Delay and slew pass within 5% or 2 ps, and receiver capacitance within 5% or 0.1 fF, whichever is larger in each case. The command writes `build/survey/sky130_fd_sc_hd/tt/survey.json` and exits non-zero on a miss. `python3 -m emrix report survey --config configs/tt.toml` turns that record into `reports/survey_hd_tt.md`.
+
+The survey costs about as much ngspice time as the characterisation itself, so `make test` does not run it. It has run on the tt library only. Where it missed, `configs/tt.toml` splits the interval and says why.
+
+| Table kind | Values | Missed | Worst share of its bound |
+|---|---|---|---|
+| cell_rise, cell_fall | 6,862 | 0 | 0.83 |
+| rise_transition, fall_transition | 6,766 | 0 | 0.69 |
+| receiver_capacitance1 | 6,862 | 0 | 0.30 |
+| receiver_capacitance2 | 6,862 | 0 | 0.93 |
+
+The worst share is the largest difference from the direct run over the bound that governs it. `reports/survey_hd_tt.md` gives the run and each worst value with its place. `tests/test_table_cells.py` compares cell_fall of clkinv_8 at 1.383 ns and 11.9 fF, and of mux2i_1 A1 when A0&S at 1.275 ns and 1.58 fF, with the arc deck run at that point alone, and `configs/tt.toml` names two receiver points of nor3b_4 and mux2i_1 that the receiver proof runs beside its drawn ones.
+
 ## Power
 
 Every written library carries leakage and internal power in the header's units, with each group's attributes in the order that the kit's shipped Liberty of the same library writes them. The sky130 libraries state leakage in nW and the sg13g2 library in pW, and the unit of an internal_power table is the header's capacitive_load_unit times its voltage_unit squared, pJ in both kits.
@@ -484,7 +499,7 @@ signoff run signoff/emrix_corners_full.toml
 
 Each library carries every table kind of the tt library, with its limits derived the same way. When the kit ships no Liberty for a corner, `characterize` stops before any simulation with an error that names the missing file.
 
-The grid of each corner starts from the kit's own index at that corner. The load index differs from tt's at both corners, and at ss the slew index reaches 5 ns. Each configuration adds the points of the tt grid at the matching places of its own index, and splits further intervals at their geometric middles where playback or the receiver proof missed between the points.
+The grid of each corner starts from the kit's own index at that corner. The load index differs from tt's at both corners, and at ss the slew index reaches 5 ns. Each configuration adds points of the tt grid at the matching places of its own index, and splits further intervals at their geometric middles where playback or the receiver proof missed between the points.
 
 | Corner | Slew points added to every cell | Why |
 |---|---|---|
@@ -663,6 +678,7 @@ One command writes every report, `python3 -m emrix report NAME`, and each report
 | corners | `python3 -m emrix report corners --library sky130_fd_sc_hd` | `reports/corners_hd.md` | the full run of every corner, its proofs and signoff reports, and the step records of `make full` |
 | ccs | `python3 -m emrix report ccs` | `reports/ccs_hd_tt.md` | run.json and playback.json |
 | receiver | `python3 -m emrix report receiver` | `reports/receiver_hd_tt.md` | run.json and receiver.json |
+| survey | `python3 -m emrix report survey` | `reports/survey_hd_tt.md` | run.json and survey.json |
 | kit_error | `python3 -m emrix report kit_error` | `reports/kit_error_hd_tt.md` and its two histograms | run.json, signoff's report and reference csv, and the written library |
 | extraction | `python3 -m emrix report extraction` | `reports/extraction_hd.md` and a histogram of each corner | the plain and extracted run of each corner that `--corners` names (tt, ss and ff unless you name fewer), signoff's report and reference csv of each, and the written libraries |
 | paths | `python3 -m emrix report paths --corner tt` | `reports/paths_hd_tt.md` | the chain records of `python3 -m emrix paths` |
@@ -675,7 +691,7 @@ One command writes every report, `python3 -m emrix report NAME`, and each report
 | convergence | `python3 -m emrix report convergence` | `reports/convergence.md` | the points of the maxstep bench in `build/bench/`, and the step records of `make test` before and after the time-step rule, kept in `reports/convergence_before.jsonl` and `reports/convergence_after.jsonl`, and it runs ngspice itself |
 | sample | `python3 -m emrix report sample --config configs/tt.toml` | `samples/emrix_clkinv_8_tt.lib` | the written library |
 
-A file is named by the report's subject, the short name of the cell library (hd, hdll or sg13g2) and the run. The library, ccs, receiver, kit_error and sample reports take `--config`, configs/tt.toml unless you give another, so `python3 -m emrix report library --config configs/ihp_slow.toml` writes `reports/library_sg13g2_slow.md`. The corner report takes `--library` and writes `reports/corners_hd.md`, `reports/corners_hdll.md` or `reports/corners_sg13g2.md`. The library report of a slow or fast corner sets each limit beside the limit of the typical corner's full run, or of the configuration that `--base-config` names. A report finds the signoff configuration that judged a configuration's library in the table of libraries and corners above, and a configuration of your own takes `--signoff NAME`.
+A file is named by the report's subject, the short name of the cell library (hd, hdll or sg13g2) and the run. The library, ccs, receiver, survey, kit_error and sample reports take `--config`, configs/tt.toml unless you give another, so `python3 -m emrix report library --config configs/ihp_slow.toml` writes `reports/library_sg13g2_slow.md`. The corner report takes `--library` and writes `reports/corners_hd.md`, `reports/corners_hdll.md` or `reports/corners_sg13g2.md`. The library report of a slow or fast corner sets each limit beside the limit of the typical corner's full run, or of the configuration that `--base-config` names. A report finds the signoff configuration that judged a configuration's library in the table of libraries and corners above, and a configuration of your own takes `--signoff NAME`.
 
 The first line of each report names the command that wrote it and the commit it ran at. A report refuses to run on a checkout with changed tracked files, since that commit would not describe the code that wrote it. Changes to the files under `reports/` and `samples/` do not count, since reports write them, so that you can write one report after another. Give `--allow-changes` to run it anyway, and the first line then says how many tracked files were changed. Every report takes `--build` for another build folder and `--output` for another file. `--jobs` caps the ngspice workers of the convergence report and the processes of the kit lint.
 
