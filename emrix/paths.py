@@ -37,8 +37,16 @@ LOOKUP_TOLERANCE = 5e-5
 SETTLE_PER_STAGE = 0.5e-9
 
 CHAIN_KEYS = {"name", "description", "input_transition", "output_load", "wire_capacitance", "net_fraction",
-              "ohm_per_pf", "segments", "stages"}
-STAGE_KEYS = {"cell", "input", "output", "ties"}
+              "pi_wire", "ohm_per_pf", "segments", "stages"}
+WIRE_KEYS = ("wire_capacitance", "net_fraction", "pi_wire")
+PI_KEYS = ("near", "resistance", "far")
+STAGE_KEYS = {"cell", "input", "output", "ties", "loads"}
+LOAD_KEYS = {"cell", "input", "count", "ties"}
+
+# SPEF names every pin as a node of its own, so join each added load to the
+# far end through this resistance with no capacitance, in the SPEF and the deck
+BRANCH_OHM = 1.0
+
 THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
               "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
               "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")
@@ -49,6 +57,20 @@ class PathError(Exception):
 
 
 @dataclass
+class Load:
+    """An added receiver on a stage's net, one instance with its other inputs tied and its outputs open."""
+
+    name: str
+    cell: str
+    input: str
+    ties: dict
+
+    @property
+    def pin(self):
+        return f"{self.name}:{self.input}"
+
+
+@dataclass
 class Stage:
     name: str
     cell: str
@@ -56,6 +78,7 @@ class Stage:
     output: str
     ties: dict
     sense: str = ""
+    loads: list = field(default_factory=list)
 
 
 @dataclass
@@ -69,11 +92,15 @@ class Chain:
     stages: list
     wire_capacitance: float = None
     net_fraction: float = None
+    pi_wire: dict = None
 
 
 @dataclass
 class Net:
-    """One wire: a ladder from a stage output to the next stage input or the output port."""
+    """One wire from a stage output to the next stage input or the output port, and on to the added loads.
+
+    A pi wire holds its near and far capacitances in pF, and a ladder has none.
+    """
 
     name: str
     driver: str
@@ -81,6 +108,8 @@ class Net:
     resistance: float
     capacitance: float
     total: float
+    loads: list = field(default_factory=list)
+    pi_wire: tuple = None
 
 
 @dataclass
@@ -125,6 +154,45 @@ def read_library(path):
     return facts
 
 
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def read_ties(where, ties):
+    """A table of input pins, each tied to 0 or 1."""
+    if not isinstance(ties, dict) or any(not isinstance(level, int) or isinstance(level, bool) or level not in (0, 1)
+                                         for level in ties.values()):
+        raise PathError(f"{where}: tie each input to 0 or 1")
+    return dict(ties)
+
+
+def read_pi_wire(path, entry):
+    """The near capacitance, resistance and far capacitance of a pi wire."""
+    if not isinstance(entry, dict) or set(entry) != set(PI_KEYS) or not all(is_number(entry[key]) for key in PI_KEYS):
+        raise PathError(f"{path}: pi_wire needs the numbers near, resistance and far, and nothing else")
+    if entry["near"] < 0 or entry["far"] < 0 or entry["resistance"] <= 0:
+        raise PathError(f"{path}: pi_wire needs capacitances of 0 or more and a resistance above 0")
+    return {key: float(entry[key]) for key in PI_KEYS}
+
+
+def read_loads(path, stage, entries):
+    """The added loads of one stage, each instance of a count on its own."""
+    if not isinstance(entries, list):
+        raise PathError(f"{path}: {stage} loads must be a list of tables")
+    loads = []
+    for number, entry in enumerate(entries, start=1):
+        where = f"{path}: {stage} load {number}"
+        if not isinstance(entry, dict) or set(entry) - LOAD_KEYS or {"cell", "input"} - set(entry):
+            raise PathError(f"{where} needs cell and input, with count and ties if wanted, and nothing else")
+        count = entry.get("count", 1)
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise PathError(f"{where}: count must be a whole number of 1 or more, not {count!r}")
+        ties = read_ties(where, entry.get("ties", {}))
+        for _ in range(count):
+            loads.append(Load(f"{stage}_load{len(loads) + 1}", entry["cell"], entry["input"], ties))
+    return loads
+
+
 def load_chain(path):
     """Read chains/NAME.toml into a Chain."""
     path = Path(path)
@@ -135,36 +203,60 @@ def load_chain(path):
     unknown = set(data) - CHAIN_KEYS
     if unknown:
         raise PathError(f"{path}: unknown keys {sorted(unknown)}")
-    missing = {"name", "input_transition", "output_load", "ohm_per_pf", "segments", "stages"} - set(data)
+    if sum(key in data for key in WIRE_KEYS) != 1:
+        raise PathError(f"{path}: give exactly one of {', '.join(WIRE_KEYS)}")
+
+    # a pi wire has one section of its own, a ladder takes its resistance and sections from the chain
+    ladder_keys = {"ohm_per_pf", "segments"}
+    if "pi_wire" in data and ladder_keys & set(data):
+        raise PathError(f"{path}: a chain with pi_wire takes no ohm_per_pf or segments")
+    required = {"name", "input_transition", "output_load", "stages"} | (set() if "pi_wire" in data else ladder_keys)
+    missing = required - set(data)
     if missing:
         raise PathError(f"{path}: missing {sorted(missing)}")
-    if ("wire_capacitance" in data) == ("net_fraction" in data):
-        raise PathError(f"{path}: give either wire_capacitance or net_fraction")
-    if len(data["stages"]) < 2 or int(data["segments"]) < 1:
-        raise PathError(f"{path}: a chain needs two stages or more and one segment or more per net")
+    if not isinstance(data["stages"], list) or not data["stages"]:
+        raise PathError(f"{path}: a chain needs one stage or more")
+    if "segments" in data and int(data["segments"]) < 1:
+        raise PathError(f"{path}: a ladder needs one segment or more per net")
 
     stages = []
     for number, entry in enumerate(data["stages"], start=1):
-        unknown = set(entry) - STAGE_KEYS
-        if unknown or {"cell", "input", "output"} - set(entry):
-            raise PathError(f"{path}: stage {number} needs cell, input, output and ties, and nothing else")
-        stages.append(Stage(f"s{number}", entry["cell"], entry["input"], entry["output"],
-                            {pin: int(level) for pin, level in entry.get("ties", {}).items()}))
+        name = f"s{number}"
+        if not isinstance(entry, dict) or set(entry) - STAGE_KEYS or {"cell", "input", "output"} - set(entry):
+            raise PathError(f"{path}: stage {number} needs cell, input, output and ties, with loads if wanted, "
+                            "and nothing else")
+        stages.append(Stage(name, entry["cell"], entry["input"], entry["output"],
+                            read_ties(f"{path}: stage {number}", entry.get("ties", {})),
+                            loads=read_loads(path, name, entry.get("loads", []))))
+    pi_wire = read_pi_wire(path, data["pi_wire"]) if "pi_wire" in data else None
+    ohm_per_pf = float(data["ohm_per_pf"]) if "ohm_per_pf" in data else None
+    segments = int(data["segments"]) if "segments" in data else None
     return Chain(data["name"], data.get("description", ""), float(data["input_transition"]),
-                 float(data["output_load"]), float(data["ohm_per_pf"]), int(data["segments"]), stages,
-                 data.get("wire_capacitance"), data.get("net_fraction"))
+                 float(data["output_load"]), ohm_per_pf, segments, stages,
+                 data.get("wire_capacitance"), data.get("net_fraction"), pi_wire)
+
+
+def check_ties(where, cell, driven, ties):
+    """Every input of a cell but the driven one tied to 0 or 1, each once."""
+    others = sorted(set(cell.inputs) - {driven})
+    if sorted(ties) != others or set(ties.values()) - {0, 1}:
+        if not others:
+            raise PathError(f"{where}: {cell.name} has no input to tie besides {driven}")
+        raise PathError(f"{where}: tie {', '.join(others)} to 0 or 1, each once")
 
 
 def stage_senses(chain, cells):
-    """Check each stage's ties and set the sense its input has through them."""
+    """Check each stage's ties and added loads, and set the sense its input has through the ties."""
     for stage in chain.stages:
         cell = cells[stage.cell]
-        others = sorted(set(cell.inputs) - {stage.input})
         if stage.input not in cell.inputs or stage.output not in cell.outputs:
             raise PathError(f"{chain.name} {stage.name}: {stage.cell} has no input {stage.input} "
                             f"or output {stage.output}")
-        if sorted(stage.ties) != others or set(stage.ties.values()) - {0, 1}:
-            raise PathError(f"{chain.name} {stage.name}: tie {', '.join(others)} to 0 or 1, each once")
+        check_ties(f"{chain.name} {stage.name}", cell, stage.input, stage.ties)
+        for load in stage.loads:
+            if load.input not in cells[load.cell].inputs:
+                raise PathError(f"{chain.name} {load.name}: {load.cell} has no input {load.input}")
+            check_ties(f"{chain.name} {load.name}", cells[load.cell], load.input, load.ties)
         pin = cell.pins[stage.output]
         if pin.three_state and any(pin.three_state({**stage.ties, stage.input: level}) for level in (0, 1)):
             raise PathError(f"{chain.name} {stage.name}: {stage.cell} {stage.output} is not enabled by its ties")
@@ -188,19 +280,28 @@ def edges(chain, launch):
 
 def nets(chain, library, kit):
     """The wire of every stage output, sized by the chain and the written library."""
+    def input_capacitance(cell, pin):
+        value = library.capacitance.get((kit.full_name(cell), pin))
+        if value is None:
+            raise PathError(f"{library.path}: {cell} {pin} has no capacitance")
+        return value
+
     result = []
     for position, stage in enumerate(chain.stages):
         full = kit.full_name(stage.cell)
         if position + 1 < len(chain.stages):
             following = chain.stages[position + 1]
             name, receiver = f"n{position + 1}", f"{following.name}:{following.input}"
-            pin_load = library.capacitance.get((kit.full_name(following.cell), following.input))
-            if pin_load is None:
-                raise PathError(f"{library.path}: {following.cell} {following.input} has no capacitance")
+            pin_load = input_capacitance(following.cell, following.input)
         else:
             name, receiver, pin_load = "out", "out", chain.output_load
+        pin_load += sum(input_capacitance(load.cell, load.input) for load in stage.loads)
         own = library.capacitance.get((full, stage.output), 0.0)
-        if chain.net_fraction is not None:
+        pi_wire = None
+        if chain.pi_wire is not None:
+            pi_wire = (chain.pi_wire["near"], chain.pi_wire["far"])
+            capacitance, resistance = sum(pi_wire), chain.pi_wire["resistance"]
+        elif chain.net_fraction is not None:
             limit = library.max_capacitance.get((full, stage.output))
             if limit is None:
                 raise PathError(f"{library.path}: {stage.cell} {stage.output} has no max_capacitance")
@@ -208,32 +309,49 @@ def nets(chain, library, kit):
             if capacitance <= 0:
                 raise PathError(f"{chain.name} {stage.name}: the pin loads alone pass {chain.net_fraction} of "
                                 f"max_capacitance {limit} pF")
+            resistance = chain.ohm_per_pf * capacitance
         else:
             capacitance = float(chain.wire_capacitance)
-        result.append(Net(name, f"{stage.name}:{stage.output}", receiver, chain.ohm_per_pf * capacitance,
-                          capacitance, capacitance + own + pin_load))
+            resistance = chain.ohm_per_pf * capacitance
+        result.append(Net(name, f"{stage.name}:{stage.output}", receiver, resistance, capacitance,
+                          capacitance + own + pin_load, [load.pin for load in stage.loads], pi_wire))
     return result
 
 
 def ladder(net, segments):
-    """Nodes, resistors and capacitors of one net; node names as in the SPEF."""
-    nodes = [net.driver] + [f"{net.name}:{index}" for index in range(1, segments)] + [net.receiver]
-    resistors = [(nodes[index], nodes[index + 1], net.resistance / segments) for index in range(segments)]
-    share = net.capacitance / segments
-    capacitors = [(node, share / 2 if index in (0, segments) else share) for index, node in enumerate(nodes)]
+    """Resistors and capacitors of one net, with node names as in the SPEF. A pi wire takes no segments."""
+    if net.pi_wire is not None:
+        near, far = net.pi_wire
+        resistors = [(net.driver, net.receiver, net.resistance)]
+        capacitors = [(net.driver, near), (net.receiver, far)]
+    else:
+        nodes = [net.driver] + [f"{net.name}:{index}" for index in range(1, segments)] + [net.receiver]
+        resistors = [(nodes[index], nodes[index + 1], net.resistance / segments) for index in range(segments)]
+        share = net.capacitance / segments
+        capacitors = [(node, share / 2 if index in (0, segments) else share) for index, node in enumerate(nodes)]
+
+    # branch to each added load
+    resistors += [(net.receiver, pin, BRANCH_OHM) for pin in net.loads]
     return resistors, capacitors
 
 
-def verilog_text(chain, kit):
+def verilog_text(chain, kit, cells):
     lines = [f"// Timed path {chain.name}, written by EMRIX", f"module {chain.name} (in, out);",
-             "  input in;", "  output out;", "  wire " + ", ".join(f"n{index}" for index in
-                                                            range(1, len(chain.stages))) + ";"]
+             "  input in;", "  output out;"]
+    if len(chain.stages) > 1:
+        lines.append("  wire " + ", ".join(f"n{index}" for index in range(1, len(chain.stages))) + ";")
     signal = "in"
     for position, stage in enumerate(chain.stages):
         output = "out" if position + 1 == len(chain.stages) else f"n{position + 1}"
         pins = [f".{stage.input}({signal})", f".{stage.output}({output})"]
         pins += [f".{pin}(1'b{level})" for pin, level in sorted(stage.ties.items())]
         lines.append(f"  {kit.full_name(stage.cell)} {stage.name} ({', '.join(pins)});")
+
+        # added loads with open outputs
+        for load in stage.loads:
+            pins = [f".{load.input}({output})"] + [f".{pin}()" for pin in sorted(cells[load.cell].outputs)]
+            pins += [f".{pin}(1'b{level})" for pin, level in sorted(load.ties.items())]
+            lines.append(f"  {kit.full_name(load.cell)} {load.name} ({', '.join(pins)});")
         signal = output
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
@@ -247,7 +365,9 @@ def spef_text(chain, wires):
     for net in wires:
         resistors, capacitors = ladder(net, chain.segments)
         receiver = "*P out O" if net.receiver == "out" else f"*I {net.receiver} I"
-        lines += [f"*D_NET {net.name} {net.capacitance:.6g}", "*CONN", f"*I {net.driver} O", receiver, "*CAP"]
+        lines += [f"*D_NET {net.name} {net.capacitance:.6g}", "*CONN", f"*I {net.driver} O", receiver]
+        lines += [f"*I {pin} I" for pin in net.loads]
+        lines.append("*CAP")
         lines += [f"{index} {node} {value:.6g}" for index, (node, value) in enumerate(capacitors, start=1)]
         lines.append("*RES")
         lines += [f"{index} {first} {second} {value:.6g}"
@@ -291,12 +411,27 @@ def deck_text(chain, wires, library, kit, cells, options=""):
         ports = [nodes.get(port, port if port in ("VGND", "VNB", "VPB", "VPWR") else f"{stage.name}_{port}")
                  for port in cell.ports]
         instances.append(f"x{stage.name} {' '.join(ports)} {kit.full_name(stage.cell)}")
+
+        # added loads, every output on a node of its own
+        for load, pin in zip(stage.loads, net.loads):
+            nodes = {load.input: spice_node(pin)} | {name: f"tie{level}" for name, level in load.ties.items()}
+            ports = [nodes.get(port, port if port in ("VGND", "VNB", "VPB", "VPWR") else f"{load.name}_{port}")
+                     for port in cells[load.cell].ports]
+            instances.append(f"x{load.name} {' '.join(ports)} {kit.full_name(load.cell)}")
         signal = spice_node(net.receiver)
 
     wires_text = []
     for net in wires:
         resistors, capacitors = ladder(net, chain.segments)
-        wires_text.append(f"* {net.name}: {net.resistance:.6g} ohm, {net.capacitance * 1e3:.6g} fF of wire")
+        if net.pi_wire is not None:
+            near, far = net.pi_wire
+            wires_text.append(f"* {net.name}: pi wire of {near * 1e3:.6g} fF, {net.resistance:.6g} ohm and "
+                              f"{far * 1e3:.6g} fF")
+        else:
+            wires_text.append(f"* {net.name}: {net.resistance:.6g} ohm, {net.capacitance * 1e3:.6g} fF of wire")
+        if net.loads:
+            wires_text.append(f"* {net.name}: branches of {BRANCH_OHM:g} ohm to "
+                              f"{', '.join(spice_node(pin) for pin in net.loads)}")
         wires_text += [f"r_{spice_node(first)}_{index} {spice_node(first)} {spice_node(second)} {value:.6g}"
                        for index, (first, second, value) in enumerate(resistors)]
         wires_text += [f"c_{spice_node(node)} {spice_node(node)} 0 {value * 1e-12:.6g}" for node, value in capacitors]
@@ -540,12 +675,17 @@ def sdf_iopath(text, instance, input_pin, output_pin, ties):
     return found[0]
 
 
+def checked_stage(chain):
+    """The stage whose arc report_dcalc prints: the second, or the only one."""
+    return chain.stages[1] if len(chain.stages) > 1 else chain.stages[0]
+
+
 def check_sdf_arc(chain, output, sdf_path):
-    """The second stage's arc in the dmp_ceff_elmore SDF against report_dcalc and a bilinear lookup."""
+    """The checked stage's arc in the dmp_ceff_elmore SDF against report_dcalc and a bilinear lookup."""
     blocks = [text for kind, _, text in BLOCK.findall(output) if kind == "dcalc"]
     if len(blocks) != 1:
         raise PathError(f"{chain.name}: expected one report_dcalc block, found {len(blocks)}")
-    stage = chain.stages[1]
+    stage = checked_stage(chain)
     delays = dcalc_delays(blocks[0])
     if not Path(sdf_path).is_file():
         raise PathError(f"{chain.name}: {sdf_path} was not written")
@@ -578,7 +718,7 @@ def write_files(chain, library, kit, cells, folder, options=""):
     folder.mkdir(parents=True, exist_ok=True)
     stage_senses(chain, cells)
     wires = nets(chain, library, kit)
-    (folder / f"{chain.name}.v").write_text(verilog_text(chain, kit))
+    (folder / f"{chain.name}.v").write_text(verilog_text(chain, kit, cells))
     (folder / f"{chain.name}.spef").write_text(spef_text(chain, wires))
     deck = deck_text(chain, wires, library, kit, cells, options)
     (folder / "deck.sp").write_text(deck)
@@ -594,8 +734,9 @@ def time_chain(chain, library, kit, cells, runner, folder, options=""):
     spice = spice_arrivals(chain, runner.run([(label, deck)], options)[label], library.slew_derate)
 
     # OpenSTA
-    second = chain.stages[1]
-    output = run_sta(chain, folder, library.path, (f"{second.name}/{second.input}", f"{second.name}/{second.output}"))
+    checked = checked_stage(chain)
+    output = run_sta(chain, folder, library.path,
+                     (f"{checked.name}/{checked.input}", f"{checked.name}/{checked.output}"))
     paths = sta_paths(chain, output)
     check_sdf_paths(chain, paths)
     violations = limit_violations(output)
@@ -610,8 +751,10 @@ def time_chain(chain, library, kit, cells, runner, folder, options=""):
         "input_transition_ns": chain.input_transition,
         "output_load_pf": chain.output_load,
         "segments": chain.segments,
-        "nets": [{"net": net.name, "driver": net.driver, "receiver": net.receiver, "resistance_ohm": net.resistance,
-                  "wire_pf": net.capacitance, "total_pf": net.total} for net in wires],
+        "pi_wire": chain.pi_wire,
+        "nets": [{"net": net.name, "driver": net.driver, "receiver": net.receiver, "loads": net.loads,
+                  "resistance_ohm": net.resistance, "wire_pf": net.capacitance, "total_pf": net.total}
+                 for net in wires],
         "rows": rows,
         "worst": {calculator: worst(rows, calculator) for calculator in CALCULATORS},
         "passed": within_bound(rows) and not sdf["findings"],
@@ -660,7 +803,9 @@ def command(arguments):
     library = read_library(library_path)
     chains = [load_chain(CHAINS / f"{name}.toml") for name in names]
     cells = {}
-    for name in sorted({stage.cell for chain in chains for stage in chain.stages}):
+    used = {stage.cell for chain in chains for stage in chain.stages}
+    used |= {load.cell for chain in chains for stage in chain.stages for load in stage.loads}
+    for name in sorted(used):
         cells[name] = load_cell(Path("cells") / f"{name}.toml")
         check_ports(cells[name], kit.subckt_ports(name))
 

@@ -15,6 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "build" / "lib" / "sky130_fd_sc_hd" / "tt" / "emrix_sky130_fd_sc_hd__tt_025C_1v80.lib"
 CASES = Path(__file__).resolve().parent / "cases" / "paths"
 RC_NET = CASES / "rc_net.toml"
+TWO_LOADS = CASES / "two_loads.toml"
+PI_FANOUT = ROOT / "chains" / "pi_fanout.toml"
 SECOND_DECK = CASES / "rc_net_second.sp"
 
 # The chain deck and the second deck differ only in time step and source form
@@ -95,12 +97,113 @@ def test_chain_keys(tmp_path):
     text = RC_NET.read_text()
     both = tmp_path / "both.toml"
     both.write_text(text.replace("segments = 3", "segments = 3\nnet_fraction = 0.5"))
-    with pytest.raises(paths.PathError, match="either wire_capacitance or net_fraction"):
+    with pytest.raises(paths.PathError, match="exactly one of wire_capacitance, net_fraction, pi_wire"):
         paths.load_chain(both)
     unknown = tmp_path / "unknown.toml"
     unknown.write_text(text.replace("segments = 3", "segments = 3\nlength = 10"))
     with pytest.raises(paths.PathError, match="unknown keys"):
         paths.load_chain(unknown)
+
+
+def write_case(folder, name, text):
+    path = folder / f"{name}.toml"
+    path.write_text(text)
+    return path
+
+
+def test_pi_wire_keys(tmp_path):
+    text = PI_FANOUT.read_text()
+    pi_line = "pi_wire = { near = 0.002, resistance = 100.0, far = 0.004 }"
+    assert pi_line in text
+    chain = paths.load_chain(PI_FANOUT)
+    print(f"\ncheck: {chain.name} reads as one stage on a pi wire {chain.pi_wire}")
+    assert len(chain.stages) == 1 and chain.segments is None and chain.ohm_per_pf is None
+    assert chain.pi_wire == {"near": 0.002, "resistance": 100.0, "far": 0.004}
+
+    print("check: pi_wire beside wire_capacitance or net_fraction, with ladder keys, garbled or absent, fails")
+    cases = [
+        (text.replace(pi_line, pi_line + "\nwire_capacitance = 0.005"), "exactly one of"),
+        (text.replace(pi_line, pi_line + "\nnet_fraction = 0.5"), "exactly one of"),
+        (text.replace(pi_line, ""), "exactly one of"),
+        (text.replace(pi_line, pi_line + "\nsegments = 3"), "takes no ohm_per_pf or segments"),
+        (text.replace(pi_line, pi_line + "\nohm_per_pf = 750.0"), "takes no ohm_per_pf or segments"),
+        (text.replace(", far = 0.004", ""), "needs the numbers near, resistance and far"),
+        (text.replace("far = 0.004", "far = 0.004, length = 10"), "needs the numbers near, resistance and far"),
+        (text.replace("near = 0.002", 'near = "2 fF"'), "needs the numbers near, resistance and far"),
+        (text.replace("resistance = 100.0", "resistance = 0.0"), "a resistance above 0"),
+        (text.replace("near = 0.002", "near = -0.001"), "capacitances of 0 or more"),
+    ]
+    for number, (changed, words) in enumerate(cases):
+        assert changed != text
+        with pytest.raises(paths.PathError, match=words):
+            paths.load_chain(write_case(tmp_path, f"pi_{number}", changed))
+
+    # no capacitance at either end still reads
+    bare = text.replace("near = 0.002", "near = 0.0").replace("far = 0.004", "far = 0")
+    assert paths.load_chain(write_case(tmp_path, "pi_bare", bare)).pi_wire == {"near": 0.0, "resistance": 100.0,
+                                                                                "far": 0.0}
+
+
+def test_stage_counts(tmp_path):
+    text = RC_NET.read_text()
+    second = text.index("\n[[stages]]", text.index("[[stages]]") + 1)
+    one = paths.load_chain(write_case(tmp_path, "one", text[:second] + "\n"))
+    print(f"\ncheck: a chain of {len(one.stages)} stage reads, its checked stage is {paths.checked_stage(one).name}; "
+          "a chain of none fails")
+    assert [stage.name for stage in one.stages] == ["s1"] and paths.checked_stage(one).name == "s1"
+    assert paths.checked_stage(paths.load_chain(RC_NET)).name == "s2"
+    with pytest.raises(paths.PathError, match="one stage or more"):
+        paths.load_chain(write_case(tmp_path, "none", text[:text.index("[[stages]]")] + "stages = []\n"))
+
+
+def test_load_keys(tmp_path):
+    chain = paths.load_chain(ROOT / "chains" / "fanout.toml")
+    print(f"\ncheck: fanout gives {[len(stage.loads) for stage in chain.stages]} added loads per stage, each named")
+    assert [len(stage.loads) for stage in chain.stages] == [2, 2, 2, 2, 2, 4]
+    assert [load.name for load in chain.stages[5].loads] == [f"s6_load{index}" for index in range(1, 5)]
+    assert chain.stages[5].loads[3].pin == "s6_load4:A"
+
+    text = PI_FANOUT.read_text()
+    load = '{ cell = "clkinv_8", input = "A", count = 1 }'
+    assert load in text
+    print("check: count 1 reads, and no count means one; count 0, a fraction, an unknown key or no input fails")
+    for changed, expected in ((load, 1), (load.replace(", count = 1", ""), 1), (load.replace("1 }", "3 }"), 3)):
+        stage = paths.load_chain(write_case(tmp_path, "counted", text.replace(load, changed))).stages[0]
+        assert len(stage.loads) == expected
+    cases = [
+        (load.replace("count = 1", "count = 0"), "count must be a whole number of 1 or more"),
+        (load.replace("count = 1", "count = -2"), "count must be a whole number of 1 or more"),
+        (load.replace("count = 1", "count = 1.5"), "count must be a whole number of 1 or more"),
+        (load.replace("count = 1", "count = true"), "count must be a whole number of 1 or more"),
+        (load.replace("count = 1", "count = 1, m = 2"), "needs cell and input"),
+        (load.replace('input = "A", ', ""), "needs cell and input"),
+        (load.replace("count = 1", 'ties = { B = "low" }'), "tie each input to 0 or 1"),
+    ]
+    for number, (changed, words) in enumerate(cases):
+        with pytest.raises(paths.PathError, match=words):
+            paths.load_chain(write_case(tmp_path, f"load_{number}", text.replace(load, changed)))
+    with pytest.raises(paths.PathError, match="loads must be a list"):
+        paths.load_chain(write_case(tmp_path, "loads_table", text.replace(f"[{load}]", load)))
+
+
+def test_load_ties(cells):
+    chain = paths.load_chain(TWO_LOADS)
+    paths.stage_senses(chain, cells)
+    print(f"\ncheck: {chain.name} loads {[(load.name, load.cell, load.ties) for load in chain.stages[0].loads]} "
+          "pass; a missing, extra, repeated or out-of-range tie or an unknown input fails")
+    nor3b = chain.stages[0].loads[1]
+    assert (nor3b.name, nor3b.input, nor3b.ties) == ("s1_load2", "B", {"A": 0, "C_N": 1})
+    for ties in ({"A": 0}, {"A": 0, "C_N": 1, "B": 0}, {"A": 0, "C_N": 2}, {"B": 0, "C_N": 1}):
+        nor3b.ties = ties
+        with pytest.raises(paths.PathError, match="s1_load2: tie A, C_N to 0 or 1, each once"):
+            paths.stage_senses(chain, cells)
+    nor3b.ties = {"A": 0, "C_N": 1}
+    chain.stages[0].loads[0].ties = {"A": 1}
+    with pytest.raises(paths.PathError, match="s1_load1: clkinv_8 has no input to tie besides A"):
+        paths.stage_senses(chain, cells)
+    chain.stages[0].loads[0] = paths.Load("s1_load1", "clkinv_8", "B", {})
+    with pytest.raises(paths.PathError, match="clkinv_8 has no input B"):
+        paths.stage_senses(chain, cells)
 
 
 def test_ties_must_propagate_one_edge(cells):
@@ -150,6 +253,83 @@ def test_ladder_keeps_totals():
         assert sum(value for _, _, value in resistors) == pytest.approx(300.0)
         assert sum(value for _, value in capacitors) == pytest.approx(0.05)
         assert capacitors[0][0] == "s1:Y" and capacitors[-1][0] == "s2:A"
+
+
+def test_added_loads_count_in_the_net(library, kit):
+    chain = paths.load_chain(TWO_LOADS)
+    first, _ = paths.nets(chain, library, kit)
+    pins = [library.capacitance[(kit.full_name(cell), pin)]
+            for cell, pin in (("nor3b_4", "A"), ("clkinv_8", "A"), ("nor3b_4", "B"))]
+    print(f"\ncheck: n1 totals {first.total:.6g} pF, its wire and the pins {pins} pF")
+    assert first.total == pytest.approx(chain.wire_capacitance + sum(pins), rel=1e-12)
+    assert first.loads == ["s1_load1:A", "s1_load2:B"]
+
+    # size the net by a fraction of clkinv_8 max_capacitance
+    chain.wire_capacitance, chain.net_fraction = None, 0.05
+    limit = library.max_capacitance[("sky130_fd_sc_hd__clkinv_8", "Y")]
+    sized = paths.nets(chain, library, kit)[0]
+    print(f"check: at net_fraction 0.05 of {limit} pF the wire is {sized.capacitance:.6g} pF with the loads taken off")
+    assert sized.total == pytest.approx(0.05 * limit, rel=1e-12)
+    assert sized.capacitance == pytest.approx(0.05 * limit - sum(pins), rel=1e-12)
+
+    # a fraction that the next input alone fits but the loads do not
+    chain.net_fraction = (pins[0] + pins[1]) / limit
+    with pytest.raises(paths.PathError, match="pin loads alone"):
+        paths.nets(chain, library, kit)
+
+
+def test_added_loads_in_spef_verilog_and_deck(library, kit, cells, tmp_path):
+    chain = paths.load_chain(TWO_LOADS)
+    paths.write_files(chain, library, kit, cells, tmp_path)
+    verilog = (tmp_path / "two_loads.v").read_text()
+    spef = (tmp_path / "two_loads.spef").read_text()
+    deck = (tmp_path / "deck.sp").read_text()
+    print("\ncheck: the Verilog holds each added load with its outputs open and its ties")
+    for line in ("  sky130_fd_sc_hd__clkinv_8 s1_load1 (.A(n1), .Y());",
+                 "  sky130_fd_sc_hd__nor3b_4 s1_load2 (.B(n1), .Y(), .A(1'b0), .C_N(1'b1));"):
+        print(f"  has: {line.strip()}")
+        assert line in verilog.splitlines()
+
+    print("check: the SPEF names the load pins in *CONN and joins them to the far end through 1 ohm")
+    net = spef[spef.index("*D_NET n1"):spef.index("*END", spef.index("*D_NET n1"))]
+    assert net.splitlines() == [
+        "*D_NET n1 0.01", "*CONN", "*I s1:Y O", "*I s2:A I", "*I s1_load1:A I", "*I s1_load2:B I",
+        "*CAP", "1 s1:Y 0.0025", "2 n1:1 0.005", "3 s2:A 0.0025",
+        "*RES", "1 s1:Y n1:1 15", "2 n1:1 s2:A 15", "3 s2:A s1_load1:A 1", "4 s2:A s1_load2:B 1"]
+    assert "s1_load" not in spef[spef.index("*D_NET out"):]
+
+    print("check: the deck repeats the instances, leaves each output on a node of its own and has the same branches")
+    for line in ("xs1_load1 s1_load1_A VGND VNB VPB VPWR s1_load1_Y sky130_fd_sc_hd__clkinv_8",
+                 "xs1_load2 tie0 s1_load2_B tie1 VGND VNB VPB VPWR s1_load2_Y sky130_fd_sc_hd__nor3b_4",
+                 "r_s2_A_2 s2_A s1_load1_A 1", "r_s2_A_3 s2_A s1_load2_B 1"):
+        print(f"  has: {line}")
+        assert line in deck.splitlines()
+    for node in ("s1_load1_Y", "s1_load2_Y"):
+        assert len(re.findall(rf"\b{node}\b", deck)) == 1
+    assert not re.search(r"\bm\s*=", deck, re.IGNORECASE)
+    assert not any(line.startswith("c_s1_load") for line in deck.splitlines())
+
+
+def test_pi_wire_elements(library, kit, cells, tmp_path):
+    chain = paths.load_chain(PI_FANOUT)
+    (net,) = paths.nets(chain, library, kit)
+    resistors, capacitors = paths.ladder(net, chain.segments)
+    print(f"\ncheck: the pi wire gives {capacitors} pF and {resistors} ohm")
+    assert capacitors == [("s1:Y", 0.002), ("out", 0.004)]
+    assert resistors == [("s1:Y", "out", 100.0), ("out", "s1_load1:A", paths.BRANCH_OHM)]
+    clkinv = library.capacitance[("sky130_fd_sc_hd__clkinv_8", "A")]
+    assert net.capacitance == pytest.approx(0.006) and net.resistance == 100.0
+    assert net.total == pytest.approx(0.006 + clkinv + chain.output_load, rel=1e-12)
+
+    print("check: the SPEF and the deck hold the same pi wire, and a single stage declares no wire in Verilog")
+    paths.write_files(chain, library, kit, cells, tmp_path)
+    spef = (tmp_path / "pi_fanout.spef").read_text()
+    assert "*CAP\n1 s1:Y 0.002\n2 out 0.004\n*RES\n1 s1:Y out 100\n2 out s1_load1:A 1\n*END" in spef
+    deck = (tmp_path / "deck.sp").read_text().splitlines()
+    for line in ("r_s1_Y_0 s1_Y out 100", "r_out_1 out s1_load1_A 1", "c_s1_Y s1_Y 0 2e-15", "c_out out 0 4e-15"):
+        assert line in deck
+    verilog = (tmp_path / "pi_fanout.v").read_text()
+    assert "wire" not in verilog and "  sky130_fd_sc_hd__clkinv_8 s1_load1 (.A(out), .Y());" in verilog
 
 
 # comparison
@@ -286,6 +466,23 @@ def test_ccs_ceff_times_an_rc_net(rc_net):
         # ccs_ceff gives the NLDM arrival when it cannot use the vectors
         assert abs(ccs - dmp) > 1e-4
     assert paths.limit_violations(output) == []
+
+
+def test_sta_reads_added_loads(library, cells, kit, tmp_path):
+    chain = paths.load_chain(TWO_LOADS)
+    wires, _ = paths.write_files(chain, library, kit, cells, tmp_path)
+    print(f"\nsta: timing {chain.name} in {tmp_path}", flush=True)
+    output = paths.run_sta(chain, tmp_path, LIBRARY, ("s2/A", "s2/Y"))
+    found = paths.sta_paths(chain, output)
+    assert paths.limit_violations(output) == []
+
+    # Compare the Cap column within 1%, since OpenSTA sums rise_capacitance or
+    # fall_capacitance where the net total takes capacitance
+    caps = [float(line.split()[0]) for line in output.splitlines() if re.search(r"\ss1/Y \(", line)]
+    print(f"check: OpenSTA read the added loads with no warning and sums {sorted(set(caps))} pF on n1, "
+          f"against {wires[0].total:.6g} pF; s1 arrives at {found[('ccs_ceff', 'rise')]['s1'][1]} ns")
+    assert len(caps) == 8
+    assert caps == pytest.approx([wires[0].total] * 8, rel=0.01)
 
 
 def test_library_without_vdd_fails(rc_net, tmp_path):

@@ -15,12 +15,12 @@ def chain_record(name="light", error=0.1):
     """A chain record with one net and one row, every field present."""
     row = {key: 0.1 for key in ROW_NUMBERS}
     row.update(launch="rise", stage="s1", cell="clkinv_8", arc="A -> Y", edge="fall", ccs_ceff_error_pct=error)
-    net = {"net": "n1", "driver": "s1/Y", "receiver": "s2/A", "resistance_ohm": 25.0, "wire_pf": 0.005,
+    net = {"net": "n1", "driver": "s1/Y", "receiver": "s2/A", "loads": [], "resistance_ohm": 25.0, "wire_pf": 0.005,
            "total_pf": 0.007}
     record = {key: "tt" for key in ("description", "corner", "commit", "ngspice")}
     record.update(chain=name, library="build/lib/sky130_fd_sc_hd/tt/emrix_sky130_fd_sc_hd__tt_025C_1v80.lib",
                   library_name="emrix_sky130_fd_sc_hd__tt_025C_1v80", bound_pct=10.0, input_transition_ns=0.1,
-                  output_load_pf=0.005, segments=3, nets=[net], rows=[row, dict(row, launch="fall")],
+                  output_load_pf=0.005, segments=3, pi_wire=None, nets=[net], rows=[row, dict(row, launch="fall")],
                   worst={"ccs_ceff": row, "dmp_ceff_elmore": row}, passed=abs(error) <= 10.0, core_seconds=1.0,
                   sdf_check={"cell": "clkinv_8", "arc": "A -> Y", "instance": "s1", "edges": {"fall": {
                       "slew_ns": 0.05, "ceff_pf": 0.004, "lookup_ns": 0.021, "delay_ns": 0.021, "sdf_ns": 0.021}}})
@@ -67,6 +67,31 @@ def test_report_of_two_chains(tmp_path):
                  "| fall | 0.05 | 4 | 0.021000 | 0.021000 | 0.021000 |"):
         print(f"  has: {line}", flush=True)
         assert line in text
+
+
+def test_pi_wire_and_added_loads(tmp_path):
+    print("\nreport paths: a pi wire with added loads is named as such; a garbled pi_wire or a net without "
+          "its loads fails", flush=True)
+    record = chain_record("pi_fanout")
+    record.update(segments=None, pi_wire={"near": 0.002, "resistance": 100.0, "far": 0.004})
+    record["nets"][0]["loads"] = ["s1_load1:A", "s1_load2:A"]
+    assert report("paths", *chains(tmp_path, [record, chain_record("light")])) == 0
+    text = (tmp_path / "paths.md").read_text()
+    for line in ("Each net is a pi wire of 2 fF at the driver, 100 ohm and 4 fF at the far end. Each added load "
+                 "hangs on the far end of its net.", "| `n1` | s1/Y | s2/A and 2 added loads | 25 | 5 | 7 |",
+                 "Each net is a ladder of 3 sections.\n"):
+        print(f"  has: {line.strip()}", flush=True)
+        assert line in text
+    assert text.count("Each added load") == 1
+
+    path = tmp_path / "pi_fanout.json"
+    path.write_text(json.dumps(dict(record, pi_wire={"near": 0.002, "far": 0.004})))
+    with pytest.raises(ReportError, match="pi_wire: resistance is None, not a number"):
+        read_chain(path)
+    del record["nets"][0]["loads"]
+    path.write_text(json.dumps(record))
+    with pytest.raises(ReportError, match=r"nets\[0\]: missing loads"):
+        read_chain(path)
 
 
 @pytest.mark.parametrize("change, words", [

@@ -4,16 +4,17 @@ from pathlib import Path
 
 import pandas as pd
 
-from emrix.reports import (ReportError, commit_state, entries, fields, frame_table, opening, read_json, report_path,
-                           run_section, shown, write_report)
+from emrix.reports import (ReportError, commit_state, entries, fields, frame_table, number, opening, read_json,
+                           report_path, run_section, shown, write_report)
 
 NAME = "paths"
 CHAIN_KEYS = ("chain", "description", "corner", "library", "library_name", "commit", "ngspice", "bound_pct",
-              "input_transition_ns", "output_load_pf", "segments", "nets", "rows", "worst", "passed", "sdf_check",
-              "core_seconds")
+              "input_transition_ns", "output_load_pf", "segments", "pi_wire", "nets", "rows", "worst", "passed",
+              "sdf_check", "core_seconds")
 ROW_KEYS = ("launch", "stage", "cell", "arc", "edge", "ngspice_ns", "ccs_ceff_ns", "ccs_ceff_error_pct",
             "dmp_ceff_elmore_ns", "dmp_ceff_elmore_error_pct")
-NET_KEYS = ("net", "driver", "receiver", "resistance_ohm", "wire_pf", "total_pf")
+NET_KEYS = ("net", "driver", "receiver", "loads", "resistance_ohm", "wire_pf", "total_pf")
+PI_KEYS = ("near", "resistance", "far")
 RUN_KEYS = ("corner", "library", "library_name", "commit", "ngspice", "bound_pct")
 
 # Headings of the tables of a chain
@@ -35,9 +36,33 @@ def read_chain(path):
     where = str(shown(path))
     entries(data, "rows", where, ROW_KEYS)
     entries(data, "nets", where, NET_KEYS)
+    if data["pi_wire"] is not None:
+        for key in PI_KEYS:
+            number(data["pi_wire"], key, f"{where}: pi_wire")
     if not data["rows"]:
         raise ReportError(f"{where}: no stage was timed")
     return data
+
+
+def receivers(net):
+    """The receiving pin of a net, and how many added loads it drives besides."""
+    count = len(net["loads"])
+    if not count:
+        return net["receiver"]
+    return f"{net['receiver']} and {count} added load" + ("s" if count > 1 else "")
+
+
+def wire_sentence(data):
+    """How the chain's nets are built."""
+    pi = data["pi_wire"]
+    if pi is not None:
+        text = (f"Each net is a pi wire of {pi['near'] * 1e3:g} fF at the driver, {pi['resistance']:g} ohm and "
+                f"{pi['far'] * 1e3:g} fF at the far end.")
+    else:
+        text = f"Each net is a ladder of {data['segments']} sections."
+    if any(net["loads"] for net in data["nets"]):
+        text += " Each added load hangs on the far end of its net."
+    return text
 
 
 def chain_section(data):
@@ -45,7 +70,7 @@ def chain_section(data):
     name = data["chain"]
     worst = {calculator: fields(data["worst"][calculator], ROW_KEYS, f"{name}: worst")
              for calculator in ("ccs_ceff", "dmp_ceff_elmore")}
-    nets = pd.DataFrame([{"net": f"`{net['net']}`", "driver": net["driver"], "receiver": net["receiver"],
+    nets = pd.DataFrame([{"net": f"`{net['net']}`", "driver": net["driver"], "receiver": receivers(net),
                           "r": f"{net['resistance_ohm']:.4g}", "wire": f"{net['wire_pf'] * 1e3:.4g}",
                           "total": f"{net['total_pf'] * 1e3:.4g}"} for net in data["nets"]])
     rows = pd.DataFrame([{
@@ -64,11 +89,11 @@ def chain_section(data):
         f"## Chain {name}",
         "",
         f"The chain `chains/{name}.toml` holds {data['description']}. Its input port is driven with a transition of "
-        f"{data['input_transition_ns']:g} ns and its output port carries {data['output_load_pf'] * 1e3:g} fF. Each "
-        f"net is a ladder of {data['segments']} sections.",
+        f"{data['input_transition_ns']:g} ns and its output port carries {data['output_load_pf'] * 1e3:g} fF. "
+        f"{wire_sentence(data)}",
         "",
-        "The total is the capacitance that OpenSTA sums on the net: the wire, the receiving pin and, on ebufn_2 Z, "
-        "the driver pin's own capacitance.",
+        "The total is the capacitance that OpenSTA sums on the net: the wire, the receiving pins with any added "
+        "loads and, on ebufn_2 Z, the driver pin's own capacitance.",
         "",
         frame_table(nets, NET_COLUMNS),
         "",

@@ -378,16 +378,32 @@ A timed path shows that OpenSTA, reading the written library, times a chain of t
 |---|---|---|
 | light | clkinv_8, nor3b_4 A, a221oi_1 A1, mux2i_1 A0, fa_2 A to SUM, ebufn_2 A | 5 fF and 25 ohm on every net |
 | heavy | clkinv_8, nor3b_4 C_N, a221oi_1 B1, mux2i_1 S, fa_2 A to COUT, ebufn_2 A | each net's total capacitance at 75% of its driver's max_capacitance, 750 ohm per pF of wire |
+| fanout | clkinv_8, nor3b_4 C_N, a221oi_1 C1, mux2i_1 S, fa_2 CIN to COUT, ebufn_2 A, each also driving two clkinv_8 inputs and the last stage four | 1 fF and 5 ohm on every net |
+| pi_fanout | a221oi_1 C1 alone, also driving one clkinv_8 input | a pi wire of 2 fF, 100 ohm and 4 fF |
 
 The heavy chain stays at 75% because at 80% the rising output of a221oi_1 passes its max_transition of 1.5 ns, and OpenSTA would then extrapolate the tables of the next cell.
+
+The fanout and pi_fanout chains load their stages with clkinv_8 inputs, whose charge up to the delay threshold differs from the written pin capacitance on each input edge. They show how far that difference moves the arrivals of the cells that drive them.
+
+A chain describes its wires with exactly one of three keys.
+
+| Key | Every net |
+|---|---|
+| `wire_capacitance` | a ladder of `segments` equal sections holding this much wire capacitance in pF and `ohm_per_pf` times it in ohm |
+| `net_fraction` | the same ladder, its wire sized so that the net's total capacitance comes to this share of the driver's max_capacitance |
+| `pi_wire` | one resistance between two capacitances, given as an inline table of `near` in pF at the driver, `resistance` in ohm and `far` in pF at the far end |
+
+A chain with `pi_wire` takes no `ohm_per_pf` or `segments`. A chain may have a single stage, and then the output port sits on the far end of its one net.
+
+A stage's `loads` key names added receivers that its output drives besides the next stage or the output port, for example `loads = [{ cell = "clkinv_8", input = "A", count = 2 }]`. An entry's optional `ties` ties every other input of the load cell to 0 or 1, as a stage's ties do, and `count` defaults to 1. Each load is an instance of its own with its outputs left open. Because SPEF names every pin as a node of its own, each load joins the far end of the net through 1 ohm without capacitance, in the SPEF and in the deck alike. The loads' input capacitance counts in the net's total and in sizing by `net_fraction`.
 
 Run `python3 -m emrix paths --corner tt`, or `make paths`. For each chain the command writes these files into `build/paths/tt/NAME/`.
 
 | File | Content |
 |---|---|
 | `NAME.v` | the chain in Verilog, its ties written as 1'b0 and 1'b1 |
-| `NAME.spef` | every net as a ladder of R and C sections, pin capacitances left to the library |
-| `deck.sp` | the same chain for ngspice from `emrix/decks/chain.sp`, with the kit's netlist and models, the same ladders, the same port load and the ties as DC sources |
+| `NAME.spef` | every net as a ladder of R and C sections or a pi wire, with the branch to each added load, pin capacitances left to the library |
+| `deck.sp` | the same chain for ngspice from `emrix/decks/chain.sp`, with the kit's netlist and models, the same wires and added loads, the same port load and the ties as DC sources |
 | `ccs_ceff.sdf`, `dmp_ceff_elmore.sdf` | the SDF that OpenSTA writes under each delay calculator |
 | `sta.log` | the output of `sta/path.tcl` |
 
@@ -402,11 +418,11 @@ The deck drives the chain input with the ramp that `set_input_transition` stands
 | OpenSTA run | OpenSTA prints any warning or error, exits non-zero or stops before its last report |
 | Limits | `report_check_types -max_capacitance -max_slew -violators` lists a pin under ccs_ceff |
 | SDF read back | arrivals with either written SDF read back differ from the calculated ones by more than 0.02 ps |
-| SDF arc | the IOPATH of the second stage differs from report_dcalc, or report_dcalc from a bilinear lookup of the four table values it prints |
+| SDF arc | the IOPATH of the second stage, or of the only stage of a one-stage chain, differs from report_dcalc, or report_dcalc from a bilinear lookup of the four table values it prints |
 
 The SDF arc is checked under dmp_ceff_elmore only, because report_dcalc of the installed OpenSTA 3.1.0 stops with a segmentation fault under ccs_ceff. report_dcalc prints the two index points on each side of its lookup. A point outside that excerpt means that OpenSTA read past the table, so the check names it as a finding of its chain, gives no bilinear value for it, and the chain fails.
 
-The gate holds every ccs_ceff arrival within 10% of ngspice on both chains, and the command exits 1 when a stage misses it. dmp_ceff_elmore's arrivals stand beside them so that you can see what the CCS vectors change. `reports/paths_hd_tt.md` gives the figures of a run, written by `python3 -m emrix report paths --corner tt`.
+The gate holds every ccs_ceff arrival within 10% of ngspice on every chain, and the command exits 1 when a stage misses it. dmp_ceff_elmore's arrivals stand beside them so that you can see what the CCS vectors change. `reports/paths_hd_tt.md` gives the figures of a run, written by `python3 -m emrix report paths --corner tt`.
 
 ## Mapping a design
 
