@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding of EMRIX design review, first round (sections Ordinary operation, Limits, errors and mode changes, and Budgets) the three cases of the second review, R2-1 to R2-3, the cases R3-1, R3-3, R3-4 and R3-6 of the review of the hdll twins and the second kit with R3-2 at the second kit, the findings of the review of the first landing from F1 on, and those of the review of the second landing whose parts are built, R4-1 to R4-5, E1 and E2, and T1, found inside the table cells of the tt library. For each finding you find the test or run that covers it, or the row of ``signoff/pending`` that holds it while the part is not built yet. A test is named by its file and function, and a row by its key.
+This table holds every finding of EMRIX design review, first round (sections Ordinary operation, Limits, errors and mode changes, and Budgets) the three cases of the second review, R2-1 to R2-3, the cases R3-1, R3-3, R3-4 and R3-6 of the review of the hdll twins and the second kit with R3-2 at the second kit, the findings of the review of the first landing from F1 on, and those of the review of the second landing whose parts are built, R4-1 to R4-5, E1 and E2, T1, found inside the table cells of the tt library, and T2, found on timed paths with fan-out. For each finding you find the test or run that covers it, or the row of ``signoff/pending`` that holds it while the part is not built yet. A test is named by its file and function, and a row by its key.
 
 .. list-table::
    :header-rows: 1
@@ -106,3 +106,6 @@ This table holds every finding of EMRIX design review, first round (sections Ord
    * - T1
      - Bilinear lookup between tt grid points missed direct runs where delay or receiver_capacitance2 bends, clkinv_8 cell_fall by -8.6%.
      - Added tt grid points, ``python3 -m emrix survey`` at every table cell's middle, ``tests/test_table_cells.py``.
+   * - T2
+     - rise_capacitance and fall_capacitance held the full-swing charge, so paths driving clkinv_8 inputs missed 10%, pi_fanout by +14.92%.
+     - Both hold receiver_capacitance1 at the pin charge point, ``tests/test_pin_capacitance.py``, ``tests/test_second_simulation.py``, chains ``fanout`` and ``pi_fanout``.

@@ -92,6 +92,8 @@ class PinModel:
     three_state: str = None
     rise_capacitance: float = None
     fall_capacitance: float = None
+    rise_swing_capacitance: float = None
+    fall_swing_capacitance: float = None
     own_capacitance: float = None
     timing: list = field(default_factory=list)
     receiver: dict = field(default_factory=dict)
@@ -101,7 +103,8 @@ class PinModel:
 
     @property
     def capacitance(self):
-        return (self.rise_capacitance + self.fall_capacitance) / 2
+        """Mean charge over swing of the two edges, which a power tool takes for switching energy."""
+        return (self.rise_swing_capacitance + self.fall_swing_capacitance) / 2
 
 
 @dataclass
@@ -158,8 +161,22 @@ def three_state_capacitance(results, labels, vdd):
     return (max(rise) + max(fall)) / 2
 
 
+def take_largest_capacitance(pin, charges):
+    """Keep on an input pin the largest capacitance of each edge and kind over its side states."""
+    for input_edge, capacitance in charges.items():
+        for attribute, value in ((f"{input_edge}_capacitance", capacitance["threshold"]),
+                                 (f"{input_edge}_swing_capacitance", capacitance["swing"])):
+            if getattr(pin, attribute) is None or value > getattr(pin, attribute):
+                setattr(pin, attribute, value)
+
+
 def timing_group(arc, points, grid, header):
-    """Tables of one timing group, and the pin charge of each input edge."""
+    """Tables of one timing group, and the pin capacitances of each input edge.
+
+    At the pin charge point each edge gives the charge from the slew threshold it crosses
+    first to the delay threshold over that step, which is receiver_capacitance1 there and
+    becomes rise_capacitance or fall_capacitance, and the charge over the whole swing, in pF.
+    """
     group = TimingGroup(arc)
     charges = {}
     charge_row, charge_column = pin_charge_point(grid)
@@ -188,8 +205,11 @@ def timing_group(arc, points, grid, header):
             kind = f"receiver_capacitance{number}_{input_edge}"
             group.tables[kind] = Table(kind, grid.slews, grid.loads, measure.receiver_capacitance_pf(
                 tables[f"receiver_charge{number}"], input_edge, step, header.vdd))
-        charges[input_edge] = measure.pin_capacitance_pf(
-            tables["pin_charge"][charge_row, charge_column], input_edge, header.vdd).item()
+        charges[input_edge] = {
+            "threshold": float(group.tables[f"receiver_capacitance1_{input_edge}"].values[charge_row, charge_column]),
+            "swing": measure.pin_capacitance_pf(tables["pin_charge"][charge_row, charge_column], input_edge,
+                                                header.vdd).item(),
+        }
     return group, charges
 
 
@@ -400,12 +420,7 @@ def build_cell(cell, kit, header, grids, arcs, results, capacitance_labels=None,
                 failures.append(str(error))
         pins[arc.output].timing.append(group)
 
-        # take the worst side state for the pin
-        pin = pins[arc.related_pin]
-        for input_edge, capacitance in charges.items():
-            attribute = f"{input_edge}_capacitance"
-            if getattr(pin, attribute) is None or capacitance > getattr(pin, attribute):
-                setattr(pin, attribute, capacitance)
+        take_largest_capacitance(pins[arc.related_pin], charges)
 
     leakage = []
     if power is not None:
@@ -425,6 +440,7 @@ def build_cell(cell, kit, header, grids, arcs, results, capacitance_labels=None,
             pin.receiver = pin_receiver(pin.name, pins)
 
     for pin in pins.values():
-        if pin.direction == "input" and (pin.rise_capacitance is None or pin.fall_capacitance is None):
+        if pin.direction == "input" and None in (pin.rise_capacitance, pin.fall_capacitance,
+                                                 pin.rise_swing_capacitance, pin.fall_swing_capacitance):
             raise measure.MeasureError(f"{cell.name} {pin.name}: no arc measured its capacitance")
     return CellModel(cell.name, kit.full_name(cell.name), kit.area(cell.name), pins, leakage)

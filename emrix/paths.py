@@ -33,11 +33,14 @@ DCALC_TOLERANCE = 2e-6
 # six decimals and a table slope of 25 ns/pF turns 5e-7 pF into 1.3e-5 ns
 LOOKUP_TOLERANCE = 5e-5
 
+# Open items, whose rows a chain may name for limit violations it shows
+PENDING = Path("signoff") / "pending"
+
 # Start the settling window at this much per stage and double it until the last output settles
 SETTLE_PER_STAGE = 0.5e-9
 
 CHAIN_KEYS = {"name", "description", "input_transition", "output_load", "wire_capacitance", "net_fraction",
-              "pi_wire", "ohm_per_pf", "segments", "stages"}
+              "pi_wire", "ohm_per_pf", "segments", "stages", "listed_limits"}
 WIRE_KEYS = ("wire_capacitance", "net_fraction", "pi_wire")
 PI_KEYS = ("near", "resistance", "far")
 STAGE_KEYS = {"cell", "input", "output", "ties", "loads"}
@@ -93,6 +96,7 @@ class Chain:
     wire_capacitance: float = None
     net_fraction: float = None
     pi_wire: dict = None
+    listed_limits: str = None
 
 
 @dataclass
@@ -231,9 +235,12 @@ def load_chain(path):
     pi_wire = read_pi_wire(path, data["pi_wire"]) if "pi_wire" in data else None
     ohm_per_pf = float(data["ohm_per_pf"]) if "ohm_per_pf" in data else None
     segments = int(data["segments"]) if "segments" in data else None
+    listed = data.get("listed_limits")
+    if listed is not None and (not isinstance(listed, str) or not listed.strip() or " " in listed):
+        raise PathError(f"{path}: listed_limits is the key of one row of {PENDING}")
     return Chain(data["name"], data.get("description", ""), float(data["input_transition"]),
                  float(data["output_load"]), ohm_per_pf, segments, stages,
-                 data.get("wire_capacitance"), data.get("net_fraction"), pi_wire)
+                 data.get("wire_capacitance"), data.get("net_fraction"), pi_wire, listed)
 
 
 def check_ties(where, cell, driven, ties):
@@ -713,6 +720,32 @@ def limit_violations(output):
     return [line.strip() for line in blocks[0].splitlines() if "VIOLATED" in line]
 
 
+def pending_keys(path=None):
+    """Keys of the rows of the list of open items."""
+    path = Path(path or PENDING)
+    if not path.is_file():
+        raise PathError(f"{path} not found")
+    return {line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")}
+
+
+def judge_limits(chain, violations, keys):
+    """The limit violations that a chain's row of open items lists; any other violation fails.
+
+    A chain that names a row must still show the violations, so that a row under which
+    nothing fails does not stay.
+    """
+    if chain.listed_limits is None:
+        if violations:
+            raise PathError(f"{chain.name}: OpenSTA reports limit violations: {' | '.join(violations)}")
+        return []
+    if chain.listed_limits not in keys:
+        raise PathError(f"{chain.name}: listed_limits names {chain.listed_limits}, which {PENDING} lacks")
+    if not violations:
+        raise PathError(f"{chain.name}: OpenSTA reports no limit violation, so remove the row "
+                        f"{chain.listed_limits} and the chain's listed_limits")
+    return violations
+
+
 def write_files(chain, library, kit, cells, folder, options=""):
     """Verilog, SPEF and ngspice deck of a chain; returns the nets and the deck text."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -739,9 +772,7 @@ def time_chain(chain, library, kit, cells, runner, folder, options=""):
                      (f"{checked.name}/{checked.input}", f"{checked.name}/{checked.output}"))
     paths = sta_paths(chain, output)
     check_sdf_paths(chain, paths)
-    violations = limit_violations(output)
-    if violations:
-        raise PathError(f"{chain.name}: OpenSTA reports limit violations: {' | '.join(violations)}")
+    listed = judge_limits(chain, limit_violations(output), pending_keys() if chain.listed_limits else set())
     sdf = check_sdf_arc(chain, output, folder / "dmp_ceff_elmore.sdf")
 
     rows = compare(chain, spice, paths)
@@ -759,6 +790,7 @@ def time_chain(chain, library, kit, cells, runner, folder, options=""):
         "worst": {calculator: worst(rows, calculator) for calculator in CALCULATORS},
         "passed": within_bound(rows) and not sdf["findings"],
         "findings": sdf["findings"],
+        "listed_limits": {"row": chain.listed_limits, "violations": listed} if listed else None,
         "sdf_check": sdf,
         "files": [str(folder / name) for name in (f"{chain.name}.v", f"{chain.name}.spef", "deck.sp",
                                                    "ccs_ceff.sdf", "dmp_ceff_elmore.sdf", "sta.log")],
@@ -785,6 +817,9 @@ def print_chain(data, path):
               f"{delay['delay_ns']:.6f} ns, bilinear lookup {lookup}")
     for finding in data["findings"]:
         print(f"  finding: {finding}")
+    if data["listed_limits"]:
+        print(f"  listed under {data['listed_limits']['row']}: OpenSTA reports limit violations: "
+              f"{' | '.join(data['listed_limits']['violations'])}")
     ccs = data["worst"]["ccs_ceff"]
     verdict = "within" if within_bound(data["rows"]) else "MISSES"
     print(f"paths: {data['chain']}: worst ccs_ceff stage {ccs['stage']} ({ccs['launch']} launch) "

@@ -105,6 +105,48 @@ def test_chain_keys(tmp_path):
         paths.load_chain(unknown)
 
 
+def test_listed_limits_key(tmp_path):
+    print("\ncheck: listed_limits takes the key of one row of the open items")
+    text = RC_NET.read_text()
+    listed = tmp_path / "listed.toml"
+    listed.write_text(text.replace("segments = 3", 'segments = 3\nlisted_limits = "release4:paths:case"'))
+    assert paths.load_chain(listed).listed_limits == "release4:paths:case"
+    for value in ('""', '"two words"', "3"):
+        garbled = tmp_path / "garbled.toml"
+        garbled.write_text(text.replace("segments = 3", f"segments = 3\nlisted_limits = {value}"))
+        with pytest.raises(paths.PathError, match="listed_limits is the key of one row"):
+            paths.load_chain(garbled)
+
+
+@pytest.mark.parametrize("listed, violations, keys, message", [
+    (None, ["s3/Y 1.5 1.52 -0.02 (VIOLATED)"], set(), "OpenSTA reports limit violations"),
+    ("release4:paths:case", ["s3/Y 1.5 1.52 -0.02 (VIOLATED)"], {"release4:other"}, "which signoff/pending lacks"),
+    ("release4:paths:case", [], {"release4:paths:case"}, "remove the row"),
+], ids=["unlisted", "row missing", "nothing to list"])
+def test_limit_violations_fail_unless_listed(tmp_path, listed, violations, keys, message):
+    print(f"\ncheck: limits {listed or 'unlisted'} with {len(violations)} violations and rows {sorted(keys)} fail")
+    chain = paths.load_chain(RC_NET)
+    chain.listed_limits = listed
+    with pytest.raises(paths.PathError, match=message):
+        paths.judge_limits(chain, violations, keys)
+
+
+def test_listed_limit_violations_are_kept(tmp_path):
+    print("\ncheck: a listed chain keeps its violations, and an unlisted one without any passes")
+    chain = paths.load_chain(RC_NET)
+    assert paths.judge_limits(chain, [], set()) == []
+    chain.listed_limits = "release4:paths:case"
+    violations = ["s3/Y 1.5 1.52 -0.02 (VIOLATED)"]
+    assert paths.judge_limits(chain, violations, {"release4:paths:case"}) == violations
+
+    # read the keys of a list of open items, and refuse a missing one
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\nrelease4:paths:case  reason\n\nrelease4:other  reason\n")
+    assert paths.pending_keys(pending) == {"release4:paths:case", "release4:other"}
+    with pytest.raises(paths.PathError, match="not found"):
+        paths.pending_keys(tmp_path / "missing")
+
+
 def write_case(folder, name, text):
     path = folder / f"{name}.toml"
     path.write_text(text)
@@ -476,13 +518,23 @@ def test_sta_reads_added_loads(library, cells, kit, tmp_path):
     found = paths.sta_paths(chain, output)
     assert paths.limit_violations(output) == []
 
-    # Compare the Cap column within 1%, since OpenSTA sums rise_capacitance or
-    # fall_capacitance where the net total takes capacitance
+    # sum the wire and the edge's pin capacitance of each receiver of n1 by hand
+    written = reader.read(LIBRARY)
+    receivers = [("nor3b_4", "A"), ("clkinv_8", "A"), ("nor3b_4", "B")]
+    expected = {edge: wires[0].capacitance + sum(getattr(written.cell(kit.full_name(cell)).pin(pin),
+                                                         f"{edge}_capacitance") for cell, pin in receivers)
+                for edge in ("rise", "fall")}
+    assert abs(expected["rise"] / expected["fall"] - 1) > 0.05
+
+    # compare the Cap column, which holds the sum of the receivers' edge, within 1%
     caps = [float(line.split()[0]) for line in output.splitlines() if re.search(r"\ss1/Y \(", line)]
     print(f"check: OpenSTA read the added loads with no warning and sums {sorted(set(caps))} pF on n1, "
-          f"against {wires[0].total:.6g} pF; s1 arrives at {found[('ccs_ceff', 'rise')]['s1'][1]} ns")
+          f"against {expected['rise']:.6g} pF rising and {expected['fall']:.6g} pF falling; s1 arrives at "
+          f"{found[('ccs_ceff', 'rise')]['s1'][1]} ns")
     assert len(caps) == 8
-    assert caps == pytest.approx([wires[0].total] * 8, rel=0.01)
+    for edge in ("rise", "fall"):
+        assert any(cap == pytest.approx(expected[edge], rel=0.01) for cap in caps), f"no sum of the {edge} edge"
+    assert all(min(abs(cap / value - 1) for value in expected.values()) <= 0.01 for cap in caps)
 
 
 def test_library_without_vdd_fails(rc_net, tmp_path):

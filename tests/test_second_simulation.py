@@ -36,6 +36,10 @@ SETTLED_FRACTION = 0.01
 # charge over the last TAIL of a hold, as a fraction of the edge's charge
 TAIL_FRACTION = 1e-3
 
+# first slew threshold and delay threshold of both edges as shares of the ramp from its starting rail
+FIRST = 0.2
+THRESHOLD = 0.5
+
 
 def check_own_edges(name, library, simulated):
     """Each library edge must lie nearer its own simulated edge than the other one."""
@@ -53,6 +57,14 @@ def largest(values):
         raise ValueError("no side state measured")
     label = max(values, key=values.get)
     return label, values[label]
+
+
+def header_shares(library):
+    """First slew threshold and delay threshold of the input ramp as shares of it; both edges must agree."""
+    rise = (library.number("slew_lower_threshold_pct_rise"), library.number("input_threshold_pct_rise"))
+    fall = (100 - library.number("slew_upper_threshold_pct_fall"), 100 - library.number("input_threshold_pct_fall"))
+    assert rise == fall, f"the thresholds of the two edges differ: {rise} and {fall} percent"
+    return tuple(share / 100 for share in rise)
 
 
 def timing_groups(cell, output, related):
@@ -135,6 +147,8 @@ def pin_cap_deck(kit, cell, related, output, side, edge, slew_ns, load_pf, vdd, 
         "final": decks.number(final),
         "start": decks.number(START),
         "end": decks.number(START + ramp),
+        "first": decks.number(START + ramp * FIRST),
+        "middle": decks.number(START + ramp * THRESHOLD),
         "step": decks.number(STEP),
         "stop": decks.number(stop),
         "finish": decks.number(stop + FINISH),
@@ -144,8 +158,9 @@ def pin_cap_deck(kit, cell, related, output, side, edge, slew_ns, load_pf, vdd, 
 
 
 def pin_capacitance(label, deck, folder, edge, output_level, vdd):
-    """Charge over swing of one pin_cap.sp run, in pF."""
-    result = run(deck, folder, ["charge", "tail", "output"])
+    """Charge over swing, and charge from the first slew threshold to the delay threshold over that step,
+    of one pin_cap.sp run, in pF."""
+    result = run(deck, folder, ["charge", "threshold", "tail", "output"])
 
     # check that the output and the charge have settled
     assert abs(result["output"] - output_level) < SETTLED_FRACTION * vdd, (
@@ -154,9 +169,10 @@ def pin_capacitance(label, deck, folder, edge, output_level, vdd):
         f"{label}: {result['tail']:g} C still flows in the last {TAIL * 1e9:g} ns")
 
     # charge the source delivered
-    delivered = -result["charge"] if edge == "rise" else result["charge"]
-    assert delivered > 0, f"{label}: the source delivered {delivered:g} C"
-    return delivered / vdd * 1e12
+    sign = -1.0 if edge == "rise" else 1.0
+    delivered, threshold = sign * result["charge"], sign * result["threshold"]
+    assert delivered > 0 and threshold > 0, f"{label}: the source delivered {delivered:g} and {threshold:g} C"
+    return {"swing": delivered / vdd * 1e12, "threshold": threshold / ((THRESHOLD - FIRST) * vdd) * 1e12}
 
 
 def test_a221oi_1_a1_capacitance_against_pin_cap_deck(tmp_path):
@@ -165,6 +181,7 @@ def test_a221oi_1_a1_capacitance_against_pin_cap_deck(tmp_path):
     cell = library.cell("sky130_fd_sc_hd__a221oi_1")
     pin = cell.pin("A1")
     written = {"rise": pin.rise_capacitance, "fall": pin.fall_capacitance}
+    assert header_shares(library) == (FIRST, THRESHOLD)
 
     # side states the library took for A1
     timings = timing_groups(cell, "Y", "A1")
@@ -196,19 +213,26 @@ def test_a221oi_1_a1_capacitance_against_pin_cap_deck(tmp_path):
                 print(f"running pin_cap.sp for {label}", flush=True)
                 runs[pool.submit(pin_capacitance, label, deck, tmp_path / label, edge, output_level[edge],
                                  vdd)] = (label, edge)
-        capacitance = {"rise": {}, "fall": {}}
+        capacitance = {(edge, kind): {} for edge in ("rise", "fall") for kind in ("swing", "threshold")}
         for future in as_completed(runs):
             label, edge = runs[future]
-            capacitance[edge][label] = future.result()
-            print(f"  {label}: {capacitance[edge][label]:.6g} pF", flush=True)
+            for kind, value in future.result().items():
+                capacitance[(edge, kind)][label] = value
+            print(f"  {label}: {capacitance[(edge, 'swing')][label]:.6g} pF over the swing, "
+                  f"{capacitance[(edge, 'threshold')][label]:.6g} pF from the first slew threshold to the delay "
+                  "threshold", flush=True)
 
-    # worst side state against the library
-    simulated = {}
+    # worst side state against the library, edge by edge up to the delay threshold
+    simulated, swing = {}, {}
     for edge in ("rise", "fall"):
-        label, simulated[edge] = largest(capacitance[edge])
-        print(f"largest {edge} charge under {label}", flush=True)
+        label, simulated[edge] = largest(capacitance[(edge, "threshold")])
+        print(f"largest {edge} charge up to the delay threshold under {label}", flush=True)
         check_within(f"{edge}_capacitance", written[edge], simulated[edge], CAPACITANCE_BOUND)
+        swing[edge] = largest(capacitance[(edge, "swing")])[1]
     check_own_edges("capacitance", written, simulated)
+
+    # capacitance as the mean charge over swing of the two edges
+    check_within("capacitance", pin.capacitance, (swing["rise"] + swing["fall"]) / 2, CAPACITANCE_BOUND)
 
 
 def test_check_within_limits():

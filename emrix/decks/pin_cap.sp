@@ -27,6 +27,9 @@ cload ${output} 0 ${load}
 * charge through the pin source over the edge
 .measure tran charge integ i(vin) from=${start} to=${stop}
 
+* charge through the pin source from the ramp's first slew threshold to its delay threshold
+.measure tran threshold integ i(vin) from=${first} to=${middle}
+
 * charge over the last part of the window, which must be negligible
 .measure tran tail integ i(vin) from=${tail} to=${stop}
 

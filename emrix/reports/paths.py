@@ -65,6 +65,18 @@ def wire_sentence(data):
     return text
 
 
+def listed_sentences(data):
+    """The limit violations that a row of the open items lists for the chain, if any."""
+    listed = data.get("listed_limits")
+    if not listed:
+        return []
+    if not isinstance(listed, dict) or not listed.get("row") or not listed.get("violations"):
+        raise ReportError(f"{data['chain']}: listed_limits is garbled")
+    pins = "; ".join(" ".join(line.split()[:3]) for line in listed["violations"])
+    return [f"OpenSTA reports limit violations, which `signoff/pending` lists under `{listed['row']}`. Each gives "
+            f"the pin, its limit and OpenSTA's value in ns: {pins}.", ""]
+
+
 def chain_section(data):
     """Nets, stage arrivals and the SDF arc of one chain."""
     name = data["chain"]
@@ -114,6 +126,7 @@ def chain_section(data):
         frame_table(edges, EDGE_COLUMNS),
         "",
         *([f"Findings of the timed-path check: {'; '.join(check['findings'])}.", ""] if check.get("findings") else []),
+        *listed_sentences(data),
         f"The chain took {data['core_seconds']:g} core-seconds of ngspice and OpenSTA.",
         "",
     ]

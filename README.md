@@ -299,6 +299,29 @@ Each input pin gets receiver_capacitance1 and receiver_capacitance2 for a rising
 
 The tables stand in every timing group of the related pin, indexed by input_net_transition and total_output_net_capacitance, and as 1-D tables in the pin's `receiver_capacitance` group, the largest over its groups and loads at each slew. `python3 -m emrix receivers --corner tt` compares every written value, interpolated at four unseen points of each group, with an independent run of `emrix/decks/receiver_charge.sp` that measures the same charges with ngspice's own `.measure` lines. A value passes within 5% or 0.1 fF, whichever is larger, and the command exits non-zero on a miss.
 
+## Pin capacitance
+
+A delay calculator loads a net with the capacitance of every input pin on it, rise_capacitance where the input rises and fall_capacitance where it falls. A driver's delay depends on the charge that its load takes up to the delay threshold, and an input pin takes much of its charge late in the edge, where the cell behind it switches. EMRIX therefore writes each pin's rise_capacitance and fall_capacitance as receiver_capacitance1 of that edge at the middle slew and the least load of the grid, the largest over the pin's timing groups. That is the charge that the pin takes from its first slew threshold to its delay threshold, over that voltage step. The capacitance attribute is the mean of the charge over the full swing of both edges, over VDD, which a power tool takes for the switching energy of a net.
+
+| clkinv_8 A at tt | Value (fF) |
+|---|---|
+| rise_capacitance | 20.18 |
+| fall_capacitance | 13.92 |
+| capacitance | 17.98 |
+| charge from the rail to the delay threshold, rising | 19.57 |
+| charge from the rail to the delay threshold, falling | 13.17 |
+
+The charge from the rail to the delay threshold lies further from the charge over the swing on a falling edge, by a factor of 1.365 on clkinv_8 A and 1.43 on ebufn_2 TE_B, past the factor of 1.35 within which signoff compares each of rise_capacitance and fall_capacitance with the charge over the swing. The window from the first slew threshold stays within 1.31 on every pin at tt. With the full-swing charge as rise_capacitance and fall_capacitance, the timed paths below missed 10% as soon as a stage drove clkinv_8 inputs.
+
+| Chain | Full-swing charge | Charge up to the delay threshold |
+|---|---|---|
+| pi_fanout | +14.92% | +2.75% |
+| fanout | +17.79% | +8.22% |
+
+Each figure is the worst ccs_ceff arrival against ngspice, from `python3 -m emrix paths --corner tt` on the tt library of `make characterize`. `tests/test_second_simulation.py` runs `emrix/decks/pin_cap.sp` under each side state of a221oi_1 A1 and compares rise_capacitance, fall_capacitance and capacitance with its charges within 2%.
+
+A single capacitance cannot serve every edge. A rising clkinv_8 A takes 15.3 fF up to the delay threshold at a 10 ps slew and 23.2 fF at 1.5 ns, and a falling one takes 13.9 fF before the delay threshold and up to 25 fF after it. A driver's slew past the threshold therefore comes out too slow into rising inputs and too fast into falling ones. `signoff/pending` lists the case where this carries a slew past max_transition.
+
 ## Table cells between grid points
 
 The proofs above draw four points of each group, so they visit only a few table cells. `python3 -m emrix survey --corner tt` visits every one. For each timing group it runs the group's own arc deck at the middle of every slew interval and every load interval of the written index, and compares cell_rise, cell_fall, rise_transition, fall_transition and both receiver tables of each edge, interpolated bilinearly at that middle, with the direct run. Delay and slew pass within 5% or 2 ps, and receiver capacitance within 5% or 0.1 fF, whichever is larger in each case. The command writes `build/survey/sky130_fd_sc_hd/tt/survey.json` and exits non-zero on a miss. `python3 -m emrix report survey --config configs/tt.toml` turns that record into `reports/survey_hd_tt.md`.
@@ -383,7 +406,7 @@ A timed path shows that OpenSTA, reading the written library, times a chain of t
 
 The heavy chain stays at 75% because at 80% the rising output of a221oi_1 passes its max_transition of 1.5 ns, and OpenSTA would then extrapolate the tables of the next cell.
 
-The fanout and pi_fanout chains load their stages with clkinv_8 inputs, whose charge up to the delay threshold differs from the written pin capacitance on each input edge. They show how far that difference moves the arrivals of the cells that drive them.
+The fanout and pi_fanout chains load their stages with clkinv_8 inputs, whose charge up to the delay threshold differs from their charge over the full swing on each input edge, as the section on pin capacitance describes.
 
 A chain describes its wires with exactly one of three keys.
 
@@ -421,6 +444,8 @@ The deck drives the chain input with the ramp that `set_input_transition` stands
 | SDF arc | the IOPATH of the second stage, or of the only stage of a one-stage chain, differs from report_dcalc, or report_dcalc from a bilinear lookup of the four table values it prints |
 
 The SDF arc is checked under dmp_ceff_elmore only, because report_dcalc of the installed OpenSTA 3.1.0 stops with a segmentation fault under ccs_ceff. report_dcalc prints the two index points on each side of its lookup. A point outside that excerpt means that OpenSTA read past the table, so the check names it as a finding of its chain, gives no bilinear value for it, and the chain fails.
+
+A chain fails when OpenSTA reports a limit violation, unless its `listed_limits` key names a row of `signoff/pending` that lists those violations. Such a chain still fails when the row is missing or when OpenSTA reports no violation, and its arrivals are compared like any other. The fanout chain names `release4:paths:fanout:limits`, because OpenSTA times the rising output of its a221oi_1 stage at 1.518 ns, past the max_transition of 1.5 ns, where ngspice gives 0.918 ns.
 
 The gate holds every ccs_ceff arrival within 10% of ngspice on every chain, and the command exits 1 when a stage misses it. dmp_ceff_elmore's arrivals stand beside them so that you can see what the CCS vectors change. `reports/paths_hd_tt.md` gives the figures of a run, written by `python3 -m emrix report paths --corner tt`.
 
