@@ -72,7 +72,8 @@ def buffer_cell(slews, loads, own=None, name="buffer"):
     output = model.PinModel("Y", "output", function="A", timing=[group])
     if own is not None:
         model.add_pin_capacitance(output, own)
-    pin = model.PinModel("A", "input", rise_capacitance=0.002, fall_capacitance=0.002)
+    pin = model.PinModel("A", "input", rise_capacitance=0.002, fall_capacitance=0.002,
+                         rise_swing_capacitance=0.002, fall_swing_capacitance=0.002)
     if "pin_receiver" in slews:
         pin.receiver = {kind: model.Table(kind, slews["pin_receiver"], [], np.zeros(len(slews["pin_receiver"])))
                         for kind in model.RECEIVER_KINDS}
@@ -277,7 +278,8 @@ def test_output_without_table_raises():
 def test_input_without_table_raises():
     print("\ncheck: an input that no table is indexed by raises LimitError")
     cell = ranges_cell()
-    cell.pins["B"] = model.PinModel("B", "input", rise_capacitance=0.002, fall_capacitance=0.002)
+    cell.pins["B"] = model.PinModel("B", "input", rise_capacitance=0.002, fall_capacitance=0.002,
+                                    rise_swing_capacitance=0.002, fall_swing_capacitance=0.002)
     with pytest.raises(LimitError, match="buffer B slew"):
         derive([cell])
 

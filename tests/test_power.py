@@ -507,7 +507,8 @@ def power_cell(power_slews, loads):
                                         for kind in ("rise_power", "fall_power")})
     limit = SimpleNamespace(kind="nldm", value=loads[-1])
     slew_limit = SimpleNamespace(kind="nldm", value=power_slews[-1])
-    pins = {"A": model.PinModel("A", "input", rise_capacitance=0.002, fall_capacitance=0.0021, power=[quiet],
+    pins = {"A": model.PinModel("A", "input", rise_capacitance=0.002, fall_capacitance=0.0021,
+                                rise_swing_capacitance=0.002, fall_swing_capacitance=0.0021, power=[quiet],
                                 max_transition=slew_limit),
             "Y": model.PinModel("Y", "output", function="!A", timing=[timing], power=[output],
                                 max_capacitance=limit, max_transition=slew_limit)}

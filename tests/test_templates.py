@@ -43,7 +43,8 @@ def cell_model(name, function, inputs, loads, area):
         groups.append(group)
     receiver = {kind: Table(kind, SLEWS, [], np.array([0.0021, 0.0022, 0.0023]))
                 for kind in groups[0].tables if kind.startswith("receiver")}
-    pins = {pin: PinModel(pin, "input", rise_capacitance=0.002, fall_capacitance=0.0021, receiver=receiver,
+    pins = {pin: PinModel(pin, "input", rise_capacitance=0.002, fall_capacitance=0.0021,
+                          rise_swing_capacitance=0.002, fall_swing_capacitance=0.0021, receiver=receiver,
                           max_transition=limit(SLEWS[-1])) for pin in inputs}
     pins["Y"] = PinModel("Y", "output", function=function, timing=groups, max_capacitance=limit(loads[-1]),
                          max_transition=limit(SLEWS[-1]))
