@@ -311,7 +311,7 @@ A delay calculator loads a net with the capacitance of every input pin on it, ri
 | charge from the rail to the delay threshold, rising | 19.57 |
 | charge from the rail to the delay threshold, falling | 13.17 |
 
-The charge from the rail to the delay threshold lies further from the charge over the swing on a falling edge, by a factor of 1.365 on clkinv_8 A and 1.43 on ebufn_2 TE_B, past the factor of 1.35 within which signoff compares each of rise_capacitance and fall_capacitance with the charge over the swing. The window from the first slew threshold stays within 1.31 on every pin at tt. With the full-swing charge as rise_capacitance and fall_capacitance, the timed paths below missed 10% as soon as a stage drove clkinv_8 inputs.
+The charge from the rail to the delay threshold lies further from the charge over the swing on a falling edge, by a factor of 1.365 on clkinv_8 A and 1.43 on ebufn_2 TE_B, past the factor of 1.35 within which signoff compares each of rise_capacitance and fall_capacitance with the charge over the swing. The window from the first slew threshold stays within 1.32 on every pin of the hd CI samples and the hd tt library. On hdll clkinv_8 A of the extracted view at tt it comes to 1.364, and `signoff/pending` holds that item under a row whose reason starts with `tool:`. With the full-swing charge as rise_capacitance and fall_capacitance, the timed paths below missed 10% as soon as a stage drove clkinv_8 inputs.
 
 | Chain | Full-swing charge | Charge up to the delay threshold |
 |---|---|---|
