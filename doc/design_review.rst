@@ -90,7 +90,7 @@ This table holds every finding of EMRIX design review, first round (sections Ord
      - The one lookup, ``Table.at`` of ``emrix/reader.py``, refuses any point outside its table on any axis and never extrapolates, and each caller counts and names such points. The bench compares the tables of a pin with its own capacitance on the deck grid, the index less that run's C_Z on each side, and reports C_Z's move as that pin's capacitance drift, with both values in its report. It reads deck loads that agree within the written digits of the index and of C_Z as equal. A baseline point outside the candidate's table is counted, named in the report and not compared, and it fails an option candidate, whose bound cannot be judged there. The timed-path check reports a report_dcalc point outside its printed excerpt as a finding of its chain. The lookup is covered by ``tests/test_reader.py::test_lookup_at_each_end_of_each_axis``, which looks up just inside and just past both ends of the slew and the load axis of a table whose corners all differ, against values by hand. The bench is covered by ``tests/test_bench.py::test_unequal_own_capacitance_compares_equal_deck_loads`` (C_Z of 2.754 and 2.605 fF in both orders, equal deck loads and a C_Z drift of -5.41% and +5.72%), ``tests/test_bench.py::test_baseline_point_just_outside_is_counted_and_named`` (each end of each axis), ``tests/test_bench.py::test_point_within_the_written_digits_of_an_end_is_compared``, ``tests/test_bench.py::test_index_less_own_capacitance_must_stay_positive`` and ``tests/test_bench.py::test_interpolation_off_the_grid``. The internal_power tables of such a pin are compared on the deck grid in the same way, covered by ``tests/test_bench.py::test_unequal_own_capacitance_compares_power_on_deck_loads``. The timed-path finding is covered by ``tests/test_paths.py::test_bilinear_off_grid``, ``tests/test_paths.py::test_dcalc_point_outside_its_excerpt_is_a_finding`` and ``tests/test_paths.py::test_sdf_arc_against_report_dcalc``. ``tests/test_liberty_readers.py::test_no_file_parses_liberty_itself`` names every module, script and test that parses Liberty outside the reader.
    * - E1
      - sg13g2_ebufn_2 at typ, TE_B falling with A high at slew 1.574 ns into 6.797 fF, enabled in 85.5 ps from the DC state that ``.ic`` gives and in 73.8 ps when the cell had driven Z high, was disabled and Z was pulled low 1.5 ns before the edge, as signoff's deck does. The node between the stacked output devices keeps the earlier drive. The 'tool:' rows on ebufn_2 Z named only the load that signoff runs as the index, so they hid 11 to 14 ps, and at most corners no own check compared the Z tables with ngspice.
-     - ``emrix/decks/enable_driven.sp`` prepares Z the driven way, and ``python3 -m emrix report enable`` times every enable group of the nine libraries under both preparations at every slew and two loads (``reports/enable.md``). The tables keep the DC state, which is the slower for delay at every point. The driven preparation gives a larger slew past 5% or 2 ps at 80 values, all at the smallest load, which ``signoff/pending`` lists under ``next:three_state:enable_slew``. The 'tool:' rows of each corner name both causes with their measured size. ``emrix/standin.py`` compares the A and enable tables of Z with ngspice at the index less C_Z at a grid point and a point between points, covered by ``tests/test_standin.py::test_z_tables_against_ngspice`` on the tt library and every CI sample, and by the stand-in section of each corner report on the full corners. The driven deck is compared with a hand-set deck by ``tests/test_enable.py::test_driven_preparation_against_hand_set_deck`` (74.31 against 74.32 ps, where the DC preparation gives 85.96 ps), and the DC preparation with the written table by ``tests/test_enable.py::test_dc_preparation_repeats_the_written_table``.
+     - ``emrix/decks/enable_driven.sp`` prepares Z the driven way, and ``python3 -m emrix report enable`` times every enable group of the twelve libraries with a three-state cell under both preparations at every slew and two loads (``reports/enable.md``). The tables keep the DC state, which is the slower for delay at every point. The driven preparation gives a larger slew past 5% or 2 ps at 110 values, all at the smallest load, which ``signoff/pending`` lists under ``next:three_state:enable_slew``. The 'tool:' rows of each corner name both causes with their measured size. ``emrix/standin.py`` compares the A and enable tables of Z with ngspice at the index less C_Z at a grid point and a point between points, covered by ``tests/test_standin.py::test_z_tables_against_ngspice`` on the tt library and every CI sample, and by the stand-in section of each corner report on the full corners. The driven deck is compared with a hand-set deck by ``tests/test_enable.py::test_driven_preparation_against_hand_set_deck`` (74.31 against 74.32 ps, where the DC preparation gives 85.96 ps), and the DC preparation with the written table by ``tests/test_enable.py::test_dc_preparation_repeats_the_written_table``.
    * - E2
      - The plain netlists carry no junction areas or perimeters, so the hd library runs fast of the kit's by 19.4% at tt and 27.5% at ss in the kit median. A C-only extraction of the kit's layouts gives 5.0% and 16.2%. At ss the combined model set runs 22.9% fast on falling delays where the older model set of libs.tech/ngspice runs 9.5% fast.
      - The extracted view, ``view = "extracted"`` with ``emrix extract``, writes the hd and hdll libraries at tt, ss and ff from Magic's C-only netlists of the kit's layouts and signs them off against the 10% bound: ``signoff/emrix_extracted_full.toml`` and ``signoff/emrix_hdll_extracted_full.toml`` in ``make full``, and the clkinv_8 samples in ``make extracted`` and ``make hdll-extracted``. ``reports/extraction_hd.md``, from ``python3 -m emrix report extraction``, sets the kit error of the plain and the extracted hd libraries side by side at each corner, by arc class and by cell. The ss and ff corners of the extracted view stay in ``signoff/pending`` with their measured medians. The model-set study of ``make model-sets`` writes the same cells with the older model set, benches them against the combined set and sets both kit medians side by side in ``reports/model_sets.md``. The extraction is covered by ``tests/test_extract.py`` and ``tests/test_extract_hdll.py``, the study's report by ``tests/test_model_sets.py``.

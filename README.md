@@ -148,7 +148,7 @@ OpenSTA adds the capacitance of a driver pin to its net, so every load index of 
 
 ### Enable study
 
-EMRIX times each three-state enable group from the DC state of the disabled cell, with the output started at the opposite rail by `.ic`. The node between the stacked output devices keeps the charge of whatever the cell did before, so the enable depends on that history. The enable study times every enable group a second time after the preparation that signoff's arcs check uses. The cell drives the output, is disabled, a conductance pulls the output to the opposite rail, and the pull is released 1.5 ns before the enabling edge (`emrix/decks/enable_driven.sp`). The study runs every slew of each grid at the smallest and the middle deck load, and gives delay and slew under both preparations beside the written table, with their difference. It lists every value where the driven preparation is slower than the DC one by more than 5% or 2 ps, whichever is larger. You run it with `python3 -m emrix report enable`, and it writes `reports/enable.md` for the nine configurations whose libraries hold a three-state cell. After the driven preparation every enable delay is faster, so the DC state that the tables keep is the slower one for delay. The slew, however, comes out larger at most points, and past the bound at the smallest load, as `reports/enable.md` lists and `signoff/pending` holds under `next:three_state:enable_slew`.
+EMRIX times each three-state enable group from the DC state of the disabled cell, with the output started at the opposite rail by `.ic`. The node between the stacked output devices keeps the charge of whatever the cell did before, so the enable depends on that history. The enable study times every enable group a second time after the preparation that signoff's arcs check uses. The cell drives the output, is disabled, a conductance pulls the output to the opposite rail, and the pull is released 1.5 ns before the enabling edge (`emrix/decks/enable_driven.sp`). The study runs every slew of each grid at the smallest and the middle deck load, and gives delay and slew under both preparations beside the written table, with their difference. It lists every value where the driven preparation is slower than the DC one by more than 5% or 2 ps, whichever is larger. You run it with `python3 -m emrix report enable`, and it writes `reports/enable.md` for the twelve configurations whose libraries hold a three-state cell. After the driven preparation every enable delay is faster, so the DC state that the tables keep is the slower one for delay. The slew, however, comes out larger at most points, and past the bound at the smallest load, as `reports/enable.md` lists and `signoff/pending` holds under `next:three_state:enable_slew`.
 
 ## The hdll twins
 
@@ -270,6 +270,16 @@ Each candidate is a sample of the corner's plain configuration with `view = "ext
 | report | `python3 -m emrix report model_sets`, which writes `reports/model_sets_hd.md` |
 
 signoff's arcs check simulates a library with the combined models, so it cannot judge tables made with the older set, and the study runs only its reference check on them. That check fails while a corner's kit median passes 10%, so `make model-sets` accepts exit status 1 from it and stops on any other. A bench writes both of its libraries again, so signoff runs after the benches. The report gives, for each corner, the kit median of each set with its signed median, the errors by arc class and output edge, and the drift from the combined to the older set at equal points, names the runs it read, and ends with a conclusion per corner.
+
+The study of `make full` and `make model-sets` at commit 760acdd gave these kit medians on the extracted view.
+
+| Corner | Combined set | Older set | Nearer the kit |
+|---|---:|---:|---|
+| tt | 5.063% | 10.167% | combined |
+| ss | 16.218% | 7.506% | older |
+| ff | 18.026% | 10.939% | older |
+
+The kit's tt tables follow the combined set, and its ss and ff tables lie nearer the older set. At ss the older set meets the bound of 10% and at ff neither set does. EMRIX keeps the combined set at every corner, so the hd ss and ff corners on the extracted view stay out of the signed-off configurations and stand in `signoff/pending` with their medians.
 
 ## Time steps
 
@@ -627,13 +637,14 @@ A candidate at the baseline's corner must stay within 5% or 2 ps of the baseline
 | `configs/tt_extracted.toml` | the extracted view at tt, which shows what the layout moves |
 | `configs/model_sets/CORNER_extracted_ngspice.toml` | the older model set on the extracted view, against `configs/CORNER_extracted.toml` |
 
-The committed reports of the six cells came from `python3 -m emrix bench configs/tt.toml CANDIDATE` at commit d8b523b in a clean clone, with `--name ss` for the ss candidate. The baseline's 56 decks came from the cache of the `make test` run of commit 8efebe0 in the same clone, whose decks are the same. The maxstep candidate's 56 decks took 1,460 core-seconds of ngspice and the reltol candidate's 1,096.
+The committed reports of the six cells came from `python3 -m emrix bench configs/tt.toml CANDIDATE` at commit eb6f4b1 in a clean clone for the two option candidates and ss, with `--name ss` for the ss candidate, and at commit 760acdd for the extracted view, with `--name extracted`. The baseline's 76 decks, and the decks of the ss and extracted candidates, came from the cache of `make full` at commit 1af51aa, which the clones of these runs shared, since their decks are the same. The maxstep candidate's 76 decks took 1,509 core-seconds of ngspice and the reltol candidate's 1,225.
 
 | Report | Candidate | Result |
 |---|---|---|
-| `reports/bench_reltol.md` | reltol 1e-4 | within the bound: delay moves at most 0.39%, slew 0.68%, output_current 1.35% and the receiver tables 0.58% |
-| `reports/bench_maxstep.md` | every time step halved | within the bound: delay moves at most 0.25%, slew 0.63%, output_current 1.66% and the receiver tables 0.72% |
-| `reports/bench_ss.md` | ss | every timing group slower, with a median drift of +46.2% on delay and +39.0% on slew, -3.8% on receiver_capacitance1 and -5.3% on receiver_capacitance2. Every limit moves to the ss index |
+| `reports/bench_reltol.md` | reltol 1e-4 | within the bound: delay moves at most 0.39%, slew 0.68%, output_current 1.35%, the receiver tables 0.58%, leakage_power 0.02% and internal_power 2.27% |
+| `reports/bench_maxstep.md` | every time step halved | within the bound: delay moves at most 0.25%, slew 0.63%, output_current 1.66%, the receiver tables 0.72%, leakage_power 0.00% and internal_power 2.25% |
+| `reports/bench_ss.md` | ss | every timing group slower, with a median drift of +45.6% on delay and +38.6% on slew, -3.8% on receiver_capacitance1 and -5.2% on receiver_capacitance2. Every limit moves to the ss index |
+| `reports/bench_extracted.md` | the extracted view at tt | every timing group slower, with a median drift of +22.6% on delay and +18.4% on slew, +21.6% and +23.5% on the receiver tables and +53.7% on internal_power |
 
 `configs/ss_bench.toml` runs ss on the grid of `configs/ss.toml` and writes six timing groups without output_current vectors, which `signoff/pending` lists under `release2:bench:ss`.
 

@@ -1,15 +1,15 @@
 # Regression bench reltol
 
-This report was written by `emrix bench configs/tt.toml configs/reltol.toml --jobs 3 --out build/reports_out` at commit c8f29ab with ngspice-45. That run built both libraries, and it read a deck's results from the cache only where the deck's text, every file it includes and the options were the same.
+This report was written by `emrix bench configs/tt.toml configs/reltol.toml --out reports --jobs 3` at commit eb6f4b1+changes with ngspice-45. That run built both libraries, and it read a deck's results from the cache only where the deck's text, every file it includes and the options were the same.
 
-The candidate keeps the baseline's corner, so every table must stay within 5% or 2 ps of the baseline at every point. Capacitances have no time allowance.
+The candidate keeps the baseline's corner, so every table must stay within 5% or 2 ps of the baseline at every point. Capacitances, energies and leakage have no time allowance.
 
-| Side | Configuration | Corner | Options | Templates | Decks | Simulated | Cached | Core-seconds |
-|---|---|---|---|---|---|---|---|---|
-| baseline | `configs/tt.toml` | tt | none | `emrix/decks` | 56 | 0 | 56 | 0 |
-| candidate | `configs/reltol.toml` | tt | reltol=0.0001 | `emrix/decks` | 56 | 56 | 0 | 888 |
+| Side | Configuration | Corner | View | Models | Options | Templates | Decks | Simulated | Cached | Core-seconds |
+|---|---|---|---|---|---|---|---|---|---|---|
+| baseline | `configs/tt.toml` | tt | plain | `libs.tech/combined/sky130.lib.spice` tt | none | `emrix/decks` | 76 | 0 | 76 | 0 |
+| candidate | `configs/reltol.toml` | tt | plain | `libs.tech/combined/sky130.lib.spice` tt | reltol=0.0001 | `emrix/decks` | 76 | 76 | 0 | 1225 |
 
-Result: every table within 5% or 2 ps of the baseline.
+Result: every table within 5% of the baseline, or 2 ps for a time.
 
 The load index of each pin below is the deck load plus the pin's own capacitance C_Z of its run, and C_Z differs between runs. Its tables are therefore compared on the deck grid, the index less that run's C_Z on each side, and C_Z's own move is the pin's capacitance drift.
 
@@ -17,18 +17,20 @@ The load index of each pin below is the deck load plus the pin's own capacitance
 |---|---|---|---|
 | ebufn_2 Z | 3.0811 | 3.0811 | -0.00 |
 
-A drift is the candidate's change in percent of the baseline. A time is taken against the baseline or 40 ps, whichever is larger, so that 5% of it is the bound of 5% or 2 ps. output_current is compared by the voltage each vector drives into its own load: the 50% crossing after reference_time and the 20 to 80% time.
+A drift is the candidate's change in percent of the baseline. A time is taken against the baseline or 40 ps, whichever is larger, so that 5% of it is the bound of 5% or 2 ps. output_current is compared by the voltage each vector drives into its own load: the 50% crossing after reference_time and the 20 to 80% time. Internal energy crosses zero inside a table, so an energy is taken against the baseline or 1 fJ and a leakage against the baseline or 0.01 pW, whichever is larger.
 
 ## Drift per table kind
 
 | Table kind | Points | Worst % | Median % | Beyond the bound |
 |---|---|---|---|---|
-| delay | 8244 | -0.39 | +0.00 | 0 |
-| slew | 8120 | -0.68 | -0.00 | 0 |
-| output_current | 16236 | +1.35 | -0.00 | 0 |
-| receiver_capacitance1 | 8566 | -0.58 | -0.01 | 0 |
-| receiver_capacitance2 | 8566 | -0.54 | +0.00 | 0 |
-| capacitance | 52 | -0.08 | -0.01 | 0 |
+| delay | 8652 | -0.39 | +0.00 | 0 |
+| slew | 8528 | -0.68 | -0.00 | 0 |
+| output_current | 17052 | +1.35 | -0.00 | 0 |
+| receiver_capacitance1 | 8986 | -0.58 | -0.01 | 0 |
+| receiver_capacitance2 | 8986 | -0.54 | +0.00 | 0 |
+| capacitance | 52 | -0.34 | -0.00 | 0 |
+| leakage_power | 68 | -0.02 | +0.00 | 0 |
+| internal_power | 8896 | -2.27 | +0.00 | 0 |
 
 ## Limits that moved
 
@@ -40,79 +42,149 @@ Every baseline point lies inside the candidate's tables.
 
 ## Drift per timing group and pin
 
-Each cell gives the worst and the median drift in percent.
+Each cell gives the worst and the median drift in percent. A row of a cell alone holds its leakage_power states and cell_leakage_power, and a row with internal_power holds that group's rise_power and fall_power.
 
-| Row | delay | slew | output_current | receiver_capacitance1 | receiver_capacitance2 | capacitance |
-|---|---|---|---|---|---|---|
-| a221oi_1 A1 |  |  |  | -0.27 / -0.03 | -0.17 / -0.01 | +0.03 / +0.00 |
-| a221oi_1 A2 |  |  |  | -0.15 / +0.02 | +0.13 / +0.01 | +0.01 / +0.01 |
-| a221oi_1 B1 |  |  |  | -0.28 / -0.04 | +0.12 / -0.03 | -0.01 / -0.00 |
-| a221oi_1 B2 |  |  |  | +0.22 / -0.01 | -0.20 / +0.00 | -0.02 / -0.01 |
-| a221oi_1 C1 |  |  |  | -0.23 / -0.04 | +0.23 / +0.01 | -0.04 / -0.03 |
-| a221oi_1 Y from A1 combinational negative_unate when A2&!B1&!B2&!C1 | +0.06 / +0.00 | -0.27 / -0.00 | -0.75 / -0.00 | -0.31 / -0.02 | -0.23 / +0.01 |  |
-| a221oi_1 Y from A1 combinational negative_unate when A2&!B1&B2&!C1 | +0.09 / +0.00 | -0.19 / -0.00 | -0.64 / -0.00 | -0.32 / -0.02 | +0.18 / +0.00 |  |
-| a221oi_1 Y from A1 combinational negative_unate when A2&B1&!B2&!C1 | -0.06 / +0.00 | -0.18 / -0.00 | -0.72 / -0.00 | +0.25 / -0.01 | +0.19 / +0.00 |  |
-| a221oi_1 Y from A2 combinational negative_unate when A1&!B1&!B2&!C1 | +0.04 / +0.00 | -0.24 / -0.00 | -0.85 / +0.00 | -0.26 / -0.04 | -0.24 / +0.00 |  |
-| a221oi_1 Y from A2 combinational negative_unate when A1&!B1&B2&!C1 | +0.04 / +0.00 | -0.21 / -0.00 | +0.79 / +0.00 | -0.26 / -0.02 | +0.25 / -0.01 |  |
-| a221oi_1 Y from A2 combinational negative_unate when A1&B1&!B2&!C1 | -0.03 / +0.00 | -0.19 / -0.00 | +0.68 / +0.00 | -0.29 / -0.02 | +0.33 / -0.00 |  |
-| a221oi_1 Y from B1 combinational negative_unate when !A1&!A2&B2&!C1 | +0.13 / +0.00 | -0.17 / -0.00 | -0.83 / -0.00 | -0.34 / -0.01 | +0.35 / +0.00 |  |
-| a221oi_1 Y from B1 combinational negative_unate when !A1&A2&B2&!C1 | +0.14 / +0.00 | -0.22 / -0.00 | +0.74 / -0.00 | -0.36 / -0.01 | +0.36 / +0.01 |  |
-| a221oi_1 Y from B1 combinational negative_unate when A1&!A2&B2&!C1 | -0.10 / +0.00 | -0.18 / -0.00 | +0.72 / -0.00 | -0.27 / -0.01 | +0.35 / +0.01 |  |
-| a221oi_1 Y from B2 combinational negative_unate when !A1&!A2&B1&!C1 | +0.04 / +0.00 | -0.28 / -0.01 | -1.09 / -0.00 | -0.26 / -0.01 | -0.54 / +0.01 |  |
-| a221oi_1 Y from B2 combinational negative_unate when !A1&A2&B1&!C1 | +0.04 / +0.00 | -0.25 / -0.00 | -1.12 / -0.00 | -0.26 / -0.01 | -0.31 / +0.01 |  |
-| a221oi_1 Y from B2 combinational negative_unate when A1&!A2&B1&!C1 | -0.07 / +0.00 | -0.21 / -0.00 | +0.97 / -0.00 | -0.28 / -0.01 | -0.39 / +0.01 |  |
-| a221oi_1 Y from C1 combinational negative_unate when !A1&!A2&!B1&!B2 | +0.17 / +0.00 | -0.24 / -0.01 | +1.30 / -0.00 | +0.27 / -0.02 | -0.39 / +0.01 |  |
-| a221oi_1 Y from C1 combinational negative_unate when !A1&!A2&!B1&B2 | +0.17 / +0.00 | -0.30 / -0.01 | -1.18 / -0.00 | -0.58 / -0.02 | +0.37 / +0.01 |  |
-| a221oi_1 Y from C1 combinational negative_unate when !A1&!A2&B1&!B2 | -0.27 / +0.00 | -0.18 / -0.01 | +1.24 / -0.01 | -0.32 / -0.01 | +0.36 / +0.01 |  |
-| a221oi_1 Y from C1 combinational negative_unate when !A1&A2&!B1&!B2 | +0.16 / +0.00 | -0.30 / -0.01 | -0.84 / +0.00 | +0.27 / -0.02 | +0.32 / +0.00 |  |
-| a221oi_1 Y from C1 combinational negative_unate when !A1&A2&!B1&B2 | +0.16 / +0.00 | -0.24 / -0.01 | -0.76 / -0.00 | -0.56 / -0.02 | +0.36 / +0.01 |  |
-| a221oi_1 Y from C1 combinational negative_unate when !A1&A2&B1&!B2 | -0.27 / +0.00 | -0.15 / -0.00 | -1.18 / -0.00 | -0.29 / -0.01 | +0.37 / +0.01 |  |
-| a221oi_1 Y from C1 combinational negative_unate when A1&!A2&!B1&!B2 | -0.26 / +0.00 | -0.20 / -0.01 | +0.97 / -0.00 | +0.28 / -0.01 | +0.30 / +0.01 |  |
-| a221oi_1 Y from C1 combinational negative_unate when A1&!A2&!B1&B2 | -0.31 / +0.00 | -0.13 / -0.01 | -1.34 / -0.00 | -0.56 / -0.02 | +0.35 / +0.01 |  |
-| a221oi_1 Y from C1 combinational negative_unate when A1&!A2&B1&!B2 | -0.39 / -0.00 | -0.15 / -0.01 | -1.10 / -0.00 | -0.31 / -0.02 | +0.34 / +0.01 |  |
-| clkinv_8 A |  |  |  | +0.22 / +0.00 | +0.13 / +0.01 | +0.01 / +0.01 |
-| clkinv_8 Y from A combinational negative_unate | +0.15 / +0.00 | -0.33 / -0.01 | +0.76 / -0.00 | +0.22 / -0.00 | -0.35 / +0.00 |  |
-| ebufn_2 A |  |  |  | +0.19 / -0.00 | +0.15 / -0.01 | -0.03 / -0.01 |
-| ebufn_2 TE_B |  |  |  | +0.17 / +0.03 | +0.15 / +0.00 | -0.05 / -0.02 |
-| ebufn_2 Z |  |  |  |  |  | -0.00 / -0.00 |
-| ebufn_2 Z from A combinational positive_unate when !TE_B | -0.03 / +0.00 | -0.50 / -0.01 | -1.12 / -0.01 | -0.29 / +0.00 | +0.38 / -0.00 |  |
-| ebufn_2 Z from TE_B three_state_disable positive_unate when !A | -0.32 / -0.07 | +0.00 / +0.00 |  | -0.05 / +0.01 | -0.14 / +0.03 |  |
-| ebufn_2 Z from TE_B three_state_disable positive_unate when A | -0.16 / -0.05 | +0.00 / +0.00 |  | -0.25 / +0.03 | +0.26 / +0.03 |  |
-| ebufn_2 Z from TE_B three_state_enable negative_unate when !A | +0.03 / +0.00 | -0.67 / -0.05 | -0.93 / -0.02 | +0.29 / +0.00 | +0.14 / -0.00 |  |
-| ebufn_2 Z from TE_B three_state_enable negative_unate when A | +0.01 / +0.00 | -0.25 / -0.00 | +1.35 / +0.00 | +0.17 / +0.11 | +0.15 / -0.01 |  |
-| fa_2 A |  |  |  | -0.33 / -0.01 | -0.12 / -0.01 | +0.03 / +0.01 |
-| fa_2 B |  |  |  | -0.37 / -0.01 | +0.27 / -0.00 | -0.02 / -0.01 |
-| fa_2 CIN |  |  |  | -0.40 / -0.05 | -0.22 / +0.02 | -0.06 / -0.03 |
-| fa_2 COUT from A combinational positive_unate when !B&CIN | -0.02 / +0.00 | -0.47 / -0.01 | -0.90 / -0.00 | -0.30 / -0.02 | +0.13 / +0.00 |  |
-| fa_2 COUT from A combinational positive_unate when B&!CIN | -0.02 / +0.00 | -0.50 / -0.01 | -0.91 / -0.00 | -0.44 / +0.00 | +0.28 / -0.00 |  |
-| fa_2 COUT from B combinational positive_unate when !A&CIN | +0.01 / +0.00 | -0.45 / -0.00 | -0.56 / -0.00 | -0.32 / -0.02 | +0.25 / -0.00 |  |
-| fa_2 COUT from B combinational positive_unate when A&!CIN | -0.02 / +0.00 | -0.47 / -0.01 | -1.13 / -0.00 | -0.37 / -0.02 | +0.23 / +0.00 |  |
-| fa_2 COUT from CIN combinational positive_unate when !A&B | -0.02 / +0.00 | -0.68 / -0.00 | -0.73 / -0.00 | -0.42 / -0.00 | +0.33 / +0.01 |  |
-| fa_2 COUT from CIN combinational positive_unate when A&!B | -0.02 / +0.00 | -0.64 / -0.01 | -0.74 / -0.00 | -0.27 / -0.00 | +0.29 / +0.03 |  |
-| fa_2 SUM from A combinational negative_unate when !B&CIN | -0.01 / +0.00 | -0.39 / -0.00 | -0.82 / -0.00 | -0.30 / -0.01 | +0.11 / +0.01 |  |
-| fa_2 SUM from A combinational negative_unate when B&!CIN | -0.01 / -0.00 | -0.40 / -0.01 | -0.90 / -0.00 | -0.44 / +0.01 | +0.28 / -0.01 |  |
-| fa_2 SUM from A combinational positive_unate when !B&!CIN | -0.02 / +0.00 | -0.64 / -0.00 | -0.96 / -0.00 | -0.29 / -0.00 | +0.08 / +0.00 |  |
-| fa_2 SUM from A combinational positive_unate when B&CIN | -0.02 / +0.00 | -0.54 / -0.00 | -0.84 / -0.00 | -0.40 / +0.02 | +0.26 / -0.01 |  |
-| fa_2 SUM from B combinational negative_unate when !A&CIN | -0.01 / +0.00 | -0.43 / -0.00 | -0.83 / -0.00 | -0.28 / -0.03 | +0.23 / -0.01 |  |
-| fa_2 SUM from B combinational negative_unate when A&!CIN | -0.01 / -0.00 | -0.42 / -0.00 | -1.18 / -0.00 | -0.36 / -0.03 | +0.23 / +0.02 |  |
-| fa_2 SUM from B combinational positive_unate when !A&!CIN | -0.03 / +0.00 | -0.52 / -0.00 | -0.83 / -0.00 | -0.51 / -0.04 | +0.27 / +0.02 |  |
-| fa_2 SUM from B combinational positive_unate when A&CIN | -0.02 / +0.00 | -0.49 / -0.01 | -0.86 / -0.00 | -0.31 / -0.04 | +0.20 / +0.01 |  |
-| fa_2 SUM from CIN combinational negative_unate when !A&B | -0.01 / -0.00 | -0.44 / -0.01 | -0.53 / -0.01 | -0.43 / -0.00 | +0.21 / -0.00 |  |
-| fa_2 SUM from CIN combinational negative_unate when A&!B | -0.01 / -0.00 | -0.49 / -0.00 | -1.15 / -0.00 | -0.40 / +0.00 | +0.27 / +0.03 |  |
-| fa_2 SUM from CIN combinational positive_unate when !A&!B | +0.01 / +0.00 | -0.42 / -0.01 | -0.70 / -0.00 | -0.34 / -0.03 | +0.21 / +0.01 |  |
-| fa_2 SUM from CIN combinational positive_unate when A&B | -0.02 / +0.00 | -0.57 / -0.01 | -0.78 / -0.00 | -0.41 / -0.02 | +0.46 / +0.04 |  |
-| mux2i_1 A0 |  |  |  | -0.32 / -0.03 | +0.17 / -0.00 | -0.03 / -0.02 |
-| mux2i_1 A1 |  |  |  | +0.28 / -0.01 | -0.15 / -0.01 | -0.04 / -0.01 |
-| mux2i_1 S |  |  |  | -0.20 / +0.01 | -0.16 / +0.01 | +0.01 / +0.00 |
-| mux2i_1 Y from A0 combinational negative_unate when !A1&!S | +0.11 / +0.00 | -0.13 / -0.00 | +0.59 / -0.00 | -0.34 / -0.00 | -0.26 / -0.00 |  |
-| mux2i_1 Y from A0 combinational negative_unate when A1&!S | -0.33 / +0.00 | -0.16 / -0.00 | -0.77 / -0.00 | -0.37 / -0.01 | +0.31 / +0.00 |  |
-| mux2i_1 Y from A1 combinational negative_unate when !A0&S | +0.06 / +0.00 | -0.25 / -0.00 | +0.91 / -0.00 | -0.30 / -0.01 | -0.24 / +0.00 |  |
-| mux2i_1 Y from A1 combinational negative_unate when A0&S | -0.18 / +0.00 | -0.14 / -0.00 | -0.83 / -0.00 | -0.33 / -0.01 | -0.44 / +0.01 |  |
-| mux2i_1 Y from S combinational negative_unate when !A0&A1 | +0.04 / +0.00 | -0.17 / -0.00 | -0.97 / +0.00 | +0.31 / -0.00 | -0.19 / -0.01 |  |
-| mux2i_1 Y from S combinational positive_unate when A0&!A1 | +0.02 / +0.00 | -0.28 / -0.00 | -0.93 / -0.00 | +0.18 / +0.01 | -0.14 / -0.01 |  |
-| nor3b_4 A |  |  |  | +0.10 / -0.01 | -0.10 / +0.01 | -0.06 / -0.03 |
-| nor3b_4 B |  |  |  | -0.21 / -0.03 | +0.11 / -0.00 | -0.08 / -0.06 |
-| nor3b_4 C_N |  |  |  | +0.20 / -0.01 | -0.18 / +0.00 | -0.02 / -0.00 |
-| nor3b_4 Y from A combinational negative_unate when !B&C_N | +0.20 / +0.00 | -0.24 / -0.02 | -0.88 / -0.01 | +0.27 / -0.01 | +0.27 / -0.00 |  |
-| nor3b_4 Y from B combinational negative_unate when !A&C_N | +0.11 / +0.00 | -0.22 / -0.01 | -0.77 / -0.01 | -0.26 / -0.01 | -0.51 / +0.00 |  |
-| nor3b_4 Y from C_N combinational positive_unate when !A&!B | -0.04 / +0.00 | -0.40 / -0.01 | -1.17 / -0.01 | -0.28 / -0.00 | -0.26 / -0.00 |  |
+| Row | delay | slew | output_current | receiver_capacitance1 | receiver_capacitance2 | capacitance | leakage_power | internal_power |
+|---|---|---|---|---|---|---|---|---|
+| a221oi_1 |  |  |  |  |  |  | -0.02 / +0.00 |  |
+| a221oi_1 A1 |  |  |  | -0.27 / -0.03 | -0.17 / -0.01 | +0.14 / +0.09 |  |  |
+| a221oi_1 A1 internal_power |  |  |  |  |  |  |  | +0.04 / +0.01 |
+| a221oi_1 A2 |  |  |  | -0.15 / +0.02 | +0.13 / +0.01 | +0.11 / +0.09 |  |  |
+| a221oi_1 A2 internal_power |  |  |  |  |  |  |  | -0.05 / -0.00 |
+| a221oi_1 B1 |  |  |  | -0.28 / -0.04 | +0.12 / -0.03 | +0.13 / +0.12 |  |  |
+| a221oi_1 B1 internal_power |  |  |  |  |  |  |  | -0.07 / +0.01 |
+| a221oi_1 B2 |  |  |  | +0.22 / -0.01 | -0.20 / +0.00 | +0.08 / -0.00 |  |  |
+| a221oi_1 B2 internal_power |  |  |  |  |  |  |  | +0.05 / +0.01 |
+| a221oi_1 C1 |  |  |  | -0.23 / -0.04 | +0.23 / +0.01 | -0.07 / -0.07 |  |  |
+| a221oi_1 C1 internal_power |  |  |  |  |  |  |  | +1.23 / +0.00 |
+| a221oi_1 Y from A1 combinational negative_unate when A2&!B1&!B2&!C1 | +0.06 / +0.00 | -0.27 / -0.00 | -0.75 / -0.00 | -0.31 / -0.02 | -0.23 / +0.01 |  |  |  |
+| a221oi_1 Y from A1 combinational negative_unate when A2&!B1&B2&!C1 | +0.09 / +0.00 | -0.19 / -0.00 | -0.64 / -0.00 | -0.32 / -0.02 | +0.18 / +0.00 |  |  |  |
+| a221oi_1 Y from A1 combinational negative_unate when A2&B1&!B2&!C1 | -0.06 / +0.00 | -0.18 / -0.00 | -0.72 / -0.00 | +0.25 / -0.01 | +0.19 / +0.00 |  |  |  |
+| a221oi_1 Y from A2 combinational negative_unate when A1&!B1&!B2&!C1 | +0.04 / +0.00 | -0.24 / -0.00 | -0.85 / +0.00 | -0.26 / -0.04 | -0.24 / +0.00 |  |  |  |
+| a221oi_1 Y from A2 combinational negative_unate when A1&!B1&B2&!C1 | +0.04 / +0.00 | -0.21 / -0.00 | +0.79 / +0.00 | -0.26 / -0.02 | +0.25 / -0.01 |  |  |  |
+| a221oi_1 Y from A2 combinational negative_unate when A1&B1&!B2&!C1 | -0.03 / +0.00 | -0.19 / -0.00 | +0.68 / +0.00 | -0.29 / -0.02 | +0.33 / -0.00 |  |  |  |
+| a221oi_1 Y from B1 combinational negative_unate when !A1&!A2&B2&!C1 | +0.13 / +0.00 | -0.17 / -0.00 | -0.83 / -0.00 | -0.34 / -0.01 | +0.35 / +0.00 |  |  |  |
+| a221oi_1 Y from B1 combinational negative_unate when !A1&A2&B2&!C1 | +0.14 / +0.00 | -0.22 / -0.00 | +0.74 / -0.00 | -0.36 / -0.01 | +0.36 / +0.01 |  |  |  |
+| a221oi_1 Y from B1 combinational negative_unate when A1&!A2&B2&!C1 | -0.10 / +0.00 | -0.18 / -0.00 | +0.72 / -0.00 | -0.27 / -0.01 | +0.35 / +0.01 |  |  |  |
+| a221oi_1 Y from B2 combinational negative_unate when !A1&!A2&B1&!C1 | +0.04 / +0.00 | -0.28 / -0.01 | -1.09 / -0.00 | -0.26 / -0.01 | -0.54 / +0.01 |  |  |  |
+| a221oi_1 Y from B2 combinational negative_unate when !A1&A2&B1&!C1 | +0.04 / +0.00 | -0.25 / -0.00 | -1.12 / -0.00 | -0.26 / -0.01 | -0.31 / +0.01 |  |  |  |
+| a221oi_1 Y from B2 combinational negative_unate when A1&!A2&B1&!C1 | -0.07 / +0.00 | -0.21 / -0.00 | +0.97 / -0.00 | -0.28 / -0.01 | -0.39 / +0.01 |  |  |  |
+| a221oi_1 Y from C1 combinational negative_unate when !A1&!A2&!B1&!B2 | +0.17 / +0.00 | -0.24 / -0.01 | +1.30 / -0.00 | +0.27 / -0.02 | -0.39 / +0.01 |  |  |  |
+| a221oi_1 Y from C1 combinational negative_unate when !A1&!A2&!B1&B2 | +0.17 / +0.00 | -0.30 / -0.01 | -1.18 / -0.00 | -0.58 / -0.02 | +0.37 / +0.01 |  |  |  |
+| a221oi_1 Y from C1 combinational negative_unate when !A1&!A2&B1&!B2 | -0.27 / +0.00 | -0.18 / -0.01 | +1.24 / -0.01 | -0.32 / -0.01 | +0.36 / +0.01 |  |  |  |
+| a221oi_1 Y from C1 combinational negative_unate when !A1&A2&!B1&!B2 | +0.16 / +0.00 | -0.30 / -0.01 | -0.84 / +0.00 | +0.27 / -0.02 | +0.32 / +0.00 |  |  |  |
+| a221oi_1 Y from C1 combinational negative_unate when !A1&A2&!B1&B2 | +0.16 / +0.00 | -0.24 / -0.01 | -0.76 / -0.00 | -0.56 / -0.02 | +0.36 / +0.01 |  |  |  |
+| a221oi_1 Y from C1 combinational negative_unate when !A1&A2&B1&!B2 | -0.27 / +0.00 | -0.15 / -0.00 | -1.18 / -0.00 | -0.29 / -0.01 | +0.37 / +0.01 |  |  |  |
+| a221oi_1 Y from C1 combinational negative_unate when A1&!A2&!B1&!B2 | -0.26 / +0.00 | -0.20 / -0.01 | +0.97 / -0.00 | +0.28 / -0.01 | +0.30 / +0.01 |  |  |  |
+| a221oi_1 Y from C1 combinational negative_unate when A1&!A2&!B1&B2 | -0.31 / +0.00 | -0.13 / -0.01 | -1.34 / -0.00 | -0.56 / -0.02 | +0.35 / +0.01 |  |  |  |
+| a221oi_1 Y from C1 combinational negative_unate when A1&!A2&B1&!B2 | -0.39 / -0.00 | -0.15 / -0.01 | -1.10 / -0.00 | -0.31 / -0.02 | +0.34 / +0.01 |  |  |  |
+| a221oi_1 Y internal_power from A1 when A2&!B1&!B2&!C1 |  |  |  |  |  |  |  | -0.54 / +0.01 |
+| a221oi_1 Y internal_power from A1 when A2&!B1&B2&!C1 |  |  |  |  |  |  |  | -0.34 / +0.01 |
+| a221oi_1 Y internal_power from A1 when A2&B1&!B2&!C1 |  |  |  |  |  |  |  | -0.26 / -0.00 |
+| a221oi_1 Y internal_power from A2 when A1&!B1&!B2&!C1 |  |  |  |  |  |  |  | -0.49 / +0.01 |
+| a221oi_1 Y internal_power from A2 when A1&!B1&B2&!C1 |  |  |  |  |  |  |  | -0.63 / +0.01 |
+| a221oi_1 Y internal_power from A2 when A1&B1&!B2&!C1 |  |  |  |  |  |  |  | -0.45 / +0.00 |
+| a221oi_1 Y internal_power from B1 when !A1&!A2&B2&!C1 |  |  |  |  |  |  |  | -0.38 / +0.01 |
+| a221oi_1 Y internal_power from B1 when !A1&A2&B2&!C1 |  |  |  |  |  |  |  | +0.45 / +0.00 |
+| a221oi_1 Y internal_power from B1 when A1&!A2&B2&!C1 |  |  |  |  |  |  |  | -0.81 / +0.00 |
+| a221oi_1 Y internal_power from B2 when !A1&!A2&B1&!C1 |  |  |  |  |  |  |  | +0.74 / +0.00 |
+| a221oi_1 Y internal_power from B2 when !A1&A2&B1&!C1 |  |  |  |  |  |  |  | +0.70 / +0.00 |
+| a221oi_1 Y internal_power from B2 when A1&!A2&B1&!C1 |  |  |  |  |  |  |  | -0.62 / +0.00 |
+| a221oi_1 Y internal_power from C1 when !A1&!A2&!B1&!B2 |  |  |  |  |  |  |  | +0.42 / +0.00 |
+| a221oi_1 Y internal_power from C1 when !A1&!A2&!B1&B2 |  |  |  |  |  |  |  | +0.28 / +0.00 |
+| a221oi_1 Y internal_power from C1 when !A1&!A2&B1&!B2 |  |  |  |  |  |  |  | -0.31 / -0.00 |
+| a221oi_1 Y internal_power from C1 when !A1&A2&!B1&!B2 |  |  |  |  |  |  |  | +0.41 / +0.00 |
+| a221oi_1 Y internal_power from C1 when !A1&A2&!B1&B2 |  |  |  |  |  |  |  | -0.25 / +0.00 |
+| a221oi_1 Y internal_power from C1 when !A1&A2&B1&!B2 |  |  |  |  |  |  |  | +0.22 / +0.00 |
+| a221oi_1 Y internal_power from C1 when A1&!A2&!B1&!B2 |  |  |  |  |  |  |  | +0.38 / +0.00 |
+| a221oi_1 Y internal_power from C1 when A1&!A2&!B1&B2 |  |  |  |  |  |  |  | +0.29 / +0.00 |
+| a221oi_1 Y internal_power from C1 when A1&!A2&B1&!B2 |  |  |  |  |  |  |  | -0.30 / +0.00 |
+| clkinv_8 |  |  |  |  |  |  | +0.00 / +0.00 |  |
+| clkinv_8 A |  |  |  | +0.22 / +0.00 | -0.18 / +0.01 | +0.22 / +0.18 |  |  |
+| clkinv_8 Y from A combinational negative_unate | +0.15 / +0.00 | -0.33 / -0.01 | +0.76 / -0.00 | +0.22 / -0.00 | -0.35 / +0.00 |  |  |  |
+| clkinv_8 Y internal_power from A |  |  |  |  |  |  |  | -0.21 / +0.00 |
+| ebufn_2 |  |  |  |  |  |  | -0.00 / +0.00 |  |
+| ebufn_2 A |  |  |  | +0.19 / -0.00 | +0.15 / -0.01 | -0.09 / -0.01 |  |  |
+| ebufn_2 A internal_power |  |  |  |  |  |  |  | -0.95 / +0.02 |
+| ebufn_2 TE_B |  |  |  | +0.17 / +0.03 | +0.15 / +0.00 | +0.11 / -0.02 |  |  |
+| ebufn_2 Z |  |  |  |  |  | -0.00 / -0.00 |  |  |
+| ebufn_2 Z from A combinational positive_unate when !TE_B | -0.03 / +0.00 | -0.50 / -0.01 | -1.12 / -0.01 | -0.29 / +0.00 | +0.38 / -0.00 |  |  |  |
+| ebufn_2 Z from TE_B three_state_disable positive_unate when !A | -0.32 / -0.07 | +0.00 / +0.00 |  | -0.05 / +0.01 | -0.14 / +0.03 |  |  |  |
+| ebufn_2 Z from TE_B three_state_disable positive_unate when A | -0.16 / -0.05 | +0.00 / +0.00 |  | -0.25 / +0.03 | +0.26 / +0.03 |  |  |  |
+| ebufn_2 Z from TE_B three_state_enable negative_unate when !A | +0.03 / +0.00 | -0.67 / -0.05 | -0.93 / -0.02 | +0.29 / +0.00 | +0.14 / -0.00 |  |  |  |
+| ebufn_2 Z from TE_B three_state_enable negative_unate when A | +0.01 / +0.00 | -0.25 / -0.00 | +1.35 / +0.00 | +0.17 / +0.11 | +0.15 / -0.01 |  |  |  |
+| ebufn_2 Z internal_power from A when !TE_B |  |  |  |  |  |  |  | -0.90 / +0.01 |
+| ebufn_2 Z internal_power from TE_B when !A |  |  |  |  |  |  |  | -0.11 / +0.01 |
+| ebufn_2 Z internal_power from TE_B when A |  |  |  |  |  |  |  | +0.10 / +0.02 |
+| fa_2 |  |  |  |  |  |  | +0.00 / +0.00 |  |
+| fa_2 A |  |  |  | -0.33 / -0.01 | -0.12 / -0.01 | -0.13 / -0.00 |  |  |
+| fa_2 B |  |  |  | -0.37 / -0.01 | +0.27 / -0.00 | -0.29 / -0.02 |  |  |
+| fa_2 CIN |  |  |  | -0.40 / -0.05 | -0.22 / +0.02 | +0.11 / -0.03 |  |  |
+| fa_2 COUT from A combinational positive_unate when !B&CIN | -0.02 / +0.00 | -0.47 / -0.01 | -0.90 / -0.00 | -0.30 / -0.02 | +0.13 / +0.00 |  |  |  |
+| fa_2 COUT from A combinational positive_unate when B&!CIN | -0.02 / +0.00 | -0.50 / -0.01 | -0.91 / -0.00 | -0.44 / +0.00 | +0.28 / -0.00 |  |  |  |
+| fa_2 COUT from B combinational positive_unate when !A&CIN | +0.01 / +0.00 | -0.45 / -0.00 | -0.56 / -0.00 | -0.32 / -0.02 | +0.25 / -0.00 |  |  |  |
+| fa_2 COUT from B combinational positive_unate when A&!CIN | -0.02 / +0.00 | -0.47 / -0.01 | -1.13 / -0.00 | -0.37 / -0.02 | +0.23 / +0.00 |  |  |  |
+| fa_2 COUT from CIN combinational positive_unate when !A&B | -0.02 / +0.00 | -0.68 / -0.00 | -0.73 / -0.00 | -0.42 / -0.00 | +0.33 / +0.01 |  |  |  |
+| fa_2 COUT from CIN combinational positive_unate when A&!B | -0.02 / +0.00 | -0.64 / -0.01 | -0.74 / -0.00 | -0.27 / -0.00 | +0.29 / +0.03 |  |  |  |
+| fa_2 COUT internal_power from A when !B&CIN |  |  |  |  |  |  |  | -0.13 / +0.00 |
+| fa_2 COUT internal_power from A when B&!CIN |  |  |  |  |  |  |  | -0.09 / +0.00 |
+| fa_2 COUT internal_power from B when !A&CIN |  |  |  |  |  |  |  | +0.20 / +0.00 |
+| fa_2 COUT internal_power from B when A&!CIN |  |  |  |  |  |  |  | +0.10 / +0.00 |
+| fa_2 COUT internal_power from CIN when !A&B |  |  |  |  |  |  |  | -0.09 / +0.00 |
+| fa_2 COUT internal_power from CIN when A&!B |  |  |  |  |  |  |  | -0.09 / -0.00 |
+| fa_2 SUM from A combinational negative_unate when !B&CIN | -0.01 / +0.00 | -0.39 / -0.00 | -0.82 / -0.00 | -0.30 / -0.01 | +0.11 / +0.01 |  |  |  |
+| fa_2 SUM from A combinational negative_unate when B&!CIN | -0.01 / -0.00 | -0.40 / -0.01 | -0.90 / -0.00 | -0.44 / +0.01 | +0.28 / -0.01 |  |  |  |
+| fa_2 SUM from A combinational positive_unate when !B&!CIN | -0.02 / +0.00 | -0.64 / -0.00 | -0.96 / -0.00 | -0.29 / -0.00 | +0.08 / +0.00 |  |  |  |
+| fa_2 SUM from A combinational positive_unate when B&CIN | -0.02 / +0.00 | -0.54 / -0.00 | -0.84 / -0.00 | -0.40 / +0.02 | +0.26 / -0.01 |  |  |  |
+| fa_2 SUM from B combinational negative_unate when !A&CIN | -0.01 / +0.00 | -0.43 / -0.00 | -0.83 / -0.00 | -0.28 / -0.03 | +0.23 / -0.01 |  |  |  |
+| fa_2 SUM from B combinational negative_unate when A&!CIN | -0.01 / -0.00 | -0.42 / -0.00 | -1.18 / -0.00 | -0.36 / -0.03 | +0.23 / +0.02 |  |  |  |
+| fa_2 SUM from B combinational positive_unate when !A&!CIN | -0.03 / +0.00 | -0.52 / -0.00 | -0.83 / -0.00 | -0.51 / -0.04 | +0.27 / +0.02 |  |  |  |
+| fa_2 SUM from B combinational positive_unate when A&CIN | -0.02 / +0.00 | -0.49 / -0.01 | -0.86 / -0.00 | -0.31 / -0.04 | +0.20 / +0.01 |  |  |  |
+| fa_2 SUM from CIN combinational negative_unate when !A&B | -0.01 / -0.00 | -0.44 / -0.01 | -0.53 / -0.01 | -0.43 / -0.00 | +0.21 / -0.00 |  |  |  |
+| fa_2 SUM from CIN combinational negative_unate when A&!B | -0.01 / -0.00 | -0.49 / -0.00 | -1.15 / -0.00 | -0.40 / +0.00 | +0.27 / +0.03 |  |  |  |
+| fa_2 SUM from CIN combinational positive_unate when !A&!B | +0.01 / +0.00 | -0.42 / -0.01 | -0.70 / -0.00 | -0.34 / -0.03 | +0.21 / +0.01 |  |  |  |
+| fa_2 SUM from CIN combinational positive_unate when A&B | -0.02 / +0.00 | -0.57 / -0.01 | -0.78 / -0.00 | -0.41 / -0.02 | +0.46 / +0.04 |  |  |  |
+| fa_2 SUM internal_power from A when !B&!CIN |  |  |  |  |  |  |  | +0.14 / +0.01 |
+| fa_2 SUM internal_power from A when !B&CIN |  |  |  |  |  |  |  | -0.09 / +0.00 |
+| fa_2 SUM internal_power from A when B&!CIN |  |  |  |  |  |  |  | -0.10 / +0.00 |
+| fa_2 SUM internal_power from A when B&CIN |  |  |  |  |  |  |  | +0.25 / +0.00 |
+| fa_2 SUM internal_power from B when !A&!CIN |  |  |  |  |  |  |  | -0.22 / +0.01 |
+| fa_2 SUM internal_power from B when !A&CIN |  |  |  |  |  |  |  | -0.08 / +0.00 |
+| fa_2 SUM internal_power from B when A&!CIN |  |  |  |  |  |  |  | -0.10 / +0.00 |
+| fa_2 SUM internal_power from B when A&CIN |  |  |  |  |  |  |  | +0.13 / +0.00 |
+| fa_2 SUM internal_power from CIN when !A&!B |  |  |  |  |  |  |  | +0.10 / +0.00 |
+| fa_2 SUM internal_power from CIN when !A&B |  |  |  |  |  |  |  | -0.05 / +0.00 |
+| fa_2 SUM internal_power from CIN when A&!B |  |  |  |  |  |  |  | -0.09 / +0.00 |
+| fa_2 SUM internal_power from CIN when A&B |  |  |  |  |  |  |  | +0.14 / +0.01 |
+| mux2i_1 |  |  |  |  |  |  | -0.00 / +0.00 |  |
+| mux2i_1 A0 |  |  |  | -0.32 / -0.03 | +0.17 / -0.00 | -0.34 / -0.02 |  |  |
+| mux2i_1 A0 internal_power |  |  |  |  |  |  |  | +0.03 / +0.02 |
+| mux2i_1 A1 |  |  |  | +0.28 / -0.01 | -0.15 / -0.01 | +0.28 / -0.01 |  |  |
+| mux2i_1 A1 internal_power |  |  |  |  |  |  |  | +0.05 / +0.01 |
+| mux2i_1 S |  |  |  | -0.20 / +0.02 | -0.16 / +0.02 | -0.27 / +0.00 |  |  |
+| mux2i_1 S internal_power |  |  |  |  |  |  |  | +0.28 / +0.03 |
+| mux2i_1 Y from A0 combinational negative_unate when !A1&!S | +0.11 / +0.00 | -0.13 / -0.00 | +1.10 / -0.00 | -0.34 / +0.00 | +0.38 / -0.00 |  |  |  |
+| mux2i_1 Y from A0 combinational negative_unate when A1&!S | -0.33 / +0.00 | -0.16 / -0.00 | -0.77 / -0.00 | -0.37 / +0.00 | +0.31 / +0.00 |  |  |  |
+| mux2i_1 Y from A1 combinational negative_unate when !A0&S | +0.07 / +0.00 | -0.25 / -0.00 | -1.16 / -0.00 | -0.30 / -0.00 | -0.24 / +0.00 |  |  |  |
+| mux2i_1 Y from A1 combinational negative_unate when A0&S | -0.18 / +0.00 | -0.14 / -0.00 | -0.83 / -0.00 | -0.33 / -0.01 | -0.44 / +0.00 |  |  |  |
+| mux2i_1 Y from S combinational negative_unate when !A0&A1 | +0.04 / +0.00 | -0.18 / -0.01 | -0.97 / -0.00 | +0.31 / +0.01 | +0.19 / -0.00 |  |  |  |
+| mux2i_1 Y from S combinational positive_unate when A0&!A1 | +0.02 / +0.00 | -0.28 / -0.00 | -0.93 / -0.00 | +0.18 / +0.00 | -0.14 / -0.01 |  |  |  |
+| mux2i_1 Y internal_power from A0 when !A1&!S |  |  |  |  |  |  |  | -0.30 / +0.00 |
+| mux2i_1 Y internal_power from A0 when A1&!S |  |  |  |  |  |  |  | +0.87 / +0.00 |
+| mux2i_1 Y internal_power from A1 when !A0&S |  |  |  |  |  |  |  | -0.38 / +0.00 |
+| mux2i_1 Y internal_power from A1 when A0&S |  |  |  |  |  |  |  | -0.51 / -0.00 |
+| mux2i_1 Y internal_power from S when !A0&A1 |  |  |  |  |  |  |  | +0.84 / +0.02 |
+| mux2i_1 Y internal_power from S when A0&!A1 |  |  |  |  |  |  |  | +0.15 / +0.02 |
+| nor3b_4 |  |  |  |  |  |  | -0.00 / +0.00 |  |
+| nor3b_4 A |  |  |  | +0.10 / -0.01 | -0.10 / -0.00 | -0.08 / -0.03 |  |  |
+| nor3b_4 A internal_power |  |  |  |  |  |  |  | +0.04 / +0.01 |
+| nor3b_4 B |  |  |  | -0.21 / -0.02 | +0.18 / -0.00 | +0.19 / -0.05 |  |  |
+| nor3b_4 B internal_power |  |  |  |  |  |  |  | +0.02 / +0.01 |
+| nor3b_4 C_N |  |  |  | +0.20 / -0.01 | -0.18 / +0.00 | +0.03 / +0.01 |  |  |
+| nor3b_4 C_N internal_power |  |  |  |  |  |  |  | +0.07 / +0.00 |
+| nor3b_4 Y from A combinational negative_unate when !B&C_N | +0.20 / +0.00 | -0.24 / -0.02 | -0.88 / -0.01 | +0.27 / -0.01 | +0.27 / -0.01 |  |  |  |
+| nor3b_4 Y from B combinational negative_unate when !A&C_N | +0.11 / +0.00 | -0.22 / -0.01 | -0.77 / -0.01 | -0.26 / -0.00 | -0.51 / -0.00 |  |  |  |
+| nor3b_4 Y from C_N combinational positive_unate when !A&!B | -0.04 / +0.00 | -0.40 / -0.01 | -1.17 / -0.01 | -0.28 / -0.01 | -0.26 / -0.00 |  |  |  |
+| nor3b_4 Y internal_power from A when !B&C_N |  |  |  |  |  |  |  | -2.27 / +0.01 |
+| nor3b_4 Y internal_power from B when !A&C_N |  |  |  |  |  |  |  | +0.72 / +0.00 |
+| nor3b_4 Y internal_power from C_N when !A&!B |  |  |  |  |  |  |  | +0.08 / +0.00 |

@@ -1,4 +1,4 @@
-<!-- Written by `python3 -m emrix report enable --jobs 4` at commit 02116fa. Run the command again rather than editing this file. -->
+<!-- Written by `python3 -m emrix report enable --jobs 3` at commit 760acdd. Run the command again rather than editing this file. -->
 # Enable study of the three-state cells
 
 EMRIX times each three_state_enable group from the DC state of the disabled cell. The enable deck starts the output at the rail opposite its driven level with `.ic` and then ramps the enable pin. This study times every enable group a second time after a driven preparation, which is the way signoff's arcs check prepares the output. The cell drives the output from its operating point, the enable pin disables it with an edge from 1 to 1.1 ns, and from 1.6 ns a conductance of 2 mS pulls the output to the opposite rail. The pull is released at 3.14 ns, and the enabling edge starts 1.5 ns later, at 4.64 ns. The deck checks that the output stood within 1% of VDD of its driven level when the disabling edge started and when the pull started, and within 1% of the opposite rail at the release. Both decks share the time step, the truncation control, the settle test, the thresholds and the measures.
@@ -9,7 +9,7 @@ Each corner's points are every slew of its grid at the smallest and the middle d
 
 The largest difference in size is given in ps and in percent, each at its own point. The greatest excess is the largest amount by which the driven value exceeds the DC value, and it is negative where the driven preparation is faster at every point.
 
-Over all corners, the driven preparation gives the smaller delay at 392 of 392 points and the smaller slew at 42. It is slower past the bound in delay at 0 points and in slew at 80 points.
+Over all corners, the driven preparation gives the smaller delay at 512 of 512 points and the smaller slew at 48. It is slower past the bound in delay at 0 points and in slew at 110 points.
 
 | Library | Corner | Quantity | Points | Largest (ps) | At | Largest (%) | At | Greatest excess (ps) | At |
 |---|---|---|---:|---:|---|---:|---|---:|---|
@@ -19,6 +19,12 @@ Over all corners, the driven preparation gives the smaller delay at 392 of 392 p
 | sky130_fd_sc_hd | ss | slew | 44 | +76.72 | ebufn_2__TE_B_Z_enable_A1 at 5 ns, 0.5 fF | +14.77 | ebufn_2__TE_B_Z_enable_A1 at 5 ns, 0.5 fF | +76.72 | ebufn_2__TE_B_Z_enable_A1 at 5 ns, 0.5 fF |
 | sky130_fd_sc_hd | ff | delay | 40 | -7.79 | ebufn_2__TE_B_Z_enable_A1 at 1.5 ns, 0.5 fF | -5.58 | ebufn_2__TE_B_Z_enable_A1 at 1.5 ns, 0.5 fF | -0.71 | ebufn_2__TE_B_Z_enable_A1 at 0.01 ns, 9.277 fF |
 | sky130_fd_sc_hd | ff | slew | 40 | +8.63 | ebufn_2__TE_B_Z_enable_A1 at 1.5 ns, 0.5 fF | +5.09 | ebufn_2__TE_B_Z_enable_A1 at 1.5 ns, 0.5 fF | +8.63 | ebufn_2__TE_B_Z_enable_A1 at 1.5 ns, 0.5 fF |
+| sky130_fd_sc_hd | tt_extracted | delay | 36 | -27.26 | ebufn_2__TE_B_Z_enable_A1 at 1.5 ns, 0.5 fF | -8.75 | ebufn_2__TE_B_Z_enable_A1 at 1.5 ns, 0.5 fF | -2.68 | ebufn_2__TE_B_Z_enable_A0 at 0.01 ns, 7.92 fF |
+| sky130_fd_sc_hd | tt_extracted | slew | 36 | +22.73 | ebufn_2__TE_B_Z_enable_A1 at 1.5 ns, 0.5 fF | +13.49 | ebufn_2__TE_B_Z_enable_A1 at 1.5 ns, 0.5 fF | +22.73 | ebufn_2__TE_B_Z_enable_A1 at 1.5 ns, 0.5 fF |
+| sky130_fd_sc_hd | ss_extracted | delay | 44 | -116.21 | ebufn_2__TE_B_Z_enable_A1 at 5 ns, 0.5 fF | -17.15 | ebufn_2__TE_B_Z_enable_A1 at 5 ns, 0.5 fF | -5.71 | ebufn_2__TE_B_Z_enable_A0 at 0.01 ns, 11.49 fF |
+| sky130_fd_sc_hd | ss_extracted | slew | 44 | +121.85 | ebufn_2__TE_B_Z_enable_A1 at 5 ns, 0.5 fF | +24.98 | ebufn_2__TE_B_Z_enable_A1 at 5 ns, 0.5 fF | +121.85 | ebufn_2__TE_B_Z_enable_A1 at 5 ns, 0.5 fF |
+| sky130_fd_sc_hd | ff_extracted | delay | 40 | -15.65 | ebufn_2__TE_B_Z_enable_A1 at 1.5 ns, 0.5 fF | -7.53 | ebufn_2__TE_B_Z_enable_A1 at 1.5 ns, 0.5 fF | -1.18 | ebufn_2__TE_B_Z_enable_A0 at 0.01 ns, 0.5 fF |
+| sky130_fd_sc_hd | ff_extracted | slew | 40 | +14.52 | ebufn_2__TE_B_Z_enable_A1 at 1.5 ns, 0.5 fF | +8.39 | ebufn_2__TE_B_Z_enable_A1 at 1.5 ns, 0.5 fF | +14.52 | ebufn_2__TE_B_Z_enable_A1 at 1.5 ns, 0.5 fF |
 | sky130_fd_sc_hdll | tt | delay | 36 | -13.76 | ebufn_2__TE_B_Z_enable_A1 at 1.5 ns, 0.5 fF | -7.03 | ebufn_2__TE_B_Z_enable_A1 at 1.5 ns, 0.5 fF | -1.27 | ebufn_2__TE_B_Z_enable_A1 at 0.01 ns, 6.525 fF |
 | sky130_fd_sc_hdll | tt | slew | 36 | +16.34 | ebufn_2__TE_B_Z_enable_A1 at 1.5 ns, 0.5 fF | +9.30 | ebufn_2__TE_B_Z_enable_A1 at 1.5 ns, 0.5 fF | +16.34 | ebufn_2__TE_B_Z_enable_A1 at 1.5 ns, 0.5 fF |
 | sky130_fd_sc_hdll | ss | delay | 40 | -47.29 | ebufn_2__TE_B_Z_enable_A1 at 5 ns, 0.5 fF | -7.83 | ebufn_2__TE_B_Z_enable_A1 at 0.01 ns, 0.5 fF | -4.32 | ebufn_2__TE_B_Z_enable_A0 at 0.0281727 ns, 0.5 fF |
@@ -66,6 +72,51 @@ sky130_fd_sc_hd ff has one such value.
 | Group | Quantity | Slew (ns) | Load (fF) | DC (ps) | Driven (ps) | Driven less DC (ps) | Driven less DC (%) | Bound (ps) |
 |---|---|---:|---:|---:|---:|---:|---:|---:|
 | ebufn_2__TE_B_Z_enable_A1 | slew | 1.5 | 0.5 | 169.72 | 178.35 | +8.63 | +5.09 | 8.49 |
+
+sky130_fd_sc_hd tt_extracted has 7 such values.
+
+| Group | Quantity | Slew (ns) | Load (fF) | DC (ps) | Driven (ps) | Driven less DC (ps) | Driven less DC (%) | Bound (ps) |
+|---|---|---:|---:|---:|---:|---:|---:|---:|
+| ebufn_2__TE_B_Z_enable_A0 | slew | 1 | 0.5 | 36.66 | 39.06 | +2.40 | +6.01 | 2.00 |
+| ebufn_2__TE_B_Z_enable_A0 | slew | 1.5 | 0.5 | 44.34 | 47.28 | +2.94 | +6.63 | 2.22 |
+| ebufn_2__TE_B_Z_enable_A1 | slew | 0.282311 | 0.5 | 55.45 | 59.90 | +4.44 | +8.01 | 2.77 |
+| ebufn_2__TE_B_Z_enable_A1 | slew | 0.45 | 0.5 | 71.71 | 78.96 | +7.24 | +10.10 | 3.59 |
+| ebufn_2__TE_B_Z_enable_A1 | slew | 0.650743 | 0.5 | 91.17 | 101.61 | +10.44 | +11.45 | 4.56 |
+| ebufn_2__TE_B_Z_enable_A1 | slew | 1 | 0.5 | 123.89 | 139.40 | +15.51 | +12.52 | 6.19 |
+| ebufn_2__TE_B_Z_enable_A1 | slew | 1.5 | 0.5 | 168.48 | 191.21 | +22.73 | +13.49 | 8.42 |
+
+sky130_fd_sc_hd ss_extracted has 17 such values.
+
+| Group | Quantity | Slew (ns) | Load (fF) | DC (ps) | Driven (ps) | Driven less DC (ps) | Driven less DC (%) | Bound (ps) |
+|---|---|---:|---:|---:|---:|---:|---:|---:|
+| ebufn_2__TE_B_Z_enable_A0 | slew | 0.629961 | 0.5 | 35.97 | 38.38 | +2.40 | +6.01 | 2.00 |
+| ebufn_2__TE_B_Z_enable_A0 | slew | 1 | 0.5 | 42.80 | 46.23 | +3.43 | +8.02 | 2.14 |
+| ebufn_2__TE_B_Z_enable_A0 | slew | 1.77477 | 0.5 | 56.11 | 61.29 | +5.18 | +9.23 | 2.81 |
+| ebufn_2__TE_B_Z_enable_A0 | slew | 2.98 | 0.5 | 74.06 | 81.45 | +7.38 | +9.97 | 3.70 |
+| ebufn_2__TE_B_Z_enable_A0 | slew | 3.86 | 0.5 | 85.52 | 94.28 | +8.76 | +10.24 | 4.28 |
+| ebufn_2__TE_B_Z_enable_A0 | slew | 5 | 0.5 | 98.87 | 109.30 | +10.43 | +10.55 | 4.94 |
+| ebufn_2__TE_B_Z_enable_A1 | slew | 0.223607 | 0.5 | 60.85 | 64.86 | +4.01 | +6.59 | 3.04 |
+| ebufn_2__TE_B_Z_enable_A1 | slew | 0.45 | 0.5 | 79.95 | 88.74 | +8.79 | +10.99 | 4.00 |
+| ebufn_2__TE_B_Z_enable_A1 | slew | 0.629961 | 0.5 | 95.66 | 108.86 | +13.19 | +13.79 | 4.78 |
+| ebufn_2__TE_B_Z_enable_A1 | slew | 1 | 0.5 | 129.48 | 151.41 | +21.94 | +16.94 | 6.47 |
+| ebufn_2__TE_B_Z_enable_A1 | slew | 1.77477 | 0.5 | 200.87 | 240.83 | +39.97 | +19.90 | 10.04 |
+| ebufn_2__TE_B_Z_enable_A1 | slew | 2.98 | 0.5 | 309.38 | 378.37 | +68.99 | +22.30 | 15.47 |
+| ebufn_2__TE_B_Z_enable_A1 | slew | 2.98 | 11.49 | 550.39 | 579.81 | +29.42 | +5.35 | 27.52 |
+| ebufn_2__TE_B_Z_enable_A1 | slew | 3.86 | 0.5 | 387.42 | 478.72 | +91.30 | +23.57 | 19.37 |
+| ebufn_2__TE_B_Z_enable_A1 | slew | 3.86 | 11.49 | 656.56 | 693.67 | +37.11 | +5.65 | 32.83 |
+| ebufn_2__TE_B_Z_enable_A1 | slew | 5 | 0.5 | 487.71 | 609.56 | +121.85 | +24.98 | 24.39 |
+| ebufn_2__TE_B_Z_enable_A1 | slew | 5 | 11.49 | 790.42 | 837.07 | +46.65 | +5.90 | 39.52 |
+
+sky130_fd_sc_hd ff_extracted has 6 such values.
+
+| Group | Quantity | Slew (ns) | Load (fF) | DC (ps) | Driven (ps) | Driven less DC (ps) | Driven less DC (%) | Bound (ps) |
+|---|---|---:|---:|---:|---:|---:|---:|---:|
+| ebufn_2__TE_B_Z_enable_A1 | slew | 0.282311 | 0.5 | 55.00 | 58.53 | +3.54 | +6.43 | 2.75 |
+| ebufn_2__TE_B_Z_enable_A1 | slew | 0.45 | 0.5 | 73.40 | 78.67 | +5.26 | +7.17 | 3.67 |
+| ebufn_2__TE_B_Z_enable_A1 | slew | 0.650743 | 0.5 | 94.17 | 101.26 | +7.08 | +7.52 | 4.71 |
+| ebufn_2__TE_B_Z_enable_A1 | slew | 1 | 0.5 | 128.03 | 138.12 | +10.09 | +7.88 | 6.40 |
+| ebufn_2__TE_B_Z_enable_A1 | slew | 1.22 | 0.5 | 148.39 | 160.12 | +11.73 | +7.90 | 7.42 |
+| ebufn_2__TE_B_Z_enable_A1 | slew | 1.5 | 0.5 | 172.95 | 187.47 | +14.52 | +8.39 | 8.65 |
 
 sky130_fd_sc_hdll tt has 5 such values.
 
@@ -434,6 +485,282 @@ sg13g2_stdcell fast has 14 such values.
 | ebufn_2__TE_B_Z_enable_A1 | 1.22 | 9.277 | 12.27 | 243.38 | 243.38 | 245.77 | +2.39 | +0.98 | -0.00 |
 | ebufn_2__TE_B_Z_enable_A1 | 1.5 | 0.5 | 3.498 | 169.72 | 169.72 | 178.35 | +8.63 | +5.09 | -0.00 |
 | ebufn_2__TE_B_Z_enable_A1 | 1.5 | 9.277 | 12.27 | 276.27 | 276.27 | 279.05 | +2.78 | +1.01 | +0.00 |
+
+## sky130_fd_sc_hd tt_extracted
+
+### Delay
+
+| Group | Slew (ns) | Load (fF) | Index (fF) | Written (ps) | DC (ps) | Driven (ps) | Driven less DC (ps) | Driven less DC (%) | DC against written (%) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| ebufn_2__TE_B_Z_enable_A0 | 0.01 | 0.5 | 5.502 | 88.03 | 88.03 | 85.25 | -2.78 | -3.16 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.01 | 7.92 | 12.92 | 115.44 | 115.44 | 112.76 | -2.68 | -2.32 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.0230506 | 0.5 | 5.502 | 92.85 | 92.85 | 90.05 | -2.80 | -3.01 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.0230506 | 7.92 | 12.92 | 120.26 | 120.26 | 117.56 | -2.70 | -2.24 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.0531329 | 0.5 | 5.502 | 105.81 | 105.81 | 102.98 | -2.82 | -2.67 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.0531329 | 7.92 | 12.92 | 133.22 | 133.22 | 130.50 | -2.72 | -2.04 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.122474 | 0.5 | 5.502 | 137.78 | 137.78 | 134.91 | -2.87 | -2.08 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.122474 | 7.92 | 12.92 | 165.21 | 165.21 | 162.45 | -2.76 | -1.67 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.282311 | 0.5 | 5.502 | 201.92 | 201.92 | 198.17 | -3.74 | -1.85 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.282311 | 7.92 | 12.92 | 231.31 | 231.31 | 227.99 | -3.32 | -1.44 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.45 | 0.5 | 5.502 | 253.57 | 253.57 | 248.86 | -4.72 | -1.86 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.45 | 7.92 | 12.92 | 285.76 | 285.76 | 281.74 | -4.03 | -1.41 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.650743 | 0.5 | 5.502 | 304.83 | 304.83 | 299.08 | -5.75 | -1.89 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.650743 | 7.92 | 12.92 | 340.33 | 340.33 | 335.53 | -4.80 | -1.41 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 1 | 0.5 | 5.502 | 379.37 | 379.37 | 372.07 | -7.30 | -1.92 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 1 | 7.92 | 12.92 | 419.94 | 419.94 | 413.86 | -6.08 | -1.45 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 1.5 | 0.5 | 5.502 | 469.15 | 469.15 | 460.03 | -9.12 | -1.94 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 1.5 | 7.92 | 12.92 | 515.73 | 515.73 | 508.10 | -7.62 | -1.48 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.01 | 0.5 | 5.502 | 50.50 | 50.50 | 46.54 | -3.96 | -7.84 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.01 | 7.92 | 12.92 | 109.02 | 109.02 | 105.28 | -3.74 | -3.43 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.0230506 | 0.5 | 5.502 | 56.71 | 56.71 | 52.72 | -3.98 | -7.02 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.0230506 | 7.92 | 12.92 | 115.22 | 115.22 | 111.49 | -3.74 | -3.24 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.0531329 | 0.5 | 5.502 | 70.63 | 70.63 | 66.22 | -4.41 | -6.25 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.0531329 | 7.92 | 12.92 | 129.18 | 129.18 | 125.07 | -4.11 | -3.18 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.122474 | 0.5 | 5.502 | 98.06 | 98.06 | 92.06 | -6.00 | -6.12 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.122474 | 7.92 | 12.92 | 158.05 | 158.05 | 153.14 | -4.91 | -3.10 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.282311 | 0.5 | 5.502 | 144.01 | 144.01 | 135.00 | -9.00 | -6.25 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.282311 | 7.92 | 12.92 | 218.17 | 218.17 | 212.15 | -6.02 | -2.76 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.45 | 0.5 | 5.502 | 180.51 | 180.51 | 168.55 | -11.96 | -6.62 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.45 | 7.92 | 12.92 | 271.56 | 271.56 | 264.27 | -7.29 | -2.68 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.650743 | 0.5 | 5.502 | 215.40 | 215.40 | 200.18 | -15.22 | -7.07 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.650743 | 7.92 | 12.92 | 326.64 | 326.64 | 317.94 | -8.70 | -2.66 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 1 | 0.5 | 5.502 | 262.46 | 262.46 | 242.05 | -20.41 | -7.78 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 1 | 7.92 | 12.92 | 407.17 | 407.17 | 396.08 | -11.09 | -2.72 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 1.5 | 0.5 | 5.502 | 311.69 | 311.69 | 284.43 | -27.26 | -8.75 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 1.5 | 7.92 | 12.92 | 500.67 | 500.67 | 486.38 | -14.28 | -2.85 | -0.00 |
+
+### Slew
+
+| Group | Slew (ns) | Load (fF) | Index (fF) | Written (ps) | DC (ps) | Driven (ps) | Driven less DC (ps) | Driven less DC (%) | DC against written (%) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| ebufn_2__TE_B_Z_enable_A0 | 0.01 | 0.5 | 5.502 | 18.65 | 18.65 | 19.18 | +0.53 | +1.32 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.01 | 7.92 | 12.92 | 47.17 | 47.17 | 47.27 | +0.10 | +0.22 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.0230506 | 0.5 | 5.502 | 18.64 | 18.64 | 19.18 | +0.54 | +1.34 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.0230506 | 7.92 | 12.92 | 47.17 | 47.17 | 47.26 | +0.09 | +0.20 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.0531329 | 0.5 | 5.502 | 18.65 | 18.65 | 19.19 | +0.53 | +1.34 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.0531329 | 7.92 | 12.92 | 47.17 | 47.17 | 47.26 | +0.10 | +0.20 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.122474 | 0.5 | 5.502 | 18.73 | 18.73 | 19.28 | +0.55 | +1.36 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.122474 | 7.92 | 12.92 | 47.23 | 47.23 | 47.33 | +0.10 | +0.21 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.282311 | 0.5 | 5.502 | 21.88 | 21.88 | 22.99 | +1.11 | +2.77 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.282311 | 7.92 | 12.92 | 49.16 | 49.16 | 49.60 | +0.44 | +0.90 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.45 | 0.5 | 5.502 | 25.82 | 25.82 | 27.34 | +1.52 | +3.79 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.45 | 7.92 | 12.92 | 52.32 | 52.32 | 52.97 | +0.64 | +1.23 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.650743 | 0.5 | 5.502 | 30.15 | 30.15 | 32.04 | +1.89 | +4.72 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.650743 | 7.92 | 12.92 | 56.28 | 56.28 | 57.35 | +1.07 | +1.91 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 1 | 0.5 | 5.502 | 36.66 | 36.66 | 39.06 | +2.40 | +6.01 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 1 | 7.92 | 12.92 | 62.89 | 62.89 | 64.14 | +1.25 | +1.99 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 1.5 | 0.5 | 5.502 | 44.34 | 44.34 | 47.28 | +2.94 | +6.63 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 1.5 | 7.92 | 12.92 | 71.12 | 71.12 | 72.96 | +1.84 | +2.59 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.01 | 0.5 | 5.502 | 36.69 | 36.69 | 36.49 | -0.20 | -0.51 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.01 | 7.92 | 12.92 | 115.93 | 115.93 | 116.11 | +0.18 | +0.16 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.0230506 | 0.5 | 5.502 | 36.70 | 36.70 | 36.53 | -0.17 | -0.42 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.0230506 | 7.92 | 12.92 | 115.95 | 115.95 | 116.13 | +0.17 | +0.15 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.0531329 | 0.5 | 5.502 | 36.77 | 36.77 | 36.83 | +0.06 | +0.14 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.0531329 | 7.92 | 12.92 | 115.98 | 115.98 | 116.15 | +0.18 | +0.15 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.122474 | 0.5 | 5.502 | 40.46 | 40.46 | 42.09 | +1.63 | +4.03 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.122474 | 7.92 | 12.92 | 116.40 | 116.40 | 116.95 | +0.55 | +0.47 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.282311 | 0.5 | 5.502 | 55.45 | 55.45 | 59.90 | +4.44 | +8.01 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.282311 | 7.92 | 12.92 | 127.71 | 127.71 | 130.16 | +2.45 | +1.92 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.45 | 0.5 | 5.502 | 71.71 | 71.71 | 78.96 | +7.24 | +10.10 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.45 | 7.92 | 12.92 | 148.47 | 148.47 | 152.66 | +4.19 | +2.83 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.650743 | 0.5 | 5.502 | 91.17 | 91.17 | 101.61 | +10.44 | +11.45 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.650743 | 7.92 | 12.92 | 173.92 | 173.92 | 179.77 | +5.84 | +3.36 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 1 | 0.5 | 5.502 | 123.89 | 123.89 | 139.40 | +15.51 | +12.52 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 1 | 7.92 | 12.92 | 217.14 | 217.14 | 225.70 | +8.56 | +3.94 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 1.5 | 0.5 | 5.502 | 168.48 | 168.48 | 191.21 | +22.73 | +13.49 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 1.5 | 7.92 | 12.92 | 276.19 | 276.19 | 288.17 | +11.98 | +4.34 | -0.00 |
+
+## sky130_fd_sc_hd ss_extracted
+
+### Delay
+
+| Group | Slew (ns) | Load (fF) | Index (fF) | Written (ps) | DC (ps) | Driven (ps) | Driven less DC (ps) | Driven less DC (%) | DC against written (%) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| ebufn_2__TE_B_Z_enable_A0 | 0.01 | 0.5 | 5.752 | 138.44 | 138.44 | 132.49 | -5.94 | -4.29 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.01 | 11.49 | 16.74 | 199.77 | 199.77 | 194.06 | -5.71 | -2.86 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.0281727 | 0.5 | 5.752 | 145.73 | 145.73 | 139.76 | -5.97 | -4.10 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.0281727 | 11.49 | 16.74 | 207.07 | 207.07 | 201.34 | -5.73 | -2.77 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.0793701 | 0.5 | 5.752 | 169.08 | 169.08 | 163.07 | -6.01 | -3.55 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.0793701 | 11.49 | 16.74 | 230.43 | 230.43 | 224.66 | -5.77 | -2.50 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.223607 | 0.5 | 5.752 | 239.29 | 239.29 | 233.20 | -6.09 | -2.55 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.223607 | 11.49 | 16.74 | 300.68 | 300.68 | 294.86 | -5.82 | -1.94 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.45 | 0.5 | 5.752 | 336.58 | 336.58 | 329.09 | -7.49 | -2.22 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.45 | 11.49 | 16.74 | 400.42 | 400.42 | 393.77 | -6.66 | -1.66 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.629961 | 0.5 | 5.752 | 399.57 | 399.57 | 390.82 | -8.75 | -2.19 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.629961 | 11.49 | 16.74 | 466.13 | 466.13 | 458.61 | -7.51 | -1.61 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 1 | 0.5 | 5.752 | 507.19 | 507.19 | 496.00 | -11.19 | -2.21 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 1 | 11.49 | 16.74 | 579.65 | 579.65 | 570.44 | -9.21 | -1.59 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 1.77477 | 0.5 | 5.752 | 682.04 | 682.04 | 666.30 | -15.74 | -2.31 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 1.77477 | 11.49 | 16.74 | 767.04 | 767.04 | 754.61 | -12.43 | -1.62 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 2.98 | 0.5 | 5.752 | 889.63 | 889.63 | 868.02 | -21.61 | -2.43 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 2.98 | 11.49 | 16.74 | 992.16 | 992.16 | 975.40 | -16.76 | -1.69 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 3.86 | 0.5 | 5.752 | 1015.42 | 1015.42 | 990.18 | -25.24 | -2.49 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 3.86 | 11.49 | 16.74 | 1129.10 | 1129.10 | 1109.64 | -19.46 | -1.72 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 5 | 0.5 | 5.752 | 1159.37 | 1159.37 | 1129.95 | -29.42 | -2.54 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 5 | 11.49 | 16.74 | 1285.84 | 1285.84 | 1263.29 | -22.55 | -1.75 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.01 | 0.5 | 5.752 | 75.24 | 75.24 | 67.73 | -7.51 | -9.99 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.01 | 11.49 | 16.74 | 201.32 | 201.32 | 194.24 | -7.08 | -3.52 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.0281727 | 0.5 | 5.752 | 84.46 | 84.46 | 76.94 | -7.52 | -8.90 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.0281727 | 11.49 | 16.74 | 210.54 | 210.54 | 203.48 | -7.06 | -3.35 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.0793701 | 0.5 | 5.752 | 109.86 | 109.86 | 101.58 | -8.28 | -7.54 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.0793701 | 11.49 | 16.74 | 235.97 | 235.97 | 228.20 | -7.76 | -3.29 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.223607 | 0.5 | 5.752 | 170.12 | 170.12 | 157.51 | -12.62 | -7.42 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.223607 | 11.49 | 16.74 | 299.32 | 299.32 | 289.34 | -9.99 | -3.34 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.45 | 0.5 | 5.752 | 239.65 | 239.65 | 221.17 | -18.48 | -7.71 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.45 | 11.49 | 16.74 | 390.98 | 390.98 | 379.68 | -11.29 | -2.89 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.629961 | 0.5 | 5.752 | 284.45 | 284.45 | 261.61 | -22.85 | -8.03 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.629961 | 11.49 | 16.74 | 457.85 | 457.85 | 444.85 | -13.00 | -2.84 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 1 | 0.5 | 5.752 | 359.31 | 359.31 | 327.62 | -31.69 | -8.82 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 1 | 11.49 | 16.74 | 578.08 | 578.08 | 562.11 | -15.98 | -2.76 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 1.77477 | 0.5 | 5.752 | 472.03 | 472.03 | 423.02 | -49.00 | -10.38 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 1.77477 | 11.49 | 16.74 | 785.10 | 785.10 | 763.33 | -21.78 | -2.77 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 2.98 | 0.5 | 5.752 | 583.73 | 583.73 | 509.19 | -74.54 | -12.77 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 2.98 | 11.49 | 16.74 | 1035.87 | 1035.87 | 1005.27 | -30.60 | -2.95 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 3.86 | 0.5 | 5.752 | 635.66 | 635.66 | 542.90 | -92.76 | -14.59 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 3.86 | 11.49 | 16.74 | 1184.31 | 1184.31 | 1147.57 | -36.74 | -3.10 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 5 | 0.5 | 5.752 | 677.48 | 677.48 | 561.27 | -116.21 | -17.15 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 5 | 11.49 | 16.74 | 1347.06 | 1347.06 | 1302.66 | -44.40 | -3.30 | +0.00 |
+
+### Slew
+
+| Group | Slew (ns) | Load (fF) | Index (fF) | Written (ps) | DC (ps) | Driven (ps) | Driven less DC (ps) | Driven less DC (%) | DC against written (%) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| ebufn_2__TE_B_Z_enable_A0 | 0.01 | 0.5 | 5.752 | 29.42 | 29.42 | 30.17 | +0.75 | +1.87 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.01 | 11.49 | 16.74 | 97.74 | 97.74 | 97.81 | +0.07 | +0.07 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.0281727 | 0.5 | 5.752 | 29.42 | 29.42 | 30.17 | +0.75 | +1.88 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.0281727 | 11.49 | 16.74 | 97.74 | 97.74 | 97.80 | +0.07 | +0.07 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.0793701 | 0.5 | 5.752 | 29.43 | 29.43 | 30.17 | +0.74 | +1.84 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.0793701 | 11.49 | 16.74 | 97.74 | 97.74 | 97.80 | +0.06 | +0.06 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.223607 | 0.5 | 5.752 | 29.56 | 29.56 | 30.38 | +0.81 | +2.03 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.223607 | 11.49 | 16.74 | 97.80 | 97.80 | 97.91 | +0.12 | +0.12 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.45 | 0.5 | 5.752 | 32.79 | 32.79 | 34.50 | +1.71 | +4.27 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.45 | 11.49 | 16.74 | 99.58 | 99.58 | 100.10 | +0.53 | +0.53 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.629961 | 0.5 | 5.752 | 35.97 | 35.97 | 38.38 | +2.40 | +6.01 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.629961 | 11.49 | 16.74 | 102.17 | 102.17 | 102.92 | +0.75 | +0.74 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 1 | 0.5 | 5.752 | 42.80 | 42.80 | 46.23 | +3.43 | +8.02 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 1 | 11.49 | 16.74 | 107.28 | 107.28 | 108.63 | +1.35 | +1.26 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 1.77477 | 0.5 | 5.752 | 56.11 | 56.11 | 61.29 | +5.18 | +9.23 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 1.77477 | 11.49 | 16.74 | 119.40 | 119.40 | 121.85 | +2.45 | +2.05 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 2.98 | 0.5 | 5.752 | 74.06 | 74.06 | 81.45 | +7.38 | +9.97 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 2.98 | 11.49 | 16.74 | 137.96 | 137.96 | 141.72 | +3.76 | +2.72 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 3.86 | 0.5 | 5.752 | 85.52 | 85.52 | 94.28 | +8.76 | +10.24 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 3.86 | 11.49 | 16.74 | 150.51 | 150.51 | 155.09 | +4.58 | +3.04 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 5 | 0.5 | 5.752 | 98.87 | 98.87 | 109.30 | +10.43 | +10.55 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 5 | 11.49 | 16.74 | 165.33 | 165.33 | 170.72 | +5.39 | +3.26 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.01 | 0.5 | 5.752 | 53.88 | 53.88 | 53.62 | -0.26 | -0.49 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.01 | 11.49 | 16.74 | 222.02 | 222.02 | 222.23 | +0.21 | +0.10 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.0281727 | 0.5 | 5.752 | 53.90 | 53.90 | 53.69 | -0.21 | -0.38 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.0281727 | 11.49 | 16.74 | 222.05 | 222.05 | 222.24 | +0.19 | +0.09 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.0793701 | 0.5 | 5.752 | 53.90 | 53.90 | 53.94 | +0.04 | +0.07 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.0793701 | 11.49 | 16.74 | 222.08 | 222.08 | 222.25 | +0.17 | +0.08 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.223607 | 0.5 | 5.752 | 60.85 | 60.85 | 64.86 | +4.01 | +6.59 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.223607 | 11.49 | 16.74 | 222.32 | 222.32 | 222.98 | +0.66 | +0.30 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.45 | 0.5 | 5.752 | 79.95 | 79.95 | 88.74 | +8.79 | +10.99 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.45 | 11.49 | 16.74 | 234.42 | 234.42 | 238.18 | +3.76 | +1.60 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.629961 | 0.5 | 5.752 | 95.66 | 95.66 | 108.86 | +13.19 | +13.79 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.629961 | 11.49 | 16.74 | 252.98 | 252.98 | 259.16 | +6.18 | +2.44 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 1 | 0.5 | 5.752 | 129.48 | 129.48 | 151.41 | +21.94 | +16.94 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 1 | 11.49 | 16.74 | 301.04 | 301.04 | 311.23 | +10.19 | +3.39 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 1.77477 | 0.5 | 5.752 | 200.87 | 200.87 | 240.83 | +39.97 | +19.90 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 1.77477 | 11.49 | 16.74 | 400.22 | 400.22 | 418.40 | +18.18 | +4.54 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 2.98 | 0.5 | 5.752 | 309.38 | 309.38 | 378.37 | +68.99 | +22.30 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 2.98 | 11.49 | 16.74 | 550.39 | 550.39 | 579.81 | +29.42 | +5.35 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 3.86 | 0.5 | 5.752 | 387.42 | 387.42 | 478.72 | +91.30 | +23.57 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 3.86 | 11.49 | 16.74 | 656.56 | 656.56 | 693.67 | +37.11 | +5.65 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 5 | 0.5 | 5.752 | 487.71 | 487.71 | 609.56 | +121.85 | +24.98 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 5 | 11.49 | 16.74 | 790.42 | 790.42 | 837.07 | +46.65 | +5.90 | -0.00 |
+
+## sky130_fd_sc_hd ff_extracted
+
+### Delay
+
+| Group | Slew (ns) | Load (fF) | Index (fF) | Written (ps) | DC (ps) | Driven (ps) | Driven less DC (ps) | Driven less DC (%) | DC against written (%) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| ebufn_2__TE_B_Z_enable_A0 | 0.01 | 0.5 | 5.274 | 61.73 | 61.73 | 60.55 | -1.18 | -1.91 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.01 | 9.277 | 14.05 | 84.29 | 84.29 | 83.08 | -1.22 | -1.44 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.0230506 | 0.5 | 5.274 | 66.33 | 66.33 | 65.13 | -1.20 | -1.81 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.0230506 | 9.277 | 14.05 | 88.89 | 88.89 | 87.66 | -1.23 | -1.39 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.0531329 | 0.5 | 5.274 | 78.76 | 78.76 | 77.53 | -1.23 | -1.56 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.0531329 | 9.277 | 14.05 | 101.32 | 101.32 | 100.06 | -1.26 | -1.24 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.122474 | 0.5 | 5.274 | 107.44 | 107.44 | 106.05 | -1.38 | -1.29 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.122474 | 9.277 | 14.05 | 130.47 | 130.47 | 129.12 | -1.36 | -1.04 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.282311 | 0.5 | 5.274 | 156.01 | 156.00 | 153.96 | -2.05 | -1.31 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.282311 | 9.277 | 14.05 | 182.77 | 182.77 | 180.90 | -1.88 | -1.03 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.45 | 0.5 | 5.274 | 194.86 | 194.86 | 192.25 | -2.61 | -1.34 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.45 | 9.277 | 14.05 | 225.04 | 225.04 | 222.65 | -2.39 | -1.06 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.650743 | 0.5 | 5.274 | 234.47 | 234.47 | 231.32 | -3.16 | -1.35 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.650743 | 9.277 | 14.05 | 267.85 | 267.85 | 265.02 | -2.83 | -1.06 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 1 | 0.5 | 5.274 | 295.10 | 295.10 | 291.18 | -3.92 | -1.33 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 1 | 9.277 | 14.05 | 332.86 | 332.86 | 329.30 | -3.56 | -1.07 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 1.22 | 0.5 | 5.274 | 330.36 | 330.36 | 326.03 | -4.33 | -1.31 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 1.22 | 9.277 | 14.05 | 370.38 | 370.38 | 366.45 | -3.93 | -1.06 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 1.5 | 0.5 | 5.274 | 373.22 | 373.22 | 368.42 | -4.80 | -1.29 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 1.5 | 9.277 | 14.05 | 415.82 | 415.82 | 411.49 | -4.33 | -1.04 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.01 | 0.5 | 5.274 | 39.93 | 39.93 | 37.36 | -2.57 | -6.43 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.01 | 9.277 | 14.05 | 96.18 | 96.18 | 93.78 | -2.40 | -2.49 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.0230506 | 0.5 | 5.274 | 45.48 | 45.48 | 42.89 | -2.59 | -5.69 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.0230506 | 9.277 | 14.05 | 101.73 | 101.73 | 99.33 | -2.40 | -2.36 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.0531329 | 0.5 | 5.274 | 57.43 | 57.43 | 54.48 | -2.95 | -5.14 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.0531329 | 9.277 | 14.05 | 113.87 | 113.87 | 111.22 | -2.64 | -2.32 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.122474 | 0.5 | 5.274 | 78.72 | 78.72 | 74.77 | -3.95 | -5.02 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.122474 | 9.277 | 14.05 | 139.32 | 139.32 | 136.44 | -2.87 | -2.06 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.282311 | 0.5 | 5.274 | 112.15 | 112.15 | 106.34 | -5.81 | -5.18 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.282311 | 9.277 | 14.05 | 191.97 | 191.97 | 188.48 | -3.49 | -1.82 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.45 | 0.5 | 5.274 | 136.44 | 136.44 | 128.99 | -7.44 | -5.46 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.45 | 9.277 | 14.05 | 236.74 | 236.74 | 232.58 | -4.16 | -1.76 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.650743 | 0.5 | 5.274 | 158.11 | 158.11 | 148.93 | -9.19 | -5.81 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.650743 | 9.277 | 14.05 | 281.17 | 281.17 | 276.22 | -4.95 | -1.76 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 1 | 0.5 | 5.274 | 184.67 | 184.67 | 172.72 | -11.94 | -6.47 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 1 | 9.277 | 14.05 | 343.52 | 343.52 | 337.31 | -6.21 | -1.81 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 1.22 | 0.5 | 5.274 | 196.59 | 196.59 | 182.99 | -13.60 | -6.92 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 1.22 | 9.277 | 14.05 | 376.28 | 376.28 | 369.34 | -6.94 | -1.84 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 1.5 | 0.5 | 5.274 | 207.93 | 207.93 | 192.28 | -15.65 | -7.53 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 1.5 | 9.277 | 14.05 | 412.78 | 412.78 | 404.96 | -7.82 | -1.89 | +0.00 |
+
+### Slew
+
+| Group | Slew (ns) | Load (fF) | Index (fF) | Written (ps) | DC (ps) | Driven (ps) | Driven less DC (ps) | Driven less DC (%) | DC against written (%) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| ebufn_2__TE_B_Z_enable_A0 | 0.01 | 0.5 | 5.274 | 13.68 | 13.68 | 13.99 | +0.31 | +0.78 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.01 | 9.277 | 14.05 | 35.45 | 35.45 | 35.53 | +0.08 | +0.21 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.0230506 | 0.5 | 5.274 | 13.66 | 13.66 | 13.98 | +0.32 | +0.79 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.0230506 | 9.277 | 14.05 | 35.45 | 35.45 | 35.52 | +0.08 | +0.19 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.0531329 | 0.5 | 5.274 | 13.67 | 13.67 | 13.99 | +0.32 | +0.79 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.0531329 | 9.277 | 14.05 | 35.45 | 35.45 | 35.52 | +0.08 | +0.19 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.122474 | 0.5 | 5.274 | 14.67 | 14.67 | 15.16 | +0.50 | +1.25 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.122474 | 9.277 | 14.05 | 35.81 | 35.81 | 35.96 | +0.15 | +0.36 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.282311 | 0.5 | 5.274 | 19.35 | 19.35 | 20.08 | +0.73 | +1.81 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.282311 | 9.277 | 14.05 | 39.41 | 39.41 | 39.86 | +0.45 | +1.13 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.45 | 0.5 | 5.274 | 23.33 | 23.33 | 24.23 | +0.90 | +2.25 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.45 | 9.277 | 14.05 | 43.25 | 43.25 | 43.86 | +0.61 | +1.41 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.650743 | 0.5 | 5.274 | 27.14 | 27.14 | 28.18 | +1.04 | +2.59 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 0.650743 | 9.277 | 14.05 | 47.38 | 47.38 | 48.11 | +0.74 | +1.55 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 1 | 0.5 | 5.274 | 32.36 | 32.36 | 33.67 | +1.31 | +3.28 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 1 | 9.277 | 14.05 | 53.36 | 53.36 | 54.03 | +0.67 | +1.26 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 1.22 | 0.5 | 5.274 | 35.23 | 35.23 | 36.62 | +1.40 | +3.49 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 1.22 | 9.277 | 14.05 | 56.53 | 56.53 | 57.39 | +0.86 | +1.52 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 1.5 | 0.5 | 5.274 | 38.55 | 38.55 | 40.14 | +1.59 | +3.97 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A0 | 1.5 | 9.277 | 14.05 | 60.23 | 60.23 | 61.27 | +1.04 | +1.73 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.01 | 0.5 | 5.274 | 29.45 | 29.45 | 29.33 | -0.13 | -0.31 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.01 | 9.277 | 14.05 | 107.13 | 107.13 | 107.17 | +0.04 | +0.04 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.0230506 | 0.5 | 5.274 | 29.48 | 29.48 | 29.39 | -0.09 | -0.22 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.0230506 | 9.277 | 14.05 | 107.15 | 107.15 | 107.19 | +0.04 | +0.03 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.0531329 | 0.5 | 5.274 | 30.15 | 30.15 | 30.58 | +0.43 | +1.08 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.0531329 | 9.277 | 14.05 | 107.18 | 107.18 | 107.24 | +0.06 | +0.05 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.122474 | 0.5 | 5.274 | 37.12 | 37.12 | 38.64 | +1.52 | +3.80 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.122474 | 9.277 | 14.05 | 108.75 | 108.75 | 109.26 | +0.51 | +0.47 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.282311 | 0.5 | 5.274 | 55.00 | 55.00 | 58.53 | +3.54 | +6.43 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.282311 | 9.277 | 14.05 | 124.75 | 124.75 | 126.63 | +1.88 | +1.50 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.45 | 0.5 | 5.274 | 73.40 | 73.40 | 78.67 | +5.26 | +7.17 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.45 | 9.277 | 14.05 | 148.09 | 148.09 | 150.82 | +2.73 | +1.85 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.650743 | 0.5 | 5.274 | 94.17 | 94.17 | 101.26 | +7.08 | +7.52 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 0.650743 | 9.277 | 14.05 | 175.45 | 175.45 | 179.18 | +3.73 | +2.12 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 1 | 0.5 | 5.274 | 128.03 | 128.03 | 138.12 | +10.09 | +7.88 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 1 | 9.277 | 14.05 | 220.52 | 220.52 | 225.44 | +4.91 | +2.23 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 1.22 | 0.5 | 5.274 | 148.39 | 148.39 | 160.12 | +11.73 | +7.90 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 1.22 | 9.277 | 14.05 | 247.26 | 247.26 | 252.83 | +5.58 | +2.26 | +0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 1.5 | 0.5 | 5.274 | 172.95 | 172.95 | 187.47 | +14.52 | +8.39 | -0.00 |
+| ebufn_2__TE_B_Z_enable_A1 | 1.5 | 9.277 | 14.05 | 279.80 | 279.80 | 286.17 | +6.36 | +2.27 | -0.00 |
 
 ## sky130_fd_sc_hdll tt
 
@@ -1057,19 +1384,22 @@ Each written library was read for its C_Z and its tables at the points. Its run 
 
 | Library | Corner | Configuration | Written library | Written at | C_Z (fF) |
 |---|---|---|---|---|---:|
-| sky130_fd_sc_hd | tt | configs/tt.toml | `build/lib/sky130_fd_sc_hd/tt/emrix_sky130_fd_sc_hd__tt_025C_1v80.lib` | `22eedb2` | 3.081 |
-| sky130_fd_sc_hd | ss | configs/ss.toml | `build/lib/sky130_fd_sc_hd/ss/emrix_sky130_fd_sc_hd__ss_100C_1v60.lib` | `22eedb2` | 3.166 |
-| sky130_fd_sc_hd | ff | configs/ff.toml | `build/lib/sky130_fd_sc_hd/ff/emrix_sky130_fd_sc_hd__ff_n40C_1v95.lib` | `22eedb2` | 2.998 |
-| sky130_fd_sc_hdll | tt | configs/hdll_tt.toml | `build/lib/sky130_fd_sc_hdll/tt/emrix_sky130_fd_sc_hdll__tt_025C_1v80.lib` | `22eedb2` | 3.452 |
-| sky130_fd_sc_hdll | ss | configs/hdll_ss.toml | `build/lib/sky130_fd_sc_hdll/ss/emrix_sky130_fd_sc_hdll__ss_n40C_1v44.lib` | `22eedb2` | 2.751 |
-| sky130_fd_sc_hdll | ff | configs/hdll_ff.toml | `build/lib/sky130_fd_sc_hdll/ff/emrix_sky130_fd_sc_hdll__ff_100C_1v95.lib` | `22eedb2` | 3.837 |
-| sg13g2_stdcell | typ | configs/ihp_typ.toml | `build/lib/sg13g2_stdcell/typ/emrix_sg13g2_stdcell_typ_1p20V_25C.lib` | `22eedb2` | 5.477 |
-| sg13g2_stdcell | slow | configs/ihp_slow.toml | `build/lib/sg13g2_stdcell/slow/emrix_sg13g2_stdcell_slow_1p08V_125C.lib` | `22eedb2` | 5.445 |
-| sg13g2_stdcell | fast | configs/ihp_fast.toml | `build/lib/sg13g2_stdcell/fast/emrix_sg13g2_stdcell_fast_1p32V_m40C.lib` | `22eedb2` | 5.575 |
+| sky130_fd_sc_hd | tt | configs/tt.toml | `build/lib/sky130_fd_sc_hd/tt/emrix_sky130_fd_sc_hd__tt_025C_1v80.lib` | `1af51aa` | 3.081 |
+| sky130_fd_sc_hd | ss | configs/ss.toml | `build/lib/sky130_fd_sc_hd/ss/emrix_sky130_fd_sc_hd__ss_100C_1v60.lib` | `1af51aa` | 3.166 |
+| sky130_fd_sc_hd | ff | configs/ff.toml | `build/lib/sky130_fd_sc_hd/ff/emrix_sky130_fd_sc_hd__ff_n40C_1v95.lib` | `1af51aa` | 2.998 |
+| sky130_fd_sc_hd | tt_extracted | configs/tt_extracted.toml | `build/lib/sky130_fd_sc_hd/tt_extracted/emrix_sky130_fd_sc_hd__tt_025C_1v80.lib` | `760acdd+changes` | 5.002 |
+| sky130_fd_sc_hd | ss_extracted | configs/ss_extracted.toml | `build/lib/sky130_fd_sc_hd/ss_extracted/emrix_sky130_fd_sc_hd__ss_100C_1v60.lib` | `760acdd+changes` | 5.252 |
+| sky130_fd_sc_hd | ff_extracted | configs/ff_extracted.toml | `build/lib/sky130_fd_sc_hd/ff_extracted/emrix_sky130_fd_sc_hd__ff_n40C_1v95.lib` | `760acdd+changes` | 4.774 |
+| sky130_fd_sc_hdll | tt | configs/hdll_tt.toml | `build/lib/sky130_fd_sc_hdll/tt/emrix_sky130_fd_sc_hdll__tt_025C_1v80.lib` | `1af51aa` | 3.452 |
+| sky130_fd_sc_hdll | ss | configs/hdll_ss.toml | `build/lib/sky130_fd_sc_hdll/ss/emrix_sky130_fd_sc_hdll__ss_n40C_1v44.lib` | `1af51aa` | 2.751 |
+| sky130_fd_sc_hdll | ff | configs/hdll_ff.toml | `build/lib/sky130_fd_sc_hdll/ff/emrix_sky130_fd_sc_hdll__ff_100C_1v95.lib` | `1af51aa` | 3.837 |
+| sg13g2_stdcell | typ | configs/ihp_typ.toml | `build/lib/sg13g2_stdcell/typ/emrix_sg13g2_stdcell_typ_1p20V_25C.lib` | `1af51aa` | 5.477 |
+| sg13g2_stdcell | slow | configs/ihp_slow.toml | `build/lib/sg13g2_stdcell/slow/emrix_sg13g2_stdcell_slow_1p08V_125C.lib` | `1af51aa` | 5.445 |
+| sg13g2_stdcell | fast | configs/ihp_fast.toml | `build/lib/sg13g2_stdcell/fast/emrix_sg13g2_stdcell_fast_1p32V_m40C.lib` | `1af51aa` | 5.575 |
 
 ## Decks
 
-Of the 36 decks, 36 were simulated in 152 core-seconds of ngspice and 0 were read from the cache.
+Of the 48 decks, 48 were simulated in 240 core-seconds of ngspice and 0 were read from the cache.
 
 | Deck | Points | Run |
 |---|---:|---|
@@ -1085,6 +1415,18 @@ Of the 36 decks, 36 were simulated in 152 core-seconds of ngspice and 0 were rea
 | sky130_fd_sc_hd/ff/ebufn_2__TE_B_Z_enable_A0_driven | 20 | simulated |
 | sky130_fd_sc_hd/ff/ebufn_2__TE_B_Z_enable_A1_dc | 20 | simulated |
 | sky130_fd_sc_hd/ff/ebufn_2__TE_B_Z_enable_A1_driven | 20 | simulated |
+| sky130_fd_sc_hd/tt_extracted/ebufn_2__TE_B_Z_enable_A0_dc | 18 | simulated |
+| sky130_fd_sc_hd/tt_extracted/ebufn_2__TE_B_Z_enable_A0_driven | 18 | simulated |
+| sky130_fd_sc_hd/tt_extracted/ebufn_2__TE_B_Z_enable_A1_dc | 18 | simulated |
+| sky130_fd_sc_hd/tt_extracted/ebufn_2__TE_B_Z_enable_A1_driven | 18 | simulated |
+| sky130_fd_sc_hd/ss_extracted/ebufn_2__TE_B_Z_enable_A0_dc | 22 | simulated |
+| sky130_fd_sc_hd/ss_extracted/ebufn_2__TE_B_Z_enable_A0_driven | 22 | simulated |
+| sky130_fd_sc_hd/ss_extracted/ebufn_2__TE_B_Z_enable_A1_dc | 22 | simulated |
+| sky130_fd_sc_hd/ss_extracted/ebufn_2__TE_B_Z_enable_A1_driven | 22 | simulated |
+| sky130_fd_sc_hd/ff_extracted/ebufn_2__TE_B_Z_enable_A0_dc | 20 | simulated |
+| sky130_fd_sc_hd/ff_extracted/ebufn_2__TE_B_Z_enable_A0_driven | 20 | simulated |
+| sky130_fd_sc_hd/ff_extracted/ebufn_2__TE_B_Z_enable_A1_dc | 20 | simulated |
+| sky130_fd_sc_hd/ff_extracted/ebufn_2__TE_B_Z_enable_A1_driven | 20 | simulated |
 | sky130_fd_sc_hdll/tt/ebufn_2__TE_B_Z_enable_A0_dc | 18 | simulated |
 | sky130_fd_sc_hdll/tt/ebufn_2__TE_B_Z_enable_A0_driven | 18 | simulated |
 | sky130_fd_sc_hdll/tt/ebufn_2__TE_B_Z_enable_A1_dc | 18 | simulated |
@@ -1118,11 +1460,14 @@ You can repeat the run with these commands from the repository root. The librari
 python3 -m emrix characterize --config configs/tt.toml
 python3 -m emrix characterize --config configs/ss.toml
 python3 -m emrix characterize --config configs/ff.toml
+python3 -m emrix characterize --config configs/tt_extracted.toml
+python3 -m emrix characterize --config configs/ss_extracted.toml
+python3 -m emrix characterize --config configs/ff_extracted.toml
 python3 -m emrix characterize --config configs/hdll_tt.toml
 python3 -m emrix characterize --config configs/hdll_ss.toml
 python3 -m emrix characterize --config configs/hdll_ff.toml
 python3 -m emrix characterize --config configs/ihp_typ.toml
 python3 -m emrix characterize --config configs/ihp_slow.toml
 python3 -m emrix characterize --config configs/ihp_fast.toml
-python3 -m emrix report enable --jobs 4
+python3 -m emrix report enable --jobs 3
 ```

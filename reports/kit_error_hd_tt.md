@@ -1,4 +1,4 @@
-<!-- Written by `python3 -m emrix report kit_error --config configs/tt.toml` at commit 78f4bd4. Run the command again rather than editing this file. -->
+<!-- Written by `python3 -m emrix report kit_error --config configs/tt.toml` at commit 760acdd. Run the command again rather than editing this file. -->
 # Error against the kit at tt
 
 This report shows how far the delay and slew tables of the tt library lie from the kit's own tables of the same cells, one histogram for each arc class. Each entry is one table entry that signoff's reference check compared, and its error is (own - kit) / |kit|, so a negative error means that the written table is faster than the kit's. The entries come from build/signoff/emrix/models/reference.tt.csv, the run from build/lib/sky130_fd_sc_hd/tt/run.json and build/signoff/emrix/report.json.
@@ -15,12 +15,12 @@ python3 -m emrix report kit_error --config configs/tt.toml
 
 | Item | Value |
 |---|---|
-| Commit of the characterisation | `22eedb2` |
+| Commit of the characterisation | `1af51aa` |
 | Library | `build/lib/sky130_fd_sc_hd/tt/emrix_sky130_fd_sc_hd__tt_025C_1v80.lib` |
 | Cells | clkinv_8, nor3b_4, a221oi_1, mux2i_1, fa_2, ebufn_2 |
 | Signoff verdict | OPEN |
-| Median error of all delay and slew entries (kit_median_error_tt_plain_pct) | 19.598 % |
-| The same median recomputed from the csv | 19.598 % |
+| Median error of all delay and slew entries (kit_median_error_tt_plain_pct) | 19.101 % |
+| The same median recomputed from the csv | 19.101 % |
 
 ## Arc classes
 
@@ -47,14 +47,14 @@ The unate arcs of combinational rise and fall count once in each class. The csv 
 
 The median and the worst are of the signed error. The median |error| is the figure that signoff bounds over all entries together.
 
-| Class | Kind | Entries | Median | Median |error| | Worst | Worst entry |
+| Class | Kind | Entries | Median | Median \|error\| | Worst | Worst entry |
 |---|---|---|---|---|---|---|
-| combinational rise | delay | 3100 | -19.6 % | 19.6 % | -76.4 % | sky130_fd_sc_hd__a221oi_1 C1-Y@!A1&!A2&!B1&!B2 cell_rise at index 0 0 |
-| combinational rise | slew | 3100 | -22.2 % | 22.2 % | -77.3 % | sky130_fd_sc_hd__a221oi_1 C1-Y@!A1&!A2&!B1&!B2 rise_transition at index 1 0 |
-| combinational fall | delay | 3100 | -20.1 % | 20.1 % | -247.6 % | sky130_fd_sc_hd__clkinv_8 A-Y cell_fall at index 8 0 |
-| combinational fall | slew | 3100 | -18.0 % | 18.0 % | -73.4 % | sky130_fd_sc_hd__a221oi_1 C1-Y@!A1&!A2&!B1&!B2 fall_transition at index 0 0 |
-| non-unate | delay | 1792 | -20.3 % | 20.3 % | -54.8 % | sky130_fd_sc_hd__mux2i_1 S-Y@A0&!A1 cell_rise at index 9 0 |
-| non-unate | slew | 1792 | -15.6 % | 15.6 % | -54.4 % | sky130_fd_sc_hd__fa_2 CIN-SUM@A&B fall_transition at index 3 0 |
+| combinational rise | delay | 3246 | -19.2 % | 19.2 % | -76.4 % | sky130_fd_sc_hd__a221oi_1 C1-Y@!A1&!A2&!B1&!B2 cell_rise at index 0 0 |
+| combinational rise | slew | 3246 | -21.6 % | 21.6 % | -77.3 % | sky130_fd_sc_hd__a221oi_1 C1-Y@!A1&!A2&!B1&!B2 rise_transition at index 1 0 |
+| combinational fall | delay | 3246 | -19.9 % | 19.9 % | -247.6 % | sky130_fd_sc_hd__clkinv_8 A-Y cell_fall at index 8 0 |
+| combinational fall | slew | 3246 | -17.6 % | 17.6 % | -73.4 % | sky130_fd_sc_hd__a221oi_1 C1-Y@!A1&!A2&!B1&!B2 fall_transition at index 0 0 |
+| non-unate | delay | 1908 | -19.9 % | 19.9 % | -54.8 % | sky130_fd_sc_hd__mux2i_1 S-Y@A0&!A1 cell_rise at index 10 0 |
+| non-unate | slew | 1908 | -15.1 % | 15.1 % | -54.4 % | sky130_fd_sc_hd__fa_2 CIN-SUM@A&B fall_transition at index 3 0 |
 | three-state | delay | 126 | -14.1 % | 14.1 % | -41.9 % | sky130_fd_sc_hd__ebufn_2 TE_B-Z@A cell_rise at index 0 0 |
 | three-state | slew | 126 | -13.8 % | 13.8 % | -44.1 % | sky130_fd_sc_hd__ebufn_2 TE_B-Z@A rise_transition at index 1 0 |
 

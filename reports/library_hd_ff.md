@@ -1,4 +1,4 @@
-<!-- Written by `python3 -m emrix report library --config configs/ff.toml` at commit 78f4bd4. Run the command again rather than editing this file. -->
+<!-- Written by `python3 -m emrix report library --config configs/ff.toml` at commit 760acdd. Run the command again rather than editing this file. -->
 # The sky130_fd_sc_hd library at ff
 
 This report gives the library that EMRIX wrote from `configs/ff.toml` at ff_n40C_1v95, with its proofs, its lint and signoff's judgement. The figures come from build/lib/sky130_fd_sc_hd/ff/run.json, build/playback/sky130_fd_sc_hd/ff/playback.json, build/receiver/sky130_fd_sc_hd/ff/receiver.json, build/signoff/emrix_corners_full/report.json, build/signoff/emrix_corners_full/models/reference.ff.csv and the written library as it stands.
@@ -18,18 +18,18 @@ python3 -m emrix report library --config configs/ff.toml
 
 | Item | Value |
 |---|---|
-| Commit | `22eedb2` |
+| Commit | `1af51aa` |
 | ngspice | ngspice-45 |
 | Cells | clkinv_8, nor3b_4, a221oi_1, mux2i_1, fa_2, ebufn_2 |
 | Library | `build/lib/sky130_fd_sc_hd/ff/emrix_sky130_fd_sc_hd__ff_n40C_1v95.lib` |
-| Decks | 56 |
-| Points | 10404 |
-| Decks simulated and from the cache | 56 and 0 |
-| ngspice workers | 4 |
-| Characterisation core-seconds | 899.1 |
-| Playback core-seconds | 324.1 |
-| Receiver proof core-seconds | 221.8 |
-| Characterisation wall time | 262.6 s |
+| Decks | 76 |
+| Points | 10852 |
+| Decks simulated and from the cache | 76 and 0 |
+| ngspice workers | 5 |
+| Characterisation core-seconds | 1158.9 |
+| Playback core-seconds | 336.8 |
+| Receiver proof core-seconds | 277.4 |
+| Characterisation wall time | 266.0 s |
 
 A point is one transient at one slew, load and input edge. Core-seconds are the processor time of the ngspice processes that each command ran, so decks taken from the cache add none.
 
@@ -71,7 +71,7 @@ Each entry is |own - kit| / |kit| of one table entry, as signoff's reference che
 | lock | pass | 1 | 0 |
 | logic | pass | 7 | 0 |
 | liberty | open | 23 | 1 |
-| arcs | open | 425 | 12 |
+| arcs | open | 465 | 13 |
 | reference | pass | 1 | 0 |
 | spec | n/a | 0 | 0 |
 | rebuilt | n/a | 0 | 0 |
@@ -82,20 +82,21 @@ The arcs that signoff failed all stand open under a row of `signoff/pending`, wh
 
 | Item | What signoff saw | Open under |
 |---|---|---|
-| sky130_fd_sc_hd__ebufn_2/ff/slew/A-Z@!TE_B/fall | the table gives 84.15 ps at slew 1000 ps (a straight ramp), load 27.56 fF; ngspice 89.75 ps (-6.2%, allowed 4.49 ps) from A=1 TE_B=0 | tool: as for the delay items of ebufn_2 at ff, signoff runs every Z point with the index as its capacitor, 2.99 fF heavi |
-| sky130_fd_sc_hd__ebufn_2/ff/slew/A-Z@!TE_B/fall/between | the table gives 51.95 ps at slew 1110 ps (a straight ramp), load 9.388 fF; ngspice 59.22 ps (-12.3%, allowed 2.96 ps) from A=1 TE_B=0; if the entries around it are right, the index needs more points | tool: as for the delay items of ebufn_2 at ff, signoff runs every Z point with the index as its capacitor, 2.99 fF heavi |
-| sky130_fd_sc_hd__ebufn_2/ff/delay/A-Z@!TE_B/rise/between | the table gives 92.86 ps at slew 38.09 ps (a straight ramp), load 9.388 fF; ngspice 113.7 ps (-18.3%, allowed 5.68 ps) from A=0 TE_B=0; if the entries around it are right, the index needs more points | tool: as at tt, signoff runs every Z point of ebufn_2 with the index as its capacitor, C_Z (2.99 fF at ff) heavier than  |
-| sky130_fd_sc_hd__ebufn_2/ff/slew/A-Z@!TE_B/rise/between | the table gives 72.13 ps at slew 38.09 ps (a straight ramp), load 9.388 fF; ngspice 99.14 ps (-27.2%, allowed 4.96 ps) from A=0 TE_B=0; if the entries around it are right, the index needs more points | tool: as for the delay items of ebufn_2 at ff, signoff runs every Z point with the index as its capacitor, 2.99 fF heavi |
-| sky130_fd_sc_hd__ebufn_2/ff/delay/TE_B-Z@!A/fall | the table gives 120.6 ps at slew 282.3 ps (a straight ramp), load 4.321 fF, Z starting at 1.95 V; ngspice 129.6 ps (-6.9%, allowed 6.48 ps) from A=0 TE_B=1 | tool: as at tt, signoff runs every Z point of ebufn_2 with the index as its capacitor, C_Z (2.99 fF at ff) heavier than  |
-| sky130_fd_sc_hd__ebufn_2/ff/slew/TE_B-Z@!A/fall | the table gives 16.18 ps at slew 282.3 ps (a straight ramp), load 4.321 fF, Z starting at 1.95 V; ngspice 23.87 ps (-32.2%, allowed 2 ps) from A=0 TE_B=1 | tool: as for the delay items of ebufn_2 at ff, signoff runs every Z point with the index as its capacitor, 2.99 fF heavi |
-| sky130_fd_sc_hd__ebufn_2/ff/delay/TE_B-Z@!A/fall/between | the table gives 104.9 ps at slew 87.8 ps (a straight ramp), load 19.92 fF, Z starting at 1.95 V; ngspice 111 ps (-5.5%, allowed 5.55 ps) from A=0 TE_B=1; if the entries around it are right, the index needs more points | tool: as at tt, signoff runs every Z point of ebufn_2 with the index as its capacitor, C_Z (2.99 fF at ff) heavier than  |
-| sky130_fd_sc_hd__ebufn_2/ff/slew/TE_B-Z@!A/fall/between | the table gives 48.75 ps at slew 87.8 ps (a straight ramp), load 19.92 fF, Z starting at 1.95 V; ngspice 55.63 ps (-12.4%, allowed 2.78 ps) from A=0 TE_B=1; if the entries around it are right, the index needs more points | tool: as for the delay items of ebufn_2 at ff, signoff runs every Z point with the index as its capacitor, 2.99 fF heavi |
-| sky130_fd_sc_hd__ebufn_2/ff/delay/TE_B-Z@A/rise | the table gives 118.2 ps at slew 650.7 ps (a straight ramp), load 3.498 fF, Z starting at 0 V; ngspice 181.2 ps (-34.8%, allowed 9.06 ps) from A=1 TE_B=1 | tool: as at tt, signoff runs every Z point of ebufn_2 with the index as its capacitor, C_Z (2.99 fF at ff) heavier than  |
-| sky130_fd_sc_hd__ebufn_2/ff/slew/TE_B-Z@A/rise | the table gives 89.44 ps at slew 650.7 ps (a straight ramp), load 3.498 fF, Z starting at 0 V; ngspice 123.9 ps (-27.8%, allowed 6.2 ps) from A=1 TE_B=1 | tool: as for the delay items of ebufn_2 at ff, signoff runs every Z point with the index as its capacitor, 2.99 fF heavi |
-| sky130_fd_sc_hd__ebufn_2/ff/delay/TE_B-Z@A/rise/between | the table gives 78.08 ps at slew 38.09 ps (a straight ramp), load 9.388 fF, Z starting at 0 V; ngspice 96.54 ps (-19.1%, allowed 4.83 ps) from A=1 TE_B=1; if the entries around it are right, the index needs more points | tool: as at tt, signoff runs every Z point of ebufn_2 with the index as its capacitor, C_Z (2.99 fF at ff) heavier than  |
-| sky130_fd_sc_hd__ebufn_2/ff/slew/TE_B-Z@A/rise/between | the table gives 72.32 ps at slew 38.09 ps (a straight ramp), load 9.388 fF, Z starting at 0 V; ngspice 99.06 ps (-27.0%, allowed 4.95 ps) from A=1 TE_B=1; if the entries around it are right, the index needs more points | tool: as for the delay items of ebufn_2 at ff, signoff runs every Z point with the index as its capacitor, 2.99 fF heavi |
+| sky130_fd_sc_hd__ebufn_2/ff/energy/Z | rise_power plus fall_power from A, when !TE_B, is 11.77 fJ at slew 10 ps, load 3.498 fF; in ngspice the supplies give 26.22 fJ beyond leakage and the load's CV2 | tool: signoff's energy check runs each load index of ebufn_2 Z as a capacitor beside the cell's own output, while the in |
+| sky130_fd_sc_hd__ebufn_2/ff/slew/A-Z@!TE_B/fall | the table gives 84.15 ps at slew 1000 ps (a straight ramp), load 27.56 fF; ngspice 89.75 ps (-6.2%, allowed 4.49 ps) from A=1 TE_B=0 | tool: as for the delay items of sky130_fd_sc_hd__ebufn_2 Z at ff: the load run as the index and the driven preparation o |
+| sky130_fd_sc_hd__ebufn_2/ff/slew/A-Z@!TE_B/fall/between | the table gives 51.95 ps at slew 1110 ps (a straight ramp), load 9.388 fF; ngspice 59.22 ps (-12.3%, allowed 2.96 ps) from A=1 TE_B=0; if the entries around it are right, the index needs more points | tool: as for the delay items of sky130_fd_sc_hd__ebufn_2 Z at ff: the load run as the index and the driven preparation o |
+| sky130_fd_sc_hd__ebufn_2/ff/delay/A-Z@!TE_B/rise/between | the table gives 92.86 ps at slew 38.09 ps (a straight ramp), load 9.388 fF; ngspice 113.7 ps (-18.3%, allowed 5.68 ps) from A=0 TE_B=0; if the entries around it are right, the index needs more points | tool: signoff's arcs check differs from the tables of sky130_fd_sc_hd__ebufn_2 Z at ff in two ways, measured on the full |
+| sky130_fd_sc_hd__ebufn_2/ff/slew/A-Z@!TE_B/rise/between | the table gives 72.13 ps at slew 38.09 ps (a straight ramp), load 9.388 fF; ngspice 99.14 ps (-27.2%, allowed 4.96 ps) from A=0 TE_B=0; if the entries around it are right, the index needs more points | tool: as for the delay items of sky130_fd_sc_hd__ebufn_2 Z at ff: the load run as the index and the driven preparation o |
+| sky130_fd_sc_hd__ebufn_2/ff/delay/TE_B-Z@!A/fall | the table gives 120.6 ps at slew 282.3 ps (a straight ramp), load 4.321 fF, Z starting at 1.95 V; ngspice 129.6 ps (-6.9%, allowed 6.48 ps) from A=0 TE_B=1 | tool: signoff's arcs check differs from the tables of sky130_fd_sc_hd__ebufn_2 Z at ff in two ways, measured on the full |
+| sky130_fd_sc_hd__ebufn_2/ff/slew/TE_B-Z@!A/fall | the table gives 16.18 ps at slew 282.3 ps (a straight ramp), load 4.321 fF, Z starting at 1.95 V; ngspice 23.87 ps (-32.2%, allowed 2 ps) from A=0 TE_B=1 | tool: as for the delay items of sky130_fd_sc_hd__ebufn_2 Z at ff: the load run as the index and the driven preparation o |
+| sky130_fd_sc_hd__ebufn_2/ff/delay/TE_B-Z@!A/fall/between | the table gives 104.9 ps at slew 87.8 ps (a straight ramp), load 19.92 fF, Z starting at 1.95 V; ngspice 111 ps (-5.5%, allowed 5.55 ps) from A=0 TE_B=1; if the entries around it are right, the index needs more points | tool: signoff's arcs check differs from the tables of sky130_fd_sc_hd__ebufn_2 Z at ff in two ways, measured on the full |
+| sky130_fd_sc_hd__ebufn_2/ff/slew/TE_B-Z@!A/fall/between | the table gives 48.75 ps at slew 87.8 ps (a straight ramp), load 19.92 fF, Z starting at 1.95 V; ngspice 55.63 ps (-12.4%, allowed 2.78 ps) from A=0 TE_B=1; if the entries around it are right, the index needs more points | tool: as for the delay items of sky130_fd_sc_hd__ebufn_2 Z at ff: the load run as the index and the driven preparation o |
+| sky130_fd_sc_hd__ebufn_2/ff/delay/TE_B-Z@A/rise | the table gives 118.2 ps at slew 650.7 ps (a straight ramp), load 3.498 fF, Z starting at 0 V; ngspice 181.2 ps (-34.8%, allowed 9.06 ps) from A=1 TE_B=1 | tool: signoff's arcs check differs from the tables of sky130_fd_sc_hd__ebufn_2 Z at ff in two ways, measured on the full |
+| sky130_fd_sc_hd__ebufn_2/ff/slew/TE_B-Z@A/rise | the table gives 89.44 ps at slew 650.7 ps (a straight ramp), load 3.498 fF, Z starting at 0 V; ngspice 123.9 ps (-27.8%, allowed 6.2 ps) from A=1 TE_B=1 | tool: as for the delay items of sky130_fd_sc_hd__ebufn_2 Z at ff: the load run as the index and the driven preparation o |
+| sky130_fd_sc_hd__ebufn_2/ff/delay/TE_B-Z@A/rise/between | the table gives 78.08 ps at slew 38.09 ps (a straight ramp), load 9.388 fF, Z starting at 0 V; ngspice 96.54 ps (-19.1%, allowed 4.83 ps) from A=1 TE_B=1; if the entries around it are right, the index needs more points | tool: signoff's arcs check differs from the tables of sky130_fd_sc_hd__ebufn_2 Z at ff in two ways, measured on the full |
+| sky130_fd_sc_hd__ebufn_2/ff/slew/TE_B-Z@A/rise/between | the table gives 72.32 ps at slew 38.09 ps (a straight ramp), load 9.388 fF, Z starting at 0 V; ngspice 99.06 ps (-27.0%, allowed 4.95 ps) from A=1 TE_B=1; if the entries around it are right, the index needs more points | tool: as for the delay items of sky130_fd_sc_hd__ebufn_2 Z at ff: the load run as the index and the driven preparation o |
 
-The verdict covers the cells in the library. The 14 open items of the project stand in signoff/pending.
+The verdict covers the cells in the library. The 39 open items of the project stand in signoff/pending.
 
 ## Proofs
 

@@ -1,4 +1,4 @@
-<!-- Written by `python3 -m emrix report library --config configs/ss.toml` at commit 78f4bd4. Run the command again rather than editing this file. -->
+<!-- Written by `python3 -m emrix report library --config configs/ss.toml` at commit 760acdd. Run the command again rather than editing this file. -->
 # The sky130_fd_sc_hd library at ss
 
 This report gives the library that EMRIX wrote from `configs/ss.toml` at ss_100C_1v60, with its proofs, its lint and signoff's judgement. The figures come from build/lib/sky130_fd_sc_hd/ss/run.json, build/playback/sky130_fd_sc_hd/ss/playback.json, build/receiver/sky130_fd_sc_hd/ss/receiver.json, build/signoff/emrix_ss_full/report.json, build/signoff/emrix_ss_full/models/reference.ss.csv and the written library as it stands.
@@ -18,18 +18,18 @@ python3 -m emrix report library --config configs/ss.toml
 
 | Item | Value |
 |---|---|
-| Commit | `22eedb2` |
+| Commit | `1af51aa` |
 | ngspice | ngspice-45 |
 | Cells | clkinv_8, nor3b_4, a221oi_1, mux2i_1, fa_2, ebufn_2 |
 | Library | `build/lib/sky130_fd_sc_hd/ss/emrix_sky130_fd_sc_hd__ss_100C_1v60.lib` |
-| Decks | 56 |
-| Points | 10220 |
-| Decks simulated and from the cache | 56 and 0 |
-| ngspice workers | 4 |
-| Characterisation core-seconds | 1365.9 |
-| Playback core-seconds | 385.7 |
-| Receiver proof core-seconds | 219.8 |
-| Characterisation wall time | 386.5 s |
+| Decks | 76 |
+| Points | 10706 |
+| Decks simulated and from the cache | 76 and 0 |
+| ngspice workers | 5 |
+| Characterisation core-seconds | 1914.7 |
+| Playback core-seconds | 486.6 |
+| Receiver proof core-seconds | 258.3 |
+| Characterisation wall time | 424.2 s |
 
 A point is one transient at one slew, load and input edge. Core-seconds are the processor time of the ngspice processes that each command ran, so decks taken from the cache add none.
 
@@ -71,7 +71,7 @@ Each entry is |own - kit| / |kit| of one table entry, as signoff's reference che
 | lock | pass | 1 | 0 |
 | logic | pass | 7 | 0 |
 | liberty | pass | 22 | 0 |
-| arcs | open | 455 | 10 |
+| arcs | open | 495 | 11 |
 | reference | fail | 1 | 1 |
 | spec | n/a | 0 | 0 |
 | rebuilt | n/a | 0 | 0 |
@@ -82,18 +82,19 @@ The arcs that signoff failed all stand open under a row of `signoff/pending`, wh
 
 | Item | What signoff saw | Open under |
 |---|---|---|
-| sky130_fd_sc_hd__ebufn_2/ss/slew/A-Z@!TE_B/fall | the table gives 94.21 ps at slew 630 ps (a straight ramp), load 14.66 fF; ngspice 111.4 ps (-15.5%, allowed 5.57 ps) from A=1 TE_B=0 | tool: as for the delay items of ebufn_2 at ss, signoff runs every Z point with the index as its capacitor, 3.17 fF heavi |
-| sky130_fd_sc_hd__ebufn_2/ss/slew/A-Z@!TE_B/fall/between | the table gives 72.56 ps at slew 540 ps (a straight ramp), load 10.93 fF; ngspice 89.41 ps (-18.8%, allowed 4.47 ps) from A=1 TE_B=0; if the entries around it are right, the index needs more points | tool: as for the delay items of ebufn_2 at ss, signoff runs every Z point with the index as its capacitor, 3.17 fF heavi |
-| sky130_fd_sc_hd__ebufn_2/ss/delay/A-Z@!TE_B/rise | the table gives 345.7 ps at slew 1000 ps (a straight ramp), load 3.666 fF; ngspice 392 ps (-11.8%, allowed 19.6 ps) from A=0 TE_B=0 | tool: as at tt, signoff runs every Z point of ebufn_2 with the index as its capacitor, C_Z (3.17 fF at ss) heavier than  |
-| sky130_fd_sc_hd__ebufn_2/ss/slew/A-Z@!TE_B/rise | the table gives 52.31 ps at slew 1000 ps (a straight ramp), load 3.666 fF; ngspice 93.53 ps (-44.1%, allowed 4.68 ps) from A=0 TE_B=0 | tool: as for the delay items of ebufn_2 at ss, signoff runs every Z point with the index as its capacitor, 3.17 fF heavi |
-| sky130_fd_sc_hd__ebufn_2/ss/delay/TE_B-Z@!A/fall | the table gives 88.04 ps at slew 28.17 ps (a straight ramp), load 3.666 fF, Z starting at 1.6 V; ngspice 105.3 ps (-16.4%, allowed 5.27 ps) from A=0 TE_B=1 | tool: as at tt, signoff runs every Z point of ebufn_2 with the index as its capacitor, C_Z (3.17 fF at ss) heavier than  |
-| sky130_fd_sc_hd__ebufn_2/ss/slew/TE_B-Z@!A/fall | the table gives 18.35 ps at slew 28.17 ps (a straight ramp), load 3.666 fF, Z starting at 1.6 V; ngspice 40.19 ps (-54.4%, allowed 2.01 ps) from A=0 TE_B=1 | tool: as for the delay items of ebufn_2 at ss, signoff runs every Z point with the index as its capacitor, 3.17 fF heavi |
-| sky130_fd_sc_hd__ebufn_2/ss/delay/TE_B-Z@!A/fall/between | the table gives 193.4 ps at slew 19.09 ps (a straight ramp), load 25.24 fF, Z starting at 1.6 V; ngspice 205.1 ps (-5.7%, allowed 10.3 ps) from A=0 TE_B=1; if the entries around it are right, the index needs more points | tool: as at tt, signoff runs every Z point of ebufn_2 with the index as its capacitor, C_Z (3.17 fF at ss) heavier than  |
-| sky130_fd_sc_hd__ebufn_2/ss/slew/TE_B-Z@!A/fall/between | the table gives 147.9 ps at slew 19.09 ps (a straight ramp), load 25.24 fF, Z starting at 1.6 V; ngspice 166.3 ps (-11.1%, allowed 8.32 ps) from A=0 TE_B=1; if the entries around it are right, the index needs more points | tool: as for the delay items of ebufn_2 at ss, signoff runs every Z point with the index as its capacitor, 3.17 fF heavi |
-| sky130_fd_sc_hd__ebufn_2/ss/delay/TE_B-Z@A/rise/between | the table gives 416.2 ps at slew 815 ps (a straight ramp), load 10.93 fF, Z starting at 0 V; ngspice 470.2 ps (-11.5%, allowed 23.5 ps) from A=1 TE_B=1; if the entries around it are right, the index needs more points | tool: as at tt, signoff runs every Z point of ebufn_2 with the index as its capacitor, C_Z (3.17 fF at ss) heavier than  |
-| sky130_fd_sc_hd__ebufn_2/ss/slew/TE_B-Z@A/rise/between | the table gives 219.9 ps at slew 815 ps (a straight ramp), load 10.93 fF, Z starting at 0 V; ngspice 268.3 ps (-18.1%, allowed 13.4 ps) from A=1 TE_B=1; if the entries around it are right, the index needs more points | tool: as for the delay items of ebufn_2 at ss, signoff runs every Z point with the index as its capacitor, 3.17 fF heavi |
+| sky130_fd_sc_hd__ebufn_2/ss/energy/Z | rise_power plus fall_power from A, when !TE_B, is 7.527 fJ at slew 10 ps, load 3.666 fF; in ngspice the supplies give 17.55 fJ beyond leakage and the load's CV2 | tool: signoff's energy check runs each load index of ebufn_2 Z as a capacitor beside the cell's own output, while the in |
+| sky130_fd_sc_hd__ebufn_2/ss/slew/A-Z@!TE_B/fall | the table gives 94.21 ps at slew 630 ps (a straight ramp), load 14.66 fF; ngspice 111.4 ps (-15.5%, allowed 5.57 ps) from A=1 TE_B=0 | tool: as for the delay items of sky130_fd_sc_hd__ebufn_2 Z at ss: the load run as the index and the driven preparation o |
+| sky130_fd_sc_hd__ebufn_2/ss/slew/A-Z@!TE_B/fall/between | the table gives 72.56 ps at slew 540 ps (a straight ramp), load 10.93 fF; ngspice 89.41 ps (-18.8%, allowed 4.47 ps) from A=1 TE_B=0; if the entries around it are right, the index needs more points | tool: as for the delay items of sky130_fd_sc_hd__ebufn_2 Z at ss: the load run as the index and the driven preparation o |
+| sky130_fd_sc_hd__ebufn_2/ss/delay/A-Z@!TE_B/rise | the table gives 345.7 ps at slew 1000 ps (a straight ramp), load 3.666 fF; ngspice 392 ps (-11.8%, allowed 19.6 ps) from A=0 TE_B=0 | tool: signoff's arcs check differs from the tables of sky130_fd_sc_hd__ebufn_2 Z at ss in two ways, measured on the full |
+| sky130_fd_sc_hd__ebufn_2/ss/slew/A-Z@!TE_B/rise | the table gives 52.31 ps at slew 1000 ps (a straight ramp), load 3.666 fF; ngspice 93.53 ps (-44.1%, allowed 4.68 ps) from A=0 TE_B=0 | tool: as for the delay items of sky130_fd_sc_hd__ebufn_2 Z at ss: the load run as the index and the driven preparation o |
+| sky130_fd_sc_hd__ebufn_2/ss/delay/TE_B-Z@!A/fall | the table gives 88.04 ps at slew 28.17 ps (a straight ramp), load 3.666 fF, Z starting at 1.6 V; ngspice 105.3 ps (-16.4%, allowed 5.27 ps) from A=0 TE_B=1 | tool: signoff's arcs check differs from the tables of sky130_fd_sc_hd__ebufn_2 Z at ss in two ways, measured on the full |
+| sky130_fd_sc_hd__ebufn_2/ss/slew/TE_B-Z@!A/fall | the table gives 18.35 ps at slew 28.17 ps (a straight ramp), load 3.666 fF, Z starting at 1.6 V; ngspice 40.19 ps (-54.4%, allowed 2.01 ps) from A=0 TE_B=1 | tool: as for the delay items of sky130_fd_sc_hd__ebufn_2 Z at ss: the load run as the index and the driven preparation o |
+| sky130_fd_sc_hd__ebufn_2/ss/delay/TE_B-Z@!A/fall/between | the table gives 193.4 ps at slew 19.09 ps (a straight ramp), load 25.24 fF, Z starting at 1.6 V; ngspice 205.1 ps (-5.7%, allowed 10.3 ps) from A=0 TE_B=1; if the entries around it are right, the index needs more points | tool: signoff's arcs check differs from the tables of sky130_fd_sc_hd__ebufn_2 Z at ss in two ways, measured on the full |
+| sky130_fd_sc_hd__ebufn_2/ss/slew/TE_B-Z@!A/fall/between | the table gives 147.9 ps at slew 19.09 ps (a straight ramp), load 25.24 fF, Z starting at 1.6 V; ngspice 166.3 ps (-11.1%, allowed 8.32 ps) from A=0 TE_B=1; if the entries around it are right, the index needs more points | tool: as for the delay items of sky130_fd_sc_hd__ebufn_2 Z at ss: the load run as the index and the driven preparation o |
+| sky130_fd_sc_hd__ebufn_2/ss/delay/TE_B-Z@A/rise/between | the table gives 416.2 ps at slew 815 ps (a straight ramp), load 10.93 fF, Z starting at 0 V; ngspice 470.2 ps (-11.5%, allowed 23.5 ps) from A=1 TE_B=1; if the entries around it are right, the index needs more points | tool: signoff's arcs check differs from the tables of sky130_fd_sc_hd__ebufn_2 Z at ss in two ways, measured on the full |
+| sky130_fd_sc_hd__ebufn_2/ss/slew/TE_B-Z@A/rise/between | the table gives 219.9 ps at slew 815 ps (a straight ramp), load 10.93 fF, Z starting at 0 V; ngspice 268.3 ps (-18.1%, allowed 13.4 ps) from A=1 TE_B=1; if the entries around it are right, the index needs more points | tool: as for the delay items of sky130_fd_sc_hd__ebufn_2 Z at ss: the load run as the index and the driven preparation o |
 
-The verdict covers the cells in the library. The 14 open items of the project stand in signoff/pending.
+The verdict covers the cells in the library. The 39 open items of the project stand in signoff/pending.
 
 ## Proofs
 

@@ -1,4 +1,4 @@
-<!-- Written by `python3 -m emrix report library --config configs/hdll_ff.toml` at commit 78f4bd4. Run the command again rather than editing this file. -->
+<!-- Written by `python3 -m emrix report library --config configs/hdll_ff.toml` at commit 760acdd. Run the command again rather than editing this file. -->
 # The sky130_fd_sc_hdll library at ff
 
 This report gives the library that EMRIX wrote from `configs/hdll_ff.toml` at ff_100C_1v95, with its proofs, its lint and signoff's judgement. The figures come from build/lib/sky130_fd_sc_hdll/ff/run.json, build/playback/sky130_fd_sc_hdll/ff/playback.json, build/receiver/sky130_fd_sc_hdll/ff/receiver.json, build/signoff/emrix_hdll_corners_full/report.json, build/signoff/emrix_hdll_corners_full/models/reference.ff.csv and the written library as it stands.
@@ -18,18 +18,18 @@ python3 -m emrix report library --config configs/hdll_ff.toml
 
 | Item | Value |
 |---|---|
-| Commit | `22eedb2` |
+| Commit | `1af51aa` |
 | ngspice | ngspice-45 |
 | Cells | clkinv_8, nor3b_4, a221oi_1, mux2i_1, ebufn_2 |
 | Library | `build/lib/sky130_fd_sc_hdll/ff/emrix_sky130_fd_sc_hdll__ff_100C_1v95.lib` |
-| Decks | 38 |
-| Points | 6196 |
-| Decks simulated and from the cache | 38 and 0 |
-| ngspice workers | 4 |
-| Characterisation core-seconds | 357.2 |
-| Playback core-seconds | 159.8 |
-| Receiver proof core-seconds | 132.4 |
-| Characterisation wall time | 120.6 s |
+| Decks | 57 |
+| Points | 6620 |
+| Decks simulated and from the cache | 57 and 0 |
+| ngspice workers | 5 |
+| Characterisation core-seconds | 584.6 |
+| Playback core-seconds | 219.6 |
+| Receiver proof core-seconds | 171.8 |
+| Characterisation wall time | 145.6 s |
 
 A point is one transient at one slew, load and input edge. Core-seconds are the processor time of the ngspice processes that each command ran, so decks taken from the cache add none.
 
@@ -69,7 +69,7 @@ Each entry is |own - kit| / |kit| of one table entry, as signoff's reference che
 | lock | pass | 1 | 0 |
 | logic | pass | 5 | 0 |
 | liberty | pass | 19 | 0 |
-| arcs | open | 278 | 15 |
+| arcs | open | 312 | 16 |
 | reference | pass | 1 | 0 |
 | spec | n/a | 0 | 0 |
 | rebuilt | n/a | 0 | 0 |
@@ -80,23 +80,24 @@ The arcs that signoff failed all stand open under a row of `signoff/pending`, wh
 
 | Item | What signoff saw | Open under |
 |---|---|---|
-| sky130_fd_sc_hdll__ebufn_2/ff/delay/A-Z@!TE_B/fall | the table gives 170.1 ps at slew 282.3 ps (a straight ramp), load 11.63 fF; ngspice 181.9 ps (-6.5%, allowed 9.09 ps) from A=1 TE_B=0 | tool: as for hd ebufn_2, signoff simulates each Z load index as the deck's capacitor, while the index is the deck load p |
-| sky130_fd_sc_hdll__ebufn_2/ff/slew/A-Z@!TE_B/fall | the table gives 57.38 ps at slew 282.3 ps (a straight ramp), load 11.63 fF; ngspice 72.9 ps (-21.3%, allowed 3.65 ps) from A=1 TE_B=0 | tool: as for the delay items of hdll ebufn_2, signoff runs every Z point with the index as its capacitor, about 3.4 fF h |
-| sky130_fd_sc_hdll__ebufn_2/ff/slew/A-Z@!TE_B/fall/between | the table gives 175.3 ps at slew 825.4 ps (a straight ramp), load 37.9 fF; ngspice 190.3 ps (-7.9%, allowed 9.51 ps) from A=1 TE_B=0; if the entries around it are right, the index needs more points | tool: as for the delay items of hdll ebufn_2, signoff runs every Z point with the index as its capacitor, about 3.4 fF h |
-| sky130_fd_sc_hdll__ebufn_2/ff/delay/A-Z@!TE_B/rise | the table gives 72.87 ps at slew 122.5 ps (a straight ramp), load 4.337 fF; ngspice 98.56 ps (-26.1%, allowed 4.93 ps) from A=0 TE_B=0 | tool: as for hd ebufn_2, signoff simulates each Z load index as the deck's capacitor, while the index is the deck load p |
-| sky130_fd_sc_hdll__ebufn_2/ff/slew/A-Z@!TE_B/rise | the table gives 33.23 ps at slew 122.5 ps (a straight ramp), load 4.337 fF; ngspice 74.41 ps (-55.4%, allowed 3.72 ps) from A=0 TE_B=0 | tool: as for the delay items of hdll ebufn_2, signoff runs every Z point with the index as its capacitor, about 3.4 fF h |
-| sky130_fd_sc_hdll__ebufn_2/ff/delay/A-Z@!TE_B/rise/between | the table gives 148.7 ps at slew 87.8 ps (a straight ramp), load 17.47 fF; ngspice 172.5 ps (-13.8%, allowed 8.63 ps) from A=0 TE_B=0; if the entries around it are right, the index needs more points | tool: as for hd ebufn_2, signoff simulates each Z load index as the deck's capacitor, while the index is the deck load p |
-| sky130_fd_sc_hdll__ebufn_2/ff/slew/A-Z@!TE_B/rise/between | the table gives 177.7 ps at slew 87.8 ps (a straight ramp), load 17.47 fF; ngspice 221 ps (-19.6%, allowed 11.1 ps) from A=0 TE_B=0; if the entries around it are right, the index needs more points | tool: as for the delay items of hdll ebufn_2, signoff runs every Z point with the index as its capacitor, about 3.4 fF h |
-| sky130_fd_sc_hdll__ebufn_2/ff/delay/TE_B-Z@!A/fall | the table gives 151.5 ps at slew 650.7 ps (a straight ramp), load 6.957 fF, Z starting at 1.95 V; ngspice 163.1 ps (-7.1%, allowed 8.16 ps) from A=0 TE_B=1 | tool: as for hd ebufn_2, signoff simulates each Z load index as the deck's capacitor, while the index is the deck load p |
-| sky130_fd_sc_hdll__ebufn_2/ff/slew/TE_B-Z@!A/fall | the table gives 36.09 ps at slew 650.7 ps (a straight ramp), load 6.957 fF, Z starting at 1.95 V; ngspice 52.7 ps (-31.5%, allowed 2.64 ps) from A=0 TE_B=1 | tool: as for the delay items of hdll ebufn_2, signoff runs every Z point with the index as its capacitor, about 3.4 fF h |
-| sky130_fd_sc_hdll__ebufn_2/ff/delay/TE_B-Z@!A/fall/between | the table gives 148.3 ps at slew 366.2 ps (a straight ramp), load 17.47 fF, Z starting at 1.95 V; ngspice 157.7 ps (-5.9%, allowed 7.88 ps) from A=0 TE_B=1; if the entries around it are right, the index needs more points | tool: as for hd ebufn_2, signoff simulates each Z load index as the deck's capacitor, while the index is the deck load p |
-| sky130_fd_sc_hdll__ebufn_2/ff/slew/TE_B-Z@!A/fall/between | the table gives 77.65 ps at slew 366.2 ps (a straight ramp), load 17.47 fF, Z starting at 1.95 V; ngspice 94.31 ps (-17.7%, allowed 4.72 ps) from A=0 TE_B=1; if the entries around it are right, the index needs more points | tool: as for the delay items of hdll ebufn_2, signoff runs every Z point with the index as its capacitor, about 3.4 fF h |
-| sky130_fd_sc_hdll__ebufn_2/ff/delay/TE_B-Z@A/rise | the table gives 46.14 ps at slew 10 ps (a straight ramp), load 6.957 fF, Z starting at 0 V; ngspice 67.65 ps (-31.8%, allowed 3.38 ps) from A=1 TE_B=1 | tool: as for hd ebufn_2, signoff simulates each Z load index as the deck's capacitor, while the index is the deck load p |
-| sky130_fd_sc_hdll__ebufn_2/ff/slew/TE_B-Z@A/rise | the table gives 60.32 ps at slew 10 ps (a straight ramp), load 6.957 fF, Z starting at 0 V; ngspice 103.4 ps (-41.7%, allowed 5.17 ps) from A=1 TE_B=1 | tool: as for the delay items of hdll ebufn_2, signoff runs every Z point with the index as its capacitor, about 3.4 fF h |
-| sky130_fd_sc_hdll__ebufn_2/ff/delay/TE_B-Z@A/rise/between | the table gives 367.4 ps at slew 825.4 ps (a straight ramp), load 37.9 fF, Z starting at 0 V; ngspice 400 ps (-8.1%, allowed 20 ps) from A=1 TE_B=1; if the entries around it are right, the index needs more points | tool: as for hd ebufn_2, signoff simulates each Z load index as the deck's capacitor, while the index is the deck load p |
-| sky130_fd_sc_hdll__ebufn_2/ff/slew/TE_B-Z@A/rise/between | the table gives 475.9 ps at slew 825.4 ps (a straight ramp), load 37.9 fF, Z starting at 0 V; ngspice 509.4 ps (-6.6%, allowed 25.5 ps) from A=1 TE_B=1; if the entries around it are right, the index needs more points | tool: as for the delay items of hdll ebufn_2, signoff runs every Z point with the index as its capacitor, about 3.4 fF h |
+| sky130_fd_sc_hdll__ebufn_2/ff/energy/Z | rise_power plus fall_power from A, when !TE_B, is 13.77 fJ at slew 10 ps, load 4.337 fF; in ngspice the supplies give 31.08 fJ beyond leakage and the load's CV2 | tool: as for the energy items of hd ebufn_2 Z, signoff's run counts the charge of the cell's own C_Z as internal energy, |
+| sky130_fd_sc_hdll__ebufn_2/ff/delay/A-Z@!TE_B/fall | the table gives 170.1 ps at slew 282.3 ps (a straight ramp), load 11.63 fF; ngspice 181.9 ps (-6.5%, allowed 9.09 ps) from A=1 TE_B=0 | tool: signoff's arcs check differs from the tables of sky130_fd_sc_hdll__ebufn_2 Z at ff in two ways, measured on the fu |
+| sky130_fd_sc_hdll__ebufn_2/ff/slew/A-Z@!TE_B/fall | the table gives 57.38 ps at slew 282.3 ps (a straight ramp), load 11.63 fF; ngspice 72.9 ps (-21.3%, allowed 3.65 ps) from A=1 TE_B=0 | tool: as for the delay items of sky130_fd_sc_hdll__ebufn_2 Z at ff: the load run as the index and the driven preparation |
+| sky130_fd_sc_hdll__ebufn_2/ff/slew/A-Z@!TE_B/fall/between | the table gives 175.3 ps at slew 825.4 ps (a straight ramp), load 37.9 fF; ngspice 190.3 ps (-7.9%, allowed 9.51 ps) from A=1 TE_B=0; if the entries around it are right, the index needs more points | tool: as for the delay items of sky130_fd_sc_hdll__ebufn_2 Z at ff: the load run as the index and the driven preparation |
+| sky130_fd_sc_hdll__ebufn_2/ff/delay/A-Z@!TE_B/rise | the table gives 72.87 ps at slew 122.5 ps (a straight ramp), load 4.337 fF; ngspice 98.56 ps (-26.1%, allowed 4.93 ps) from A=0 TE_B=0 | tool: signoff's arcs check differs from the tables of sky130_fd_sc_hdll__ebufn_2 Z at ff in two ways, measured on the fu |
+| sky130_fd_sc_hdll__ebufn_2/ff/slew/A-Z@!TE_B/rise | the table gives 33.23 ps at slew 122.5 ps (a straight ramp), load 4.337 fF; ngspice 74.41 ps (-55.4%, allowed 3.72 ps) from A=0 TE_B=0 | tool: as for the delay items of sky130_fd_sc_hdll__ebufn_2 Z at ff: the load run as the index and the driven preparation |
+| sky130_fd_sc_hdll__ebufn_2/ff/delay/A-Z@!TE_B/rise/between | the table gives 148.7 ps at slew 87.8 ps (a straight ramp), load 17.47 fF; ngspice 172.5 ps (-13.8%, allowed 8.63 ps) from A=0 TE_B=0; if the entries around it are right, the index needs more points | tool: signoff's arcs check differs from the tables of sky130_fd_sc_hdll__ebufn_2 Z at ff in two ways, measured on the fu |
+| sky130_fd_sc_hdll__ebufn_2/ff/slew/A-Z@!TE_B/rise/between | the table gives 177.7 ps at slew 87.8 ps (a straight ramp), load 17.47 fF; ngspice 221 ps (-19.6%, allowed 11.1 ps) from A=0 TE_B=0; if the entries around it are right, the index needs more points | tool: as for the delay items of sky130_fd_sc_hdll__ebufn_2 Z at ff: the load run as the index and the driven preparation |
+| sky130_fd_sc_hdll__ebufn_2/ff/delay/TE_B-Z@!A/fall | the table gives 151.5 ps at slew 650.7 ps (a straight ramp), load 6.957 fF, Z starting at 1.95 V; ngspice 163.1 ps (-7.1%, allowed 8.16 ps) from A=0 TE_B=1 | tool: signoff's arcs check differs from the tables of sky130_fd_sc_hdll__ebufn_2 Z at ff in two ways, measured on the fu |
+| sky130_fd_sc_hdll__ebufn_2/ff/slew/TE_B-Z@!A/fall | the table gives 36.09 ps at slew 650.7 ps (a straight ramp), load 6.957 fF, Z starting at 1.95 V; ngspice 52.7 ps (-31.5%, allowed 2.64 ps) from A=0 TE_B=1 | tool: as for the delay items of sky130_fd_sc_hdll__ebufn_2 Z at ff: the load run as the index and the driven preparation |
+| sky130_fd_sc_hdll__ebufn_2/ff/delay/TE_B-Z@!A/fall/between | the table gives 148.3 ps at slew 366.2 ps (a straight ramp), load 17.47 fF, Z starting at 1.95 V; ngspice 157.7 ps (-5.9%, allowed 7.88 ps) from A=0 TE_B=1; if the entries around it are right, the index needs more points | tool: signoff's arcs check differs from the tables of sky130_fd_sc_hdll__ebufn_2 Z at ff in two ways, measured on the fu |
+| sky130_fd_sc_hdll__ebufn_2/ff/slew/TE_B-Z@!A/fall/between | the table gives 77.65 ps at slew 366.2 ps (a straight ramp), load 17.47 fF, Z starting at 1.95 V; ngspice 94.31 ps (-17.7%, allowed 4.72 ps) from A=0 TE_B=1; if the entries around it are right, the index needs more points | tool: as for the delay items of sky130_fd_sc_hdll__ebufn_2 Z at ff: the load run as the index and the driven preparation |
+| sky130_fd_sc_hdll__ebufn_2/ff/delay/TE_B-Z@A/rise | the table gives 46.14 ps at slew 10 ps (a straight ramp), load 6.957 fF, Z starting at 0 V; ngspice 67.65 ps (-31.8%, allowed 3.38 ps) from A=1 TE_B=1 | tool: signoff's arcs check differs from the tables of sky130_fd_sc_hdll__ebufn_2 Z at ff in two ways, measured on the fu |
+| sky130_fd_sc_hdll__ebufn_2/ff/slew/TE_B-Z@A/rise | the table gives 60.32 ps at slew 10 ps (a straight ramp), load 6.957 fF, Z starting at 0 V; ngspice 103.4 ps (-41.7%, allowed 5.17 ps) from A=1 TE_B=1 | tool: as for the delay items of sky130_fd_sc_hdll__ebufn_2 Z at ff: the load run as the index and the driven preparation |
+| sky130_fd_sc_hdll__ebufn_2/ff/delay/TE_B-Z@A/rise/between | the table gives 367.4 ps at slew 825.4 ps (a straight ramp), load 37.9 fF, Z starting at 0 V; ngspice 400 ps (-8.1%, allowed 20 ps) from A=1 TE_B=1; if the entries around it are right, the index needs more points | tool: signoff's arcs check differs from the tables of sky130_fd_sc_hdll__ebufn_2 Z at ff in two ways, measured on the fu |
+| sky130_fd_sc_hdll__ebufn_2/ff/slew/TE_B-Z@A/rise/between | the table gives 475.9 ps at slew 825.4 ps (a straight ramp), load 37.9 fF, Z starting at 0 V; ngspice 509.4 ps (-6.6%, allowed 25.5 ps) from A=1 TE_B=1; if the entries around it are right, the index needs more points | tool: as for the delay items of sky130_fd_sc_hdll__ebufn_2 Z at ff: the load run as the index and the driven preparation |
 
-The verdict covers the cells in the library. The 14 open items of the project stand in signoff/pending.
+The verdict covers the cells in the library. The 39 open items of the project stand in signoff/pending.
 
 ## Proofs
 

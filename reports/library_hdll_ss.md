@@ -1,4 +1,4 @@
-<!-- Written by `python3 -m emrix report library --config configs/hdll_ss.toml` at commit 78f4bd4. Run the command again rather than editing this file. -->
+<!-- Written by `python3 -m emrix report library --config configs/hdll_ss.toml` at commit 760acdd. Run the command again rather than editing this file. -->
 # The sky130_fd_sc_hdll library at ss
 
 This report gives the library that EMRIX wrote from `configs/hdll_ss.toml` at ss_n40C_1v44, with its proofs, its lint and signoff's judgement. The figures come from build/lib/sky130_fd_sc_hdll/ss/run.json, build/playback/sky130_fd_sc_hdll/ss/playback.json, build/receiver/sky130_fd_sc_hdll/ss/receiver.json, build/signoff/emrix_hdll_ss_full/report.json, build/signoff/emrix_hdll_ss_full/models/reference.ss.csv and the written library as it stands.
@@ -18,18 +18,18 @@ python3 -m emrix report library --config configs/hdll_ss.toml
 
 | Item | Value |
 |---|---|
-| Commit | `22eedb2` |
+| Commit | `1af51aa` |
 | ngspice | ngspice-45 |
 | Cells | clkinv_8, nor3b_4, a221oi_1, mux2i_1, ebufn_2 |
 | Library | `build/lib/sky130_fd_sc_hdll/ss/emrix_sky130_fd_sc_hdll__ss_n40C_1v44.lib` |
-| Decks | 38 |
-| Points | 6588 |
-| Decks simulated and from the cache | 38 and 0 |
-| ngspice workers | 4 |
-| Characterisation core-seconds | 450.2 |
-| Playback core-seconds | 176.1 |
-| Receiver proof core-seconds | 131.5 |
-| Characterisation wall time | 131.7 s |
+| Decks | 57 |
+| Points | 7038 |
+| Decks simulated and from the cache | 57 and 0 |
+| ngspice workers | 5 |
+| Characterisation core-seconds | 606.4 |
+| Playback core-seconds | 237.4 |
+| Receiver proof core-seconds | 164.9 |
+| Characterisation wall time | 141.9 s |
 
 A point is one transient at one slew, load and input edge. Core-seconds are the processor time of the ngspice processes that each command ran, so decks taken from the cache add none.
 
@@ -69,7 +69,7 @@ Each entry is |own - kit| / |kit| of one table entry, as signoff's reference che
 | lock | pass | 1 | 0 |
 | logic | pass | 5 | 0 |
 | liberty | pass | 19 | 0 |
-| arcs | open | 278 | 13 |
+| arcs | open | 312 | 16 |
 | reference | fail | 1 | 1 |
 | spec | n/a | 0 | 0 |
 | rebuilt | n/a | 0 | 0 |
@@ -80,21 +80,24 @@ The arcs that signoff failed all stand open under a row of `signoff/pending`, wh
 
 | Item | What signoff saw | Open under |
 |---|---|---|
-| sky130_fd_sc_hdll__ebufn_2/ss/slew/A-Z@!TE_B/fall | the table gives 94.65 ps at slew 2980 ps (a straight ramp), load 5.59 fF; ngspice 114.6 ps (-17.4%, allowed 5.73 ps) from A=1 TE_B=0 | tool: as for the delay items of hdll ebufn_2, signoff runs every Z point with the index as its capacitor, about 3.4 fF h |
-| sky130_fd_sc_hdll__ebufn_2/ss/delay/A-Z@!TE_B/fall/between | the table gives 312.4 ps at slew 53.77 ps (a straight ramp), load 7.554 fF; ngspice 332 ps (-5.9%, allowed 16.6 ps) from A=1 TE_B=0; if the entries around it are right, the index needs more points | tool: as for hd ebufn_2, signoff simulates each Z load index as the deck's capacitor, while the index is the deck load p |
-| sky130_fd_sc_hdll__ebufn_2/ss/slew/A-Z@!TE_B/fall/between | the table gives 85.36 ps at slew 53.77 ps (a straight ramp), load 7.554 fF; ngspice 107.5 ps (-20.6%, allowed 5.37 ps) from A=1 TE_B=0; if the entries around it are right, the index needs more points | tool: as for the delay items of hdll ebufn_2, signoff runs every Z point with the index as its capacitor, about 3.4 fF h |
-| sky130_fd_sc_hdll__ebufn_2/ss/delay/A-Z@!TE_B/rise | the table gives 461.7 ps at slew 450 ps (a straight ramp), load 9.517 fF; ngspice 525 ps (-12.1%, allowed 26.2 ps) from A=0 TE_B=0 | tool: as for hd ebufn_2, signoff simulates each Z load index as the deck's capacitor, while the index is the deck load p |
-| sky130_fd_sc_hdll__ebufn_2/ss/slew/A-Z@!TE_B/rise | the table gives 309.9 ps at slew 450 ps (a straight ramp), load 9.517 fF; ngspice 414.9 ps (-25.3%, allowed 20.7 ps) from A=0 TE_B=0 | tool: as for the delay items of hdll ebufn_2, signoff runs every Z point with the index as its capacitor, about 3.4 fF h |
-| sky130_fd_sc_hdll__ebufn_2/ss/delay/A-Z@!TE_B/rise/between | the table gives 277.1 ps at slew 336.8 ps (a straight ramp), load 3.597 fF; ngspice 345 ps (-19.7%, allowed 17.3 ps) from A=0 TE_B=0; if the entries around it are right, the index needs more points | tool: as for hd ebufn_2, signoff simulates each Z load index as the deck's capacitor, while the index is the deck load p |
-| sky130_fd_sc_hdll__ebufn_2/ss/slew/A-Z@!TE_B/rise/between | the table gives 84.68 ps at slew 336.8 ps (a straight ramp), load 3.597 fF; ngspice 189.8 ps (-55.4%, allowed 9.49 ps) from A=0 TE_B=0; if the entries around it are right, the index needs more points | tool: as for the delay items of hdll ebufn_2, signoff runs every Z point with the index as its capacitor, about 3.4 fF h |
-| sky130_fd_sc_hdll__ebufn_2/ss/slew/TE_B-Z@!A/fall | the table gives 57.8 ps at slew 2980 ps (a straight ramp), load 3.943 fF, Z starting at 1.44 V; ngspice 86.31 ps (-33.0%, allowed 4.32 ps) from A=0 TE_B=1 | tool: as for the delay items of hdll ebufn_2, signoff runs every Z point with the index as its capacitor, about 3.4 fF h |
-| sky130_fd_sc_hdll__ebufn_2/ss/slew/TE_B-Z@!A/fall/between | the table gives 268.4 ps at slew 2377 ps (a straight ramp), load 30.02 fF, Z starting at 1.44 V; ngspice 290.8 ps (-7.7%, allowed 14.5 ps) from A=0 TE_B=1; if the entries around it are right, the index needs more points | tool: as for the delay items of hdll ebufn_2, signoff runs every Z point with the index as its capacitor, about 3.4 fF h |
-| sky130_fd_sc_hdll__ebufn_2/ss/delay/TE_B-Z@A/rise | the table gives 716.4 ps at slew 630 ps (a straight ramp), load 18.87 fF, Z starting at 0 V; ngspice 770.8 ps (-7.1%, allowed 38.5 ps) from A=1 TE_B=1 | tool: as for hd ebufn_2, signoff simulates each Z load index as the deck's capacitor, while the index is the deck load p |
-| sky130_fd_sc_hdll__ebufn_2/ss/slew/TE_B-Z@A/rise | the table gives 664.1 ps at slew 630 ps (a straight ramp), load 18.87 fF, Z starting at 0 V; ngspice 769 ps (-13.6%, allowed 38.4 ps) from A=1 TE_B=1 | tool: as for the delay items of hdll ebufn_2, signoff runs every Z point with the index as its capacitor, about 3.4 fF h |
-| sky130_fd_sc_hdll__ebufn_2/ss/delay/TE_B-Z@A/rise/between | the table gives 246.5 ps at slew 336.8 ps (a straight ramp), load 3.597 fF, Z starting at 0 V; ngspice 300.7 ps (-18.0%, allowed 15 ps) from A=1 TE_B=1; if the entries around it are right, the index needs more points | tool: as for hd ebufn_2, signoff simulates each Z load index as the deck's capacitor, while the index is the deck load p |
-| sky130_fd_sc_hdll__ebufn_2/ss/slew/TE_B-Z@A/rise/between | the table gives 88.2 ps at slew 336.8 ps (a straight ramp), load 3.597 fF, Z starting at 0 V; ngspice 189.6 ps (-53.5%, allowed 9.48 ps) from A=1 TE_B=1; if the entries around it are right, the index needs more points | tool: as for the delay items of hdll ebufn_2, signoff runs every Z point with the index as its capacitor, about 3.4 fF h |
+| sky130_fd_sc_hdll__clkinv_8/ss/capacitance/A | fall_capacitance is 11.78 fF; charge over swing in ngspice is 17.41 to 17.45 fF | tool: signoff's arcs check compares each of rise_capacitance and fall_capacitance with the charge over the full swing wi |
+| sky130_fd_sc_hdll__ebufn_2/ss/capacitance/TE_B | fall_capacitance is 2.155 fF; charge over swing in ngspice is 3.086 to 3.153 fF | tool: as for the capacitance items of hdll clkinv_8 A, signoff compares fall_capacitance, the charge up to the delay thr |
+| sky130_fd_sc_hdll__ebufn_2/ss/energy/Z | rise_power plus fall_power from A, when !TE_B, is 6.382 fJ at slew 10 ps, load 3.251 fF; in ngspice the supplies give 13.83 fJ beyond leakage and the load's CV2 | tool: as for the energy items of hd ebufn_2 Z, signoff's run counts the charge of the cell's own C_Z as internal energy, |
+| sky130_fd_sc_hdll__ebufn_2/ss/slew/A-Z@!TE_B/fall | the table gives 94.65 ps at slew 2980 ps (a straight ramp), load 5.59 fF; ngspice 114.6 ps (-17.4%, allowed 5.73 ps) from A=1 TE_B=0 | tool: as for the delay items of sky130_fd_sc_hdll__ebufn_2 Z at ss: the load run as the index and the driven preparation |
+| sky130_fd_sc_hdll__ebufn_2/ss/delay/A-Z@!TE_B/fall/between | the table gives 312.4 ps at slew 53.77 ps (a straight ramp), load 7.554 fF; ngspice 332 ps (-5.9%, allowed 16.6 ps) from A=1 TE_B=0; if the entries around it are right, the index needs more points | tool: signoff's arcs check differs from the tables of sky130_fd_sc_hdll__ebufn_2 Z at ss in two ways, measured on the fu |
+| sky130_fd_sc_hdll__ebufn_2/ss/slew/A-Z@!TE_B/fall/between | the table gives 85.36 ps at slew 53.77 ps (a straight ramp), load 7.554 fF; ngspice 107.5 ps (-20.6%, allowed 5.37 ps) from A=1 TE_B=0; if the entries around it are right, the index needs more points | tool: as for the delay items of sky130_fd_sc_hdll__ebufn_2 Z at ss: the load run as the index and the driven preparation |
+| sky130_fd_sc_hdll__ebufn_2/ss/delay/A-Z@!TE_B/rise | the table gives 461.7 ps at slew 450 ps (a straight ramp), load 9.517 fF; ngspice 525 ps (-12.1%, allowed 26.2 ps) from A=0 TE_B=0 | tool: signoff's arcs check differs from the tables of sky130_fd_sc_hdll__ebufn_2 Z at ss in two ways, measured on the fu |
+| sky130_fd_sc_hdll__ebufn_2/ss/slew/A-Z@!TE_B/rise | the table gives 309.9 ps at slew 450 ps (a straight ramp), load 9.517 fF; ngspice 414.9 ps (-25.3%, allowed 20.7 ps) from A=0 TE_B=0 | tool: as for the delay items of sky130_fd_sc_hdll__ebufn_2 Z at ss: the load run as the index and the driven preparation |
+| sky130_fd_sc_hdll__ebufn_2/ss/delay/A-Z@!TE_B/rise/between | the table gives 277.1 ps at slew 336.8 ps (a straight ramp), load 3.597 fF; ngspice 345 ps (-19.7%, allowed 17.3 ps) from A=0 TE_B=0; if the entries around it are right, the index needs more points | tool: signoff's arcs check differs from the tables of sky130_fd_sc_hdll__ebufn_2 Z at ss in two ways, measured on the fu |
+| sky130_fd_sc_hdll__ebufn_2/ss/slew/A-Z@!TE_B/rise/between | the table gives 84.68 ps at slew 336.8 ps (a straight ramp), load 3.597 fF; ngspice 189.8 ps (-55.4%, allowed 9.49 ps) from A=0 TE_B=0; if the entries around it are right, the index needs more points | tool: as for the delay items of sky130_fd_sc_hdll__ebufn_2 Z at ss: the load run as the index and the driven preparation |
+| sky130_fd_sc_hdll__ebufn_2/ss/slew/TE_B-Z@!A/fall | the table gives 57.8 ps at slew 2980 ps (a straight ramp), load 3.943 fF, Z starting at 1.44 V; ngspice 86.31 ps (-33.0%, allowed 4.32 ps) from A=0 TE_B=1 | tool: as for the delay items of sky130_fd_sc_hdll__ebufn_2 Z at ss: the load run as the index and the driven preparation |
+| sky130_fd_sc_hdll__ebufn_2/ss/slew/TE_B-Z@!A/fall/between | the table gives 268.4 ps at slew 2377 ps (a straight ramp), load 30.02 fF, Z starting at 1.44 V; ngspice 290.8 ps (-7.7%, allowed 14.5 ps) from A=0 TE_B=1; if the entries around it are right, the index needs more points | tool: as for the delay items of sky130_fd_sc_hdll__ebufn_2 Z at ss: the load run as the index and the driven preparation |
+| sky130_fd_sc_hdll__ebufn_2/ss/delay/TE_B-Z@A/rise | the table gives 716.4 ps at slew 630 ps (a straight ramp), load 18.87 fF, Z starting at 0 V; ngspice 770.8 ps (-7.1%, allowed 38.5 ps) from A=1 TE_B=1 | tool: signoff's arcs check differs from the tables of sky130_fd_sc_hdll__ebufn_2 Z at ss in two ways, measured on the fu |
+| sky130_fd_sc_hdll__ebufn_2/ss/slew/TE_B-Z@A/rise | the table gives 664.1 ps at slew 630 ps (a straight ramp), load 18.87 fF, Z starting at 0 V; ngspice 769 ps (-13.6%, allowed 38.4 ps) from A=1 TE_B=1 | tool: as for the delay items of sky130_fd_sc_hdll__ebufn_2 Z at ss: the load run as the index and the driven preparation |
+| sky130_fd_sc_hdll__ebufn_2/ss/delay/TE_B-Z@A/rise/between | the table gives 246.5 ps at slew 336.8 ps (a straight ramp), load 3.597 fF, Z starting at 0 V; ngspice 300.7 ps (-18.0%, allowed 15 ps) from A=1 TE_B=1; if the entries around it are right, the index needs more points | tool: signoff's arcs check differs from the tables of sky130_fd_sc_hdll__ebufn_2 Z at ss in two ways, measured on the fu |
+| sky130_fd_sc_hdll__ebufn_2/ss/slew/TE_B-Z@A/rise/between | the table gives 88.2 ps at slew 336.8 ps (a straight ramp), load 3.597 fF, Z starting at 0 V; ngspice 189.6 ps (-53.5%, allowed 9.48 ps) from A=1 TE_B=1; if the entries around it are right, the index needs more points | tool: as for the delay items of sky130_fd_sc_hdll__ebufn_2 Z at ss: the load run as the index and the driven preparation |
 
-The verdict covers the cells in the library. The 14 open items of the project stand in signoff/pending.
+The verdict covers the cells in the library. The 39 open items of the project stand in signoff/pending.
 
 ## Proofs
 

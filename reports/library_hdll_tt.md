@@ -1,4 +1,4 @@
-<!-- Written by `python3 -m emrix report library --config configs/hdll_tt.toml` at commit 78f4bd4. Run the command again rather than editing this file. -->
+<!-- Written by `python3 -m emrix report library --config configs/hdll_tt.toml` at commit 760acdd. Run the command again rather than editing this file. -->
 # The sky130_fd_sc_hdll library at tt
 
 This report gives the library that EMRIX wrote from `configs/hdll_tt.toml` at tt_025C_1v80, with its proofs, its lint and signoff's judgement. The figures come from build/lib/sky130_fd_sc_hdll/tt/run.json, build/playback/sky130_fd_sc_hdll/tt/playback.json, build/receiver/sky130_fd_sc_hdll/tt/receiver.json, build/signoff/emrix_hdll_full/report.json, build/signoff/emrix_hdll_full/models/reference.tt.csv and the written library as it stands.
@@ -18,18 +18,18 @@ python3 -m emrix report library --config configs/hdll_tt.toml
 
 | Item | Value |
 |---|---|
-| Commit | `22eedb2` |
+| Commit | `1af51aa` |
 | ngspice | ngspice-45 |
 | Cells | clkinv_8, nor3b_4, a221oi_1, mux2i_1, ebufn_2 |
 | Library | `build/lib/sky130_fd_sc_hdll/tt/emrix_sky130_fd_sc_hdll__tt_025C_1v80.lib` |
-| Decks | 38 |
-| Points | 5560 |
-| Decks simulated and from the cache | 38 and 0 |
-| ngspice workers | 4 |
-| Characterisation core-seconds | 324.5 |
-| Playback core-seconds | 159.9 |
-| Receiver proof core-seconds | 142.3 |
-| Characterisation wall time | 99.8 s |
+| Decks | 57 |
+| Points | 5962 |
+| Decks simulated and from the cache | 57 and 0 |
+| ngspice workers | 5 |
+| Characterisation core-seconds | 488.1 |
+| Playback core-seconds | 177.4 |
+| Receiver proof core-seconds | 144.2 |
+| Characterisation wall time | 114.6 s |
 
 A point is one transient at one slew, load and input edge. Core-seconds are the processor time of the ngspice processes that each command ran, so decks taken from the cache add none.
 
@@ -69,7 +69,7 @@ Each entry is |own - kit| / |kit| of one table entry, as signoff's reference che
 | lock | pass | 1 | 0 |
 | logic | pass | 5 | 0 |
 | liberty | pass | 19 | 0 |
-| arcs | open | 278 | 16 |
+| arcs | open | 312 | 17 |
 | reference | pass | 1 | 0 |
 | spec | n/a | 0 | 0 |
 | rebuilt | n/a | 0 | 0 |
@@ -80,24 +80,25 @@ The arcs that signoff failed all stand open under a row of `signoff/pending`, wh
 
 | Item | What signoff saw | Open under |
 |---|---|---|
-| sky130_fd_sc_hdll__ebufn_2/tt/delay/A-Z@!TE_B/fall | the table gives 136.4 ps at slew 53.13 ps (a straight ramp), load 9.977 fF; ngspice 148.8 ps (-8.4%, allowed 7.44 ps) from A=1 TE_B=0 | tool: as for hd ebufn_2, signoff simulates each Z load index as the deck's capacitor, while the index is the deck load p |
-| sky130_fd_sc_hdll__ebufn_2/tt/slew/A-Z@!TE_B/fall | the table gives 53.7 ps at slew 53.13 ps (a straight ramp), load 9.977 fF; ngspice 70.35 ps (-23.7%, allowed 3.52 ps) from A=1 TE_B=0 | tool: as for the delay items of hdll ebufn_2, signoff runs every Z point with the index as its capacitor, about 3.4 fF h |
-| sky130_fd_sc_hdll__ebufn_2/tt/delay/A-Z@!TE_B/fall/between | the table gives 123.3 ps at slew 38.09 ps (a straight ramp), load 8.1 fF; ngspice 137.2 ps (-10.1%, allowed 6.86 ps) from A=1 TE_B=0; if the entries around it are right, the index needs more points | tool: as for hd ebufn_2, signoff simulates each Z load index as the deck's capacitor, while the index is the deck load p |
-| sky130_fd_sc_hdll__ebufn_2/tt/slew/A-Z@!TE_B/fall/between | the table gives 44.66 ps at slew 38.09 ps (a straight ramp), load 8.1 fF; ngspice 61.4 ps (-27.3%, allowed 3.07 ps) from A=1 TE_B=0; if the entries around it are right, the index needs more points | tool: as for the delay items of hdll ebufn_2, signoff runs every Z point with the index as its capacitor, about 3.4 fF h |
-| sky130_fd_sc_hdll__ebufn_2/tt/delay/A-Z@!TE_B/rise | the table gives 177.2 ps at slew 650.7 ps (a straight ramp), load 4.629 fF; ngspice 207.2 ps (-14.5%, allowed 10.4 ps) from A=0 TE_B=0 | tool: as for hd ebufn_2, signoff simulates each Z load index as the deck's capacitor, while the index is the deck load p |
-| sky130_fd_sc_hdll__ebufn_2/tt/slew/A-Z@!TE_B/rise | the table gives 52.63 ps at slew 650.7 ps (a straight ramp), load 4.629 fF; ngspice 95.45 ps (-44.9%, allowed 4.77 ps) from A=0 TE_B=0 | tool: as for the delay items of hdll ebufn_2, signoff runs every Z point with the index as its capacitor, about 3.4 fF h |
-| sky130_fd_sc_hdll__ebufn_2/tt/delay/A-Z@!TE_B/rise/between | the table gives 246.7 ps at slew 1250 ps (a straight ramp), load 8.1 fF; ngspice 276.2 ps (-10.7%, allowed 13.8 ps) from A=0 TE_B=0; if the entries around it are right, the index needs more points | tool: as for hd ebufn_2, signoff simulates each Z load index as the deck's capacitor, while the index is the deck load p |
-| sky130_fd_sc_hdll__ebufn_2/tt/slew/A-Z@!TE_B/rise/between | the table gives 104.4 ps at slew 1250 ps (a straight ramp), load 8.1 fF; ngspice 146.5 ps (-28.8%, allowed 7.33 ps) from A=0 TE_B=0; if the entries around it are right, the index needs more points | tool: as for the delay items of hdll ebufn_2, signoff runs every Z point with the index as its capacitor, about 3.4 fF h |
-| sky130_fd_sc_hdll__ebufn_2/tt/delay/TE_B-Z@!A/fall | the table gives 175.1 ps at slew 450 ps (a straight ramp), load 4.629 fF, Z starting at 1.8 V; ngspice 188.4 ps (-7.1%, allowed 9.42 ps) from A=0 TE_B=1 | tool: as for hd ebufn_2, signoff simulates each Z load index as the deck's capacitor, while the index is the deck load p |
-| sky130_fd_sc_hdll__ebufn_2/tt/slew/TE_B-Z@!A/fall | the table gives 26.14 ps at slew 450 ps (a straight ramp), load 4.629 fF, Z starting at 1.8 V; ngspice 44.94 ps (-41.8%, allowed 2.25 ps) from A=0 TE_B=1 | tool: as for the delay items of hdll ebufn_2, signoff runs every Z point with the index as its capacitor, about 3.4 fF h |
-| sky130_fd_sc_hdll__ebufn_2/tt/delay/TE_B-Z@!A/fall/between | the table gives 138.5 ps at slew 16.53 ps (a straight ramp), load 29.22 fF, Z starting at 1.8 V; ngspice 147.2 ps (-5.9%, allowed 7.36 ps) from A=0 TE_B=1; if the entries around it are right, the index needs more points | tool: as for hd ebufn_2, signoff simulates each Z load index as the deck's capacitor, while the index is the deck load p |
-| sky130_fd_sc_hdll__ebufn_2/tt/slew/TE_B-Z@!A/fall/between | the table gives 145.9 ps at slew 16.53 ps (a straight ramp), load 29.22 fF, Z starting at 1.8 V; ngspice 163.1 ps (-10.6%, allowed 8.16 ps) from A=0 TE_B=1; if the entries around it are right, the index needs more points | tool: as for the delay items of hdll ebufn_2, signoff runs every Z point with the index as its capacitor, about 3.4 fF h |
-| sky130_fd_sc_hdll__ebufn_2/tt/delay/TE_B-Z@A/rise | the table gives 70.46 ps at slew 122.5 ps (a straight ramp), load 3.952 fF, Z starting at 0 V; ngspice 97.27 ps (-27.6%, allowed 4.86 ps) from A=1 TE_B=1 | tool: as for hd ebufn_2, signoff simulates each Z load index as the deck's capacitor, while the index is the deck load p |
-| sky130_fd_sc_hdll__ebufn_2/tt/slew/TE_B-Z@A/rise | the table gives 38.9 ps at slew 122.5 ps (a straight ramp), load 3.952 fF, Z starting at 0 V; ngspice 84.05 ps (-53.7%, allowed 4.2 ps) from A=1 TE_B=1 | tool: as for the delay items of hdll ebufn_2, signoff runs every Z point with the index as its capacitor, about 3.4 fF h |
-| sky130_fd_sc_hdll__ebufn_2/tt/delay/TE_B-Z@A/rise/between | the table gives 256.2 ps at slew 87.8 ps (a straight ramp), load 29.22 fF, Z starting at 0 V; ngspice 280.9 ps (-8.8%, allowed 14 ps) from A=1 TE_B=1; if the entries around it are right, the index needs more points | tool: as for hd ebufn_2, signoff simulates each Z load index as the deck's capacitor, while the index is the deck load p |
-| sky130_fd_sc_hdll__ebufn_2/tt/slew/TE_B-Z@A/rise/between | the table gives 385.1 ps at slew 87.8 ps (a straight ramp), load 29.22 fF, Z starting at 0 V; ngspice 434 ps (-11.3%, allowed 21.7 ps) from A=1 TE_B=1; if the entries around it are right, the index needs more points | tool: as for the delay items of hdll ebufn_2, signoff runs every Z point with the index as its capacitor, about 3.4 fF h |
+| sky130_fd_sc_hdll__ebufn_2/tt/energy/Z | rise_power plus fall_power from A, when !TE_B, is 10.23 fJ at slew 10 ps, load 3.952 fF; in ngspice the supplies give 24.21 fJ beyond leakage and the load's CV2 | tool: as for the energy items of hd ebufn_2 Z, signoff's run counts the charge of the cell's own C_Z as internal energy, |
+| sky130_fd_sc_hdll__ebufn_2/tt/delay/A-Z@!TE_B/fall | the table gives 136.4 ps at slew 53.13 ps (a straight ramp), load 9.977 fF; ngspice 148.8 ps (-8.4%, allowed 7.44 ps) from A=1 TE_B=0 | tool: signoff's arcs check differs from the tables of sky130_fd_sc_hdll__ebufn_2 Z at tt in two ways, measured on the fu |
+| sky130_fd_sc_hdll__ebufn_2/tt/slew/A-Z@!TE_B/fall | the table gives 53.7 ps at slew 53.13 ps (a straight ramp), load 9.977 fF; ngspice 70.35 ps (-23.7%, allowed 3.52 ps) from A=1 TE_B=0 | tool: as for the delay items of sky130_fd_sc_hdll__ebufn_2 Z at tt: the load run as the index and the driven preparation |
+| sky130_fd_sc_hdll__ebufn_2/tt/delay/A-Z@!TE_B/fall/between | the table gives 123.3 ps at slew 38.09 ps (a straight ramp), load 8.1 fF; ngspice 137.2 ps (-10.1%, allowed 6.86 ps) from A=1 TE_B=0; if the entries around it are right, the index needs more points | tool: signoff's arcs check differs from the tables of sky130_fd_sc_hdll__ebufn_2 Z at tt in two ways, measured on the fu |
+| sky130_fd_sc_hdll__ebufn_2/tt/slew/A-Z@!TE_B/fall/between | the table gives 44.66 ps at slew 38.09 ps (a straight ramp), load 8.1 fF; ngspice 61.4 ps (-27.3%, allowed 3.07 ps) from A=1 TE_B=0; if the entries around it are right, the index needs more points | tool: as for the delay items of sky130_fd_sc_hdll__ebufn_2 Z at tt: the load run as the index and the driven preparation |
+| sky130_fd_sc_hdll__ebufn_2/tt/delay/A-Z@!TE_B/rise | the table gives 177.2 ps at slew 650.7 ps (a straight ramp), load 4.629 fF; ngspice 207.2 ps (-14.5%, allowed 10.4 ps) from A=0 TE_B=0 | tool: signoff's arcs check differs from the tables of sky130_fd_sc_hdll__ebufn_2 Z at tt in two ways, measured on the fu |
+| sky130_fd_sc_hdll__ebufn_2/tt/slew/A-Z@!TE_B/rise | the table gives 52.63 ps at slew 650.7 ps (a straight ramp), load 4.629 fF; ngspice 95.45 ps (-44.9%, allowed 4.77 ps) from A=0 TE_B=0 | tool: as for the delay items of sky130_fd_sc_hdll__ebufn_2 Z at tt: the load run as the index and the driven preparation |
+| sky130_fd_sc_hdll__ebufn_2/tt/delay/A-Z@!TE_B/rise/between | the table gives 246.7 ps at slew 1250 ps (a straight ramp), load 8.1 fF; ngspice 276.2 ps (-10.7%, allowed 13.8 ps) from A=0 TE_B=0; if the entries around it are right, the index needs more points | tool: signoff's arcs check differs from the tables of sky130_fd_sc_hdll__ebufn_2 Z at tt in two ways, measured on the fu |
+| sky130_fd_sc_hdll__ebufn_2/tt/slew/A-Z@!TE_B/rise/between | the table gives 104.4 ps at slew 1250 ps (a straight ramp), load 8.1 fF; ngspice 146.5 ps (-28.8%, allowed 7.33 ps) from A=0 TE_B=0; if the entries around it are right, the index needs more points | tool: as for the delay items of sky130_fd_sc_hdll__ebufn_2 Z at tt: the load run as the index and the driven preparation |
+| sky130_fd_sc_hdll__ebufn_2/tt/delay/TE_B-Z@!A/fall | the table gives 175.1 ps at slew 450 ps (a straight ramp), load 4.629 fF, Z starting at 1.8 V; ngspice 188.4 ps (-7.1%, allowed 9.42 ps) from A=0 TE_B=1 | tool: signoff's arcs check differs from the tables of sky130_fd_sc_hdll__ebufn_2 Z at tt in two ways, measured on the fu |
+| sky130_fd_sc_hdll__ebufn_2/tt/slew/TE_B-Z@!A/fall | the table gives 26.14 ps at slew 450 ps (a straight ramp), load 4.629 fF, Z starting at 1.8 V; ngspice 44.94 ps (-41.8%, allowed 2.25 ps) from A=0 TE_B=1 | tool: as for the delay items of sky130_fd_sc_hdll__ebufn_2 Z at tt: the load run as the index and the driven preparation |
+| sky130_fd_sc_hdll__ebufn_2/tt/delay/TE_B-Z@!A/fall/between | the table gives 138.5 ps at slew 16.53 ps (a straight ramp), load 29.22 fF, Z starting at 1.8 V; ngspice 147.2 ps (-5.9%, allowed 7.36 ps) from A=0 TE_B=1; if the entries around it are right, the index needs more points | tool: signoff's arcs check differs from the tables of sky130_fd_sc_hdll__ebufn_2 Z at tt in two ways, measured on the fu |
+| sky130_fd_sc_hdll__ebufn_2/tt/slew/TE_B-Z@!A/fall/between | the table gives 145.9 ps at slew 16.53 ps (a straight ramp), load 29.22 fF, Z starting at 1.8 V; ngspice 163.1 ps (-10.6%, allowed 8.16 ps) from A=0 TE_B=1; if the entries around it are right, the index needs more points | tool: as for the delay items of sky130_fd_sc_hdll__ebufn_2 Z at tt: the load run as the index and the driven preparation |
+| sky130_fd_sc_hdll__ebufn_2/tt/delay/TE_B-Z@A/rise | the table gives 70.46 ps at slew 122.5 ps (a straight ramp), load 3.952 fF, Z starting at 0 V; ngspice 97.27 ps (-27.6%, allowed 4.86 ps) from A=1 TE_B=1 | tool: signoff's arcs check differs from the tables of sky130_fd_sc_hdll__ebufn_2 Z at tt in two ways, measured on the fu |
+| sky130_fd_sc_hdll__ebufn_2/tt/slew/TE_B-Z@A/rise | the table gives 38.9 ps at slew 122.5 ps (a straight ramp), load 3.952 fF, Z starting at 0 V; ngspice 84.05 ps (-53.7%, allowed 4.2 ps) from A=1 TE_B=1 | tool: as for the delay items of sky130_fd_sc_hdll__ebufn_2 Z at tt: the load run as the index and the driven preparation |
+| sky130_fd_sc_hdll__ebufn_2/tt/delay/TE_B-Z@A/rise/between | the table gives 256.2 ps at slew 87.8 ps (a straight ramp), load 29.22 fF, Z starting at 0 V; ngspice 280.9 ps (-8.8%, allowed 14 ps) from A=1 TE_B=1; if the entries around it are right, the index needs more points | tool: signoff's arcs check differs from the tables of sky130_fd_sc_hdll__ebufn_2 Z at tt in two ways, measured on the fu |
+| sky130_fd_sc_hdll__ebufn_2/tt/slew/TE_B-Z@A/rise/between | the table gives 385.1 ps at slew 87.8 ps (a straight ramp), load 29.22 fF, Z starting at 0 V; ngspice 434 ps (-11.3%, allowed 21.7 ps) from A=1 TE_B=1; if the entries around it are right, the index needs more points | tool: as for the delay items of sky130_fd_sc_hdll__ebufn_2 Z at tt: the load run as the index and the driven preparation |
 
-The verdict covers the cells in the library. The 14 open items of the project stand in signoff/pending.
+The verdict covers the cells in the library. The 39 open items of the project stand in signoff/pending.
 
 ## Proofs
 

@@ -1,4 +1,4 @@
-<!-- Written by `python3 -m emrix report library --config configs/ihp_slow.toml` at commit 78f4bd4. Run the command again rather than editing this file. -->
+<!-- Written by `python3 -m emrix report library --config configs/ihp_slow.toml` at commit 760acdd. Run the command again rather than editing this file. -->
 # The sg13g2_stdcell library at slow
 
 This report gives the library that EMRIX wrote from `configs/ihp_slow.toml` at sg13g2_stdcell_slow_1p08V_125C, with its proofs, its lint and signoff's judgement. The figures come from build/lib/sg13g2_stdcell/slow/run.json, build/playback/sg13g2_stdcell/slow/playback.json, build/receiver/sg13g2_stdcell/slow/receiver.json, build/signoff/emrix_ihp_corners_full/report.json, build/signoff/emrix_ihp_corners_full/models/reference.slow.csv and the written library as it stands.
@@ -18,18 +18,18 @@ python3 -m emrix report library --config configs/ihp_slow.toml
 
 | Item | Value |
 |---|---|
-| Commit | `22eedb2` |
+| Commit | `1af51aa` |
 | ngspice | ngspice-45 |
 | Cells | sg13g2_inv_8, sg13g2_nor3_2, sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_ebufn_2 |
 | Library | `build/lib/sg13g2_stdcell/slow/emrix_sg13g2_stdcell_slow_1p08V_125C.lib` |
-| Decks | 42 |
-| Points | 8556 |
-| Decks simulated and from the cache | 42 and 0 |
-| ngspice workers | 4 |
-| Characterisation core-seconds | 962.8 |
-| Playback core-seconds | 144.6 |
-| Receiver proof core-seconds | 18.3 |
-| Characterisation wall time | 317.2 s |
+| Decks | 62 |
+| Points | 9234 |
+| Decks simulated and from the cache | 62 and 0 |
+| ngspice workers | 5 |
+| Characterisation core-seconds | 1458.4 |
+| Playback core-seconds | 177.6 |
+| Receiver proof core-seconds | 23.5 |
+| Characterisation wall time | 342.9 s |
 
 A point is one transient at one slew, load and input edge. Core-seconds are the processor time of the ngspice processes that each command ran, so decks taken from the cache add none.
 
@@ -72,7 +72,7 @@ Each entry is |own - kit| / |kit| of one table entry, as signoff's reference che
 | lock | pass | 1 | 0 |
 | logic | pass | 12 | 0 |
 | liberty | pass | 44 | 0 |
-| arcs | open | 624 | 14 |
+| arcs | open | 702 | 16 |
 | reference | pass | 2 | 0 |
 | spec | n/a | 0 | 0 |
 | rebuilt | n/a | 0 | 0 |
@@ -83,22 +83,24 @@ The arcs that signoff failed all stand open under a row of `signoff/pending`, wh
 
 | Item | What signoff saw | Open under |
 |---|---|---|
-| sg13g2_ebufn_2/slow/delay/A-Z@!TE_B/fall | the table gives 437.2 ps at slew 1574 ps (a straight ramp), load 14.54 fF; ngspice 461.3 ps (-5.2%, allowed 23.1 ps) from A=1 TE_B=0 | tool: signoff simulates a load index as the deck's capacitor, while OpenSTA adds the capacitance of a three-state pin to |
-| sg13g2_ebufn_2/slow/slew/A-Z@!TE_B/fall | the table gives 106.9 ps at slew 1574 ps (a straight ramp), load 14.54 fF; ngspice 123.3 ps (-13.3%, allowed 6.17 ps) from A=1 TE_B=0 | tool: as for the delay items of sg13g2_ebufn_2, signoff runs every Z point with the index as its capacitor, about 5.5 fF |
-| sg13g2_ebufn_2/slow/delay/TE_B-Z@!A/fall | the table gives 307.1 ps at slew 1574 ps (a straight ramp), load 8.045 fF, Z starting at 1.08 V; ngspice 330.5 ps (-7.1%, allowed 16.5 ps) from A=0 TE_B=1 | tool: signoff simulates a load index as the deck's capacitor, while OpenSTA adds the capacitance of a three-state pin to |
-| sg13g2_ebufn_2/slow/slew/TE_B-Z@!A/fall | the table gives 54.4 ps at slew 1574 ps (a straight ramp), load 8.045 fF, Z starting at 1.08 V; ngspice 76.74 ps (-29.1%, allowed 3.84 ps) from A=0 TE_B=1 | tool: as for the delay items of sg13g2_ebufn_2, signoff runs every Z point with the index as its capacitor, about 5.5 fF |
-| sg13g2_ebufn_2/fast/delay/A-Z@!TE_B/fall | the table gives 83.7 ps at slew 57.6 ps (a straight ramp), load 23.27 fF; ngspice 91.84 ps (-8.9%, allowed 4.59 ps) from A=1 TE_B=0 | tool: signoff simulates a load index as the deck's capacitor, while OpenSTA adds the capacitance of a three-state pin to |
-| sg13g2_ebufn_2/fast/slew/A-Z@!TE_B/fall | the table gives 41.96 ps at slew 57.6 ps (a straight ramp), load 23.27 fF; ngspice 52.53 ps (-20.1%, allowed 2.63 ps) from A=1 TE_B=0 | tool: as for the delay items of sg13g2_ebufn_2, signoff runs every Z point with the index as its capacitor, about 5.5 fF |
-| sg13g2_ebufn_2/fast/slew/A-Z@!TE_B/rise/between | the table gives 179 ps at slew 1418 ps (a straight ramp), load 67.97 fF; ngspice 192.1 ps (-6.8%, allowed 9.61 ps) from A=0 TE_B=0; if the entries around it are right, the index needs more points | tool: as for the delay items of sg13g2_ebufn_2, signoff runs every Z point with the index as its capacitor, about 5.5 fF |
-| sg13g2_ebufn_2/fast/delay/TE_B-Z@!A/fall | the table gives 89.76 ps at slew 174 ps (a straight ramp), load 20.57 fF, Z starting at 1.32 V; ngspice 96.28 ps (-6.8%, allowed 4.81 ps) from A=0 TE_B=1 | tool: signoff simulates a load index as the deck's capacitor, while OpenSTA adds the capacitance of a three-state pin to |
-| sg13g2_ebufn_2/fast/slew/TE_B-Z@!A/fall | the table gives 38.15 ps at slew 174 ps (a straight ramp), load 20.57 fF, Z starting at 1.32 V; ngspice 48.46 ps (-21.3%, allowed 2.42 ps) from A=0 TE_B=1 | tool: as for the delay items of sg13g2_ebufn_2, signoff runs every Z point with the index as its capacitor, about 5.5 fF |
-| sg13g2_ebufn_2/fast/slew/TE_B-Z@!A/fall/between | the table gives 74.58 ps at slew 1730 ps (a straight ramp), load 32.47 fF, Z starting at 1.32 V; ngspice 84.44 ps (-11.7%, allowed 4.22 ps) from A=0 TE_B=1; if the entries around it are right, the index needs more points | tool: as for the delay items of sg13g2_ebufn_2, signoff runs every Z point with the index as its capacitor, about 5.5 fF |
-| sg13g2_ebufn_2/fast/delay/TE_B-Z@A/rise | the table gives 115.6 ps at slew 174 ps (a straight ramp), load 35.57 fF, Z starting at 0 V; ngspice 125.6 ps (-8.0%, allowed 6.28 ps) from A=1 TE_B=1 | tool: signoff simulates a load index as the deck's capacitor, while OpenSTA adds the capacitance of a three-state pin to |
-| sg13g2_ebufn_2/fast/slew/TE_B-Z@A/rise | the table gives 98.97 ps at slew 174 ps (a straight ramp), load 35.57 fF, Z starting at 0 V; ngspice 111.9 ps (-11.6%, allowed 5.6 ps) from A=1 TE_B=1 | tool: as for the delay items of sg13g2_ebufn_2, signoff runs every Z point with the index as its capacitor, about 5.5 fF |
-| sg13g2_ebufn_2/fast/delay/TE_B-Z@A/rise/between | the table gives 166.1 ps at slew 135.3 ps (a straight ramp), load 67.97 fF, Z starting at 0 V; ngspice 175.2 ps (-5.2%, allowed 8.76 ps) from A=1 TE_B=1; if the entries around it are right, the index needs more points | tool: signoff simulates a load index as the deck's capacitor, while OpenSTA adds the capacitance of a three-state pin to |
-| sg13g2_ebufn_2/fast/slew/TE_B-Z@A/rise/between | the table gives 171.5 ps at slew 135.3 ps (a straight ramp), load 67.97 fF, Z starting at 0 V; ngspice 184.8 ps (-7.2%, allowed 9.24 ps) from A=1 TE_B=1; if the entries around it are right, the index needs more points | tool: as for the delay items of sg13g2_ebufn_2, signoff runs every Z point with the index as its capacitor, about 5.5 fF |
+| sg13g2_ebufn_2/slow/energy/Z | rise_power plus fall_power from A, when !TE_B, is 7.166 fJ at slew 18.6 ps, load 6.445 fF; in ngspice the supplies give 14.69 fJ beyond leakage and the load's CV2 | tool: as for the energy items of hd ebufn_2 Z, signoff's run counts the charge of the cell's own C_Z as internal energy, |
+| sg13g2_ebufn_2/slow/delay/A-Z@!TE_B/fall | the table gives 437.2 ps at slew 1574 ps (a straight ramp), load 14.54 fF; ngspice 461.3 ps (-5.2%, allowed 23.1 ps) from A=1 TE_B=0 | tool: signoff's arcs check differs from the tables of sg13g2_ebufn_2 Z at slow in two ways, measured on the full library |
+| sg13g2_ebufn_2/slow/slew/A-Z@!TE_B/fall | the table gives 106.9 ps at slew 1574 ps (a straight ramp), load 14.54 fF; ngspice 123.3 ps (-13.3%, allowed 6.17 ps) from A=1 TE_B=0 | tool: as for the delay items of sg13g2_ebufn_2 Z at slow: the load run as the index and the driven preparation of the en |
+| sg13g2_ebufn_2/slow/delay/TE_B-Z@!A/fall | the table gives 307.1 ps at slew 1574 ps (a straight ramp), load 8.045 fF, Z starting at 1.08 V; ngspice 330.5 ps (-7.1%, allowed 16.5 ps) from A=0 TE_B=1 | tool: signoff's arcs check differs from the tables of sg13g2_ebufn_2 Z at slow in two ways, measured on the full library |
+| sg13g2_ebufn_2/slow/slew/TE_B-Z@!A/fall | the table gives 54.4 ps at slew 1574 ps (a straight ramp), load 8.045 fF, Z starting at 1.08 V; ngspice 76.74 ps (-29.1%, allowed 3.84 ps) from A=0 TE_B=1 | tool: as for the delay items of sg13g2_ebufn_2 Z at slow: the load run as the index and the driven preparation of the en |
+| sg13g2_ebufn_2/fast/energy/Z | rise_power plus fall_power from A, when !TE_B, is 11.58 fJ at slew 18.6 ps, load 6.575 fF; in ngspice the supplies give 23.05 fJ beyond leakage and the load's CV2 | tool: as for the energy items of hd ebufn_2 Z, signoff's run counts the charge of the cell's own C_Z as internal energy, |
+| sg13g2_ebufn_2/fast/delay/A-Z@!TE_B/fall | the table gives 83.7 ps at slew 57.6 ps (a straight ramp), load 23.27 fF; ngspice 91.84 ps (-8.9%, allowed 4.59 ps) from A=1 TE_B=0 | tool: signoff's arcs check differs from the tables of sg13g2_ebufn_2 Z at fast in two ways, measured on the full library |
+| sg13g2_ebufn_2/fast/slew/A-Z@!TE_B/fall | the table gives 41.96 ps at slew 57.6 ps (a straight ramp), load 23.27 fF; ngspice 52.53 ps (-20.1%, allowed 2.63 ps) from A=1 TE_B=0 | tool: as for the delay items of sg13g2_ebufn_2 Z at fast: the load run as the index and the driven preparation of the en |
+| sg13g2_ebufn_2/fast/slew/A-Z@!TE_B/rise/between | the table gives 179 ps at slew 1418 ps (a straight ramp), load 67.97 fF; ngspice 192.1 ps (-6.8%, allowed 9.61 ps) from A=0 TE_B=0; if the entries around it are right, the index needs more points | tool: as for the delay items of sg13g2_ebufn_2 Z at fast: the load run as the index and the driven preparation of the en |
+| sg13g2_ebufn_2/fast/delay/TE_B-Z@!A/fall | the table gives 89.76 ps at slew 174 ps (a straight ramp), load 20.57 fF, Z starting at 1.32 V; ngspice 96.28 ps (-6.8%, allowed 4.81 ps) from A=0 TE_B=1 | tool: signoff's arcs check differs from the tables of sg13g2_ebufn_2 Z at fast in two ways, measured on the full library |
+| sg13g2_ebufn_2/fast/slew/TE_B-Z@!A/fall | the table gives 38.15 ps at slew 174 ps (a straight ramp), load 20.57 fF, Z starting at 1.32 V; ngspice 48.46 ps (-21.3%, allowed 2.42 ps) from A=0 TE_B=1 | tool: as for the delay items of sg13g2_ebufn_2 Z at fast: the load run as the index and the driven preparation of the en |
+| sg13g2_ebufn_2/fast/slew/TE_B-Z@!A/fall/between | the table gives 74.58 ps at slew 1730 ps (a straight ramp), load 32.47 fF, Z starting at 1.32 V; ngspice 84.44 ps (-11.7%, allowed 4.22 ps) from A=0 TE_B=1; if the entries around it are right, the index needs more points | tool: as for the delay items of sg13g2_ebufn_2 Z at fast: the load run as the index and the driven preparation of the en |
+| sg13g2_ebufn_2/fast/delay/TE_B-Z@A/rise | the table gives 115.6 ps at slew 174 ps (a straight ramp), load 35.57 fF, Z starting at 0 V; ngspice 125.6 ps (-8.0%, allowed 6.28 ps) from A=1 TE_B=1 | tool: signoff's arcs check differs from the tables of sg13g2_ebufn_2 Z at fast in two ways, measured on the full library |
+| sg13g2_ebufn_2/fast/slew/TE_B-Z@A/rise | the table gives 98.97 ps at slew 174 ps (a straight ramp), load 35.57 fF, Z starting at 0 V; ngspice 111.9 ps (-11.6%, allowed 5.6 ps) from A=1 TE_B=1 | tool: as for the delay items of sg13g2_ebufn_2 Z at fast: the load run as the index and the driven preparation of the en |
+| sg13g2_ebufn_2/fast/delay/TE_B-Z@A/rise/between | the table gives 166.1 ps at slew 135.3 ps (a straight ramp), load 67.97 fF, Z starting at 0 V; ngspice 175.2 ps (-5.2%, allowed 8.76 ps) from A=1 TE_B=1; if the entries around it are right, the index needs more points | tool: signoff's arcs check differs from the tables of sg13g2_ebufn_2 Z at fast in two ways, measured on the full library |
+| sg13g2_ebufn_2/fast/slew/TE_B-Z@A/rise/between | the table gives 171.5 ps at slew 135.3 ps (a straight ramp), load 67.97 fF, Z starting at 0 V; ngspice 184.8 ps (-7.2%, allowed 9.24 ps) from A=1 TE_B=1; if the entries around it are right, the index needs more points | tool: as for the delay items of sg13g2_ebufn_2 Z at fast: the load run as the index and the driven preparation of the en |
 
-The verdict covers the cells in the library. The 14 open items of the project stand in signoff/pending.
+The verdict covers the cells in the library. The 39 open items of the project stand in signoff/pending.
 
 ## Proofs
 

@@ -1,4 +1,4 @@
-<!-- Written by `python3 -m emrix report library --config configs/ihp_typ.toml` at commit 78f4bd4. Run the command again rather than editing this file. -->
+<!-- Written by `python3 -m emrix report library --config configs/ihp_typ.toml` at commit 760acdd. Run the command again rather than editing this file. -->
 # The sg13g2_stdcell library at typ
 
 This report gives the library that EMRIX wrote from `configs/ihp_typ.toml` at sg13g2_stdcell_typ_1p20V_25C, with its proofs, its lint and signoff's judgement. The figures come from build/lib/sg13g2_stdcell/typ/run.json, build/playback/sg13g2_stdcell/typ/playback.json, build/receiver/sg13g2_stdcell/typ/receiver.json, build/signoff/emrix_ihp_full/report.json, build/signoff/emrix_ihp_full/models/reference.typ.csv and the written library as it stands.
@@ -18,18 +18,18 @@ python3 -m emrix report library --config configs/ihp_typ.toml
 
 | Item | Value |
 |---|---|
-| Commit | `22eedb2` |
+| Commit | `1af51aa` |
 | ngspice | ngspice-45 |
 | Cells | sg13g2_inv_8, sg13g2_nor3_2, sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_ebufn_2 |
 | Library | `build/lib/sg13g2_stdcell/typ/emrix_sg13g2_stdcell_typ_1p20V_25C.lib` |
-| Decks | 42 |
-| Points | 8556 |
-| Decks simulated and from the cache | 42 and 0 |
-| ngspice workers | 4 |
-| Characterisation core-seconds | 760.9 |
-| Playback core-seconds | 119.6 |
-| Receiver proof core-seconds | 18.6 |
-| Characterisation wall time | 238.3 s |
+| Decks | 62 |
+| Points | 9234 |
+| Decks simulated and from the cache | 62 and 0 |
+| ngspice workers | 5 |
+| Characterisation core-seconds | 964.3 |
+| Playback core-seconds | 164.6 |
+| Receiver proof core-seconds | 34.0 |
+| Characterisation wall time | 226.6 s |
 
 A point is one transient at one slew, load and input edge. Core-seconds are the processor time of the ngspice processes that each command ran, so decks taken from the cache add none.
 
@@ -71,7 +71,7 @@ Each entry is |own - kit| / |kit| of one table entry, as signoff's reference che
 | lock | pass | 1 | 0 |
 | logic | pass | 6 | 0 |
 | liberty | pass | 22 | 0 |
-| arcs | open | 312 | 9 |
+| arcs | open | 351 | 10 |
 | reference | pass | 1 | 0 |
 | spec | n/a | 0 | 0 |
 | rebuilt | n/a | 0 | 0 |
@@ -82,17 +82,18 @@ The arcs that signoff failed all stand open under a row of `signoff/pending`, wh
 
 | Item | What signoff saw | Open under |
 |---|---|---|
-| sg13g2_ebufn_2/typ/slew/A-Z@!TE_B/fall/between | the table gives 188.8 ps at slew 1107 ps (a straight ramp), load 67.88 fF; ngspice 202.6 ps (-6.8%, allowed 10.1 ps) from A=1 TE_B=0; if the entries around it are right, the index needs more points | tool: as for the delay items of sg13g2_ebufn_2, signoff runs every Z point with the index as its capacitor, about 5.5 fF |
-| sg13g2_ebufn_2/typ/delay/TE_B-Z@!A/fall | the table gives 210.8 ps at slew 1574 ps (a straight ramp), load 9.977 fF, Z starting at 1.2 V; ngspice 224.2 ps (-6.0%, allowed 11.2 ps) from A=0 TE_B=1 | tool: signoff simulates a load index as the deck's capacitor, while OpenSTA adds the capacitance of a three-state pin to |
-| sg13g2_ebufn_2/typ/slew/TE_B-Z@!A/fall | the table gives 45.4 ps at slew 1574 ps (a straight ramp), load 9.977 fF, Z starting at 1.2 V; ngspice 60.1 ps (-24.5%, allowed 3.01 ps) from A=0 TE_B=1 | tool: as for the delay items of sg13g2_ebufn_2, signoff runs every Z point with the index as its capacitor, about 5.5 fF |
-| sg13g2_ebufn_2/typ/delay/TE_B-Z@!A/fall/between | the table gives 88.28 ps at slew 77.1 ps (a straight ramp), load 13.43 fF, Z starting at 1.2 V; ngspice 98.74 ps (-10.6%, allowed 4.94 ps) from A=0 TE_B=1; if the entries around it are right, the index needs more points | tool: signoff simulates a load index as the deck's capacitor, while OpenSTA adds the capacitance of a three-state pin to |
-| sg13g2_ebufn_2/typ/slew/TE_B-Z@!A/fall/between | the table gives 34.34 ps at slew 77.1 ps (a straight ramp), load 13.43 fF, Z starting at 1.2 V; ngspice 48.89 ps (-29.8%, allowed 2.44 ps) from A=0 TE_B=1; if the entries around it are right, the index needs more points | tool: as for the delay items of sg13g2_ebufn_2, signoff runs every Z point with the index as its capacitor, about 5.5 fF |
-| sg13g2_ebufn_2/typ/delay/TE_B-Z@A/rise | the table gives 340.3 ps at slew 1574 ps (a straight ramp), load 35.48 fF, Z starting at 0 V; ngspice 376 ps (-9.5%, allowed 18.8 ps) from A=1 TE_B=1 | tool: signoff simulates a load index as the deck's capacitor, while OpenSTA adds the capacitance of a three-state pin to |
-| sg13g2_ebufn_2/typ/slew/TE_B-Z@A/rise | the table gives 360.5 ps at slew 1574 ps (a straight ramp), load 35.48 fF, Z starting at 0 V; ngspice 389 ps (-7.3%, allowed 19.4 ps) from A=1 TE_B=1 | tool: as for the delay items of sg13g2_ebufn_2, signoff runs every Z point with the index as its capacitor, about 5.5 fF |
-| sg13g2_ebufn_2/typ/delay/TE_B-Z@A/rise/between | the table gives 91.53 ps at slew 1730 ps (a straight ramp), load 13.43 fF, Z starting at 0 V; ngspice 163.9 ps (-44.2%, allowed 8.2 ps) from A=1 TE_B=1; if the entries around it are right, the index needs more points | tool: signoff simulates a load index as the deck's capacitor, while OpenSTA adds the capacitance of a three-state pin to |
-| sg13g2_ebufn_2/typ/slew/TE_B-Z@A/rise/between | the table gives 262.2 ps at slew 1730 ps (a straight ramp), load 13.43 fF, Z starting at 0 V; ngspice 310.3 ps (-15.5%, allowed 15.5 ps) from A=1 TE_B=1; if the entries around it are right, the index needs more points | tool: as for the delay items of sg13g2_ebufn_2, signoff runs every Z point with the index as its capacitor, about 5.5 fF |
+| sg13g2_ebufn_2/typ/energy/Z | rise_power plus fall_power from A, when !TE_B, is 9.144 fJ at slew 18.6 ps, load 6.477 fF; in ngspice the supplies give 18.55 fJ beyond leakage and the load's CV2 | tool: as for the energy items of hd ebufn_2 Z, signoff's run counts the charge of the cell's own C_Z as internal energy, |
+| sg13g2_ebufn_2/typ/slew/A-Z@!TE_B/fall/between | the table gives 188.8 ps at slew 1107 ps (a straight ramp), load 67.88 fF; ngspice 202.6 ps (-6.8%, allowed 10.1 ps) from A=1 TE_B=0; if the entries around it are right, the index needs more points | tool: as for the delay items of sg13g2_ebufn_2 Z at typ: the load run as the index and the driven preparation of the ena |
+| sg13g2_ebufn_2/typ/delay/TE_B-Z@!A/fall | the table gives 210.8 ps at slew 1574 ps (a straight ramp), load 9.977 fF, Z starting at 1.2 V; ngspice 224.2 ps (-6.0%, allowed 11.2 ps) from A=0 TE_B=1 | tool: signoff's arcs check differs from the tables of sg13g2_ebufn_2 Z at typ in two ways, measured on the full library  |
+| sg13g2_ebufn_2/typ/slew/TE_B-Z@!A/fall | the table gives 45.4 ps at slew 1574 ps (a straight ramp), load 9.977 fF, Z starting at 1.2 V; ngspice 60.1 ps (-24.5%, allowed 3.01 ps) from A=0 TE_B=1 | tool: as for the delay items of sg13g2_ebufn_2 Z at typ: the load run as the index and the driven preparation of the ena |
+| sg13g2_ebufn_2/typ/delay/TE_B-Z@!A/fall/between | the table gives 88.28 ps at slew 77.1 ps (a straight ramp), load 13.43 fF, Z starting at 1.2 V; ngspice 98.74 ps (-10.6%, allowed 4.94 ps) from A=0 TE_B=1; if the entries around it are right, the index needs more points | tool: signoff's arcs check differs from the tables of sg13g2_ebufn_2 Z at typ in two ways, measured on the full library  |
+| sg13g2_ebufn_2/typ/slew/TE_B-Z@!A/fall/between | the table gives 34.34 ps at slew 77.1 ps (a straight ramp), load 13.43 fF, Z starting at 1.2 V; ngspice 48.89 ps (-29.8%, allowed 2.44 ps) from A=0 TE_B=1; if the entries around it are right, the index needs more points | tool: as for the delay items of sg13g2_ebufn_2 Z at typ: the load run as the index and the driven preparation of the ena |
+| sg13g2_ebufn_2/typ/delay/TE_B-Z@A/rise | the table gives 340.3 ps at slew 1574 ps (a straight ramp), load 35.48 fF, Z starting at 0 V; ngspice 376 ps (-9.5%, allowed 18.8 ps) from A=1 TE_B=1 | tool: signoff's arcs check differs from the tables of sg13g2_ebufn_2 Z at typ in two ways, measured on the full library  |
+| sg13g2_ebufn_2/typ/slew/TE_B-Z@A/rise | the table gives 360.5 ps at slew 1574 ps (a straight ramp), load 35.48 fF, Z starting at 0 V; ngspice 389 ps (-7.3%, allowed 19.4 ps) from A=1 TE_B=1 | tool: as for the delay items of sg13g2_ebufn_2 Z at typ: the load run as the index and the driven preparation of the ena |
+| sg13g2_ebufn_2/typ/delay/TE_B-Z@A/rise/between | the table gives 91.53 ps at slew 1730 ps (a straight ramp), load 13.43 fF, Z starting at 0 V; ngspice 163.9 ps (-44.2%, allowed 8.2 ps) from A=1 TE_B=1; if the entries around it are right, the index needs more points | tool: signoff's arcs check differs from the tables of sg13g2_ebufn_2 Z at typ in two ways, measured on the full library  |
+| sg13g2_ebufn_2/typ/slew/TE_B-Z@A/rise/between | the table gives 262.2 ps at slew 1730 ps (a straight ramp), load 13.43 fF, Z starting at 0 V; ngspice 310.3 ps (-15.5%, allowed 15.5 ps) from A=1 TE_B=1; if the entries around it are right, the index needs more points | tool: as for the delay items of sg13g2_ebufn_2 Z at typ: the load run as the index and the driven preparation of the ena |
 
-The verdict covers the cells in the library. The 14 open items of the project stand in signoff/pending.
+The verdict covers the cells in the library. The 39 open items of the project stand in signoff/pending.
 
 ## Proofs
 

@@ -1,4 +1,4 @@
-<!-- Written by `python3 -m emrix report lint_kit --jobs 4` at commit 02116fa. Run the command again rather than editing this file. -->
+<!-- Written by `python3 -m emrix report lint_kit --jobs 2` at commit 760acdd. Run the command again rather than editing this file. -->
 # Lint of the kits' shipped Liberty
 
 This report gives the design-rule limits of the shipped Liberty of three cell libraries that pass the largest index of a table that uses them. These are sky130_fd_sc_hd of the sky130A kit, sky130_fd_sc_hdll as released on its own and sg13g2_stdcell of the ihp-sg13g2 kit, each at every corner and voltage shipped. Each library was read by the EMRIX Liberty reader and linted as `emrix lint` does. Lint compares every pin's max_capacitance and max_transition, or the library default where the pin has none, with the least largest index of each table kind (NLDM, output_current, receiver_capacitance1 and receiver_capacitance2). A table that gives no index of its own on an axis takes its template's. An output's max_transition is compared with the slew indexes of every input of the library, because its net may drive any of them. Findings here are the kit's and are not required to be zero.
@@ -10,17 +10,17 @@ A limit counts as past an index when it exceeds it by more than 1e-07 of the ind
 You can repeat the run from the repository root with this command.
 
 ```
-python3 -m emrix report lint_kit --jobs 4
+python3 -m emrix report lint_kit --jobs 2
 ```
 
 | Item | Value |
 |---|---|
-| Commit | `02116fa` |
+| Commit | `760acdd` |
 | Libraries read | 27 ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/*.lib, $PDK_ROOT/sky130_fd_sc_hdll/nldm/*.lib.gz, $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/*.lib) |
 | Findings | 5170 |
 | Findings at or past 1% of the index | 283 |
 | Table kinds with findings | nldm |
-| Wall time | 46 s |
+| Wall time | 105 s |
 
 ## Findings by cell library
 

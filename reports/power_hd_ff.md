@@ -1,4 +1,4 @@
-<!-- Written by `python3 -m emrix report power --config configs/ff.toml` at commit 05d2734. Run the command again rather than editing this file. -->
+<!-- Written by `python3 -m emrix report power --config configs/ff.toml` at commit 760acdd. Run the command again rather than editing this file. -->
 # Power against the kit at ff
 
 This report sets the leakage and the internal energy of the ff library beside the kit's shipped Liberty of the same corner, `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib`, which the kit file names for its header. It reads the run record `build/lib/sky130_fd_sc_hd/ff/run.json`, the written library and the kit's cells of the same names, the Liberty through EMRIX's reader. It fails when any of them is missing or unreadable, before it writes anything.
@@ -14,13 +14,13 @@ python3 -m emrix report power --config configs/ff.toml
 
 | Item | Value |
 |---|---|
-| Commit of the characterisation | `fd571b0` |
+| Commit of the characterisation | `1af51aa` |
 | ngspice | ngspice-45 |
 | Library | `build/lib/sky130_fd_sc_hd/ff/emrix_sky130_fd_sc_hd__ff_n40C_1v95.lib` |
 | Kit's Liberty | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib` |
 | Cells | clkinv_8, nor3b_4, a221oi_1, mux2i_1, fa_2, ebufn_2 |
 | Decks | 76 |
-| ngspice core-seconds | 992 |
+| ngspice core-seconds | 1159 |
 | Leakage states compared | 62 |
 | Median leakage ratio, quartiles | 1.524, 1.307 to 1.527 |
 | State furthest from the kit | sky130_fd_sc_hd__clkinv_8 when !A, ratio 0.146 |
@@ -35,7 +35,7 @@ Each leakage_power state of the written library is set beside the kit's leakage_
 
 | Cell | State | Kit's when | Own (pW) | Kit (pW) | Ratio |
 |---|---|---|---:|---:|---:|
-| sky130_fd_sc_hd__clkinv_8 | `!A` | `!A` | 0.1771 | 1.216 | 0.146 |
+| sky130_fd_sc_hd__clkinv_8 | `!A` | `!A` | 0.1775 | 1.216 | 0.146 |
 | sky130_fd_sc_hd__clkinv_8 | `A` | `A` | 113.6 | 74.36 | 1.527 |
 | sky130_fd_sc_hd__nor3b_4 | `!A&!B&!C_N` | `!A&!B&!C_N` | 37.88 | 24.82 | 1.526 |
 | sky130_fd_sc_hd__nor3b_4 | `!A&!B&C_N` | `!A&!B&C_N` | 9.772 | 6.692 | 1.460 |
@@ -45,39 +45,39 @@ Each leakage_power state of the written library is set beside the kit's leakage_
 | sky130_fd_sc_hd__nor3b_4 | `A&!B&C_N` | `A&!B&C_N` | 10.46 | 7.493 | 1.396 |
 | sky130_fd_sc_hd__nor3b_4 | `A&B&!C_N` | `A&B&!C_N` | 37.88 | 24.81 | 1.527 |
 | sky130_fd_sc_hd__nor3b_4 | `A&B&C_N` | `A&B&C_N` | 10.59 | 7.84 | 1.350 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&!B1&!B2&!C1` | `!A1&!A2&!B1&!B2&!C1` | 0.0753 | 0.03364 | 2.238 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&!B1&!B2&!C1` | `!A1&!A2&!B1&!B2&!C1` | 0.07475 | 0.03364 | 2.222 |
 | sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&!B1&!B2&C1` | `!A1&!A2&!B1&!B2&C1` | 9.463 | 6.211 | 1.524 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&!B1&B2&!C1` | `!A1&!A2&!B1&B2&!C1` | 0.07617 | 0.05032 | 1.514 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&!B1&B2&!C1` | `!A1&!A2&!B1&B2&!C1` | 0.07563 | 0.05032 | 1.503 |
 | sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&!B1&B2&C1` | `!A1&!A2&!B1&B2&C1` | 9.463 | 6.211 | 1.524 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&B1&!B2&!C1` | `!A1&!A2&B1&!B2&!C1` | 0.1133 | 0.05553 | 2.040 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&B1&!B2&!C1` | `!A1&!A2&B1&!B2&!C1` | 0.1128 | 0.05553 | 2.031 |
 | sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&B1&!B2&C1` | `!A1&!A2&B1&!B2&C1` | 9.463 | 6.211 | 1.524 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&B1&B2&!C1` | `!A1&!A2&B1&B2&!C1` | 0.4759 | 0.9101 | 0.523 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&B1&B2&C1` | `!A1&!A2&B1&B2&C1` | 9.463 | 6.203 | 1.526 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&!B1&!B2&!C1` | `!A1&A2&!B1&!B2&!C1` | 0.07617 | 0.04884 | 1.560 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&B1&B2&!C1` | `!A1&!A2&B1&B2&!C1` | 0.4758 | 0.9101 | 0.523 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&B1&B2&C1` | `!A1&!A2&B1&B2&C1` | 9.463 | 6.203 | 1.525 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&!B1&!B2&!C1` | `!A1&A2&!B1&!B2&!C1` | 0.07563 | 0.04884 | 1.548 |
 | sky130_fd_sc_hd__a221oi_1 | `!A1&A2&!B1&!B2&C1` | `!A1&A2&!B1&!B2&C1` | 9.463 | 6.211 | 1.524 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&!B1&B2&!C1` | `!A1&A2&!B1&B2&!C1` | 0.07696 | 0.06551 | 1.175 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&!B1&B2&!C1` | `!A1&A2&!B1&B2&!C1` | 0.07702 | 0.06551 | 1.176 |
 | sky130_fd_sc_hd__a221oi_1 | `!A1&A2&!B1&B2&C1` | `!A1&A2&!B1&B2&C1` | 9.463 | 6.211 | 1.524 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&B1&!B2&!C1` | `!A1&A2&B1&!B2&!C1` | 0.1142 | 0.07073 | 1.614 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&B1&!B2&!C1` | `!A1&A2&B1&!B2&!C1` | 0.1137 | 0.07073 | 1.607 |
 | sky130_fd_sc_hd__a221oi_1 | `!A1&A2&B1&!B2&C1` | `!A1&A2&B1&!B2&C1` | 9.463 | 6.211 | 1.524 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&B1&B2&!C1` | `!A1&A2&B1&B2&!C1` | 0.4759 | 0.9101 | 0.523 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&B1&B2&C1` | `!A1&A2&B1&B2&C1` | 9.463 | 6.203 | 1.526 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&!B2&!C1` | `A1&!A2&!B1&!B2&!C1` | 0.1133 | 0.05108 | 2.218 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&B1&B2&!C1` | `!A1&A2&B1&B2&!C1` | 0.4757 | 0.9101 | 0.523 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&B1&B2&C1` | `!A1&A2&B1&B2&C1` | 9.463 | 6.203 | 1.525 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&!B2&!C1` | `A1&!A2&!B1&!B2&!C1` | 0.1128 | 0.05108 | 2.208 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&!B2&C1` | `A1&!A2&!B1&!B2&C1` | 9.463 | 6.211 | 1.524 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&B2&!C1` | `A1&!A2&!B1&B2&!C1` | 0.1143 | 0.06775 | 1.686 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&B2&!C1` | `A1&!A2&!B1&B2&!C1` | 0.1143 | 0.06775 | 1.687 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&B2&C1` | `A1&!A2&!B1&B2&C1` | 9.463 | 6.211 | 1.524 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&B1&!B2&!C1` | `A1&!A2&B1&!B2&!C1` | 0.1513 | 0.07297 | 2.074 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&B1&!B2&!C1` | `A1&!A2&B1&!B2&!C1` | 0.1509 | 0.07297 | 2.067 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&!A2&B1&!B2&C1` | `A1&!A2&B1&!B2&C1` | 9.463 | 6.211 | 1.524 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&B1&B2&!C1` | `A1&!A2&B1&B2&!C1` | 0.4759 | 0.9101 | 0.523 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&B1&B2&C1` | `A1&!A2&B1&B2&C1` | 9.463 | 6.203 | 1.526 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&B1&B2&!C1` | `A1&!A2&B1&B2&!C1` | 0.4757 | 0.9101 | 0.523 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&B1&B2&C1` | `A1&!A2&B1&B2&C1` | 9.463 | 6.203 | 1.525 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&A2&!B1&!B2&!C1` | `A1&A2&!B1&!B2&!C1` | 0.4514 | 0.7514 | 0.601 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&A2&!B1&!B2&C1` | `A1&A2&!B1&!B2&C1` | 9.463 | 6.201 | 1.526 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&A2&!B1&B2&!C1` | `A1&A2&!B1&B2&!C1` | 0.7093 | 1.386 | 0.512 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&A2&!B1&B2&C1` | `A1&A2&!B1&B2&C1` | 9.464 | 6.199 | 1.527 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&!B2&!C1` | `A1&A2&B1&!B2&!C1` | 0.7093 | 1.273 | 0.557 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&A2&!B1&B2&!C1` | `A1&A2&!B1&B2&!C1` | 0.7095 | 1.386 | 0.512 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&A2&!B1&B2&C1` | `A1&A2&!B1&B2&C1` | 9.463 | 6.199 | 1.527 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&!B2&!C1` | `A1&A2&B1&!B2&!C1` | 0.7097 | 1.273 | 0.558 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&!B2&C1` | `A1&A2&B1&!B2&C1` | 9.463 | 6.199 | 1.527 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&B2&!C1` | `A1&A2&B1&B2&!C1` | 0.4758 | 0.9055 | 0.525 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&B2&!C1` | `A1&A2&B1&B2&!C1` | 0.4759 | 0.9055 | 0.526 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&B2&C1` | `A1&A2&B1&B2&C1` | 9.463 | 6.262 | 1.511 |
-| sky130_fd_sc_hd__mux2i_1 | `!A0&!A1&!S` | `!A0&!A1&!S` | 0.07617 | 0.04072 | 1.871 |
+| sky130_fd_sc_hd__mux2i_1 | `!A0&!A1&!S` | `!A0&!A1&!S` | 0.07561 | 0.04072 | 1.857 |
 | sky130_fd_sc_hd__mux2i_1 | `!A0&!A1&S` | `!A0&!A1&S` | 9.514 | 6.284 | 1.514 |
 | sky130_fd_sc_hd__mux2i_1 | `!A0&A1&!S` | `!A0&A1&!S` | 0.1141 | 0.05698 | 2.002 |
 | sky130_fd_sc_hd__mux2i_1 | `!A0&A1&S` | `!A0&A1&S` | 19.21 | 12.93 | 1.485 |

@@ -1,4 +1,4 @@
-<!-- Written by `python3 -m emrix report power --config configs/ff_extracted.toml` at commit 988c318. Run the command again rather than editing this file. -->
+<!-- Written by `python3 -m emrix report power --config configs/ff_extracted.toml` at commit 760acdd. Run the command again rather than editing this file. -->
 # Power against the kit at ff_extracted
 
 This report sets the leakage and the internal energy of the ff_extracted library beside the kit's shipped Liberty of the same corner, `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib`, which the kit file names for its header. It reads the run record `build/lib/sky130_fd_sc_hd/ff_extracted/run.json`, the written library and the kit's cells of the same names, the Liberty through EMRIX's reader. It fails when any of them is missing or unreadable, before it writes anything.
@@ -14,13 +14,13 @@ python3 -m emrix report power --config configs/ff_extracted.toml
 
 | Item | Value |
 |---|---|
-| Commit of the characterisation | `988c318` |
+| Commit of the characterisation | `1af51aa` |
 | ngspice | ngspice-45 |
 | Library | `build/lib/sky130_fd_sc_hd/ff_extracted/emrix_sky130_fd_sc_hd__ff_n40C_1v95.lib` |
 | Kit's Liberty | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib` |
 | Cells | clkinv_8, nor3b_4, a221oi_1, mux2i_1, fa_2, ebufn_2 |
 | Decks | 76 |
-| ngspice core-seconds | 161 |
+| ngspice core-seconds | 1444 |
 | Leakage states compared | 62 |
 | Median leakage ratio, quartiles | 1.471, 0.448 to 1.521 |
 | State furthest from the kit | sky130_fd_sc_hd__clkinv_8 when !A, ratio 0.018 |

@@ -1,4 +1,4 @@
-<!-- Written by `python3 -m emrix report power --config configs/ss.toml` at commit 05d2734. Run the command again rather than editing this file. -->
+<!-- Written by `python3 -m emrix report power --config configs/ss.toml` at commit 760acdd. Run the command again rather than editing this file. -->
 # Power against the kit at ss
 
 This report sets the leakage and the internal energy of the ss library beside the kit's shipped Liberty of the same corner, `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib`, which the kit file names for its header. It reads the run record `build/lib/sky130_fd_sc_hd/ss/run.json`, the written library and the kit's cells of the same names, the Liberty through EMRIX's reader. It fails when any of them is missing or unreadable, before it writes anything.
@@ -14,13 +14,13 @@ python3 -m emrix report power --config configs/ss.toml
 
 | Item | Value |
 |---|---|
-| Commit of the characterisation | `fd571b0` |
+| Commit of the characterisation | `1af51aa` |
 | ngspice | ngspice-45 |
 | Library | `build/lib/sky130_fd_sc_hd/ss/emrix_sky130_fd_sc_hd__ss_100C_1v60.lib` |
 | Kit's Liberty | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib` |
 | Cells | clkinv_8, nor3b_4, a221oi_1, mux2i_1, fa_2, ebufn_2 |
 | Decks | 76 |
-| ngspice core-seconds | 1451 |
+| ngspice core-seconds | 1915 |
 | Leakage states compared | 62 |
 | Median leakage ratio, quartiles | 0.001, 0.000 to 0.003 |
 | State furthest from the kit | sky130_fd_sc_hd__clkinv_8 when !A, ratio 0.000 |
@@ -37,11 +37,11 @@ Each leakage_power state of the written library is set beside the kit's leakage_
 |---|---|---|---:|---:|---:|
 | sky130_fd_sc_hd__clkinv_8 | `!A` | `!A` | 1.345 | 6306 | 0.000 |
 | sky130_fd_sc_hd__clkinv_8 | `A` | `A` | 13.26 | 1.484e+04 | 0.001 |
-| sky130_fd_sc_hd__nor3b_4 | `!A&!B&!C_N` | `!A&!B&!C_N` | 8.941 | 6758 | 0.001 |
+| sky130_fd_sc_hd__nor3b_4 | `!A&!B&!C_N` | `!A&!B&!C_N` | 8.942 | 6758 | 0.001 |
 | sky130_fd_sc_hd__nor3b_4 | `!A&!B&C_N` | `!A&!B&C_N` | 55.38 | 1.456e+04 | 0.004 |
-| sky130_fd_sc_hd__nor3b_4 | `!A&B&!C_N` | `!A&B&!C_N` | 6.908 | 1121 | 0.006 |
-| sky130_fd_sc_hd__nor3b_4 | `!A&B&C_N` | `!A&B&C_N` | 3.742 | 6576 | 0.001 |
-| sky130_fd_sc_hd__nor3b_4 | `A&!B&!C_N` | `A&!B&!C_N` | 6.967 | 1195 | 0.006 |
+| sky130_fd_sc_hd__nor3b_4 | `!A&B&!C_N` | `!A&B&!C_N` | 6.909 | 1121 | 0.006 |
+| sky130_fd_sc_hd__nor3b_4 | `!A&B&C_N` | `!A&B&C_N` | 3.743 | 6576 | 0.001 |
+| sky130_fd_sc_hd__nor3b_4 | `A&!B&!C_N` | `A&!B&!C_N` | 6.968 | 1195 | 0.006 |
 | sky130_fd_sc_hd__nor3b_4 | `A&!B&C_N` | `A&!B&C_N` | 3.807 | 6983 | 0.001 |
 | sky130_fd_sc_hd__nor3b_4 | `A&B&!C_N` | `A&B&!C_N` | 6.65 | 936 | 0.007 |
 | sky130_fd_sc_hd__nor3b_4 | `A&B&C_N` | `A&B&C_N` | 2.134 | 3148 | 0.001 |
@@ -49,7 +49,7 @@ Each leakage_power state of the written library is set beside the kit's leakage_
 | sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&!B1&!B2&C1` | `!A1&!A2&!B1&!B2&C1` | 1.105 | 3322 | 0.000 |
 | sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&!B1&B2&!C1` | `!A1&!A2&!B1&B2&!C1` | 9.675 | 1249 | 0.008 |
 | sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&!B1&B2&C1` | `!A1&!A2&!B1&B2&C1` | 1.105 | 3321 | 0.000 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&B1&!B2&!C1` | `!A1&!A2&B1&!B2&!C1` | 8.614 | 1225 | 0.007 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&B1&!B2&!C1` | `!A1&!A2&B1&!B2&!C1` | 8.615 | 1225 | 0.007 |
 | sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&B1&!B2&C1` | `!A1&!A2&B1&!B2&C1` | 1.105 | 3322 | 0.000 |
 | sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&B1&B2&!C1` | `!A1&!A2&B1&B2&!C1` | 1.263 | 3397 | 0.000 |
 | sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&B1&B2&C1` | `!A1&!A2&B1&B2&C1` | 0.6968 | 379.7 | 0.002 |
@@ -60,8 +60,8 @@ Each leakage_power state of the written library is set beside the kit's leakage_
 | sky130_fd_sc_hd__a221oi_1 | `!A1&A2&B1&!B2&!C1` | `!A1&A2&B1&!B2&!C1` | 12.51 | 1747 | 0.007 |
 | sky130_fd_sc_hd__a221oi_1 | `!A1&A2&B1&!B2&C1` | `!A1&A2&B1&!B2&C1` | 1.105 | 3321 | 0.000 |
 | sky130_fd_sc_hd__a221oi_1 | `!A1&A2&B1&B2&!C1` | `!A1&A2&B1&B2&!C1` | 1.263 | 3397 | 0.000 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&B1&B2&C1` | `!A1&A2&B1&B2&C1` | 0.6968 | 379.7 | 0.002 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&!B2&!C1` | `A1&!A2&!B1&!B2&!C1` | 8.614 | 1121 | 0.008 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&B1&B2&C1` | `!A1&A2&B1&B2&C1` | 0.6969 | 379.7 | 0.002 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&!B2&!C1` | `A1&!A2&!B1&!B2&!C1` | 8.615 | 1121 | 0.008 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&!B2&C1` | `A1&!A2&!B1&!B2&C1` | 1.105 | 3321 | 0.000 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&B2&!C1` | `A1&!A2&!B1&B2&!C1` | 12.51 | 1670 | 0.007 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&B2&C1` | `A1&!A2&!B1&B2&C1` | 1.105 | 3321 | 0.000 |
@@ -69,12 +69,12 @@ Each leakage_power state of the written library is set beside the kit's leakage_
 | sky130_fd_sc_hd__a221oi_1 | `A1&!A2&B1&!B2&C1` | `A1&!A2&B1&!B2&C1` | 1.105 | 3321 | 0.000 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&!A2&B1&B2&!C1` | `A1&!A2&B1&B2&!C1` | 1.263 | 3397 | 0.000 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&!A2&B1&B2&C1` | `A1&!A2&B1&B2&C1` | 0.6968 | 379.7 | 0.002 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&A2&!B1&!B2&!C1` | `A1&A2&!B1&!B2&!C1` | 1.307 | 4385 | 0.000 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&A2&!B1&!B2&!C1` | `A1&A2&!B1&!B2&!C1` | 1.308 | 4385 | 0.000 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&A2&!B1&!B2&C1` | `A1&A2&!B1&!B2&C1` | 0.7145 | 516.7 | 0.001 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&A2&!B1&B2&!C1` | `A1&A2&!B1&B2&!C1` | 1.325 | 4307 | 0.000 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&A2&!B1&B2&C1` | `A1&A2&!B1&B2&C1` | 0.7144 | 516.7 | 0.001 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&A2&!B1&B2&C1` | `A1&A2&!B1&B2&C1` | 0.7145 | 516.7 | 0.001 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&!B2&!C1` | `A1&A2&B1&!B2&!C1` | 1.325 | 4214 | 0.000 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&!B2&C1` | `A1&A2&B1&!B2&C1` | 0.7145 | 516.7 | 0.001 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&!B2&C1` | `A1&A2&B1&!B2&C1` | 0.7144 | 516.7 | 0.001 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&B2&!C1` | `A1&A2&B1&B2&!C1` | 0.4688 | 521.3 | 0.001 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&B2&C1` | `A1&A2&B1&B2&C1` | 0.6072 | 230.9 | 0.003 |
 | sky130_fd_sc_hd__mux2i_1 | `!A0&!A1&!S` | `!A0&!A1&!S` | 9.675 | 1005 | 0.010 |
@@ -82,7 +82,7 @@ Each leakage_power state of the written library is set beside the kit's leakage_
 | sky130_fd_sc_hd__mux2i_1 | `!A0&A1&!S` | `!A0&A1&!S` | 12.51 | 1396 | 0.009 |
 | sky130_fd_sc_hd__mux2i_1 | `!A0&A1&S` | `!A0&A1&S` | 2.869 | 1.025e+04 | 0.000 |
 | sky130_fd_sc_hd__mux2i_1 | `A0&!A1&!S` | `A0&!A1&!S` | 6.288 | 3894 | 0.002 |
-| sky130_fd_sc_hd__mux2i_1 | `A0&!A1&S` | `A0&!A1&S` | 9.09 | 7976 | 0.001 |
+| sky130_fd_sc_hd__mux2i_1 | `A0&!A1&S` | `A0&!A1&S` | 9.091 | 7976 | 0.001 |
 | sky130_fd_sc_hd__mux2i_1 | `A0&A1&!S` | `A0&A1&!S` | 6.224 | 3147 | 0.002 |
 | sky130_fd_sc_hd__mux2i_1 | `A0&A1&S` | `A0&A1&S` | 2.806 | 8602 | 0.000 |
 | sky130_fd_sc_hd__fa_2 | `!A&!B&!CIN` | `!A&!B&!CIN` | 5.009 | 1.215e+04 | 0.000 |
@@ -93,7 +93,7 @@ Each leakage_power state of the written library is set beside the kit's leakage_
 | sky130_fd_sc_hd__fa_2 | `A&!B&CIN` | `A&!B&CIN` | 13.4 | 1.064e+04 | 0.001 |
 | sky130_fd_sc_hd__fa_2 | `A&B&!CIN` | `A&B&!CIN` | 13.5 | 1.153e+04 | 0.001 |
 | sky130_fd_sc_hd__fa_2 | `A&B&CIN` | `A&B&CIN` | 22.07 | 6803 | 0.003 |
-| sky130_fd_sc_hd__ebufn_2 | `!A&!TE_B` | `!A&!TE_B` | 2.545 | 5447 | 0.000 |
+| sky130_fd_sc_hd__ebufn_2 | `!A&!TE_B` | `!A&!TE_B` | 2.546 | 5447 | 0.000 |
 | sky130_fd_sc_hd__ebufn_2 | `!A&TE_B` | `!A&TE_B` | 2.336 | 4730 | 0.000 |
 | sky130_fd_sc_hd__ebufn_2 | `A&!TE_B` | `A&!TE_B` | 10.41 | 5850 | 0.002 |
 | sky130_fd_sc_hd__ebufn_2 | `A&TE_B` | `A&TE_B` | 3.411 | 7825 | 0.000 |

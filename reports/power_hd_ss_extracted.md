@@ -1,4 +1,4 @@
-<!-- Written by `python3 -m emrix report power --config configs/ss_extracted.toml` at commit 05d2734. Run the command again rather than editing this file. -->
+<!-- Written by `python3 -m emrix report power --config configs/ss_extracted.toml` at commit 760acdd. Run the command again rather than editing this file. -->
 # Power against the kit at ss_extracted
 
 This report sets the leakage and the internal energy of the ss_extracted library beside the kit's shipped Liberty of the same corner, `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib`, which the kit file names for its header. It reads the run record `build/lib/sky130_fd_sc_hd/ss_extracted/run.json`, the written library and the kit's cells of the same names, the Liberty through EMRIX's reader. It fails when any of them is missing or unreadable, before it writes anything.
@@ -14,13 +14,13 @@ python3 -m emrix report power --config configs/ss_extracted.toml
 
 | Item | Value |
 |---|---|
-| Commit of the characterisation | `05d2734` |
+| Commit of the characterisation | `760acdd+changes` |
 | ngspice | ngspice-45 |
 | Library | `build/lib/sky130_fd_sc_hd/ss_extracted/emrix_sky130_fd_sc_hd__ss_100C_1v60.lib` |
 | Kit's Liberty | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib` |
 | Cells | clkinv_8, nor3b_4, a221oi_1, mux2i_1, fa_2, ebufn_2 |
 | Decks | 76 |
-| ngspice core-seconds | 1840 |
+| ngspice core-seconds | 0 |
 | Leakage states compared | 62 |
 | Median leakage ratio, quartiles | 0.002, 0.002 to 0.010 |
 | State furthest from the kit | sky130_fd_sc_hd__mux2i_1 when A0&A1&S, ratio 0.001 |
@@ -35,7 +35,7 @@ Each leakage_power state of the written library is set beside the kit's leakage_
 
 | Cell | State | Kit's when | Own (pW) | Kit (pW) | Ratio |
 |---|---|---|---:|---:|---:|
-| sky130_fd_sc_hd__clkinv_8 | `!A` | `!A` | 5.839 | 6306 | 0.001 |
+| sky130_fd_sc_hd__clkinv_8 | `!A` | `!A` | 5.84 | 6306 | 0.001 |
 | sky130_fd_sc_hd__clkinv_8 | `A` | `A` | 18.87 | 1.484e+04 | 0.001 |
 | sky130_fd_sc_hd__nor3b_4 | `!A&!B&!C_N` | `!A&!B&!C_N` | 12.95 | 6758 | 0.002 |
 | sky130_fd_sc_hd__nor3b_4 | `!A&!B&C_N` | `!A&!B&C_N` | 66.43 | 1.456e+04 | 0.005 |
@@ -55,7 +55,7 @@ Each leakage_power state of the written library is set beside the kit's leakage_
 | sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&B1&B2&C1` | `!A1&!A2&B1&B2&C1` | 3.67 | 379.7 | 0.010 |
 | sky130_fd_sc_hd__a221oi_1 | `!A1&A2&!B1&!B2&!C1` | `!A1&A2&!B1&!B2&!C1` | 16.39 | 1221 | 0.013 |
 | sky130_fd_sc_hd__a221oi_1 | `!A1&A2&!B1&!B2&C1` | `!A1&A2&!B1&!B2&C1` | 3.789 | 3321 | 0.001 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&!B1&B2&!C1` | `!A1&A2&!B1&B2&!C1` | 19.65 | 1770 | 0.011 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&!B1&B2&!C1` | `!A1&A2&!B1&B2&!C1` | 19.66 | 1770 | 0.011 |
 | sky130_fd_sc_hd__a221oi_1 | `!A1&A2&!B1&B2&C1` | `!A1&A2&!B1&B2&C1` | 3.789 | 3321 | 0.001 |
 | sky130_fd_sc_hd__a221oi_1 | `!A1&A2&B1&!B2&!C1` | `!A1&A2&B1&!B2&!C1` | 19.66 | 1747 | 0.011 |
 | sky130_fd_sc_hd__a221oi_1 | `!A1&A2&B1&!B2&C1` | `!A1&A2&B1&!B2&C1` | 3.789 | 3321 | 0.001 |
@@ -64,7 +64,7 @@ Each leakage_power state of the written library is set beside the kit's leakage_
 | sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&!B2&!C1` | `A1&!A2&!B1&!B2&!C1` | 16.85 | 1121 | 0.015 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&!B2&C1` | `A1&!A2&!B1&!B2&C1` | 3.789 | 3321 | 0.001 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&B2&!C1` | `A1&!A2&!B1&B2&!C1` | 20.12 | 1670 | 0.012 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&B2&C1` | `A1&!A2&!B1&B2&C1` | 3.788 | 3321 | 0.001 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&B2&C1` | `A1&!A2&!B1&B2&C1` | 3.789 | 3321 | 0.001 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&!A2&B1&!B2&!C1` | `A1&!A2&B1&!B2&!C1` | 20.12 | 1646 | 0.012 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&!A2&B1&!B2&C1` | `A1&!A2&B1&!B2&C1` | 3.789 | 3321 | 0.001 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&!A2&B1&B2&!C1` | `A1&!A2&B1&B2&!C1` | 7.521 | 3397 | 0.002 |
@@ -74,9 +74,9 @@ Each leakage_power state of the written library is set beside the kit's leakage_
 | sky130_fd_sc_hd__a221oi_1 | `A1&A2&!B1&B2&!C1` | `A1&A2&!B1&B2&!C1` | 9.571 | 4307 | 0.002 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&A2&!B1&B2&C1` | `A1&A2&!B1&B2&C1` | 3.703 | 516.7 | 0.007 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&!B2&!C1` | `A1&A2&B1&!B2&!C1` | 9.571 | 4214 | 0.002 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&!B2&C1` | `A1&A2&B1&!B2&C1` | 3.704 | 516.7 | 0.007 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&!B2&C1` | `A1&A2&B1&!B2&C1` | 3.703 | 516.7 | 0.007 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&B2&!C1` | `A1&A2&B1&B2&!C1` | 7.127 | 521.3 | 0.014 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&B2&C1` | `A1&A2&B1&B2&C1` | 3.667 | 230.9 | 0.016 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&B2&C1` | `A1&A2&B1&B2&C1` | 3.668 | 230.9 | 0.016 |
 | sky130_fd_sc_hd__mux2i_1 | `!A0&!A1&!S` | `!A0&!A1&!S` | 14.7 | 1005 | 0.015 |
 | sky130_fd_sc_hd__mux2i_1 | `!A0&!A1&S` | `!A0&!A1&S` | 12.02 | 7585 | 0.002 |
 | sky130_fd_sc_hd__mux2i_1 | `!A0&A1&!S` | `!A0&A1&!S` | 19.99 | 1396 | 0.014 |
@@ -93,9 +93,9 @@ Each leakage_power state of the written library is set beside the kit's leakage_
 | sky130_fd_sc_hd__fa_2 | `A&!B&CIN` | `A&!B&CIN` | 20.25 | 1.064e+04 | 0.002 |
 | sky130_fd_sc_hd__fa_2 | `A&B&!CIN` | `A&B&!CIN` | 21.65 | 1.153e+04 | 0.002 |
 | sky130_fd_sc_hd__fa_2 | `A&B&CIN` | `A&B&CIN` | 30.21 | 6803 | 0.004 |
-| sky130_fd_sc_hd__ebufn_2 | `!A&!TE_B` | `!A&!TE_B` | 6.478 | 5447 | 0.001 |
+| sky130_fd_sc_hd__ebufn_2 | `!A&!TE_B` | `!A&!TE_B` | 6.479 | 5447 | 0.001 |
 | sky130_fd_sc_hd__ebufn_2 | `!A&TE_B` | `!A&TE_B` | 7.716 | 4730 | 0.002 |
-| sky130_fd_sc_hd__ebufn_2 | `A&!TE_B` | `A&!TE_B` | 15.33 | 5850 | 0.003 |
+| sky130_fd_sc_hd__ebufn_2 | `A&!TE_B` | `A&!TE_B` | 15.34 | 5850 | 0.003 |
 | sky130_fd_sc_hd__ebufn_2 | `A&TE_B` | `A&TE_B` | 11.73 | 7825 | 0.001 |
 
 cell_leakage_power of each cell, in pW:

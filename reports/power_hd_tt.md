@@ -1,4 +1,4 @@
-<!-- Written by `python3 -m emrix report power --config configs/tt.toml` at commit 05d2734. Run the command again rather than editing this file. -->
+<!-- Written by `python3 -m emrix report power --config configs/tt.toml` at commit 760acdd. Run the command again rather than editing this file. -->
 # Power against the kit at tt
 
 This report sets the leakage and the internal energy of the tt library beside the kit's shipped Liberty of the same corner, `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`, which the kit file names for its header. It reads the run record `build/lib/sky130_fd_sc_hd/tt/run.json`, the written library and the kit's cells of the same names, the Liberty through EMRIX's reader. It fails when any of them is missing or unreadable, before it writes anything.
@@ -14,16 +14,16 @@ python3 -m emrix report power --config configs/tt.toml
 
 | Item | Value |
 |---|---|
-| Commit of the characterisation | `fd571b0` |
+| Commit of the characterisation | `1af51aa` |
 | ngspice | ngspice-45 |
 | Library | `build/lib/sky130_fd_sc_hd/tt/emrix_sky130_fd_sc_hd__tt_025C_1v80.lib` |
 | Kit's Liberty | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` |
 | Cells | clkinv_8, nor3b_4, a221oi_1, mux2i_1, fa_2, ebufn_2 |
 | Decks | 76 |
-| ngspice core-seconds | 0 |
+| ngspice core-seconds | 1070 |
 | Leakage states compared | 62 |
-| Median leakage ratio, quartiles | 0.909, 0.729 to 1.390 |
-| State furthest from the kit | sky130_fd_sc_hd__nor3b_4 when !A&B&!C_N, ratio 16.790 |
+| Median leakage ratio, quartiles | 0.910, 0.731 to 1.390 |
+| State furthest from the kit | sky130_fd_sc_hd__nor3b_4 when !A&B&!C_N, ratio 16.791 |
 | Energy points compared | 5264 |
 | Kit points outside the written tables | 0 |
 
@@ -35,79 +35,79 @@ Each leakage_power state of the written library is set beside the kit's leakage_
 
 | Cell | State | Kit's when | Own (pW) | Kit (pW) | Ratio |
 |---|---|---|---:|---:|---:|
-| sky130_fd_sc_hd__clkinv_8 | `!A` | `!A` | 0.5794 | 4.33 | 0.134 |
-| sky130_fd_sc_hd__clkinv_8 | `A` | `A` | 32.69 | 9.454 | 3.458 |
-| sky130_fd_sc_hd__nor3b_4 | `!A&!B&!C_N` | `!A&!B&!C_N` | 11.12 | 4.508 | 2.466 |
-| sky130_fd_sc_hd__nor3b_4 | `!A&!B&C_N` | `!A&!B&C_N` | 5.386 | 8.842 | 0.609 |
-| sky130_fd_sc_hd__nor3b_4 | `!A&B&!C_N` | `!A&B&!C_N` | 11.11 | 0.6619 | 16.790 |
-| sky130_fd_sc_hd__nor3b_4 | `!A&B&C_N` | `!A&B&C_N` | 3.41 | 4.861 | 0.702 |
-| sky130_fd_sc_hd__nor3b_4 | `A&!B&!C_N` | `A&!B&!C_N` | 11.12 | 0.7225 | 15.385 |
-| sky130_fd_sc_hd__nor3b_4 | `A&!B&C_N` | `A&!B&C_N` | 3.44 | 5.339 | 0.644 |
+| sky130_fd_sc_hd__clkinv_8 | `!A` | `!A` | 0.5796 | 4.33 | 0.134 |
+| sky130_fd_sc_hd__clkinv_8 | `A` | `A` | 32.7 | 9.454 | 3.458 |
+| sky130_fd_sc_hd__nor3b_4 | `!A&!B&!C_N` | `!A&!B&!C_N` | 11.12 | 4.508 | 2.467 |
+| sky130_fd_sc_hd__nor3b_4 | `!A&!B&C_N` | `!A&!B&C_N` | 5.387 | 8.842 | 0.609 |
+| sky130_fd_sc_hd__nor3b_4 | `!A&B&!C_N` | `!A&B&!C_N` | 11.11 | 0.6619 | 16.791 |
+| sky130_fd_sc_hd__nor3b_4 | `!A&B&C_N` | `!A&B&C_N` | 3.411 | 4.861 | 0.702 |
+| sky130_fd_sc_hd__nor3b_4 | `A&!B&!C_N` | `A&!B&!C_N` | 11.12 | 0.7225 | 15.386 |
+| sky130_fd_sc_hd__nor3b_4 | `A&!B&C_N` | `A&!B&C_N` | 3.443 | 5.339 | 0.645 |
 | sky130_fd_sc_hd__nor3b_4 | `A&B&!C_N` | `A&B&!C_N` | 11.11 | 20.58 | 0.540 |
-| sky130_fd_sc_hd__nor3b_4 | `A&B&C_N` | `A&B&C_N` | 3.407 | 2.547 | 1.338 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&!B1&!B2&!C1` | `!A1&!A2&!B1&!B2&!C1` | 0.3387 | 0.373 | 0.908 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&!B1&!B2&C1` | `!A1&!A2&!B1&!B2&C1` | 2.724 | 2.996 | 0.909 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&!B1&B2&!C1` | `!A1&!A2&!B1&B2&!C1` | 0.5017 | 0.6432 | 0.780 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&!B1&B2&C1` | `!A1&!A2&!B1&B2&C1` | 2.724 | 2.996 | 0.909 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&B1&!B2&!C1` | `!A1&!A2&B1&!B2&!C1` | 0.4883 | 0.6424 | 0.760 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&B1&!B2&C1` | `!A1&!A2&B1&!B2&C1` | 2.724 | 2.996 | 0.909 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&B1&B2&!C1` | `!A1&!A2&B1&B2&!C1` | 0.2775 | 2.833 | 0.098 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&B1&B2&C1` | `!A1&!A2&B1&B2&C1` | 2.723 | 0.2996 | 9.089 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&!B1&!B2&!C1` | `!A1&A2&!B1&!B2&!C1` | 0.5015 | 0.6277 | 0.799 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&!B1&!B2&C1` | `!A1&A2&!B1&!B2&C1` | 2.724 | 2.996 | 0.909 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&!B1&B2&!C1` | `!A1&A2&!B1&B2&!C1` | 0.6646 | 0.898 | 0.740 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&!B1&B2&C1` | `!A1&A2&!B1&B2&C1` | 2.724 | 2.996 | 0.909 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&B1&!B2&!C1` | `!A1&A2&B1&!B2&!C1` | 0.6512 | 0.8971 | 0.726 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&B1&!B2&C1` | `!A1&A2&B1&!B2&C1` | 2.724 | 2.996 | 0.909 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&B1&B2&!C1` | `!A1&A2&B1&B2&!C1` | 0.2772 | 2.833 | 0.098 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&B1&B2&C1` | `!A1&A2&B1&B2&C1` | 2.723 | 0.2996 | 9.089 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&!B2&!C1` | `A1&!A2&!B1&!B2&!C1` | 0.4883 | 0.5802 | 0.842 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&!B2&C1` | `A1&!A2&!B1&!B2&C1` | 2.724 | 2.996 | 0.909 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&B2&!C1` | `A1&!A2&!B1&B2&!C1` | 0.6514 | 0.8505 | 0.766 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&B2&C1` | `A1&!A2&!B1&B2&C1` | 2.724 | 2.996 | 0.909 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&B1&!B2&!C1` | `A1&!A2&B1&!B2&!C1` | 0.638 | 0.8496 | 0.751 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&B1&!B2&C1` | `A1&!A2&B1&!B2&C1` | 2.724 | 2.996 | 0.909 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&B1&B2&!C1` | `A1&!A2&B1&B2&!C1` | 0.2775 | 2.833 | 0.098 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&B1&B2&C1` | `A1&!A2&B1&B2&C1` | 2.723 | 0.2996 | 9.089 |
+| sky130_fd_sc_hd__nor3b_4 | `A&B&C_N` | `A&B&C_N` | 3.408 | 2.547 | 1.338 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&!B1&!B2&!C1` | `!A1&!A2&!B1&!B2&!C1` | 0.3396 | 0.373 | 0.910 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&!B1&!B2&C1` | `!A1&!A2&!B1&!B2&C1` | 2.725 | 2.996 | 0.910 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&!B1&B2&!C1` | `!A1&!A2&!B1&B2&!C1` | 0.5027 | 0.6432 | 0.781 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&!B1&B2&C1` | `!A1&!A2&!B1&B2&C1` | 2.725 | 2.996 | 0.910 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&B1&!B2&!C1` | `!A1&!A2&B1&!B2&!C1` | 0.4893 | 0.6424 | 0.762 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&B1&!B2&C1` | `!A1&!A2&B1&!B2&C1` | 2.725 | 2.996 | 0.910 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&B1&B2&!C1` | `!A1&!A2&B1&B2&!C1` | 0.2777 | 2.833 | 0.098 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&B1&B2&C1` | `!A1&!A2&B1&B2&C1` | 2.724 | 0.2996 | 9.091 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&!B1&!B2&!C1` | `!A1&A2&!B1&!B2&!C1` | 0.5027 | 0.6277 | 0.801 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&!B1&!B2&C1` | `!A1&A2&!B1&!B2&C1` | 2.725 | 2.996 | 0.910 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&!B1&B2&!C1` | `!A1&A2&!B1&B2&!C1` | 0.6657 | 0.898 | 0.741 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&!B1&B2&C1` | `!A1&A2&!B1&B2&C1` | 2.725 | 2.996 | 0.910 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&B1&!B2&!C1` | `!A1&A2&B1&!B2&!C1` | 0.6523 | 0.8971 | 0.727 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&B1&!B2&C1` | `!A1&A2&B1&!B2&C1` | 2.725 | 2.996 | 0.910 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&B1&B2&!C1` | `!A1&A2&B1&B2&!C1` | 0.2777 | 2.833 | 0.098 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&B1&B2&C1` | `!A1&A2&B1&B2&C1` | 2.724 | 0.2996 | 9.090 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&!B2&!C1` | `A1&!A2&!B1&!B2&!C1` | 0.4893 | 0.5802 | 0.843 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&!B2&C1` | `A1&!A2&!B1&!B2&C1` | 2.725 | 2.996 | 0.910 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&B2&!C1` | `A1&!A2&!B1&B2&!C1` | 0.6523 | 0.8505 | 0.767 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&B2&C1` | `A1&!A2&!B1&B2&C1` | 2.725 | 2.996 | 0.910 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&B1&!B2&!C1` | `A1&!A2&B1&!B2&!C1` | 0.639 | 0.8496 | 0.752 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&B1&!B2&C1` | `A1&!A2&B1&!B2&C1` | 2.725 | 2.996 | 0.910 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&B1&B2&!C1` | `A1&!A2&B1&B2&!C1` | 0.2777 | 2.833 | 0.098 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&B1&B2&C1` | `A1&!A2&B1&B2&C1` | 2.724 | 0.2996 | 9.090 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&A2&!B1&!B2&!C1` | `A1&A2&!B1&!B2&!C1` | 0.3111 | 4.135 | 0.075 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&A2&!B1&!B2&C1` | `A1&A2&!B1&!B2&C1` | 2.724 | 0.4348 | 6.265 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&A2&!B1&B2&!C1` | `A1&A2&!B1&B2&!C1` | 0.4357 | 4.096 | 0.106 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&A2&!B1&B2&!C1` | `A1&A2&!B1&B2&!C1` | 0.4359 | 4.096 | 0.106 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&A2&!B1&B2&C1` | `A1&A2&!B1&B2&C1` | 2.724 | 0.4361 | 6.246 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&!B2&!C1` | `A1&A2&B1&!B2&!C1` | 0.4356 | 4.006 | 0.109 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&!B2&!C1` | `A1&A2&B1&!B2&!C1` | 0.4358 | 4.006 | 0.109 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&!B2&C1` | `A1&A2&B1&!B2&C1` | 2.724 | 0.4363 | 6.243 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&B2&!C1` | `A1&A2&B1&B2&!C1` | 0.2758 | 0.4438 | 0.621 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&B2&C1` | `A1&A2&B1&B2&C1` | 2.723 | 0.1882 | 14.470 |
-| sky130_fd_sc_hd__mux2i_1 | `!A0&!A1&!S` | `!A0&!A1&!S` | 0.5019 | 0.5004 | 1.003 |
-| sky130_fd_sc_hd__mux2i_1 | `!A0&!A1&S` | `!A0&!A1&S` | 3.004 | 9.401 | 0.320 |
-| sky130_fd_sc_hd__mux2i_1 | `!A0&A1&!S` | `!A0&A1&!S` | 0.6514 | 0.6906 | 0.943 |
-| sky130_fd_sc_hd__mux2i_1 | `!A0&A1&S` | `!A0&A1&S` | 5.62 | 11.52 | 0.488 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&B2&!C1` | `A1&A2&B1&B2&!C1` | 0.2761 | 0.4438 | 0.622 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&B2&C1` | `A1&A2&B1&B2&C1` | 2.723 | 0.1882 | 14.471 |
+| sky130_fd_sc_hd__mux2i_1 | `!A0&!A1&!S` | `!A0&!A1&!S` | 0.5026 | 0.5004 | 1.004 |
+| sky130_fd_sc_hd__mux2i_1 | `!A0&!A1&S` | `!A0&!A1&S` | 3.005 | 9.401 | 0.320 |
+| sky130_fd_sc_hd__mux2i_1 | `!A0&A1&!S` | `!A0&A1&!S` | 0.6523 | 0.6906 | 0.945 |
+| sky130_fd_sc_hd__mux2i_1 | `!A0&A1&S` | `!A0&A1&S` | 5.621 | 11.52 | 0.488 |
 | sky130_fd_sc_hd__mux2i_1 | `A0&!A1&!S` | `A0&!A1&!S` | 3.118 | 2.869 | 1.087 |
-| sky130_fd_sc_hd__mux2i_1 | `A0&!A1&S` | `A0&!A1&S` | 3.154 | 9.591 | 0.329 |
+| sky130_fd_sc_hd__mux2i_1 | `A0&!A1&S` | `A0&!A1&S` | 3.155 | 9.591 | 0.329 |
 | sky130_fd_sc_hd__mux2i_1 | `A0&A1&!S` | `A0&A1&!S` | 5.669 | 2.412 | 2.350 |
 | sky130_fd_sc_hd__mux2i_1 | `A0&A1&S` | `A0&A1&S` | 8.172 | 10.14 | 0.806 |
 | sky130_fd_sc_hd__fa_2 | `!A&!B&!CIN` | `!A&!B&!CIN` | 11.23 | 9.704 | 1.157 |
 | sky130_fd_sc_hd__fa_2 | `!A&!B&CIN` | `!A&!B&CIN` | 11.28 | 6.482 | 1.741 |
-| sky130_fd_sc_hd__fa_2 | `!A&B&!CIN` | `!A&B&!CIN` | 8.842 | 6.557 | 1.349 |
+| sky130_fd_sc_hd__fa_2 | `!A&B&!CIN` | `!A&B&!CIN` | 8.843 | 6.557 | 1.349 |
 | sky130_fd_sc_hd__fa_2 | `!A&B&CIN` | `!A&B&CIN` | 11.29 | 6.381 | 1.769 |
-| sky130_fd_sc_hd__fa_2 | `A&!B&!CIN` | `A&!B&!CIN` | 8.827 | 6.706 | 1.316 |
-| sky130_fd_sc_hd__fa_2 | `A&!B&CIN` | `A&!B&CIN` | 8.839 | 6.348 | 1.392 |
-| sky130_fd_sc_hd__fa_2 | `A&B&!CIN` | `A&B&!CIN` | 8.929 | 6.716 | 1.330 |
-| sky130_fd_sc_hd__fa_2 | `A&B&CIN` | `A&B&CIN` | 9.074 | 2.915 | 3.113 |
-| sky130_fd_sc_hd__ebufn_2 | `!A&!TE_B` | `!A&!TE_B` | 5.593 | 4.049 | 1.382 |
-| sky130_fd_sc_hd__ebufn_2 | `!A&TE_B` | `!A&TE_B` | 2.858 | 2.377 | 1.202 |
-| sky130_fd_sc_hd__ebufn_2 | `A&!TE_B` | `A&!TE_B` | 3.115 | 3.044 | 1.023 |
-| sky130_fd_sc_hd__ebufn_2 | `A&TE_B` | `A&TE_B` | 5.31 | 3.966 | 1.339 |
+| sky130_fd_sc_hd__fa_2 | `A&!B&!CIN` | `A&!B&!CIN` | 8.829 | 6.706 | 1.317 |
+| sky130_fd_sc_hd__fa_2 | `A&!B&CIN` | `A&!B&CIN` | 8.84 | 6.348 | 1.393 |
+| sky130_fd_sc_hd__fa_2 | `A&B&!CIN` | `A&B&!CIN` | 8.93 | 6.716 | 1.330 |
+| sky130_fd_sc_hd__fa_2 | `A&B&CIN` | `A&B&CIN` | 9.077 | 2.915 | 3.114 |
+| sky130_fd_sc_hd__ebufn_2 | `!A&!TE_B` | `!A&!TE_B` | 5.594 | 4.049 | 1.382 |
+| sky130_fd_sc_hd__ebufn_2 | `!A&TE_B` | `!A&TE_B` | 2.858 | 2.377 | 1.203 |
+| sky130_fd_sc_hd__ebufn_2 | `A&!TE_B` | `A&!TE_B` | 3.116 | 3.044 | 1.023 |
+| sky130_fd_sc_hd__ebufn_2 | `A&TE_B` | `A&TE_B` | 5.311 | 3.966 | 1.339 |
 
 cell_leakage_power of each cell, in pW:
 
 | Cell | Own (pW) | Kit (pW) | Ratio |
 |---|---:|---:|---:|
 | sky130_fd_sc_hd__clkinv_8 | 16.64 | 6.892 | 2.414 |
-| sky130_fd_sc_hd__nor3b_4 | 7.513 | 6.008 | 1.251 |
-| sky130_fd_sc_hd__a221oi_1 | 1.587 | 1.778 | 0.893 |
-| sky130_fd_sc_hd__mux2i_1 | 3.736 | 5.891 | 0.634 |
-| sky130_fd_sc_hd__fa_2 | 9.789 | 6.476 | 1.512 |
-| sky130_fd_sc_hd__ebufn_2 | 4.219 | 3.359 | 1.256 |
+| sky130_fd_sc_hd__nor3b_4 | 7.514 | 6.008 | 1.251 |
+| sky130_fd_sc_hd__a221oi_1 | 1.588 | 1.778 | 0.893 |
+| sky130_fd_sc_hd__mux2i_1 | 3.737 | 5.891 | 0.634 |
+| sky130_fd_sc_hd__fa_2 | 9.79 | 6.476 | 1.512 |
+| sky130_fd_sc_hd__ebufn_2 | 4.22 | 3.359 | 1.256 |
 
 ## Internal energy
 

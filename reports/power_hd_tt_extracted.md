@@ -1,4 +1,4 @@
-<!-- Written by `python3 -m emrix report power --config configs/tt_extracted.toml` at commit 05d2734. Run the command again rather than editing this file. -->
+<!-- Written by `python3 -m emrix report power --config configs/tt_extracted.toml` at commit 760acdd. Run the command again rather than editing this file. -->
 # Power against the kit at tt_extracted
 
 This report sets the leakage and the internal energy of the tt_extracted library beside the kit's shipped Liberty of the same corner, `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`, which the kit file names for its header. It reads the run record `build/lib/sky130_fd_sc_hd/tt_extracted/run.json`, the written library and the kit's cells of the same names, the Liberty through EMRIX's reader. It fails when any of them is missing or unreadable, before it writes anything.
@@ -14,13 +14,13 @@ python3 -m emrix report power --config configs/tt_extracted.toml
 
 | Item | Value |
 |---|---|
-| Commit of the characterisation | `05d2734` |
+| Commit of the characterisation | `760acdd+changes` |
 | ngspice | ngspice-45 |
 | Library | `build/lib/sky130_fd_sc_hd/tt_extracted/emrix_sky130_fd_sc_hd__tt_025C_1v80.lib` |
 | Kit's Liberty | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` |
 | Cells | clkinv_8, nor3b_4, a221oi_1, mux2i_1, fa_2, ebufn_2 |
 | Decks | 76 |
-| ngspice core-seconds | 1016 |
+| ngspice core-seconds | 0 |
 | Leakage states compared | 62 |
 | Median leakage ratio, quartiles | 0.904, 0.616 to 1.363 |
 | State furthest from the kit | sky130_fd_sc_hd__a221oi_1 when A1&A2&!B1&!B2&!C1, ratio 0.045 |
@@ -35,67 +35,67 @@ Each leakage_power state of the written library is set beside the kit's leakage_
 
 | Cell | State | Kit's when | Own (pW) | Kit (pW) | Ratio |
 |---|---|---|---:|---:|---:|
-| sky130_fd_sc_hd__clkinv_8 | `!A` | `!A` | 0.4378 | 4.33 | 0.101 |
+| sky130_fd_sc_hd__clkinv_8 | `!A` | `!A` | 0.438 | 4.33 | 0.101 |
 | sky130_fd_sc_hd__clkinv_8 | `A` | `A` | 32.48 | 9.454 | 3.436 |
 | sky130_fd_sc_hd__nor3b_4 | `!A&!B&!C_N` | `!A&!B&!C_N` | 11.03 | 4.508 | 2.447 |
-| sky130_fd_sc_hd__nor3b_4 | `!A&!B&C_N` | `!A&!B&C_N` | 5.158 | 8.842 | 0.583 |
+| sky130_fd_sc_hd__nor3b_4 | `!A&!B&C_N` | `!A&!B&C_N` | 5.159 | 8.842 | 0.583 |
 | sky130_fd_sc_hd__nor3b_4 | `!A&B&!C_N` | `!A&B&!C_N` | 11.01 | 0.6619 | 16.628 |
 | sky130_fd_sc_hd__nor3b_4 | `!A&B&C_N` | `!A&B&C_N` | 3.208 | 4.861 | 0.660 |
 | sky130_fd_sc_hd__nor3b_4 | `A&!B&!C_N` | `A&!B&!C_N` | 11.01 | 0.7225 | 15.234 |
-| sky130_fd_sc_hd__nor3b_4 | `A&!B&C_N` | `A&!B&C_N` | 3.104 | 5.339 | 0.581 |
+| sky130_fd_sc_hd__nor3b_4 | `A&!B&C_N` | `A&!B&C_N` | 3.105 | 5.339 | 0.582 |
 | sky130_fd_sc_hd__nor3b_4 | `A&B&!C_N` | `A&B&!C_N` | 11 | 20.58 | 0.535 |
-| sky130_fd_sc_hd__nor3b_4 | `A&B&C_N` | `A&B&C_N` | 3.192 | 2.547 | 1.254 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&!B1&!B2&!C1` | `!A1&!A2&!B1&!B2&!C1` | 0.2401 | 0.373 | 0.644 |
+| sky130_fd_sc_hd__nor3b_4 | `A&B&C_N` | `A&B&C_N` | 3.193 | 2.547 | 1.254 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&!B1&!B2&!C1` | `!A1&!A2&!B1&!B2&!C1` | 0.2402 | 0.373 | 0.644 |
 | sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&!B1&!B2&C1` | `!A1&!A2&!B1&!B2&C1` | 2.708 | 2.996 | 0.904 |
 | sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&!B1&B2&!C1` | `!A1&!A2&!B1&B2&!C1` | 0.4276 | 0.6432 | 0.665 |
 | sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&!B1&B2&C1` | `!A1&!A2&!B1&B2&C1` | 2.708 | 2.996 | 0.904 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&B1&!B2&!C1` | `!A1&!A2&B1&!B2&!C1` | 0.3796 | 0.6424 | 0.591 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&B1&!B2&!C1` | `!A1&!A2&B1&!B2&!C1` | 0.3797 | 0.6424 | 0.591 |
 | sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&B1&!B2&C1` | `!A1&!A2&B1&!B2&C1` | 2.708 | 2.996 | 0.904 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&B1&B2&!C1` | `!A1&!A2&B1&B2&!C1` | 0.2179 | 2.833 | 0.077 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&B1&B2&!C1` | `!A1&!A2&B1&B2&!C1` | 0.2181 | 2.833 | 0.077 |
 | sky130_fd_sc_hd__a221oi_1 | `!A1&!A2&B1&B2&C1` | `!A1&!A2&B1&B2&C1` | 2.702 | 0.2996 | 9.019 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&!B1&!B2&!C1` | `!A1&A2&!B1&!B2&!C1` | 0.4273 | 0.6277 | 0.681 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&!B1&!B2&!C1` | `!A1&A2&!B1&!B2&!C1` | 0.4274 | 0.6277 | 0.681 |
 | sky130_fd_sc_hd__a221oi_1 | `!A1&A2&!B1&!B2&C1` | `!A1&A2&!B1&!B2&C1` | 2.708 | 2.996 | 0.904 |
 | sky130_fd_sc_hd__a221oi_1 | `!A1&A2&!B1&B2&!C1` | `!A1&A2&!B1&B2&!C1` | 0.6148 | 0.898 | 0.685 |
 | sky130_fd_sc_hd__a221oi_1 | `!A1&A2&!B1&B2&C1` | `!A1&A2&!B1&B2&C1` | 2.708 | 2.996 | 0.904 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&B1&!B2&!C1` | `!A1&A2&B1&!B2&!C1` | 0.5668 | 0.8971 | 0.632 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&B1&!B2&!C1` | `!A1&A2&B1&!B2&!C1` | 0.5669 | 0.8971 | 0.632 |
 | sky130_fd_sc_hd__a221oi_1 | `!A1&A2&B1&!B2&C1` | `!A1&A2&B1&!B2&C1` | 2.708 | 2.996 | 0.904 |
-| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&B1&B2&!C1` | `!A1&A2&B1&B2&!C1` | 0.2179 | 2.833 | 0.077 |
+| sky130_fd_sc_hd__a221oi_1 | `!A1&A2&B1&B2&!C1` | `!A1&A2&B1&B2&!C1` | 0.2181 | 2.833 | 0.077 |
 | sky130_fd_sc_hd__a221oi_1 | `!A1&A2&B1&B2&C1` | `!A1&A2&B1&B2&C1` | 2.702 | 0.2996 | 9.019 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&!B2&!C1` | `A1&!A2&!B1&!B2&!C1` | 0.3796 | 0.5802 | 0.654 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&!B2&!C1` | `A1&!A2&!B1&!B2&!C1` | 0.3798 | 0.5802 | 0.655 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&!B2&C1` | `A1&!A2&!B1&!B2&C1` | 2.708 | 2.996 | 0.904 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&B2&!C1` | `A1&!A2&!B1&B2&!C1` | 0.5671 | 0.8505 | 0.667 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&B2&!C1` | `A1&!A2&!B1&B2&!C1` | 0.5672 | 0.8505 | 0.667 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&!A2&!B1&B2&C1` | `A1&!A2&!B1&B2&C1` | 2.708 | 2.996 | 0.904 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&B1&!B2&!C1` | `A1&!A2&B1&!B2&!C1` | 0.5191 | 0.8496 | 0.611 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&B1&!B2&!C1` | `A1&!A2&B1&!B2&!C1` | 0.5193 | 0.8496 | 0.611 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&!A2&B1&!B2&C1` | `A1&!A2&B1&!B2&C1` | 2.708 | 2.996 | 0.904 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&B1&B2&!C1` | `A1&!A2&B1&B2&!C1` | 0.218 | 2.833 | 0.077 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&!A2&B1&B2&!C1` | `A1&!A2&B1&B2&!C1` | 0.2181 | 2.833 | 0.077 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&!A2&B1&B2&C1` | `A1&!A2&B1&B2&C1` | 2.702 | 0.2996 | 9.019 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&A2&!B1&!B2&!C1` | `A1&A2&!B1&!B2&!C1` | 0.1877 | 4.135 | 0.045 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&A2&!B1&!B2&C1` | `A1&A2&!B1&!B2&C1` | 2.703 | 0.4348 | 6.216 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&A2&!B1&B2&!C1` | `A1&A2&!B1&B2&!C1` | 0.3169 | 4.096 | 0.077 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&A2&!B1&B2&C1` | `A1&A2&!B1&B2&C1` | 2.703 | 0.4361 | 6.197 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&!B2&!C1` | `A1&A2&B1&!B2&!C1` | 0.3169 | 4.006 | 0.079 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&A2&!B1&!B2&!C1` | `A1&A2&!B1&!B2&!C1` | 0.1875 | 4.135 | 0.045 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&A2&!B1&!B2&C1` | `A1&A2&!B1&!B2&C1` | 2.702 | 0.4348 | 6.215 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&A2&!B1&B2&!C1` | `A1&A2&!B1&B2&!C1` | 0.3171 | 4.096 | 0.077 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&A2&!B1&B2&C1` | `A1&A2&!B1&B2&C1` | 2.702 | 0.4361 | 6.197 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&!B2&!C1` | `A1&A2&B1&!B2&!C1` | 0.3172 | 4.006 | 0.079 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&!B2&C1` | `A1&A2&B1&!B2&C1` | 2.702 | 0.4363 | 6.194 |
-| sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&B2&!C1` | `A1&A2&B1&B2&!C1` | 0.2105 | 0.4438 | 0.474 |
+| sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&B2&!C1` | `A1&A2&B1&B2&!C1` | 0.2107 | 0.4438 | 0.475 |
 | sky130_fd_sc_hd__a221oi_1 | `A1&A2&B1&B2&C1` | `A1&A2&B1&B2&C1` | 2.702 | 0.1882 | 14.355 |
 | sky130_fd_sc_hd__mux2i_1 | `!A0&!A1&!S` | `!A0&!A1&!S` | 0.427 | 0.5004 | 0.853 |
 | sky130_fd_sc_hd__mux2i_1 | `!A0&!A1&S` | `!A0&!A1&S` | 2.93 | 9.401 | 0.312 |
-| sky130_fd_sc_hd__mux2i_1 | `!A0&A1&!S` | `!A0&A1&!S` | 0.567 | 0.6906 | 0.821 |
+| sky130_fd_sc_hd__mux2i_1 | `!A0&A1&!S` | `!A0&A1&!S` | 0.5669 | 0.6906 | 0.821 |
 | sky130_fd_sc_hd__mux2i_1 | `!A0&A1&S` | `!A0&A1&S` | 5.541 | 11.52 | 0.481 |
 | sky130_fd_sc_hd__mux2i_1 | `A0&!A1&!S` | `A0&!A1&!S` | 3.036 | 2.869 | 1.058 |
-| sky130_fd_sc_hd__mux2i_1 | `A0&!A1&S` | `A0&!A1&S` | 3.069 | 9.591 | 0.320 |
-| sky130_fd_sc_hd__mux2i_1 | `A0&A1&!S` | `A0&A1&!S` | 5.612 | 2.412 | 2.326 |
+| sky130_fd_sc_hd__mux2i_1 | `A0&!A1&S` | `A0&!A1&S` | 3.07 | 9.591 | 0.320 |
+| sky130_fd_sc_hd__mux2i_1 | `A0&A1&!S` | `A0&A1&!S` | 5.611 | 2.412 | 2.326 |
 | sky130_fd_sc_hd__mux2i_1 | `A0&A1&S` | `A0&A1&S` | 8.115 | 10.14 | 0.800 |
 | sky130_fd_sc_hd__fa_2 | `!A&!B&!CIN` | `!A&!B&!CIN` | 10.97 | 9.704 | 1.130 |
 | sky130_fd_sc_hd__fa_2 | `!A&!B&CIN` | `!A&!B&CIN` | 11.07 | 6.482 | 1.708 |
-| sky130_fd_sc_hd__fa_2 | `!A&B&!CIN` | `!A&B&!CIN` | 8.638 | 6.557 | 1.317 |
+| sky130_fd_sc_hd__fa_2 | `!A&B&!CIN` | `!A&B&!CIN` | 8.637 | 6.557 | 1.317 |
 | sky130_fd_sc_hd__fa_2 | `!A&B&CIN` | `!A&B&CIN` | 11.08 | 6.381 | 1.736 |
-| sky130_fd_sc_hd__fa_2 | `A&!B&!CIN` | `A&!B&!CIN` | 8.625 | 6.706 | 1.286 |
+| sky130_fd_sc_hd__fa_2 | `A&!B&!CIN` | `A&!B&!CIN` | 8.624 | 6.706 | 1.286 |
 | sky130_fd_sc_hd__fa_2 | `A&!B&CIN` | `A&!B&CIN` | 8.635 | 6.348 | 1.360 |
 | sky130_fd_sc_hd__fa_2 | `A&B&!CIN` | `A&B&!CIN` | 8.741 | 6.716 | 1.301 |
 | sky130_fd_sc_hd__fa_2 | `A&B&CIN` | `A&B&CIN` | 8.858 | 2.915 | 3.039 |
 | sky130_fd_sc_hd__ebufn_2 | `!A&!TE_B` | `!A&!TE_B` | 5.524 | 4.049 | 1.364 |
-| sky130_fd_sc_hd__ebufn_2 | `!A&TE_B` | `!A&TE_B` | 2.726 | 2.377 | 1.147 |
-| sky130_fd_sc_hd__ebufn_2 | `A&!TE_B` | `A&!TE_B` | 3.046 | 3.044 | 1.000 |
+| sky130_fd_sc_hd__ebufn_2 | `!A&TE_B` | `!A&TE_B` | 2.727 | 2.377 | 1.147 |
+| sky130_fd_sc_hd__ebufn_2 | `A&!TE_B` | `A&!TE_B` | 3.046 | 3.044 | 1.001 |
 | sky130_fd_sc_hd__ebufn_2 | `A&TE_B` | `A&TE_B` | 5.192 | 3.966 | 1.309 |
 
 cell_leakage_power of each cell, in pW:
@@ -103,7 +103,7 @@ cell_leakage_power of each cell, in pW:
 | Cell | Own (pW) | Kit (pW) | Ratio |
 |---|---:|---:|---:|
 | sky130_fd_sc_hd__clkinv_8 | 16.46 | 6.892 | 2.388 |
-| sky130_fd_sc_hd__nor3b_4 | 7.339 | 6.008 | 1.222 |
+| sky130_fd_sc_hd__nor3b_4 | 7.34 | 6.008 | 1.222 |
 | sky130_fd_sc_hd__a221oi_1 | 1.534 | 1.778 | 0.863 |
 | sky130_fd_sc_hd__mux2i_1 | 3.662 | 5.891 | 0.622 |
 | sky130_fd_sc_hd__fa_2 | 9.576 | 6.476 | 1.479 |

@@ -1,4 +1,4 @@
-<!-- Written by `python3 -m emrix report power --config configs/hdll_ff.toml` at commit 05d2734. Run the command again rather than editing this file. -->
+<!-- Written by `python3 -m emrix report power --config configs/hdll_ff.toml` at commit 760acdd. Run the command again rather than editing this file. -->
 # Power against the kit at ff
 
 This report sets the leakage and the internal energy of the ff library beside the kit's shipped Liberty of the same corner, `$PDK_ROOT/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__ff_100C_1v95.lib.gz`, which the kit file names for its header. It reads the run record `build/lib/sky130_fd_sc_hdll/ff/run.json`, the written library and the kit's cells of the same names, the Liberty through EMRIX's reader. It fails when any of them is missing or unreadable, before it writes anything.
@@ -14,13 +14,13 @@ python3 -m emrix report power --config configs/hdll_ff.toml
 
 | Item | Value |
 |---|---|
-| Commit of the characterisation | `3598bdf` |
+| Commit of the characterisation | `1af51aa` |
 | ngspice | ngspice-45 |
 | Library | `build/lib/sky130_fd_sc_hdll/ff/emrix_sky130_fd_sc_hdll__ff_100C_1v95.lib` |
 | Kit's Liberty | `$PDK_ROOT/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__ff_100C_1v95.lib.gz` |
 | Cells | clkinv_8, nor3b_4, a221oi_1, mux2i_1, ebufn_2 |
 | Decks | 57 |
-| ngspice core-seconds | 426 |
+| ngspice core-seconds | 585 |
 | Leakage states compared | 54 |
 | Median leakage ratio, quartiles | 0.041, 0.034 to 0.051 |
 | State furthest from the kit | sky130_fd_sc_hdll__clkinv_8 when !A, ratio 0.021 |
@@ -52,7 +52,7 @@ Each leakage_power state of the written library is set beside the kit's leakage_
 | sky130_fd_sc_hdll__a221oi_1 | `!A1&!A2&B1&!B2&!C1` | `!A1&!A2&B1&!B2&!C1` | 68.26 | 2207 | 0.031 |
 | sky130_fd_sc_hdll__a221oi_1 | `!A1&!A2&B1&!B2&C1` | `!A1&!A2&B1&!B2&C1` | 77.08 | 1867 | 0.041 |
 | sky130_fd_sc_hdll__a221oi_1 | `!A1&!A2&B1&B2&!C1` | `!A1&!A2&B1&B2&!C1` | 129.2 | 2529 | 0.051 |
-| sky130_fd_sc_hdll__a221oi_1 | `!A1&!A2&B1&B2&C1` | `!A1&!A2&B1&B2&C1` | 31.39 | 533.9 | 0.059 |
+| sky130_fd_sc_hdll__a221oi_1 | `!A1&!A2&B1&B2&C1` | `!A1&!A2&B1&B2&C1` | 31.4 | 533.9 | 0.059 |
 | sky130_fd_sc_hdll__a221oi_1 | `!A1&A2&!B1&!B2&!C1` | `!A1&A2&!B1&!B2&!C1` | 76.38 | 2239 | 0.034 |
 | sky130_fd_sc_hdll__a221oi_1 | `!A1&A2&!B1&!B2&C1` | `!A1&A2&!B1&!B2&C1` | 77.08 | 1867 | 0.041 |
 | sky130_fd_sc_hdll__a221oi_1 | `!A1&A2&!B1&B2&!C1` | `!A1&A2&!B1&B2&!C1` | 110.3 | 3281 | 0.034 |
@@ -68,7 +68,7 @@ Each leakage_power state of the written library is set beside the kit's leakage_
 | sky130_fd_sc_hdll__a221oi_1 | `A1&!A2&B1&!B2&!C1` | `A1&!A2&B1&!B2&!C1` | 94.05 | 2951 | 0.032 |
 | sky130_fd_sc_hdll__a221oi_1 | `A1&!A2&B1&!B2&C1` | `A1&!A2&B1&!B2&C1` | 77.08 | 1867 | 0.041 |
 | sky130_fd_sc_hdll__a221oi_1 | `A1&!A2&B1&B2&!C1` | `A1&!A2&B1&B2&!C1` | 129.2 | 2529 | 0.051 |
-| sky130_fd_sc_hdll__a221oi_1 | `A1&!A2&B1&B2&C1` | `A1&!A2&B1&B2&C1` | 31.39 | 533.9 | 0.059 |
+| sky130_fd_sc_hdll__a221oi_1 | `A1&!A2&B1&B2&C1` | `A1&!A2&B1&B2&C1` | 31.4 | 533.9 | 0.059 |
 | sky130_fd_sc_hdll__a221oi_1 | `A1&A2&!B1&!B2&!C1` | `A1&A2&!B1&!B2&!C1` | 128.1 | 3442 | 0.037 |
 | sky130_fd_sc_hdll__a221oi_1 | `A1&A2&!B1&!B2&C1` | `A1&A2&!B1&!B2&C1` | 31.42 | 674.3 | 0.047 |
 | sky130_fd_sc_hdll__a221oi_1 | `A1&A2&!B1&B2&!C1` | `A1&A2&!B1&B2&!C1` | 127.9 | 3417 | 0.037 |

@@ -1,4 +1,4 @@
-<!-- Written by `python3 -m emrix report power --config configs/hdll_ss.toml` at commit 05d2734. Run the command again rather than editing this file. -->
+<!-- Written by `python3 -m emrix report power --config configs/hdll_ss.toml` at commit 760acdd. Run the command again rather than editing this file. -->
 # Power against the kit at ss
 
 This report sets the leakage and the internal energy of the ss library beside the kit's shipped Liberty of the same corner, `$PDK_ROOT/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__ss_n40C_1v44.lib.gz`, which the kit file names for its header. It reads the run record `build/lib/sky130_fd_sc_hdll/ss/run.json`, the written library and the kit's cells of the same names, the Liberty through EMRIX's reader. It fails when any of them is missing or unreadable, before it writes anything.
@@ -14,13 +14,13 @@ python3 -m emrix report power --config configs/hdll_ss.toml
 
 | Item | Value |
 |---|---|
-| Commit of the characterisation | `3598bdf` |
+| Commit of the characterisation | `1af51aa` |
 | ngspice | ngspice-45 |
 | Library | `build/lib/sky130_fd_sc_hdll/ss/emrix_sky130_fd_sc_hdll__ss_n40C_1v44.lib` |
 | Kit's Liberty | `$PDK_ROOT/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__ss_n40C_1v44.lib.gz` |
 | Cells | clkinv_8, nor3b_4, a221oi_1, mux2i_1, ebufn_2 |
 | Decks | 57 |
-| ngspice core-seconds | 539 |
+| ngspice core-seconds | 606 |
 | Leakage states compared | 0 |
 | Median leakage ratio, quartiles | none |
 | State furthest from the kit | none |
@@ -39,11 +39,11 @@ cell_leakage_power of each cell, in pW:
 
 | Cell | Own (pW) | Kit (pW) | Ratio |
 |---|---:|---:|---:|
-| sky130_fd_sc_hdll__clkinv_8 | 0.224 | 0 | none, the kit gives 0 |
-| sky130_fd_sc_hdll__nor3b_4 | 0.1777 | 0 | none, the kit gives 0 |
-| sky130_fd_sc_hdll__a221oi_1 | 0.04932 | 0 | none, the kit gives 0 |
-| sky130_fd_sc_hdll__mux2i_1 | 0.07415 | 0 | none, the kit gives 0 |
-| sky130_fd_sc_hdll__ebufn_2 | 0.171 | 0 | none, the kit gives 0 |
+| sky130_fd_sc_hdll__clkinv_8 | 0.2242 | 0 | none, the kit gives 0 |
+| sky130_fd_sc_hdll__nor3b_4 | 0.1778 | 0 | none, the kit gives 0 |
+| sky130_fd_sc_hdll__a221oi_1 | 0.04935 | 0 | none, the kit gives 0 |
+| sky130_fd_sc_hdll__mux2i_1 | 0.07423 | 0 | none, the kit gives 0 |
+| sky130_fd_sc_hdll__ebufn_2 | 0.1711 | 0 | none, the kit gives 0 |
 
 ## Internal energy
 

@@ -1,4 +1,4 @@
-<!-- Written by `python3 -m emrix report power --config configs/hdll_tt.toml` at commit 05d2734. Run the command again rather than editing this file. -->
+<!-- Written by `python3 -m emrix report power --config configs/hdll_tt.toml` at commit 760acdd. Run the command again rather than editing this file. -->
 # Power against the kit at tt
 
 This report sets the leakage and the internal energy of the tt library beside the kit's shipped Liberty of the same corner, `$PDK_ROOT/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz`, which the kit file names for its header. It reads the run record `build/lib/sky130_fd_sc_hdll/tt/run.json`, the written library and the kit's cells of the same names, the Liberty through EMRIX's reader. It fails when any of them is missing or unreadable, before it writes anything.
@@ -14,15 +14,15 @@ python3 -m emrix report power --config configs/hdll_tt.toml
 
 | Item | Value |
 |---|---|
-| Commit of the characterisation | `fd571b0` |
+| Commit of the characterisation | `1af51aa` |
 | ngspice | ngspice-45 |
 | Library | `build/lib/sky130_fd_sc_hdll/tt/emrix_sky130_fd_sc_hdll__tt_025C_1v80.lib` |
 | Kit's Liberty | `$PDK_ROOT/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz` |
 | Cells | clkinv_8, nor3b_4, a221oi_1, mux2i_1, ebufn_2 |
 | Decks | 57 |
-| ngspice core-seconds | 436 |
+| ngspice core-seconds | 488 |
 | Leakage states compared | 54 |
-| Median leakage ratio, quartiles | 0.978, 0.340 to 1.740 |
+| Median leakage ratio, quartiles | 0.978, 0.342 to 1.740 |
 | State furthest from the kit | sky130_fd_sc_hdll__a221oi_1 when !A1&!A2&!B1&!B2&!C1, ratio 0.014 |
 | Energy points compared | 3500 |
 | Kit points outside the written tables | 0 |
@@ -35,70 +35,70 @@ Each leakage_power state of the written library is set beside the kit's leakage_
 
 | Cell | State | Kit's when | Own (pW) | Kit (pW) | Ratio |
 |---|---|---|---:|---:|---:|
-| sky130_fd_sc_hdll__clkinv_8 | `!A` | `!A` | 0.347 | 4.533 | 0.077 |
-| sky130_fd_sc_hdll__clkinv_8 | `A` | `A` | 7.55 | 2.139 | 3.530 |
-| sky130_fd_sc_hdll__nor3b_4 | `!A&!B&!C_N` | `!A&!B&!C_N` | 2.614 | 1.311 | 1.993 |
-| sky130_fd_sc_hdll__nor3b_4 | `!A&!B&C_N` | `!A&!B&C_N` | 1.8 | 7.236 | 0.249 |
-| sky130_fd_sc_hdll__nor3b_4 | `!A&B&!C_N` | `!A&B&!C_N` | 2.587 | 0.6188 | 4.180 |
-| sky130_fd_sc_hdll__nor3b_4 | `!A&B&C_N` | `!A&B&C_N` | 1.05 | 1.266 | 0.830 |
-| sky130_fd_sc_hdll__nor3b_4 | `A&!B&!C_N` | `A&!B&!C_N` | 2.596 | 0.6661 | 3.897 |
-| sky130_fd_sc_hdll__nor3b_4 | `A&!B&C_N` | `A&!B&C_N` | 1.161 | 1.431 | 0.811 |
+| sky130_fd_sc_hdll__clkinv_8 | `!A` | `!A` | 0.3478 | 4.533 | 0.077 |
+| sky130_fd_sc_hdll__clkinv_8 | `A` | `A` | 7.55 | 2.139 | 3.531 |
+| sky130_fd_sc_hdll__nor3b_4 | `!A&!B&!C_N` | `!A&!B&!C_N` | 2.616 | 1.311 | 1.995 |
+| sky130_fd_sc_hdll__nor3b_4 | `!A&!B&C_N` | `!A&!B&C_N` | 1.802 | 7.236 | 0.249 |
+| sky130_fd_sc_hdll__nor3b_4 | `!A&B&!C_N` | `!A&B&!C_N` | 2.588 | 0.6188 | 4.182 |
+| sky130_fd_sc_hdll__nor3b_4 | `!A&B&C_N` | `!A&B&C_N` | 1.051 | 1.266 | 0.830 |
+| sky130_fd_sc_hdll__nor3b_4 | `A&!B&!C_N` | `A&!B&!C_N` | 2.597 | 0.6661 | 3.898 |
+| sky130_fd_sc_hdll__nor3b_4 | `A&!B&C_N` | `A&!B&C_N` | 1.161 | 1.431 | 0.812 |
 | sky130_fd_sc_hdll__nor3b_4 | `A&B&!C_N` | `A&B&!C_N` | 2.587 | 2.529 | 1.023 |
 | sky130_fd_sc_hdll__nor3b_4 | `A&B&C_N` | `A&B&C_N` | 1.031 | 1.056 | 0.977 |
-| sky130_fd_sc_hdll__a221oi_1 | `!A1&!A2&!B1&!B2&!C1` | `!A1&!A2&!B1&!B2&!C1` | 0.186 | 13.54 | 0.014 |
-| sky130_fd_sc_hdll__a221oi_1 | `!A1&!A2&!B1&!B2&C1` | `!A1&!A2&!B1&!B2&C1` | 0.6286 | 0.5998 | 1.048 |
-| sky130_fd_sc_hdll__a221oi_1 | `!A1&!A2&!B1&B2&!C1` | `!A1&!A2&!B1&B2&!C1` | 0.2391 | 0.7072 | 0.338 |
-| sky130_fd_sc_hdll__a221oi_1 | `!A1&!A2&!B1&B2&C1` | `!A1&!A2&!B1&B2&C1` | 0.6286 | 0.5998 | 1.048 |
-| sky130_fd_sc_hdll__a221oi_1 | `!A1&!A2&B1&!B2&!C1` | `!A1&!A2&B1&!B2&!C1` | 0.2547 | 0.6656 | 0.383 |
-| sky130_fd_sc_hdll__a221oi_1 | `!A1&!A2&B1&!B2&C1` | `!A1&!A2&B1&!B2&C1` | 0.6286 | 0.5998 | 1.048 |
-| sky130_fd_sc_hdll__a221oi_1 | `!A1&!A2&B1&B2&!C1` | `!A1&!A2&B1&B2&!C1` | 0.1654 | 0.7821 | 0.211 |
-| sky130_fd_sc_hdll__a221oi_1 | `!A1&!A2&B1&B2&C1` | `!A1&!A2&B1&B2&C1` | 0.6235 | 0.1898 | 3.285 |
-| sky130_fd_sc_hdll__a221oi_1 | `!A1&A2&!B1&!B2&!C1` | `!A1&A2&!B1&!B2&!C1` | 0.2391 | 0.6914 | 0.346 |
-| sky130_fd_sc_hdll__a221oi_1 | `!A1&A2&!B1&!B2&C1` | `!A1&A2&!B1&!B2&C1` | 0.6286 | 0.5998 | 1.048 |
-| sky130_fd_sc_hdll__a221oi_1 | `!A1&A2&!B1&B2&!C1` | `!A1&A2&!B1&B2&!C1` | 0.2927 | 0.9912 | 0.295 |
-| sky130_fd_sc_hdll__a221oi_1 | `!A1&A2&!B1&B2&C1` | `!A1&A2&!B1&B2&C1` | 0.6286 | 0.5998 | 1.048 |
-| sky130_fd_sc_hdll__a221oi_1 | `!A1&A2&B1&!B2&!C1` | `!A1&A2&B1&!B2&!C1` | 0.3078 | 0.9753 | 0.316 |
-| sky130_fd_sc_hdll__a221oi_1 | `!A1&A2&B1&!B2&C1` | `!A1&A2&B1&!B2&C1` | 0.6286 | 0.5998 | 1.048 |
-| sky130_fd_sc_hdll__a221oi_1 | `!A1&A2&B1&B2&!C1` | `!A1&A2&B1&B2&!C1` | 0.1654 | 0.7821 | 0.211 |
-| sky130_fd_sc_hdll__a221oi_1 | `!A1&A2&B1&B2&C1` | `!A1&A2&B1&B2&C1` | 0.6237 | 0.1898 | 3.286 |
-| sky130_fd_sc_hdll__a221oi_1 | `A1&!A2&!B1&!B2&!C1` | `A1&!A2&!B1&!B2&!C1` | 0.2547 | 0.7653 | 0.333 |
-| sky130_fd_sc_hdll__a221oi_1 | `A1&!A2&!B1&!B2&C1` | `A1&!A2&!B1&!B2&C1` | 0.6286 | 0.5998 | 1.048 |
-| sky130_fd_sc_hdll__a221oi_1 | `A1&!A2&!B1&B2&!C1` | `A1&!A2&!B1&B2&!C1` | 0.3078 | 0.911 | 0.338 |
-| sky130_fd_sc_hdll__a221oi_1 | `A1&!A2&!B1&B2&C1` | `A1&!A2&!B1&B2&C1` | 0.6286 | 0.5998 | 1.048 |
-| sky130_fd_sc_hdll__a221oi_1 | `A1&!A2&B1&!B2&!C1` | `A1&!A2&B1&!B2&!C1` | 0.3234 | 0.8989 | 0.360 |
-| sky130_fd_sc_hdll__a221oi_1 | `A1&!A2&B1&!B2&C1` | `A1&!A2&B1&!B2&C1` | 0.6286 | 0.5998 | 1.048 |
-| sky130_fd_sc_hdll__a221oi_1 | `A1&!A2&B1&B2&!C1` | `A1&!A2&B1&B2&!C1` | 0.1654 | 0.7821 | 0.211 |
-| sky130_fd_sc_hdll__a221oi_1 | `A1&!A2&B1&B2&C1` | `A1&!A2&B1&B2&C1` | 0.6235 | 0.1898 | 3.285 |
+| sky130_fd_sc_hdll__a221oi_1 | `!A1&!A2&!B1&!B2&!C1` | `!A1&!A2&!B1&!B2&!C1` | 0.1871 | 13.54 | 0.014 |
+| sky130_fd_sc_hdll__a221oi_1 | `!A1&!A2&!B1&!B2&C1` | `!A1&!A2&!B1&!B2&C1` | 0.6295 | 0.5998 | 1.049 |
+| sky130_fd_sc_hdll__a221oi_1 | `!A1&!A2&!B1&B2&!C1` | `!A1&!A2&!B1&B2&!C1` | 0.2402 | 0.7072 | 0.340 |
+| sky130_fd_sc_hdll__a221oi_1 | `!A1&!A2&!B1&B2&C1` | `!A1&!A2&!B1&B2&C1` | 0.6295 | 0.5998 | 1.049 |
+| sky130_fd_sc_hdll__a221oi_1 | `!A1&!A2&B1&!B2&!C1` | `!A1&!A2&B1&!B2&!C1` | 0.2559 | 0.6656 | 0.384 |
+| sky130_fd_sc_hdll__a221oi_1 | `!A1&!A2&B1&!B2&C1` | `!A1&!A2&B1&!B2&C1` | 0.6295 | 0.5998 | 1.049 |
+| sky130_fd_sc_hdll__a221oi_1 | `!A1&!A2&B1&B2&!C1` | `!A1&!A2&B1&B2&!C1` | 0.1657 | 0.7821 | 0.212 |
+| sky130_fd_sc_hdll__a221oi_1 | `!A1&!A2&B1&B2&C1` | `!A1&!A2&B1&B2&C1` | 0.6243 | 0.1898 | 3.289 |
+| sky130_fd_sc_hdll__a221oi_1 | `!A1&A2&!B1&!B2&!C1` | `!A1&A2&!B1&!B2&!C1` | 0.2402 | 0.6914 | 0.347 |
+| sky130_fd_sc_hdll__a221oi_1 | `!A1&A2&!B1&!B2&C1` | `!A1&A2&!B1&!B2&C1` | 0.6295 | 0.5998 | 1.049 |
+| sky130_fd_sc_hdll__a221oi_1 | `!A1&A2&!B1&B2&!C1` | `!A1&A2&!B1&B2&!C1` | 0.2932 | 0.9912 | 0.296 |
+| sky130_fd_sc_hdll__a221oi_1 | `!A1&A2&!B1&B2&C1` | `!A1&A2&!B1&B2&C1` | 0.6295 | 0.5998 | 1.049 |
+| sky130_fd_sc_hdll__a221oi_1 | `!A1&A2&B1&!B2&!C1` | `!A1&A2&B1&!B2&!C1` | 0.309 | 0.9753 | 0.317 |
+| sky130_fd_sc_hdll__a221oi_1 | `!A1&A2&B1&!B2&C1` | `!A1&A2&B1&!B2&C1` | 0.6295 | 0.5998 | 1.049 |
+| sky130_fd_sc_hdll__a221oi_1 | `!A1&A2&B1&B2&!C1` | `!A1&A2&B1&B2&!C1` | 0.1657 | 0.7821 | 0.212 |
+| sky130_fd_sc_hdll__a221oi_1 | `!A1&A2&B1&B2&C1` | `!A1&A2&B1&B2&C1` | 0.6243 | 0.1898 | 3.289 |
+| sky130_fd_sc_hdll__a221oi_1 | `A1&!A2&!B1&!B2&!C1` | `A1&!A2&!B1&!B2&!C1` | 0.2559 | 0.7653 | 0.334 |
+| sky130_fd_sc_hdll__a221oi_1 | `A1&!A2&!B1&!B2&C1` | `A1&!A2&!B1&!B2&C1` | 0.6295 | 0.5998 | 1.049 |
+| sky130_fd_sc_hdll__a221oi_1 | `A1&!A2&!B1&B2&!C1` | `A1&!A2&!B1&B2&!C1` | 0.309 | 0.911 | 0.339 |
+| sky130_fd_sc_hdll__a221oi_1 | `A1&!A2&!B1&B2&C1` | `A1&!A2&!B1&B2&C1` | 0.6295 | 0.5998 | 1.049 |
+| sky130_fd_sc_hdll__a221oi_1 | `A1&!A2&B1&!B2&!C1` | `A1&!A2&B1&!B2&!C1` | 0.3246 | 0.8989 | 0.361 |
+| sky130_fd_sc_hdll__a221oi_1 | `A1&!A2&B1&!B2&C1` | `A1&!A2&B1&!B2&C1` | 0.6295 | 0.5998 | 1.049 |
+| sky130_fd_sc_hdll__a221oi_1 | `A1&!A2&B1&B2&!C1` | `A1&!A2&B1&B2&!C1` | 0.1657 | 0.7821 | 0.212 |
+| sky130_fd_sc_hdll__a221oi_1 | `A1&!A2&B1&B2&C1` | `A1&!A2&B1&B2&C1` | 0.6241 | 0.1898 | 3.288 |
 | sky130_fd_sc_hdll__a221oi_1 | `A1&A2&!B1&!B2&!C1` | `A1&A2&!B1&!B2&!C1` | 0.2253 | 1.194 | 0.189 |
-| sky130_fd_sc_hdll__a221oi_1 | `A1&A2&!B1&!B2&C1` | `A1&A2&!B1&!B2&C1` | 0.6263 | 0.2488 | 2.517 |
-| sky130_fd_sc_hdll__a221oi_1 | `A1&A2&!B1&B2&!C1` | `A1&A2&!B1&B2&!C1` | 0.2676 | 1.191 | 0.225 |
-| sky130_fd_sc_hdll__a221oi_1 | `A1&A2&!B1&B2&C1` | `A1&A2&!B1&B2&C1` | 0.6261 | 0.2487 | 2.517 |
-| sky130_fd_sc_hdll__a221oi_1 | `A1&A2&B1&!B2&!C1` | `A1&A2&B1&!B2&!C1` | 0.2676 | 1.182 | 0.226 |
-| sky130_fd_sc_hdll__a221oi_1 | `A1&A2&B1&!B2&C1` | `A1&A2&B1&!B2&C1` | 0.6263 | 0.2487 | 2.518 |
-| sky130_fd_sc_hdll__a221oi_1 | `A1&A2&B1&B2&!C1` | `A1&A2&B1&B2&!C1` | 0.1561 | 0.2836 | 0.550 |
-| sky130_fd_sc_hdll__a221oi_1 | `A1&A2&B1&B2&C1` | `A1&A2&B1&B2&C1` | 0.6241 | 0.1329 | 4.696 |
-| sky130_fd_sc_hdll__mux2i_1 | `!A0&!A1&!S` | `!A0&!A1&!S` | 0.2391 | 0.5605 | 0.427 |
-| sky130_fd_sc_hdll__mux2i_1 | `!A0&!A1&S` | `!A0&!A1&S` | 0.7708 | 2.005 | 0.385 |
-| sky130_fd_sc_hdll__mux2i_1 | `!A0&A1&!S` | `!A0&A1&!S` | 0.3081 | 0.7575 | 0.407 |
-| sky130_fd_sc_hdll__mux2i_1 | `!A0&A1&S` | `!A0&A1&S` | 1.363 | 2.337 | 0.583 |
-| sky130_fd_sc_hdll__mux2i_1 | `A0&!A1&!S` | `A0&!A1&!S` | 0.8318 | 0.8501 | 0.978 |
-| sky130_fd_sc_hdll__mux2i_1 | `A0&!A1&S` | `A0&!A1&S` | 0.8396 | 2.197 | 0.382 |
+| sky130_fd_sc_hdll__a221oi_1 | `A1&A2&!B1&!B2&C1` | `A1&A2&!B1&!B2&C1` | 0.6266 | 0.2488 | 2.518 |
+| sky130_fd_sc_hdll__a221oi_1 | `A1&A2&!B1&B2&!C1` | `A1&A2&!B1&B2&!C1` | 0.2678 | 1.191 | 0.225 |
+| sky130_fd_sc_hdll__a221oi_1 | `A1&A2&!B1&B2&C1` | `A1&A2&!B1&B2&C1` | 0.6266 | 0.2487 | 2.519 |
+| sky130_fd_sc_hdll__a221oi_1 | `A1&A2&B1&!B2&!C1` | `A1&A2&B1&!B2&!C1` | 0.2677 | 1.182 | 0.227 |
+| sky130_fd_sc_hdll__a221oi_1 | `A1&A2&B1&!B2&C1` | `A1&A2&B1&!B2&C1` | 0.6264 | 0.2487 | 2.519 |
+| sky130_fd_sc_hdll__a221oi_1 | `A1&A2&B1&B2&!C1` | `A1&A2&B1&B2&!C1` | 0.1562 | 0.2836 | 0.551 |
+| sky130_fd_sc_hdll__a221oi_1 | `A1&A2&B1&B2&C1` | `A1&A2&B1&B2&C1` | 0.624 | 0.1329 | 4.695 |
+| sky130_fd_sc_hdll__mux2i_1 | `!A0&!A1&!S` | `!A0&!A1&!S` | 0.2402 | 0.5605 | 0.429 |
+| sky130_fd_sc_hdll__mux2i_1 | `!A0&!A1&S` | `!A0&!A1&S` | 0.7717 | 2.005 | 0.385 |
+| sky130_fd_sc_hdll__mux2i_1 | `!A0&A1&!S` | `!A0&A1&!S` | 0.309 | 0.7575 | 0.408 |
+| sky130_fd_sc_hdll__mux2i_1 | `!A0&A1&S` | `!A0&A1&S` | 1.364 | 2.337 | 0.583 |
+| sky130_fd_sc_hdll__mux2i_1 | `A0&!A1&!S` | `A0&!A1&!S` | 0.8322 | 0.8501 | 0.979 |
+| sky130_fd_sc_hdll__mux2i_1 | `A0&!A1&S` | `A0&!A1&S` | 0.8404 | 2.197 | 0.383 |
 | sky130_fd_sc_hdll__mux2i_1 | `A0&A1&!S` | `A0&A1&!S` | 1.349 | 0.7263 | 1.857 |
-| sky130_fd_sc_hdll__mux2i_1 | `A0&A1&S` | `A0&A1&S` | 1.88 | 2.018 | 0.932 |
+| sky130_fd_sc_hdll__mux2i_1 | `A0&A1&S` | `A0&A1&S` | 1.881 | 2.018 | 0.932 |
 | sky130_fd_sc_hdll__ebufn_2 | `!A&!TE_B` | `!A&!TE_B` | 1.345 | 1.364 | 0.986 |
 | sky130_fd_sc_hdll__ebufn_2 | `!A&TE_B` | `!A&TE_B` | 2.349 | 1.072 | 2.190 |
-| sky130_fd_sc_hdll__ebufn_2 | `A&!TE_B` | `A&!TE_B` | 2.411 | 1.737 | 1.388 |
+| sky130_fd_sc_hdll__ebufn_2 | `A&!TE_B` | `A&!TE_B` | 2.412 | 1.737 | 1.388 |
 | sky130_fd_sc_hdll__ebufn_2 | `A&TE_B` | `A&TE_B` | 4.433 | 1.238 | 3.581 |
 
 cell_leakage_power of each cell, in pW:
 
 | Cell | Own (pW) | Kit (pW) | Ratio |
 |---|---:|---:|---:|
-| sky130_fd_sc_hdll__clkinv_8 | 3.948 | 3.335 | 1.184 |
-| sky130_fd_sc_hdll__nor3b_4 | 1.928 | 2.014 | 0.957 |
-| sky130_fd_sc_hdll__a221oi_1 | 0.4328 | 1.037 | 0.417 |
-| sky130_fd_sc_hdll__mux2i_1 | 0.9477 | 1.431 | 0.662 |
-| sky130_fd_sc_hdll__ebufn_2 | 2.634 | 1.353 | 1.947 |
+| sky130_fd_sc_hdll__clkinv_8 | 3.949 | 3.335 | 1.184 |
+| sky130_fd_sc_hdll__nor3b_4 | 1.929 | 2.014 | 0.958 |
+| sky130_fd_sc_hdll__a221oi_1 | 0.4335 | 1.037 | 0.418 |
+| sky130_fd_sc_hdll__mux2i_1 | 0.9483 | 1.431 | 0.663 |
+| sky130_fd_sc_hdll__ebufn_2 | 2.635 | 1.353 | 1.947 |
 
 ## Internal energy
 

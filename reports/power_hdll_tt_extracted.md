@@ -1,4 +1,4 @@
-<!-- Written by `python3 -m emrix report power --config configs/hdll_tt_extracted.toml` at commit 988c318. Run the command again rather than editing this file. -->
+<!-- Written by `python3 -m emrix report power --config configs/hdll_tt_extracted.toml` at commit 760acdd. Run the command again rather than editing this file. -->
 # Power against the kit at tt_extracted
 
 This report sets the leakage and the internal energy of the tt_extracted library beside the kit's shipped Liberty of the same corner, `$PDK_ROOT/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz`, which the kit file names for its header. It reads the run record `build/lib/sky130_fd_sc_hdll/tt_extracted/run.json`, the written library and the kit's cells of the same names, the Liberty through EMRIX's reader. It fails when any of them is missing or unreadable, before it writes anything.
@@ -14,13 +14,13 @@ python3 -m emrix report power --config configs/hdll_tt_extracted.toml
 
 | Item | Value |
 |---|---|
-| Commit of the characterisation | `988c318` |
+| Commit of the characterisation | `1af51aa` |
 | ngspice | ngspice-45 |
 | Library | `build/lib/sky130_fd_sc_hdll/tt_extracted/emrix_sky130_fd_sc_hdll__tt_025C_1v80.lib` |
 | Kit's Liberty | `$PDK_ROOT/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz` |
 | Cells | clkinv_8, nor3b_4, a221oi_1, mux2i_1, ebufn_2 |
 | Decks | 57 |
-| ngspice core-seconds | 541 |
+| ngspice core-seconds | 551 |
 | Leakage states compared | 54 |
 | Median leakage ratio, quartiles | 0.917, 0.503 to 1.813 |
 | State furthest from the kit | sky130_fd_sc_hdll__a221oi_1 when !A1&!A2&!B1&!B2&!C1, ratio 0.018 |

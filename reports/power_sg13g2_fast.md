@@ -1,4 +1,4 @@
-<!-- Written by `python3 -m emrix report power --config configs/ihp_fast.toml` at commit 05d2734. Run the command again rather than editing this file. -->
+<!-- Written by `python3 -m emrix report power --config configs/ihp_fast.toml` at commit 760acdd. Run the command again rather than editing this file. -->
 # Power against the kit at fast
 
 This report sets the leakage and the internal energy of the fast library beside the kit's shipped Liberty of the same corner, `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib`, which the kit file names for its header. It reads the run record `build/lib/sg13g2_stdcell/fast/run.json`, the written library and the kit's cells of the same names, the Liberty through EMRIX's reader. It fails when any of them is missing or unreadable, before it writes anything.
@@ -14,13 +14,13 @@ python3 -m emrix report power --config configs/ihp_fast.toml
 
 | Item | Value |
 |---|---|
-| Commit of the characterisation | `05d2734` |
+| Commit of the characterisation | `1af51aa` |
 | ngspice | ngspice-45 |
 | Library | `build/lib/sg13g2_stdcell/fast/emrix_sg13g2_stdcell_fast_1p32V_m40C.lib` |
 | Kit's Liberty | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib` |
 | Cells | sg13g2_inv_8, sg13g2_nor3_2, sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_ebufn_2 |
 | Decks | 62 |
-| ngspice core-seconds | 759 |
+| ngspice core-seconds | 888 |
 | Leakage states compared | 58 |
 | Median leakage ratio, quartiles | 0.427, 0.155 to 0.707 |
 | State furthest from the kit | sg13g2_nor3_2 when A&B&C, ratio 0.010 |

@@ -1,4 +1,4 @@
-<!-- Written by `python3 -m emrix report power --config configs/ihp_slow.toml` at commit 05d2734. Run the command again rather than editing this file. -->
+<!-- Written by `python3 -m emrix report power --config configs/ihp_slow.toml` at commit 760acdd. Run the command again rather than editing this file. -->
 # Power against the kit at slow
 
 This report sets the leakage and the internal energy of the slow library beside the kit's shipped Liberty of the same corner, `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib`, which the kit file names for its header. It reads the run record `build/lib/sg13g2_stdcell/slow/run.json`, the written library and the kit's cells of the same names, the Liberty through EMRIX's reader. It fails when any of them is missing or unreadable, before it writes anything.
@@ -14,13 +14,13 @@ python3 -m emrix report power --config configs/ihp_slow.toml
 
 | Item | Value |
 |---|---|
-| Commit of the characterisation | `05d2734` |
+| Commit of the characterisation | `1af51aa` |
 | ngspice | ngspice-45 |
 | Library | `build/lib/sg13g2_stdcell/slow/emrix_sg13g2_stdcell_slow_1p08V_125C.lib` |
 | Kit's Liberty | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib` |
 | Cells | sg13g2_inv_8, sg13g2_nor3_2, sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_ebufn_2 |
 | Decks | 62 |
-| ngspice core-seconds | 1221 |
+| ngspice core-seconds | 1458 |
 | Leakage states compared | 58 |
 | Median leakage ratio, quartiles | 0.981, 0.968 to 0.985 |
 | State furthest from the kit | sg13g2_a221oi_1 when !A1&!A2&B1&!B2&!C1, ratio 0.746 |

@@ -1,4 +1,4 @@
-<!-- Written by `python3 -m emrix report power --config configs/ihp_typ.toml` at commit 05d2734. Run the command again rather than editing this file. -->
+<!-- Written by `python3 -m emrix report power --config configs/ihp_typ.toml` at commit 760acdd. Run the command again rather than editing this file. -->
 # Power against the kit at typ
 
 This report sets the leakage and the internal energy of the typ library beside the kit's shipped Liberty of the same corner, `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib`, which the kit file names for its header. It reads the run record `build/lib/sg13g2_stdcell/typ/run.json`, the written library and the kit's cells of the same names, the Liberty through EMRIX's reader. It fails when any of them is missing or unreadable, before it writes anything.
@@ -14,13 +14,13 @@ python3 -m emrix report power --config configs/ihp_typ.toml
 
 | Item | Value |
 |---|---|
-| Commit of the characterisation | `05d2734` |
+| Commit of the characterisation | `1af51aa` |
 | ngspice | ngspice-45 |
 | Library | `build/lib/sg13g2_stdcell/typ/emrix_sg13g2_stdcell_typ_1p20V_25C.lib` |
 | Kit's Liberty | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib` |
 | Cells | sg13g2_inv_8, sg13g2_nor3_2, sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_ebufn_2 |
 | Decks | 62 |
-| ngspice core-seconds | 930 |
+| ngspice core-seconds | 964 |
 | Leakage states compared | 58 |
 | Median leakage ratio, quartiles | 0.691, 0.531 to 0.815 |
 | State furthest from the kit | sg13g2_nor3_2 when A&B&C, ratio 0.097 |

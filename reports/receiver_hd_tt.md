@@ -1,4 +1,4 @@
-<!-- Written by `python3 -m emrix report receiver --config configs/tt.toml` at commit 78f4bd4. Run the command again rather than editing this file. -->
+<!-- Written by `python3 -m emrix report receiver --config configs/tt.toml` at commit 760acdd. Run the command again rather than editing this file. -->
 # Receiver capacitance at tt
 
 This report compares the receiver capacitance tables of the tt library with an independent measurement at slews and loads off the characterisation grid. The figures come from build/receiver/sky130_fd_sc_hd/tt/receiver.json and build/lib/sky130_fd_sc_hd/tt/run.json.
@@ -15,15 +15,15 @@ python3 -m emrix report receiver --config configs/tt.toml
 
 | Item | Value |
 |---|---|
-| Commit | `22eedb2` |
+| Commit | `1af51aa` |
 | ngspice | ngspice-45 |
 | Cells | clkinv_8, nor3b_4, a221oi_1, mux2i_1, fa_2, ebufn_2 |
 | Library | `build/lib/sky130_fd_sc_hd/tt/emrix_sky130_fd_sc_hd__tt_025C_1v80.lib` |
-| Values compared | 834 |
+| Values compared | 838 |
 | Proof decks simulated | 54 |
 | Proof decks from the cache | 0 |
-| Proof core-seconds | 209.7 |
-| Characterisation core-seconds | 816.1 |
+| Proof core-seconds | 243.3 |
+| Characterisation core-seconds | 1069.7 |
 
 Core-seconds are the processor time of the ngspice processes that each command ran, so decks taken from the cache add none.
 
@@ -39,18 +39,18 @@ The table gathers the rows of each pin class and input edge. Beside each worst e
 |---|---|---|---|---|---|---|---|
 | carry input | fall | 48 | 3.38 % | 0.119 | 5% | 0.15 % | fa_2__CIN_COUT_A0_B1 receiver_capacitance2_fall |
 | carry input | rise | 48 | 2.26 % | 0.0607 | 5% | 0.14 % | fa_2__CIN_SUM_A0_B1 receiver_capacitance2_rise |
-| clock inverter input | fall | 8 | 1.38 % | 0.347 | 5% | 0.04 % | clkinv_8__A_Y receiver_capacitance2_fall |
-| clock inverter input | rise | 8 | 0.63 % | 0.0936 | 5% | 0.22 % | clkinv_8__A_Y receiver_capacitance2_rise |
+| clock inverter input | fall | 8 | 1.16 % | 0.289 | 5% | 0.02 % | clkinv_8__A_Y receiver_capacitance2_fall |
+| clock inverter input | rise | 8 | 0.63 % | 0.0936 | 5% | 0.09 % | clkinv_8__A_Y receiver_capacitance2_rise |
 | data input | fall | 328 | 3.17 % | 0.0644 | 5% | 0.07 % | a221oi_1__C1_Y_A10_A20_B10_B20 receiver_capacitance2_fall |
-| data input | rise | 330 | 3.76 % | 0.0705 | 0.1 fF | 0.18 % | a221oi_1__B1_Y_A10_A20_B21_C10 receiver_capacitance2_rise |
+| data input | rise | 334 | 3.76 % | 0.0705 | 0.1 fF | 0.18 % | a221oi_1__B1_Y_A10_A20_B21_C10 receiver_capacitance2_rise |
 | enable input | fall | 16 | 1.24 % | 0.0566 | 5% | 0.06 % | ebufn_2__TE_B_Z_enable_A1 receiver_capacitance2_fall |
 | enable input | rise | 16 | 0.54 % | 0.0184 | 5% | 0.06 % | ebufn_2__TE_B_Z_disable_A0 receiver_capacitance1_rise |
-| select input | fall | 16 | 0.52 % | 0.0277 | 5% | 0.06 % | mux2i_1__S_Y_A00_A11 receiver_capacitance2_fall |
-| select input | rise | 16 | 1.09 % | 0.0465 | 5% | 0.12 % | mux2i_1__S_Y_A01_A10 receiver_capacitance2_rise |
+| select input | fall | 16 | 0.35 % | 0.0185 | 5% | 0.05 % | mux2i_1__S_Y_A00_A11 receiver_capacitance2_fall |
+| select input | rise | 16 | 1.09 % | 0.0465 | 5% | 0.21 % | mux2i_1__S_Y_A01_A10 receiver_capacitance2_rise |
 
 ## Missed values
 
-None of the 834 values missed.
+None of the 838 values missed.
 
 ## Pin tables
 
