@@ -367,7 +367,7 @@ The load's energy is taken from the current through its probe and not as C times
 
 signoff's arcs check compares three leakage states of each cell and each pin's rise plus fall energy with its own runs within a factor of 1.35. It runs each load index of a three-state output as a capacitor beside the cell's own C_Z and takes only that capacitor's energy off, so the charge of C_Z counts as internal energy in its run, about 10 fJ for ebufn_2 Z at tt, and its energy items of ebufn_2 Z stand under 'tool:' rows of `signoff/pending`. `tests/test_power.py` stands in for them. `python3 -m emrix report power --config FILE` sets the leakage of each state and the internal energy of each arc class beside the kit's shipped Liberty of the same corner, at the kit's index points inside the written tables, and draws histograms of the ratio. A ratio is taken only where the kit's energy exceeds 1 fJ, since the kit's energies cross zero.
 
-The committed power reports came from the full libraries of `make full` at commit fd571b0 for hd and hdll, at commit 05d2734 for sg13g2 and the hd extracted view at tt and ss, and at commit 988c318 for the hd extracted view at ff and the hdll extracted view at tt. Each report names its run. The table gives the median ratio of the written value to the kit's at tt and typ.
+The committed power reports came from the full libraries of `make full` at commit 1af51aa, every written library of hd, hdll and sg13g2 on both views. The hdll ss library on the extracted view is not written, as `signoff/pending` says. Each report names its run. The table gives the median ratio of the written value to the kit's at tt and typ.
 
 | Library | Leakage states | Combinational rise | Combinational fall | Three-state | Input pins |
 |---|---:|---:|---:|---:|---:|
