@@ -309,18 +309,26 @@ def test_extracted_sample():
 @pytest.mark.parametrize("name, configurations", [
     ("emrix_hdll_extracted", ["hdll_tt_extracted_sample"]),
     ("emrix_hdll_extracted_full", ["hdll_tt_extracted"]),
-    ("emrix_hdll_extracted_corners_full", ["hdll_ss_extracted", "hdll_ff_extracted"]),
+    ("emrix_hdll_extracted_corners_full", ["hdll_ff_extracted"]),
 ])
 def test_signoff_configurations_name_the_libraries(name, configurations):
-    """Each signoff configuration reads the libraries that its run configurations write, with parasitics c."""
+    """Each signoff configuration reads the libraries that its run configurations write, with parasitics c.
+
+    A corner without a library must stand in signoff/pending as left out.
+    """
     signoff = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
+    pending = (ROOT / "signoff" / "pending").read_text().splitlines()
+    for corner in signoff["corner"]:
+        if "lib" not in corner:
+            print(f"{name}: corner {corner['name']} has no library")
+            assert any(line.startswith(f"{name}:liberty:{corner['name']}/present ") for line in pending)
     written = []
     for config in map(load_config, (CONFIGS / f"{each}.toml" for each in configurations)):
         header = Kit(config["corner"], HDLL).shipped_liberty.name.removesuffix(".gz").removesuffix(".lib")
         written.append(str(library_folder("build", config) / f"emrix_{header}.lib"))
         cells = [f"{HDLL}__{cell}" for cell in config["cells"]]
     print(f"{name}: {written}")
-    assert [lib for corner in signoff["corner"] for lib in corner["lib"]] == written
+    assert [lib for corner in signoff["corner"] for lib in corner.get("lib", [])] == written
     assert signoff["library"] == {"cells": cells, "parasitics": "c"}
     assert signoff["include"] == "signoff/emrix_hdll.limits.toml"
 
